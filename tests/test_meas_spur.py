@@ -1,0 +1,227 @@
+"""Tests of meas.spur: FM sidebands of known index, pump-current harmonics of known amplitude."""
+
+import math
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from meas.spur import current_harmonics, spur_fft, spur_formula  # noqa: E402
+from meas.wave import MeasureError, write_wrdata  # noqa: E402
+
+FIGURE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*[-+0-9.]")
+FREF = 125e6
+TREF = 1 / FREF
+N = 32
+M = 16
+
+
+def cli(*args):
+    p = subprocess.run([sys.executable, "-m"] + [str(a) for a in args], cwd=ROOT,
+                       capture_output=True, text=True, timeout=60)
+    figs = {}
+    for ln in p.stdout.splitlines():
+        if FIGURE.match(ln):
+            k, v = ln.split("=")
+            figs[k.strip()] = float(v)
+    return p.returncode, figs, p.stdout, p.stderr
+
+
+def bessel_j(n, x, terms=30):
+    """J_n(x) by its power series: sum_m (-1)^m (x/2)^(2m+n) / (m! (m+n)!)."""
+    return sum((-1) ** m * (x / 2) ** (2 * m + n) / (math.factorial(m) * math.factorial(m + n))
+               for m in range(terms))
+
+
+def fm_dbc(beta):
+    return 20 * math.log10(bessel_j(1, beta) / bessel_j(0, beta))
+
+
+def time_grid(periods, step=5e-12, seed=3):
+    rng = np.random.default_rng(seed)
+    dt = rng.uniform(0.6 * step, 1.4 * step, size=int(periods * TREF / step) + 10)
+    t = np.concatenate(([0.0], np.cumsum(dt)))
+    return t[t <= periods * TREF + 0.37e-9]
+
+
+def fm_wave(t, betas, ppm=0.0):
+    """0.5 cos(2 pi N FREF t + sum_k beta_k sin(2 pi k FREF t + k)), betas for k = 1, 2, 3."""
+    ph = 2 * np.pi * N * FREF * (1 + ppm * 1e-6) * t
+    for k, b in enumerate(betas, start=1):
+        ph = ph + b * np.sin(2 * np.pi * k * FREF * t + k)
+    return 0.5 * np.cos(ph)
+
+
+def test_bessel_series():
+    assert bessel_j(0, 1.0) == pytest.approx(0.7651976866, abs=1e-9)
+    assert bessel_j(1, 1.0) == pytest.approx(0.4400505857, abs=1e-9)
+
+
+@pytest.mark.parametrize("beta", [0.02, 0.2])
+def test_fm_single_tone(beta):
+    t = time_grid(M + 1)
+    r = spur_fft(t, fm_wave(t, [beta]), FREF, n=N, periods=M)
+    assert r["dbc"] == pytest.approx(fm_dbc(beta), abs=0.5)
+    assert r["k_dbc"][0] == pytest.approx(fm_dbc(beta), abs=0.5)
+    assert r["carrier_hz"] == pytest.approx(N * FREF, abs=1.0)
+
+
+def test_worst_at_k3():
+    t = time_grid(M + 1)
+    r = spur_fft(t, fm_wave(t, [0.005, 0.0, 0.03]), FREF, n=N, periods=M)
+    assert r["k_dbc"][0] == pytest.approx(fm_dbc(0.005), abs=0.5)
+    assert r["k_dbc"][2] == pytest.approx(fm_dbc(0.03), abs=0.5)
+    assert r["dbc"] == pytest.approx(fm_dbc(0.03), abs=0.5)
+
+
+def test_worst_at_k1():
+    t = time_grid(M + 1)
+    r = spur_fft(t, fm_wave(t, [0.03, 0.0, 0.005]), FREF, n=N, periods=M)
+    assert r["k_dbc"][2] == pytest.approx(fm_dbc(0.005), abs=0.5)
+    assert r["dbc"] == pytest.approx(fm_dbc(0.03), abs=0.5)
+
+
+def test_carrier_between_bins():
+    # carrier 300 ppm off n fref (a fifth of a bin): the level is still read within 0.5 dB
+    t = time_grid(M + 1)
+    r = spur_fft(t, fm_wave(t, [0.02], ppm=300), FREF, n=N, periods=M)
+    assert r["dbc"] == pytest.approx(fm_dbc(0.02), abs=0.5)
+
+
+def test_clean_carrier_is_low():
+    t = time_grid(M + 1)
+    assert spur_fft(t, fm_wave(t, []), FREF, n=N, periods=M)["dbc"] < -80
+
+
+def test_too_few_periods():
+    t = time_grid(M - 1)
+    with pytest.raises(MeasureError):
+        spur_fft(t, fm_wave(t, [0.02]), FREF, n=N, periods=M)
+
+
+def icp_sines(t, amps, phases=(0.3, 1.1, -0.7), dc=-3e-6):
+    i = np.full_like(t, dc)
+    for k, (a, p) in enumerate(zip(amps, phases), start=1):
+        i = i + a * np.cos(2 * np.pi * k * FREF * t + p)
+    return i
+
+
+ZF = (2000.0, 900.0, 500.0)
+KVCO = 400e6
+
+
+def expected_dbc(amps):
+    return [20 * math.log10(a * z * KVCO / (2 * k * FREF)) for k, (a, z) in enumerate(zip(amps, ZF), start=1)]
+
+
+def test_harmonics_of_sines():
+    t = time_grid(M + 1, step=20e-12)
+    amps = (2e-6, 0.5e-6, 3e-6)
+    got = current_harmonics(t, icp_sines(t, amps), FREF, M)
+    assert np.allclose(got, amps, rtol=1e-3)
+
+
+def test_harmonics_of_pulse_train():
+    # trapezoidal pulses of height ip, width w at half height, ramps tr, one each period:
+    # I_k = 2 ip (w/T) |sinc(k w/T) sinc(k tr/T)|, sinc(x) = sin(pi x)/(pi x)
+    ip, w, tr = 100e-6, 200e-12, 20e-12
+    corners = []
+    for m in range(M + 2):
+        c = m * TREF + 1e-9
+        corners += [c - w / 2 - tr / 2, c - w / 2 + tr / 2, c + w / 2 - tr / 2, c + w / 2 + tr / 2]
+    corners = np.array(corners)
+    t = np.union1d(np.arange(0, (M + 1) * TREF + 0.2e-9, 5e-12), corners)
+    shape = np.tile([0.0, ip, ip, 0.0], M + 2)
+    i = np.interp(t, corners, shape)
+    got = current_harmonics(t, i, FREF, M)
+    sinc = lambda x: math.sin(math.pi * x) / (math.pi * x)  # noqa: E731
+    want = [2 * ip * (w / TREF) * abs(sinc(k * w / TREF) * sinc(k * tr / TREF)) for k in (1, 2, 3)]
+    assert np.allclose(20 * np.log10(got), 20 * np.log10(want), atol=0.02)
+
+
+@pytest.mark.parametrize("amps", [(4e-6, 1e-6, 0.5e-6), (0.5e-6, 1e-6, 6e-6)])
+def test_formula_worst_either_end(amps):
+    t = time_grid(M + 1, step=20e-12)
+    r = spur_formula(t, icp_sines(t, amps), FREF, M, ZF, KVCO)
+    want = expected_dbc(amps)
+    assert np.allclose(r["k_dbc"], want, atol=0.1)
+    assert r["dbc"] == pytest.approx(max(want), abs=0.1)
+
+
+def test_cli_fft(tmp_path):
+    t = time_grid(M + 1)
+    v = fm_wave(t, [0.005, 0.0, 0.03])
+    p = tmp_path / "osc.txt"
+    write_wrdata(p, ["time", "v(tp)", "v(tn)"], [t, 0.9 + v / 2, 0.9 - v / 2])
+    rc, figs, out, err = cli("meas.spur", "fft", p, "--fref-hz", FREF, "--n", N, "--periods", M)
+    assert rc == 0, err
+    assert figs["spur_fft_dbc"] == pytest.approx(fm_dbc(0.03), abs=0.5)
+    assert figs["spur_fft_k3_dbc"] == pytest.approx(fm_dbc(0.03), abs=0.5)
+    assert figs["spur_fft_k1_dbc"] == pytest.approx(fm_dbc(0.005), abs=0.5)
+
+
+def test_cli_formula(tmp_path):
+    t = time_grid(M + 1, step=20e-12)
+    amps = (4e-6, 1e-6, 0.5e-6)
+    p = tmp_path / "icp.txt"
+    write_wrdata(p, ["time", "i(vicp)"], [t, icp_sines(t, amps)])
+    p2 = tmp_path / "icp2.txt"
+    write_wrdata(p2, ["time", "icp"], [t, icp_sines(t, amps)])
+    rc, figs, out, err = cli("meas.spur", "formula", p2, "--fref-hz", FREF, "--periods", M,
+                             "--zf-ohm", *ZF, "--kvco-hz-v", KVCO)
+    assert rc == 0, err
+    want = expected_dbc(amps)
+    assert figs["spur_dbc"] == pytest.approx(max(want), abs=0.1)
+    for k in (1, 2, 3):
+        assert figs["spur_k%d_dbc" % k] == pytest.approx(want[k - 1], abs=0.1)
+    # a file without a column named icp fails
+    rc, figs, out, err = cli("meas.spur", "formula", p, "--fref-hz", FREF, "--periods", M,
+                             "--zf-ohm", *ZF, "--kvco-hz-v", KVCO)
+    assert rc == 2 and figs == {}
+
+
+def bad_file(tmp_path, case, column):
+    p = tmp_path / "bad.txt"
+    if case == "missing":
+        return p
+    t = time_grid(M - 2 if case == "short_record" else M + 1)
+    v = fm_wave(t, [0.02]) if column == "osc" else icp_sines(t, (1e-6, 1e-6, 1e-6))
+    write_wrdata(p, ["time", column], [t, v])
+    lines = p.read_text().splitlines()
+    if case == "garbled":
+        lines[1000] = lines[1000].replace(".", ",", 1)
+    if case == "few_rows":
+        lines = lines[:4]
+    if case == "no_header":
+        lines = lines[1:]
+    p.write_text("\n".join(lines) + "\n")
+    return p
+
+
+@pytest.mark.parametrize("case", ["missing", "short_record", "garbled", "few_rows", "no_header"])
+@pytest.mark.parametrize("mode", ["fft", "formula"])
+def test_cli_bad_input(tmp_path, case, mode):
+    if mode == "fft":
+        args = ["meas.spur", "fft", bad_file(tmp_path, case, "osc"), "--fref-hz", FREF, "--n", N,
+                "--periods", M]
+    else:
+        args = ["meas.spur", "formula", bad_file(tmp_path, case, "icp"), "--fref-hz", FREF,
+                "--periods", M, "--zf-ohm", *ZF, "--kvco-hz-v", KVCO]
+    rc, figs, out, err = cli(*args)
+    assert rc == 2 and figs == {} and out == "" and "error:" in err
+    assert not any(FIGURE.match(ln) for ln in err.splitlines())
+
+
+def test_cli_formula_two_impedances_is_an_error(tmp_path):
+    t = time_grid(M + 1, step=20e-12)
+    p = tmp_path / "icp.txt"
+    write_wrdata(p, ["time", "icp"], [t, icp_sines(t, (1e-6, 1e-6, 1e-6))])
+    rc, figs, out, err = cli("meas.spur", "formula", p, "--fref-hz", FREF, "--periods", M,
+                             "--zf-ohm", 100, 200, "--kvco-hz-v", KVCO)
+    assert rc == 2 and figs == {}
