@@ -37,13 +37,16 @@ CYCLES = 32          # the final reference cycles that the figures cover
 # at that corner. The loop starts there, so that it settles from the phase
 # error alone (plus the small residual frequency error of the preset).
 PRESET = {
-    "typical": {"band": 8, "icp": 8, "vt0": 0.90},
+    "typical": {"band": 7, "icp": 8, "vt0": 1.024},
 }
 
-# Simulation: a fixed step of 4 ps (62 points a 4 GHz cycle, trap) and a fixed
-# stop time; nothing here is bounded by wall-clock time.
-TSTEP = 4e-12
-TSTOP = 3.0e-6
+# Simulation: a fixed step of 4.8 ps (52 points a 4.0 GHz cycle, trap) and a
+# fixed stop time; nothing here is bounded by wall-clock time.
+TSTEP = 4.8e-12
+TSTOP = 1.6e-6
+# A shorter stop time for development runs only (never set by CI or signoff).
+if os.environ.get("LOOP_DEV_TSTOP_US"):
+    TSTOP = float(os.environ["LOOP_DEV_TSTOP_US"]) * 1e-6
 TREL = 20e-9         # divider reset released once the tank has started
 
 
@@ -88,10 +91,10 @@ def build_deck(corner, run_dir):
 
 
 # the loop filter's inner nodes (analog/lf.spice), preset to vt0
-LF_NODES = []
+LF_NODES = ["n1"]
 # time from the divider's reset release to its first rising output edge,
 # measured on this bench at typical
-FB_DELAY = 8e-9
+FB_DELAY = 7.06e-9
 
 
 def figures_from(cmd, run_dir):

@@ -1,0 +1,71 @@
+* lf: Slorq loop filter, third-order passive (res_high_po and cap_mim_m3_1)
+*
+* Topology (ports: in = pump output, out = vtune, vss):
+*
+*   in --+-- R1 -- n1 -- C1 -- vss      zero:       fz = 1 / (2 pi R1 C1)
+*        +-- C2 ------------- vss      first pole: b = tau2/tau3 = 1 + C1/(C2 + C3)
+*        +-- R3 -- out -- C3 -- vss    third pole: R3 with C3 (plus the varactor)
+*
+*   Zf(s) = Vout/Iin = (1 + s R1 C1) / ( s [ C2 (1 + s R1 C1)(1 + s R3 C3)
+*                                           + C1 (1 + s R3 C3) + C3 (1 + s R1 C1) ] )
+*   (model/loop.py, zf), the filter of "Design of a Phase Locked Loop for a
+*   Low Power Transceiver", chapter "Loop Filter", with the R3-C3 section added.
+*
+* Every capacitor has one plate on vss: the bottom plate (met3, the second
+* terminal of cap_mim_m3_1) goes to vss, so its parasitic to the substrate
+* is shorted and adds nothing to the filter.  The resistors' bodies (third
+* terminal) are on vss.
+*
+* Design (model/loop.py, design_for_bandwidth; the run was
+*   python3 -m model.loop --icp-ua 200 --kvco-mhz-v 120 --n 32 --bw-mhz 2.5
+*     --b 20 --f3-ratio 15 --c3-share 0.5 --c-load-pf 0.3):
+* - Icp = 200 uA (code 8), N = 32, fref = 125 MHz; KVCO = 120 MHz/V, the
+*   planning figure while the oscillator bench has no measured gain yet
+*   (redo with the measured KVCO: the CLI line above with --kvco-mhz-v).
+* - Closed-loop -3 dB bandwidth 2.5 MHz, the geometric centre of the
+*   specification's 1.5 to 4 MHz: a KVCO spread of x/1.4 to x1.4 (85 to
+*   170 MHz/V) at Icp = 200 uA then gives 1.79 to 3.56 MHz (model), and the
+*   kit's resistor/capacitor corners give 2.93 (slow) and 2.14 MHz (fast)
+*   at 120 MHz/V.
+* - b = 20 (peak phase advance of the zero/pole pair 64.8 deg, eq. 4.7 of
+*   the reference); the crossover (1.59 MHz) is placed at the phase peak.
+* - Third pole at 15 x the crossover (R3 C3 total: 23.8 MHz, 5 x below
+*   fref): it costs 3.7 deg of margin (64.4 deg with R3 = 0, model) and
+*   cuts |Zf| at fref by a factor 2.9 (877 to 303 ohm) against C2 and C3
+*   in parallel.  C3 total (varactor included) = C2.
+* - Varactor load on vtune, 0.30 pF: estimate from the oscillator's two
+*   pfet_01v8 varactors (2 x 10 x 5 um x 0.5 um of gate, about 8.4 fF/um2,
+*   about 0.27 pF over a cycle) plus the 30 fF wire load of vtune in
+*   pll_analog.  It is part of C3: the drawn C3 is C3 total - 0.30 pF.
+*   A load from 0.15 to 0.45 pF moves the typical margin from 62.5 to 59.0
+*   deg and the bandwidth from 2.46 to 2.53 MHz (model).
+*
+* Values the kit gives at typical (benches/lf.sp, AC analysis, run at the
+* typical corner; slow / fast in brackets):
+*   R1 = 13.96 kohm (16.29 / 11.66)   res_high_po_1p41, l = 59.4 um
+*   C1 = 27.28 pF   (30.60 / 24.12)   15 x cap_mim_m3_1 30 x 30 um
+*   C2 = 0.726 pF   (0.818 / 0.639)   cap_mim_m3_1 18.8 x 18.8 um
+*   R3 = 9.26 kohm  (10.80 / 7.74)    res_high_po_1p41, l = 39.0 um
+*   C3 = 0.424 pF   (0.479 / 0.372)   cap_mim_m3_1 14.35 x 14.35 um
+*   zero 0.418 MHz, poles 9.35 and 71.0 MHz (unloaded output);
+*   |Zf| unloaded at 125 / 250 / 375 MHz: 494 / 137 / 62 ohm;
+*   with the 0.30 pF load: 303 / 81 / 37 ohm (model/loop.py, zf).
+* Loop at typical with these values and the 0.30 pF load (model/loop.py):
+*   bandwidth 2.50 MHz, crossover 1.59 MHz, phase margin 60.8 deg,
+*   settling (2 %) 0.99 us, overshoot 18.1 % after a 0.1 UI phase step.
+*   benches/loop_behav.sp (loop on behavioural blocks, this filter):
+*   settling 0.989 us, overshoot 18.1 %, locked.
+* Spur (the specification's estimate I(n fref) |Zf| KVCO / (2 n fref)):
+*   -40 dBc is reached with a pump harmonic of 69 uA at fref (n = 1);
+*   a 1 uA harmonic gives -77 dBc (n = 1), -94 (n = 2), -105 dBc (n = 3).
+* Area: capacitors 14060 um2 (C1 13500 um2 of capm in a 5 x 3 array of
+*   30 um squares at 0.84 um spacing, about 151 x 92 um; C2 353 um2, C3
+*   206 um2); resistors about 140 um2.
+* R1 is the main noise source of the filter: 15 nV/rtHz at 27 C.
+.subckt lf in out vss
+XR1 in n1 vss sky130_fd_pr__res_high_po_1p41 l=59.4 mult=1
+XC1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=15 m=15
+XC2 in vss sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8 mult=1 m=1
+XR3 in out vss sky130_fd_pr__res_high_po_1p41 l=39.0 mult=1
+XC3 out vss sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35 mult=1 m=1
+.ends lf

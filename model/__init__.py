@@ -1,0 +1,1 @@
+"""Slorq models: the linear loop model (model.loop)."""
