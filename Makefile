@@ -5,16 +5,20 @@ BENCH ?= osc
 CORNER ?= typical
 PY ?= python3
 
-.PHONY: all loop test unit signoff sim plots help
+.PHONY: all setup loop test unit signoff sim plots help
 
 ## all: the main job: the closed loop on transistors at the typical corner, printing its figures
 all: loop
 
-loop:
+## setup: install the Python packages that the project imports
+setup:
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+loop: setup
 	signoff sim signoff/slorq.toml loop --corner typical
 
 ## test: what CI runs: the measurement and model tests, then signoff run on each configuration
-test: unit signoff
+test: setup unit signoff
 
 unit:
 	$(PY) -m pytest -q tests

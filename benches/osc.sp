@@ -13,22 +13,23 @@ osc: LC oscillator tuning bench (16 band codes x vtune sweep)
 * crossing after t_set = 5 ns (start-up took about 3.5 ns from the 2 mV
 * imbalance in a single-point run). Every meas result is preset to an
 * invalid value and checked; meas output goes to meas.log in the run
-* folder, so that only the figures below are printed with " = ". If any
-* point gives no frequency, no frequency figure is printed and an ERROR
-* line says how many points failed.
+* folder, so that only the figures below are printed with " = ". A point
+* that gives no frequency is written to osc_tuning.dat with f_ghz 0, and
+* an ERROR line says how many points failed.
 * Run time at one corner on one core: 3.5 to 3.8 min (typical, fast).
 *
-* Figures (GHz, %, MHz/V, mA):
-*   f_lo_ghz         lowest frequency over all bands at vt_lo or vt_hi
-*   f_hi_ghz         highest frequency over all bands at vt_lo or vt_hi
-*   overlap_min_pct  worst adjacent-band overlap, share of the narrower band
-*   kvco_bNN_mhz_v   mean slope of band NN over vt_lo..vt_hi
-*   fmin_bNN_ghz, fmax_bNN_ghz  band NN's range over the sweep
-*   kvco4g_bNN_mhz_v, vt4g_bNN_v  local slope and vtune where band NN
-*                    crosses 4.0 GHz (only bands that cross it)
+* Figures printed by this deck (mA, V):
 *   i_vco_ma         oscillator supply current (band 8, vtune 0.9 V)
 *   vamp_min_v       smallest single-ended peak amplitude at tp, all points
 *   vcm_min_v, vcm_max_v  range of the mean level of tp over all points
+* The tuning figures (f_lo_ghz, f_hi_ghz, overlap_min_pct, worst_pair_band,
+* kvco_bNN_mhz_v, fmin_bNN_ghz, fmax_bNN_ghz, vt4g_bNN_v, kvco4g_bNN_mhz_v,
+* monotonic) are not computed here: signoff runs
+* "python3 -m meas.osc osc_tuning.dat" as this bench's post script, which
+* reads the data file from the run folder ($SIGNOFF_DIR) and defines them
+* (see meas/osc.py). It fails, printing no figure, on a table with a
+* 0 GHz point, a missing band or a short sweep, so a point that failed to
+* measure fails the run.
 * Data file osc_tuning.dat in the run folder: band vtune f_ghz a line.
 
 .param vt_lo=0.4 vt_hi=1.4
@@ -72,16 +73,11 @@ let vhi = vt_hi
 let npt = 5
 let nb = 16
 let fv = vector(nb*npt)*0
-let vv = vector(nb*npt)*0
-let bv = vector(nb*npt)*0
 let amp = vector(nb*npt)*0
 let cmv = vector(nb*npt)*0
 let ivco = 0
 let bad = 0
 set respl = $curplot
-set s_k = "_mhz_v"
-set s_f = "_ghz"
-set s_v = "_v"
 echo "band vtune_v f_ghz" > osc_tuning.dat
 let code = 0
 while code < nb
@@ -126,8 +122,6 @@ while code < nb
     setplot $respl
     let idx = code*npt + k
     let fv[idx] = $fs
-    let vv[idx] = vtn
-    let bv[idx] = code
     if fv[idx] <= 0
       let bad = bad + 1
     end
@@ -148,115 +142,7 @@ while code < nb
 end
 
 if bad > 0
-  echo "ERROR: $&bad sweep points gave no frequency; no frequency figure printed"
-else
-  * per band: range, mean slope, 4.0 GHz crossing
-  let flo = 1e9
-  let fhi = 0
-  let fbmin = vector(nb)*0
-  let fbmax = vector(nb)*0
-  let code = 0
-  while code < nb
-    let i0 = code*npt
-    let i1 = code*npt + npt - 1
-    let fa = fv[i0]
-    let fb = fv[i1]
-    let mn = fa
-    let mx = fa
-    let k = 1
-    while k < npt
-      let ff = fv[i0 + k]
-      if ff < mn
-        let mn = ff
-      end
-      if ff > mx
-        let mx = ff
-      end
-      let k = k + 1
-    end
-    let fbmin[code] = mn
-    let fbmax[code] = mx
-    let ends = fa
-    if fb < fa
-      let ends = fb
-    end
-    if ends < flo
-      let flo = ends
-    end
-    let ende = fa
-    if fb > fa
-      let ende = fb
-    end
-    if ende > fhi
-      let fhi = ende
-    end
-    let kv = (fb - fa)*1e3/(vhi - vlo)
-    let nn = code
-    set bl = "b"
-    if code < 10
-      set bl = "b0"
-    end
-    echo "kvco_$bl$&nn$s_k = $&kv"
-    echo "fmin_$bl$&nn$s_f = $&mn"
-    echo "fmax_$bl$&nn$s_f = $&mx"
-    let k = 0
-    while k < npt - 1
-      let fx = fv[i0 + k]
-      let fy = fv[i0 + k + 1]
-      let cross = 0
-      if fx <= 4.0
-        if fy > 4.0
-          let cross = 1
-        end
-      end
-      if fx >= 4.0
-        if fy < 4.0
-          let cross = 1
-        end
-      end
-      if cross = 1
-        let vx = vv[i0 + k]
-        let vy = vv[i0 + k + 1]
-        let v4 = vx + (4.0 - fx)*(vy - vx)/(fy - fx)
-        let k4 = (fy - fx)*1e3/(vy - vx)
-        echo "vt4g_$bl$&nn$s_v = $&v4"
-        echo "kvco4g_$bl$&nn$s_k = $&k4"
-      end
-      let k = k + 1
-    end
-    let code = code + 1
-  end
-  * adjacent-band overlap as a share of the narrower band
-  let ovmin = 1e9
-  let code = 0
-  while code < nb - 1
-    let lo1 = fbmin[code]
-    let hi1 = fbmax[code]
-    let lo2 = fbmin[code + 1]
-    let hi2 = fbmax[code + 1]
-    let top = hi1
-    if hi2 < hi1
-      let top = hi2
-    end
-    let bot = lo1
-    if lo2 > lo1
-      let bot = lo2
-    end
-    let w1 = hi1 - lo1
-    let w2 = hi2 - lo2
-    let wn = w1
-    if w2 < w1
-      let wn = w2
-    end
-    let ov = 100*(top - bot)/wn
-    if ov < ovmin
-      let ovmin = ov
-    end
-    let code = code + 1
-  end
-  echo "f_lo_ghz = $&flo"
-  echo "f_hi_ghz = $&fhi"
-  echo "overlap_min_pct = $&ovmin"
+  echo "ERROR: $&bad sweep points gave no frequency (written as 0 GHz in osc_tuning.dat)"
 end
 let amin = amp[0]
 let cmin = cmv[0]

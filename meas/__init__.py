@@ -11,6 +11,7 @@ figure, on missing, short or garbled input):
 - step:  settling time and overshoot after a phase step; model agreement
 - spur:  reference spur from the output spectrum and from the pump current
 - power: mean supply power over the final whole reference periods
+- osc:   tuning range, band overlap and slopes from the oscillator bench's table
 
 Only numpy is used.
 """
