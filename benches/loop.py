@@ -6,12 +6,21 @@ transistor deck: the corner's models ($SIGNOFF_HEADER), the leaf blocks as
 signoff hands them over ($SIGNOFF_NETLIST), the analog top
 analog/pll_analog.spice, and the bench benches/loop.sp, with the preset of
 that corner (band code, pump code, vtune, reference phase). It runs ngspice
-in $SIGNOFF_DIR, then measures the recorded waveforms with the project's
+in $SIGNOFF_DIR twice: a first run of 38 ns with no reference edge
+measures the delay from the divider's reset release to its second feedback
+edge (the first of its steady sequence: the first period after the release
+is short), so that the second, the closed-loop run, can place the
+reference's edges a tenth of a period after that sequence's. It then
+measures the recorded waveforms with the project's
 measurement code (meas.lock, meas.spur, meas.power) and prints the
 specification's figures (section 4) as `name = number`:
 
   locked, phase_error_ps   over the final 32 reference cycles
   spur_fft_dbc             largest reference sideband in the tank's spectrum
+  spur_dbc                 the spur formula: the pump current's harmonics
+                           (from the loop run) with KVCO at the locked
+                           tuning voltage and |Zf| at n fref (from a second
+                           deck, benches/loop_spur.sp, at the same corner)
   power_mw                 mean supply power over the same cycles
 
 It also writes lock_transient.png (vtune and phase error against time) in
@@ -50,11 +59,16 @@ if os.environ.get("LOOP_DEV_TSTOP_US"):
 TREL = 20e-9         # divider reset released once the tank has started
 
 
+def supply():
+    """The corner's supply, as signoff gives it."""
+    return float(os.environ["SIGNOFF_VDD"])
+
+
 def bits(code, width=4):
     return [(code >> k) & 1 for k in range(width)]
 
 
-def build_deck(corner, run_dir):
+def build_deck(corner, run_dir, tstop, fb_delay, name="loop_run.sp"):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     if corner not in PRESET:
@@ -65,9 +79,10 @@ def build_deck(corner, run_dir):
     b = bits(p["band"])
     c = bits(p["icp"])
     tref = 1.0 / FREF
-    # the first ref edge after the release sits a tenth of a period ahead of
-    # the first feedback edge expected from the divider (see benches/loop.sp)
-    tref0 = TREL + FB_DELAY - 0.1 * tref
+    # fb_delay: from the divider's release to its second feedback edge, the
+    # first of its steady sequence; the reference's second edge comes a
+    # tenth of a period after it (see benches/loop.sp)
+    tref0 = TREL + fb_delay + 0.1 * tref - tref
     vt0 = p["vt0"]
     preset = [
         f"* preset for corner {corner} (written by benches/loop.py)",
@@ -75,26 +90,121 @@ def build_deck(corner, run_dir):
         ".param " + " ".join(f"icp_b{k}={v}" for k, v in enumerate(c)),
         f".param vt0={vt0} trel={TREL:.6e} tref0={tref0:.6e}",
         f".csparam tstep={TSTEP:.6e}",
-        f".csparam tstop={TSTOP:.6e}",
+        f".csparam tstop={tstop:.6e}",
         # the loop filter's nodes all sit at vtune in lock; the tank starts
         # from a small imbalance
         f".ic v(vtune)={vt0} v(xpll.icp)={vt0} " + " ".join(
             f"v(xpll.xlf.{n})={vt0}" for n in LF_NODES),
         ".ic v(xpll.tp)=1.0 v(xpll.tn)=0.8",
+        # both PFD flops clear (their dynamic nodes bu, bd high)
+        f".ic v(xpll.xpfd.bu)={supply()} v(xpll.xpfd.bd)={supply()}",
     ]
     deck = "\n".join([title, f".include {header}", f".include {netlist}",
                       f".include {ROOT / 'analog' / 'pll_analog.spice'}"]
                      + preset + [rest])
-    path = Path(run_dir) / "loop_run.sp"
+    path = Path(run_dir) / name
     path.write_text(deck)
     return path
 
 
 # the loop filter's inner nodes (analog/lf.spice), preset to vt0
 LF_NODES = ["n1"]
-# time from the divider's reset release to its first rising output edge,
-# measured on this bench at typical
-FB_DELAY = 7.06e-9
+# the first run, which measures the time from the divider's reset release to
+# its second rising output edge, stops this long after the release (the
+# first edge comes within 8 ns of it, the second 7 of the divider's input
+# cycles later)
+TPRE = 18e-9
+
+
+def run_ngspice(deck, run_dir, log_name):
+    """Run one deck in the run folder; its log's text, or exit on a failure."""
+    with open(Path(run_dir) / log_name, "w") as log:
+        r = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=log,
+                           stderr=subprocess.STDOUT)
+    text = (Path(run_dir) / log_name).read_text(errors="replace")
+    if r.returncode != 0 or ngspice_errors(text):
+        sys.stderr.write(text[-3000:])
+        raise SystemExit(f"loop: ngspice failed (see {log_name} in the run folder)")
+    return text
+
+
+def measure_fb_delay(corner, run_dir):
+    """Time from the divider's reset release to the second rising mid-swing
+    edge of fb, from a short run of the same deck with no reference edge
+    (the reference's first edge is put after the run's end)."""
+    from meas.edges import crossings
+    from meas.wave import read_wrdata
+    deck = build_deck(corner, run_dir, TREL + TPRE, 2 * TPRE, "loop_pre.sp")
+    run_ngspice(deck, run_dir, "ngspice_pre.log")
+    w = read_wrdata(Path(run_dir) / "loop.txt")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    e = crossings(w.time, w["fb"], vdd / 2)
+    e = e[e > TREL]
+    if len(e) < 2:
+        raise SystemExit("loop: the divider gave fewer than two feedback edges in the first run")
+    (Path(run_dir) / "loop.txt").rename(Path(run_dir) / "loop_pre.txt")
+    return float(e[1]) - TREL
+
+
+def ngspice_errors(logtext):
+    """ngspice's error lines in a log (its messages start with 'Error' or
+    'ERROR', or hold 'error:'); the deck's title, echoed as 'Circuit: ...',
+    is not one."""
+    bad = []
+    for line in logtext.splitlines():
+        s = line.strip()
+        if s.startswith("Circuit:"):
+            continue
+        if s.lower().startswith("error") or "error:" in s.lower():
+            bad.append(s)
+    return bad
+
+
+def spur_figures(corner, run_dir, data):
+    """The spur formula's figures (the Slorq specification, section 4, loop.spur_dbc).
+
+    The pump's output current (column icp) comes from the loop run; KVCO at
+    the locked tuning voltage and |Zf| at 1, 2, 3 times fref from the second
+    deck, benches/loop_spur.sp, run at the same corner with the same blocks.
+    """
+    import numpy as np
+    from meas.spur import last_periods
+    from meas.wave import read_wrdata
+    w = read_wrdata(data)
+    t_a, t_b = last_periods(w.time, FREF, CYCLES)
+    sel = (w.time >= t_a) & (w.time <= t_b)
+    vt_lock = float(np.mean(w["vtune"][sel]))
+    p = PRESET[corner]
+    body = (ROOT / "benches" / "loop_spur.sp").read_text()
+    title, rest = body.split("\n", 1)
+    deck = "\n".join([
+        title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+        f"* preset for corner {corner} (written by benches/loop.py)",
+        ".param " + " ".join(f"band_b{k}={v}" for k, v in enumerate(bits(p["band"]))),
+        f".param vt_lock={vt_lock:.6f}", rest])
+    path = Path(run_dir) / "loop_spur_run.sp"
+    path.write_text(deck)
+    with open(Path(run_dir) / "ngspice_spur.log", "w") as log:
+        r = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, stdout=log,
+                           stderr=subprocess.STDOUT)
+    text = (Path(run_dir) / "ngspice_spur.log").read_text(errors="replace")
+    fig = {}
+    for line in text.splitlines():
+        if " = " in line and line.split(" = ", 1)[0].strip() in (
+                "kvco_lock_hz_v", "zf1_ohm", "zf2_ohm", "zf3_ohm"):
+            k, v = line.split(" = ", 1)
+            fig[k.strip()] = float(v)
+    if r.returncode != 0 or len(fig) != 4 or ngspice_errors(text):
+        sys.stderr.write(text[-3000:])
+        raise SystemExit("loop: the oscillator-gain and filter-impedance deck failed "
+                         "(see ngspice_spur.log in the run folder)")
+    out = figures_from(["meas.spur", "formula", str(data), "--fref-hz", str(FREF),
+                        "--periods", str(CYCLES), "--zf-ohm", str(fig["zf1_ohm"]),
+                        str(fig["zf2_ohm"]), str(fig["zf3_ohm"]),
+                        "--kvco-hz-v", str(fig["kvco_lock_hz_v"])], run_dir)
+    out.update(fig)
+    out["vt_lock_v"] = vt_lock
+    return out
 
 
 def figures_from(cmd, run_dir):
@@ -140,31 +250,45 @@ def main():
     run_dir = os.environ.get("SIGNOFF_DIR")
     if not corner or not run_dir:
         raise SystemExit("loop: SIGNOFF_CORNER and SIGNOFF_DIR must be set (run through signoff)")
-    deck = build_deck(corner, run_dir)
+    if corner not in PRESET:
+        raise SystemExit(f"loop: no preset for corner {corner}")
     t0 = time.time()
-    with open(Path(run_dir) / "ngspice.log", "w") as log:
-        r = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=log,
-                           stderr=subprocess.STDOUT)
+    fb_delay = measure_fb_delay(corner, run_dir)
+    deck = build_deck(corner, run_dir, TSTOP, fb_delay)
+    run_ngspice(deck, run_dir, "ngspice.log")
     wall = time.time() - t0
-    logtext = (Path(run_dir) / "ngspice.log").read_text(errors="replace")
     data = Path(run_dir) / "loop.txt"
-    if r.returncode != 0 or not data.exists() or "rror" in logtext.replace("errors=", ""):
-        sys.stderr.write(logtext[-3000:])
-        raise SystemExit("loop: ngspice failed (see ngspice.log in the run folder)")
+    if not data.exists():
+        raise SystemExit("loop: ngspice wrote no loop.txt")
+    for line in measure(corner, run_dir, data):
+        print(line)
+    print(f"fb_delay_ns = {fb_delay * 1e9:.3f}")
+    print(f"sim_time_us = {TSTOP * 1e6:.3f}")
+    # wall time is not a figure (it depends on the machine): standard error
+    sys.stderr.write(f"loop: wall time of the closed-loop run {wall:.0f} s\n")
+
+
+def measure(corner, run_dir, data):
+    """The figures of a finished loop run (its record `data`), as lines."""
     lock = figures_from(["meas.lock", str(data), "--n", str(N), "--cycles", str(CYCLES)], run_dir)
     fft = figures_from(["meas.spur", "fft", str(data), "--fref-hz", str(FREF), "--n", str(N),
                         "--periods", str(CYCLES)], run_dir)
     pwr = figures_from(["meas.power", str(data), "--vdd", os.environ["SIGNOFF_VDD"],
-                        "--fref-hz", str(FREF), "--periods", str(CYCLES)], run_dir)
+                        "--periods", str(CYCLES)], run_dir)
+    spur = spur_figures(corner, run_dir, data)
     plot(run_dir, data)
-    print(f"locked = {int(lock['locked'])}")
-    print(f"phase_error_ps = {lock['phase_error_ps']:.3f}")
-    print(f"pe_pp_ps = {lock['pe_pp_ps']:.3f}")
-    print(f"fosc_err_ppm = {lock['fosc_err_ppm']:.3f}")
-    print(f"spur_fft_dbc = {fft['spur_fft_dbc']:.2f}")
-    print(f"power_mw = {pwr['power_mw']:.3f}")
-    print(f"sim_time_us = {TSTOP * 1e6:.3f}")
-    print(f"wall_time_s = {wall:.0f}")
+    lines = [f"locked = {int(lock['locked'])}",
+             f"phase_error_ps = {lock['phase_error_ps']:.3f}",
+             f"pe_pp_ps = {lock['pe_pp_ps']:.3f}",
+             f"fosc_err_ppm = {lock['fosc_err_ppm']:.3f}",
+             f"spur_fft_dbc = {fft['spur_fft_dbc']:.2f}",
+             f"spur_dbc = {spur['spur_dbc']:.2f}"]
+    lines += [f"spur_k{k}_dbc = {spur[f'spur_k{k}_dbc']:.2f}" for k in (1, 2, 3)]
+    lines += [f"vt_lock_v = {spur['vt_lock_v']:.4f}",
+              f"kvco_lock_mhz_v = {spur['kvco_lock_hz_v'] / 1e6:.2f}"]
+    lines += [f"zf{k}_ohm = {spur[f'zf{k}_ohm']:.2f}" for k in (1, 2, 3)]
+    lines += [f"power_mw = {pwr['power_mw']:.3f}"]
+    return lines
 
 
 if __name__ == "__main__":

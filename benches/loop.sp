@@ -7,9 +7,26 @@ Slorq closed loop on transistors: lock from a preset band and vtune with a phase
 * resistors, the phase buffers' spine loads, and the run.
 *
 * Reference: 125 MHz, 100 ps edges, through 200 ohm (an on-chip reference
-* buffer's output impedance). Its first rising edge is placed a tenth of a
-* reference period (0.8 ns) ahead of the first feedback edge that follows the
-* divider's reset release, so the loop starts with that phase error.
+* buffer's output impedance). The divider's first period after its reset is
+* released can be short (7 of its 1.0 GHz input cycles instead of 8, by the
+* CML dividers' phase at the release; docs/failures/loop-divider-first-
+* period.md), so the phase error is set on its steady sequence: loop.py
+* measures the release-to-second-edge delay in a short first run of this
+* same deck at the same corner, and puts the reference's second edge a
+* tenth of a reference period (0.8 ns) after that feedback edge. The
+* feedback leads, and the loop starts from that phase error with the
+* oscillator at its preset frequency. The first pair of edges, one period
+* earlier, sees a phase error of 7.2 ns less the first period: +0.2 ns
+* (a UP pulse) for a short period, -0.8 ns for a full one.
+* The pump is enabled from the start: after its enable rises it needs about
+* 50 to 100 ns to bias (its gate lines share their charge with the 20 uA
+* reference diode), so gating it here would start the loop from a pump that
+* is not yet a pump (docs/failures/loop-pump-enable-bias.md). Instead the
+* PFD's two dynamic state nodes (bu, bd: high means that flop is clear) are
+* preset clear by loop.py, as vtune is preset; with ref and fb low at the
+* operating point they are otherwise undefined, and one flop set at the
+* start drove the pump for the whole first 26 ns
+* (docs/failures/loop-pfd-initial-state.md).
 * No logic acts in this run: the band code and the pump code are levels.
 
 .param fref=125e6
@@ -70,11 +87,19 @@ c_in_fb fb 0 5f
 
 .control
 set num_threads=1
+* Saved: the PFD's inputs, the tank, vtune, the supply current, lock_smp,
+* and the currents of the elements at the loop filter's input node (its C2,
+* the head of R1 and of R3 with their end parasitics, the icp wire): their
+* sum is the pump's output current, icp, for the spur formula.
+save v(ref) v(fb) v(xpll.tp) v(xpll.tn) v(vtune) i(vdd) v(lock_smp)
+save @c.xpll.xlf.xc2.c1[i] @r.xpll.xlf.xr1.x0.rhead[i] @c.xpll.xlf.xr1.x0.xc0.c0[i]
+save @r.xpll.xlf.xr3.x0.rhead[i] @c.xpll.xlf.xr3.x0.xc0.c0[i] @c.xpll.c_wire_icp[i]
 tran $&tstep $&tstop 0 $&tstep
 let osc = v(xpll.tp) - v(xpll.tn)
 let isup = i(vdd)
+let icp = @c.xpll.xlf.xc2.c1[i] + @r.xpll.xlf.xr1.x0.rhead[i] + @c.xpll.xlf.xr1.x0.xc0.c0[i] + @r.xpll.xlf.xr3.x0.rhead[i] + @c.xpll.xlf.xr3.x0.xc0.c0[i] + @c.xpll.c_wire_icp[i]
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(ref) v(fb) osc v(vtune) isup v(lock_smp)
+wrdata loop.txt v(ref) v(fb) osc v(vtune) isup v(lock_smp) icp
 .endc
 .end

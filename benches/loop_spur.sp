@@ -1,0 +1,139 @@
+Slorq loop bench, second deck: oscillator gain and loop-filter impedance at the locked tuning voltage
+* benches/loop.py completes and runs this deck after the closed-loop run, at
+* the same corner: it puts the corner's models, the leaf blocks (signoff's
+* netlist) and the parameters band_b0..band_b3 (the preset band code) and
+* vt_lock (the mean tuning voltage over the loop run's final 32 reference
+* cycles) after this title line. The figures it gives are the two factors of
+* the specification's spur formula (section 4, loop.spur_dbc) that the loop
+* run itself does not hold: KVCO in Hz/V at the locked tuning voltage and
+* |Zf| at 1, 2 and 3 times the reference.
+*
+* Circuit: the oscillator with its coil and its real tank load (the first
+* div2_cml and the tank wires' 7.5 fF, as in benches/osc.sp), biased from the
+* bias block as in the loop; the loop filter's output on vtune, its input
+* driven by a current source (0 A in the transient, 1 A AC); vtune driven
+* from a source at the tuning voltage through rt.
+* KVCO: two transients, vtune at vt_lock - 50 mV and vt_lock + 50 mV (rt =
+* 100 ohm), each from a 2 mV tank imbalance, trap with a fixed 4 ps step
+* (62 steps a 4.0 GHz cycle) to 16 ns; the frequency is the mean over 40
+* cycles of v(tp) - v(tn) from the first rising zero crossing after 5 ns.
+* KVCO = (f+ - f-) / 100 mV. (The trap rule's phase error at 62 steps a
+* cycle lowers both frequencies alike, by about 0.09%; it cancels in the
+* difference.)
+* Zf: rt raised to 1 Gohm (so that the source only sets the operating point;
+* at 125 MHz it is 6 decades above |Zf|), operating point, then AC at 125,
+* 250 and 375 MHz: |Zf| = |v(vtune)| / 1 A, the filter loaded by the
+* oscillator's tuning input (varactors at that operating point) and the
+* vtune wire (30 fF, 200 um, as in analog/pll_analog.spice).
+* Every measure is preset to an invalid value and checked; the deck exits
+* with status 1, printing no figure, when one did not run.
+* Prints: kvco_lock_hz_v, f_minus_ghz, f_plus_ghz, zf1_ohm, zf2_ohm, zf3_ohm.
+
+.param dvt=0.05
+.csparam vlo={vt_lock-dvt}
+.csparam vhi={vt_lock+dvt}
+.csparam dvt={dvt}
+.csparam vtl={vt_lock}
+
+Vdd vdd 0 {vdd}
+Ven ens 0 {vdd}
+Renb ens en_bias 1k
+Renv ens en_vco 1k
+xbias en_bias ib_cp ib_vco ib_cml ib_div ib_bi ib_bq ib_bib ib_bqb ib_bfb vdd 0 bias
+* the bias outputs that this deck does not use go to diode loads (each
+* mirror output then sits near the voltage its block would give it)
+Xdcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xddiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbi ib_bi ib_bi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbq ib_bq ib_bq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbib ib_bib ib_bib 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbqb ib_bqb ib_bqb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbfb ib_bfb ib_bfb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+Vb0 b0s 0 {vdd*band_b0}
+Vb1 b1s 0 {vdd*band_b1}
+Vb2 b2s 0 {vdd*band_b2}
+Vb3 b3s 0 {vdd*band_b3}
+Rb0 b0s band0 1k
+Rb1 b1s band1 1k
+Rb2 b2s band2 1k
+Rb3 b3s band3 1k
+
+Vt vts 0 {vt_lock}
+rt vts vtune 100
+Iin 0 lfin dc 0 ac 1
+xlf lfin vtune 0 lf
+c_wire_vtune vtune 0 30f
+
+xvco tp tn vtune band0 band1 band2 band3 en_vco ib_vco vdd 0 vco
+xcoil tp tn 0 coil
+xdiv tp tn ip in qp qn ib_cml vdd 0 div2_cml
+c_wire_tp tp 0 7.5f
+c_wire_tn tn 0 7.5f
+
+.ic v(tp)=0.901 v(tn)=0.899
+
+.control
+set num_threads=1
+option method=trap
+set respl = $curplot
+let fpm = vector(2)*0
+let k = 0
+while k < 2
+  if k = 0
+    alter Vt dc = $&vlo
+  else
+    alter Vt dc = $&vhi
+  end
+  tran 4p 16n 0 4p
+  set tpl = $curplot
+  let vd = v(tp) - v(tn)
+  let ta = -1
+  let tb = -1
+  meas tran ta when vd=0 rise=1 td=5n >> spur_meas.log
+  meas tran tb when vd=0 rise=41 td=5n >> spur_meas.log
+  let fcur = 0
+  if ta > 0
+    if tb > ta
+      let fcur = 40/(tb - ta)
+    end
+  end
+  set fs = "$&fcur"
+  setplot $respl
+  let fpm[k] = $fs
+  destroy $tpl
+  setplot $respl
+  let k = k + 1
+end
+if fpm[0] <= 0
+  echo "loop_spur: no oscillation at vt_lock - dvt"
+  quit 1
+end
+if fpm[1] <= 0
+  echo "loop_spur: no oscillation at vt_lock + dvt"
+  quit 1
+end
+let kvco = (fpm[1] - fpm[0])/(2*dvt)
+let fm = fpm[0]/1e9
+let fp = fpm[1]/1e9
+
+alter Vt dc = $&vtl
+alter rt 1e9
+ac lin 3 125e6 375e6
+let zf = mag(v(vtune))
+let z1 = zf[0]
+let z2 = zf[1]
+let z3 = zf[2]
+if z1 <= 0
+  echo "loop_spur: the AC analysis gave no impedance"
+  quit 1
+end
+echo "kvco_lock_hz_v = $&kvco"
+echo "f_minus_ghz = $&fm"
+echo "f_plus_ghz = $&fp"
+echo "zf1_ohm = $&z1"
+echo "zf2_ohm = $&z2"
+echo "zf3_ohm = $&z3"
+quit 0
+.endc
+.end

@@ -1,0 +1,314 @@
+PFD bench: reset pulse, UP/DN transfer and dead zone, UP/DN match, pump charge, fmax
+* pfd (analog/pfd.spice) driven by a reference and a feedback clock, each a
+* pulse source with 100 ps edges through 200 ohm and the wire estimate of its
+* net (30 fF, 200 um, as in pll_analog). Loads: the charge pump
+* (analog/cp.spice) on up, upb, dn, dnb, enabled, code 8 (icp3 high), 20 uA
+* into its iref, its out held at 0.9 V by a source (whose current is the
+* pump's output current); the wire estimate of each switch line (7.5 fF,
+* 50 um); updn into the retiming flop (analog/retime.spice) clocked by the
+* reference, whose q drives 5 fF (estimated input of the logic's
+* synchroniser, not built at transistor level).
+*
+* Runs (trap, one run a point, each point set by altering the feedback
+* source; max step 2 ps for |e| <= 10 ps, 5 ps elsewhere and for fmax.
+* Against a max step of 1 ps, 5 ps moved out(0) by 0.005 ps and the UP and
+* DN widths by 0.14 ps (typical), but the pump charge q near e = 0 by up to
+* 0.37 fC (fast); 2 ps moved that charge by at most 0.024 fC (fast, e = -2,
+* -1, 0 ps)):
+*  - transfer at 125 MHz: fb delayed by e against ref, e = -1000, -500,
+*    -200, -100, -50, -10, -5, -2, 0, 2, 5, 10, 50, 100, 200, 500, 1000 ps
+*    (e > 0: ref ahead, UP wider).
+*    out(e) = integral of (v(up) - v(dn)) / vdd, in ps, from 7.6 to 10.9 ns,
+*    around the second reference edge (9.1 ns; the first, at 1.1 ns, sets
+*    the flops' state); up and dn are low elsewhere in that span.
+*    q(e) = charge into the pump's output (the current of the 0.9 V source)
+*    over the same span, in fC.
+*  - in lock (e = 0), the same run: UP and DN widths at vdd/2, UP/DN edge
+*    skew, and the skew of each complementary pair (up rising at vdd/2
+*    against upb falling at vdd/2, and the other edge).
+*  - fmax: at 500, 1000, 1500, 2000 MHz, e = +200 and -200 ps, out over
+*    the third period; a frequency passes when out(+200) - out(-200) is
+*    within 10% of 400 ps.
+* Figures:
+*  reset_pulse_ps   the shorter of the UP and DN pulse widths at e = 0
+*  up_pulse_ps, dn_pulse_ps   each width at e = 0
+*  up_dn_width_diff_ps   |UP width - DN width| at e = 0
+*  up_dn_skew_ps    worst of |t(up rise) - t(dn rise)|, |t(up fall) - t(dn fall)| at e = 0
+*  up_upb_skew_ps, dn_dnb_skew_ps   worst crossing misalignment of each pair
+*  offset_abs_ps    |out(0)|
+*  dead_zone_ps     the largest |e| swept whose out(e) - out(0) misses e by
+*                   more than 10% of e; 0 when every point, down to 2 ps,
+*                   meets it
+*  monotonic        1 when out(e) and q(e) both rise at every step of the
+*                   sweep, else 0
+*  slope_zero       (out(2) - out(-2)) / 4 ps: the transfer's slope at zero
+*  gain_err_small_pct  worst |slope - 1| x 100 between successive points of
+*                   e = -10 -5 -2 0 2 5 10 ps
+*  gain_err_pct     worst |slope - 1| x 100 between successive points of
+*                   e = -500 -200 -100 -50 0 50 100 200 500 ps
+*  cp_q0_abs_fc     |q(0)|: the pump's net charge a cycle in lock
+*  cp_slope_zero_ua    (q(2) - q(-2)) / 4 ps, in uA (the pump current that
+*                   the phase error sees at zero)
+*  cp_slope_far_ua     (q(500) - q(-500)) / 1000 ps, in uA
+*  cp_slope_ratio   cp_slope_zero_ua / cp_slope_far_ua (1 without dead zone
+*                   in the pump's charge)
+*  cp_gain_err_small_pct  worst |slope of q / cp_slope_far_ua - 1| x 100
+*                   between successive points of e = -10 -5 -2 0 2 5 10 ps
+*  fmax_mhz         highest frequency of the list that passes, with every
+*                   lower one passing (125 MHz from the transfer run)
+* Any measure that does not run stops the deck before printing figures.
+
+.param per=8n ed=0 t0=1.1n
+
+Vdd vdd 0 {vdd}
+Vr rs 0 pulse(0 {vdd} {t0} 100p 100p {per/2-100p} {per})
+Rr rs ref 200
+c_wire_ref ref 0 30f          $ 200 um: reference input to pfd and retime
+Vf fs 0 pulse(0 {vdd} {t0+ed} 100p 100p {per/2-100p} {per})
+Rf fs fb 200
+c_wire_fb fb 0 30f            $ 200 um: div8_tspc to pfd
+
+Xdut ref fb up upb dn dnb updn vdd 0 pfd
+
+c_wire_up up 0 7.5f           $ 50 um: pfd to cp, each switch line
+c_wire_upb upb 0 7.5f         $ 50 um
+c_wire_dn dn 0 7.5f           $ 50 um
+c_wire_dnb dnb 0 7.5f         $ 50 um
+Xcp up upb dn dnb 0 0 0 vdd 0 iref out vdd vdd 0 cp
+Iref vdd iref 20u
+Vout out 0 0.9
+
+Xrt updn ref lock_smp vdd 0 retime
+Clsmp lock_smp 0 5f
+
+.option method=trap
+.control
+set num_threads=1
+set fail = 0
+op
+setplot const
+let vs = op1.v(vdd)
+let hv = vs / 2
+let pwr = 4e-9 - 100e-12
+destroy op1
+compose eps values (-1000) (-500) (-200) (-100) (-50) (-10) (-5) (-2) 0 2 5 10 50 100 200 500 1000
+compose tms values 5 5 5 5 5 2 2 2 2 2 2 2 5 5 5 5 5
+let outs = eps * 0
+let qs = eps * 0
+let wid = vector(8)
+* --- transfer sweep at 125 MHz: measured around the second ref edge (9.1 ns) ---
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let tdv = 1.1e-9 + const.eps[$k] * 1e-12
+  let tmv = const.tms[$k] * 1e-12
+  alter @vf[pulse] = [ 0 $&const.vs $&tdv 100p 100p $&const.pwr 8n ]
+  tran 1p 10.9n 0 $&tmv
+  let iu = -1e30
+  let id = -1e30
+  let qo = -1e30
+  meas tran iu integ v(up) from=7.6n to=10.9n >> meas.log
+  meas tran id integ v(dn) from=7.6n to=10.9n >> meas.log
+  meas tran qo integ i(vout) from=7.6n to=10.9n >> meas.log
+  if iu = -1e30 | id = -1e30 | qo = -1e30
+    set fail = 1
+  end
+  let const.outs[$k] = (iu - id) / const.vs * 1e12
+  let const.qs[$k] = qo * 1e15
+  if $k = 8
+    let t1 = -1e30
+    let t2 = -1e30
+    let t3 = -1e30
+    let t4 = -1e30
+    let t5 = -1e30
+    let t6 = -1e30
+    let t7 = -1e30
+    let t8 = -1e30
+    meas tran t1 when v(up)=$&const.hv rise=1 from=7.6n >> meas.log
+    meas tran t2 when v(up)=$&const.hv fall=1 from=7.6n >> meas.log
+    meas tran t3 when v(dn)=$&const.hv rise=1 from=7.6n >> meas.log
+    meas tran t4 when v(dn)=$&const.hv fall=1 from=7.6n >> meas.log
+    meas tran t5 when v(upb)=$&const.hv fall=1 from=7.6n >> meas.log
+    meas tran t6 when v(upb)=$&const.hv rise=1 from=7.6n >> meas.log
+    meas tran t7 when v(dnb)=$&const.hv fall=1 from=7.6n >> meas.log
+    meas tran t8 when v(dnb)=$&const.hv rise=1 from=7.6n >> meas.log
+    if t1 = -1e30 | t2 = -1e30 | t3 = -1e30 | t4 = -1e30
+      set fail = 1
+    end
+    if t5 = -1e30 | t6 = -1e30 | t7 = -1e30 | t8 = -1e30
+      set fail = 1
+    end
+    let const.wid[0] = (t2 - t1) * 1e12
+    let const.wid[1] = (t4 - t3) * 1e12
+    let const.wid[2] = abs(t3 - t1) * 1e12
+    let const.wid[3] = abs(t4 - t2) * 1e12
+    let const.wid[4] = abs(t5 - t1) * 1e12
+    let const.wid[5] = abs(t6 - t2) * 1e12
+    let const.wid[6] = abs(t7 - t3) * 1e12
+    let const.wid[7] = abs(t8 - t4) * 1e12
+    wrdata lock_waves.txt v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(updn) v(xdut.rst)
+  end
+  setplot const
+  destroy all
+end
+* --- fmax: +-200 ps at each frequency, measured over the third period ---
+setplot const
+compose fl values 500 1000 1500 2000
+let fout = fl * 0
+foreach k 0 1 2 3
+  let pv = 1 / (const.fl[$k] * 1e6)
+  let pw = pv / 2 - 100e-12
+  let tav = 1.1e-9 + 1.5 * pv
+  let tbv = tav + pv
+  let tsv = tbv + 0.1e-9
+  alter @vr[pulse] = [ 0 $&const.vs 1.1n 100p 100p $&pw $&pv ]
+  foreach sg 1 -1
+    let tdv = 1.1e-9 + $sg * 200e-12
+    alter @vf[pulse] = [ 0 $&const.vs $&tdv 100p 100p $&const.pw $&const.pv ]
+    tran 1p $&const.tsv 0 5p
+    let iu = -1e30
+    let id = -1e30
+    meas tran iu integ v(up) from=$&const.tav to=$&const.tbv >> meas.log
+    meas tran id integ v(dn) from=$&const.tav to=$&const.tbv >> meas.log
+    if iu = -1e30 | id = -1e30
+      set fail = 1
+    end
+    let const.fout[$k] = const.fout[$k] + $sg * (iu - id) / const.vs * 1e12
+    setplot const
+    destroy all
+  end
+end
+setplot const
+if $fail = 1
+  echo pfd bench: a measure did not run, no figures printed
+  quit 1
+end
+* --- figures ---
+let out0 = outs[8]
+echo transfer: e_ps out_ps q_fc
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let ek = eps[$k]
+  let ok = outs[$k]
+  let qk = qs[$k]
+  echo transfer: $&ek $&ok $&qk
+end
+* dead zone: largest |e| whose out(e) - out(0) misses e by more than 10%
+let dz = 0
+foreach k 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15 16
+  let ek = eps[$k]
+  let dev = abs(outs[$k] - out0 - ek)
+  if dev > 0.1 * abs(ek)
+    if abs(ek) > dz
+      let dz = abs(ek)
+    end
+  end
+end
+* monotonic: out and q rise at every step
+let mono = 1
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let km = $k - 1
+  if outs[$k] <= outs[km] | qs[$k] <= qs[km]
+    let mono = 0
+  end
+end
+* slopes near zero: successive points of -10 -5 -2 0 2 5 10
+let gerrs = 0
+let gp = 5
+foreach k 6 7 8 9 10 11
+  let sl = (outs[$k] - outs[gp]) / (eps[$k] - eps[gp])
+  if abs(sl - 1) > gerrs
+    let gerrs = abs(sl - 1)
+  end
+  let gp = $k
+end
+let gerrs = gerrs * 100
+let slz = (outs[9] - outs[7]) / 4
+* gain: slopes between successive points of -500 -200 -100 -50 0 50 100 200 500
+let gerr = 0
+let gp = 1
+foreach k 2 3 4 8 12 13 14 15
+  let sl = (outs[$k] - outs[gp]) / (eps[$k] - eps[gp])
+  if abs(sl - 1) > gerr
+    let gerr = abs(sl - 1)
+  end
+  let gp = $k
+end
+let gerr = gerr * 100
+* pump charge: net charge in lock, slope at zero and far from it (fC/ps = 1000 uA)
+let cq0 = abs(qs[8])
+let csz = (qs[9] - qs[7]) / 4 * 1000
+let csf = (qs[15] - qs[1]) / 1000 * 1000
+if csf <= 0
+  echo pfd bench: the pump charge does not rise with the phase error, no figures printed
+  quit 1
+end
+let csr = csz / csf
+let cgerr = 0
+let gp = 5
+foreach k 6 7 8 9 10 11
+  let sl = (qs[$k] - qs[gp]) / (eps[$k] - eps[gp]) * 1000 / csf
+  if abs(sl - 1) > cgerr
+    let cgerr = abs(sl - 1)
+  end
+  let gp = $k
+end
+let cgerr = cgerr * 100
+* fmax: 125 MHz from the transfer points +-200, then the list
+let fm = 0
+let go = 1
+if abs(outs[14] - outs[2] - 400) <= 40
+  let fm = 125
+else
+  let go = 0
+end
+foreach k 0 1 2 3
+  let fk = fl[$k]
+  let dk = fout[$k]
+  echo fmax: f_mhz $&fk out_diff_ps $&dk
+  if go = 1
+    if abs(dk - 400) <= 40
+      let fm = fk
+    else
+      let go = 0
+    end
+  end
+end
+let rp = wid[0]
+if wid[1] < rp
+  let rp = wid[1]
+end
+let wdf = abs(wid[0] - wid[1])
+let sk = wid[2]
+if wid[3] > sk
+  let sk = wid[3]
+end
+let su = wid[4]
+if wid[5] > su
+  let su = wid[5]
+end
+let sd = wid[6]
+if wid[7] > sd
+  let sd = wid[7]
+end
+let offa = abs(out0)
+let wu = wid[0]
+let wd = wid[1]
+echo "reset_pulse_ps = $&rp"
+echo "up_pulse_ps = $&wu"
+echo "dn_pulse_ps = $&wd"
+echo "up_dn_width_diff_ps = $&wdf"
+echo "up_dn_skew_ps = $&sk"
+echo "up_upb_skew_ps = $&su"
+echo "dn_dnb_skew_ps = $&sd"
+echo "offset_abs_ps = $&offa"
+echo "dead_zone_ps = $&dz"
+echo "monotonic = $&mono"
+echo "slope_zero = $&slz"
+echo "gain_err_small_pct = $&gerrs"
+echo "gain_err_pct = $&gerr"
+echo "cp_q0_abs_fc = $&cq0"
+echo "cp_slope_zero_ua = $&csz"
+echo "cp_slope_far_ua = $&csf"
+echo "cp_slope_ratio = $&csr"
+echo "cp_gain_err_small_pct = $&cgerr"
+echo "fmax_mhz = $&fm"
+.endc
+.end

@@ -1,0 +1,52 @@
+"""Tests of docs/results.py, the README's table of results (made from a run)."""
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("results", ROOT / "docs" / "results.py")
+results = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results)
+
+MAXROW = {"name": "p", "figure": "loop.power_mw", "max": 40.0, "unit": "mW"}
+MINROW = {"name": "f", "figure": "osc.f_hi_ghz", "min": 4.096, "unit": "GHz"}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_against_max_is_highest_in_both_orders(order):
+    vals = [("typical", 30.0, "mW", "schematic"), ("slow", 41.0, "mW", "schematic")][::order]
+    assert results.worst(MAXROW, vals)[:2] == ("slow", 41.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_against_min_is_lowest_in_both_orders(order):
+    vals = [("fast", 4.49, "GHz", "schematic"), ("slow", 4.13, "GHz", "schematic")][::order]
+    assert results.worst(MINROW, vals)[:2] == ("slow", 4.13)
+
+
+def test_unmeasured_row_has_no_worst():
+    assert results.worst(MAXROW, [("slow", None, "mW", "")]) is None
+
+
+def test_met_and_missed():
+    assert results.met(MAXROW, 40.0) and not results.met(MAXROW, 40.01)
+    assert results.met(MINROW, 4.096) and not results.met(MINROW, 4.095)
+
+
+def test_values_file_without_its_columns_fails(tmp_path):
+    f = tmp_path / "values.csv"
+    f.write_text("name,value\npower,30\n")
+    with pytest.raises(SystemExit):
+        results.read_values(f)
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        results.read_values(tmp_path / "absent.csv")
+
+
+def test_pending_keys_are_read_by_row(tmp_path):
+    f = tmp_path / "pending"
+    f.write_text("# comment\nslorq:spec:power  not run yet\nlogic  not built\n")
+    assert results.pending_rows(f) == {"power": "not run yet"}
