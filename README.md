@@ -28,7 +28,8 @@ its limits are in `signoff/slorq.limits.toml` (locked).
 
 ## Results
 
-RESULTS_TABLE
+<!-- results: begin -->
+<!-- results: end -->
 
 ## Set-up and use
 
