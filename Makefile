@@ -15,7 +15,7 @@ setup:
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 loop: setup
-	signoff sim signoff/slorq.toml loop --corner typical
+	signoff sim signoff/slorq.toml loop --corner typical --out build/sim/loop-typical
 
 ## test: what CI runs: the measurement and model tests, then signoff run on each configuration
 test: setup unit signoff
@@ -28,12 +28,12 @@ signoff:
 
 ## sim: one bench at one corner through signoff (make sim BENCH=osc CORNER=typical)
 sim:
-	signoff sim signoff/slorq.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/slorq.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
 
-## plots: copy the plots of the last typical runs into docs/img (generated files)
+## plots: the datasheet's plots from the last whole run (make test) at typical, into docs/img
 plots:
-	cp build/signoff/slorq.sim.loop/spec/loop/typical/lock_transient.png docs/img/lock_typical.png
-	$(PY) benches/osc_plot.py build/signoff/slorq.sim.osc/spec/osc/typical docs/img/osc_tuning.png
+	cp build/signoff/slorq/spec/loop/typical/lock_transient.png docs/img/lock_typical.png
+	$(PY) benches/osc_plot.py build/signoff/slorq/spec/osc/typical docs/img/osc_tuning.png
 
 ## help: this list
 help:
