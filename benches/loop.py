@@ -231,8 +231,16 @@ def plot(run_dir, data_path):
     d = read_wrdata(data_path)
     t = d["time"]
     te, pe = phase_error_series(t, d["ref"], d["fb"])
+    # vtune carries the tank's 4 GHz through the varactors: drawn faint, with
+    # its mean over each reference period (between successive ref edges)
+    import numpy as np
+    from meas.lock import ref_edges
+    re = ref_edges(t, d["ref"])
+    tm = 0.5 * (re[:-1] + re[1:])
+    vm = [np.mean(d["vtune"][(t >= a) & (t < b)]) for a, b in zip(re[:-1], re[1:])]
     fig, ax = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    ax[0].plot(t * 1e6, d["vtune"], lw=0.8)
+    ax[0].plot(t * 1e6, d["vtune"], lw=0.3, color="0.75")
+    ax[0].plot(tm * 1e6, vm, lw=1.0)
     ax[0].set_ylabel("vtune (V)")
     ax[1].plot(te * 1e6, pe * 1e12, ".-", ms=2, lw=0.6)
     ax[1].set_ylabel("phase error (ps)")

@@ -1,0 +1,21 @@
+# loop bench: the closed-loop run takes longer than 15 minutes on one core
+
+- Aim: the loop at one corner on one core in under 15 minutes, bounded by
+  its fixed stop time and step.
+- Seen: the typical run (1.6 us of simulated time at a fixed 4.8 ps step,
+  333,000 time points, about 480 BSIM4 devices) took 4061 s of wall time
+  (68 minutes), with a second copy of the same run and other benches on
+  the machine at the same time; short development runs on a quieter
+  machine gave about 6.7 ms a time point, 37 minutes for the whole run.
+- Cause: the step is set by the tank (52 points a 4.0 GHz cycle, the
+  specification's at least 50 a cycle), and the stop time by the loop's
+  settling from a tenth of a period (about 1.2 us to stay within 2 % of
+  the step, plus the final 32 reference cycles that the figures read).
+- Attempt 1 (kept): trap with reltol 1e-3, abstol 100 pA, vntol 10 uV and
+  device bypass (1.6 times less load time, the same accepted points);
+  only the nets that the figures read are saved.
+- Not tried yet: a shorter stop time once the loop settles faster (a
+  wider bandwidth within the 1.5 to 4 MHz rows), or a slower reference
+  edge so that the PFD and dividers need fewer Newton iterations.
+- Bench: benches/loop.py through `signoff sim signoff/slorq.toml loop
+  --corner typical`.
