@@ -50,3 +50,17 @@ def test_pending_keys_are_read_by_row(tmp_path):
     f = tmp_path / "pending"
     f.write_text("# comment\nslorq:spec:power  not run yet\nlogic  not built\n")
     assert results.pending_rows(f) == {"power": "not run yet"}
+
+
+def test_bench_figures_reads_whole_figure_lines_only(tmp_path):
+    d = tmp_path / "cp" / "slow"
+    d.mkdir(parents=True)
+    (d / "run.log").write_text("Doing analysis at TEMP = 85.0 and TNOM = 27.0\n"
+                               "i_up_ua = 1.99e+02\nnote = none\ni_dn_ua = 200.17\n")
+    figs = results.bench_figures(tmp_path)
+    assert figs == {"cp": {"slow": {"i_up_ua": 199.0, "i_dn_ua": 200.17}}}
+
+
+def test_bench_figures_of_an_empty_run_are_empty(tmp_path):
+    (tmp_path / "cp" / "typical").mkdir(parents=True)
+    assert results.bench_figures(tmp_path) == {}
