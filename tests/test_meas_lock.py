@@ -1,8 +1,6 @@
 """Tests of meas.lock on synthetic reference, feedback and oscillator waveforms."""
 
 import pathlib
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -14,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from meas.lock import lock_figures, phase_error_series  # noqa: E402
 from meas.wave import MeasureError, write_wrdata  # noqa: E402
 
-FIGURE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*[-+0-9.]")
+from climeas import FIGURE, run_module  # noqa: E402
 FREF = 125e6
 TREF = 1 / FREF
 N = 32
@@ -22,14 +20,7 @@ PS = 1e-12
 
 
 def cli(*args):
-    p = subprocess.run([sys.executable, "-m"] + [str(a) for a in args], cwd=ROOT,
-                       capture_output=True, text=True, timeout=60)
-    figs = {}
-    for ln in p.stdout.splitlines():
-        if FIGURE.match(ln):
-            k, v = ln.split("=")
-            figs[k.strip()] = float(v)
-    return p.returncode, figs, p.stdout, p.stderr
+    return run_module(list(args))
 
 
 def clock(t, delay):

@@ -8,7 +8,6 @@ its range, i.e. at the sweep's least (greatest) vtune; not the least
 
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -21,20 +20,13 @@ from meas.osc import (crossings, f_hi_ghz, f_lo_ghz, kvco_mhz_v,  # noqa: E402
                       monotonic_bands, overlap_min_pct, overlaps_pct, read_tuning)
 from meas.wave import MeasureError  # noqa: E402
 
-FIGURE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*[-+0-9.]")
+from climeas import FIGURE, run_module  # noqa: E402
 VT = (0.4, 0.65, 0.9, 1.15, 1.4)
 CASE = ROOT / "tests" / "cases" / "osc" / "typical_tuning.dat"
 
 
 def cli(*args, env=None, cwd=ROOT):
-    p = subprocess.run([sys.executable, "-m", "meas.osc"] + [str(a) for a in args], cwd=cwd,
-                       capture_output=True, text=True, timeout=60, env=env)
-    figs = {}
-    for ln in p.stdout.splitlines():
-        if FIGURE.match(ln):
-            k, v = ln.split("=")
-            figs[k.strip()] = float(v)
-    return p.returncode, figs, p.stdout, p.stderr
+    return run_module(["meas.osc"] + list(args), env=env, cwd=cwd)
 
 
 def linear(steps=None, span=0.1, f0=3.61, falling=False, vt=VT):

@@ -2,8 +2,6 @@
 
 import os
 import pathlib
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -15,21 +13,14 @@ sys.path.insert(0, str(ROOT))
 from meas.quad import quad_spacing  # noqa: E402
 from meas.wave import MeasureError, write_wrdata  # noqa: E402
 
-FIGURE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*[-+0-9.]")
+from climeas import FIGURE, run_module  # noqa: E402
 T = 500e-12          # 2.0 GHz
 VDD = 1.8
 PS = 1e-12
 
 
 def cli(*args, env=None):
-    p = subprocess.run([sys.executable, "-m"] + [str(a) for a in args], cwd=ROOT,
-                       capture_output=True, text=True, timeout=60, env=env)
-    figs = {}
-    for ln in p.stdout.splitlines():
-        if FIGURE.match(ln):
-            k, v = ln.split("=")
-            figs[k.strip()] = float(v)
-    return p.returncode, figs, p.stdout, p.stderr
+    return run_module(list(args), env=env)
 
 
 def phases(offsets=(0, 0, 0, 0), order=(0, 1, 2, 3), periods=12, swing=VDD, seed=1):

@@ -2,8 +2,6 @@
 
 import math
 import pathlib
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -15,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from meas.spur import current_harmonics, spur_fft, spur_formula  # noqa: E402
 from meas.wave import MeasureError, write_wrdata  # noqa: E402
 
-FIGURE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*[-+0-9.]")
+from climeas import FIGURE, run_module  # noqa: E402
 FREF = 125e6
 TREF = 1 / FREF
 N = 32
@@ -23,14 +21,7 @@ M = 16
 
 
 def cli(*args):
-    p = subprocess.run([sys.executable, "-m"] + [str(a) for a in args], cwd=ROOT,
-                       capture_output=True, text=True, timeout=60)
-    figs = {}
-    for ln in p.stdout.splitlines():
-        if FIGURE.match(ln):
-            k, v = ln.split("=")
-            figs[k.strip()] = float(v)
-    return p.returncode, figs, p.stdout, p.stderr
+    return run_module(list(args))
 
 
 def bessel_j(n, x, terms=30):

@@ -2,8 +2,6 @@
 
 import math
 import pathlib
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -16,7 +14,7 @@ from meas.lock import phase_error_series  # noqa: E402
 from meas.step import err_pct, read_series, step_response  # noqa: E402
 from meas.wave import MeasureError, write_wrdata  # noqa: E402
 
-FIGURE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*[-+0-9.]")
+from climeas import FIGURE, run_module  # noqa: E402
 TREF = 8e-9
 S = 800e-12          # a tenth of the reference period
 T0 = 1e-6
@@ -24,14 +22,7 @@ US = 1e-6
 
 
 def cli(*args):
-    p = subprocess.run([sys.executable, "-m"] + [str(a) for a in args], cwd=ROOT,
-                       capture_output=True, text=True, timeout=60)
-    figs = {}
-    for ln in p.stdout.splitlines():
-        if FIGURE.match(ln):
-            k, v = ln.split("=")
-            figs[k.strip()] = float(v)
-    return p.returncode, figs, p.stdout, p.stderr
+    return run_module(list(args))
 
 
 def grid(t_end=T0 + 5 * US):
