@@ -1,7 +1,8 @@
 Slorq closed loop on transistors: lock from a preset band and vtune with a phase error
 * The deck that benches/loop.py completes: it puts the corner's models, the
 * leaf blocks (signoff's netlist) and analog/pll_analog.spice after this title
-* line, and sets the preset (.param lines band_code_*, vt0, and the stop time)
+* line, and sets the preset (.param lines band_b0..3, icp_b0..3, vt0, trel,
+* tref0; .csparam tstep and tstop; .ic lines)
 * for the corner it runs. Everything below is the bench: supplies, the
 * reference through a real source impedance, the control levels through
 * resistors, the phase buffers' spine loads, and the run.

@@ -264,9 +264,12 @@ start-up, and mirrors one current to each block. The loop filter is
 third-order passive, res_high_po and cap_mim_m3_1, designed from the
 oscillator's measured KVCO for a bandwidth near 2.5 MHz with b = tau2/tau3
 set for peak phase margin ("Design of a Phase Locked Loop for a Low Power
-Transceiver", chapter "Loop Filter"): the model gives 2.50 MHz and 60.8° at
-icp = 8 on band 7 (model, `python3 -m model.loop`; the model bench over every
-band and corner is not built yet).
+Transceiver", chapter "Loop Filter"). It was designed with a planning KVCO
+of 120 MHz/V (2.50 MHz and 60.8° at Icp = 200 µA; model); with the
+oscillator's measured 93.1 MHz/V at lock on band 7 the model gives 1.95 MHz
+and 60.1°, and pump code 10 would restore 2.42 MHz (model, `python3 -m
+model.loop`). The model bench over every band and corner, with the
+pump-current table, is not built yet.
 
 ## The closed loop on transistors — schematic, bench loop at typical
 
@@ -303,16 +306,12 @@ per-cycle phase error, feedback after reference positive):
 After the step the phase error overshoots to about +400 ps and settles
 within 2 % of the step in 1.07 µs; the overshoot is 51 % of the 0.8 ns step
 (`python3 -m meas.step` on the run's record, `--step-ps 800 --t0-ns 27.5`;
-schematic). The linear model of the same loop gives 0.99 µs and 18 %
-(model). The settling agrees within 8 %; the overshoot does not, and the
-comparison rows (model_agrees_settling, model_agrees_overshoot) are not
-built yet: the model takes the pump, filter and oscillator gains as fixed,
-while in this run vtune swings 0.25 V below its locked value, where band
-7's KVCO is lower (80 MHz/V from 0.65 to 0.9 V against 93 MHz/V at lock;
-osc bench at typical), and the pump's charge slope near zero phase
-error is about 219 µA against 188 µA for long pulses (pfd bench). Both are
-for the model bench to take in.
-
+schematic). The linear model with the gains measured at the same corner
+(Icp 200 µA, KVCO 93.1 MHz/V at lock, this filter with 0.3 pF on vtune)
+gives 1.073 µs and 20.3 %, bandwidth 1.95 MHz and 60.1° of margin (model).
+The settling agrees; the overshoot does not, and the cause is not found yet
+(docs/failures/loop-overshoot-against-model.md). The comparison rows
+(model_agrees_settling, model_agrees_overshoot) come with the model bench.
 
 ## Notes
 

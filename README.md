@@ -39,7 +39,11 @@ make test        # the tests: measurement and model tests, then signoff run on e
 ```
 
 Both install the Python packages that the project imports
-(`requirements.txt`) first. `.ci/run` checks the tools and calls `make test`.
+(`requirements.txt`) first. Run times on 8 cores: `make` about 40 minutes
+alone (the closed loop simulates 1.6 µs on one core; 66 minutes with other
+runs beside it), `make test` about two hours, most of it the loop at typical
+and the planted fault, which reruns that loop with UP and DN swapped (the
+aims of 15 and 30 minutes are missed; docs/failures/loop-run-time.md). `.ci/run` checks the tools and calls `make test`.
 `make sim BENCH=osc CORNER=typical` runs one bench at one corner through
 `signoff sim`; `make help` lists the rest.
 
@@ -61,6 +65,7 @@ their reasons, and a run whose only failures are pending ends SIGNOFF OPEN.
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
 | `tests/` | tests of the measurement code and the model; `tests/faults/` holds the planted faults |
 | `docs/failures/` | one note a design failure: what was seen, cause, fix |
+| `docs/results.py` | writes the table of results above and the datasheet's figure tables from a run's logs (generated sections say so) |
 | `DATASHEET.md` | every figure measured so far, tagged model, schematic or extracted layout |
 
 ## Ports of the blocks
