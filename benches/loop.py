@@ -137,8 +137,7 @@ def measure_fb_delay(corner, run_dir):
     deck = build_deck(corner, run_dir, TREL + TPRE, 2 * TPRE, "loop_pre.sp")
     run_ngspice(deck, run_dir, "ngspice_pre.log")
     w = read_wrdata(Path(run_dir) / "loop.txt")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    e = crossings(w.time, w["fb"], vdd / 2)
+    e = crossings(w.time, w["fb"], supply() / 2)
     e = e[e > TREL]
     if len(e) < 2:
         raise SystemExit("loop: the divider gave fewer than two feedback edges in the first run")
