@@ -20,8 +20,12 @@
 *   python3 -m model.loop --icp-ua 200 --kvco-mhz-v 120 --n 32 --bw-mhz 2.5
 *     --b 20 --f3-ratio 15 --c3-share 0.5 --c-load-pf 0.3):
 * - Icp = 200 uA (code 8), N = 32, fref = 125 MHz; KVCO = 120 MHz/V, the
-*   planning figure while the oscillator bench has no measured gain yet
-*   (redo with the measured KVCO: the CLI line above with --kvco-mhz-v).
+*   planning figure while the oscillator bench had no measured gain yet.
+*   With the measured gain (KVCO 93.1 MHz/V at the locked vtune of band 7,
+*   loop bench at typical) the same filter gives 1.95 MHz and 60.1 deg at
+*   200 uA, and 2.42 MHz and 60.8 deg at 250 uA (code 10) (model/loop.py
+*   with --kvco-mhz-v 93.1 and the values below): the filter stays, and
+*   the pump-current table is to set the code by band.
 * - Closed-loop -3 dB bandwidth 2.5 MHz, the geometric centre of the
 *   specification's 1.5 to 4 MHz: a KVCO spread of x/1.4 to x1.4 (85 to
 *   170 MHz/V) at Icp = 200 uA then gives 1.79 to 3.56 MHz (model), and the
