@@ -19,3 +19,12 @@
   edge so that the PFD and dividers need fewer Newton iterations.
 - Bench: benches/loop.py through `signoff sim signoff/slorq.toml loop
   --corner typical`.
+- Consequence in CI: in both clean-clone runs of `.ci/run` (commits
+  14939e1 and be100c1) the planted fault swap_up_dn, which reruns this
+  loop with UP and DN swapped, was stopped by signoff's 60-minute time-out
+  for a fault's run before its loop ended (the first with another run
+  beside it; the second alone on the machine, where the swapped loop, its
+  tuning voltage at a rail, ran slower than the locking one). The fault
+  was therefore not shown caught. Fix: `patience = 2` in
+  signoff/slorq.toml doubles every time-out; a whole run with it has not
+  been made yet.
