@@ -282,19 +282,25 @@ def measure(corner, run_dir, data):
                         "--periods", str(CYCLES)], run_dir)
     pwr = figures_from(["meas.power", str(data), "--vdd", os.environ["SIGNOFF_VDD"],
                         "--periods", str(CYCLES)], run_dir)
-    spur = spur_figures(corner, run_dir, data)
     plot(run_dir, data)
     lines = [f"locked = {int(lock['locked'])}",
              f"phase_error_ps = {lock['phase_error_ps']:.3f}",
              f"pe_pp_ps = {lock['pe_pp_ps']:.3f}",
              f"fosc_err_ppm = {lock['fosc_err_ppm']:.3f}",
              f"spur_fft_dbc = {fft['spur_fft_dbc']:.2f}",
-             f"spur_dbc = {spur['spur_dbc']:.2f}"]
+             f"power_mw = {pwr['power_mw']:.3f}"]
+    if not lock["locked"]:
+        # the spur formula is defined in lock (KVCO and |Zf| at the locked
+        # tuning voltage): out of lock spur_dbc is not printed, and its rows
+        # get no value, which fails them
+        sys.stderr.write("loop: not locked, so spur_dbc (defined in lock) is not computed\n")
+        return lines
+    spur = spur_figures(corner, run_dir, data)
+    lines += [f"spur_dbc = {spur['spur_dbc']:.2f}"]
     lines += [f"spur_k{k}_dbc = {spur[f'spur_k{k}_dbc']:.2f}" for k in (1, 2, 3)]
     lines += [f"vt_lock_v = {spur['vt_lock_v']:.4f}",
               f"kvco_lock_mhz_v = {spur['kvco_lock_hz_v'] / 1e6:.2f}"]
     lines += [f"zf{k}_ohm = {spur[f'zf{k}_ohm']:.2f}" for k in (1, 2, 3)]
-    lines += [f"power_mw = {pwr['power_mw']:.3f}"]
     return lines
 
 

@@ -19,12 +19,15 @@
   edge so that the PFD and dividers need fewer Newton iterations.
 - Bench: benches/loop.py through `signoff sim signoff/slorq.toml loop
   --corner typical`.
-- Consequence in CI: in both clean-clone runs of `.ci/run` (commits
-  14939e1 and be100c1) the planted fault swap_up_dn, which reruns this
-  loop with UP and DN swapped, was stopped by signoff's 60-minute time-out
-  for a fault's run before its loop ended (the first with another run
-  beside it; the second alone on the machine, where the swapped loop, its
-  tuning voltage at a rail, ran slower than the locking one). The fault
-  was therefore not shown caught. Fix: `patience = 2` in
-  signoff/slorq.toml doubles every time-out; a whole run with it has not
-  been made yet.
+- Consequence in CI: in the clean-clone run of `.ci/run` on commit 14939e1
+  the planted fault swap_up_dn, which reruns this loop with UP and DN
+  swapped, was stopped by signoff's 60-minute time-out for a fault's run
+  (another whole run beside it). Fix: `patience = 2` in signoff/slorq.toml
+  doubles every time-out.
+- In the run on be100c1 the fault's loop ended (3389 s) with vtune at a
+  rail, and the bench then failed on the spur deck's KVCO (no slope at the
+  rail), so lock_typical got no value and signoff did not count the fault
+  as caught (a crash is no catch). Fix: out of lock the bench prints its
+  lock, phase-error, spectrum and power figures and leaves out spur_dbc,
+  which is defined in lock; on that run's record it now prints locked = 0.
+  A whole run with both fixes has not been made yet.
