@@ -325,7 +325,10 @@ The settling agrees; the overshoot does not, and the cause is not found yet
   when it ran alone in development runs. The aim is missed
   (docs/failures/loop-run-time.md). The loop bench also runs a 38 ns first
   run (the divider's start) and the 30 s second deck (KVCO and |Zf|).
-- The whole sign-off run (`make test`) took CI_WALL on 8 cores: the loop at
+- The whole sign-off run (`make test`) took about 2 hours on 8 cores in the
+  clean-clone CI run of be100c1 (the spec check 61 minutes, then the planted
+  fault 56 minutes, which did not count as caught there; see
+  docs/failures/loop-run-time.md): the loop at
   typical and the planted fault (the same loop with UP and DN swapped) are
   most of it. The aim of 30 minutes is missed for the same reason.
 - Not run or not built yet, so not given: the loop at the slow and fast
