@@ -257,8 +257,6 @@ def main():
     run_dir = os.environ.get("SIGNOFF_DIR")
     if not corner or not run_dir:
         raise SystemExit("loop: SIGNOFF_CORNER and SIGNOFF_DIR must be set (run through signoff)")
-    if corner not in PRESET:
-        raise SystemExit(f"loop: no preset for corner {corner}")
     t0 = time.time()
     fb_delay = measure_fb_delay(corner, run_dir)
     deck = build_deck(corner, run_dir, TSTOP, fb_delay)
