@@ -23,6 +23,10 @@ specification's figures (section 4) as `name = number`:
                            deck, benches/loop_spur.sp, at the same corner)
   power_mw                 mean supply power over the same cycles
 
+If vtune leaves the tuning range (by more than 0.1 V) the run ends there,
+and the bench prints locked = 0 and the time it left (vtune_out_of_range_us)
+only.
+
 It also writes lock_transient.png (vtune and phase error against time) in
 the run folder; `make plots` copies the typical corner's into docs/img/.
 It exits non-zero when the simulation or a measurement fails, and prints no
@@ -57,6 +61,9 @@ TSTOP = 1.6e-6
 if os.environ.get("LOOP_DEV_TSTOP_US"):
     TSTOP = float(os.environ["LOOP_DEV_TSTOP_US"]) * 1e-6
 TREL = 20e-9         # divider reset released once the tank has started
+# The run ends early when vtune leaves the oscillator's tuning range (0.4 to
+# 1.4 V, osc bench) by more than 0.1 V: no lock is possible out there.
+VT_STOP = (0.3, 1.5)
 
 
 def supply():
@@ -91,6 +98,7 @@ def build_deck(corner, run_dir, tstop, fb_delay, name="loop_run.sp"):
         f".param vt0={vt0} trel={TREL:.6e} tref0={tref0:.6e}",
         f".csparam tstep={TSTEP:.6e}",
         f".csparam tstop={tstop:.6e}",
+        f".csparam vt_stop_lo={VT_STOP[0]} vt_stop_hi={VT_STOP[1]}",
         # the loop filter's nodes all sit at vtune in lock; the tank starts
         # from a small imbalance
         f".ic v(vtune)={vt0} v(xpll.icp)={vt0} " + " ".join(
@@ -265,12 +273,38 @@ def main():
     data = Path(run_dir) / "loop.txt"
     if not data.exists():
         raise SystemExit("loop: ngspice wrote no loop.txt")
-    for line in measure(corner, run_dir, data):
-        print(line)
+    t_end = record_end(data)
+    if t_end < TSTOP - 2 * TSTEP:
+        # the run stopped where vtune left the tuning range (benches/loop.sp)
+        print("locked = 0")
+        print(f"vtune_out_of_range_us = {t_end * 1e6:.4f}")
+        sys.stderr.write(f"loop: vtune left {VT_STOP[0]} to {VT_STOP[1]} V at "
+                         f"{t_end * 1e6:.4f} us and the run ended there; the loop is "
+                         "not in lock, and no other figure is computed\n")
+        try:
+            plot(run_dir, data)
+        except Exception as e:  # a short record may hold too few edges to draw
+            sys.stderr.write(f"loop: no lock_transient.png: {e}\n")
+    else:
+        for line in measure(corner, run_dir, data):
+            print(line)
     print(f"fb_delay_ns = {fb_delay * 1e9:.3f}")
-    print(f"sim_time_us = {TSTOP * 1e6:.3f}")
+    print(f"sim_time_us = {t_end * 1e6:.3f}")
     # wall time is not a figure (it depends on the machine): standard error
     sys.stderr.write(f"loop: wall time of the closed-loop run {wall:.0f} s\n")
+
+
+def record_end(data):
+    """The last time of a wrdata record (its first column)."""
+    last = None
+    with open(data) as f:
+        for line in f:
+            if line.strip():
+                last = line
+    try:
+        return float(last.split()[0])
+    except (AttributeError, ValueError, IndexError):
+        raise SystemExit(f"loop: no time in the last line of {data}")
 
 
 def measure(corner, run_dir, data):

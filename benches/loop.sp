@@ -2,7 +2,7 @@ Slorq closed loop on transistors: lock from a preset band and vtune with a phase
 * The deck that benches/loop.py completes: it puts the corner's models, the
 * leaf blocks (signoff's netlist) and analog/pll_analog.spice after this title
 * line, and sets the preset (.param lines band_b0..3, icp_b0..3, vt0, trel,
-* tref0; .csparam tstep and tstop; .ic lines)
+* tref0; .csparam tstep, tstop, vt_stop_lo and vt_stop_hi; .ic lines)
 * for the corner it runs. Everything below is the bench: supplies, the
 * reference through a real source impedance, the control levels through
 * resistors, the phase buffers' spine loads, and the run.
@@ -95,6 +95,13 @@ set num_threads=1
 save v(ref) v(fb) v(xpll.tp) v(xpll.tn) v(vtune) i(vdd) v(lock_smp)
 save @c.xpll.xlf.xc2.c1[i] @r.xpll.xlf.xr1.x0.rhead[i] @c.xpll.xlf.xr1.x0.xc0.c0[i]
 save @r.xpll.xlf.xr3.x0.rhead[i] @c.xpll.xlf.xr3.x0.xc0.c0[i] @c.xpll.c_wire_icp[i]
+* The run ends early if vtune leaves the oscillator's tuning range (0.4 to
+* 1.4 V, the range of the oscillator bench, within which the pump's currents
+* stay within 10% of their mid-range value) by more than 0.1 V: out there the
+* loop cannot be in lock, and the rest of the run would only hold vtune at a
+* rail. loop.py reads the record's last time and prints locked = 0.
+stop when v(vtune) > $&vt_stop_hi
+stop when v(vtune) < $&vt_stop_lo
 tran $&tstep $&tstop 0 $&tstep
 let osc = v(xpll.tp) - v(xpll.tn)
 let isup = i(vdd)

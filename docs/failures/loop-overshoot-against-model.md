@@ -25,3 +25,13 @@
 - Also for the pump-current table: with the measured KVCO, code 10
   (250 uA) restores the 2.4 MHz bandwidth on band 7 (model: 2.42 MHz,
   60.8 deg).
+- Two more pump codes on the same bench, same corner and preset (runs in
+  copies of the project on this commit's circuits, `signoff sim
+  signoff/slorq.toml loop --corner typical`, schematic; `python3 -m
+  meas.step ... --step-ps 800 --t0-ns 20`): code 10 (250 uA) locks
+  (pe_pp 17.7 ps, 67 ppm) with 46.7 % overshoot and settles in 1.283 us;
+  code 12 (300 uA) overshoots 71.3 %, settles in 1.363 us and is not
+  locked at 1.6 us (pe_pp 28.9 ps, 113 ppm). A wider bandwidth does not
+  lock sooner here: the tail after the overshoot is the slow mode of the
+  filter's zero (R1 C1, 0.42 MHz), which the model has too. Code 8 stays
+  the typical preset, and the loop's stop time stays 1.6 us.

@@ -31,3 +31,23 @@
   lock, phase-error, spectrum and power figures and leaves out spur_dbc,
   which is defined in lock; on that run's record it now prints locked = 0.
   A whole run with both fixes has not been made yet.
+- Attempt 2 (kept): the run ends when vtune leaves the oscillator's tuning
+  range (0.4 to 1.4 V) by more than 0.1 V (ngspice `stop when` on v(vtune)
+  in benches/loop.sp), and the bench prints locked = 0 and the time
+  (vtune_out_of_range_us). A loop out there is not in lock, and the rest
+  of the run only held vtune at a rail. The planted fault swap_up_dn now
+  leaves the range at 0.221 us and its loop run took 497 s, against
+  3389 s before (run in a copy of the project with the patch applied,
+  `signoff sim signoff/slorq.toml loop --corner typical`: locked = 0,
+  lock_typical missed). The locked runs are unchanged: their vtune stays
+  within 0.6 to 1.2 V.
+- Tried and not kept: a wider bandwidth to settle sooner (pump codes 10
+  and 12 settle later, 1.283 and 1.363 us; see
+  loop-overshoot-against-model.md). On this machine a whole locked run
+  took 3533 s (code 10) and 3617 s (code 12) with the two runs side by
+  side, against about 5.6 ms a time point over the first 10 ns (divider
+  held in reset): the ten blocks' switching after the release costs more
+  than that first figure suggests. The 15-minute aim stays missed.
+- KLU instead of Sparse 1.3, and looser tolerances (reltol 2e-3, or
+  abstol 1 nA with vntol 100 uV) on a 10 ns run: within 15 % of the
+  same time, noise of the machine; not kept.
