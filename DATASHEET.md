@@ -275,9 +275,8 @@ pump-current table, is not built yet.
 
 Run: bench `loop` at typical in the sign-off run (`.ci/run`, that is `make
 test` and `signoff run signoff/slorq.toml`, on a clean clone of commit
-14939e1; the lock transient plot is from a development run of the same
-bench on the same circuits, `signoff sim signoff/slorq.toml loop --corner
-typical`, which printed the same figures to the last digit), schematic. Every analog block is transistors
+9c67c4e, which printed the same figures to the last digit as the earlier
+run on 14939e1; the lock transient plot is that run's), schematic. Every analog block is transistors
 (about 480 BSIM4 devices), wired by `analog/pll_analog.spice` with its wire
 loads; the reference is a 125 MHz pulse with 100 ps edges through 200 Ω;
 each phase drives 150 fF. No logic acts: band code 7, pump code 8
@@ -320,17 +319,16 @@ The settling agrees; the overshoot does not, and the cause is not found yet
 
 - Loop bench run time (the aim is under 15 minutes on one core): the
   closed-loop run simulates 1.6 µs at a fixed 4.8 ps step (333,000 time
-  points, 52 a 4.0 GHz cycle); its wall time was 4061 s (68 minutes) with a
-  second copy of it and other benches on the machine, about 37 minutes
-  when it ran alone in development runs. The aim is missed
+  points, 52 a 4.0 GHz cycle); its wall time was 4257 s (71 minutes) in the
+  clean-clone run of `.ci/run` on 9c67c4e, with the other benches of the
+  spec check beside it at first, and 3533 to 3617 s for two runs side by
+  side in development (pump codes 10 and 12). The aim is missed
   (docs/failures/loop-run-time.md). The loop bench also runs a 38 ns first
   run (the divider's start) and the 30 s second deck (KVCO and |Zf|).
-- The whole sign-off run (`make test`) took about 2 hours on 8 cores in the
-  clean-clone CI run of be100c1 (the spec check 61 minutes, then the planted
-  fault 56 minutes, which did not count as caught there; see
-  docs/failures/loop-run-time.md): the loop at
-  typical and the planted fault (the same loop with UP and DN swapped) are
-  most of it. The aim of 30 minutes is missed for the same reason.
+- The whole sign-off run (`make test`) took 83 minutes on 8 cores in that
+  run: the spec check 4280 s, then the planted fault 631 s (its loop ends
+  where vtune leaves the tuning range, at 0.22 µs; locked = 0, caught by
+  lock_typical). The aim of 30 minutes is missed for the loop's sake.
 - Not run or not built yet, so not given: the loop at the slow and fast
   corners (presets come with the corner work), the model bench
   (bandwidth and phase margin over every band and corner), random jitter
