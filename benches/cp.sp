@@ -14,6 +14,11 @@
 *                         of their 0.9 V values, code 8 (contiguous from 0.9 V)
 *   i_code1_ua            mean of Iup and Idn at 0.9 V, code 1
 *   i_code15_ua           mean of Iup and Idn at 0.9 V, code 15
+*   range_err_pct         the worst deviation of the UP and of the DN current
+*                         from its own value at vout = 0.9 V, over vout 0.4 to
+*                         1.4 V, as a share of that value, at codes 8 and 15
+*                         (the specification's pump.range_err_pct)
+* Every code's UP and DN currents at 0.9 V are echoed ("curve ..." lines).
 *   q_net_fc              magnitude of the net charge into out per 8 ns cycle,
 *                         up and dn pulsed together 150 ps wide at 125 MHz, code 8,
 *                         vout = 0.9 V
@@ -69,26 +74,25 @@ op
 let vs = v(vdd)
 set vsup = "$&vs"
 
-* ---------- steady currents vs vout: codes 1, 8, 15; UP alone then DN alone ----------
-foreach code 1 8 15
-  if $code = 1
-    alter vb0 dc = $vsup
-    alter vb1 dc = 0
-    alter vb2 dc = 0
-    alter vb3 dc = 0
-  end
-  if $code = 8
-    alter vb0 dc = 0
-    alter vb1 dc = 0
-    alter vb2 dc = 0
-    alter vb3 dc = $vsup
-  end
-  if $code = 15
-    alter vb0 dc = $vsup
-    alter vb1 dc = $vsup
-    alter vb2 dc = $vsup
-    alter vb3 dc = $vsup
-  end
+* ---------- steady currents vs vout: every code 1 to 15; UP alone then DN alone ----------
+* The code's bits come from the loop counter: bit k of code is floor(code / 2^k) mod 2.
+* range_err_pct (the specification's pump.range_err_pct) is the worst deviation
+* of the UP and of the DN current from its own value at vout = 0.9 V over vout
+* 0.4 to 1.4 V (indices 20 to 120 of this grid), as a share of that value, at
+* codes 8 and 15.
+* Loop state lives in control variables (set), since each dc run makes a new
+* plot and a vector (let) of the last plot is not seen from the next.
+set rerr = 0
+set code = 1
+while $code <= 15
+  let v0 = $vsup * ($code - 2 * floor($code / 2))
+  let v1 = $vsup * (floor($code / 2) - 2 * floor($code / 4))
+  let v2 = $vsup * (floor($code / 4) - 2 * floor($code / 8))
+  let v3 = $vsup * floor($code / 8)
+  alter vb0 dc = $&v0
+  alter vb1 dc = $&v1
+  alter vb2 dc = $&v2
+  alter vb3 dc = $&v3
   foreach dir up dn
     if $dir = up
       alter vup dc = $vsup
@@ -106,7 +110,15 @@ foreach code 1 8 15
     if $dir = dn
       let iv = -i(vout)
     end
-    wrdata cp_iv_{$dir}_c{$code}.dat i(vout)
+    if $code = 1
+      wrdata cp_iv_{$dir}_c{$code}.dat i(vout)
+    end
+    if $code = 8
+      wrdata cp_iv_{$dir}_c{$code}.dat i(vout)
+    end
+    if $code = 15
+      wrdata cp_iv_{$dir}_c{$code}.dat i(vout)
+    end
     * index 70 is vout = 0.9 V on this grid
     let i09 = iv[70]
     let lo = 0.9
@@ -129,13 +141,40 @@ foreach code 1 8 15
       let hi = v(out)[kk]
       let k = kk
     end
+    * worst relative deviation over 0.4 to 1.4 V
+    let dev = 0
+    let k = 20
+    while k <= 120
+      let d = abs(iv[k] - i09) / abs(i09)
+      if d > dev
+        let dev = d
+      end
+      let k = k + 1
+    end
+    let devp = 100 * dev
+    if $code = 8
+      if devp > $rerr
+        set rerr = "$&devp"
+      end
+    end
+    if $code = 15
+      if devp > $rerr
+        set rerr = "$&devp"
+      end
+    end
     let i09u = i09 * 1e6
     set i09_{$dir}_{$code} = "$&i09u"
     set lo_{$dir}_{$code} = "$&lo"
     set hi_{$dir}_{$code} = "$&hi"
-    echo "curve $dir code $code: I(0.9 V) $&i09u uA, within 10 % from $&lo V to $&hi V"
+    echo "curve $dir code $code: I(0.9 V) $&i09u uA, within 10 % from $&lo V to $&hi V, worst deviation over 0.4 to 1.4 V $&devp %"
   end
+  let cn = $code + 1
+  set code = "$&cn"
 end
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb2 dc = 0
+alter vb3 dc = $vsup
 
 * ---------- leakage: idle (en high, up and dn low) and disabled (en low), code 8 ----------
 alter vb0 dc = 0
@@ -224,6 +263,8 @@ let i_code1_ua = ($i09_up_1 + $i09_dn_1) / 2
 let i_code15_ua = ($i09_up_15 + $i09_dn_15) / 2
 print i_code1_ua
 print i_code15_ua
+let range_err_pct = $rerr
+print range_err_pct
 let mm1 = 200 * abs($i09_up_1 - $i09_dn_1) / ($i09_up_1 + $i09_dn_1)
 let mm15 = 200 * abs($i09_up_15 - $i09_dn_15) / ($i09_up_15 + $i09_dn_15)
 echo "mismatch at code 1: $&mm1 %, at code 15: $&mm15 %"
