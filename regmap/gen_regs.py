@@ -1,0 +1,336 @@
+#!/usr/bin/env python3
+"""Write the Slorq register block's files from its single source.
+
+    python3 regmap/gen_regs.py            # write the four outputs
+    python3 regmap/gen_regs.py --check    # exit 1 if any output differs from what it would write
+
+Source: regmap/slorq_regs.toml (the map) and regmap/pump_table.json (the
+reset values of the pump-current table). Outputs:
+  rtl/slorq_regs_pkg.sv   addresses, field positions and reset values
+  rtl/slorq_regs.sv       the APB3 register file (storage, decode, read mux)
+  fw/pll_regs.h           the same map for C
+  docs/regmap.md          the table for the datasheet
+
+A map that can't be read (a missing file or key, an overlap of fields, a
+field beyond the data width, a reset that does not fit, a pump table that is
+not 16 codes of 1 to 15) stops the generator with an error and writes
+nothing.
+"""
+import argparse
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+ACCESS = ("rw", "ro", "w1p", "const")
+
+
+class MapError(Exception):
+    pass
+
+
+def load_pump_table(path):
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as e:
+        raise MapError(f"pump table {path}: {e}")
+    codes = data.get("codes")
+    if not isinstance(codes, list) or len(codes) != 16:
+        raise MapError(f"pump table {path}: 'codes' must be a list of 16 codes")
+    for i, c in enumerate(codes):
+        if not isinstance(c, int) or isinstance(c, bool) or not 1 <= c <= 15:
+            raise MapError(f"pump table {path}: code {i} is {c!r}, not an integer 1..15")
+    if not isinstance(data.get("generated_by"), str):
+        raise MapError(f"pump table {path}: no 'generated_by'")
+    return codes, data["generated_by"]
+
+
+def load_map(map_path, table_path):
+    try:
+        src = tomllib.loads(Path(map_path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise MapError(f"map {map_path}: {e}")
+    codes, table_origin = load_pump_table(table_path)
+    for key in ("name", "prefix", "addr_bits", "data_bits", "reg"):
+        if key not in src:
+            raise MapError(f"map {map_path}: no '{key}'")
+    dbits = src["data_bits"]
+    abits = src["addr_bits"]
+    regs = []
+    offsets = set()
+    for r in src["reg"]:
+        for key in ("name", "offset", "about"):
+            if key not in r:
+                raise MapError(f"register {r.get('name', '?')}: no '{key}'")
+        off = r["offset"]
+        if off % (dbits // 8) or off >= (1 << abits):
+            raise MapError(f"register {r['name']}: offset {off:#x} not aligned or beyond {abits} address bits")
+        if off in offsets:
+            raise MapError(f"register {r['name']}: offset {off:#x} used twice")
+        offsets.add(off)
+        fields = []
+        if "table" in r:
+            t = r["table"]
+            for i in range(t["count"]):
+                entry = t["first"] + i
+                reset = t["reset"]
+                if reset == "pump_table":
+                    reset = codes[entry]
+                fields.append({"name": f"{t['field']}{entry}", "lsb": i * t["width"],
+                               "width": t["width"], "access": t["access"], "reset": reset,
+                               "about": t["about"].replace("ENTRY", str(entry)),
+                               "table": t["field"], "entry": entry})
+        else:
+            fields = [dict(f) for f in r.get("fields", [])]
+        if not fields:
+            raise MapError(f"register {r['name']}: no fields")
+        used = 0
+        for f in fields:
+            for key in ("name", "lsb", "width", "access", "about"):
+                if key not in f:
+                    raise MapError(f"register {r['name']}: field {f.get('name', '?')} has no '{key}'")
+            if f["access"] not in ACCESS:
+                raise MapError(f"{r['name']}.{f['name']}: access {f['access']!r} is not one of {ACCESS}")
+            if f["access"] != "ro" and "reset" not in f:
+                raise MapError(f"{r['name']}.{f['name']}: no reset")
+            f.setdefault("reset", 0)
+            mask = ((1 << f["width"]) - 1) << f["lsb"]
+            if f["lsb"] + f["width"] > dbits or f["width"] < 1:
+                raise MapError(f"{r['name']}.{f['name']}: bits beyond the {dbits}-bit word")
+            if used & mask:
+                raise MapError(f"{r['name']}.{f['name']}: overlaps another field")
+            if not 0 <= f["reset"] < (1 << f["width"]):
+                raise MapError(f"{r['name']}.{f['name']}: reset {f['reset']} does not fit {f['width']} bits")
+            used |= mask
+            f["mask"] = mask
+        r = dict(r)
+        r["fields"] = fields
+        r["writable"] = any(f["access"] in ("rw", "w1p") for f in fields)
+        regs.append(r)
+    return src, regs, codes, table_origin
+
+
+def header_lines(comment, map_rel, table_origin):
+    return [
+        f"{comment} Generated by regmap/gen_regs.py from {map_rel} and regmap/pump_table.json",
+        f"{comment} (pump table: {table_origin}). Do not edit: edit the map and run `make regmap`.",
+    ]
+
+
+def port_name(r, f):
+    return f"{r['name']}_{f['name']}"
+
+
+def gen_pkg(src, regs, codes, origin):
+    P = src["prefix"]
+    ab = src["addr_bits"]
+    out = header_lines("//", "regmap/slorq_regs.toml", origin)
+    out += ["//", "// Addresses, field positions and reset values of the Slorq register map.",
+            "// Waiver: a package of constants; the register file, the testbenches and",
+            "// the firmware's checks each read some of them, none reads all.",
+            "/* verilator lint_off UNUSEDPARAM */",
+            "package slorq_regs_pkg;"]
+    for r in regs:
+        out.append(f"  localparam logic [{ab - 1}:0] {P}_{r['name'].upper()}_ADDR = {ab}'h{r['offset']:02X};")
+    for r in regs:
+        for f in r["fields"]:
+            n = f"{P}_{r['name'].upper()}_{f['name'].upper()}"
+            out.append(f"  localparam int {n}_LSB = {f['lsb']};")
+            out.append(f"  localparam int {n}_WIDTH = {f['width']};")
+            if f["access"] != "ro":
+                out.append(f"  localparam logic [{f['width'] - 1}:0] {n}_RESET = {f['width']}'d{f['reset']};")
+    table = "".join(f"{c:X}" for c in reversed(codes))
+    out.append("  // pump-current table's reset values, entry b (band code b) at [4*b +: 4]")
+    out.append(f"  localparam logic [63:0] {P}_ICP_TABLE_RESET = 64'h{table};")
+    out.append("endpackage")
+    out.append("/* verilator lint_on UNUSEDPARAM */")
+    return "\n".join(out) + "\n"
+
+
+def gen_rtl(src, regs, codes, origin):
+    ab = src["addr_bits"]
+    db = src["data_bits"]
+    P = src["prefix"]
+    ports = []
+    for r in regs:
+        for f in r["fields"]:
+            w = f"[{f['width'] - 1}:0] " if f["width"] > 1 else ""
+            if f["access"] in ("rw", "w1p"):
+                ports.append(f"  output logic {w}{port_name(r, f)}")
+            elif f["access"] == "ro":
+                ports.append(f"  input  logic {w}{port_name(r, f)}")
+    o = header_lines("//", "regmap/slorq_regs.toml", origin)
+    o += [
+        "//",
+        "// slorq_regs: the APB3 register file of the Slorq logic.",
+        "// Topology: one flop a writable bit (reset to the map's value by rst_n,",
+        "// asynchronous), a write decode in the access phase (psel & penable & pwrite),",
+        "// and a read mux registered in the setup phase (psel & !penable), so prdata is",
+        "// a flop output and holds its last value (0 after reset) between reads.",
+        "// pready is always 1 (no wait states). pslverr is set in the setup phase for",
+        "// an unmapped address or a write to a register without writable fields, and",
+        "// such an access changes nothing. w1p fields give one-cycle pulses.",
+        "// The bus is synchronous to clk, the logic's clock (the reference / 2).",
+        "module slorq_regs",
+        "  import slorq_regs_pkg::*;",
+        "(",
+        "  input  logic clk,",
+        "  input  logic rst_n,",
+        "  input  logic psel,",
+        "  input  logic penable,",
+        "  input  logic pwrite,",
+        f"  input  logic [{ab - 1}:0] paddr,",
+        f"  input  logic [{db - 1}:0] pwdata,",
+        f"  output logic [{db - 1}:0] prdata,",
+        "  output logic pready,",
+        "  output logic pslverr,",
+        ",\n".join(ports),
+        ");",
+        "",
+        "  logic wr;",
+        "  logic setup;",
+        "  assign wr = psel & penable & pwrite & ~pslverr;",
+        "  assign setup = psel & ~penable;",
+        "  assign pready = 1'b1;",
+        "",
+        "  // address decode",
+        "  logic addr_ok;",
+        "  logic addr_wr_ok;",
+        "  always_comb begin",
+        "    case (paddr)",
+    ]
+    for r in regs:
+        o.append(f"      {P}_{r['name'].upper()}_ADDR: begin addr_ok = 1'b1; addr_wr_ok = 1'b{1 if r['writable'] else 0}; end")
+    o += [
+        "      default: begin addr_ok = 1'b0; addr_wr_ok = 1'b0; end",
+        "    endcase",
+        "  end",
+        "",
+    ]
+    # storage
+    for r in regs:
+        for f in r["fields"]:
+            n = port_name(r, f)
+            N = f"{P}_{r['name'].upper()}_{f['name'].upper()}"
+            sl = f"pwdata[{f['lsb'] + f['width'] - 1}:{f['lsb']}]" if f["width"] > 1 else f"pwdata[{f['lsb']}]"
+            if f["access"] == "rw":
+                o += [f"  always_ff @(posedge clk or negedge rst_n)",
+                      f"    if (!rst_n) {n} <= {N}_RESET;",
+                      f"    else if (wr && paddr == {P}_{r['name'].upper()}_ADDR) {n} <= {sl};"]
+            elif f["access"] == "w1p":
+                o += [f"  always_ff @(posedge clk or negedge rst_n)",
+                      f"    if (!rst_n) {n} <= {N}_RESET;",
+                      f"    else {n} <= (wr && paddr == {P}_{r['name'].upper()}_ADDR) ? {sl} : 1'b0;"]
+    o += ["", "  // read mux", f"  logic [{db - 1}:0] rdata;", "  always_comb begin", f"    rdata = {db}'d0;", "    case (paddr)"]
+    for r in regs:
+        parts = []
+        for f in r["fields"]:
+            hi = f["lsb"] + f["width"] - 1
+            sl = f"rdata[{hi}:{f['lsb']}]" if f["width"] > 1 else f"rdata[{f['lsb']}]"
+            if f["access"] in ("rw", "ro"):
+                parts.append(f"{sl} = {port_name(r, f)};")
+            elif f["access"] == "const":
+                parts.append(f"{sl} = {P}_{r['name'].upper()}_{f['name'].upper()}_RESET;")
+        o.append(f"      {P}_{r['name'].upper()}_ADDR: begin " + " ".join(parts) + " end")
+    o += ["      default: rdata = " + f"{db}'d0;", "    endcase", "  end", "",
+          "  always_ff @(posedge clk or negedge rst_n)",
+          "    if (!rst_n) begin",
+          f"      prdata <= {db}'d0;",
+          "      pslverr <= 1'b0;",
+          "    end else if (setup) begin",
+          "      prdata <= pwrite ? prdata : rdata;",
+          "      pslverr <= ~addr_ok | (pwrite & ~addr_wr_ok);",
+          "    end",
+          "",
+          "endmodule"]
+    return "\n".join(o) + "\n"
+
+
+def gen_c(src, regs, codes, origin):
+    P = src["prefix"]
+    o = ["/*"] + [" *" + l[2:] for l in header_lines("//", "regmap/slorq_regs.toml", origin)]
+    o += [" *", " * The Slorq register map for C: byte offsets from the block's base, and for",
+          " * each field its shift, mask and reset value. APB3, 32-bit words.", " */",
+          "#ifndef PLL_REGS_H", "#define PLL_REGS_H", ""]
+    for r in regs:
+        R = f"{P}_{r['name'].upper()}"
+        o.append(f"/* {r['about']} */")
+        o.append(f"#define {R}_OFFSET 0x{r['offset']:02X}u")
+        for f in r["fields"]:
+            F = f"{R}_{f['name'].upper()}"
+            o.append(f"#define {F}_SHIFT {f['lsb']}u")
+            o.append(f"#define {F}_MASK 0x{f['mask']:08X}u")
+            if f["access"] != "ro":
+                o.append(f"#define {F}_RESET 0x{f['reset']:X}u")
+        o.append("")
+    o += ["/* pump-current table: the register and shift of band code b's entry */",
+          f"#define {P}_ICP_TAB_OFFSET(b) ((b) < 8u ? {P}_ICP_TAB0_OFFSET : {P}_ICP_TAB1_OFFSET)",
+          f"#define {P}_ICP_TAB_SHIFT(b) (((b) & 7u) * 4u)",
+          f"#define {P}_ICP_TAB_MASK(b) (0xFu << {P}_ICP_TAB_SHIFT(b))",
+          "/* the table's reset values, band code 0 to 15 */",
+          f"#define {P}_ICP_TABLE_RESET {{ " + ", ".join(str(c) for c in codes) + " }",
+          "", "#endif /* PLL_REGS_H */"]
+    return "\n".join(o) + "\n"
+
+
+def gen_md(src, regs, codes, origin):
+    o = ["<!-- " + " ".join(l[3:] for l in header_lines("//", "regmap/slorq_regs.toml", origin)) + " -->",
+         "", "# Slorq register map", "",
+         "APB3, 32-bit data, byte addresses (paddr[7:0]), no wait states; the bus runs on the logic's",
+         "clock (the reference divided by 2). An unmapped address or a write to a read-only register",
+         "ends with pslverr and changes nothing.", "",
+         "Access: rw read and write; ro driven by the logic; w1p write 1 for a one-cycle pulse, reads 0;",
+         "const read-only constant.", ""]
+    for r in regs:
+        o += [f"## 0x{r['offset']:02X} {r['name']}: {r['about']}", "",
+              "| bits | field | access | reset | description |", "|---|---|---|---|---|"]
+        for f in r["fields"]:
+            hi = f["lsb"] + f["width"] - 1
+            bits = f"{hi}:{f['lsb']}" if f["width"] > 1 else f"{f['lsb']}"
+            reset = "-" if f["access"] == "ro" else f"0x{f['reset']:X}"
+            o.append(f"| {bits} | {f['name']} | {f['access']} | {reset} | {f['about']} |")
+        o.append("")
+    o += [f"Pump-current table reset values (band code 0 to 15): {', '.join(str(c) for c in codes)}; "
+          f"from regmap/pump_table.json ({origin}).", ""]
+    return "\n".join(o)
+
+
+OUTPUTS = {
+    "rtl/slorq_regs_pkg.sv": gen_pkg,
+    "rtl/slorq_regs.sv": gen_rtl,
+    "fw/pll_regs.h": gen_c,
+    "docs/regmap.md": gen_md,
+}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--map", default=str(ROOT / "regmap/slorq_regs.toml"))
+    ap.add_argument("--pump-table", default=str(ROOT / "regmap/pump_table.json"))
+    ap.add_argument("--out", default=str(ROOT), help="root under which the outputs are written")
+    ap.add_argument("--check", action="store_true", help="compare, write nothing")
+    a = ap.parse_args(argv)
+    try:
+        src, regs, codes, origin = load_map(a.map, a.pump_table)
+    except (MapError, KeyError, TypeError) as e:
+        print(f"gen_regs: error: {e}", file=sys.stderr)
+        return 2
+    texts = {rel: fn(src, regs, codes, origin) for rel, fn in OUTPUTS.items()}
+    stale = []
+    for rel, text in texts.items():
+        p = Path(a.out) / rel
+        if a.check:
+            if not p.exists() or p.read_text() != text:
+                stale.append(rel)
+        else:
+            p.parent.mkdir(parents=True, exist_ok=True)
+            p.write_text(text)
+    if stale:
+        print("gen_regs: out of date: " + ", ".join(stale), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,50 @@
+// lock_detect: lock and loss of lock from the retiming flop's lock_smp.
+//
+// lock_smp (analog block retime) is the PFD's updn sampled on the
+// reference's rising edge: 1 when UP or DN is still on there, that is a
+// phase error beyond the retiming window (about +-665 ps typical, +-940 ps
+// slow, +-460 ps fast; bench retime). It arrives here through sync2 in
+// pll_ctrl, sampled once a clk cycle (every other reference cycle; a loop of
+// 1.5 to 4 MHz bandwidth moves its phase over tens of reference cycles, so
+// the unseen cycles hide no lasting error).
+// Topology: one 8-bit run counter. Out of lock it counts successive
+// in-window samples and declares lock at lock_n of them; in lock it counts
+// successive out-of-window samples and declares loss of lock at lock_m. Any
+// sample of the other kind clears the run. A threshold of 0 acts as 1.
+// While en is low (the loop is not closed) it holds "not locked".
+module lock_detect (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       en,
+  input  logic       out_win,   // synchronised lock_smp: 1 = outside the window
+  input  logic [7:0] lock_n,
+  input  logic [7:0] lock_m,
+  output logic       locked
+);
+  logic [7:0] run;
+  logic [7:0] n_eff;
+  logic [7:0] m_eff;
+  assign n_eff = (lock_n == 8'd0) ? 8'd1 : lock_n;
+  assign m_eff = (lock_m == 8'd0) ? 8'd1 : lock_m;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      run    <= '0;
+      locked <= 1'b0;
+    end else if (!en) begin
+      run    <= '0;
+      locked <= 1'b0;
+    end else if (!locked) begin
+      if (out_win) run <= '0;
+      else if (run + 1'b1 >= n_eff) begin
+        run    <= '0;
+        locked <= 1'b1;
+      end else run <= run + 1'b1;
+    end else begin
+      if (!out_win) run <= '0;
+      else if (run + 1'b1 >= m_eff) begin
+        run    <= '0;
+        locked <= 1'b0;
+      end else run <= run + 1'b1;
+    end
+endmodule

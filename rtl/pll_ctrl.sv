@@ -1,0 +1,137 @@
+// pll_ctrl: the logic of the Slorq PLL (top).
+//
+// Clocks. clk_ref is the reference (122 to 128 MHz). One flop toggling on
+// clk_ref makes the logic's clock clk (the reference / 2, 61 to 64 MHz, 15.6
+// ns at the fastest reference); every other flop here runs on clk, except
+// band_search's feedback counter, which runs on fb. clk leaves as pclk: the
+// APB master runs on it (the APB port is synchronous to the logic's clock).
+//
+// Resets. rst_n is asynchronous, active low. reset_sync makes clk's reset
+// (asserted at once, released on the second clk edge); the divider flop
+// itself is cleared by rst_n directly. Every output is a flop's output or a
+// constant, reset to a known value: everything off, rst_div low.
+//
+// Synchronisers on the analog's outputs:
+// * lock_smp (the retiming flop's output, 1 = phase error beyond the window;
+//   it moves up to 0.29 ns after the reference's rising edge, where clk's
+//   edges also fall): sync2, two flops on clk, then lock_detect.
+// * fb (fosc/32, its own clock): counted in its own domain by band_search's
+//   6-bit Gray counter, whose register crosses into clk through sync2 (one
+//   bit changes an fb edge, so each sample is a valid count).
+//
+// Blocks: sequencer (power-up order and waits, search, lock, loss of lock),
+// band_search (binary search of band[3:0] against the reference), lock_detect
+// (lock after lock_n in-window samples, loss after lock_m outside), apb_regs
+// (APB3 registers: control, status, lock thresholds, pump-current table;
+// icp = table[band] unless overridden). See each file's header.
+module pll_ctrl (
+  input  logic        clk_ref,
+  input  logic        rst_n,
+  // APB3, synchronous to pclk
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [7:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr,
+  output logic        pclk,       // the logic's clock, the reference / 2
+  // from the analog
+  input  logic        fb,
+  input  logic        lock_smp,
+  // to the analog
+  output logic [3:0]  band,
+  output logic [3:0]  icp,
+  output logic        cal_hold,
+  output logic        en_bias,
+  output logic        en_vco,
+  output logic        en_cp,
+  output logic        rst_div,    // active low: the divider's reset
+  // status
+  output logic        locked,
+  output logic        cal_fail
+);
+  // ---------------- clock and reset ----------------
+  logic clk;
+  logic rst_n_clk;
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) clk <= 1'b0;
+    else        clk <= ~clk;
+  assign pclk = clk;
+
+  reset_sync u_rst (.clk(clk), .rst_n(rst_n), .rst_n_sync(rst_n_clk));
+
+  // ---------------- registers ----------------
+  logic       enable, restart, clear_lol, band_ovr_en;
+  logic [3:0] band_ovr;
+  logic [7:0] lock_n, lock_m;
+  logic [3:0] state;
+  logic       cal_done, cal_dir;
+  logic [7:0] lol_count;
+
+  // ---------------- lock_smp ----------------
+  logic out_win;
+  sync2 #(.W(1), .RST_VAL(1'b1)) u_sync_lock (.clk(clk), .rst_n(rst_n_clk), .d(lock_smp), .q(out_win));
+
+  // ---------------- sequencer, search, lock ----------------
+  logic       search_start, search_abort, search_done, search_fail, search_dir, search_busy;
+  logic       ld_en, lol, lock_i;
+  logic [3:0] search_band;
+
+  sequencer u_seq (
+    .clk(clk), .rst_n(rst_n_clk), .enable(enable), .restart(restart),
+    .band_ovr_en(band_ovr_en), .locked(lock_i),
+    .search_done(search_done), .search_fail(search_fail),
+    .en_bias(en_bias), .en_vco(en_vco), .en_cp(en_cp), .rst_div(rst_div),
+    .cal_hold(cal_hold), .search_start(search_start), .search_abort(search_abort),
+    .ld_en(ld_en), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail), .state(state)
+  );
+
+  band_search u_search (
+    .clk(clk), .rst_n(rst_n_clk), .rst_n_async(rst_n), .fb(fb),
+    .start(search_start), .abort(search_abort),
+    .band(search_band), .busy(search_busy), .done(search_done), .fail(search_fail),
+    .fail_dir(search_dir)
+  );
+
+  lock_detect u_lock (
+    .clk(clk), .rst_n(rst_n_clk), .en(ld_en), .out_win(out_win),
+    .lock_n(lock_n), .lock_m(lock_m), .locked(lock_i)
+  );
+  assign locked = lock_i;
+
+  // band at the oscillator: registered, so a search step or an override
+  // reaches the bank glitch-free
+  always_ff @(posedge clk or negedge rst_n_clk)
+    if (!rst_n_clk) band <= 4'd8;   // band_search's first trial
+    else            band <= band_ovr_en ? band_ovr : search_band;
+
+  // direction of a failed search; loss-of-lock count (saturating, cleared
+  // by clear_lol and while enable is low)
+  always_ff @(posedge clk or negedge rst_n_clk)
+    if (!rst_n_clk) begin
+      cal_dir   <= 1'b0;
+      lol_count <= '0;
+    end else begin
+      if (search_fail) cal_dir <= search_dir;
+      else if (!enable || restart) cal_dir <= 1'b0;
+      if (clear_lol || !enable) lol_count <= '0;
+      else if (lol && lol_count != 8'hFF) lol_count <= lol_count + 1'b1;
+    end
+
+  apb_regs u_apb (
+    .clk(clk), .rst_n(rst_n_clk),
+    .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
+    .prdata(prdata), .pready(pready), .pslverr(pslverr),
+    .enable(enable), .restart(restart), .clear_lol(clear_lol),
+    .band_ovr_en(band_ovr_en), .band_ovr(band_ovr), .lock_n(lock_n), .lock_m(lock_m),
+    .st_state(state), .st_band(band), .st_locked(lock_i), .st_cal_done(cal_done),
+    .st_cal_fail(cal_fail), .st_cal_dir(cal_dir), .st_lol_count(lol_count),
+    .band(band), .icp(icp)
+  );
+
+  // search_busy is for debug probes only
+  logic unused_ok;
+  assign unused_ok = search_busy;
+endmodule
