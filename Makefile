@@ -5,7 +5,7 @@ BENCH ?= osc
 CORNER ?= typical
 PY ?= python3
 
-.PHONY: all setup loop test unit signoff sim plots help
+.PHONY: all setup loop test unit signoff sim plots help lint logic reset-test regmap
 
 ## all: the main job: the closed loop on transistors at the typical corner, printing its figures
 all: loop
@@ -17,8 +17,8 @@ setup:
 loop: setup
 	signoff sim signoff/slorq.toml loop --corner typical --out build/sim/loop-typical
 
-## test: what CI runs: the measurement and model tests, then signoff run on each configuration
-test: setup unit signoff
+## test: what CI runs: the measurement, model and logic tests, the logic's lint, then signoff run on each configuration
+test: setup unit lint signoff
 
 unit:
 	$(PY) -m pytest -q tests
@@ -34,6 +34,25 @@ sim:
 plots:
 	cp build/signoff/slorq/spec/loop/typical/lock_transient.png docs/img/lock_typical.png
 	$(PY) benches/osc_plot.py build/signoff/slorq/spec/osc/typical docs/img/osc_tuning.png
+
+LOGIC_RTL := rtl/slorq_regs_pkg.sv rtl/sync2.sv rtl/reset_sync.sv rtl/slorq_regs.sv rtl/apb_regs.sv rtl/lock_detect.sv rtl/band_search.sv rtl/sequencer.sv rtl/pll_ctrl.sv
+
+## lint: the logic through Verilator's lint (-Wall) and Yosys's synthesis
+lint:
+	verilator --lint-only -Wall --top-module pll_ctrl $(LOGIC_RTL)
+	yosys -q -p "read_slang $(LOGIC_RTL); synth -top pll_ctrl"
+
+## logic: lint, synthesis, and the logic bench on the real-number models (typical)
+logic: lint
+	signoff sim signoff/slorq.toml logic --corner typical --out build/sim/logic
+
+## reset-test: the Icarus reset test of the logic
+reset-test:
+	signoff sim signoff/slorq.toml reset --corner typical --out build/sim/reset
+
+## regmap: regenerate the register map's SystemVerilog, C header and table from regmap/slorq_regs.toml
+regmap:
+	$(PY) regmap/gen_regs.py
 
 ## help: this list
 help:
