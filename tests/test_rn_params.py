@@ -1,0 +1,226 @@
+"""Tests of model/rn_params.py: params dict -> slorq_params.svh."""
+
+import copy
+import json
+import math
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+from model import rn_params
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+KNOWN = ROOT / "tests" / "cases" / "rn" / "params_known.json"
+
+
+def known():
+    return json.loads(KNOWN.read_text())
+
+
+def values(text, fn):
+    """{index: value} of the case function fn in the include's text."""
+    body = text.split(f"function automatic real {fn}(")[1].split("endfunction")[0]
+    return {int(i): float(v) for i, v in re.findall(rf"(\d+): {fn} = ([-+0-9.eE]+);", body)}
+
+
+def scalar(text, name):
+    m = re.search(rf"localparam (?:real|int) {name} = ([-+0-9.eE]+);", text)
+    assert m, name
+    return float(m.group(1))
+
+
+def test_known_values_appear(tmp_path):
+    out = rn_params.write_svh(known(), tmp_path / "slorq_params.svh")
+    t = out.read_text()
+    assert "package slorq_params;" in t and "`ifndef SLORQ_PARAMS_SVH" in t
+    assert 'CORNER = "known"' in t
+    assert scalar(t, "LF_R1_OHM") == 10e3
+    assert scalar(t, "LF_C1_F") == 20e-12
+    assert scalar(t, "LF_C2_F") == 1e-12
+    assert scalar(t, "LF_R3_OHM") == 5e3
+    assert scalar(t, "LF_C3_F") == 0.5e-12
+    assert scalar(t, "LF_CLOAD_F") == 0.5e-12
+    assert scalar(t, "PFD_RESET_S") == 200e-12
+    assert scalar(t, "RETIME_WINDOW_S") == 500e-12
+    assert scalar(t, "VTUNE_HOLD_V") == 0.9
+    assert scalar(t, "VTUNE_MIN_V") == 0.4 and scalar(t, "VTUNE_MAX_V") == 1.4
+    assert scalar(t, "OSC_NV") == 3
+    assert scalar(t, "N_DIV") == 32
+    assert values(t, "osc_vt") == {0: 0.4, 1: 0.9, 2: 1.4}
+    f = values(t, "osc_f")
+    assert len(f) == 48
+    # band b, point i at b * 3 + i: band 1 at 1.4 V is 4.08 GHz, band 15 at 0.4 V 3.65 GHz
+    assert f[1 * 3 + 2] == pytest.approx(4.08e9, rel=1e-15)
+    assert f[15 * 3 + 0] == pytest.approx(3.65e9, rel=1e-15)
+    up, dn = values(t, "cp_iup"), values(t, "cp_idn")
+    assert up[15] == pytest.approx(375e-6) and dn[15] == pytest.approx(360e-6)
+    assert up[1] == pytest.approx(25e-6) and dn[1] == pytest.approx(24e-6)
+    # optional fields given in the params are used, not the defaults
+    assert scalar(t, "CP_I_HOLD_A") == 500e-6
+    assert scalar(t, "VCO_START_OFFSET_REL") == -0.01
+    assert scalar(t, "BIAS_STARTUP_S") == 50e-9
+    assert scalar(t, "VCO_SETTLE_TOL") == 1e-4
+    assert scalar(t, "CP_V_LO_V") == 0.2 and scalar(t, "CP_V_HI_V") == 1.6
+    assert scalar(t, "VCO_PZ_FP_HZ") == pytest.approx(1 / (2 * math.pi * 100e-9))
+    assert scalar(t, "VCO_PZ_FZ_HZ") == pytest.approx(1 / (2 * math.pi * 100e-9) / 0.8)
+
+
+def test_optional_defaults_named(tmp_path):
+    p = known()
+    del p["cp"]["i_hold_a"]
+    del p["bias"]
+    del p["vco"]["tune_pz"]
+    t = rn_params.svh_text(p)
+    assert scalar(t, "VCO_PZ_FZ_HZ") == 0.0 and scalar(t, "VCO_PZ_FP_HZ") == 0.0
+    assert scalar(t, "CP_I_HOLD_A") == rn_params.OPTIONAL[("cp", "i_hold_a")][0]
+    assert scalar(t, "BIAS_STARTUP_S") == rn_params.OPTIONAL[("bias", "startup_s")][0]
+    assert "// cp.i_hold_a not in the params: default" in t
+    assert "// bias.startup_s not in the params: default" in t
+    assert "// retime.tcq_s not in the params" not in t
+
+
+def test_placeholder_from_the_tuning_table():
+    p = rn_params.typical_placeholder()
+    t = rn_params.svh_text(p)
+    f = values(t, "osc_f")
+    # tests/cases/osc/typical_tuning.dat: band 7 at 0.4 V 3.95426 GHz, band 0 at 1.4 V 4.31073 GHz
+    assert f[7 * 5 + 0] == pytest.approx(3.95426e9, rel=1e-12)
+    assert f[0 * 5 + 4] == pytest.approx(4.31073e9, rel=1e-12)
+    assert values(t, "cp_iup")[8] == pytest.approx(201.23e-6)
+    assert values(t, "cp_idn")[8] == pytest.approx(200.99e-6)
+    assert "DATASHEET.md" in t.splitlines()[3]
+
+
+def test_values_read_back_exactly():
+    p = known()
+    p["lf"]["r1_ohm"] = 13958.123456789012
+    t = rn_params.svh_text(p)
+    assert scalar(t, "LF_R1_OHM") == 13958.123456789012
+
+
+REQUIRED = [
+    ("corner",), ("vdd_v",), ("temp_c",), ("fref_hz",), ("n",),
+    ("osc", "vtune_v"), ("osc", "f_hz"), ("cp", "iup_a"), ("cp", "idn_a"),
+    ("lf", "r1_ohm"), ("lf", "c1_f"), ("lf", "c2_f"), ("lf", "r3_ohm"),
+    ("lf", "c3_f"), ("lf", "c_load_f"), ("pfd", "reset_pulse_s"),
+    ("retime", "window_s"), ("vco", "settle_s"), ("vtune_hold_v",),
+    ("vtune_range_v",), ("osc",), ("lf",),
+]
+
+
+@pytest.mark.parametrize("path", REQUIRED, ids=[".".join(p) for p in REQUIRED])
+def test_missing_field_fails(path, tmp_path):
+    p = known()
+    d = p
+    for k in path[:-1]:
+        d = d[k]
+    del d[path[-1]]
+    with pytest.raises(ValueError, match=re.escape(path[0])):
+        rn_params.write_svh(p, tmp_path / "x.svh")
+    assert not (tmp_path / "x.svh").exists()
+
+
+def _garble(fn):
+    p = known()
+    fn(p)
+    return p
+
+
+GARBLED = {
+    "f_text": lambda p: p["osc"]["f_hz"][3].__setitem__(1, "4.0e9"),
+    "f_nan": lambda p: p["osc"]["f_hz"][3].__setitem__(1, float("nan")),
+    "f_15_rows": lambda p: p["osc"]["f_hz"].pop(),
+    "f_short_row": lambda p: p["osc"]["f_hz"][5].pop(),
+    "f_falls_with_vtune": lambda p: p["osc"]["f_hz"][2].reverse(),
+    "bands_swapped": lambda p: p["osc"]["f_hz"].reverse(),
+    "vtune_not_increasing": lambda p: p["osc"].__setitem__("vtune_v", [0.4, 1.4, 0.9]),
+    "iup_15": lambda p: p["cp"]["iup_a"].pop(),
+    "idn_negative": lambda p: p["cp"]["idn_a"].__setitem__(4, -96e-6),
+    "iup_code3_zero": lambda p: p["cp"]["iup_a"].__setitem__(3, 0.0),
+    "r1_zero": lambda p: p["lf"].__setitem__("r1_ohm", 0.0),
+    "c1_bool": lambda p: p["lf"].__setitem__("c1_f", True),
+    "n_64": lambda p: p.__setitem__("n", 64),
+    "hold_outside": lambda p: p.__setitem__("vtune_hold_v", 1.6),
+    "range_reversed": lambda p: p.__setitem__("vtune_range_v", [1.4, 0.4]),
+    "reset_ns_as_s": lambda p: p["pfd"].__setitem__("reset_pulse_s", 217.7),
+    "window_text": lambda p: p["retime"].__setitem__("window_s", "662 ps"),
+    "corner_quote": lambda p: p.__setitem__("corner", 'ty"pical'),
+    "lf_not_table": lambda p: p.__setitem__("lf", [1, 2, 3]),
+    "optional_garbled": lambda p: p["cp"].__setitem__("i_hold_a", "lots"),
+    "settle_tol_zero": lambda p: p["vco"].__setitem__("settle_tol", 0.0),
+    "pump_range_reversed": lambda p: p["cp"].update({"v_lo_v": 1.6, "v_hi_v": 0.2}),
+    "tune_pz_no_pole": lambda p: p["vco"]["tune_pz"].pop("fp_hz"),
+    "tune_pz_negative": lambda p: p["vco"]["tune_pz"].__setitem__("fz_hz", -1e6),
+}
+
+
+@pytest.mark.parametrize("name", list(GARBLED))
+def test_garbled_field_fails(name):
+    with pytest.raises(ValueError):
+        rn_params.svh_text(_garble(GARBLED[name]))
+
+
+def test_not_a_dict_fails():
+    with pytest.raises(ValueError):
+        rn_params.svh_text([1, 2])
+
+
+def test_cli(tmp_path):
+    good = tmp_path / "p.json"
+    good.write_text(KNOWN.read_text())
+    out = tmp_path / "o.svh"
+    r = subprocess.run(["python3", "-m", "model.rn_params", str(good), str(out)],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert "package slorq_params;" in out.read_text()
+    bad = tmp_path / "b.json"
+    bad.write_text(KNOWN.read_text()[:-40])
+    r = subprocess.run(["python3", "-m", "model.rn_params", str(bad), str(tmp_path / "b.svh")],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode != 0
+    assert not (tmp_path / "b.svh").exists()
+    r = subprocess.run(["python3", "-m", "model.rn_params", str(tmp_path / "none.json"),
+                        str(tmp_path / "n.svh")], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode != 0
+
+
+def test_include_compiles_and_reads_back_in_icarus(tmp_path):
+    """The include compiles in Icarus and its functions return the table
+    (iverilog must be there: a missing tool fails this test)."""
+    rn_params.write_svh(known(), tmp_path / "slorq_params.svh")
+    (tmp_path / "t.sv").write_text(
+        '`include "slorq_params.svh"\n'
+        "module t; import slorq_params::*;\n"
+        "initial begin\n"
+        '  $display("f %.6e", osc_f(1, 2));\n'
+        '  $display("vt %.6e", osc_vt(1));\n'
+        '  $display("up %.6e", cp_iup(15));\n'
+        '  $display("dn %.6e", cp_idn(15));\n'
+        '  $display("r1 %.6e", LF_R1_OHM);\n'
+        "end endmodule\n")
+    r = subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(tmp_path / "t.vvp"),
+                        str(tmp_path / "t.sv")], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    r = subprocess.run(["vvp", "-n", str(tmp_path / "t.vvp")], capture_output=True, text=True)
+    got = dict(ln.split() for ln in r.stdout.splitlines() if ln.strip())
+    assert float(got["f"]) == pytest.approx(4.08e9, rel=1e-6)
+    assert float(got["vt"]) == pytest.approx(0.9, rel=1e-6)
+    assert float(got["up"]) == pytest.approx(375e-6, rel=1e-6)
+    assert float(got["dn"]) == pytest.approx(360e-6, rel=1e-6)
+    assert float(got["r1"]) == pytest.approx(10e3, rel=1e-6)
+
+
+def test_tuning_table_garbled(tmp_path):
+    src = (ROOT / "tests" / "cases" / "osc" / "typical_tuning.dat").read_text().splitlines()
+    bad = tmp_path / "t.dat"
+    bad.write_text("\n".join(src[:-1]) + "\n")            # band 15 lacks a point
+    with pytest.raises(ValueError):
+        rn_params.read_tuning_table(bad)
+    bad.write_text("\n".join([src[0], "0 0.4 x"] + src[2:]) + "\n")
+    with pytest.raises(ValueError):
+        rn_params.read_tuning_table(bad)
+    bad.write_text("\n".join(src[1:]) + "\n")             # no header
+    with pytest.raises(ValueError):
+        rn_params.read_tuning_table(bad)
