@@ -5,7 +5,7 @@ BENCH ?= osc
 CORNER ?= typical
 PY ?= python3
 
-.PHONY: all setup loop test unit signoff sim plots help lint logic reset-test regmap
+.PHONY: all setup loop test unit signoff sim plots help lint logic reset-test regmap rn-test rn-step
 
 ## all: the main job: the closed loop on transistors at the typical corner, printing its figures
 all: loop
@@ -18,7 +18,7 @@ loop: setup
 	signoff sim signoff/slorq.toml loop --corner typical --out build/sim/loop-typical
 
 ## test: what CI runs: the measurement, model and logic tests, the logic's lint, then signoff run on each configuration
-test: setup unit lint signoff
+test: setup unit lint rn-test signoff
 
 unit:
 	$(PY) -m pytest -q tests
@@ -41,6 +41,14 @@ LOGIC_RTL := rtl/slorq_regs_pkg.sv rtl/sync2.sv rtl/reset_sync.sv rtl/slorq_regs
 lint:
 	verilator --lint-only -Wall --top-module pll_ctrl $(LOGIC_RTL)
 	yosys -q -p "read_slang $(LOGIC_RTL); synth -top pll_ctrl"
+
+## rn-test: known-answer benches of the real-number models, in Icarus and Verilator
+rn-test: setup
+	$(PY) tb/model/run_tests.py --work build/rn_tests
+
+## rn-step: the real-number loop's phase step against the linear model
+rn-step: setup
+	$(PY) tb/model/rn_step.py --work build/rn_step
 
 ## logic: lint, synthesis, and the logic bench on the real-number models (typical)
 logic: lint
