@@ -1,61 +1,145 @@
-osc: LC oscillator tuning bench (16 band codes x vtune sweep)
+osc: LC oscillator tuning bench (16 band codes x vtune sweep, after the slow nodes settle)
 * The oscillator (vco) with its coil, its tank loaded by the first
 * divide-by-2 (div2_cml, 50 uA into its iref) and by the estimated wire
 * capacitance of the tank nets (7.5 fF each: 50 um of wire from the coil
 * to the oscillator and the first divider, the top level's estimate).
-* Band codes and vtune come from sources through resistors; the 100 uA
-* oscillator bias and the divider's 50 uA are bench current sources.
-* Sweep: 16 band codes x 5 vtune points from vt_lo to vt_hi (0.25 V apart).
-* Each point: operating point with a 2 mV differential imbalance on the
-* tank (.ic; no other kick), then trap transient to t_stop with a fixed
-* 4 ps max step (at least 55 steps a cycle up to 4.5 GHz); the frequency
-* is the mean over 20 cycles of v(tp)-v(tn), from its first rising zero
-* crossing after t_set = 5 ns (start-up took about 3.5 ns from the 2 mV
-* imbalance in a single-point run). Every meas result is preset to an
-* invalid value and checked; meas output goes to meas.log in the run
-* folder, so that only the figures below are printed with " = ". A point
-* that gives no frequency is written to osc_tuning.dat with f_ghz 0, and
-* an ERROR line says how many points failed.
-* Run time at one corner on one core: 3.5 to 3.8 min (typical, fast).
+* vtune is driven as in the loop: the tuning source, through 100 ohm, sits
+* on the loop filter's input and the filter (cell lf) drives vtune, which
+* carries the top level's 30 fF wire load; so vtune carries the tank's
+* kick-back through the filter's output impedance, as in the loop. Band
+* codes and en come from sources through 1 kohm with 50 ps edges; the
+* 100 uA oscillator bias comes through a PMOS mirror (so that its output
+* saturates at vdd while en is low, as the bias block's does) and the
+* divider's 50 uA from a bench current source.
 *
-* Figures printed by this deck (mA, V):
+* Sweep: 16 band codes x 5 vtune points from vt_lo to vt_hi (0.25 V apart).
+* Each point: operating point with the tank held (.ic) at vcm0 +- 1 mV,
+* then a trap transient to t_stop with a fixed 4.4 ps step (at least 50
+* steps a cycle up to 4.54 GHz). vcm0 is the tank's running mean level at
+* the corner's supply (1.03 V at 1.8 V, 0.8 V/V with the supply: the
+* settled means of the sweep are 1.02 to 1.05 V at typical, 0.94 to 0.97 V
+* at slow, 1.08 to 1.12 V at fast), so that the step from the held level
+* to the running one, which reaches the varactor gates and vtune through
+* the coupling capacitors, is small. The frequency is the mean over 20
+* cycles of v(tp)-v(tn), from its first rising zero crossing after t_set.
+* t_set is set by the slow nodes, all of which must have settled: the
+* varactor gate bias (time constant 4 to 8 ns over the corners,
+* analog/vco.spice), vtune behind the filter's R3 (R3 with C3, the
+* varactors and the wire, about 8 ns) and the bank's off-state nodes
+* (about 5 ns, and vbl behind them in band 0).
+* Long-run check (a copy of this deck with t_set = 150 ns, run once for
+* bands 0, 7 and 15 at 0.4, 0.9 and 1.4 V; this deck minus the long run):
+* typical -0.38 to +0.26 MHz at every point but band 0 at 0.9 V (+1.11 MHz);
+* slow -0.55 to +0.32 MHz but band 0 at 0.9 V (+0.64) and 1.4 V
+* (-0.81 MHz). The residue is vtune's start-up kick (the varactors'
+* mean charge shifts as the swing builds), still about 9 mV at 10 ns and
+* decaying through the filter's R3 with about 8 ns, and in band 0 (all
+* eight bank nodes off) vbl's recovery from the bank nodes' rectified
+* charge (about 7 mV at 10 ns, some 20 ns). Waiting longer costs run
+* time: t_set = 20 ns still leaves 0.6 MHz in band 0 at typical (scratch
+* single-point transient of the same circuit) for 60 % more sweep time.
+* Every meas result is preset to an invalid value and checked; meas output
+* goes to meas.log in the run folder, so that only the figures below are
+* printed with " = ". A point that gives no frequency is written to
+* osc_tuning.dat with f_ghz 0, and an ERROR line says how many failed.
+*
+* Settling runs (after the sweep; band 7, vtune source at vt_set):
+* - en: en rises at t_en (50 ps edge; the bias current already on, the
+*   tail and the varactor bias string off before, the tank at its
+*   off-state level vdd - 0.03 V). The tank is started by a 20 uA, 20 ps
+*   current pulse into tp at t_en (0.4 fC, about 0.3 mV on the tank: a
+*   stand-in for noise; from device noise alone the start takes longer,
+*   by the growth time constant times ln(0.3 mV / the noise level)).
+* - band: band 7 settles for t_sw, then the code steps to 8 (all four
+*   bits change) or to 3 (bit 2 turns off), 50 ps edges.
+* Each run's final frequency is its mean over the last 16 cycles; the
+* frequency is read over windows of 8 cycles (about 2 ns), starting every
+* 0.5 ns from 2 ns before the event; the settling time to a tolerance is
+* the end of the last window whose frequency differs from the final one by
+* more than the tolerance, less the event's time. A window that holds the
+* event is always outside a tolerance, so the figure is never below about
+* 1.5 ns, and it reads late by up to one window. A run whose 0.01 %
+* settling ends within 15 ns of its end has no final value to trust: an
+* ERROR line says so and the figure is not printed.
+*
+* Figures printed by this deck (mA, V, mV, ns):
 *   i_vco_ma         oscillator supply current (band 8, vtune 0.9 V)
 *   vamp_min_v       smallest single-ended peak amplitude at tp, all points
 *   vcm_min_v, vcm_max_v  range of the mean level of tp over all points
+*   vt_ripple_mv     largest peak-to-peak of vtune over the measuring
+*                    windows (the tank's kick-back behind the filter)
+*   vdev_max_v       largest |V| between any two terminals of the bank
+*                    switches, their pull devices and inverters, the core
+*                    pairs and the varactors, over every point's window
+*   vdev_bank_v, vdev_core_v, vdev_var_v  the same for each group
+*   settle_en_0p1pct_ns, settle_en_0p01pct_ns     en rising to 0.1 % / 0.01 %
+*   settle_b7b8_0p1pct_ns, settle_b7b8_0p01pct_ns band code 7 -> 8
+*   settle_b7b3_0p1pct_ns, settle_b7b3_0p01pct_ns band code 7 -> 3
 * The tuning figures (f_lo_ghz, f_hi_ghz, overlap_min_pct, worst_pair_band,
 * kvco_bNN_mhz_v, fmin_bNN_ghz, fmax_bNN_ghz, vt4g_bNN_v, kvco4g_bNN_mhz_v,
-* monotonic) are not computed here: signoff runs
+* kratio_bNN, kratio_max, monotonic) are not computed here: signoff runs
 * "python3 -m meas.osc osc_tuning.dat" as this bench's post script, which
 * reads the data file from the run folder ($SIGNOFF_DIR) and defines them
 * (see meas/osc.py). It fails, printing no figure, on a table with a
 * 0 GHz point, a missing band or a short sweep, so a point that failed to
 * measure fails the run.
 * Data file osc_tuning.dat in the run folder: band vtune f_ghz a line.
+* Run time at one corner on one core: 4.9 to 5.6 min of CPU time (signoff
+* sim at typical, slow and fast, with the machine's cores shared; 5.6 to
+* 7.7 min wall clock), 84 % of it the sweep.
 
-.param vt_lo=0.4 vt_hi=1.4
-.param t_set=5n t_stop=11.2n
+.param vt_lo=0.4 vt_hi=1.4 vt_set=0.9
+.param t_set=10n t_stop=16.2n
+.param sen=0 d0=0 d1=0 d2=0 d3=0
+* the tank's held level: its running mean in the sweep and the band runs,
+* its off-state level (vdd - 0.03 V, the operating point with en low) in
+* the start-up run
+.param vcm0={(1.03 + 0.8*(vdd - 1.8))*(1 - sen) + (vdd - 0.03)*sen}
+.param t_en=1n t_sw=15n t_run_en=60n t_run_sw=90n
 .csparam vt_lo={vt_lo}
 .csparam vt_hi={vt_hi}
+.csparam vt_set={vt_set}
 .csparam t_set={t_set}
 .csparam t_stop={t_stop}
+.csparam t_en={t_en}
+.csparam t_sw={t_sw}
+.csparam t_run_en={t_run_en}
+.csparam t_run_sw={t_run_sw}
 .csparam vddc={vdd}
 
 Vdd vdd 0 {vdd}
 Vddv vddv 0 {vdd}
-Iref vdd iref 100u
+* the oscillator's 100 uA bias through a PMOS mirror (its output saturates
+* at vdd while en is low, as the bias block's does); the divider's 50 uA
+Ibs nbp 0 100u
+XMbd nbp nbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMbo iref nbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Iref2 vdd iref2 50u
+* en: high in the sweep; in the start-up run (sen = 1) low until t_en
 Ven en0 0 {vdd}
-Ren en0 en 1k
+Vens en1 en0 pwl(0 {-vdd*sen} {t_en} {-vdd*sen} {t_en + 50p} 0)
+Ren en1 en 1k
+* tuning source on the loop filter's input, as the pump is in the loop
 Vt vt0 0 0.9
-Rt vt0 vtune 100
+Rt vt0 vt_src 100
+Xlf vt_src vtune 0 lf
+c_wire_vtune vtune 0 30f
+* band code: dc levels (the sweep) in series with the steps of the
+* band-change runs (d0..d3 = -1, 0 or +1 at t_sw; all 0 in the sweep)
 Vb0 b00 0 0
 Vb1 b10 0 0
 Vb2 b20 0 0
 Vb3 b30 0 0
-Rb0 b00 band0 1k
-Rb1 b10 band1 1k
-Rb2 b20 band2 1k
-Rb3 b30 band3 1k
+Vbs0 b01 b00 pwl(0 0 {t_sw} 0 {t_sw + 50p} {d0*vdd})
+Vbs1 b11 b10 pwl(0 0 {t_sw} 0 {t_sw + 50p} {d1*vdd})
+Vbs2 b21 b20 pwl(0 0 {t_sw} 0 {t_sw + 50p} {d2*vdd})
+Vbs3 b31 b30 pwl(0 0 {t_sw} 0 {t_sw + 50p} {d3*vdd})
+Rb0 b01 band0 1k
+Rb1 b11 band1 1k
+Rb2 b21 band2 1k
+Rb3 b31 band3 1k
+* start-up kick of the start-up run (0.4 fC into tp at t_en)
+Ikick 0 tp pulse(0 {20u*sen} {t_en} 5p 5p 20p 1)
 
 Xvco tp tn vtune band0 band1 band2 band3 en iref vddv 0 vco
 Xcoil tp tn 0 coil
@@ -63,7 +147,7 @@ Xdiv tp tn ip in qp qn iref2 vdd 0 div2_cml
 c_wire_tp tp 0 7.5f
 c_wire_tn tn 0 7.5f
 
-.ic v(tp)=0.901 v(tn)=0.899
+.ic v(tp)={vcm0 + 0.001} v(tn)={vcm0 - 0.001}
 
 .control
 set num_threads=1
@@ -75,6 +159,8 @@ let nb = 16
 let fv = vector(nb*npt)*0
 let amp = vector(nb*npt)*0
 let cmv = vector(nb*npt)*0
+let vdx = vector(3)*0
+let vtr = 0
 let ivco = 0
 let bad = 0
 set respl = $curplot
@@ -93,7 +179,7 @@ while code < nb
   while k < npt
     let vtn = vlo + (vhi - vlo)*k/(npt - 1)
     alter Vt dc = vtn
-    tran 4p $&t_stop 0 4p
+    tran 4.4p $&t_stop 0 4.4p
     set tpl = $curplot
     let vd = v(tp) - v(tn)
     let ta = -1
@@ -102,23 +188,218 @@ while code < nb
     let vmn = -1
     let vav = -1
     let iav = 1
+    let vtp = -1
     meas tran ta when vd=0 rise=1 td=$&t_set >> meas.log
     meas tran tb when vd=0 rise=21 td=$&t_set >> meas.log
     meas tran vmx max v(tp) from=$&t_set to=$&t_stop >> meas.log
     meas tran vmn min v(tp) from=$&t_set to=$&t_stop >> meas.log
     meas tran vav avg v(tp) from=$&t_set to=$&t_stop >> meas.log
     meas tran iav avg i(Vddv) from=$&t_set to=$&t_stop >> meas.log
+    meas tran vtp pp v(vtune) from=$&t_set to=$&t_stop >> meas.log
+    let mcore = 0*time
+    let w = abs(v(tp) - v(tn))
+    let mcore = 0.5*(mcore + w + abs(mcore - w))
+    let w = abs(v(tp) - v(xvco.tail))
+    let mcore = 0.5*(mcore + w + abs(mcore - w))
+    let w = abs(v(tn) - v(xvco.tail))
+    let mcore = 0.5*(mcore + w + abs(mcore - w))
+    let w = abs(v(xvco.tail))
+    let mcore = 0.5*(mcore + w + abs(mcore - w))
+    let w = abs(v(tp))
+    let mcore = 0.5*(mcore + w + abs(mcore - w))
+    let w = abs(v(tn))
+    let mcore = 0.5*(mcore + w + abs(mcore - w))
+    let w = abs(v(vddv) - v(tp))
+    let mcore = 0.5*(mcore + w + abs(mcore - w))
+    let w = abs(v(vddv) - v(tn))
+    let mcore = 0.5*(mcore + w + abs(mcore - w))
+    let mvar = 0*time
+    let w = abs(v(xvco.ga1) - v(vtune))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.ga2) - v(vtune))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.gb1) - v(vtune))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.gb2) - v(vtune))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let mbank = 0*time
+    let w = abs(v(xvco.ca0) - v(band0))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.cb0) - v(band0))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.ca0) - v(xvco.cb0))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.ca0))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.cb0))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(band0))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npua0) - v(xvco.bandb0))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npua0) - v(xvco.vbl))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npua0))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.bandb0) - v(xvco.vbl))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.bandb0))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.vbl))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npub0) - v(xvco.bandb0))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npub0) - v(xvco.vbl))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npub0))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.bandb0) - v(band0))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(vddv) - v(xvco.bandb0))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(vddv) - v(band0))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.ca1) - v(band1))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.cb1) - v(band1))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.ca1) - v(xvco.cb1))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.ca1))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.cb1))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(band1))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npua1) - v(xvco.bandb1))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npua1) - v(xvco.vbl))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npua1))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.bandb1) - v(xvco.vbl))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.bandb1))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.vbl))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npub1) - v(xvco.bandb1))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npub1) - v(xvco.vbl))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npub1))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.bandb1) - v(band1))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(vddv) - v(xvco.bandb1))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(vddv) - v(band1))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.ca2) - v(band2))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.cb2) - v(band2))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.ca2) - v(xvco.cb2))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.ca2))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.cb2))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(band2))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npua2) - v(xvco.bandb2))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npua2) - v(xvco.vbl))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npua2))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.bandb2) - v(xvco.vbl))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.bandb2))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.vbl))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npub2) - v(xvco.bandb2))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npub2) - v(xvco.vbl))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npub2))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.bandb2) - v(band2))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(vddv) - v(xvco.bandb2))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(vddv) - v(band2))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.ca3) - v(band3))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.cb3) - v(band3))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.ca3) - v(xvco.cb3))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.ca3))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.cb3))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(band3))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npua3) - v(xvco.bandb3))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npua3) - v(xvco.vbl))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npua3))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.bandb3) - v(xvco.vbl))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.bandb3))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.vbl))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npub3) - v(xvco.bandb3))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npub3) - v(xvco.vbl))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.npub3))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(xvco.bandb3) - v(band3))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(vddv) - v(xvco.bandb3))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let w = abs(v(vddv) - v(band3))
+    let mbank = 0.5*(mbank + w + abs(mbank - w))
+    let xc = -1
+    let xv = -1
+    let xb = -1
+    meas tran xc max mcore from=$&t_set to=$&t_stop >> meas.log
+    meas tran xv max mvar from=$&t_set to=$&t_stop >> meas.log
+    meas tran xb max mbank from=$&t_set to=$&t_stop >> meas.log
     let fcur = 0
     if ta > 0
       if tb > ta
         let fcur = 20/(tb - ta)/1e9
       end
     end
+    if xc < 0
+      let fcur = 0
+    end
+    if xv < 0
+      let fcur = 0
+    end
+    if xb < 0
+      let fcur = 0
+    end
+    if vtp < 0
+      let fcur = 0
+    end
     set fs = "$&fcur"
     set s_mx = "$&vmx"
     set s_mn = "$&vmn"
     set s_av = "$&vav"
     set s_iv = "$&iav"
+    set s_xc = "$&xc"
+    set s_xv = "$&xv"
+    set s_xb = "$&xb"
+    set s_vt = "$&vtp"
     setplot $respl
     let idx = code*npt + k
     let fv[idx] = $fs
@@ -131,6 +412,18 @@ while code < nb
     setplot $respl
     let amp[idx] = (($s_mx) - ($s_mn))/2
     let cmv[idx] = $s_av
+    if $s_xc > vdx[0]
+      let vdx[0] = $s_xc
+    end
+    if $s_xv > vdx[1]
+      let vdx[1] = $s_xv
+    end
+    if $s_xb > vdx[2]
+      let vdx[2] = $s_xb
+    end
+    if $s_vt > vtr
+      let vtr = $s_vt
+    end
     if code = 8
       if k = 2
         let ivco = -1*($s_iv)*1e3
@@ -160,9 +453,151 @@ while i < nb*npt
   end
   let i = i + 1
 end
+let vdmax = vdx[0]
+if vdx[1] > vdmax
+  let vdmax = vdx[1]
+end
+if vdx[2] > vdmax
+  let vdmax = vdx[2]
+end
+let vcore = vdx[0]
+let vvar = vdx[1]
+let vbank = vdx[2]
+let vtrm = vtr*1e3
 echo "i_vco_ma = $&ivco"
 echo "vamp_min_v = $&amin"
 echo "vcm_min_v = $&cmin"
 echo "vcm_max_v = $&cmax"
+echo "vt_ripple_mv = $&vtrm"
+echo "vdev_max_v = $&vdmax"
+echo "vdev_core_v = $&vcore"
+echo "vdev_var_v = $&vvar"
+echo "vdev_bank_v = $&vbank"
+
+* --- settling runs: 0 = en rising, 1 = band 7 -> 8, 2 = band 7 -> 3 ---
+* each run re-reads the circuit (reset) with its parameters, then sets
+* band 7 and vt_set
+let sres = vector(6)*0
+let sok = vector(3)*0
+let r = 0
+while r < 3
+  if r = 0
+    alterparam sen = 1
+    let tev = t_en
+    let trun = t_run_en
+  end
+  if r = 1
+    alterparam sen = 0
+    alterparam d0 = -1
+    alterparam d1 = -1
+    alterparam d2 = -1
+    alterparam d3 = 1
+    let tev = t_sw
+    let trun = t_run_sw
+  end
+  if r = 2
+    alterparam d0 = 0
+    alterparam d1 = 0
+    alterparam d2 = -1
+    alterparam d3 = 0
+    let tev = t_sw
+    let trun = t_run_sw
+  end
+  reset
+  alter Vt dc = vt_set
+  alter Vb0 dc = vddc
+  alter Vb1 dc = vddc
+  alter Vb2 dc = vddc
+  alter Vb3 dc = 0
+  tran 4.4p $&trun 0 4.4p
+  set tpl = $curplot
+  let vd = v(tp) - v(tn)
+  let tfa = -1
+  let tfb = -1
+  let tfs = trun - 4.5n
+  meas tran tfa when vd=0 rise=1 td=$&tfs >> meas.log
+  meas tran tfb when vd=0 rise=17 td=$&tfs >> meas.log
+  let ok = 0
+  if tfa > 0
+    if tfb > tfa
+      let ok = 1
+    end
+  end
+  let last1 = tev
+  let last2 = tev
+  if ok = 1
+    let ffin = 16/(tfb - tfa)
+    let tw = tev - 2n
+    if tw < 0
+      let tw = 0
+    end
+    let tend = trun - 6.5n
+    while tw < tend
+      let t1 = -1
+      let t2 = -1
+      meas tran t1 when vd=0 rise=1 td=$&tw >> meas.log
+      meas tran t2 when vd=0 rise=9 td=$&tw >> meas.log
+      let err = 1
+      if t1 > 0
+        if t2 > t1
+          let err = abs(8/(t2 - t1)/ffin - 1)
+        end
+      end
+      let tcl = t2
+      if t2 < tw
+        let tcl = tw + 2n
+      end
+      if err > 1e-3
+        let last1 = tcl
+      end
+      if err > 1e-4
+        let last2 = tcl
+      end
+      let tw = tw + 0.5n
+    end
+  end
+  let s1 = (last1 - tev)*1e9
+  let s2 = (last2 - tev)*1e9
+  let lim = trun - 15n
+  set s_ok = "$&ok"
+  set s_s1 = "$&s1"
+  set s_s2 = "$&s2"
+  set s_l2 = "$&last2"
+  set s_lim = "$&lim"
+  setplot $respl
+  destroy $tpl
+  let sres[2*r] = $s_s1
+  let sres[2*r + 1] = $s_s2
+  if $s_ok = 1
+    if $s_l2 < $s_lim
+      let sok[r] = 1
+    end
+  end
+  let r = r + 1
+end
+let x1 = sres[0]
+let x2 = sres[1]
+if sok[0] = 1
+  echo "settle_en_0p1pct_ns = $&x1"
+  echo "settle_en_0p01pct_ns = $&x2"
+else
+  echo "ERROR: the start-up run gave no final frequency or did not settle to 0.01 % within 15 ns of its end"
+end
+let x1 = sres[2]
+let x2 = sres[3]
+if sok[1] = 1
+  echo "settle_b7b8_0p1pct_ns = $&x1"
+  echo "settle_b7b8_0p01pct_ns = $&x2"
+else
+  echo "ERROR: the band 7 -> 8 run gave no final frequency or did not settle to 0.01 % within 15 ns of its end"
+end
+let x1 = sres[4]
+let x2 = sres[5]
+if sok[2] = 1
+  echo "settle_b7b3_0p1pct_ns = $&x1"
+  echo "settle_b7b3_0p01pct_ns = $&x2"
+else
+  echo "ERROR: the band 7 -> 3 run gave no final frequency or did not settle to 0.01 % within 15 ns of its end"
+end
 .endc
 .end

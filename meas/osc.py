@@ -26,8 +26,12 @@ Also, for information: kvco of a band = (f(vt_hi) - f(vt_lo)) / (vt_hi -
 vt_lo) in MHz/V; for each band whose range holds 4.0 GHz, the vtune where
 its curve crosses 4.0 GHz (linear interpolation between the two sweep
 points about it, on the first such segment in vtune order) and the slope of
-that segment in MHz/V; and whether every band's curve is strictly monotonic
-in vtune.
+that segment in MHz/V; whether every band's curve is strictly monotonic
+in vtune; and, for each band, how even its gain is where the loop uses it:
+kratio = the greatest over the least magnitude of the local slope (MHz/V,
+between successive sweep points) over the segments whose frequency range
+overlaps the specification's range 3.904 to 4.096 GHz by more than a point
+(bands with no such segment have none), and kratio_max, the worst band's.
 
 Command line::
 
@@ -36,7 +40,11 @@ Command line::
 Prints ``f_lo_ghz``, ``f_hi_ghz``, ``overlap_min_pct`` (signed),
 ``worst_pair_band``, for each band NN (two digits) ``kvco_bNN_mhz_v``,
 ``fmin_bNN_ghz``, ``fmax_bNN_ghz``, for each band that holds 4.0 GHz
-``vt4g_bNN_v`` and ``kvco4g_bNN_mhz_v``, and ``monotonic`` (1 or 0). The
+``vt4g_bNN_v`` and ``kvco4g_bNN_mhz_v``, for each band with a segment in
+3.904 to 4.096 GHz ``kratio_bNN`` and then ``kratio_max``, and ``monotonic``
+(1 or 0). A band with a flat segment (slope 0) in that range has no
+kratio (a note on standard error says so, and kratio_max is then not
+printed: its worst is unbounded); ``monotonic`` reads 0 for it. The
 slopes are printed as magnitudes. A relative FILE that does not exist is
 also looked for in $SIGNOFF_DIR. The run fails (exit 2, no figure) on a
 missing or empty file, a non-numeric or non-finite entry, a ragged row, a
@@ -57,6 +65,7 @@ from meas.wave import MeasureError, resolve_input, run_cli
 
 N_BANDS = 16
 F_CROSS_GHZ = 4.0
+F_RANGE_GHZ = (3.904, 4.096)   # the oscillator range the loop uses (N = 32, 122 to 128 MHz)
 VT_TOL = 1e-6        # V: vtune values closer than this are the same point
 HEADERS = (("band", "vtune_v", "f_ghz"), ("band", "vtune", "f_ghz"))
 
@@ -245,6 +254,30 @@ def crossings(tab, f0=F_CROSS_GHZ):
     return out
 
 
+def slope_ratios(tab, f_range=F_RANGE_GHZ):
+    """Evenness of each band's gain inside f_range (GHz): {band: ratio}.
+
+    For band b, the segments between successive sweep points whose
+    frequency interval [min(f1, f2), max(f1, f2)] overlaps f_range by more
+    than a point (max > lo and min < hi); ratio = max |slope| / min |slope|
+    over them (1.0 for a single segment). Bands with no such segment are
+    left out; a band whose least |slope| there is 0 gets float('inf').
+    """
+    lo, hi = f_range
+    out = {}
+    dv = np.diff(tab.vt)
+    for b in range(tab.f.shape[0]):
+        f = tab.f[b]
+        s = []
+        for k in range(len(dv)):
+            f1, f2 = f[k], f[k + 1]
+            if max(f1, f2) > lo and min(f1, f2) < hi:
+                s.append(abs(f2 - f1) / dv[k])
+        if s:
+            out[b] = float("inf") if min(s) == 0 else float(max(s) / min(s))
+    return out
+
+
 def monotonic_bands(tab):
     """Per band, True when its curve is strictly monotonic in vtune (every
     step between successive sweep points of one sign, none zero)."""
@@ -265,6 +298,16 @@ def osc_figures(tab):
                  ("fmax_b%02d_ghz" % b, float(hi[b]))]
     for b, (v, s) in sorted(crossings(tab).items()):
         figs += [("vt4g_b%02d_v" % b, v), ("kvco4g_b%02d_mhz_v" % b, abs(s))]
+    ratios = slope_ratios(tab)
+    flat = [b for b, r in sorted(ratios.items()) if not math.isfinite(r)]
+    for b, r in sorted(ratios.items()):
+        if math.isfinite(r):
+            figs.append(("kratio_b%02d" % b, r))
+    if ratios and not flat:
+        figs.append(("kratio_max", max(ratios.values())))
+    if flat:
+        sys.stderr.write("note: band(s) %s flat within %g to %g GHz: no kratio, no kratio_max\n"
+                         % (" ".join(str(b) for b in flat), F_RANGE_GHZ[0], F_RANGE_GHZ[1]))
     mono = monotonic_bands(tab)
     figs.append(("monotonic", int(np.all(mono))))
     return figs

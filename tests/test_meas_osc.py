@@ -16,7 +16,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from meas.osc import (crossings, f_hi_ghz, f_lo_ghz, kvco_mhz_v,  # noqa: E402
+from meas.osc import (crossings, f_hi_ghz, f_lo_ghz, kvco_mhz_v, slope_ratios,  # noqa: E402
                       monotonic_bands, overlap_min_pct, overlaps_pct, read_tuning)
 from meas.wave import MeasureError  # noqa: E402
 
@@ -321,3 +321,47 @@ def test_good_lines_are_good(tmp_path):
     p = tmp_path / "osc_tuning.dat"
     p.write_text("\n".join(_good_lines()) + "\n")
     assert read_tuning(p).f.shape == (16, 5)
+
+
+def _ratio_table(tmp_path, rows, name="r.dat"):
+    """Bands 0..15 far above 4.096 GHz except those given in rows {band: f list}."""
+    f = [list(4.5 + 0.01 * b + 0.1 * (np.asarray(VT) - 0.4)) for b in range(16)]
+    for b, row in rows.items():
+        f[b] = row
+    return write(tmp_path, f, name=name)
+
+
+def test_slope_ratio_inside_range_only(tmp_path):
+    # band 7: slopes 40, 80, 120, 160 MHz/V on its four 0.25 V segments, all
+    # of which overlap 3.904..4.096 GHz (the first, 3.90..3.91, by 6 MHz)
+    rows = {7: [3.90, 3.91, 3.93, 3.96, 4.00]}
+    r = slope_ratios(read_tuning(_ratio_table(tmp_path, rows)))
+    assert set(r) == {7}                       # the other bands lie above 4.096
+    assert r[7] == pytest.approx(4.0, rel=1e-9)
+    # the same slopes 20 MHz lower: the 40 MHz/V segment (3.88..3.89) lies
+    # below 3.904 and is left out
+    rows = {7: [3.88, 3.89, 3.91, 3.94, 3.98]}
+    r = slope_ratios(read_tuning(_ratio_table(tmp_path, rows, name="s.dat")))
+    assert r[7] == pytest.approx(2.0, rel=1e-9)
+
+
+def test_slope_ratio_worst_band_both_orders(tmp_path):
+    a = [3.95, 3.96, 3.98, 4.00, 4.01]     # slopes 40, 80, 80, 40 MHz/V: 2
+    b = [3.95, 3.96, 3.99, 4.00, 4.01]     # slopes 40, 120, 40, 40 MHz/V: 3
+    for n, (r5, r6) in enumerate(((a, b), (b, a))):
+        rc, figs, _, _ = cli(_ratio_table(tmp_path, {5: r5, 6: r6}, name="w%d.dat" % n))
+        assert rc == 0
+        assert figs["kratio_max"] == pytest.approx(3.0, rel=1e-6)
+        assert figs["kratio_b05"] == pytest.approx(2.0 if n == 0 else 3.0, rel=1e-6)
+        assert figs["kratio_b06"] == pytest.approx(3.0 if n == 0 else 2.0, rel=1e-6)
+        assert sorted(k for k in figs if k.startswith("kratio_b")) == ["kratio_b05", "kratio_b06"]
+
+
+def test_slope_ratio_flat_segment(tmp_path):
+    rows = {7: [3.95, 3.97, 3.97, 3.99, 4.01]}     # a flat segment at 3.97 GHz
+    assert slope_ratios(read_tuning(_ratio_table(tmp_path, rows)))[7] == float("inf")
+    rc, figs, _, err = cli(_ratio_table(tmp_path, rows, name="f.dat"))
+    assert rc == 0
+    assert "kratio_b07" not in figs and "kratio_max" not in figs
+    assert "flat within" in err
+    assert figs["monotonic"] == 0
