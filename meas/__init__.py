@@ -9,7 +9,7 @@ figure, on missing, short or garbled input):
 - quad:  quadrature spacing error of the four phase buffers' outputs
 - lock:  lock status, static phase error and the phase-error series
 - step:  settling time and overshoot after a phase step; model agreement
-- spur:  reference spur from the output spectrum and from the pump current
+- spur:  reference spur from the output spectrum, from its phase alone, and from the pump current
 - power: mean supply power over the final whole reference periods
 - osc:   tuning range, band overlap and slopes from the oscillator bench's table
 

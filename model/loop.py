@@ -371,17 +371,6 @@ def loop_figures(icp, kvco, n, r1, c1, c2, r3=0.0, c3=0.0):
     }
 
 
-def spur_dbc(i_harm, fref, n_harm, kvco, r1, c1, c2, r3=0.0, c3=0.0):
-    """Reference spur estimate of the Slorq specification [dBc]:
-    20 log10( I(n fref) |Zf(j 2 pi n fref)| KVCO / (2 n fref) )."""
-    i_harm = _pos("i_harm", i_harm)
-    fref = _pos("fref", fref)
-    n_harm = _pos("n_harm", n_harm)
-    kvco = _pos("kvco", kvco)
-    z = abs(zf(2j * math.pi * n_harm * fref, r1, c1, c2, r3, c3))
-    return 20 * math.log10(i_harm * z * kvco / (2 * n_harm * fref))
-
-
 # --------------------------------------------------------------------------
 # CLI
 # --------------------------------------------------------------------------

@@ -99,6 +99,52 @@ def test_zf_third_pole_and_low_frequency():
     assert abs(z * s * s * c2 * r3 * c3 - 1) < 1e-2
 
 
+# the third-order filter of the typical loop (200 uA, 93.1 MHz/V, N = 32; C3 with
+# 0.3 pF of varactor and wire load on vtune): a margin of 60.1 deg
+TYP = {"icp": 200e-6, "kvco": 93.1e6, "n": 32}
+TYP_LF = (13.96e3, 27.28e-12, 0.726e-12, 9.26e3, 0.424e-12 + 0.3e-12)
+
+
+def zf_by_branches(s, r1, c1, c2, r3, c3):
+    """Zf from the network's branches, independently of loop.zf's algebra: the
+    pump node sees (R1 + 1/sC1) || 1/sC2 || (R3 + 1/sC3); the tuning node takes
+    the divider 1/sC3 / (R3 + 1/sC3) = 1 / (1 + s R3 C3) of that node's voltage."""
+    y = s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3))
+    return (1 / y) / (1 + s * r3 * c3)
+
+
+@pytest.mark.parametrize("f", [1e4, 3e5, 1e6, 1.27e6, 3e6, 1e7, 3e7, 1e8, 1e9])
+def test_zf_third_order_mid_frequencies(f):
+    # between the zero and the third pole (0.4 to 50 MHz here) every branch counts
+    s = 2j * math.pi * f
+    ref = zf_by_branches(s, *TYP_LF)
+    assert abs(loop.zf(s, *TYP_LF) - ref) / abs(ref) < 1e-9
+    num, den = loop.zf_poly(*TYP_LF)
+    assert abs(np.polyval(num, s) / np.polyval(den, s) - ref) / abs(ref) < 1e-9
+
+
+def test_zf_poly_orders():
+    # third order: Zf = (1 + s R1 C1) / (s (a2 s^2 + a1 s + a0)), a0 = C1 + C2 + C3
+    r1, c1, c2, r3, c3 = TYP_LF
+    num, den = loop.zf_poly(*TYP_LF)
+    assert np.allclose(num, [r1 * c1, 1.0], rtol=1e-12)
+    assert len(den) == 4 and den[-1] == 0.0
+    assert den[2] == pytest.approx(c1 + c2 + c3, rel=1e-12)
+    assert den[0] == pytest.approx(c2 * r1 * c1 * r3 * c3, rel=1e-12)
+    assert den[1] == pytest.approx(c2 * (r1 * c1 + r3 * c3) + c1 * r3 * c3 + c3 * r1 * c1, rel=1e-12)
+
+
+def test_typical_loop_margin_and_bandwidth():
+    # the figures of the typical loop, against the open loop built from the branches
+    pm = loop.phase_margin(TYP["icp"], TYP["kvco"], TYP["n"], *TYP_LF)
+    fc = loop.crossover(TYP["icp"], TYP["kvco"], TYP["n"], *TYP_LF)
+    s = 2j * math.pi * fc
+    g = TYP["icp"] * TYP["kvco"] * zf_by_branches(s, *TYP_LF) / (TYP["n"] * s)
+    assert abs(g) == pytest.approx(1.0, rel=1e-6)
+    assert pm == pytest.approx(180 + math.degrees(np.angle(g)), abs=1e-6)
+    assert pm == pytest.approx(60.13, abs=0.05)
+
+
 def test_peak_phase_formula():
     # the reference: b = 15 gives a peak phase advance slightly above 60 degrees
     assert 60 < loop.phase_for_b(15) < 62

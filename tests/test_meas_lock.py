@@ -150,3 +150,110 @@ def test_cli_bad_input(tmp_path, case):
     rc, figs, out, err = cli("meas.lock", bad_file(tmp_path, case), "--n", 32, "--cycles", 32)
     assert rc == 2 and figs == {} and out == "" and "error:" in err
     assert not any(FIGURE.match(ln) for ln in err.splitlines())
+
+
+# --------------------------------------------------------------------------
+# the final 32 cycles, not the first ones nor half of them
+# --------------------------------------------------------------------------
+
+def drift_record(periods=48, pe0=10 * PS, pe_slope=0.0, ppm0=0.0, ppm_slope=0.0, seed=4):
+    """ref; fb delayed by pe0 + pe_slope * (t / TREF); osc at N FREF (1 + ppm(t) 1e-6),
+    ppm(t) = ppm0 + ppm_slope * (t / TREF) (the phase is the integral of that).
+
+    The ref edges lie at 1 .. periods TREF; the final 32 cycles start at the
+    edges periods-32 .. periods-1, so that their mean phase error is the
+    delay at (periods - 16.5) TREF and their oscillator frequency the one at
+    (periods - 16) TREF, the span's centre.
+    """
+    rng = np.random.default_rng(seed)
+    dt = rng.uniform(6e-12, 10e-12, size=int(periods * TREF / 6e-12))
+    t = np.concatenate(([0.0], np.cumsum(dt)))
+    t = t[t <= periods * TREF + 1e-9]
+    x = t / TREF
+    ref = clock(t, 0.0)
+    fb = clock(t, pe0 + pe_slope * x)
+    ph = 2 * np.pi * N * FREF * (t + 1e-6 * TREF * (ppm0 * x + ppm_slope * x * x / 2))
+    return t, ref, fb, 0.6 * np.sin(ph + 0.3)
+
+
+def test_phase_error_over_the_final_cycles():
+    # the error grows by 0.5 ps a cycle: the final 32 (starting at edges 16 to 47)
+    # read a mean of 10 + 0.5 * 31.5 ps and a peak-to-peak of 0.5 * 31 ps; the first
+    # 32 would read 18.25 ps, the final 16 29.75 ps and 7.5 ps
+    r = lock_figures(*drift_record(pe_slope=0.5 * PS), n=N, cycles=32)
+    assert r["pe_mean"] == pytest.approx(25.75 * PS, abs=0.3 * PS)
+    assert r["pe_pp"] == pytest.approx(15.5 * PS, abs=0.3 * PS)
+    assert r["locked"] == 1
+
+
+def test_phase_error_falling_over_the_final_cycles():
+    # the same with the error falling: a mean of -25.75 ps, pp 15.5 ps
+    r = lock_figures(*drift_record(pe0=-10 * PS, pe_slope=-0.5 * PS), n=N, cycles=32)
+    assert r["pe_mean"] == pytest.approx(-25.75 * PS, abs=0.3 * PS)
+    assert r["phase_error"] == pytest.approx(25.75 * PS, abs=0.3 * PS)
+    assert r["pe_pp"] == pytest.approx(15.5 * PS, abs=0.3 * PS)
+
+
+def test_frequency_over_the_final_cycles():
+    # ppm rises by 12 a cycle from -334: at the final span's centre (32 TREF) 50 ppm,
+    # locked; the first 32 cycles' centre (17 TREF) reads -130 ppm, the final 16's
+    # (40 TREF) 146 ppm, both out of lock
+    r = lock_figures(*drift_record(ppm0=-334.0, ppm_slope=12.0), n=N, cycles=32)
+    assert r["fosc_err_ppm"] == pytest.approx(50, abs=3)
+    assert r["locked"] == 1
+
+
+def test_frequency_settled_before_the_span():
+    # 500 ppm off at the start, falling to 0 by edge 12, before the span (edges 16
+    # to 48) starts: it does not count. The first 32 cycles would read about 45 ppm.
+    t, ref, fb, _ = drift_record()
+    x = t / TREF
+    ppm = np.where(x < 12, 500.0 * (1 - x / 12), 0.0)
+    ph = 2 * np.pi * N * FREF * np.concatenate(([0.0], np.cumsum(np.diff(t) * (1 + 1e-6 * ppm[1:]))))
+    r = lock_figures(t, ref, fb, 0.6 * np.sin(ph), n=N, cycles=32)
+    assert r["fosc_err_ppm"] < 3
+    assert r["locked"] == 1
+
+
+def test_frequency_off_in_the_final_cycles_only():
+    # locked frequency for 16 cycles, then 500 ppm off from edge 14 on: the span
+    # (edges 16 to 48) reads 500 ppm, out of lock
+    t, ref, fb, _ = drift_record()
+    x = t / TREF
+    ppm = np.where(x < 14, 0.0, 500.0)
+    ph = 2 * np.pi * N * FREF * np.concatenate(([0.0], np.cumsum(np.diff(t) * (1 + 1e-6 * ppm[1:]))))
+    r = lock_figures(t, ref, fb, 0.6 * np.sin(ph), n=N, cycles=32)
+    assert r["fosc_err_ppm"] == pytest.approx(500, abs=5)
+    assert r["locked"] == 0
+
+
+# --------------------------------------------------------------------------
+# a feedback edge missing in the final cycles
+# --------------------------------------------------------------------------
+
+def drop_fb_edge(t, fb, k):
+    """fb held low over the pulse that starts at edge k (k TREF + delay)."""
+    out = fb.copy()
+    out[(t > (k - 0.2) * TREF) & (t < (k + 0.55) * TREF)] = 0.0
+    return out
+
+
+@pytest.mark.parametrize("k,locked,unpaired", [
+    (16, 0, 1),       # the first cycle of the final 32
+    (47, 0, 1),       # the last cycle of the final 32
+    (30, 0, 1),
+    (15, 1, 0)])      # the cycle before them: not judged
+def test_missing_feedback_edge(k, locked, unpaired):
+    t, ref, fb, osc = drift_record()
+    r = lock_figures(t, ref, drop_fb_edge(t, fb, k), osc, n=N, cycles=32)
+    assert r["unpaired"] == unpaired
+    assert r["locked"] == locked
+    assert r["phase_error"] == pytest.approx(10 * PS, abs=0.3 * PS)
+
+
+def test_cli_missing_feedback_edge(tmp_path):
+    t, ref, fb, osc = drift_record()
+    p = write(tmp_path, t, ref, drop_fb_edge(t, fb, 40), osc)
+    rc, figs, out, err = cli("meas.lock", p, "--n", 32, "--cycles", 32)
+    assert rc == 0, err
+    assert figs["locked"] == 0

@@ -85,3 +85,20 @@ def test_cli_known_answer_and_bad_input(tmp_path):
     write_wrdata(nocol, ["time", "v(ref)"], [t, ref])
     rc, figs = cli(nocol, "--vdd", 1.8, "--periods", 32)
     assert rc != 0 and not figs
+
+
+def test_ramp_reads_the_final_periods():
+    # the current grows linearly, -(5 mA + 10 mA t / (40 TREF)): the mean over the
+    # last 32 whole periods (edges 7 to 39, centre 23 TREF) is 10.75 mA, 19.35 mW;
+    # the first 32 (centre 17) would read 16.65 mW, the last 16 (centre 31) 22.95 mW
+    t, ref, cur = record(i_of_t=lambda t: -(5e-3 + 10e-3 * t / (40 * TREF)))
+    assert mean_power(t, ref, cur, 1.8, 32) == pytest.approx(19.35e-3, rel=1e-3)
+    assert mean_power(t, ref, cur, 1.8, 16) == pytest.approx(22.95e-3, rel=1e-3)
+
+
+def test_cli_ramp(tmp_path):
+    t, ref, cur = record(i_of_t=lambda t: -(5e-3 + 10e-3 * t / (40 * TREF)))
+    p = tmp_path / "ramp.txt"
+    write_wrdata(p, ["time", "v(ref)", "isup"], [t, ref, cur])
+    rc, figs = cli(p, "--vdd", 1.8, "--periods", 32)
+    assert rc == 0 and figs["power_mw"] == pytest.approx(19.35, rel=1e-3)

@@ -154,3 +154,53 @@ def test_cli_bad_input(tmp_path, case):
     rc, figs, out, err = cli("meas.quad", bad_file(tmp_path, case), "--vdd", VDD)
     assert rc == 2 and figs == {} and out == "" and "error:" in err
     assert not any(FIGURE.match(ln) for ln in err.splitlines())
+
+
+def trapezoids(rise=(0, 0, 0, 0), fall=(0, 0, 0, 0), periods=12, edge=40 * PS, seed=5):
+    """Four phases of unequal duty: phase j rises (mid-swing) at j T/4 + rise[j] and falls
+    at j T/4 + T/2 + fall[j], plus whole periods; linear edges `edge` wide, 0 to VDD,
+    non-uniform time steps of 1 to 3 ps. Only the rising edges set the spacing."""
+    rng = np.random.default_rng(seed)
+    dt = rng.uniform(1e-12, 3e-12, size=int(periods * T / 1e-12))
+    t = np.concatenate(([0.0], np.cumsum(dt)))
+    t = t[t <= periods * T + 100e-12]
+    v = []
+    for j in range(4):
+        corners, levels = [], []
+        for m in range(-1, periods + 2):
+            r = m * T + j * T / 4 + rise[j]
+            f = m * T + j * T / 4 + T / 2 + fall[j]
+            corners += [r - edge / 2, r + edge / 2, f - edge / 2, f + edge / 2]
+            levels += [0.0, VDD, VDD, 0.0]
+        v.append(np.interp(t, corners, levels))
+    return t, v
+
+
+def test_unequal_duty_falling_edges_do_not_count():
+    # every phase's falling edge moved (Q's by 10 ps, I's by -10 ps, IB's by 25 ps):
+    # the duty cycles differ, the rising edges do not, and the spacing error stays 0
+    t, v = trapezoids()
+    assert quad_spacing(t, *v, vdd=VDD)["worst"] < 0.05 * PS
+    t, v = trapezoids(fall=(-10 * PS, 10 * PS, 25 * PS, 0))
+    r = quad_spacing(t, *v, vdd=VDD)
+    assert r["worst"] < 0.05 * PS
+    assert r["period"] == pytest.approx(T, abs=0.01 * PS)
+
+
+def test_unequal_duty_rising_edge_counts():
+    # Q's rising edge moved by 10 ps, its falling edge not: errors +10, -10, 0, 0
+    t, v = trapezoids(rise=(0, 10 * PS, 0, 0))
+    r = quad_spacing(t, *v, vdd=VDD)
+    assert r["worst"] == pytest.approx(10 * PS, abs=0.1 * PS)
+    assert np.allclose(r["errors"], np.array([10, -10, 0, 0]) * PS, atol=0.1 * PS)
+    # the same with every falling edge moved as well: unchanged
+    t, v = trapezoids(rise=(0, 10 * PS, 0, 0), fall=(-10 * PS, 10 * PS, 25 * PS, 0))
+    r = quad_spacing(t, *v, vdd=VDD)
+    assert np.allclose(r["errors"], np.array([10, -10, 0, 0]) * PS, atol=0.1 * PS)
+
+
+def test_cli_unequal_duty(tmp_path):
+    t, v = trapezoids(rise=(0, 0, 0, -10 * PS), fall=(10 * PS, 0, 0, 10 * PS))
+    rc, figs, out, err = cli("meas.quad", write(tmp_path, t, v), "--vdd", VDD)
+    assert rc == 0, err
+    assert figs["spacing_err_ps"] == pytest.approx(10.0, abs=0.1)

@@ -1,4 +1,5 @@
-"""Tests of meas.spur: FM sidebands of known index, pump-current harmonics of known amplitude."""
+"""Tests of meas.spur: FM sidebands of known index, pump-current harmonics of known amplitude,
+and the phase-only sideband (from the oscillator's zero crossings)."""
 
 import math
 import pathlib
@@ -10,7 +11,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from meas.spur import current_harmonics, spur_fft, spur_formula  # noqa: E402
+from meas.spur import current_harmonics, spur_fft, spur_formula, spur_phase  # noqa: E402
 from meas.wave import MeasureError, write_wrdata  # noqa: E402
 
 from climeas import FIGURE, run_module  # noqa: E402
@@ -216,3 +217,222 @@ def test_cli_formula_two_impedances_is_an_error(tmp_path):
     rc, figs, out, err = cli("meas.spur", "formula", p, "--fref-hz", FREF, "--periods", M,
                              "--zf-ohm", 100, 200, "--kvco-hz-v", KVCO)
     assert rc == 2 and figs == {}
+
+
+# --------------------------------------------------------------------------
+# sidebands unequal at +k and -k: the worst of the pair, in both orders
+# --------------------------------------------------------------------------
+
+WC = 2 * np.pi * N * FREF
+
+
+def sidebands(t, upper, lower, k=1, lower_phase=0.0):
+    """0.5 [cos(wc t) + upper cos((wc + k wr) t) + lower cos((wc - k wr) t + lower_phase)].
+
+    Each sideband's level is 20 log10 of its amplitude (dBc). The phase of
+    the sum, to first order, is upper sin(k wr t) - lower sin(k wr t - lower_phase):
+    in phase (lower_phase = 0) the phase tone's peak is |upper - lower|, in
+    antiphase (pi) it is upper + lower.
+    """
+    wm = 2 * np.pi * k * FREF
+    return 0.5 * (np.cos(WC * t) + upper * np.cos((WC + wm) * t) + lower * np.cos((WC - wm) * t + lower_phase))
+
+
+@pytest.mark.parametrize("upper,lower", [(0.02, 0.004), (0.004, 0.02)])
+def test_fft_unequal_sidebands_both_orders(upper, lower):
+    t = time_grid(M + 1)
+    r = spur_fft(t, sidebands(t, upper, lower, k=2), FREF, n=N, periods=M)
+    assert r["k_dbc"][1] == pytest.approx(20 * math.log10(0.02), abs=0.3)
+    assert r["dbc"] == pytest.approx(20 * math.log10(0.02), abs=0.3)
+    assert r["k_dbc"][0] < -80 and r["k_dbc"][2] < -80
+
+
+# --------------------------------------------------------------------------
+# the window is the last M periods: a record whose modulation grows over time
+# --------------------------------------------------------------------------
+
+def ramp_fm(t, beta_end, t_end):
+    """FM at fref whose index grows linearly from 0 at t = 0 to beta_end at t_end.
+
+    Over a window the sideband reads (within 0.05 dB here) as the index at
+    the window's centre: the last M of 2M periods read beta_end * 3/4, the
+    first M read beta_end / 4 (9.5 dB lower), the last M/2 read beta_end * 7/8
+    (1.3 dB higher).
+    """
+    beta = beta_end * t / t_end
+    return 0.5 * np.cos(WC * t + beta * np.sin(2 * np.pi * FREF * t + 1.0))
+
+
+def test_fft_reads_the_last_periods():
+    t = time_grid(2 * M)
+    r = spur_fft(t, ramp_fm(t, 0.04, t[-1]), FREF, n=N, periods=M)
+    t_mid = t[-1] - M * TREF / 2
+    assert r["k_dbc"][0] == pytest.approx(20 * math.log10(0.04 * t_mid / t[-1] / 2), abs=0.3)
+
+
+def ramp_icp(t, amp_end, t_end):
+    """A first harmonic whose amplitude grows linearly from 0 at t = 0 to amp_end at t_end."""
+    return -3e-6 + amp_end * t / t_end * np.cos(2 * np.pi * FREF * t + 0.3)
+
+
+def test_formula_reads_the_last_periods():
+    t = time_grid(2 * M, step=20e-12)
+    amp = 4e-6
+    r = spur_formula(t, ramp_icp(t, amp, t[-1]), FREF, M, ZF, KVCO)
+    t_mid = t[-1] - M * TREF / 2
+    assert r["harmonics"][0] == pytest.approx(amp * t_mid / t[-1], rel=0.01)
+    assert r["k_dbc"][0] == pytest.approx(expected_dbc([amp * t_mid / t[-1]])[0], abs=0.1)
+
+
+# --------------------------------------------------------------------------
+# a zero or DC-only pump current holds no pump pulse: the formula must fail
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("dc", [0.0, -3e-6, 150e-6])
+def test_formula_flat_current_fails(dc):
+    t = time_grid(M + 1, step=20e-12)
+    with pytest.raises(MeasureError):
+        spur_formula(t, np.full_like(t, dc), FREF, M, ZF, KVCO)
+
+
+@pytest.mark.parametrize("dc", [0.0, -3e-6])
+def test_cli_formula_flat_current_fails(tmp_path, dc):
+    t = time_grid(M + 1, step=20e-12)
+    p = tmp_path / "icp.txt"
+    write_wrdata(p, ["time", "icp"], [t, np.full_like(t, dc)])
+    rc, figs, out, err = cli("meas.spur", "formula", p, "--fref-hz", FREF, "--periods", M,
+                             "--zf-ohm", *ZF, "--kvco-hz-v", KVCO)
+    assert rc == 2 and figs == {} and out == "" and "error:" in err
+
+
+@pytest.mark.parametrize("dc,noise", [(0.0, 0.4e-12), (-3e-6, 0.4e-12), (10e-3, 2e-12)])
+def test_formula_dc_with_rounding_noise_fails(dc, noise):
+    # a DC current with noise of a few pA (at most 1 pA peak-to-peak, or at
+    # most 1e-6 of the DC) is still flat: no pump pulse
+    t = time_grid(M + 1, step=20e-12)
+    rng = np.random.default_rng(7)
+    with pytest.raises(MeasureError):
+        spur_formula(t, dc + noise * rng.uniform(-1, 1, len(t)), FREF, M, ZF, KVCO)
+
+
+def test_formula_small_pulse_on_dc_is_measured():
+    # a 2 nA first harmonic on -3 uA of DC is a pump current, not a flat one
+    t = time_grid(M + 1, step=20e-12)
+    r = spur_formula(t, icp_sines(t, (2e-9, 0.0, 0.0)), FREF, M, ZF, KVCO)
+    assert r["k_dbc"][0] == pytest.approx(expected_dbc([2e-9])[0], abs=0.1)
+
+
+# --------------------------------------------------------------------------
+# the phase-only sideband (spur_phase): 20 log10(phi_peak / 2) per k
+# --------------------------------------------------------------------------
+
+def pm_dbc(phi_peak):
+    return 20 * math.log10(phi_peak / 2)
+
+
+@pytest.mark.parametrize("beta", [0.02, 0.2])
+def test_phase_pure_pm_tone(beta):
+    t = time_grid(M + 1)
+    r = spur_phase(t, fm_wave(t, [beta]), FREF, n=N, periods=M)
+    assert r["k_dbc"][0] == pytest.approx(pm_dbc(beta), abs=0.1)
+    assert r["phi_peak"][0] == pytest.approx(beta, rel=0.01)
+    assert r["dbc"] == pytest.approx(pm_dbc(beta), abs=0.1)
+    assert r["fosc_hz"] == pytest.approx(N * FREF, rel=1e-5)
+    assert r["k_dbc"][1] < pm_dbc(beta) - 40 and r["k_dbc"][2] < pm_dbc(beta) - 40
+
+
+@pytest.mark.parametrize("betas,worst", [((0.005, 0.002, 0.03), 2), ((0.03, 0.002, 0.005), 0),
+                                         ((0.004, 0.02, 0.002), 1)])
+def test_phase_worst_either_end(betas, worst):
+    t = time_grid(M + 1)
+    r = spur_phase(t, fm_wave(t, list(betas)), FREF, n=N, periods=M)
+    for k in (0, 1, 2):
+        assert r["k_dbc"][k] == pytest.approx(pm_dbc(betas[k]), abs=0.1)
+    assert r["dbc"] == pytest.approx(pm_dbc(betas[worst]), abs=0.1)
+
+
+def test_phase_ignores_amplitude_modulation():
+    # 10 % AM at fref: -26 dBc sidebands in the voltage spectrum, no phase tone
+    t = time_grid(M + 1)
+    m = 0.1
+    v = 0.5 * (1 + m * np.cos(2 * np.pi * FREF * t + 0.4)) * np.cos(WC * t)
+    assert spur_fft(t, v, FREF, n=N, periods=M)["dbc"] == pytest.approx(20 * math.log10(m / 2), abs=0.3)
+    assert spur_phase(t, v, FREF, n=N, periods=M)["dbc"] < 20 * math.log10(m / 2) - 60
+
+
+@pytest.mark.parametrize("upper,lower", [(0.02, 0.0), (0.0, 0.02)])
+def test_phase_single_sideband_either_side(upper, lower):
+    # one sideband of amplitude a is half AM, half PM: a phase tone of peak a,
+    # so the phase figure reads 6 dB below the voltage spectrum's
+    t = time_grid(M + 1)
+    v = sidebands(t, upper, lower)
+    assert spur_fft(t, v, FREF, n=N, periods=M)["dbc"] == pytest.approx(20 * math.log10(0.02), abs=0.3)
+    assert spur_phase(t, v, FREF, n=N, periods=M)["dbc"] == pytest.approx(pm_dbc(0.02), abs=0.1)
+
+
+@pytest.mark.parametrize("upper,lower,lower_phase,peak", [
+    (0.02, 0.005, 0.0, 0.015), (0.005, 0.02, 0.0, 0.015), (0.02, 0.005, math.pi, 0.025)])
+def test_phase_unequal_sidebands(upper, lower, lower_phase, peak):
+    t = time_grid(M + 1)
+    r = spur_phase(t, sidebands(t, upper, lower, k=3, lower_phase=lower_phase), FREF, n=N, periods=M)
+    assert r["k_dbc"][2] == pytest.approx(pm_dbc(peak), abs=0.1)
+    assert r["dbc"] == pytest.approx(pm_dbc(peak), abs=0.1)
+
+
+def test_phase_reads_the_last_periods():
+    t = time_grid(2 * M)
+    r = spur_phase(t, ramp_fm(t, 0.04, t[-1]), FREF, n=N, periods=M)
+    t_mid = t[-1] - M * TREF / 2
+    assert r["k_dbc"][0] == pytest.approx(pm_dbc(0.04 * t_mid / t[-1]), abs=0.2)
+
+
+def test_phase_clean_carrier_is_low():
+    t = time_grid(M + 1)
+    assert spur_phase(t, fm_wave(t, []), FREF, n=N, periods=M)["dbc"] < -90
+
+
+def test_phase_slow_drift_is_not_a_spur():
+    # the carrier's frequency drifting by 50 ppm over the window (a parabola in
+    # phase, 0.3 rad from end to end): its leakage to fref stays below -90 dBc
+    t = time_grid(M + 1)
+    T = t[-1]
+    ph = WC * (t + 50e-6 * t * t / (2 * T))
+    assert spur_phase(t, 0.5 * np.cos(ph), FREF, n=N, periods=M)["dbc"] < -90
+
+
+def test_phase_bad_signals_fail():
+    t = time_grid(M + 1)
+    v = fm_wave(t, [0.02])
+    with pytest.raises(MeasureError):
+        spur_phase(t, v, FREF, n=N, periods=7)                  # fewer than 8 periods
+    with pytest.raises(MeasureError):
+        spur_phase(t, v, FREF, n=N, periods=M + 2)              # record shorter than the window
+    with pytest.raises(MeasureError):
+        spur_phase(t, v, FREF, n=16, periods=M)                 # carrier not at n fref
+    with pytest.raises(MeasureError):
+        spur_phase(t, 0 * v, FREF, n=N, periods=M)              # dead oscillator
+    lost = v.copy()
+    lost[(t > 100e-9) & (t < 100.45e-9)] = -0.5                 # a cycle held low: crossings lost
+    with pytest.raises(MeasureError):
+        spur_phase(t, lost, FREF, n=N, periods=M)
+
+
+def test_cli_phase(tmp_path):
+    t = time_grid(M + 1)
+    v = fm_wave(t, [0.005, 0.0, 0.03])
+    p = tmp_path / "osc.txt"
+    write_wrdata(p, ["time", "v(tp)", "v(tn)"], [t, 0.9 + v / 2, 0.9 - v / 2])
+    rc, figs, out, err = cli("meas.spur", "phase", p, "--fref-hz", FREF, "--n", N, "--periods", M)
+    assert rc == 0, err
+    assert set(figs) == {"spur_phase_dbc", "spur_phase_k1_dbc", "spur_phase_k2_dbc", "spur_phase_k3_dbc"}
+    assert figs["spur_phase_dbc"] == pytest.approx(pm_dbc(0.03), abs=0.1)
+    assert figs["spur_phase_k3_dbc"] == pytest.approx(pm_dbc(0.03), abs=0.1)
+    assert figs["spur_phase_k1_dbc"] == pytest.approx(pm_dbc(0.005), abs=0.1)
+
+
+@pytest.mark.parametrize("case", ["missing", "short_record", "garbled", "few_rows", "no_header"])
+def test_cli_phase_bad_input(tmp_path, case):
+    rc, figs, out, err = cli("meas.spur", "phase", bad_file(tmp_path, case, "osc"), "--fref-hz", FREF,
+                             "--n", N, "--periods", M)
+    assert rc == 2 and figs == {} and out == "" and "error:" in err
+    assert not any(FIGURE.match(ln) for ln in err.splitlines())
