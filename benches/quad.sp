@@ -14,7 +14,8 @@ Slorq quad bench: quadrature spacing of the four 2.0 GHz phase buffers
 * Loads: each phase output carries 150 fF of clock spine (c_spine_*, plain
 * capacitors: the estimated load of the lanes' spine, which is not part of
 * this IP); the divider nets carry the wire loads of analog/pll_analog.spice
-* (15 fF, 100 um each; tank lines 7.5 fF, 50 um each); fb carries its
+* (15 fF, 100 um each; tank lines and the second divider's I pair 7.5 fF,
+* 50 um each); fb carries its
 * 200 um wire (30 fF) and the pfd's fb input (estimated 5 fF: the gates of
 * two 1 um devices with their wiring).
 * Stimuli: supplies from {vdd}; bias currents from current sources into
@@ -39,6 +40,10 @@ Slorq quad bench: quadrature spacing of the four 2.0 GHz phase buffers
 * 13, 17, 21 ns and 0.551 ps at 33 ns; the 12 to 20 ns window gives 0.577
 * ps. So the record is written from 12 ns to 20 ns: 16 periods of 2 GHz,
 * 15 whole I-Q-IB-QB-I chains for meas.quad (at least 8 are required).
+* With the self-biased phase buffers of analog/cml2cmos.spice (nominal,
+* typical, a development copy of this deck) the 12 to 20 ns window gave
+* 0.240 ps and a 20 to 28 ns window 0.149 ps: still settling by a tenth
+* of a picosecond, small against the 4 ps rows.
 * Run: 20 ns, trap, fixed 2 ps step (125 steps a 4 GHz cycle). The same
 * run at a 1 ps step gave the same spacing errors to 0.001 ps.
 * Mismatch: signoff sets MC_MM_SWITCH=1 and a seed in the header of each
@@ -104,6 +109,8 @@ c_wire_qi qi 0 15f
 c_wire_qib qib 0 15f
 c_wire_qq qq 0 15f
 c_wire_qqb qqb 0 15f
+c_wire_fi fi 0 7.5f
+c_wire_fib fib 0 7.5f
 c_wire_fck fck 0 15f
 c_wire_fb fb 0 30f
 c_pfd_fb fb 0 5f

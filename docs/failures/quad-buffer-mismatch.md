@@ -1,7 +1,11 @@
-# quad: phase-buffer mismatch, quadrature_mismatch unmet
+# quad: phase-buffer mismatch, quadrature_mismatch
 
 Row quadrature_mismatch (quad.spacing_err_ps, 30 seeds at typical with the
-kit's mismatch, 3 sigma about the mean, at most 4 ps) is not met.
+kit's mismatch, 3 sigma about the mean, at most 4 ps): missed by attempt 1
+(7.30 ps); attempt 2 brings it to the limit, 3.74 ps on one draw and
+4.02 ps on the next (see below): not met with any margin.
+
+## Attempt 1: the first cut's buffer, resized
 
 - Seen (benches/quad.sp, `signoff sim signoff/slorq.toml quad --corner
   typical`, 30 samples):
@@ -61,10 +65,131 @@ kit's mismatch, 3 sigma about the mean, at most 4 ps) is not met.
   sigma of the worst of four successive differences is 4.5 times the delay
   sigma, plus the nominal error), and none was kept: the best gain, about
   10 %, is within the scatter of a 32- or 64-buffer estimate.
-- Open: the row needs a buffer whose delay is several times shorter or
-  whose bias does not follow its own resistor divider: for example a
-  resistor-loaded differential first stage whose output swing does not
-  depend on a mirror, or one vb shared by the four phase buffers (a port
-  more on cml2cmos). Neither is a resizing, and neither was tried.
+- Left open by attempt 1: the row needs a buffer whose delay is several
+  times shorter or whose bias does not follow its own resistor divider: for
+  example a resistor-loaded differential first stage whose output swing
+  does not depend on a mirror, or one vb shared by the four phase buffers
+  (a port more on cml2cmos).
 - Bench: benches/quad.sp (typical, 30 samples), and development runs as
   said above.
+
+## Attempt 2: self-biased, AC-coupled inverters
+
+- Change (analog/cml2cmos.spice, whose header gives every size): the
+  mirror-loaded pair and its vb divider are gone. inp is AC-coupled (295
+  fF MIM) onto a CMOS inverter (W = 8/16, L = 0.3) held at its own
+  switching threshold by a 51 kohm xhigh_po feedback resistor; its output
+  is AC-coupled (133 fF) onto a second inverter (W = 8/16, L = 0.15)
+  self-biased the same way; two inverters (6/12, 14/28) drive out. Each
+  self-biased stage stores its own threshold offset on its coupling
+  capacitor, so the mismatch of its devices does not move its output's
+  crossing; the first stage's gain at 2 GHz is about 2.3, so it stays
+  nearly linear and the cancellation holds. inn carries a dummy of inp's
+  load (the divider pairs stay equally loaded); the buffer senses inp
+  alone. iref still ends in its diode (50 uA unused a buffer). Ports
+  unchanged, so analog/pll_analog.spice is unchanged.
+- Seen (benches/quad.sp, typical, the kit's mismatch, 30 seeds):
+  - on a development copy of the library with the other blocks as they
+    stood in the working tree then (quad_period_ps 500.47): samples 0.63
+    to 3.24 ps, mean 1.92 ps, sigma 0.61 ps, 3-sigma figure 3.74 ps;
+  - with the cell in place, `signoff sim signoff/slorq.toml quad --corner
+    typical --samples 30`, on the working tree a little later (the
+    oscillator changed meanwhile, quad_period_ps 501.53; the bench gained
+    the second divider's I-pair wires of analog/pll_analog.spice): samples
+    0.40 to 3.68 ps, mean 1.59 ps, sigma 0.81 ps, 3-sigma figure 4.02 ps,
+    missed by 0.02 ps.
+  - Nominal devices (quadrature_corners): 0.243, 0.384 and 0.283 ps at
+    typical, slow and fast on the first tree; 0.230, 0.351 and 0.271 ps on
+    the second (`signoff sim signoff/slorq.toml quad --corner X --samples
+    0`).
+  A change of any block's device count redraws every later device's
+  mismatch for the same seeds, so the two runs are two draws of the same
+  design.
+- The margin is nil: with 30 samples the 3-sigma figure scatters by
+  about 0.43 sigma, 0.26 to 0.35 ps here, from one draw to another, as
+  the two runs show.
+  A second sizing with larger first stages (inverters 10/20 and 16/32, 14
+  x 14 and 12 x 12 um couplings, no dummy on inn), better in the 16-buffer
+  runs (delay sigma 0.50 and 0.72 ps against 0.60 and 0.79 ps, seeds 1
+  and 2), gave 4.32 ps (mean 1.80 ps, sigma 0.84 ps) over 30 seeds on
+  the first tree (fewer devices, so another draw), and was not kept; with
+  the scatter above, the two sizings are not told apart.
+- Where the figure comes from now (development runs of the quad bench with
+  the mismatch switched off inside one block by a local MC_MM_SWITCH = 0,
+  typical; the oscillator had been changed in the working tree meanwhile,
+  quad_period_ps 501.53 against 500.47): mismatch in every block but
+  div2_cml, 15 seeds: mean 1.44 ps, sigma 0.75 ps, 3-sigma 3.69 ps;
+  mismatch in every block but the buffers, 10 seeds: mean 0.84 ps, sigma
+  0.46 ps, 3-sigma 2.23 ps. The buffers are still the larger part; the
+  divider's part is larger than attempt 1 found (at most 0.43 ps), since
+  each buffer now senses one side of the divider against that side's own
+  mean rather than the pair's difference.
+- Within the buffer (16-buffer runs, seed 1; sigma of one stage's delay
+  over the 16 buffers): first inverter 0.23 ps, second 0.44 ps, third
+  0.21 ps; the whole buffer 0.60 ps (seed 2: 0.79 ps), delay 266 ps. The
+  first cut gave 1.18 ps in the same runs (seed 1). Tried on the way (16
+  buffers, seed 1 unless said): first inverter at L = 0.15 (W = 3/6), the
+  second on its output directly: 1.84 and 2.01 ps (seeds 1, 2), the first
+  stage clips (a1 0.06 to 1.69 V) and keeps its offset; the same at L =
+  0.3 (W = 6/12): 0.87, 0.83 ps; second inverter at L = 0.3: 2.9 to 9.5
+  ps (its threshold far from the first's, slow edges); first inverter 8/16
+  with the second on it directly: 0.75 ps; the inn path made a second
+  path of the same kind (the second inverter on the first directly) and
+  the two second inverters' outputs cross-coupled by weak inverters: 1.09
+  ps (inverters 6/12 and 4/8, cross-coupling 2/4) and 0.81 ps (8/16 and
+  8/16, cross-coupling 1/2), slower, not kept.
+- Cost: supply current of a phase buffer 1.177 mA at typical (1.110 slow,
+  1.254 fast; benches/div.sp) against 1.940 mA (1.691, 2.219) for the
+  first cut: about 0.76 mA, 1.4 mW at 1.8 V, less for each phase buffer
+  (the feedback buffer's current and the PLL's loop.power_mw were not
+  rerun here). Area: 352 um2 of MIM a buffer (295 fF input, 133 fF
+  inter-stage, 295 fF dummy) and 35 um2 of gate, against the first cut's
+  108 um2 of MIM, 88 um2 of 1.41 um xhigh_po and 286 um2 of gate (a 240
+  um2 tail among it). The couplings load the divider more: div2_fmax_ghz
+  6.5, 5.5, 8 at typical, slow, fast against 8, 7, 10 (benches/div.sp);
+  div2_fmin_ghz 0.25 at each; the feedback buffer still clocks div8_tspc
+  at every corner (div8_fmax_ghz 6, 5, 7).
+- Tried in the quad bench and not kept: both sides sensed, each through
+  the same two self-biased stages, the two second stages' outputs
+  cross-coupled by weak inverters (W = 1/2), the n side's third inverter
+  as a dummy load, no dummy on inn (a development copy of the library, the
+  second tree, 30 seeds): samples 0.32 to 4.10 ps, mean 1.45 ps, sigma
+  0.91 ps, 3-sigma 4.18 ps (nominal 0.307 ps); supply current 1.575 mA
+  against 1.173 mA for the cell as kept (one buffer on the 16-buffer
+  runs' drive, nominal), 416 um2 of MIM. The lower mean fits a smaller
+  part from the divider; the larger sigma, two paths' mismatch and a
+  latch between them.
+- Left: a margin that does not rest on one set of seeds (attempt 3
+  below did not give it).
+
+## Attempt 3: a resistor-loaded differential stage in front (not kept)
+
+- Change, in a development copy of the library only (the cell in place is
+  attempt 2's): a differential pair (W = 16, L = 0.3) DC-coupled on the
+  divider pair, its tail 10 units of the iref diode (W = 40 against 4, L =
+  2: 0.5 mA by ratio; tail node 0.58 V against the diode's 1.02 V at
+  the operating point, the pair's gates at the divider's 1.5 V common
+  mode), 1.17 kohm loads (9 um of 2.85 um res_high_po), no
+  mirror; its inp-side output is AC-coupled into attempt 2's chain (same
+  sizes), its other output carries attempt 2's dummy. The buffer then
+  senses the pair's difference, so the divider's one-sided part should go.
+- Seen (benches/quad.sp through a development configuration, typical, the
+  second tree, 30 seeds): samples 0.88 to 3.93 ps, mean 2.18 ps, sigma
+  0.82 ps, 3-sigma 4.64 ps: missed, worse than attempt 2 (4.02 ps on the
+  same tree). Nominal: 0.587 ps at typical (slow and fast not run).
+- Cause, as far as seen (one buffer, nominal, on the 16-buffer runs'
+  drive): the pair switches fully on the divider's 0.52 V peak-to-peak
+  swing, so its output (1.20 to 1.78 V) rises at 4.0 V/ns and falls at
+  6.1 V/ns: no more slope than the divider gave inverter 1 directly, an
+  asymmetric waveform, and the pair's own offset on top. The delay grew to
+  309 ps against 266 ps.
+- Cost: supply current 1.710 mA against 1.173 mA (same drive, nominal);
+  area 352 um2 of MIM as attempt 2, plus 90 um2 of gate (tail and pair)
+  and 51 um2 of res_high_po.
+- Left open: the row stands at the limit with attempt 2's buffer. Ideas
+  not tried: a linear differential first stage (a lower-gain pair, with
+  degeneration, so that its output stays sinusoidal) ahead of the
+  self-biased inverters; or the two self-biased paths of the
+  cross-coupled variant above combined by a linear stage rather than a
+  latch.
+
