@@ -57,9 +57,10 @@
 *   tracks out within 37 mV at 0.4 V, 4 mV at 0.9 V, 16 mV at 1.4 V with the
 *   pump idle, and within 170 mV while it carries the whole code-8 current
 *   (op runs at typical).
-* - cal_hold divider: two res_high_po_0p35 l=50 (about 46 kohm each, 19 uA
-*   only while holding); v_hold_v = 0.904, i_hold_ua = 424 (drive at 0.4 and
-*   1.4 V) at typical; 0.859 V slow, 0.949 V fast.
+* - cal_hold divider: two res_high_po_0p35 l=50 (50.7 kohm each with the
+*   kit's models at typical, 17.7 uA only while holding: op run of the pump
+*   alone, en and cal_hold high, code 8); v_hold_v = 0.904, i_hold_ua = 424
+*   (drive at 0.4 and 1.4 V) at typical; 0.859 V slow, 0.949 V fast.
 * - Hold-input gate regular-Vt: off-state leakage i_leak_na = 0.13 at typical
 *   (0.52 slow, 0.017 fast).
 * - Supply current at code 8, pump idle: 450 to 670 uA over vout 0.4 to 1.4 V,

@@ -2,6 +2,11 @@
 * feedback chain (1.0 GHz in from the feedback cml2cmos, 125 MHz out to the
 * pfd's fb input).
 *
+* This file holds two subcircuits: the block, div8_tspc, and its stage,
+* div8_tspc_stage, a sub-circuit of this block alone (defined after it, used
+* by no other block, and not a cell of its own: the block is the cell that
+* signoff lists and that the analog top instantiates).
+*
 * Topology
 * - div8_tspc_stage: a true-single-phase-clock flip-flop whose input is its
 *   own output q (divide by 2): a clocked-PMOS first stage (Mp1, Mp2, Mn1:

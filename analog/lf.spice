@@ -37,10 +37,14 @@
 *   fref): it costs 3.7 deg of margin (64.4 deg with R3 = 0, model) and
 *   cuts |Zf| at fref by a factor 2.9 (877 to 303 ohm) against C2 and C3
 *   in parallel.  C3 total (varactor included) = C2.
-* - Varactor load on vtune, 0.30 pF: estimate from the oscillator's two
-*   pfet_01v8 varactors (2 x 10 x 5 um x 0.5 um of gate, about 8.4 fF/um2,
-*   about 0.27 pF over a cycle) plus the 30 fF wire load of vtune in
-*   pll_analog.  It is part of C3: the drawn C3 is C3 total - 0.30 pF.
+* - Varactor load on vtune, 0.30 pF at design: an estimate from the
+*   oscillator's pfet_01v8 varactors plus the 30 fF wire load of vtune in
+*   pll_analog. It is part of C3: the drawn C3 is C3 total - 0.30 pF.
+*   The oscillator as built has 4 groups of 6 varactors (W = 5 um,
+*   L = 0.5 um: 60 um2 of gate, about 8.4 fF/um2, 0.50 pF at most; scaled
+*   from the first estimate's 0.27 pF over a cycle for 50 um2, about
+*   0.32 pF), so the load is about 0.35 pF with the wire: an estimate by
+*   area; the characteriser measures it (c_load_f) at each corner.
 *   A load from 0.15 to 0.45 pF moves the typical margin from 62.5 to 59.0
 *   deg and the bandwidth from 2.46 to 2.53 MHz (model).
 *

@@ -65,4 +65,18 @@ c_wire_qib qib vss 15f          $ 100 um
 c_wire_qq qq vss 15f            $ 100 um
 c_wire_qqb qqb vss 15f          $ 100 um
 c_wire_fck fck vss 15f          $ 100 um: feedback buffer to div8_tspc
+c_wire_fi fi vss 7.5f           $ 50 um: second divider to feedback buffer
+c_wire_fib fib vss 7.5f         $ 50 um
+c_wire_updn updn vss 7.5f       $ 50 um: pfd to retime
+* bias lines, from the bias block (placed beside the pump) to each block's
+* iref diode: DC lines, whose load only slows their mirrors' gates
+c_wire_ib_cp ib_cp vss 15f      $ 100 um: to the pump
+c_wire_ib_vco ib_vco vss 22.5f  $ 150 um: to the oscillator
+c_wire_ib_cml ib_cml vss 22.5f  $ 150 um: to the first divider, beside the tank
+c_wire_ib_div ib_div vss 30f    $ 200 um: to the second divider
+c_wire_ib_bfb ib_bfb vss 30f    $ 200 um: to the feedback buffer
+c_wire_ib_bi ib_bi vss 37.5f    $ 250 um: to the phase buffers at the clock spine's edge, each
+c_wire_ib_bq ib_bq vss 37.5f    $ 250 um
+c_wire_ib_bib ib_bib vss 37.5f  $ 250 um
+c_wire_ib_bqb ib_bqb vss 37.5f  $ 250 um
 .ends pll_analog

@@ -1,156 +1,213 @@
 #!/usr/bin/env python3
-"""Slorq transistor loop bench: signoff's command bench `loop`.
+"""Slorq transistor loop bench: a phase step from the lock voltage, and the figures.
 
-For the corner that signoff names (SIGNOFF_CORNER), it builds the whole
-transistor deck: the corner's models ($SIGNOFF_HEADER), the leaf blocks as
+run(corner, run_dir, preset) simulates the whole transistor deck at one
+corner and returns the figures as (name, value) pairs. The preset comes from
+the characteriser (model/characterise.py, the `loop` bench), which measures
+the blocks at the same corner and runs the loop model first:
+
+  preset = {"band": code 0..15, "icp": code 1..15, "vt0": lock voltage (V),
+            "fref_hz": reference (Hz), "tstop_s": run length after the step (s),
+            "model_step": {"settle_s": s, "overshoot_pct": %}}
+
+The deck is the corner's models ($SIGNOFF_HEADER), the leaf blocks as
 signoff hands them over ($SIGNOFF_NETLIST), the analog top
-analog/pll_analog.spice, and the bench benches/loop.sp, with the preset of
-that corner (band code, pump code, vtune, reference phase). It runs ngspice
-in $SIGNOFF_DIR twice: a first run of 38 ns with no reference edge
-measures the delay from the divider's reset release to its second feedback
-edge (the first of its steady sequence: the first period after the release
-is short), so that the second, the closed-loop run, can place the
-reference's edges a tenth of a period after that sequence's. It then
-measures the recorded waveforms with the project's
-measurement code (meas.lock, meas.spur, meas.power) and prints the
-specification's figures (section 4) as `name = number`:
+analog/pll_analog.spice and the bench benches/loop.sp. ngspice runs in
+run_dir:
 
-  locked, phase_error_ps   over the final 32 reference cycles
-  spur_fft_dbc             largest reference sideband in the tank's spectrum
-  spur_dbc                 the spur formula: the pump current's harmonics
-                           (from the loop run) with KVCO at the locked
-                           tuning voltage and |Zf| at n fref (from a second
-                           deck, benches/loop_spur.sp, at the same corner)
-  power_mw                 mean supply power over the same cycles
+1. The oscillator's settling run (benches/loop_spur.sp, mode 1): the
+   oscillator with its tank load at vt0 for TSETTLE; the means of its
+   nodes over the last TKEEP preset the loop's oscillator (.ic), so that
+   its varactor bias starts settled and its tank at its oscillating mean.
+2. The first run, the pump disabled, no reference edge: the feedback's
+   first two rising edges after the divider's release at TREL (the first
+   period after the release is short: docs/failures/loop-divider-first-
+   period.md) and the oscillator's frequency. If that is more than
+   VT_TOL_PPM from N fref, vt0 moves (steps with a typical gain) and the first run is
+   repeated, up to VT_TRIES runs: the loop starts at the deck's own lock
+   voltage (vt0_v; the preset's is vt0_preset_v).
+3. The closed loop, from the lock voltage (vtune and every filter node at
+   vt0, the pump enabled and biased from t = 0), the reference's first two
+   edges T/10 after the feedback's first two, then its steady train: a
+   pure phase step of a tenth of a reference period at t_step (the
+   feedback's first edge). It stops at t_step + tstop_s, or where vtune
+   leaves the tuning range.
+4. The oscillator-gain and filter-impedance deck (benches/loop_spur.sp) at
+   the locked vtune, for the spur formula.
 
-If vtune leaves the tuning range (by more than 0.1 V) the run ends there,
-and the bench prints locked = 0 and the time it left (vtune_out_of_range_us)
-only.
+Figures (the Slorq specification, section 4, and this bench's own):
 
-It also writes lock_transient.png (vtune and phase error against time) in
-the run folder; `make plots` copies the typical corner's into docs/img/.
-It exits non-zero when the simulation or a measurement fails, and prints no
-figure then.
+  locked, phase_error_ps, pe_pp_ps, fosc_err_ppm   final 32 reference cycles
+  spur_fft_dbc (and _k1.._k3)    reference sidebands in the tank's spectrum
+  spur_phase_dbc                 the same, of the tank's phase alone
+  spur_dbc (and spur_k1.._k3)    the spur formula, from the pump current's
+                                 harmonics (column icp), KVCO at the locked
+                                 vtune and |Zf| at n fref
+  power_mw                       mean supply power over the final cycles
+  settle_us, overshoot_pct       the transistors' step response (meas.step)
+  settle_err_pct, overshoot_err_pct   |model - transistors| / transistors
+  charge_balance_pct             the pump probe against the filter's charge
+                                 and the oscillator's tuning-input current
+                                 (meas.charge balance); worse than 2 %, the
+                                 figures made from icp (pump_gain_ua,
+                                 spur_dbc) are not printed
+  charge_probe_pc, charge_filter_pc, charge_vco_pc, charge_swing_pc
+  pump_gain_ua (pump_gain_small_ua)   pump charge per reference cycle
+                                 against that cycle's phase error
+                                 (meas.charge gain; |error| <= 150 ps)
+  step_first_ps                  the first edge pair's phase error
+  tstop_us, t_step_ns, vt0_v, vt0_preset_v, vt0_runs, start_fosc_err_ppm,
+  settle_deck_fosc_err_ppm, fb_first_period_ns, sim_time_us
+
+If vtune leaves the tuning range (by more than 0.1 V) the run ends there:
+locked = 0 and vtune_out_of_range_us only. A simulation or measurement that
+fails raises LoopError (no figure); main() then exits 1.
+
+Command line, for development (the signoff bench goes through the
+characteriser): with SIGNOFF_CORNER, SIGNOFF_DIR, SIGNOFF_HEADER,
+SIGNOFF_NETLIST and SIGNOFF_VDD set (signoff sets them),
+
+  python3 benches/loop.py --preset '{"band": 7, "icp": 8, ...}'   (or a file)
+
+or the preset's JSON text in LOOP_PRESET; it prints `name = value` lines.
+LOOP_DEV_TSTOP_US shortens the closed-loop run (development only).
 """
+import argparse
+import json
+import math
 import os
 import subprocess
 import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-FREF = 125e6
 N = 32
 CYCLES = 32          # the final reference cycles that the figures cover
-
-# Preset of each corner: band code, pump code, and the vtune at which that
-# band runs at 32 x 125 MHz = 4.0 GHz, read off the oscillator bench (osc)
-# at that corner. The loop starts there, so that it settles from the phase
-# error alone (plus the small residual frequency error of the preset).
-PRESET = {
-    "typical": {"band": 7, "icp": 8, "vt0": 1.024},
-}
-
-# Simulation: a fixed step of 4.8 ps (52 points a 4.0 GHz cycle, trap) and a
-# fixed stop time; nothing here is bounded by wall-clock time.
-TSTEP = 4.8e-12
-TSTOP = 1.6e-6
-# A shorter stop time for development runs only (never set by CI or signoff).
-if os.environ.get("LOOP_DEV_TSTOP_US"):
-    TSTOP = float(os.environ["LOOP_DEV_TSTOP_US"]) * 1e-6
-TREL = 20e-9         # divider reset released once the tank has started
-# The run ends early when vtune leaves the oscillator's tuning range (0.4 to
-# 1.4 V, osc bench) by more than 0.1 V: no lock is possible out there.
+STEP_SHARE = 0.1     # the phase step, as a share of the reference period
+# Simulation: a fixed step of 5.0 ps (50 points a 4.0 GHz cycle, trap, the
+# specification's least) and a fixed stop time from the preset; nothing here
+# is bounded by wall-clock time.
+TSTEP = 5.0e-12
+TREL = 10e-9         # divider reset released once the tank has started
+TRISE = 100e-12
+# the first run stops this long after the release: the divider's first edge
+# comes within 8 ns of it, the second one period later
+TPRE = 18e-9
+TANK_KICK = 0.02     # the tank's starting imbalance (V)
+# The oscillator's settling run (benches/loop_spur.sp, mode 1): long enough
+# for its varactor bias nodes (time constant about 100 ns) to settle; the
+# means over its last TKEEP preset the loop's oscillator
+TSETTLE = 500e-9
+TKEEP = 10e-9
+# vt0 is moved until the first run's oscillator is within VT_TOL_PPM of
+# N fref (steps with a typical gain, or a secant), in at most VT_TRIES runs
+VT_TOL_PPM = 50.0
+VT_TRIES = 4
+KVCO_SEED = 90e6
+# The closed-loop run ends early when vtune leaves the oscillator's tuning
+# range (0.4 to 1.4 V) by more than 0.1 V: no lock is possible out there.
 VT_STOP = (0.3, 1.5)
+BALANCE_LIMIT_PCT = 2.0
+
+
+class LoopError(RuntimeError):
+    """The loop bench could not make its figures."""
+
+
+def check_preset(preset):
+    """The preset as floats and ints, or LoopError naming what is wrong."""
+    try:
+        p = {"band": preset["band"], "icp": preset["icp"], "vt0": float(preset["vt0"]),
+             "fref_hz": float(preset["fref_hz"]), "tstop_s": float(preset["tstop_s"]),
+             "settle_s": float(preset["model_step"]["settle_s"]),
+             "overshoot_pct": float(preset["model_step"]["overshoot_pct"])}
+    except (KeyError, TypeError, ValueError) as e:
+        raise LoopError(f"loop: the preset lacks or garbles {e}: need band, icp, vt0, "
+                        "fref_hz, tstop_s and model_step {settle_s, overshoot_pct}")
+    for k, lo, hi in (("band", 0, 15), ("icp", 1, 15)):
+        v = p[k]
+        if not isinstance(v, int) or isinstance(v, bool) or not lo <= v <= hi:
+            raise LoopError(f"loop: preset {k} = {v!r}, not a whole number from {lo} to {hi}")
+    checks = (("vt0", 0.4, 1.4), ("fref_hz", 100e6, 150e6), ("tstop_s", 0.3e-6, 5e-6),
+              ("settle_s", 1e-9, 5e-6), ("overshoot_pct", 0.0, 200.0))
+    for k, lo, hi in checks:
+        if not (math.isfinite(p[k]) and lo <= p[k] <= hi):
+            raise LoopError(f"loop: preset {k} = {p[k]!r}, outside {lo} to {hi}")
+    if p["tstop_s"] < p["settle_s"] + CYCLES / p["fref_hz"]:
+        raise LoopError("loop: preset tstop_s is shorter than the model's settling time "
+                        "and the final 32 cycles")
+    return p
 
 
 def supply():
     """The corner's supply, as signoff gives it."""
-    return float(os.environ["SIGNOFF_VDD"])
+    return float(env("SIGNOFF_VDD"))
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise LoopError(f"loop: {name} is not set (signoff sets it)")
+    return v
 
 
 def bits(code, width=4):
     return [(code >> k) & 1 for k in range(width)]
 
 
-def build_deck(corner, run_dir, tstop, fb_delay, name="loop_run.sp"):
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    if corner not in PRESET:
-        raise SystemExit(f"loop: no preset for corner {corner}")
-    p = PRESET[corner]
+# the loop filter's inner node (analog/lf.spice), preset to vt0 with vtune
+# and the filter's input (the pump's output)
+LF_NODES = ["n1"]
+# div8_tspc's stages (analog/div8_tspc.spice)
+DIV8_STAGES = ["x1", "x2", "x3"]
+# the closed loop's first feedback edge must come where the first run's did
+FB_MATCH_S = 20e-12
+
+
+def build_deck(run_dir, p, name, tstop, start, ref):
+    """The loop deck. start: (oscillator levels {node: V}, tank means (tp, tn));
+    ref: None (first run: pump disabled, no reference edge) or (tref0, tw0,
+    tref1) for the closed loop."""
     body = (ROOT / "benches" / "loop.sp").read_text()
     title, rest = body.split("\n", 1)
-    b = bits(p["band"])
-    c = bits(p["icp"])
-    tref = 1.0 / FREF
-    # fb_delay: from the divider's release to its second feedback edge, the
-    # first of its steady sequence; the reference's second edge comes a
-    # tenth of a period after it (see benches/loop.sp)
-    tref0 = TREL + fb_delay + 0.1 * tref - tref
     vt0 = p["vt0"]
+    closed = ref is not None
+    tref0, tw0, tref1 = ref if closed else (tstop + 1e-9, 4e-9, tstop + 10e-9)
+    levels, (vtp, vtn), _ = start
     preset = [
-        f"* preset for corner {corner} (written by benches/loop.py)",
-        ".param " + " ".join(f"band_b{k}={v}" for k, v in enumerate(b)),
-        ".param " + " ".join(f"icp_b{k}={v}" for k, v in enumerate(c)),
-        f".param vt0={vt0} trel={TREL:.6e} tref0={tref0:.6e}",
+        "* preset (written by benches/loop.py)",
+        ".param " + " ".join(f"band_b{k}={v}" for k, v in enumerate(bits(p["band"]))),
+        ".param " + " ".join(f"icp_b{k}={v}" for k, v in enumerate(bits(p["icp"]))),
+        f".param vt0={vt0:.6f} fref={p['fref_hz']:.6e} trel={TREL:.6e}",
+        f".param tref0={tref0:.6e} tw0={tw0:.6e} tref1={tref1:.6e}",
+        f".param en_cp_on={1 if closed else 0}",
         f".csparam tstep={TSTEP:.6e}",
         f".csparam tstop={tstop:.6e}",
+        f".csparam closed={1 if closed else 0}",
         f".csparam vt_stop_lo={VT_STOP[0]} vt_stop_hi={VT_STOP[1]}",
-        # the loop filter's nodes all sit at vtune in lock; the tank starts
-        # from a small imbalance
-        f".ic v(vtune)={vt0} v(xpll.icp)={vt0} " + " ".join(
-            f"v(xpll.xlf.{n})={vt0}" for n in LF_NODES),
-        ".ic v(xpll.tp)=1.0 v(xpll.tn)=0.8",
+        # the loop filter's nodes all sit at vtune in lock
+        f".ic v(vtune)={vt0:.6f} v(xpll.icp)={vt0:.6f} " + " ".join(
+            f"v(xpll.xlf.{n})={vt0:.6f}" for n in LF_NODES),
+        # the tank at its mean levels in oscillation, 20 mV apart to start
+        f".ic v(xpll.tp)={vtp + TANK_KICK / 2:.6f} v(xpll.tn)={vtn - TANK_KICK / 2:.6f}",
         # both PFD flops clear (their dynamic nodes bu, bd high)
         f".ic v(xpll.xpfd.bu)={supply()} v(xpll.xpfd.bd)={supply()}",
-    ]
-    deck = "\n".join([title, f".include {header}", f".include {netlist}",
-                      f".include {ROOT / 'analog' / 'pll_analog.spice'}"]
-                     + preset + [rest])
+        # the divider's stages, held in reset, with their dynamic nodes y
+        # discharged (else undefined), so that the release is the same in
+        # every run
+        ".ic " + " ".join(f"v(xpll.xdiv8.{x}.y)=0" for x in DIV8_STAGES),
+        "* the oscillator's nodes at their settled levels in oscillation (settling run)",
+    ] + [f".ic v({n})={v:.6f}" for n, v in sorted(levels.items())]
+    deck = "\n".join([title, f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}",
+                      f".include {ROOT / 'analog' / 'pll_analog.spice'}"] + preset + [rest])
     path = Path(run_dir) / name
     path.write_text(deck)
     return path
-
-
-# the loop filter's inner nodes (analog/lf.spice), preset to vt0
-LF_NODES = ["n1"]
-# the first run, which measures the time from the divider's reset release to
-# its second rising output edge, stops this long after the release (the
-# first edge comes within 8 ns of it, the second 7 of the divider's input
-# cycles later)
-TPRE = 18e-9
-
-
-def run_ngspice(deck, run_dir, log_name):
-    """Run one deck in the run folder; its log's text, or exit on a failure."""
-    with open(Path(run_dir) / log_name, "w") as log:
-        r = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=log,
-                           stderr=subprocess.STDOUT)
-    text = (Path(run_dir) / log_name).read_text(errors="replace")
-    if r.returncode != 0 or ngspice_errors(text):
-        sys.stderr.write(text[-3000:])
-        raise SystemExit(f"loop: ngspice failed (see {log_name} in the run folder)")
-    return text
-
-
-def measure_fb_delay(corner, run_dir):
-    """Time from the divider's reset release to the second rising mid-swing
-    edge of fb, from a short run of the same deck with no reference edge
-    (the reference's first edge is put after the run's end)."""
-    from meas.edges import crossings
-    from meas.wave import read_wrdata
-    deck = build_deck(corner, run_dir, TREL + TPRE, 2 * TPRE, "loop_pre.sp")
-    run_ngspice(deck, run_dir, "ngspice_pre.log")
-    w = read_wrdata(Path(run_dir) / "loop.txt")
-    e = crossings(w.time, w["fb"], supply() / 2)
-    e = e[e > TREL]
-    if len(e) < 2:
-        raise SystemExit("loop: the divider gave fewer than two feedback edges in the first run")
-    (Path(run_dir) / "loop.txt").rename(Path(run_dir) / "loop_pre.txt")
-    return float(e[1]) - TREL
 
 
 def ngspice_errors(logtext):
@@ -167,7 +224,202 @@ def ngspice_errors(logtext):
     return bad
 
 
-def spur_figures(corner, run_dir, data):
+def run_ngspice(deck, run_dir, log_name):
+    """Run one deck in the run folder; its log's text, or LoopError."""
+    with open(Path(run_dir) / log_name, "w") as log:
+        r = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=log,
+                           stderr=subprocess.STDOUT)
+    text = (Path(run_dir) / log_name).read_text(errors="replace")
+    if r.returncode != 0 or ngspice_errors(text):
+        sys.stderr.write(text[-3000:])
+        raise LoopError(f"loop: ngspice failed (see {log_name} in the run folder)")
+    return text
+
+
+def log_values(text, prefix):
+    """`PREFIX name value` lines that the deck echoes, as a dict of floats."""
+    out = {}
+    for line in text.splitlines():
+        f = line.split()
+        if len(f) == 3 and f[0] == prefix:
+            try:
+                out[f[1]] = float(f[2])
+            except ValueError:
+                raise LoopError(f"loop: unreadable line in the ngspice log: {line!r}")
+    return out
+
+
+def spur_deck(run_dir, p, name, vt_lock, mode, start=None):
+    """benches/loop_spur.sp completed for this corner and preset; with start
+    (the settling run's levels), the oscillator starts from them."""
+    tank = (0.901, 0.899)
+    ics = []
+    if start is not None:
+        levels, (vtp, vtn), _ = start
+        tank = (vtp + TANK_KICK / 2, vtn - TANK_KICK / 2)
+        ics = [f".ic v({n[len('xpll.'):]})={v:.6f}" for n, v in sorted(levels.items())]
+    body = (ROOT / "benches" / "loop_spur.sp").read_text()
+    title, rest = body.split("\n", 1)
+    deck = "\n".join([
+        title, f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}",
+        "* preset (written by benches/loop.py)",
+        ".param " + " ".join(f"band_b{k}={v}" for k, v in enumerate(bits(p["band"]))),
+        f".param vt_lock={vt_lock:.6f} fref={p['fref_hz']:.6e} spur_mode={mode}",
+        f".param tsettle={TSETTLE:.6e} tkeep={TSETTLE - TKEEP:.6e} tstepc={TSTEP:.6e}",
+        f".ic v(tp)={tank[0]:.6f} v(tn)={tank[1]:.6f}"] + ics + [rest])
+    path = Path(run_dir) / name
+    path.write_text(deck)
+    return path
+
+
+def read_ascii_raw(path):
+    """Names and columns of an ngspice ASCII raw file (one plot)."""
+    import numpy as np
+    try:
+        text = Path(path).read_text(errors="strict")
+    except (OSError, UnicodeDecodeError) as e:
+        raise LoopError(f"loop: cannot read {path}: {e}")
+    head, sep, values = text.partition("Values:")
+    if not sep:
+        raise LoopError(f"loop: {path} holds no values")
+    names, nvar, npts = [], None, None
+    in_vars = False
+    for line in head.splitlines():
+        if line.startswith("No. Variables:"):
+            nvar = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            npts = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            in_vars = True
+        elif in_vars and line.strip():
+            names.append(line.split()[1].lower())
+    tok = values.split()
+    if nvar is None or npts is None or len(names) != nvar or len(tok) != npts * (nvar + 1):
+        raise LoopError(f"loop: {path} is garbled")
+    a = np.array(tok, dtype=float).reshape(npts, nvar + 1)[:, 1:]
+    return names, a
+
+
+def settled_levels(run_dir, p):
+    """The oscillator's node levels settled in oscillation at vt0 (means over
+    the settling run's last TKEEP): {node in the loop deck: volts}, and the
+    tank's mean levels (tp, tn)."""
+    deck = spur_deck(run_dir, p, "loop_settle.sp", p["vt0"], 1)
+    with open(Path(run_dir) / "ngspice_settle.log", "w") as log:
+        r = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=log,
+                           stderr=subprocess.STDOUT)
+    text = (Path(run_dir) / "ngspice_settle.log").read_text(errors="replace")
+    if r.returncode != 0 or ngspice_errors(text) or "loop_settle: written" not in text:
+        sys.stderr.write(text[-3000:])
+        raise LoopError("loop: the oscillator's settling run failed (see ngspice_settle.log)")
+    raw, a = read_ascii_raw(Path(run_dir) / "loop_settle.raw")
+    names = [n[2:-1] if n.startswith("v(") and n.endswith(")") else n for n in raw]
+    means = {n: float(a[:, k].mean()) for k, n in enumerate(names)}
+    nodes = {f"xpll.{n}": v for n, v in means.items()
+             if n.startswith("xvco.") and "#" not in n}
+    if not nodes or "tp" not in means or "tn" not in means or "time" not in names:
+        raise LoopError("loop: the settling run gave no oscillator node")
+    # the settled oscillator's frequency at vt0, from its rising zero crossings
+    from meas.edges import crossings
+    t = a[:, names.index("time")]
+    vd = a[:, names.index("tp")] - a[:, names.index("tn")]
+    z = crossings(t, vd, 0.0)
+    if len(z) < 3:
+        raise LoopError("loop: the oscillator did not oscillate in the settling run")
+    f_settled = (len(z) - 1) / (z[-1] - z[0])
+    (Path(run_dir) / "loop_settle.raw").unlink()
+    return nodes, (means["tp"], means["tn"]), f_settled
+
+
+def first_edges(run_dir, p, start, tag):
+    """The feedback's first two rising edges after the divider's release and
+    the oscillator's mean frequency over the same span, from a first run
+    with the pump disabled and no reference edge."""
+    from meas.edges import crossings
+    from meas.lock import osc_frequency
+    from meas.wave import osc_column, read_wrdata
+    tstop = TREL + TPRE
+    deck = build_deck(run_dir, p, f"loop_pre{tag}.sp", tstop, start, ref=None)
+    run_ngspice(deck, run_dir, f"ngspice_pre{tag}.log")
+    rec = Path(run_dir) / "loop.txt"
+    w = read_wrdata(rec)
+    rec.rename(Path(run_dir) / f"loop_pre{tag}.txt")
+    e = crossings(w.time, w["fb"], supply() / 2)
+    e = e[e > TREL]
+    if len(e) < 2:
+        raise LoopError("loop: the divider gave fewer than two feedback edges in the first run")
+    f, nz = osc_frequency(w.time, osc_column(w), TREL, tstop)
+    if nz < 20:
+        raise LoopError("loop: the oscillator gave too few cycles in the first run")
+    # vtune drifts in this run (the pump is off and the varactors draw a DC
+    # current): its mean over the same span goes with the frequency
+    m = (w.time >= TREL) & (w.time <= tstop)
+    tm, vm = w.time[m], w["vtune"][m]
+    vbar = float(np.sum(0.5 * (vm[1:] + vm[:-1]) * np.diff(tm)) / (tm[-1] - tm[0]))
+    return float(e[0]), float(e[1]), f, vbar
+
+
+def lock_voltage(run_dir, p, start):
+    """First runs at the preset vt0, then at vt0 moved until the deck's own
+    oscillator, taken back to vt0 from the run's mean vtune, runs within
+    VT_TOL_PPM of N fref (the preset's vt0 comes from the oscillator's
+    characterisation; the loop deck's tank load, time step and settled
+    varactor bias move it by some mV). Returns the vt0 used, the feedback's
+    first two edges at it, and the estimated frequency errors at vt0 (ppm)
+    of the runs made."""
+    target = N * p["fref_hz"]
+    vt, errs, pts = p["vt0"], [], []
+    for k in range(VT_TRIES):
+        fb1, fb2, f, vbar = first_edges(run_dir, dict(p, vt0=vt), start, k)
+        pts.append((vbar, f))
+        # the slope: a typical gain, or the secant of two runs far enough
+        # apart for the frequencies' noise (about 0.1 MHz over this span)
+        kv = KVCO_SEED
+        if len(pts) >= 2 and abs(pts[-1][0] - pts[-2][0]) > 0.02:
+            ks = (pts[-1][1] - pts[-2][1]) / (pts[-1][0] - pts[-2][0])
+            if 0.5 * KVCO_SEED < ks < 2 * KVCO_SEED:
+                kv = ks
+        err = ((f + kv * (vt - vbar)) / target - 1) * 1e6
+        errs.append(err)
+        if abs(err) <= VT_TOL_PPM:
+            return vt, fb1, fb2, errs
+        vt = vbar + (target - f) / kv
+        if not 0.4 <= vt <= 1.4:
+            break
+    raise LoopError("loop: no vtune within the tuning range gives N fref in the first runs "
+                    f"(frequency errors {', '.join(f'{x:.0f}' for x in errs)} ppm)")
+
+
+class MeasureFailed(LoopError):
+    """A measurement CLI exited with an error (its message in .reason)."""
+
+    def __init__(self, text, reason):
+        super().__init__(text)
+        self.reason = reason
+
+
+def figures_from(cmd, run_dir, echo=True):
+    """Run a measurement CLI; its `name = number` lines as a dict, or
+    MeasureFailed. echo=False: the caller handles a failure, and the CLI's
+    own `error:` line is not passed on (signoff takes a printed error line
+    as the bench's failure)."""
+    r = subprocess.run([sys.executable, "-m"] + cmd, cwd=ROOT, capture_output=True,
+                       text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    if r.returncode != 0:
+        reason = " ".join(ln.split("error:", 1)[-1].strip() for ln in r.stderr.splitlines()
+                          if "error:" in ln) or "no reason given"
+        if echo:
+            sys.stderr.write(r.stdout + r.stderr)
+        raise MeasureFailed(f"loop: measurement {' '.join(cmd[:2])} failed", reason)
+    out = {}
+    for line in r.stdout.splitlines():
+        if " = " in line:
+            k, v = line.split(" = ", 1)
+            out[k.strip()] = float(v)
+    return out
+
+
+def spur_figures(run_dir, p, data, start):
     """The spur formula's figures (the Slorq specification, section 4, loop.spur_dbc).
 
     The pump's output current (column icp) comes from the loop run; KVCO at
@@ -177,20 +429,12 @@ def spur_figures(corner, run_dir, data):
     import numpy as np
     from meas.spur import last_periods
     from meas.wave import read_wrdata
+    fref = p["fref_hz"]
     w = read_wrdata(data)
-    t_a, t_b = last_periods(w.time, FREF, CYCLES)
+    t_a, t_b = last_periods(w.time, fref, CYCLES)
     sel = (w.time >= t_a) & (w.time <= t_b)
     vt_lock = float(np.mean(w["vtune"][sel]))
-    p = PRESET[corner]
-    body = (ROOT / "benches" / "loop_spur.sp").read_text()
-    title, rest = body.split("\n", 1)
-    deck = "\n".join([
-        title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-        f"* preset for corner {corner} (written by benches/loop.py)",
-        ".param " + " ".join(f"band_b{k}={v}" for k, v in enumerate(bits(p["band"]))),
-        f".param vt_lock={vt_lock:.6f}", rest])
-    path = Path(run_dir) / "loop_spur_run.sp"
-    path.write_text(deck)
+    path = spur_deck(run_dir, p, "loop_spur_run.sp", vt_lock, 0, start)
     with open(Path(run_dir) / "ngspice_spur.log", "w") as log:
         r = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, stdout=log,
                            stderr=subprocess.STDOUT)
@@ -203,9 +447,9 @@ def spur_figures(corner, run_dir, data):
             fig[k.strip()] = float(v)
     if r.returncode != 0 or len(fig) != 4 or ngspice_errors(text):
         sys.stderr.write(text[-3000:])
-        raise SystemExit("loop: the oscillator-gain and filter-impedance deck failed "
-                         "(see ngspice_spur.log in the run folder)")
-    out = figures_from(["meas.spur", "formula", str(data), "--fref-hz", str(FREF),
+        raise LoopError("loop: the oscillator-gain and filter-impedance deck failed "
+                        "(see ngspice_spur.log in the run folder)")
+    out = figures_from(["meas.spur", "formula", str(data), "--fref-hz", str(fref),
                         "--periods", str(CYCLES), "--zf-ohm", str(fig["zf1_ohm"]),
                         str(fig["zf2_ohm"]), str(fig["zf3_ohm"]),
                         "--kvco-hz-v", str(fig["kvco_lock_hz_v"])], run_dir)
@@ -214,34 +458,40 @@ def spur_figures(corner, run_dir, data):
     return out
 
 
-def figures_from(cmd, run_dir):
-    """Run a measurement CLI, return its `name = number` lines as a dict."""
-    r = subprocess.run([sys.executable, "-m"] + cmd, cwd=ROOT, capture_output=True,
-                       text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
-    if r.returncode != 0:
-        sys.stderr.write(r.stdout + r.stderr)
-        raise SystemExit(f"loop: measurement {' '.join(cmd)} failed")
-    out = {}
-    for line in r.stdout.splitlines():
-        if " = " in line:
-            k, v = line.split(" = ", 1)
-            out[k.strip()] = float(v)
-    return out
+def has_phase_spur():
+    """meas.spur has the phase-only sideband (mode `phase`)."""
+    try:
+        import meas.spur
+    except ImportError:
+        return False
+    return hasattr(meas.spur, "spur_phase")
+
+
+def record_end(data):
+    """The last time of a wrdata record (its first column)."""
+    last = None
+    with open(data) as f:
+        for line in f:
+            if line.strip():
+                last = line
+    try:
+        return float(last.split()[0])
+    except (AttributeError, ValueError, IndexError):
+        raise LoopError(f"loop: no time in the last line of {data}")
 
 
 def plot(run_dir, data_path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import numpy as np
+    from meas.lock import phase_error_series, ref_edges
     from meas.wave import read_wrdata
-    from meas.lock import phase_error_series
     d = read_wrdata(data_path)
     t = d["time"]
     te, pe = phase_error_series(t, d["ref"], d["fb"])
     # vtune carries the tank's 4 GHz through the varactors: drawn faint, with
     # its mean over each reference period (between successive ref edges)
-    import numpy as np
-    from meas.lock import ref_edges
     re = ref_edges(t, d["ref"])
     tm = 0.5 * (re[:-1] + re[1:])
     vm = [np.mean(d["vtune"][(t >= a) & (t < b)]) for a, b in zip(re[:-1], re[1:])]
@@ -260,24 +510,66 @@ def plot(run_dir, data_path):
     fig.savefig(Path(run_dir) / "lock_transient.png", dpi=90)
 
 
-def main():
-    corner = os.environ.get("SIGNOFF_CORNER")
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not corner or not run_dir:
-        raise SystemExit("loop: SIGNOFF_CORNER and SIGNOFF_DIR must be set (run through signoff)")
-    t0 = time.time()
-    fb_delay = measure_fb_delay(corner, run_dir)
-    deck = build_deck(corner, run_dir, TSTOP, fb_delay)
-    run_ngspice(deck, run_dir, "ngspice.log")
-    wall = time.time() - t0
-    data = Path(run_dir) / "loop.txt"
+def run(corner, run_dir, preset):
+    """Simulate the corner's transistor loop from the preset; the figures as
+    (name, value) pairs (module docstring). Raises LoopError on a failure."""
+    p = check_preset(preset)
+    preset_vt0 = p["vt0"]
+    fref = p["fref_hz"]
+    tref = 1.0 / fref
+    run_dir = Path(run_dir)
+    out = []
+    wall0 = time.time()
+    start = settled_levels(run_dir, p)
+    vt0, fb1, fb2, errs = lock_voltage(run_dir, p, start)
+    p = dict(p, vt0=vt0)
+    # the reference's first edge T/10 after the feedback's first, its second
+    # T/10 after the feedback's second, then the steady train: every pair
+    # from the first on starts with the feedback T/10 ahead
+    t_step = fb1
+    tref0 = fb1 + STEP_SHARE * tref - TRISE / 2
+    tref1 = fb2 + STEP_SHARE * tref - TRISE / 2
+    tw0 = 0.5 * (tref1 - tref0)
+    tstop = t_step + p["tstop_s"]
+    if os.environ.get("LOOP_DEV_TSTOP_US"):
+        tstop = float(os.environ["LOOP_DEV_TSTOP_US"]) * 1e-6
+    deck = build_deck(run_dir, p, "loop_run.sp", tstop, start, ref=(tref0, tw0, tref1))
+    log = run_ngspice(deck, run_dir, "ngspice.log")
+    wall = time.time() - wall0
+    data = run_dir / "loop.txt"
     if not data.exists():
-        raise SystemExit("loop: ngspice wrote no loop.txt")
+        raise LoopError("loop: ngspice wrote no loop.txt")
     t_end = record_end(data)
-    if t_end < TSTOP - 2 * TSTEP:
+    from meas.edges import crossings
+    from meas.wave import read_wrdata
+    wr = read_wrdata(data)
+    ec = crossings(wr.time, wr["fb"], supply() / 2)
+    ec = ec[ec > TREL]
+    if len(ec) == 0 or abs(ec[0] - fb1) > FB_MATCH_S:
+        got = f"{ec[0] * 1e9:.4f} ns" if len(ec) else "none"
+        raise LoopError(f"loop: the closed loop's first feedback edge ({got}) is not the first "
+                        f"run's ({fb1 * 1e9:.4f} ns): the divider started differently, and the "
+                        "reference is not placed for a phase step")
+    f0 = start[2]
+    common = [("tstop_us", tstop * 1e6), ("t_step_ns", t_step * 1e9),
+              ("vt0_v", vt0), ("vt0_preset_v", preset_vt0), ("vt0_runs", len(errs)),
+              ("start_fosc_err_ppm", errs[-1]),
+              ("settle_deck_fosc_err_ppm", (f0 / (N * fref) - 1) * 1e6),
+              ("fb_first_period_ns", (fb2 - fb1) * 1e9), ("sim_time_us", t_end * 1e6)]
+    # run time is no figure (it depends on the machine): standard error
+    sys.stderr.write(f"loop: wall time of the runs {wall:.0f} s\n")
+    rus = {}
+    for line in log.splitlines():
+        for key in ("Transient timepoints", "Transient iterations", "Transient analysis time"):
+            if line.startswith(key + " ="):
+                rus[key] = float(line.split("=")[1])
+    if len(rus) == 3 and rus["Transient timepoints"] > 0:
+        n = rus["Transient timepoints"]
+        sys.stderr.write(f"loop: closed-loop run {n:.0f} points, {rus['Transient iterations'] / n:.2f} "
+                         f"iterations a point, {rus['Transient analysis time']:.0f} s of analysis "
+                         f"({rus['Transient analysis time'] / n * 1e3:.2f} ms a point)\n")
+    if t_end < tstop - 2 * TSTEP:
         # the run stopped where vtune left the tuning range (benches/loop.sp)
-        print("locked = 0")
-        print(f"vtune_out_of_range_us = {t_end * 1e6:.4f}")
         sys.stderr.write(f"loop: vtune left {VT_STOP[0]} to {VT_STOP[1]} V at "
                          f"{t_end * 1e6:.4f} us and the run ended there; the loop is "
                          "not in lock, and no other figure is computed\n")
@@ -285,56 +577,140 @@ def main():
             plot(run_dir, data)
         except Exception as e:  # a short record may hold too few edges to draw
             sys.stderr.write(f"loop: no lock_transient.png: {e}\n")
-    else:
-        for line in measure(corner, run_dir, data):
-            print(line)
-    print(f"fb_delay_ns = {fb_delay * 1e9:.3f}")
-    print(f"sim_time_us = {t_end * 1e6:.3f}")
-    # wall time is not a figure (it depends on the machine): standard error
-    sys.stderr.write(f"loop: wall time of the closed-loop run {wall:.0f} s\n")
+        return [("locked", 0), ("vtune_out_of_range_us", t_end * 1e6)] + common
+    caps = log_values(log, "loopcap")
+    if set(caps) != {"cap_in_f", "cap_n1_f", "cap_out_f"}:
+        raise LoopError("loop: the deck did not give the filter's capacitances")
+    out += measure(run_dir, p, data, t_step, caps, start)
+    return out + common
 
 
-def record_end(data):
-    """The last time of a wrdata record (its first column)."""
-    last = None
-    with open(data) as f:
-        for line in f:
-            if line.strip():
-                last = line
+def measure(run_dir, p, data, t_step, caps, start):
+    """The figures of a finished closed-loop run (its record `data`)."""
+    fref = p["fref_hz"]
+    sd = str(data)
+    lock = figures_from(["meas.lock", sd, "--n", str(N), "--cycles", str(CYCLES)], run_dir)
+    fft = figures_from(["meas.spur", "fft", sd, "--fref-hz", str(fref), "--n", str(N),
+                        "--periods", str(CYCLES)], run_dir)
+    pwr = figures_from(["meas.power", sd, "--vdd", env("SIGNOFF_VDD"),
+                        "--periods", str(CYCLES)], run_dir)
+    bal = figures_from(["meas.charge", "balance", sd, "--fref-hz", str(fref),
+                        "--cap", f"xpll.icp={caps['cap_in_f']}",
+                        "--cap", f"xpll.xlf.n1={caps['cap_n1_f']}",
+                        "--cap", f"vtune={caps['cap_out_f']}", "--leak", "ivco"], run_dir)
+    probe_ok = bal["charge_balance_pct"] <= BALANCE_LIMIT_PCT
+    if not probe_ok:
+        sys.stderr.write(f"loop: the pump probe does not conserve charge: "
+                         f"{bal['charge_balance_pct']:.2f} % of the filter's charge swing "
+                         f"(limit {BALANCE_LIMIT_PCT} %); the figures made from it (pump_gain_ua, "
+                         "spur_dbc) are not printed\n")
+    from meas.lock import phase_error_series
+    from meas.wave import read_wrdata
+    w = read_wrdata(data)
+    te, pe = phase_error_series(w.time, w["ref"], w["fb"])
+    if len(te) == 0 or abs(te[0] - t_step) > 0.5 / fref:
+        raise LoopError("loop: no edge pair at the step in the closed-loop run")
     try:
-        return float(last.split()[0])
-    except (AttributeError, ValueError, IndexError):
-        raise SystemExit(f"loop: no time in the last line of {data}")
-
-
-def measure(corner, run_dir, data):
-    """The figures of a finished loop run (its record `data`), as lines."""
-    lock = figures_from(["meas.lock", str(data), "--n", str(N), "--cycles", str(CYCLES)], run_dir)
-    fft = figures_from(["meas.spur", "fft", str(data), "--fref-hz", str(FREF), "--n", str(N),
-                        "--periods", str(CYCLES)], run_dir)
-    pwr = figures_from(["meas.power", str(data), "--vdd", os.environ["SIGNOFF_VDD"],
-                        "--periods", str(CYCLES)], run_dir)
-    plot(run_dir, data)
-    lines = [f"locked = {int(lock['locked'])}",
-             f"phase_error_ps = {lock['phase_error_ps']:.3f}",
-             f"pe_pp_ps = {lock['pe_pp_ps']:.3f}",
-             f"fosc_err_ppm = {lock['fosc_err_ppm']:.3f}",
-             f"spur_fft_dbc = {fft['spur_fft_dbc']:.2f}",
-             f"power_mw = {pwr['power_mw']:.3f}"]
+        plot(run_dir, data)
+    except Exception as e:
+        sys.stderr.write(f"loop: no lock_transient.png: {e}\n")
+    lines = [("locked", int(lock["locked"])),
+             ("phase_error_ps", lock["phase_error_ps"]),
+             ("pe_pp_ps", lock["pe_pp_ps"]),
+             ("fosc_err_ppm", lock["fosc_err_ppm"]),
+             ("spur_fft_dbc", fft["spur_fft_dbc"])]
+    lines += [(f"spur_fft_k{k}_dbc", fft[f"spur_fft_k{k}_dbc"]) for k in (1, 2, 3)]
+    if has_phase_spur():
+        ph = figures_from(["meas.spur", "phase", sd, "--fref-hz", str(fref), "--n", str(N),
+                           "--periods", str(CYCLES)], run_dir)
+        lines += [("spur_phase_dbc", ph["spur_phase_dbc"])]
+    lines += [("power_mw", pwr["power_mw"]),
+              ("charge_balance_pct", bal["charge_balance_pct"]),
+              ("charge_probe_pc", bal["charge_probe_pc"]),
+              ("charge_filter_pc", bal["charge_filter_pc"]),
+              ("charge_swing_pc", bal["charge_swing_pc"]),
+              ("charge_vco_pc", bal["charge_leak_pc"]),
+              ("step_first_ps", pe[0] * 1e12)]
+    if probe_ok:
+        gain = figures_from(["meas.charge", "gain", sd], run_dir)
+        lines += [("pump_gain_ua", gain["pump_gain_ua"]), ("pump_offset_fc", gain["pump_offset_fc"])]
+        if _enough_small(pe):
+            small = figures_from(["meas.charge", "gain", sd, "--e-max-ps", "150"], run_dir)
+            lines += [("pump_gain_small_ua", small["pump_gain_ua"])]
+    # the step response: the transistors' record against the model's figures
+    step_ps = STEP_SHARE / fref * 1e12
+    try:
+        st = figures_from(["meas.step", sd, "--step-ps", f"{step_ps:.3f}",
+                           "--t0-ns", f"{t_step * 1e9:.4f}"], run_dir, echo=False)
+    except MeasureFailed as e:
+        # the rows of the agreement then get no value, which fails them
+        sys.stderr.write("loop: the step response could not be measured on the record "
+                         f"(meas.step: {e.reason.replace('%%', '%')}): no agreement figures\n")
+        st = None
+    if st is not None:
+        ms, mo = p["settle_s"] * 1e6, p["overshoot_pct"]
+        lines += [("settle_us", st["settle_us"]), ("overshoot_pct", st["overshoot_pct"]),
+                  ("model_settle_us", ms), ("model_overshoot_pct", mo)]
+        if st["settle_us"] > 0:
+            lines += [("settle_err_pct", abs(ms - st["settle_us"]) / st["settle_us"] * 100)]
+        if st["overshoot_pct"] > 0:
+            lines += [("overshoot_err_pct", abs(mo - st["overshoot_pct"]) / st["overshoot_pct"] * 100)]
+    if not probe_ok:
+        return lines
     if not lock["locked"]:
         # the spur formula is defined in lock (KVCO and |Zf| at the locked
         # tuning voltage): out of lock spur_dbc is not printed, and its rows
         # get no value, which fails them
         sys.stderr.write("loop: not locked, so spur_dbc (defined in lock) is not computed\n")
         return lines
-    spur = spur_figures(corner, run_dir, data)
-    lines += [f"spur_dbc = {spur['spur_dbc']:.2f}"]
-    lines += [f"spur_k{k}_dbc = {spur[f'spur_k{k}_dbc']:.2f}" for k in (1, 2, 3)]
-    lines += [f"vt_lock_v = {spur['vt_lock_v']:.4f}",
-              f"kvco_lock_mhz_v = {spur['kvco_lock_hz_v'] / 1e6:.2f}"]
-    lines += [f"zf{k}_ohm = {spur[f'zf{k}_ohm']:.2f}" for k in (1, 2, 3)]
+    spur = spur_figures(run_dir, p, data, start)
+    lines += [("spur_dbc", spur["spur_dbc"])]
+    lines += [(f"spur_k{k}_dbc", spur[f"spur_k{k}_dbc"]) for k in (1, 2, 3)]
+    lines += [("vt_lock_v", spur["vt_lock_v"]), ("kvco_lock_mhz_v", spur["kvco_lock_hz_v"] / 1e6)]
+    lines += [(f"zf{k}_ohm", spur[f"zf{k}_ohm"]) for k in (1, 2, 3)]
     return lines
 
 
+def _enough_small(pe, e_max=150e-12):
+    """At least 8 cycles after the first with a phase error within e_max."""
+    import numpy as np
+    return int(np.sum(np.abs(pe[1:]) <= e_max)) >= 8
+
+
+def format_lines(figures):
+    out = []
+    for k, v in figures:
+        if isinstance(v, int):
+            out.append(f"{k} = {v}")
+        else:
+            out.append(f"{k} = {v:.6g}")
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="Slorq transistor loop (development command line)")
+    ap.add_argument("--preset", default=os.environ.get("LOOP_PRESET"),
+                    help="the preset: JSON text or a JSON file (or LOOP_PRESET)")
+    a = ap.parse_args(argv)
+    try:
+        if not a.preset:
+            raise LoopError("loop: no preset (--preset or LOOP_PRESET); the signoff bench "
+                            "runs through model/characterise.py, which builds it")
+        text = a.preset
+        if not text.lstrip().startswith("{"):
+            text = Path(text).read_text()
+        try:
+            preset = json.loads(text)
+        except ValueError as e:
+            raise LoopError(f"loop: the preset is not JSON: {e}")
+        figs = run(env("SIGNOFF_CORNER"), env("SIGNOFF_DIR"), preset)
+    except LoopError as e:
+        sys.stderr.write(f"{e}\n")
+        return 1
+    for line in format_lines(figs):
+        print(line)
+    return 0
+
+
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -1,12 +1,25 @@
 Slorq loop bench, second deck: oscillator gain and loop-filter impedance at the locked tuning voltage
-* benches/loop.py completes and runs this deck after the closed-loop run, at
-* the same corner: it puts the corner's models, the leaf blocks (signoff's
-* netlist) and the parameters band_b0..band_b3 (the preset band code) and
-* vt_lock (the mean tuning voltage over the loop run's final 32 reference
-* cycles) after this title line. The figures it gives are the two factors of
-* the specification's spur formula (section 4, loop.spur_dbc) that the loop
-* run itself does not hold: KVCO in Hz/V at the locked tuning voltage and
-* |Zf| at 1, 2 and 3 times the reference.
+* benches/loop.py completes and runs this deck at the same corner as the
+* loop: it puts the corner's models, the leaf blocks (signoff's netlist)
+* and the parameters band_b0..band_b3 (the preset band code), vt_lock, fref
+* (the run's reference), spur_mode, tsettle, tkeep and tstepc after this
+* title line, with the oscillator's start: .ic on tp and tn and, in mode 0,
+* on the oscillator's own nodes.
+*
+* Mode 0, after the closed loop (vt_lock = the mean tuning voltage over the
+* loop run's final 32 reference cycles): the two factors of the
+* specification's spur formula (section 4, loop.spur_dbc) that the loop run
+* itself does not hold, KVCO in Hz/V at the locked tuning voltage and |Zf|
+* at 1, 2 and 3 times the reference.
+* Mode 1, before the loop (vt_lock = the preset's lock voltage): the
+* oscillator's settling run, trap with the loop's step (tstepc) to tsettle
+* from its operating point and a 2 mV tank imbalance; the record from tkeep
+* on is written to loop_settle.raw (ASCII), from which loop.py takes the
+* oscillator's settled node levels (its varactors' bias takes about 100 ns
+* to settle after the tank starts) and the tank's mean levels, for the
+* loop's start and for mode 0's start (the tank at its means, 20 mV apart;
+* the coupling capacitors of the varactors' gates then hold the charge
+* they have in oscillation).
 *
 * Circuit: the oscillator with its coil and its real tank load (the first
 * div2_cml and the tank wires' 7.5 fF, as in benches/osc.sp), biased from the
@@ -14,26 +27,33 @@ Slorq loop bench, second deck: oscillator gain and loop-filter impedance at the 
 * driven by a current source (0 A in the transient, 1 A AC); vtune driven
 * from a source at the tuning voltage through rt.
 * KVCO: two transients, vtune at vt_lock - 50 mV and vt_lock + 50 mV (rt =
-* 100 ohm), each from a 2 mV tank imbalance, trap with a fixed 4 ps step
-* (62 steps a 4.0 GHz cycle) to 16 ns; the frequency is the mean over 40
-* cycles of v(tp) - v(tn) from the first rising zero crossing after 5 ns.
+* 100 ohm), from the settled start, trap with a fixed 4 ps step (62 steps a
+* 4.0 GHz cycle) to 16 ns; the frequency is the mean over 40 cycles of
+* v(tp) - v(tn) from the first rising zero crossing after 5 ns.
 * KVCO = (f+ - f-) / 100 mV. (The trap rule's phase error at 62 steps a
 * cycle lowers both frequencies alike, by about 0.09%; it cancels in the
 * difference.)
 * Zf: rt raised to 1 Gohm (so that the source only sets the operating point;
-* at 125 MHz it is 6 decades above |Zf|), operating point, then AC at 125,
-* 250 and 375 MHz: |Zf| = |v(vtune)| / 1 A, the filter loaded by the
+* at fref it is 6 decades above |Zf|), operating point, then AC at fref,
+* 2 fref and 3 fref: |Zf| = |v(vtune)| / 1 A, the filter loaded by the
 * oscillator's tuning input (varactors at that operating point) and the
 * vtune wire (30 fF, 200 um, as in analog/pll_analog.spice).
 * Every measure is preset to an invalid value and checked; the deck exits
 * with status 1, printing no figure, when one did not run.
-* Prints: kvco_lock_hz_v, f_minus_ghz, f_plus_ghz, zf1_ohm, zf2_ohm, zf3_ohm.
+* Prints (mode 0): kvco_lock_hz_v, f_minus_ghz, f_plus_ghz, zf1_ohm,
+* zf2_ohm, zf3_ohm.
 
 .param dvt=0.05
 .csparam vlo={vt_lock-dvt}
 .csparam vhi={vt_lock+dvt}
 .csparam dvt={dvt}
 .csparam vtl={vt_lock}
+.csparam fac1={fref}
+.csparam fac3={3*fref}
+.csparam mode={spur_mode}
+.csparam tsettle={tsettle}
+.csparam tkeep={tkeep}
+.csparam tstepc={tstepc}
 
 Vdd vdd 0 {vdd}
 Ven ens 0 {vdd}
@@ -71,11 +91,19 @@ xdiv tp tn ip in qp qn ib_cml vdd 0 div2_cml
 c_wire_tp tp 0 7.5f
 c_wire_tn tn 0 7.5f
 
-.ic v(tp)=0.901 v(tn)=0.899
 
 .control
 set num_threads=1
 option method=trap
+if mode > 0
+* mode 1, the settling run: the oscillator at vt_lock until its slow bias
+* nodes have settled; the last part of the run (from tkeep) is written
+  tran $&tstepc $&tsettle $&tkeep $&tstepc
+  set filetype=ascii
+  write loop_settle.raw
+  echo "loop_settle: written"
+  quit 0
+end
 set respl = $curplot
 let fpm = vector(2)*0
 let k = 0
@@ -119,7 +147,7 @@ let fp = fpm[1]/1e9
 
 alter Vt dc = $&vtl
 alter rt 1e9
-ac lin 3 125e6 375e6
+ac lin 3 $&fac1 $&fac3
 let zf = mag(v(vtune))
 let z1 = zf[0]
 let z2 = zf[1]

@@ -14,11 +14,40 @@
   cycles the first period takes then depends on where the release falls
   against the CML dividers' free-running phase, which the operating point
   sets.
-- Fix (bench): loop.py measures the release-to-second-edge delay in a short
-  first run of the same deck and places the reference on the steady
-  sequence (the reference's second edge 0.8 ns after the feedback's second
-  edge).
+- Fix (bench), first version: loop.py measured the release-to-second-edge
+  delay in a short first run of the same deck and placed the reference on
+  the steady sequence (the reference's second edge 0.8 ns after the
+  feedback's second edge). The first pair then saw +0.2 ns (a UP pulse of
+  0.2 ns, 40 fC) one cycle before the step: not a pure step.
+- Seen again with the release at 10 ns (typical, the bench's first run,
+  vt0 0.97 V): the feedback's first edge came 0.24 ns after the release
+  and the next 7.00 ns later, then 8.01 ns: the last two stages, whose
+  clocks (q1, q2) reset holds high, fire at the release.
+- Fix (bench), now: the reference's first period follows the divider's:
+  its first edge T/10 after the feedback's first, its second T/10 after
+  the feedback's second, then the steady train (benches/loop.sp, a
+  one-pulse source in series with the periodic one, through the same
+  200 ohm). Every pair from the first sees the feedback T/10 ahead: a
+  pure step at the first pair. The bench prints fb_first_period_ns.
 - Open (divider): a reset that releases into the state just after an output
   edge would give a full first period and a known start for the logic's
   counts; the logic's band search must not count the first period after
   rst_div rises.
+- Seen next (the same bench with the oscillator's stiff varactor bias,
+  typical, development run): the first run's feedback edges came at
+  11.79 and 19.81 ns (a full first period), the closed loop's at 10.24 and
+  17.07 ns: the two runs' divider left its reset differently, the
+  reference was placed 2.35 ns after the feedback's real first edge, and
+  vtune left the tuning range at 0.053 us.
+- Cause: while rst_div holds every stage's q high, the dynamic node y of
+  the second and third stages (clocked by q1 and q2, held high) has no
+  path to either rail: its value is whatever each operating point gives,
+  and it decides whether the stage fires at the release.
+- Fix (bench): loop.py presets y of the three stages discharged (.ic, as
+  for the PFD's state), and fails when the closed loop's first feedback
+  edge is more than 20 ps from the first run's. For the divider itself
+  (open): a reset that also discharges y would give the same start every
+  time, on the bench and in the product.
+- With y preset (typical, the development run above): the first feedback
+  edge 3.81 ns after the release and a full first period (8.0006 ns) in
+  both runs; the closed loop's first pair at -806.1 ps.

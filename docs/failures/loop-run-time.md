@@ -1,7 +1,7 @@
-# loop bench: the closed-loop run takes longer than 15 minutes on one core
+# loop bench: the closed-loop run takes longer than 20 minutes on one core
 
-- Aim: the loop at one corner on one core in under 15 minutes, bounded by
-  its fixed stop time and step.
+- Aim: the loop at one corner on one core in 20 minutes or less, bounded
+  by its stop time and step (first aim: 15 minutes).
 - Seen: the typical run (1.6 us of simulated time at a fixed 4.8 ps step,
   333,000 time points, about 480 BSIM4 devices) took 4061 s of wall time
   (68 minutes), with a second copy of the same run and other benches on
@@ -51,3 +51,72 @@
 - KLU instead of Sparse 1.3, and looser tolerances (reltol 2e-3, or
   abstol 1 nA with vntol 100 uV) on a 10 ns run: within 15 % of the
   same time, noise of the machine; not kept.
+
+## Cost by block (measured)
+
+Decks: the typical loop deck (band 7, code 8), 30 ns with the divider
+released at 5 ns (6,299 points at 4.8 ps), `rusage all` after `tran`; in
+each variant one group of blocks is taken out of the analog top (a 1 Gohm
+resistor holds each net it leaves floating), or the deck is built up from
+the tank. These are cost measurements only: no product deck leaves a block
+out. The machine's load average was 9 to 17 on its 8 cores during these
+runs, so the times carry about 20 % of noise (the same deck gave 75 and
+89 s); the iteration counts do not.
+
+| deck | equations | iterations a point | transient s | load s |
+|---|---|---|---|---|
+| whole loop | 2372 | 3.15 | 74.8 | 54.0 |
+| without the four phase buffers | 2112 | 3.16 | 65.2 | 46.1 |
+| without the feedback chain (second div2_cml, its buffer, div8_tspc) | 1999 | 3.06 | 62.6 | 44.9 |
+| without pfd, cp and retime | 1127 | 3.15 | 61.6 | 47.1 |
+| without pfd and retime | - | 3.11 | 81.9 | 59.2 |
+| without cp | 1691 | 3.17 | 89.3 | 65.8 |
+| tank alone (vco, coil, bias) | 382 | 3.08 | 3.2 | 2.4 |
+| tank and quadrature divider | 494 | 3.06 | 6.6 | 4.8 |
+| tank, quadrature divider, four phase buffers | 754 | 3.07 | 27.4 | 20.2 |
+| tank, quadrature divider, feedback chain | 867 | 3.14 | 25.1 | 18.4 |
+
+- The Newton iterations (3.1 a point) are set by the tank: it needs 3.08
+  alone, and no block adds to them. Every block adds its device load at
+  every iteration: built up, the four phase buffers cost about 21 s and the
+  feedback chain about 18 s of these 30 ns, the tank and its divider about
+  7 s; the pump, PFD and retiming flop (idle between edges, mostly
+  bypassed) about 13 s, and half the matrix's equations (1245 of 2372,
+  681 of them the pump's: the kit devices' internal nodes).
+- Tolerances (the whole deck, 40 ns, 8,399 points): reltol 1e-3 to 2e-3
+  changed the iterations by -0.9 %; abstol 1 nA with vntol 100 uV by
+  -2.4 %; the times (112, 97, 142 s) were within the machine's noise. Not
+  kept: they do not move the cost.
+- So the lever is the number of points, not the matrix and not the
+  tolerances: the step (50 points a 4 GHz cycle at the least) and the
+  simulated time.
+
+## Attempt 3 (kept): fewer points
+
+- Step 4.8 to 5.0 ps: 50 points a 4.0 GHz cycle, the specification's least
+  (4 % fewer points).
+- Stop time from the preset: the model's settling time plus the final 32
+  reference cycles after the step (1.33 us at typical, against a fixed
+  1.6 us), with the loop started at its lock voltage so that it settles
+  from the phase step alone.
+- Divider released at 10 ns (was 20 ns), first run 28 ns (was 38 ns).
+- Added: the oscillator's settling run (vco, coil and its divider, 500 ns,
+  about 1 ms a point against about 12 for the whole loop) that presets the
+  loop's slow varactor bias, and one to three first runs (28 ns each) that
+  find the deck's own lock voltage.
+- Run (this round's bench, typical, band 7, code 8, a phase step from the
+  lock voltage, `signoff sim signoff/slorq.toml loop --corner typical`
+  with a preset by hand, tstop_s 1.326 us; schematic; machine load
+  average about 16 on 8 cores throughout): the closed loop 1.336 us,
+  269,292 points, 3.21 iterations a point, 2758 s of analysis (10.2 ms a
+  point: 2064 s, 34 minutes, per simulated us); the settling run about
+  170 s, the first run 98 s; the whole bench 3019 s of wall time (50
+  minutes), against 4257 s for the old bench's CI run. A 0.32 us
+  development run on the same machine: 13.6 ms a point. On a quiet core
+  (6.7 ms a point, the earlier development runs) the same bench would take
+  about 33 minutes.
+- Still missed: the 20-minute aim needs about 4.3 ms a point at this
+  stop time, or a loop that settles within about 0.6 us. The transistor
+  loop does not settle within the model's time yet
+  (loop-overshoot-against-model.md); when it does, the preset's stop time
+  (the model's settling and 32 cycles) is what bounds the run.
