@@ -5,7 +5,7 @@ BENCH ?= osc
 CORNER ?= typical
 PY ?= python3
 
-.PHONY: all setup loop test unit signoff sim plots help lint logic reset-test regmap rn-test rn-step
+.PHONY: all setup loop test unit signoff sim plots help lint logic reset-test regmap rn-test rn-step params
 
 ## all: the main job: the closed loop on transistors at the typical corner, printing its figures
 all: loop
@@ -61,6 +61,14 @@ reset-test:
 ## regmap: regenerate the register map's SystemVerilog, C header and table from regmap/slorq_regs.toml
 regmap:
 	$(PY) regmap/gen_regs.py
+
+## params: rerun the typical characterisation; write model/params_typical.json, the pump-current table, the models' typical include and the register map
+params: setup
+	signoff sim signoff/slorq.toml model --corner typical --out build/params
+	cp build/params/spec/model/typical/params.json model/params_typical.json
+	$(PY) model/pump_table.py --params model/params_typical.json --out regmap/pump_table.json
+	$(PY) -m model.rn_params model/params_typical.json rtl/model/params_typical.svh
+	$(MAKE) regmap
 
 ## help: this list
 help:

@@ -1,0 +1,73 @@
+char_pfd: the PFD's UP/DN pulse width in lock (characteriser deck)
+* model/characterise.py completes and runs this deck at the corner that signoff
+* names: it puts the corner's models ($SIGNOFF_HEADER) and the leaf blocks
+* ($SIGNOFF_NETLIST) after this title line.
+*
+* The lock point of benches/pfd.sp alone (that bench's whole sweep takes
+* several minutes; the characteriser needs only this): pfd (analog/pfd.spice)
+* driven by a reference and a feedback clock in phase, 125 MHz, each a pulse
+* source with 100 ps edges through 200 ohm and the wire estimate of its net
+* (30 fF, 200 um, as in pll_analog). Loads as in benches/pfd.sp: the charge
+* pump (analog/cp.spice) on up, upb, dn, dnb, enabled, code 8, 20 uA into its
+* iref, its out held at 0.9 V by a source; the 7.5 fF wire estimate of each
+* switch line; updn into the retiming flop clocked by the reference, whose q
+* drives 5 fF.
+* Run: trap, max step 2 ps, to 10.9 ns; the first reference edge (1.1 ns)
+* sets the flops' state, the second (9.1 ns) is measured: the widths of UP
+* and DN at vdd/2 after 7.6 ns.
+* Prints up_pulse_s, dn_pulse_s (s) and reset_pulse_s, the shorter of the
+* two (benches/pfd.sp's reset_pulse_ps). A measure that does not run prints
+* an ERROR line and exits with status 1.
+
+.param per=8n t0=1.1n
+
+Vdd vdd 0 {vdd}
+Vr rs 0 pulse(0 {vdd} {t0} 100p 100p {per/2-100p} {per})
+Rr rs ref 200
+c_wire_ref ref 0 30f          $ 200 um: reference input to pfd and retime
+Vf fs 0 pulse(0 {vdd} {t0} 100p 100p {per/2-100p} {per})
+Rf fs fb 200
+c_wire_fb fb 0 30f            $ 200 um: div8_tspc to pfd
+
+Xdut ref fb up upb dn dnb updn vdd 0 pfd
+
+c_wire_up up 0 7.5f           $ 50 um: pfd to cp, each switch line
+c_wire_upb upb 0 7.5f         $ 50 um
+c_wire_dn dn 0 7.5f           $ 50 um
+c_wire_dnb dnb 0 7.5f         $ 50 um
+Xcp up upb dn dnb 0 0 0 vdd 0 iref out vdd vdd 0 cp
+Iref vdd iref 20u
+Vout out 0 0.9
+
+Xrt updn ref lock_smp vdd 0 retime
+Clsmp lock_smp 0 5f
+
+.option method=trap
+.control
+set num_threads=1
+tran 1p 10.9n 0 2p
+let hv = v(vdd)[0] / 2
+let t1 = -1e30
+let t2 = -1e30
+let t3 = -1e30
+let t4 = -1e30
+meas tran t1 when v(up)=$&hv rise=1 from=7.6n >> char_pfd_meas.log
+meas tran t2 when v(up)=$&hv fall=1 from=7.6n >> char_pfd_meas.log
+meas tran t3 when v(dn)=$&hv rise=1 from=7.6n >> char_pfd_meas.log
+meas tran t4 when v(dn)=$&hv fall=1 from=7.6n >> char_pfd_meas.log
+if t1 = -1e30 | t2 = -1e30 | t3 = -1e30 | t4 = -1e30
+  echo "ERROR: char_pfd: a pulse edge was not found"
+  quit 1
+end
+let wu = t2 - t1
+let wd = t4 - t3
+let rp = wu
+if wd < rp
+  let rp = wd
+end
+echo "up_pulse_s = $&wu"
+echo "dn_pulse_s = $&wd"
+echo "reset_pulse_s = $&rp"
+quit 0
+.endc
+.end

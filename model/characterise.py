@@ -1,0 +1,694 @@
+#!/usr/bin/env python3
+"""Slorq characteriser: signoff's command benches `model` and `loop`.
+
+    python3 model/characterise.py model     bench model (every block in cell)
+    python3 model/characterise.py loop      bench loop
+
+Both run at the corner that signoff names (SIGNOFF_CORNER, SIGNOFF_VDD,
+SIGNOFF_TEMP) in its run folder (SIGNOFF_DIR), and simulate the blocks as
+signoff hands them over: every deck is the bench's title line, `.include
+$SIGNOFF_HEADER` (the corner's models), `.include $SIGNOFF_NETLIST` (the leaf
+blocks) and the rest of the bench.
+
+Characterisation (both benches): two ngspice runs at a time at most; at
+typical about 4.2 minutes on 2 processes, about 7.5 minutes of one core in
+all (development run at typical, with other runs on the machine: the
+oscillator sweep 250 s, the rest 200 s, of which the settling run 85 s),
+
+  process 1   benches/osc.sp: the oscillator sweep (16 band codes x its vtune
+              points, vtune through the loop filter's output as the deck
+              has it); its table osc_tuning.dat is read with meas.osc
+  process 2   in turn: benches/char_cp.sp (UP alone and DN alone current of
+              every pump code at an output of 0.9 V; the compliance range
+              at code 8; the hold voltage and its pull-in current),
+              benches/lf.sp (the filter's R and C from an AC analysis),
+              benches/char_vtune.sp (the oscillator's load on vtune against
+              vtune, and the tuning path's response, from which the
+              vtune-to-oxide pole-zero pair is fitted; the loop model's open
+              loop carries that pair), benches/char_pfd.sp (the PFD's
+              UP/DN pulse width in lock), benches/char_retime.sp (the lock
+              detector's window and its flop's delay), benches/char_vco.sp
+              (the oscillator's settling after its enable and after a band
+              change)
+
+and writes params.json (SI units) in the run folder; the fields are those of
+the corner-parameter interface (model/rn_params.py reads them), plus the
+load table lf.c_load_vtune_v / lf.c_load_vt_f and the measured figures of
+each deck under "figures".
+
+Bench `model` then prints (`name = number`; everything else goes to standard
+error):
+
+  bw_min_mhz, bw_max_mhz, pm_min_deg   the loop model (model/bands.py) over
+        every band and every vtune at which that band lies in 3.904 to
+        4.096 GHz, KVCO the sweep's local slope there, Icp the measured
+        current of the code that the register table (regmap/pump_table.json)
+        gives that band; with the band and vtune of each worst
+        (bw_min_band, bw_min_vtune_v, ...)
+  lock_time_us          the worst of tb/lock_time.py's enable-to-lock at 122,
+        125 and 128 MHz, on the real-number models with this corner's
+        slorq_params.svh (model/rn_params.py, write_svh); lock_time_122_us
+        etc. each; band_125 and icp_125, the band and the pump code chosen
+        at 125 MHz
+  and the characterisation's block figures (icp_c08_ua, mismatch_max_pct,
+  reset_pulse_ps, window_ps, v_hold_v, vco_settle_ns, ...).
+
+Bench `loop` characterises and runs the model in the same way, takes the
+band and code that the logic on the model chose at 125 MHz, and builds the
+transistor loop's preset: vt0, the vtune at which that band runs at 32 x 125
+MHz (linear between the sweep's points); tstop_s, counted from the phase
+step: the model's 2 % settling time after a phase step of a tenth of a
+reference period, plus the 32 final reference cycles, plus a margin of 20 %
+of the settling time (so that a transistor loop that settles up to 20 %
+slower than the model, the specification's agreement limit, still has its
+32 final cycles after it has settled); and model_step, the model's settling time and
+overshoot at that point. It then calls benches/loop.py run(corner, run_dir,
+preset) and prints the preset's figures (preset_band, preset_icp,
+preset_vt0_v, preset_tstop_us, model_settle_us, model_overshoot_pct) and
+every (name, value) that run returns.
+
+Any failure (a deck that fails or prints no figure, a garbled table, a
+missing part such as tb/lock_time.py, model/rn_params.py or benches/loop.py's
+run()) exits non-zero: the figures printed before it stand in the log, but
+signoff takes none of them.
+"""
+
+import concurrent.futures
+import importlib.util
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import traceback
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np                      # noqa: E402
+
+from model import bands                 # noqa: E402
+
+FREF_HZ = 125e6
+N = 32
+LOCK_FREFS_HZ = (122e6, 125e6, 128e6)
+CYCLES = 32                 # the transistor loop's final reference cycles
+MARGIN_SHARE = 0.2          # the loop's stop time allows for a transistor loop
+                            # that settles this much slower than the model (the
+                            # specification's agreement limit, 20 %)
+PUMP_TABLE = ROOT / "regmap" / "pump_table.json"
+# the oscillator's settling run (benches/char_vco.sp): band change at T_BAND,
+# end at T_STOP; settled = every 16-cycle mean within SETTLE_TOL of the final
+T_EN = 1.5e-9               # en_vco's edge (mid-swing) in that deck
+T_BAND = 150e-9
+T_STOP = 250e-9
+SETTLE_TOL = 1e-3
+SETTLE_CYCLES = 16
+FINAL_S = 5e-9              # the final value: the mean over this span
+
+# the settings that signoff gives its own deck runs (its .spiceinit)
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class CharError(RuntimeError):
+    """A characterisation step failed."""
+
+
+def log(msg):
+    sys.stderr.write(msg.rstrip() + "\n")
+    sys.stderr.flush()
+
+
+# --------------------------------------------------------------------------
+# decks
+# --------------------------------------------------------------------------
+
+def build_deck(bench, params_lines=()):
+    """A bench completed for the corner: its title, the corner's models and
+    the leaf blocks, any parameter lines, then the rest of the bench."""
+    body = (ROOT / "benches" / bench).read_text()
+    title, rest = body.split("\n", 1)
+    return "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}",
+                      f".include {os.environ['SIGNOFF_NETLIST']}"] + list(params_lines) + [rest])
+
+
+def ngspice_errors(text, may_fail=()):
+    """ngspice's error lines (and a deck's own ERROR lines) in a log; a line
+    that matches one of the regular expressions may_fail (a measure that the
+    deck expects may find nothing, and checks itself) is left out."""
+    bad = []
+    for line in text.splitlines():
+        s = line.strip()
+        if s.startswith("Circuit:") or any(re.match(p, s) for p in may_fail):
+            continue
+        if s.lower().startswith("error") or "error:" in s.lower() or "timestep too small" in s.lower():
+            bad.append(s)
+    return bad
+
+
+FIG = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def figures_of(text):
+    """The `name = number` lines of a log, as a dict (the last value wins)."""
+    out = {}
+    for line in text.splitlines():
+        m = FIG.match(line)
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def run_deck(bench, run_dir, sub, params_lines=(), may_fail=()):
+    """Run one bench in run_dir/sub; returns (figures, folder). A non-zero
+    exit, an error line (but those matching may_fail) or a missing log
+    raise CharError."""
+    d = Path(run_dir) / sub
+    d.mkdir(parents=True, exist_ok=True)
+    (d / ".spiceinit").write_text(SPICEINIT)
+    deck = d / f"{sub}.sp"
+    deck.write_text(build_deck(bench, params_lines))
+    t0 = time.time()
+    with open(d / "ngspice.log", "w") as fh:
+        r = subprocess.run(["ngspice", "-b", deck.name], cwd=d, stdout=fh, stderr=subprocess.STDOUT)
+    text = (d / "ngspice.log").read_text(errors="replace")
+    bad = ngspice_errors(text, may_fail)
+    if r.returncode != 0 or bad:
+        log(text[-2000:])
+        raise CharError(f"{bench} failed (exit {r.returncode}; {'; '.join(bad[:3])}); "
+                        f"see {sub}/ngspice.log in the run folder")
+    log(f"characterise: {bench} ran in {time.time() - t0:.0f} s")
+    return figures_of(text), d
+
+
+def need(fig, names, bench):
+    missing = [k for k in names if k not in fig]
+    if missing:
+        raise CharError(f"{bench} printed no {', '.join(missing)}")
+    return [fig[k] for k in names]
+
+
+# --------------------------------------------------------------------------
+# the block measurements
+# --------------------------------------------------------------------------
+
+def char_osc(run_dir):
+    """The oscillator sweep: (vtune list [V], 16 rows of f [Hz], figures)."""
+    from meas.osc import read_tuning
+    from meas.wave import MeasureError
+    fig, d = run_deck("osc.sp", run_dir, "osc")
+    try:
+        tab = read_tuning(d / "osc_tuning.dat")
+    except MeasureError as e:
+        raise CharError(f"osc.sp's tuning table: {e}") from None
+    return [float(v) for v in tab.vt], [[float(x) * 1e9 for x in row] for row in tab.f], fig
+
+
+def char_cp(run_dir):
+    fig, _ = run_deck("char_cp.sp", run_dir, "cp")
+    iup = need(fig, [f"iup_c{c:02d}_a" for c in range(16)], "char_cp.sp")
+    idn = need(fig, [f"idn_c{c:02d}_a" for c in range(16)], "char_cp.sp")
+    vh, ih, vlo, vhi = need(fig, ["v_hold_v", "i_hold_a", "v_lo_v", "v_hi_v"], "char_cp.sp")
+    for c in range(1, 16):
+        if not (iup[c] > 0 and idn[c] > 0):
+            raise CharError(f"char_cp.sp: code {c} gives UP {iup[c]} A, DN {idn[c]} A")
+    return {"iup_a": iup, "idn_a": idn, "i_hold_a": ih, "v_lo_v": vlo, "v_hi_v": vhi}, vh
+
+
+def char_lf(run_dir):
+    fig, _ = run_deck("lf.sp", run_dir, "lf")
+    r1, c1, c2, r3, c3 = need(fig, ["r1_kohm", "c1_pf", "c2_pf", "r3_kohm", "c3_pf"], "lf.sp")
+    return {"r1_ohm": r1 * 1e3, "c1_f": c1 * 1e-12, "c2_f": c2 * 1e-12,
+            "r3_ohm": r3 * 1e3, "c3_f": c3 * 1e-12}
+
+
+def char_vtune(run_dir):
+    """The load on vtune: (vtune list, C list at 1 MHz, C list at 10 MHz)."""
+    fig, d = run_deck("char_vtune.sp", run_dir, "vtune")
+    pz = tune_pole_zero(d / "char_vtune_ac.txt", os.environ["SIGNOFF_NETLIST"])
+    k = 0
+    v, c1, c10 = [], [], []
+    while f"cload_v{k:02d}_v" in fig:
+        v.append(fig[f"cload_v{k:02d}_v"])
+        c1.append(need(fig, [f"cload1m_v{k:02d}_f"], "char_vtune.sp")[0])
+        c10.append(need(fig, [f"cload10m_v{k:02d}_f"], "char_vtune.sp")[0])
+        k += 1
+    if k < 2:
+        raise CharError("char_vtune.sp printed fewer than 2 load points")
+    return v, c1, c10, pz
+
+
+def varactor_gates(netlist_text, cell="vco", port="vtune"):
+    """The gate nets of the varactors in a cell of a netlist: pfet instances
+    (X... with a model name holding 'pfet') whose drain, source and bulk are
+    all on the port `port`. Continuation lines (+) are joined. Raises
+    CharError when the cell is absent or holds no such device."""
+    lines = []
+    for ln in netlist_text.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    inside, ports, gates = False, None, []
+    for ln in lines:
+        tok = ln.split()
+        if not tok:
+            continue
+        low = [t.lower() for t in tok]
+        if low[0] == ".subckt" and len(tok) > 1 and low[1] == cell:
+            inside, ports = True, low[2:]
+            continue
+        if inside and low[0] == ".ends":
+            break
+        if inside and low[0].startswith("x") and len(tok) >= 6 and "pfet" in low[5]:
+            d, g, s_, b = low[1:5]
+            if d == s_ == b == port:
+                gates.append(g)
+    if ports is None:
+        raise CharError(f"the netlist holds no subcircuit {cell}")
+    if port not in ports:
+        raise CharError(f"subcircuit {cell} has no port {port}")
+    if not gates:
+        raise CharError(f"subcircuit {cell} holds no varactor (pfet with drain, source and bulk on {port})")
+    return sorted(set(gates))
+
+
+def read_ac_all(path):
+    """A `wrdata all` file of an AC analysis (wr_vecnames, wr_singlescale):
+    (frequency array, {name: complex array}); each vector is two columns
+    (real, imaginary) under the same name."""
+    from meas.wave import MeasureError
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as e:
+        raise MeasureError(f"{path}: {e}") from None
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: too short")
+    names = lines[0].split()
+    try:
+        d = np.array([[float(x) for x in ln.split()] for ln in lines[1:] if ln.strip()])
+    except ValueError:
+        raise MeasureError(f"{path}: a non-numeric entry") from None
+    if d.ndim != 2 or d.shape[1] != len(names) or names[0].lower() != "frequency":
+        raise MeasureError(f"{path}: columns do not match its header")
+    out = {}
+    k = 1
+    while k + 1 < len(names):
+        if names[k] != names[k + 1]:
+            raise MeasureError(f"{path}: column {names[k]} has no imaginary part")
+        out[names[k].lower()] = d[:, k] + 1j * d[:, k + 1]
+        k += 2
+    if k != len(names):
+        raise MeasureError(f"{path}: column {names[-1]} has no imaginary part")
+    return d[:, 0], out
+
+
+def fit_pole_zero(f, h, f_max=2e8):
+    """Fit h(f) (complex, h -> 1 at low frequency) with one pole-zero pair
+    (1 + j f/fz) / (1 + j f/fp), least squares over the points up to f_max.
+    Returns (fz, fp, largest |residual|). Raises MeasureError when the data
+    are unusable or the fit does not converge."""
+    from scipy.optimize import least_squares
+    from meas.wave import MeasureError
+    f = np.asarray(f, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    sel = (f > 0) & (f <= f_max)
+    if f.shape != h.shape or np.count_nonzero(sel) < 6 or not np.all(np.isfinite(h[sel])):
+        raise MeasureError("the tuning path's response is too short or not finite")
+    f, h = f[sel], h[sel]
+    if abs(h[0] - 1) > 0.02:
+        raise MeasureError(f"the tuning path's response at {f[0]:.3g} Hz is {abs(h[0]):.3f}, not about 1")
+    r = float(np.clip(abs(h[-1]), 1e-3, 1e3))
+    # start: the pair's centre at the phase's extreme
+    fm = float(f[int(np.argmax(np.abs(np.angle(h))))])
+
+    def res(x):
+        fz, fp = 10.0 ** x
+        m = (1 + 1j * f / fz) / (1 + 1j * f / fp)
+        e = m - h
+        return np.concatenate([e.real, e.imag])
+    x0 = np.log10([fm / math.sqrt(r), fm * math.sqrt(r)])
+    sol = least_squares(res, x0, xtol=1e-12, ftol=1e-12)
+    if not sol.success:
+        raise MeasureError(f"the pole-zero fit did not converge: {sol.message}")
+    fz, fp = 10.0 ** sol.x
+    return float(fz), float(fp), float(np.max(np.abs(res(sol.x))))
+
+
+def tune_pole_zero(ac_path, netlist_path):
+    """The tuning path's pole-zero pair from char_vtune.sp's AC file: the
+    mean over the varactor gates g of 1 - v(g)/v(vtune), fitted."""
+    from meas.wave import MeasureError
+    gates = varactor_gates(Path(netlist_path).read_text())
+    try:
+        f, v = read_ac_all(ac_path)
+        if "vtune" not in v:
+            raise MeasureError("no vtune column")
+        hs = []
+        for g in gates:
+            key = f"xvco.{g}"
+            if key not in v:
+                raise MeasureError(f"no column {key}")
+            hs.append(1 - v[key] / v["vtune"])
+        h = np.mean(hs, axis=0)
+        fz, fp, resid = fit_pole_zero(f, h)
+    except MeasureError as e:
+        raise CharError(f"char_vtune.sp's tuning path: {e}") from None
+    return {"fz_hz": fz, "fp_hz": fp, "fit_resid": resid, "gates": gates,
+            "hf_share": fp / fz}
+
+
+def char_pfd(run_dir):
+    fig, _ = run_deck("char_pfd.sp", run_dir, "pfd")
+    return need(fig, ["reset_pulse_s", "up_pulse_s", "dn_pulse_s"], "char_pfd.sp")
+
+
+def char_retime(run_dir):
+    # q's delay is measured in whichever run moves q (the deck checks that one did)
+    fig, _ = run_deck("char_retime.sp", run_dir, "retime",
+                      may_fail=[r"^Error: measure\s+tq\s+when\(WHEN\) : out of interval$"])
+    wp, wn, tcq = need(fig, ["window_pos_s", "window_neg_s", "tcq_s"], "char_retime.sp")
+    return min(wp, wn), tcq, (wp, wn)
+
+
+def settle_times(t, vd, events, t_end, tol=SETTLE_TOL, cycles=SETTLE_CYCLES, final_s=FINAL_S):
+    """The oscillator's settling after each event, from its differential
+    tank voltage vd(t).
+
+    Rising zero crossings of vd (with a hysteresis of a tenth of the swing)
+    give the cycles; the frequency over each run of `cycles` cycles is
+    cycles / (its duration), stamped at its last crossing. For event k at
+    time events[k], running until the next event (or t_end): the final value
+    is the mean of the windows that lie in the last final_s of that span;
+    the settling time is from the event to the end of the last window
+    (wholly after the event) whose frequency is off the final by more than
+    tol (relative); 0 when none is. The span must be settled: a straight
+    line fitted to the frequency over its last quarter, carried over the
+    whole span's length, must move by less than tol / 2 of the final (a
+    slow drift left at the end would otherwise read as settled; an
+    exponential settling with a time constant of a sixth of the span or
+    less passes), else MeasureError ("not settled within the run").
+    Returns a list of (settling time [s], final frequency [Hz], frequency of
+    the first window wholly after the event [Hz])."""
+    from meas.edges import crossings
+    from meas.wave import MeasureError
+    t = np.asarray(t, dtype=float)
+    vd = np.asarray(vd, dtype=float)
+    if t.ndim != 1 or t.shape != vd.shape or len(t) < 8:
+        raise MeasureError("the settling record needs matching time and voltage columns")
+    sw = float(np.max(vd) - np.min(vd))
+    if not sw > 0:
+        raise MeasureError("the tank does not oscillate in the settling record")
+    e = crossings(t, vd, 0.0, hysteresis=0.1 * sw)
+    if len(e) < cycles + 2:
+        raise MeasureError("the tank gives too few cycles in the settling record")
+    t_w_end = e[cycles:]
+    t_w_start = e[:-cycles]
+    fw = cycles / (t_w_end - t_w_start)
+    out = []
+    bounds = list(events) + [t_end]
+    for k, te in enumerate(events):
+        tn = bounds[k + 1]
+        sel = (t_w_start >= te) & (t_w_end <= tn)
+        if not np.any(sel):
+            raise MeasureError(f"no whole window after the event at {te * 1e9:.2f} ns")
+        tw, fk = t_w_end[sel], fw[sel]
+        last = tw >= tn - final_s
+        tail = tw >= te + 0.75 * (tn - te)
+        if not np.any(last) or np.count_nonzero(tail) < 3 or tn - te < 4 * final_s:
+            raise MeasureError(f"the span after the event at {te * 1e9:.2f} ns is too short")
+        f_fin = float(np.mean(fk[last]))
+        slope = float(np.polyfit(tw[tail] - tw[tail][0], fk[tail], 1)[0])
+        if abs(slope) * (tn - te) > 0.5 * tol * f_fin:
+            raise MeasureError(f"not settled within the run: after the event at {te * 1e9:.2f} ns the "
+                               f"frequency still drifts by {slope * 1e-9 / f_fin * 100:.4f} % a ns "
+                               "over the last quarter of its span")
+        off = np.abs(fk - f_fin) > tol * f_fin
+        ts = float(tw[np.nonzero(off)[0][-1]] - te) if np.any(off) else 0.0
+        out.append((ts, f_fin, float(fk[0])))
+    return out
+
+
+def char_vco(run_dir):
+    """The oscillator's settling after en_vco and after a band change 7 -> 3."""
+    from meas.wave import MeasureError, read_wrdata
+    _, d = run_deck("char_vco.sp", run_dir, "vco",
+                    [f".param t_band={T_BAND:.6e} t_stop={T_STOP:.6e}", ".csparam t_stop={t_stop}"])
+    try:
+        w = read_wrdata(d / "char_vco.txt")
+        (s_en, f7, f7_0), (s_band, f3, _) = settle_times(w.time, w["tp"] - w["tn"], [T_EN, T_BAND], T_STOP)
+    except MeasureError as e:
+        raise CharError(f"char_vco.sp: {e}") from None
+    return {"settle_en_s": s_en, "settle_band_s": s_band, "f_band7_hz": f7, "f_band3_hz": f3,
+            "start_offset_rel": (f7_0 - f7) / f7}
+
+
+def characterise(corner, run_dir):
+    """Every block measurement at the corner; writes and returns params."""
+    t0 = time.time()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
+        f_osc = ex.submit(char_osc, run_dir)
+
+        def the_rest():
+            return (char_cp(run_dir), char_lf(run_dir), char_vtune(run_dir), char_pfd(run_dir),
+                    char_retime(run_dir), char_vco(run_dir))
+        f_rest = ex.submit(the_rest)
+        vt, f_hz, osc_fig = f_osc.result()
+        (cp, v_hold), lf, (cv, c1m, c10m, pz), (rp, wu, wd), (win, tcq, (wpos, wneg)), vco = f_rest.result()
+    vco_settle = max(vco["settle_en_s"], vco["settle_band_s"])
+    c_load = float(np.interp(0.9, cv, c1m))
+    lf.update({"c_load_f": c_load, "c_load_vtune_v": cv, "c_load_vt_f": c1m})
+    mism = [200 * abs(u - d) / (u + d) for u, d in zip(cp["iup_a"][1:], cp["idn_a"][1:])]
+    params = {
+        "generated_by": f"model/characterise.py at corner {corner} (schematic)",
+        "corner": corner, "vdd_v": float(os.environ["SIGNOFF_VDD"]),
+        "temp_c": float(os.environ["SIGNOFF_TEMP"]),
+        "fref_hz": FREF_HZ, "n": N,
+        "osc": {"vtune_v": vt, "f_hz": f_hz},
+        "cp": cp,
+        "lf": lf,
+        "pfd": {"reset_pulse_s": rp},
+        "retime": {"window_s": win, "tcq_s": tcq},
+        "vco": {"settle_s": vco_settle, "start_offset_rel": vco["start_offset_rel"],
+                "tune_pz": {"fz_hz": pz["fz_hz"], "fp_hz": pz["fp_hz"]}},
+        "vtune_hold_v": v_hold,
+        "vtune_range_v": [vt[0], vt[-1]],
+        "figures": {
+            "up_pulse_s": wu, "dn_pulse_s": wd, "window_pos_s": wpos,
+            "window_neg_s": wneg, "mismatch_pct": [None] + mism,
+            "c_load_10mhz_vt_f": c10m, "vco_settle_en_s": vco["settle_en_s"],
+            "tune_pz_fit_resid": pz["fit_resid"], "tune_pz_gates": pz["gates"],
+            "vco_settle_band_s": vco["settle_band_s"],
+            "osc": {k: osc_fig[k] for k in sorted(osc_fig)},
+        },
+        "run_time_s": round(time.time() - t0, 1),
+    }
+    (Path(run_dir) / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+    # the run time is not a figure (it depends on the machine): standard error
+    log(f"characterise: params.json written; the characterisation took {params['run_time_s']:.0f} s")
+    return params
+
+
+# --------------------------------------------------------------------------
+# the model and the logic on it
+# --------------------------------------------------------------------------
+
+def read_pump_table(path=PUMP_TABLE):
+    """The register table's reset values: 16 codes 1..15 (regmap/pump_table.json)."""
+    try:
+        d = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise CharError(f"{path.name}: no pump-current table (regmap/pump_table.json)") from None
+    except (OSError, ValueError) as e:
+        raise CharError(f"the pump-current table cannot be read: {e}") from None
+    codes = d.get("codes") if isinstance(d, dict) else None
+    if (not isinstance(codes, list) or len(codes) != 16
+            or not all(isinstance(c, int) and not isinstance(c, bool) and 1 <= c <= 15 for c in codes)):
+        raise CharError("the pump-current table must hold \"codes\": 16 integers 1..15")
+    log(f"characterise: pump table from {d.get('generated_by', '(no generated_by)')}")
+    return codes
+
+
+def model_figures(params, codes):
+    """The rows' worsts over every band and vtune: lines of (name, value)."""
+    chk = bands.check_params(params)
+    pts = bands.band_points(chk, codes)
+    w = bands.worst(pts)
+    lines = [("bw_min_mhz", w["bw_min"]["bw_hz"] / 1e6), ("bw_max_mhz", w["bw_max"]["bw_hz"] / 1e6),
+             ("pm_min_deg", w["pm_min"]["pm_deg"])]
+    for key in ("bw_min", "bw_max", "pm_min"):
+        p = w[key]
+        lines += [(f"{key}_band", p["band"]), (f"{key}_vtune_v", p["vtune_v"]),
+                  (f"{key}_kvco_mhz_v", p["kvco_hz_v"] / 1e6), (f"{key}_icp_ua", p["icp_a"] * 1e6)]
+    lines.append(("model_points", len(pts)))
+    return lines
+
+
+def load_module(path, name):
+    """Import a project module by its file; CharError when it is absent."""
+    path = Path(path)
+    if not path.exists():
+        raise CharError(f"{path.relative_to(ROOT)} does not exist yet")
+    spec = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def write_params_svh(params, run_dir):
+    rn = load_module(ROOT / "model" / "rn_params.py", "rn_params")
+    if not hasattr(rn, "write_svh"):
+        raise CharError("model/rn_params.py has no write_svh")
+    rn.write_svh(params, str(Path(run_dir) / "slorq_params.svh"))
+
+
+def lock_time(run_dir, fref_hz):
+    """tb/lock_time.py run() at one reference, checked."""
+    lt = load_module(ROOT / "tb" / "lock_time.py", "lock_time")
+    if not hasattr(lt, "run"):
+        raise CharError("tb/lock_time.py has no run()")
+    work = Path(run_dir) / f"lock_{fref_hz / 1e6:.0f}mhz"
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        r = lt.run(str(run_dir), fref_hz, str(work))
+    except Exception as e:      # the bench's own errors (compile, run, parse)
+        raise CharError(f"tb/lock_time.py at {fref_hz / 1e6:.0f} MHz failed: {e}") from None
+    for k in ("lock_time_us", "band", "icp", "cal_fail", "locked"):
+        if not isinstance(r, dict) or k not in r:
+            raise CharError(f"tb/lock_time.py at {fref_hz / 1e6:.0f} MHz returned no {k}")
+    if not r["locked"] or r["cal_fail"]:
+        raise CharError(f"the logic on the model did not lock at {fref_hz / 1e6:.0f} MHz "
+                        f"(locked {r['locked']}, cal_fail {r['cal_fail']})")
+    lt_us = float(r["lock_time_us"])
+    if not (math.isfinite(lt_us) and lt_us > 0):
+        raise CharError(f"tb/lock_time.py at {fref_hz / 1e6:.0f} MHz gave lock_time_us {lt_us}")
+    return lt_us, int(r["band"]), int(r["icp"])
+
+
+def lock_figures(params, run_dir, frefs=LOCK_FREFS_HZ):
+    write_params_svh(params, run_dir)
+    res = {f: lock_time(run_dir, f) for f in frefs}
+    lines = [(f"lock_time_{f / 1e6:.0f}_us", res[f][0]) for f in frefs]
+    lines.append(("lock_time_us", max(res[f][0] for f in frefs)))
+    if FREF_HZ in res:
+        lines += [("band_125", res[FREF_HZ][1]), ("icp_125", res[FREF_HZ][2])]
+    return lines, res
+
+
+def block_figures(params):
+    cp = params["cp"]
+    fg = params["figures"]
+    return [("icp_c01_ua", 0.5 * (cp["iup_a"][1] + cp["idn_a"][1]) * 1e6),
+            ("icp_c08_ua", 0.5 * (cp["iup_a"][8] + cp["idn_a"][8]) * 1e6),
+            ("icp_c15_ua", 0.5 * (cp["iup_a"][15] + cp["idn_a"][15]) * 1e6),
+            ("mismatch_max_pct", max(fg["mismatch_pct"][1:])),
+            ("v_hold_v", params["vtune_hold_v"]),
+            ("c_load_pf", params["lf"]["c_load_f"] * 1e12),
+            ("reset_pulse_ps", params["pfd"]["reset_pulse_s"] * 1e12),
+            ("window_ps", params["retime"]["window_s"] * 1e12),
+            ("vco_settle_ns", params["vco"]["settle_s"] * 1e9),
+            ("vco_settle_en_ns", fg["vco_settle_en_s"] * 1e9),
+            ("vco_settle_band_ns", fg["vco_settle_band_s"] * 1e9),
+            ("tune_fz_mhz", params["vco"]["tune_pz"]["fz_hz"] / 1e6),
+            ("tune_fp_mhz", params["vco"]["tune_pz"]["fp_hz"] / 1e6),
+            ("cp_v_lo_v", cp["v_lo_v"]), ("cp_v_hi_v", cp["v_hi_v"])]
+
+
+def preset_for(params, band, icp, fref_hz=FREF_HZ):
+    """The transistor loop's preset at (band, icp) and its model figures."""
+    chk = bands.check_params(params)
+    vt0 = bands.vt_for(chk, band, N * fref_hz)
+    kv = bands.kvco_at(chk, band, vt0)
+    pt = bands.point_figures(chk, band, icp, vt0, kv)
+    settle, over = bands.step_figures(pt["icp_a"], kv, chk["n"], bands.filter_at(chk, vt0), chk["pz"])
+    # from the phase step (benches/loop.py adds the time of the step)
+    tstop = (1 + MARGIN_SHARE) * settle + CYCLES / fref_hz
+    return {"band": int(band), "icp": int(icp), "vt0": round(float(vt0), 4), "fref_hz": float(fref_hz),
+            "tstop_s": float(tstop), "model_step": {"settle_s": float(settle),
+                                                     "overshoot_pct": float(over) * 100.0}}, pt
+
+
+# --------------------------------------------------------------------------
+# the benches
+# --------------------------------------------------------------------------
+
+def emit(lines):
+    for k, v in lines:
+        if isinstance(v, (int, np.integer)) and not isinstance(v, bool):
+            print(f"{k} = {int(v)}")
+        else:
+            print(f"{k} = {float(v):.6g}")
+    sys.stdout.flush()
+
+
+def bench_model(corner, run_dir):
+    params = characterise(corner, run_dir)
+    emit(block_figures(params))
+    emit(model_figures(params, read_pump_table()))
+    lines, _ = lock_figures(params, run_dir)
+    emit(lines)
+
+
+def bench_loop(corner, run_dir):
+    params = characterise(corner, run_dir)
+    emit(model_figures(params, read_pump_table()))
+    lines, res = lock_figures(params, run_dir, (FREF_HZ,))
+    _, band, icp = res[FREF_HZ]
+    preset, pt = preset_for(params, band, icp)
+    (Path(run_dir) / "preset.json").write_text(json.dumps(preset, indent=1) + "\n")
+    emit([("preset_band", band), ("preset_icp", icp), ("preset_vt0_v", preset["vt0"]),
+          ("preset_kvco_mhz_v", pt["kvco_hz_v"] / 1e6), ("preset_bw_mhz", pt["bw_hz"] / 1e6),
+          ("preset_pm_deg", pt["pm_deg"]), ("preset_tstop_us", preset["tstop_s"] * 1e6),
+          ("model_settle_us", preset["model_step"]["settle_s"] * 1e6),
+          ("model_overshoot_pct", preset["model_step"]["overshoot_pct"])])
+    lb = load_module(ROOT / "benches" / "loop.py", "loop_bench")
+    if not hasattr(lb, "run"):
+        raise CharError("benches/loop.py has no run(corner, run_dir, preset)")
+    try:
+        out = lb.run(corner, run_dir, preset)
+    except Exception as e:      # the loop bench's own errors
+        raise CharError(f"benches/loop.py run() failed: {e}") from None
+    if not out:
+        raise CharError("benches/loop.py run() returned no figure")
+    emit([(str(k), v) for k, v in out])
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("model", "loop"):
+        log("usage: python3 model/characterise.py model|loop (run through signoff)")
+        return 2
+    corner = os.environ.get("SIGNOFF_CORNER")
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    missing = [k for k in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                           "SIGNOFF_VDD", "SIGNOFF_TEMP") if not os.environ.get(k)]
+    if missing:
+        log(f"characterise: {' '.join(missing)} not set (run through signoff)")
+        return 2
+    t0 = time.time()
+    try:
+        if argv[0] == "model":
+            bench_model(corner, run_dir)
+        else:
+            bench_loop(corner, run_dir)
+    except (CharError, bands.ParamsError, ValueError) as e:
+        log(f"characterise: FAILED: {e}")
+        return 1
+    except Exception:
+        log(traceback.format_exc())
+        log("characterise: FAILED")
+        return 1
+    log(f"characterise: bench {argv[0]} at {corner} done in {time.time() - t0:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

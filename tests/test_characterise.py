@@ -1,0 +1,474 @@
+"""Tests of the characteriser's measurements and of the loop model over bands
+(model/characterise.py, model/bands.py, model/pump_table.py).
+
+Known answers come from made-up parameters built here; the loop itself is
+checked against model/loop.py and against the figures that analog/lf.spice's
+header gives for the typical filter (1.95 MHz and 60.1 deg at Icp = 200 uA,
+KVCO = 93.1 MHz/V, N = 32, 0.30 pF on vtune).
+"""
+import copy
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import bands, characterise as ch, pump_table, loop as lm   # noqa: E402
+from meas.wave import MeasureError                                   # noqa: E402
+
+# the typical filter as benches/lf.sp measures it (analog/lf.spice header)
+LF = {"r1_ohm": 13.96e3, "c1_f": 27.28e-12, "c2_f": 0.726e-12, "r3_ohm": 9.26e3,
+      "c3_f": 0.424e-12, "c_load_f": 0.30e-12}
+VT = [0.4, 0.65, 0.9, 1.15, 1.4]
+
+
+def linear_params(kvco_mhz_v, f09_ghz, vt=VT):
+    """Params whose band b is a straight line through f09_ghz[b] at 0.9 V with
+    slope kvco_mhz_v[b]; ideal pump currents 25 uA x code (UP 1 % above DN)."""
+    f = [[(f0 * 1e9 + k * 1e6 * (v - 0.9)) for v in vt] for k, f0 in zip(kvco_mhz_v, f09_ghz)]
+    return {"n": 32, "fref_hz": 125e6,
+            "osc": {"vtune_v": list(vt), "f_hz": f},
+            "cp": {"iup_a": [25.125e-6 * c for c in range(16)], "idn_a": [24.875e-6 * c for c in range(16)]},
+            "lf": dict(LF)}
+
+
+def far(n=16):
+    """Band centres far outside the window (5 GHz) for every band."""
+    return [5.0] * n
+
+
+# ---------------------------------------------------------------- the loop
+
+def test_loop_known_answer_from_filter_header():
+    filt = (LF["r1_ohm"], LF["c1_f"], LF["c2_f"], LF["r3_ohm"], LF["c3_f"] + LF["c_load_f"])
+    bw = bands.bandwidth_3db(200e-6, 93.1e6, 32, filt)
+    pm = bands.phase_margin(200e-6, 93.1e6, 32, filt)
+    assert bw == pytest.approx(1.95e6, rel=0.01)
+    assert pm == pytest.approx(60.1, abs=0.3)
+    # the same as model/loop.py without a tuning pole-zero pair
+    assert bw == pytest.approx(lm.bandwidth_3db(200e-6, 93.1e6, 32, *filt), rel=1e-6)
+    assert pm == pytest.approx(lm.phase_margin(200e-6, 93.1e6, 32, *filt), abs=1e-6)
+    # twice the gain is a different loop (a factor of 2 in Icp or KVCO shows)
+    assert bands.bandwidth_3db(400e-6, 93.1e6, 32, filt) > 1.5 * bw
+
+
+def test_tuning_pole_zero_pair_costs_margin():
+    filt = (LF["r1_ohm"], LF["c1_f"], LF["c2_f"], LF["r3_ohm"], LF["c3_f"] + LF["c_load_f"])
+    pm0 = bands.phase_margin(200e-6, 93.1e6, 32, filt)
+    # a lag pair (pole below its zero) near the crossover takes phase
+    pm_lag = bands.phase_margin(200e-6, 93.1e6, 32, filt, pz=(1.5e6, 1.4e6))
+    assert pm_lag < pm0 - 0.5
+    # a pair far above the crossover changes nearly nothing
+    assert bands.phase_margin(200e-6, 93.1e6, 32, filt, pz=(2e9, 1.9e9)) == pytest.approx(pm0, abs=0.05)
+    # the step response with the pair matches model/loop.py's when the pair cancels
+    t0, e0 = lm.step_response(200e-6, 93.1e6, 32, *filt)
+    s0 = lm.settling(t0, e0)
+    s1 = bands.step_figures(200e-6, 93.1e6, 32, filt, pz=(1e6, 1e6))
+    assert s1[0] == pytest.approx(s0[0], rel=0.01)
+    assert s1[1] == pytest.approx(s0[1], rel=0.01)
+
+
+# ------------------------------------------------- the band and vtune set
+
+def test_window_spans_rising_curve():
+    # 3.8 -> 4.0 -> 4.2 GHz over 0, 1, 2 V: 200 MHz/V; the window 3.904..4.096
+    sp = bands.window_spans([0.0, 1.0, 2.0], [3.8e9, 4.0e9, 4.2e9])
+    assert len(sp) == 2
+    assert sp[0] == pytest.approx((0.52, 1.0, 2e8))
+    assert sp[1] == pytest.approx((1.0, 1.48, 2e8))
+
+
+def test_window_spans_falling_curve_and_outside():
+    sp = bands.window_spans([0.0, 1.0], [4.2e9, 4.0e9])
+    assert sp == [pytest.approx((0.52, 1.0, -2e8))]
+    assert bands.window_spans([0.0, 1.0], [4.2e9, 4.3e9]) == []
+    assert bands.window_spans([0.0, 1.0], [3.0e9, 3.5e9]) == []
+
+
+def test_window_spans_wholly_inside():
+    sp = bands.window_spans([0.4, 1.4], [3.95e9, 4.05e9])
+    assert sp == [pytest.approx((0.4, 1.4, 1e8))]
+
+
+def test_falling_kvco_is_refused():
+    p = linear_params([-80.0] * 16, [4.0] + far(15))
+    chk = bands.check_params(p)
+    with pytest.raises(bands.ParamsError, match="not positive"):
+        bands.band_points(chk, [8] * 16)
+
+
+def test_vt_for_and_kvco_at():
+    p = linear_params([100.0] * 16, [4.0] * 16)
+    chk = bands.check_params(p)
+    # 4.01 GHz at 0.9 V + 10 MHz / 100 MHz/V = 1.0 V
+    assert bands.vt_for(chk, 3, 4.01e9) == pytest.approx(1.0, abs=1e-9)
+    assert bands.kvco_at(chk, 3, 1.0) == pytest.approx(100e6)
+    with pytest.raises(bands.ParamsError):
+        bands.vt_for(chk, 3, 4.2e9)
+    with pytest.raises(bands.ParamsError):
+        bands.kvco_at(chk, 3, 1.6)
+
+
+def test_icp_is_mean_of_up_and_dn():
+    chk = bands.check_params(linear_params([100.0] * 16, [4.0] * 16))
+    assert bands.icp_of(chk, 8) == pytest.approx(200e-6)
+    with pytest.raises(bands.ParamsError):
+        bands.icp_of(chk, 16)
+
+
+def test_band_points_uses_the_tables_code_and_only_bands_in_window():
+    p = linear_params([100.0] * 16, [4.0, 4.0] + far(14))
+    chk = bands.check_params(p)
+    pts = bands.band_points(chk, [4, 12] + [8] * 14)
+    assert sorted({q["band"] for q in pts}) == [0, 1]
+    for q in pts:
+        assert q["icp_a"] == pytest.approx({0: 100e-6, 1: 300e-6}[q["band"]])
+    # vtune set: 4.0 GHz at 0.9 V, 100 MHz/V -> 0.4 .. 1.4 V (the 0.96 V half-window
+    # reaches beyond the sweep), ends of each segment
+    vts = sorted({round(q["vtune_v"], 6) for q in pts if q["band"] == 0})
+    assert vts == [0.4, 0.65, 0.9, 1.15, 1.4]
+
+
+def _pt(band, vt, bw, pm):
+    return {"band": band, "code": 8, "vtune_v": vt, "kvco_hz_v": 1e8, "icp_a": 2e-4,
+            "bw_hz": bw, "pm_deg": pm}
+
+
+def test_worst_both_orders():
+    a = _pt(3, 0.5, 2.0e6, 58.0)
+    b = _pt(7, 1.1, 1.6e6, 61.0)
+    c = _pt(9, 0.8, 3.1e6, 55.0)
+    for seq in ([a, b, c], [c, b, a], [b, c, a]):
+        w = bands.worst(seq)
+        assert w["bw_min"] is b
+        assert w["bw_max"] is c
+        assert w["pm_min"] is c
+    d = _pt(4, 0.6, 3.5e6, 60.0)
+    e = _pt(5, 0.7, 1.2e6, 50.5)
+    for seq in ([d, e], [e, d]):
+        w = bands.worst(seq)
+        assert (w["bw_min"], w["bw_max"], w["pm_min"]) == (e, d, e)
+
+
+def test_worst_empty_fails():
+    with pytest.raises(bands.ParamsError):
+        bands.worst([])
+
+
+def test_worst_over_bands_known_band_both_orders():
+    # band 5 has the lowest gain, band 6 the highest: bw_min at band 5, bw_max at 6; swapped, swapped
+    for lo, hi in ((5, 6), (6, 5)):
+        k = [90.0] * 16
+        k[lo], k[hi] = 60.0, 130.0
+        f = far()
+        f[4] = f[5] = f[6] = 4.0
+        chk = bands.check_params(linear_params(k, f))
+        w = bands.worst(bands.band_points(chk, [8] * 16))
+        assert w["bw_min"]["band"] == lo
+        assert w["bw_max"]["band"] == hi
+        assert w["bw_min"]["kvco_hz_v"] == pytest.approx(60e6)
+        filt = (LF["r1_ohm"], LF["c1_f"], LF["c2_f"], LF["r3_ohm"], LF["c3_f"] + LF["c_load_f"])
+        assert w["bw_min"]["bw_hz"] == pytest.approx(lm.bandwidth_3db(200e-6, 60e6, 32, *filt), rel=1e-6)
+
+
+def test_load_table_moves_the_point():
+    p = linear_params([100.0] * 16, [4.0] + far(15))
+    p["lf"]["c_load_vtune_v"] = [0.4, 1.4]
+    p["lf"]["c_load_vt_f"] = [0.1e-12, 0.9e-12]
+    chk = bands.check_params(p)
+    assert bands.filter_at(chk, 0.9)[4] == pytest.approx(LF["c3_f"] + 0.5e-12)
+    pts = bands.band_points(chk, [8] * 16)
+    w = bands.worst(pts)
+    # more load at high vtune lowers the margin there (third pole lower)
+    assert w["pm_min"]["vtune_v"] == pytest.approx(1.4)
+
+
+# ------------------------------------------------------------ params checks
+
+def test_missing_and_garbled_params_fail():
+    good = linear_params([100.0] * 16, [4.0] * 16)
+    bands.check_params(good)
+    cases = []
+    p = copy.deepcopy(good); del p["osc"]; cases.append(p)
+    p = copy.deepcopy(good); p["osc"]["f_hz"] = p["osc"]["f_hz"][:15]; cases.append(p)
+    p = copy.deepcopy(good); p["osc"]["f_hz"][3][2] = "4.0e9"; cases.append(p)
+    p = copy.deepcopy(good); p["osc"]["f_hz"][3][2] = float("nan"); cases.append(p)
+    p = copy.deepcopy(good); p["osc"]["f_hz"][3] = p["osc"]["f_hz"][3][:4]; cases.append(p)
+    p = copy.deepcopy(good); p["osc"]["vtune_v"] = [0.4, 0.4, 0.9, 1.15, 1.4]; cases.append(p)
+    p = copy.deepcopy(good); p["cp"]["iup_a"] = p["cp"]["iup_a"][:8]; cases.append(p)
+    p = copy.deepcopy(good); p["lf"]["r1_ohm"] = -1.0; cases.append(p)
+    p = copy.deepcopy(good); del p["lf"]["c_load_f"]; cases.append(p)
+    p = copy.deepcopy(good); p["n"] = True; cases.append(p)
+    p = copy.deepcopy(good); p["vco"] = {"tune_pz": {"fz_hz": 1e6}}; cases.append(p)
+    for p in cases + [None, [], "params"]:
+        with pytest.raises(bands.ParamsError):
+            bands.check_params(p)
+
+
+# --------------------------------------------------------------- pump table
+
+def test_pump_table_choice_on_made_up_table():
+    kv = [40.0 + 8.0 * b for b in range(16)]           # 40 .. 160 MHz/V
+    p = linear_params(kv, [4.0] * 16)
+    table, info = pump_table.choose_codes(p)
+    filt = (LF["r1_ohm"], LF["c1_f"], LF["c2_f"], LF["r3_ohm"], LF["c3_f"] + LF["c_load_f"])
+    for b in range(16):
+        # a straight band: one KVCO; the best code by brute force through model/loop.py
+        errs = [abs(math.log(lm.bandwidth_3db(25e-6 * c, kv[b] * 1e6, 32, *filt) / bands.BW_CENTRE_HZ))
+                for c in range(1, 16)]
+        assert table[b] == 1 + int(np.argmin(errs))
+        assert info[b]["in_window"]
+    # more gain, less current: the table falls with KVCO
+    assert table[0] > table[15]
+    assert all(table[b] >= table[b + 1] for b in range(15))
+
+
+def test_pump_table_minimax_over_a_bent_band():
+    # one band with two slopes, 60 and 120 MHz/V: the code centres both ends in ratio
+    p = linear_params([90.0] * 16, [4.0] * 16)
+    p["osc"]["vtune_v"] = [0.4, 0.9, 1.4]
+    p["osc"]["f_hz"] = [[3.95e9, 3.98e9, 4.04e9]] * 16
+    table, info = pump_table.choose_codes(p)
+    filt = (LF["r1_ohm"], LF["c1_f"], LF["c2_f"], LF["r3_ohm"], LF["c3_f"] + LF["c_load_f"])
+    best = min(range(1, 16), key=lambda c: max(
+        abs(math.log(lm.bandwidth_3db(25e-6 * c, k, 32, *filt) / bands.BW_CENTRE_HZ)) for k in (60e6, 120e6)))
+    assert table[0] == best
+    assert info[0]["bw_min_hz"] < bands.BW_CENTRE_HZ < info[0]["bw_max_hz"]
+
+
+def test_pump_table_cli_writes_and_fails(tmp_path):
+    src = tmp_path / "p.json"
+    src.write_text(json.dumps(linear_params([90.0] * 16, [4.0] * 8 + [5.0] * 8)))
+    out = tmp_path / "t.json"
+    r = subprocess.run([sys.executable, "model/pump_table.py", "--params", str(src), "--out", str(out)],
+                       cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert r.returncode == 0, r.stderr
+    d = json.loads(out.read_text())
+    assert d["generated_by"].startswith("model/pump_table.py from ")
+    assert len(d["codes"]) == 16 and all(1 <= c <= 15 for c in d["codes"])
+    assert "band_00_code = " in r.stdout
+    for bad in ("", "{not json", json.dumps({"n": 32})):
+        src.write_text(bad)
+        r = subprocess.run([sys.executable, "model/pump_table.py", "--params", str(src), "--out",
+                            str(tmp_path / "u.json")], cwd=ROOT, capture_output=True, text=True, timeout=60)
+        assert r.returncode != 0
+        assert not (tmp_path / "u.json").exists()
+    r = subprocess.run([sys.executable, "model/pump_table.py", "--params", str(tmp_path / "none.json"),
+                        "--out", str(tmp_path / "u.json")], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert r.returncode != 0
+
+
+def test_read_pump_table(tmp_path):
+    t = tmp_path / "t.json"
+    t.write_text(json.dumps({"generated_by": "x", "codes": [8] * 16}))
+    assert ch.read_pump_table(t) == [8] * 16
+    for bad in (json.dumps({"codes": [8] * 15}), json.dumps({"codes": [0] + [8] * 15}),
+                json.dumps({"codes": [8.0] * 16}), json.dumps([8] * 16), "garbled"):
+        t.write_text(bad)
+        with pytest.raises(ch.CharError):
+            ch.read_pump_table(t)
+    with pytest.raises(ch.CharError):
+        ch.read_pump_table(tmp_path / "absent.json")
+
+
+# ---------------------------------------------------- oscillator settling
+
+def _chirp(events, taus, f0s, t_end, dt=2e-12, a=0.01):
+    """A tank voltage whose frequency after event k starts a share a off
+    f0s[k] and settles exponentially with taus[k]."""
+    t = np.arange(0.0, t_end, dt)
+    f = np.full_like(t, f0s[0])
+    bounds = list(events) + [t_end]
+    for k, te in enumerate(events):
+        m = (t >= te) & (t < bounds[k + 1])
+        f[m] = f0s[k] * (1 + a * np.exp(-(t[m] - te) / taus[k]))
+    ph = 2 * np.pi * np.cumsum(f) * dt
+    return t, 0.5 * np.sin(ph)
+
+
+def test_settle_times_known_answer_both_orders():
+    for taus in ((8e-9, 3e-9), (3e-9, 8e-9)):
+        t, v = _chirp([1e-9, 61e-9], taus, [4.0e9, 3.9e9], 120e-9)
+        res = ch.settle_times(t, v, [1e-9, 61e-9], 120e-9)
+        for (ts, ff, f_first), tau, f0 in zip(res, taus, (4.0e9, 3.9e9)):
+            # the first window starts at the event: about 1 % high, less its decay over 4 ns
+            assert 0.3e-2 < (f_first - f0) / f0 < 1.0e-2
+            exact = tau * math.log(10)              # 1 % down to 0.1 %
+            # the window (16 cycles, 4 ns) stamps at its end: at most one window late
+            assert exact - 0.2e-9 <= ts <= exact + 16 / f0 + 0.2e-9
+            assert ff == pytest.approx(f0, rel=1e-4)
+        assert (res[0][0] > res[1][0]) == (taus[0] > taus[1])
+
+
+def test_settle_times_not_settled_fails():
+    t, v = _chirp([1e-9], [60e-9], [4.0e9], 60e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        ch.settle_times(t, v, [1e-9], 60e-9)
+
+
+def test_settle_times_garbled_fails():
+    t = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(MeasureError):
+        ch.settle_times(t, np.zeros_like(t), [1e-9], 10e-9)
+    with pytest.raises(MeasureError):
+        ch.settle_times(t, np.zeros(5), [1e-9], 10e-9)
+
+
+# ------------------------------------------------------------ deck output
+
+def test_figures_of_and_errors():
+    text = "\n".join(["Circuit: char = deck", "iup_c08_a = 0.000201231", "v_hold_v = 0.90426",
+                      "junk line", "x = abc", "window_ps = 6.6e+02"])
+    f = ch.figures_of(text)
+    assert f == {"iup_c08_a": 0.000201231, "v_hold_v": 0.90426, "window_ps": 660.0}
+    assert ch.ngspice_errors(text) == []
+    assert ch.ngspice_errors("Error: no such vector\nok") == ["Error: no such vector"]
+    assert ch.ngspice_errors("doAnalyses: TRAN:  Timestep too small; time = 1e-9") != []
+    # a measure that the deck expects may find nothing is let through, no other
+    log = "Error: measure  tq  when(WHEN) : out of interval\nError: measure  tr1  when(WHEN) : out of interval"
+    assert ch.ngspice_errors(log, [r"^Error: measure\s+tq\s"]) == ["Error: measure  tr1  when(WHEN) : out of interval"]
+    with pytest.raises(ch.CharError, match="printed no"):
+        ch.need(f, ["v_hold_v", "i_hold_a"], "char_cp.sp")
+
+
+def test_preset_for_known_answer():
+    p = linear_params([100.0] * 16, [3.99] * 16)
+    p["vco"] = {"settle_s": 1e-8, "tune_pz": None}
+    pre, pt = ch.preset_for(p, 7, 8)
+    # 4.0 GHz = 3.99 GHz + 10 MHz at 100 MHz/V: 0.1 V above 0.9 V
+    assert pre["vt0"] == pytest.approx(1.0, abs=1e-4)
+    assert pre["band"] == 7 and pre["icp"] == 8
+    filt = (LF["r1_ohm"], LF["c1_f"], LF["c2_f"], LF["r3_ohm"], LF["c3_f"] + LF["c_load_f"])
+    t, e = lm.step_response(200e-6, 100e6, 32, *filt)
+    ts, os_ = lm.settling(t, e)
+    assert pre["model_step"]["settle_s"] == pytest.approx(ts, rel=0.01)
+    assert pre["model_step"]["overshoot_pct"] == pytest.approx(100 * os_, rel=0.01)
+    assert pre["tstop_s"] == pytest.approx(1.2 * ts + 32 / 125e6, rel=0.01)
+
+
+def test_bench_without_signoff_fails():
+    r = subprocess.run([sys.executable, "model/characterise.py", "model"], cwd=ROOT,
+                       capture_output=True, text=True, timeout=60,
+                       env={"PATH": "/usr/bin:/bin"})
+    assert r.returncode != 0
+    assert " = " not in r.stdout
+    r = subprocess.run([sys.executable, "model/characterise.py", "nothing"], cwd=ROOT,
+                       capture_output=True, text=True, timeout=60)
+    assert r.returncode != 0
+
+
+# ------------------------------------------------------- the tuning path
+
+VCO_NET = """* a made-up vco with two varactor groups
+.subckt vco tp tn vtune band0 band1 band2 band3 en iref vdd vss
+XMn1 tp tn tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=60
+XMp1 tp tn vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=160
+XMva1 vtune ga1 vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=5 mult=6
+XMvb1 vtune gb1
++ vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=5 mult=6
+XMx vtune gx vtune vdd sky130_fd_pr__pfet_01v8 l=0.5 w=5
+.ends vco
+.subckt other a vtune
+XMo vtune go vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=5
+.ends other
+"""
+
+
+def test_varactor_gates():
+    assert ch.varactor_gates(VCO_NET) == ["ga1", "gb1"]
+    with pytest.raises(ch.CharError):
+        ch.varactor_gates(VCO_NET, cell="nothing")
+    with pytest.raises(ch.CharError):
+        ch.varactor_gates(VCO_NET.replace("XMva1", "*XMva1").replace("XMvb1", "*XMvb1"))
+
+
+def test_fit_pole_zero_known_answer():
+    f = np.logspace(4, 9, 51)
+    for fz, fp in ((1.2e6, 1.1e6), (30e6, 24e6), (5e6, 8e6)):
+        h = (1 + 1j * f / fz) / (1 + 1j * f / fp)
+        gz, gp, resid = ch.fit_pole_zero(f, h)
+        assert gz == pytest.approx(fz, rel=1e-3)
+        assert gp == pytest.approx(fp, rel=1e-3)
+        assert resid < 1e-6
+
+
+def test_fit_pole_zero_garbled_fails():
+    f = np.logspace(4, 9, 51)
+    with pytest.raises(MeasureError):
+        ch.fit_pole_zero(f, 0.5 * np.ones_like(f, dtype=complex))        # not 1 at DC
+    with pytest.raises(MeasureError):
+        ch.fit_pole_zero(f[:3], np.ones(3, dtype=complex))
+    h = np.ones_like(f, dtype=complex)
+    h[10] = np.nan
+    with pytest.raises(MeasureError):
+        ch.fit_pole_zero(f, h)
+
+
+def test_read_ac_all(tmp_path):
+    p = tmp_path / "ac.txt"
+    p.write_text(" frequency vtune vtune xvco.ga1 xvco.ga1\n"
+                 " 1e4 1 0 0.01 0.02\n 1e5 1 0 0.03 0.04\n 1e6 1 0 0.05 0.06\n")
+    f, v = ch.read_ac_all(p)
+    assert list(f) == [1e4, 1e5, 1e6]
+    assert v["xvco.ga1"][1] == pytest.approx(0.03 + 0.04j)
+    p.write_text(" frequency vtune vtune xvco.ga1\n 1e4 1 0 0.01\n 1e5 1 0 0.03\n 1e6 1 0 0.05\n")
+    with pytest.raises(MeasureError):
+        ch.read_ac_all(p)
+    p.write_text(" frequency vtune vtune\n 1e4 1 0\n 1e5 x 0\n 1e6 1 0\n")
+    with pytest.raises(MeasureError):
+        ch.read_ac_all(p)
+    with pytest.raises(MeasureError):
+        ch.read_ac_all(tmp_path / "absent.txt")
+
+
+# ------------------------------------------------- lock time on the model
+
+class _StubLockTime:
+    def __init__(self, table):
+        self.table = table
+
+    def run(self, params_dir, fref_hz, work_dir):
+        r = self.table[round(fref_hz / 1e6)]
+        if isinstance(r, Exception):
+            raise r
+        return r
+
+
+def _lt(t, band=7, icp=13, locked=1, cal_fail=0):
+    return {"lock_time_us": t, "band": band, "icp": icp, "cal_fail": cal_fail, "locked": locked}
+
+
+def _with_stub(monkeypatch, table):
+    stub = _StubLockTime(table)
+    monkeypatch.setattr(ch, "load_module", lambda path, name: stub)
+    monkeypatch.setattr(ch, "write_params_svh", lambda params, run_dir: None)
+
+
+def test_lock_time_worst_both_orders(monkeypatch, tmp_path):
+    for a, b in ((5.0, 8.5), (8.5, 5.0)):
+        _with_stub(monkeypatch, {122: _lt(a, band=9), 125: _lt(6.0, band=7, icp=13), 128: _lt(b, band=4)})
+        lines, res = ch.lock_figures({}, tmp_path)
+        d = dict(lines)
+        assert d["lock_time_us"] == 8.5
+        assert d["lock_time_122_us"] == a and d["lock_time_128_us"] == b
+        assert d["band_125"] == 7 and d["icp_125"] == 13
+
+
+def test_lock_time_failures(monkeypatch, tmp_path):
+    bad = [_lt(6.0, locked=0), _lt(6.0, cal_fail=1), {"lock_time_us": 6.0, "band": 7},
+           _lt(float("nan")), _lt(-1.0), RuntimeError("vvp failed")]
+    for r in bad:
+        _with_stub(monkeypatch, {122: _lt(5.0), 125: r, 128: _lt(5.0)})
+        with pytest.raises(ch.CharError):
+            ch.lock_figures({}, tmp_path)
+
+
+def test_missing_part_fails(tmp_path):
+    with pytest.raises(ch.CharError, match="does not exist"):
+        ch.load_module(ROOT / "tb" / "no_such_part.py", "x")
