@@ -58,10 +58,11 @@ band and code that the logic on the model chose at 125 MHz, and builds the
 transistor loop's preset: vt0, the vtune at which that band runs at 32 x 125
 MHz (linear between the sweep's points); tstop_s, counted from the phase
 step: the model's 2 % settling time after a phase step of a tenth of a
-reference period, plus the 32 final reference cycles, plus a margin of 20 %
-of the settling time (so that a transistor loop that settles up to 20 %
-slower than the model, the specification's agreement limit, still has its
-32 final cycles after it has settled); and model_step, the model's settling time and
+reference period, plus the 32 final reference cycles, plus a margin of
+MARGIN_SHARE of the settling time (so that a transistor loop that settles
+more slowly than the model, as the transistors do today, still has its 32
+final cycles after it has settled, and its settling time in the record);
+and model_step, the model's settling time and
 overshoot at that point. It then calls benches/loop.py run(corner, run_dir,
 preset) and prints the preset's figures (preset_band, preset_icp,
 preset_vt0_v, preset_tstop_us, model_settle_us, model_overshoot_pct) and
@@ -96,9 +97,15 @@ FREF_HZ = 125e6
 N = 32
 LOCK_FREFS_HZ = (122e6, 125e6, 128e6)
 CYCLES = 32                 # the transistor loop's final reference cycles
-MARGIN_SHARE = 0.2          # the loop's stop time allows for a transistor loop
-                            # that settles this much slower than the model (the
-                            # specification's agreement limit, 20 %)
+MARGIN_SHARE = 1.0          # the loop's stop time allows for a transistor loop
+                            # that settles up to twice as slowly as the model:
+                            # on the loop bench at typical (schematic) the
+                            # transistors overshoot 40 % against the model's
+                            # 21 to 25 %, and their tail was still at 260 ps
+                            # 0.7 us after the step
+                            # (docs/failures/loop-overshoot-against-model.md),
+                            # so a margin of the agreement limit alone (20 %)
+                            # would end the run before the transistors settle
 PUMP_TABLE = ROOT / "regmap" / "pump_table.json"
 # the oscillator's settling run (benches/char_vco.sp): band change at T_BAND,
 # end at T_STOP; settled = every 16-cycle mean within SETTLE_TOL of the final

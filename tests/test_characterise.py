@@ -349,7 +349,7 @@ def test_preset_for_known_answer():
     ts, os_ = lm.settling(t, e)
     assert pre["model_step"]["settle_s"] == pytest.approx(ts, rel=0.01)
     assert pre["model_step"]["overshoot_pct"] == pytest.approx(100 * os_, rel=0.01)
-    assert pre["tstop_s"] == pytest.approx(1.2 * ts + 32 / 125e6, rel=0.01)
+    assert pre["tstop_s"] == pytest.approx((1 + ch.MARGIN_SHARE) * ts + 32 / 125e6, rel=0.01)
 
 
 def test_bench_without_signoff_fails():
