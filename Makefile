@@ -5,7 +5,7 @@ BENCH ?= osc
 CORNER ?= typical
 PY ?= python3
 
-.PHONY: all setup loop test unit signoff sim plots help lint logic reset-test regmap rn-test rn-step params
+.PHONY: all setup loop test unit signoff sim plots help lint logic reset-test regmap rn-test rn-step params loop-range
 
 ## all: the main job: the closed loop on transistors at the typical corner, printing its figures
 all: loop
@@ -61,6 +61,10 @@ reset-test:
 ## regmap: regenerate the register map's SystemVerilog, C header and table from regmap/slorq_regs.toml
 regmap:
 	$(PY) regmap/gen_regs.py
+
+## loop-range: the transistor loop at typical with references of 122 and 128 MHz, each with the band and code that the model's band search picks there (a longer sweep outside CI, about an hour a reference on one core)
+loop-range: setup
+	-for f in 122e6 128e6; do LOOP_FREF_HZ=$$f signoff sim signoff/slorq.toml loop --corner typical --out build/sim/loop-range-$$f; done
 
 ## params: rerun the typical characterisation; write model/params_typical.json, the pump-current table, the models' typical include and the register map
 params: setup

@@ -647,9 +647,12 @@ def bench_model(corner, run_dir):
 def bench_loop(corner, run_dir):
     params = characterise(corner, run_dir)
     emit(model_figures(params, read_pump_table()))
-    lines, res = lock_figures(params, run_dir, (FREF_HZ,))
-    _, band, icp = res[FREF_HZ]
-    preset, pt = preset_for(params, band, icp)
+    # LOOP_FREF_HZ: another reference for `make loop-range` (122 and 128 MHz at
+    # typical, a longer sweep outside CI); signoff's bench runs at 125 MHz
+    fref = float(os.environ.get("LOOP_FREF_HZ", FREF_HZ))
+    lines, res = lock_figures(params, run_dir, (fref,))
+    _, band, icp = res[fref]
+    preset, pt = preset_for(params, band, icp, fref)
     (Path(run_dir) / "preset.json").write_text(json.dumps(preset, indent=1) + "\n")
     emit([("preset_band", band), ("preset_icp", icp), ("preset_vt0_v", preset["vt0"]),
           ("preset_kvco_mhz_v", pt["kvco_hz_v"] / 1e6), ("preset_bw_mhz", pt["bw_hz"] / 1e6),
