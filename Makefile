@@ -30,9 +30,9 @@ signoff:
 sim:
 	signoff sim signoff/slorq.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
 
-## plots: the datasheet's plots from the last whole run (make test) at typical, into docs/img
+## plots: the datasheet's plots from the last whole run (make test), into docs/img
 plots:
-	cp build/signoff/slorq/spec/loop/typical/lock_transient.png docs/img/lock_typical.png
+	for c in typical slow fast; do cp build/signoff/slorq/spec/loop/$$c/lock_transient.png docs/img/lock_$$c.png; done
 	$(PY) benches/osc_plot.py build/signoff/slorq/spec/osc/typical docs/img/osc_tuning.png
 
 LOGIC_RTL := rtl/slorq_regs_pkg.sv rtl/sync2.sv rtl/reset_sync.sv rtl/slorq_regs.sv rtl/apb_regs.sv rtl/lock_detect.sv rtl/band_search.sv rtl/sequencer.sv rtl/pll_ctrl.sv

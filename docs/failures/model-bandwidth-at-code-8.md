@@ -30,3 +30,16 @@
   oscillator's slope evenness along each band (the larger share) and the
   pump table's rule (centring each band over its whole sweep rather than
   its typical in-window span would hedge the corners).
+- Attempt 1, the sign-off run with the table in place (`.ci/run` on a clean
+  clone of commit 943f8ab, model bench; model on schematic blocks): typical
+  1.93 to 3.12 MHz, 57.7 deg (met); fast 1.44 to 2.96 MHz, 50.7 deg
+  (bw_min missed, band 13 at 0.65 V, 42 MHz/V, code 14); slow 1.32 to
+  4.05 MHz, 53.4 deg (both bandwidth rows missed: band 1 at 1.4 V, 36
+  MHz/V, code 12, and band 3 at 0.9 V, 90 MHz/V, code 15), and the slow
+  bench then failed on its lock time (docs/failures/rn-vtune-excursion-
+  at-release.md). Band 3's code 15 comes from the table's rule: at typical
+  band 3 touches the window only at its bottom point (4.0953 GHz at 0.4 V,
+  63 MHz/V), so its code was set for that one point; at slow the same band
+  holds 4.0 GHz mid-curve at 90 MHz/V. The next attempt: centre each band
+  over its whole sweep (or weigh the corners' spans) in model/pump_table.py,
+  and flatten the slope along each band (vco-kvco-flatness.md).
