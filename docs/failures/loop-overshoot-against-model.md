@@ -174,3 +174,17 @@ vtune; the linear model (model/loop.py).
   value is not the final value. Not run: the whole stop time with this
   oscillator (the next run to make, with the preset from the
   characteriser).
+- The whole stop time with this oscillator (`signoff sim
+  signoff/slorq.toml loop --corner typical` with a preset given by hand:
+  band 7, code 8, vt0 1.08 V (moved to 1.123 V by the first runs), 2.61 us
+  after the step; the tree of commit 943f8ab; schematic): locked = 1 (1.4
+  ppm, 1.0 ps peak to peak), static phase error 15.1 ps, power 27.36 mW;
+  the transistors settle within 2 % in 1.412 us with 39.9 % overshoot,
+  pump gain 142.7 uA (151.5 uA within 150 ps). The linear model at the
+  same point (200 uA, 88.7 MHz/V, this filter with its 0.365 pF load, the
+  tuning pole-zero pair) gives about 1.09 us and 21 %: the transistors
+  overshoot about twice the model's, and the pump's gain on the step's
+  long pulses (0.71 of nominal) alone explains only 25 % (the model at
+  142 uA: 1.24 us, 24.6 %). The rest is to be looked for in the pump's
+  charge sharing as a function of pulse width (the dump follower), which
+  a linear gain does not hold.
