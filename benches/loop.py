@@ -545,11 +545,6 @@ def run(corner, run_dir, preset):
     wr = read_wrdata(data)
     ec = crossings(wr.time, wr["fb"], supply() / 2)
     ec = ec[ec > TREL]
-    if len(ec) == 0 or abs(ec[0] - fb1) > FB_MATCH_S:
-        got = f"{ec[0] * 1e9:.4f} ns" if len(ec) else "none"
-        raise LoopError(f"loop: the closed loop's first feedback edge ({got}) is not the first "
-                        f"run's ({fb1 * 1e9:.4f} ns): the divider started differently, and the "
-                        "reference is not placed for a phase step")
     f0 = start[2]
     common = [("tstop_us", tstop * 1e6), ("t_step_ns", t_step * 1e9),
               ("vt0_v", vt0), ("vt0_preset_v", preset_vt0), ("vt0_runs", len(errs)),
@@ -578,6 +573,15 @@ def run(corner, run_dir, preset):
         except Exception as e:  # a short record may hold too few edges to draw
             sys.stderr.write(f"loop: no lock_transient.png: {e}\n")
         return [("locked", 0), ("vtune_out_of_range_us", t_end * 1e6)] + common
+    # A run that went its whole length must have started as the phase step:
+    # its first feedback edge where the first run's was (checked after the
+    # out-of-range case, since a loop that leaves the tuning range is out of
+    # lock whatever its first edge pair's error was)
+    if len(ec) == 0 or abs(ec[0] - fb1) > FB_MATCH_S:
+        got = f"{ec[0] * 1e9:.4f} ns" if len(ec) else "none"
+        raise LoopError(f"loop: the closed loop's first feedback edge ({got}) is not the first "
+                        f"run's ({fb1 * 1e9:.4f} ns): the divider started differently, and the "
+                        "reference is not placed for a phase step")
     caps = log_values(log, "loopcap")
     if set(caps) != {"cap_in_f", "cap_n1_f", "cap_out_f"}:
         raise LoopError("loop: the deck did not give the filter's capacitances")
