@@ -2,29 +2,284 @@
 
 A 4.0 GHz integer-N charge-pump PLL with four 2.0 GHz quadrature phases, hard
 IP on SKY130 (sky130A), 1.8 V ±5 %, −40 to 85 °C, reference 122 to 128 MHz,
-N = 32. This is the first cut: every analog block is a transistor-level
-subcircuit and the closed loop has been run on transistors at the typical
-corner; the logic, the block models, the noise budget and the layout are not
-built yet.
+N = 32. Every analog block is a transistor-level subcircuit; the logic
+(SystemVerilog), its register map, real-number models of the analog blocks
+and a characteriser that feeds the loop model from block simulations at each
+corner are built, and the closed loop runs on transistors at typical, slow
+and fast. The noise budget, the C bring-up code, the logic's OpenROAD flow
+and the drawn pump are not built yet.
 
 Every figure below names the run that made it and is tagged **schematic**
 (transistor-level SPICE of the blocks on the kit's devices, with junction
 areas and estimated wire loads; no layout is extracted yet), **model** (the
-linear loop model or behavioural blocks) or **extracted layout** (none yet).
-Random jitter and phase noise are not given: the noise budget is not built
-yet, and the jitter of a noiseless transient is never random jitter.
+linear loop model, the real-number SystemVerilog models, or the logic on
+them) or **extracted layout** (none yet). Random jitter and phase noise are
+not given: the noise budget is not built yet, and the jitter of a noiseless
+transient is never random jitter.
 
 ## Figures of the sign-off run
 
 The specification's rows, with their limits, are in the README's table of
 results. This table holds every figure that a bench printed, at each corner
 (typical: tt, 1.80 V, 27 °C; slow: ss, 1.71 V, 85 °C, resistors and
-capacitors high; fast: ff, 1.89 V, −40 °C, low). A bench that did not run at
-a corner (the loop at slow and fast, whose presets come with the corner
-work) shows no figure there.
+capacitors high; fast: ff, 1.89 V, −40 °C, low). A bench that gave no
+figure at a corner (the loop at fast, the model bench's lock time at slow;
+see their sections) shows none there; where a bench failed after printing
+some figures (the model bench at slow), those figures stand in the table
+but were not judged.
 
 <!-- figures: begin -->
-**bias** (bench `bias`)
+**logic** (bench `logic`; model: the logic on the real-number models)
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| lock_time_122_us | 6.1301 |  |  |
+| band_122 | 10 |  |  |
+| vtune_122_v | 1.2141 |  |  |
+| lock_time_125_us | 5.999 |  |  |
+| band_125 | 7 |  |  |
+| vtune_125_v | 1.0799 |  |  |
+| lock_time_128_us | 7.499 |  |  |
+| band_128 | 4 |  |  |
+| vtune_128_v | 0.9324 |  |  |
+| cal_fail_high | 1 |  |  |
+| cal_fail_low | 1 |  |  |
+| relock_time_us | 5.4803 |  |  |
+| band_127 | 5 |  |  |
+| lock_time_ovr_us | 1.648 |  |  |
+| model_errors | 0 |  |  |
+| model_warnings | 7 |  |  |
+| cases | 9 |  |  |
+| failures | 0 |  |  |
+
+**loop** (bench `loop`; schematic)
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| bw_min_mhz | 1.9253 | 1.3226 | 1.4442 |
+| bw_max_mhz | 3.1217 | 4.0531 | 2.9567 |
+| pm_min_deg | 57.692 | 53.432 | 50.698 |
+| bw_min_band | 5 | 1 | 13 |
+| bw_min_vtune_v | 0.65 | 1.4 | 0.65 |
+| bw_min_kvco_mhz_v | 60 | 36.24 | 41.84 |
+| bw_min_icp_ua | 300.87 | 298.69 | 353.29 |
+| bw_max_band | 6 | 3 | 10 |
+| bw_max_vtune_v | 0.9 | 0.9 | 0.9 |
+| bw_max_kvco_mhz_v | 90.6 | 89.72 | 87.84 |
+| bw_max_icp_ua | 325.73 | 372.51 | 378.33 |
+| pm_min_band | 5 | 3 | 13 |
+| pm_min_vtune_v | 0.4 | 0.65 | 0.4 |
+| pm_min_kvco_mhz_v | 60 | 89.72 | 41.84 |
+| pm_min_icp_ua | 300.87 | 372.51 | 353.29 |
+| model_points | 90 | 77 | 97 |
+| preset_band | 7 | 2 | 13 |
+| preset_icp | 13 | 12 | 14 |
+| preset_vt0_v | 1.0799 | 0.8455 | 1.2814 |
+| preset_kvco_mhz_v | 89.44 | 90.76 | 80.76 |
+| preset_bw_mhz | 3.0739 | 3.3326 | 2.53 |
+| preset_pm_deg | 59.588 | 57.068 | 58.917 |
+| preset_tstop_us | 2.1006 | 2.347 | 1.8623 |
+| model_settle_us | 0.92232 | 1.0455 | 0.80314 |
+| model_overshoot_pct | 17.341 | 17.24 | 21.265 |
+| locked | 1 | 1 |  |
+| phase_error_ps | 17.023 | 42.465 |  |
+| pe_pp_ps | 4.0694 | 14.721 |  |
+| fosc_err_ppm | 11.848 | 65.062 |  |
+| spur_fft_dbc | -73.09 | -78.985 |  |
+| spur_fft_k1_dbc | -73.09 | -78.985 |  |
+| spur_fft_k2_dbc | -77.167 | -81.152 |  |
+| spur_fft_k3_dbc | -86.686 | -99.484 |  |
+| spur_phase_dbc | -82.153 | -82.748 |  |
+| power_mw | 27.868 | 23.11 |  |
+| charge_balance_pct | 0.045017 | 0.024593 |  |
+| charge_probe_pc | 2.5095 | 4.511 |  |
+| charge_filter_pc | 2.5083 | 4.5099 |  |
+| charge_swing_pc | 2.5083 | 4.5099 |  |
+| charge_vco_pc | 2.2413 | 4.1974 |  |
+| step_first_ps | -806.12 | -805.9 |  |
+| pump_gain_ua | 239.69 | 192.16 |  |
+| pump_offset_fc | 1.3037 | 2.3703 |  |
+| pump_gain_small_ua | 249.8 | 207.29 |  |
+| settle_us | 1.0239 | 0.79669 |  |
+| overshoot_pct | 29.956 | 58.277 |  |
+| settle_err_pct | 9.9237 | 31.233 |  |
+| overshoot_err_pct | 42.111 | 70.417 |  |
+| spur_dbc | -78.937 | -75.995 |  |
+| spur_k1_dbc | -78.937 | -75.995 |  |
+| spur_k2_dbc | -94.34 | -93.765 |  |
+| spur_k3_dbc | -103.04 | -103.35 |  |
+| vt_lock_v | 1.1296 | 0.73982 |  |
+| kvco_lock_mhz_v | 83.6 | 94.7 |  |
+| zf1_ohm | 310.68 | 212.41 |  |
+| zf2_ohm | 83.575 | 55.5 |  |
+| zf3_ohm | 37.709 | 24.893 |  |
+| tstop_us | 2.1137 | 2.361 |  |
+| t_step_ns | 13.063 | 13.996 |  |
+| vt0_v | 1.1251 | 0.74354 |  |
+| vt0_preset_v | 1.0799 | 0.8455 |  |
+| vt0_runs | 3 | 3 |  |
+| start_fosc_err_ppm | 6.9991 | -21.492 |  |
+| settle_deck_fosc_err_ppm | -779.36 | 2679.6 |  |
+| fb_first_period_ns | 8.0017 | 8.0021 |  |
+| sim_time_us | 2.1137 | 2.361 |  |
+
+**model** (bench `model`; model: the loop model and the logic on the real-number models, from the corner's block runs on the schematic)
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| icp_c01_ua | 25.28 | 25.151 | 25.431 |
+| icp_c08_ua | 201.11 | 199.77 | 202.55 |
+| icp_c15_ua | 375.38 | 372.51 | 378.33 |
+| mismatch_max_pct | 0.24841 | 0.46495 | 1.1529 |
+| v_hold_v | 0.90426 | 0.8595 | 0.94856 |
+| c_load_pf | 0.36506 | 0.33043 | 0.41772 |
+| reset_pulse_ps | 217.73 | 288.95 | 171.54 |
+| window_ps | 667.97 | 949.22 | 468.75 |
+| vco_settle_ns | 31.99 | 24.365 | 35.916 |
+| vco_settle_en_ns | 31.99 | 24.365 | 35.916 |
+| vco_settle_band_ns | 3.9102 | 4.1531 | 3.7771 |
+| tune_fz_mhz | 26.833 | 20.97 | 35.235 |
+| tune_fp_mhz | 23.942 | 19.129 | 30.406 |
+| cp_v_lo_v | 0.2 | 0.22 | 0.2 |
+| cp_v_hi_v | 1.56 | 1.45 | 1.6 |
+| bw_min_mhz | 1.9253 | 1.3226 | 1.4442 |
+| bw_max_mhz | 3.1217 | 4.0531 | 2.9567 |
+| pm_min_deg | 57.692 | 53.432 | 50.698 |
+| bw_min_band | 5 | 1 | 13 |
+| bw_min_vtune_v | 0.65 | 1.4 | 0.65 |
+| bw_min_kvco_mhz_v | 60 | 36.24 | 41.84 |
+| bw_min_icp_ua | 300.87 | 298.69 | 353.29 |
+| bw_max_band | 6 | 3 | 10 |
+| bw_max_vtune_v | 0.9 | 0.9 | 0.9 |
+| bw_max_kvco_mhz_v | 90.6 | 89.72 | 87.84 |
+| bw_max_icp_ua | 325.73 | 372.51 | 378.33 |
+| pm_min_band | 5 | 3 | 13 |
+| pm_min_vtune_v | 0.4 | 0.65 | 0.4 |
+| pm_min_kvco_mhz_v | 60 | 89.72 | 41.84 |
+| pm_min_icp_ua | 300.87 | 372.51 | 353.29 |
+| model_points | 90 | 77 | 97 |
+| lock_time_122_us | 6.1301 |  | 7.6711 |
+| lock_time_125_us | 6.095 |  | 7.263 |
+| lock_time_128_us | 7.5615 |  | 5.0459 |
+| lock_time_us | 7.5615 |  | 7.6711 |
+| band_125 | 7 |  | 13 |
+| icp_125 | 13 |  | 14 |
+
+**osc** (bench `osc`; schematic)
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| i_vco_ma | 3.533 | 3.4286 | 3.6166 |
+| vamp_min_v | 0.52206 | 0.42534 | 0.61226 |
+| vcm_min_v | 1.0213 | 0.936 | 1.0887 |
+| vcm_max_v | 1.0498 | 0.97358 | 1.1208 |
+| vt_ripple_mv | 80.615 | 66.759 | 100.69 |
+| vdev_max_v | 1.8048 | 1.7149 | 1.8963 |
+| vdev_core_v | 1.7396 | 1.6181 | 1.8546 |
+| vdev_var_v | 1.637 | 1.5317 | 1.7384 |
+| vdev_bank_v | 1.8048 | 1.7149 | 1.8963 |
+| settle_en_0p1pct_ns | 16.645 | 15.317 | 15.162 |
+| settle_en_0p01pct_ns | 33.72 | 31.835 | 31.965 |
+| settle_b7b8_0p1pct_ns | 6.2093 | 11.319 | 3.6077 |
+| settle_b7b8_0p01pct_ns | 46.223 | 50.753 | 36.514 |
+| settle_b7b3_0p1pct_ns | 1.6634 | 2.1269 | 1.8769 |
+| settle_b7b3_0p01pct_ns | 44.963 | 47.244 | 35.468 |
+| f_lo_ghz | 3.6915 | 3.5117 | 3.8837 |
+| f_hi_ghz | 4.2923 | 4.1139 | 4.4854 |
+| overlap_min_pct | 48.495 | 41.31 | 51.419 |
+| worst_pair_band | 3 | 3 | 3 |
+| kvco_b00_mhz_v | 80.68 | 70.62 | 86.4 |
+| fmin_b00_ghz | 4.2116 | 4.0433 | 4.399 |
+| fmax_b00_ghz | 4.2923 | 4.1139 | 4.4854 |
+| kvco_b01_mhz_v | 79.49 | 70 | 84.71 |
+| fmin_b01_ghz | 4.1725 | 4.0041 | 4.3597 |
+| fmax_b01_ghz | 4.252 | 4.0741 | 4.4444 |
+| kvco_b02_mhz_v | 78.25 | 69.24 | 82.98 |
+| fmin_b02_ghz | 4.1327 | 3.9639 | 4.3199 |
+| fmax_b02_ghz | 4.2109 | 4.0331 | 4.4029 |
+| kvco_b03_mhz_v | 77.02 | 68.48 | 81.36 |
+| fmin_b03_ghz | 4.0953 | 3.9261 | 4.2825 |
+| fmax_b03_ghz | 4.1723 | 3.9946 | 4.3638 |
+| kvco_b04_mhz_v | 75.72 | 67.61 | 79.66 |
+| fmin_b04_ghz | 4.0563 | 3.8864 | 4.2438 |
+| fmax_b04_ghz | 4.132 | 3.9541 | 4.3234 |
+| kvco_b05_mhz_v | 74.49 | 66.77 | 78.12 |
+| fmin_b05_ghz | 4.0205 | 3.85 | 4.2081 |
+| fmax_b05_ghz | 4.0949 | 3.9168 | 4.2862 |
+| kvco_b06_mhz_v | 73.2 | 65.84 | 76.52 |
+| fmin_b06_ghz | 3.9839 | 3.8127 | 4.1719 |
+| fmax_b06_ghz | 4.0571 | 3.8786 | 4.2484 |
+| kvco_b07_mhz_v | 72.02 | 64.86 | 75.06 |
+| fmin_b07_ghz | 3.9496 | 3.7776 | 4.1377 |
+| fmax_b07_ghz | 4.0216 | 3.8425 | 4.2128 |
+| kvco_b08_mhz_v | 70.68 | 63.85 | 73.52 |
+| fmin_b08_ghz | 3.9133 | 3.7403 | 4.1021 |
+| fmax_b08_ghz | 3.984 | 3.8041 | 4.1756 |
+| kvco_b09_mhz_v | 69.48 | 62.87 | 72.11 |
+| fmin_b09_ghz | 3.8803 | 3.7065 | 4.0695 |
+| fmax_b09_ghz | 3.9498 | 3.7694 | 4.1416 |
+| kvco_b10_mhz_v | 68.29 | 61.83 | 70.71 |
+| fmin_b10_ghz | 3.8467 | 3.6719 | 4.0363 |
+| fmax_b10_ghz | 3.915 | 3.7337 | 4.1071 |
+| kvco_b11_mhz_v | 67.13 | 60.83 | 69.4 |
+| fmin_b11_ghz | 3.8151 | 3.6393 | 4.0051 |
+| fmax_b11_ghz | 3.8822 | 3.7002 | 4.0745 |
+| kvco_b12_mhz_v | 65.92 | 59.81 | 68.01 |
+| fmin_b12_ghz | 3.7821 | 3.6052 | 3.9728 |
+| fmax_b12_ghz | 3.848 | 3.665 | 4.0408 |
+| kvco_b13_mhz_v | 64.82 | 58.8 | 66.77 |
+| fmin_b13_ghz | 3.7517 | 3.5739 | 3.9428 |
+| fmax_b13_ghz | 3.8165 | 3.6327 | 4.0096 |
+| kvco_b14_mhz_v | 63.68 | 57.78 | 65.51 |
+| fmin_b14_ghz | 3.7207 | 3.5419 | 3.9124 |
+| fmax_b14_ghz | 3.7844 | 3.5996 | 3.9779 |
+| kvco_b15_mhz_v | 62.59 | 56.8 | 64.31 |
+| fmin_b15_ghz | 3.6915 | 3.5117 | 3.8837 |
+| fmax_b15_ghz | 3.7541 | 3.5685 | 3.948 |
+| vt4g_b06_v | 0.66738 |  |  |
+| kvco4g_b06_mhz_v | 81.72 |  |  |
+| vt4g_b07_v | 1.0799 |  |  |
+| kvco4g_b07_mhz_v | 89.44 |  |  |
+| kratio_b03 | 1 | 2.4487 |  |
+| kratio_b04 | 1.5166 | 2.3959 |  |
+| kratio_b05 | 1.5327 | 2.0217 |  |
+| kratio_b06 | 1.5471 |  |  |
+| kratio_b07 | 1.5582 |  |  |
+| kratio_b08 | 1.5703 |  |  |
+| kratio_b09 | 1.4482 |  | 1.4464 |
+| kratio_b10 | 1 |  | 1.9485 |
+| kratio_max | 1.5703 | 2.532 | 1.9941 |
+| monotonic | 1 | 1 | 1 |
+| vt4g_b02_v |  | 0.84546 |  |
+| kvco4g_b02_mhz_v |  | 90.76 |  |
+| kratio_b00 |  | 1.2099 |  |
+| kratio_b01 |  | 2.532 |  |
+| kratio_b02 |  | 2.4879 |  |
+| vt4g_b12_v |  |  | 0.90994 |
+| kvco4g_b12_mhz_v |  |  | 84.52 |
+| vt4g_b13_v |  |  | 1.2814 |
+| kvco4g_b13_mhz_v |  |  | 80.76 |
+| kratio_b11 |  |  | 1.9609 |
+| kratio_b12 |  |  | 1.9711 |
+| kratio_b13 |  |  | 1.9818 |
+| kratio_b14 |  |  | 1.9941 |
+| kratio_b15 |  |  | 1.3521 |
+
+**quad** (bench `quad`; schematic)
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| spacing_err_ps | 0.22951 | 0.35131 | 0.27148 |
+| quad_period_ps | 501.53 | 503.95 | 499.52 |
+
+**reset** (bench `reset`; model: the logic alone in Icarus)
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| unknown_bits | 0 |  |  |
+| bits_checked | 50 |  |  |
+
+**bias** (bench `bias`; schematic)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
@@ -44,7 +299,7 @@ work) shows no figure there.
 | i_off_na | 0.89574 | 5.3662 | 0.18431 |
 | v_diode_vco_v | 1.0445 | 1.043 | 1.0414 |
 
-**cp** (bench `cp`)
+**cp** (bench `cp`; schematic)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
@@ -55,24 +310,25 @@ work) shows no figure there.
 | vt_hi_v | 1.56 | 1.45 | 1.6 |
 | i_code1_ua | 25.28 | 25.151 | 25.431 |
 | i_code15_ua | 375.38 | 372.51 | 378.33 |
+| range_err_pct | 3.9617 | 9.0726 | 3.8205 |
 | q_net_fc | 0.94732 | 1.5056 | 0.1773 |
 | q_net_worst_fc | 6.7828 | 7.6922 | 7.4706 |
 | i_leak_na | 0.12991 | 0.52237 | 0.016593 |
 | v_hold_v | 0.90426 | 0.8595 | 0.94856 |
 | i_hold_ua | 423.61 | 396.39 | 455.79 |
 
-**div** (bench `div`)
+**div** (bench `div`; schematic)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| i_div2_ma | 2.5608 | 2.4332 | 2.6473 |
-| i_buf_ma | 1.9401 | 1.691 | 2.2191 |
-| i_div8_ua | 63.494 | 61.826 | 64.481 |
-| div2_fmin_ghz | 0.5 | 0.25 | 0.25 |
-| div2_fmax_ghz | 8 | 7 | 10 |
+| i_div2_ma | 2.5592 | 2.4241 | 2.6471 |
+| i_buf_ma | 1.1771 | 1.1103 | 1.2539 |
+| i_div8_ua | 63.57 | 61.898 | 64.584 |
+| div2_fmin_ghz | 0.25 | 0.25 | 0.25 |
+| div2_fmax_ghz | 6.5 | 5.5 | 8 |
 | div8_fmax_ghz | 6 | 5 | 7 |
 
-**lf** (bench `lf`)
+**lf** (bench `lf`; schematic)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
@@ -89,81 +345,7 @@ work) shows no figure there.
 | zf2_ohm | 136.84 | 93.635 | 205.35 |
 | zf3_ohm | 62.145 | 42.149 | 94.823 |
 
-**osc** (bench `osc`)
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| i_vco_ma | 3.3977 | 3.3708 | 3.4132 |
-| vamp_min_v | 0.5632 | 0.48891 | 0.64412 |
-| vcm_min_v | 1.0184 | 0.94442 | 1.0847 |
-| vcm_max_v | 1.0465 | 0.96731 | 1.1165 |
-| f_lo_ghz | 3.6945 | 3.5202 | 3.882 |
-| f_hi_ghz | 4.3107 | 4.1365 | 4.4942 |
-| overlap_min_pct | 50.03 | 41.998 | 50.176 |
-| worst_pair_band | 0 | 0 | 0 |
-| kvco_b00_mhz_v | 86.05 | 74.12 | 87.6 |
-| fmin_b00_ghz | 4.2247 | 4.0623 | 4.4066 |
-| fmax_b00_ghz | 4.3107 | 4.1365 | 4.4942 |
-| kvco_b01_mhz_v | 83.99 | 72.79 | 85.28 |
-| fmin_b01_ghz | 4.1827 | 4.0201 | 4.3641 |
-| fmax_b01_ghz | 4.2667 | 4.0929 | 4.4494 |
-| kvco_b02_mhz_v | 82.56 | 71.98 | 83.32 |
-| fmin_b02_ghz | 4.1426 | 3.9792 | 4.3244 |
-| fmax_b02_ghz | 4.2252 | 4.0512 | 4.4078 |
-| kvco_b03_mhz_v | 81.02 | 70.83 | 81.41 |
-| fmin_b03_ghz | 4.1025 | 3.939 | 4.2839 |
-| fmax_b03_ghz | 4.1835 | 4.0098 | 4.3653 |
-| kvco_b04_mhz_v | 79.93 | 70.41 | 79.84 |
-| fmin_b04_ghz | 4.0651 | 3.8999 | 4.248 |
-| fmax_b04_ghz | 4.145 | 3.9703 | 4.3278 |
-| kvco_b05_mhz_v | 77.94 | 69.18 | 77.53 |
-| fmin_b05_ghz | 4.0271 | 3.8614 | 4.2096 |
-| fmax_b05_ghz | 4.105 | 3.9306 | 4.2872 |
-| kvco_b06_mhz_v | 76.54 | 67.88 | 75.83 |
-| fmin_b06_ghz | 3.9905 | 3.824 | 4.1736 |
-| fmax_b06_ghz | 4.0671 | 3.8918 | 4.2495 |
-| kvco_b07_mhz_v | 74.9 | 66.64 | 73.97 |
-| fmin_b07_ghz | 3.9543 | 3.7873 | 4.1372 |
-| fmax_b07_ghz | 4.0292 | 3.8539 | 4.2111 |
-| kvco_b08_mhz_v | 74.29 | 66.03 | 73.02 |
-| fmin_b08_ghz | 3.9203 | 3.7515 | 4.1057 |
-| fmax_b08_ghz | 3.9946 | 3.8176 | 4.1787 |
-| kvco_b09_mhz_v | 72.69 | 64.97 | 71.28 |
-| fmin_b09_ghz | 3.8857 | 3.7162 | 4.0709 |
-| fmax_b09_ghz | 3.9583 | 3.7812 | 4.1421 |
-| kvco_b10_mhz_v | 71.38 | 63.88 | 69.49 |
-| fmin_b10_ghz | 3.8521 | 3.6817 | 4.038 |
-| fmax_b10_ghz | 3.9235 | 3.7456 | 4.1075 |
-| kvco_b11_mhz_v | 69.6 | 62.36 | 67.86 |
-| fmin_b11_ghz | 3.8191 | 3.6481 | 4.0047 |
-| fmax_b11_ghz | 3.8887 | 3.7105 | 4.0726 |
-| kvco_b12_mhz_v | 68.56 | 61.45 | 66.64 |
-| fmin_b12_ghz | 3.7874 | 3.6149 | 3.9745 |
-| fmax_b12_ghz | 3.8559 | 3.6764 | 4.0412 |
-| kvco_b13_mhz_v | 67.12 | 60.23 | 65.13 |
-| fmin_b13_ghz | 3.7557 | 3.5828 | 3.9428 |
-| fmax_b13_ghz | 3.8229 | 3.643 | 4.0079 |
-| kvco_b14_mhz_v | 66.15 | 59.16 | 64.09 |
-| fmin_b14_ghz | 3.7247 | 3.5511 | 3.9123 |
-| fmax_b14_ghz | 3.7909 | 3.6102 | 3.9764 |
-| kvco_b15_mhz_v | 64.77 | 58.1 | 62.67 |
-| fmin_b15_ghz | 3.6945 | 3.5202 | 3.882 |
-| fmax_b15_ghz | 3.7593 | 3.5783 | 3.9447 |
-| vt4g_b06_v | 0.56351 |  |  |
-| kvco4g_b06_mhz_v | 58.04 |  |  |
-| vt4g_b07_v | 1.0236 |  |  |
-| kvco4g_b07_mhz_v | 92.84 |  |  |
-| monotonic | 1 | 1 | 1 |
-| vt4g_b02_v |  | 0.65832 |  |
-| kvco4g_b02_mhz_v |  | 95 |  |
-| vt4g_b03_v |  | 1.1384 |  |
-| kvco4g_b03_mhz_v |  | 76.44 |  |
-| vt4g_b12_v |  |  | 0.92156 |
-| kvco4g_b12_mhz_v |  |  | 81.64 |
-| vt4g_b13_v |  |  | 1.3104 |
-| kvco4g_b13_mhz_v |  |  | 88.2 |
-
-**pfd** (bench `pfd`)
+**pfd** (bench `pfd`; schematic)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
@@ -187,7 +369,7 @@ work) shows no figure there.
 | cp_gain_err_small_pct | 17.223 | 14.564 | 21.845 |
 | fmax_mhz | 1000 | 1000 | 1500 |
 
-**retime** (bench `retime`)
+**retime** (bench `retime`; schematic)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
@@ -208,7 +390,7 @@ work) shows no figure there.
 | dly_fall_ps | 184.25 | 244.73 | 143.21 |
 | updn_1500_ps | 1699.2 | 1765.5 | 1653.5 |
 
-Generated by `docs/results.py --figures` from `signoff sim signoff/slorq.toml cp bias lf pfd retime div osc --corner typical,slow,fast` on commit 14939e1 (the circuits of this commit); every figure is schematic (transistor-level SPICE with estimated wire loads).
+Generated by `docs/results.py --figures` from the sign-off run (`.ci/run`) on a clean clone of commit 943f8ab (benches osc, quad, model, loop, logic, reset), and `signoff sim signoff/slorq.toml cp bias lf pfd retime div --corner typical,slow,fast` on the same commit's circuits (the block benches, which no row reads, so the sign-off run does not run them). Each bench's heading says whether its figures are schematic (transistor-level SPICE with estimated wire loads) or model.
 <!-- figures: end -->
 
 ## The blocks
@@ -218,15 +400,52 @@ Generated by `docs/results.py --figures` from `signoff sim signoff/slorq.toml cp
 Cross-coupled LC: an nfet_01v8_lvt pair and a PMOS pair on a 1.2 nH coil
 (pi model, Q of 10 at 4.0 GHz: 2.89 Ω series, 30 fF and 400 Ω to substrate
 on each side), a 4-bit binary MIM bank with NMOS switches (band code 0 is
-the highest frequency) and pfet_01v8 MOS varactors on vtune. The tuning
-range that the bench sweeps, 0.4 to 1.4 V, lies inside the pump's range (its
-UP and DN currents within 10 % of their mid-range value from 0.20 to
-1.56 V at typical). Tuning curves at typical (the plot is made by
-`make plots` from the osc run at typical; schematic):
+the highest frequency) and pfet_01v8 MOS varactors on vtune, in two groups
+whose gates are AC-coupled from the tank and biased at two levels.
+
+- Varactor bias: a res_high_po string of 0.22 mA (Thevenin 1.2 and 2.0 kΩ
+  at its two taps) and 4.8 kΩ gate resistors, so that the gates' common
+  mode settles with a time constant of a few nanoseconds at every corner.
+  The first cut (10 µA string, 22.9 kΩ) settled with about 100 ns, drifted
+  8 MHz after start-up and put a vtune pole-zero pair near 1.4 MHz, inside
+  the loop's bandwidth (docs/failures/vco-varactor-bias-settling.md). The
+  pair that remains (AC analysis of the block at its operating point,
+  band 7, 0.9 V; schematic): 8 % of a fast vtune step reaches the gates of
+  the vbl group and decays with a pole at 25 MHz (typical; 20 MHz slow,
+  32 MHz fast), 15 % for the vbh group at 32 MHz; the characteriser fits
+  one pair at each corner (fz 26.8 MHz, fp 23.9 MHz at typical, `make
+  params` run) and the loop model carries it.
+- Bank: the off-state nodes are held at vbl (about 0.97 V) instead of vdd,
+  so no device sees more than the kit's 1.95 V for its 1.8 V devices: the
+  bench prints the largest voltage between any two terminals over every
+  point, vdev_max_v = 1.805 / 1.715 / 1.896 V (typical / slow / fast; the
+  first cut's bank reached 2.3 to 2.5 V gate to drain).
+- The bench drives vtune through the loop filter (analog/lf.spice) as in
+  the loop, so vtune carries the tank's kick-back (81 mV peak to peak at
+  typical), starts the tank at its running level and measures each point
+  after 10 ns; against a 150 ns run the bench reads within 0.55 MHz in
+  bands 7 and 15 and 1.1 MHz high in band 0 at typical (a residue of the
+  start-up kick through R3 and of the bank's charge on vbl).
+- Settling for the start-up sequencer (bench osc, with a 0.4 fC start kick
+  in place of noise; schematic): from en_vco to within 0.1 % / 0.01 % of
+  the final frequency 16.6 / 33.7 ns at typical (15.3 / 31.8 slow, 15.2 /
+  32.0 fast); after a band change 7→8 6.2 / 46.2 ns (11.3 / 50.8, 3.6 /
+  36.5). The logic waits 250 ns after en_vco and 125 ns after each band
+  change.
+- Tuning gain within a band: the local slope's max/min over the part of
+  each band inside 3.904 to 4.096 GHz is 1.57 at typical, 2.53 at slow (the
+  top of the curve flattens) and 1.99 at fast (the bottom flattens). That
+  spread is what the bandwidth rows meet at slow and fast
+  (docs/failures/vco-kvco-flatness.md: an accumulation-mode candidate
+  reached 1.16 / 1.38 / 1.23 but fails the bench's start-up check, and is
+  not in).
+
+Tuning curves at typical (the plot is made by `make plots` from the osc run
+at typical; schematic):
 
 ![tuning curves](docs/img/osc_tuning.png)
 
-### Charge pump (cp) — schematic, benches cp and pfd
+### Charge pump (cp) — schematic, benches cp (and pump in signoff/cp.toml) and pfd
 
 Current steering with an active dump node: the PMOS and NMOS mirror currents
 run all the time and are steered between the output and a dump node that a
@@ -238,6 +457,22 @@ search. After en_cp rises the pump needs tens of nanoseconds to bias
 (docs/failures/loop-pump-enable-bias.md): the logic waits at least 200 ns
 before it releases cal_hold.
 
+- pump.range_err_pct, the specification's compliance figure (the worst
+  deviation of the UP and of the DN current from its own value at 0.9 V,
+  over 0.4 to 1.4 V, at codes 8 and 15): 3.96 % at typical, 9.07 % at slow,
+  3.82 % at fast (`signoff run signoff/cp.toml` in the sign-off run on
+  943f8ab, schematic; the limit is 10 %). The row is held on the schematic
+  until the pump is drawn.
+- In the loop, the pump's charge per reference cycle against that cycle's
+  phase error is 0.71 of the nominal current on the long pulses of the
+  step (146.6 µA at code 8; 156.6 µA for errors within 150 ps): during a
+  long DN pulse the output falls about 0.15 V while the dump node, whose
+  follower cannot take the whole current, rises about 0.055 V, and the
+  next UP pulse shares sp's charge onto the output
+  (docs/failures/loop-overshoot-against-model.md; loop bench at typical,
+  band 7, code 8, schematic). This is the main lead for the transistor
+  loop's overshoot.
+
 ### Phase-frequency detector (pfd) and retiming flop (retime) — schematic
 
 Two TSPC flops, reset through a NAND and an inverter: about 218 ps of
@@ -245,106 +480,280 @@ overlap at zero phase error at typical, no dead zone at any corner (bench
 pfd). The retiming flop samples the PFD's updn on the reference:
 **lock_smp = 0 means that the last cycle's phase error was inside the
 window** (about ±665 ps at typical, ±940 ps slow, ±460 ps fast; bench
-retime); the logic inverts it and samples it later than 0.3 ns after the
-reference's rising edge.
+retime); the logic synchronises it and counts it.
 
 ### Dividers and phase buffers (div2_cml, cml2cmos, div8_tspc) — schematic
 
 A CML master-slave ÷2 on the tank gives I, Q, IB and QB at 2.0 GHz; four
-CML-to-CMOS buffers drive 150 fF of spine each. A second CML ÷2 on the I
-pair, a buffer and a TSPC ÷8 make the 125 MHz feedback. After rst_div rises
-the feedback's first period can be short (7 of the ÷8's input cycles;
+phase buffers drive 150 fF of spine each. A second CML ÷2 on the I pair, a
+buffer and a TSPC ÷8 make the 125 MHz feedback. After rst_div rises the
+feedback's first period can be short (7 of the ÷8's input cycles;
 docs/failures/loop-divider-first-period.md): the logic does not count the
 first period after the release.
+
+The phase buffers are AC-coupled CMOS inverters held at their own threshold
+by a feedback resistor, a second such stage, then two plain inverters
+(quadrature attempt 2, docs/failures/quad-buffer-mismatch.md): 1.18 mA a
+buffer at typical (1.94 mA for the first cut), delay sigma 0.60 to 0.79 ps
+(16-buffer development runs with the kit's mismatch) against 1.18 ps. The
+quadrature figure with mismatch, 30 seeds at typical: 4.02 ps at 3σ
+(limit 4 ps; 7.30 ps for the first cut), nominal 0.230 / 0.351 / 0.271 ps
+at typical / slow / fast (`signoff sim signoff/slorq.toml quad`, on the
+tree of commit 74fab03, which added this buffer; the sign-off run's
+figures above are the ones that count). The buffers' coupling capacitors load the first
+divider: its highest frequency falls from 8 / 7 / 10 GHz to 6.5 / 5.5 /
+8 GHz (bench div), still above 4.1 GHz at every corner.
 
 ### Bias and loop filter (bias, lf) — schematic
 
 The bias block is resistor-referenced (res_high_po, Vgs over R) with a
 start-up, and mirrors one current to each block. The loop filter is
-third-order passive, res_high_po and cap_mim_m3_1, designed from the
-oscillator's measured KVCO for a bandwidth near 2.5 MHz with b = tau2/tau3
+third-order passive, res_high_po and cap_mim_m3_1, with b = tau2/tau3 = 20
 set for peak phase margin ("Design of a Phase Locked Loop for a Low Power
-Transceiver", chapter "Loop Filter"). It was designed with a planning KVCO
-of 120 MHz/V (2.50 MHz and 60.8° at Icp = 200 µA; model); with the
-oscillator's measured 93.1 MHz/V at lock on band 7 the model gives 1.95 MHz
-and 60.1°, and pump code 10 would restore 2.42 MHz (model, `python3 -m
-model.loop`). The model bench over every band and corner, with the
-pump-current table, is not built yet.
+Transceiver", chapter "Loop Filter"): R1 13.96 kΩ, C1 27.3 pF, C2 0.73 pF,
+R3 9.26 kΩ, C3 0.42 pF (bench lf, typical), zero 0.42 MHz. It was designed
+for 200 µA with a planning KVCO of 120 MHz/V; the oscillator's measured
+KVCO (36 to 106 MHz/V over bands, tuning voltages and corners) needs pump
+codes 12 to 15 to hold the bandwidth near 2.5 MHz, which leaves the table
+no room at the corners (docs/failures/model-bandwidth-at-code-8.md).
 
-## The closed loop on transistors — schematic, bench loop at typical
+## The loop model over every band — model, bench model
 
-Run: bench `loop` at typical in the sign-off run (`.ci/run`, that is `make
-test` and `signoff run signoff/slorq.toml`, on a clean clone of commit
-9c67c4e, which printed the same figures to the last digit as the earlier
-run on 14939e1; the lock transient plot is that run's), schematic. Every analog block is transistors
-(about 480 BSIM4 devices), wired by `analog/pll_analog.spice` with its wire
-loads; the reference is a 125 MHz pulse with 100 ps edges through 200 Ω;
-each phase drives 150 fF. No logic acts: band code 7, pump code 8
-(200 µA) and the enables are levels at the top's ports. The run starts from
-vtune = 1.024 V (where band 7 crosses 4.0 GHz on the oscillator bench), the
-loop filter's nodes at the same voltage and both PFD flops clear, with the
-feedback leading the reference by a tenth of a period (0.8 ns) on the
-divider's steady sequence, and runs 1.6 µs at a fixed 4.8 ps step.
+Bench `model` (`python3 model/characterise.py model`) at each corner runs
+the block benches through signoff's models and netlists (the oscillator
+sweep with vtune through the filter's output, every pump code's UP and DN
+currents, the filter's R and C, the PFD's reset pulse, the retiming window,
+the oscillator's settling, its load on vtune and its tuning pole-zero
+pair), writes the corner's parameters (`params.json`, and the real-number
+models' include), and prints the loop model's bandwidth and margin over
+every band and every tuning voltage at which that band lies inside 3.904 to
+4.096 GHz, with the table's code for that band, and the lock time of the
+logic on the real-number models at 122, 125 and 128 MHz, band search
+included. Sign-off run on a clean clone of commit 943f8ab (`.ci/run`);
+model, from schematic blocks:
 
-| figure | value | definition |
-|---|---|---|
-| locked | 1 | final 32 reference cycles: mean frequency within 100 ppm of 32 × fref, and PFD phase error within 20 ps peak to peak |
-| fosc_err_ppm | 53.028 ppm | the oscillator's mean frequency over those cycles against 4.000 GHz |
-| pe_pp_ps | 13.604 ps | peak to peak of the per-cycle phase error over those cycles |
-| phase_error_ps | 9.796 ps | static phase error: magnitude of the mean ref-to-fb edge offset, before any trim |
-| spur_fft_dbc | -68.13 dBc | largest sideband at n × fref, n = 1..3, in the tank's spectrum (Blackman-Harris, 32 whole periods) |
-| spur_dbc | -91.27 dBc | the specification's formula: pump-current harmonic × \|Zf\| × KVCO / (2 n fref), worst of n = 1..3 (n = 1 here) |
-| vt_lock_v | 0.9695 V | mean vtune in lock |
-| kvco_lock_mhz_v | 93.10 MHz/V | KVCO at the locked vtune (second deck, benches/loop_spur.sp, ±50 mV) |
-| zf1_ohm, zf2_ohm, zf3_ohm | 298.20, 79.92, 36.03 Ω | \|Zf\| at 125, 250, 375 MHz with the oscillator's tuning input as load (same deck) |
-| power_mw | 34.053 mW | mean supply power over the final cycles: every block, the bias and the four phase buffers into 150 fF |
+| figure | typical | slow | fast | row |
+|---|---|---|---|---|
+| bw_min_mhz | 1.925 (band 5, 0.65 V) | 1.323 (band 1, 1.4 V) | 1.444 (band 13, 0.65 V) | ≥ 1.5 |
+| bw_max_mhz | 3.122 (band 6, 0.9 V) | 4.053 (band 3, 0.9 V) | 2.957 (band 10, 0.9 V) | ≤ 4 |
+| pm_min_deg | 57.69 | 53.43 | 50.70 | ≥ 50 |
+| lock_time_us (122 / 125 / 128 MHz) | 6.13 / 6.10 / 7.56 | — | 7.67 / 7.26 / 5.05 | ≤ 10 |
+| band, code at 125 MHz | 7, 13 | 2, 12 | 13, 14 | |
+| pump current, code 8 (µA) | 201.1 | 199.8 | 202.5 | |
+| worst UP/DN mismatch (%) | 0.25 | 0.46 | 1.15 | |
+| PFD reset pulse (ps) | 217.7 | 289.0 | 171.5 | |
+| retiming window (ps) | 668 | 949 | 469 | |
+| oscillator load on vtune (pF) | 0.365 | 0.330 | 0.418 | |
+| tuning pole-zero pair fz / fp (MHz) | 26.8 / 23.9 | 21.0 / 19.1 | 35.2 / 30.4 | |
 
-Lock transient at typical (generated by benches/loop.py from the run's
+At slow the 128 MHz lock-time run ends on the models' assertion (vtune at
+1.45 V, above the pump's range, for 129 reference cycles after cal_hold is
+released on band 0), so the bench fails there and its slow figures above
+are those it printed before failing; they are not judged. The bandwidth is
+met at typical and missed at slow and fast, where each band is used on the
+flat end of its tuning curve (docs/failures/model-bandwidth-at-code-8.md).
+
+## The closed loop on transistors — schematic, bench loop
+
+Bench `loop` (`python3 model/characterise.py loop`): the same
+characterisation and model at the corner, then the whole transistor deck
+(about 480 BSIM4 devices wired by `analog/pll_analog.spice` with its wire
+loads; the reference a 125 MHz pulse with 100 ps edges through 200 Ω; each
+phase into 150 fF) with the band and pump code that the logic on the model
+chose at 125 MHz, vtune and every filter node at that band's lock voltage,
+the oscillator's slow nodes preset from a settling run, and the reference
+placed so that the feedback leads it by a tenth of a period from the first
+edge pair: a pure phase step. No logic acts in this run (the codes are
+levels). The stop time is the model's 2 % settling time twice over, plus
+the 32 final reference cycles that the figures read; 5 ps a step (50 a
+4.0 GHz cycle), trap.
+
+Sign-off run on a clean clone of commit 943f8ab (`.ci/run`); schematic
+(fast gave no figure, see below):
+
+| figure | typical | slow | definition |
+|---|---|---|---|
+| preset | band 7, code 13 (326 µA), vt0 1.080 V (1.125 V after the first runs) | band 2, code 12 (300 µA), vt0 0.846 V (0.744 V after the first runs) | from the characteriser and the logic on the model |
+| tstop_us | 2.114 | 2.361 | the model's settling twice over + 32 cycles, from the step |
+| locked | 1 | 1 | final 32 cycles within 100 ppm of 32 × fref and 20 ps peak to peak |
+| fosc_err_ppm, pe_pp_ps | 11.8, 4.07 | 65.1, 14.7 | over those cycles |
+| phase_error_ps | 17.02 | 42.46 | static phase error, before any trim (row ≤ 100; stretch ≤ 40) |
+| spur_dbc | −78.94 | −76.00 | the specification's formula, worst of n = 1..3 (n = 1 at both) |
+| spur_fft_dbc | −73.09 | −78.99 | largest sideband in the tank's voltage spectrum |
+| spur_phase_dbc | −82.15 | −82.75 | the sideband of the tank's phase alone (zero crossings), held to no row |
+| kvco_lock_mhz_v, vt_lock_v | 83.6, 1.130 | 94.7, 0.740 | KVCO at the locked vtune |
+| \|Zf\| at 1, 2, 3 × fref (Ω) | 310.7, 83.6, 37.7 | 212.4, 55.5, 24.9 | with the oscillator's tuning input as load |
+| power_mw | 27.87 | 23.11 | every block, the bias and the four phase buffers into 150 fF (row ≤ 40, at typical) |
+| settle_us, overshoot_pct | 1.024, 29.96 | 0.797, 58.28 | the transistors' step response (meas.step) |
+| model settle_us, overshoot_pct | 0.922, 17.34 | 1.046, 17.24 | the loop model at the same point |
+| settle_err_pct | 9.92 (met) | 31.23 | \|model − transistors\| / transistors (≤ 20) |
+| overshoot_err_pct | 42.11 | 70.42 | the same for the overshoot (≤ 20) |
+| pump_gain_ua | 239.7 (249.8 within 150 ps) | 192.2 (207.3) | pump charge per cycle against phase error: 0.74 and 0.64 of the code's current |
+| charge_balance_pct | 0.045 | 0.025 | the pump probe against the filter's and the oscillator's charge |
+
+At fast the loop gave no figure in that run: the loop deck's oscillator ran
+28 MHz below the characterised table at the preset (band 13, 1.28 V), so no
+vtune inside 0.4 to 1.4 V gave 4.0 GHz on that band. The characteriser
+biases the blocks from ideal sources, the loop from the bias block, which
+gives the oscillator 121 µA at fast and 85 µA at slow against 100 µA, and
+the pump 24.6 and 17.3 µA against 20 µA
+(docs/failures/char-bias-currents-at-corners.md); the same offset moved the
+lock voltage by +45 mV at typical and −102 mV at slow in the first runs.
+lock_every_corner, the fast corner of the phase error and the spur, and
+both agreement rows stay pending.
+
+Lock transient at typical (generated by benches/loop.py from that run's
 record: vtune faint with its mean over each reference period; the PFD's
 per-cycle phase error, feedback after reference positive):
 
-![lock transient](docs/img/lock_typical.png)
+![lock transient, typical](docs/img/lock_typical.png)
 
-After the step the phase error overshoots to about +400 ps and settles
-within 2 % of the step in 1.07 µs; the overshoot is 51 % of the 0.8 ns step
-(`python3 -m meas.step` on the run's record, `--step-ps 800 --t0-ns 27.5`;
-schematic). The linear model with the gains measured at the same corner
-(Icp 200 µA, KVCO 93.1 MHz/V at lock, this filter with 0.3 pF on vtune)
-gives 1.073 µs and 20.3 %, bandwidth 1.95 MHz and 60.1° of margin (model).
-The settling agrees; the overshoot does not, and the cause is not found yet
-(docs/failures/loop-overshoot-against-model.md). The comparison rows
-(model_agrees_settling, model_agrees_overshoot) come with the model bench.
+At slow (same run; the fast corner gave no record):
 
-## Notes
+![lock transient, slow](docs/img/lock_slow.png)
 
-- Loop bench run time (the aim is under 15 minutes on one core): the
-  closed-loop run simulates 1.6 µs at a fixed 4.8 ps step (333,000 time
-  points, 52 a 4.0 GHz cycle); its wall time was 4257 s (71 minutes) in the
-  clean-clone run of `.ci/run` on 9c67c4e, with the other benches of the
-  spec check beside it at first, and 3533 to 3617 s for two runs side by
-  side in development (pump codes 10 and 12). The aim is missed
-  (docs/failures/loop-run-time.md). The loop bench also runs a 38 ns first
-  run (the divider's start) and the 30 s second deck (KVCO and |Zf|).
-- The whole sign-off run (`make test`) took 83 minutes on 8 cores in that
-  run: the spec check 4280 s, then the planted fault 631 s (its loop ends
-  where vtune leaves the tuning range, at 0.22 µs; locked = 0, caught by
-  lock_typical). The aim of 30 minutes is missed for the loop's sake.
-- Not run or not built yet, so not given: the loop at the slow and fast
-  corners (presets come with the corner work), the model bench
-  (bandwidth and phase margin over every band and corner), random jitter
-  and phase noise (the noise budget), the logic, the bring-up code, the
-  flow and the layout.
-- The quadrature row with mismatch is missed: 7.30 ps at 3 σ over 30 seeds
-  against 4 ps (docs/failures/quad-buffer-mismatch.md).
-- For the logic that comes next: wait at least 200 ns after en_cp before
-  releasing cal_hold (docs/failures/loop-pump-enable-bias.md); do not count
-  the feedback's first period after rst_div rises
+The transistors overshoot 30 % (typical) and 58 % (slow) against the
+model's 17 % (docs/failures/loop-overshoot-against-model.md): the pump's
+charge per unit phase error on the step's long pulses is 0.74 and 0.64 of
+the code's current,
+and the varactors draw about 1.4 µA from vtune, which the pump supplies
+through a standing phase error. A development run at pump code 8 (band 7,
+2.61 µs, same commit, preset by hand) locked with 39.9 % overshoot, a
+settling time of 1.412 µs, 15.1 ps of phase error and 27.36 mW.
+
+Why the two spur figures differ: the formula counts only the pump
+current's harmonics through the filter into the oscillator's frequency; the
+tank's voltage spectrum also holds amplitude modulation at n × fref (from
+the dividers' and the PFD's switching through shared bias lines and the
+tail), which is no phase spur. Read from the tank's phase alone (the zero
+crossings over the same 32 periods) the sideband is −82.2 dBc, within
+3.2 dB of the formula's −78.9 dBc, while the voltage spectrum reads
+−73.1 dBc. On the first loop's record (the circuits of commit e91b16d) the
+same three were −91.3 (formula), −89.1 (phase) and −68.1 dBc (voltage, at
+2 fref, where the phase reads −92.2 dBc). The rows stay on the formula and
+the voltage spectrum as the specification defines them.
+
+`make loop-range` (the loop at typical with references of 122 and
+128 MHz, each with the band and code that the model's band search picks
+there; same commit, schematic) was run once: both runs ended without a
+figure, on the divider-start check of the bench
+(docs/failures/loop-divider-start-differs.md).
+
+## The logic — model (Icarus on the real-number models)
+
+SystemVerilog in `rtl/`, clocked at the reference divided by 2 (62.5 MHz
+at 125 MHz), synthesisable (Yosys `synth -top pll_ctrl`: 1264 cells, 262
+flops; Verilator `--lint-only -Wall` clean; `make lint`):
+
+- `pll_ctrl`, the top: the ÷2 clock, a reset synchroniser, two-flop
+  synchronisers on lock_smp, and the outputs to the analog top.
+- `sequencer`: power-up in order with counted waits (bias 12 cycles,
+  at least 187 ns against the bias block's 105 ns start-up at slow;
+  oscillator 16 cycles, 250 ns against the 34 ns the oscillator bench
+  measures to 0.01 %; divider 2 cycles; pump 13 cycles, at least 203 ns
+  against its 50 to 100 ns to bias), then band search with cal_hold, release
+  of cal_hold, and lock; on loss of lock, or no lock within 1024 cycles, it
+  searches again; enable low turns every block off.
+- `band_search`: a 4-step binary search of band[3:0] with vtune held at
+  0.90 V by cal_hold. The feedback is counted in its own domain by a 6-bit
+  Gray counter, read in the logic's domain through two flops; a step ends
+  once the count is 1.25 counts clear of its threshold, else after 256
+  reference cycles. It picks the largest code whose frequency at 0.9 V is at
+  least 32 × fref × (1 − 5/1024), so the chosen band's frequency at 0.9 V
+  lies within −0.78 % to (band step − 0.39 %) of 32 × fref: vtune in lock
+  between about 0.5 and 1.3 V (the arithmetic is in the header). A search
+  that ends on band 0 or 15 tests that band with ±0.78 % of margin and
+  reports cal_fail with the direction of the miss.
+- `lock_detect`: lock after lock_n successive in-window samples, loss of
+  lock after lock_m outside it (registers, reset 32 and 4).
+- `apb_regs`: the APB3 slave and the pump-current table, 16 entries of 4
+  bits indexed by band code; icp = table[band] unless overridden.
+
+The register map has one source, `regmap/slorq_regs.toml`; `make regmap`
+(`regmap/gen_regs.py`) writes the SystemVerilog (`rtl/slorq_regs*.sv`),
+the C header (`fw/pll_regs.h`) and the table, **[docs/regmap.md](docs/regmap.md)**
+(all generated and saying so). SystemRDL with PeakRDL was tried first, on
+the map alone: Icarus 13 rejected its SystemVerilog, so the map is a
+one-file TOML (docs/failures/regmap-peakrdl-icarus.md). Summary: 0x00 ctrl (enable, restart, clear_lol, band and pump-code
+overrides), 0x04 status (state, band, locked, cal_done, cal_fail, cal_dir,
+lol_count), 0x08 lock_cfg (lock_n, lock_m), 0x0C id (0x510A0001), 0x10 and
+0x14 the pump-current table (bands 0 to 7 and 8 to 15, 4 bits each).
+
+The pump-current table's reset values are generated by the model
+(`model/pump_table.py` from `model/params_typical.json`, the typical
+characterisation, `make params`): for each band the code that centres the
+model's closed-loop bandwidth on 2.45 MHz over the tuning voltages at which
+that band lies inside 3.904 to 4.096 GHz:
+
+| band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| code | 12 | 12 | 12 | 15 | 12 | 12 | 13 | 13 | 13 | 13 | 15 | 14 | 14 | 14 | 15 | 15 |
+
+Band search on the model (bench `logic`, `signoff sim signoff/slorq.toml
+logic --corner typical` on the tree of commit 943f8ab, with the committed
+typical parameters; model): failures = 0 over 9 cases.
+
+| reference | band | vtune in lock | enable to lock |
+|---|---|---|---|
+| 122 MHz | 10 | 1.214 V | 6.13 µs |
+| 125 MHz | 7 | 1.080 V | 6.00 µs |
+| 128 MHz | 4 | 0.932 V | 7.50 µs |
+
+A reference step from 125 to 127 MHz loses lock, searches once and relocks
+in 5.48 µs on band 5; a band override locks in 1.65 µs with no search; 110
+and 140 MHz (beyond what the bands reach at typical, 3.69 to 4.29 GHz) end
+in cal_fail with the right direction; register access with the table, and
+reset mid-operation, pass. The reset test (bench `reset`): 0 unknown bits
+of 50 output bits after reset. After cal_hold is released the models see
+vtune above 1.4 V for a few tens of reference cycles (a pull-in from an
+arbitrary phase; docs/failures/rn-vtune-excursion-at-release.md): a
+phase-aligned release is not built.
+
+## Real-number models — model
+
+`rtl/model/`: one model a block (oscillator with its bank and tuning table,
+dividers, PFD, pump, filter, retiming flop, bias), wired by
+`pll_analog_model` as `analog/pll_analog.spice` wires the blocks. The
+oscillator's phase is integrated between events and its edges fall on the
+exact crossing; the filter is solved in closed form between current steps;
+the pump uses each code's measured UP and DN currents; assertions cover
+vtune outside 0.4 to 1.4 V with the loop closed, a band change during a
+count, the reference outside 122 to 128 MHz, a zero pump code with the pump
+on, cal_hold released before the pump is biased, and unknown controls.
+Their parameters come from the characteriser at each corner
+(`model/rn_params.py` writes `slorq_params.svh`; the typical one,
+`rtl/model/params_typical.svh`, is committed and generated). Known-answer
+benches in Icarus 13 and Verilator 5.046 (`make rn-test`): 180 checks, 0
+failures. A phase step of 0.1 UI on the model (band 7, code 8, placeholder
+typical parameters before the characteriser's, `make rn-step`; model):
+settling 1.080 µs and 20.9 % overshoot, against 1.072 µs and 20.3 % for the
+linear model.
+
+## Run times and what was not run
+
+- The sign-off run that the figures above come from: `.ci/run` on a clean
+  clone of commit 943f8ab with an empty HOME, on this 8-core machine, with
+  two `make loop-range` runs and one development loop beside it: 99 minutes.
+  Of it: the tests (pytest 385 cases, the real-number models' 180 checks,
+  the logic's lint) about 3 minutes; `signoff run signoff/cp.toml` 10.5 minutes;
+  `signoff run signoff/slorq.toml` 85 minutes, of which the loop at
+  typical took 4155 s (69 minutes: the characterisation about 10 minutes,
+  then 2.11 µs of closed loop, about 28 minutes a simulated microsecond on
+  one core with the other runs beside it), the loop at slow 4452 s, and the
+  planted faults 665 s. In that run the fault swap_up_dn was not counted
+  (its loop bench stopped on the divider-start check instead of printing
+  locked = 0; the check now comes after the out-of-range case) and the
+  fault cp_msb_leg_half could not be judged (its row fails at slow and fast
+  without it); the logic fault was caught.
+- One corner's loop is not within the 20-minute aim on one core, and the
+  whole run is not within 30 minutes (docs/failures/loop-run-time.md): a
+  machine of 2 cores would run the three corners' loops one after the
+  other on each core.
+- Not run: the loop at slow and fast to a figure (see the loop section);
+  the mismatch run of the pump; the noise budget, the bring-up code, the
+  flow and the layout, which are not built.
+- The logic's waits (sequencer header): bias 12 cycles of the ÷2 clock,
+  oscillator 16, divider 2, pump 13 with cal_hold, 8 after each band
+  change; the feedback's first period after rst_div rises is not counted
   (docs/failures/loop-divider-first-period.md); lock_smp is low when the
-  phase error is inside the window, and moves up to 0.29 ns after the
-  reference's rising edge (slow corner).
-- Block figures above come from `signoff sim signoff/slorq.toml cp bias lf
-  pfd retime div osc --corner typical,slow,fast` on the commit that
-  carries this file's circuits (the block benches are not read by any row,
-  so the sign-off run does not run them); the oscillator's rows are also
-  judged in the sign-off run, with the same figures.
-
+  phase error is inside the window.

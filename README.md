@@ -31,31 +31,31 @@ its limits are in `signoff/slorq.limits.toml` (locked).
 <!-- results: begin -->
 | row | figure | limit | worst figure | where | netlist | status |
 |---|---|---|---|---|---|---|
-| osc_low_end | osc.f_lo_ghz | ≤ 3.904 GHz | 3.882 GHz | fast | schematic | met |
-| osc_high_end | osc.f_hi_ghz | ≥ 4.096 GHz | 4.136 GHz | slow | schematic | met |
-| osc_band_overlap | osc.overlap_min_pct | ≥ 25 % | 42 % | slow | schematic | met |
-| loop_bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | not measured |  |  | pending: the model bench (characteriser and loop model at each corner) is not built yet |
-| loop_bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | not measured |  |  | pending: the model bench (characteriser and loop model at each corner) is not built yet |
-| loop_phase_margin | model.pm_min_deg | ≥ 50 deg | not measured |  |  | pending: the model bench (characteriser and loop model at each corner) is not built yet |
-| lock_time | model.lock_time_us | ≤ 10 us | not measured |  |  | pending: the logic and its model bench are not built yet |
+| osc_low_end | osc.f_lo_ghz | ≤ 3.904 GHz | 3.884 GHz | fast | schematic | met |
+| osc_high_end | osc.f_hi_ghz | ≥ 4.096 GHz | 4.114 GHz | slow | schematic | met |
+| osc_band_overlap | osc.overlap_min_pct | ≥ 25 % | 41.31 % | slow | schematic | met |
+| loop_bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 1.323 MHz | slow | model | pending: attempt 1 of 3: met at typical with the pump-current table (1.93 MHz), missed at fast (1.44 MHz, band 13 at 0.65 V, 42 MHz/V) and slow (1.32 MHz, band 1 at 1.4 V, 36 MHz/V, printed before the bench failed on lock_time): each band is used there on the flat end of its tuning curve (KVCO within a band varies 1.57, 2.53 and 1.99 to 1 at typical, slow and fast) and one code a band is set at typical (docs/failures/model-bandwidth-at-code-8.md, vco-kvco-flatness.md) |
+| loop_bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 4.053 MHz | slow | model | pending: attempt 1 of 3: met at typical (3.12 MHz) and fast (2.96 MHz); at slow 4.05 MHz (band 3 at 0.9 V, code 15) was printed before the bench failed on lock_time, so slow has no value: the table's codes (12 to 15) are chosen at typical only (docs/failures/model-bandwidth-at-code-8.md) |
+| loop_phase_margin | model.pm_min_deg | ≥ 50 deg | 50.7 deg | fast | model | pending: met at typical (57.7 deg) and fast (50.7 deg); at slow the bench printed 53.4 deg and then failed on lock_time, so slow has no value (see lock_time) |
+| lock_time | model.lock_time_us | ≤ 10 us | 7.671 us | fast | model | pending: met at typical (7.56 us) and fast (7.67 us); at slow the 128 MHz run ends on the models' assertion: after cal_hold is released vtune rises to 1.45 V, above the pump's 0.4 to 1.4 V, for 129 reference cycles on band 0 (the pull-in from an arbitrary phase; docs/failures/rn-vtune-excursion-at-release.md), so the model bench at slow prints no figure |
 | random_jitter | noise.rj_ps | ≤ 1.5 ps rms | not measured |  |  | pending: the noise budget is not built yet |
 | lock_typical | loop.locked | ≥ 1 | 1 | typical | schematic | met |
-| lock_every_corner | loop.locked | ≥ 1 | 1 | typical | schematic | pending: the loop bench has a preset for the typical corner only; slow and fast come with the corner work |
-| static_phase_error | loop.phase_error_ps | ≤ 100 ps | 9.796 ps | typical | schematic | pending: measured at typical; the slow and fast loop runs come with the corner work |
-| static_phase_error_stretch | loop.phase_error_ps | ≤ 40 ps | 9.796 ps | typical | schematic | stretch, met |
-| reference_spur | loop.spur_dbc | ≤ -40 dBc | -91.27 dBc | typical | schematic | pending: measured at typical; the slow and fast loop runs come with the corner work |
-| reference_spur_spectrum | loop.spur_fft_dbc | ≤ -40 dBc | -68.13 dBc | typical | schematic | pending: measured at typical; the slow and fast loop runs come with the corner work |
-| reference_spur_stretch | loop.spur_dbc | ≤ -45 dBc | -91.27 dBc | typical | schematic | stretch, met |
-| reference_spur_spectrum_stretch | loop.spur_fft_dbc | ≤ -45 dBc | -68.13 dBc | typical | schematic | stretch, met |
-| power | loop.power_mw | ≤ 40 mW | 34.05 mW | typical | schematic | met |
-| model_agrees_settling | loop.settle_err_pct | ≤ 20 % | not measured |  |  | pending: the model-against-transistors phase-step comparison is not built yet |
-| model_agrees_overshoot | loop.overshoot_err_pct | ≤ 20 % | not measured |  |  | pending: the model-against-transistors phase-step comparison is not built yet |
-| quadrature_mismatch | quad.spacing_err_ps | ≤ 4 ps | 7.304 ps | typical, 3sigma of 30 samples | schematic | pending: missed: 7.30 ps at 3 sigma over 30 seeds (limit 4 ps), set by the phase buffers' mismatch; attempt 1 of 3 in docs/failures/quad-buffer-mismatch.md (the next: a faster first stage, or one bias shared by the four buffers) |
-| quadrature_corners | quad.spacing_err_ps | ≤ 4 ps | 0.2798 ps | slow | schematic | met |
-| logic_bench | logic.failures | ≤ 0 | not measured |  |  | pending: the SystemVerilog logic and its self-checking bench are not built yet |
-| logic_bench_cases | logic.cases | ≥ 6 | not measured |  |  | pending: the SystemVerilog logic and its self-checking bench are not built yet |
-| logic_reset | reset.unknown_bits | ≤ 0 | not measured |  |  | pending: the Icarus reset test comes with the logic |
-| logic_reset_coverage | reset.bits_checked | ≥ 32 | not measured |  |  | pending: the Icarus reset test comes with the logic |
+| lock_every_corner | loop.locked | ≥ 1 | 1 | typical | schematic | pending: met at typical and slow; at fast the loop gives no figure: the loop deck's oscillator runs 28 MHz below the characterised tuning table at the preset, since the characteriser biases the blocks from ideal sources and the loop from the bias block (121 uA to the oscillator at fast; docs/failures/char-bias-currents-at-corners.md) |
+| static_phase_error | loop.phase_error_ps | ≤ 100 ps | 42.46 ps | slow | schematic | pending: met at typical (17.0 ps) and slow (42.5 ps); at fast the loop gives no figure: the loop deck's oscillator runs 28 MHz below the characterised tuning table at the preset, since the characteriser biases the blocks from ideal sources and the loop from the bias block (121 uA to the oscillator at fast; docs/failures/char-bias-currents-at-corners.md) |
+| static_phase_error_stretch | loop.phase_error_ps | ≤ 40 ps | 42.46 ps | slow | schematic | stretch, not met |
+| reference_spur | loop.spur_dbc | ≤ -40 dBc | -76 dBc | slow | schematic | pending: met at typical (-78.9 dBc) and slow (-76.0 dBc); at fast the loop gives no figure: the loop deck's oscillator runs 28 MHz below the characterised tuning table at the preset, since the characteriser biases the blocks from ideal sources and the loop from the bias block (121 uA to the oscillator at fast; docs/failures/char-bias-currents-at-corners.md) |
+| reference_spur_spectrum | loop.spur_fft_dbc | ≤ -40 dBc | -73.09 dBc | typical | schematic | pending: met at typical (-73.1 dBc) and slow (-79.0 dBc); at fast the loop gives no figure: the loop deck's oscillator runs 28 MHz below the characterised tuning table at the preset, since the characteriser biases the blocks from ideal sources and the loop from the bias block (121 uA to the oscillator at fast; docs/failures/char-bias-currents-at-corners.md) |
+| reference_spur_stretch | loop.spur_dbc | ≤ -45 dBc | -76 dBc | slow | schematic | stretch, met |
+| reference_spur_spectrum_stretch | loop.spur_fft_dbc | ≤ -45 dBc | -73.09 dBc | typical | schematic | stretch, met |
+| power | loop.power_mw | ≤ 40 mW | 27.87 mW | typical | schematic | met |
+| model_agrees_settling | loop.settle_err_pct | ≤ 20 % | 31.23 % | slow | schematic | pending: attempt 1 of 3: met at typical (9.9 %), missed at slow (31.2 %: transistors 0.80 us against the model's 1.05 us), no figure at fast (see lock_every_corner); the pump's charge per unit phase error on the step's long pulses is 0.74 (typical) and 0.64 (slow) of its code's current, and the varactors draw about 1.4 uA from vtune (docs/failures/loop-overshoot-against-model.md) |
+| model_agrees_overshoot | loop.overshoot_err_pct | ≤ 20 % | 70.42 % | slow | schematic | pending: attempt 1 of 3: missed at typical (42.1 %: transistors 30.0 % against the model's 17.3 %) and slow (70.4 %: 58.3 % against 17.2 %), no figure at fast; the same cause as model_agrees_settling (docs/failures/loop-overshoot-against-model.md) |
+| quadrature_mismatch | quad.spacing_err_ps | ≤ 4 ps | 4.016 ps | typical, 3sigma of 30 samples | schematic | pending: missed: 4.02 ps at 3 sigma over 30 seeds (limit 4 ps; 3.74 ps on an earlier draw of the same design), set by the phase buffers' and the divider's mismatch; attempts 1 to 3 in docs/failures/quad-buffer-mismatch.md (the buffer in place is attempt 2's) |
+| quadrature_corners | quad.spacing_err_ps | ≤ 4 ps | 0.3513 ps | slow | schematic | met |
+| logic_bench | logic.failures | ≤ 0 | 0 | typical | model | met |
+| logic_bench_cases | logic.cases | ≥ 6 | 9 | typical | model | met |
+| logic_reset | reset.unknown_bits | ≤ 0 | 0 | typical | model | met |
+| logic_reset_coverage | reset.bits_checked | ≥ 32 | 50 | typical | model | met |
 | bringup | bringup.failures | ≤ 0 | not measured |  |  | pending: the C bring-up code and its Verilator tests are not built yet |
 | bringup_cases | bringup.cases | ≥ 4 | not measured |  |  | pending: the C bring-up code and its Verilator tests are not built yet |
 | flow_period | flow.period_ns | ≤ 15.625 ns | not measured |  |  | pending: the logic's OpenROAD flow script is not built yet |
@@ -66,27 +66,43 @@ its limits are in `signoff/slorq.limits.toml` (locked).
 | flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 ns | not measured |  |  | pending: the logic's OpenROAD flow script is not built yet |
 | flow_route | flow.route_violations | ≤ 0 | not measured |  |  | pending: the logic's OpenROAD flow script is not built yet |
 
-Generated by `docs/results.py` from `.ci/run` (`make test`, `signoff run signoff/slorq.toml`) on a clean clone of commit 9c67c4e: the worst figure over every corner (and sample set) that the run measured (where a corner gave no value, the others' from the benches' logs); 'schematic' is the transistor-level SPICE of the blocks with estimated wire loads (no block is drawn yet). Rows that are not met stand in `signoff/pending` with the reason shown.
+Generated by `docs/results.py` from the sign-off run (`.ci/run`: `make test`, then `signoff run` on signoff/cp.toml and signoff/slorq.toml) on a clean clone of commit 943f8ab: the worst figure over every corner (and sample set) that the run measured (where a corner gave no value, the others' from the benches' logs); 'schematic' is the transistor-level SPICE of the blocks with estimated wire loads (no block is drawn yet), 'model' the loop model, or the logic on the real-number models, from the corner's block runs on the schematic. Rows that are not met stand in `signoff/pending` with the reason shown.
 <!-- results: end -->
 
 ## Set-up and use
 
 ```
 make             # the main job: the closed loop on transistors at the typical corner, printing its figures
-make test        # the tests: measurement and model tests, then signoff run on each configuration in signoff/
+make test        # the tests: measurement, model and logic tests, then signoff run on each configuration in signoff/
 ```
 
 Both install the Python packages that the project imports
-(`requirements.txt`) first. Run times on 8 cores, from the clean-clone run
-of `.ci/run` on commit 9c67c4e: `make test` 83 minutes, of which the spec
-check took 4280 s (the closed loop at typical, 1.6 µs simulated on one core,
-4257 s of it, with the other benches beside it at first) and the planted
-fault 631 s (the same loop with UP and DN swapped, which ends where vtune
-leaves the tuning range); `make` runs that loop alone, 55 to 70 minutes.
-The aims of 15 minutes for the loop and 30 for the whole are missed
-(docs/failures/loop-run-time.md). `.ci/run` checks the tools and calls `make test`.
-`make sim BENCH=osc CORNER=typical` runs one bench at one corner through
-`signoff sim`; `make help` lists the rest.
+(`requirements.txt`) first. `make test` runs the measurement, model and
+logic tests (pytest), the logic's lint (Verilator, Yosys), the real-number
+models' known-answer benches (Icarus and Verilator), then `signoff run` on
+`signoff/cp.toml` (the pump, kind analog, no layout yet) and on
+`signoff/slorq.toml` (every row of the specification). Run times on 8 cores,
+from the clean-clone run of `.ci/run` on commit 943f8ab, with two `make
+loop-range` runs and a development loop beside it: 99 minutes in all; the
+tests about 3 minutes, `signoff run signoff/cp.toml` 10.5 minutes,
+`signoff run signoff/slorq.toml` 85 minutes (the spec check 4454 s, of
+which the loop bench 4155 s at typical and 4452 s at slow, each its
+characterisation and then 2.1 to 2.4 µs of closed loop on one core; the
+planted faults 665 s). That is within CI's 120 minutes on 8 cores, and would
+not be on 2.
+`make` runs the typical corner's characterisation and loop alone (about
+70 minutes on one core). The aims of 20 minutes for one corner's loop and
+30 for the whole are missed (docs/failures/loop-run-time.md). `.ci/run`
+checks the tools and calls `make test`. `make sim BENCH=osc CORNER=typical`
+runs one bench at one corner through `signoff sim`; `make params`
+recharacterises the typical corner and regenerates the pump-current table,
+the models' include and the register map; `make loop-range` runs the loop
+at 122 and 128 MHz; `make help` lists the rest.
+
+The drawn pump's configuration (`signoff/cp.toml`), in the same run: its
+row pump_compliance (pump.range_err_pct ≤ 10 %) is held on the schematic,
+3.96 % at typical, 9.07 % at slow and 3.82 % at fast (the same sign-off
+run; schematic), and stays pending with the area until the layout exists.
 
 The project needs `signoff`, the sign-off command installed on this kind of
 machine (`signoff help`), with ngspice and the sky130A kit under `$PDK_ROOT`.
