@@ -742,7 +742,10 @@ linear model.
   one core with the other runs beside it), the loop at slow 4452 s, and the
   planted faults 665 s. In that run the fault swap_up_dn was not counted
   (its loop bench stopped on the divider-start check instead of printing
-  locked = 0; the check now comes after the out-of-range case) and the
+  locked = 0; the check now comes after the out-of-range case, and the
+  patched loop at typical then reads locked = 0 with vtune out of range at
+  0.071 µs: `signoff sim signoff/slorq.toml loop --corner typical` in a copy
+  with the patch applied, commit b0fd7b5) and the
   fault cp_msb_leg_half could not be judged (its row fails at slow and fast
   without it); the logic fault was caught.
 - One corner's loop is not within the 20-minute aim on one core, and the
