@@ -310,26 +310,11 @@ def step_response(icp, kvco, n, filt, pz=None, t_stop=None, points=20001):
     P / Q = (1 + s/wz) / (1 + s/wp). Time is scaled by the crossover for a
     well-conditioned polynomial. Returns (t [s], e)."""
     fc = crossover(icp, kvco, n, filt, pz)
-    w0 = 2 * math.pi * fc
     num, den = lm.zf_poly(*filt)
     if pz is not None:
         num = np.polymul(num, [1 / (2 * math.pi * pz[0]), 1.0])
         den = np.polymul(den, [1 / (2 * math.pi * pz[1]), 1.0])
-    k = icp * kvco / n
-    s_den = np.polymul(den, [1.0, 0.0])
-    num_e = s_den
-    den_e = np.polyadd(s_den, k * num)
-
-    def scale(p):
-        deg = len(p) - 1
-        return np.array([c * w0 ** (deg - i) for i, c in enumerate(p)])
-    ne, de = scale(num_e), scale(den_e)
-    ne, de = ne / de[0], de / de[0]
-    if t_stop is None:
-        t_stop = 30.0 / fc
-    tau = np.linspace(0.0, t_stop * w0, points)
-    _, y = signal.step(signal.lti(ne, de), T=tau)
-    return tau / w0, np.asarray(y)
+    return lm.error_step(icp * kvco / n, num, den, fc, t_stop, points)
 
 
 def step_figures(icp, kvco, n, filt, pz=None, tol=0.02):

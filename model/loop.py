@@ -54,6 +54,7 @@ __all__ = [
     "phase_margin",
     "bandwidth_3db",
     "step_response",
+    "error_step",
     "settling",
     "design",
     "design_for_bandwidth",
@@ -206,13 +207,20 @@ def step_response(icp, kvco, n, r1, c1, c2, r3=0.0, c3=0.0,
     """
     icp, kvco, n = _loop_args(icp, kvco, n)
     fc = crossover(icp, kvco, n, r1, c1, c2, r3, c3)
-    w0 = 2 * math.pi * fc
     num_z, den_z = zf_poly(r1, c1, c2, r3, c3)
-    # G = k * num_z / (s * den_z), k = Icp KVCO / N
-    k = icp * kvco / n
-    s_den = np.polymul(den_z, [1.0, 0.0])          # s * den_z
-    num_e = s_den                                  # E = s den / (s den + k num)
-    den_e = np.polyadd(s_den, k * num_z)
+    return error_step(icp * kvco / n, num_z, den_z, fc, t_stop, points)
+
+
+def error_step(k, num, den, fc, t_stop=None, points=20001):
+    """Phase error after a reference phase step, for the open loop
+    G(s) = k num(s) / (s den(s)) with crossover fc [Hz]:
+    e(t) = L^-1{ E(s) / s },  E(s) = s den / (s den + k num).
+    Time is scaled by w0 = 2 pi fc for a well-conditioned polynomial; the
+    default span is 30 crossover periods. Returns (t [s], e)."""
+    w0 = 2 * math.pi * fc
+    s_den = np.polymul(den, [1.0, 0.0])            # s * den
+    num_e = s_den
+    den_e = np.polyadd(s_den, k * np.asarray(num, dtype=float))
     # substitute s = w0 p: coefficient of p^m gets w0^m
     def scale(p):
         deg = len(p) - 1
@@ -220,7 +228,7 @@ def step_response(icp, kvco, n, r1, c1, c2, r3=0.0, c3=0.0,
     ne, de = scale(num_e), scale(den_e)
     ne, de = ne / de[0], de / de[0]
     if t_stop is None:
-        t_stop = 60.0 / w0 * 2 * math.pi / 2      # 30 crossover periods
+        t_stop = 30.0 / fc                         # 30 crossover periods
     tau = np.linspace(0.0, t_stop * w0, points)
     _, y = signal.step(signal.lti(ne, de), T=tau)
     return tau / w0, np.asarray(y)
