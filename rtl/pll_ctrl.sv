@@ -3,23 +3,29 @@
 // Clocks. clk_ref is the reference (122 to 128 MHz). One flop toggling on
 // clk_ref makes the logic's clock clk (the reference / 2, 61 to 64 MHz, 15.6
 // ns at the fastest reference); every other flop here runs on clk, except
-// band_search's feedback counter, which runs on fb. clk leaves as pclk: the
-// APB master runs on it (the APB port is synchronous to the logic's clock).
+// band_search's feedback counter, which runs on fb, and out_win_ref, on
+// clk_ref's falling edge. clk leaves as pclk: the APB master runs on it (the
+// APB port is synchronous to the logic's clock).
 //
 // Resets. rst_n is asynchronous, active low. reset_sync makes clk's reset
 // (asserted at once, released on the second clk edge); the divider flop
-// itself is cleared by rst_n directly. Every output is a flop's output or a
-// constant, reset to a known value: everything off, rst_div low.
+// itself and out_win_ref are cleared by rst_n directly (out_win_ref's first
+// sample after the release only matters in ACQUIRE, long after). Every
+// output is a flop's output or a constant, reset to a known value:
+// everything off, rst_div low.
 //
 // Synchronisers on the analog's outputs:
 // * lock_smp (the retiming flop's output, 1 = phase error beyond the window;
 //   it moves up to 0.29 ns after the reference's rising edge, where clk's
-//   edges also fall): sync2, two flops on clk, then lock_detect.
+//   edges also fall): sync2, two flops on clk, then lock_detect; and one
+//   flop on the reference's falling edge for the sequencer, which closes the
+//   loop on a sample inside the window (see below).
 // * fb (fosc/32, its own clock): counted in its own domain by band_search's
 //   6-bit Gray counter, whose register crosses into clk through sync2 (one
 //   bit changes an fb edge, so each sample is a valid count).
 //
-// Blocks: sequencer (power-up order and waits, search, lock, loss of lock),
+// Blocks: sequencer (power-up order and waits, search, the phase alignment
+// before the loop closes, lock, loss of lock),
 // band_search (binary search of band[3:0] against the reference), lock_detect
 // (lock after lock_n in-window samples, loss after lock_m outside), apb_regs
 // (APB3 registers: control, status, lock thresholds, pump-current table;
@@ -74,17 +80,33 @@ module pll_ctrl (
   logic out_win;
   sync2 #(.W(1), .RST_VAL(1'b1)) u_sync_lock (.clk(clk), .rst_n(rst_n_clk), .d(lock_smp), .q(out_win));
 
+  // lock_smp for the sequencer's phase alignment, where every reference
+  // cycle of delay costs phase (sequencer.sv): one flop on the reference's
+  // falling edge. The retiming flop is clocked by the reference's rising
+  // edge and its output settles 0.16 to 0.23 ns after it (bench retime,
+  // q_tcq_ps, over the corners), so this flop samples it half a period
+  // after that edge (3.9 ns at 128 MHz for a reference of 50 % duty), more
+  // than 3.6 ns after it moved: a synchronous input of clk_ref (for the
+  // flow: an input delay of 0.3 ns on clk_ref's rising edge, captured on
+  // its falling edge), not a crossing. The sync2 above samples on clk,
+  // whose edges lag the reference's rising edge by one flop and so race
+  // lock_smp. clk's next rising edge reads it half a period later.
+  logic out_win_ref;
+  always_ff @(negedge clk_ref or negedge rst_n)
+    if (!rst_n) out_win_ref <= 1'b1;
+    else        out_win_ref <= lock_smp;
+
   // ---------------- sequencer, search, lock ----------------
   logic       search_start, search_abort, search_done, search_fail, search_dir, search_busy;
-  logic       ld_en, lol, lock_i;
+  logic       ld_en, lol, lock_i, slip;
   logic [3:0] search_band;
 
   sequencer u_seq (
     .clk(clk), .rst_n(rst_n_clk), .enable(enable), .restart(restart),
-    .band_ovr_en(band_ovr_en), .locked(lock_i),
+    .band_ovr_en(band_ovr_en), .locked(lock_i), .out_win(out_win_ref),
     .search_done(search_done), .search_fail(search_fail),
     .en_bias(en_bias), .en_vco(en_vco), .en_cp(en_cp), .rst_div(rst_div),
-    .cal_hold(cal_hold), .search_start(search_start), .search_abort(search_abort),
+    .cal_hold(cal_hold), .slip(slip), .search_start(search_start), .search_abort(search_abort),
     .ld_en(ld_en), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail), .state(state)
   );
 
@@ -101,11 +123,18 @@ module pll_ctrl (
   );
   assign locked = lock_i;
 
-  // band at the oscillator: registered, so a search step or an override
-  // reaches the bank glitch-free
+  // band at the oscillator: registered, so a search step, the sequencer's
+  // slip or an override reaches the bank glitch-free. slip (the phase
+  // alignment before the loop closes, see sequencer.sv) sets the band next
+  // to the search's result: one code slower, or 14 when the result is 15,
+  // which has no slower neighbour. Never under the override.
+  logic [3:0] slip_band;
+  assign slip_band = (search_band == 4'd15) ? 4'd14 : search_band + 4'd1;
   always_ff @(posedge clk or negedge rst_n_clk)
-    if (!rst_n_clk) band <= 4'd8;   // band_search's first trial
-    else            band <= band_ovr_en ? band_ovr : search_band;
+    if (!rst_n_clk)       band <= 4'd8;   // band_search's first trial
+    else if (band_ovr_en) band <= band_ovr;
+    else if (slip)        band <= slip_band;
+    else                  band <= search_band;
 
   // direction of a failed search; loss-of-lock count (saturating, cleared
   // by clear_lol and while enable is low)

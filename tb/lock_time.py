@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 """Lock time of the Slorq logic on the real-number model at one reference.
 
-    run(params_dir, fref_hz, work_dir) -> {"lock_time_us", "band", "icp", "cal_fail", "locked"}
+    run(params_dir, fref_hz, work_dir) -> {"lock_time_us", "band", "icp", "cal_fail", "locked", ...}
 
 compiles the logic (rtl/) with the models (rtl/model/files.f) in Icarus,
 with params_dir/slorq_params.svh as the corner include, runs
 tb/tb_lock_time.sv (enable to lock, band search included) at fref_hz and
-parses its figures. A run with no lock within 40 us reports lock_time_us =
-40 and locked = 0; a model assertion (model_errors > 0) is a failure.
+parses its figures (FIGS: also vtune and the oscillator's error at the end,
+and the phase error on which the loop closed with vtune's extremes after
+it). A run with no lock within 40 us reports lock_time_us = 40 and locked =
+0; a model assertion (model_errors > 0) is a failure.
 
 CLI: python3 tb/lock_time.py --params-dir D --fref-hz F --work W prints the
 figures as `name = value`; exits non-zero on any failure (compile, run,
@@ -20,7 +22,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ivrun  # noqa: E402
 
-FIGS = ["lock_time_us", "band", "icp", "cal_fail", "locked", "vtune_v", "fosc_err_ppm", "model_errors"]
+FIGS = ["lock_time_us", "band", "icp", "cal_fail", "locked", "vtune_v", "fosc_err_ppm",
+        "release_err_ns", "vtune_max_v", "vtune_min_v", "model_errors"]
 
 
 def run(params_dir, fref_hz, work_dir):

@@ -5,7 +5,10 @@
 // ctrl.enable and waits for pll_ctrl's locked, at most 40 us of simulated
 // time. Prints lock_time_us (enable written to lock asserted; the 40 us
 // bound when no lock came), band, icp, cal_fail, locked (1 only if lock
-// came and held for 1 us more), vtune_v and fosc_err_ppm at the end.
+// came and held for 1 us more), vtune_v and fosc_err_ppm at the end, and
+// how the loop closed: release_err_ns, the phase error over the first whole
+// reference cycle after cal_hold fell (UP's time minus DN's; + = the
+// reference leads), and vtune_max_v, vtune_min_v, from then to the end.
 `timescale 1ns/1fs
 `include "slorq_params.svh"
 
@@ -52,6 +55,34 @@ module tb_lock_time;
     $fflush();
   end
 
+  // how the loop closed (the last release of cal_hold with the pump on)
+  real rel_err_ns = 0.0, vt_max = 0.0, vt_min = 0.0;
+  real t_upr = 0.0, t_dnr = 0.0, up_acc = 0.0, dn_acc = 0.0;
+  int  rel_phase = 0;   // 0 before, 1 waiting for a reference edge, 2 measuring, 3 after
+  always @(posedge u_ana.up) t_upr = $realtime;
+  always @(negedge u_ana.up) if (rel_phase == 2) up_acc += $realtime - t_upr;
+  always @(posedge u_ana.dn) t_dnr = $realtime;
+  always @(negedge u_ana.dn) if (rel_phase == 2) dn_acc += $realtime - t_dnr;
+  always @(negedge cal_hold) if (en_cp === 1'b1) begin
+    rel_phase = 1;
+    vt_max = vtune;
+    vt_min = vtune;
+  end
+  always @(posedge ref_clk) begin
+    if (rel_phase >= 1) begin
+      if (vtune > vt_max) vt_max = vtune;
+      if (vtune < vt_min) vt_min = vtune;
+    end
+    if (rel_phase == 1) begin
+      rel_phase = 2;
+      up_acc = 0.0;
+      dn_acc = 0.0;
+    end else if (rel_phase == 2) begin
+      rel_err_ns = up_acc - dn_acc;
+      rel_phase = 3;
+    end
+  end
+
   real t0, t_lock;
   bit  got, held;
   initial begin
@@ -86,6 +117,9 @@ module tb_lock_time;
     $display("locked = %0d", held);
     $display("vtune_v = %0.4f", vtune);
     $display("fosc_err_ppm = %0.2f", (fosc_hz / (32.0 * fref_hz) - 1.0) * 1e6);
+    $display("release_err_ns = %0.4f", rel_err_ns);
+    $display("vtune_max_v = %0.4f", vt_max);
+    $display("vtune_min_v = %0.4f", vt_min);
     $display("model_errors = %0d", u_ana.n_err);
     $finish;
   end

@@ -26,6 +26,16 @@
 //       a lock again
 //   band_ovr  band override: no search (state 5 never seen), the band is the
 //       override, lock at 125 MHz with the band found by lock_125
+//   align_timeout  the sequencer's phase alignment when no sample comes
+//       inside the retiming window: lock_smp's synchronised sample is forced
+//       outside from ACQUIRE on (band overridden to lock_125's), so the
+//       alignment must end at its bound (T_AL_MAX cycles, not sooner), hold
+//       the divider once (T_RST cycles) with cal_hold high, release it,
+//       release cal_hold after it, and lock once the force is lifted
+// Every lock case also checks the phase error on which the loop closed
+// (the first whole reference cycle after cal_hold falls: UP's time minus
+// DN's): at most 0.25 of a period (the alignment's bound; docs/failures/
+// rn-vtune-excursion-at-release.md).
 // The model's own assertions (n_err of pll_analog_model) count as failures.
 // Figures: lock_time_122_us, lock_time_125_us, lock_time_128_us,
 // band_122, band_125, band_128, vtune_122_v, ..., then cases and failures.
@@ -72,6 +82,29 @@ module tb_logic;
   // ---------------- bookkeeping ----------------
   int    failures = 0;
   int    cases = 0;
+
+  // phase error on which the loop closed: over the first whole reference
+  // cycle after cal_hold falls with the pump on, UP's time minus DN's (both
+  // include the PFD's reset pulse, which cancels); + = the reference leads
+  real   rel_err_ns = 0.0;
+  int    n_rel = 0;                 // releases of cal_hold seen
+  real   t_upr = 0.0, t_dnr = 0.0, up_acc = 0.0, dn_acc = 0.0;
+  int    rel_phase = 0;             // 0 idle, 1 waiting for a reference edge, 2 measuring
+  always @(posedge u_ana.up) t_upr = $realtime;
+  always @(negedge u_ana.up) if (rel_phase == 2) up_acc += $realtime - t_upr;
+  always @(posedge u_ana.dn) t_dnr = $realtime;
+  always @(negedge u_ana.dn) if (rel_phase == 2) dn_acc += $realtime - t_dnr;
+  always @(negedge cal_hold) if (en_cp === 1'b1) rel_phase = 1;
+  always @(posedge ref_clk)
+    if (rel_phase == 1) begin
+      rel_phase = 2;
+      up_acc = 0.0;
+      dn_acc = 0.0;
+    end else if (rel_phase == 2) begin
+      rel_err_ns = up_acc - dn_acc;
+      n_rel++;
+      rel_phase = 0;
+    end
   string cname = "";
   logic [63:0] icp_reset;
   int    n_search = 0;              // searches started (sequencer enters state 5)
@@ -181,7 +214,10 @@ module tb_logic;
     check(err_ppm < 100.0 && err_ppm > -100.0, $sformatf("fosc %0.1f ppm off 32 fref after 2 us of lock", err_ppm));
     check(vtune > 0.45 && vtune < 1.35, $sformatf("vtune %0.3f V not well inside 0.4 to 1.4 V", vtune));
     check(n_search - n0 == 1, $sformatf("%0d searches, not 1", n_search - n0));
+    check(rel_err_ns <= 0.25e9 / f && rel_err_ns >= -0.25e9 / f,
+          $sformatf("the loop closed on a phase error of %0.3f ns (more than 0.25 of a period)", rel_err_ns));
     $display("band_%s = %0d", tag, band);
+    $display("release_err_%s_ns = %0.4f", tag, rel_err_ns);
     $display("vtune_%s_v = %0.4f", tag, vtune);
     band_found = band;
     wr(A_CTRL, 32'h0);
@@ -364,6 +400,50 @@ module tb_logic;
     rd(A_STATUS, d); check(d[17] == 1'b1 && d[11:8] == b125, "status: cal_done or band wrong under override");
     check(icp == tab_of(icp_reset, b125), "icp not table[override band]");
     $display("lock_time_ovr_us = %0.4f", t_us);
+    wr(A_CTRL, 32'h0);
+    #200;
+
+    // ---- the alignment's bound: no sample inside the window ----
+    begin_case("align_timeout");
+    set_fref(125e6);
+    begin
+      real t_acq, t_rst, t_div_up, t_rel, tclk;
+      int  rel0;
+      tclk = 2.0e9 / fref_hz;
+      rel0 = n_rel;
+      wr(A_CTRL, 32'h1 | 32'h10 | ({28'd0, b125} << 8));
+      wait (u_ctrl.state == 4'd6);
+      force u_ctrl.out_win_ref = 1'b1;
+      t_acq = $realtime;
+      fork
+        begin wait (rst_div === 1'b0); end
+        #10_000;
+      join_any
+      disable fork;
+      t_rst = $realtime;
+      check(rst_div === 1'b0, "the divider not held within 10 us of ACQUIRE");
+      check(cal_hold === 1'b1, "cal_hold not high while the divider is held");
+      check(t_rst - t_acq >= (u_ctrl.u_seq.T_AL_MAX - 1) * tclk,
+            $sformatf("the alignment ended %0.1f ns after ACQUIRE, before its bound of %0d cycles",
+                      t_rst - t_acq, u_ctrl.u_seq.T_AL_MAX));
+      release u_ctrl.out_win_ref;
+      wait (rst_div === 1'b1);
+      t_div_up = $realtime;
+      check(t_div_up - t_rst > (u_ctrl.u_seq.T_RST - 0.5) * tclk && t_div_up - t_rst < (u_ctrl.u_seq.T_RST + 0.5) * tclk,
+            $sformatf("the divider held %0.1f ns, not %0d cycles", t_div_up - t_rst, u_ctrl.u_seq.T_RST));
+      check(cal_hold === 1'b1, "cal_hold released before the divider");
+      wait (cal_hold === 1'b0);
+      t_rel = $realtime;
+      check(t_rel - t_div_up > (u_ctrl.u_seq.T_REL - 0.5) * tclk,
+            $sformatf("cal_hold released %0.1f ns after the divider, not %0d cycles", t_rel - t_div_up, u_ctrl.u_seq.T_REL));
+      wait_lock(30.0, ok, t_us);
+      check(ok, "no lock after the alignment's bound");
+      check(band == b125, "band moved off the override");
+      check(rst_div === 1'b1, "the divider held after lock");
+      check(n_rel - rel0 == 1, $sformatf("%0d releases of cal_hold, not 1", n_rel - rel0));
+      $display("release_err_timeout_ns = %0.4f", rel_err_ns);
+      $display("lock_time_timeout_us = %0.4f", (t_rel - t_acq) * 1e-3 + t_us);
+    end
     wr(A_CTRL, 32'h0);
     #200;
 
