@@ -26,13 +26,21 @@ run_dir:
    VT_TOL_PPM from N fref, vt0 moves (steps with a typical gain) and the first run is
    repeated, up to VT_TRIES runs: the loop starts at the deck's own lock
    voltage (vt0_v; the preset's is vt0_preset_v).
-3. The closed loop, from the lock voltage (vtune and every filter node at
+3. The probe: the closed-loop deck (pump enabled) with the whole run's stop
+   time, ended just after its first feedback edge, with no reference edge
+   before: the closed loop's own first edge, which the CML dividers' start
+   (a race over one tank cycle) may put a few tank cycles from the first
+   run's (docs/failures/loop-divider-start-differs.md). The reference is
+   placed from it; the second pair from it and the first run's first
+   period.
+4. The closed loop, from the lock voltage (vtune and every filter node at
    vt0, the pump enabled and biased from t = 0), the reference's first two
    edges T/10 after the feedback's first two, then its steady train: a
    pure phase step of a tenth of a reference period at t_step (the
-   feedback's first edge). It stops at t_step + tstop_s, or where vtune
-   leaves the tuning range.
-4. The oscillator-gain and filter-impedance deck (benches/loop_spur.sp) at
+   feedback's first edge). It stops tstop_s after the first run's first
+   edge (within a few tank cycles of t_step), or where vtune leaves the
+   tuning range.
+5. The oscillator-gain and filter-impedance deck (benches/loop_spur.sp) at
    the locked vtune, for the spur formula.
 
 Figures (the Slorq specification, section 4, and this bench's own):
@@ -57,7 +65,8 @@ Figures (the Slorq specification, section 4, and this bench's own):
                                  (meas.charge gain; |error| <= 150 ps)
   step_first_ps                  the first edge pair's phase error
   tstop_us, t_step_ns, vt0_v, vt0_preset_v, vt0_runs, start_fosc_err_ppm,
-  settle_deck_fosc_err_ppm, fb_first_period_ns, sim_time_us
+  settle_deck_fosc_err_ppm, fb_first_period_ns, fb_first_shift_ps (the probe's
+  first edge less the first run's), sim_time_us
 
 If vtune leaves the tuning range (by more than 0.1 V) the run ends there:
 locked = 0 and vtune_out_of_range_us only. A simulation or measurement that
@@ -70,7 +79,9 @@ SIGNOFF_NETLIST and SIGNOFF_VDD set (signoff sets them),
   python3 benches/loop.py --preset '{"band": 7, "icp": 8, ...}'   (or a file)
 
 or the preset's JSON text in LOOP_PRESET; it prints `name = value` lines.
-LOOP_DEV_TSTOP_US shortens the closed-loop run (development only).
+LOOP_DEV_TSTOP_US shortens the closed-loop run (development only): the deck
+keeps the whole run's stop time and is ended at that time by a stop, so
+that its start is the whole run's.
 """
 import argparse
 import json
@@ -98,6 +109,11 @@ TRISE = 100e-12
 # the first run stops this long after the release: the divider's first edge
 # comes within 8 ns of it, the second one period later
 TPRE = 18e-9
+# the probe (the closed-loop deck, pump on, no reference edge yet) ends this
+# long after the first run's first feedback edge: the closed loop's first
+# edge has been seen within 0.73 ns of it (three tank cycles), and DN, on
+# from that edge with no reference to reset it, has drained vtune by little
+PROBE_AFTER = 2e-9
 TANK_KICK = 0.02     # the tank's starting imbalance (V)
 # The oscillator's settling run (benches/loop_spur.sp, mode 1): long enough
 # for its varactor bias nodes (time constant about 100 ns) to settle; the
@@ -169,15 +185,17 @@ DIV8_STAGES = ["x1", "x2", "x3"]
 FB_MATCH_S = 20e-12
 
 
-def build_deck(run_dir, p, name, tstop, start, ref):
+def build_deck(run_dir, p, name, tstop, start, ref, tprobe=0.0):
     """The loop deck. start: (oscillator levels {node: V}, tank means (tp, tn));
     ref: None (first run: pump disabled, no reference edge) or (tref0, tw0,
-    tref1) for the closed loop."""
+    tref1) for the closed loop. tprobe > 0 (with ref None): the probe, the
+    closed-loop deck (pump enabled) with the stop time tstop, ended at
+    tprobe, the reference's first edge after tstop."""
     body = (ROOT / "benches" / "loop.sp").read_text()
     title, rest = body.split("\n", 1)
     vt0 = p["vt0"]
-    closed = ref is not None
-    tref0, tw0, tref1 = ref if closed else (tstop + 1e-9, 4e-9, tstop + 10e-9)
+    closed = ref is not None or tprobe > 0
+    tref0, tw0, tref1 = ref if ref is not None else (tstop + 1e-9, 4e-9, tstop + 10e-9)
     levels, (vtp, vtn), _ = start
     preset = [
         "* preset (written by benches/loop.py)",
@@ -190,6 +208,7 @@ def build_deck(run_dir, p, name, tstop, start, ref):
         f".csparam tstop={tstop:.6e}",
         f".csparam closed={1 if closed else 0}",
         f".csparam vt_stop_lo={VT_STOP[0]} vt_stop_hi={VT_STOP[1]}",
+        f".csparam tprobe={tprobe:.6e}",
         # the loop filter's nodes all sit at vtune in lock
         f".ic v(vtune)={vt0:.6f} v(xpll.icp)={vt0:.6f} " + " ".join(
             f"v(xpll.xlf.{n})={vt0:.6f}" for n in LF_NODES),
@@ -359,6 +378,28 @@ def first_edges(run_dir, p, start, tag):
     return float(e[0]), float(e[1]), f, vbar
 
 
+def probe_first_edge(run_dir, p, start, tstop, fb1_pre):
+    """The closed loop's own first feedback edge after the release: the
+    probe, the closed-loop deck with the whole run's stop time tstop and the
+    pump enabled, the reference's first edge after tstop, ended PROBE_AFTER
+    after the first run's first edge fb1_pre
+    (docs/failures/loop-divider-start-differs.md)."""
+    from meas.edges import crossings
+    from meas.wave import read_wrdata
+    tprobe = fb1_pre + PROBE_AFTER
+    deck = build_deck(run_dir, p, "loop_probe.sp", tstop, start, ref=None, tprobe=tprobe)
+    run_ngspice(deck, run_dir, "ngspice_probe.log")
+    rec = Path(run_dir) / "loop.txt"
+    w = read_wrdata(rec)
+    rec.rename(Path(run_dir) / "loop_probe.txt")
+    e = crossings(w.time, w["fb"], supply() / 2)
+    e = e[e > TREL]
+    if len(e) < 1:
+        raise LoopError(f"loop: the divider gave no feedback edge in the probe (which ended "
+                        f"at {w.time[-1] * 1e9:.3f} ns)")
+    return float(e[0])
+
+
 def lock_voltage(run_dir, p, start):
     """First runs at the preset vt0, then at vt0 moved until the deck's own
     oscillator, taken back to vt0 from the run's mean vtune, runs within
@@ -521,8 +562,16 @@ def run(corner, run_dir, preset):
     out = []
     wall0 = time.time()
     start = settled_levels(run_dir, p)
-    vt0, fb1, fb2, errs = lock_voltage(run_dir, p, start)
+    vt0, fb1_pre, fb2_pre, errs = lock_voltage(run_dir, p, start)
     p = dict(p, vt0=vt0)
+    # the stop time from the first run's first edge (the step is at the
+    # closed loop's, within a few tank cycles of it)
+    tstop = fb1_pre + p["tstop_s"]
+    # the closed loop's own first feedback edge (the probe), and its second
+    # one divider period later, the first run's first period (the pump-off
+    # run's, so undisturbed by the step)
+    fb1 = probe_first_edge(run_dir, p, start, tstop, fb1_pre)
+    fb2 = fb1 + (fb2_pre - fb1_pre)
     # the reference's first edge T/10 after the feedback's first, its second
     # T/10 after the feedback's second, then the steady train: every pair
     # from the first on starts with the feedback T/10 ahead
@@ -530,10 +579,12 @@ def run(corner, run_dir, preset):
     tref0 = fb1 + STEP_SHARE * tref - TRISE / 2
     tref1 = fb2 + STEP_SHARE * tref - TRISE / 2
     tw0 = 0.5 * (tref1 - tref0)
-    tstop = t_step + p["tstop_s"]
-    if os.environ.get("LOOP_DEV_TSTOP_US"):
-        tstop = float(os.environ["LOOP_DEV_TSTOP_US"]) * 1e-6
-    deck = build_deck(run_dir, p, "loop_run.sp", tstop, start, ref=(tref0, tw0, tref1))
+    # development only: the same deck and stop time, ended earlier by a stop
+    # (so that its start is the whole run's)
+    t_dev = float(os.environ["LOOP_DEV_TSTOP_US"]) * 1e-6 if os.environ.get("LOOP_DEV_TSTOP_US") else 0.0
+    deck = build_deck(run_dir, p, "loop_run.sp", tstop, start, ref=(tref0, tw0, tref1), tprobe=t_dev)
+    if t_dev > 0:
+        tstop = t_dev
     log = run_ngspice(deck, run_dir, "ngspice.log")
     wall = time.time() - wall0
     data = run_dir / "loop.txt"
@@ -550,7 +601,8 @@ def run(corner, run_dir, preset):
               ("vt0_v", vt0), ("vt0_preset_v", preset_vt0), ("vt0_runs", len(errs)),
               ("start_fosc_err_ppm", errs[-1]),
               ("settle_deck_fosc_err_ppm", (f0 / (N * fref) - 1) * 1e6),
-              ("fb_first_period_ns", (fb2 - fb1) * 1e9), ("sim_time_us", t_end * 1e6)]
+              ("fb_first_period_ns", (fb2 - fb1) * 1e9),
+              ("fb_first_shift_ps", (fb1 - fb1_pre) * 1e12), ("sim_time_us", t_end * 1e6)]
     # run time is no figure (it depends on the machine): standard error
     sys.stderr.write(f"loop: wall time of the runs {wall:.0f} s\n")
     rus = {}
@@ -574,13 +626,13 @@ def run(corner, run_dir, preset):
             sys.stderr.write(f"loop: no lock_transient.png: {e}\n")
         return [("locked", 0), ("vtune_out_of_range_us", t_end * 1e6)] + common
     # A run that went its whole length must have started as the phase step:
-    # its first feedback edge where the first run's was (checked after the
+    # its first feedback edge where the probe's was (checked after the
     # out-of-range case, since a loop that leaves the tuning range is out of
     # lock whatever its first edge pair's error was)
     if len(ec) == 0 or abs(ec[0] - fb1) > FB_MATCH_S:
         got = f"{ec[0] * 1e9:.4f} ns" if len(ec) else "none"
-        raise LoopError(f"loop: the closed loop's first feedback edge ({got}) is not the first "
-                        f"run's ({fb1 * 1e9:.4f} ns): the divider started differently, and the "
+        raise LoopError(f"loop: the closed loop's first feedback edge ({got}) is not the "
+                        f"probe's ({fb1 * 1e9:.4f} ns): the divider started differently, and the "
                         "reference is not placed for a phase step")
     caps = log_values(log, "loopcap")
     if set(caps) != {"cap_in_f", "cap_n1_f", "cap_out_f"}:

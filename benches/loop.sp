@@ -5,7 +5,7 @@ Slorq closed loop on transistors: a phase step of a tenth of a reference period 
 * vt0 (the lock voltage), fref, trel (divider release), tref0 and tw0 (the
 * reference's first rising edge and how long it stays high), tref1 (the
 * steady train's first edge) and en_cp_on; .csparam tstep, tstop, closed,
-* vt_stop_lo and vt_stop_hi; .ic lines (vtune, every node of the loop
+* vt_stop_lo, vt_stop_hi and tprobe; .ic lines (vtune, every node of the loop
 * filter and the pump's output at vt0, the oscillator's slow bias nodes at
 * their settled values, the tank's start, the PFD's state). Everything below is the bench: supplies, the reference through a
 * real source impedance, the control levels through resistors, the phase
@@ -20,7 +20,7 @@ Slorq closed loop on transistors: a phase step of a tenth of a reference period 
 * with its tank load, benches/loop_spur.sp, mode 1). The tank
 * starts from a 0.2 V imbalance and is at full swing within a few ns; the
 * divider (div8_tspc, held by rst_div) is released at trel. loop.py runs
-* this deck twice:
+* this deck three ways:
 * - closed = 0, the first run: the pump disabled (en_cp low: its output is
 *   left undriven, so vtune stays near vt0 whatever the PFD does), no
 *   reference edge in the run, and no stop on vtune. It measures the
@@ -36,13 +36,20 @@ Slorq closed loop on transistors: a phase step of a tenth of a reference period 
 *   (docs/failures/loop-divider-first-period.md). The reference's first
 *   period follows it, so that the first pair sees the step too and no
 *   pair before the step pumps.)
+* - the probe (closed = 1, tprobe > 0): the closed-loop deck, pump enabled,
+*   with the whole run's stop time and the reference's first edge after
+*   tprobe, ended at tprobe by a stop: the feedback's first edge as the
+*   closed loop gives it. The CML dividers' start after the release is a
+*   race over one tank cycle that the pump's enable and the stop time can
+*   turn (docs/failures/loop-divider-start-differs.md), so the closed loop's
+*   reference is placed from the probe's first edge, not the first run's.
 * The PFD's two dynamic state nodes (bu, bd; high = that flop clear) are
 * preset clear by loop.py: with ref and fb low at the operating point they
 * are otherwise undefined (docs/failures/loop-pfd-initial-state.md). So are
 * the divider's stages' dynamic nodes (y) while its reset holds their
 * outputs: loop.py presets them discharged, so that the divider leaves its
-* reset the same way in the first run and in the closed loop (loop.py
-* checks that the first feedback edges agree within 20 ps).
+* reset the same way in every run (loop.py checks that the closed loop's
+* first feedback edge is the probe's within 20 ps).
 * No logic acts in this run: the band code and the pump code are levels.
 *
 * Reference: fref from the preset, 100 ps edges, through 200 ohm (an on-chip
@@ -133,6 +140,12 @@ save @r.xpll.xlf.xr3.x0.rbody[i] @c.xpll.xlf.xc3.c1[i] @c.xpll.xlf.xr3.x0.xc1.c0
 if closed > 0
   stop when v(vtune) > $&vt_stop_hi
   stop when v(vtune) < $&vt_stop_lo
+end
+* The probe (tprobe > 0): the closed-loop deck with the whole run's stop
+* time, ended once the feedback's first edges have come (loop.py places the
+* reference after that): its start is the closed loop's own
+if tprobe > 0
+  stop when time > $&tprobe
 end
 tran $&tstep $&tstop 0 $&tstep
 rusage totiter traniter tranpoints trantime loadtime
