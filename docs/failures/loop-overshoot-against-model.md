@@ -188,3 +188,35 @@ vtune; the linear model (model/loop.py).
   142 uA: 1.24 us, 24.6 %). The rest is to be looked for in the pump's
   charge sharing as a function of pulse width (the dump follower), which
   a linear gain does not hold.
+
+## The pump's gain on a moving output (benches/cp_pulse.sp)
+
+- Run: benches/cp_pulse.sp (new block bench: PFD, pump at code 13 from
+  the bias block, loop filter, each phase error held for 5 reference
+  cycles from a preset), `signoff sim` at typical, slow and fast;
+  schematic. At the 0.9 V preset the charge per cycle over the error is
+  0.69 to 0.79 of the pump's own DC current at every corner and every
+  error from 100 to 800 ps, both ways (cp_gain_err_pct 30.2 / 28.6 / 30.7
+  %); 0.69 to 0.82 at 0.6 V and 0.63 to 0.76 at 1.2 V. This matches the
+  loop's 0.70 to 0.75 (typical) and 0.64 (slow).
+- Cause: not the dump follower. With the follower replaced by an ideal
+  dump = out (development deck, typical) the ratios stay at 0.70 to 0.78.
+  The source node of the switched side (sp or sn, about 0.55 pF each: the
+  75 leg cells' drains) follows out through the triode switch during the
+  pulse and is reset through the dump node afterwards, so each pulse loses
+  Q x C_sp / (C_out + C_sp), with C_out about 1.6 pF (C2 with the pump's
+  own output load). Details, the attempts and their figures:
+  docs/failures/cp-long-pulse-charge-sharing.md.
+- For the model: the shortfall is close to a linear gain (at one preset
+  and direction it moves by 0.04 to 0.12 between 100 and 800 ps, against
+  a loss of about 0.25), and by its mechanism it holds for any pulse that
+  moves out, short ones included (not measured below 100 ps). A linear
+  gain of this size was already tried in the model (142 uA at code 8:
+  24.6 % against 39.9 % on transistors); what the pump adds beyond it is
+  that variation with the error. Not run: the model with an
+  error-dependent pump gain.
+- Not fixed in this round: analog/cp.spice is unchanged. Isolating sp and
+  sn from out (switches working as cascodes) removed most of the loss on
+  800 ps pulses in development decks with ideal bias levels (0.96 and
+  1.06), but not on 100 ps pulses without new drivers, and the PMOS side
+  cannot stay saturated at the top of the range (the pump's note).
