@@ -637,7 +637,7 @@ def preset_for(params, band, icp, fref_hz=FREF_HZ):
     # from the phase step (benches/loop.py adds the time of the step)
     tstop = (1 + MARGIN_SHARE) * settle + CYCLES / fref_hz
     return {"band": int(band), "icp": int(icp), "vt0": round(float(vt0), 4), "fref_hz": float(fref_hz),
-            "tstop_s": float(tstop), "model_step": {"settle_s": float(settle),
+            "tstop_s": float(tstop), "kvco_hz_v": float(kv), "model_step": {"settle_s": float(settle),
                                                      "overshoot_pct": float(over) * 100.0}}, pt
 
 
