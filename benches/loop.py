@@ -8,7 +8,6 @@ the blocks at the same corner and runs the loop model first:
 
   preset = {"band": code 0..15, "icp": code 1..15, "vt0": lock voltage (V),
             "fref_hz": reference (Hz), "tstop_s": run length after the step (s),
-            "kvco_hz_v": the band's characterised slope at vt0 (Hz/V),
             "model_step": {"settle_s": s, "overshoot_pct": %}}
 
 The deck is the corner's models ($SIGNOFF_HEADER), the leaf blocks as
@@ -24,7 +23,7 @@ run_dir:
    first two rising edges after the divider's release at TREL (the first
    period after the release is short: docs/failures/loop-divider-first-
    period.md) and the oscillator's frequency. If that is more than
-   VT_TOL_PPM from N fref, vt0 moves (steps with the preset's slope) and the first run is
+   VT_TOL_PPM from N fref, vt0 moves (steps with a typical gain) and the first run is
    repeated, up to VT_TRIES runs: the loop starts at the deck's own lock
    voltage (vt0_v; the preset's is vt0_preset_v).
 3. The probe: the closed-loop deck (pump enabled) with the whole run's stop
@@ -122,10 +121,10 @@ TANK_KICK = 0.02     # the tank's starting imbalance (V)
 TSETTLE = 500e-9
 TKEEP = 10e-9
 # vt0 is moved until the first run's oscillator is within VT_TOL_PPM of
-# N fref (steps with the characterised slope of the band at vt0, the
-# preset's kvco_hz_v, or a secant), in at most VT_TRIES runs
+# N fref (steps with a typical gain, or a secant), in at most VT_TRIES runs
 VT_TOL_PPM = 50.0
-VT_TRIES = 6
+VT_TRIES = 4
+KVCO_SEED = 90e6
 # The closed-loop run ends early when vtune leaves the oscillator's tuning
 # range (0.4 to 1.4 V) by more than 0.1 V: no lock is possible out there.
 VT_STOP = (0.3, 1.5)
@@ -141,18 +140,16 @@ def check_preset(preset):
     try:
         p = {"band": preset["band"], "icp": preset["icp"], "vt0": float(preset["vt0"]),
              "fref_hz": float(preset["fref_hz"]), "tstop_s": float(preset["tstop_s"]),
-             "kvco_hz_v": float(preset["kvco_hz_v"]),
              "settle_s": float(preset["model_step"]["settle_s"]),
              "overshoot_pct": float(preset["model_step"]["overshoot_pct"])}
     except (KeyError, TypeError, ValueError) as e:
         raise LoopError(f"loop: the preset lacks or garbles {e}: need band, icp, vt0, "
-                        "fref_hz, tstop_s, kvco_hz_v and model_step {settle_s, overshoot_pct}")
+                        "fref_hz, tstop_s and model_step {settle_s, overshoot_pct}")
     for k, lo, hi in (("band", 0, 15), ("icp", 1, 15)):
         v = p[k]
         if not isinstance(v, int) or isinstance(v, bool) or not lo <= v <= hi:
             raise LoopError(f"loop: preset {k} = {v!r}, not a whole number from {lo} to {hi}")
     checks = (("vt0", 0.4, 1.4), ("fref_hz", 100e6, 150e6), ("tstop_s", 0.3e-6, 5e-6),
-              ("kvco_hz_v", 5e6, 500e6),
               ("settle_s", 1e-9, 5e-6), ("overshoot_pct", 0.0, 200.0))
     for k, lo, hi in checks:
         if not (math.isfinite(p[k]) and lo <= p[k] <= hi):
@@ -418,10 +415,10 @@ def lock_voltage(run_dir, p, start):
         pts.append((vbar, f))
         # the slope: a typical gain, or the secant of two runs far enough
         # apart for the frequencies' noise (about 0.1 MHz over this span)
-        kv = p["kvco_hz_v"]
+        kv = KVCO_SEED
         if len(pts) >= 2 and abs(pts[-1][0] - pts[-2][0]) > 0.02:
             ks = (pts[-1][1] - pts[-2][1]) / (pts[-1][0] - pts[-2][0])
-            if 0.5 * p["kvco_hz_v"] < ks < 2 * p["kvco_hz_v"]:
+            if 0.5 * KVCO_SEED < ks < 2 * KVCO_SEED:
                 kv = ks
         err = ((f + kv * (vt - vbar)) / target - 1) * 1e6
         errs.append(err)

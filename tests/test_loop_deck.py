@@ -6,7 +6,7 @@ import pytest
 
 from benches import loop
 
-P = {"band": 7, "icp": 13, "vt0": 1.1, "fref_hz": 125e6, "tstop_s": 2.0e-6, "kvco_hz_v": 60e6,
+P = {"band": 7, "icp": 13, "vt0": 1.1, "fref_hz": 125e6, "tstop_s": 2.0e-6,
      "model_step": {"settle_s": 0.9e-6, "overshoot_pct": 17.0}}
 START = ({"xpll.xvco.vbl": 0.93}, (1.02, 1.02), 4.0e9)
 
