@@ -17,153 +17,85 @@ them) or **extracted layout** (none yet). Random jitter and phase noise are
 not given: the noise budget is not built yet, and the jitter of a noiseless
 transient is never random jitter.
 
-## Figures of the sign-off run
+## Figures of the last runs
 
 The specification's rows, with their limits, are in the README's table of
 results. This table holds every figure that a bench printed, at each corner
 (typical: tt, 1.80 V, 27 °C; slow: ss, 1.71 V, 85 °C, resistors and
-capacitors high; fast: ff, 1.89 V, −40 °C, low). A bench that gave no
-figure at a corner (the loop at fast, the model bench's lock time at slow;
-see their sections) shows none there; where a bench failed after printing
-some figures (the model bench at slow), those figures stand in the table
-but were not judged.
+capacitors high; fast: ff, 1.89 V, −40 °C, low), from the runs named under
+it. The loop bench's figures are in its own section (the sign-off run on
+943f8ab); it has no run on the present circuits and characteriser yet.
 
 <!-- figures: begin -->
 **logic** (bench `logic`; model: the logic on the real-number models)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| lock_time_122_us | 6.1301 |  |  |
-| band_122 | 10 |  |  |
-| vtune_122_v | 1.2141 |  |  |
-| lock_time_125_us | 5.999 |  |  |
-| band_125 | 7 |  |  |
-| vtune_125_v | 1.0799 |  |  |
-| lock_time_128_us | 7.499 |  |  |
-| band_128 | 4 |  |  |
-| vtune_128_v | 0.9324 |  |  |
-| cal_fail_high | 1 |  |  |
-| cal_fail_low | 1 |  |  |
-| relock_time_us | 5.4803 |  |  |
-| band_127 | 5 |  |  |
-| lock_time_ovr_us | 1.648 |  |  |
-| model_errors | 0 |  |  |
-| model_warnings | 7 |  |  |
-| cases | 9 |  |  |
-| failures | 0 |  |  |
-
-**loop** (bench `loop`; schematic)
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| bw_min_mhz | 1.9253 | 1.3226 | 1.4442 |
-| bw_max_mhz | 3.1217 | 4.0531 | 2.9567 |
-| pm_min_deg | 57.692 | 53.432 | 50.698 |
-| bw_min_band | 5 | 1 | 13 |
-| bw_min_vtune_v | 0.65 | 1.4 | 0.65 |
-| bw_min_kvco_mhz_v | 60 | 36.24 | 41.84 |
-| bw_min_icp_ua | 300.87 | 298.69 | 353.29 |
-| bw_max_band | 6 | 3 | 10 |
-| bw_max_vtune_v | 0.9 | 0.9 | 0.9 |
-| bw_max_kvco_mhz_v | 90.6 | 89.72 | 87.84 |
-| bw_max_icp_ua | 325.73 | 372.51 | 378.33 |
-| pm_min_band | 5 | 3 | 13 |
-| pm_min_vtune_v | 0.4 | 0.65 | 0.4 |
-| pm_min_kvco_mhz_v | 60 | 89.72 | 41.84 |
-| pm_min_icp_ua | 300.87 | 372.51 | 353.29 |
-| model_points | 90 | 77 | 97 |
-| preset_band | 7 | 2 | 13 |
-| preset_icp | 13 | 12 | 14 |
-| preset_vt0_v | 1.0799 | 0.8455 | 1.2814 |
-| preset_kvco_mhz_v | 89.44 | 90.76 | 80.76 |
-| preset_bw_mhz | 3.0739 | 3.3326 | 2.53 |
-| preset_pm_deg | 59.588 | 57.068 | 58.917 |
-| preset_tstop_us | 2.1006 | 2.347 | 1.8623 |
-| model_settle_us | 0.92232 | 1.0455 | 0.80314 |
-| model_overshoot_pct | 17.341 | 17.24 | 21.265 |
-| locked | 1 | 1 |  |
-| phase_error_ps | 17.023 | 42.465 |  |
-| pe_pp_ps | 4.0694 | 14.721 |  |
-| fosc_err_ppm | 11.848 | 65.062 |  |
-| spur_fft_dbc | -73.09 | -78.985 |  |
-| spur_fft_k1_dbc | -73.09 | -78.985 |  |
-| spur_fft_k2_dbc | -77.167 | -81.152 |  |
-| spur_fft_k3_dbc | -86.686 | -99.484 |  |
-| spur_phase_dbc | -82.153 | -82.748 |  |
-| power_mw | 27.868 | 23.11 |  |
-| charge_balance_pct | 0.045017 | 0.024593 |  |
-| charge_probe_pc | 2.5095 | 4.511 |  |
-| charge_filter_pc | 2.5083 | 4.5099 |  |
-| charge_swing_pc | 2.5083 | 4.5099 |  |
-| charge_vco_pc | 2.2413 | 4.1974 |  |
-| step_first_ps | -806.12 | -805.9 |  |
-| pump_gain_ua | 239.69 | 192.16 |  |
-| pump_offset_fc | 1.3037 | 2.3703 |  |
-| pump_gain_small_ua | 249.8 | 207.29 |  |
-| settle_us | 1.0239 | 0.79669 |  |
-| overshoot_pct | 29.956 | 58.277 |  |
-| settle_err_pct | 9.9237 | 31.233 |  |
-| overshoot_err_pct | 42.111 | 70.417 |  |
-| spur_dbc | -78.937 | -75.995 |  |
-| spur_k1_dbc | -78.937 | -75.995 |  |
-| spur_k2_dbc | -94.34 | -93.765 |  |
-| spur_k3_dbc | -103.04 | -103.35 |  |
-| vt_lock_v | 1.1296 | 0.73982 |  |
-| kvco_lock_mhz_v | 83.6 | 94.7 |  |
-| zf1_ohm | 310.68 | 212.41 |  |
-| zf2_ohm | 83.575 | 55.5 |  |
-| zf3_ohm | 37.709 | 24.893 |  |
-| tstop_us | 2.1137 | 2.361 |  |
-| t_step_ns | 13.063 | 13.996 |  |
-| vt0_v | 1.1251 | 0.74354 |  |
-| vt0_preset_v | 1.0799 | 0.8455 |  |
-| vt0_runs | 3 | 3 |  |
-| start_fosc_err_ppm | 6.9991 | -21.492 |  |
-| settle_deck_fosc_err_ppm | -779.36 | 2679.6 |  |
-| fb_first_period_ns | 8.0017 | 8.0021 |  |
-| sim_time_us | 2.1137 | 2.361 |  |
+| lock_time_122_us | 6.4252 | 6.4252 | 6.4252 |
+| band_122 | 10 | 10 | 10 |
+| release_err_122_ns | 0.6041 | 0.6041 | 0.6041 |
+| vtune_122_v | 1.2141 | 1.2141 | 1.2141 |
+| lock_time_125_us | 6.175 | 6.175 | 6.175 |
+| band_125 | 7 | 7 | 7 |
+| release_err_125_ns | 0.873 | 0.873 | 0.873 |
+| vtune_125_v | 1.0799 | 1.0799 | 1.0799 |
+| lock_time_128_us | 6.8428 | 6.8428 | 6.8428 |
+| band_128 | 4 | 4 | 4 |
+| release_err_128_ns | 0.2545 | 0.2545 | 0.2545 |
+| vtune_128_v | 0.9324 | 0.9324 | 0.9324 |
+| cal_fail_high | 1 | 1 | 1 |
+| cal_fail_low | 1 | 1 | 1 |
+| relock_time_us | 5.1339 | 5.1339 | 5.1339 |
+| band_127 | 5 | 5 | 5 |
+| lock_time_ovr_us | 2.24 | 2.24 | 2.24 |
+| release_err_timeout_ns | 3.4414 | 3.4414 | 3.4414 |
+| lock_time_timeout_us | 3.296 | 3.296 | 3.296 |
+| model_errors | 0 | 0 | 0 |
+| model_warnings | 3 | 3 | 3 |
+| cases | 10 | 10 | 10 |
+| failures | 0 | 0 | 0 |
 
 **model** (bench `model`; model: the loop model and the logic on the real-number models, from the corner's block runs on the schematic)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| icp_c01_ua | 25.28 | 25.151 | 25.431 |
-| icp_c08_ua | 201.11 | 199.77 | 202.55 |
-| icp_c15_ua | 375.38 | 372.51 | 378.33 |
-| mismatch_max_pct | 0.24841 | 0.46495 | 1.1529 |
-| v_hold_v | 0.90426 | 0.8595 | 0.94856 |
-| c_load_pf | 0.36506 | 0.33043 | 0.41772 |
-| reset_pulse_ps | 217.73 | 288.95 | 171.54 |
-| window_ps | 667.97 | 949.22 | 468.75 |
-| vco_settle_ns | 31.99 | 24.365 | 35.916 |
-| vco_settle_en_ns | 31.99 | 24.365 | 35.916 |
-| vco_settle_band_ns | 3.9102 | 4.1531 | 3.7771 |
-| tune_fz_mhz | 26.833 | 20.97 | 35.235 |
-| tune_fp_mhz | 23.942 | 19.129 | 30.406 |
-| cp_v_lo_v | 0.2 | 0.22 | 0.2 |
-| cp_v_hi_v | 1.56 | 1.45 | 1.6 |
-| bw_min_mhz | 1.9253 | 1.3226 | 1.4442 |
-| bw_max_mhz | 3.1217 | 4.0531 | 2.9567 |
-| pm_min_deg | 57.692 | 53.432 | 50.698 |
-| bw_min_band | 5 | 1 | 13 |
-| bw_min_vtune_v | 0.65 | 1.4 | 0.65 |
-| bw_min_kvco_mhz_v | 60 | 36.24 | 41.84 |
-| bw_min_icp_ua | 300.87 | 298.69 | 353.29 |
-| bw_max_band | 6 | 3 | 10 |
-| bw_max_vtune_v | 0.9 | 0.9 | 0.9 |
-| bw_max_kvco_mhz_v | 90.6 | 89.72 | 87.84 |
-| bw_max_icp_ua | 325.73 | 372.51 | 378.33 |
-| pm_min_band | 5 | 3 | 13 |
-| pm_min_vtune_v | 0.4 | 0.65 | 0.4 |
-| pm_min_kvco_mhz_v | 60 | 89.72 | 41.84 |
-| pm_min_icp_ua | 300.87 | 372.51 | 353.29 |
-| model_points | 90 | 77 | 97 |
-| lock_time_122_us | 6.1301 |  | 7.6711 |
-| lock_time_125_us | 6.095 |  | 7.263 |
-| lock_time_128_us | 7.5615 |  | 5.0459 |
-| lock_time_us | 7.5615 |  | 7.6711 |
-| band_125 | 7 |  | 13 |
-| icp_125 | 13 |  | 14 |
+| icp_c01_ua | 25.28 |  |  |
+| icp_c08_ua | 201.11 |  |  |
+| icp_c15_ua | 375.38 |  |  |
+| mismatch_max_pct | 0.24841 |  |  |
+| v_hold_v | 0.90426 |  |  |
+| c_load_pf | 0.36506 |  |  |
+| reset_pulse_ps | 217.73 |  |  |
+| window_ps | 667.97 |  |  |
+| vco_settle_ns | 31.99 |  |  |
+| vco_settle_en_ns | 31.99 |  |  |
+| vco_settle_band_ns | 3.9102 |  |  |
+| tune_fz_mhz | 26.833 |  |  |
+| tune_fp_mhz | 23.942 |  |  |
+| cp_v_lo_v | 0.2 |  |  |
+| cp_v_hi_v | 1.56 |  |  |
+| bw_min_mhz | 1.9253 |  |  |
+| bw_max_mhz | 3.1217 |  |  |
+| pm_min_deg | 57.692 |  |  |
+| bw_min_band | 5 |  |  |
+| bw_min_vtune_v | 0.65 |  |  |
+| bw_min_kvco_mhz_v | 60 |  |  |
+| bw_min_icp_ua | 300.87 |  |  |
+| bw_max_band | 6 |  |  |
+| bw_max_vtune_v | 0.9 |  |  |
+| bw_max_kvco_mhz_v | 90.6 |  |  |
+| bw_max_icp_ua | 325.73 |  |  |
+| pm_min_band | 5 |  |  |
+| pm_min_vtune_v | 0.4 |  |  |
+| pm_min_kvco_mhz_v | 60 |  |  |
+| pm_min_icp_ua | 300.87 |  |  |
+| model_points | 90 |  |  |
+| lock_time_122_us | 6.4252 |  |  |
+| lock_time_125_us | 6.271 |  |  |
+| lock_time_128_us | 6.9053 |  |  |
+| lock_time_us | 6.9053 |  |  |
+| band_125 | 7 |  |  |
+| icp_125 | 13 |  |  |
 
 **osc** (bench `osc`; schematic)
 
@@ -276,8 +208,8 @@ but were not judged.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| unknown_bits | 0 |  |  |
-| bits_checked | 50 |  |  |
+| unknown_bits | 0 | 0 | 0 |
+| bits_checked | 50 | 50 | 50 |
 
 **bias** (bench `bias`; schematic)
 
@@ -316,6 +248,28 @@ but were not judged.
 | i_leak_na | 0.12991 | 0.52237 | 0.016593 |
 | v_hold_v | 0.90426 | 0.8595 | 0.94856 |
 | i_hold_ua | 423.61 | 396.39 | 455.79 |
+
+**cp_pulse** (bench `cp_pulse`; schematic)
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| cp_gain_ua_p100 | 254.61 | 221.25 | 296.99 |
+| cp_gain_ratio_p100 | 0.7691 | 0.78713 | 0.73789 |
+| cp_gain_ua_m100 | 246.43 | 215.94 | 297.08 |
+| cp_gain_ratio_m100 | 0.74448 | 0.76699 | 0.73989 |
+| cp_gain_ua_p300 | 234.64 | 205.92 | 278.83 |
+| cp_gain_ratio_p300 | 0.70878 | 0.73259 | 0.69277 |
+| cp_gain_ua_m300 | 245.06 | 208.25 | 301.38 |
+| cp_gain_ratio_m300 | 0.74034 | 0.73965 | 0.75059 |
+| cp_gain_ua_p800 | 231.22 | 200.61 | 281.34 |
+| cp_gain_ratio_p800 | 0.69845 | 0.7137 | 0.69901 |
+| cp_gain_ua_m800 | 256.72 | 213.61 | 316.67 |
+| cp_gain_ratio_m800 | 0.77556 | 0.75871 | 0.78867 |
+| cp_i_up_dc_ua | 331.04 | 281.08 | 402.48 |
+| cp_i_dn_dc_ua | 331.01 | 281.54 | 401.52 |
+| cp_q0_fc | -1.8275 | -3.7703 | -0.27518 |
+| cp_gain_err_pct | 30.155 | 28.63 | 30.723 |
+| cp_gain_err_all_pct | 35.22 | 37.026 | 35.098 |
 
 **div** (bench `div`; schematic)
 
@@ -390,7 +344,7 @@ but were not judged.
 | dly_fall_ps | 184.25 | 244.73 | 143.21 |
 | updn_1500_ps | 1699.2 | 1765.5 | 1653.5 |
 
-Generated by `docs/results.py --figures` from the sign-off run (`.ci/run`) on a clean clone of commit 943f8ab (benches osc, quad, model, loop, logic, reset), and `signoff sim signoff/slorq.toml cp bias lf pfd retime div --corner typical,slow,fast` on the same commit's circuits (the block benches, which no row reads, so the sign-off run does not run them). Each bench's heading says whether its figures are schematic (transistor-level SPICE with estimated wire loads) or model.
+Generated by `docs/results.py --figures` from `signoff sim` runs on a clean clone of commit 1e2927b (benches model at typical, slow and fast; osc, quad with its 30 seeds at every corner, logic, reset) and `signoff sim signoff/slorq.toml cp bias lf pfd retime div cp_pulse --corner typical,slow,fast` on a clean clone of commit ad2e753, whose block circuits are the same (the block benches, which no row reads, so a sign-off run does not run them); the loop has no run on 1e2927b yet (its figures from the sign-off run on 943f8ab are in the loop section). Each bench's heading says whether its figures are schematic (transistor-level SPICE with estimated wire loads) or model.
 <!-- figures: end -->
 
 ## The blocks
@@ -463,15 +417,36 @@ before it releases cal_hold.
   3.82 % at fast (`signoff run signoff/cp.toml` in the sign-off run on
   943f8ab, schematic; the limit is 10 %). The row is held on the schematic
   until the pump is drawn.
-- In the loop, the pump's charge per reference cycle against that cycle's
-  phase error is 0.71 of the nominal current on the long pulses of the
-  step (146.6 µA at code 8; 156.6 µA for errors within 150 ps): during a
-  long DN pulse the output falls about 0.15 V while the dump node, whose
-  follower cannot take the whole current, rises about 0.055 V, and the
-  next UP pulse shares sp's charge onto the output
-  (docs/failures/loop-overshoot-against-model.md; loop bench at typical,
-  band 7, code 8, schematic). This is the main lead for the transistor
-  loop's overshoot.
+- With its output moving, as in the loop, the pump delivers only about
+  0.75 of its DC current: bench cp_pulse (the PFD into the pump at code 13,
+  biased by the bias block, into the loop filter with the analog top's wire
+  loads; each phase error held for 5 reference cycles; schematic) gives
+  the charge per cycle over the error, against the pump's own DC current,
+  at a 0.9 V preset:
+
+  | error (ps) | +100 | −100 | +300 | −300 | +800 | −800 | DC UP / DN (µA) |
+  |---|---|---|---|---|---|---|---|
+  | typical | 0.769 | 0.744 | 0.709 | 0.740 | 0.698 | 0.776 | 331.0 / 331.0 |
+  | slow | 0.787 | 0.767 | 0.733 | 0.740 | 0.714 | 0.759 | 281.1 / 281.5 |
+  | fast | 0.738 | 0.740 | 0.693 | 0.751 | 0.699 | 0.789 | 402.5 / 401.5 |
+
+  (`signoff sim signoff/slorq.toml cp_pulse --corner X` on the pump as
+  committed; over presets of 0.6 to 1.2 V the ratio runs from 0.63 to 0.82.)
+  Cause: the steering switches are in triode, so the legs' common drain
+  (sp for UP, sn for DN, 75 cells, about 0.55 pF each) follows the output
+  during a pulse, and the legs' current charges it instead of the filter;
+  the output node has only about 0.9 to 1.6 pF (C2 and the pump's own).
+  The PFD bench holds the output at a fixed voltage and does not see it.
+  An always-on cascode between the legs and the switches brought ±100 ps
+  within 5 % but left ±800 ps at 0.82 / 0.92 and took the slow corner's
+  compliance to 15.2 % (PMOS headroom at 1.71 V), so it is not in
+  (docs/failures/cp-long-pulse-charge-sharing.md). **The loop model takes
+  the pump's DC currents per code**, so its bandwidths lie above what
+  this gain gives; the transistor loop's pump_gain_ua figure
+  shows the same shortfall (the bandwidth goes roughly with the pump's
+  gain). The fix (a pump whose switched nodes do not
+  follow the output within the headroom, or a larger C2 against them) is
+  open, and comes before the pump is drawn.
 
 ### Phase-frequency detector (pfd) and retiming flop (retime) — schematic
 
@@ -515,7 +490,12 @@ R3 9.26 kΩ, C3 0.42 pF (bench lf, typical), zero 0.42 MHz. It was designed
 for 200 µA with a planning KVCO of 120 MHz/V; the oscillator's measured
 KVCO (36 to 106 MHz/V over bands, tuning voltages and corners) needs pump
 codes 12 to 15 to hold the bandwidth near 2.5 MHz, which leaves the table
-no room at the corners (docs/failures/model-bandwidth-at-code-8.md).
+no room at the corners (docs/failures/model-bandwidth-at-code-8.md). A
+table over each band's whole sweep, with code 15 in every band, met the
+bandwidth rows at every corner in the model, but then the transistor
+loop's phase step left the tuning range from lock voltages near 0.7 V
+(docs/failures/loop-step-below-range-at-code-15.md); the table is the
+earlier one.
 
 ## The loop model over every band — model, bench model
 
@@ -529,7 +509,9 @@ models' include), and prints the loop model's bandwidth and margin over
 every band and every tuning voltage at which that band lies inside 3.904 to
 4.096 GHz, with the table's code for that band, and the lock time of the
 logic on the real-number models at 122, 125 and 128 MHz, band search
-included. Sign-off run on a clean clone of commit 943f8ab (`.ci/run`);
+included. Runs `signoff sim signoff/slorq.toml model --corner X` on a clean
+clone of commit 1e2927b (the sequencer's phase alignment in, the
+characteriser on ideal bias currents, the earlier pump-current table);
 model, from schematic blocks:
 
 | figure | typical | slow | fast | row |
@@ -537,21 +519,31 @@ model, from schematic blocks:
 | bw_min_mhz | 1.925 (band 5, 0.65 V) | 1.323 (band 1, 1.4 V) | 1.444 (band 13, 0.65 V) | ≥ 1.5 |
 | bw_max_mhz | 3.122 (band 6, 0.9 V) | 4.053 (band 3, 0.9 V) | 2.957 (band 10, 0.9 V) | ≤ 4 |
 | pm_min_deg | 57.69 | 53.43 | 50.70 | ≥ 50 |
-| lock_time_us (122 / 125 / 128 MHz) | 6.13 / 6.10 / 7.56 | — | 7.67 / 7.26 / 5.05 | ≤ 10 |
-| band, code at 125 MHz | 7, 13 | 2, 12 | 13, 14 | |
-| pump current, code 8 (µA) | 201.1 | 199.8 | 202.5 | |
-| worst UP/DN mismatch (%) | 0.25 | 0.46 | 1.15 | |
-| PFD reset pulse (ps) | 217.7 | 289.0 | 171.5 | |
-| retiming window (ps) | 668 | 949 | 469 | |
-| oscillator load on vtune (pF) | 0.365 | 0.330 | 0.418 | |
+| lock_time_us (122 / 125 / 128 MHz) | 6.43 / 6.27 / 6.91 | 6.38 / 7.04 / 5.36 | 8.02 / 7.82 / 5.11 | ≤ 10 (worst) |
+| band at 125 MHz | 7 | 2 | 13 | |
 | tuning pole-zero pair fz / fp (MHz) | 26.8 / 23.9 | 21.0 / 19.1 | 35.2 / 30.4 | |
 
-At slow the 128 MHz lock-time run ends on the models' assertion (vtune at
-1.45 V, above the pump's range, for 129 reference cycles after cal_hold is
-released on band 0), so the bench fails there and its slow figures above
-are those it printed before failing; they are not judged. The bandwidth is
-met at typical and missed at slow and fast, where each band is used on the
-flat end of its tuning curve (docs/failures/model-bandwidth-at-code-8.md).
+The other block parameters (pump currents per code, UP/DN mismatch, the
+PFD's reset pulse, the retiming window, the oscillator's load on vtune) are
+those of the sign-off run on 943f8ab, whose blocks and characteriser are
+the same: code 8 201.1 / 199.8 / 202.5 µA, worst mismatch 0.25 / 0.46 /
+1.15 %, reset pulse 217.7 / 289.0 / 171.5 ps, window 668 / 949 / 469 ps,
+load 0.365 / 0.330 / 0.418 pF.
+
+With the sequencer's phase alignment the slow bench completes (before, its
+128 MHz lock-time run ended on the models' vtune assertion). Phase margin
+and lock time are met at every corner; the bandwidth rows are met at
+typical and missed at slow and fast, where each band is used on the flat
+end of its tuning curve and one code a band is set at typical
+(docs/failures/model-bandwidth-at-code-8.md). A table over each band's
+whole sweep with its least slope derated for the corners (code 15 in every
+band) met all three rows at every corner with the characteriser on the bias
+block's currents (sign-off run on ad2e753: 2.26 to 3.72 / 1.60 to 3.83 /
+1.83 to 3.46 MHz, 57.1 / 54.3 / 54.1 deg, 7.78 / 6.26 / 7.17 µs), but the
+transistor loop's phase step then left the tuning range at typical and
+slow (next section), so it is not in. These bandwidths take the pump's DC
+currents; on a moving output the pump gives about 0.75 of them (bench
+cp_pulse, the pump's section).
 
 ## The closed loop on transistors — schematic, bench loop
 
@@ -602,6 +594,24 @@ lock voltage by +45 mV at typical and −102 mV at slow in the first runs.
 lock_every_corner, the fast corner of the phase error and the spur, and
 both agreement rows stay pending.
 
+With the characteriser on the bias block's currents (the sign-off run on
+ad2e753; schematic) fast sat within 0.12 % of the table, but its first runs
+scattered by a few hundred ppm from run to run and never came within the
+bench's 50 ppm, so it again gave no figure; and with code 15 in every band
+the phase step at typical (band 6, vt0 0.726 V) and slow (band 2, 0.745 V)
+took vtune below 0.3 V within 56 and 73 ns: locked = 0
+(docs/failures/loop-step-below-range-at-code-15.md). That state is
+reverted. The loop needs room for its own step at every lock voltage that
+the band search can give (0.5 to 1.3 V): the step puts the pump node about
+0.1 × Icp × R1 below C1, 0.39 V at code 15 with the pump's gain.
+
+Since that run the bench places the reference from a probe of the
+closed-loop deck itself (pump on, the whole run's stop time, ended 2 ns
+after its first feedback edge): the dividers' start is a race over a tank
+cycle that the pump's enable turns, and at typical, 128 MHz, the closed
+loop's first edge came 0.733 ns before the pump-off first run's
+(docs/failures/loop-divider-start-differs.md).
+
 Lock transient at typical (generated by benches/loop.py from that run's
 record: vtune faint with its mean over each reference period; the PFD's
 per-cycle phase error, feedback after reference positive):
@@ -635,9 +645,12 @@ the voltage spectrum as the specification defines them.
 
 `make loop-range` (the loop at typical with references of 122 and
 128 MHz, each with the band and code that the model's band search picks
-there; same commit, schematic) was run once: both runs ended without a
-figure, on the divider-start check of the bench
-(docs/failures/loop-divider-start-differs.md).
+there; schematic) was run once, on 943f8ab's circuits: both runs ended
+without a figure, on the divider-start check of the bench
+(docs/failures/loop-divider-start-differs.md). With the probe, 50 ns
+development runs at 125 and 128 MHz passed that check; the whole runs were
+started on ad2e753 and stopped after 40 minutes to give the sign-off run
+the cores, so `make loop-range` has no figure with the probe yet.
 
 ## The logic — model (Icarus on the real-number models)
 
@@ -651,9 +664,21 @@ flops; Verilator `--lint-only -Wall` clean; `make lint`):
   at least 187 ns against the bias block's 105 ns start-up at slow;
   oscillator 16 cycles, 250 ns against the 34 ns the oscillator bench
   measures to 0.01 %; divider 2 cycles; pump 13 cycles, at least 203 ns
-  against its 50 to 100 ns to bias), then band search with cal_hold, release
-  of cal_hold, and lock; on loss of lock, or no lock within 1024 cycles, it
-  searches again; enable low turns every block off.
+  against its 50 to 100 ns to bias), then band search with cal_hold, the
+  phase alignment, release of cal_hold, and lock; on loss of lock, or no
+  lock within 1024 cycles, it searches again; enable low turns every block
+  off. The alignment: with vtune still held, the band is set one code
+  slower than the search's result (14 when it is 15), so the phase between
+  reference and feedback slips with a known sign by at least 0.39 % of a
+  period a cycle; the first reference cycle whose error the retiming flop
+  reports inside its window (lock_smp read by one flop on the reference's
+  falling edge) returns the band and releases cal_hold one cycle later.
+  After 144 cycles with no such report (only under a band override, whose
+  band does not slip) the divider is re-timed on a reference edge and
+  cal_hold released: a bounded error of up to half a period. Released at
+  once, as before, the loop closed on up to 0.75 of a period and swung
+  vtune to 1.61 V for 129 cycles at slow, 128 MHz
+  (docs/failures/rn-vtune-excursion-at-release.md).
 - `band_search`: a 4-step binary search of band[3:0] with vtune held at
   0.90 V by cal_hold. The feedback is counted in its own domain by a 6-bit
   Gray counter, read in the logic's domain through two flops; a step ends
@@ -690,24 +715,32 @@ that band lies inside 3.904 to 4.096 GHz:
 | code | 12 | 12 | 12 | 15 | 12 | 12 | 13 | 13 | 13 | 13 | 15 | 14 | 14 | 14 | 15 | 15 |
 
 Band search on the model (bench `logic`, `signoff sim signoff/slorq.toml
-logic --corner typical` on the tree of commit 943f8ab, with the committed
-typical parameters; model): failures = 0 over 9 cases.
+logic` on a clean clone of commit 1e2927b, with the committed typical
+parameters; the bench has no corners, so the sim's three runs are the
+same; model): failures = 0 over 10 cases.
 
-| reference | band | vtune in lock | enable to lock |
-|---|---|---|---|
-| 122 MHz | 10 | 1.214 V | 6.13 µs |
-| 125 MHz | 7 | 1.080 V | 6.00 µs |
-| 128 MHz | 4 | 0.932 V | 7.50 µs |
+| reference | band | vtune in lock | loop closed on | enable to lock |
+|---|---|---|---|---|
+| 122 MHz | 10 | 1.214 V | 0.604 ns | 6.43 µs |
+| 125 MHz | 7 | 1.080 V | 0.873 ns | 6.18 µs |
+| 128 MHz | 4 | 0.932 V | 0.255 ns | 6.84 µs |
 
 A reference step from 125 to 127 MHz loses lock, searches once and relocks
-in 5.48 µs on band 5; a band override locks in 1.65 µs with no search; 110
+in 5.13 µs on band 5; a band override locks in 2.24 µs with no search (the
+alignment's slip is not applied under the override); the re-timing path,
+forced under an override, closes on 3.44 ns and locks in 3.30 µs with a
+model warning of a vtune excursion; 110
 and 140 MHz (beyond what the bands reach at typical, 3.69 to 4.29 GHz) end
 in cal_fail with the right direction; register access with the table, and
-reset mid-operation, pass. The reset test (bench `reset`): 0 unknown bits
-of 50 output bits after reset. After cal_hold is released the models see
-vtune above 1.4 V for a few tens of reference cycles (a pull-in from an
-arbitrary phase; docs/failures/rn-vtune-excursion-at-release.md): a
-phase-aligned release is not built.
+reset mid-operation, pass; a case under a band override whose band does
+not slip takes the re-timing path. The reset test (bench `reset`): 0
+unknown bits of 50 output bits after reset. With the alignment, the
+lock-time bench's nine runs (122, 125 and 128 MHz at typical, slow and
+fast; `tb/lock_time.py` with each corner's parameters from a model bench
+run on the tree with the new sequencer; model) closed the loop on −0.30 to
++0.85 ns of error, vtune stayed within 0.76 to 1.37 V after the release,
+and the models warned of no excursion (before: six excursions, one of them
+the error that stopped the model bench at slow).
 
 ## Real-number models — model
 
@@ -731,23 +764,37 @@ linear model.
 
 ## Run times and what was not run
 
-- The sign-off run that the figures above come from: `.ci/run` on a clean
-  clone of commit 943f8ab with an empty HOME, on this 8-core machine, with
-  two `make loop-range` runs and one development loop beside it: 99 minutes.
-  Of it: the tests (pytest 385 cases, the real-number models' 180 checks,
-  the logic's lint) about 3 minutes; `signoff run signoff/cp.toml` 10.5 minutes;
-  `signoff run signoff/slorq.toml` 85 minutes, of which the loop at
-  typical took 4155 s (69 minutes: the characterisation about 10 minutes,
-  then 2.11 µs of closed loop, about 28 minutes a simulated microsecond on
-  one core with the other runs beside it), the loop at slow 4452 s, and the
-  planted faults 665 s. In that run the fault swap_up_dn was not counted
-  (its loop bench stopped on the divider-start check instead of printing
-  locked = 0; the check now comes after the out-of-range case, and the
-  patched loop at typical then reads locked = 0 with vtune out of range at
-  0.071 µs: `signoff sim signoff/slorq.toml loop --corner typical` in a copy
-  with the patch applied, commit b0fd7b5) and the
-  fault cp_msb_leg_half could not be judged (its row fails at slow and fast
-  without it); the logic fault was caught.
+- The last whole sign-off run: `.ci/run` on a clean clone of commit
+  943f8ab with an empty HOME, on this 8-core machine, with two `make
+  loop-range` runs and one development loop beside it: 99 minutes. Of it:
+  the tests (pytest 385 cases, the real-number models' 180 checks, the
+  logic's lint) about 3 minutes; `signoff run signoff/cp.toml` 10.5
+  minutes; `signoff run signoff/slorq.toml` 85 minutes, of which the loop
+  at typical took 4155 s (69 minutes: the characterisation about 10
+  minutes, then 2.11 µs of closed loop, about 28 minutes a simulated
+  microsecond on one core with the other runs beside it), the loop at slow
+  4452 s, and the planted faults 665 s.
+- The sign-off run on a clean clone of ad2e753 (same machine, with the
+  block benches and two `make loop-range` runs beside it for its first 40
+  minutes): the tests about 11 minutes, `signoff run signoff/cp.toml`
+  about 16 minutes; in `signoff run signoff/slorq.toml` the loop at typical
+  and slow ended out of the tuning range after 870 s and 751 s (of which
+  the characterisation with the bias block's currents about 12 minutes),
+  and the loop at fast gave no figure; the run was stopped before its
+  faults, since that state is reverted
+  (docs/failures/loop-step-below-range-at-code-15.md). No whole sign-off
+  run has been made on the reverted state (1e2927b and after): its model
+  bench at every corner, the loop at typical and slow, and the osc, quad,
+  logic and reset benches were run with `signoff sim` (the figures above
+  say which).
+- Faults on the present tree, in copies with each patch applied (`signoff
+  sim`, not signoff's fault check): logic_band_search_direction, the logic
+  bench at typical: failures = 47 of 10 cases (caught); cp_msb_leg_half
+  on ad2e753 (the bias block's characterisation, code 15 everywhere), the
+  model bench at slow: bw_min 1.199 MHz against 1.595 without it (it would
+  be caught there); on the present tree its row already fails at slow and
+  fast without the fault, so signoff cannot judge it (pending). swap_up_dn was last
+  run on b0fd7b5 (locked = 0, out of range at 0.071 µs).
 - One corner's loop is not within the 20-minute aim on one core, and the
   whole run is not within 30 minutes (docs/failures/loop-run-time.md): a
   machine of 2 cores would run the three corners' loops one after the

@@ -34,26 +34,26 @@ its limits are in `signoff/slorq.limits.toml` (locked).
 | osc_low_end | osc.f_lo_ghz | ≤ 3.904 GHz | 3.884 GHz | fast | schematic | met |
 | osc_high_end | osc.f_hi_ghz | ≥ 4.096 GHz | 4.114 GHz | slow | schematic | met |
 | osc_band_overlap | osc.overlap_min_pct | ≥ 25 % | 41.31 % | slow | schematic | met |
-| loop_bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 1.323 MHz | slow | model | pending: attempt 1 of 3: met at typical with the pump-current table (1.93 MHz), missed at fast (1.44 MHz, band 13 at 0.65 V, 42 MHz/V) and slow (1.32 MHz, band 1 at 1.4 V, 36 MHz/V, printed before the bench failed on lock_time): each band is used there on the flat end of its tuning curve (KVCO within a band varies 1.57, 2.53 and 1.99 to 1 at typical, slow and fast) and one code a band is set at typical (docs/failures/model-bandwidth-at-code-8.md, vco-kvco-flatness.md) |
-| loop_bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 4.053 MHz | slow | model | pending: attempt 1 of 3: met at typical (3.12 MHz) and fast (2.96 MHz); at slow 4.05 MHz (band 3 at 0.9 V, code 15) was printed before the bench failed on lock_time, so slow has no value: the table's codes (12 to 15) are chosen at typical only (docs/failures/model-bandwidth-at-code-8.md) |
-| loop_phase_margin | model.pm_min_deg | ≥ 50 deg | 50.7 deg | fast | model | pending: met at typical (57.7 deg) and fast (50.7 deg); at slow the bench printed 53.4 deg and then failed on lock_time, so slow has no value (see lock_time) |
-| lock_time | model.lock_time_us | ≤ 10 us | 7.671 us | fast | model | pending: met at typical (7.56 us) and fast (7.67 us); at slow the 128 MHz run ends on the models' assertion: after cal_hold is released vtune rises to 1.45 V, above the pump's 0.4 to 1.4 V, for 129 reference cycles on band 0 (the pull-in from an arbitrary phase; docs/failures/rn-vtune-excursion-at-release.md), so the model bench at slow prints no figure |
+| loop_bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 1.323 MHz | slow | model | pending: attempt 2 of 3: met at typical (1.93 MHz), missed at slow (1.32 MHz, band 1 at 1.4 V, 36 MHz/V, code 12) and fast (1.44 MHz, band 13 at 0.65 V, 42 MHz/V, code 14): each band is used at a corner on the flat end of its tuning curve, and one code a band is set at typical (attempt 1); attempt 2, a table over each band's whole sweep with its least slope derated, met the row at every corner with code 15 in every band, but the transistor loop's phase step then left the tuning range at typical and slow, so it is reverted (docs/failures/model-bandwidth-at-code-8.md, loop-step-below-range-at-code-15.md, vco-kvco-flatness.md) |
+| loop_bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 4.053 MHz | slow | model | pending: attempt 2 of 3: met at typical (3.12 MHz) and fast (2.96 MHz), missed at slow (4.05 MHz, band 3 at 0.9 V, code 15, a code set for band 3's one in-window point at typical); attempt 2 as for loop_bandwidth_low, reverted (docs/failures/model-bandwidth-at-code-8.md) |
+| loop_phase_margin | model.pm_min_deg | ≥ 50 deg | 50.7 deg | fast | model | met |
+| lock_time | model.lock_time_us | ≤ 10 us | 8.015 us | fast | model | met |
 | random_jitter | noise.rj_ps | ≤ 1.5 ps rms | not measured |  |  | pending: the noise budget is not built yet |
-| lock_typical | loop.locked | ≥ 1 | 1 | typical | schematic | met |
-| lock_every_corner | loop.locked | ≥ 1 | 1 | typical | schematic | pending: met at typical and slow; at fast the loop gives no figure: the loop deck's oscillator runs 28 MHz below the characterised tuning table at the preset, since the characteriser biases the blocks from ideal sources and the loop from the bias block (121 uA to the oscillator at fast; docs/failures/char-bias-currents-at-corners.md) |
-| static_phase_error | loop.phase_error_ps | ≤ 100 ps | 42.46 ps | slow | schematic | pending: met at typical (17.0 ps) and slow (42.5 ps); at fast the loop gives no figure: the loop deck's oscillator runs 28 MHz below the characterised tuning table at the preset, since the characteriser biases the blocks from ideal sources and the loop from the bias block (121 uA to the oscillator at fast; docs/failures/char-bias-currents-at-corners.md) |
-| static_phase_error_stretch | loop.phase_error_ps | ≤ 40 ps | 42.46 ps | slow | schematic | stretch, not met |
-| reference_spur | loop.spur_dbc | ≤ -40 dBc | -76 dBc | slow | schematic | pending: met at typical (-78.9 dBc) and slow (-76.0 dBc); at fast the loop gives no figure: the loop deck's oscillator runs 28 MHz below the characterised tuning table at the preset, since the characteriser biases the blocks from ideal sources and the loop from the bias block (121 uA to the oscillator at fast; docs/failures/char-bias-currents-at-corners.md) |
-| reference_spur_spectrum | loop.spur_fft_dbc | ≤ -40 dBc | -73.09 dBc | typical | schematic | pending: met at typical (-73.1 dBc) and slow (-79.0 dBc); at fast the loop gives no figure: the loop deck's oscillator runs 28 MHz below the characterised tuning table at the preset, since the characteriser biases the blocks from ideal sources and the loop from the bias block (121 uA to the oscillator at fast; docs/failures/char-bias-currents-at-corners.md) |
-| reference_spur_stretch | loop.spur_dbc | ≤ -45 dBc | -76 dBc | slow | schematic | stretch, met |
-| reference_spur_spectrum_stretch | loop.spur_fft_dbc | ≤ -45 dBc | -73.09 dBc | typical | schematic | stretch, met |
-| power | loop.power_mw | ≤ 40 mW | 27.87 mW | typical | schematic | met |
-| model_agrees_settling | loop.settle_err_pct | ≤ 20 % | 31.23 % | slow | schematic | pending: attempt 1 of 3: met at typical (9.9 %), missed at slow (31.2 %: transistors 0.80 us against the model's 1.05 us), no figure at fast (see lock_every_corner); the pump's charge per unit phase error on the step's long pulses is 0.74 (typical) and 0.64 (slow) of its code's current, and the varactors draw about 1.4 uA from vtune (docs/failures/loop-overshoot-against-model.md) |
-| model_agrees_overshoot | loop.overshoot_err_pct | ≤ 20 % | 70.42 % | slow | schematic | pending: attempt 1 of 3: missed at typical (42.1 %: transistors 30.0 % against the model's 17.3 %) and slow (70.4 %: 58.3 % against 17.2 %), no figure at fast; the same cause as model_agrees_settling (docs/failures/loop-overshoot-against-model.md) |
-| quadrature_mismatch | quad.spacing_err_ps | ≤ 4 ps | 4.016 ps | typical, 3sigma of 30 samples | schematic | pending: missed: 4.02 ps at 3 sigma over 30 seeds (limit 4 ps; 3.74 ps on an earlier draw of the same design), set by the phase buffers' and the divider's mismatch; attempts 1 to 3 in docs/failures/quad-buffer-mismatch.md (the buffer in place is attempt 2's) |
+| lock_typical | loop.locked | ≥ 1 | not measured |  |  | not measured |
+| lock_every_corner | loop.locked | ≥ 1 | not measured |  |  | pending: met at typical and slow; at fast the loop gives no figure: the loop deck's oscillator runs 28 MHz below the characterised tuning table at the preset, since the characteriser biases the blocks from ideal sources and the loop from the bias block (121 uA to the oscillator at fast; docs/failures/char-bias-currents-at-corners.md) |
+| static_phase_error | loop.phase_error_ps | ≤ 100 ps | not measured |  |  | pending: met at typical (17.0 ps) and slow (42.5 ps); at fast the loop gives no figure: the loop deck's oscillator runs 28 MHz below the characterised tuning table at the preset, since the characteriser biases the blocks from ideal sources and the loop from the bias block (121 uA to the oscillator at fast; docs/failures/char-bias-currents-at-corners.md) |
+| static_phase_error_stretch | loop.phase_error_ps | ≤ 40 ps | not measured |  |  | stretch (gates nothing) |
+| reference_spur | loop.spur_dbc | ≤ -40 dBc | not measured |  |  | pending: met at typical (-78.9 dBc) and slow (-76.0 dBc); at fast the loop gives no figure: the loop deck's oscillator runs 28 MHz below the characterised tuning table at the preset, since the characteriser biases the blocks from ideal sources and the loop from the bias block (121 uA to the oscillator at fast; docs/failures/char-bias-currents-at-corners.md) |
+| reference_spur_spectrum | loop.spur_fft_dbc | ≤ -40 dBc | not measured |  |  | pending: met at typical (-73.1 dBc) and slow (-79.0 dBc); at fast the loop gives no figure: the loop deck's oscillator runs 28 MHz below the characterised tuning table at the preset, since the characteriser biases the blocks from ideal sources and the loop from the bias block (121 uA to the oscillator at fast; docs/failures/char-bias-currents-at-corners.md) |
+| reference_spur_stretch | loop.spur_dbc | ≤ -45 dBc | not measured |  |  | stretch (gates nothing) |
+| reference_spur_spectrum_stretch | loop.spur_fft_dbc | ≤ -45 dBc | not measured |  |  | stretch (gates nothing) |
+| power | loop.power_mw | ≤ 40 mW | not measured |  |  | not measured |
+| model_agrees_settling | loop.settle_err_pct | ≤ 20 % | not measured |  |  | pending: attempt 2 of 3: met at typical (9.9 %), missed at slow (31.2 %: transistors 0.80 us against the model's 1.05 us), no figure at fast (see lock_every_corner); the pump delivers 0.70 to 0.79 of its DC current when its output moves (bench cp_pulse: its legs' drain capacitance follows the output through the steering switch), while the model takes the DC current; attempt 2, a cascode between the legs and the switches, fixed short pulses but not long ones and broke the pump's compliance at slow, so it is not in (docs/failures/cp-long-pulse-charge-sharing.md, loop-overshoot-against-model.md) |
+| model_agrees_overshoot | loop.overshoot_err_pct | ≤ 20 % | not measured |  |  | pending: attempt 2 of 3: missed at typical (42.1 %: transistors 30.0 % against the model's 17.3 %) and slow (70.4 %: 58.3 % against 17.2 %), no figure at fast; the same cause and attempt as model_agrees_settling (docs/failures/cp-long-pulse-charge-sharing.md, loop-overshoot-against-model.md) |
+| quadrature_mismatch | quad.spacing_err_ps | ≤ 4 ps | 4.689 ps | fast, 3sigma of 30 samples | schematic | pending: missed: 4.02 ps at 3 sigma over 30 seeds at typical (limit 4 ps; 3.74 ps on an earlier draw of the same design; 3.87 ps at slow and 4.69 ps at fast in a signoff sim that ran the seeds at every corner), set by the phase buffers' and the divider's mismatch; attempts 1 to 3 in docs/failures/quad-buffer-mismatch.md (the buffer in place is attempt 2's) |
 | quadrature_corners | quad.spacing_err_ps | ≤ 4 ps | 0.3513 ps | slow | schematic | met |
 | logic_bench | logic.failures | ≤ 0 | 0 | typical | model | met |
-| logic_bench_cases | logic.cases | ≥ 6 | 9 | typical | model | met |
+| logic_bench_cases | logic.cases | ≥ 6 | 10 | typical | model | met |
 | logic_reset | reset.unknown_bits | ≤ 0 | 0 | typical | model | met |
 | logic_reset_coverage | reset.bits_checked | ≥ 32 | 50 | typical | model | met |
 | bringup | bringup.failures | ≤ 0 | not measured |  |  | pending: the C bring-up code and its Verilator tests are not built yet |
@@ -66,7 +66,7 @@ its limits are in `signoff/slorq.limits.toml` (locked).
 | flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 ns | not measured |  |  | pending: the logic's OpenROAD flow script is not built yet |
 | flow_route | flow.route_violations | ≤ 0 | not measured |  |  | pending: the logic's OpenROAD flow script is not built yet |
 
-Generated by `docs/results.py` from the sign-off run (`.ci/run`: `make test`, then `signoff run` on signoff/cp.toml and signoff/slorq.toml) on a clean clone of commit 943f8ab: the worst figure over every corner (and sample set) that the run measured (where a corner gave no value, the others' from the benches' logs); 'schematic' is the transistor-level SPICE of the blocks with estimated wire loads (no block is drawn yet), 'model' the loop model, or the logic on the real-number models, from the corner's block runs on the schematic. Rows that are not met stand in `signoff/pending` with the reason shown.
+Generated by `docs/results.py` from `signoff sim` runs on a clean clone of commit 1e2927b (benches model at typical, slow and fast; osc, quad with its 30 seeds at every corner, logic and reset), merged; no loop run has been made on this commit yet, so the loop rows show no figure here: the figures in their pending reasons come from the sign-off run (`.ci/run`) on commit 943f8ab, whose blocks, characteriser and loop deck are this commit's apart from the loop bench's probe of the closed-loop deck: the worst figure over every corner (and sample set) that the run measured (where a corner gave no value, the others' from the benches' logs); 'schematic' is the transistor-level SPICE of the blocks with estimated wire loads (no block is drawn yet), 'model' the loop model, or the logic on the real-number models, from the corner's block runs on the schematic. Rows that are not met stand in `signoff/pending` with the reason shown.
 <!-- results: end -->
 
 ## Set-up and use

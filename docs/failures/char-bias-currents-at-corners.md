@@ -83,3 +83,13 @@
   start-up run now lasts 400 ns; the 0.1 % figure (char_vco.sp's, which the
   model takes) stays at 24 to 36 ns.
 - Still open: the bias block's corner spread itself (-15 % / +21 %).
+
+## Reverted
+
+- The change above (commit 2b9b62d) is reverted in commit 1e2927b: in the
+  sign-off run on ad2e753 the transistor loop's phase step at typical and
+  slow left the tuning range within 75 ns (band 6 and band 2, code 15,
+  lock voltages near 0.7 V), and lock_typical, met before, was missed
+  (docs/failures/loop-step-below-range-at-code-15.md). The characteriser
+  runs on ideal bias currents and the table is the earlier one until the
+  loop has room for its step at every lock voltage.

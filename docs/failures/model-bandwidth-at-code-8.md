@@ -96,3 +96,13 @@
   only. The levers are those of attempt 1: the oscillator's slope
   evenness along each band (vco-kvco-flatness.md), and a filter or pump
   range that puts the bandwidth's centre at a middle code.
+
+## Reverted
+
+- The change above (commit 2b9b62d) is reverted in commit 1e2927b: in the
+  sign-off run on ad2e753 the transistor loop's phase step at typical and
+  slow left the tuning range within 75 ns (band 6 and band 2, code 15,
+  lock voltages near 0.7 V), and lock_typical, met before, was missed
+  (docs/failures/loop-step-below-range-at-code-15.md). The characteriser
+  runs on ideal bias currents and the table is the earlier one until the
+  loop has room for its step at every lock voltage.
