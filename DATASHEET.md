@@ -797,7 +797,7 @@ linear model.
   patch as a second entry, cp_msb_leg_half_margin, is held to the phase
   margin, met at every corner without it: in a copy of a1c9c2d with the
   patch applied, the model bench at fast gave pm_min 45.72 deg against
-  50.70 (caught there; bw_min 1.116 MHz). swap_up_dn was last
+  50.70 (caught there; bw_min 1.118 MHz). swap_up_dn was last
   run on b0fd7b5 (locked = 0, out of range at 0.071 µs).
 - One corner's loop is not within the 20-minute aim on one core, and the
   whole run is not within 30 minutes (docs/failures/loop-run-time.md): a
