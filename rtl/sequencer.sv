@@ -140,6 +140,10 @@ module sequencer #(
   logic [10:0] cnt;
   logic in_win;    // P_SLIP, past its skip, and lock_smp's sample inside the window
   assign in_win = (st == ACQUIRE) && (ph == P_SLIP) && (cnt >= 11'(T_AL_SKIP - 1)) && !out_win;
+  logic again;     // no lock within T_ACQ of the loop closing, or lock lost:
+                   // search again (ACQUIRE again under the band override)
+  assign again = ((st == ACQUIRE) && (ph == P_LOOP) && !locked && (cnt == 11'(T_ACQ - 1)))
+              || ((st == LOCKED) && !locked);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -205,32 +209,25 @@ module sequencer #(
                 cnt <= '0;
               end else if (cnt == 11'(T_ACQ - 1)) begin
                 cnt <= '0;
-                ph  <= P_SLIP;
-                if (band_ovr_en) st <= ACQUIRE;
-                else begin
-                  st           <= SEARCH;
-                  search_start <= 1'b1;
-                  cal_done     <= 1'b0;
-                end
               end
             end
           endcase
           LOCKED: begin
             cnt <= '0;
-            if (!locked) begin
-              lol <= 1'b1;
-              ph  <= P_SLIP;
-              if (band_ovr_en) st <= ACQUIRE;
-              else begin
-                st           <= SEARCH;
-                search_start <= 1'b1;
-                cal_done     <= 1'b0;
-              end
-            end
+            if (!locked) lol <= 1'b1;
           end
           FAIL:    cnt <= '0;
           default: st <= OFF;
         endcase
+        if (again) begin
+          ph <= P_SLIP;
+          if (band_ovr_en) st <= ACQUIRE;
+          else begin
+            st           <= SEARCH;
+            search_start <= 1'b1;
+            cal_done     <= 1'b0;
+          end
+        end
       end
     end
 
