@@ -83,7 +83,7 @@ def compile_run(work, tb, top, params_svh, plusargs=(), with_models=True, timeou
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise BenchError("iverilog or vvp not found")
     cmd = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-Wno-implicit-dimensions",
-           "-I", str(work), "-s", top, "-o", str(vvp)] + srcs
+           "-I", str(work), "-I", str(ROOT / "tb"), "-s", top, "-o", str(vvp)] + srcs
     c = subprocess.run(cmd, capture_output=True, text=True)
     (work / "compile.log").write_text(" ".join(cmd) + "\n" + c.stdout + c.stderr)
     if c.returncode != 0:

@@ -55,33 +55,21 @@ module tb_lock_time;
     $fflush();
   end
 
-  // how the loop closed (the last release of cal_hold with the pump on)
-  real rel_err_ns = 0.0, vt_max = 0.0, vt_min = 0.0;
-  real t_upr = 0.0, t_dnr = 0.0, up_acc = 0.0, dn_acc = 0.0;
-  int  rel_phase = 0;   // 0 before, 1 waiting for a reference edge, 2 measuring, 3 after
-  always @(posedge u_ana.up) t_upr = $realtime;
-  always @(negedge u_ana.up) if (rel_phase == 2) up_acc += $realtime - t_upr;
-  always @(posedge u_ana.dn) t_dnr = $realtime;
-  always @(negedge u_ana.dn) if (rel_phase == 2) dn_acc += $realtime - t_dnr;
+  // how the loop closed (the last release of cal_hold with the pump on):
+  // its phase error (rel_err_ns), and vtune's range from it on
+  `include "release_err.svh"
+  real vt_max = 0.0, vt_min = 0.0;
+  bit  released = 1'b0;
   always @(negedge cal_hold) if (en_cp === 1'b1) begin
-    rel_phase = 1;
+    released = 1'b1;
     vt_max = vtune;
     vt_min = vtune;
   end
-  always @(posedge ref_clk) begin
-    if (rel_phase >= 1) begin
+  always @(posedge ref_clk)
+    if (released) begin
       if (vtune > vt_max) vt_max = vtune;
       if (vtune < vt_min) vt_min = vtune;
     end
-    if (rel_phase == 1) begin
-      rel_phase = 2;
-      up_acc = 0.0;
-      dn_acc = 0.0;
-    end else if (rel_phase == 2) begin
-      rel_err_ns = up_acc - dn_acc;
-      rel_phase = 3;
-    end
-  end
 
   real t0, t_lock;
   bit  got, held;

@@ -83,28 +83,8 @@ module tb_logic;
   int    failures = 0;
   int    cases = 0;
 
-  // phase error on which the loop closed: over the first whole reference
-  // cycle after cal_hold falls with the pump on, UP's time minus DN's (both
-  // include the PFD's reset pulse, which cancels); + = the reference leads
-  real   rel_err_ns = 0.0;
-  int    n_rel = 0;                 // releases of cal_hold seen
-  real   t_upr = 0.0, t_dnr = 0.0, up_acc = 0.0, dn_acc = 0.0;
-  int    rel_phase = 0;             // 0 idle, 1 waiting for a reference edge, 2 measuring
-  always @(posedge u_ana.up) t_upr = $realtime;
-  always @(negedge u_ana.up) if (rel_phase == 2) up_acc += $realtime - t_upr;
-  always @(posedge u_ana.dn) t_dnr = $realtime;
-  always @(negedge u_ana.dn) if (rel_phase == 2) dn_acc += $realtime - t_dnr;
-  always @(negedge cal_hold) if (en_cp === 1'b1) rel_phase = 1;
-  always @(posedge ref_clk)
-    if (rel_phase == 1) begin
-      rel_phase = 2;
-      up_acc = 0.0;
-      dn_acc = 0.0;
-    end else if (rel_phase == 2) begin
-      rel_err_ns = up_acc - dn_acc;
-      n_rel++;
-      rel_phase = 0;
-    end
+  // the phase error on which the loop closed (rel_err_ns, n_rel)
+  `include "release_err.svh"
   string cname = "";
   logic [63:0] icp_reset;
   int    n_search = 0;              // searches started (sequencer enters state 5)
