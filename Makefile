@@ -5,7 +5,7 @@ BENCH ?= osc
 CORNER ?= typical
 PY ?= python3
 
-.PHONY: all setup loop test unit signoff sim plots help lint logic reset-test regmap rn-test rn-step params loop-range
+.PHONY: all setup loop test unit signoff sim plots help lint logic reset-test regmap rn-test rn-step params loop-range loop-presets bringup noise-plot flow
 
 ## all: the main job: the closed loop on transistors at the typical corner, printing its figures
 all: loop
@@ -23,8 +23,14 @@ test: setup unit lint rn-test signoff
 unit:
 	$(PY) -m pytest -q tests
 
+# Each configuration's whole run, side by side: their output streamed with
+# the configuration's name in front of each line, and each whole log in
+# build/signoff-NAME.log; fails if any run fails.
 signoff:
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p build; set -o pipefail; rc=0; pids=""; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  ( signoff run $$c 2>&1 | tee build/signoff-$$n.log | sed -u "s/^/[$$n] /" ) & pids="$$pids $$!"; done; \
+	for p in $$pids; do wait $$p || rc=1; done; exit $$rc
 
 ## sim: one bench at one corner through signoff (make sim BENCH=osc CORNER=typical)
 sim:
@@ -54,6 +60,19 @@ rn-step: setup
 logic: lint
 	signoff sim signoff/slorq.toml logic --corner typical --out build/sim/logic
 
+## bringup: the C bring-up code under Verilator against the logic and the real-number models (typical)
+bringup:
+	signoff sim signoff/slorq.toml bringup --corner typical --out build/sim/bringup
+
+## noise-plot: the noise budget at slow, and its plot of phase noise by source (docs/img/phase_noise.png)
+noise-plot: setup
+	signoff sim signoff/slorq.toml noise --corner slow --out build/noise-plot
+	$(PY) model/noise_plot.py build/noise-plot/spec/noise/slow/phase_noise.csv docs/img/phase_noise.png
+
+## flow: the logic through the kit's stock OpenROAD flow (flow/run_flow.sh), routed, then timed at the slow and fast Liberty (about 11 minutes on one core)
+flow:
+	signoff sim signoff/slorq.toml flow --corner typical --out build/sim/flow
+
 ## reset-test: the Icarus reset test of the logic
 reset-test:
 	signoff sim signoff/slorq.toml reset --corner typical --out build/sim/reset
@@ -65,6 +84,12 @@ regmap:
 ## loop-range: the transistor loop at typical with references of 122 and 128 MHz, each with the band and code that the model's band search picks there (a longer sweep outside CI, about an hour a reference on one core)
 loop-range: setup
 	-for f in 122e6 128e6; do LOOP_FREF_HZ=$$f signoff sim signoff/slorq.toml loop --corner typical --out build/sim/loop-range-$$f; done
+
+## loop-presets: rerun the model bench at every corner and write the loop bench's preset bands (benches/loop_presets.json): the band that the logic on the model picks at 125 MHz
+loop-presets: setup
+	@# signoff sim exits non-zero where a row is missed; the bands are read all the same
+	-signoff sim signoff/slorq.toml model --corner typical,slow,fast --out build/presets
+	$(PY) model/loop_presets.py build/presets benches/loop_presets.json
 
 ## params: rerun the typical characterisation; write model/params_typical.json, the pump-current table, the models' typical include and the register map
 params: setup

@@ -106,6 +106,14 @@ osc: LC oscillator tuning bench (16 band codes x vtune sweep, after the slow nod
 .csparam t_run_en={t_run_en}
 .csparam t_run_sw={t_run_sw}
 .csparam vddc={vdd}
+* The band codes swept (the first and how many) and whether the settling
+* runs follow: here the whole sweep and the runs, as this bench's rows need;
+* the loop bench's characterisation (model/characterise.py) sweeps its
+* preset band alone, with no settling run, and replaces this line to do so.
+.param sweep_first=0 sweep_count=16 settle_runs=1
+.csparam sweep_first={sweep_first}
+.csparam sweep_count={sweep_count}
+.csparam settle_runs={settle_runs}
 
 Vdd vdd 0 {vdd}
 Vddv vddv 0 {vdd}
@@ -165,8 +173,8 @@ let ivco = 0
 let bad = 0
 set respl = $curplot
 echo "band vtune_v f_ghz" > osc_tuning.dat
-let code = 0
-while code < nb
+let code = sweep_first
+while code < sweep_first + sweep_count
   let b0 = code - 2*floor(code/2)
   let b1 = floor(code/2) - 2*floor(code/4)
   let b2 = floor(code/4) - 2*floor(code/8)
@@ -437,11 +445,13 @@ end
 if bad > 0
   echo "ERROR: $&bad sweep points gave no frequency (written as 0 GHz in osc_tuning.dat)"
 end
-let amin = amp[0]
-let cmin = cmv[0]
-let cmax = cmv[0]
-let i = 1
-while i < nb*npt
+* over the swept points only
+let i0 = sweep_first*npt
+let amin = amp[i0]
+let cmin = cmv[i0]
+let cmax = cmv[i0]
+let i = i0 + 1
+while i < (sweep_first + sweep_count)*npt
   if amp[i] < amin
     let amin = amp[i]
   end
@@ -464,7 +474,12 @@ let vcore = vdx[0]
 let vvar = vdx[1]
 let vbank = vdx[2]
 let vtrm = vtr*1e3
-echo "i_vco_ma = $&ivco"
+* the supply current is read at band 8 (0.9 V): printed where band 8 is swept
+if sweep_first <= 8
+  if sweep_first + sweep_count > 8
+    echo "i_vco_ma = $&ivco"
+  end
+end
 echo "vamp_min_v = $&amin"
 echo "vcm_min_v = $&cmin"
 echo "vcm_max_v = $&cmax"
@@ -474,6 +489,7 @@ echo "vdev_core_v = $&vcore"
 echo "vdev_var_v = $&vvar"
 echo "vdev_bank_v = $&vbank"
 
+if settle_runs > 0
 * --- settling runs: 0 = en rising, 1 = band 7 -> 8, 2 = band 7 -> 3 ---
 * each run re-reads the circuit (reset) with its parameters, then sets
 * band 7 and vt_set
@@ -598,6 +614,7 @@ if sok[2] = 1
   echo "settle_b7b3_0p01pct_ns = $&x2"
 else
   echo "ERROR: the band 7 -> 3 run gave no final frequency or did not settle to 0.01 % within 15 ns of its end"
+end
 end
 .endc
 .end

@@ -143,6 +143,36 @@ def check_params(p):
             "c_load": c_load, "pz": pz}
 
 
+def one_band(n, vt, band, f, iup, idn, filt, c_load_vtune_v, c_load_vt_f, pz):
+    """The fields that the loop at one point reads (f_at, kvco_at, vt_for,
+    icp_of, filter_at, point_figures, step_figures), from a characterisation
+    of one band alone: that band's curve f(vt) [V, Hz], the pump's 16 UP and
+    DN currents [A], the filter (r1_ohm, c1_f, c2_f, r3_ohm, c3_f), the vtune
+    load table [V, F] and pz = (fz, fp) [Hz] or None. The same checks as
+    check_params on what it holds; ParamsError on anything garbled."""
+    n = _num(n, "n")
+    if not (isinstance(band, int) and 0 <= band < N_BANDS):
+        raise ParamsError(f"band {band!r} is not a code 0..{N_BANDS - 1}")
+    d = {"n": n, "osc": {"vtune_v": list(vt)}, "band": {"f_hz": list(f)}, "cp": {"iup_a": list(iup), "idn_a": list(idn)},
+         "lf": {"c_load_vtune_v": list(c_load_vtune_v), "c_load_vt_f": list(c_load_vt_f)}}
+    v = _vector(d, "osc.vtune_v")
+    if len(v) < 2 or np.any(np.diff(v) <= 0):
+        raise ParamsError("the band's vtune points must be 2 or more, rising")
+    fb = _vector(d, "band.f_hz", len(v))
+    up = _vector(d, "cp.iup_a", N_CODES, allow_zero=True)
+    dn = _vector(d, "cp.idn_a", N_CODES, allow_zero=True)
+    fl = {k: _num(filt.get(k) if isinstance(filt, dict) else None, f"lf.{k}")
+          for k in ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")}
+    cv = _vector(d, "lf.c_load_vtune_v")
+    cc = _vector(d, "lf.c_load_vt_f", len(cv), allow_zero=True)
+    if len(cv) < 2 or np.any(np.diff(cv) <= 0):
+        raise ParamsError("lf.c_load_vtune_v must hold 2 or more increasing points")
+    if pz is not None:
+        pz = (_num(pz[0], "vco.tune_pz.fz_hz"), _num(pz[1], "vco.tune_pz.fp_hz"))
+    return {"n": n, "vt": v, "f": {band: fb}, "iup": up, "idn": dn, "filt": fl,
+            "c_load": _LoadTable(cv, cc), "pz": pz}
+
+
 def _row(rows, b, length):
     r = rows[b]
     if not isinstance(r, (list, tuple)) or len(r) != length:

@@ -373,6 +373,8 @@ XMva1 vtune ga1 vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=5 mult=6
 XMvb1 vtune gb1
 + vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=5 mult=6
 XMx vtune gx vtune vdd sky130_fd_pr__pfet_01v8 l=0.5 w=5
+XMvc1 vss gc1 vss vtune sky130_fd_pr__pfet_01v8 l=0.5 w=5 mult=4
+XMy vss gy vdd vtune sky130_fd_pr__pfet_01v8 l=0.5 w=5
 .ends vco
 .subckt other a vtune
 XMo vtune go vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=5
@@ -381,11 +383,15 @@ XMo vtune go vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=5
 
 
 def test_varactor_gates():
-    assert ch.varactor_gates(VCO_NET) == ["ga1", "gb1"]
+    # bulk on vtune with drain and source one net: on vtune (ga1, gb1) or
+    # held on vss in accumulation (gc1); a well on vdd (gx) or drain and
+    # source apart (gy) is no varactor
+    assert ch.varactor_gates(VCO_NET) == ["ga1", "gb1", "gc1"]
     with pytest.raises(ch.CharError):
         ch.varactor_gates(VCO_NET, cell="nothing")
     with pytest.raises(ch.CharError):
-        ch.varactor_gates(VCO_NET.replace("XMva1", "*XMva1").replace("XMvb1", "*XMvb1"))
+        ch.varactor_gates(VCO_NET.replace("XMva1", "*XMva1").replace("XMvb1", "*XMvb1")
+                          .replace("XMvc1", "*XMvc1"))
 
 
 def test_fit_pole_zero_known_answer():
@@ -472,3 +478,105 @@ def test_lock_time_failures(monkeypatch, tmp_path):
 def test_missing_part_fails(tmp_path):
     with pytest.raises(ch.CharError, match="does not exist"):
         ch.load_module(ROOT / "tb" / "no_such_part.py", "x")
+
+
+# ------------------------------------------------- the loop bench at one band
+
+def test_one_band_preset_equals_whole_table():
+    """The preset from one band's fields is the one from the whole table."""
+    p = linear_params([90.0] * 16, [3.9 + 0.02 * b for b in range(16)])
+    p["lf"]["c_load_vtune_v"] = [0.4, 1.4]
+    p["lf"]["c_load_vt_f"] = [0.25e-12, 0.35e-12]
+    whole, pt_w = ch.preset_for(p, 5, 8)
+    lf = {k: p["lf"][k] for k in ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")}
+    chk = bands.one_band(32, VT, 5, p["osc"]["f_hz"][5], p["cp"]["iup_a"], p["cp"]["idn_a"], lf,
+                         [0.4, 1.4], [0.25e-12, 0.35e-12], None)
+    one, pt_o = ch.preset_from(chk, 5, 8)
+    assert one == whole
+    assert pt_o == pt_w
+    # band 5 runs 4.0 GHz at 0.9 V: vt0 at 0.9 V, and another band differs
+    assert one["vt0"] == pytest.approx(0.9, abs=1e-4)
+    chk6 = bands.one_band(32, VT, 6, p["osc"]["f_hz"][6], p["cp"]["iup_a"], p["cp"]["idn_a"], lf,
+                          [0.4, 1.4], [0.25e-12, 0.35e-12], None)
+    assert ch.preset_from(chk6, 6, 8)[0]["vt0"] == pytest.approx(0.9 - 20 / 90, abs=1e-3)
+
+
+def test_one_band_garbled_fails():
+    lf = {k: LF[k] for k in ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")}
+    ok = dict(n=32, vt=VT, band=3, f=[3.9e9 + 1e8 * k for k in range(5)], iup=[1e-6] * 16,
+              idn=[1e-6] * 16, filt=lf, c_load_vtune_v=[0.4, 1.4], c_load_vt_f=[3e-13, 3e-13], pz=None)
+    bands.one_band(**ok)
+    for bad in (dict(band=16), dict(band="3"), dict(vt=[0.4, 0.4, 0.9, 1.15, 1.4]),
+                dict(f=[3.9e9] * 4), dict(iup=[1e-6] * 15), dict(filt=dict(lf, r1_ohm=None)),
+                dict(c_load_vtune_v=[1.4, 0.4]), dict(pz=(float("nan"), 1e7))):
+        with pytest.raises(bands.ParamsError):
+            bands.one_band(**dict(ok, **bad))
+
+
+def test_read_band_table(tmp_path):
+    f = tmp_path / "osc_tuning.dat"
+    f.write_text("band vtune_v f_ghz\n7 0.4 3.95\n7 0.9 4.0\n7 1.4 4.03\n")
+    vt, fr = ch.read_band_table(f, 7)
+    assert vt == [0.4, 0.9, 1.4]
+    assert fr == pytest.approx([3.95e9, 4.0e9, 4.03e9])
+    for text in ("band vtune_v f_ghz\n7 0.4 3.95\n8 0.9 4.0\n",      # another band
+                 "band vtune_v f_ghz\n7 0.4 3.95\n7 0.9 0\n",        # no frequency
+                 "band vtune_v f_ghz\n7 0.9 4.0\n7 0.4 3.95\n",      # vtune falls
+                 "band vtune_v f_ghz\n7 0.4 3.95\n",                 # one point
+                 "band vtune_v f_ghz\n7 0.4 3.95\n7 0.9 x\n",        # garbled
+                 "band vtune_v f_ghz\n7 0.4 3.95 1\n7 0.9 4.0\n",    # ragged
+                 ""):
+        f.write_text(text)
+        with pytest.raises(ch.CharError):
+            ch.read_band_table(f, 7)
+    with pytest.raises(ch.CharError):
+        ch.read_band_table(tmp_path / "none.dat", 7)
+
+
+def test_read_loop_band(tmp_path):
+    f = tmp_path / "p.json"
+    f.write_text(json.dumps({"fref_hz": 125e6, "bands": {"typical": 7, "slow": 2}}))
+    assert ch.read_loop_band("typical", f) == 7
+    assert ch.read_loop_band("slow", f) == 2
+    for doc in ({"fref_hz": 125e6, "bands": {"typical": 16}}, {"fref_hz": 125e6, "bands": {"typical": True}},
+                {"fref_hz": 122e6, "bands": {"typical": 7}}, {"fref_hz": 125e6, "bands": {"slow": 2}},
+                {"fref_hz": 125e6}, []):
+        f.write_text(json.dumps(doc))
+        with pytest.raises(ch.CharError):
+            ch.read_loop_band("typical", f)
+    f.write_text("{")
+    with pytest.raises(ch.CharError):
+        ch.read_loop_band("typical", f)
+    # the committed file gives every corner a band
+    for c in ("typical", "slow", "fast"):
+        assert 0 <= ch.read_loop_band(c) <= 15
+
+
+def test_build_deck_replace(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    deck = ch.build_deck("osc.sp", replace=[(ch.OSC_SWEEP_LINE,
+                                             ".param sweep_first=7 sweep_count=1 settle_runs=0")])
+    assert ".param sweep_first=7 sweep_count=1 settle_runs=0" in deck.splitlines()
+    assert ch.OSC_SWEEP_LINE not in deck.splitlines()
+    with pytest.raises(ch.CharError):
+        ch.build_deck("osc.sp", replace=[("no such line", "x")])
+
+
+def test_loop_presets_generator(tmp_path):
+    from model import loop_presets as lp
+    for c, b in (("typical", 7), ("slow", 2), ("fast", 13)):
+        d = tmp_path / "spec" / "model" / c
+        d.mkdir(parents=True)
+        (d / "command.log").write_text(f"lock_time_us = 6.9\nband_125 = {b}\nicp_125 = 13\n")
+    assert lp.presets(tmp_path) == {"typical": 7, "slow": 2, "fast": 13}
+    out = tmp_path / "out.json"
+    assert lp.main([str(tmp_path), str(out)]) == 0
+    doc = json.loads(out.read_text())
+    assert doc["bands"] == {"typical": 7, "slow": 2, "fast": 13} and doc["fref_hz"] == 125e6
+    (tmp_path / "spec" / "model" / "fast" / "command.log").write_text("band_125 = 16\n")
+    out.unlink()
+    assert lp.main([str(tmp_path), str(out)]) == 1 and not out.exists()
+    (tmp_path / "spec" / "model" / "fast" / "command.log").write_text("icp_125 = 13\n")
+    with pytest.raises(ValueError):
+        lp.presets(tmp_path)

@@ -1,0 +1,134 @@
+/*
+ * pll_bringup.h: bring-up code of the Slorq PLL (C99; it also builds as C++).
+ *
+ * The code reaches the PLL only through its APB register block, by the two
+ * accessors of pll_bus_t, which the platform provides (on silicon: loads and
+ * stores at the block's base; in the tests: a bus-functional master that
+ * runs the APB protocol on the logic's clock). Offsets, masks and reset
+ * values come from pll_regs.h, generated from the register map.
+ *
+ * What it does (pll_bringup):
+ *   1. reads id and checks the magic and the map's version;
+ *   2. switches the PLL off if it was on (enable low: every analog block
+ *      off, the sequencer to its off state);
+ *   3. pump-current table: programs the 16 codes given and reads them back,
+ *      or, with none given, checks the table's reset values;
+ *   4. writes the lock detector's thresholds and reads them back;
+ *   5. sets enable with no band or pump override: the logic's sequencer
+ *      powers up bias, oscillator, divider and pump, runs the band search
+ *      (binary search of the band against the reference with vtune held),
+ *      aligns the phase and closes the loop;
+ *   6. polls status, a bounded number of reads, until lock or a failed
+ *      calibration; on a failed calibration it reports the band where the
+ *      search ended and the direction of the miss (status cal_dir); on no
+ *      lock within the bound it restarts (ctrl restart) up to a bounded
+ *      number of times, then reports the time-out;
+ *   7. reports band, pump code (the table's entry for the band, or the
+ *      override), status and the loss-of-lock count in pll_result_t.
+ * On a failed calibration the PLL is left in its failed state (everything
+ * on, vtune held, status readable); pll_disable switches it off.
+ * pll_monitor is called periodically once locked: it reads status once,
+ * and when lock was lost (the loss-of-lock count moved or lock is low) it
+ * waits, bounded, for the sequencer's own new search and relock, then
+ * clears the count; a failed new search is reported as in bring-up.
+ *
+ * Every wait is a bounded count of status reads (never a loop without a
+ * bound). One APB read takes at least two cycles of the logic's clock (the
+ * reference / 2, 15.6 ns at 128 MHz), so lock_poll_max reads last at least
+ * lock_poll_max * 31 ns.
+ */
+#ifndef PLL_BRINGUP_H
+#define PLL_BRINGUP_H
+
+#include <stdint.h>
+
+#ifdef __cplusplus
+extern "C" {
+#endif
+
+/* APB access: byte offset from the block's base, 32-bit data. Each returns
+ * 0 on success, nonzero when the slave answered with an error (pslverr). */
+typedef struct {
+  void *ctx;
+  int (*read32)(void *ctx, uint32_t offset, uint32_t *value);
+  int (*write32)(void *ctx, uint32_t offset, uint32_t value);
+} pll_bus_t;
+
+/* return codes */
+#define PLL_OK                0   /* locked (pll_monitor: locked, no loss seen) */
+#define PLL_RELOCKED          1   /* pll_monitor: lock was lost and is back */
+#define PLL_ERR_BUS          -1   /* an access ended with a slave error */
+#define PLL_ERR_ID           -2   /* id register: not a Slorq block or another map version */
+#define PLL_ERR_TABLE        -3   /* pump-current table: reset value or read-back differs */
+#define PLL_ERR_CFG          -4   /* lock thresholds read back differ, or a bad argument */
+#define PLL_ERR_CAL_FAIL     -5   /* band search failed: no band reaches 32 x fref */
+#define PLL_ERR_LOCK_TIMEOUT -6   /* no lock within the poll bound (and the restarts) */
+#define PLL_ERR_OFF          -7   /* not enabled, or switched off during a wait */
+#define PLL_ERR_STATE        -8   /* pll_disable: the sequencer did not reach off within its bound */
+
+/* direction of a failed calibration (status cal_dir) */
+#define PLL_MISS_NONE        0
+#define PLL_MISS_REF_HIGH    1    /* the reference is above what band 0 reaches (cal_dir 1) */
+#define PLL_MISS_REF_LOW     2    /* the reference is below what band 15 reaches (cal_dir 0) */
+
+/* sequencer states (status state) */
+#define PLL_STATE_OFF     0u
+#define PLL_STATE_BIAS    1u
+#define PLL_STATE_VCO     2u
+#define PLL_STATE_DIV     3u
+#define PLL_STATE_PUMP    4u
+#define PLL_STATE_SEARCH  5u
+#define PLL_STATE_ACQUIRE 6u
+#define PLL_STATE_LOCKED  7u
+#define PLL_STATE_FAIL    8u
+
+#define PLL_NUM_BANDS 16u
+
+/* defaults of pll_config_t */
+#define PLL_LOCK_POLL_MAX_DEFAULT 1024u  /* status reads: >= 32 us at 128 MHz, 3 x the 10 us lock */
+#define PLL_RESTARTS_MAX_DEFAULT  1u
+
+typedef struct {
+  unsigned lock_poll_max;      /* status reads while waiting for calibration and lock (>= 1) */
+  unsigned restarts_max;       /* restarts after a wait that ended without lock */
+  unsigned lock_n;             /* lock detector: in-window samples for lock (0..255) */
+  unsigned lock_m;             /* lock detector: out-of-window samples for loss (0..255) */
+  const uint8_t *icp_table;    /* 16 pump codes (1..15) to program; NULL: check the reset values */
+} pll_config_t;
+
+typedef struct {
+  int      rc;                 /* the call's return code */
+  uint32_t status;             /* the last status word read */
+  unsigned state;              /* its fields */
+  unsigned band;
+  unsigned locked;
+  unsigned cal_done;
+  unsigned cal_fail;
+  unsigned cal_dir;
+  unsigned lol_count;          /* status lol_count of that word */
+  unsigned lol_seen;           /* pll_monitor: the loss-of-lock count it cleared */
+  unsigned icp;                /* pump code at that band: the table's entry, or the override */
+  int      miss;               /* PLL_MISS_*: direction of a failed calibration */
+  unsigned polls;              /* status reads of the last wait */
+  unsigned restarts;           /* restarts issued */
+  unsigned relocks;            /* losses of lock handled by pll_monitor */
+} pll_result_t;
+
+void pll_default_config(pll_config_t *cfg);
+void pll_result_init(pll_result_t *res);
+const char *pll_rc_name(int rc);
+
+int pll_check_id(const pll_bus_t *bus);
+int pll_check_table_reset(const pll_bus_t *bus);
+int pll_program_table(const pll_bus_t *bus, const uint8_t codes[PLL_NUM_BANDS]);
+int pll_read_table(const pll_bus_t *bus, uint8_t codes[PLL_NUM_BANDS]);
+int pll_read_status(const pll_bus_t *bus, pll_result_t *res);
+int pll_bringup(const pll_bus_t *bus, const pll_config_t *cfg, pll_result_t *res);
+int pll_monitor(const pll_bus_t *bus, const pll_config_t *cfg, pll_result_t *res);
+int pll_disable(const pll_bus_t *bus);
+
+#ifdef __cplusplus
+}
+#endif
+
+#endif /* PLL_BRINGUP_H */

@@ -1,0 +1,7 @@
+###############################################################################
+# Created by write_sdc
+###############################################################################
+current_design pll_ctrl
+create_clock -name clk_ref -period 7.8125 [get_ports {clk_ref}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500

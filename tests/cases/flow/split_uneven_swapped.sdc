@@ -1,0 +1,4 @@
+set_timing_derate -late -net_delay 1.08
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -early -net_delay 0.97
+set_timing_derate -early -cell_delay 0.95

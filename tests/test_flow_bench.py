@@ -1,0 +1,130 @@
+"""Tests of the report parsers of flow/flow_bench.py on typed-in excerpts of
+OpenSTA's, OpenROAD's and the flow's reports (tests/cases/flow/)."""
+
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "flow"))
+
+import flow_bench as fb  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "flow"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# ---- slack and period from the per-corner timing run
+
+def test_slack_known_answer_keeps_sign():
+    text = case("sta_slow.log")
+    assert fb.parse_worst_slack(text, "max") == pytest.approx(1.2345, abs=1e-9)
+    # a negative hold slack stays negative
+    assert fb.parse_worst_slack(text, "min") == pytest.approx(-0.0420, abs=1e-9)
+
+
+def test_slack_worst_of_several_in_both_orders():
+    for name in ("sta_two_reports.log", "sta_two_reports_swapped.log"):
+        text = case(name)
+        assert fb.parse_worst_slack(text, "max") == pytest.approx(-0.3), name
+        assert fb.parse_worst_slack(text, "min") == pytest.approx(0.15), name
+
+
+def test_slack_setup_and_hold_not_swapped():
+    text = case("sta_slow.log")
+    assert fb.parse_worst_slack(text, "max") != fb.parse_worst_slack(text, "min")
+
+
+@pytest.mark.parametrize("name", ["sta_no_paths.log", "sta_garbled.log"])
+def test_slack_unreadable_fails(name):
+    with pytest.raises(fb.BenchError):
+        fb.parse_worst_slack(case(name), "max")
+
+
+def test_slack_missing_line_fails():
+    with pytest.raises(fb.BenchError):
+        fb.parse_worst_slack(case("sta_truncated.log"), "min")
+    with pytest.raises(fb.BenchError):
+        fb.parse_worst_slack("", "max")
+
+
+def test_period_known_answer():
+    assert fb.parse_clock_period(case("sta_slow.log"), "clk") == pytest.approx(15.625)
+    assert fb.parse_clock_period(case("sta_slow.log"), "clk_ref") == pytest.approx(7.8125)
+
+
+def test_period_missing_or_uncomputed_fails():
+    with pytest.raises(fb.BenchError):
+        fb.parse_clock_period(case("sta_truncated.log"), "clk")
+    with pytest.raises(fb.BenchError):
+        fb.parse_clock_period("slorq_clock clk 0.000000\n", "clk")
+    with pytest.raises(fb.BenchError):
+        fb.parse_clock_period("slorq_clock clk 15.625 ns\n", "clk")
+
+
+def test_sta_log_checks():
+    fb.check_sta_log(case("sta_slow.log"), "slow")
+    for name in ("sta_truncated.log", "sta_error.log", "sta_not_found.log"):
+        with pytest.raises(fb.BenchError):
+            fb.check_sta_log(case(name), "slow")
+
+
+# ---- derate from the flow's SDC
+
+def test_derate_merged_known_answer():
+    assert fb.parse_derate_pct(case("final_merged.sdc")) == pytest.approx(5.0)
+
+
+def test_derate_least_in_both_orders():
+    # early net 3 %, late net 8 %, cell 5 % both: the least is 3 %
+    assert fb.parse_derate_pct(case("split_uneven.sdc")) == pytest.approx(3.0)
+    assert fb.parse_derate_pct(case("split_uneven_swapped.sdc")) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("name", ["late_only.sdc", "no_derate.sdc", "garbled_derate.sdc"])
+def test_derate_incomplete_or_garbled_fails(name):
+    with pytest.raises(fb.BenchError):
+        fb.parse_derate_pct(case(name))
+
+
+# ---- router and final report
+
+def test_route_violations():
+    assert fb.parse_route_violations(case("route_clean.json")) == 0
+    assert fb.parse_route_violations(case("route_dirty.json")) == 3
+
+
+@pytest.mark.parametrize("name", ["route_no_key.json", "route_truncated.json"])
+def test_route_missing_or_garbled_fails(name):
+    with pytest.raises(fb.BenchError):
+        fb.parse_route_violations(case(name))
+
+
+def test_design_figures_known_answer():
+    cells, area, util = fb.parse_design_figures(case("report_ok.json"))
+    assert cells == 1991 - 518            # tap cells left out
+    assert area == pytest.approx(17484.3)
+    assert util == pytest.approx(45.2409)  # a fraction in the report, percent here
+
+
+@pytest.mark.parametrize("name", ["report_no_area.json", "report_text_area.json",
+                                  "report_no_taps.json"])
+def test_design_figures_missing_or_garbled_fails(name):
+    with pytest.raises(fb.BenchError):
+        fb.parse_design_figures(case(name))
+
+
+def test_lib_files():
+    text = case("make_print.txt")
+    slow = fb.parse_lib_files(text, "SLOW_LIB_FILES")
+    fast = fb.parse_lib_files(text, "FAST_LIB_FILES")
+    assert len(slow) == 1 and slow[0].endswith("ss_100C_1v60.lib")
+    assert len(fast) == 1 and fast[0].endswith("ff_n40C_1v95.lib")
+    with pytest.raises(fb.BenchError):
+        fb.parse_lib_files(case("make_print_empty.txt"), "SLOW_LIB_FILES")
+    with pytest.raises(fb.BenchError):
+        fb.parse_lib_files(text, "TYPICAL_LIB_FILES")

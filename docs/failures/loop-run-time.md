@@ -120,3 +120,41 @@ runs, so the times carry about 20 % of noise (the same deck gave 75 and
   loop does not settle within the model's time yet
   (loop-overshoot-against-model.md); when it does, the preset's stop time
   (the model's settling and 32 cycles) is what bounds the run.
+
+## Attempt 4 (kept): the loop bench characterises its band alone, and a shorter margin
+
+- The loop bench ran the model bench's whole characterisation (every
+  band's sweep, the PFD, the retiming flop, the oscillator's settling
+  runs) and the logic on the model, to find its band, before its own
+  runs: about 11 minutes on two processes at each corner, and again in
+  the planted fault that reruns the loop. Now its band at each corner
+  comes from `benches/loop_presets.json` (the band that the logic on the
+  model picks at 125 MHz there, generated from model bench runs by
+  `model/loop_presets.py`, `make loop-presets`), its pump code from the
+  register table, and it characterises only what sets the loop at that
+  band: that band's sweep (benches/osc.sp with its band range set), the
+  pump's codes, the filter and the tuning input. 26 to 27 s at typical
+  and slow on two processes (`signoff sim signoff/slorq.toml loop
+  --corner X`, this round).
+- The stop time's margin over the model's settling time went from 1.0 to
+  0.2 (the agreement rows' limit): 1.36 us from the step at typical and
+  1.51 us at slow, against 2.11 and 2.36 us. The 943f8ab run's transistors
+  settled within 10 % of the model at typical and 24 % sooner at slow.
+- Run (old oscillator, before its attempt 3 of the bandwidth rows; the
+  same blocks otherwise; `signoff sim signoff/slorq.toml loop --corner
+  typical`, schematic; the machine's load average 7 to 16 on 8 cores
+  throughout): locked = 1, phase error 21.8 ps, pe_pp 9.5 ps, settle_err
+  7.2 %, overshoot_err 43.2 %, spur -77.6 dBc (spectrum -65.2 dBc), power
+  27.84 mW; the closed loop 1.376 us, 277,228 points, 3.17 iterations a
+  point, 4116 s of analysis (14.85 ms a point under that load); the
+  whole bench 4633 s. On one quiet core (9.2 ms a point: a 40 ns piece
+  of the same deck run alone, 8,057 points in 74 s) the closed loop would
+  take about 43 minutes and the bench about 50.
+- Still missed: the 20-minute aim needs about 4.3 ms a point at this stop
+  time. The stop time is set by the loop filter's zero (about 420 kHz at
+  typical: the model's 2 % settling time, 0.92 us at typical and 1.05 us
+  at slow, is its slow tail), not by the bandwidth. The per-point cost is
+  the devices' load (411 transistors, 126 of them the pump's and 60 the
+  retiming flop's), set by the design. With three corners' loops of
+  about 45 minutes each on one core, CI does not fit within 120 minutes
+  on a 2-core machine; on this 8-core machine the three run side by side.

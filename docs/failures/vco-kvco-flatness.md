@@ -90,3 +90,132 @@
   load (analog/lf.spice counts 0.30 to 0.35 pF) is to be measured again,
   since the junctions add to it. The candidate of attempt 3 is not part
   of the product.
+
+## Attempt 3 of the bandwidth rows
+
+- Tried (scratch netlists run on a copy of the oscillator bench that also
+  watched the new gates; start-up runs alone first, about 20 s each):
+  1. Attempt 3 of the list above rebuilt with the source and drain of the
+     two low groups on vss instead of vbk, so that en changes nothing on
+     them and their junctions to the well are reverse biased in every
+     state: group c (4 units) on vbk, group a (4) on vbl, both in
+     accumulation only; group b (6) on vbh with source, drain and bulk on
+     vtune as before (on a low level its gates would exceed 1.95 V at
+     fast, item 2 above); string Ru2 split into 8.0 and 5.9 um for vbk;
+     enable switch at the foot; Cc 18 x 18 um. Start-up run at typical:
+     no 0.01 % settling within 15 ns of the end (0.67 MHz from the final
+     frequency at 40 ns). The means over 2 ns of the start-up run showed
+     two slow parts: vtune 37 mV low at 20 ns (the previous netlist:
+     20 mV), recovering with about 10 ns through the filter's R3, and the
+     string's levels high (vbl 24 mV at 20 ns; their cause was not
+     separated from the gates').
+     At en the tank's mean falls from vdd - 0.03 V to about 1.03 V and
+     pulls the gates down through Cc by about 0.6 V, while each level
+     falls from vdd to its value: group c's gates must still fall about
+     0.7 V through Rb (estimate), and through the varactors that kicks
+     vtune down.
+  2. As 1 with the enable switch at the string's top (a PMOS, levels from
+     0 V at en) or between vbh and vbl: worse (vbl 0.73 V at 20 ns, 0.93 V
+     at 58 ns), since the tank's fall then pushes the gates away from
+     their rising levels.
+  3. As 1 with the low groups' devices at L = 1, W = 2.5 (half the
+     junction on vtune): no change to speak of. A trial of twice the
+     string current and one of half Rb, written as mult=2 on the kit's
+     res_high_po, are void: that model uses mult only in its mismatch
+     term, not as devices in parallel (the figures did not move).
+  4. As 1 with 3 + 7 units: no better (0.54 MHz off at 40 ns).
+  5. As 1 with Ru0 4.3 um (vbh 1.51 V: group b's gates, pulled down by
+     the tank more than their level falls, rise back through Rb):
+     start-up settled to 0.01 % in 42.6 ns at typical and 40.0 ns at fast,
+     not within 15 ns of the end at slow.
+  6. As 5 with Cc 14 x 14 um on every group (less of the tank's step and
+     a smaller gate node): start-up settled in 38.3 / 40.3 / 35.1 ns
+     (typical / slow / fast); this is the netlist now in
+     analog/vco.spice.
+- Figures of 6 (copy of the oscillator bench with the extra voltage
+  probes, `signoff sim` at each corner; typical / slow / fast):
+  kratio_max 1.17 / 1.30 / 1.30 (previous netlist 1.57 / 2.53 / 1.99),
+  monotonic 1; f_lo_ghz 3.693 / 3.514 / 3.884, f_hi_ghz 4.301 / 4.126 /
+  4.493, overlap_min_pct 50.6 / 44.9 / 53.6; vamp_min_v 0.516 / 0.419 /
+  0.605; vdev_max_v 1.805 / 1.715 / 1.896 (the bank), varactors 1.64 /
+  1.56 / 1.72 V (with group c's gates, the low groups' gates against
+  vss and vtune against vss); i_vco_ma 3.54 / 3.44 / 3.63; settling to
+  0.01 %: en 38.3 / 40.3 / 35.1 ns, band 7 to 8 40.6 / 43.3 / 33.0 ns,
+  band 7 to 3 40.6 / 42.7 / 34.0 ns; no ERROR line. Worst bands' slopes
+  over the four 0.25 V segments, MHz/V: typical band 5 73 78 86 78, slow
+  band 1 79 87 84 67, fast band 11 62 71 74 81. The slow corner's
+  residue is the top segment, where group b's own inversion likely
+  begins; the fast corner's the bottom one (a reading of the slopes,
+  not checked separately).
+- The oscillator bench itself on analog/vco.spice as now (`signoff sim
+  signoff/slorq.toml osc --corner X`, typical / slow / fast) gave the same
+  tuning table, point for point, and the same figures but vdev_var_v,
+  which watches fewer nodes: 1.61 / 1.52 / 1.71 V; rows osc_low_end,
+  osc_high_end and osc_band_overlap met at every corner; no ERROR line.
+  Run time 7.2 to 8.2 min wall clock a corner (two runs side by side at
+  typical and slow, machine shared; the copy with the extra probes 8.7 to
+  10.4 min).
+- Model bench on analog/vco.spice as now (6), with today's pump table
+  (`signoff sim signoff/slorq.toml model --corner X`; typical / slow /
+  fast): bw_min_mhz 2.34 / 2.28 / 1.84 (before 1.93 / 1.32 / 1.44),
+  bw_max_mhz 2.90 / 3.75 / 2.46 (before 3.12 / 4.05 / 2.96), pm_min_deg
+  57.3 / 53.5 / 53.5, lock_time_us 7.25 / 7.23 / 7.84, band_125 7 / 2 /
+  13, icp_125 13 / 12 / 14; every model row met at every corner, 7.3 to
+  8.1 minutes a corner. model/pump_table.py on the typical run's
+  parameters (not written to the register map) would give codes 10 11 11
+  11 12 12 12 12 12 12 13 13 13 14 14 14 (today's: 12 12 12 15 12 12 13
+  13 13 13 15 14 14 14 15 15); not run through the model with it.
+- Why it works: the low groups' curves no longer fold (no inversion with
+  source and drain on vss), so three steps 0.5 V apart add to a nearly
+  even slope from 0.4 to 1.4 V at every corner; the start-up costs that
+  the new group brought (its gates fall 1.3 V at en against the tank's
+  0.6 V of pull) are bought back by a smaller Cc (less of the tank's
+  step on the gates and a faster gate node) and a higher vbh (group b's
+  gates then rise back at en while those of groups a and c fall, so
+  their kicks on vtune partly cancel).
+- Left: benches/osc.sp's vdev_var_v watches only ga1, ga2, gb1, gb2
+  against vtune, not gc1, gc2 nor the low groups' gates against vss; the
+  characteriser's tuning-path fit (model/characterise.py,
+  varactor_gates) takes only pfets with drain, source and bulk on vtune,
+  so it now sees group b alone; the noise bench's gate mean
+  (benches/noise_osc_op.sp) reads ga and gb only. Not run: the loop
+  bench, the noise bench, and the vtune-to-gate AC analysis of the
+  header.
+
+### Attempt 3 in the loop: a DC current into vtune (not in)
+
+- Run: the loop bench (`signoff sim signoff/slorq.toml loop --corner X`,
+  schematic) with attempt 3's netlist and the pump table regenerated from
+  its typical parameters (codes 10 11 11 11 12 12 12 12 12 12 13 13 13 14
+  14 14; with it the model's bandwidth over every band was 2.21 to 2.74 /
+  2.16 to 2.96 / 1.84 to 2.46 MHz and the margin 57.3 / 56.5 / 53.5 deg at
+  typical / slow / fast, evaluated with model/bands.py on the model
+  bench's parameters).
+- Seen: the first runs (pump disabled, vtune held only by the filter)
+  never came within 50 ppm of 4.0 GHz: -768, -1627, +543, -451 ppm at
+  typical and +2153, -861, -75, +1273 ppm at slow. In each, vtune fell
+  from vt0 (1.058 V at typical) to a mean of 0.73 V over the run's 10 to
+  28 ns, and the oscillator with it (3994 to 3965 MHz in 16-cycle
+  windows): the current into the oscillator's tuning input (the record's
+  ivco) was 11 to 26 uA, against -0.2 to 2.3 uA with the netlist in
+  place (same bench, same corner).
+- Cause (inferred, not isolated in a run of its own): groups a and c hold
+  source and drain on vss with the n-well on vtune, so each varactor has
+  about 1 V across its drain-to-well junction while its gate swings up to
+  about 1.6 V (group a: vbl plus the tank's swing through Cc); the kit's
+  pfet model then draws gate-induced drain leakage from the well into the
+  drain, a DC current out of vtune. The oscillator bench drives vtune from
+  a source through 100 ohm and the filter's R3, so there it would show
+  only as vtune sitting below the source by that current times about 9.4
+  kohm (about 0.19 V at 20 uA, arithmetic; the bench's vtune axis is the
+  source's), not as an error.
+- In the loop the pump would have to supply it in lock: 20 uA against
+  about 300 uA of pump current is about 0.5 ns of static phase error
+  (the row's limit is 100 ps). So attempt 3 is not in: analog/vco.spice is
+  the previous netlist, the pump table and the typical parameters are
+  unchanged, and the bandwidth rows stay missed after three attempts.
+- Next, if the rows are taken up again: keep the accumulation groups'
+  drain-to-well voltage small (source and drain on a level near vtune's
+  range, or their own level from the string, with the start-up settling
+  that attempts 2 to 4 above ran into), and make the oscillator bench
+  print the tuning input's DC current, so that the bench sees this.
