@@ -141,8 +141,10 @@ def table(limits, values, pending, run, figs=None):
                  "value, the others' from the benches' logs); 'schematic' is the "
                  "transistor-level SPICE of the blocks with estimated wire loads (no block "
                  "is drawn yet), 'model' the loop model, or the logic on the real-number "
-                 "models, from the corner's block runs on the schematic. Rows that are not met stand in `signoff/pending` with the "
-                 "reason shown.")
+                 "models, from the corner's block runs on the schematic; 'configured' a "
+                 "bench that simulates no netlist (the bring-up code on the real-number "
+                 "models, the logic's flow). Rows that are not met stand in "
+                 "`signoff/pending` with the reason shown.")
     return "\n".join(lines)
 
 
@@ -175,13 +177,17 @@ def bench_figures(spec_dir):
 
 
 # Benches whose figures are model figures (the loop model and the logic on
-# the real-number models, from block runs on the schematic); every other
-# bench's figures are schematic.
+# the real-number models, from block runs on the schematic), the bring-up
+# code, the flow and the noise budget's estimate; every other bench's figures
+# are schematic.
 MODEL_BENCHES = {
     "model": "model: the loop model and the logic on the real-number models, "
              "from the corner's block runs on the schematic",
     "logic": "model: the logic on the real-number models",
     "reset": "model: the logic alone in Icarus",
+    "bringup": "model: the C bring-up code under Verilator on the logic and the real-number models",
+    "flow": "the logic's gates after the stock OpenROAD flow, timed in OpenSTA",
+    "noise": "schematic: a noise-budget estimate from the schematic's device noise and sensitivities",
 }
 
 

@@ -23,79 +23,207 @@ The specification's rows, with their limits, are in the README's table of
 results. This table holds every figure that a bench printed, at each corner
 (typical: tt, 1.80 V, 27 °C; slow: ss, 1.71 V, 85 °C, resistors and
 capacitors high; fast: ff, 1.89 V, −40 °C, low), from the runs named under
-it. The loop bench's figures are in its own section (the sign-off run on
-943f8ab); it has no run on the present circuits and characteriser yet.
+it; the loop bench's are also in its own section, with the earlier runs.
 
 <!-- figures: begin -->
+**bringup** (bench `bringup`; model: the C bring-up code under Verilator on the logic and the real-number models)
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| band_125 | 7 |  |  |
+| pump_code_125 | 13 |  |  |
+| lock_time_125_us | 6.272 |  |  |
+| band_122 | 10 |  |  |
+| pump_code_122 | 14 |  |  |
+| lock_time_122_us | 6.6885 |  |  |
+| band_128 | 4 |  |  |
+| pump_code_128 | 12 |  |  |
+| lock_time_128_us | 6.8906 |  |  |
+| cal_dir_high | 1 |  |  |
+| band_high | 0 |  |  |
+| cal_dir_low | 0 |  |  |
+| band_low | 15 |  |  |
+| band_127 | 5 |  |  |
+| relock_time_us | 5.4882 |  |  |
+| model_warnings | 1 |  |  |
+| hold_max_us | 5.891 |  |  |
+| sim_time_us | 61.953 |  |  |
+| cases | 7 |  |  |
+| failures | 0 |  |  |
+
+**flow** (bench `flow`; the logic's gates after the stock OpenROAD flow, timed in OpenSTA)
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| period_ns | 15.625 |  |  |
+| derate_pct | 5 |  |  |
+| setup_slack_slow_ns | 1.029 |  |  |
+| hold_slack_slow_ns | 0.2594 |  |  |
+| setup_slack_fast_ns | 3.4225 |  |  |
+| hold_slack_fast_ns | 0.1005 |  |  |
+| route_violations | 0 |  |  |
+| cell_count | 1487 |  |  |
+| area_um2 | 17964 |  |  |
+| utilisation_pct | 26.607 |  |  |
+
 **logic** (bench `logic`; model: the logic on the real-number models)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| lock_time_122_us | 6.4252 | 6.4252 | 6.4252 |
-| band_122 | 10 | 10 | 10 |
-| release_err_122_ns | 0.6041 | 0.6041 | 0.6041 |
-| vtune_122_v | 1.2141 | 1.2141 | 1.2141 |
-| lock_time_125_us | 6.175 | 6.175 | 6.175 |
-| band_125 | 7 | 7 | 7 |
-| release_err_125_ns | 0.873 | 0.873 | 0.873 |
-| vtune_125_v | 1.0799 | 1.0799 | 1.0799 |
-| lock_time_128_us | 6.8428 | 6.8428 | 6.8428 |
-| band_128 | 4 | 4 | 4 |
-| release_err_128_ns | 0.2545 | 0.2545 | 0.2545 |
-| vtune_128_v | 0.9324 | 0.9324 | 0.9324 |
-| cal_fail_high | 1 | 1 | 1 |
-| cal_fail_low | 1 | 1 | 1 |
-| relock_time_us | 5.1339 | 5.1339 | 5.1339 |
-| band_127 | 5 | 5 | 5 |
-| lock_time_ovr_us | 2.24 | 2.24 | 2.24 |
-| release_err_timeout_ns | 3.4414 | 3.4414 | 3.4414 |
-| lock_time_timeout_us | 3.296 | 3.296 | 3.296 |
-| model_errors | 0 | 0 | 0 |
-| model_warnings | 3 | 3 | 3 |
-| cases | 10 | 10 | 10 |
-| failures | 0 | 0 | 0 |
+| lock_time_122_us | 6.4252 |  |  |
+| band_122 | 10 |  |  |
+| release_err_122_ns | 0.6041 |  |  |
+| vtune_122_v | 1.2141 |  |  |
+| lock_time_125_us | 6.175 |  |  |
+| band_125 | 7 |  |  |
+| release_err_125_ns | 0.873 |  |  |
+| vtune_125_v | 1.0799 |  |  |
+| lock_time_128_us | 6.8428 |  |  |
+| band_128 | 4 |  |  |
+| release_err_128_ns | 0.2545 |  |  |
+| vtune_128_v | 0.9324 |  |  |
+| cal_fail_high | 1 |  |  |
+| cal_fail_low | 1 |  |  |
+| relock_time_us | 5.1339 |  |  |
+| band_127 | 5 |  |  |
+| lock_time_ovr_us | 2.24 |  |  |
+| release_err_timeout_ns | 3.4414 |  |  |
+| lock_time_timeout_us | 3.296 |  |  |
+| model_errors | 0 |  |  |
+| model_warnings | 3 |  |  |
+| cases | 10 |  |  |
+| failures | 0 |  |  |
+
+**loop** (bench `loop`; schematic)
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| preset_band | 7 | 2 | 13 |
+| preset_icp | 13 | 12 | 14 |
+| preset_vt0_v | 1.0799 | 0.8455 | 1.2814 |
+| preset_kvco_mhz_v | 89.44 | 90.76 | 80.76 |
+| preset_bw_mhz | 3.0739 | 3.3326 | 2.53 |
+| preset_pm_deg | 59.588 | 57.068 | 58.917 |
+| preset_tstop_us | 1.3628 | 1.5106 | 1.2198 |
+| model_settle_us | 0.92232 | 1.0455 | 0.80314 |
+| model_overshoot_pct | 17.341 | 17.24 | 21.265 |
+| locked | 1 | 1 |  |
+| phase_error_ps | 21.774 | 39.239 |  |
+| pe_pp_ps | 9.5041 | 10.12 |  |
+| fosc_err_ppm | 25.071 | 52.143 |  |
+| spur_fft_dbc | -65.23 | -74.924 |  |
+| spur_fft_k1_dbc | -65.23 | -74.924 |  |
+| spur_fft_k2_dbc | -72.967 | -82.274 |  |
+| spur_fft_k3_dbc | -81.842 | -96.003 |  |
+| spur_phase_dbc | -70.917 | -79.545 |  |
+| power_mw | 27.841 | 23.102 |  |
+| charge_balance_pct | 0.038711 | 0.024259 |  |
+| charge_probe_pc | 2.0601 | 3.5552 |  |
+| charge_filter_pc | 2.0593 | 3.5544 |  |
+| charge_swing_pc | 2.0593 | 3.5544 |  |
+| charge_vco_pc | 1.8114 | 3.2661 |  |
+| step_first_ps | -806.42 | -806.25 |  |
+| pump_gain_ua | 238.23 | 193.25 |  |
+| pump_offset_fc | 0.87215 | 2.7121 |  |
+| pump_gain_small_ua | 250.41 | 203.33 |  |
+| settle_us | 0.99418 | 0.81788 |  |
+| overshoot_pct | 30.536 | 59.153 |  |
+| settle_err_pct | 7.2286 | 27.833 |  |
+| overshoot_err_pct | 43.211 | 70.855 |  |
+| spur_dbc | -77.629 | -75.99 |  |
+| spur_k1_dbc | -77.629 | -75.99 |  |
+| spur_k2_dbc | -93.433 | -93.732 |  |
+| spur_k3_dbc | -102.52 | -103.48 |  |
+| vt_lock_v | 1.128 | 0.73901 |  |
+| kvco_lock_mhz_v | 83.7 | 94.6 |  |
+| zf1_ohm | 310.49 | 212.36 |  |
+| zf2_ohm | 83.522 | 55.486 |  |
+| zf3_ohm | 37.685 | 24.887 |  |
+| tstop_us | 1.3758 | 1.5246 |  |
+| t_step_ns | 13.063 | 13.996 |  |
+| vt0_v | 1.1251 | 0.74354 |  |
+| vt0_preset_v | 1.0799 | 0.8455 |  |
+| vt0_runs | 3 | 3 |  |
+| start_fosc_err_ppm | 6.9991 | -21.492 |  |
+| settle_deck_fosc_err_ppm | -779.36 | 2679.6 |  |
+| fb_first_period_ns | 8.0017 | 8.0021 |  |
+| fb_first_shift_ps | 0.29792 | 0.35492 |  |
+| sim_time_us | 1.3758 | 1.5246 |  |
 
 **model** (bench `model`; model: the loop model and the logic on the real-number models, from the corner's block runs on the schematic)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| icp_c01_ua | 25.28 |  |  |
-| icp_c08_ua | 201.11 |  |  |
-| icp_c15_ua | 375.38 |  |  |
-| mismatch_max_pct | 0.24841 |  |  |
-| v_hold_v | 0.90426 |  |  |
-| c_load_pf | 0.36506 |  |  |
-| reset_pulse_ps | 217.73 |  |  |
-| window_ps | 667.97 |  |  |
-| vco_settle_ns | 31.99 |  |  |
-| vco_settle_en_ns | 31.99 |  |  |
-| vco_settle_band_ns | 3.9102 |  |  |
-| tune_fz_mhz | 26.833 |  |  |
-| tune_fp_mhz | 23.942 |  |  |
-| cp_v_lo_v | 0.2 |  |  |
-| cp_v_hi_v | 1.56 |  |  |
-| bw_min_mhz | 1.9253 |  |  |
-| bw_max_mhz | 3.1217 |  |  |
-| pm_min_deg | 57.692 |  |  |
-| bw_min_band | 5 |  |  |
-| bw_min_vtune_v | 0.65 |  |  |
-| bw_min_kvco_mhz_v | 60 |  |  |
-| bw_min_icp_ua | 300.87 |  |  |
-| bw_max_band | 6 |  |  |
-| bw_max_vtune_v | 0.9 |  |  |
-| bw_max_kvco_mhz_v | 90.6 |  |  |
-| bw_max_icp_ua | 325.73 |  |  |
-| pm_min_band | 5 |  |  |
-| pm_min_vtune_v | 0.4 |  |  |
-| pm_min_kvco_mhz_v | 60 |  |  |
-| pm_min_icp_ua | 300.87 |  |  |
-| model_points | 90 |  |  |
-| lock_time_122_us | 6.4252 |  |  |
-| lock_time_125_us | 6.271 |  |  |
-| lock_time_128_us | 6.9053 |  |  |
-| lock_time_us | 6.9053 |  |  |
-| band_125 | 7 |  |  |
-| icp_125 | 13 |  |  |
+| icp_c01_ua | 25.28 | 25.151 | 25.431 |
+| icp_c08_ua | 201.11 | 199.77 | 202.55 |
+| icp_c15_ua | 375.38 | 372.51 | 378.33 |
+| mismatch_max_pct | 0.24841 | 0.46495 | 1.1529 |
+| v_hold_v | 0.90426 | 0.8595 | 0.94856 |
+| c_load_pf | 0.36506 | 0.33043 | 0.41772 |
+| reset_pulse_ps | 217.73 | 288.95 | 171.54 |
+| window_ps | 667.97 | 949.22 | 468.75 |
+| vco_settle_ns | 31.99 | 24.365 | 35.916 |
+| vco_settle_en_ns | 31.99 | 24.365 | 35.916 |
+| vco_settle_band_ns | 3.9102 | 4.1531 | 3.7771 |
+| tune_fz_mhz | 26.833 | 20.97 | 35.235 |
+| tune_fp_mhz | 23.942 | 19.129 | 30.406 |
+| cp_v_lo_v | 0.2 | 0.22 | 0.2 |
+| cp_v_hi_v | 1.56 | 1.45 | 1.6 |
+| bw_min_mhz | 1.9253 | 1.3226 | 1.4442 |
+| bw_max_mhz | 3.1217 | 4.0531 | 2.9567 |
+| pm_min_deg | 57.692 | 53.432 | 50.698 |
+| bw_min_band | 5 | 1 | 13 |
+| bw_min_vtune_v | 0.65 | 1.4 | 0.65 |
+| bw_min_kvco_mhz_v | 60 | 36.24 | 41.84 |
+| bw_min_icp_ua | 300.87 | 298.69 | 353.29 |
+| bw_max_band | 6 | 3 | 10 |
+| bw_max_vtune_v | 0.9 | 0.9 | 0.9 |
+| bw_max_kvco_mhz_v | 90.6 | 89.72 | 87.84 |
+| bw_max_icp_ua | 325.73 | 372.51 | 378.33 |
+| pm_min_band | 5 | 3 | 13 |
+| pm_min_vtune_v | 0.4 | 0.65 | 0.4 |
+| pm_min_kvco_mhz_v | 60 | 89.72 | 41.84 |
+| pm_min_icp_ua | 300.87 | 372.51 | 353.29 |
+| model_points | 90 | 77 | 97 |
+| lock_time_122_us | 6.4252 | 6.376 | 8.0154 |
+| lock_time_125_us | 6.271 | 7.039 | 7.823 |
+| lock_time_128_us | 6.9053 | 5.3584 | 5.1084 |
+| lock_time_us | 6.9053 | 7.039 | 8.0154 |
+| band_125 | 7 | 2 | 13 |
+| icp_125 | 13 | 12 | 14 |
+
+**noise** (bench `noise`; schematic: a noise-budget estimate from the schematic's device noise and sensitivities)
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| rj_ps |  | 0.47632 |  |
+| rj_cp_ps |  | 0.17067 |  |
+| rj_bias_ps |  | 0.30387 |  |
+| rj_lf_ps |  | 0.075093 |  |
+| rj_vco_ps |  | 0.14065 |  |
+| rj_ref_ps |  | 0.068418 |  |
+| rj_div_ps |  | 0.27444 |  |
+| pn_10khz_dbc_hz |  | -111.86 |  |
+| pn_100khz_dbc_hz |  | -115.32 |  |
+| pn_1mhz_dbc_hz |  | -112.29 |  |
+| pn_10mhz_dbc_hz |  | -132.51 |  |
+| pn_40mhz_dbc_hz |  | -138.05 |  |
+| vco_free_pn_1mhz_dbc_hz |  | -111.15 |  |
+| gamma_rms |  | 0.38078 |  |
+| gamma_dc |  | 0.08188 |  |
+| band |  | 2 |  |
+| icp_code |  | 12 |  |
+| vt0_v |  | 0.84546 |  |
+| kvco_mhz_v |  | 90.76 |  |
+| icp_ua |  | 298.69 |  |
+| bw_mhz |  | 3.3326 |  |
+| pfd_on_share |  | 0.036185 |  |
+| f_isf_ghz |  | 4.0036 |  |
+| vco_dfdi_mhz_ua |  | -0.83524 |  |
+| vco_dfdi_isf_mhz_ua |  | -0.62976 |  |
+| vco_flicker_scale |  | 1.759 |  |
+| vco_amp_v |  | 0.60973 |  |
+| buf_gain_a1 |  | 1.6553 |  |
 
 **osc** (bench `osc`; schematic)
 
@@ -208,143 +336,10 @@ it. The loop bench's figures are in its own section (the sign-off run on
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| unknown_bits | 0 | 0 | 0 |
-| bits_checked | 50 | 50 | 50 |
+| unknown_bits | 0 |  |  |
+| bits_checked | 50 |  |  |
 
-**bias** (bench `bias`; schematic)
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| i_cp_ua | 20.275 | 17.286 | 24.562 |
-| i_vco_ua | 99.954 | 85.134 | 121.23 |
-| i_cml_ua | 50.364 | 42.926 | 61.04 |
-| i_div_ua | 50.364 | 42.926 | 61.04 |
-| i_bi_ua | 50.364 | 42.926 | 61.04 |
-| i_bq_ua | 50.364 | 42.926 | 61.04 |
-| i_bib_ua | 50.364 | 42.926 | 61.04 |
-| i_bqb_ua | 50.364 | 42.926 | 61.04 |
-| i_bfb_ua | 50.364 | 42.926 | 61.04 |
-| i_bias_ua | 524.75 | 446.35 | 633.91 |
-| startup_ns | 59.817 | 105.08 | 30.435 |
-| settle_ns | 59.817 | 105.08 | 30.435 |
-| overshoot_pct | 0.021379 | 0.043654 | 0.0015125 |
-| i_off_na | 0.89574 | 5.3662 | 0.18431 |
-| v_diode_vco_v | 1.0445 | 1.043 | 1.0414 |
-
-**cp** (bench `cp`; schematic)
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| i_up_ua | 201.23 | 199.36 | 203.47 |
-| i_dn_ua | 200.99 | 200.17 | 201.63 |
-| mismatch_pct | 0.11834 | 0.40447 | 0.90794 |
-| vt_lo_v | 0.2 | 0.22 | 0.2 |
-| vt_hi_v | 1.56 | 1.45 | 1.6 |
-| i_code1_ua | 25.28 | 25.151 | 25.431 |
-| i_code15_ua | 375.38 | 372.51 | 378.33 |
-| range_err_pct | 3.9617 | 9.0726 | 3.8205 |
-| q_net_fc | 0.94732 | 1.5056 | 0.1773 |
-| q_net_worst_fc | 6.7828 | 7.6922 | 7.4706 |
-| i_leak_na | 0.12991 | 0.52237 | 0.016593 |
-| v_hold_v | 0.90426 | 0.8595 | 0.94856 |
-| i_hold_ua | 423.61 | 396.39 | 455.79 |
-
-**cp_pulse** (bench `cp_pulse`; schematic)
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| cp_gain_ua_p100 | 254.61 | 221.25 | 296.99 |
-| cp_gain_ratio_p100 | 0.7691 | 0.78713 | 0.73789 |
-| cp_gain_ua_m100 | 246.43 | 215.94 | 297.08 |
-| cp_gain_ratio_m100 | 0.74448 | 0.76699 | 0.73989 |
-| cp_gain_ua_p300 | 234.64 | 205.92 | 278.83 |
-| cp_gain_ratio_p300 | 0.70878 | 0.73259 | 0.69277 |
-| cp_gain_ua_m300 | 245.06 | 208.25 | 301.38 |
-| cp_gain_ratio_m300 | 0.74034 | 0.73965 | 0.75059 |
-| cp_gain_ua_p800 | 231.22 | 200.61 | 281.34 |
-| cp_gain_ratio_p800 | 0.69845 | 0.7137 | 0.69901 |
-| cp_gain_ua_m800 | 256.72 | 213.61 | 316.67 |
-| cp_gain_ratio_m800 | 0.77556 | 0.75871 | 0.78867 |
-| cp_i_up_dc_ua | 331.04 | 281.08 | 402.48 |
-| cp_i_dn_dc_ua | 331.01 | 281.54 | 401.52 |
-| cp_q0_fc | -1.8275 | -3.7703 | -0.27518 |
-| cp_gain_err_pct | 30.155 | 28.63 | 30.723 |
-| cp_gain_err_all_pct | 35.22 | 37.026 | 35.098 |
-
-**div** (bench `div`; schematic)
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| i_div2_ma | 2.5592 | 2.4241 | 2.6471 |
-| i_buf_ma | 1.1771 | 1.1103 | 1.2539 |
-| i_div8_ua | 63.57 | 61.898 | 64.584 |
-| div2_fmin_ghz | 0.25 | 0.25 | 0.25 |
-| div2_fmax_ghz | 6.5 | 5.5 | 8 |
-| div8_fmax_ghz | 6 | 5 | 7 |
-
-**lf** (bench `lf`; schematic)
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| r1_kohm | 13.958 | 16.285 | 11.659 |
-| c1_pf | 27.275 | 30.604 | 24.122 |
-| c2_pf | 0.72586 | 0.81803 | 0.63896 |
-| r3_kohm | 9.2598 | 10.8 | 7.7378 |
-| c3_pf | 0.42357 | 0.4787 | 0.37182 |
-| ctot_pf | 28.425 | 31.901 | 25.133 |
-| fz_mhz | 0.41805 | 0.31933 | 0.56593 |
-| fp2_mhz | 9.352 | 7.1044 | 12.733 |
-| fp3_mhz | 71.032 | 53.961 | 96.705 |
-| zf1_ohm | 493.7 | 351.36 | 693.89 |
-| zf2_ohm | 136.84 | 93.635 | 205.35 |
-| zf3_ohm | 62.145 | 42.149 | 94.823 |
-
-**pfd** (bench `pfd`; schematic)
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| reset_pulse_ps | 217.73 | 288.95 | 171.54 |
-| up_pulse_ps | 217.73 | 288.95 | 171.54 |
-| dn_pulse_ps | 218.73 | 290.01 | 172.29 |
-| up_dn_width_diff_ps | 0.995 | 1.055 | 0.757 |
-| up_dn_skew_ps | 0.505 | 0.543 | 0.456 |
-| up_upb_skew_ps | 1.685 | 1.343 | 2.173 |
-| dn_dnb_skew_ps | 2.258 | 1.907 | 2.678 |
-| offset_abs_ps | 0.94344 | 1.0274 | 0.69127 |
-| dead_zone_ps | 0 | 0 | 0 |
-| monotonic | 1 | 1 | 1 |
-| slope_zero | 1.0549 | 1.045 | 1.06 |
-| gain_err_small_pct | 5.6844 | 4.6819 | 6.045 |
-| gain_err_pct | 4.3888 | 4.0523 | 3.7772 |
-| cp_q0_abs_fc | 2.6717 | 5.0916 | 0.78421 |
-| cp_slope_zero_ua | 219.06 | 212.54 | 229.59 |
-| cp_slope_far_ua | 188.14 | 187.05 | 190.68 |
-| cp_slope_ratio | 1.1644 | 1.1363 | 1.2041 |
-| cp_gain_err_small_pct | 17.223 | 14.564 | 21.845 |
-| fmax_mhz | 1000 | 1000 | 1500 |
-
-**retime** (bench `retime`; schematic)
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| window_pos_ps | 668.75 | 943.75 | 462.5 |
-| window_neg_ps | 662.5 | 943.75 | 462.5 |
-| window_res_ps | 6.25 | 6.25 | 6.25 |
-| q_e0_v | 4.6173e-06 | 9.4761e-07 | 7.1199e-07 |
-| q_p200_v | 4.6178e-06 | 9.4622e-07 | 7.121e-07 |
-| q_m200_v | 4.6175e-06 | 9.4772e-07 | 7.1202e-07 |
-| q_p1500_v | 1.8 | 1.71 | 1.89 |
-| q_m1500_v | 1.8 | 1.71 | 1.89 |
-| q_lock_max_v | 0.0014428 | 0.0017857 | 0.0010136 |
-| q_out_min_v | 1.7961 | 1.7065 | 1.8863 |
-| q_tcq_fall_ps | 212.73 | 287.25 | 157.86 |
-| q_tcq_rise_ps | 176.33 | 234.5 | 135.67 |
-| q_tcq_ps | 212.73 | 287.25 | 157.86 |
-| dly_rise_ps | 846.76 | 1152.8 | 623.96 |
-| dly_fall_ps | 184.25 | 244.73 | 143.21 |
-| updn_1500_ps | 1699.2 | 1765.5 | 1653.5 |
-
-Generated by `docs/results.py --figures` from `signoff sim` runs on a clean clone of commit 1e2927b (benches model at typical, slow and fast; osc, quad with its 30 seeds at every corner, logic, reset) and `signoff sim signoff/slorq.toml cp bias lf pfd retime div cp_pulse --corner typical,slow,fast` on a clean clone of commit ad2e753, whose block circuits are the same (the block benches, which no row reads, so a sign-off run does not run them); the loop has no run on 1e2927b yet (its figures from the sign-off run on 943f8ab are in the loop section). Each bench's heading says whether its figures are schematic (transistor-level SPICE with estimated wire loads) or model.
+Generated by `docs/results.py --figures` from the same signoff sim runs as the README's table of results (merged): this commit's working tree for the loop, noise, logic, reset, bring-up and flow benches, a clean clone of 1e2927b (the same blocks and benches) for osc, quad and model. Each bench's heading says whether its figures are schematic (transistor-level SPICE with estimated wire loads) or model.
 <!-- figures: end -->
 
 ## The blocks
@@ -849,18 +844,21 @@ first stages as false paths (the Gray count with a bounded delay),
 specification's slow and fast), setup margin 0.2 ns, hold margin 0.1 ns,
 through detailed route. `flow/flow_bench.py` runs it and times the routed
 netlist with its parasitics in OpenSTA once a corner, that corner's
-Liberty alone loaded. A development run of the bench on this commit's
-working tree (through a copy of the configuration with this bench; one
-thread, 10.7 minutes on the shared machine):
+Liberty alone loaded. Run: `signoff sim signoff/slorq.toml flow --corner
+typical` on this commit's working tree (one thread, about 10 minutes on
+the shared machine):
 
 | figure | value |
 |---|---|
 | period_ns, derate_pct | 15.625, 5 |
-| setup_slack_slow_ns, hold_slack_slow_ns | 1.043, 0.295 |
-| setup_slack_fast_ns, hold_slack_fast_ns | 3.353, 0.111 |
+| setup_slack_slow_ns, hold_slack_slow_ns | 1.029, 0.259 |
+| setup_slack_fast_ns, hold_slack_fast_ns | 3.423, 0.101 |
 | route_violations | 0 |
-| cell_count (no tap cells), area_um2, utilisation_pct | 1471, 17,995, 26.7 |
+| cell_count (no tap cells), area_um2, utilisation_pct | 1487, 17,964, 26.6 |
 
+A development run of the bench a little earlier gave 1.043 / 0.295 /
+3.353 / 0.111 ns and 1471 cells; why the two runs differ was not looked
+into.
 Without the derate the slow slacks rise from 0.999 / 0.290 to 1.683 /
 0.437 ns in a run of the flow without the derate, so the derate is applied. pclk has no
 output delay and is the one unconstrained endpoint. Notes:
@@ -903,48 +901,37 @@ and fast corners. Notes: docs/failures/noise-isf-kick-spread.md.
 
 ## Run times and what was not run
 
+- This round's benches, `signoff sim` on this commit's working tree on 8
+  cores with other runs beside them (load average 7 to 16): the loop at
+  typical 4633 s and at slow 4987 s (the one-band characterisation 26 to
+  27 s, the oscillator's settling run and three first runs about 12
+  minutes under that load, the closed loop 4116 s and 4483 s at 14.6 to
+  14.9 ms a point); at fast it ended in its first run, about 6 minutes in.
+  The noise bench at slow 3.3 minutes on two processes, the bring-up bench
+  45 s, the flow bench 10.7 minutes on one thread (a development run).
+  On one quiet core the closed loop costs about 9.2 ms a point (a 40 ns
+  piece of the typical deck run alone), so one corner's loop would take
+  about 50 minutes.
 - The last whole sign-off run: `.ci/run` on a clean clone of commit
   943f8ab with an empty HOME, on this 8-core machine, with two `make
-  loop-range` runs and one development loop beside it: 99 minutes. Of it:
-  the tests (pytest 385 cases, the real-number models' 180 checks, the
-  logic's lint) about 3 minutes; `signoff run signoff/cp.toml` 10.5
-  minutes; `signoff run signoff/slorq.toml` 85 minutes, of which the loop
-  at typical took 4155 s (69 minutes: the characterisation about 10
-  minutes, then 2.11 µs of closed loop, about 28 minutes a simulated
-  microsecond on one core with the other runs beside it), the loop at slow
-  4452 s, and the planted faults 665 s.
-- The sign-off run on a clean clone of ad2e753 (same machine, with the
-  block benches and two `make loop-range` runs beside it for its first 40
-  minutes): the tests about 11 minutes, `signoff run signoff/cp.toml`
-  about 16 minutes; in `signoff run signoff/slorq.toml` the loop at typical
-  and slow ended out of the tuning range after 870 s and 751 s (of which
-  the characterisation with the bias block's currents about 12 minutes),
-  and the loop at fast gave no figure; the run was stopped before its
-  faults, since that state is reverted
-  (docs/failures/loop-step-below-range-at-code-15.md). No whole sign-off
-  run has been made on the reverted state (1e2927b and after): its model
-  bench at every corner, the loop at typical and slow, and the osc, quad,
-  logic and reset benches were run with `signoff sim` (the figures above
-  say which).
-- Faults on the present tree, in copies with each patch applied (`signoff
-  sim`, not signoff's fault check): logic_band_search_direction, the logic
-  bench at typical: failures = 47 of 10 cases (caught); cp_msb_leg_half
-  on ad2e753 (the bias block's characterisation, code 15 everywhere), the
-  model bench at slow: bw_min 1.199 MHz against 1.595 without it (it would
-  be caught there); on the present tree its row already fails at slow and
-  fast without the fault, so signoff cannot judge it (pending). The same
-  patch as a second entry, cp_msb_leg_half_margin, is held to the phase
-  margin, met at every corner without it: in a copy of a1c9c2d with the
-  patch applied, the model bench at fast gave pm_min 45.72 deg against
-  50.70 (caught there; bw_min 1.118 MHz). swap_up_dn was last
-  run on b0fd7b5 (locked = 0, out of range at 0.071 µs).
+  loop-range` runs and one development loop beside it: 99 minutes; its
+  loop bench held the whole characterisation and twice the model's
+  settling time (69 to 74 minutes a corner). The landing run of ea71630
+  did not end within CI's 120 minutes. No whole run of this commit was
+  made before it was written.
 - One corner's loop is not within the 20-minute aim on one core, and the
   whole run is not within 30 minutes (docs/failures/loop-run-time.md): a
   machine of 2 cores would run the three corners' loops one after the
-  other on each core.
-- Not run: the loop at slow and fast to a figure (see the loop section);
-  the mismatch run of the pump; the noise budget, the bring-up code, the
-  flow and the layout, which are not built.
+  other on each core and would not end within 120 minutes.
+- Faults: swap_up_dn and logic_band_search_direction were run by signoff's
+  fault check in earlier whole runs; cp_msb_leg_half_margin in a copy of
+  a1c9c2d with the patch applied gave pm_min 45.72 deg at fast against
+  50.70 (the model bench; not yet through signoff's fault check). The
+  same slip held to loop_bandwidth_low (entry cp_msb_leg_half) is not
+  listed: that row fails at slow and fast without it.
+- Not run: the loop at fast to a figure; the mismatch run of the pump;
+  the noise budget at typical and fast; the quadrature bench on this
+  commit (its figures are those of 1e2927b, whose blocks these are).
 - The logic's waits (sequencer header): bias 12 cycles of the ÷2 clock,
   oscillator 16, divider 2, pump 13 with cal_hold, 8 after each band
   change; the feedback's first period after rst_div rises is not counted

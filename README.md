@@ -34,39 +34,39 @@ its limits are in `signoff/slorq.limits.toml` (locked).
 | osc_low_end | osc.f_lo_ghz | ≤ 3.904 GHz | 3.884 GHz | fast | schematic | met |
 | osc_high_end | osc.f_hi_ghz | ≥ 4.096 GHz | 4.114 GHz | slow | schematic | met |
 | osc_band_overlap | osc.overlap_min_pct | ≥ 25 % | 41.31 % | slow | schematic | met |
-| loop_bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 1.323 MHz | slow | model | pending: attempt 2 of 3: met at typical (1.93 MHz), missed at slow (1.32 MHz, band 1 at 1.4 V, 36 MHz/V, code 12) and fast (1.44 MHz, band 13 at 0.65 V, 42 MHz/V, code 14): each band is used at a corner on the flat end of its tuning curve, and one code a band is set at typical (attempt 1); attempt 2, a table over each band's whole sweep with its least slope derated, met the row at every corner with code 15 in every band, but the transistor loop's phase step then left the tuning range at typical and slow, so it is reverted (docs/failures/model-bandwidth-at-code-8.md, loop-step-below-range-at-code-15.md, vco-kvco-flatness.md) |
-| loop_bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 4.053 MHz | slow | model | pending: attempt 2 of 3: met at typical (3.12 MHz) and fast (2.96 MHz), missed at slow (4.05 MHz, band 3 at 0.9 V, code 15, a code set for band 3's one in-window point at typical); attempt 2 as for loop_bandwidth_low, reverted (docs/failures/model-bandwidth-at-code-8.md) |
+| loop_bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 1.323 MHz | slow | model | pending: missed after three recorded attempts: best 1.32 MHz (slow; 1.93 typical, 1.44 fast), set by the varactor's uneven gain within a band (kratio_max 1.57 / 2.53 / 1.99); attempt 3, a third varactor group and the two lower groups held in accumulation (source and drain on vss), met the row in the model at every corner (2.21 / 2.16 / 1.84 MHz with the table regenerated) but draws about 20 uA of DC current from vtune in oscillation (against about 1 uA), which the pump must supply (about 0.5 ns of static phase error) and which took vtune 0.3 V below the filter in the loop's first runs, so it is not in (docs/failures/vco-kvco-flatness.md, model-bandwidth-at-code-8.md) |
+| loop_bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 4.053 MHz | slow | model | pending: missed after three recorded attempts: best 4.05 MHz (slow; 3.12 typical, 2.96 fast); the same three attempts as loop_bandwidth_low (attempt 3: 2.74 / 2.96 / 2.46 MHz in the model, not in for its DC tuning current; docs/failures/vco-kvco-flatness.md) |
 | loop_phase_margin | model.pm_min_deg | ≥ 50 deg | 50.7 deg | fast | model | met |
 | lock_time | model.lock_time_us | ≤ 10 us | 8.015 us | fast | model | met |
-| random_jitter | noise.rj_ps | ≤ 1.5 ps rms | not measured |  |  | pending: the noise budget is not built yet |
-| lock_typical | loop.locked | ≥ 1 | not measured |  |  | not measured |
-| lock_every_corner | loop.locked | ≥ 1 | not measured |  |  | pending: met at typical and slow; at fast the loop gives no figure: the loop deck's oscillator runs 28 MHz below the characterised tuning table at the preset, since the characteriser biases the blocks from ideal sources and the loop from the bias block (121 uA to the oscillator at fast; docs/failures/char-bias-currents-at-corners.md) |
-| static_phase_error | loop.phase_error_ps | ≤ 100 ps | not measured |  |  | pending: met at typical (17.0 ps) and slow (42.5 ps); at fast the loop gives no figure: the loop deck's oscillator runs 28 MHz below the characterised tuning table at the preset, since the characteriser biases the blocks from ideal sources and the loop from the bias block (121 uA to the oscillator at fast; docs/failures/char-bias-currents-at-corners.md) |
-| static_phase_error_stretch | loop.phase_error_ps | ≤ 40 ps | not measured |  |  | stretch (gates nothing) |
-| reference_spur | loop.spur_dbc | ≤ -40 dBc | not measured |  |  | pending: met at typical (-78.9 dBc) and slow (-76.0 dBc); at fast the loop gives no figure: the loop deck's oscillator runs 28 MHz below the characterised tuning table at the preset, since the characteriser biases the blocks from ideal sources and the loop from the bias block (121 uA to the oscillator at fast; docs/failures/char-bias-currents-at-corners.md) |
-| reference_spur_spectrum | loop.spur_fft_dbc | ≤ -40 dBc | not measured |  |  | pending: met at typical (-73.1 dBc) and slow (-79.0 dBc); at fast the loop gives no figure: the loop deck's oscillator runs 28 MHz below the characterised tuning table at the preset, since the characteriser biases the blocks from ideal sources and the loop from the bias block (121 uA to the oscillator at fast; docs/failures/char-bias-currents-at-corners.md) |
-| reference_spur_stretch | loop.spur_dbc | ≤ -45 dBc | not measured |  |  | stretch (gates nothing) |
-| reference_spur_spectrum_stretch | loop.spur_fft_dbc | ≤ -45 dBc | not measured |  |  | stretch (gates nothing) |
-| power | loop.power_mw | ≤ 40 mW | not measured |  |  | not measured |
-| model_agrees_settling | loop.settle_err_pct | ≤ 20 % | not measured |  |  | pending: attempt 2 of 3: met at typical (9.9 %), missed at slow (31.2 %: transistors 0.80 us against the model's 1.05 us), no figure at fast (see lock_every_corner); the pump delivers 0.70 to 0.79 of its DC current when its output moves (bench cp_pulse: its legs' drain capacitance follows the output through the steering switch), while the model takes the DC current; attempt 2, a cascode between the legs and the switches, fixed short pulses but not long ones and broke the pump's compliance at slow, so it is not in (docs/failures/cp-long-pulse-charge-sharing.md, loop-overshoot-against-model.md) |
-| model_agrees_overshoot | loop.overshoot_err_pct | ≤ 20 % | not measured |  |  | pending: attempt 2 of 3: missed at typical (42.1 %: transistors 30.0 % against the model's 17.3 %) and slow (70.4 %: 58.3 % against 17.2 %), no figure at fast; the same cause and attempt as model_agrees_settling (docs/failures/cp-long-pulse-charge-sharing.md, loop-overshoot-against-model.md) |
+| random_jitter | noise.rj_ps | ≤ 1.5 ps rms | 0.4763 ps rms | slow | schematic | met |
+| lock_typical | loop.locked | ≥ 1 | 1 | typical | schematic | met |
+| lock_every_corner | loop.locked | ≥ 1 | 1 | typical | schematic | pending: met at typical and slow (this round's loop bench, signoff sim); at fast the loop gives no figure: at the fast corner's band (13, chosen by the logic on the model, whose oscillator table the characteriser measures on an ideal 100 uA bias) the loop deck's oscillator, fed by the bias block (121 uA at fast), runs 7165 ppm (28.7 MHz) below 4.0 GHz at vt0 1.28 V, so 4.0 GHz lies above the 1.4 V top of the tuning range there (docs/failures/char-bias-currents-at-corners.md) |
+| static_phase_error | loop.phase_error_ps | ≤ 100 ps | 39.24 ps | slow | schematic | pending: met at typical (21.8 ps) and slow (39.2 ps); at fast the loop gives no figure: at the fast corner's band (13, chosen by the logic on the model, whose oscillator table the characteriser measures on an ideal 100 uA bias) the loop deck's oscillator, fed by the bias block (121 uA at fast), runs 7165 ppm (28.7 MHz) below 4.0 GHz at vt0 1.28 V, so 4.0 GHz lies above the 1.4 V top of the tuning range there (docs/failures/char-bias-currents-at-corners.md) |
+| static_phase_error_stretch | loop.phase_error_ps | ≤ 40 ps | 39.24 ps | slow | schematic | stretch, met |
+| reference_spur | loop.spur_dbc | ≤ -40 dBc | -75.99 dBc | slow | schematic | pending: met at typical (-77.6 dBc) and slow (-76.0 dBc); at fast the loop gives no figure: at the fast corner's band (13, chosen by the logic on the model, whose oscillator table the characteriser measures on an ideal 100 uA bias) the loop deck's oscillator, fed by the bias block (121 uA at fast), runs 7165 ppm (28.7 MHz) below 4.0 GHz at vt0 1.28 V, so 4.0 GHz lies above the 1.4 V top of the tuning range there (docs/failures/char-bias-currents-at-corners.md) |
+| reference_spur_spectrum | loop.spur_fft_dbc | ≤ -40 dBc | -65.23 dBc | typical | schematic | pending: met at typical (-65.2 dBc) and slow (-74.9 dBc); at fast the loop gives no figure: at the fast corner's band (13, chosen by the logic on the model, whose oscillator table the characteriser measures on an ideal 100 uA bias) the loop deck's oscillator, fed by the bias block (121 uA at fast), runs 7165 ppm (28.7 MHz) below 4.0 GHz at vt0 1.28 V, so 4.0 GHz lies above the 1.4 V top of the tuning range there (docs/failures/char-bias-currents-at-corners.md) |
+| reference_spur_stretch | loop.spur_dbc | ≤ -45 dBc | -75.99 dBc | slow | schematic | stretch, met |
+| reference_spur_spectrum_stretch | loop.spur_fft_dbc | ≤ -45 dBc | -65.23 dBc | typical | schematic | stretch, met |
+| power | loop.power_mw | ≤ 40 mW | 27.84 mW | typical | schematic | met |
+| model_agrees_settling | loop.settle_err_pct | ≤ 20 % | 27.83 % | slow | schematic | pending: attempt 2 of 3: met at typical (7.2 %), missed at slow (27.8 %: transistors 0.82 us against the model's 1.05 us), no figure at fast (see lock_every_corner); the pump delivers 0.70 to 0.79 of its DC current when its output moves (bench cp_pulse: its legs' drain capacitance follows the output through the steering switch), while the model takes the DC current; attempt 2, a cascode between the legs and the switches, fixed short pulses but not long ones and broke the pump's compliance at slow, so it is not in (docs/failures/cp-long-pulse-charge-sharing.md, loop-overshoot-against-model.md) |
+| model_agrees_overshoot | loop.overshoot_err_pct | ≤ 20 % | 70.86 % | slow | schematic | pending: attempt 2 of 3: missed at typical (43.2 %: transistors 30.5 % against the model's 17.3 %) and slow (70.9 %: 59.2 % against 17.2 %), no figure at fast; the same cause and attempt as model_agrees_settling (docs/failures/cp-long-pulse-charge-sharing.md, loop-overshoot-against-model.md) |
 | quadrature_mismatch | quad.spacing_err_ps | ≤ 4 ps | 4.689 ps | fast, 3sigma of 30 samples | schematic | pending: missed: 4.02 ps at 3 sigma over 30 seeds at typical (limit 4 ps; 3.74 ps on an earlier draw of the same design; 3.87 ps at slow and 4.69 ps at fast in a signoff sim that ran the seeds at every corner), set by the phase buffers' and the divider's mismatch; attempts 1 to 3 in docs/failures/quad-buffer-mismatch.md (the buffer in place is attempt 2's) |
 | quadrature_corners | quad.spacing_err_ps | ≤ 4 ps | 0.3513 ps | slow | schematic | met |
 | logic_bench | logic.failures | ≤ 0 | 0 | typical | model | met |
 | logic_bench_cases | logic.cases | ≥ 6 | 10 | typical | model | met |
 | logic_reset | reset.unknown_bits | ≤ 0 | 0 | typical | model | met |
 | logic_reset_coverage | reset.bits_checked | ≥ 32 | 50 | typical | model | met |
-| bringup | bringup.failures | ≤ 0 | not measured |  |  | pending: the C bring-up code and its Verilator tests are not built yet |
-| bringup_cases | bringup.cases | ≥ 4 | not measured |  |  | pending: the C bring-up code and its Verilator tests are not built yet |
-| flow_period | flow.period_ns | ≤ 15.625 ns | not measured |  |  | pending: the logic's OpenROAD flow script is not built yet |
-| flow_derate | flow.derate_pct | ≥ 5 % | not measured |  |  | pending: the logic's OpenROAD flow script is not built yet |
-| flow_setup_slow | flow.setup_slack_slow_ns | ≥ 0 ns | not measured |  |  | pending: the logic's OpenROAD flow script is not built yet |
-| flow_hold_slow | flow.hold_slack_slow_ns | ≥ 0 ns | not measured |  |  | pending: the logic's OpenROAD flow script is not built yet |
-| flow_setup_fast | flow.setup_slack_fast_ns | ≥ 0 ns | not measured |  |  | pending: the logic's OpenROAD flow script is not built yet |
-| flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 ns | not measured |  |  | pending: the logic's OpenROAD flow script is not built yet |
-| flow_route | flow.route_violations | ≤ 0 | not measured |  |  | pending: the logic's OpenROAD flow script is not built yet |
+| bringup | bringup.failures | ≤ 0 | 0 | typical | configured | met |
+| bringup_cases | bringup.cases | ≥ 4 | 7 | typical | configured | met |
+| flow_period | flow.period_ns | ≤ 15.625 ns | 15.62 ns | typical | configured | met |
+| flow_derate | flow.derate_pct | ≥ 5 % | 5 % | typical | configured | met |
+| flow_setup_slow | flow.setup_slack_slow_ns | ≥ 0 ns | 1.029 ns | typical | configured | met |
+| flow_hold_slow | flow.hold_slack_slow_ns | ≥ 0 ns | 0.2594 ns | typical | configured | met |
+| flow_setup_fast | flow.setup_slack_fast_ns | ≥ 0 ns | 3.422 ns | typical | configured | met |
+| flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 ns | 0.1005 ns | typical | configured | met |
+| flow_route | flow.route_violations | ≤ 0 | 0 | typical | configured | met |
 
-Generated by `docs/results.py` from `signoff sim` runs on a clean clone of commit 1e2927b (benches model at typical, slow and fast; osc, quad with its 30 seeds at every corner, logic and reset), merged; no loop run has been made on this commit yet, so the loop rows show no figure here: the figures in their pending reasons come from the sign-off run (`.ci/run`) on commit 943f8ab, whose blocks, characteriser and loop deck are this commit's apart from the loop bench's probe of the closed-loop deck: the worst figure over every corner (and sample set) that the run measured (where a corner gave no value, the others' from the benches' logs); 'schematic' is the transistor-level SPICE of the blocks with estimated wire loads (no block is drawn yet), 'model' the loop model, or the logic on the real-number models, from the corner's block runs on the schematic. Rows that are not met stand in `signoff/pending` with the reason shown.
+Generated by `docs/results.py` from signoff sim runs, merged: on this commit's working tree the loop bench at typical, slow and fast (one-band characterisation), the noise bench at slow, and the logic, reset, bring-up and flow benches; on a clean clone of commit 1e2927b, whose blocks, oscillator bench and model bench these are, the model bench at every corner and the osc and quad benches (quad with its 30 seeds at every corner): the worst figure over every corner (and sample set) that the run measured (where a corner gave no value, the others' from the benches' logs); 'schematic' is the transistor-level SPICE of the blocks with estimated wire loads (no block is drawn yet), 'model' the loop model, or the logic on the real-number models, from the corner's block runs on the schematic; 'configured' a bench that simulates no netlist (the bring-up code on the real-number models, the logic's flow). Rows that are not met stand in `signoff/pending` with the reason shown.
 <!-- results: end -->
 
 ## Set-up and use
@@ -77,27 +77,33 @@ make test        # the tests: measurement, model and logic tests, then signoff r
 ```
 
 Both install the Python packages that the project imports
-(`requirements.txt`) first. `make test` runs the measurement, model and
-logic tests (pytest), the logic's lint (Verilator, Yosys), the real-number
-models' known-answer benches (Icarus and Verilator), then `signoff run` on
-`signoff/cp.toml` (the pump, kind analog, no layout yet) and on
-`signoff/slorq.toml` (every row of the specification). Run times on 8 cores,
-from the clean-clone run of `.ci/run` on commit 943f8ab, with two `make
-loop-range` runs and a development loop beside it: 99 minutes in all; the
-tests about 3 minutes, `signoff run signoff/cp.toml` 10.5 minutes,
-`signoff run signoff/slorq.toml` 85 minutes (the spec check 4454 s, of
-which the loop bench 4155 s at typical and 4452 s at slow, each its
-characterisation and then 2.1 to 2.4 µs of closed loop on one core; the
-planted faults 665 s). That is within CI's 120 minutes on 8 cores, and would
-not be on 2.
-`make` runs the typical corner's characterisation and loop alone (about
-70 minutes on one core). The aims of 20 minutes for one corner's loop and
-30 for the whole are missed (docs/failures/loop-run-time.md). `.ci/run`
-checks the tools and calls `make test`. `make sim BENCH=osc CORNER=typical`
-runs one bench at one corner through `signoff sim`; `make params`
-recharacterises the typical corner and regenerates the pump-current table,
-the models' include and the register map; `make loop-range` runs the loop
-at 122 and 128 MHz; `make help` lists the rest.
+(`requirements.txt`) first. `make test` runs the measurement, model, logic
+and bring-up parsers' tests (pytest), the logic's lint (Verilator, Yosys),
+the real-number models' known-answer benches (Icarus and Verilator), then
+`signoff run` on `signoff/cp.toml` (the pump, kind analog) and on
+`signoff/slorq.toml` (every row of the specification), side by side, each
+line of their output headed by the configuration's name and each whole log
+in `build/signoff-NAME.log`. The last whole run timed before
+this commit, `.ci/run` on a clean clone of 943f8ab on 8 cores, took 99
+minutes, its loop bench 69 to 74 minutes a corner with the whole
+characterisation in it; the run on ea71630 did not end within CI's 120
+minutes. This commit's loop bench characterises its one band (about 30 s)
+and stops a fifth of the model's settling time after it settles (1.36 and
+1.51 µs of closed loop at typical and slow, against 2.11 and 2.36 µs).
+`make` runs the typical corner's loop alone: its one-band characterisation
+(about 30 s), the oscillator's settling run and the first runs (about 8
+minutes), then about 1.4 µs of closed loop (about 43 minutes on one quiet
+core, 69 minutes with the machine loaded). The aims of 20 minutes for one
+corner's loop and 30 for the whole are missed, and on a 2-core machine the
+whole run would not end within CI's 120 minutes
+(docs/failures/loop-run-time.md). `.ci/run` checks the tools and calls
+`make test`. `make sim BENCH=osc CORNER=typical` runs one bench at one
+corner through `signoff sim`; `make params` recharacterises the typical
+corner and regenerates the pump-current table, the models' include and the
+register map; `make loop-presets` reruns the model bench at every corner
+and writes the loop bench's preset bands; `make loop-range` runs the loop
+at 122 and 128 MHz; `make flow`, `make bringup` and `make noise-plot` run
+those benches alone; `make help` lists the rest.
 
 The drawn pump's configuration (`signoff/cp.toml`), in the same run: its
 row pump_compliance (pump.range_err_pct ≤ 10 %) is held on the schematic,
