@@ -5,7 +5,7 @@ BENCH ?= osc
 CORNER ?= typical
 PY ?= python3
 
-.PHONY: all setup loop test unit signoff sim plots help lint logic reset-test regmap rn-test rn-step params loop-range loop-presets bringup noise-plot flow
+.PHONY: all setup loop test unit signoff sim plots help lint logic reset-test regmap rn-test rn-step params loop-range loop-presets bringup noise-plot flow layout layout-png
 
 ## all: the main job: the closed loop on transistors at the typical corner, printing its figures
 all: loop
@@ -17,8 +17,8 @@ setup:
 loop: setup
 	signoff sim signoff/slorq.toml loop --corner typical --out build/sim/loop-typical
 
-## test: what CI runs: the measurement, model and logic tests, the logic's lint, then signoff run on each configuration
-test: setup unit lint rn-test signoff
+## test: what CI runs: the measurement, model and logic tests, the logic's lint, the pump's layout from its script, then signoff run on each configuration
+test: setup unit lint rn-test layout signoff
 
 unit:
 	$(PY) -m pytest -q tests
@@ -72,6 +72,22 @@ noise-plot: setup
 ## flow: the logic through the kit's stock OpenROAD flow (flow/run_flow.sh), routed, then timed at the slow and fast Liberty (about 11 minutes on one core)
 flow:
 	signoff sim signoff/slorq.toml flow --corner typical --out build/sim/flow
+
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+## layout: the charge pump drawn by layout/cp.tcl (build/layout/cp.gds, .mag), extracted (capacitance) and its parallel unit cells joined (build/layout/cp_ext.spice, the netlist signoff/cp.toml simulates)
+layout: build/layout/cp_ext.spice
+
+build/layout/cp.gds: layout/cp.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cp.tcl < /dev/null
+
+build/layout/cp_ext.spice: build/layout/cp.gds layout/cp_ext.tcl layout/merge_parallel.py
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cp_ext.tcl < /dev/null
+	$(PY) layout/merge_parallel.py build/layout/cp_flat.spice build/layout/cp_ext.spice
+
+## layout-png: the layout's picture for the datasheet (docs/img/cp_layout.png)
+layout-png: build/layout/cp.gds
+	$(PYTHON_EXE) layout/cp_png.py
 
 ## reset-test: the Icarus reset test of the logic
 reset-test:

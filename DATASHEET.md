@@ -443,6 +443,54 @@ before it releases cal_hold.
   follow the output within the headroom, or a larger C2 against them) is
   open, and comes before the pump is drawn.
 
+**The drawn pump — extracted layout (pump), bench pump in signoff/cp.toml.**
+`layout/cp.tcl` draws every device of `analog/cp.spice` from the kit's
+generators (`magic::gencell`) with wires and labels by explicit
+coordinates (`make layout`; CI builds it from the script). One mirror array
+a polarity at one pitch: each binary leg's unit cells in point-symmetric
+pairs about the array's centre cell, so every leg's centroid lies on the
+reference's; dummies at both ends of each row; the follower tails in rows
+of their own above and below (their two 5-cell groups have one odd cell
+each, so those centroids are off by 0.1 pitch); the steering switches and
+hold gates next to the output node, the follower's input pair interleaved
+ABBA, the PMOS input pair in its own well, taps in every row; the dump
+capacitor and the hold divider beside the follower. Area 61,391 µm²
+(125.75 × 488.07 µm), about a third of it the metal3 strap channel; the
+arrays about 16,000 µm². `signoff run signoff/cp.toml` (run on this
+commit's working tree, signoff held to 2 cores): zero DRC errors in the
+kit's KLayout deck and in Magic's full rules, LVS matched (143 devices and
+63 nets after parallel cells are merged), the fault cp_layout_drain_via (a
+via left out on one MSB-leg cell's drain) refused by LVS. signoff
+simulates `build/layout/cp_ext.spice`: Magic's capacitance extraction of
+that GDS with the parallel unit cells joined into m = N devices and each
+net's diffusion area kept (`layout/merge_parallel.py`, 535 devices to
+130), since the unmerged netlist had run 8 of the bench's 30 DC sweeps in
+about 5 CPU-minutes. Schematic against extracted layout (the schematic
+column from the schematic runs above):
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| range_err_pct (row pump_compliance ≤ 10 %) | 3.96 / 3.96 | 9.07 / 9.07 | 3.82 / 3.82 |
+| i_up_ua, i_dn_ua at code 8 (extracted) | 201.23, 200.99 | 199.36, 200.17 | 203.47, 201.63 |
+| mismatch_pct, code 8 (extracted) | 0.118 | 0.404 | 0.908 |
+| q_net_fc (schematic / extracted) | 0.95 / 7.21 | 1.51 / 10.60 | 0.18 / 3.71 |
+| q_net_worst_fc (schematic / extracted) | 6.78 / 8.59 | 7.69 / 12.01 | 7.47 / 5.35 |
+| i_leak_na (extracted) | 0.130 | 0.516 | 0.017 |
+
+Every DC figure of the extracted pump equals the schematic's to the
+printed digits. The net charge in lock-like pulses rose from about 1 to 7
+fC at typical: the switch drives' wiring, about 40 fF each, couples their
+edges into the output (removing that wiring's capacitance from the
+extracted netlist gave 1.2 fC; shorter straps halved it to about 20 fF and
+the figure from 18 to 7 fC); the rest would need the drivers sized for the
+drawn loads (docs/failures/layout-drive-wiring-charge.md). The drawn pump
+is not yet in signoff/slorq.toml's benches (pending part layout_in_loop):
+every figure of the loop and the model here is the schematic pump's. The
+bench at fast took 29.8 minutes on the extracted netlist (typical 4.6,
+slow 3.6; docs/failures/layout-extracted-bench-time.md).
+
+![pump layout](docs/img/cp_layout.png)
+
 ### Phase-frequency detector (pfd) and retiming flop (retime) — schematic
 
 Two TSPC flops, reset through a NAND and an inverter: about 218 ps of

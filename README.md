@@ -105,10 +105,13 @@ and writes the loop bench's preset bands; `make loop-range` runs the loop
 at 122 and 128 MHz; `make flow`, `make bringup` and `make noise-plot` run
 those benches alone; `make help` lists the rest.
 
-The drawn pump's configuration (`signoff/cp.toml`), in the same run: its
-row pump_compliance (pump.range_err_pct ≤ 10 %) is held on the schematic,
-3.96 % at typical, 9.07 % at slow and 3.82 % at fast (the same sign-off
-run; schematic), and stays pending with the area until the layout exists.
+The drawn pump's configuration (`signoff/cp.toml`): the pump drawn by
+`layout/cp.tcl` (`make layout`, which `make test` runs first), DRC- and
+LVS-clean, its extracted netlist at every corner: pump_compliance
+(pump.range_err_pct ≤ 10 %) 3.96 % at typical, 9.07 % at slow and 3.82 %
+at fast (the same as on the schematic), area 61,391 µm²; a planted layout
+fault (a missing drain via) caught by LVS. The loop's benches still
+simulate the schematic pump (pending part layout_in_loop).
 
 The project needs `signoff`, the sign-off command installed on this kind of
 machine (`signoff help`), with ngspice and the sky130A kit under `$PDK_ROOT`.
