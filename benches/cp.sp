@@ -31,6 +31,13 @@
 * Curves: cp_iv_{up,dn}_c{1,8,15}.dat (vout, current into out in A; DN negative).
 
 .option method=trap
+* Newton iteration limits for the operating point and the DC sweeps (itl1,
+* itl2; defaults 100 and 50): at the fast corner, on the extracted pump, the
+* sweeps of vout ran into dynamic gmin stepping at nearly every point and
+* the deck took more than 30 minutes; with these limits it takes about 4
+* (typical: 1.5 against 4.6 minutes, the same figures within 0.2 %;
+* docs/failures/layout-extracted-bench-time.md).
+.options itl1=500 itl2=500
 
 Vdd vdd 0 {vdd}
 Iref vdd iref dc 20u

@@ -29,3 +29,21 @@
   signoff's match passed it (netgen: circuits match uniquely). The
   extraction reads the GDS, not the drawing session's cells: there Magic left
   the two res_high_po out (the generator's ppres type).
+
+## The fast corner timed out in CI
+
+- Seen: in `.ci/run` on a clean clone of 8229057 (8 cores, the slorq
+  configuration's benches beside it), the pump bench at fast on the
+  extracted pump had not finished after signoff's 30 minutes, so
+  pump_compliance got no value at fast and `signoff run signoff/cp.toml`
+  ended SIGNOFF FAIL. Its log held 8,205 lines, nearly all "dynamic gmin
+  stepping": the DC sweeps of vout did not converge from point to point
+  within ngspice's default iteration limits (itl2 = 50), and each point
+  fell back to gmin stepping. The typical run (4.6 minutes) had 74 such
+  notes.
+- Fix: `.options itl1=500 itl2=500` in benches/cp.sp. The same decks
+  (that CI run's, at fast and at typical, the extracted pump) with the
+  option: fast in 3.9 minutes, typical in 1.5 minutes with no gmin
+  stepping; at typical every figure equals the run without it to four
+  digits but range_err_pct, 3.953 against 3.962 % (0.2 %), i_hold_ua
+  423.67 against 423.61 and mismatch_pct 0.1178 against 0.1183.
