@@ -47,3 +47,13 @@
   stepping; at typical every figure equals the run without it to four
   digits but range_err_pct, 3.953 against 3.962 % (0.2 %), i_hold_ua
   423.67 against 423.61 and mismatch_pct 0.1178 against 0.1183.
+- But in a second clean clone (cf45ee9) the extraction wrote the same
+  netlist with its capacitors in another order, and with itl1/itl2 alone
+  the fast deck again fell back to gmin stepping at nearly every point
+  (1,434 notes and 1 of 30 sweeps done after 20 minutes). Second fix:
+  `rshunt=1e12` as well (1 Tohm from every node to ground, which keeps the
+  matrix regular whatever the element order): that clone's fast deck in
+  4.3 minutes and its typical deck in 1.2, the currents and range_err_pct
+  the same to four digits as before; i_leak_na moves by a few pA (21.2
+  against 17.5 pA at fast, 125 against 130 pA at typical). The bench's
+  time-out in signoff/cp.toml is 60 minutes.
