@@ -31,16 +31,6 @@
 * Curves: cp_iv_{up,dn}_c{1,8,15}.dat (vout, current into out in A; DN negative).
 
 .option method=trap
-* DC convergence of the sweeps: Newton iteration limits for the operating
-* point and the DC sweeps (itl1, itl2; defaults 100 and 50), and 1 Tohm from
-* every node to ground (rshunt). At the fast corner, on the extracted pump,
-* the sweeps of vout fell back to dynamic gmin stepping at nearly every
-* point and the deck took more than 30 minutes; with both it takes about 4
-* (typical 1.2 minutes), the currents and range_err_pct the same to four
-* digits; the shunts add a few pA to i_leak_na (21.2 against 17.5 pA at
-* fast, 125 against 130 pA at typical: 1 pA a volt a node)
-* (docs/failures/layout-extracted-bench-time.md).
-.options itl1=500 itl2=500 rshunt=1e12
 
 Vdd vdd 0 {vdd}
 Iref vdd iref dc 20u

@@ -41,19 +41,20 @@
   within ngspice's default iteration limits (itl2 = 50), and each point
   fell back to gmin stepping. The typical run (4.6 minutes) had 74 such
   notes.
-- Fix: `.options itl1=500 itl2=500` in benches/cp.sp. The same decks
-  (that CI run's, at fast and at typical, the extracted pump) with the
-  option: fast in 3.9 minutes, typical in 1.5 minutes with no gmin
-  stepping; at typical every figure equals the run without it to four
-  digits but range_err_pct, 3.953 against 3.962 % (0.2 %), i_hold_ua
-  423.67 against 423.61 and mismatch_pct 0.1178 against 0.1183.
-- But in a second clean clone (cf45ee9) the extraction wrote the same
-  netlist with its capacitors in another order, and with itl1/itl2 alone
-  the fast deck again fell back to gmin stepping at nearly every point
-  (1,434 notes and 1 of 30 sweeps done after 20 minutes). Second fix:
-  `rshunt=1e12` as well (1 Tohm from every node to ground, which keeps the
-  matrix regular whatever the element order): that clone's fast deck in
-  4.3 minutes and its typical deck in 1.2, the currents and range_err_pct
-  the same to four digits as before; i_leak_na moves by a few pA (21.2
-  against 17.5 pA at fast, 125 against 130 pA at typical). The bench's
-  time-out in signoff/cp.toml is 60 minutes.
+- Tried: `.options itl1=500 itl2=500`, then with `rshunt=1e12`, in
+  benches/cp.sp. Run by hand (ngspice -b in a scratch folder, no
+  .spiceinit) on that run's fast deck the options brought it to about 4
+  minutes, and at typical every figure within 0.2 %. But under signoff,
+  whose .spiceinit sets ngbehavior=hsa and num_threads=1 among others, the
+  same decks still fell back to gmin stepping at most points, and each
+  failing point now spent 500 iterations before it did: in a clean-clone
+  `signoff run signoff/cp.toml` (efbb66c) the fast deck had done 1 of its
+  15 codes' sweep pairs after 6 minutes and not reached code 8 after 36
+  (the run without the options reached code 8 at 20 minutes). The same
+  decks run by hand with signoff's .spiceinit (SPICE_USERINIT_DIR) were as
+  slow; without it they ended in 4 minutes. Which of its settings turns
+  the convergence was not isolated. So the options are out again.
+- Kept: the bench's time-out in signoff/cp.toml is 60 minutes (signoff's
+  patience multiplies it), so that the fast corner's 30 to 45 minutes
+  (estimated from the first CI run's progress: code 8 at 20 minutes) fit.
+  Not fixed: the sweeps' convergence at fast on the extracted pump.
