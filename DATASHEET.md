@@ -486,8 +486,11 @@ the figure from 18 to 7 fC); the rest would need the drivers sized for the
 drawn loads (docs/failures/layout-drive-wiring-charge.md). The drawn pump
 is not yet in signoff/slorq.toml's benches (pending part layout_in_loop):
 every figure of the loop and the model here is the schematic pump's. The
-bench at fast took 29.8 minutes on the extracted netlist (typical 4.6,
-slow 3.6; docs/failures/layout-extracted-bench-time.md).
+bench at fast takes 30 to 45 minutes on the extracted netlist (typical 4.6,
+slow 3.6): its DC sweeps of vout fall back to gmin stepping at most points
+there (how many differed between extractions of the same GDS, which Magic
+writes with its capacitors in another order each time; not isolated:
+docs/failures/layout-extracted-bench-time.md).
 
 ![pump layout](docs/img/cp_layout.png)
 
@@ -961,12 +964,21 @@ and fast corners. Notes: docs/failures/noise-isf-kick-spread.md.
   piece of the typical deck run alone), so one corner's loop would take
   about 50 minutes.
 - The last whole sign-off run: `.ci/run` on a clean clone of commit
-  943f8ab with an empty HOME, on this 8-core machine, with two `make
-  loop-range` runs and one development loop beside it: 99 minutes; its
-  loop bench held the whole characterisation and twice the model's
-  settling time (69 to 74 minutes a corner). The landing run of ea71630
-  did not end within CI's 120 minutes. No whole run of this commit was
-  made before it was written.
+  8229057 with an empty HOME, on this 8-core machine with little beside
+  it: 97.5 minutes (02:12:41 to 03:50:08). Of it the tests, lint and
+  models' benches about 3 minutes and the layout's build 1; `signoff run
+  signoff/slorq.toml` ended SIGNOFF OPEN (every failure pending; 22 of 31
+  spec items met, lock_typical among them) after its spec check (4584 s:
+  the loop at typical 4167 s and at slow 4119 s, 12.4 and 11.7 ms a
+  point; the loop bench started about 12 minutes in, behind the other
+  benches) and its faults (979 s, all three caught); `signoff run
+  signoff/cp.toml` ended SIGNOFF FAIL, its only failure the fast corner's
+  pump bench, which had not ended within its 30-minute time-out on the
+  extracted pump (DRC, LVS, pex and the layout fault passed). Since then
+  the pump bench's time-out is 60 minutes and the loop bench is listed
+  first; the configuration of the pump was run again alone on a clean
+  clone (see the pump's section). The landing run of ea71630 did not end
+  within CI's 120 minutes; 943f8ab's took 99.
 - One corner's loop is not within the 20-minute aim on one core, and the
   whole run is not within 30 minutes (docs/failures/loop-run-time.md): a
   machine of 2 cores would run the three corners' loops one after the

@@ -83,13 +83,13 @@ the real-number models' known-answer benches (Icarus and Verilator), then
 `signoff run` on `signoff/cp.toml` (the pump, kind analog) and on
 `signoff/slorq.toml` (every row of the specification), side by side, each
 line of their output headed by the configuration's name and each whole log
-in `build/signoff-NAME.log`. The last whole run timed before
-this commit, `.ci/run` on a clean clone of 943f8ab on 8 cores, took 99
-minutes, its loop bench 69 to 74 minutes a corner with the whole
-characterisation in it; the run on ea71630 did not end within CI's 120
-minutes. This commit's loop bench characterises its one band (about 30 s)
-and stops a fifth of the model's settling time after it settles (1.36 and
-1.51 µs of closed loop at typical and slow, against 2.11 and 2.36 µs).
+in `build/signoff-NAME.log`. The last whole run, `.ci/run` on a
+clean clone of 8229057 on 8 cores: 97.5 minutes, `signoff run
+signoff/slorq.toml` SIGNOFF OPEN (its spec check 76 minutes, the loop at
+typical and slow about 69 minutes each; the faults 16 minutes, all
+caught), `signoff run signoff/cp.toml` FAIL on the fast corner's pump bench,
+which had not ended within its 30-minute time-out on the extracted pump; its
+time-out is now 60 minutes (see the datasheet's run times).
 `make` runs the typical corner's loop alone: its one-band characterisation
 (about 30 s), the oscillator's settling run and the first runs (about 8
 minutes), then about 1.4 µs of closed loop (about 43 minutes on one quiet
