@@ -976,8 +976,11 @@ and fast corners. Notes: docs/failures/noise-isf-kick-spread.md.
   pump bench, which had not ended within its 30-minute time-out on the
   extracted pump (DRC, LVS, pex and the layout fault passed). Since then
   the pump bench's time-out is 60 minutes and the loop bench is listed
-  first; the configuration of the pump was run again alone on a clean
-  clone (see the pump's section). The landing run of ea71630 did not end
+  first. `signoff run signoff/cp.toml` run again alone on a clean clone
+  of 9b2b1db (the final pump configuration; with nothing else running):
+  SIGNOFF PASS in 32.5 minutes (its spec check 1852 s, the fast corner's
+  pump bench about 31 minutes; pump_compliance 3.96 / 9.07 / 3.82 % on the
+  extracted layout; the layout fault caught, 49 s). The landing run of ea71630 did not end
   within CI's 120 minutes; 943f8ab's took 99.
 - One corner's loop is not within the 20-minute aim on one core, and the
   whole run is not within 30 minutes (docs/failures/loop-run-time.md): a

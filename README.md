@@ -89,7 +89,9 @@ signoff/slorq.toml` SIGNOFF OPEN (its spec check 76 minutes, the loop at
 typical and slow about 69 minutes each; the faults 16 minutes, all
 caught), `signoff run signoff/cp.toml` FAIL on the fast corner's pump bench,
 which had not ended within its 30-minute time-out on the extracted pump; its
-time-out is now 60 minutes (see the datasheet's run times).
+time-out is now 60 minutes, and `signoff run signoff/cp.toml` alone on a
+clean clone of 9b2b1db ended SIGNOFF PASS in 32.5 minutes (see the
+datasheet's run times).
 `make` runs the typical corner's loop alone: its one-band characterisation
 (about 30 s), the oscillator's settling run and the first runs (about 8
 minutes), then about 1.4 µs of closed loop (about 43 minutes on one quiet
