@@ -725,15 +725,6 @@ def write_csv(path, f, ph):
             fh.write(f"{f[i]:.6e}," + ",".join(f"{l_dbc(v):.3f}" for v in vals) + "\n")
 
 
-def emit(lines):
-    for k, v in lines:
-        if isinstance(v, (int, np.integer)) and not isinstance(v, bool):
-            print(f"{k} = {int(v)}")
-        else:
-            print(f"{k} = {float(v):.6g}")
-    sys.stdout.flush()
-
-
 def bench_noise(corner, run_dir):
     from model import bands
     ch = _ch()
@@ -818,11 +809,11 @@ def bench_noise(corner, run_dir):
         f"{REF_FLOOR_DBC:.0f} dBc/Hz floor) and the dividers' and buffers' jitter an ESTIMATE "
         f"(every stage taken as the phase buffer's first stage, from its .noise at its switching "
         f"point and an input swing of {BUF_IN_PEAK_V} V a side)")
-    emit([("rj_ps", total * 1e12)] + [(f"rj_{k}_ps", rj[k] * 1e12) for k in SOURCES])
+    ch.emit([("rj_ps", total * 1e12)] + [(f"rj_{k}_ps", rj[k] * 1e12) for k in SOURCES])
     for fo in OFFSETS_HZ:
         name = f"{fo / 1e6:g}mhz" if fo >= 1e6 else f"{fo / 1e3:g}khz"
-        emit([(f"pn_{name}_dbc_hz", float(l_dbc(loglog_interp([fo], f, tot_psd))[0]))])
-    emit([("vco_free_pn_1mhz_dbc_hz", float(l_dbc(loglog_interp([1e6], f, out["vco_free"]))[0])),
+        ch.emit([(f"pn_{name}_dbc_hz", float(l_dbc(loglog_interp([fo], f, tot_psd))[0]))])
+    ch.emit([("vco_free_pn_1mhz_dbc_hz", float(l_dbc(loglog_interp([1e6], f, out["vco_free"]))[0])),
           ("gamma_rms", g_rms * qmax), ("gamma_dc", g_dc * qmax),
           ("band", band), ("icp_code", code), ("vt0_v", vt0), ("kvco_mhz_v", kvco / 1e6),
           ("icp_ua", icp * 1e6), ("bw_mhz", pt["bw_hz"] / 1e6), ("pfd_on_share", on_share),

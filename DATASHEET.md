@@ -841,7 +841,7 @@ linear model.
 ## Bring-up code — model (Verilator on the real-number models), bench bringup
 
 `fw/pll_bringup.c` with `fw/pll_bringup.h` (C99, built with g++ in the
-harness, never -march=native) brings the PLL up through APB register
+harness for the default target) brings the PLL up through APB register
 accesses alone (a `pll_bus_t` of read32/write32 functions), using only
 `fw/pll_regs.h`, generated from the register map's single source. Its
 sequence:
