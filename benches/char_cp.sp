@@ -3,12 +3,18 @@ char_cp: pump currents of every code at vout = 0.9 V, and the hold voltage (char
 * names: it puts the corner's models ($SIGNOFF_HEADER) and the leaf blocks
 * ($SIGNOFF_NETLIST) after this title line.
 *
-* Circuit: the pump (analog/cp.spice) as in benches/cp.sp: supply {vdd}; iref
-* 20 uA sourced into its iref diode, as the bias block does; the control
-* inputs (icp0..3, en, cal_hold) from DC sources through 1 kohm; up, upb, dn,
-* dnb from DC sources through 100 ohm (the PFD's output impedance), each line
-* loaded with the 7.5 fF wire estimate of the analog top; out held by the
-* source vout, which stands for the loop filter.
+* Circuit: the pump (analog/cp.spice) as in benches/cp.sp: supply {vdd}; its
+* iref fed by the bias block (analog/bias.spice, enabled through 1 kohm) at
+* the same corner, its 20 uA output leg into the pump's iref diode as in
+* analog/pll_analog.spice (with that line's 15 fF wire estimate), so that the
+* per-code currents are those of the loop (20.33 / 17.34 / 24.63 uA into the
+* pump's diode at typical / slow / fast, iref_a); the bias outputs that
+* this deck does not use go to diode loads sized as their blocks' iref
+* diodes (each output then sits near the voltage its block gives it); the
+* control inputs (icp0..3, en, cal_hold) from DC sources through 1 kohm; up,
+* upb, dn, dnb from DC sources through 100 ohm (the PFD's output impedance),
+* each line loaded with the 7.5 fF wire estimate of the analog top; out held
+* by the source vout, which stands for the loop filter.
 *
 * Runs (DC only):
 *  - for every code 0..15: operating point with UP alone (up high, upb low,
@@ -22,14 +28,31 @@ char_cp: pump currents of every code at vout = 0.9 V, and the hold voltage (char
 *  - cal_hold high (code 8, no pulse): vout swept 0.2 to 1.6 V in 10 mV
 *    steps; the hold voltage is the zero crossing of the current into out
 *    (linear interpolation), as in benches/cp.sp (v_hold_v).
-* Prints iup_cNN_a and idn_cNN_a (A, NN = 00..15, magnitudes, positive for
-* the direction each path drives), v_lo_v and v_hi_v (V, the compliance
-* range), v_hold_v (V) and i_hold_a (A: the lesser
-* current that the hold drives toward v_hold_v at vout = 0.4 and 1.4 V). A hold current with no
-* zero crossing in the sweep prints an ERROR line and exits with status 1.
+* Prints iref_a (A: the bias block's current into the pump's iref, first
+* operating point), iup_cNN_a and idn_cNN_a (A, NN = 00..15, magnitudes,
+* positive for the direction each path drives), v_lo_v and v_hi_v (V, the
+* compliance range), v_hold_v (V) and i_hold_a (A: the lesser current that
+* the hold drives toward v_hold_v at vout = 0.4 and 1.4 V). A hold current
+* with no zero crossing in the sweep prints an ERROR line and exits with
+* status 1.
 
 Vdd vdd 0 {vdd}
-Iref vdd iref dc 20u
+Venb enbs 0 {vdd}
+Renb enbs en_bias 1k
+xbias en_bias ib_cp ib_vco ib_cml ib_div ib_bi ib_bq ib_bib ib_bqb ib_bfb vdd 0 bias
+c_wire_ib_cp ib_cp 0 15f
+* reads the pump's bias current (0 V)
+Vmref ib_cp iref 0
+* unused bias outputs: diode loads as the receiving blocks' iref diodes
+* (vco W/L 20/0.5, div2_cml 4/0.5, cml2cmos 4/2)
+Xdvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xdcml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xddiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbi ib_bi ib_bi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbq ib_bq ib_bq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbib ib_bib ib_bib 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbqb ib_bqb ib_bqb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbfb ib_bfb ib_bfb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 Ven en_s 0 dc {vdd}
 Ren en_s en 1k
@@ -68,6 +91,8 @@ set num_threads=1
 op
 let vs = v(vdd)
 set vsup = "$&vs"
+let iref0 = i(vmref)
+echo "iref_a = $&iref0"
 setplot const
 destroy op1
 foreach k 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15

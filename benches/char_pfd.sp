@@ -8,10 +8,13 @@ char_pfd: the PFD's UP/DN pulse width in lock (characteriser deck)
 * driven by a reference and a feedback clock in phase, 125 MHz, each a pulse
 * source with 100 ps edges through 200 ohm and the wire estimate of its net
 * (30 fF, 200 um, as in pll_analog). Loads as in benches/pfd.sp: the charge
-* pump (analog/cp.spice) on up, upb, dn, dnb, enabled, code 8, 20 uA into its
-* iref, its out held at 0.9 V by a source; the 7.5 fF wire estimate of each
-* switch line; updn into the retiming flop clocked by the reference, whose q
-* drives 5 fF.
+* pump (analog/cp.spice) on up, upb, dn, dnb, enabled, code 8, its iref fed
+* by the bias block (analog/bias.spice) at the same corner as in
+* analog/pll_analog.spice (its 20 uA output leg and that line's 15 fF wire
+* estimate; the unused outputs into diode loads sized as their blocks' iref
+* diodes), its out held at 0.9 V by a source; the 7.5 fF wire estimate of
+* each switch line; updn into the retiming flop clocked by the reference,
+* whose q drives 5 fF.
 * Run: trap, max step 2 ps, to 10.9 ns; the first reference edge (1.1 ns)
 * sets the flops' state, the second (9.1 ns) is measured: the widths of UP
 * and DN at vdd/2 after 7.6 ns.
@@ -36,7 +39,20 @@ c_wire_upb upb 0 7.5f         $ 50 um
 c_wire_dn dn 0 7.5f           $ 50 um
 c_wire_dnb dnb 0 7.5f         $ 50 um
 Xcp up upb dn dnb 0 0 0 vdd 0 iref out vdd vdd 0 cp
-Iref vdd iref 20u
+Venb enbs 0 {vdd}
+Renb enbs en_bias 1k
+xbias en_bias iref ib_vco ib_cml ib_div ib_bi ib_bq ib_bib ib_bqb ib_bfb vdd 0 bias
+c_wire_ib_cp iref 0 15f
+* unused bias outputs: diode loads as the receiving blocks' iref diodes
+* (vco W/L 20/0.5, div2_cml 4/0.5, cml2cmos 4/2)
+Xdvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xdcml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xddiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbi ib_bi ib_bi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbq ib_bq ib_bq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbib ib_bib ib_bib 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbqb ib_bqb ib_bqb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbfb ib_bfb ib_bfb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vout out 0 0.9
 
 Xrt updn ref lock_smp vdd 0 retime

@@ -4,11 +4,14 @@ char_vtune: the oscillator's load on vtune, capacitance against tuning voltage (
 * ($SIGNOFF_NETLIST) after this title line.
 *
 * Circuit: the oscillator (vco) with its coil and its tank load (the first
-* div2_cml, 50 uA into its iref, and the tank wires' 7.5 fF each), as in
-* benches/osc.sp, band code 7 (the middle of the bank), 100 uA into the
-* oscillator's iref; the vtune wire estimate of the analog top (30 fF, 200
-* um, c_wire_vtune of analog/pll_analog.spice); vtune driven by the source Vt
-* (DC at the tuning voltage, 1 V AC).
+* div2_cml and the tank wires' 7.5 fF each), as in benches/osc.sp, band code
+* 7 (the middle of the bank); the oscillator's and the divider's iref fed by
+* the bias block (analog/bias.spice, enabled through 1 kohm) at the same
+* corner, as in analog/pll_analog.spice (its 100 uA and 50 uA output legs,
+* each line with its wire estimate, 22.5 fF; the unused outputs into diode
+* loads sized as their blocks' iref diodes); the vtune wire estimate of the
+* analog top (30 fF, 200 um, c_wire_vtune of analog/pll_analog.spice); vtune
+* driven by the source Vt (DC at the tuning voltage, 1 V AC).
 * Runs: for vtune = 0.3 to 1.5 V in 0.1 V steps, operating point then AC at
 * 1 MHz and 10 MHz (the loop's crossover lies between). The load is
 * C = Im(Y) / w with Y = -i(Vt) / 1 V (the current that the source sends
@@ -25,8 +28,20 @@ char_vtune: the oscillator's load on vtune, capacitance against tuning voltage (
 * vtune), and fits it with one pole-zero pair.
 
 Vdd vdd 0 {vdd}
-Iref vdd iref 100u
-Iref2 vdd iref2 50u
+Venb enbs 0 {vdd}
+Renb enbs en_bias 1k
+xbias en_bias ib_cp iref iref2 ib_div ib_bi ib_bq ib_bib ib_bqb ib_bfb vdd 0 bias
+c_wire_ib_vco iref 0 22.5f
+c_wire_ib_cml iref2 0 22.5f
+* unused bias outputs: diode loads as the receiving blocks' iref diodes
+* (cp W/L 3/2 x 4, div2_cml 4/0.5, cml2cmos 4/2)
+Xdcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=4 m=4
+Xddiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbi ib_bi ib_bi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbq ib_bq ib_bq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbib ib_bib ib_bib 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbqb ib_bqb ib_bqb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbfb ib_bfb ib_bfb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Ven en0 0 {vdd}
 Ren en0 en 1k
 Vt vtune 0 dc 0.9 ac 1

@@ -8,6 +8,7 @@ the blocks at the same corner and runs the loop model first:
 
   preset = {"band": code 0..15, "icp": code 1..15, "vt0": lock voltage (V),
             "fref_hz": reference (Hz), "tstop_s": run length after the step (s),
+            "kvco_hz_v": the band's characterised slope at vt0 (Hz/V),
             "model_step": {"settle_s": s, "overshoot_pct": %}}
 
 The deck is the corner's models ($SIGNOFF_HEADER), the leaf blocks as
@@ -23,7 +24,7 @@ run_dir:
    first two rising edges after the divider's release at TREL (the first
    period after the release is short: docs/failures/loop-divider-first-
    period.md) and the oscillator's frequency. If that is more than
-   VT_TOL_PPM from N fref, vt0 moves (steps with a typical gain) and the first run is
+   VT_TOL_PPM from N fref, vt0 moves (steps with the preset's slope) and the first run is
    repeated, up to VT_TRIES runs: the loop starts at the deck's own lock
    voltage (vt0_v; the preset's is vt0_preset_v).
 3. The probe: the closed-loop deck (pump enabled) with the whole run's stop
@@ -100,6 +101,15 @@ sys.path.insert(0, str(ROOT))
 N = 32
 CYCLES = 32          # the final reference cycles that the figures cover
 STEP_SHARE = 0.1     # the phase step, as a share of the reference period
+# Its direction: the step's first pulses kick vtune by about Icp R1 STEP_SHARE
+# times the pump's gain on a moving output (0.75 x 375 uA x 13.96 kohm x 0.1 =
+# 0.39 V at code 15), and the band search leaves the lock voltage anywhere
+# from about 0.5 to 1.3 V; a step towards the near edge of the 0.4 to 1.4 V
+# range would leave it (docs/failures/loop-step-below-range-at-code-15.md).
+# So from a lock voltage below VT_MID the reference leads (UP, vtune rises),
+# from VT_MID up the feedback leads (DN, vtune falls). The loop model is
+# linear: its settling time and overshoot are those of either direction.
+VT_MID = 0.9
 # Simulation: a fixed step of 5.0 ps (50 points a 4.0 GHz cycle, trap, the
 # specification's least) and a fixed stop time from the preset; nothing here
 # is bounded by wall-clock time.
@@ -121,10 +131,17 @@ TANK_KICK = 0.02     # the tank's starting imbalance (V)
 TSETTLE = 500e-9
 TKEEP = 10e-9
 # vt0 is moved until the first run's oscillator is within VT_TOL_PPM of
-# N fref (steps with a typical gain, or a secant), in at most VT_TRIES runs
+# N fref (steps with the characterised slope of the band at vt0, the
+# preset's kvco_hz_v, or a secant), in at most VT_TRIES runs
 VT_TOL_PPM = 50.0
-VT_TRIES = 4
-KVCO_SEED = 90e6
+VT_TRIES = 6
+# Where no run comes within VT_TOL_PPM (at fast the estimates of successive
+# runs scatter by a few hundred ppm: docs/failures/loop-step-below-range-at-
+# code-15.md), the loop starts from the run of least error if that is within
+# VT_ACCEPT_PPM: 400 ppm at the oscillator is 50 kHz at the reference, a
+# phase excursion of about 25 ps in a 2.5 MHz loop against the step's 800 ps.
+# Its error is printed (start_fosc_err_ppm).
+VT_ACCEPT_PPM = 400.0
 # The closed-loop run ends early when vtune leaves the oscillator's tuning
 # range (0.4 to 1.4 V) by more than 0.1 V: no lock is possible out there.
 VT_STOP = (0.3, 1.5)
@@ -140,16 +157,18 @@ def check_preset(preset):
     try:
         p = {"band": preset["band"], "icp": preset["icp"], "vt0": float(preset["vt0"]),
              "fref_hz": float(preset["fref_hz"]), "tstop_s": float(preset["tstop_s"]),
+             "kvco_hz_v": float(preset["kvco_hz_v"]),
              "settle_s": float(preset["model_step"]["settle_s"]),
              "overshoot_pct": float(preset["model_step"]["overshoot_pct"])}
     except (KeyError, TypeError, ValueError) as e:
         raise LoopError(f"loop: the preset lacks or garbles {e}: need band, icp, vt0, "
-                        "fref_hz, tstop_s and model_step {settle_s, overshoot_pct}")
+                        "fref_hz, tstop_s, kvco_hz_v and model_step {settle_s, overshoot_pct}")
     for k, lo, hi in (("band", 0, 15), ("icp", 1, 15)):
         v = p[k]
         if not isinstance(v, int) or isinstance(v, bool) or not lo <= v <= hi:
             raise LoopError(f"loop: preset {k} = {v!r}, not a whole number from {lo} to {hi}")
     checks = (("vt0", 0.4, 1.4), ("fref_hz", 100e6, 150e6), ("tstop_s", 0.3e-6, 5e-6),
+              ("kvco_hz_v", 5e6, 500e6),
               ("settle_s", 1e-9, 5e-6), ("overshoot_pct", 0.0, 200.0))
     for k, lo, hi in checks:
         if not (math.isfinite(p[k]) and lo <= p[k] <= hi):
@@ -400,6 +419,26 @@ def probe_first_edge(run_dir, p, start, tstop, fb1_pre):
     return float(e[0])
 
 
+def step_lead(vt0):
+    """+1 where the feedback leads after the step (DN: vtune falls), -1 where
+    the reference leads (UP: vtune rises): towards the middle of the tuning
+    range from the lock voltage vt0 (see VT_MID)."""
+    return 1 if vt0 >= VT_MID else -1
+
+
+def step_reference(fb1, fb2, tref, lead):
+    """The reference's first two edges (at half supply) and the first
+    pulse's width for the phase step: each edge STEP_SHARE tref after the
+    feedback's (lead +1) or before it (lead -1). Returns (tref0, tw0,
+    tref1), the deck's parameters (its pulse source's delay sits TRISE / 2
+    before the edge's midpoint)."""
+    if lead not in (1, -1):
+        raise LoopError(f"loop: step direction {lead!r}, not +1 or -1")
+    tref0 = fb1 + lead * STEP_SHARE * tref - TRISE / 2
+    tref1 = fb2 + lead * STEP_SHARE * tref - TRISE / 2
+    return tref0, 0.5 * (tref1 - tref0), tref1
+
+
 def lock_voltage(run_dir, p, start):
     """First runs at the preset vt0, then at vt0 moved until the deck's own
     oscillator, taken back to vt0 from the run's mean vtune, runs within
@@ -409,24 +448,31 @@ def lock_voltage(run_dir, p, start):
     first two edges at it, and the estimated frequency errors at vt0 (ppm)
     of the runs made."""
     target = N * p["fref_hz"]
-    vt, errs, pts = p["vt0"], [], []
+    vt, errs, pts, runs = p["vt0"], [], [], []
     for k in range(VT_TRIES):
         fb1, fb2, f, vbar = first_edges(run_dir, dict(p, vt0=vt), start, k)
         pts.append((vbar, f))
         # the slope: a typical gain, or the secant of two runs far enough
         # apart for the frequencies' noise (about 0.1 MHz over this span)
-        kv = KVCO_SEED
+        kv = p["kvco_hz_v"]
         if len(pts) >= 2 and abs(pts[-1][0] - pts[-2][0]) > 0.02:
             ks = (pts[-1][1] - pts[-2][1]) / (pts[-1][0] - pts[-2][0])
-            if 0.5 * KVCO_SEED < ks < 2 * KVCO_SEED:
+            if 0.5 * p["kvco_hz_v"] < ks < 2 * p["kvco_hz_v"]:
                 kv = ks
         err = ((f + kv * (vt - vbar)) / target - 1) * 1e6
         errs.append(err)
+        runs.append((abs(err), vt, fb1, fb2))
         if abs(err) <= VT_TOL_PPM:
-            return vt, fb1, fb2, errs
+            return vt, fb1, fb2, errs, err
         vt = vbar + (target - f) / kv
         if not 0.4 <= vt <= 1.4:
             break
+    best = min(runs)
+    if best[0] <= VT_ACCEPT_PPM:
+        sys.stderr.write(f"loop: no first run within {VT_TOL_PPM:.0f} ppm of N fref; the loop starts "
+                         f"from the run of least error ({best[0]:.0f} ppm at vt0 {best[1]:.4f} V)\n")
+        k_best = [r[0] for r in runs].index(best[0])
+        return best[1], best[2], best[3], errs, errs[k_best]
     raise LoopError("loop: no vtune within the tuning range gives N fref in the first runs "
                     f"(frequency errors {', '.join(f'{x:.0f}' for x in errs)} ppm)")
 
@@ -562,7 +608,7 @@ def run(corner, run_dir, preset):
     out = []
     wall0 = time.time()
     start = settled_levels(run_dir, p)
-    vt0, fb1_pre, fb2_pre, errs = lock_voltage(run_dir, p, start)
+    vt0, fb1_pre, fb2_pre, errs, err0 = lock_voltage(run_dir, p, start)
     p = dict(p, vt0=vt0)
     # the stop time from the first run's first edge (the step is at the
     # closed loop's, within a few tank cycles of it)
@@ -572,13 +618,13 @@ def run(corner, run_dir, preset):
     # run's, so undisturbed by the step)
     fb1 = probe_first_edge(run_dir, p, start, tstop, fb1_pre)
     fb2 = fb1 + (fb2_pre - fb1_pre)
-    # the reference's first edge T/10 after the feedback's first, its second
-    # T/10 after the feedback's second, then the steady train: every pair
-    # from the first on starts with the feedback T/10 ahead
+    # the reference's first edge T/10 after the feedback's first (or before
+    # it, step_lead), its second T/10 after (before) the feedback's second,
+    # then the steady train: every pair from the first on starts with the
+    # feedback (the reference) T/10 ahead
     t_step = fb1
-    tref0 = fb1 + STEP_SHARE * tref - TRISE / 2
-    tref1 = fb2 + STEP_SHARE * tref - TRISE / 2
-    tw0 = 0.5 * (tref1 - tref0)
+    lead = step_lead(vt0)
+    tref0, tw0, tref1 = step_reference(fb1, fb2, tref, lead)
     # development only: the same deck and stop time, ended earlier by a stop
     # (so that its start is the whole run's)
     t_dev = float(os.environ["LOOP_DEV_TSTOP_US"]) * 1e-6 if os.environ.get("LOOP_DEV_TSTOP_US") else 0.0
@@ -598,8 +644,9 @@ def run(corner, run_dir, preset):
     ec = ec[ec > TREL]
     f0 = start[2]
     common = [("tstop_us", tstop * 1e6), ("t_step_ns", t_step * 1e9),
+              ("step_ref_leads", int(lead < 0)),
               ("vt0_v", vt0), ("vt0_preset_v", preset_vt0), ("vt0_runs", len(errs)),
-              ("start_fosc_err_ppm", errs[-1]),
+              ("start_fosc_err_ppm", err0),
               ("settle_deck_fosc_err_ppm", (f0 / (N * fref) - 1) * 1e6),
               ("fb_first_period_ns", (fb2 - fb1) * 1e9),
               ("fb_first_shift_ps", (fb1 - fb1_pre) * 1e12), ("sim_time_us", t_end * 1e6)]

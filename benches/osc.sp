@@ -7,10 +7,18 @@ osc: LC oscillator tuning bench (16 band codes x vtune sweep, after the slow nod
 * on the loop filter's input and the filter (cell lf) drives vtune, which
 * carries the top level's 30 fF wire load; so vtune carries the tank's
 * kick-back through the filter's output impedance, as in the loop. Band
-* codes and en come from sources through 1 kohm with 50 ps edges; the
-* 100 uA oscillator bias comes through a PMOS mirror (so that its output
-* saturates at vdd while en is low, as the bias block's does) and the
-* divider's 50 uA from a bench current source.
+* codes and en come from sources through 1 kohm with 50 ps edges. The
+* oscillator's and the divider's iref are fed by the bias block
+* (analog/bias.spice, enabled through 1 kohm from the start) at the same
+* corner, as in analog/pll_analog.spice: its 100 uA and 50 uA output legs,
+* each line with its wire estimate (22.5 fF), so that the tuning table is
+* that of the loop (into the oscillator's diode here 101.6 / 86.6 / 122.9 uA
+* at typical / slow / fast, i_ref_vco_ua; the tail current moves the
+* amplitude, the varactors' mean capacitance and so the frequency). The
+* bias outputs that this deck does not use go to diode loads sized as their
+* blocks' iref diodes (each output then sits near the voltage its block
+* gives it). The oscillator's output leg saturates at vdd while its en is
+* low, as in the loop.
 *
 * Sweep: 16 band codes x 5 vtune points from vt_lo to vt_hi (0.25 V apart).
 * Each point: operating point with the tank held (.ic) at vcm0 +- 1 mV,
@@ -38,18 +46,31 @@ osc: LC oscillator tuning bench (16 band codes x vtune sweep, after the slow nod
 * charge (about 7 mV at 10 ns, some 20 ns). Waiting longer costs run
 * time: t_set = 20 ns still leaves 0.6 MHz in band 0 at typical (scratch
 * single-point transient of the same circuit) for 60 % more sweep time.
+* At fast, with the bias block (scratch single-point transient of this
+* deck, band 11 at 0.786 V, 160 ns): this deck's window reads 3.99927 GHz,
+* the run settles to 3.99863 GHz from about 40 ns on (-0.64 MHz, -160 ppm;
+* vtune's mean 0.790 V in the window, 0.783 V at the end); the same run
+* with a 5.0 ps step (the loop deck's) reads 1.21 MHz (300 ppm) lower
+* throughout, trap's frequency warping, -(w h)^2 / 12.
 * Every meas result is preset to an invalid value and checked; meas output
 * goes to meas.log in the run folder, so that only the figures below are
 * printed with " = ". A point that gives no frequency is written to
 * osc_tuning.dat with f_ghz 0, and an ERROR line says how many failed.
 *
 * Settling runs (after the sweep; band 7, vtune source at vt_set):
-* - en: en rises at t_en (50 ps edge; the bias current already on, the
+* - en: en rises at t_en (50 ps edge; the bias block already on, the
 *   tail and the varactor bias string off before, the tank at its
 *   off-state level vdd - 0.03 V). The tank is started by a 20 uA, 20 ps
 *   current pulse into tp at t_en (0.4 fC, about 0.3 mV on the tank: a
 *   stand-in for noise; from device noise alone the start takes longer,
 *   by the growth time constant times ln(0.3 mV / the noise level)).
+*   While en is low the bias block's oscillator leg sits at vdd (triode);
+*   when the oscillator's diode pulls it down, that leg's gate capacitance
+*   takes charge from the bias block's shared gate line vbp (8 mV at
+*   typical), which recovers with the bias block's dominant pole (about
+*   40 ns at typical, slower at slow): the frequency follows, so this run
+*   lasts t_run_en = 400 ns (scratch run at typical, 300 ns: 0.01 % reached
+*   at about 120 ns, 2 ppm left at 250 ns).
 * - band: band 7 settles for t_sw, then the code steps to 8 (all four
 *   bits change) or to 3 (bit 2 turns off), 50 ps edges.
 * Each run's final frequency is its mean over the last 16 cycles; the
@@ -64,6 +85,8 @@ osc: LC oscillator tuning bench (16 band codes x vtune sweep, after the slow nod
 *
 * Figures printed by this deck (mA, V, mV, ns):
 *   i_vco_ma         oscillator supply current (band 8, vtune 0.9 V)
+*   i_ref_vco_ua     the bias block's current into the oscillator's iref
+*                    (the same point)
 *   vamp_min_v       smallest single-ended peak amplitude at tp, all points
 *   vcm_min_v, vcm_max_v  range of the mean level of tp over all points
 *   vt_ripple_mv     largest peak-to-peak of vtune over the measuring
@@ -84,9 +107,11 @@ osc: LC oscillator tuning bench (16 band codes x vtune sweep, after the slow nod
 * 0 GHz point, a missing band or a short sweep, so a point that failed to
 * measure fails the run.
 * Data file osc_tuning.dat in the run folder: band vtune f_ghz a line.
-* Run time at one corner on one core: 4.9 to 5.6 min of CPU time (signoff
-* sim at typical, slow and fast, with the machine's cores shared; 5.6 to
-* 7.7 min wall clock), 84 % of it the sweep.
+* Run time at one corner on one core: 12.9 to 14.2 min wall clock (signoff
+* sim at typical, slow and fast, the machine's cores shared with several
+* other runs; with the ideal bias sources and a 60 ns start-up run it was
+* 4.9 to 5.6 min of CPU time, 5.6 to 7.7 min wall clock, 84 % of it the
+* sweep).
 
 .param vt_lo=0.4 vt_hi=1.4 vt_set=0.9
 .param t_set=10n t_stop=16.2n
@@ -95,7 +120,7 @@ osc: LC oscillator tuning bench (16 band codes x vtune sweep, after the slow nod
 * its off-state level (vdd - 0.03 V, the operating point with en low) in
 * the start-up run
 .param vcm0={(1.03 + 0.8*(vdd - 1.8))*(1 - sen) + (vdd - 0.03)*sen}
-.param t_en=1n t_sw=15n t_run_en=60n t_run_sw=90n
+.param t_en=1n t_sw=15n t_run_en=400n t_run_sw=90n
 .csparam vt_lo={vt_lo}
 .csparam vt_hi={vt_hi}
 .csparam vt_set={vt_set}
@@ -117,12 +142,23 @@ osc: LC oscillator tuning bench (16 band codes x vtune sweep, after the slow nod
 
 Vdd vdd 0 {vdd}
 Vddv vddv 0 {vdd}
-* the oscillator's 100 uA bias through a PMOS mirror (its output saturates
-* at vdd while en is low, as the bias block's does); the divider's 50 uA
-Ibs nbp 0 100u
-XMbd nbp nbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMbo iref nbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Iref2 vdd iref2 50u
+* the bias block, as in the loop: 100 uA to the oscillator (read by the 0 V
+* source Vmvco), 50 uA to the divider
+Venb enbs 0 {vdd}
+Renb enbs en_bias 1k
+xbias en_bias ib_cp ib_vco iref2 ib_div ib_bi ib_bq ib_bib ib_bqb ib_bfb vdd 0 bias
+c_wire_ib_vco ib_vco 0 22.5f
+c_wire_ib_cml iref2 0 22.5f
+Vmvco ib_vco iref 0
+* unused bias outputs: diode loads as the receiving blocks' iref diodes
+* (cp W/L 3/2 x 4, div2_cml 4/0.5, cml2cmos 4/2)
+Xdcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=4 m=4
+Xddiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbi ib_bi ib_bi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbq ib_bq ib_bq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbib ib_bib ib_bib 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbqb ib_bqb ib_bqb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbfb ib_bfb ib_bfb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * en: high in the sweep; in the start-up run (sen = 1) low until t_en
 Ven en0 0 {vdd}
 Vens en1 en0 pwl(0 {-vdd*sen} {t_en} {-vdd*sen} {t_en + 50p} 0)
@@ -170,6 +206,7 @@ let cmv = vector(nb*npt)*0
 let vdx = vector(3)*0
 let vtr = 0
 let ivco = 0
+let iref_vco = 0
 let bad = 0
 set respl = $curplot
 echo "band vtune_v f_ghz" > osc_tuning.dat
@@ -203,6 +240,8 @@ while code < sweep_first + sweep_count
     meas tran vmn min v(tp) from=$&t_set to=$&t_stop >> meas.log
     meas tran vav avg v(tp) from=$&t_set to=$&t_stop >> meas.log
     meas tran iav avg i(Vddv) from=$&t_set to=$&t_stop >> meas.log
+    let irf = -1
+    meas tran irf avg i(Vmvco) from=$&t_set to=$&t_stop >> meas.log
     meas tran vtp pp v(vtune) from=$&t_set to=$&t_stop >> meas.log
     let mcore = 0*time
     let w = abs(v(tp) - v(tn))
@@ -404,6 +443,7 @@ while code < sweep_first + sweep_count
     set s_mn = "$&vmn"
     set s_av = "$&vav"
     set s_iv = "$&iav"
+    set s_ir = "$&irf"
     set s_xc = "$&xc"
     set s_xv = "$&xv"
     set s_xb = "$&xb"
@@ -435,6 +475,7 @@ while code < sweep_first + sweep_count
     if code = 8
       if k = 2
         let ivco = -1*($s_iv)*1e3
+        let iref_vco = ($s_ir)*1e6
       end
     end
     let k = k + 1
@@ -480,6 +521,7 @@ if sweep_first <= 8
     echo "i_vco_ma = $&ivco"
   end
 end
+echo "i_ref_vco_ua = $&iref_vco"
 echo "vamp_min_v = $&amin"
 echo "vcm_min_v = $&cmin"
 echo "vcm_max_v = $&cmax"

@@ -12,10 +12,20 @@ signoff hands them over: every deck is the bench's title line, `.include
 $SIGNOFF_HEADER` (the corner's models), `.include $SIGNOFF_NETLIST` (the leaf
 blocks) and the rest of the bench.
 
-Characterisation (both benches): two ngspice runs at a time at most; at
-typical about 4.2 minutes on 2 processes, about 7.5 minutes of one core in
-all (development run at typical, with other runs on the machine: the
-oscillator sweep 250 s, the rest 200 s, of which the settling run 85 s),
+Characterisation (both benches): two ngspice runs at a time at most; 11.4
+to 13.4 minutes at the three corners, the oscillator sweep the longest
+(682 to 803 s; the rest 250 to 360 s, of which the settling run 100 to 135
+s), in the model bench's runs on a machine whose cores other runs shared
+(before the decks took the bias block and osc.sp's start-up run grew to
+400 ns: about 4.2 minutes at typical on a lighter load).
+Every deck that holds a block which the bias block feeds in the analog top
+(the oscillator, its first divider, the pump) takes that current from the
+bias block (analog/bias.spice) at the same corner, its output leg into the
+block's iref diode as in analog/pll_analog.spice, and not from an ideal
+bench source: the bias block's corner spread (the oscillator's 100 uA leg
+gives 85 to 121 uA, the pump's 20 uA leg 17 to 25 uA) moves the oscillator's
+frequency and the pump's currents, and the tuning table, the per-code
+currents and the model are to be those of the loop. The decks:
 
   process 1   benches/osc.sp: the oscillator sweep (16 band codes x its vtune
               points, vtune through the loop filter's output as the deck
@@ -52,7 +62,8 @@ error):
         slorq_params.svh (model/rn_params.py, write_svh); lock_time_122_us
         etc. each; band_125 and icp_125, the band and the pump code chosen
         at 125 MHz
-  and the characterisation's block figures (icp_c08_ua, mismatch_max_pct,
+  and the characterisation's block figures (iref_cp_ua and iref_vco_ua, the
+  bias block's currents into the pump and the oscillator; icp_c08_ua, mismatch_max_pct,
   reset_pulse_ps, window_ps, v_hold_v, vco_settle_ns, ...).
 
 Bench `loop` takes its corner's band from benches/loop_presets.json (the
@@ -285,11 +296,13 @@ def char_cp(run_dir):
     fig, _ = run_deck("char_cp.sp", run_dir, "cp")
     iup = need(fig, [f"iup_c{c:02d}_a" for c in range(16)], "char_cp.sp")
     idn = need(fig, [f"idn_c{c:02d}_a" for c in range(16)], "char_cp.sp")
-    vh, ih, vlo, vhi = need(fig, ["v_hold_v", "i_hold_a", "v_lo_v", "v_hi_v"], "char_cp.sp")
+    vh, ih, vlo, vhi, iref = need(fig, ["v_hold_v", "i_hold_a", "v_lo_v", "v_hi_v", "iref_a"], "char_cp.sp")
     for c in range(1, 16):
         if not (iup[c] > 0 and idn[c] > 0):
             raise CharError(f"char_cp.sp: code {c} gives UP {iup[c]} A, DN {idn[c]} A")
-    return {"iup_a": iup, "idn_a": idn, "i_hold_a": ih, "v_lo_v": vlo, "v_hi_v": vhi}, vh
+    if not iref > 0:
+        raise CharError(f"char_cp.sp: the bias block gives the pump {iref} A")
+    return {"iup_a": iup, "idn_a": idn, "i_hold_a": ih, "v_lo_v": vlo, "v_hi_v": vhi}, vh, iref
 
 
 def char_lf(run_dir):
@@ -559,9 +572,9 @@ def characterise_band(corner, run_dir, band):
             return char_cp(run_dir), char_lf(run_dir), char_vtune(run_dir)
         f_rest = ex.submit(the_rest)
         vt, fb = f_osc.result()
-        (cp, v_hold), lf, (cv, c1m, _, pz) = f_rest.result()
+        (cp, v_hold, _), lf, (cv, c1m, _, pz) = f_rest.result()
     params = {
-        "generated_by": f"model/characterise.py (loop bench) at corner {corner} (schematic)",
+        "generated_by": f"model/characterise.py (loop bench) at corner {corner} (extracted layout (pump), schematic (other blocks))",
         "corner": corner, "fref_hz": FREF_HZ, "n": N,
         "osc_band": {"band": band, "vtune_v": vt, "f_hz": fb},
         "cp": cp, "lf": dict(lf, c_load_vtune_v=cv, c_load_vt_f=c1m),
@@ -584,13 +597,16 @@ def characterise(corner, run_dir):
                     char_retime(run_dir), char_vco(run_dir))
         f_rest = ex.submit(the_rest)
         vt, f_hz, osc_fig = f_osc.result()
-        (cp, v_hold), lf, (cv, c1m, c10m, pz), (rp, wu, wd), (win, tcq, (wpos, wneg)), vco = f_rest.result()
+        (cp, v_hold, iref_cp), lf, (cv, c1m, c10m, pz), (rp, wu, wd), (win, tcq, (wpos, wneg)), vco = \
+            f_rest.result()
+    if not osc_fig.get("i_ref_vco_ua", 0) > 0:
+        raise CharError("osc.sp printed no positive i_ref_vco_ua (the bias block's current into the oscillator)")
     vco_settle = max(vco["settle_en_s"], vco["settle_band_s"])
     c_load = float(np.interp(0.9, cv, c1m))
     lf.update({"c_load_f": c_load, "c_load_vtune_v": cv, "c_load_vt_f": c1m})
     mism = [200 * abs(u - d) / (u + d) for u, d in zip(cp["iup_a"][1:], cp["idn_a"][1:])]
     params = {
-        "generated_by": f"model/characterise.py at corner {corner} (schematic)",
+        "generated_by": f"model/characterise.py at corner {corner} (extracted layout (pump), schematic (other blocks))",
         "corner": corner, "vdd_v": float(os.environ["SIGNOFF_VDD"]),
         "temp_c": float(os.environ["SIGNOFF_TEMP"]),
         "fref_hz": FREF_HZ, "n": N,
@@ -606,6 +622,7 @@ def characterise(corner, run_dir):
         "figures": {
             "up_pulse_s": wu, "dn_pulse_s": wd, "window_pos_s": wpos,
             "window_neg_s": wneg, "mismatch_pct": [None] + mism,
+            "iref_cp_a": iref_cp, "iref_vco_a": osc_fig["i_ref_vco_ua"] * 1e-6,
             "c_load_10mhz_vt_f": c10m, "vco_settle_en_s": vco["settle_en_s"],
             "tune_pz_fit_resid": pz["fit_resid"], "tune_pz_gates": pz["gates"],
             "vco_settle_band_s": vco["settle_band_s"],
@@ -708,7 +725,8 @@ def lock_figures(params, run_dir, frefs=LOCK_FREFS_HZ):
 def block_figures(params):
     cp = params["cp"]
     fg = params["figures"]
-    return [("icp_c01_ua", 0.5 * (cp["iup_a"][1] + cp["idn_a"][1]) * 1e6),
+    return [("iref_cp_ua", fg["iref_cp_a"] * 1e6), ("iref_vco_ua", fg["iref_vco_a"] * 1e6),
+            ("icp_c01_ua", 0.5 * (cp["iup_a"][1] + cp["idn_a"][1]) * 1e6),
             ("icp_c08_ua", 0.5 * (cp["iup_a"][8] + cp["idn_a"][8]) * 1e6),
             ("icp_c15_ua", 0.5 * (cp["iup_a"][15] + cp["idn_a"][15]) * 1e6),
             ("mismatch_max_pct", max(fg["mismatch_pct"][1:])),
@@ -738,7 +756,7 @@ def preset_from(chk, band, icp, fref_hz=FREF_HZ):
     # from the phase step (benches/loop.py adds the time of the step)
     tstop = (1 + MARGIN_SHARE) * settle + CYCLES / fref_hz
     return {"band": int(band), "icp": int(icp), "vt0": round(float(vt0), 4), "fref_hz": float(fref_hz),
-            "tstop_s": float(tstop), "model_step": {"settle_s": float(settle),
+            "tstop_s": float(tstop), "kvco_hz_v": float(kv), "model_step": {"settle_s": float(settle),
                                                      "overshoot_pct": float(over) * 100.0}}, pt
 
 

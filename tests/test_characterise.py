@@ -213,33 +213,71 @@ def test_missing_and_garbled_params_fail():
 
 # --------------------------------------------------------------- pump table
 
+def _best_code(kvcos, filt, icp_unit=25e-6):
+    """The code 1..15 that minimises the worst |ln(bw / centre)| over the
+    KVCOs given, by brute force through model/loop.py."""
+    return min(range(1, 16), key=lambda c: max(
+        abs(math.log(lm.bandwidth_3db(icp_unit * c, k, 32, *filt) / bands.BW_CENTRE_HZ)) for k in kvcos))
+
+
 def test_pump_table_choice_on_made_up_table():
-    kv = [40.0 + 8.0 * b for b in range(16)]           # 40 .. 160 MHz/V
+    kv = [20.0 + 8.0 * b for b in range(16)]           # 20 .. 140 MHz/V
     p = linear_params(kv, [4.0] * 16)
-    table, info = pump_table.choose_codes(p)
     filt = (LF["r1_ohm"], LF["c1_f"], LF["c2_f"], LF["r3_ohm"], LF["c3_f"] + LF["c_load_f"])
+    d = pump_table.LOW_SLOPE_DERATE
+    table, info = pump_table.choose_codes(p)
     for b in range(16):
-        # a straight band: one KVCO; the best code by brute force through model/loop.py
-        errs = [abs(math.log(lm.bandwidth_3db(25e-6 * c, kv[b] * 1e6, 32, *filt) / bands.BW_CENTRE_HZ))
-                for c in range(1, 16)]
-        assert table[b] == 1 + int(np.argmin(errs))
+        # a straight band: one KVCO, and the derated least slope (the same one)
+        assert table[b] == _best_code([kv[b] * 1e6, d * kv[b] * 1e6], filt)
         assert info[b]["in_window"]
     # more gain, less current: the table falls with KVCO
     assert table[0] > table[15]
     assert all(table[b] >= table[b + 1] for b in range(15))
+    # no derating: the code centres the band's one KVCO
+    table1, _ = pump_table.choose_codes(p, derate=1.0)
+    for b in range(16):
+        assert table1[b] == _best_code([kv[b] * 1e6], filt)
+    # the derating asks for more current, never less
+    assert all(a >= c for a, c in zip(table, table1))
+    assert table != table1
 
 
 def test_pump_table_minimax_over_a_bent_band():
-    # one band with two slopes, 60 and 120 MHz/V: the code centres both ends in ratio
+    # one band with two slopes, 60 and 120 MHz/V: the code centres both ends in
+    # ratio, and the derated least slope (60 x derate)
     p = linear_params([90.0] * 16, [4.0] * 16)
     p["osc"]["vtune_v"] = [0.4, 0.9, 1.4]
     p["osc"]["f_hz"] = [[3.95e9, 3.98e9, 4.04e9]] * 16
-    table, info = pump_table.choose_codes(p)
     filt = (LF["r1_ohm"], LF["c1_f"], LF["c2_f"], LF["r3_ohm"], LF["c3_f"] + LF["c_load_f"])
-    best = min(range(1, 16), key=lambda c: max(
-        abs(math.log(lm.bandwidth_3db(25e-6 * c, k, 32, *filt) / bands.BW_CENTRE_HZ)) for k in (60e6, 120e6)))
-    assert table[0] == best
+    d = pump_table.LOW_SLOPE_DERATE
+    table, info = pump_table.choose_codes(p)
+    assert table[0] == _best_code([60e6, 120e6, d * 60e6], filt)
     assert info[0]["bw_min_hz"] < bands.BW_CENTRE_HZ < info[0]["bw_max_hz"]
+    table1, _ = pump_table.choose_codes(p, derate=1.0)
+    assert table1[0] == _best_code([60e6, 120e6], filt)
+
+
+def test_pump_table_judges_the_whole_sweep():
+    # band 0 lies in the window only at its first point (4.095 GHz at 0.4 V,
+    # 40 MHz/V there, 120 MHz/V above): it is judged over its whole sweep,
+    # where the corners may use it, not at that one point
+    p = linear_params([90.0] * 16, [4.0] + far(15))
+    p["osc"]["vtune_v"] = [0.4, 0.9, 1.4]
+    p["osc"]["f_hz"] = [[4.095e9, 4.115e9, 4.175e9]] + [[5.0e9, 5.05e9, 5.1e9]] * 15
+    filt = (LF["r1_ohm"], LF["c1_f"], LF["c2_f"], LF["r3_ohm"], LF["c3_f"] + LF["c_load_f"])
+    table, info = pump_table.choose_codes(p, derate=1.0)
+    assert table[0] == _best_code([40e6, 120e6], filt)
+    assert table[0] != _best_code([40e6], filt)
+    assert info[0]["in_window"] and not info[1]["in_window"]
+    # a band never in the window is judged over its whole sweep too (100 MHz/V)
+    assert table[1] == _best_code([100e6], filt)
+
+
+def test_pump_table_derate_out_of_range_fails():
+    p = linear_params([90.0] * 16, [4.0] * 16)
+    for d in (0.0, -0.5, 1.2):
+        with pytest.raises(bands.ParamsError):
+            pump_table.choose_codes(p, derate=d)
 
 
 def test_pump_table_cli_writes_and_fails(tmp_path):

@@ -6,7 +6,7 @@ import pytest
 
 from benches import loop
 
-P = {"band": 7, "icp": 13, "vt0": 1.1, "fref_hz": 125e6, "tstop_s": 2.0e-6,
+P = {"band": 7, "icp": 13, "vt0": 1.1, "fref_hz": 125e6, "tstop_s": 2.0e-6, "kvco_hz_v": 60e6,
      "model_step": {"settle_s": 0.9e-6, "overshoot_pct": 17.0}}
 START = ({"xpll.xvco.vbl": 0.93}, (1.02, 1.02), 4.0e9)
 
@@ -67,3 +67,63 @@ def test_closed_loop_deck_differs_from_the_probe_only_in_reference_and_stop(deck
 def test_deck_stops_on_tprobe_only_when_set():
     body = (loop.ROOT / "benches" / "loop.sp").read_text()
     assert re.search(r"if tprobe > 0\s+stop when time > \$&tprobe\s+end", body)
+
+
+def test_step_leads_towards_the_middle_of_the_range():
+    assert loop.step_lead(1.25) == 1 and loop.step_lead(loop.VT_MID) == 1
+    assert loop.step_lead(0.62) == -1 and loop.step_lead(0.8999) == -1
+
+
+def test_step_reference_edges_lag_or_lead_the_feedback_by_a_tenth():
+    tref = 8e-9
+    fb1, fb2 = 12.0e-9, 20.3e-9
+    r0, w0, r1 = loop.step_reference(fb1, fb2, tref, 1)
+    assert r0 + loop.TRISE / 2 == pytest.approx(fb1 + 0.8e-9)
+    assert r1 + loop.TRISE / 2 == pytest.approx(fb2 + 0.8e-9)
+    assert w0 == pytest.approx(0.5 * (fb2 - fb1))
+    r0, w0, r1 = loop.step_reference(fb1, fb2, tref, -1)
+    assert r0 + loop.TRISE / 2 == pytest.approx(fb1 - 0.8e-9)
+    assert r1 + loop.TRISE / 2 == pytest.approx(fb2 - 0.8e-9)
+    with pytest.raises(loop.LoopError):
+        loop.step_reference(fb1, fb2, tref, 0)
+
+
+def _scripted_first_runs(monkeypatch, freqs):
+    """first_edges replaced by runs whose oscillator gives freqs[k] at the
+    vt0 asked (vbar = vt0: no droop); feedback edges 12 and 20 ns plus k ps."""
+    calls = []
+
+    def fake(run_dir, p, start, tag):
+        calls.append(p["vt0"])
+        return 12e-9 + tag * 1e-12, 20e-9 + tag * 1e-12, freqs[tag], p["vt0"]
+    monkeypatch.setattr(loop, "first_edges", fake)
+    return calls
+
+
+def test_lock_voltage_stops_at_the_first_run_within_tolerance(monkeypatch):
+    target = loop.N * 125e6
+    calls = _scripted_first_runs(monkeypatch, [target * (1 - 800e-6), target * (1 + 20e-6)])
+    p = loop.check_preset(P)
+    vt, fb1, fb2, errs, err = loop.lock_voltage(None, p, START)
+    # the second run is at vt0 moved by 800 ppm of 4 GHz over 60 MHz/V
+    assert calls[1] == pytest.approx(1.1 + 800e-6 * target / 60e6)
+    assert vt == calls[1] and fb1 == pytest.approx(12.001e-9)
+    assert errs == pytest.approx([-800, 20]) and err == pytest.approx(20)
+
+
+def test_lock_voltage_takes_the_least_error_where_none_is_within(monkeypatch):
+    target = loop.N * 125e6
+    ppm = [-1184, -110, 377, 114, -294, -77]
+    calls = _scripted_first_runs(monkeypatch, [target * (1 + x * 1e-6) for x in ppm])
+    vt, fb1, fb2, errs, err = loop.lock_voltage(None, loop.check_preset(P), START)
+    assert len(errs) == loop.VT_TRIES
+    # the sixth run (-77 ppm) is the least; not the last-but-one (+114)
+    assert err == pytest.approx(-77, abs=1e-6) and vt == calls[5] and fb2 == pytest.approx(20.005e-9)
+
+
+def test_lock_voltage_fails_where_every_run_is_far(monkeypatch):
+    target = loop.N * 125e6
+    ppm = [-1184, 900, -700, 650, -600, 500]
+    _scripted_first_runs(monkeypatch, [target * (1 + x * 1e-6) for x in ppm])
+    with pytest.raises(loop.LoopError, match="no vtune within"):
+        loop.lock_voltage(None, loop.check_preset(P), START)

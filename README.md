@@ -94,8 +94,9 @@ clean clone of 9b2b1db ended SIGNOFF PASS in 32.5 minutes (see the
 datasheet's run times).
 `make` runs the typical corner's loop alone: its one-band characterisation
 (about 30 s), the oscillator's settling run and the first runs (about 8
-minutes), then about 1.4 µs of closed loop (about 43 minutes on one quiet
-core, 69 minutes with the machine loaded). The aims of 20 minutes for one
+minutes), then about 1.3 µs of closed loop (about 45 minutes on one quiet
+core; 69 to 75 minutes with the machine loaded, the drawn pump's
+extraction in the loop). The aims of 20 minutes for one
 corner's loop and 30 for the whole are missed, and on a 2-core machine the
 whole run would not end within CI's 120 minutes
 (docs/failures/loop-run-time.md). `.ci/run` checks the tools and calls
@@ -112,8 +113,9 @@ The drawn pump's configuration (`signoff/cp.toml`): the pump drawn by
 LVS-clean, its extracted netlist at every corner: pump_compliance
 (pump.range_err_pct ≤ 10 %) 3.96 % at typical, 9.07 % at slow and 3.82 %
 at fast (the same as on the schematic), area 61,391 µm²; a planted layout
-fault (a missing drain via) caught by LVS. The loop's benches still
-simulate the schematic pump (pending part layout_in_loop).
+fault (a missing drain via) caught by LVS. `signoff/slorq.toml` simulates
+the same extraction in every bench that holds the pump (the characteriser,
+the model, the noise budget and the transistor loop).
 
 The project needs `signoff`, the sign-off command installed on this kind of
 machine (`signoff help`), with ngspice and the sky130A kit under `$PDK_ROOT`.

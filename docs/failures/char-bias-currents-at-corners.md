@@ -93,3 +93,16 @@
   (docs/failures/loop-step-below-range-at-code-15.md). The characteriser
   runs on ideal bias currents and the table is the earlier one until the
   loop has room for its step at every lock voltage.
+
+## Made again
+
+- The bias-block characterisation of commit 2b9b62d is back (this round,
+  with the drawn pump's extraction in every deck that holds the pump): the
+  loop's failure that had it reverted was its phase step's direction, not
+  the characterisation (docs/failures/loop-step-below-range-at-code-15.md,
+  "Fix made, second"). Model bench `signoff sim signoff/slorq.toml model
+  --corner typical,slow,fast` (extracted layout (pump), schematic (other
+  blocks)): into the pump's diode 20.33 / 17.34 / 24.63 uA, into the
+  oscillator's 101.6 / 86.6 / 122.9 uA at typical / slow / fast, as in the
+  first fix; the logic on the model picks band 6 / 2 / 11 at 125 MHz
+  (benches/loop_presets.json).

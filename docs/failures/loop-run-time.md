@@ -158,3 +158,10 @@ runs, so the times carry about 20 % of noise (the same deck gave 75 and
   retiming flop's), set by the design. With three corners' loops of
   about 45 minutes each on one core, CI does not fit within 120 minutes
   on a 2-core machine; on this 8-core machine the three run side by side.
+
+- With the drawn pump's extraction in the loop (130 devices in place of
+  the schematic's 143 lines, with its wiring capacitance) and all three
+  corners run to their stop time at once with other runs beside them
+  (this round's `signoff sim ... loop`, one corner each): 15.25 / 14.61 /
+  16.08 ms a point at typical / slow / fast, 4854 / 4640 / 4402 s of wall
+  time a corner. Still not within 20 minutes a corner on one core.

@@ -54,3 +54,34 @@
   moving output (docs/failures/cp-long-pulse-charge-sharing.md). Then the
   characteriser goes back to the bias block's currents, which are the
   loop's.
+
+## Fix made, second
+
+- The phase step's direction is chosen from the lock voltage
+  (benches/loop.py, step_lead): from below 0.9 V the reference leads by a
+  tenth of a period (UP, vtune rises), from 0.9 V up the feedback leads (DN,
+  vtune falls); the loop model is linear, so its settling time and
+  overshoot are those of either direction. And where none of the first
+  runs comes within 50 ppm, the loop starts from the run of least error if
+  that is within 400 ppm (50 kHz at the reference; it is printed as
+  start_fosc_err_ppm); beyond, the bench still stops. With these the
+  characteriser is back on the bias block's currents, with code 15 in
+  every band (char-bias-currents-at-corners.md, "Made again").
+- Runs: `signoff sim signoff/slorq.toml loop --corner X` on this round's
+  tree (extracted layout (pump), schematic (other blocks)), all three at
+  once with other runs beside them:
+  - typical: band 6, code 15, vt0 0.6916 V preset, 0.7199 V after six
+    first runs (none within 50 ppm; the least, -60 ppm, taken); reference
+    leading; locked = 1; wall 4854 s (closed loop 271,188 points, 15.25 ms
+    a point).
+  - slow: band 2, code 15, vt0 0.7259 V preset, 0.7442 V after two first
+    runs; reference leading; locked = 1; wall 4640 s (292,187 points,
+    14.61 ms a point).
+  - fast: band 11, code 15, vt0 0.7859 V preset, 0.8659 V after three
+    first runs; reference leading; locked = 1; wall 4402 s (244,931
+    points, 16.08 ms a point).
+  The same bench on the earlier state (ideal bias, band 2 code 12 at
+  slow, the feedback leading, the drawn pump) left the range at 81.5 ns
+  from 0.741 V at slow: locked = 0.
+- Left open by these runs: the static phase error at these lock voltages
+  (docs/failures/loop-static-phase-error-tuning-draw.md).

@@ -106,3 +106,21 @@
   (docs/failures/loop-step-below-range-at-code-15.md). The characteriser
   runs on ideal bias currents and the table is the earlier one until the
   loop has room for its step at every lock voltage.
+
+## Made again
+
+- The characteriser on the bias block's currents and the table of code 15
+  in every band are back (char-bias-currents-at-corners.md, "Made again").
+  Model bench, `signoff sim signoff/slorq.toml model --corner
+  typical,slow,fast`, on this round's tree (extracted layout (pump),
+  schematic (other blocks)): typical 2.26 to 3.72 MHz, 57.1 deg, lock time
+  7.78 us; slow 1.60 to 3.83 MHz (band 1 at 1.4 V, 40.7 MHz/V; band 0 at
+  0.87 V, 97 MHz/V), 54.3 deg, 6.26 us; fast 1.83 to 3.46 MHz (band 13 at
+  0.65 V, 42.5 MHz/V), 54.1 deg, 7.17 us: loop_bandwidth_low and
+  loop_bandwidth_high met at every corner in the model, the same figures as
+  the schematic pump gave in 2b9b62d's run (the drawn pump's DC currents
+  are the schematic's within 0.3 %). The margins left: 0.095 MHz at slow's
+  bottom (6 %), 0.17 MHz at slow's top (4 %); every band at the top code,
+  so a slope that falls further at a corner has no code left.
+- regmap/pump_table.json from model/pump_table.py on the new typical
+  parameters: code 15 in every band, as before the revert.
