@@ -146,6 +146,9 @@ VT_ACCEPT_PPM = 400.0
 # range (0.4 to 1.4 V) by more than 0.1 V: no lock is possible out there.
 VT_STOP = (0.3, 1.5)
 BALANCE_LIMIT_PCT = 2.0
+# what the loop deck simulates (signoff/slorq.toml: the pump's [[cell]] takes
+# its drawn layout's extraction, every other block its schematic)
+NETLIST_TAG = "extracted layout (pump), schematic (other blocks)"
 
 
 class LoopError(RuntimeError):
@@ -590,7 +593,7 @@ def plot(run_dir, data_path):
     ax[1].set_ylabel("phase error (ps)")
     ax[1].set_xlabel("time (us)")
     ax[0].set_title(f"Slorq loop on transistors, {os.environ.get('SIGNOFF_CORNER')} "
-                    "corner (schematic)", fontsize=9)
+                    f"corner\n{NETLIST_TAG}", fontsize=9)
     for a in ax:
         a.grid(True, lw=0.3)
     fig.tight_layout()

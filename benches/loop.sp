@@ -108,10 +108,14 @@ c_in_lock lock_smp 0 5f
 c_in_fb fb 0 5f
 
 * Tolerances: reltol 1e-3 (the default), abstol 100 pA and vntol 10 uV (well
-* under the pump's 25 uA LSB and the tuning resolution that matters), and
-* device bypass, which skips the re-evaluation of a transistor whose terminal
-* voltages moved less than the tolerances (docs/failures/loop-run-time.md).
-.options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 itl4=50 bypass=1
+* under the pump's 25 uA LSB and the tuning resolution that matters). Device
+* bypass is off: with it on (a transistor whose terminal voltages moved less
+* than the tolerances is not re-evaluated) the varactors' charge under the
+* tank's swing was not conserved, and the oscillator's tuning input took a
+* false DC current of 1 to 5 uA, which the loop paid for with 60 to 120 ps
+* of static phase error; it saved about a tenth of the closed loop's time
+* (docs/failures/loop-static-phase-error-tuning-draw.md, loop-run-time.md).
+.options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 itl4=50 bypass=0
 
 .control
 set num_threads=1

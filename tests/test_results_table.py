@@ -64,3 +64,14 @@ def test_bench_figures_reads_whole_figure_lines_only(tmp_path):
 def test_bench_figures_of_an_empty_run_are_empty(tmp_path):
     (tmp_path / "cp" / "typical").mkdir(parents=True)
     assert results.bench_figures(tmp_path) == {}
+
+
+def test_netlist_tag_names_the_pump_extraction_only_where_the_pump_is():
+    assert results.netlist_tag("loop", "schematic") == results.PUMP_TAG
+    assert results.netlist_tag("cp_pulse", "schematic") == results.PUMP_TAG
+    assert results.netlist_tag("osc", "schematic") == "schematic"
+    assert results.netlist_tag("quad", "schematic") == "schematic"
+    assert results.netlist_tag("model", "schematic") == "model"
+    assert results.netlist_tag("flow", "configured") == "configured"
+    assert results.netlist_tag("bringup", "configured") == "model"
+    assert results.netlist_tag("noise", "schematic") == "estimate"

@@ -36,24 +36,24 @@ it; the loop bench's are also in its own section, with the earlier runs.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| band_125 | 7 |  |  |
-| pump_code_125 | 13 |  |  |
-| lock_time_125_us | 6.272 |  |  |
-| band_122 | 10 |  |  |
+| band_125 | 6 |  |  |
+| pump_code_125 | 15 |  |  |
+| lock_time_125_us | 7.776 |  |  |
+| band_122 | 9 |  |  |
 | pump_code_122 | 14 |  |  |
-| lock_time_122_us | 6.6885 |  |  |
+| lock_time_122_us | 5.6066 |  |  |
 | band_128 | 4 |  |  |
-| pump_code_128 | 12 |  |  |
-| lock_time_128_us | 6.8906 |  |  |
+| pump_code_128 | 15 |  |  |
+| lock_time_128_us | 6.7031 |  |  |
 | cal_dir_high | 1 |  |  |
 | band_high | 0 |  |  |
 | cal_dir_low | 0 |  |  |
 | band_low | 15 |  |  |
 | band_127 | 5 |  |  |
-| relock_time_us | 5.4882 |  |  |
+| relock_time_us | 5.2992 |  |  |
 | model_warnings | 1 |  |  |
-| hold_max_us | 5.891 |  |  |
-| sim_time_us | 61.953 |  |  |
+| hold_max_us | 6.752 |  |  |
+| sim_time_us | 65.074 |  |  |
 | cases | 7 |  |  |
 | failures | 0 |  |  |
 
@@ -63,273 +63,279 @@ it; the loop bench's are also in its own section, with the earlier runs.
 |---|---|---|---|
 | period_ns | 15.625 |  |  |
 | derate_pct | 5 |  |  |
-| setup_slack_slow_ns | 1.029 |  |  |
-| hold_slack_slow_ns | 0.2594 |  |  |
-| setup_slack_fast_ns | 3.4225 |  |  |
-| hold_slack_fast_ns | 0.1005 |  |  |
+| setup_slack_slow_ns | 1.1263 |  |  |
+| hold_slack_slow_ns | 0.4108 |  |  |
+| setup_slack_fast_ns | 3.3938 |  |  |
+| hold_slack_fast_ns | 0.1123 |  |  |
 | route_violations | 0 |  |  |
-| cell_count | 1487 |  |  |
-| area_um2 | 17964 |  |  |
-| utilisation_pct | 26.607 |  |  |
+| cell_count | 1474 |  |  |
+| area_um2 | 17966 |  |  |
+| utilisation_pct | 26.564 |  |  |
 
 **logic** (bench `logic`; model: the logic on the real-number models)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| lock_time_122_us | 6.4252 |  |  |
-| band_122 | 10 |  |  |
-| release_err_122_ns | 0.6041 |  |  |
-| vtune_122_v | 1.2141 |  |  |
-| lock_time_125_us | 6.175 |  |  |
-| band_125 | 7 |  |  |
-| release_err_125_ns | 0.873 |  |  |
-| vtune_125_v | 1.0799 |  |  |
-| lock_time_128_us | 6.8428 |  |  |
+| lock_time_122_us | 5.2941 |  |  |
+| band_122 | 9 |  |  |
+| release_err_122_ns | -0.115 |  |  |
+| vtune_122_v | 0.8019 |  |  |
+| lock_time_125_us | 7.727 |  |  |
+| band_125 | 6 |  |  |
+| release_err_125_ns | -0.0646 |  |  |
+| vtune_125_v | 0.6916 |  |  |
+| lock_time_128_us | 6.6553 |  |  |
 | band_128 | 4 |  |  |
-| release_err_128_ns | 0.2545 |  |  |
-| vtune_128_v | 0.9324 |  |  |
+| release_err_128_ns | 0.3321 |  |  |
+| vtune_128_v | 0.9569 |  |  |
 | cal_fail_high | 1 |  |  |
 | cal_fail_low | 1 |  |  |
-| relock_time_us | 5.1339 |  |  |
+| relock_time_us | 4.9449 |  |  |
 | band_127 | 5 |  |  |
-| lock_time_ovr_us | 2.24 |  |  |
-| release_err_timeout_ns | 3.4414 |  |  |
-| lock_time_timeout_us | 3.296 |  |  |
+| lock_time_ovr_us | 1.776 |  |  |
+| release_err_timeout_ns | 3.5608 |  |  |
+| lock_time_timeout_us | 3.392 |  |  |
 | model_errors | 0 |  |  |
 | model_warnings | 3 |  |  |
 | cases | 10 |  |  |
 | failures | 0 |  |  |
 
-**loop** (bench `loop`; schematic)
+**loop** (bench `loop`; extracted layout (pump), schematic (other blocks))
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| preset_band | 7 | 2 | 13 |
-| preset_icp | 13 | 12 | 14 |
-| preset_vt0_v | 1.0799 | 0.8455 | 1.2814 |
-| preset_kvco_mhz_v | 89.44 | 90.76 | 80.76 |
-| preset_bw_mhz | 3.0739 | 3.3326 | 2.53 |
-| preset_pm_deg | 59.588 | 57.068 | 58.917 |
-| preset_tstop_us | 1.3628 | 1.5106 | 1.2198 |
-| model_settle_us | 0.92232 | 1.0455 | 0.80314 |
-| model_overshoot_pct | 17.341 | 17.24 | 21.265 |
-| locked | 1 | 1 |  |
-| phase_error_ps | 21.774 | 39.239 |  |
-| pe_pp_ps | 9.5041 | 10.12 |  |
-| fosc_err_ppm | 25.071 | 52.143 |  |
-| spur_fft_dbc | -65.23 | -74.924 |  |
-| spur_fft_k1_dbc | -65.23 | -74.924 |  |
-| spur_fft_k2_dbc | -72.967 | -82.274 |  |
-| spur_fft_k3_dbc | -81.842 | -96.003 |  |
-| spur_phase_dbc | -70.917 | -79.545 |  |
-| power_mw | 27.841 | 23.102 |  |
-| charge_balance_pct | 0.038711 | 0.024259 |  |
-| charge_probe_pc | 2.0601 | 3.5552 |  |
-| charge_filter_pc | 2.0593 | 3.5544 |  |
-| charge_swing_pc | 2.0593 | 3.5544 |  |
-| charge_vco_pc | 1.8114 | 3.2661 |  |
-| step_first_ps | -806.42 | -806.25 |  |
-| pump_gain_ua | 238.23 | 193.25 |  |
-| pump_offset_fc | 0.87215 | 2.7121 |  |
-| pump_gain_small_ua | 250.41 | 203.33 |  |
-| settle_us | 0.99418 | 0.81788 |  |
-| overshoot_pct | 30.536 | 59.153 |  |
-| settle_err_pct | 7.2286 | 27.833 |  |
-| overshoot_err_pct | 43.211 | 70.855 |  |
-| spur_dbc | -77.629 | -75.99 |  |
-| spur_k1_dbc | -77.629 | -75.99 |  |
-| spur_k2_dbc | -93.433 | -93.732 |  |
-| spur_k3_dbc | -102.52 | -103.48 |  |
-| vt_lock_v | 1.128 | 0.73901 |  |
-| kvco_lock_mhz_v | 83.7 | 94.6 |  |
-| zf1_ohm | 310.49 | 212.36 |  |
-| zf2_ohm | 83.522 | 55.486 |  |
-| zf3_ohm | 37.685 | 24.887 |  |
-| tstop_us | 1.3758 | 1.5246 |  |
-| t_step_ns | 13.063 | 13.996 |  |
-| vt0_v | 1.1251 | 0.74354 |  |
-| vt0_preset_v | 1.0799 | 0.8455 |  |
-| vt0_runs | 3 | 3 |  |
-| start_fosc_err_ppm | 6.9991 | -21.492 |  |
-| settle_deck_fosc_err_ppm | -779.36 | 2679.6 |  |
-| fb_first_period_ns | 8.0017 | 8.0021 |  |
-| fb_first_shift_ps | 0.29792 | 0.35492 |  |
-| sim_time_us | 1.3758 | 1.5246 |  |
+| preset_band | 6 | 2 | 11 |
+| preset_icp | 15 | 15 | 15 |
+| preset_vt0_v | 0.6916 | 0.7259 | 0.7859 |
+| preset_kvco_mhz_v | 81.48 | 94.64 | 63 |
+| preset_bw_mhz | 3.2966 | 3.7367 | 2.6166 |
+| preset_pm_deg | 57.631 | 55.057 | 57.388 |
+| preset_tstop_us | 1.3328 | 1.4366 | 1.2026 |
+| model_settle_us | 0.89732 | 0.98381 | 0.78887 |
+| model_overshoot_pct | 18.319 | 18.564 | 21.981 |
+| locked | 1 | 1 | 1 |
+| phase_error_ps | 61.815 | 78.03 | 57.276 |
+| pe_pp_ps | 4.7689 | 4.5905 | 2.8505 |
+| fosc_err_ppm | 18.694 | 18.244 | 5.3065 |
+| spur_fft_dbc | -81.34 | -81.756 | -79.262 |
+| spur_fft_k1_dbc | -85.601 | -82.134 | -83.586 |
+| spur_fft_k2_dbc | -81.34 | -81.756 | -79.262 |
+| spur_fft_k3_dbc | -102.56 | -98.41 | -104.27 |
+| spur_phase_dbc | -82.871 | -82.325 | -80.257 |
+| power_mw | 28.279 | 23.397 | 34.916 |
+| charge_balance_pct | 0.060639 | 0.012045 | 0.029339 |
+| charge_probe_pc | 0.081883 | 0.09448 | -0.021795 |
+| charge_filter_pc | 0.080503 | 0.094253 | -0.022309 |
+| charge_swing_pc | 2.2767 | 1.8872 | 2.7109 |
+| charge_vco_pc | 0.032749 | 0.046534 | 0.034827 |
+| step_first_ps | 793.57 | 793.74 | 793.41 |
+| pump_gain_ua | 289.95 | 251.13 | 324.93 |
+| pump_offset_fc | -20.237 | -21.946 | -18.263 |
+| pump_gain_small_ua | 336.08 | 285.03 | 359.19 |
+| settle_us | 0.83171 | 0.84371 | 0.80478 |
+| overshoot_pct | 17.215 | 18.181 | 22.038 |
+| settle_err_pct | 7.8887 | 16.605 | 1.9767 |
+| overshoot_err_pct | 6.4173 | 2.1062 | 0.26076 |
+| spur_dbc | -84.929 | -81.45 | -83.556 |
+| spur_k1_dbc | -84.929 | -81.45 | -83.556 |
+| spur_k2_dbc | -97.869 | -91.638 | -97.843 |
+| spur_k3_dbc | -102.7 | -97.858 | -105.7 |
+| vt_lock_v | 0.71618 | 0.73781 | 0.82438 |
+| kvco_lock_mhz_v | 75.2 | 94.5 | 65.8 |
+| zf1_ohm | 273.1 | 212.28 | 366.74 |
+| zf2_ohm | 73.136 | 55.465 | 102.61 |
+| zf3_ohm | 32.975 | 24.878 | 46.722 |
+| tstop_us | 1.3466 | 1.4506 | 1.2163 |
+| t_step_ns | 13.814 | 13.993 | 13.655 |
+| step_ref_leads | 1 | 1 | 1 |
+| vt0_v | 0.71627 | 0.73974 | 0.82559 |
+| vt0_preset_v | 0.6916 | 0.7259 | 0.7859 |
+| vt0_runs | 2 | 2 | 2 |
+| start_fosc_err_ppm | -25.421 | 2.1313 | 14.795 |
+| settle_deck_fosc_err_ppm | -461.31 | -214.29 | -763.26 |
+| fb_first_period_ns | 7.9995 | 7.9992 | 7.9993 |
+| fb_first_shift_ps | -0.023112 | -0.016622 | -0.045586 |
+| sim_time_us | 1.3466 | 1.4506 | 1.2163 |
 
-**model** (bench `model`; model: the loop model and the logic on the real-number models, from the corner's block runs on the schematic)
+**model** (bench `model`; model: the loop model and the logic on the real-number models, from the corner's block runs (the pump's extraction, the other blocks' schematics))
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| icp_c01_ua | 25.28 | 25.151 | 25.431 |
-| icp_c08_ua | 201.11 | 199.77 | 202.55 |
-| icp_c15_ua | 375.38 | 372.51 | 378.33 |
-| mismatch_max_pct | 0.24841 | 0.46495 | 1.1529 |
-| v_hold_v | 0.90426 | 0.8595 | 0.94856 |
+| iref_cp_ua | 20.334 | 17.341 | 24.628 |
+| iref_vco_ua | 101.57 | 86.625 | 122.91 |
+| icp_c01_ua | 25.694 | 21.866 | 31.172 |
+| icp_c08_ua | 204.39 | 173.75 | 248.14 |
+| icp_c15_ua | 381.48 | 324.15 | 463.32 |
+| mismatch_max_pct | 0.21173 | 0.1777 | 0.60888 |
+| v_hold_v | 0.90424 | 0.8597 | 0.9484 |
 | c_load_pf | 0.36506 | 0.33043 | 0.41772 |
-| reset_pulse_ps | 217.73 | 288.95 | 171.54 |
+| reset_pulse_ps | 218.53 | 290.56 | 172.56 |
 | window_ps | 667.97 | 949.22 | 468.75 |
 | vco_settle_ns | 31.99 | 24.365 | 35.916 |
 | vco_settle_en_ns | 31.99 | 24.365 | 35.916 |
 | vco_settle_band_ns | 3.9102 | 4.1531 | 3.7771 |
-| tune_fz_mhz | 26.833 | 20.97 | 35.235 |
-| tune_fp_mhz | 23.942 | 19.129 | 30.406 |
-| cp_v_lo_v | 0.2 | 0.22 | 0.2 |
-| cp_v_hi_v | 1.56 | 1.45 | 1.6 |
-| bw_min_mhz | 1.9253 | 1.3226 | 1.4442 |
-| bw_max_mhz | 3.1217 | 4.0531 | 2.9567 |
-| pm_min_deg | 57.692 | 53.432 | 50.698 |
-| bw_min_band | 5 | 1 | 13 |
+| tune_fz_mhz | 26.814 | 21.084 | 35.053 |
+| tune_fp_mhz | 23.927 | 19.231 | 30.253 |
+| cp_v_lo_v | 0.2 | 0.21 | 0.2 |
+| cp_v_hi_v | 1.55 | 1.46 | 1.6 |
+| bw_min_mhz | 2.2649 | 1.5952 | 1.8313 |
+| bw_max_mhz | 3.7186 | 3.8328 | 3.4572 |
+| pm_min_deg | 57.1 | 54.322 | 54.136 |
+| bw_min_band | 8 | 1 | 13 |
 | bw_min_vtune_v | 0.65 | 1.4 | 0.65 |
-| bw_min_kvco_mhz_v | 60 | 36.24 | 41.84 |
-| bw_min_icp_ua | 300.87 | 298.69 | 353.29 |
-| bw_max_band | 6 | 3 | 10 |
-| bw_max_vtune_v | 0.9 | 0.9 | 0.9 |
-| bw_max_kvco_mhz_v | 90.6 | 89.72 | 87.84 |
-| bw_max_icp_ua | 325.73 | 372.51 | 378.33 |
-| pm_min_band | 5 | 3 | 13 |
-| pm_min_vtune_v | 0.4 | 0.65 | 0.4 |
-| pm_min_kvco_mhz_v | 60 | 89.72 | 41.84 |
-| pm_min_icp_ua | 300.87 | 372.51 | 353.29 |
-| model_points | 90 | 77 | 97 |
-| lock_time_122_us | 6.4252 | 6.376 | 8.0154 |
-| lock_time_125_us | 6.271 | 7.039 | 7.823 |
-| lock_time_128_us | 6.9053 | 5.3584 | 5.1084 |
-| lock_time_us | 6.9053 | 7.039 | 8.0154 |
-| band_125 | 7 | 2 | 13 |
-| icp_125 | 13 | 12 | 14 |
+| bw_min_kvco_mhz_v | 55.92 | 40.72 | 42.52 |
+| bw_min_icp_ua | 381.48 | 324.15 | 463.32 |
+| bw_max_band | 4 | 0 | 9 |
+| bw_max_vtune_v | 0.9 | 0.87206 | 0.9 |
+| bw_max_kvco_mhz_v | 92.08 | 97 | 83.96 |
+| bw_max_icp_ua | 381.48 | 324.15 | 463.32 |
+| pm_min_band | 4 | 0 | 13 |
+| pm_min_vtune_v | 0.65 | 0.65 | 0.4 |
+| pm_min_kvco_mhz_v | 85.16 | 97 | 42.52 |
+| pm_min_icp_ua | 381.48 | 324.15 | 463.32 |
+| model_points | 89 | 79 | 103 |
+| lock_time_122_us | 5.2941 | 5.7367 | 5.54 |
+| lock_time_125_us | 7.775 | 4.415 | 6.415 |
+| lock_time_128_us | 6.6865 | 6.2646 | 7.1709 |
+| lock_time_us | 7.775 | 6.2646 | 7.1709 |
+| band_125 | 6 | 2 | 11 |
+| icp_125 | 15 | 15 | 15 |
 
-**noise** (bench `noise`; schematic: a noise-budget estimate from the schematic's device noise and sensitivities)
+**noise** (bench `noise`; estimate: a noise budget from the device noise and sensitivities of the pump's extraction and the other blocks' schematics)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| rj_ps |  | 0.47632 |  |
-| rj_cp_ps |  | 0.17067 |  |
-| rj_bias_ps |  | 0.30387 |  |
-| rj_lf_ps |  | 0.075093 |  |
-| rj_vco_ps |  | 0.14065 |  |
-| rj_ref_ps |  | 0.068418 |  |
-| rj_div_ps |  | 0.27444 |  |
-| pn_10khz_dbc_hz |  | -111.86 |  |
-| pn_100khz_dbc_hz |  | -115.32 |  |
-| pn_1mhz_dbc_hz |  | -112.29 |  |
-| pn_10mhz_dbc_hz |  | -132.51 |  |
-| pn_40mhz_dbc_hz |  | -138.05 |  |
-| vco_free_pn_1mhz_dbc_hz |  | -111.15 |  |
-| gamma_rms |  | 0.38078 |  |
-| gamma_dc |  | 0.08188 |  |
+| rj_ps |  | 0.46791 |  |
+| rj_cp_ps |  | 0.17899 |  |
+| rj_bias_ps |  | 0.27557 |  |
+| rj_lf_ps |  | 0.074038 |  |
+| rj_vco_ps |  | 0.12678 |  |
+| rj_ref_ps |  | 0.072267 |  |
+| rj_div_ps |  | 0.29015 |  |
+| pn_10khz_dbc_hz |  | -111.65 |  |
+| pn_100khz_dbc_hz |  | -115.53 |  |
+| pn_1mhz_dbc_hz |  | -113.02 |  |
+| pn_10mhz_dbc_hz |  | -132.31 |  |
+| pn_40mhz_dbc_hz |  | -138.07 |  |
+| vco_free_pn_1mhz_dbc_hz |  | -111.45 |  |
+| gamma_rms |  | 0.37825 |  |
+| gamma_dc |  | 0.079994 |  |
 | band |  | 2 |  |
-| icp_code |  | 12 |  |
-| vt0_v |  | 0.84546 |  |
-| kvco_mhz_v |  | 90.76 |  |
-| icp_ua |  | 298.69 |  |
-| bw_mhz |  | 3.3326 |  |
-| pfd_on_share |  | 0.036185 |  |
-| f_isf_ghz |  | 4.0036 |  |
-| vco_dfdi_mhz_ua |  | -0.83524 |  |
-| vco_dfdi_isf_mhz_ua |  | -0.62976 |  |
-| vco_flicker_scale |  | 1.759 |  |
-| vco_amp_v |  | 0.60973 |  |
+| icp_code |  | 15 |  |
+| vt0_v |  | 0.72587 |  |
+| kvco_mhz_v |  | 94.64 |  |
+| icp_ua |  | 324.15 |  |
+| bw_mhz |  | 3.7367 |  |
+| pfd_on_share |  | 0.036351 |  |
+| f_isf_ghz |  | 3.9925 |  |
+| vco_dfdi_mhz_ua |  | -0.798 |  |
+| vco_dfdi_isf_mhz_ua |  | -0.61412 |  |
+| vco_flicker_scale |  | 1.6885 |  |
+| vco_amp_v |  | 0.60835 |  |
 | buf_gain_a1 |  | 1.6553 |  |
 
 **osc** (bench `osc`; schematic)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| i_vco_ma | 3.533 | 3.4286 | 3.6166 |
-| vamp_min_v | 0.52206 | 0.42534 | 0.61226 |
-| vcm_min_v | 1.0213 | 0.936 | 1.0887 |
-| vcm_max_v | 1.0498 | 0.97358 | 1.1208 |
-| vt_ripple_mv | 80.615 | 66.759 | 100.69 |
-| vdev_max_v | 1.8048 | 1.7149 | 1.8963 |
-| vdev_core_v | 1.7396 | 1.6181 | 1.8546 |
-| vdev_var_v | 1.637 | 1.5317 | 1.7384 |
-| vdev_bank_v | 1.8048 | 1.7149 | 1.8963 |
-| settle_en_0p1pct_ns | 16.645 | 15.317 | 15.162 |
-| settle_en_0p01pct_ns | 33.72 | 31.835 | 31.965 |
-| settle_b7b8_0p1pct_ns | 6.2093 | 11.319 | 3.6077 |
-| settle_b7b8_0p01pct_ns | 46.223 | 50.753 | 36.514 |
-| settle_b7b3_0p1pct_ns | 1.6634 | 2.1269 | 1.8769 |
-| settle_b7b3_0p01pct_ns | 44.963 | 47.244 | 35.468 |
-| f_lo_ghz | 3.6915 | 3.5117 | 3.8837 |
-| f_hi_ghz | 4.2923 | 4.1139 | 4.4854 |
-| overlap_min_pct | 48.495 | 41.31 | 51.419 |
-| worst_pair_band | 3 | 3 | 3 |
-| kvco_b00_mhz_v | 80.68 | 70.62 | 86.4 |
-| fmin_b00_ghz | 4.2116 | 4.0433 | 4.399 |
-| fmax_b00_ghz | 4.2923 | 4.1139 | 4.4854 |
-| kvco_b01_mhz_v | 79.49 | 70 | 84.71 |
-| fmin_b01_ghz | 4.1725 | 4.0041 | 4.3597 |
-| fmax_b01_ghz | 4.252 | 4.0741 | 4.4444 |
-| kvco_b02_mhz_v | 78.25 | 69.24 | 82.98 |
-| fmin_b02_ghz | 4.1327 | 3.9639 | 4.3199 |
-| fmax_b02_ghz | 4.2109 | 4.0331 | 4.4029 |
-| kvco_b03_mhz_v | 77.02 | 68.48 | 81.36 |
-| fmin_b03_ghz | 4.0953 | 3.9261 | 4.2825 |
-| fmax_b03_ghz | 4.1723 | 3.9946 | 4.3638 |
-| kvco_b04_mhz_v | 75.72 | 67.61 | 79.66 |
-| fmin_b04_ghz | 4.0563 | 3.8864 | 4.2438 |
-| fmax_b04_ghz | 4.132 | 3.9541 | 4.3234 |
-| kvco_b05_mhz_v | 74.49 | 66.77 | 78.12 |
-| fmin_b05_ghz | 4.0205 | 3.85 | 4.2081 |
-| fmax_b05_ghz | 4.0949 | 3.9168 | 4.2862 |
-| kvco_b06_mhz_v | 73.2 | 65.84 | 76.52 |
-| fmin_b06_ghz | 3.9839 | 3.8127 | 4.1719 |
-| fmax_b06_ghz | 4.0571 | 3.8786 | 4.2484 |
-| kvco_b07_mhz_v | 72.02 | 64.86 | 75.06 |
-| fmin_b07_ghz | 3.9496 | 3.7776 | 4.1377 |
-| fmax_b07_ghz | 4.0216 | 3.8425 | 4.2128 |
-| kvco_b08_mhz_v | 70.68 | 63.85 | 73.52 |
-| fmin_b08_ghz | 3.9133 | 3.7403 | 4.1021 |
-| fmax_b08_ghz | 3.984 | 3.8041 | 4.1756 |
-| kvco_b09_mhz_v | 69.48 | 62.87 | 72.11 |
-| fmin_b09_ghz | 3.8803 | 3.7065 | 4.0695 |
-| fmax_b09_ghz | 3.9498 | 3.7694 | 4.1416 |
-| kvco_b10_mhz_v | 68.29 | 61.83 | 70.71 |
-| fmin_b10_ghz | 3.8467 | 3.6719 | 4.0363 |
-| fmax_b10_ghz | 3.915 | 3.7337 | 4.1071 |
-| kvco_b11_mhz_v | 67.13 | 60.83 | 69.4 |
-| fmin_b11_ghz | 3.8151 | 3.6393 | 4.0051 |
-| fmax_b11_ghz | 3.8822 | 3.7002 | 4.0745 |
-| kvco_b12_mhz_v | 65.92 | 59.81 | 68.01 |
-| fmin_b12_ghz | 3.7821 | 3.6052 | 3.9728 |
-| fmax_b12_ghz | 3.848 | 3.665 | 4.0408 |
-| kvco_b13_mhz_v | 64.82 | 58.8 | 66.77 |
-| fmin_b13_ghz | 3.7517 | 3.5739 | 3.9428 |
-| fmax_b13_ghz | 3.8165 | 3.6327 | 4.0096 |
-| kvco_b14_mhz_v | 63.68 | 57.78 | 65.51 |
-| fmin_b14_ghz | 3.7207 | 3.5419 | 3.9124 |
-| fmax_b14_ghz | 3.7844 | 3.5996 | 3.9779 |
-| kvco_b15_mhz_v | 62.59 | 56.8 | 64.31 |
-| fmin_b15_ghz | 3.6915 | 3.5117 | 3.8837 |
-| fmax_b15_ghz | 3.7541 | 3.5685 | 3.948 |
-| vt4g_b06_v | 0.66738 |  |  |
-| kvco4g_b06_mhz_v | 81.72 |  |  |
-| vt4g_b07_v | 1.0799 |  |  |
-| kvco4g_b07_mhz_v | 89.44 |  |  |
-| kratio_b03 | 1 | 2.4487 |  |
-| kratio_b04 | 1.5166 | 2.3959 |  |
-| kratio_b05 | 1.5327 | 2.0217 |  |
-| kratio_b06 | 1.5471 |  |  |
-| kratio_b07 | 1.5582 |  |  |
-| kratio_b08 | 1.5703 |  |  |
-| kratio_b09 | 1.4482 |  | 1.4464 |
-| kratio_b10 | 1 |  | 1.9485 |
-| kratio_max | 1.5703 | 2.532 | 1.9941 |
+| i_vco_ma | 3.5973 | 3.0379 | 4.3292 |
+| i_ref_vco_ua | 101.57 | 86.625 | 122.91 |
+| vamp_min_v | 0.53003 | 0.37295 | 0.69207 |
+| vcm_min_v | 1.0174 | 0.93829 | 1.0416 |
+| vcm_max_v | 1.0469 | 0.99485 | 1.0849 |
+| vt_ripple_mv | 82.124 | 59.046 | 115.43 |
+| vdev_max_v | 1.8049 | 1.7146 | 1.8971 |
+| vdev_core_v | 1.7428 | 1.5964 | 1.8832 |
+| vdev_var_v | 1.6423 | 1.5019 | 1.7912 |
+| vdev_bank_v | 1.8049 | 1.7146 | 1.8971 |
+| settle_en_0p1pct_ns | 32.015 | 23.69 | 33.666 |
+| settle_en_0p01pct_ns | 114.67 | 104.81 | 114.17 |
+| settle_b7b8_0p1pct_ns | 6.7247 | 10.227 | 4.4544 |
+| settle_b7b8_0p01pct_ns | 46.251 | 50.651 | 36.126 |
+| settle_b7b3_0p1pct_ns | 1.6704 | 2.0984 | 2.4449 |
+| settle_b7b3_0p01pct_ns | 45.48 | 46.584 | 36.527 |
+| f_lo_ghz | 3.6905 | 3.5116 | 3.8619 |
+| f_hi_ghz | 4.2891 | 4.1295 | 4.4453 |
+| overlap_min_pct | 48.264 | 42.671 | 49.152 |
+| worst_pair_band | 3 | 7 | 3 |
+| kvco_b00_mhz_v | 80.06 | 74.46 | 80.46 |
+| fmin_b00_ghz | 4.2091 | 4.055 | 4.3649 |
+| fmax_b00_ghz | 4.2891 | 4.1295 | 4.4453 |
+| kvco_b01_mhz_v | 78.87 | 73.77 | 78.84 |
+| fmin_b01_ghz | 4.1701 | 4.0152 | 4.3265 |
+| fmax_b01_ghz | 4.2489 | 4.089 | 4.4053 |
+| kvco_b02_mhz_v | 77.66 | 72.9 | 77.32 |
+| fmin_b02_ghz | 4.1303 | 3.9743 | 4.2876 |
+| fmax_b02_ghz | 4.208 | 4.0472 | 4.3649 |
+| kvco_b03_mhz_v | 76.44 | 72.08 | 75.86 |
+| fmin_b03_ghz | 4.093 | 3.9357 | 4.2511 |
+| fmax_b03_ghz | 4.1695 | 4.0078 | 4.3269 |
+| kvco_b04_mhz_v | 75.17 | 71.14 | 74.32 |
+| fmin_b04_ghz | 4.0541 | 3.8952 | 4.2133 |
+| fmax_b04_ghz | 4.1293 | 3.9663 | 4.2876 |
+| kvco_b05_mhz_v | 73.95 | 70.15 | 72.94 |
+| fmin_b05_ghz | 4.0184 | 3.8579 | 4.1784 |
+| fmax_b05_ghz | 4.0924 | 3.9281 | 4.2513 |
+| kvco_b06_mhz_v | 72.66 | 69.1 | 71.56 |
+| fmin_b06_ghz | 3.982 | 3.8197 | 4.1431 |
+| fmax_b06_ghz | 4.0547 | 3.8888 | 4.2146 |
+| kvco_b07_mhz_v | 71.5 | 67.99 | 70.24 |
+| fmin_b07_ghz | 3.9477 | 3.7837 | 4.1098 |
+| fmax_b07_ghz | 4.0192 | 3.8517 | 4.18 |
+| kvco_b08_mhz_v | 70.2 | 66.86 | 68.87 |
+| fmin_b08_ghz | 3.9115 | 3.7454 | 4.075 |
+| fmax_b08_ghz | 3.9817 | 3.8122 | 4.1438 |
+| kvco_b09_mhz_v | 69 | 65.75 | 67.64 |
+| fmin_b09_ghz | 3.8787 | 3.7107 | 4.0431 |
+| fmax_b09_ghz | 3.9477 | 3.7765 | 4.1107 |
+| kvco_b10_mhz_v | 67.81 | 64.57 | 66.38 |
+| fmin_b10_ghz | 3.8452 | 3.6752 | 4.0108 |
+| fmax_b10_ghz | 3.913 | 3.7398 | 4.0772 |
+| kvco_b11_mhz_v | 66.67 | 63.44 | 65.21 |
+| fmin_b11_ghz | 3.8137 | 3.6419 | 3.9803 |
+| fmax_b11_ghz | 3.8804 | 3.7054 | 4.0455 |
+| kvco_b12_mhz_v | 65.47 | 62.29 | 64 |
+| fmin_b12_ghz | 3.7808 | 3.607 | 3.9488 |
+| fmax_b12_ghz | 3.8463 | 3.6693 | 4.0128 |
+| kvco_b13_mhz_v | 64.39 | 61.15 | 62.88 |
+| fmin_b13_ghz | 3.7505 | 3.575 | 3.9195 |
+| fmax_b13_ghz | 3.8149 | 3.6362 | 3.9824 |
+| kvco_b14_mhz_v | 63.27 | 59.99 | 61.75 |
+| fmin_b14_ghz | 3.7196 | 3.5423 | 3.8899 |
+| fmax_b14_ghz | 3.7829 | 3.6023 | 3.9516 |
+| kvco_b15_mhz_v | 62.19 | 58.89 | 60.69 |
+| fmin_b15_ghz | 3.6905 | 3.5116 | 3.8619 |
+| fmax_b15_ghz | 3.7527 | 3.5705 | 3.9225 |
+| vt4g_b06_v | 0.69161 |  |  |
+| kvco4g_b06_mhz_v | 81.48 |  |  |
+| vt4g_b07_v | 1.1035 |  |  |
+| kvco4g_b07_mhz_v | 88.52 |  |  |
+| kratio_b03 | 1 | 2.2724 |  |
+| kratio_b04 | 1.5026 | 2.2119 |  |
+| kratio_b05 | 1.5221 | 1.9253 |  |
+| kratio_b06 | 1.537 |  |  |
+| kratio_b07 | 1.5465 |  |  |
+| kratio_b08 | 1.5594 |  | 1.4141 |
+| kratio_b09 | 1.4556 |  | 1.7971 |
+| kratio_b10 | 1 |  | 1.8095 |
+| kratio_max | 1.5594 | 2.3566 | 1.8391 |
 | monotonic | 1 | 1 | 1 |
-| vt4g_b02_v |  | 0.84546 |  |
-| kvco4g_b02_mhz_v |  | 90.76 |  |
-| kratio_b00 |  | 1.2099 |  |
-| kratio_b01 |  | 2.532 |  |
-| kratio_b02 |  | 2.4879 |  |
-| vt4g_b12_v |  |  | 0.90994 |
-| kvco4g_b12_mhz_v |  |  | 84.52 |
-| vt4g_b13_v |  |  | 1.2814 |
-| kvco4g_b13_mhz_v |  |  | 80.76 |
-| kratio_b11 |  |  | 1.9609 |
-| kratio_b12 |  |  | 1.9711 |
-| kratio_b13 |  |  | 1.9818 |
-| kratio_b14 |  |  | 1.9941 |
-| kratio_b15 |  |  | 1.3521 |
+| vt4g_b02_v |  | 0.72587 |  |
+| kvco4g_b02_mhz_v |  | 94.64 |  |
+| vt4g_b03_v |  | 1.2098 |  |
+| kvco4g_b03_mhz_v |  | 41.12 |  |
+| kratio_b00 |  | 1.2481 |  |
+| kratio_b01 |  | 2.3566 |  |
+| kratio_b02 |  | 2.3083 |  |
+| vt4g_b11_v |  |  | 0.78587 |
+| kvco4g_b11_mhz_v |  |  | 63 |
+| vt4g_b12_v |  |  | 1.2214 |
+| kvco4g_b12_mhz_v |  |  | 71.44 |
+| kratio_b11 |  |  | 1.8228 |
+| kratio_b12 |  |  | 1.8298 |
+| kratio_b13 |  |  | 1.8391 |
+| kratio_b14 |  |  | 1.3075 |
+| kratio_b15 |  |  | 1.0957 |
 
 **quad** (bench `quad`; schematic)
 
@@ -345,7 +351,7 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | unknown_bits | 0 |  |  |
 | bits_checked | 50 |  |  |
 
-Generated by `docs/results.py --figures` from the same signoff sim runs as the README's table of results (merged): this commit's working tree for the loop, noise, logic, reset, bring-up and flow benches, a clean clone of 1e2927b (the same blocks and benches) for osc, quad and model. Each bench's heading says whether its figures are schematic (transistor-level SPICE with estimated wire loads) or model.
+Generated by `docs/results.py --figures` from two runs, merged: the loop bench at typical, slow and fast from `signoff sim signoff/slorq.toml loop --corner X` with this commit's loop deck (the tree of 379b50e with the loop deck's device bypass off), every other row from the sign-off run, `.ci/run` on a clean clone of 379b50e. Each bench's heading says whether its figures are schematic (transistor-level SPICE with estimated wire loads), the pump's extraction with the other blocks' schematics, model or estimate.
 <!-- figures: end -->
 
 ## The blocks
@@ -390,7 +396,8 @@ whose gates are AC-coupled from the tank and biased at two levels.
 - Tuning gain within a band: the local slope's max/min over the part of
   each band inside 3.904 to 4.096 GHz is 1.57 at typical, 2.53 at slow (the
   top of the curve flattens) and 1.99 at fast (the bottom flattens). That
-  spread is what the bandwidth rows meet at slow and fast
+  spread sets the bandwidth rows' margins at slow and fast (met in the
+  model with code 15 in every band, 0.095 MHz above the bottom at slow)
   (docs/failures/vco-kvco-flatness.md: an accumulation-mode candidate
   reached 1.16 / 1.38 / 1.23 but fails the bench's start-up check, and is
   not in).
@@ -570,7 +577,7 @@ every band and every tuning voltage at which that band lies inside 3.904 to
 4.096 GHz, with the table's code for that band, and the lock time of the
 logic on the real-number models at 122, 125 and 128 MHz, band search
 included. Run: `signoff sim signoff/slorq.toml model --corner
-typical,slow,fast` on this round's tree (the characteriser on the bias
+typical,slow,fast` on the working tree that became commit 379b50e (the characteriser on the bias
 block's currents, the table of code 15 in every band, the drawn pump);
 model, from extracted layout (pump), schematic (other blocks):
 
@@ -600,7 +607,7 @@ band search now see them. These bandwidths take the pump's DC currents; on
 a moving output the pump gives about 0.75 of them (bench cp_pulse, the
 pump's section).
 
-## The closed loop on transistors — schematic, bench loop
+## The closed loop on transistors — extracted layout (pump), schematic (other blocks), bench loop
 
 Bench `loop` (`python3 model/characterise.py loop`): at its corner, the
 band that the logic on the model picks at 125 MHz there (committed in
@@ -608,41 +615,136 @@ band that the logic on the model picks at 125 MHz there (committed in
 loop-presets`, from model bench runs) with the pump code that the register
 table gives that band; a characterisation of what sets the loop at that
 band alone (the oscillator's sweep of that band, the pump's per-code
-currents, the filter and the tuning input: about 30 s on two processes,
-against about 11 minutes for the model bench's whole characterisation);
-then the whole transistor deck (about 480 BSIM4 devices wired by
+currents, the filter and the tuning input: 32 s to 3 minutes on two
+processes, against 12 to 15 minutes for the model bench's whole
+characterisation); then the whole transistor deck (about 470 BSIM4
+devices, the pump's the drawn layout's extraction, wired by
 `analog/pll_analog.spice` with its wire loads; the reference a 125 MHz
 pulse with 100 ps edges through 200 Ω; each phase into 150 fF), vtune and
 every filter node at that band's lock voltage, the oscillator's slow nodes
-preset from a settling run, and the reference placed so that the feedback
-leads it by a tenth of a period from the first edge pair: a pure phase
-step. No logic acts in this run (the codes are levels). The stop time is
+preset from a settling run, and the reference placed a tenth of a period
+from the feedback from the first edge pair on: a pure phase step. Its
+direction is towards the middle of the tuning range: from a lock voltage
+below 0.9 V the reference leads (UP first, vtune rises), from 0.9 V up the
+feedback leads; the step's first pulses move vtune by about 0.3 to 0.4 V
+at code 15, and a step towards the near edge left the range
+(docs/failures/loop-step-below-range-at-code-15.md). No logic acts in this run (the codes are levels). The stop time is
 the model's 2 % settling time plus a fifth (the agreement rows' limit),
 plus the 32 final reference cycles that the figures read; 5 ps a step (50
 a 4.0 GHz cycle), trap. (The 943f8ab run below had the whole
 characterisation and twice the model's settling time.)
 
-This round's bench (one-band characterisation, the stop time's margin a
-fifth of the model's settling time), `signoff sim signoff/slorq.toml loop
---corner X` on the working tree of this commit (the blocks of 1e2927b);
-schematic; the machine's load average 7 to 16 on 8 cores throughout, so
-the times carry that load:
+This commit's bench (device bypass off in the loop deck; otherwise the
+tree of 379b50e: the characteriser on the bias block's currents, code 15
+in every band, the drawn pump): `signoff sim signoff/slorq.toml loop
+--corner X`, the three corners at once beside a whole sign-off run;
+extracted layout (pump), schematic (other blocks):
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| preset | band 7, code 13, vt0 1.080 V (1.125 V after 3 first runs) | band 2, code 12, vt0 0.846 V (0.744 V after 3 first runs) | band 13, code 14, vt0 1.281 V |
-| tstop_us (from the step) | 1.363 | 1.511 | |
-| locked | 1 | 1 | no figure: the first run's oscillator ran 7165 ppm (28.7 MHz) below 4.0 GHz at vt0, and 4.0 GHz lies above 1.4 V on this band in the loop deck |
-| fosc_err_ppm, pe_pp_ps | 25.1, 9.50 | 52.1, 10.12 | |
-| phase_error_ps | 21.77 | 39.24 | |
-| spur_dbc, spur_fft_dbc, spur_phase_dbc | −77.63, −65.23, −70.92 | −75.99, −74.92, −79.55 | |
-| power_mw | 27.84 | 23.10 | |
-| settle_us, overshoot_pct (model) | 0.994, 30.54 (0.922, 17.34) | 0.818, 59.15 (1.046, 17.24) | |
-| settle_err_pct, overshoot_err_pct | 7.23 (met), 43.21 | 27.83, 70.86 | |
-| pump_gain_ua (within 150 ps) | 238.2 (250.4) | 193.3 (203.3) | |
-| charge_balance_pct | 0.039 | 0.024 | |
-| closed loop: points, ms a point, analysis | 277,228, 14.85, 4116 s | 307,205, 14.59, 4483 s | |
-| whole bench, wall | 4633 s | 4987 s | about 6 minutes to its failure |
+| preset | band 6, code 15, vt0 0.692 V (0.716 V after 2 first runs) | band 2, code 15, vt0 0.726 V (0.740 V after 2) | band 11, code 15, vt0 0.786 V (0.826 V after 2) |
+| step direction, tstop_us (from the step) | reference leads, 1.347 | reference leads, 1.451 | reference leads, 1.216 |
+| locked | 1 | 1 | 1 |
+| fosc_err_ppm, pe_pp_ps | 18.7, 4.77 | 18.2, 4.59 | 5.3, 2.85 |
+| phase_error_ps (row ≤ 100; stretch ≤ 40) | 61.82 | 78.03 | 57.28 |
+| spur_dbc, spur_fft_dbc, spur_phase_dbc (rows ≤ −40) | −84.93, −81.34, −82.87 | −81.45, −81.76, −82.32 | −83.56, −79.26, −80.26 |
+| vt_lock_v, kvco_lock_mhz_v | 0.716, 75.2 | 0.738, 94.5 | 0.824, 65.8 |
+| power_mw (row ≤ 40 at typical) | 28.28 | 23.40 | 34.92 |
+| settle_us, overshoot_pct (model) | 0.832, 17.21 (0.897, 18.32) | 0.844, 18.18 (0.984, 18.56) | 0.805, 22.04 (0.789, 21.98) |
+| settle_err_pct, overshoot_err_pct (rows ≤ 20) | 7.89, 6.42 | 16.61, 2.11 | 1.98, 0.26 |
+| pump_gain_ua (within 150 ps), pump_offset_fc | 290.0 (336.1), −20.24 | 251.1 (285.0), −21.95 | 324.9 (359.2), −18.26 |
+| charge_vco_pc (into the tuning input over the run) | 0.033 | 0.047 | 0.035 |
+| closed loop: points, ms a point | 271,338, 16.12 | 292,288, 15.61 | 245,080, 16.98 |
+| whole bench, wall | 4735 s | 4891 s | 4558 s |
+
+Every loop row is met at every corner in these runs. What is left of the
+static phase error is the drawn pump's charge offset: about −20 fC a cycle
+from the switch drives' wiring (docs/failures/layout-drive-wiring-
+charge.md), 20 fC over the pump's 290 µA of gain is about 70 ps at
+typical; the stretch row (40 ps) is not met. The formula's spur and the
+tank's spectrum now agree within 3.6 dB at every corner. The whole
+sign-off run was not made on this commit (see the run times); the one
+made, on 379b50e, ran the loop deck with the device bypass on:
+
+The sign-off run, `.ci/run` on a clean clone of commit 379b50e (the
+characteriser on the bias block's currents, code 15 in every band, the
+drawn pump); extracted layout (pump), schematic (other blocks):
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| preset | band 6, code 15, vt0 0.692 V (0.724 V after 6 first runs) | band 2, code 15, vt0 0.726 V (0.745 V after 2) | band 11, code 15, vt0 0.786 V (0.862 V after 5) |
+| step direction, tstop_us (from the step) | reference leads, 1.346 | reference leads, 1.451 | reference leads, 1.216 |
+| locked | 1 | 1 | 1 |
+| fosc_err_ppm, pe_pp_ps | 0.10, 0.61 | 50.1, 14.99 | 0.50, 0.69 |
+| phase_error_ps (row ≤ 100) | 169.59 (missed) | 105.55 (missed) | 124.12 (missed) |
+| spur_dbc, spur_fft_dbc, spur_phase_dbc (rows ≤ −40) | −65.29, −64.05, −64.34 | −82.36, −79.29, −84.49 | −64.84, −65.47, −65.24 |
+| vt_lock_v, kvco_lock_mhz_v | 0.735, 77.3 | 0.740, 94.7 | 0.843, 67.9 |
+| power_mw (row ≤ 40 at typical) | 28.44 | 23.47 | 34.87 |
+| settle_us, overshoot_pct (model) | 0.397, 20.63 (0.897, 18.32) | 0.718, 15.51 (0.984, 18.56) | 0.646, 17.63 (0.789, 21.98) |
+| settle_err_pct, overshoot_err_pct (rows ≤ 20) | 125.8, 11.21 (met) | 36.95, 19.66 (met) | 22.16, 24.69 |
+| pump_gain_ua (within 150 ps), pump_offset_fc | 278.7 (297.9), −9.69 | 262.0 (261.3), −21.37 | 326.7 (388.2), −13.19 |
+| charge_vco_pc (into the tuning input over the run) | 5.65 | 1.72 | 4.24 |
+| closed loop: points, ms a point | 271,188, 14.61 | 292,287, 14.42 | 244,931, 15.23 |
+| whole bench, wall | 5005 s | 4711 s | 4679 s |
+
+The same tree in development runs (`signoff sim signoff/slorq.toml loop
+--corner X` on the working tree that became 379b50e, the three corners at
+once with other runs beside them; extracted layout (pump), schematic (other
+blocks)) gave the figures below. The two runs differ most at slow and fast
+(phase error 100.5 against 105.6 ps at slow, overshoot 19.5 against 17.6 %
+at fast): Magic writes the extraction's capacitors in another order each
+time, and the first runs took other paths to their lock voltage.
+
+
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| preset | band 6, code 15, vt0 0.692 V (0.720 V after 6 first runs, the least error −60 ppm) | band 2, code 15, vt0 0.726 V (0.744 V after 2) | band 11, code 15, vt0 0.786 V (0.866 V after 3) |
+| step direction | reference leads | reference leads | reference leads |
+| tstop_us (from the step) | 1.333 | 1.437 | 1.203 |
+| locked | 1 | 1 | 1 |
+| fosc_err_ppm, pe_pp_ps | 0.13, 0.71 | 23.5, 5.72 | 0.19, 0.46 |
+| phase_error_ps (row ≤ 100) | 169.55 (missed) | 100.50 (missed) | 134.03 (missed) |
+| spur_dbc, spur_fft_dbc, spur_phase_dbc | −65.20, −64.74, −64.97 | −83.69, −69.15, −77.97 | −63.77, −63.21, −63.22 |
+| vt_lock_v, kvco_lock_mhz_v | 0.735, 77.3 | 0.743, 94.8 | 0.843, 67.9 |
+| power_mw | 28.44 | 23.47 | 34.85 |
+| settle_us, overshoot_pct (model) | 0.393, 19.90 (0.897, 18.32) | 0.626, 14.10 (0.984, 18.56) | 0.781, 19.50 (0.789, 21.98) |
+| settle_err_pct, overshoot_err_pct (rows ≤ 20) | 128.5, 7.95 (met) | 57.2, 31.7 | 1.07 (met), 12.7 (met) |
+| pump_gain_ua (within 150 ps), pump_offset_fc | 278.3 (312.0), −9.74 | 259.2 (255.4), −21.07 | 329.2 (386.1), −13.54 |
+| charge_vco_pc (into the tuning input over the run) | 5.60 | 1.69 | 4.35 |
+| charge_balance_pct | 0.024 | 0.092 | 0.023 |
+| closed loop: points, ms a point, analysis | 271,188, 15.25, 4135 s | 292,187, 14.61, 4270 s | 244,931, 16.08, 3938 s |
+| whole bench, wall | 4854 s | 4640 s | 4402 s |
+
+With the bypass on, the loop locked at every corner but the static phase
+error missed its row at every corner: the oscillator's tuning input took
+about 4.2 / 1.2 / 3.6 µA (charge_vco_pc over the run), which the pump
+supplied through a standing error at its moving-output gain, on top of the
+pump's offset. That current is not the circuit's: the loop's own first-run
+deck at typical (pump off, 60 ns, 5 ps) gives 2.8 to 3.9 µA into the tuning
+input with the bypass on and −0.1 µA with it off, as the DC analysis of
+the varactors says (no gate current in the kit's models). The same bypass
+made the first runs droop (six, two and five runs against two) and the
+transistors' step response settle onto the false standing error (settling
+agreement 126 / 37 / 22 %). On the earlier state (ideal bias currents, the
+earlier table, band 7 at about 1.1 V, code 13) the drawn pump gave 53.7 ps
+at typical (bypass on; locked, spur −77.9 dBc, overshoot 31.5 % against the
+model's 17.3 %), and at slow that state's phase step, with the feedback
+leading from 0.741 V, took vtune out of the range at 81.5 ns
+(docs/failures/loop-static-phase-error-tuning-draw.md).
+
+The schematic pump's loop on the earlier state (ideal bias currents,
+the earlier table, the feedback leading), for comparison: the previous
+round's bench at typical and slow (`signoff sim` on that round's working
+tree, the blocks of commit 1e2927b; schematic; fast gave no figure):
+
+| figure | typical | slow |
+|---|---|---|
+| preset | band 7, code 13, vt0 1.080 V (1.125 V after 3 first runs) | band 2, code 12, vt0 0.846 V (0.744 V after 3 first runs) |
+| locked, phase_error_ps | 1, 21.77 | 1, 39.24 |
+| spur_dbc, spur_fft_dbc | −77.63, −65.23 | −75.99, −74.92 |
+| settle_err_pct, overshoot_err_pct | 7.23, 43.21 | 27.83, 70.86 |
+| power_mw | 27.84 | 23.10 |
 
 Sign-off run on a clean clone of commit 943f8ab (`.ci/run`); schematic
 (fast gave no figure, see below):
@@ -667,27 +769,14 @@ Sign-off run on a clean clone of commit 943f8ab (`.ci/run`); schematic
 | pump_gain_ua | 239.7 (249.8 within 150 ps) | 192.2 (207.3) | pump charge per cycle against phase error: 0.74 and 0.64 of the code's current |
 | charge_balance_pct | 0.045 | 0.025 | the pump probe against the filter's and the oscillator's charge |
 
-At fast the loop gave no figure in that run: the loop deck's oscillator ran
-28 MHz below the characterised table at the preset (band 13, 1.28 V), so no
-vtune inside 0.4 to 1.4 V gave 4.0 GHz on that band. The characteriser
-biases the blocks from ideal sources, the loop from the bias block, which
-gives the oscillator 121 µA at fast and 85 µA at slow against 100 µA, and
-the pump 24.6 and 17.3 µA against 20 µA
-(docs/failures/char-bias-currents-at-corners.md); the same offset moved the
-lock voltage by +45 mV at typical and −102 mV at slow in the first runs.
-lock_every_corner, the fast corner of the phase error and the spur, and
-both agreement rows stay pending.
-
-With the characteriser on the bias block's currents (the sign-off run on
-ad2e753; schematic) fast sat within 0.12 % of the table, but its first runs
-scattered by a few hundred ppm from run to run and never came within the
-bench's 50 ppm, so it again gave no figure; and with code 15 in every band
-the phase step at typical (band 6, vt0 0.726 V) and slow (band 2, 0.745 V)
-took vtune below 0.3 V within 56 and 73 ns: locked = 0
-(docs/failures/loop-step-below-range-at-code-15.md). That state is
-reverted. The loop needs room for its own step at every lock voltage that
-the band search can give (0.5 to 1.3 V): the step puts the pump node about
-0.1 × Icp × R1 below C1, 0.39 V at code 15 with the pump's gain.
+At fast the loop gave no figure in that run and in the earlier state's:
+the characteriser then biased the blocks from ideal sources and the loop
+from the bias block (121 µA to the oscillator at fast), so the loop deck's
+oscillator ran 28 MHz below the characterised table at the preset (band 13,
+1.28 V) (docs/failures/char-bias-currents-at-corners.md). With the
+characteriser on the bias block's currents the preset sits within 0.1 to
+0.3 % of the loop deck's own lock voltage, and the first runs' scatter of
+a few hundred ppm is met by starting from the run of least error.
 
 Since that run the bench places the reference from a probe of the
 closed-loop deck itself (pump on, the whole run's stop time, ended 2 ns
@@ -696,23 +785,25 @@ cycle that the pump's enable turns, and at typical, 128 MHz, the closed
 loop's first edge came 0.733 ns before the pump-off first run's
 (docs/failures/loop-divider-start-differs.md).
 
-Lock transient at typical (generated by benches/loop.py from the record of
-this round's run in the first table above: vtune faint with its mean over
+Lock transients (generated by benches/loop.py's plot from the records of
+this round's runs in the first table above; vtune faint with its mean over
 each reference period; the PFD's per-cycle phase error, feedback after
-reference positive):
+reference positive; extracted layout (pump), schematic (other blocks)):
 
 ![lock transient, typical](docs/img/lock_typical.png)
 
-At slow (same round; the fast corner gave no record):
-
 ![lock transient, slow](docs/img/lock_slow.png)
 
-The transistors overshoot 30 % (typical) and 58 % (slow) against the
+![lock transient, fast](docs/img/lock_fast.png)
+
+With the earlier state (schematic pump, the feedback leading, table
+above) the transistors overshot 30 % (typical) and 58 % (slow) against the
 model's 17 % (docs/failures/loop-overshoot-against-model.md): the pump's
 charge per unit phase error on the step's long pulses is 0.74 and 0.64 of
 the code's current,
-and the varactors draw about 1.4 µA from vtune, which the pump supplies
-through a standing phase error. A development run at pump code 8 (band 7,
+and the varactors seemed to draw about 1.4 µA from vtune, which the pump
+supplied through a standing phase error (a figure of the device bypass, as
+found later: see above). A development run at pump code 8 (band 7,
 2.61 µs, same commit, preset by hand) locked with 39.9 % overshoot, a
 settling time of 1.412 µs, 15.1 ps of phase error and 27.36 mW.
 
@@ -965,49 +1056,52 @@ and fast corners. Notes: docs/failures/noise-isf-kick-spread.md.
 
 ## Run times and what was not run
 
-- This round's benches, `signoff sim` on this commit's working tree on 8
-  cores with other runs beside them (load average 7 to 16): the loop at
-  typical 4633 s and at slow 4987 s (the one-band characterisation 26 to
-  27 s, the oscillator's settling run and three first runs about 12
-  minutes under that load, the closed loop 4116 s and 4483 s at 14.6 to
-  14.9 ms a point); at fast it ended in its first run, about 6 minutes in.
-  The noise bench at slow 3.3 minutes on two processes, the bring-up bench
-  45 s, the flow bench 10.7 minutes on one thread (a development run).
-  On one quiet core the closed loop costs about 9.2 ms a point (a 40 ns
-  piece of the typical deck run alone), so one corner's loop would take
-  about 50 minutes.
+- This round's benches, `signoff sim` on the working tree that became
+  379b50e, on 8 cores with other runs beside them (load average 4 to 6):
+  the loop at typical 4854 s, slow 4640 s and fast 4402 s, all three at
+  once (the one-band characterisation 32 s to 3.2 minutes, the settling
+  run and the first runs 10 to 12 minutes, the closed loop 3938 to 4270 s
+  at 14.6 to 16.1 ms a point); the model bench at the three corners at
+  once 14.9 minutes (characterisation 845 s at typical); the noise bench
+  at slow 3.2 minutes on two processes; cp_pulse at fast on the drawn
+  pump 14 minutes; the logic, bring-up and reset benches under a minute
+  each. On one quiet core the closed loop cost about 9.2 ms a point on
+  the schematic pump (a 40 ns piece of the typical deck run alone); with
+  the extraction it was not timed alone.
 - The last whole sign-off run: `.ci/run` on a clean clone of commit
-  8229057 with an empty HOME, on this 8-core machine with little beside
-  it: 97.5 minutes (02:12:41 to 03:50:08). Of it the tests, lint and
-  models' benches about 3 minutes and the layout's build 1; `signoff run
-  signoff/slorq.toml` ended SIGNOFF OPEN (every failure pending; 22 of 31
-  spec items met, lock_typical among them) after its spec check (4584 s:
-  the loop at typical 4167 s and at slow 4119 s, 12.4 and 11.7 ms a
-  point; the loop bench started about 12 minutes in, behind the other
-  benches) and its faults (979 s, all three caught); `signoff run
-  signoff/cp.toml` ended SIGNOFF FAIL, its only failure the fast corner's
-  pump bench, which had not ended within its 30-minute time-out on the
-  extracted pump (DRC, LVS, pex and the layout fault passed). Since then
-  the pump bench's time-out is 60 minutes and the loop bench is listed
-  first. `signoff run signoff/cp.toml` run again alone on a clean clone
-  of 9b2b1db (the final pump configuration; with nothing else running):
-  SIGNOFF PASS in 32.5 minutes (its spec check 1852 s, the fast corner's
-  pump bench about 31 minutes; pump_compliance 3.96 / 9.07 / 3.82 % on the
-  extracted layout; the layout fault caught, 49 s). The landing run of ea71630 did not end
-  within CI's 120 minutes; 943f8ab's took 99.
+  379b50e with an empty HOME, on this 8-core machine, 09:00:06 to 11:03:28:
+  123.4 minutes. From 09:47 three development runs of the loop bench (the
+  bypass off) ran beside it, about three cores. The tests, lint, the
+  models' benches and the layout's build took 5 minutes; `signoff run
+  signoff/slorq.toml` ended SIGNOFF OPEN (27 of 31 spec items met, every
+  failure pending) after its spec check (5787 s: signoff started the loop
+  at typical at once, at slow after 7 minutes and at fast after 18, behind
+  the noise and oscillator benches; the loop benches took 5005 / 4711 /
+  4679 s) and its faults (1301 s, all three caught: the MSB-leg fault's
+  model bench at fast started only after its typical and slow runs, about
+  11 minutes each); `signoff run signoff/cp.toml` ended SIGNOFF PASS (spec
+  2074 s, the fast pump bench the longest; the layout fault caught, 52 s).
+  That run is past CI's 120 minutes. Without the three runs beside it the
+  loops would run about a tenth faster and the fault's three model runs at
+  once (an estimate, not run); the previous landing run, of 7c31578, took
+  87.5 minutes. This commit (the loop deck's bypass off, the documents) was
+  not run whole: its loop bench ran at the three corners in signoff sim
+  (4735 / 4891 / 4558 s), about what the bench took with the bypass on.
 - One corner's loop is not within the 20-minute aim on one core, and the
   whole run is not within 30 minutes (docs/failures/loop-run-time.md): a
   machine of 2 cores would run the three corners' loops one after the
   other on each core and would not end within 120 minutes.
 - Faults: swap_up_dn and logic_band_search_direction were run by signoff's
-  fault check in earlier whole runs; cp_msb_leg_half_margin in a copy of
-  a1c9c2d with the patch applied gave pm_min 45.72 deg at fast against
-  50.70 (the model bench; not yet through signoff's fault check). The
-  same slip held to loop_bandwidth_low (entry cp_msb_leg_half) is not
-  listed: that row fails at slow and fast without it.
-- Not run: the loop at fast to a figure; the mismatch run of the pump;
-  the noise budget at typical and fast; the quadrature bench on this
-  commit (its figures are those of 1e2927b, whose blocks these are).
+  fault check in earlier whole runs. cp_msb_leg_half_bandwidth (the MSB
+  legs with 20 cells in the schematic and in the layout, the copy's layout
+  rebuilt): by hand in a copy of this round's tree with the patch applied,
+  LVS matched (`signoff run signoff/cp.toml --only lvs,drc`) and the model
+  bench at slow gave bw_min 1.199 MHz (row ≥ 1.5; 1.595 without it), pm_min
+  57.8 deg; at fast on the earlier table 1.118 MHz and 45.7 deg.
+- Not run: the whole sign-off run on this commit; the mismatch run of
+  the pump; the noise budget at typical and fast; the quadrature bench on this round's tree (its figures are those of
+  1e2927b, whose dividers and buffers these are); cp_pulse at typical and
+  slow on the drawn pump; `make loop-range`.
 - The logic's waits (sequencer header): bias 12 cycles of the ÷2 clock,
   oscillator 16, divider 2, pump 13 with cal_hold, 8 after each band
   change; the feedback's first period after rst_div rises is not counted

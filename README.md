@@ -31,42 +31,42 @@ its limits are in `signoff/slorq.limits.toml` (locked).
 <!-- results: begin -->
 | row | figure | limit | worst figure | where | netlist | status |
 |---|---|---|---|---|---|---|
-| osc_low_end | osc.f_lo_ghz | ≤ 3.904 GHz | 3.884 GHz | fast | schematic | met |
-| osc_high_end | osc.f_hi_ghz | ≥ 4.096 GHz | 4.114 GHz | slow | schematic | met |
-| osc_band_overlap | osc.overlap_min_pct | ≥ 25 % | 41.31 % | slow | schematic | met |
-| loop_bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 1.323 MHz | slow | model | pending: missed after three recorded attempts: best 1.32 MHz (slow; 1.93 typical, 1.44 fast), set by the varactor's uneven gain within a band (kratio_max 1.57 / 2.53 / 1.99); attempt 3, a third varactor group and the two lower groups held in accumulation (source and drain on vss), met the row in the model at every corner (2.21 / 2.16 / 1.84 MHz with the table regenerated) but draws about 20 uA of DC current from vtune in oscillation (against about 1 uA), which the pump must supply (about 0.5 ns of static phase error) and which took vtune 0.3 V below the filter in the loop's first runs, so it is not in (docs/failures/vco-kvco-flatness.md, model-bandwidth-at-code-8.md) |
-| loop_bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 4.053 MHz | slow | model | pending: missed after three recorded attempts: best 4.05 MHz (slow; 3.12 typical, 2.96 fast); the same three attempts as loop_bandwidth_low (attempt 3: 2.74 / 2.96 / 2.46 MHz in the model, not in for its DC tuning current; docs/failures/vco-kvco-flatness.md) |
-| loop_phase_margin | model.pm_min_deg | ≥ 50 deg | 50.7 deg | fast | model | met |
-| lock_time | model.lock_time_us | ≤ 10 us | 8.015 us | fast | model | met |
-| random_jitter | noise.rj_ps | ≤ 1.5 ps rms | 0.4763 ps rms | slow | schematic | met |
-| lock_typical | loop.locked | ≥ 1 | 1 | typical | schematic | met |
-| lock_every_corner | loop.locked | ≥ 1 | 1 | typical | schematic | pending: met at typical and slow (this round's loop bench, signoff sim); at fast the loop gives no figure: at the fast corner's band (13, chosen by the logic on the model, whose oscillator table the characteriser measures on an ideal 100 uA bias) the loop deck's oscillator, fed by the bias block (121 uA at fast), runs 7165 ppm (28.7 MHz) below 4.0 GHz at vt0 1.28 V, so 4.0 GHz lies above the 1.4 V top of the tuning range there (docs/failures/char-bias-currents-at-corners.md) |
-| static_phase_error | loop.phase_error_ps | ≤ 100 ps | 39.24 ps | slow | schematic | pending: met at typical (21.8 ps) and slow (39.2 ps); at fast the loop gives no figure: at the fast corner's band (13, chosen by the logic on the model, whose oscillator table the characteriser measures on an ideal 100 uA bias) the loop deck's oscillator, fed by the bias block (121 uA at fast), runs 7165 ppm (28.7 MHz) below 4.0 GHz at vt0 1.28 V, so 4.0 GHz lies above the 1.4 V top of the tuning range there (docs/failures/char-bias-currents-at-corners.md) |
-| static_phase_error_stretch | loop.phase_error_ps | ≤ 40 ps | 39.24 ps | slow | schematic | stretch, met |
-| reference_spur | loop.spur_dbc | ≤ -40 dBc | -75.99 dBc | slow | schematic | pending: met at typical (-77.6 dBc) and slow (-76.0 dBc); at fast the loop gives no figure: at the fast corner's band (13, chosen by the logic on the model, whose oscillator table the characteriser measures on an ideal 100 uA bias) the loop deck's oscillator, fed by the bias block (121 uA at fast), runs 7165 ppm (28.7 MHz) below 4.0 GHz at vt0 1.28 V, so 4.0 GHz lies above the 1.4 V top of the tuning range there (docs/failures/char-bias-currents-at-corners.md) |
-| reference_spur_spectrum | loop.spur_fft_dbc | ≤ -40 dBc | -65.23 dBc | typical | schematic | pending: met at typical (-65.2 dBc) and slow (-74.9 dBc); at fast the loop gives no figure: at the fast corner's band (13, chosen by the logic on the model, whose oscillator table the characteriser measures on an ideal 100 uA bias) the loop deck's oscillator, fed by the bias block (121 uA at fast), runs 7165 ppm (28.7 MHz) below 4.0 GHz at vt0 1.28 V, so 4.0 GHz lies above the 1.4 V top of the tuning range there (docs/failures/char-bias-currents-at-corners.md) |
-| reference_spur_stretch | loop.spur_dbc | ≤ -45 dBc | -75.99 dBc | slow | schematic | stretch, met |
-| reference_spur_spectrum_stretch | loop.spur_fft_dbc | ≤ -45 dBc | -65.23 dBc | typical | schematic | stretch, met |
-| power | loop.power_mw | ≤ 40 mW | 27.84 mW | typical | schematic | met |
-| model_agrees_settling | loop.settle_err_pct | ≤ 20 % | 27.83 % | slow | schematic | pending: attempt 2 of 3: met at typical (7.2 %), missed at slow (27.8 %: transistors 0.82 us against the model's 1.05 us), no figure at fast (see lock_every_corner); the pump delivers 0.70 to 0.79 of its DC current when its output moves (bench cp_pulse: its legs' drain capacitance follows the output through the steering switch), while the model takes the DC current; attempt 2, a cascode between the legs and the switches, fixed short pulses but not long ones and broke the pump's compliance at slow, so it is not in (docs/failures/cp-long-pulse-charge-sharing.md, loop-overshoot-against-model.md) |
-| model_agrees_overshoot | loop.overshoot_err_pct | ≤ 20 % | 70.86 % | slow | schematic | pending: attempt 2 of 3: missed at typical (43.2 %: transistors 30.5 % against the model's 17.3 %) and slow (70.9 %: 59.2 % against 17.2 %), no figure at fast; the same cause and attempt as model_agrees_settling (docs/failures/cp-long-pulse-charge-sharing.md, loop-overshoot-against-model.md) |
-| quadrature_mismatch | quad.spacing_err_ps | ≤ 4 ps | 4.689 ps | fast, 3sigma of 30 samples | schematic | pending: missed: 4.02 ps at 3 sigma over 30 seeds at typical (limit 4 ps; 3.74 ps on an earlier draw of the same design; 3.87 ps at slow and 4.69 ps at fast in a signoff sim that ran the seeds at every corner), set by the phase buffers' and the divider's mismatch; attempts 1 to 3 in docs/failures/quad-buffer-mismatch.md (the buffer in place is attempt 2's) |
+| osc_low_end | osc.f_lo_ghz | ≤ 3.904 GHz | 3.862 GHz | fast | schematic | met |
+| osc_high_end | osc.f_hi_ghz | ≥ 4.096 GHz | 4.129 GHz | slow | schematic | met |
+| osc_band_overlap | osc.overlap_min_pct | ≥ 25 % | 42.67 % | slow | schematic | met |
+| loop_bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 1.595 MHz | slow | model | met |
+| loop_bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 3.833 MHz | slow | model | met |
+| loop_phase_margin | model.pm_min_deg | ≥ 50 deg | 54.14 deg | fast | model | met |
+| lock_time | model.lock_time_us | ≤ 10 us | 7.775 us | typical | model | met |
+| random_jitter | noise.rj_ps | ≤ 1.5 ps rms | 0.4679 ps rms | slow | estimate | met |
+| lock_typical | loop.locked | ≥ 1 | 1 | typical | extracted layout (pump), schematic (other blocks) | met |
+| lock_every_corner | loop.locked | ≥ 1 | 1 | typical | extracted layout (pump), schematic (other blocks) | met |
+| static_phase_error | loop.phase_error_ps | ≤ 100 ps | 78.03 ps | slow | extracted layout (pump), schematic (other blocks) | met |
+| static_phase_error_stretch | loop.phase_error_ps | ≤ 40 ps | 78.03 ps | slow | extracted layout (pump), schematic (other blocks) | stretch, not met |
+| reference_spur | loop.spur_dbc | ≤ -40 dBc | -81.45 dBc | slow | extracted layout (pump), schematic (other blocks) | met |
+| reference_spur_spectrum | loop.spur_fft_dbc | ≤ -40 dBc | -79.26 dBc | fast | extracted layout (pump), schematic (other blocks) | met |
+| reference_spur_stretch | loop.spur_dbc | ≤ -45 dBc | -81.45 dBc | slow | extracted layout (pump), schematic (other blocks) | stretch, met |
+| reference_spur_spectrum_stretch | loop.spur_fft_dbc | ≤ -45 dBc | -79.26 dBc | fast | extracted layout (pump), schematic (other blocks) | stretch, met |
+| power | loop.power_mw | ≤ 40 mW | 28.28 mW | typical | extracted layout (pump), schematic (other blocks) | met |
+| model_agrees_settling | loop.settle_err_pct | ≤ 20 % | 16.61 % | slow | extracted layout (pump), schematic (other blocks) | met |
+| model_agrees_overshoot | loop.overshoot_err_pct | ≤ 20 % | 6.417 % | typical | extracted layout (pump), schematic (other blocks) | met |
+| quadrature_mismatch | quad.spacing_err_ps | ≤ 4 ps | 4.016 ps | typical, 3sigma of 30 samples | schematic | pending: missed: 4.02 ps at 3 sigma over 30 seeds at typical (limit 4 ps; 3.74 ps on an earlier draw of the same design; 3.87 ps at slow and 4.69 ps at fast in a signoff sim that ran the seeds at every corner), set by the phase buffers' and the divider's mismatch; attempts 1 to 3 in docs/failures/quad-buffer-mismatch.md (the buffer in place is attempt 2's) |
 | quadrature_corners | quad.spacing_err_ps | ≤ 4 ps | 0.3513 ps | slow | schematic | met |
 | logic_bench | logic.failures | ≤ 0 | 0 | typical | model | met |
 | logic_bench_cases | logic.cases | ≥ 6 | 10 | typical | model | met |
 | logic_reset | reset.unknown_bits | ≤ 0 | 0 | typical | model | met |
 | logic_reset_coverage | reset.bits_checked | ≥ 32 | 50 | typical | model | met |
-| bringup | bringup.failures | ≤ 0 | 0 | typical | configured | met |
-| bringup_cases | bringup.cases | ≥ 4 | 7 | typical | configured | met |
+| bringup | bringup.failures | ≤ 0 | 0 | typical | model | met |
+| bringup_cases | bringup.cases | ≥ 4 | 7 | typical | model | met |
 | flow_period | flow.period_ns | ≤ 15.625 ns | 15.62 ns | typical | configured | met |
 | flow_derate | flow.derate_pct | ≥ 5 % | 5 % | typical | configured | met |
-| flow_setup_slow | flow.setup_slack_slow_ns | ≥ 0 ns | 1.029 ns | typical | configured | met |
-| flow_hold_slow | flow.hold_slack_slow_ns | ≥ 0 ns | 0.2594 ns | typical | configured | met |
-| flow_setup_fast | flow.setup_slack_fast_ns | ≥ 0 ns | 3.422 ns | typical | configured | met |
-| flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 ns | 0.1005 ns | typical | configured | met |
+| flow_setup_slow | flow.setup_slack_slow_ns | ≥ 0 ns | 1.126 ns | typical | configured | met |
+| flow_hold_slow | flow.hold_slack_slow_ns | ≥ 0 ns | 0.4108 ns | typical | configured | met |
+| flow_setup_fast | flow.setup_slack_fast_ns | ≥ 0 ns | 3.394 ns | typical | configured | met |
+| flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 ns | 0.1123 ns | typical | configured | met |
 | flow_route | flow.route_violations | ≤ 0 | 0 | typical | configured | met |
 
-Generated by `docs/results.py` from signoff sim runs, merged: on this commit's working tree the loop bench at typical, slow and fast (one-band characterisation), the noise bench at slow, and the logic, reset, bring-up and flow benches; on a clean clone of commit 1e2927b, whose blocks, oscillator bench and model bench these are, the model bench at every corner and the osc and quad benches (quad with its 30 seeds at every corner): the worst figure over every corner (and sample set) that the run measured (where a corner gave no value, the others' from the benches' logs); 'schematic' is the transistor-level SPICE of the blocks with estimated wire loads (no block is drawn yet), 'model' the loop model, or the logic on the real-number models, from the corner's block runs on the schematic; 'configured' a bench that simulates no netlist (the bring-up code on the real-number models, the logic's flow). Rows that are not met stand in `signoff/pending` with the reason shown.
+Generated by `docs/results.py` from two runs, merged: the loop bench at typical, slow and fast from `signoff sim signoff/slorq.toml loop --corner X` with this commit's loop deck (the tree of 379b50e with the loop deck's device bypass off), every other row from the sign-off run, `.ci/run` on a clean clone of 379b50e: the worst figure over every corner (and sample set) that the run measured (where a corner gave no value, the others' from the benches' logs); 'schematic' is the transistor-level SPICE of the blocks with estimated wire loads between them; 'extracted layout (pump), schematic (other blocks)' the same with the drawn pump's capacitance extraction in place of its schematic (signoff's values name it 'schematic'); 'model' the loop model, or the logic on the real-number models, from the corner's block runs; 'estimate' the noise budget; 'configured' the logic's flow, which simulates no netlist. Rows that are not met stand in `signoff/pending` with the reason shown.
 <!-- results: end -->
 
 ## Set-up and use
@@ -83,20 +83,21 @@ the real-number models' known-answer benches (Icarus and Verilator), then
 `signoff run` on `signoff/cp.toml` (the pump, kind analog) and on
 `signoff/slorq.toml` (every row of the specification), side by side, each
 line of their output headed by the configuration's name and each whole log
-in `build/signoff-NAME.log`. The last whole run, `.ci/run` on a
-clean clone of 8229057 on 8 cores: 97.5 minutes, `signoff run
-signoff/slorq.toml` SIGNOFF OPEN (its spec check 76 minutes, the loop at
-typical and slow about 69 minutes each; the faults 16 minutes, all
-caught), `signoff run signoff/cp.toml` FAIL on the fast corner's pump bench,
-which had not ended within its 30-minute time-out on the extracted pump; its
-time-out is now 60 minutes, and `signoff run signoff/cp.toml` alone on a
-clean clone of 9b2b1db ended SIGNOFF PASS in 32.5 minutes (see the
-datasheet's run times).
+in `build/signoff-NAME.log`. The last whole run, `.ci/run` on a clean clone of 379b50e (the
+loop deck's device bypass still on) with an empty HOME on 8 cores, with
+three development runs of the loop beside it for its last 75 minutes:
+123.4 minutes, `signoff run signoff/slorq.toml` SIGNOFF OPEN (27 of 31 spec
+items met, every failure pending; its spec check 96.5 minutes, the loop at
+fast starting 18 minutes in behind other benches; the faults 21.7 minutes,
+all three caught), `signoff run signoff/cp.toml` SIGNOFF PASS (spec 34.6
+minutes). That is past CI's 120 minutes; the extra runs beside it took
+about three cores (see the datasheet's run times). This commit (the bypass
+off) was not run whole.
 `make` runs the typical corner's loop alone: its one-band characterisation
 (about 30 s), the oscillator's settling run and the first runs (about 8
-minutes), then about 1.3 µs of closed loop (about 45 minutes on one quiet
-core; 69 to 75 minutes with the machine loaded, the drawn pump's
-extraction in the loop). The aims of 20 minutes for one
+minutes), then about 1.3 µs of closed loop (the drawn pump's extraction
+in the loop, device bypass off: 16 to 17 ms a point with the machine
+loaded, about 73 minutes; not timed on a quiet core). The aims of 20 minutes for one
 corner's loop and 30 for the whole are missed, and on a 2-core machine the
 whole run would not end within CI's 120 minutes
 (docs/failures/loop-run-time.md). `.ci/run` checks the tools and calls
@@ -131,12 +132,14 @@ their reasons, and a run whose only failures are pending ends SIGNOFF OPEN.
 | `analog/` | one block a file, hand-written SPICE subcircuits; `pll_analog.spice` is the analog top (blocks and wires) |
 | `benches/` | ngspice decks (one a bench) and the loop bench's driver `loop.py` |
 | `meas/` | the measurement code: waveforms to figures (lock, phase error, spur, quadrature, step, power) |
-| `model/` | the linear loop model (`loop.py`), the characteriser (`characterise.py`: signoff's command benches `model` and `loop`), the model over every band (`bands.py`), the pump-current table's generator (`pump_table.py`), the real-number models' include writer (`rn_params.py`) and the typical corner's parameters (`params_typical.json`, generated) |
+| `model/` | the linear loop model (`loop.py`), the characteriser (`characterise.py`: signoff's command benches `model`, `loop` and `noise`), the noise budget (`noise.py`), the model over every band (`bands.py`), the pump-current table's generator (`pump_table.py`), the real-number models' include writer (`rn_params.py`) and the typical corner's parameters (`params_typical.json`, generated) |
 | `rtl/` | the logic, synthesisable SystemVerilog clocked at the reference divided by 2: `pll_ctrl` (top), `sequencer`, `band_search`, `lock_detect`, `apb_regs`, synchronisers; `slorq_regs*.sv` are generated from the register map |
 | `rtl/model/` | real-number SystemVerilog models of the analog blocks with assertions (`pll_analog_model`), reading the corner's `slorq_params.svh` (`params_typical.svh` committed, generated) |
 | `regmap/` | the register map's single source (`slorq_regs.toml`), its generator (`gen_regs.py`), and the pump-current table's reset values (`pump_table.json`, generated by the model) |
 | `tb/` | Icarus benches of the logic: `logic` (closed around the models), `reset`, the band search's unit bench and the lock-time run; `tb/model/` the models' known-answer benches |
-| `fw/` | `pll_regs.h`, the register map's C header (generated) for the bring-up code |
+| `fw/` | the bring-up code (`pll_bringup.c`, `.h`), `pll_regs.h` (the register map's C header, generated), and `fw/test/` its Verilator harness |
+| `layout/` | the drawn pump: `cp.tcl` (Magic, from the kit's device generators), `cp_ext.tcl` (its capacitance extraction), `merge_parallel.py` (parallel unit cells into m = N), `cp_png.py` (the layout's PNG) |
+| `flow/` | the logic through the kit's stock OpenROAD flow: `run_flow.sh`, `config.mk`, `constraint.sdc`, and the bench `flow_bench.py` |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
 | `tests/` | tests of the measurement code and the model; `tests/faults/` holds the planted faults |
 | `docs/failures/` | one note a design failure: what was seen, cause, fix |

@@ -220,3 +220,16 @@ vtune; the linear model (model/loop.py).
   800 ps pulses in development decks with ideal bias levels (0.96 and
   1.06), but not on 100 ps pulses without new drivers, and the PMOS side
   cannot stay saturated at the top of the range (the pump's note).
+
+- Later finding: the "about 1.4 uA" that the varactors seemed to draw from
+  vtune is, in large part or whole, an artefact of the loop deck's device
+  bypass (bypass=1): the same first-run deck with bypass=0 gives -0.1 uA
+  (docs/failures/loop-static-phase-error-tuning-draw.md). That load also
+  entered the transistors' step response here.
+- With the loop deck's device bypass off (loop-static-phase-error-tuning-
+  draw.md, "Fix made"), the characteriser on the bias block's currents,
+  code 15 in every band and the phase step towards the middle of the
+  range: settle_err_pct 7.9 / 16.6 / 2.0 and overshoot_err_pct 6.4 / 2.1 /
+  0.26 at typical / slow / fast (the loop bench in signoff sim; extracted
+  layout (pump), schematic (other blocks)): both agreement rows met at
+  every corner in that run.

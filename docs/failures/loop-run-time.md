@@ -165,3 +165,14 @@ runs, so the times carry about 20 % of noise (the same deck gave 75 and
   (this round's `signoff sim ... loop`, one corner each): 15.25 / 14.61 /
   16.08 ms a point at typical / slow / fast, 4854 / 4640 / 4402 s of wall
   time a corner. Still not within 20 minutes a corner on one core.
+- The device bypass named above has a cost found later: it puts a false
+  DC current of 1 to 5 uA into the oscillator's tuning input (the
+  varactors' charge under the tank's swing is not conserved when they are
+  not re-evaluated; -0.1 uA with bypass=0 in the same deck), which shows
+  as static phase error (docs/failures/loop-static-phase-error-tuning-
+  draw.md). Taking it out costs run time that the whole CI run does not
+  have yet.
+- The bypass is now off (benches/loop.sp): 16.1 / 15.6 / 17.0 ms a point at
+  typical / slow / fast in the runs that made the change, against 14.6 /
+  14.4 / 15.2 ms in the sign-off run beside them; whole benches 4735 /
+  4891 / 4558 s, the first runs two at every corner.
