@@ -470,12 +470,12 @@ def lock_voltage(run_dir, p, start):
         vt = vbar + (target - f) / kv
         if not 0.4 <= vt <= 1.4:
             break
-    best = min(runs)
-    if best[0] <= VT_ACCEPT_PPM:
+    k = min(range(len(runs)), key=lambda i: runs[i][0])
+    least, vt_k, fb1_k, fb2_k = runs[k]
+    if least <= VT_ACCEPT_PPM:
         sys.stderr.write(f"loop: no first run within {VT_TOL_PPM:.0f} ppm of N fref; the loop starts "
-                         f"from the run of least error ({best[0]:.0f} ppm at vt0 {best[1]:.4f} V)\n")
-        k_best = [r[0] for r in runs].index(best[0])
-        return best[1], best[2], best[3], errs, errs[k_best]
+                         f"from the run of least error ({least:.0f} ppm at vt0 {vt_k:.4f} V)\n")
+        return vt_k, fb1_k, fb2_k, errs, errs[k]
     raise LoopError("loop: no vtune within the tuning range gives N fref in the first runs "
                     f"(frequency errors {', '.join(f'{x:.0f}' for x in errs)} ppm)")
 

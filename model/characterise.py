@@ -284,6 +284,11 @@ def read_band_table(path, band):
     return vt, f
 
 
+# what the block decks simulate: signoff/slorq.toml gives the pump's [[cell]]
+# its drawn layout's extraction, every other block its schematic
+NETLIST_TAG = "extracted layout (pump), schematic (other blocks)"
+
+
 def char_osc_band(run_dir, band):
     """The oscillator sweep of one band (benches/osc.sp swept for that band
     alone, with no settling run): (vtune list [V], f list [Hz])."""
@@ -574,7 +579,7 @@ def characterise_band(corner, run_dir, band):
         vt, fb = f_osc.result()
         (cp, v_hold, _), lf, (cv, c1m, _, pz) = f_rest.result()
     params = {
-        "generated_by": f"model/characterise.py (loop bench) at corner {corner} (extracted layout (pump), schematic (other blocks))",
+        "generated_by": f"model/characterise.py (loop bench) at corner {corner} ({NETLIST_TAG})",
         "corner": corner, "fref_hz": FREF_HZ, "n": N,
         "osc_band": {"band": band, "vtune_v": vt, "f_hz": fb},
         "cp": cp, "lf": dict(lf, c_load_vtune_v=cv, c_load_vt_f=c1m),
@@ -606,7 +611,7 @@ def characterise(corner, run_dir):
     lf.update({"c_load_f": c_load, "c_load_vtune_v": cv, "c_load_vt_f": c1m})
     mism = [200 * abs(u - d) / (u + d) for u, d in zip(cp["iup_a"][1:], cp["idn_a"][1:])]
     params = {
-        "generated_by": f"model/characterise.py at corner {corner} (extracted layout (pump), schematic (other blocks))",
+        "generated_by": f"model/characterise.py at corner {corner} ({NETLIST_TAG})",
         "corner": corner, "vdd_v": float(os.environ["SIGNOFF_VDD"]),
         "temp_c": float(os.environ["SIGNOFF_TEMP"]),
         "fref_hz": FREF_HZ, "n": N,
