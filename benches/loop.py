@@ -126,9 +126,14 @@ TPRE = 18e-9
 PROBE_AFTER = 2e-9
 TANK_KICK = 0.02     # the tank's starting imbalance (V)
 # The oscillator's settling run (benches/loop_spur.sp, mode 1): long enough
-# for its varactor bias nodes (time constant about 100 ns) to settle; the
-# means over its last TKEEP preset the loop's oscillator
-TSETTLE = 500e-9
+# for its slow bias nodes to settle; the means over its last TKEEP preset
+# the loop's oscillator. Since the varactor bias was made stiff its gates
+# settle with 4 to 8 ns, vtune behind R3 with about 8 ns, and the slowest
+# node, the bias block's shared gate line, with about 40 ns (benches/osc.sp's
+# header); the model bench's settling after en_vco to 0.1 % is 24 to 36 ns
+# (vco_settle_ns). 200 ns is five of the slowest time constants (was 500 ns,
+# for the 100 ns of the varactor bias before it was made stiff).
+TSETTLE = 200e-9
 TKEEP = 10e-9
 # vt0 is moved until the first run's oscillator is within VT_TOL_PPM of
 # N fref (steps with the characterised slope of the band at vt0, the

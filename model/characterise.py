@@ -12,12 +12,16 @@ signoff hands them over: every deck is the bench's title line, `.include
 $SIGNOFF_HEADER` (the corner's models), `.include $SIGNOFF_NETLIST` (the leaf
 blocks) and the rest of the bench.
 
-Characterisation (both benches): two ngspice runs at a time at most; 11.4
-to 13.4 minutes at the three corners, the oscillator sweep the longest
-(682 to 803 s; the rest 250 to 360 s, of which the settling run 100 to 135
-s), in the model bench's runs on a machine whose cores other runs shared
-(before the decks took the bias block and osc.sp's start-up run grew to
-400 ns: about 4.2 minutes at typical on a lighter load).
+Characterisation: bench `model` runs four ngspice runs at a time (the
+oscillator sweep as two runs of eight bands, and the other decks in two
+chains), bench `loop` two (its band's sweep, and the pump, filter and
+tuning-input decks). The model bench took 623 to 669 s at the three corners
+(the sweep's halves 618 to 665 s, the chains 505 and 573 s at the longest),
+all three run side by side on 8 cores with two other runs beside them
+(`signoff sim signoff/slorq.toml model --corner X` on the characteriser of
+this file); its figures equal, to the printed digit, those of the sign-off
+run of 379b50e, whose single 16-band sweep with its settling runs took 1108
+to 1191 s.
 Every deck that holds a block which the bias block feeds in the analog top
 (the oscillator, its first divider, the pump) takes that current from the
 bias block (analog/bias.spice) at the same corner, its output leg into the
@@ -27,17 +31,20 @@ gives 85 to 121 uA, the pump's 20 uA leg 17 to 25 uA) moves the oscillator's
 frequency and the pump's currents, and the tuning table, the per-code
 currents and the model are to be those of the loop. The decks:
 
-  process 1   benches/osc.sp: the oscillator sweep (16 band codes x its vtune
-              points, vtune through the loop filter's output as the deck
-              has it); its table osc_tuning.dat is read with meas.osc
-  process 2   in turn: benches/char_cp.sp (UP alone and DN alone current of
+  processes 1, 2  benches/osc.sp: the oscillator sweep (16 band codes x its
+              vtune points, vtune through the loop filter's output as the
+              deck has it), bands 0 to 7 and 8 to 15 (OSC_PARTS), with no
+              settling run; their tables are joined into osc/osc_tuning.dat
+              and read with meas.osc, their figures joined (the worst of
+              each; the supply figures from band 8)
+  processes 3, 4  in turn: benches/char_cp.sp (UP alone and DN alone current of
               every pump code at an output of 0.9 V; the compliance range
               at code 8; the hold voltage and its pull-in current),
               benches/lf.sp (the filter's R and C from an AC analysis),
               benches/char_vtune.sp (the oscillator's load on vtune against
               vtune, and the tuning path's response, from which the
               vtune-to-oxide pole-zero pair is fitted; the loop model's open
-              loop carries that pair), benches/char_pfd.sp (the PFD's
+              loop carries that pair); and benches/char_pfd.sp (the PFD's
               UP/DN pulse width in lock), benches/char_retime.sp (the lock
               detector's window and its flop's delay), benches/char_vco.sp
               (the oscillator's settling after its enable and after a band
@@ -237,15 +244,85 @@ def need(fig, names, bench):
 # the block measurements
 # --------------------------------------------------------------------------
 
-def char_osc(run_dir):
-    """The oscillator sweep: (vtune list [V], 16 rows of f [Hz], figures)."""
+# The model bench's oscillator sweep, as runs of benches/osc.sp side by side:
+# (first band, number of bands) each, with no settling run (the settling
+# after en_vco and after a band change is char_vco's). Two runs of eight
+# bands halve the sweep's wall time, which sets the model bench's (and so
+# when the loop bench's later corners can start in a whole sign-off run).
+OSC_PARTS = ((0, 8), (8, 8))
+# how the parts' figures join: the worst of each (the supply current and the
+# bias block's current into the oscillator are read at band 8, 0.9 V, and
+# come from the part that sweeps band 8)
+OSC_FIG_MIN = ("vamp_min_v", "vcm_min_v")
+OSC_FIG_MAX = ("vcm_max_v", "vt_ripple_mv", "vdev_max_v", "vdev_core_v", "vdev_var_v", "vdev_bank_v")
+OSC_FIG_AT_B8 = ("i_vco_ma", "i_ref_vco_ua")
+
+
+def join_osc_figures(parts):
+    """The sweep's figures from its parts' [(first band, count, figures)]:
+    the least of OSC_FIG_MIN, the greatest of OSC_FIG_MAX, OSC_FIG_AT_B8
+    from the part that holds band 8. A figure missing from a part, or one
+    that no rule names, raises CharError."""
+    known = set(OSC_FIG_MIN) | set(OSC_FIG_MAX) | set(OSC_FIG_AT_B8)
+    out = {}
+    for first, count, fig in parts:
+        extra = sorted(set(fig) - known)
+        if extra:
+            raise CharError(f"osc.sp (bands {first} to {first + count - 1}) printed "
+                            f"{', '.join(extra)}, which the sweep does not join")
+        for k in OSC_FIG_MIN + OSC_FIG_MAX:
+            if k not in fig:
+                raise CharError(f"osc.sp (bands {first} to {first + count - 1}) printed no {k}")
+            v = fig[k]
+            out[k] = v if k not in out else (min(out[k], v) if k in OSC_FIG_MIN else max(out[k], v))
+        if first <= 8 < first + count:
+            for k in OSC_FIG_AT_B8:
+                if k not in fig:
+                    raise CharError(f"osc.sp (bands {first} to {first + count - 1}) printed no {k}")
+                out[k] = fig[k]
+    missing = [k for k in OSC_FIG_AT_B8 if k not in out]
+    if missing:
+        raise CharError(f"no part of the oscillator sweep holds band 8 ({', '.join(missing)})")
+    return out
+
+
+def char_osc(run_dir, parts=OSC_PARTS, pool=None):
+    """The oscillator sweep of the 16 bands: (vtune list [V], 16 rows of f
+    [Hz], figures). benches/osc.sp runs once for each part of `parts` (in
+    `pool`, an executor, side by side; else one after the other), in
+    run_dir/osc_bFF; their tables are joined into run_dir/osc/osc_tuning.dat
+    and read with meas.osc (every band, the same vtune points)."""
     from meas.osc import read_tuning
     from meas.wave import MeasureError
-    fig, d = run_deck("osc.sp", run_dir, "osc")
+
+    def one(first, count):
+        new = f".param sweep_first={int(first)} sweep_count={int(count)} settle_runs=0"
+        fig, d = run_deck("osc.sp", run_dir, f"osc_b{int(first):02d}", replace=[(OSC_SWEEP_LINE, new)])
+        return fig, d
+
+    if pool is None:
+        res = [one(a, n) for a, n in parts]
+    else:
+        futs = [pool.submit(one, a, n) for a, n in parts]
+        res = [f.result() for f in futs]
+    rows = ["band vtune_v f_ghz"]
+    for (first, count), (_, d) in zip(parts, res):
+        try:
+            text = (d / "osc_tuning.dat").read_text(encoding="ascii", errors="strict")
+        except (OSError, UnicodeDecodeError) as e:
+            raise CharError(f"osc.sp (bands {first} to {first + count - 1}): no tuning table ({e})") from None
+        lines = [ln for ln in text.splitlines() if ln.strip()]
+        if lines and lines[0].split() in (["band", "vtune_v", "f_ghz"], ["band", "vtune", "f_ghz"]):
+            lines = lines[1:]
+        rows += lines
+    d = Path(run_dir) / "osc"
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "osc_tuning.dat").write_text("\n".join(rows) + "\n")
     try:
         tab = read_tuning(d / "osc_tuning.dat")
     except MeasureError as e:
         raise CharError(f"osc.sp's tuning table: {e}") from None
+    fig = join_osc_figures([(a, n, f) for (a, n), (f, _) in zip(parts, res)])
     return [float(v) for v in tab.vt], [[float(x) * 1e9 for x in row] for row in tab.f], fig
 
 
@@ -594,16 +671,15 @@ def characterise_band(corner, run_dir, band):
 def characterise(corner, run_dir):
     """Every block measurement at the corner; writes and returns params."""
     t0 = time.time()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
-        f_osc = ex.submit(char_osc, run_dir)
-
-        def the_rest():
-            return (char_cp(run_dir), char_lf(run_dir), char_vtune(run_dir), char_pfd(run_dir),
-                    char_retime(run_dir), char_vco(run_dir))
-        f_rest = ex.submit(the_rest)
-        vt, f_hz, osc_fig = f_osc.result()
-        (cp, v_hold, iref_cp), lf, (cv, c1m, c10m, pz), (rp, wu, wd), (win, tcq, (wpos, wneg)), vco = \
-            f_rest.result()
+    # four ngspice runs at a time: the oscillator sweep's two parts, and the
+    # other decks in two chains of about the same length
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex_osc, \
+            concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
+        f_pump = ex.submit(lambda: (char_cp(run_dir), char_lf(run_dir), char_vtune(run_dir)))
+        f_edges = ex.submit(lambda: (char_pfd(run_dir), char_retime(run_dir), char_vco(run_dir)))
+        vt, f_hz, osc_fig = char_osc(run_dir, pool=ex_osc)
+        (cp, v_hold, iref_cp), lf, (cv, c1m, c10m, pz) = f_pump.result()
+        (rp, wu, wd), (win, tcq, (wpos, wneg)), vco = f_edges.result()
     if not osc_fig.get("i_ref_vco_ua", 0) > 0:
         raise CharError("osc.sp printed no positive i_ref_vco_ua (the bias block's current into the oscillator)")
     vco_settle = max(vco["settle_en_s"], vco["settle_band_s"])

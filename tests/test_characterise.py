@@ -618,3 +618,67 @@ def test_loop_presets_generator(tmp_path):
     (tmp_path / "spec" / "model" / "fast" / "command.log").write_text("icp_125 = 13\n")
     with pytest.raises(ValueError):
         lp.presets(tmp_path)
+
+
+def _osc_fig(amp, cm_lo, cm_hi, ripple, vdev, b8=None):
+    f = {"vamp_min_v": amp, "vcm_min_v": cm_lo, "vcm_max_v": cm_hi, "vt_ripple_mv": ripple,
+         "vdev_max_v": vdev, "vdev_core_v": vdev - 0.2, "vdev_var_v": vdev - 0.1, "vdev_bank_v": vdev}
+    if b8 is not None:
+        f.update({"i_vco_ma": b8[0], "i_ref_vco_ua": b8[1]})
+    return f
+
+
+def test_join_osc_figures_worst_both_orders():
+    # the part with band 8 gives the supply figures, whichever comes first;
+    # the worst of each other figure, in both orders
+    lo = (0, 8, _osc_fig(0.61, 0.98, 1.03, 80.0, 1.80, b8=None) | {"i_ref_vco_ua": 0.0})
+    hi = (8, 8, _osc_fig(0.55, 1.01, 1.05, 60.0, 1.70, b8=(3.2, 101.6)))
+    for parts in ([lo, hi], [hi, lo]):
+        j = ch.join_osc_figures(parts)
+        assert j["vamp_min_v"] == 0.55 and j["vcm_min_v"] == 0.98
+        assert j["vcm_max_v"] == 1.05 and j["vt_ripple_mv"] == 80.0 and j["vdev_max_v"] == 1.80
+        assert j["i_vco_ma"] == 3.2 and j["i_ref_vco_ua"] == 101.6
+
+
+def test_join_osc_figures_missing_or_unknown_fails():
+    hi = _osc_fig(0.55, 1.01, 1.05, 60.0, 1.70, b8=(3.2, 101.6))
+    lo = _osc_fig(0.61, 0.98, 1.03, 80.0, 1.80) | {"i_ref_vco_ua": 0.0}
+    bad = dict(lo)
+    del bad["vcm_max_v"]
+    with pytest.raises(ch.CharError, match="printed no vcm_max_v"):
+        ch.join_osc_figures([(0, 8, bad), (8, 8, hi)])
+    with pytest.raises(ch.CharError, match="does not join"):
+        ch.join_osc_figures([(0, 8, lo | {"settle_en_0p1pct_ns": 30.0}), (8, 8, hi)])
+    with pytest.raises(ch.CharError, match="holds band 8"):
+        ch.join_osc_figures([(0, 8, lo)])
+    no_b8 = dict(hi)
+    del no_b8["i_vco_ma"]
+    with pytest.raises(ch.CharError, match="printed no i_vco_ma"):
+        ch.join_osc_figures([(0, 8, lo), (8, 8, no_b8)])
+
+
+def test_char_osc_joins_the_parts_tables(monkeypatch, tmp_path):
+    # a stand-in for the deck runs: each part writes its bands' rows
+    # (f = 3.9 GHz + 10 MHz a band + 100 MHz/V); the joined table must hold
+    # all 16 bands in order, and a part with a garbled row must fail
+    def fake(bench, run_dir, sub, params_lines=(), may_fail=(), replace=()):
+        first, count = [int(x.split("=")[1]) for x in replace[0][1].split()[1:3]]
+        d = Path(run_dir) / sub
+        d.mkdir(parents=True, exist_ok=True)
+        rows = ["band vtune_v f_ghz"] + [f"{b} {v} {3.9 + 0.01 * b + 0.1 * v:.6f}"
+                                         for b in range(first, first + count) for v in VT]
+        if first == 8 and "garble" in str(run_dir):
+            rows[3] = "8 0.9 nan"
+        (d / "osc_tuning.dat").write_text("\n".join(rows) + "\n")
+        fig = _osc_fig(0.6, 1.0, 1.04, 70.0, 1.8, b8=(3.0, 100.0) if first <= 8 < first + count else None)
+        if "i_ref_vco_ua" not in fig:
+            fig["i_ref_vco_ua"] = 0.0
+        return fig, d
+
+    monkeypatch.setattr(ch, "run_deck", fake)
+    vt, f, fig = ch.char_osc(tmp_path / "ok")
+    assert vt == VT and len(f) == 16
+    assert f[13][2] == pytest.approx((3.9 + 0.13 + 0.09) * 1e9, rel=1e-9)
+    assert fig["i_ref_vco_ua"] == 100.0
+    with pytest.raises(ch.CharError):
+        ch.char_osc(tmp_path / "garble")
