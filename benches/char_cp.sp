@@ -16,7 +16,7 @@ char_cp: pump currents of every code at vout = 0.9 V, and the hold voltage (char
 * each line loaded with the 7.5 fF wire estimate of the analog top; out held
 * by the source vout, which stands for the loop filter.
 *
-* Runs (DC only):
+* Runs (DC, and quasi-static sweeps):
 *  - for every code 0..15: operating point with UP alone (up high, upb low,
 *    dn low, dnb high) and with DN alone, vout = 0.9 V. The current into out
 *    (the source's current, sign taken so that both print as magnitudes)
@@ -28,6 +28,22 @@ char_cp: pump currents of every code at vout = 0.9 V, and the hold voltage (char
 *  - cal_hold high (code 8, no pulse): vout swept 0.2 to 1.6 V in 10 mV
 *    steps; the hold voltage is the zero crossing of the current into out
 *    (linear interpolation), as in benches/cp.sp (v_hold_v).
+* The sweeps are quasi-static transients, not `dc` sweeps: under the kit's
+* HSPICE-compatibility mode (ngbehavior=hsa, as signoff runs its decks)
+* ngspice solves every point of a `dc` sweep from scratch, and from scratch
+* this circuit (the self-biased bias block, and the pump alone) never
+* converges by plain Newton, so every one of the 3 x 141 points went through
+* gmin stepping (121 s at fast against 7 s without hsa). vout's PWL climbs
+* 10 mV a second with a corner at each of the 141 points (each a time
+* point), so that each point starts from the last one; the capacitors'
+* current at 10 mV/s is below 1e-13 A. With the tolerances below (the
+* ramp's points converge less tightly than `dc`'s at the defaults: 6.6e-4
+* relative there) every printed figure equals the `dc` sweep's at typical,
+* slow and fast but the last digit of code 0's leakage (iup_c00_a,
+* idn_c00_a, below 1 nA), the sweeps' currents within 7.5e-7 relative point
+* by point at fast; the deck takes 16 / 13 / 22 s against 104 / 27 / 164 s
+* at typical / slow / fast (the loop bench's runs, four decks at once).
+* `linearize` gives the 141 points of the old sweep, index 70 at 0.9 V.
 * Prints iref_a (A: the bias block's current into the pump's iref, first
 * operating point), iup_cNN_a and idn_cNN_a (A, NN = 00..15, magnitudes,
 * positive for the direction each path drives), v_lo_v and v_hi_v (V, the
@@ -80,11 +96,29 @@ Cwupb upb 0 7.5f
 Cwdn dn 0 7.5f
 Cwdnb dnb 0 7.5f
 
-Vout out 0 dc 0.9
+* dc 0.9 V for the operating points; the PWL (time k s, 0.20 + 0.01 k V,
+* k = 0..140) for the quasi-static sweeps
+Vout out 0 dc 0.9 pwl(
++ 0 0.20 1 0.21 2 0.22 3 0.23 4 0.24 5 0.25 6 0.26 7 0.27 8 0.28 9 0.29
++ 10 0.30 11 0.31 12 0.32 13 0.33 14 0.34 15 0.35 16 0.36 17 0.37 18 0.38 19 0.39
++ 20 0.40 21 0.41 22 0.42 23 0.43 24 0.44 25 0.45 26 0.46 27 0.47 28 0.48 29 0.49
++ 30 0.50 31 0.51 32 0.52 33 0.53 34 0.54 35 0.55 36 0.56 37 0.57 38 0.58 39 0.59
++ 40 0.60 41 0.61 42 0.62 43 0.63 44 0.64 45 0.65 46 0.66 47 0.67 48 0.68 49 0.69
++ 50 0.70 51 0.71 52 0.72 53 0.73 54 0.74 55 0.75 56 0.76 57 0.77 58 0.78 59 0.79
++ 60 0.80 61 0.81 62 0.82 63 0.83 64 0.84 65 0.85 66 0.86 67 0.87 68 0.88 69 0.89
++ 70 0.90 71 0.91 72 0.92 73 0.93 74 0.94 75 0.95 76 0.96 77 0.97 78 0.98 79 0.99
++ 80 1.00 81 1.01 82 1.02 83 1.03 84 1.04 85 1.05 86 1.06 87 1.07 88 1.08 89 1.09
++ 90 1.10 91 1.11 92 1.12 93 1.13 94 1.14 95 1.15 96 1.16 97 1.17 98 1.18 99 1.19
++ 100 1.20 101 1.21 102 1.22 103 1.23 104 1.24 105 1.25 106 1.26 107 1.27 108 1.28 109 1.29
++ 110 1.30 111 1.31 112 1.32 113 1.33 114 1.34 115 1.35 116 1.36 117 1.37 118 1.38 119 1.39
++ 120 1.40 121 1.41 122 1.42 123 1.43 124 1.44 125 1.45 126 1.46 127 1.47 128 1.48 129 1.49
++ 130 1.50 131 1.51 132 1.52 133 1.53 134 1.54 135 1.55 136 1.56 137 1.57 138 1.58 139 1.59
++ 140 1.60 )
 
 Xdut up upb dn dnb icp0 icp1 icp2 icp3 cal_hold iref out en vdd 0 cp
 
 .option method=trap
+.option reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 .control
 set num_threads=1
@@ -152,7 +186,8 @@ foreach dir 1 0
     alter vdn dc = $vsup
     alter vdnb dc = 0
   end
-  dc vout 0.2 1.6 0.01
+  tran 1 140 0 1
+  linearize v(out) i(vout)
   let iv = abs(i(vout))
   let vo = v(out)
   let i09 = iv[70]
@@ -203,7 +238,8 @@ alter vupb dc = $vsup
 alter vdn dc = 0
 alter vdnb dc = $vsup
 alter vcal dc = $vsup
-dc vout 0.2 1.6 0.01
+tran 1 140 0 1
+linearize v(out) i(vout)
 let ih = i(vout)
 let vo = v(out)
 let vh = -1
