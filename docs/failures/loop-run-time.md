@@ -176,3 +176,58 @@ runs, so the times carry about 20 % of noise (the same deck gave 75 and
   typical / slow / fast in the runs that made the change, against 14.6 /
   14.4 / 15.2 ms in the sign-off run beside them; whole benches 4735 /
   4891 / 4558 s, the first runs two at every corner.
+
+## Attempt 5: the whole CI run past 120 minutes with the bypass off; what a point costs on a quiet core
+
+- Seen: the landing of f25200b (the loop deck's bypass off) did not finish
+  within CI's 7200 s. The clean-clone run of 379b50e (bypass still on)
+  had taken 123.4 minutes with three other loop runs beside it.
+- Where that run's time went (its run folders' file times): signoff ran
+  at most 8 benches of `slorq.toml` at a time on the 8 cores, in the
+  order of the limits file's rows (osc, model, noise, loop, quad, ...),
+  with `cp.toml`'s three pump runs beside them. So the loop at typical
+  started at once, at slow when the noise bench ended (6.5 minutes), at
+  fast when the first oscillator bench ended (18 minutes); the faults
+  (21.7 minutes) ran after the whole spec check. Before its closed loop
+  each loop bench spent 15 to 22 minutes (its one-band characterisation
+  220 to 267 s, the 500 ns settling run about 5 minutes, six first runs at
+  typical); the closed loop at typical took 3962 s (14.6 ms a point).
+- Cost of a point on a quiet core (the typical loop deck of that run, 20
+  ns, 4,026 points, bypass off): 40.4 s alone, 40 to 48 s with eight
+  copies at once on the 8 cores, so the cores do not slow each other
+  much; 3.15 iterations a point, load 70 % of the time. reltol 2e-3,
+  abstol 1 nA with vntol 100 uV, or both with reltol 3e-3: 37 to 38 s
+  (5 to 7 %), the same iterations; chgtol and trtol: slower; bypass on:
+  33.3 s (18 %). So a point costs about 10 ms on one core, set by 389
+  BSIM4 transistors (rbodymod 1) evaluated 3.1 times a point, and the
+  closed loop's 253,000 to 290,000 points (its stop time, 1.2 to 1.44 us
+  from the step, is the model's settling time with its 20 % margin and
+  the final 32 cycles) cost 42 to 48 minutes on a quiet core. The
+  20-minute aim needs about a third of that: half the transistors and a
+  loop that settles in about 0.5 us. Neither is in this design.
+- Cut (kept):
+  - the model bench's oscillator sweep as two runs of eight bands side by
+    side, with no settling run (its figures come from char_vco.sp): 623 to
+    669 s a corner with all three corners side by side and two more runs
+    beside them, against 1108 to 1191 s; the figures equal to the printed
+    digit. That bench is the second to end at the start of a whole run,
+    so the loop at fast starts sooner; it also sets the length of the
+    planted MSB-leg fault, which reruns it.
+  - the loop's settling run 200 ns (was 500 ns: the varactor bias is now
+    stiff, its slowest node has about 40 ns): 45 s; the first runs'
+    frequencies the same within 0.2 ppm at every corner.
+- Found and cut: under the kit's HSPICE-compatibility mode
+  (`ngbehavior=hsa`, which signoff's runs and the characteriser's use)
+  ngspice solves every point of a `dc` sweep from scratch, and from
+  scratch the pump and the self-biased bias block never converge by plain
+  Newton, so every point of the pump decks' DC sweeps went through gmin
+  stepping (char_cp.sp at fast: 426 gmin steppings, 121 s; 7 s without
+  hsa). char_cp.sp's three sweeps are now quasi-static transients (vout's
+  PWL at 10 mV a second, a corner at each point, tighter tolerances): the
+  same figures at every corner but the last digit of code 0's sub-nA
+  leakage, 13 to 22 s against 27 to 164 s, which the loop bench's
+  one-band characterisation waits on. benches/cp.sp (the pump bench of
+  `signoff/cp.toml`, 30 such sweeps, 2066 s at fast in the run of 379b50e)
+  keeps its `dc` sweeps: that configuration runs beside `slorq.toml` and
+  does not set the whole run's length; changing its method would need the
+  pump's signed-off figures rerun at three corners.
