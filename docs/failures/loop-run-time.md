@@ -229,5 +229,9 @@ runs, so the times carry about 20 % of noise (the same deck gave 75 and
   one-band characterisation waits on. benches/cp.sp (the pump bench of
   `signoff/cp.toml`, 30 such sweeps, 2066 s at fast in the run of 379b50e)
   keeps its `dc` sweeps: that configuration runs beside `slorq.toml` and
-  does not set the whole run's length; changing its method would need the
-  pump's signed-off figures rerun at three corners.
+  does not set the whole run's length. A first try of the same change
+  there failed at once: that deck's UP and DN sources are pulse sources
+  (their dc values set the sweeps' states, their pulses make the lock-like
+  runs), so a 140 s ramp transient sees their 8 ns pulse train and stops
+  (timestep too small at 1 ns); making it work needs those sources
+  restructured, and the pump's signed-off figures rerun at three corners.
