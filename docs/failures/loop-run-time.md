@@ -198,13 +198,21 @@ runs, so the times carry about 20 % of noise (the same deck gave 75 and
   much; 3.15 iterations a point, load 70 % of the time. reltol 2e-3,
   abstol 1 nA with vntol 100 uV, or both with reltol 3e-3: 37 to 38 s
   (5 to 7 %), the same iterations; chgtol and trtol: slower; bypass on:
-  33.3 s (18 %). So a point costs about 10 ms on one core, set by 389
-  BSIM4 transistors (rbodymod 1) evaluated 3.1 times a point, and the
-  closed loop's 253,000 to 290,000 points (its stop time, 1.2 to 1.44 us
-  from the step, is the model's settling time with its 20 % margin and
-  the final 32 cycles) cost 42 to 48 minutes on a quiet core. The
-  20-minute aim needs about a third of that: half the transistors and a
-  loop that settles in about 0.5 us. Neither is in this design.
+  33.3 s (18 %). So a point costs about 10 ms on one core in this piece
+  (415 BSIM4 transistors, rbodymod 1, evaluated 3.1 times a point; the
+  feedback divider is held in reset for its first 10 ns). Over whole runs
+  it cost more: 16.8 to 17.9 ms a point in the sign-off run of 8e66731,
+  on a machine that ran about 1.5 times slower that afternoon (the same
+  20 ns piece: 62.5 s at 16:17 against 40.4 s at 13:20), and the kit's
+  HSPICE-compatibility mode (ngbehavior=hsa, in which signoff runs every
+  deck, and without which ngspice reads the kit's models otherwise) costs
+  about 50 % a point (the 20 ns piece: 109 to 115 s with it, 72 to 77 s
+  without, four runs side by side, the same iterations). The closed
+  loop's 245,000 to 292,000 points (its stop time, 1.2 to 1.45 us from the
+  step, is the model's settling time with its 20 % margin and the final
+  32 cycles) cost 68 to 82 minutes in that run. The 20-minute aim needs
+  about a quarter of that: fewer transistors, a loop that settles sooner,
+  and a cheaper point. None of them is in this design.
 - Cut (kept):
   - the model bench's oscillator sweep as two runs of eight bands side by
     side, with no settling run (its figures come from char_vco.sp): 623 to
@@ -235,3 +243,27 @@ runs, so the times carry about 20 % of noise (the same deck gave 75 and
   runs), so a 140 s ramp transient sees their 8 ns pulse train and stops
   (timestep too small at 1 ns); making it work needs those sources
   restructured, and the pump's signed-off figures rerun at three corners.
+- Tried and not kept: a stop-time margin of 0.05 in place of 0.2 (about
+  10 % fewer points). Checked on the sign-off run of 8e66731 by cutting
+  each corner's record at that stop time and measuring it again with the
+  same meas modules: still locked at every corner, but the transistors'
+  settling time moves with the record's length (the 2 % band is taken
+  about the final cycles' mean, and the phase error still drifts by a few
+  ps over the last 130 ns): 0.832 to 0.802 us at typical, 0.844 to 0.802
+  us at slow, so settle_err at slow would be 22.7 % against the row's 20 %.
+  The margin stays 0.2.
+- Result (`.ci/run` on a clean clone of 8e66731, 8 cores, an empty HOME):
+  118.3 minutes, rc 0, every loop row met at every corner. The loop
+  started at typical at once, at slow after 8.2 minutes and at fast after
+  12.5 (was 7 and 18); slow's closed loop (292,289 points, 16.76 ms a
+  point) was the longest path, 101 minutes of spec check; the faults 12.5
+  minutes (was 21.7). Within 120 minutes, with no room, on a machine that
+  ran about 1.5 times slower than in the morning. Still missed: the
+  20-minute aim for one corner's loop on one core, and a whole run on 2
+  cores within 120 minutes (about 6 core-hours of work in all).
+- Not tried yet: a run that ends once the transistors have settled and
+  held for their 32 cycles (a closed loop driven in pieces, each ended by
+  a stop and resumed, with the settling read between them), which would
+  save 10 to 22 % of the points at the three corners; fewer transistors in
+  the retiming flop and the PFD; the pump bench's sweeps as quasi-static
+  transients (its pulse sources restructured).
