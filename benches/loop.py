@@ -98,6 +98,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model.spice_run import ngspice_env   # noqa: E402
+
 N = 32
 CYCLES = 32          # the final reference cycles that the figures cover
 STEP_SHARE = 0.1     # the phase step, as a share of the reference period
@@ -273,7 +275,7 @@ def ngspice_errors(logtext):
 def run_ngspice(deck, run_dir, log_name):
     """Run one deck in the run folder; its log's text, or LoopError."""
     with open(Path(run_dir) / log_name, "w") as log:
-        r = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=log,
+        r = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=ngspice_env(), stdout=log,
                            stderr=subprocess.STDOUT)
     text = (Path(run_dir) / log_name).read_text(errors="replace")
     if r.returncode != 0 or ngspice_errors(text):
@@ -352,7 +354,7 @@ def settled_levels(run_dir, p):
     tank's mean levels (tp, tn)."""
     deck = spur_deck(run_dir, p, "loop_settle.sp", p["vt0"], 1)
     with open(Path(run_dir) / "ngspice_settle.log", "w") as log:
-        r = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=log,
+        r = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=ngspice_env(), stdout=log,
                            stderr=subprocess.STDOUT)
     text = (Path(run_dir) / "ngspice_settle.log").read_text(errors="replace")
     if r.returncode != 0 or ngspice_errors(text) or "loop_settle: written" not in text:
@@ -531,7 +533,7 @@ def spur_figures(run_dir, p, data, start):
     vt_lock = float(np.mean(w["vtune"][sel]))
     path = spur_deck(run_dir, p, "loop_spur_run.sp", vt_lock, 0, start)
     with open(Path(run_dir) / "ngspice_spur.log", "w") as log:
-        r = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, stdout=log,
+        r = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, env=ngspice_env(), stdout=log,
                            stderr=subprocess.STDOUT)
     text = (Path(run_dir) / "ngspice_spur.log").read_text(errors="replace")
     fig = {}

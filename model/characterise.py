@@ -119,6 +119,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np                      # noqa: E402
 
 from model import bands                 # noqa: E402
+from model.spice_run import ngspice_env  # noqa: E402
 
 FREF_HZ = 125e6
 N = 32
@@ -222,7 +223,8 @@ def run_deck(bench, run_dir, sub, params_lines=(), may_fail=(), replace=()):
     deck.write_text(build_deck(bench, params_lines, replace))
     t0 = time.time()
     with open(d / "ngspice.log", "w") as fh:
-        r = subprocess.run(["ngspice", "-b", deck.name], cwd=d, stdout=fh, stderr=subprocess.STDOUT)
+        r = subprocess.run(["ngspice", "-b", deck.name], cwd=d, env=ngspice_env(), stdout=fh,
+                           stderr=subprocess.STDOUT)
     text = (d / "ngspice.log").read_text(errors="replace")
     bad = ngspice_errors(text, may_fail)
     if r.returncode != 0 or bad:

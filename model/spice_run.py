@@ -1,0 +1,33 @@
+"""How the project's benches start ngspice: the environment of each run.
+
+ngspice_env() is the caller's environment with glibc's malloc told to serve
+blocks of 2 kB and more by mmap (GLIBC_TUNABLES
+glibc.malloc.mmap_threshold=2048). Why: under the kit's HSPICE-compatibility
+mode (ngbehavior=hsa, in which signoff runs every deck) ngspice expands each
+call of a kit transistor by copying the subcircuit with all its binned
+.model cards (about 63, 2 to 5 kB each) and then freeing the bins that do
+not fit the instance; with the default heap those freed cards leave holes
+that the simulator's own structures then fill, spread over some 330 MB, and
+its device and matrix loops miss the cache. With the large blocks on mmap
+their memory goes back whole. The 20 ns piece of the typical loop deck
+(415 transistors, 4,026 points, 12,662 iterations either way) took 34.6 to
+37.2 s of analysis against 56.4 to 79.0 s, and its record (wrdata) was
+byte-identical; peak memory 421 MB against 335 MB. It changes where memory
+comes from, never what is computed. A GLIBC_TUNABLES already set is kept,
+with this setting added after it.
+"""
+import os
+
+MALLOC_TUNABLE = "glibc.malloc.mmap_threshold=2048"
+
+
+def ngspice_env(base=None):
+    """A copy of `base` (default os.environ) with MALLOC_TUNABLE in
+    GLIBC_TUNABLES (appended, colon-separated, to what is there)."""
+    env = dict(os.environ if base is None else base)
+    have = env.get("GLIBC_TUNABLES", "")
+    parts = [p for p in have.split(":") if p]
+    if MALLOC_TUNABLE not in parts:
+        parts.append(MALLOC_TUNABLE)
+    env["GLIBC_TUNABLES"] = ":".join(parts)
+    return env

@@ -1,0 +1,32 @@
+"""Tests of model/spice_run.py: the environment that the benches give ngspice."""
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.spice_run import MALLOC_TUNABLE, ngspice_env   # noqa: E402
+
+
+def test_adds_the_malloc_tunable_and_keeps_the_rest():
+    env = ngspice_env({"PATH": "/bin", "HOME": "/tmp/h"})
+    assert env["GLIBC_TUNABLES"] == "glibc.malloc.mmap_threshold=2048"
+    assert env["PATH"] == "/bin" and env["HOME"] == "/tmp/h"
+
+
+def test_appends_to_tunables_already_set_once_only():
+    base = {"GLIBC_TUNABLES": "glibc.malloc.tcache_count=0"}
+    env = ngspice_env(base)
+    assert env["GLIBC_TUNABLES"] == "glibc.malloc.tcache_count=0:" + MALLOC_TUNABLE
+    assert base["GLIBC_TUNABLES"] == "glibc.malloc.tcache_count=0"   # the caller's is not changed
+    assert ngspice_env(env)["GLIBC_TUNABLES"] == env["GLIBC_TUNABLES"]
+    # already first, or with empty parts: kept once, the others in their order
+    env2 = ngspice_env({"GLIBC_TUNABLES": MALLOC_TUNABLE + "::glibc.malloc.arena_max=1"})
+    assert env2["GLIBC_TUNABLES"] == MALLOC_TUNABLE + ":glibc.malloc.arena_max=1"
+
+
+def test_default_is_the_process_environment(monkeypatch):
+    monkeypatch.setenv("SLORQ_TEST_VAR", "x")
+    monkeypatch.delenv("GLIBC_TUNABLES", raising=False)
+    env = ngspice_env()
+    assert env["SLORQ_TEST_VAR"] == "x" and env["GLIBC_TUNABLES"] == MALLOC_TUNABLE
