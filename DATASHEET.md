@@ -1099,8 +1099,17 @@ and fast corners. Notes: docs/failures/noise-isf-kick-spread.md.
   mode (ngbehavior=hsa, in which signoff runs every deck) costs the loop
   deck about 50 % a point: the 20 ns piece took 109 to 115 s with it and
   72 to 77 s without it, four runs side by side, the same iterations.
-- This run has no room under CI's 120 minutes. The commits after it
-  change documents only.
+- This run has no room under CI's 120 minutes. The commit after it,
+  8e22d97, starts the benches' ngspice runs with glibc's malloc serving
+  blocks of 2 kB and up by mmap (`model/spice_run.py`): the cause of the
+  HSPICE-compatibility mode's cost is where memory comes from (ngspice
+  copies each kit transistor's subcircuit with all its binned model cards
+  and frees the bins that do not fit; the simulator's structures then
+  fill the holes, spread over some 330 MB), and with the tunable the 20 ns
+  piece of the loop deck took 34.6 to 37.2 s of analysis against 56.4 to
+  79.0 s, its record byte-identical, the same iterations (a helper's
+  experiment, paired runs). signoff's own deck benches (osc, quad, the
+  pump bench) run without it.
 - One corner's loop is not within the 20-minute aim on one core, and the
   whole run is not within 30 minutes (docs/failures/loop-run-time.md): a
   machine of 2 cores would run the three corners' loops one after the
@@ -1114,8 +1123,7 @@ and fast corners. Notes: docs/failures/noise-isf-kick-spread.md.
   a copy with the MSB-leg patch applied, LVS matched (`signoff run
   signoff/cp.toml --only lvs,drc`) and the model bench at slow gave bw_min
   1.199 MHz (row ≥ 1.5; 1.595 without it), pm_min 57.8 deg.
-- Not run: a whole sign-off run on the commits after 8e66731 (documents
-  only); the mismatch run of the pump; the noise budget at typical and
+- Not run: the mismatch run of the pump; the noise budget at typical and
   fast; cp_pulse at typical and slow on the drawn pump; `make loop-range`.
 - The logic's waits (sequencer header): bias 12 cycles of the ÷2 clock,
   oscillator 16, divider 2, pump 13 with cal_hold, 8 after each band

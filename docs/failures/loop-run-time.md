@@ -267,3 +267,23 @@ runs, so the times carry about 20 % of noise (the same deck gave 75 and
   save 10 to 22 % of the points at the three corners; fewer transistors in
   the retiming flop and the PFD; the pump bench's sweeps as quasi-static
   transients (its pulse sources restructured).
+
+## Attempt 6 (kept): the HSPICE-compatibility mode's cost is the heap
+
+- Seen: the 20 ns piece of the typical loop deck took 109 to 115 s with
+  ngbehavior=hsa and 72 to 77 s without, four runs side by side, the same
+  iterations; hsa must stay (it picks the kit's model bins otherwise:
+  different nfactor, vsat, a0 in `showmod` for some instances).
+- Cause (a helper's experiment on that deck, perf by address on the
+  stripped binary, and the stored ngspice source read): in hs mode each
+  call of a kit transistor is expanded by copying its subcircuit with all
+  of its about 63 binned .model cards and then freeing the bins that do
+  not fit; what the simulator builds next (instances, parse trees, matrix
+  elements) fills those holes, spread over some 330 MB, and its device
+  and sparse-matrix loops stall on memory. The expanded netlists are the
+  same in both modes (415 M lines, identical).
+- Fix: ngspice started with GLIBC_TUNABLES=glibc.malloc.mmap_threshold=2048
+  (model/spice_run.py, for every ngspice run of the loop bench and the
+  characteriser): 34.6 to 37.2 s against 56.4 to 79.0 s for the same 20 ns
+  piece under hsa, every written column byte-identical, 12,662 iterations
+  both. (jemalloc, or a flattened deck, gave the same; not used.)
