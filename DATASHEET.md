@@ -1109,7 +1109,15 @@ and fast corners. Notes: docs/failures/noise-isf-kick-spread.md.
   piece of the loop deck took 34.6 to 37.2 s of analysis against 56.4 to
   79.0 s, its record byte-identical, the same iterations (a helper's
   experiment, paired runs). signoff's own deck benches (osc, quad, the
-  pump bench) run without it.
+  pump bench) run without it. A whole `.ci/run` of 8e22d97 (clean clone,
+  empty HOME, 8 cores) started at 16:46:56; its tests passed (pytest 477),
+  signoff started at 16:51:51, the loop at slow at 16:59:12 and at fast at
+  17:02:32, their closed loops at 17:03:25 / 17:06:57 / 17:09:05; at
+  17:57 those closed loops had used 3130 / 2938 / 2837 s of CPU and not
+  ended (so more than 11.5 ms a point at typical, against 17.56 ms in the
+  run of 8e66731): the whole-run gain is smaller than the 20 ns piece's.
+  That run had not ended when these documents were written; its time is
+  not known here.
 - One corner's loop is not within the 20-minute aim on one core, and the
   whole run is not within 30 minutes (docs/failures/loop-run-time.md): a
   machine of 2 cores would run the three corners' loops one after the

@@ -90,7 +90,10 @@ minutes, the loop at slow, the longest, starting 8 minutes in behind the
 noise bench; the faults 12.5 minutes, all three caught), `signoff run
 signoff/cp.toml` SIGNOFF PASS (spec 38.5 minutes). That is within CI's 120
 minutes with no room: the machine ran about 1.5 times slower that afternoon
-than in the morning (the datasheet's run times). `make` runs the typical
+than in the morning (the datasheet's run times). The next commit (8e22d97,
+a malloc tunable for the benches' ngspice runs, the same results) makes
+the closed loop's points cheaper; its whole run had not ended when this
+was written. `make` runs the typical
 corner's loop alone: its one-band characterisation (about 1 to 2 minutes),
 the oscillator's settling run and the first runs (about 6 minutes), then
 about 1.35 µs of closed loop (271,000 points at 16 to 18 ms a point, about
