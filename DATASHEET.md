@@ -1113,11 +1113,13 @@ and fast corners. Notes: docs/failures/noise-isf-kick-spread.md.
   empty HOME, 8 cores) started at 16:46:56; its tests passed (pytest 477),
   signoff started at 16:51:51, the loop at slow at 16:59:12 and at fast at
   17:02:32, their closed loops at 17:03:25 / 17:06:57 / 17:09:05; at
-  17:57 those closed loops had used 3130 / 2938 / 2837 s of CPU and not
-  ended (so more than 11.5 ms a point at typical, against 17.56 ms in the
-  run of 8e66731): the whole-run gain is smaller than the 20 ns piece's.
-  That run had not ended when these documents were written; its time is
-  not known here.
+  17:59 the closed loops at typical and fast ended: 271,338 points at
+  12.31 ms a point and 245,080 at 12.25 (17.56 and 17.94 in the run of
+  8e66731), the loop benches 3929 and 3351 s (5527 and 4903), and every
+  loop figure the same to the printed digit (phase error 61.82 and 57.28
+  ps, settle_err 7.89 and 1.98 %, spur −84.93 and −83.54 dBc). The loop at
+  slow and the faults were still running when these documents were
+  written: that run's whole time and verdict are not known here.
 - One corner's loop is not within the 20-minute aim on one core, and the
   whole run is not within 30 minutes (docs/failures/loop-run-time.md): a
   machine of 2 cores would run the three corners' loops one after the

@@ -287,8 +287,8 @@ runs, so the times carry about 20 % of noise (the same deck gave 75 and
   characteriser): 34.6 to 37.2 s against 56.4 to 79.0 s for the same 20 ns
   piece under hsa, every written column byte-identical, 12,662 iterations
   both. (jemalloc, or a flattened deck, gave the same; not used.)
-- In a whole `.ci/run` of 8e22d97 the three closed loops had used 3130 /
-  2938 / 2837 s of CPU at 17:57 without ending (more than 11.5 ms a point
-  at typical, against 17.56 ms in the run of 8e66731): less than the 20 ns
-  piece's gain. That run's end was not seen; the whole-run time with the
-  tunable is not known yet.
+- In a whole `.ci/run` of 8e22d97 the closed loops at typical and fast
+  took 12.31 and 12.25 ms a point (17.56 and 17.94 in the run of 8e66731),
+  the same figures to the printed digit; the loop benches 3929 and 3351 s.
+  That run's end (the loop at slow, the faults) was not seen before these
+  lines were written.
