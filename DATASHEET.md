@@ -1117,9 +1117,13 @@ and fast corners. Notes: docs/failures/noise-isf-kick-spread.md.
   12.31 ms a point and 245,080 at 12.25 (17.56 and 17.94 in the run of
   8e66731), the loop benches 3929 and 3351 s (5527 and 4903), and every
   loop figure the same to the printed digit (phase error 61.82 and 57.28
-  ps, settle_err 7.89 and 1.98 %, spur −84.93 and −83.54 dBc). The loop at
-  slow and the faults were still running when these documents were
-  written: that run's whole time and verdict are not known here.
+  ps, settle_err 7.89 and 1.98 %, spur −84.93 and −83.54 dBc); at slow
+  292,289 points at 11.53 ms a point, the bench 3761 s. Its spec check of
+  `slorq.toml` took 4310 s (6057 s on 8e66731), 30 of 31 items met (the
+  one failure pending), and `cp.toml` ended SIGNOFF PASS (spec 2194 s).
+  Its faults were still running when these documents were written: the
+  run's whole time and last verdict are not known here (about 90 minutes
+  if the faults take what they took on 8e66731; an estimate).
 - One corner's loop is not within the 20-minute aim on one core, and the
   whole run is not within 30 minutes (docs/failures/loop-run-time.md): a
   machine of 2 cores would run the three corners' loops one after the
