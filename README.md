@@ -92,8 +92,8 @@ signoff/cp.toml` SIGNOFF PASS (spec 38.5 minutes). That is within CI's 120
 minutes with no room: the machine ran about 1.5 times slower that afternoon
 than in the morning (the datasheet's run times). The next commit (8e22d97,
 a malloc tunable for the benches' ngspice runs, the same results) makes
-the closed loop's points cheaper; its whole run had not ended when this
-was written. `make` runs the typical
+the closed loop's points cheaper (12.3 against 17.6 ms at typical, the
+same figures): its whole run took 85.3 minutes, rc 0, the same verdicts. `make` runs the typical
 corner's loop alone: its one-band characterisation (about 1 to 2 minutes),
 the oscillator's settling run and the first runs (about 6 minutes), then
 about 1.35 µs of closed loop (271,000 points at 16 to 18 ms a point, about
