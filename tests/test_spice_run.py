@@ -9,9 +9,9 @@ from model.spice_run import MALLOC_TUNABLE, ngspice_env   # noqa: E402
 
 
 def test_adds_the_malloc_tunable_and_keeps_the_rest():
-    env = ngspice_env({"PATH": "/bin", "HOME": "/tmp/h"})
+    env = ngspice_env({"PATH": "bin-a", "HOME": "home-a"})
     assert env["GLIBC_TUNABLES"] == "glibc.malloc.mmap_threshold=2048"
-    assert env["PATH"] == "/bin" and env["HOME"] == "/tmp/h"
+    assert env["PATH"] == "bin-a" and env["HOME"] == "home-a"
 
 
 def test_appends_to_tunables_already_set_once_only():
