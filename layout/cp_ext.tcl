@@ -4,8 +4,12 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cp_ext.tcl
 #   python3 layout/merge_parallel.py build/layout/cp_flat.spice build/layout/cp_ext.spice
 # Reads build/layout/cp.gds and writes build/layout/cp_flat.spice: Magic's
-# flat extraction of the cell, capacitance only (cthresh 0, no resistance),
-# as the sign-off's own, one device a drawn device (538). merge_parallel.py
+# extraction of the cell flattened first (the generators' device cells
+# copied into one cell, as the sign-off flattens the GDS before its own
+# extraction), capacitance only (cthresh 0, no resistance), one device a
+# drawn device. Extracted hierarchically, Magic counts a net's junction
+# area once in each subcell it crosses and again in the parent: the output
+# node's NMOS junction came out at 7.83 um2 against the 4.64 um2 drawn. merge_parallel.py
 # then joins the mirror arrays' parallel unit cells into m=N devices (133 in
 # all) with their diffusion areas kept, so the pump bench on the drawn pump
 # costs about what it costs on the schematic. Magic's own `ext2spice merge`
@@ -25,6 +29,14 @@ if {[cellname list exists cp] eq 0} { error "cp.gds holds no cell cp" }
 load cp
 select top cell
 expand
+# flatten into a new cell (top-level labels kept: the ports), then give it
+# the block's name, so that the netlist's subcircuit is cp
+flatten cp_flat_cell
+load cp_flat_cell
+cellname delete cp
+cellname rename cp_flat_cell cp
+load cp
+select top cell
 extract do local
 extract no resistance
 extract do aliases

@@ -7,7 +7,10 @@ extraction (538 devices); the pump bench costs about one device evaluation
 a device, so the netlist it simulates joins the devices that are truly in
 parallel: the same model, w, l and other sizes, the same gate and bulk, and
 the same pair of source/drain nets (either way round). The joined device gets
-m = the sum of the members' m, and diffusion areas and perimeters such that m
+m = the sum of the members' m, written as both m=N (ngspice's instance
+multiplier) and mult=N (the kit's own: its mismatch terms scale as
+1/sqrt(l*w*mult), so a leg written with m alone would draw one unit cell's
+threshold sigma for the whole leg in a mismatch run), and diffusion areas and perimeters such that m
 times each equals the members' total on that net. That matters: Magic puts
 all of a net's diffusion on one device of the net and 0 on the others, and
 Magic's own `ext2spice merge` keeps that lump and multiplies it by m again.
@@ -135,7 +138,7 @@ def merge(lines):
             pd, ps = grp["p"][d] / n, grp["p"][s] / n
         sizes = " ".join(f"{k}={v}" for k, v in grp["sizes"])
         result.append(f"{grp['name']} {d} {grp['g']} {s} {grp['b']} {grp['model']} "
-                      f"ad={fmt(ad)} pd={fmt(pd)} as={fmt(as_)} ps={fmt(ps)} {sizes} m={n}")
+                      f"ad={fmt(ad)} pd={fmt(pd)} as={fmt(as_)} ps={fmt(ps)} {sizes} mult={n} m={n}")
     return result, before, after
 
 
