@@ -4,18 +4,36 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= osc
 CORNER ?= typical
 PY ?= python3
+comma := ,
+
+# $(call follow,BENCH,CORNERS,OUT,ENV): `signoff sim signoff/slorq.toml BENCH
+# --corner CORNERS --out OUT`, with ENV (assignments) set, in the background;
+# meanwhile each corner's bench log (OUT/spec/BENCH/CORNER/command.log: the
+# loop bench's stage lines and the closed loop's progress, a command bench's
+# figures) is shown as it grows, each line headed by the bench and corner;
+# then signoff's own output (kept in OUT.txt). Fails as signoff does; an
+# interrupt stops signoff and its runs. (A deck bench writes no such log:
+# only signoff's output is shown, at the end.)
+follow = rm -rf $3; mkdir -p $(dir $3); \
+	echo "$(strip $4 signoff sim signoff/slorq.toml $1 --corner $2 --out $3): the bench's log as it grows, then signoff's output"; \
+	$4 signoff sim signoff/slorq.toml $1 --corner $2 --out $3 > $3.txt 2>&1 & pid=$$!; \
+	trap 'kill $$pid 2>/dev/null; wait $$pid; exit 130' INT TERM; \
+	for c in $(subst $(comma), ,$2); do \
+	  tail -q -n +1 -F --pid=$$pid $3/spec/$1/$$c/command.log 2>/dev/null | sed -u "s/^/[$1 $$c] /" & \
+	done; \
+	wait $$pid; rc=$$?; wait; cat $3.txt; exit $$rc
 
 .PHONY: all setup loop test unit signoff sim plots help lint logic reset-test regmap rn-test rn-step params loop-range loop-presets bringup noise-plot flow layout layout-png
 
-## all: the main job: the closed loop on transistors at the typical corner, printing its figures
+## all: the main job: the closed loop on transistors at the typical corner, printing its figures (builds the pump's layout first; shows the bench's stages and, every 50 s, the closed loop's simulated time)
 all: loop
 
 ## setup: install the Python packages that the project imports
 setup:
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-loop: setup
-	signoff sim signoff/slorq.toml loop --corner typical --out build/sim/loop-typical
+loop: setup layout
+	@$(call follow,loop,typical,build/sim/loop-typical)
 
 ## test: what CI runs: the measurement, model and logic tests, the logic's lint, the pump's layout from its script, then signoff run on each configuration
 test: setup unit lint rn-test layout signoff
@@ -24,17 +42,34 @@ unit:
 	$(PY) -m pytest -q tests
 
 # Each configuration's whole run, side by side: their output streamed with
-# the configuration's name in front of each line, and each whole log in
-# build/signoff-NAME.log; fails if any run fails.
+# the configuration's name in front of each line, each whole log in
+# build/signoff-NAME.log, and each run's wall, user and system seconds (bash's
+# `time`: the run and every process it started and waited for) in
+# build/signoff-NAME.time, which .ci/run reports; fails if any run fails.
+# Priorities (docs/failures/loop-run-time.md): signoff runs a configuration's
+# benches in the order of its limits file's rows, each row's corners in
+# order, at most -j at a time (default: the machine's cores), and the
+# three loop benches of slorq.toml, its longest path, are the 8th to 10th
+# runs (after osc x 3, model x 3 and noise); so slorq.toml gets -j
+# $(SLORQ_JOBS), at least 10, and every bench up to the last loop starts at
+# once. The other configurations (cp.toml) run at nice $(OTHER_NICE), as do
+# slorq.toml's command benches model and noise (model/spice_run.py), so
+# that the loops, at the normal priority, keep whole cores from the start.
+SIGNOFF_MAIN := signoff/slorq.toml
+SLORQ_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 10 ? n : 10 )))
+OTHER_NICE ?= 10
 signoff:
-	@mkdir -p build; set -o pipefail; rc=0; pids=""; \
+	@mkdir -p build; rm -f build/signoff-*.time; rc=0; pids=""; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  ( signoff run $$c 2>&1 | tee build/signoff-$$n.log | sed -u "s/^/[$$n] /" ) & pids="$$pids $$!"; done; \
+	  if [ "$$c" = "$(SIGNOFF_MAIN)" ]; then pre=""; opt="-j $(SLORQ_JOBS)"; else pre="nice -n $(OTHER_NICE)"; opt=""; fi; \
+	  ( TIMEFORMAT="%R %U %S"; \
+	    { time ( set -o pipefail; $$pre signoff run $$opt $$c 2>&1 | tee build/signoff-$$n.log | sed -u "s/^/[$$n] /" ) ; } 2> build/signoff-$$n.time ) & \
+	  pids="$$pids $$!"; done; \
 	for p in $$pids; do wait $$p || rc=1; done; exit $$rc
 
-## sim: one bench at one corner through signoff (make sim BENCH=osc CORNER=typical)
-sim:
-	signoff sim signoff/slorq.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
+## sim: one bench at one corner through signoff (make sim BENCH=osc CORNER=typical), the bench's log shown as it grows
+sim: layout
+	@$(call follow,$(BENCH),$(CORNER),build/sim/$(BENCH)-$(CORNER))
 
 ## plots: the datasheet's plots from the last whole run (make test), into docs/img
 plots:
@@ -65,8 +100,8 @@ bringup:
 	signoff sim signoff/slorq.toml bringup --corner typical --out build/sim/bringup
 
 ## noise-plot: the noise budget at slow, and its plot of phase noise by source (docs/img/phase_noise.png)
-noise-plot: setup
-	signoff sim signoff/slorq.toml noise --corner slow --out build/noise-plot
+noise-plot: setup layout
+	@$(call follow,noise,slow,build/noise-plot)
 	$(PY) model/noise_plot.py build/noise-plot/spec/noise/slow/phase_noise.csv docs/img/phase_noise.png
 
 ## flow: the logic through the kit's stock OpenROAD flow (flow/run_flow.sh), routed, then timed at the slow and fast Liberty (about 11 minutes on one core)
@@ -98,20 +133,21 @@ regmap:
 	$(PY) regmap/gen_regs.py
 
 ## loop-range: the transistor loop at typical with references of 122 and 128 MHz, each with the band and code that the model's band search picks there (a longer sweep outside CI, about an hour a reference on one core)
-loop-range: setup
-	-for f in 122e6 128e6; do LOOP_FREF_HZ=$$f signoff sim signoff/slorq.toml loop --corner typical --out build/sim/loop-range-$$f; done
+loop-range: setup layout
+	-@$(call follow,loop,typical,build/sim/loop-range-122e6,LOOP_FREF_HZ=122e6)
+	-@$(call follow,loop,typical,build/sim/loop-range-128e6,LOOP_FREF_HZ=128e6)
 
 ## loop-presets: rerun the model bench at every corner and write the loop bench's preset bands (benches/loop_presets.json): the band that the logic on the model picks at 125 MHz
-loop-presets: setup
+loop-presets: setup layout
 	@# signoff sim exits non-zero where a row is missed; the bands are read all the same
-	-signoff sim signoff/slorq.toml model --corner typical,slow,fast --out build/presets
+	-@$(call follow,model,typical$(comma)slow$(comma)fast,build/presets)
 	$(PY) model/loop_presets.py build/presets benches/loop_presets.json
 
 ## params: rerun the typical characterisation; write model/params_typical.json, the pump-current table, the models' typical include and the register map
-params: setup
+params: setup layout
 	@# signoff sim exits non-zero where a row is missed; the parameters are
 	@# written all the same, and cp fails where they are not
-	-signoff sim signoff/slorq.toml model --corner typical --out build/params
+	-@$(call follow,model,typical,build/params)
 	cp build/params/spec/model/typical/params.json model/params_typical.json
 	$(PY) model/pump_table.py --params model/params_typical.json --out regmap/pump_table.json
 	$(PY) -m model.rn_params model/params_typical.json rtl/model/params_typical.svh

@@ -15,8 +15,19 @@ their memory goes back whole. The 20 ns piece of the typical loop deck
 byte-identical; peak memory 421 MB against 335 MB. It changes where memory
 comes from, never what is computed. A GLIBC_TUNABLES already set is kept,
 with this setting added after it.
+
+run_in_background() lowers the calling process's scheduling priority (and
+so that of every ngspice run it starts) by BACKGROUND_NICE. The command
+benches `model` and `noise` call it (model/characterise.py): in a whole
+sign-off run their figures wait on nothing but their own runs, while the
+three closed loops of bench `loop`, which run at the normal priority, are
+its longest path; at nice 10 against 0 a process gets about a tenth of a
+core that it shares with a loop. Priority changes when a process runs,
+never what it computes.
 """
 import os
+
+BACKGROUND_NICE = 10
 
 MALLOC_TUNABLE = "glibc.malloc.mmap_threshold=2048"
 
@@ -31,3 +42,12 @@ def ngspice_env(base=None):
         parts.append(MALLOC_TUNABLE)
     env["GLIBC_TUNABLES"] = ":".join(parts)
     return env
+
+
+def run_in_background(increment=BACKGROUND_NICE):
+    """Lower this process's priority by `increment` (os.nice; its children
+    inherit it). Returns the new niceness; an increment that is not a
+    whole number from 1 to 19 raises ValueError."""
+    if not isinstance(increment, int) or isinstance(increment, bool) or not 1 <= increment <= 19:
+        raise ValueError(f"niceness increment {increment!r}, not a whole number from 1 to 19")
+    return os.nice(increment)

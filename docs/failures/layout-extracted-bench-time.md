@@ -58,3 +58,74 @@
   patience multiplies it), so that the fast corner's 30 to 45 minutes
   (estimated from the first CI run's progress: code 8 at 20 minutes) fit.
   Not fixed: the sweeps' convergence at fast on the extracted pump.
+
+## Fix (made): the pump bench's sweeps as quasi-static transients
+
+- Seen since: in a clean-clone `.ci/run` the pump bench of
+  `signoff/cp.toml` at fast took 3233 s, its log nearly all gmin stepping.
+  Cause (found for benches/char_cp.sp, docs/failures/loop-run-time.md,
+  attempt 5): under the kit's HSPICE-compatibility mode (ngbehavior=hsa,
+  in which signoff runs every deck) ngspice solves every point of a `dc`
+  sweep from scratch, and from scratch the extracted pump does not
+  converge by plain Newton.
+- Why the first try failed on its pulse sources: the deck's up, upb, dn
+  and dnb sources are pulse sources; their dc values set the states of the
+  `dc` sweeps, but in a transient a pulse source follows its pulse, so a
+  140 s ramp saw an 8 ns train from 1 ns on (some 10^10 edges) and stopped
+  with the time step too small. Fix: while the ramps run, each of the four
+  is parked at its state's level (`alter @vup[pulse] = [ level level 1e6
+  ... ]`: its first level, its first edge at 1e6 s, after the ramp), and
+  the lock-like runs get their pulse trains back; vout's PWL is made flat
+  at each lock-like run's level.
+- A second trap, found on the way: the deck chose UP or DN by `if $dir =
+  dn`, which ngspice reads as a comparison of the vectors v(up) and v(dn)
+  wherever the current plot holds them (the `dc` plots did). A linearized
+  plot holds only v(out) and i(vout): the tests failed, and every curve
+  from code 2 on was taken with the DN sources' states (code 2 "UP" read
+  -50.46 uA). The direction is now a number (dsel 1 or 0).
+- Tried, typical, extracted pump (`signoff sim signoff/cp.toml pump
+  --corner typical`; reruns of its deck by hand with signoff's .spiceinit),
+  against the `dc` deck's every printed line (the `curve` lines, charges,
+  leakage and the figures):
+  - 10 mV a second (char_cp.sp's ramp), reltol 1e-6: every line equal but
+    i_leak_na, 0.129928 against 0.12993 (the capacitors' current on out at
+    10 mV/s, a few fA); 110 s.
+  - 1 mV a second, reltol 1e-6: the curves' worst deviations moved in their
+    sixth digit (3.60838 against 3.60839 %), i_leak_na 0.129929.
+  - 0.1 mV a second, reltol 1e-6: every line equal, but ngspice's
+    truncation-error control took 40 steps a point (5740 a ramp): 336 s.
+  - 10 mV a second, reltol 1e-8 or 1e-9 (abstol 1e-17 / 1e-18): every
+    curve equal, but the disabled pump's operating point for the leakage
+    failed (time step too small), and the lock-like charges moved (7.209
+    against 7.20906 fC).
+  - 0.1 mV a second with trtol 1e6 (no truncation-error limit on the step;
+    the PWL's corners and the 100 s limit set it, about 4.5 steps a
+    point): at reltol 1e-6 the curves moved in their sixth digit again.
+- Kept: vout's PWL climbs 10 mV in 100 s with a corner at each of the 141
+  points; trtol 1e6; the curves' ramps at reltol 1e-8, abstol 1e-15, vntol
+  1e-11; the leakage's and the hold's at reltol 1e-6, abstol 1e-15, vntol
+  1e-9 (the disabled pump has floating nodes); the lock-like runs at
+  ngspice's defaults (reltol 1e-3, abstol 1e-12, vntol 1e-6, trtol 7), as
+  before; `linearize` gives the 141 points of the old grid and vout is
+  made their scale, so the curves' files are as before.
+- Run (`signoff sim signoff/cp.toml pump --corner X --out
+  build/dev/ci/pump-qsF-X`, the three corners at once; before: the same
+  command on the `dc` deck, `pump-base-X`, two at a time; the extraction
+  that `make layout` builds from the committed layout script, the same
+  file in every run; other runs on the machine, load 5 to 8 on 8 cores):
+  every printed line of the run log equal before and after at typical,
+  slow and fast (30 `curve` lines, three charges, the leakage line and
+  every figure), the curves' files within 1.1e-6 relative point by point.
+
+  | corner | range_err_pct | i_up_ua, i_dn_ua (code 8) | q_net_fc, q_net_worst_fc | i_leak_na | v_hold_v, i_hold_ua | wall (CPU s) before | wall (CPU s) after | gmin-stepping notes before, after |
+  |---|---|---|---|---|---|---|---|---|
+  | typical | 3.9617 | 201.23, 200.99 | 7.2091, 8.5936 | 0.12993 | 0.90426, 423.61 | 166 s (166) | 127 s (120) | 74, 0 |
+  | slow | 9.0726 | 199.36, 200.17 | 10.596, 12.011 | 0.51643 | 0.8595, 396.39 | 146 s (144) | 125 s (119) | 54, 0 |
+  | fast | 3.8205 | 203.47, 201.63 | 3.7134, 5.3455 | 0.016623 | 0.94856, 455.79 | 1061 s (1056) | 138 s (130) | 9154, 74 |
+
+  The schematic at typical (`--schematic`) gives every printed line of
+  the `dc` deck's run too. What is left of each run is mostly the three
+  lock-like transients (8268 points each), which did not change.
+- The bench's time-out in signoff/cp.toml stays 60 minutes: `make
+  signoff` now runs that configuration at nice 10 beside slorq.toml's
+  loops, where the bench may take several times its 2 minutes.

@@ -292,3 +292,104 @@ runs, so the times carry about 20 % of noise (the same deck gave 75 and
   the same figures to the printed digit; the loop benches 3929 and 3351 s.
   That run's end (the loop at slow, the faults) was not seen before these
   lines were written.
+
+## Attempt 7: the loops get whole cores from the start; the pump bench's sweeps; progress
+
+- Seen: a clean-clone `.ci/run` took 118.4 minutes on 8 cores (98.7 % of
+  CI's 120) and 427 CPU-minutes. Its three loop benches (55 to 65 minutes
+  each on a whole core) took 74 to 93 minutes, their closed loops starting
+  20 to 30 minutes in; the model bench took 21 to 22 minutes a corner
+  against 4 alone; `signoff/cp.toml`'s pump bench at fast 3233 s.
+- How signoff schedules a configuration (its `signoff help spec` and
+  `project` pages, and its installed code, read only): `signoff run` runs
+  its checks side by side but for the last ones (goals, faults), which
+  start once every other check has ended. The spec check lists the runs
+  that its rows need, (bench, corner or sample), in the order of the
+  rows in the limits file and each row's corners in the corners' order,
+  each run once, and hands them in that order to a pool of max(2, -j)
+  threads; each tool run takes one of -j "cores" (default: the machine's),
+  and a command bench counts as one whatever it starts. A bench that no
+  row reads is not run ("not run, as no row uses them": slorq.toml's cp,
+  bias, cp_pulse, lf, pfd, retime, div, loop_behav). Each fault is planted
+  in a copy and rerun there with -j (cores / number of faults).
+- What that meant here: slorq.toml's runs are osc (typical, slow, fast),
+  model (three), noise (slow), loop (three), quad (30 samples, three
+  corners), logic, reset, bringup, flow. With -j 8 the loop at typical was
+  the 8th run and started at once; at slow and fast the loop waited for
+  the first two of the seven before it to end. Meanwhile the model benches
+  ran four ngspice runs each, the noise bench and each loop's
+  characterisation two, cp.toml three pump runs and its layout checks:
+  some 22 processes on 8 cores in the first minutes, all at one priority,
+  so that every loop's preliminaries (4 minutes on a whole core) took 20
+  to 30.
+- Changed:
+  - `make signoff` gives slorq.toml `-j 10` (or the cores, if more): the
+    loops, the 8th to 10th runs, start at once.
+  - cp.toml's whole run is at nice 10 (`make signoff`), and slorq.toml's
+    command benches model and noise lower their own priority to nice 10
+    (model/spice_run.py run_in_background, called by
+    model/characterise.py for those two benches); their time-outs went from
+    20 to 45 minutes (doubled by patience). At nice 10 against 0 a process
+    gets about a tenth of a core that it shares with a loop. The loops, the
+    oscillator and quadrature decks (signoff's own ngspice runs, which the
+    project cannot renice) and the logic's benches stay at 0: at most 9
+    processes at 0 while the loops' characterisations run two decks each
+    (with three oscillator decks), 6 once the loops run one deck each until
+    the oscillator benches end, and up to 10 while the quadrature samples
+    run (a few minutes).
+  - The pump bench of cp.toml (benches/cp.sp): its sweeps are quasi-static
+    transients: 138 s alone at fast against 1061 s, every printed line the
+    same at the three corners
+    (docs/failures/layout-extracted-bench-time.md).
+  - The loop bench's preliminaries: the oscillator's settling run reads the
+    preset's band, vt0 and reference alone, so the characteriser starts it
+    beside the rest of the preset (the pump's gain at the preset's code and
+    vt0, a deck being added in the model's work) and the loop bench checks
+    that it is the preset's (benches/loop.py settle_preset, run(start=)).
+    Nothing else in them is independent: the first runs are a search (each
+    run's vt0 from the last one's frequency), the probe needs the accepted
+    first run's first edge (for its stop time and the closed loop's, which
+    must be the same: the divider's start is a race that the stop time can
+    turn, docs/failures/loop-divider-start-differs.md), and the
+    characterisation's oscillator sweep, which the preset's vt0 needs, is
+    its critical part (the pump, filter and tuning-input decks beside it
+    end sooner). So no speculative probe or first run was tried.
+  - Progress: the loop bench writes each stage and each first run's
+    frequency error in its log, and the closed loop's simulated time every
+    50 s (ngspice's own "Reference value" records, which signoff's
+    .spiceinit turns off with `set norefvalue`: the closed-loop run gets a
+    copy without that line; `unset norefvalue` does not turn them back on
+    in ngspice 45); `make`, `make sim` and the other targets that simulate
+    show the bench's log as it grows.
+- Runs (the loop bench at typical stopped after its preliminaries,
+  LOOP_DEV_TSTOP_US = 0.06, `signoff sim signoff/slorq.toml loop --corner
+  typical`, in two copies of the last commit's tree, the first as it is,
+  the second with this attempt's benches/loop.py, model/characterise.py's
+  bench_loop and model/spice_run.py; extracted pump, schematic other
+  blocks; machine load 3 to 6): preset.json the same (band 6, code 15,
+  vt0 0.6916 V, tstop_s 1.33278 us from the step, model settling
+  0.897319 us); the settling run's, the two first runs', the probe's and
+  the closed loop's decks the same but for the copies' paths; the first
+  runs' frequencies the same (-502.7 ppm at 0.6916 V, then -25.4 ppm at
+  0.7163 V), their records, the probe's (first edge 13.8144 ns) and the
+  60 ns closed loop's byte-identical, with ngspice's progress records on
+  in the second. The stages took 24 to 26 s (characterisation), 47 to 48
+  s (settling run), 47 to 81 s a first run and 34 to 47 s (probe): 3.9 to
+  4.4 minutes before the closed loop. The settling run beside the preset
+  saves nothing on that tree (its preset has no ngspice run) and up to
+  the shorter of the two runs where the preset measures the pump's gain;
+  that deck failed at typical when it was tried in the working tree
+  (time step too small), so its time was not measured.
+- Expected effect on a whole run (estimated from these runs, not run
+  whole): the three loops start at once on whole cores, their
+  preliminaries about 4 minutes, their closed loops 245,000 to 292,000
+  points at the 12.3 ms a point of the run of 8e22d97 (50 to 60 minutes),
+  so the spec check about 55 to 65 minutes; then the faults (the loop at
+  typical with UP and DN swapped, about 4 minutes of preliminaries and
+  0.22 us of closed loop, some 13 minutes; the model bench at three
+  corners beside it); so slorq.toml about 70 to 80 minutes and the whole
+  `.ci/run` with its tests about 75 to 85 minutes on 8 cores. cp.toml's
+  pump bench no longer costs 15 CPU-minutes at fast. A 2-core machine
+  still needs at least half the run's CPU time, some 200 minutes: not
+  within CI's 120. `.ci/run` now prints the whole run's wall and CPU time
+  and each configuration's at its end.
