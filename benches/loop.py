@@ -20,6 +20,10 @@ run_dir:
    oscillator with its tank load at vt0 for TSETTLE; the means of its
    nodes over the last TKEEP preset the loop's oscillator (.ic), so that
    its varactor bias starts settled and its tank at its oscillating mean.
+   It reads only the preset's band, vt0 and reference (settle_preset): the
+   characteriser runs it beside the last part of the preset and hands it
+   over (run(start=...)), and it is run here again if that is not this
+   preset's.
 2. The first run, the pump disabled, no reference edge: the feedback's
    first two rising edges after the divider's release at TREL (the first
    period after the release is short: docs/failures/loop-divider-first-
@@ -54,7 +58,16 @@ Figures (the Slorq specification, section 4, and this bench's own):
                                  vtune and |Zf| at n fref
   power_mw                       mean supply power over the final cycles
   settle_us, overshoot_pct       the transistors' step response (meas.step)
-  settle_err_pct, overshoot_err_pct   |model - transistors| / transistors
+  model_rec_settle_us, model_rec_overshoot_pct   the loop model at the
+                                 preset, sampled at the record's reference
+                                 edges over the same span and read by the
+                                 same routine (step_figures)
+  settle_err_pct, overshoot_err_pct   |model - transistors| / transistors,
+                                 of those two readings
+  gain_est_ratio, bw_est_mhz, model_bw_mhz   the record's loop gain over the
+                                 model's (a fit of the model's response to
+                                 the record), and the bandwidth it gives
+                                 beside the model's own
   charge_balance_pct             the pump probe against the filter's charge
                                  and the oscillator's tuning-input current
                                  (meas.charge balance); worse than 2 %, the
@@ -73,6 +86,20 @@ If vtune leaves the tuning range (by more than 0.1 V) the run ends there:
 locked = 0 and vtune_out_of_range_us only. A simulation or measurement that
 fails raises LoopError (no figure); main() then exits 1.
 
+Progress: each stage (2 to 5 above; the characteriser writes stage 1,
+the band's characterisation) writes a line `loop: stage K of 5: ...` to
+standard error, which signoff keeps in the bench's log (command.log in its
+run folder; `make` shows it as it grows), and each first run its frequency
+error. The closed-loop run, about an hour on one core, writes its progress
+there too: ngspice prints its simulated time ("Reference value : T") on
+standard error about four times a second in batch mode unless the option
+norefvalue is set, and signoff's .spiceinit sets it; the closed-loop run
+alone gets a copy of that .spiceinit without that line (refvalue_init),
+so its log (ngspice.log) carries the simulated time, and
+a thread of this bench reads the log's last time every PROGRESS_S and
+writes `loop: closed loop at T of TSTOP us simulated ...`. Printing the
+time changes nothing that ngspice computes.
+
 Command line, for development (the signoff bench goes through the
 characteriser): with SIGNOFF_CORNER, SIGNOFF_DIR, SIGNOFF_HEADER,
 SIGNOFF_NETLIST and SIGNOFF_VDD set (signoff sets them),
@@ -90,6 +117,7 @@ import math
 import os
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -272,16 +300,156 @@ def ngspice_errors(logtext):
     return bad
 
 
-def run_ngspice(deck, run_dir, log_name):
-    """Run one deck in the run folder; its log's text, or LoopError."""
+def run_ngspice(deck, run_dir, log_name, progress=None):
+    """Run one deck in the run folder; its log's text, or LoopError.
+    progress = (stop time [s], what): ngspice prints its simulated time in
+    the log (refvalue_init) and a Progress thread reports it every
+    PROGRESS_S on standard error."""
+    env = ngspice_env()
+    if progress is not None:
+        init = refvalue_init(run_dir)
+        if init is not None:
+            env["SPICE_USERINIT_DIR"] = str(init)
     with open(Path(run_dir) / log_name, "w") as log:
-        r = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=ngspice_env(), stdout=log,
-                           stderr=subprocess.STDOUT)
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=run_dir, env=env, stdout=log,
+                                stderr=subprocess.STDOUT)
+        watch = None
+        if progress is not None:
+            watch = Progress(Path(run_dir) / log_name, progress[0], progress[1])
+            watch.start()
+        try:
+            rc = proc.wait()
+        finally:
+            if watch is not None:
+                watch.stop()
     text = (Path(run_dir) / log_name).read_text(errors="replace")
-    if r.returncode != 0 or ngspice_errors(text):
-        sys.stderr.write(text[-3000:])
+    if rc != 0 or ngspice_errors(text):
+        sys.stderr.write(without_refvalues(text)[-3000:])
         raise LoopError(f"loop: ngspice failed (see {log_name} in the run folder)")
     return text
+
+
+# --------------------------------------------------------------------------
+# progress: stage lines, and the closed loop's simulated time
+# --------------------------------------------------------------------------
+
+STAGES = 5           # 1 the band's characterisation (the characteriser's),
+                     # 2 the oscillator's settling run, 3 the first runs,
+                     # 4 the probe, 5 the closed loop
+PROGRESS_S = 50.0    # the closed loop's progress line, this often (s)
+REFVALUE = "Reference value :"
+_T0 = [time.time()]  # the bench's start: this module's import, which the
+                     # characteriser's loop bench makes first
+
+
+def stage(k, what):
+    """Write `loop: stage k of 5: what` with the minutes since the bench's
+    start on standard error (signoff's log of the bench)."""
+    sys.stderr.write(f"loop: stage {k} of {STAGES}: {what} "
+                     f"(at {(time.time() - _T0[0]) / 60:.1f} min)\n")
+    sys.stderr.flush()
+
+
+def last_reference_time(text):
+    """The last simulated time in ngspice's progress records in a log's
+    text ("Reference value : T", each ended by a carriage return or a
+    newline), in seconds; None where the text holds none yet. A record not
+    yet ended (ngspice still writing it) is left out. A record whose value
+    is no finite number raises LoopError."""
+    if not isinstance(text, str):
+        raise LoopError("loop: no log text to read the progress from")
+    parts = text.replace("\r", "\n").split("\n")
+    for rec in reversed(parts[:-1]):      # the last part has no end yet
+        rec = rec.strip()
+        if rec.startswith(REFVALUE):
+            word = rec[len(REFVALUE):].strip()
+            try:
+                t = float(word)
+            except ValueError:
+                raise LoopError(f"loop: unreadable progress record in the ngspice log: {rec!r}")
+            if not math.isfinite(t):
+                raise LoopError(f"loop: unreadable progress record in the ngspice log: {rec!r}")
+            return t
+    return None
+
+
+def log_progress_time(path, tail=4096):
+    """last_reference_time of the last `tail` bytes of the log at path;
+    LoopError when the log cannot be read."""
+    try:
+        with open(path, "rb") as f:
+            f.seek(0, os.SEEK_END)
+            size = f.tell()
+            f.seek(max(0, size - tail))
+            text = f.read().decode("ascii", errors="replace")
+    except OSError as e:
+        raise LoopError(f"loop: cannot read the log {Path(path).name}: {e}")
+    return last_reference_time(text)
+
+
+def progress_line(t_sim, t_stop, minutes):
+    """The closed loop's progress line: simulated time against the stop
+    time, the wall minutes so far and, from that pace, the minutes to go."""
+    if t_sim is None:
+        return (f"loop: closed loop running for {minutes:.1f} min; ngspice has printed no "
+                "simulated time yet")
+    share = t_sim / t_stop if t_stop > 0 else 0.0
+    text = (f"loop: closed loop at {t_sim * 1e6:.4f} of {t_stop * 1e6:.4f} us simulated "
+            f"({share * 100:.0f} %) after {minutes:.1f} min")
+    if share > 0.01:
+        text += f", about {minutes * (1 - share) / share:.0f} min to go at that pace"
+    return text
+
+
+def without_refvalues(text):
+    """A log's text without ngspice's progress records (for an excerpt)."""
+    keep = [ln for ln in text.replace("\r", "\n").split("\n") if not ln.strip().startswith(REFVALUE)]
+    return "\n".join(keep)
+
+
+def refvalue_init(run_dir):
+    """A folder in run_dir holding a copy of signoff's .spiceinit (the one
+    that $SPICE_USERINIT_DIR names) without its `set norefvalue` line, so
+    that ngspice prints its simulated time (`unset norefvalue` after it does
+    not turn the records back on in ngspice 45); None where no such file is
+    given (ngspice then reads its usual start-up file, which prints them
+    unless told not to). Only what goes to the log changes."""
+    given = os.environ.get("SPICE_USERINIT_DIR")
+    if not given or not (Path(given) / ".spiceinit").is_file():
+        return None
+    folder = Path(run_dir) / "spiceinit_progress"
+    folder.mkdir(exist_ok=True)
+    lines = (Path(given) / ".spiceinit").read_text().splitlines()
+    kept = [ln for ln in lines if ln.split() != ["set", "norefvalue"]]
+    kept.append("* benches/loop.py: signoff's start-up file but `set norefvalue`, so that ngspice "
+                "prints its simulated time (progress)")
+    (folder / ".spiceinit").write_text("\n".join(kept) + "\n")
+    return folder
+
+
+class Progress(threading.Thread):
+    """Every PROGRESS_S while a run goes on, the simulated time from its log
+    against the stop time, on standard error."""
+
+    def __init__(self, log_path, t_stop, what, every=PROGRESS_S):
+        super().__init__(daemon=True)
+        self.log_path, self.t_stop, self.what, self.every = Path(log_path), float(t_stop), what, every
+        self.done = threading.Event()
+        self.t0 = time.time()
+
+    def run(self):
+        while not self.done.wait(self.every):
+            minutes = (time.time() - self.t0) / 60
+            try:
+                line = progress_line(log_progress_time(self.log_path), self.t_stop, minutes)
+            except LoopError as e:
+                line = f"loop: {self.what} running for {minutes:.1f} min; its progress cannot be read ({e})"
+            sys.stderr.write(line + "\n")
+            sys.stderr.flush()
+
+    def stop(self):
+        self.done.set()
+        self.join(timeout=5)
 
 
 def log_values(text, prefix):
@@ -472,6 +640,10 @@ def lock_voltage(run_dir, p, start):
         err = ((f + kv * (vt - vbar)) / target - 1) * 1e6
         errs.append(err)
         runs.append((abs(err), vt, fb1, fb2))
+        sys.stderr.write(f"loop: first run {k} at vt0 {vt:.4f} V: the oscillator {err:+.1f} ppm from "
+                         f"32 fref at vt0 ({'within' if abs(err) <= VT_TOL_PPM else 'outside'} "
+                         f"{VT_TOL_PPM:.0f} ppm), the first feedback edge at {fb1 * 1e9:.4f} ns\n")
+        sys.stderr.flush()
         if abs(err) <= VT_TOL_PPM:
             return vt, fb1, fb2, errs, err
         vt = vbar + (target - f) / kv
@@ -607,9 +779,27 @@ def plot(run_dir, data_path):
     fig.savefig(Path(run_dir) / "lock_transient.png", dpi=90)
 
 
-def run(corner, run_dir, preset):
+def settle_preset(preset):
+    """What the oscillator's settling run reads of a preset (band, vt0,
+    fref_hz), checked, so that a caller can start it before the preset is
+    whole (benches/loop.py run(start=...))."""
+    try:
+        q = {"band": preset["band"], "vt0": float(preset["vt0"]), "fref_hz": float(preset["fref_hz"])}
+    except (KeyError, TypeError, ValueError) as e:
+        raise LoopError(f"loop: the settling run needs band, vt0 and fref_hz; the preset lacks or garbles {e}")
+    if not (isinstance(q["band"], int) and not isinstance(q["band"], bool) and 0 <= q["band"] <= 15
+            and 0.4 <= q["vt0"] <= 1.4 and 100e6 <= q["fref_hz"] <= 150e6):
+        raise LoopError(f"loop: the settling run's preset is out of range: {q!r}")
+    return q
+
+
+def run(corner, run_dir, preset, start=None):
     """Simulate the corner's transistor loop from the preset; the figures as
-    (name, value) pairs (module docstring). Raises LoopError on a failure."""
+    (name, value) pairs (module docstring). Raises LoopError on a failure.
+    start: the oscillator's settling run already made (settled_levels of
+    settle_preset(preset)'s band, vt0 and fref_hz, as the characteriser runs
+    it beside the last part of the preset), as (its preset, its result);
+    it must be this preset's, else it is run again here."""
     p = check_preset(preset)
     preset_vt0 = p["vt0"]
     fref = p["fref_hz"]
@@ -617,7 +807,18 @@ def run(corner, run_dir, preset):
     run_dir = Path(run_dir)
     out = []
     wall0 = time.time()
-    start = settled_levels(run_dir, p)
+    if start is not None and start[0] == settle_preset(preset):
+        sys.stderr.write("loop: the oscillator's settling run made beside the preset is the preset's "
+                         f"(band {p['band']}, vt0 {p['vt0']:.4f} V)\n")
+        start = start[1]
+    else:
+        if start is not None:
+            sys.stderr.write("loop: the settling run made beside the preset is not this preset's; "
+                             "it is run again\n")
+        stage(2, f"the oscillator's settling run ({TSETTLE * 1e9:.0f} ns at vt0 {p['vt0']:.4f} V)")
+        start = settled_levels(run_dir, p)
+    stage(3, f"the first runs (pump off, {(TREL + TPRE) * 1e9:.0f} ns each, up to {VT_TRIES}), "
+             f"from vt0 {p['vt0']:.4f} V")
     vt0, fb1_pre, fb2_pre, errs, err0 = lock_voltage(run_dir, p, start)
     p = dict(p, vt0=vt0)
     # the stop time from the first run's first edge (the step is at the
@@ -626,6 +827,8 @@ def run(corner, run_dir, preset):
     # the closed loop's own first feedback edge (the probe), and its second
     # one divider period later, the first run's first period (the pump-off
     # run's, so undisturbed by the step)
+    stage(4, f"the probe (the closed-loop deck to {(fb1_pre + PROBE_AFTER) * 1e9:.2f} ns) at vt0 "
+             f"{vt0:.4f} V")
     fb1 = probe_first_edge(run_dir, p, start, tstop, fb1_pre)
     fb2 = fb1 + (fb2_pre - fb1_pre)
     # the reference's first edge T/10 after the feedback's first (or before
@@ -641,7 +844,9 @@ def run(corner, run_dir, preset):
     deck = build_deck(run_dir, p, "loop_run.sp", tstop, start, ref=(tref0, tw0, tref1), tprobe=t_dev)
     if t_dev > 0:
         tstop = t_dev
-    log = run_ngspice(deck, run_dir, "ngspice.log")
+    stage(5, f"the closed loop, {tstop * 1e6:.4f} us simulated at {TSTEP * 1e12:.1f} ps a step "
+             f"(about {tstop / TSTEP:,.0f} points; a progress line every {PROGRESS_S:.0f} s)")
+    log = run_ngspice(deck, run_dir, "ngspice.log", progress=(tstop, "the closed loop"))
     wall = time.time() - wall0
     data = run_dir / "loop.txt"
     if not data.exists():
@@ -750,24 +955,9 @@ def measure(run_dir, p, data, t_step, caps, start):
         if _enough_small(pe):
             small = figures_from(["meas.charge", "gain", sd, "--e-max-ps", "150"], run_dir)
             lines += [("pump_gain_small_ua", small["pump_gain_ua"])]
-    # the step response: the transistors' record against the model's figures
-    step_ps = STEP_SHARE / fref * 1e12
-    try:
-        st = figures_from(["meas.step", sd, "--step-ps", f"{step_ps:.3f}",
-                           "--t0-ns", f"{t_step * 1e9:.4f}"], run_dir, echo=False)
-    except MeasureFailed as e:
-        # the rows of the agreement then get no value, which fails them
-        sys.stderr.write("loop: the step response could not be measured on the record "
-                         f"(meas.step: {e.reason.replace('%%', '%')}): no agreement figures\n")
-        st = None
-    if st is not None:
-        ms, mo = p["settle_s"] * 1e6, p["overshoot_pct"]
-        lines += [("settle_us", st["settle_us"]), ("overshoot_pct", st["overshoot_pct"]),
-                  ("model_settle_us", ms), ("model_overshoot_pct", mo)]
-        if st["settle_us"] > 0:
-            lines += [("settle_err_pct", abs(ms - st["settle_us"]) / st["settle_us"] * 100)]
-        if st["overshoot_pct"] > 0:
-            lines += [("overshoot_err_pct", abs(mo - st["overshoot_pct"]) / st["overshoot_pct"] * 100)]
+    # the step response: the transistors' record and the model's response on
+    # the record's own reference edges, read alike (meas.step)
+    lines += step_figures(run_dir, p, te, pe, t_step)
     if not probe_ok:
         return lines
     if not lock["locked"]:
@@ -781,6 +971,102 @@ def measure(run_dir, p, data, t_step, caps, start):
     lines += [(f"spur_k{k}_dbc", spur[f"spur_k{k}_dbc"]) for k in (1, 2, 3)]
     lines += [("vt_lock_v", spur["vt_lock_v"]), ("kvco_lock_mhz_v", spur["kvco_lock_hz_v"] / 1e6)]
     lines += [(f"zf{k}_ohm", spur[f"zf{k}_ohm"]) for k in (1, 2, 3)]
+    return lines
+
+
+def preset_model(run_dir, p):
+    """The loop model at the preset (the characteriser's preset "model":
+    icp_a, icp_dc_a, kvco_hz_v, n, filt [r1, c1, c2, r3, c3 total], pz
+    [fz, fp] or None), from p or else from run_dir/preset.json, which the
+    characteriser writes before the run; LoopError when neither holds it
+    whole."""
+    m = p.get("model") if isinstance(p, dict) else None
+    if m is None:
+        try:
+            m = json.loads((Path(run_dir) / "preset.json").read_text()).get("model")
+        except (OSError, ValueError, AttributeError):
+            m = None
+    try:
+        out = {"icp_a": float(m["icp_a"]), "icp_dc_a": float(m["icp_dc_a"]),
+               "kvco_hz_v": float(m["kvco_hz_v"]), "n": float(m["n"]),
+               "filt": tuple(float(x) for x in m["filt"]),
+               "pz": None if m.get("pz") is None else (float(m["pz"][0]), float(m["pz"][1]))}
+    except (KeyError, TypeError, ValueError, IndexError):
+        raise LoopError("loop: the preset holds no loop model (model: icp_a, icp_dc_a, kvco_hz_v, "
+                        "n, filt, pz); the characteriser writes it into preset.json")
+    if len(out["filt"]) != 5 or not all(math.isfinite(x) and x > 0 for x in
+                                        [out["icp_a"], out["kvco_hz_v"], out["n"]] + list(out["filt"])):
+        raise LoopError("loop: the preset's loop model is garbled")
+    return out
+
+
+def step_figures(run_dir, p, te, pe, t_step):
+    """The phase step's figures: the record (te, pe: the per-cycle phase
+    error) and the loop model at the preset read by one routine on the same
+    samples (meas.step: model_series, agree), and the record's loop gain
+    against the model's (meas.step fit_gain) as a bandwidth:
+
+      settle_us, overshoot_pct           the transistors
+      model_rec_settle_us, model_rec_overshoot_pct
+                                         the model on the record's samples
+      settle_err_pct, overshoot_err_pct  |model - transistors| / transistors
+      model_settle_us, model_overshoot_pct  the model's on its own long
+                                         record (the preset's, which sets
+                                         the stop time)
+      gain_est_ratio, step_fit_rms_pct   the record's loop gain over the
+                                         model's, and the fit's residual
+      bw_est_mhz, model_bw_mhz           the model's -3 dB bandwidth with
+                                         that loop gain, and with its own
+      model_icp_ua, model_icp_dc_ua      the model's Icp (the pump's gain)
+                                         and the code's DC current
+
+    Writes model_step.txt (the model's series, time and error) in the run
+    folder. A part that cannot be made is told on standard error and its
+    figures are not printed (the rows then get no value, which fails them)."""
+    from meas import step as ms
+    from meas.wave import MeasureError, write_wrdata
+    from model import bands
+    fref = p["fref_hz"]
+    step = STEP_SHARE / fref
+    lines = [("model_settle_us", p["settle_s"] * 1e6), ("model_overshoot_pct", p["overshoot_pct"])]
+    try:
+        mdl = preset_model(run_dir, p)
+    except LoopError as e:
+        sys.stderr.write(f"{e}: no agreement figures\n")
+        return lines
+    te, pe = np.asarray(te, dtype=float), np.asarray(pe, dtype=float)
+    t_first = float(te[0])
+    sign = 1.0 if pe[0] > 0 else -1.0
+
+    def response_at(g, tau):
+        return bands.step_error_at(g * mdl["icp_a"], mdl["kvco_hz_v"], mdl["n"], mdl["filt"], mdl["pz"], tau)
+    lines += [("model_icp_ua", mdl["icp_a"] * 1e6), ("model_icp_dc_ua", mdl["icp_dc_a"] * 1e6)]
+    try:
+        em = ms.model_series(te, t_first, sign * step, lambda tau: response_at(1.0, tau))
+        write_wrdata(Path(run_dir) / "model_step.txt", ["time", "error"], [te, em])
+        ag = ms.agree(te, pe, em, step, t_step)
+    except (MeasureError, ValueError) as e:
+        sys.stderr.write("loop: the step response could not be read on the record and the model "
+                         f"(meas.step: {str(e).replace('%%', '%')}): no agreement figures\n")
+        ag = None
+    if ag is not None:
+        lines += [("settle_us", ag["rec"]["settle"] * 1e6), ("overshoot_pct", ag["rec"]["overshoot"]),
+                  ("model_rec_settle_us", ag["model"]["settle"] * 1e6),
+                  ("model_rec_overshoot_pct", ag["model"]["overshoot"])]
+        if ag["settle_err_pct"] is not None:
+            lines += [("settle_err_pct", ag["settle_err_pct"])]
+        if ag["overshoot_err_pct"] is not None:
+            lines += [("overshoot_err_pct", ag["overshoot_err_pct"])]
+    try:
+        fit = ms.fit_gain(te, pe, t_step, t_first, response_at)
+        bw_m = bands.bandwidth_3db(mdl["icp_a"], mdl["kvco_hz_v"], mdl["n"], mdl["filt"], mdl["pz"])
+        bw_e = bands.bandwidth_3db(fit["gain_ratio"] * mdl["icp_a"], mdl["kvco_hz_v"], mdl["n"],
+                                   mdl["filt"], mdl["pz"])
+    except (MeasureError, ValueError) as e:
+        sys.stderr.write(f"loop: no loop-gain estimate from the step response ({e})\n")
+        return lines
+    lines += [("gain_est_ratio", fit["gain_ratio"]), ("step_fit_rms_pct", fit["rms_share"] * 100),
+              ("bw_est_mhz", bw_e / 1e6), ("model_bw_mhz", bw_m / 1e6)]
     return lines
 
 

@@ -20,6 +20,26 @@ size S at time t0:
 - agreement: err_pct(model, transistors) = |model - transistors| /
   transistors * 100.
 
+The model's response is read by the same routine on the same samples
+(model_series, agree): the loop model's phase error after the step, as a
+share of it, is sampled at the record's own reference edges from the first
+edge pair of the step to the record's end, scaled by the step (with the
+record's sign), and step_response reads it with the same window, final-value
+rule and record length as the record. (A model read on a record of its own,
+against a final value of zero, and a transistor record read against the
+mean of its last 10 %, differ by the record's tail and stop time, not by
+the loop: the figure followed the bench's stop-time margin, and a 1.5 times
+gain error hid in it.)
+
+The record's loop gain against the model's (fit_gain): the model's
+response with its loop gain (Icp KVCO) times g, fitted to the record's
+samples after t0 as e = c + A m_g(t - t_first) (A, c by least squares at
+each g; g by a search over 0.2 to 5 in ratio, on a grid of 61 points and
+then refined): g and the fit's rms residual as a share of the step. The
+loop bench turns g into the transistor loop's bandwidth (bw_est_mhz), beside
+the model's (model_bw_mhz), so that a gain error shows even where the
+agreement rows pass.
+
 Command line::
 
     python3 -m meas.step FILE --step-ps S --t0-ns T [--model MFILE] [--model-t0-ns TM]
@@ -33,6 +53,7 @@ default T), FILE the transistors', and it also prints ``model_settle_us``,
 """
 
 import argparse
+import math
 import sys
 
 import numpy as np
@@ -79,6 +100,84 @@ def step_response(t, e, step, t0):
         settle = tp[j] + frac * (tp[j + 1] - tp[j]) - t0
     over = max(0.0, float(np.max(-sign * d[:len(tp) - n_final]))) / S * 100.0
     return {"settle": settle, "overshoot": over, "final": final, "initial_sign": sign}
+
+
+def model_series(t, t_first, step_signed, response):
+    """The model's phase-error series on a record's sample times t: step_signed
+    (s, the step with the record's sign) times response(tau), the model's
+    error as a share of the step at the times tau = t - t_first >= 0 (a
+    callable of a rising array); 0 before t_first."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or len(t) < 2 or np.any(np.diff(t) <= 0):
+        raise MeasureError("the record's sample times must be a rising list")
+    after = t >= t_first
+    if np.count_nonzero(after) < 10:
+        raise MeasureError("fewer than 10 of the record's samples lie after the step")
+    out = np.zeros(len(t))
+    r = np.asarray(response(t[after] - t_first), dtype=float)
+    if r.shape != (np.count_nonzero(after),) or not np.all(np.isfinite(r)):
+        raise MeasureError("the model's response is not a finite series of the samples' length")
+    out[after] = step_signed * r
+    return out
+
+
+def agree(t, e, em, step, t0):
+    """The record (t, e) and the model's series em on the same samples, both
+    read by step_response: {"rec": ..., "model": ..., "settle_err_pct",
+    "overshoot_err_pct"} (an agreement figure is None where the record's
+    figure is 0, which leaves it undefined)."""
+    if np.shape(em) != np.shape(e):
+        raise MeasureError("the model's series and the record's must have the same samples")
+    rec = step_response(t, e, step, t0)
+    mod = step_response(t, em, step, t0)
+    out = {"rec": rec, "model": mod, "settle_err_pct": None, "overshoot_err_pct": None}
+    if rec["settle"] > 0:
+        out["settle_err_pct"] = err_pct(mod["settle"], rec["settle"])
+    if rec["overshoot"] > 0:
+        out["overshoot_err_pct"] = err_pct(mod["overshoot"], rec["overshoot"])
+    return out
+
+
+GAIN_RANGE = (0.2, 5.0)
+
+
+def fit_gain(t, e, t0, t_first, response_at, g_range=GAIN_RANGE, grid=61):
+    """The record's loop gain against the model's: response_at(g, tau) is the
+    model's unit step error at tau >= 0 with its loop gain times g. Fits
+    e = c + A m_g(t - t_first) over the samples after t0 (module docstring).
+    Returns {"gain_ratio", "rms_share" (rms residual over |A|), "amp",
+    "offset"}. Raises MeasureError on a record too short, a fit that does
+    not reach the step (|A| below half the samples' first deviation), or a
+    best gain at either end of g_range."""
+    from scipy.optimize import minimize_scalar
+    t = np.asarray(t, dtype=float)
+    e = np.asarray(e, dtype=float)
+    m = t > t0
+    tp, ep = t[m], e[m]
+    if len(tp) < 10 or tp[0] < t_first:
+        raise MeasureError("fewer than 10 samples after the step for the gain fit")
+    tau = tp - t_first
+
+    def fit(lg):
+        r = np.asarray(response_at(math.exp(lg), tau), dtype=float)
+        a = np.vstack([np.ones_like(r), r]).T
+        (c, amp), *_ = np.linalg.lstsq(a, ep, rcond=None)
+        res = ep - (c + amp * r)
+        return float(np.sum(res ** 2)), c, amp
+    lo, hi = math.log(g_range[0]), math.log(g_range[1])
+    xs = np.linspace(lo, hi, grid)
+    costs = [fit(x)[0] for x in xs]
+    k = int(np.argmin(costs))
+    if k == 0 or k == len(xs) - 1:
+        raise MeasureError("the record's loop gain lies outside %.2g to %.2g times the model's"
+                           % g_range)
+    sol = minimize_scalar(lambda x: fit(x)[0], bounds=(xs[k - 1], xs[k + 1]), method="bounded",
+                          options={"xatol": 1e-6})
+    cost, c, amp = fit(sol.x)
+    if not abs(amp) > 0.5 * float(np.max(np.abs(ep - ep[-1]))):
+        raise MeasureError("the gain fit does not reach the step (amplitude %.3g s)" % amp)
+    return {"gain_ratio": math.exp(sol.x), "rms_share": math.sqrt(cost / len(ep)) / abs(amp),
+            "amp": amp, "offset": c}
 
 
 def err_pct(model, transistors):

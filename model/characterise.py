@@ -21,7 +21,11 @@ all three run side by side on 8 cores with two other runs beside them
 (`signoff sim signoff/slorq.toml model --corner X` on the characteriser of
 this file); its figures equal, to the printed digit, those of the sign-off
 run of 379b50e, whose single 16-band sweep with its settling runs took 1108
-to 1191 s.
+to 1191 s. (Those times are for five tuning points and no gain deck; with
+the seven points and the gain deck, at fast on a machine loaded by other
+runs: 291 s in all, the sweep's halves 277 and 287 s, the pump chain 291 s;
+typical and slow on the same tree 167 and about 170 s before, with five
+points, the machine quieter.)
 Every deck that holds a block which the bias block feeds in the analog top
 (the oscillator, its first divider, the pump) takes that current from the
 bias block (analog/bias.spice) at the same corner, its output leg into the
@@ -31,12 +35,13 @@ gives 85 to 121 uA, the pump's 20 uA leg 17 to 25 uA) moves the oscillator's
 frequency and the pump's currents, and the tuning table, the per-code
 currents and the model are to be those of the loop. The decks:
 
-  processes 1, 2  benches/osc.sp: the oscillator sweep (16 band codes x its
-              vtune points, vtune through the loop filter's output as the
-              deck has it), bands 0 to 7 and 8 to 15 (OSC_PARTS), with no
-              settling run; their tables are joined into osc/osc_tuning.dat
-              and read with meas.osc, their figures joined (the worst of
-              each; the supply figures from band 8)
+  processes 1, 2  benches/osc.sp: the oscillator sweep (16 band codes x
+              seven vtune points, OSC_VTUNE_V, in place of the deck's five;
+              vtune through the loop filter's output as the deck has it),
+              bands 0 to 7 and 8 to 15 (OSC_PARTS), with no settling run;
+              their tables are joined into osc/osc_tuning.dat and read with
+              meas.osc, their figures joined (the worst of each; the supply
+              figures from band 8)
   processes 3, 4  in turn: benches/char_cp.sp (UP alone and DN alone current of
               every pump code at an output of 0.9 V; the compliance range
               at code 8; the hold voltage and its pull-in current),
@@ -44,7 +49,11 @@ currents and the model are to be those of the loop. The decks:
               benches/char_vtune.sp (the oscillator's load on vtune against
               vtune, and the tuning path's response, from which the
               vtune-to-oxide pole-zero pair is fitted; the loop model's open
-              loop carries that pair); and benches/char_pfd.sp (the PFD's
+              loop carries that pair), benches/char_cp_gain.sp (the pump's
+              gain on a moving output, charge per cycle against a small
+              phase error, and its output capacitance, at codes GAIN_CODES
+              and voltages GAIN_VTUNE_V: the loop model's Icp); and
+              benches/char_pfd.sp (the PFD's
               UP/DN pulse width in lock), benches/char_retime.sp (the lock
               detector's window and its flop's delay), benches/char_vco.sp
               (the oscillator's settling after its enable and after a band
@@ -60,10 +69,13 @@ error):
 
   bw_min_mhz, bw_max_mhz, pm_min_deg   the loop model (model/bands.py) over
         every band and every vtune at which that band lies in 3.904 to
-        4.096 GHz, KVCO the sweep's local slope there, Icp the measured
-        current of the code that the register table (regmap/pump_table.json)
-        gives that band; with the band and vtune of each worst
-        (bw_min_band, bw_min_vtune_v, ...)
+        4.096 GHz, KVCO the slope of the spline through the sweep's points
+        there, Icp the pump's gain on a moving output (char_cp_gain.sp) of
+        the code that the register table (regmap/pump_table.json) gives
+        that band, at that vtune, and the pump's output capacitance beside
+        C2; with the band and vtune of each worst (bw_min_band,
+        bw_min_vtune_v, ..., bw_min_icp_ua the gain and bw_min_icp_dc_ua
+        the code's DC current there)
   lock_time_us          the worst of tb/lock_time.py's enable-to-lock at 122,
         125 and 128 MHz, on the real-number models with this corner's
         slorq_params.svh (model/rn_params.py, write_svh); lock_time_122_us
@@ -71,7 +83,11 @@ error):
         at 125 MHz
   and the characterisation's block figures (iref_cp_ua and iref_vco_ua, the
   bias block's currents into the pump and the oscillator; icp_c08_ua, mismatch_max_pct,
-  reset_pulse_ps, window_ps, v_hold_v, vco_settle_ns, ...).
+  reset_pulse_ps, window_ps, v_hold_v, vco_settle_ns, ...), the pump's DC
+  currents beside its gain (icp_c08_ua and gain_c08_ua at 0.9 V, the same
+  at code 15; gain_share_min and _max, the least and greatest share of the
+  DC current over the measured codes, voltages, UP and DN; c_out_pf, the
+  pump's output capacitance at 0.9 V).
 
 Bench `loop` takes its corner's band from benches/loop_presets.json (the
 band that the logic on the model picks at 125 MHz at that corner, written by
@@ -80,15 +96,21 @@ pump code that the register table gives that band, as the logic sets it. It
 characterises only what sets the loop there (characterise_band: the
 oscillator's sweep of that band alone, benches/osc.sp with its band range
 set, and the pump, filter and tuning-input decks; about 1.5 minutes on two
-processes), and builds the transistor loop's preset: vt0, the vtune at which that band runs at 32 x 125
-MHz (linear between the sweep's points); tstop_s, counted from the phase
+processes), then the pump's gain at the preset's code and vt0 alone
+(benches/char_cp_gain.sp, one point, about 20 s; preset_from), and builds
+the transistor loop's preset: vt0, the vtune at which that band runs at 32 x 125
+MHz (on the spline through the sweep's points); tstop_s, counted from the phase
 step: the model's 2 % settling time after a phase step of a tenth of a
 reference period, plus the 32 final reference cycles, plus a margin of
 MARGIN_SHARE of the settling time (so that a transistor loop that settles
 up to that much more slowly than the model still has its 32 final cycles
 after it has settled, and its settling time in the record);
 and model_step, the model's settling time and
-overshoot at that point. It then calls benches/loop.py run(corner, run_dir,
+overshoot at that point; and model, the loop model at that point (the
+pump's gain icp_a and its DC current icp_dc_a, kvco_hz_v, n, the filter
+with the pump's output capacitance beside C2, pz), from which
+benches/loop.py's measure() reads the model's response on the record's own
+reference edges. It then calls benches/loop.py run(corner, run_dir,
 preset) and prints the preset's figures (preset_band, preset_icp,
 preset_vt0_v, preset_tstop_us, model_settle_us, model_overshoot_pct) and
 every (name, value) that run returns. With LOOP_FREF_HZ set to another
@@ -119,7 +141,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np                      # noqa: E402
 
 from model import bands                 # noqa: E402
-from model.spice_run import ngspice_env  # noqa: E402
+from model.spice_run import ngspice_env, run_in_background  # noqa: E402
 
 FREF_HZ = 125e6
 N = 32
@@ -298,8 +320,7 @@ def char_osc(run_dir, parts=OSC_PARTS, pool=None):
     from meas.wave import MeasureError
 
     def one(first, count):
-        new = f".param sweep_first={int(first)} sweep_count={int(count)} settle_runs=0"
-        fig, d = run_deck("osc.sp", run_dir, f"osc_b{int(first):02d}", replace=[(OSC_SWEEP_LINE, new)])
+        fig, d = run_deck("osc.sp", run_dir, f"osc_b{int(first):02d}", replace=osc_sweep_lines(first, count))
         return fig, d
 
     if pool is None:
@@ -329,6 +350,39 @@ def char_osc(run_dir, parts=OSC_PARTS, pool=None):
 
 
 OSC_SWEEP_LINE = ".param sweep_first=0 sweep_count=16 settle_runs=1"
+# The characteriser's tuning points (V), in place of benches/osc.sp's five
+# points 0.25 V apart: the seven Chebyshev-Lobatto points of 0.4 to 1.4 V
+# (0.9 - 0.5 cos(k pi / 6)), rounded to 50 mV. The loop model's gain is the
+# slope of the spline through them (model/bands.py, TuneCurve). Why seven:
+# the varactor's curve bends most near the ends of the range, and against a
+# sweep of 21 points (typical, all 16 bands, development runs of benches/osc.sp)
+# no fit of the five uniform points gets the slope closer than 15 to 21 %
+# somewhere in the window (not-a-knot and natural splines, a shape-preserving
+# cubic, Akima, the quartic through them; the chord slopes 56 % off), and the
+# rows moved with it (bw_min 1.31 to 2.27 MHz against 1.57 from the 21
+# points at typical, code 15's DC current; at slow 0.54 to 1.60 against
+# 0.75, the slope at 1.4 V there 11 to 18 MHz/V); on these seven the
+# spline's slope is within 2.3 % (typical) and 3.9 % (slow) of the
+# 21-point curve's in the window in every band (six points: 7 % at
+# typical; eight Chebyshev points: 1.3 % at typical, 2.0 % at slow). The
+# sweep costs 7/5 of the five points'.
+OSC_VTUNE_V = (0.4, 0.45, 0.65, 0.9, 1.15, 1.35, 1.4)
+# the lines of benches/osc.sp that set its points (each stands there once)
+OSC_NPT_LINE = "let npt = 5"
+OSC_VTN_LINE = "    let vtn = vlo + (vhi - vlo)*k/(npt - 1)"
+# the supply figures (i_vco_ma, i_ref_vco_ua) are read at band 8, 0.9 V: the
+# deck's point index 2 of five, index 3 of these seven
+OSC_B8_LINE = "      if k = 2"
+
+
+def osc_sweep_lines(first, count):
+    """benches/osc.sp's replacements for a sweep of bands first .. first +
+    count - 1 at OSC_VTUNE_V, with no settling run."""
+    pts = " ".join(f"{v:g}" for v in OSC_VTUNE_V)
+    return [(OSC_SWEEP_LINE, f".param sweep_first={int(first)} sweep_count={int(count)} settle_runs=0"),
+            (OSC_NPT_LINE, f"compose vtl values {pts}\nlet npt = length(vtl)"),
+            (OSC_VTN_LINE, "    let vtn = vtl[k]"),
+            (OSC_B8_LINE, f"      if k = {OSC_VTUNE_V.index(0.9)}")]
 
 
 def read_band_table(path, band):
@@ -370,9 +424,9 @@ NETLIST_TAG = "extracted layout (pump), schematic (other blocks)"
 
 def char_osc_band(run_dir, band):
     """The oscillator sweep of one band (benches/osc.sp swept for that band
-    alone, with no settling run): (vtune list [V], f list [Hz])."""
-    new = f".param sweep_first={int(band)} sweep_count=1 settle_runs=0"
-    _, d = run_deck("osc.sp", run_dir, "osc", replace=[(OSC_SWEEP_LINE, new)])
+    alone at OSC_VTUNE_V, with no settling run): (vtune list [V], f list
+    [Hz])."""
+    _, d = run_deck("osc.sp", run_dir, "osc", replace=osc_sweep_lines(band, 1))
     return read_band_table(d / "osc_tuning.dat", band)
 
 
@@ -387,6 +441,85 @@ def char_cp(run_dir):
     if not iref > 0:
         raise CharError(f"char_cp.sp: the bias block gives the pump {iref} A")
     return {"iup_a": iup, "idn_a": idn, "i_hold_a": ih, "v_lo_v": vlo, "v_hi_v": vhi}, vh, iref
+
+
+# The pump's gain on a moving output (benches/char_cp_gain.sp): the codes and
+# tuning voltages at which the model bench measures it. Two codes, the table's
+# usual range, and the tuning sweep's five voltages 0.25 V apart: between
+# codes the gain's share of the DC current is interpolated (it moves little
+# with the code), between voltages too. In development runs (typical,
+# extracted pump, the PFD with its 219 ps reset pulse of the time; the gain
+# is the PFD's and the pump's together, and moves with either) the share at
+# 0.9 V was 1.00 / 0.92 / 0.89 / 0.87 at codes 4 /
+# 8 / 12 / 15; code 12's from 8 and 15 comes within 1 % at 0.9 V and 2.4 % at
+# 1.4 V. Below code 8 the share is held at code 8's (at code 4 it rises to
+# 1.26 at 1.15 V: a table that uses codes below 8 needs a point there). Ten
+# runs of about 20 s on a quiet core, on the chain beside the sweep: in a
+# model bench at fast on a loaded machine the ten took 276 s, the sweep's
+# halves (seven points) 277 and 287 s.
+GAIN_CODES = (8, 15)
+GAIN_VTUNE_V = (0.4, 0.65, 0.9, 1.15, 1.4)
+GAIN_CODE_LINE = "compose gcode values 15 8 0"
+GAIN_VOLT_LINE = "compose gvolt values 0.9 0.9 0"
+GAIN_CVAR_LINE = ".param c_var=0.32p"
+# the bleed's check: the charge into the pump's output capacitance over a
+# measured cycle (C_out x the output's change) against the charge measured
+GAIN_DV_SHARE = 0.03
+
+
+def char_cp_gain(run_dir, points, c_var, iup, idn, sub="cp_gain"):
+    """The pump's gain on a moving output at each (code, vtune) of points:
+    benches/char_cp_gain.sp with c_var [F] on vtune. Returns cp.gain's form
+    (model/bands.py, PumpGain) when the points make a whole grid of codes x
+    voltages, with the charges and checks: {"codes", "vtune_v", "up_a",
+    "dn_a", "c_out_f", "q0_c", "e_s", "up_share", "dn_share"}; iup, idn
+    (the DC currents) give the shares. Any point missing, a non-positive
+    gain or capacitance, or a bleed that let the output drift raises
+    CharError."""
+    codes = sorted({int(c) for c, _ in points})
+    vts = sorted({round(float(v), 6) for _, v in points})
+    grid = [(c, v) for c in codes for v in vts]
+    if sorted((int(c), round(float(v), 6)) for c, v in points) != grid:
+        raise CharError("char_cp_gain: the points must make a whole grid of codes x voltages")
+    for c in codes:
+        if not 1 <= c <= 15:
+            raise CharError(f"char_cp_gain: pump code {c} is outside 1..15")
+    fig, _ = run_deck("char_cp_gain.sp", run_dir, sub, replace=[
+        # each list closed by the deck's 0, which is no point
+        (GAIN_CODE_LINE, "compose gcode values " + " ".join(str(c) for c, _ in grid) + " 0"),
+        (GAIN_VOLT_LINE, "compose gvolt values " + " ".join(f"{v:.6g}" for _, v in grid) + " 0"),
+        (GAIN_CVAR_LINE, f".param c_var={float(c_var):.6e}")])
+    n_pts, e = need(fig, ["gain_points", "gain_e_s"], "char_cp_gain.sp")
+    if int(n_pts) != len(grid) or not e > 0:
+        raise CharError(f"char_cp_gain.sp: {n_pts:g} points and an error of {e:g} s, "
+                        f"not {len(grid)} points and a positive error")
+    out = {"codes": codes, "vtune_v": vts, "e_s": e}
+    for k in ("up_a", "dn_a", "c_out_f", "q0_c", "up_share", "dn_share"):
+        out[k] = [[None] * len(vts) for _ in codes]
+    for i, (c, v) in enumerate(grid):
+        tag = f"i{i:02d}"
+        code, vp, q0, qp, qm, co, dv = need(fig, [f"gain_code_{tag}", f"gain_vpre_{tag}_v",
+                                                   f"gain_q0_{tag}_c", f"gain_qp_{tag}_c",
+                                                   f"gain_qm_{tag}_c", f"gain_cout_{tag}_f",
+                                                   f"gain_dv_{tag}_v"], "char_cp_gain.sp")
+        if int(code) != c or abs(vp - v) > 1e-6:
+            raise CharError(f"char_cp_gain.sp: point {i} is code {code:g} at {vp:g} V, not {c} at {v:g} V")
+        gu, gd = (qp - q0) / e, (q0 - qm) / e
+        if not (gu > 0 and gd > 0 and co > 0):
+            raise CharError(f"char_cp_gain.sp: code {c} at {v:g} V gives UP {gu:.4g} A, DN {gd:.4g} A, "
+                            f"C_out {co:.4g} F")
+        if co * dv > GAIN_DV_SHARE * min(abs(qp - q0), abs(q0 - qm)):
+            raise CharError(f"char_cp_gain.sp: code {c} at {v:g} V: the output moved by {dv * 1e3:.2f} mV "
+                            f"over a measured cycle; its capacitance took {co * dv * 1e15:.2f} fC, more than "
+                            f"{GAIN_DV_SHARE:.0%} of the charge measured")
+        ic, iv = codes.index(c), vts.index(v)
+        out["up_a"][ic][iv], out["dn_a"][ic][iv] = gu, gd
+        out["c_out_f"][ic][iv], out["q0_c"][ic][iv] = co, q0
+        out["up_share"][ic][iv] = gu / iup[c] if iup[c] > 0 else None
+        out["dn_share"][ic][iv] = gd / idn[c] if idn[c] > 0 else None
+        log(f"characterise: pump gain at code {c}, {v:g} V: UP {gu * 1e6:.1f} uA ({out['up_share'][ic][iv]:.3f} "
+            f"of DC), DN {gd * 1e6:.1f} uA ({out['dn_share'][ic][iv]:.3f}), C_out {co * 1e12:.3f} pF")
+    return out
 
 
 def char_lf(run_dir):
@@ -677,7 +810,15 @@ def characterise(corner, run_dir):
     # other decks in two chains of about the same length
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex_osc, \
             concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
-        f_pump = ex.submit(lambda: (char_cp(run_dir), char_lf(run_dir), char_vtune(run_dir)))
+        def pump_chain():
+            cp_, lf_, vtn = char_cp(run_dir), char_lf(run_dir), char_vtune(run_dir)
+            # the pump's gain on a moving output, with the oscillator's load on
+            # vtune as char_vtune measured it (at 0.9 V)
+            cp_[0]["gain"] = char_cp_gain(run_dir, [(c, v) for c in GAIN_CODES for v in GAIN_VTUNE_V],
+                                          float(np.interp(0.9, vtn[0], vtn[1])),
+                                          cp_[0]["iup_a"], cp_[0]["idn_a"])
+            return cp_, lf_, vtn
+        f_pump = ex.submit(pump_chain)
         f_edges = ex.submit(lambda: (char_pfd(run_dir), char_retime(run_dir), char_vco(run_dir)))
         vt, f_hz, osc_fig = char_osc(run_dir, pool=ex_osc)
         (cp, v_hold, iref_cp), lf, (cv, c1m, c10m, pz) = f_pump.result()
@@ -742,6 +883,7 @@ def read_pump_table(path=PUMP_TABLE):
 def model_figures(params, codes):
     """The rows' worsts over every band and vtune: lines of (name, value)."""
     chk = bands.check_params(params)
+    bands.require_gain(chk, "the model bench's rows")
     pts = bands.band_points(chk, codes)
     w = bands.worst(pts)
     lines = [("bw_min_mhz", w["bw_min"]["bw_hz"] / 1e6), ("bw_max_mhz", w["bw_max"]["bw_hz"] / 1e6),
@@ -749,7 +891,8 @@ def model_figures(params, codes):
     for key in ("bw_min", "bw_max", "pm_min"):
         p = w[key]
         lines += [(f"{key}_band", p["band"]), (f"{key}_vtune_v", p["vtune_v"]),
-                  (f"{key}_kvco_mhz_v", p["kvco_hz_v"] / 1e6), (f"{key}_icp_ua", p["icp_a"] * 1e6)]
+                  (f"{key}_kvco_mhz_v", p["kvco_hz_v"] / 1e6), (f"{key}_icp_ua", p["icp_a"] * 1e6),
+                  (f"{key}_icp_dc_ua", p["icp_dc_a"] * 1e6)]
     lines.append(("model_points", len(pts)))
     return lines
 
@@ -822,7 +965,21 @@ def block_figures(params):
             ("vco_settle_band_ns", fg["vco_settle_band_s"] * 1e9),
             ("tune_fz_mhz", params["vco"]["tune_pz"]["fz_hz"] / 1e6),
             ("tune_fp_mhz", params["vco"]["tune_pz"]["fp_hz"] / 1e6),
-            ("cp_v_lo_v", cp["v_lo_v"]), ("cp_v_hi_v", cp["v_hi_v"])]
+            ("cp_v_lo_v", cp["v_lo_v"]), ("cp_v_hi_v", cp["v_hi_v"])] + gain_figures(params)
+
+
+def gain_figures(params):
+    """The pump's gain on a moving output beside its DC current: gain_c08_ua
+    and gain_c15_ua (the mean of UP and DN at 0.9 V, model/bands.py's
+    reading of the table), gain_share_min and gain_share_max (the measured
+    gains as a share of their code's DC current, UP and DN, every point),
+    c_out_pf (the pump's output capacitance at 0.9 V)."""
+    chk = bands.check_params(params)
+    bands.require_gain(chk, "the gain figures")
+    g = chk["gain"]
+    lo, hi = g.share_range()
+    return [("gain_c08_ua", g.icp(8, 0.9) * 1e6), ("gain_c15_ua", g.icp(15, 0.9) * 1e6),
+            ("gain_share_min", lo), ("gain_share_max", hi), ("c_out_pf", g.c_out(0.9) * 1e12)]
 
 
 def preset_for(params, band, icp, fref_hz=FREF_HZ):
@@ -830,17 +987,34 @@ def preset_for(params, band, icp, fref_hz=FREF_HZ):
     return preset_from(bands.check_params(params), band, icp, fref_hz)
 
 
-def preset_from(chk, band, icp, fref_hz=FREF_HZ):
-    """The same from checked fields (bands.check_params or bands.one_band)."""
+def preset_from(chk, band, icp, fref_hz=FREF_HZ, run_dir=None):
+    """The same from checked fields (bands.check_params or bands.one_band).
+    Fields without the pump's gain (the loop bench's one-band
+    characterisation) get it measured here, at the preset's code and vt0
+    alone (benches/char_cp_gain.sp, one point, in run_dir, by default the
+    signoff run folder), with the oscillator's load on vtune there."""
     vt0 = bands.vt_for(chk, band, N * fref_hz)
+    if chk.get("gain") is None:
+        run_dir = run_dir or os.environ.get("SIGNOFF_DIR")
+        if not run_dir:
+            raise CharError("the preset needs the pump's gain, and there is no run folder to measure it in")
+        v = round(float(vt0), 4)
+        g = char_cp_gain(run_dir, [(int(icp), v)], chk["c_load"](v), chk["iup"], chk["idn"], sub="cp_gain_preset")
+        chk = bands.with_gain(chk, g)
     kv = bands.kvco_at(chk, band, vt0)
     pt = bands.point_figures(chk, band, icp, vt0, kv)
-    settle, over = bands.step_figures(pt["icp_a"], kv, chk["n"], bands.filter_at(chk, vt0), chk["pz"])
+    filt = bands.filter_at(chk, vt0)
+    settle, over = bands.step_figures(pt["icp_a"], kv, chk["n"], filt, chk["pz"])
     # from the phase step (benches/loop.py adds the time of the step)
     tstop = (1 + MARGIN_SHARE) * settle + CYCLES / fref_hz
+    model = {"icp_a": float(pt["icp_a"]), "icp_dc_a": float(pt["icp_dc_a"]), "kvco_hz_v": float(kv),
+             "n": float(chk["n"]), "filt": [float(x) for x in filt],
+             "pz": None if chk["pz"] is None else [float(chk["pz"][0]), float(chk["pz"][1])],
+             "bw_hz": float(pt["bw_hz"]), "pm_deg": float(pt["pm_deg"])}
     return {"band": int(band), "icp": int(icp), "vt0": round(float(vt0), 4), "fref_hz": float(fref_hz),
             "tstop_s": float(tstop), "kvco_hz_v": float(kv), "model_step": {"settle_s": float(settle),
-                                                     "overshoot_pct": float(over) * 100.0}}, pt
+                                                     "overshoot_pct": float(over) * 100.0},
+            "model": model}, pt
 
 
 # --------------------------------------------------------------------------
@@ -872,8 +1046,16 @@ def bench_loop(corner, run_dir):
     # benches/loop_presets.json (the logic's pick there on the model bench),
     # with the pump code that the register table gives that band, and
     # characterises only what sets the loop at that band.
+    # Progress: stage 1 of the loop bench's five (benches/loop.py writes the
+    # others) on standard error, which signoff keeps in the bench's log
+    lb = load_module(ROOT / "benches" / "loop.py", "loop_bench")
+    if not hasattr(lb, "run"):
+        raise CharError("benches/loop.py has no run(corner, run_dir, preset)")
     fref = float(os.environ.get("LOOP_FREF_HZ", FREF_HZ))
+    start = None
     if fref != FREF_HZ:
+        lb.stage(1, f"the whole characterisation at {corner} and the logic on the model at "
+                    f"{fref / 1e6:.0f} MHz")
         params = characterise(corner, run_dir)
         emit(model_figures(params, read_pump_table()))
         lines, res = lock_figures(params, run_dir, (fref,))
@@ -883,18 +1065,32 @@ def bench_loop(corner, run_dir):
     else:
         band = read_loop_band(corner)
         icp = read_pump_table()[band]
-        preset, pt = preset_from(characterise_band(corner, run_dir, band), band, icp, fref)
+        lb.stage(1, f"the band's characterisation at {corner} (band {band}, pump code {icp})")
+        chk = characterise_band(corner, run_dir, band)
+        # The oscillator's settling run (the loop bench's stage 2) reads the
+        # preset's band, vt0 and reference alone, and vt0 is the band's
+        # sweep's (as preset_from takes it): it runs beside the rest of the
+        # preset (the pump's gain at the preset's code and vt0), and the loop
+        # bench checks that it is the preset's.
+        early = lb.settle_preset({"band": int(band), "vt0": round(float(bands.vt_for(chk, band, N * fref)), 4),
+                                  "fref_hz": float(fref)})
+        lb.stage(2, f"the oscillator's settling run ({lb.TSETTLE * 1e9:.0f} ns at vt0 {early['vt0']:.4f} V), "
+                    "beside the preset's last part")
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as ex:
+            f_settle = ex.submit(lb.settled_levels, run_dir, early)
+            preset, pt = preset_from(chk, band, icp, fref)
+            try:
+                start = (early, f_settle.result())
+            except lb.LoopError as e:
+                raise CharError(str(e)) from None
     (Path(run_dir) / "preset.json").write_text(json.dumps(preset, indent=1) + "\n")
     emit([("preset_band", band), ("preset_icp", icp), ("preset_vt0_v", preset["vt0"]),
           ("preset_kvco_mhz_v", pt["kvco_hz_v"] / 1e6), ("preset_bw_mhz", pt["bw_hz"] / 1e6),
           ("preset_pm_deg", pt["pm_deg"]), ("preset_tstop_us", preset["tstop_s"] * 1e6),
           ("model_settle_us", preset["model_step"]["settle_s"] * 1e6),
           ("model_overshoot_pct", preset["model_step"]["overshoot_pct"])])
-    lb = load_module(ROOT / "benches" / "loop.py", "loop_bench")
-    if not hasattr(lb, "run"):
-        raise CharError("benches/loop.py has no run(corner, run_dir, preset)")
     try:
-        out = lb.run(corner, run_dir, preset)
+        out = lb.run(corner, run_dir, preset, start=start)
     except Exception as e:      # the loop bench's own errors
         raise CharError(f"benches/loop.py run() failed: {e}") from None
     if not out:
@@ -915,6 +1111,10 @@ def main(argv=None):
         log(f"characterise: {' '.join(missing)} not set (run through signoff)")
         return 2
     t0 = time.time()
+    if argv[0] in ("model", "noise"):
+        # below the loop bench's closed loops, the whole run's longest path
+        # (model/spice_run.py, run_in_background)
+        log(f"characterise: bench {argv[0]} runs at niceness {run_in_background()} from here")
     try:
         if argv[0] == "model":
             bench_model(corner, run_dir)

@@ -2,54 +2,63 @@
 """Generator of the pump-current table, regmap/pump_table.json.
 
 The register block's pump-current table (16 entries of 4 bits, indexed by
-band code) sets the pump code, and so Icp = about 25 uA x code, for each
-band, so that the closed-loop bandwidth holds across bands: the oscillator's
-gain falls from band 0 (the highest frequency) to band 15, and varies along
-each band's curve.
+band code) sets the pump code for each band, so that the closed-loop
+bandwidth holds across bands: the oscillator's gain falls from band 0 (the
+highest frequency) to band 15, and varies along each band's curve.
+
+The loop's Icp at a code is the pump's gain on a moving output
+(benches/char_cp_gain.sp, read through model/bands.py's PumpGain: the
+measured gains' share of the DC current, interpolated in code and vtune,
+times each code's own DC current), not its DC current; a params file
+without that gain table (cp.gain) is refused. So the generator works for
+any per-code current table the pump gives: only the DC currents per code
+and the measured shares go in.
 
 The table is generated from the typical corner's parameters only
 (model/params_typical.json, written by the characteriser), but it has to
-hold at every corner, where each band is used on another part of its curve:
+hold at every corner, where each band is used on another part of its curve
+and the pump gives another current:
 
 - the corners move every band's frequency by about 4 % against typical
-  (slow -3.5 to -4.9 %, fast +3.5 to +4.7 %, the characteriser's runs with
-  the bias block's currents), more than the window's half-width (2.4 %) and
-  more than a band's own span: at a corner a band may lie in the window on
-  any part of its sweep. So each band is evaluated over its whole sweep
-  (every segment's ends and the load table's points on it), not over the
+  (slow -3.5 to -4.9 %, fast +3.5 to +4.7 %), more than the window's
+  half-width (2.4 %) and more than a band's own span: at a corner a band
+  may lie in the window on any part of its sweep. So each band is evaluated
+  over its whole sweep (model/bands.py's points on it: the ends, every
+  GRID_V, the sweep's, load table's and gain table's points), not over the
   part of it that lies in 3.904 to 4.096 GHz at typical;
-- the corners also move the varactors' C-V curve along vtune (its steepest
-  part from about 0.9 V at typical to about 0.8 V at slow and 1.05 V at
-  fast), so one end of the sweep runs further down the curve's flank: a
-  band's least slope at a corner has been seen at 0.63 to 0.77 of its
-  least slope at typical at slow (on 1.15 to 1.4 V; band 1: 40.7 against
-  63.3 MHz/V) and at 0.84 to 0.92 at fast (on 0.4 to 0.65 V), while its
-  greatest slope stays within -7 to +3 % of typical's. So each band is also
-  evaluated at its least typical slope times LOW_SLOPE_DERATE (the least of
-  those ratios), at the vtune where that slope is.
+- the corners also move the varactors' C-V curve along vtune and the pump's
+  current: a band's least loop gain (Icp x KVCO) over its in-window points
+  at a corner falls to LOW_GAIN_DERATE of its least over its whole sweep at
+  typical, and its greatest rises to HIGH_GAIN_RAISE of its greatest
+  (corner_factors, from the model bench's params at the three corners). So
+  each band is also evaluated at its point of least loop gain with the gain
+  times LOW_GAIN_DERATE, and at its point of greatest with the gain times
+  HIGH_GAIN_RAISE.
 
 For each band, every code 1..15 is tried with the loop model
 (model/bands.py): the closed-loop -3 dB bandwidth at every point of that
-set, with the measured current of the code; the code chosen is the one
-whose bandwidths lie most evenly about the geometric centre of the
-specification's 1.5 to 4 MHz, 2.449 MHz:
+set; the code chosen is the one whose bandwidths lie most evenly about the
+geometric centre of the specification's 1.5 to 4 MHz, 2.449 MHz:
 
     code = argmin over codes of  max over the band's points of
            | ln( bw / 2.449 MHz ) |
 
 (the code that keeps the worst of the band's bandwidths furthest from either
-limit in ratio). On a tie the lower code wins. With LOW_SLOPE_DERATE = 1
-the rule is the whole-sweep centring alone.
+limit in ratio). On a tie the lower code wins. With both factors 1 the rule
+is the whole-sweep centring alone.
 
 Output: {"generated_by": "model/pump_table.py from model/params_typical.json
-(whole sweep, low slope x 0.63)", "codes": [16 ints]}, and on standard output, for each band, the chosen code,
+(whole sweep, loop gain x 0.373 / x 1.087, pump gain on a moving output)",
+"codes": [16 ints]}, and on standard output, for each band, the chosen code,
 whether the band lies in the window at typical, and the band's least and
 greatest bandwidth and least margin with it over its points (the derated
-one included), as `band_NN_code = `, `band_NN_bw_min_mhz = `, ... lines.
+ones included), as `band_NN_code = `, `band_NN_bw_min_mhz = `, ... lines.
 
     python3 model/pump_table.py [--params model/params_typical.json]
                                 [--out regmap/pump_table.json]
-                                [--low-slope-derate 0.63]
+                                [--low-gain-derate X] [--high-gain-raise Y]
+    python3 model/pump_table.py --corner-factors TYPICAL.json CORNER.json ...
+                                (prints the factors that those runs give)
 """
 
 import argparse
@@ -64,49 +73,73 @@ sys.path.insert(0, str(ROOT))
 from model import bands     # noqa: E402
 
 CODES = range(1, 16)
-# a band's least slope at a corner against its least slope at typical, the
-# least over every band: 0.634 at slow (band 0), 0.84 at fast (band 15), in
-# the characteriser's runs at the three corners with the bias block's
-# currents (the oscillator and the pump as they stood then)
-LOW_SLOPE_DERATE = 0.63
+# a band's least (greatest) loop gain over its in-window points at a corner
+# against its least (greatest) over its whole sweep at typical, the least
+# (greatest) over every band and corner, at code 15: corner_factors
+# (`--corner-factors`) on the model bench's params.json at typical, slow and
+# fast (`signoff sim signoff/slorq.toml model --corner X`, the committed
+# pump's extraction and the committed PFD; docs/failures/
+# model-pump-gain-and-slope.md): 0.373 (slow: band 5 at 1.4 V, where the
+# slope falls to 17.6 MHz/V against typical's least, 38.3 at band 10 at
+# 1.4 V) and 1.087 (fast). With a PFD under change at the time (its reset
+# pulse 387 ps at typical against 219) the same runs gave 0.377 and 1.138.
+# The old derating, 0.63, was the least slope's ratio on the chord slopes
+# alone.
+LOW_GAIN_DERATE = 0.373
+HIGH_GAIN_RAISE = 1.087
 
 
-def band_set(chk, band, derate=LOW_SLOPE_DERATE):
-    """The (vtune, kvco) points at which a band is judged: its whole sweep
-    (every segment's ends and the load table's points on it), and its least
-    slope times derate at each vtune where that slope is."""
+def _loop_gain(chk, code, v, kv):
+    return bands.icp_of(chk, code, v) * kv
+
+
+def band_set(chk, band, code, derate=LOW_GAIN_DERATE, raise_=HIGH_GAIN_RAISE):
+    """The (vtune, kvco) points at which a band is judged at a code: its
+    whole sweep (model/bands.py's points on it), and its point of least
+    loop gain with the slope times derate, and of greatest times raise_
+    (the code's loop gain scales with the slope at a point)."""
     pts = bands.band_vtune_set(chk, band, -math.inf, math.inf)
-    if derate != 1.0 and pts:
-        kmin = min(kv for _, kv in pts)
-        pts = pts + [(v, kv * derate) for v, kv in pts if kv == kmin]
-    return pts
+    if not pts:
+        return pts
+    g = [_loop_gain(chk, code, v, kv) for v, kv in pts]
+    extra = []
+    if derate != 1.0:
+        v, kv = pts[min(range(len(pts)), key=lambda i: g[i])]
+        extra.append((v, kv * derate))
+    if raise_ != 1.0:
+        v, kv = pts[max(range(len(pts)), key=lambda i: g[i])]
+        extra.append((v, kv * raise_))
+    return pts + extra
 
 
-def band_score(chk, band, code, derate=LOW_SLOPE_DERATE):
+def band_score(chk, band, code, derate=LOW_GAIN_DERATE, raise_=HIGH_GAIN_RAISE):
     """(score, points) for one band at one code: score = the worst |ln(bw /
     centre)| over band_set's points."""
-    pts = [bands.point_figures(chk, band, code, v, kv) for v, kv in band_set(chk, band, derate)]
+    pts = [bands.point_figures(chk, band, code, v, kv) for v, kv in band_set(chk, band, code, derate, raise_)]
     if not pts:
         return None, []
     score = max(abs(math.log(p["bw_hz"] / bands.BW_CENTRE_HZ)) for p in pts)
     return score, pts
 
 
-def choose_codes(params, codes=CODES, derate=LOW_SLOPE_DERATE):
+def choose_codes(params, codes=CODES, derate=LOW_GAIN_DERATE, raise_=HIGH_GAIN_RAISE):
     """The table: (16 codes, per band a dict of code, in_window (the band
     lies in the window at these parameters), bw_min_hz, bw_max_hz,
     pm_min_deg over its points). Raises bands.ParamsError on bad
-    parameters."""
+    parameters, or on parameters without the pump's gain table."""
     if not 0 < derate <= 1:
-        raise bands.ParamsError(f"the low-slope derating must lie in (0, 1], got {derate}")
+        raise bands.ParamsError(f"the low-gain derating must lie in (0, 1], got {derate}")
+    if not 1 <= raise_ <= 2:
+        raise bands.ParamsError(f"the high-gain raise must lie in [1, 2], got {raise_}")
     chk = bands.check_params(params)
+    bands.require_gain(chk, "the pump-current table")
     table, info = [], []
     for b in range(bands.N_BANDS):
         best = None
         for c in codes:
-            if bands.icp_of(chk, c) <= 0:
+            if bands.dc_icp(chk, c) <= 0:
                 continue
-            score, pts = band_score(chk, b, c, derate)
+            score, pts = band_score(chk, b, c, derate, raise_)
             if score is None:
                 continue
             if best is None or score < best[0]:
@@ -122,15 +155,61 @@ def choose_codes(params, codes=CODES, derate=LOW_SLOPE_DERATE):
     return table, info
 
 
+def corner_factors(typical, corners, code=15):
+    """(derate, raise): over every band and every corner's params of
+    `corners`, the least ratio of the band's least loop gain (Icp x KVCO at
+    `code`) over its in-window points at the corner to its least over its
+    whole sweep at typical, and the greatest ratio of the greatest. A band
+    that never lies in the window at a corner gives nothing there."""
+    t = bands.check_params(typical)
+    bands.require_gain(t, "corner_factors")
+    lo, hi = math.inf, -math.inf
+    for cp in corners:
+        c = bands.check_params(cp)
+        bands.require_gain(c, "corner_factors")
+        for b in range(bands.N_BANDS):
+            win = bands.band_vtune_set(c, b)
+            if not win:
+                continue
+            whole = bands.band_vtune_set(t, b, -math.inf, math.inf)
+            gt = [_loop_gain(t, code, v, kv) for v, kv in whole]
+            gc = [_loop_gain(c, code, v, kv) for v, kv in win]
+            lo = min(lo, min(gc) / min(gt))
+            hi = max(hi, max(gc) / max(gt))
+    if not math.isfinite(lo):
+        raise bands.ParamsError("no band lies in the window at any corner given")
+    return lo, hi
+
+
+def _read(path):
+    src = Path(path)
+    return json.loads((src if src.is_absolute() else ROOT / src).read_text())
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 model/pump_table.py", description=__doc__.split("\n")[0])
     ap.add_argument("--params", default="model/params_typical.json")
     ap.add_argument("--out", default="regmap/pump_table.json")
-    ap.add_argument("--low-slope-derate", type=float, default=LOW_SLOPE_DERATE)
+    ap.add_argument("--low-gain-derate", type=float, default=LOW_GAIN_DERATE)
+    ap.add_argument("--high-gain-raise", type=float, default=HIGH_GAIN_RAISE)
+    ap.add_argument("--corner-factors", nargs="+", metavar="PARAMS",
+                    help="print the factors of TYPICAL.json against the corners' params, write nothing")
     a = ap.parse_args(argv)
-    src = Path(a.params)
+    if a.corner_factors:
+        if len(a.corner_factors) < 2:
+            sys.stderr.write("pump_table: --corner-factors needs TYPICAL.json and one corner or more\n")
+            return 1
+        try:
+            ps = [_read(x) for x in a.corner_factors]
+            lo, hi = corner_factors(ps[0], ps[1:])
+        except (OSError, ValueError, bands.ParamsError) as e:
+            sys.stderr.write(f"pump_table: {e}\n")
+            return 1
+        print(f"low_gain_derate = {lo:.4f}")
+        print(f"high_gain_raise = {hi:.4f}")
+        return 0
     try:
-        params = json.loads((src if src.is_absolute() else ROOT / src).read_text())
+        params = _read(a.params)
     except FileNotFoundError:
         sys.stderr.write(f"pump_table: {a.params}: no such file\n")
         return 1
@@ -138,7 +217,7 @@ def main(argv=None):
         sys.stderr.write(f"pump_table: {a.params} cannot be read: {e}\n")
         return 1
     try:
-        table, info = choose_codes(params, derate=a.low_slope_derate)
+        table, info = choose_codes(params, derate=a.low_gain_derate, raise_=a.high_gain_raise)
     except (bands.ParamsError, ValueError) as e:
         sys.stderr.write(f"pump_table: {e}\n")
         return 1
@@ -146,7 +225,8 @@ def main(argv=None):
     out = out if out.is_absolute() else ROOT / out
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"generated_by": f"model/pump_table.py from {a.params}"
-                               f" (whole sweep, low slope x {a.low_slope_derate:g})",
+                               f" (whole sweep, loop gain x {a.low_gain_derate:g} / x {a.high_gain_raise:g},"
+                               " pump gain on a moving output)",
                                "codes": table}) + "\n")
     for b, d in enumerate(info):
         print(f"band_{b:02d}_code = {d['code']}")

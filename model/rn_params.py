@@ -19,6 +19,26 @@ one per corner, SI units):
     fref_hz, n           nominal reference and division ratio (n = 32)
     corner, vdd_v, temp_c, generated_by     recorded in the header
 
+    cp.gain              the pump's gain on a moving output and its output
+                         capacitance (benches/char_cp_gain.sp; model/bands.py,
+                         PumpGain): optional; without it the include says so
+                         and gives the DC currents as the gain, and no output
+                         capacitance
+
+The pump's gain: the real-number pump (rtl/model/cp_model.sv) takes, while
+one side alone is on, that side's gain on a moving output at the code and
+the output's voltage (cp_gup, cp_gdn at the points cp_gain_vt, linear
+between them, held beyond; the loop model's reading of cp.gain at every
+code, model/bands.py), and the DC currents while both are on (the PFD's
+reset overlap, in which the output hardly moves and nothing is shared
+away: the lock's net charge). Why: the models stand for the transistors in
+the lock-time row and the logic's benches, and the loop they close should
+settle as the transistors' does; on the DC currents it would have about
+1.15 to 1.35 times the gain (the shares 0.74 to 0.87 seen at code 15,
+typical). The pump's output capacitance (cp.gain.c_out_f, at 0.9 V) is
+added to LF_C2_F, since the pump's output net is the filter's input node
+(the loop model does the same).
+
 Optional fields (defaults, and where each default comes from, in OPTIONAL):
     cp.i_hold_a          largest current of the pump's hold
     cp.enable_s          time the pump needs to bias after en_cp
@@ -166,6 +186,8 @@ def check(params):
                                  "gives current")
         out[side] = vals
 
+    out["gain"] = _gain(params, out["iup_a"], out["idn_a"])
+
     for key, allow_zero in (("r1_ohm", False), ("c1_f", False), ("c2_f", False),
                             ("r3_ohm", False), ("c3_f", False), ("c_load_f", True)):
         out[key] = _num(f"lf.{key}", _get(params, ["lf", key]), 0, allow_zero)
@@ -216,6 +238,26 @@ def check(params):
     return out
 
 
+def _gain(params, iup, idn):
+    """The pump's gain table for the include: None without cp.gain, else
+    {"vt": [V], "up": 16 rows of gains [A] at those points, "dn": ...,
+    "c_out_f": at 0.9 V}, read through model/bands.py's PumpGain (the loop
+    model's reading). ValueError on a garbled table."""
+    g = params.get("cp", {}).get("gain") if isinstance(params.get("cp"), dict) else None
+    if g is None:
+        return None
+    sys.path.insert(0, str(ROOT))
+    from model.bands import ParamsError, PumpGain
+    try:
+        pg = PumpGain.from_params(g, iup, idn)
+    except ParamsError as e:
+        raise ValueError(f"cp.gain: {e}") from None
+    vt = [float(v) for v in pg.vt]
+    up = [[pg.up(c, v) if c > 0 else 0.0 for v in vt] for c in range(N_CODES)]
+    dn = [[pg.dn(c, v) if c > 0 else 0.0 for v in vt] for c in range(N_CODES)]
+    return {"vt": vt, "up": up, "dn": dn, "c_out_f": pg.c_out(0.9)}
+
+
 # --------------------------------------------------------------------------
 # the include
 # --------------------------------------------------------------------------
@@ -255,6 +297,19 @@ def svh_text(params):
         name = f"{sec}.{key}"
         if p[name + ":src"] == "default":
             lines.append(f"// {name} not in the params: default {default!r} ({why}).")
+    g = p["gain"]
+    if g is None:
+        lines.append("// cp.gain not in the params: the pump's gain is its DC current (cp_iup, cp_idn),")
+        lines.append("// and LF_C2_F holds no output capacitance of the pump.")
+        gvt = [0.9]
+        gup = [[x] for x in p["iup_a"]]
+        gdn = [[x] for x in p["idn_a"]]
+        c2 = p["c2_f"]
+    else:
+        gvt, gup, gdn = g["vt"], g["up"], g["dn"]
+        c2 = p["c2_f"] + g["c_out_f"]
+        lines.append(f"// LF_C2_F: the drawn C2 ({p['c2_f']!r} F) and the pump's output capacitance")
+        lines.append(f"// at 0.9 V ({g['c_out_f']!r} F, cp.gain), which stands across it.")
     lines += [
         "`ifndef SLORQ_PARAMS_SVH",
         "`define SLORQ_PARAMS_SVH",
@@ -281,6 +336,17 @@ def svh_text(params):
     lines += _case_fn("cp_idn", "input int code", "code", p["idn_a"],
                       "pump DN current [A] at code 0..15 (DN alone, magnitude)")
     lines += [
+        "  // Pump: its gain on a moving output (one side alone on), at the points",
+        "  // cp_gain_vt (linear between them, held beyond); model/bands.py's reading",
+        "  // of the gain table at every code",
+        f"  localparam int CP_GAIN_NV = {len(gvt)};",
+    ]
+    lines += _case_fn("cp_gain_vt", "input int i", "i", gvt, "the gain's tuning-voltage point i [V]")
+    lines += _case_fn("cp_gup", "input int code, input int i", "code * CP_GAIN_NV + i",
+                      [x for row in gup for x in row], "UP's gain [A] at code `code`, point i")
+    lines += _case_fn("cp_gdn", "input int code, input int i", "code * CP_GAIN_NV + i",
+                      [x for row in gdn for x in row], "DN's gain [A] at code `code`, point i (magnitude)")
+    lines += [
         "  // Pump: hold (cal_hold) and enable",
         f"  localparam real VTUNE_HOLD_V = {_r(p['vtune_hold_v'])};",
         f"  localparam real CP_I_HOLD_A = {_r(p['cp.i_hold_a'])};",
@@ -292,7 +358,7 @@ def svh_text(params):
         "  // Loop filter: R1-C1 and C2 at the pump node, R3 to vtune, C3 + load",
         f"  localparam real LF_R1_OHM = {_r(p['r1_ohm'])};",
         f"  localparam real LF_C1_F = {_r(p['c1_f'])};",
-        f"  localparam real LF_C2_F = {_r(p['c2_f'])};",
+        f"  localparam real LF_C2_F = {_r(c2)};",
         f"  localparam real LF_R3_OHM = {_r(p['r3_ohm'])};",
         f"  localparam real LF_C3_F = {_r(p['c3_f'])};",
         f"  localparam real LF_CLOAD_F = {_r(p['c_load_f'])};",

@@ -38,6 +38,17 @@ def linear_params(kvco_mhz_v, f09_ghz, vt=VT):
             "lf": dict(LF)}
 
 
+def add_gain(p, up_share=1.0, dn_share=1.0, c_out=0.0, codes=(8, 15), vts=(0.4, 0.9, 1.4)):
+    """p with a pump gain table (cp.gain) whose gains are the given shares of
+    the DC currents at every measured code and voltage."""
+    iup, idn = p["cp"]["iup_a"], p["cp"]["idn_a"]
+    p["cp"]["gain"] = {"codes": list(codes), "vtune_v": list(vts), "e_s": 1e-10,
+                       "up_a": [[up_share * iup[c]] * len(vts) for c in codes],
+                       "dn_a": [[dn_share * idn[c]] * len(vts) for c in codes],
+                       "c_out_f": [[c_out] * len(vts) for c in codes]}
+    return p
+
+
 def far(n=16):
     """Band centres far outside the window (5 GHz) for every band."""
     return [5.0] * n
@@ -76,24 +87,113 @@ def test_tuning_pole_zero_pair_costs_margin():
 
 # ------------------------------------------------- the band and vtune set
 
-def test_window_spans_rising_curve():
-    # 3.8 -> 4.0 -> 4.2 GHz over 0, 1, 2 V: 200 MHz/V; the window 3.904..4.096
-    sp = bands.window_spans([0.0, 1.0, 2.0], [3.8e9, 4.0e9, 4.2e9])
+def _curve_chk(vt, f):
+    p = linear_params([100.0] * 16, far())
+    p["osc"]["vtune_v"] = list(vt)
+    p["osc"]["f_hz"] = [list(f)] + [[5.0e9 + 1e8 * k for k in range(len(vt))]] * 15
+    return bands.check_params(p)
+
+
+def test_window_intervals_rising_curve():
+    # 3.8 -> 4.0 -> 4.2 GHz over 0.1, 1.1, 2.1 V: a straight line at 200
+    # MHz/V; the window 3.904..4.096 GHz lies over 0.62 .. 1.58 V
+    chk = _curve_chk([0.1, 1.1, 2.1], [3.8e9, 4.0e9, 4.2e9])
+    sp = bands.window_intervals(chk, 0)
+    assert len(sp) == 1
+    assert sp[0] == pytest.approx((0.62, 1.58), abs=1e-9)
+    assert bands.kvco_at(chk, 0, 0.7) == pytest.approx(2e8, rel=1e-9)
+
+
+def test_window_intervals_falling_curve_and_outside():
+    chk = _curve_chk([0.1, 1.1], [4.2e9, 4.0e9])
+    assert bands.window_intervals(chk, 0) == [pytest.approx((0.62, 1.1), abs=1e-9)]
+    assert bands.window_intervals(_curve_chk([0.1, 1.1], [4.2e9, 4.3e9]), 0) == []
+    assert bands.window_intervals(_curve_chk([0.1, 1.1], [3.0e9, 3.5e9]), 0) == []
+
+
+def test_window_intervals_wholly_inside():
+    chk = _curve_chk([0.4, 1.4], [3.95e9, 4.05e9])
+    assert bands.window_intervals(chk, 0) == [pytest.approx((0.4, 1.4), abs=1e-12)]
+
+
+def test_window_intervals_two_pieces():
+    # up through the window and back down (a made-up folded curve): two
+    # intervals, each edge where the parabola crosses 4.096 GHz
+    v = [0.1, 1.1, 2.1]
+    chk = _curve_chk(v, [4.0e9, 4.2e9, 4.0e9])
+    sp = bands.window_intervals(chk, 0)
+    # f = 4.0 + 0.4 x - 0.2 x^2 GHz (x = v - 0.1): 4.096 at x = 1 -+ sqrt(0.52)
     assert len(sp) == 2
-    assert sp[0] == pytest.approx((0.52, 1.0, 2e8))
-    assert sp[1] == pytest.approx((1.0, 1.48, 2e8))
+    assert sp[0] == pytest.approx((0.1, 1.1 - math.sqrt(0.52)), abs=1e-6)
+    assert sp[1] == pytest.approx((1.1 + math.sqrt(0.52), 2.1), abs=1e-6)
 
 
-def test_window_spans_falling_curve_and_outside():
-    sp = bands.window_spans([0.0, 1.0], [4.2e9, 4.0e9])
-    assert sp == [pytest.approx((0.52, 1.0, -2e8))]
-    assert bands.window_spans([0.0, 1.0], [4.2e9, 4.3e9]) == []
-    assert bands.window_spans([0.0, 1.0], [3.0e9, 3.5e9]) == []
+# ------------------------------------------------ the tuning gain: a smooth curve
+
+def _tanh_band(v, f0=4.0e9, a=60e6, vc=0.95, w=0.4):
+    v = np.asarray(v, dtype=float)
+    return f0 + a * np.tanh((v - vc) / w), a / w / np.cosh((v - vc) / w) ** 2
 
 
-def test_window_spans_wholly_inside():
-    sp = bands.window_spans([0.4, 1.4], [3.95e9, 4.05e9])
-    assert sp == [pytest.approx((0.4, 1.4, 1e8))]
+def test_tune_curve_reproduces_a_cubic():
+    # a not-a-knot spline through 4 or more points of a cubic is that cubic
+    c = [3.9e9, 80e6, 30e6, -40e6]
+    vt = list(ch.OSC_VTUNE_V)
+    f = [c[0] + c[1] * x + c[2] * x ** 2 + c[3] * x ** 3 for x in vt]
+    cur = bands.TuneCurve(vt, f)
+    for x in (0.4, 0.57, 0.9, 1.23, 1.4):
+        assert cur.slope(x) == pytest.approx(c[1] + 2 * c[2] * x + 3 * c[3] * x ** 2, rel=1e-9)
+        assert cur.f(x) == pytest.approx(c[0] + c[1] * x + c[2] * x ** 2 + c[3] * x ** 3, rel=1e-12)
+
+
+def test_tune_curve_slope_of_a_varactor_like_curve():
+    # a tanh-shaped band (peak slope 150 MHz/V at 0.95 V, 63 to 55 MHz/V at
+    # the ends) sampled at the characteriser's seven points: the spline's
+    # slope is within 3 % of the curve's everywhere on 0.4 .. 1.4 V, where
+    # the chord slopes of the old five points miss the ends by 25 % or more
+    vt = list(ch.OSC_VTUNE_V)
+    f, _ = _tanh_band(vt)
+    cur = bands.TuneCurve(vt, f)
+    xs = np.linspace(0.4, 1.4, 101)
+    _, true = _tanh_band(xs)
+    got = np.array([cur.slope(x) for x in xs])
+    assert np.max(np.abs(got / true - 1)) < 0.03
+    # its peak and its ends both come out (a factor of 2 or a wrong end shows)
+    assert cur.slope(0.95) == pytest.approx(150e6, rel=0.02)
+    assert cur.slope(1.4) == pytest.approx(_tanh_band([1.4])[1][0], rel=0.03)
+    v5 = [0.4, 0.65, 0.9, 1.15, 1.4]
+    f5, _ = _tanh_band(v5)
+    chord_end = (f5[4] - f5[3]) / 0.25
+    assert chord_end / _tanh_band([1.4])[1][0] > 1.25
+    # the model's gain at a point is the curve's slope
+    chk = _curve_chk(vt, f)
+    assert bands.kvco_at(chk, 0, 1.4) == pytest.approx(cur.slope(1.4), rel=1e-12)
+    f12 = float(_tanh_band([1.2])[0][0])
+    assert bands.vt_for(chk, 0, f12) == pytest.approx(1.2, abs=1e-3)
+    assert cur.f(bands.vt_for(chk, 0, f12)) == pytest.approx(f12, rel=1e-12)
+
+
+def test_tune_curve_garbled_fails():
+    for vt, f in (([0.4], [4e9]), ([0.4, 0.4], [4e9, 4.1e9]), ([0.9, 0.4], [4e9, 4.1e9]),
+                  ([0.4, 0.9], [4e9])):
+        with pytest.raises(bands.ParamsError):
+            bands.TuneCurve(vt, f)
+    cur = bands.TuneCurve([0.4, 1.4], [4e9, 4.1e9])
+    with pytest.raises(bands.ParamsError):
+        cur.slope(1.5)
+
+
+def test_osc_sweep_lines_stand_once_in_the_deck():
+    text = (ROOT / "benches" / "osc.sp").read_text().splitlines()
+    reps = ch.osc_sweep_lines(8, 8)
+    for old, _ in reps:
+        assert text.count(old) == 1, old
+    new = dict(reps)
+    assert new[ch.OSC_NPT_LINE].startswith("compose vtl values 0.4 0.45 0.65 0.9 1.15 1.35 1.4\n")
+    # the supply figures at band 8, 0.9 V: index 3 of the seven points
+    assert new[ch.OSC_B8_LINE] == "      if k = 3"
+    assert ch.OSC_VTUNE_V[3] == 0.9
+    assert new[ch.OSC_SWEEP_LINE] == ".param sweep_first=8 sweep_count=8 settle_runs=0"
 
 
 def test_falling_kvco_is_refused():
@@ -130,9 +230,13 @@ def test_band_points_uses_the_tables_code_and_only_bands_in_window():
     for q in pts:
         assert q["icp_a"] == pytest.approx({0: 100e-6, 1: 300e-6}[q["band"]])
     # vtune set: 4.0 GHz at 0.9 V, 100 MHz/V -> 0.4 .. 1.4 V (the 0.96 V half-window
-    # reaches beyond the sweep), ends of each segment
+    # reaches beyond the sweep): its ends, every GRID_V and the sweep's points
     vts = sorted({round(q["vtune_v"], 6) for q in pts if q["band"] == 0})
-    assert vts == [0.4, 0.65, 0.9, 1.15, 1.4]
+    assert vts[0] == 0.4 and vts[-1] == 1.4
+    assert set(VT) <= set(vts)
+    assert max(np.diff(vts)) <= bands.GRID_V + 1e-9
+    # 0.40, 0.42 .. 1.40 (51) and the sweep's 0.65 and 1.15
+    assert len(vts) == 53
 
 
 def _pt(band, vt, bw, pm):
@@ -220,69 +324,114 @@ def _best_code(kvcos, filt, icp_unit=25e-6):
         abs(math.log(lm.bandwidth_3db(icp_unit * c, k, 32, *filt) / bands.BW_CENTRE_HZ)) for k in kvcos))
 
 
+FILT = (LF["r1_ohm"], LF["c1_f"], LF["c2_f"], LF["r3_ohm"], LF["c3_f"] + LF["c_load_f"])
+
+
 def test_pump_table_choice_on_made_up_table():
     kv = [20.0 + 8.0 * b for b in range(16)]           # 20 .. 140 MHz/V
-    p = linear_params(kv, [4.0] * 16)
-    filt = (LF["r1_ohm"], LF["c1_f"], LF["c2_f"], LF["r3_ohm"], LF["c3_f"] + LF["c_load_f"])
-    d = pump_table.LOW_SLOPE_DERATE
+    p = add_gain(linear_params(kv, [4.0] * 16))
+    d, r = pump_table.LOW_GAIN_DERATE, pump_table.HIGH_GAIN_RAISE
     table, info = pump_table.choose_codes(p)
     for b in range(16):
-        # a straight band: one KVCO, and the derated least slope (the same one)
-        assert table[b] == _best_code([kv[b] * 1e6, d * kv[b] * 1e6], filt)
+        # a straight band: one KVCO, derated and raised
+        assert table[b] == _best_code([kv[b] * 1e6, d * kv[b] * 1e6, r * kv[b] * 1e6], FILT)
         assert info[b]["in_window"]
     # more gain, less current: the table falls with KVCO
     assert table[0] > table[15]
     assert all(table[b] >= table[b + 1] for b in range(15))
     # no derating: the code centres the band's one KVCO
-    table1, _ = pump_table.choose_codes(p, derate=1.0)
+    table1, _ = pump_table.choose_codes(p, derate=1.0, raise_=1.0)
     for b in range(16):
-        assert table1[b] == _best_code([kv[b] * 1e6], filt)
+        assert table1[b] == _best_code([kv[b] * 1e6], FILT)
     # the derating asks for more current, never less
-    assert all(a >= c for a, c in zip(table, table1))
-    assert table != table1
+    table2, _ = pump_table.choose_codes(p, derate=0.6, raise_=1.0)
+    assert all(a >= c for a, c in zip(table2, table1))
+    assert table2 != table1
+    # and the raise for less, never more
+    table3, _ = pump_table.choose_codes(p, derate=1.0, raise_=1.5)
+    assert all(a <= c for a, c in zip(table3, table1))
+    assert table3 != table1
+
+
+def test_pump_table_follows_the_pumps_gain():
+    # the same oscillator, a pump that gives 0.75 of its DC current on a
+    # moving output: the table asks for about 1 / 0.75 the code
+    kv = [40.0 + 6.0 * b for b in range(16)]
+    p1 = add_gain(linear_params(kv, [4.0] * 16))
+    p75 = add_gain(linear_params(kv, [4.0] * 16), up_share=0.75, dn_share=0.75)
+    t1, _ = pump_table.choose_codes(p1, derate=1.0, raise_=1.0)
+    t75, _ = pump_table.choose_codes(p75, derate=1.0, raise_=1.0)
+    for b in range(16):
+        assert t75[b] == _best_code([kv[b] * 1e6], FILT, icp_unit=0.75 * 25e-6)
+    assert all(a >= c for a, c in zip(t75, t1)) and t75 != t1
+    # UP and DN shares average: 0.6 and 0.9 give the 0.75 table
+    p_ud = add_gain(linear_params(kv, [4.0] * 16), up_share=0.6, dn_share=0.9)
+    assert pump_table.choose_codes(p_ud, derate=1.0, raise_=1.0)[0] == t75
+    # and a DC-only params file is refused
+    with pytest.raises(bands.ParamsError, match="gain"):
+        pump_table.choose_codes(linear_params(kv, [4.0] * 16))
 
 
 def test_pump_table_minimax_over_a_bent_band():
-    # one band with two slopes, 60 and 120 MHz/V: the code centres both ends in
-    # ratio, and the derated least slope (60 x derate)
-    p = linear_params([90.0] * 16, [4.0] * 16)
+    # one band bending from 60 to 180 MHz/V (a parabola through three points):
+    # the code centres both ends in ratio, and the derated least gain and
+    # the raised greatest
+    p = add_gain(linear_params([90.0] * 16, [4.0] * 16))
     p["osc"]["vtune_v"] = [0.4, 0.9, 1.4]
-    p["osc"]["f_hz"] = [[3.95e9, 3.98e9, 4.04e9]] * 16
-    filt = (LF["r1_ohm"], LF["c1_f"], LF["c2_f"], LF["r3_ohm"], LF["c3_f"] + LF["c_load_f"])
-    d = pump_table.LOW_SLOPE_DERATE
+    p["osc"]["f_hz"] = [[3.95e9, 3.995e9, 4.07e9]] * 16
+    d, r = pump_table.LOW_GAIN_DERATE, pump_table.HIGH_GAIN_RAISE
+    # f = 3.95 GHz + 60 MHz/V x + 60 MHz/V^2 x^2 (x = v - 0.4): slope 60 to 180 MHz/V
     table, info = pump_table.choose_codes(p)
-    assert table[0] == _best_code([60e6, 120e6, d * 60e6], filt)
+    assert table[0] == _best_code([60e6, 180e6, d * 60e6, r * 180e6], FILT)
     assert info[0]["bw_min_hz"] < bands.BW_CENTRE_HZ < info[0]["bw_max_hz"]
-    table1, _ = pump_table.choose_codes(p, derate=1.0)
-    assert table1[0] == _best_code([60e6, 120e6], filt)
+    table1, _ = pump_table.choose_codes(p, derate=1.0, raise_=1.0)
+    assert table1[0] == _best_code([60e6, 180e6], FILT)
 
 
 def test_pump_table_judges_the_whole_sweep():
-    # band 0 lies in the window only at its first point (4.095 GHz at 0.4 V,
-    # 40 MHz/V there, 120 MHz/V above): it is judged over its whole sweep,
-    # where the corners may use it, not at that one point
-    p = linear_params([90.0] * 16, [4.0] + far(15))
+    # band 0 lies in the window only near its first point (4.095 GHz at 0.4
+    # V): it is judged over its whole sweep (60 to 180 MHz/V), where the
+    # corners may use it, not near that point alone
+    p = add_gain(linear_params([90.0] * 16, [4.0] + far(15)))
     p["osc"]["vtune_v"] = [0.4, 0.9, 1.4]
-    p["osc"]["f_hz"] = [[4.095e9, 4.115e9, 4.175e9]] + [[5.0e9, 5.05e9, 5.1e9]] * 15
-    filt = (LF["r1_ohm"], LF["c1_f"], LF["c2_f"], LF["r3_ohm"], LF["c3_f"] + LF["c_load_f"])
-    table, info = pump_table.choose_codes(p, derate=1.0)
-    assert table[0] == _best_code([40e6, 120e6], filt)
-    assert table[0] != _best_code([40e6], filt)
+    p["osc"]["f_hz"] = [[4.095e9, 4.14e9, 4.215e9]] + [[5.0e9, 5.05e9, 5.1e9]] * 15
+    table, info = pump_table.choose_codes(p, derate=1.0, raise_=1.0)
+    assert table[0] == _best_code([60e6, 180e6], FILT)
+    assert table[0] != _best_code([60e6], FILT)
     assert info[0]["in_window"] and not info[1]["in_window"]
     # a band never in the window is judged over its whole sweep too (100 MHz/V)
-    assert table[1] == _best_code([100e6], filt)
+    assert table[1] == _best_code([100e6], FILT)
 
 
-def test_pump_table_derate_out_of_range_fails():
-    p = linear_params([90.0] * 16, [4.0] * 16)
+def test_pump_table_factors_out_of_range_fail():
+    p = add_gain(linear_params([90.0] * 16, [4.0] * 16))
     for d in (0.0, -0.5, 1.2):
         with pytest.raises(bands.ParamsError):
             pump_table.choose_codes(p, derate=d)
+    for r in (0.9, 2.5):
+        with pytest.raises(bands.ParamsError):
+            pump_table.choose_codes(p, raise_=r)
+
+
+def test_corner_factors_known_answer_both_orders():
+    # typical: every band at 100 MHz/V over its whole sweep; one corner at
+    # 80 MHz/V with the pump at 0.9 of typical's share (loop gain x 0.72),
+    # another at 130 MHz/V (x 1.3): the factors are 0.72 and 1.3, whichever
+    # corner comes first
+    typ = add_gain(linear_params([100.0] * 16, [4.0] * 16))
+    slow = add_gain(linear_params([80.0] * 16, [4.0] * 16), up_share=0.9, dn_share=0.9)
+    fast = add_gain(linear_params([130.0] * 16, [4.0] * 16))
+    for cs in ([slow, fast], [fast, slow]):
+        lo, hi = pump_table.corner_factors(typ, cs)
+        assert lo == pytest.approx(0.72, rel=1e-6)
+        assert hi == pytest.approx(1.3, rel=1e-6)
+    with pytest.raises(bands.ParamsError):
+        pump_table.corner_factors(typ, [add_gain(linear_params([100.0] * 16, far()))])
 
 
 def test_pump_table_cli_writes_and_fails(tmp_path):
     src = tmp_path / "p.json"
-    src.write_text(json.dumps(linear_params([90.0] * 16, [4.0] * 8 + [5.0] * 8)))
+    src.write_text(json.dumps(add_gain(linear_params([90.0] * 16, [4.0] * 8 + [5.0] * 8), 0.8, 0.8)))
     out = tmp_path / "t.json"
     r = subprocess.run([sys.executable, "model/pump_table.py", "--params", str(src), "--out", str(out)],
                        cwd=ROOT, capture_output=True, text=True, timeout=300)
@@ -291,7 +440,8 @@ def test_pump_table_cli_writes_and_fails(tmp_path):
     assert d["generated_by"].startswith("model/pump_table.py from ")
     assert len(d["codes"]) == 16 and all(1 <= c <= 15 for c in d["codes"])
     assert "band_00_code = " in r.stdout
-    for bad in ("", "{not json", json.dumps({"n": 32})):
+    for bad in ("", "{not json", json.dumps({"n": 32}),
+                json.dumps(linear_params([90.0] * 16, [4.0] * 16))):
         src.write_text(bad)
         r = subprocess.run([sys.executable, "model/pump_table.py", "--params", str(src), "--out",
                             str(tmp_path / "u.json")], cwd=ROOT, capture_output=True, text=True, timeout=60)
@@ -376,7 +526,7 @@ def test_figures_of_and_errors():
 
 
 def test_preset_for_known_answer():
-    p = linear_params([100.0] * 16, [3.99] * 16)
+    p = add_gain(linear_params([100.0] * 16, [3.99] * 16))
     p["vco"] = {"settle_s": 1e-8, "tune_pz": None}
     pre, pt = ch.preset_for(p, 7, 8)
     # 4.0 GHz = 3.99 GHz + 10 MHz at 100 MHz/V: 0.1 V above 0.9 V
@@ -388,6 +538,26 @@ def test_preset_for_known_answer():
     assert pre["model_step"]["settle_s"] == pytest.approx(ts, rel=0.01)
     assert pre["model_step"]["overshoot_pct"] == pytest.approx(100 * os_, rel=0.01)
     assert pre["tstop_s"] == pytest.approx((1 + ch.MARGIN_SHARE) * ts + 32 / 125e6, rel=0.01)
+    # the loop model at the preset, for the loop bench's measure()
+    m = pre["model"]
+    assert m["icp_a"] == pytest.approx(200e-6, rel=1e-9) and m["icp_dc_a"] == pytest.approx(200e-6, rel=1e-9)
+    assert m["filt"] == pytest.approx(list(FILT), rel=1e-9) and m["pz"] is None
+    assert m["kvco_hz_v"] == pytest.approx(100e6, rel=1e-9) and m["n"] == 32
+
+
+def test_preset_takes_the_pumps_gain_and_output_capacitance():
+    # a pump giving 0.8 of its DC current with 0.2 pF on its output: the
+    # preset's loop runs on 160 uA at code 8, with C2 + 0.2 pF
+    p = add_gain(linear_params([100.0] * 16, [3.99] * 16), 0.7, 0.9, c_out=0.2e-12)
+    p["vco"] = {"settle_s": 1e-8, "tune_pz": None}
+    pre, pt = ch.preset_for(p, 7, 8)
+    assert pt["icp_a"] == pytest.approx(0.5 * (0.7 * 25.125e-6 + 0.9 * 24.875e-6) * 8, rel=1e-9)
+    assert pt["icp_dc_a"] == pytest.approx(200e-6, rel=1e-9)
+    filt = (LF["r1_ohm"], LF["c1_f"], LF["c2_f"] + 0.2e-12, LF["r3_ohm"], LF["c3_f"] + LF["c_load_f"])
+    assert pre["model"]["filt"] == pytest.approx(list(filt), rel=1e-9)
+    assert pt["bw_hz"] == pytest.approx(lm.bandwidth_3db(pt["icp_a"], 100e6, 32, *filt), rel=1e-6)
+    t, e = lm.step_response(pt["icp_a"], 100e6, 32, *filt)
+    assert pre["model_step"]["settle_s"] == pytest.approx(lm.settling(t, e)[0], rel=0.01)
 
 
 def test_bench_without_signoff_fails():
@@ -522,21 +692,46 @@ def test_missing_part_fails(tmp_path):
 
 def test_one_band_preset_equals_whole_table():
     """The preset from one band's fields is the one from the whole table."""
-    p = linear_params([90.0] * 16, [3.9 + 0.02 * b for b in range(16)])
+    p = add_gain(linear_params([90.0] * 16, [3.9 + 0.02 * b for b in range(16)]), 0.8, 0.85, 0.2e-12)
     p["lf"]["c_load_vtune_v"] = [0.4, 1.4]
     p["lf"]["c_load_vt_f"] = [0.25e-12, 0.35e-12]
     whole, pt_w = ch.preset_for(p, 5, 8)
     lf = {k: p["lf"][k] for k in ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")}
     chk = bands.one_band(32, VT, 5, p["osc"]["f_hz"][5], p["cp"]["iup_a"], p["cp"]["idn_a"], lf,
-                         [0.4, 1.4], [0.25e-12, 0.35e-12], None)
+                         [0.4, 1.4], [0.25e-12, 0.35e-12], None, gain=p["cp"]["gain"])
     one, pt_o = ch.preset_from(chk, 5, 8)
     assert one == whole
     assert pt_o == pt_w
     # band 5 runs 4.0 GHz at 0.9 V: vt0 at 0.9 V, and another band differs
     assert one["vt0"] == pytest.approx(0.9, abs=1e-4)
     chk6 = bands.one_band(32, VT, 6, p["osc"]["f_hz"][6], p["cp"]["iup_a"], p["cp"]["idn_a"], lf,
-                          [0.4, 1.4], [0.25e-12, 0.35e-12], None)
+                          [0.4, 1.4], [0.25e-12, 0.35e-12], None, gain=p["cp"]["gain"])
     assert ch.preset_from(chk6, 6, 8)[0]["vt0"] == pytest.approx(0.9 - 20 / 90, abs=1e-3)
+
+
+def test_one_band_preset_measures_the_gain(monkeypatch, tmp_path):
+    # the loop bench's fields hold no gain: the preset measures it at its
+    # code and vt0 alone (a stand-in for the deck run), and fails without a
+    # run folder
+    p = linear_params([90.0] * 16, [3.9 + 0.02 * b for b in range(16)])
+    lf = {k: p["lf"][k] for k in ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")}
+    chk = bands.one_band(32, VT, 5, p["osc"]["f_hz"][5], p["cp"]["iup_a"], p["cp"]["idn_a"], lf,
+                         [0.4, 1.4], [0.25e-12, 0.35e-12], None)
+    asked = []
+
+    def fake(run_dir, points, c_var, iup, idn, sub="cp_gain"):
+        asked.append((points, c_var, sub))
+        (c, v), = points
+        return {"codes": [c], "vtune_v": [v], "e_s": 1e-10, "up_a": [[0.8 * iup[c]]],
+                "dn_a": [[0.7 * idn[c]]], "c_out_f": [[0.25e-12]]}
+    monkeypatch.setattr(ch, "char_cp_gain", fake)
+    pre, pt = ch.preset_from(chk, 5, 8, run_dir=str(tmp_path))
+    assert asked == [([(8, 0.9)], pytest.approx(0.3e-12, rel=1e-6), "cp_gain_preset")]
+    assert pt["icp_a"] == pytest.approx(0.5 * (0.8 * 25.125e-6 + 0.7 * 24.875e-6) * 8, rel=1e-9)
+    assert pre["model"]["filt"][2] == pytest.approx(LF["c2_f"] + 0.25e-12, rel=1e-9)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(ch.CharError, match="run folder"):
+        ch.preset_from(chk, 5, 8)
 
 
 def test_one_band_garbled_fails():
@@ -682,3 +877,143 @@ def test_char_osc_joins_the_parts_tables(monkeypatch, tmp_path):
     assert fig["i_ref_vco_ua"] == 100.0
     with pytest.raises(ch.CharError):
         ch.char_osc(tmp_path / "garble")
+
+
+# ------------------------------------------------ the pump's gain on a moving output
+
+def _gain_table(codes=(8, 15), vts=(0.4, 0.9, 1.4)):
+    """A gain table whose UP share is 0.7 + 0.1 (v - 0.4) + 0.01 (15 - code)
+    and DN share 0.6 + 0.2 (v - 0.4), of the ideal pump's DC currents;
+    output capacitance 0.2 pF + 0.1 pF/V (v - 0.4) at code 8, 0.1 pF more
+    at code 15."""
+    p = linear_params([90.0] * 16, [4.0] * 16)
+    iup, idn = p["cp"]["iup_a"], p["cp"]["idn_a"]
+    p["cp"]["gain"] = {"codes": list(codes), "vtune_v": list(vts), "e_s": 1e-10,
+                       "up_a": [[(0.7 + 0.1 * (v - 0.4) + 0.01 * (15 - c)) * iup[c] for v in vts] for c in codes],
+                       "dn_a": [[(0.6 + 0.2 * (v - 0.4)) * idn[c] for v in vts] for c in codes],
+                       "c_out_f": [[(0.2 + 0.1 * (v - 0.4) + (0.1 if c == 15 else 0.0)) * 1e-12 for v in vts]
+                                   for c in codes]}
+    return p
+
+
+def test_pump_gain_interpolation_known_answer():
+    chk = bands.check_params(_gain_table())
+    g = chk["gain"]
+    iu, idn = 25.125e-6, 24.875e-6
+    # at a measured point: the measured gain
+    assert g.up(8, 0.9) == pytest.approx((0.75 + 0.07) * 8 * iu, rel=1e-12)
+    assert g.dn(15, 1.4) == pytest.approx(0.8 * 15 * idn, rel=1e-12)
+    # between voltages and codes: the share linear in each, times the code's DC current
+    assert g.up(12, 0.65) == pytest.approx((0.7 + 0.025 + 0.03) * 12 * iu, rel=1e-12)
+    # beyond the measured codes and voltages: the share held
+    assert g.up(4, 0.2) == pytest.approx((0.7 + 0.07) * 4 * iu, rel=1e-12)
+    assert g.dn(15, 1.6) == pytest.approx(0.8 * 15 * idn, rel=1e-12)
+    assert bands.icp_of(chk, 12, 0.65) == pytest.approx(0.5 * (g.up(12, 0.65) + g.dn(12, 0.65)), rel=1e-12)
+    # no voltage, or no table: the DC current
+    assert bands.icp_of(chk, 12) == pytest.approx(0.5 * 12 * (iu + idn), rel=1e-12)
+    # the output capacitance: the mean over codes, linear in vtune, beside C2
+    assert g.c_out(0.65) == pytest.approx(0.275e-12, rel=1e-12)
+    assert bands.filter_at(chk, 0.65)[2] == pytest.approx(LF["c2_f"] + 0.275e-12, rel=1e-12)
+    assert g.share_range() == pytest.approx((0.6, 0.87), rel=1e-12)
+
+
+def test_pump_gain_sets_the_loop():
+    # the loop at a point runs on the gain, not the DC current: 0.75 of it
+    # lowers the bandwidth as 0.75 of the current does through model/loop.py
+    p = add_gain(linear_params([90.0] * 16, [4.0] * 16), 0.75, 0.75, c_out=0.2e-12)
+    chk = bands.check_params(p)
+    pt = bands.point_figures(chk, 3, 12, 0.9, 90e6)
+    filt = (LF["r1_ohm"], LF["c1_f"], LF["c2_f"] + 0.2e-12, LF["r3_ohm"], LF["c3_f"] + LF["c_load_f"])
+    assert pt["icp_a"] == pytest.approx(0.75 * 300e-6, rel=1e-9)
+    assert pt["icp_dc_a"] == pytest.approx(300e-6, rel=1e-9)
+    assert pt["c_out_f"] == pytest.approx(0.2e-12, rel=1e-9)
+    assert pt["bw_hz"] == pytest.approx(lm.bandwidth_3db(225e-6, 90e6, 32, *filt), rel=1e-6)
+    assert pt["pm_deg"] == pytest.approx(lm.phase_margin(225e-6, 90e6, 32, *filt), abs=1e-6)
+    # the rows refuse parameters without the gain
+    with pytest.raises(bands.ParamsError, match="gain"):
+        bands.require_gain(bands.check_params(linear_params([90.0] * 16, [4.0] * 16)))
+    bands.require_gain(chk)
+
+
+def test_pump_gain_garbled_fails():
+    good = _gain_table()
+    bands.check_params(good)
+    cases = []
+    for key, val in (("codes", [15, 8]), ("codes", [8, 16]), ("codes", [8.0, 15.0]), ("codes", []),
+                     ("vtune_v", [0.9, 0.4, 1.4]), ("up_a", [[1e-4] * 3]), ("dn_a", [[1e-4, -1e-4, 1e-4]] * 2),
+                     ("c_out_f", [[1e-13] * 2] * 2), ("up_a", [[1e-4, float("nan"), 1e-4]] * 2)):
+        p = copy.deepcopy(good)
+        p["cp"]["gain"][key] = val
+        cases.append(p)
+    p = copy.deepcopy(good)
+    p["cp"]["gain"] = [1, 2]
+    cases.append(p)
+    p = copy.deepcopy(good)
+    p["cp"]["idn_a"][8] = 0.0                        # no DC current to take a share of
+    cases.append(p)
+    for p in cases:
+        with pytest.raises(bands.ParamsError):
+            bands.check_params(p)
+
+
+def _gain_deck_figures(points, q0=-10e-15, gup=300e-6, gdn=280e-6, cout=0.2e-12, dv=0.5e-3, skip=None):
+    f = {"gain_points": float(len(points)), "gain_e_s": 1e-10}
+    for i, (c, v) in enumerate(points):
+        t = f"i{i:02d}"
+        if skip == i:
+            continue
+        f.update({f"gain_code_{t}": float(c), f"gain_vpre_{t}_v": v, f"gain_q0_{t}_c": q0,
+                  f"gain_qp_{t}_c": q0 + gup * c / 15 * 1e-10, f"gain_qm_{t}_c": q0 - gdn * c / 15 * 1e-10,
+                  f"gain_cout_{t}_f": cout, f"gain_dv_{t}_v": dv})
+    return f
+
+
+def test_char_cp_gain_reads_the_deck(monkeypatch, tmp_path):
+    asked = {}
+
+    def fake(bench, run_dir, sub, params_lines=(), may_fail=(), replace=()):
+        asked["replace"] = dict(replace)
+        codes = [int(x) for x in asked["replace"][ch.GAIN_CODE_LINE].split()[3:-1]]
+        volts = [float(x) for x in asked["replace"][ch.GAIN_VOLT_LINE].split()[3:-1]]
+        return _gain_deck_figures(list(zip(codes, volts))), Path(run_dir) / sub
+    monkeypatch.setattr(ch, "run_deck", fake)
+    iup = [25e-6 * c for c in range(16)]
+    idn = [24e-6 * c for c in range(16)]
+    # the points in any order: the deck runs the whole grid, codes then voltages
+    g = ch.char_cp_gain(tmp_path, [(15, 0.9), (8, 0.4), (8, 0.9), (15, 0.4)], 0.36e-12, iup, idn)
+    # each list closed by the deck's 0 (no point)
+    assert asked["replace"][ch.GAIN_CODE_LINE] == "compose gcode values 8 8 15 15 0"
+    assert asked["replace"][ch.GAIN_VOLT_LINE] == "compose gvolt values 0.4 0.9 0.4 0.9 0"
+    assert asked["replace"][ch.GAIN_CVAR_LINE] == ".param c_var=3.600000e-13"
+    assert g["codes"] == [8, 15] and g["vtune_v"] == [0.4, 0.9]
+    # UP's gain (qp - q0) / e and DN's (q0 - qm) / e, and their shares of the DC currents
+    assert g["up_a"][1][0] == pytest.approx(300e-6, rel=1e-9)
+    assert g["dn_a"][0][1] == pytest.approx(280e-6 * 8 / 15, rel=1e-9)
+    assert g["up_share"][1][1] == pytest.approx(300e-6 / 375e-6, rel=1e-9)
+    assert g["dn_share"][0][0] == pytest.approx(280e-6 * 8 / 15 / 192e-6, rel=1e-9)
+    # and model/bands.py reads what it returns
+    p = linear_params([90.0] * 16, [4.0] * 16)
+    p["cp"].update(iup_a=iup, idn_a=idn, gain=g)
+    assert bands.icp_of(bands.check_params(p), 15, 0.9) == pytest.approx(290e-6, rel=1e-9)
+
+
+def test_char_cp_gain_failures(monkeypatch, tmp_path):
+    iup = [25e-6 * c for c in range(16)]
+    idn = [24e-6 * c for c in range(16)]
+    pts = [(8, 0.4), (8, 0.9)]
+    for kw, match in ((dict(skip=1), "printed no"), (dict(gdn=-1e-6), "DN"), (dict(cout=0.0), "C_out"),
+                      (dict(dv=30e-3), "moved")):
+        monkeypatch.setattr(ch, "run_deck", lambda *a, kw=kw, **k: (_gain_deck_figures(pts, **kw), tmp_path))
+        with pytest.raises(ch.CharError, match=match):
+            ch.char_cp_gain(tmp_path, pts, 0.36e-12, iup, idn)
+    monkeypatch.setattr(ch, "run_deck", lambda *a, **k: (_gain_deck_figures(pts), tmp_path))
+    with pytest.raises(ch.CharError, match="grid"):
+        ch.char_cp_gain(tmp_path, [(8, 0.4), (15, 0.9)], 0.36e-12, iup, idn)
+    with pytest.raises(ch.CharError, match="outside"):
+        ch.char_cp_gain(tmp_path, [(0, 0.4)], 0.36e-12, iup, idn)
+
+
+def test_gain_deck_lines_stand_once():
+    text = (ROOT / "benches" / "char_cp_gain.sp").read_text().splitlines()
+    for line in (ch.GAIN_CODE_LINE, ch.GAIN_VOLT_LINE, ch.GAIN_CVAR_LINE):
+        assert text.count(line) == 1, line

@@ -193,3 +193,132 @@ def test_cli_zero_transistor_overshoot_fails(tmp_path):
     mo = write_series(tmp_path, *pwl_series(), "mo.txt")
     rc, figs, out, err = cli("meas.step", tr, "--step-ps", 800, "--t0-ns", 1000, "--model", mo)
     assert rc == 2 and figs == {} and out == ""
+
+
+# ------------------------------------------- the model read on the record's samples
+
+from meas.step import agree, fit_gain, model_series  # noqa: E402
+
+
+def second_order(g, tau, zeta0=0.5, f0=1.0e6):
+    """The error of a second-order loop whose gain is g times a nominal one
+    (wn = sqrt(g) wn0, zeta = sqrt(g) zeta0: a type-II loop with a zero),
+    as a share of the step, at the times tau >= 0."""
+    wn = math.sqrt(g) * 2 * math.pi * f0
+    zeta = math.sqrt(g) * zeta0
+    tau = np.asarray(tau, dtype=float)
+    if zeta < 1:
+        wd = wn * math.sqrt(1 - zeta ** 2)
+        return np.exp(-zeta * wn * tau) * (np.cos(wd * tau) - zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * tau))
+    a = zeta * wn
+    b = wn * math.sqrt(zeta ** 2 - 1)
+    return np.exp(-a * tau) * (np.cosh(b * tau) - a / b * np.sinh(b * tau))
+
+
+def test_model_series_known_answer():
+    t = T0 - 3 * TREF + np.arange(40) * TREF
+    tau0 = 50e-9
+    em = model_series(t, T0, -S, lambda tau: np.exp(-tau / tau0))
+    assert np.all(em[:3] == 0.0)
+    assert em[3] == pytest.approx(-S, rel=1e-12)
+    assert em[10] == pytest.approx(-S * math.exp(-7 * TREF / tau0), rel=1e-12)
+    # the sign is the record's: a positive step gives the mirror image
+    assert model_series(t, T0, S, lambda tau: np.exp(-tau / tau0))[10] == pytest.approx(-em[10], rel=1e-12)
+
+
+def test_model_series_garbled_fails():
+    t = T0 + np.arange(40) * TREF
+    with pytest.raises(MeasureError):
+        model_series(t, T0, S, lambda tau: np.ones(3))               # wrong length
+    with pytest.raises(MeasureError):
+        model_series(t, T0, S, lambda tau: np.full(len(tau), np.nan))
+    with pytest.raises(MeasureError):
+        model_series(t[::-1], T0, S, lambda tau: np.ones(len(tau)))   # time falls
+    with pytest.raises(MeasureError):
+        model_series(t, t[-3], S, lambda tau: np.ones(len(tau)))       # too few after the step
+
+
+def _record(g, t, offset=0.0, first=None):
+    """A record made by the second-order family at gain g: the step of -S at
+    the first sample, a standing offset (the static phase error), on the
+    record's reference edges t."""
+    first = t[0] if first is None else first
+    return model_series(t, first, -S, lambda tau: second_order(g, tau)) + offset
+
+
+def _undershoot_pct(e, final=0.0):
+    """-min(e - final) over all but the last 10 % of the samples, as a share
+    of S in percent (the step is -S: the overshoot lies above the final)."""
+    n = len(e) - max(1, int(round(0.1 * len(e))))
+    return max(0.0, float(np.max(e[:n] - final))) / S * 100
+
+
+def test_agree_reads_model_and_record_alike():
+    # the same loop in the model and the record, with the record's standing
+    # offset: read alike they agree exactly, and the overshoot is the
+    # series' own (its peak above the final value, the step being -S)
+    t = T0 + np.arange(0, 400) * TREF
+    rec = _record(1.0, t, offset=-20e-12)
+    em = _record(1.0, t)
+    a = agree(t, rec, em, S, T0 - 1e-12)
+    assert a["settle_err_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert a["overshoot_err_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert a["rec"]["overshoot"] == pytest.approx(a["model"]["overshoot"], rel=1e-9)
+    fin = float(np.mean(em[-40:]))
+    assert a["model"]["overshoot"] == pytest.approx(_undershoot_pct(em, fin), rel=1e-9)
+    assert 15 < a["model"]["overshoot"] < 40
+
+
+def test_agree_sees_a_gain_error_in_both_orders():
+    # the record's loop has 1.5 times (or 1 / 1.5 times) the model's gain:
+    # its overshoot and settling move, and the agreement gives |m - r| / r
+    t = T0 + np.arange(0, 400) * TREF
+    em = _record(1.0, t)
+    m_over = _undershoot_pct(em, float(np.mean(em[-40:])))
+    seen = []
+    for g in (1.5, 1 / 1.5):
+        rec = _record(g, t)
+        a = agree(t, rec, em, S, T0 - 1e-12)
+        r_over = _undershoot_pct(rec, float(np.mean(rec[-40:])))
+        assert a["rec"]["overshoot"] == pytest.approx(r_over, rel=1e-9)
+        assert a["overshoot_err_pct"] == pytest.approx(abs(m_over - r_over) / r_over * 100, rel=1e-9)
+        seen.append(a["rec"]["overshoot"])
+    # more gain, more damping here (zeta goes with sqrt(g)): less overshoot
+    assert seen[0] < m_over < seen[1]
+
+
+def test_agree_zero_overshoot_leaves_it_undefined():
+    t = T0 + np.arange(0, 400) * TREF
+    rec = model_series(t, t[0], -S, lambda tau: np.exp(-tau / 0.2e-6))
+    a = agree(t, rec, _record(1.0, t), S, T0 - 1e-12)
+    assert a["overshoot_err_pct"] is None and a["settle_err_pct"] is not None
+    with pytest.raises(MeasureError):
+        agree(t, rec, _record(1.0, t)[:-1], S, T0 - 1e-12)
+
+
+def test_fit_gain_known_answer_both_directions():
+    # a record at 1.5 and at 1 / 1.5 times the model's gain, with a static
+    # offset and a deterministic ripple of 2 ps: the fit gives the gain
+    t = T0 + np.arange(0, 300) * TREF
+    ripple = 2e-12 * np.sin(np.arange(len(t)) * 2.1)
+    for g in (1.5, 1 / 1.5, 1.0):
+        rec = _record(g, t, offset=35e-12) + ripple
+        f = fit_gain(t, rec, T0 - 1e-12, t[0], second_order)
+        assert f["gain_ratio"] == pytest.approx(g, rel=0.01)
+        assert f["offset"] == pytest.approx(35e-12, abs=2e-12)
+        assert f["amp"] == pytest.approx(-S, rel=0.01)
+        assert f["rms_share"] < 0.01
+    # a factor of 2 is not a factor of 1.5
+    f = fit_gain(t, _record(2.0, t), T0 - 1e-12, t[0], second_order)
+    assert f["gain_ratio"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_fit_gain_fails_out_of_range_or_without_a_step():
+    t = T0 + np.arange(0, 300) * TREF
+    with pytest.raises(MeasureError, match="outside"):
+        fit_gain(t, _record(12.0, t), T0 - 1e-12, t[0], second_order)
+    with pytest.raises(MeasureError):
+        fit_gain(t[:8], _record(1.0, t)[:8], T0 - 1e-12, t[0], second_order)
+    with pytest.raises(MeasureError):
+        fit_gain(t, np.full(len(t), 5e-12) + 1e-13 * np.sin(np.arange(len(t))), T0 - 1e-12, t[0],
+                 second_order)

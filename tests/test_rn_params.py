@@ -224,3 +224,73 @@ def test_tuning_table_garbled(tmp_path):
     bad.write_text("\n".join(src[1:]) + "\n")             # no header
     with pytest.raises(ValueError):
         rn_params.read_tuning_table(bad)
+
+
+# ------------------------------------------------ the pump's gain on a moving output
+
+def with_gain():
+    """known() with a gain table at codes 8 and 15, 0.4 / 0.9 / 1.4 V: UP's
+    share 0.7 + 0.1 (v - 0.4) + 0.01 (15 - code), DN's 0.6 + 0.2 (v - 0.4)
+    of the DC currents (25 and 24 uA a code); output capacitance 0.3 pF."""
+    p = known()
+    vts = [0.4, 0.9, 1.4]
+    iup, idn = p["cp"]["iup_a"], p["cp"]["idn_a"]
+    p["cp"]["gain"] = {"codes": [8, 15], "vtune_v": vts, "e_s": 1e-10,
+                       "up_a": [[(0.7 + 0.1 * (v - 0.4) + 0.01 * (15 - c)) * iup[c] for v in vts] for c in (8, 15)],
+                       "dn_a": [[(0.6 + 0.2 * (v - 0.4)) * idn[c] for v in vts] for c in (8, 15)],
+                       "c_out_f": [[0.3e-12] * 3, [0.3e-12] * 3]}
+    return p
+
+
+def test_gain_table_in_the_include(tmp_path):
+    t = rn_params.write_svh(with_gain(), tmp_path / "s.svh").read_text()
+    assert scalar(t, "CP_GAIN_NV") == 3
+    assert values(t, "cp_gain_vt") == {0: 0.4, 1: 0.9, 2: 1.4}
+    gup, gdn = values(t, "cp_gup"), values(t, "cp_gdn")
+    # code c, point i at c * 3 + i: code 12 at 0.9 V, code 15 at 1.4 V, code 4 (share held at 8's)
+    assert gup[12 * 3 + 1] == pytest.approx((0.75 + 0.03) * 12 * 25e-6, rel=1e-12)
+    assert gdn[15 * 3 + 2] == pytest.approx(0.8 * 15 * 24e-6, rel=1e-12)
+    assert gup[4 * 3 + 0] == pytest.approx((0.7 + 0.07) * 4 * 25e-6, rel=1e-12)
+    assert gup[0] == 0.0 and gdn[0] == 0.0
+    # the pump's output capacitance stands beside the drawn C2
+    assert scalar(t, "LF_C2_F") == pytest.approx(1.3e-12, rel=1e-12)
+    assert "the pump's output capacitance" in t
+    # the DC currents stay as they were (the reset overlap's net)
+    assert values(t, "cp_iup")[15] == pytest.approx(375e-6, rel=1e-12)
+
+
+def test_no_gain_table_says_so(tmp_path):
+    t = rn_params.write_svh(known(), tmp_path / "s.svh").read_text()
+    assert "cp.gain not in the params: the pump's gain is its DC current" in t
+    assert scalar(t, "CP_GAIN_NV") == 1
+    assert values(t, "cp_gup")[15] == pytest.approx(375e-6, rel=1e-12)
+    assert values(t, "cp_gdn")[15] == pytest.approx(360e-6, rel=1e-12)
+    assert scalar(t, "LF_C2_F") == 1e-12
+
+
+def test_garbled_gain_table_fails():
+    p = with_gain()
+    p["cp"]["gain"]["codes"] = [15, 8]
+    with pytest.raises(ValueError, match="cp.gain"):
+        rn_params.check(p)
+    p = with_gain()
+    p["cp"]["gain"]["up_a"] = [[1e-4] * 3]
+    with pytest.raises(ValueError, match="cp.gain"):
+        rn_params.check(p)
+
+
+def test_cp_model_takes_the_gain_in_icarus(tmp_path):
+    """cp_model with the gain table: one side alone gives its gain at the
+    output's voltage (linear between the table's points), both together the
+    DC mismatch (iverilog must be there: a missing tool fails this test)."""
+    import sys
+    sys.path.insert(0, str(ROOT / "tb" / "model"))
+    import rn_sim
+    out = rn_sim.run("tb_cp_gain", ["tests/cases/rn/tb_cp_gain.sv"], with_gain(), tmp_path / "w")
+    got = {k: float(v) for k, v in (ln.split() for ln in out.splitlines() if ln.split()[:1] and
+                                    ln.split()[0] in ("up065", "dn065", "both065", "up120", "dn120"))}
+    assert got["up065"] == pytest.approx((0.725 + 0.03) * 12 * 25e-6, rel=1e-6)
+    assert got["dn065"] == pytest.approx(-(0.65) * 12 * 24e-6, rel=1e-6)
+    assert got["both065"] == pytest.approx(12 * (25e-6 - 24e-6), rel=1e-6)
+    assert got["up120"] == pytest.approx((0.78 + 0.03) * 12 * 25e-6, rel=1e-6)
+    assert got["dn120"] == pytest.approx(-(0.76) * 12 * 24e-6, rel=1e-6)
