@@ -1,4 +1,4 @@
-* cp: current-steering charge pump of the Slorq PLL
+* cp: current-steering charge pump of the Slorq PLL, cascode-switched steering
 *
 * Topology (current steering with an active dump node, the Slorq
 * specification's refined block; the charge-pump chapter of "Design of a Phase
@@ -6,127 +6,218 @@
 * and (b)):
 * - iref (20 uA sourced in by the bias block) enters an NMOS diode of 4 unit
 *   cells. Unit cells are nfet_01v8 w=3 l=2 and pfet_01v8_lvt w=12 l=2, 5 uA
-*   each. An NMOS leg of 16 cells copies 80 uA into a PMOS diode of 16 cells
-*   (vbp), the PMOS reference.
-* - Binary legs of 5, 10, 20 and 40 cells (25, 50, 100, 200 uA) on each side,
+*   each. A cascoded NMOS branch of 16 cells copies 80 uA into a cascoded PMOS
+*   diode of 16 cells (vbp), the PMOS reference.
+* - Binary legs of 6, 12, 24 and 48 cells (30, 60, 120, 240 uA) on each side,
 *   enabled by icp0..icp3 (icp0 the LSB) and en: each bit gates its legs' gate
-*   line to vbn/vbp through a transmission gate, or pulls it to vss/vdd.
-*   Icp = 25 uA x code. All NMOS legs join at sn, all PMOS legs at sp.
-* - Steering: sp is switched to out or to the dump node by a PMOS pair (gates
-*   guo, gud), sn by an NMOS pair (gdo, gdd); the current never stops, so
-*   the mirrors stay in saturation and sp/sn do not move when a pulse starts.
+*   line to iref/vbp through a transmission gate, or pulls it to vss/vdd.
+*   Icp = 30 uA x code.
+* - Steering: each leg's drain (sp_k, sn_k) goes to out or to the dump node
+*   through a pair of cascode devices (PMOS pfet_01v8, NMOS nfet_01v8_lvt,
+*   l=0.25), one unit per two cells. The pair's gates switch between an
+*   on-level and an off-level: the device that is on is a saturated cascode,
+*   so the leg's drain stays where its gate puts it while out moves during a
+*   pulse, and the legs' drain capacitance takes no share of the pulse's
+*   charge (docs/failures/cp-long-pulse-charge-sharing.md). The current never
+*   stops: the mirrors stay in saturation.
+* - On-levels that track the corner: a replica of one cascode unit at its
+*   unit current, diode-connected, with its source 10 uA x res_high_po below
+*   vdd (PMOS, vplr) or above vss (NMOS, vnhr), gives the gate voltage that
+*   puts the legs' drains there; two-stage regulators (a low-Vt pair into a
+*   mirror, then a common-source device on the rail with a MIM Miller
+*   capacitor) copy vplr onto vpl and vnhr onto vnh and source or sink the
+*   gate charge; the reference branches' cascodes sit on the same rails, so
+*   the references see the legs' drain voltages. Off-levels: vph, an NMOS
+*   follower from vdd (about 0.5 V below the PMOS drains), vnl, an NMOS diode.
+*   Each rail is decoupled by MOS capacitors in inversion.
+* - Drive: the PFD's four lines enter one NAND2/NOR2 each (gated by run), then
+*   a skewed inverter, giving xa = up and run, xab = its complement (ya, yab
+*   for dn) whose high states overlap at each edge. Each gate line has an NMOS
+*   push-pull driver between its rails: the device that turns a pair on is
+*   strong and the one that turns it off weaker, so the pair makes before it
+*   breaks at both edges of a pulse; the complementary drives cancel the
+*   drivers' Miller kicks on the low-swing lines.
 * - A unity-gain follower drives the dump node to the voltage of out: an
 *   NMOS-input (nfet_01v8_lvt) and a PMOS-input (pfet_01v8_lvt, body at its
-*   source) five-transistor OTA in parallel, so that one of them is active
-*   from 0.2 to 1.6 V. Each tail is 25 uA plus 25 uA x code (the same gated
-*   lines), so the follower can carry the whole pump current into or out of
-*   the dump node when only one side points at out. 1 pF MIM on dump.
-* - One gate per switch drive (NAND2/NOR2), gated by run = en and not
-*   cal_hold: guo = NAND(up, run), gud = NOR(upb, runb), gdo = NOR(dnb, runb),
-*   gdd = NAND(dn, run). While run is low both currents go to dump.
+*   source) five-transistor OTA in parallel. Each tail is 30 uA plus 30 uA x
+*   code (gated lines of their own, so that the tails' drains, which follow
+*   the dump node, do not reach the legs' gate lines). 1 pF MIM on dump.
 * - cal_hold (with en): the follower input switches from out to a
 *   res_high_po divider at vdd/2, and a transmission gate ties dump to out, so
-*   the follower holds out at about 0.9 V with up to the tail current.
-* - en low: all legs and both follower tails off, hold gate open; out is left
-*   undriven.
+*   the follower holds out at about 0.9 V; the pairs steer all current to dump
+*   (run low).
+* - en low: all legs, the follower's tails and the rails' biases off, the
+*   rails pulled to levels that keep every steering device off, hold gate
+*   open; out is left undriven.
 *
-* Sizes and the figures they were set for (benches/cp.sp unless said):
-* - Cells l=2 um: output resistance for the tuning range. Measured at
-*   typical, code 8: UP and DN within 10 % of their 0.9 V values from
-*   vout = 0.20 V (the sweep's bottom) to 1.56 V; slow 0.22 to 1.45 V, fast
-*   0.20 to 1.60 V.
-* - PMOS cell w=12 (Vsg 0.645 V at 5 uA, vbp = 1.155 V) and PMOS switches
-*   w=20 l=0.35: headroom at vout = 1.4 V, where the switch drops 36 mV
-*   (sp = 1.436 V) (op runs of this bench's circuit at typical).
-* - NMOS cell w=3 (vbn = 0.723 V at 5 uA); NMOS switches nfet_01v8_lvt w=5
-*   l=0.15 drop under 40 mV at vout = 0.4 V.
-* - XMNRP w=2.92 (not 3): trims the PMOS reference for the channel-length
-*   error of that leg; mismatch_pct = 0.12 at typical (0.40 slow, 0.91 fast);
-*   i_up_ua = 201.2, i_dn_ua = 201.0, i_code1_ua = 25.28, i_code15_ua = 375.4.
-* - PMOS reference branch of 16 cells (80 uA), not 4: with 4 cells, 10
-*   mismatch seeds at typical gave mismatch_pct sigma 0.75 % and a worst of
-*   2.07 %; with 16, sigma 0.33 % and a worst of 0.96 % (signoff sim
-*   --samples 10).
-* - Drivers: NAND 5/5 on up and dn, NOR n2/p9 on upb and dnb (equal loads on
-*   the PFD's four lines); sized so that UP-only and DN-only 150 ps pulses
-*   deliver equal charge. Lock-like pulses (both 150 ps, 125 MHz, code 8):
-*   q_net_fc = 0.95 at vout 0.9 V (DN wins), q_net_worst_fc = 6.8 over
-*   0.4/0.9/1.4 V at typical (7.7 slow, 7.5 fast); over 10 mismatch seeds
-*   q_net_fc reaches 2.3.
-* - Follower: input pairs w=5x8 l=0.5 (NMOS) and w=10x8 l=0.5 (PMOS); dump
-*   tracks out within 37 mV at 0.4 V, 4 mV at 0.9 V, 16 mV at 1.4 V with the
-*   pump idle, and within 170 mV while it carries the whole code-8 current
-*   (op runs at typical).
-* - cal_hold divider: two res_high_po_0p35 l=50 (50.7 kohm each with the
-*   kit's models at typical, 17.7 uA only while holding: op run of the pump
-*   alone, en and cal_hold high, code 8); v_hold_v = 0.904, i_hold_ua = 424
-*   (drive at 0.4 and 1.4 V) at typical; 0.859 V slow, 0.949 V fast.
-* - Hold-input gate regular-Vt: off-state leakage i_leak_na = 0.13 at typical
-*   (0.52 slow, 0.017 fast).
-* - Supply current at code 8, pump idle: 450 to 670 uA over vout 0.4 to 1.4 V,
-*   the 20 uA iref included, with the 20 uA PMOS reference branch (op runs
-*   at typical); the 80 uA branch adds 60 uA.
+* Sizes and the reasons for them (development runs of the bench circuits,
+* schematic, typical unless said; docs/failures/cp-long-pulse-charge-sharing.md,
+* attempt 3, has each step's figures):
+* - Cells l=2 um, as before (output resistance, matching). LSB 6 cells, 30
+*   uA (25 uA before): at the slow corner the bias block gives the pump
+*   17.3 uA, so a code is 26 uA there and code 13 (339 uA) takes the weakest
+*   band (band 1 at 1.4 V, 1.595 MHz at the earlier code 15 of 326 uA) to
+*   about 1.66 MHz, two codes to spare; at fast a code is 37 uA, and code 12
+*   (446 uA) holds the strongest band (band 9, 3.46 MHz at 465 uA) near 3.3
+*   MHz (loop model with the filter at each corner, the tuning pair left
+*   out, the bands' gains scaled from those points).
+* - Steering cascodes: pfet_01v8 w=3 l=0.25 nf=2 and nfet_01v8_lvt w=1.5
+*   l=0.25 nf=2, a unit per 10 uA, 45 units a side. At l=0.25 the on
+*   device's source follows its drain by 1.2 to 2 % (5 % for pfet_01v8_lvt
+*   at l=0.35), and the units keep each gate line near 0.15 to 0.2 pF. The
+*   PMOS unit w=3 holds the PMOS side saturated higher than w=2 (slow, 1.2 V
+*   preset, +300 ps: 0.890 against 0.840) at half again the gate charge; w=4
+*   cost ratio at 0.9 V and net charge at slow. nf=2 with out and dump on
+*   the shared drain halves the output junctions. The reference branches'
+*   cascodes and the replicas are the same units (nf=1 there gave 1.1 to
+*   2.5 % UP/DN mismatch: narrow-width threshold).
+* - Drain levels (replica sources): vdd - 0.2 V (XRP l=20) and 0.2 V (XRN
+*   l=20): a PMOS leg's current moves 1.1 % for each 10 mV of its drain
+*   there, an NMOS leg's 0.5 %; the PMOS side keeps some 0.13 V for its
+*   cascode below the legs (UP at 1.4 V 1.4 % below its 0.9 V value at
+*   typical, 4.3 % at slow). 0.3 V halved that sensitivity but stopped the
+*   PMOS side near 1.28 V at slow.
+* - Off-levels: vph about 0.4 V below the PMOS drains (XRH l=2, lvt follower
+*   w=80 l=0.5); vnl an lvt diode w=80 l=0.5 at 35 uA, about 0.25 V above
+*   the NMOS drains. With 0.49 V of PMOS margin each unit leaked 9 nA at slow
+*   (idle leakage 316 nA).
+* - Rail regulators: first stage 20 uA (4 cells), low-Vt pair w=10 l=0.5
+*   into a low-Vt mirror; second stage 80 uA (16 cells) against an NMOS
+*   w=20 l=0.5 (vpl) or a PMOS w=40 l=0.5 (vnh); Miller capacitors 2 pF
+*   (MIM 32 x 32 um); 12 MOS capacitors w=10 l=10 on vpl and on vnh (about
+*   10 pF each), 2 on vph and vnl. The gate charge is 75 to 130 fC a
+*   transition; 5T buffers of 120 uA let vpl rise 37 mV under the pulses.
+* - Drivers: input NAND2 n6 (series) / p6 and NOR2 n3 / p12 (series), the
+*   PFD's lines loaded as by the earlier NAND 5/5 and NOR n2/p9; skewed
+*   inverters n4/p24 (UP) and n6/p36 (DN); PMOS lines: pull-downs nfet w=20
+*   against lvt pull-ups w=10; NMOS lines: pull-ups nfet_01v8_lvt w=60 and
+*   pfet_01v8_lvt w=24 (well at vnh) against pull-downs w=3. The NMOS side's
+*   on-level is near 1 V, where its NMOS pull-up has little drive left: its
+*   short pulses carry more than their width's charge (150 to 200 ps: 1.16
+*   of the DC current, 1.01 beyond 250 ps; width test, out held at 0.9 V).
+* - XMND w=2.865: the diode runs at 0.72 V, the legs at their 0.2 V drains,
+*   4 % below it; the trim restores 30 uA a code. XMNRP w=2.978: UP/DN
+*   mismatch 0.7 % (UP high) without it.
+* - Follower: input pairs w=5x4 l=0.5 (NMOS) and w=10x4 l=0.5 (PMOS), half
+*   the earlier m=8 (output capacitance 152 against 137 fF); dump need not
+*   track out closely now (0.3 V moves a cascode's source by a few mV).
+* - Keepers: 40 nA (PMOS trickle w=0.42 l=10 on vbp; NMOS diode w=0.42 l=1)
+*   on the legs' drains, so that a disabled leg's drain does not float (the
+*   pump bench's quasi-static sweeps stalled on it).
+*
+* Figures of the benches' latest runs (schematic of this pump; the other
+* blocks their schematics as they stood in the working tree; typical / slow /
+* fast):
+* - benches/cp.sp (`signoff sim signoff/cp.toml pump --corner X
+*   --schematic`): range_err_pct 1.44 / 4.26 / 1.66 (the specification's
+*   pump.range_err_pct, codes 8 and 15; the UP side sets it), mismatch_pct
+*   0.083 / 0.141 / 0.147, i_up_ua 239.2 / 239.6 / 238.5, i_dn_ua 239.4 /
+*   240.0 / 238.1, i_code1_ua 30.03 / 30.17 / 29.88, i_code15_ua 448.5 /
+*   449.3 / 446.7 (20 uA ideal into iref), vt_lo_v 0.20 and vt_hi_v 1.57 /
+*   1.46 / 1.60, q_net_fc 2.63 / 8.91 / 3.00, q_net_worst_fc 4.10 / 10.46 /
+*   4.08, i_leak_na 2.51 / 45.2 / 1.93, v_hold_v 0.906 / 0.861 / 0.950,
+*   i_hold_ua 523 / 488 / 554.
+* - benches/cp_pulse.sp (`signoff sim signoff/slorq.toml cp_pulse --corner
+*   X --schematic`, code 11): ratio of the charge per cycle to the DC
+*   current x error, at 0.9 V, +100 / -100 / +300 / -300 / +800 / -800 ps:
+*   typical 1.025 / 1.050 / 0.972 / 0.983 / 0.944 / 0.954, slow 1.018 /
+*   1.043 / 0.961 / 0.976 / 0.929 / 0.948, fast 0.999 / 1.013 / 0.967 /
+*   0.974 / 0.946 / 0.939; cp_q0_fc -1.85 / 0.42 / -1.50; over the presets
+*   0.6, 0.9, 1.2 V every +-100 and +-300 ps point within 5 % but +300 ps
+*   at 1.2 V at slow (0.907, out 1.25 to 1.37 V); the +-800 ps points
+*   where out stays in 0.4 to 1.4 V within 5 % but slow +800 ps at 0.6 and
+*   0.9 V (0.944, 0.929) and slow -800 ps at 0.9 V (0.948); those where out
+*   leaves the range, and the note's table, in the note.
+* - Output capacitance 143 fF (AC at 50 MHz, idle, code 11). Supply current,
+*   pump idle, vout 0.4 / 0.9 / 1.4 V, 20 uA iref included: 1.02 / 1.26 /
+*   1.03 mA at code 8, 1.45 / 1.83 / 1.47 mA at code 15 (op runs, typical;
+*   20 uA with en low).
+* - benches/pfd.sp (`signoff sim signoff/slorq.toml pfd --corner typical
+*   --schematic`, code 8, out held at 0.9 V, the PFD's reset pulse 216.5 ps):
+*   cp_slope_zero_ua 283.1 against cp_slope_far_ua 241.8 (cp_slope_ratio
+*   1.171; 219 against 188 uA, 1.164, with the earlier pump), cp_q0_abs_fc
+*   1.61, dead_zone_ps 0, monotonic 1: lock pulses of about 220 ps fall
+*   where the NMOS side's short pulses carry more than their width's charge.
 .subckt cp up upb dn dnb icp0 icp1 icp2 icp3 cal_hold iref out en vdd vss
-
 * ---- control logic (minimum-length kit inverters, NAND2, NOR2) ----
 * enb = not en ; eni = buffered en ; calb = not cal_hold
+* run = NOR(enb, cal_hold): pumping allowed ; runb = not run
+* hold = NOR(enb, calb): en and cal_hold ; holdb = not hold
 XMNI1 enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMPI1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 XMNI2 eni enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMPI2 eni enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 XMNI3 calb cal_hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMPI3 calb cal_hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-* run = NOR(enb, cal_hold): pumping allowed ; runb = not run
 XMNR1 run enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMNR2 run cal_hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMPR1 nr1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 XMPR2 run cal_hold nr1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 XMNI4 runb run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMPI4 runb run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-* hold = NOR(enb, calb): en and cal_hold ; holdb = not hold
 XMNH1 hold enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMNH2 hold calb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMPH1 nh1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 XMPH2 hold calb nh1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 XMNI5 holdb hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMPI5 holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-
-* ---- switch drivers: one gate each, fast input next to the output ----
-* guo = NAND(up, run): UP output switch gate (PMOS, on when low)
-XMNU1 guo up nu1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
-XMNU2 nu1 run vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
-XMPU1 guo up vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
-XMPU2 guo run vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
-* gud = NOR(upb, runb): UP dump switch gate (PMOS, on when low)
-XMNV1 gud upb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-XMNV2 gud runb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-XMPV2 nv1 runb vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=1 m=1
-XMPV1 gud upb nv1 vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=1 m=1
-* gdo = NOR(dnb, runb): DN output switch gate (NMOS, on when high)
-XMNW1 gdo dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-XMNW2 gdo runb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-XMPW2 nw1 runb vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=1 m=1
-XMPW1 gdo dnb nw1 vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=1 m=1
-* gdd = NAND(dn, run): DN dump switch gate (NMOS, on when high)
-XMNX1 gdd dn nx1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
-XMNX2 nx1 run vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
-XMPX1 gdd dn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
-XMPX2 gdd run vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
-
-* ---- bias: NMOS diode at iref, gated gate lines ----
-* unit cell: NMOS w=3 l=2 and PMOS (lvt) w=12 l=2, 5 uA each
-XMND iref iref vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=4 m=4
-* vgne: vbn (= iref) passed when en, else pulled to vss
+* ---- switch drive, full swing: the PFD's four lines see these gates alone ----
+* xa1 = NAND(up, run), xb1 = NOR(upb, runb); ya1, yb1 the same for dn, dnb
+XMNG1 xa1 up ng1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1
+XMNG2 ng1 run vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1
+XMPG1 xa1 up vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1
+XMPG2 xa1 run vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1
+XMNG3 xb1 upb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
+XMNG4 xb1 runb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
+XMPG4 pg4 runb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=1 m=1
+XMPG3 xb1 upb pg4 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=1 m=1
+XMNG5 ya1 dn ng5 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1
+XMNG6 ng5 run vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1
+XMPG5 ya1 dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1
+XMPG6 ya1 run vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1
+XMNG7 yb1 dnb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
+XMNG8 yb1 runb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
+XMPG8 pg8 runb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=1 m=1
+XMPG7 yb1 dnb pg8 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=1 m=1
+* second stage, skewed inverters (PMOS 6x the NMOS): rising edges early,
+* falling edges late, so xa/xab (and ya/yab) overlap high at each edge
+* xa = up and run, xab = not xa; ya = dn and run, yab = not ya
+XMNG2A xa xa1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+XMPG2A xa xa1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=1 m=1
+XMNG2B xab xb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+XMPG2B xab xb1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=1 m=1
+XMNG2C ya ya1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1
+XMPG2C ya ya1 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 mult=1 m=1
+XMNG2D yab yb1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1
+XMPG2D yab yb1 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 mult=1 m=1
+* ---- gate drivers of the steering cascodes, NMOS push-pull between rails ----
+* PMOS pairs (guo to out, gud to dump): on at vpl, off at vph; strong
+* regular-Vt pull-down to vpl, weaker low-Vt pull-up from vph
+* NMOS pairs (gdo to out, gdd to dump): on at vnh, off at vnl; strong
+* low-Vt pull-up from vnh with a PMOS (lvt, well at vnh) finishing the edge,
+* weak pull-down to vnl
+XMDU1 guo xa vpl vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
+XMDU2 vph xab guo vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XMDV1 gud xab vpl vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
+XMDV2 vph xa gud vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XMDW1 gdo yab vnl vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
+XMDW2 vnh ya gdo vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 mult=1 m=1
+XMDW3 gdo yab vnh vnh sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=1 m=1
+XMDX1 gdd ya vnl vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
+XMDX2 vnh yab gdd vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 mult=1 m=1
+XMDX3 gdd ya vnh vnh sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=1 m=1
+* ---- bias: NMOS diode at iref; PMOS reference through a cascoded branch ----
+XMND iref iref vss vss sky130_fd_pr__nfet_01v8 w=2.865 l=2 ad=0.8308 as=0.8308 pd=6.31 ps=6.31 mult=4 m=4
 XMTNE vgne eni iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMTPE vgne enb iref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMPDE vgne enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-* PMOS reference: 80 uA from a PMOS diode of 16 cells into an NMOS leg of 16 cells
-XMNRP vbp vgne vss vss sky130_fd_pr__nfet_01v8 w=2.92 l=2 ad=0.8468 as=0.8468 pd=6.42 ps=6.42 mult=16 m=16
-XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=16 m=16
+XMNRP snp vgne vss vss sky130_fd_pr__nfet_01v8 w=2.978 l=2 ad=0.8636 as=0.8636 pd=6.536 ps=6.536 mult=16 m=16
+XMNRPC vbp vnh snp vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16 mult=8 m=8
+XMPD spr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=16 m=16
+XMPDC vbp vpl spr vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 mult=8 m=8
 XMPUE vbp eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-
 * per bit k: onb_k = NAND(icp_k, en), on_k = not onb_k;
-* vgn_k = vbn when on, else vss ; vgp_k = vbp when on, else vdd
+* vgn_k = iref when on, else vss ; vgp_k = vbp when on, else vdd
 XMNB0a onb0 icp0 nb0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMNB0b nb0 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMPB0a onb0 icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
@@ -139,7 +230,6 @@ XMKN0 vgn0 onb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMTP0n vgp0 on0 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMTP0p vgp0 onb0 vbp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMKP0 vgp0 on0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-
 XMNB1a onb1 icp1 nb1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMNB1b nb1 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMPB1a onb1 icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
@@ -152,7 +242,6 @@ XMKN1 vgn1 onb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMTP1n vgp1 on1 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMTP1p vgp1 onb1 vbp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMKP1 vgp1 on1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-
 XMNB2a onb2 icp2 nb2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMNB2b nb2 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMPB2a onb2 icp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
@@ -165,7 +254,6 @@ XMKN2 vgn2 onb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMTP2n vgp2 on2 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMTP2p vgp2 onb2 vbp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMKP2 vgp2 on2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-
 XMNB3a onb3 icp3 nb3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMNB3b nb3 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMPB3a onb3 icp3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
@@ -178,49 +266,101 @@ XMKN3 vgn3 onb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMTP3n vgp3 on3 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMTP3p vgp3 onb3 vbp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMKP3 vgp3 on3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-
-* ---- binary current legs: 25 uA = 5 cells; legs of 5, 10, 20, 40 cells ----
-XMNL0 sn vgn0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=5 m=5
-XMNL1 sn vgn1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=10 m=10
-XMNL2 sn vgn2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=20 m=20
-XMNL3 sn vgn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=40 m=40
-XMPL0 sp vgp0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=5 m=5
-XMPL1 sp vgp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=10 m=10
-XMPL2 sp vgp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=20 m=20
-XMPL3 sp vgp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=40 m=40
-
-* ---- steering switches ----
-XMPSO out guo sp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
-XMPSD dump gud sp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
-XMNSO out gdo sn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
-XMNSD dump gdd sn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
-
+* ---- current legs (6, 12, 24, 48 unit cells of 5 uA: 30 uA x code) ----
+* each leg's drain (sn_k, sp_k) is steered by its own cascode pair, 3 x 2^k
+* units (a unit per two cells), to out or to dump
+XMNL0 sn0 vgn0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=6 m=6
+XMPL0 sp0 vgp0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=6 m=6
+* keepers: a disabled leg's drain would float between off devices (and the
+* bench's quasi-static sweeps stall on it); a trickle of about 40 nA (PMOS
+* pfet_01v8_lvt w=0.42 l=10 on vbp) holds each sp_k, a diode-connected
+* nfet_01v8 w=0.42 l=1 each sn_k (off at an enabled leg's 0.2 V)
+XMPK0 sp0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMNK0 sn0 sn0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMPO0 out guo sp0 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 mult=3 m=3
+XMPS0 dump gud sp0 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 mult=3 m=3
+XMNO0 out gdo sn0 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16 mult=3 m=3
+XMNS0 dump gdd sn0 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16 mult=3 m=3
+XMNL1 sn1 vgn1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=12 m=12
+XMPL1 sp1 vgp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=12 m=12
+XMPK1 sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMNK1 sn1 sn1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMPO1 out guo sp1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 mult=6 m=6
+XMPS1 dump gud sp1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 mult=6 m=6
+XMNO1 out gdo sn1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16 mult=6 m=6
+XMNS1 dump gdd sn1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16 mult=6 m=6
+XMNL2 sn2 vgn2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=24 m=24
+XMPL2 sp2 vgp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=24 m=24
+XMPK2 sp2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMNK2 sn2 sn2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMPO2 out guo sp2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 mult=12 m=12
+XMPS2 dump gud sp2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 mult=12 m=12
+XMNO2 out gdo sn2 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16 mult=12 m=12
+XMNS2 dump gdd sn2 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16 mult=12 m=12
+XMNL3 sn3 vgn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=48 m=48
+XMPL3 sp3 vgp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=48 m=48
+XMPK3 sp3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMNK3 sn3 sn3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMPO3 out guo sp3 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 mult=24 m=24
+XMPS3 dump gud sp3 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 mult=24 m=24
+XMNO3 out gdo sn3 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16 mult=24 m=24
+XMNS3 dump gdd sn3 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16 mult=24 m=24
+* ---- follower tail bias: lines of their own (vbnt, vbpt, vtn_k, vtp_k) ----
+XMTBN vbnt vbnt vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=4 m=4
+* ---- follower tail bias: lines of their own (vbnt, vbpt, vtn_k, vtp_k) ----
+XMTBNS vbnt vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=4 m=4
+* ---- follower tail bias: lines of their own (vbnt, vbpt, vtn_k, vtp_k) ----
+XMTBNE vbnt enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMTBP vbpt vbpt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=4 m=4
+XMTBPS vbpt vgne vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=4 m=4
+XMTBPE vbpt eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMTT0n vtn0 on0 vbnt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMTT0p vtn0 onb0 vbnt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMKT0 vtn0 onb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMTU0n vtp0 on0 vbpt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMTU0p vtp0 onb0 vbpt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMKU0 vtp0 on0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMTT1n vtn1 on1 vbnt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMTT1p vtn1 onb1 vbnt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMKT1 vtn1 onb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMTU1n vtp1 on1 vbpt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMTU1p vtp1 onb1 vbpt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMKU1 vtp1 on1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMTT2n vtn2 on2 vbnt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMTT2p vtn2 onb2 vbnt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMKT2 vtn2 onb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMTU2n vtp2 on2 vbpt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMTU2p vtp2 onb2 vbpt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMKU2 vtp2 on2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMTT3n vtn3 on3 vbnt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMTT3p vtn3 onb3 vbnt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMKT3 vtn3 onb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMTU3n vtp3 on3 vbpt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMTU3p vtp3 onb3 vbpt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMKU3 vtp3 on3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * ---- dump-node follower: NMOS-input and PMOS-input 5T OTAs in parallel ----
-* OTA A tail: 25 uA base plus 25 uA x code
-XMTA ta vgne vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=5 m=5
-XMTA0 ta vgn0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=5 m=5
-XMTA1 ta vgn1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=10 m=10
-XMTA2 ta vgn2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=20 m=20
-XMTA3 ta vgn3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=40 m=40
-XMA1 am inp ta vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=8 m=8
-XMA2 dump dump ta vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=8 m=8
+* tails 30 uA base plus 30 uA x code
+XMTA ta vbnt vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=6 m=6
+XMTA0 ta vtn0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=6 m=6
+XMTA1 ta vtn1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=12 m=12
+XMTA2 ta vtn2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=24 m=24
+XMTA3 ta vtn3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=48 m=48
+XMA1 am inp ta vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
+XMA2 dump dump ta vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
 XMA3 am am vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=6 m=6
 XMA4 dump am vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=6 m=6
-* OTA B tail: 25 uA base plus 25 uA x code
-XMTB tb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=5 m=5
-XMTB0 tb vgp0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=5 m=5
-XMTB1 tb vgp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=10 m=10
-XMTB2 tb vgp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=20 m=20
-XMTB3 tb vgp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=40 m=40
-XMB1 bm inp tb tb sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=8 m=8
-XMB2 dump dump tb tb sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=8 m=8
+XMTB tb vbpt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=6 m=6
+XMTB0 tb vtp0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=6 m=6
+XMTB1 tb vtp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=12 m=12
+XMTB2 tb vtp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=24 m=24
+XMTB3 tb vtp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=48 m=48
+XMB1 bm inp tb tb sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=4 m=4
+XMB2 dump dump tb tb sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=4 m=4
 XMB3 bm bm vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
 XMB4 dump bm vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
 * dump node capacitor, about 1 pF
 XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1 m=1
-
-* ---- cal_hold: follower input switched from out to a mid-supply divider,
-* and the follower output tied to out ----
+* ---- cal_hold: follower input from out to a mid-supply divider, dump tied to out ----
 XMG1n inp holdb out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMG1p inp hold out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XMG2n inp hold vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
@@ -230,4 +370,55 @@ XMG3p out holdb dump vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 p
 XRT vdd vref vss sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 XRB vref vrb vss sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 XMNF vrb hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+* ---- rails of the gate drivers ----
+* vbt: a plain PMOS bias, 20 uA, for the rails' PMOS sources
+XMNT vbt vgne vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=4 m=4
+XMPT vbt vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=4 m=4
+XMPTE vbt eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+* vpl: PMOS cascode unit (replica, diode) at its unit current, source at
+* vdd - 10 uA x XRP: vplr; a two-stage regulator copies it onto vpl
+XRP vdd yp vss sky130_fd_pr__res_high_po_0p35 l=20.0 mult=1 m=1
+XMBP vplr vplr yp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 mult=1 m=1
+XMNBP vplr vgne vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
+XMTP tp vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=4 m=4
+XMP1 g1 vplr tp tp sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XMP2 otap1 vpl tp tp sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XMP3 otap1 otap1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMP4 g1 otap1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMSP vpl g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
+XMPSP vpl vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=16 m=16
+XCCP vpl g1 sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=1 m=1
+* vnh: NMOS cascode unit (replica, diode) at its unit current, source at
+* 10 uA x XRN above vss: vnhr; a two-stage regulator copies it onto vnh
+XRN yn vss vss sky130_fd_pr__res_high_po_0p35 l=20.0 mult=1 m=1
+XMBN vnhr vnhr yn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16 mult=1 m=1
+XMPBN vnhr vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=2 m=2
+XMTN tn vgne vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=4 m=4
+XMN1 g2 vnhr tn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XMN2 otan1 vnh tn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XMN3 otan1 otan1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+XMN4 g2 otan1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+XMSN vnh g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1 m=1
+XMNFB vnh vgne vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=16 m=16
+XCCN vnh g2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=1 m=1
+* vph: NMOS follower from vdd, gate at vdd - 10 uA x XRH; vnl: NMOS diode
+XRH vdd yh vss sky130_fd_pr__res_high_po_0p35 l=2.0 mult=1 m=1
+XMNYH yh vgne vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
+XMPH vdd yh vph vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 mult=1 m=1
+XMNPH vph vgne vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=4 m=4
+XMNL vnl vnl vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 mult=1 m=1
+XMPNL vnl vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=8 m=8
+* en low: the rails to levels that keep every steering device off (vpl and
+* vph to vdd, vnh and vnl to vss), the regulators' output devices off
+XMEPL vpl eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMEPH vph eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMENH vnh enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMENL vnl enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMEG1 g1 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMEG2 g2 eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+* decoupling of the rails: MOS capacitors in inversion
+XMCPL vdd vpl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=12 m=12
+XMCNH vss vnh vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=12 m=12
+XMCPH vss vph vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2
+XMCNL vdd vnl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2
 .ends cp

@@ -10,8 +10,9 @@ cp_pulse bench: the pump's charge per reference cycle against a held phase error
 *   each a pulse source with 100 ps edges through 200 ohm and the 30 fF wire
 *   estimate of its net; its four switch lines carry 7.5 fF each (50 um),
 *   updn 7.5 fF of wire and 5 fF standing for the retiming flop's input.
-* - the pump (analog/cp.spice) enabled at code 13 (icp0, icp2, icp3 high:
-*   the typical lock code of band 7, 325 uA nominal), cal_hold low, control
+* - the pump (analog/cp.spice) enabled at code 11 (icp0, icp1, icp3 high:
+*   330 uA nominal at 30 uA a code, the current of band 7's lock at typical,
+*   which was code 13 at the earlier 25 uA a code), cal_hold low, control
 *   levels through 1 kohm; its output through the 0 V probe Vprobe into the
 *   loop filter (analog/lf.spice) with the 15 fF wire estimate of the pump's
 *   output net; vtune carries its 30 fF wire estimate and 0.32 pF standing
@@ -37,8 +38,12 @@ cp_pulse bench: the pump's charge per reference cycle against a held phase error
 * first two cycles left out). The filter's C1 moves by about 10 mV a cycle
 * at 800 ps (0.26 pC into 28 pF), but the pump's output node does not
 * return between pulses (R1 with C2 and the pump's own output capacitance,
-* about 20 ns): at +-800 ps it moves by 0.2 to 0.4 V over the run (echoed
-* as out's lowest and highest voltage over the measured cycles).
+* about 20 ns): at +-800 ps it moves by 0.3 to 0.5 V over the run (echoed
+* as out's lowest and highest voltage over the measured cycles); from 0.6
+* and 1.2 V it leaves the tuning range of 0.4 to 1.4 V at -800 and +800 ps.
+* The probe sits at the pump's terminal: the charge that the pump's own
+* output capacitance (about 0.14 pF) takes while out drifts over a cycle
+* (20 to 60 mV at +-300 to +-800 ps) is not counted, 2 to 3 % of q there.
 * Figures (the 0.9 V preset unless said):
 *   cp_i_up_dc_ua, cp_i_dn_dc_ua   the pump's UP-alone and DN-alone currents
 *                   at vout = 0.9 V (magnitudes)
@@ -88,16 +93,16 @@ c_wire_dnb dnb 0 7.5f
 c_wire_updn updn 0 7.5f           $ 50 um: pfd to retime
 Cret updn 0 5f                    $ the retiming flop's input (estimate)
 
-* ---- pump, code 13, into the loop filter ----
+* ---- pump, code 11, into the loop filter ----
 Ven en_s 0 dc {vdd}
 Ren en_s en_cp 1k
 Vcal cal_s 0 dc 0
 Rcal cal_s cal_hold 1k
 Vb0 b0_s 0 dc {vdd}
 Rb0 b0_s icp0 1k
-Vb1 b1_s 0 dc 0
+Vb1 b1_s 0 dc {vdd}
 Rb1 b1_s icp1 1k
-Vb2 b2_s 0 dc {vdd}
+Vb2 b2_s 0 dc 0
 Rb2 b2_s icp2 1k
 Vb3 b3_s 0 dc {vdd}
 Rb3 b3_s icp3 1k
