@@ -10,52 +10,99 @@
 * inverter gives the active-high pulse c (cu, cd), a second one cb (cub,
 * cdb); up and dn come from cb through a third inverter, upb and dnb
 * through an always-on transmission gate whose delay matches it, so that
-* each complementary pair crosses together at the pump's switches.
-* Reset through a delay, against dead zone: rst = AND(cu, cd) (NAND, then
-* an inverter) pulls a low in both flops and ends both pulses. The loop
-* c -> NAND -> inverter -> rst -> a -> b -> c keeps UP and DN both high for
-* about 218 ps at zero phase error (typical): both pump paths get a full
-* pulse in lock, so a phase error of a few ps moves the pump's charge in
-* proportion (no dead zone, figures below). updn = OR(cu, cd) (NOR, then
-* an inverter). The reset NAND and the updn NOR are each two halves with
-* the series order swapped, so that cu and cd see equal loads.
+* each complementary pair crosses together at the pump's switches. A
+* separate inverter on b gives a second copy of the pulse, r (ru, rd), which
+* alone feeds the reset NAND and the updn NOR, so that those gates'
+* switching does not load the output chains. Reset, against dead zone: rst
+* = AND(ru, rd), a NAND then three inverters (rn0 -> r1 -> r2 -> rst), the
+* middle one with a weak NMOS, so that rst rises late and falls fast. The
+* loop b -> r -> NAND -> inverters -> rst -> a -> b keeps UP and DN both
+* high for 299 ps at zero phase error (typical). updn = OR(ru, rd) (NOR,
+* then an inverter). The reset NAND and the updn NOR are each two halves
+* with the series order swapped, so that ru and rd see equal loads. fb
+* carries a copy of the retiming flop's clock input, which sits on ref, so
+* that the two inputs see equal loads.
 *
-* Sizes and the figures measured with them, from benches/pfd.sp (the pump,
-* analog/cp.spice, at code 8 with its output at 0.9 V, and 7.5 fF of wire
-* on each switch line; the retiming flop on updn; typical / slow / fast):
-* - TSPC flops (MP1/MP2 1/0.15 in series, MN3 0.5; MP4, MN5, MN6 1.5): the
-*   flops' own nodes are linear, bu minus bd width following e with a slope
-*   of 1.01 over +-2 ps (development run of the bench's circuit, typical).
+* Why the reset pulse is 299 ps (typical). In lock both pump paths get a
+* pulse of this length; a small phase error moves the end of one of them,
+* so the charge per ps of error near zero is what the pump delivers per ps
+* of pulse width at that length, times the PFD's own width transfer. Both
+* were high with the earlier 217 ps pulse (the pump, analog/cp.spice, at
+* code 8, out held at 0.9 V, its schematic; development runs of the circuit
+* of benches/pfd.sp, typical; cp_slope_ratio 1.171 there):
+* - The pump's current settles for some 300 ps after a switch edge (its
+*   steering devices' currents probed, e = +-500 ps, 1 ps step): after a
+*   Miller dip of -390 uA (UP) and -250 uA (DN) some 100 ps after the line
+*   crosses vdd/2, the UP current is 244 to 249 uA from 175 to 250 ps and
+*   falls to 239 uA by 600 ps, while the off device's gate still creeps to
+*   its off-level (gud 0.96 V at 200 ps, 1.06 V at 700 ps); the DN current
+*   rings (216 uA at 200 ps, 255 at 250) while the legs' common drain sn3,
+*   kicked 30 mV low as the dump device turns off, recovers through the
+*   on cascode (0.220 V at 225 ps, 0.228 V after 400 ps), and is 241 uA by
+*   400 ps. The charge per ps of width (dQ/dW from a sweep of e) is 255 /
+*   268 uA (UP / DN) at 217 ps, 246 / 253 at 250 to 260, 243 / 243 at
+*   300, 240 / 240 at 340 ps, against DC currents of 239.2 / 239.4 uA.
+* - The PFD's own transfer near zero: slope_zero 1.073 at 217 ps (1.041
+*   with 15 fF loads in place of the pump). The NAND and NOR switch when
+*   the later input rises (or both, at e = 0) and pulled on cu and cd, and
+*   the later pulse's chain and the pump's drivers behind it had not
+*   settled when rst came: the later pulse ended up to 3.5 ps before the
+*   earlier one. With the gates fed from ru, rd: 1.013 at 236 ps, 1.001 at
+*   315 ps (15 fF loads); 1.039 at 236 ps, 1.013 at 299 ps (the pump).
+* - Pulse length against cp_slope_ratio (same runs, e = -500 to 500 ps;
+*   ru, rd in place; the middle inverter's NMOS w/l): 236 ps (no middle
+*   pair) 1.102, 279 ps (1/0.15) 1.047, 299 ps (0.42/0.15) 1.034, 316 ps
+*   (0.42/0.3) 1.027; without ru, rd: 280 ps 1.069, 297 ps 1.057, 322 ps
+*   1.046, 344 ps 1.041. 299 ps is the shortest that keeps every corner
+*   within 5 % with some room (1.034 / 1.026 / 1.036 below); the pulse is
+*   399 ps at slow, 238 ps at fast.
+*
+* Sizes and the figures measured with them: benches/pfd.sp, `signoff sim
+* signoff/slorq.toml pfd --corner X --schematic` (the pump's schematic:
+* its drawn layout is the earlier pump; the pfd and the retiming flop
+* schematic; 7.5 fF of wire on each switch line, the retiming flop on
+* updn), typical / slow / fast:
+* - TSPC flops (MP1/MP2 1/0.15 in series, MN3 0.5; MP4, MN5, MN6 1.5).
 * - Output chain, inverters 2/4 (bu -> c), 4/8 (c -> cb), 3.5/10.5
-*   (cb -> up, dn) and transmission gate 1.8/3.6 (cb -> upb, dnb): set for
-*   the transfer slope near zero and the pair alignment with the pump as
-*   load. slope_zero = 1.055 / 1.045 / 1.060 (out(2) - out(-2) over 4 ps),
-*   gain_err_small_pct = 5.7 / 4.7 / 6.0 (-10 to +10 ps), gain_err_pct =
-*   4.4 / 4.1 / 3.8 (-500 to +500 ps); up_upb_skew_ps = 1.69 / 1.34 / 2.17,
-*   dn_dnb_skew_ps = 2.26 / 1.91 / 2.68. The chain at about half these
-*   sizes (1/2, 2/4, 1.7/4.6, gate 1/2) gave slope 1.17 and pair skews up
-*   to 6.8 ps on the same circuit (typical, development run;
-*   docs/failures/pfd-output-chain-gain.md).
-* - Reset NAND halves 0.5/1, inverter 1/2: reset_pulse_ps = 217.7 / 289.0 /
-*   171.5 (the shorter of UP and DN at e = 0, vdd/2). Path at typical, from
-*   ref at vdd/2 (development run, e = 0): bu falls at 40 ps, cu rises at
-*   92, up at 162, rst at 176; bu rises at 252, cu falls at 297, up at 379;
-*   rst is high for 181 ps. No dead zone: dead_zone_ps = 0 (every point
-*   from 2 to 1000 ps within 10% of e) and monotonic = 1 (out and the pump
-*   charge q rise at every step) at all three corners. The pump's charge
-*   slope at zero, cp_slope_zero_ua = 219 / 213 / 230, is above its slope
-*   for long pulses, cp_slope_far_ua = 188 / 187 / 191 (+-500 ps).
-* - UP/DN match at e = 0: up_dn_width_diff_ps = 1.00 / 1.06 / 0.76 (DN the
-*   wider), up_dn_skew_ps = 0.51 / 0.54 / 0.46, offset_abs_ps = 0.94 / 1.03
-*   / 0.69. About 0.4 ps of it is the retiming flop's clock input on the ref
-*   net (docs/failures/pfd-gate-input-order.md). The pump's own net charge
-*   at e = 0, cp_q0_abs_fc = 2.67 / 5.09 / 0.78 fC (DN), is much the larger
-*   offset: q(e) crosses zero near e = +12 / +24 / +3.5 ps (interpolated
-*   between swept points).
-* - updn NOR halves 0.5/1, inverter 0.5/1: drives the retiming flop's d; the
-*   window and timing that it gives are in analog/retime.spice.
-* - fmax_mhz = 1000 / 1000 / 1500: +-200 ps gives out(+200) - out(-200)
-*   within 10% of 400 ps up to that reference frequency.
+*   (cb -> up, dn), sized for the pump's switch drivers as load
+*   (docs/failures/pfd-output-chain-gain.md), and transmission gate 2.1/5.8
+*   (cb -> upb, dnb; 1.8/3.6 before, for the heavier lines of the drawn
+*   earlier pump: docs/failures/pfd-reset-pulse.md): up_upb_skew_ps =
+*   3.511 / 4.470 / 3.361, dn_dnb_skew_ps = 3.570 / 4.750 / 3.398.
+* - ru, rd inverters 0.5/1; reset NAND halves 0.5/1, inverter 1/2 (rn0 ->
+*   r1), middle inverter NMOS 0.42/0.15 with PMOS 1/0.15 (r1 -> r2),
+*   inverter 1/2 (r2 -> rst): reset_pulse_ps = 298.62 / 398.92 / 238.17
+*   (the shorter of UP and DN at e = 0, vdd/2; up_pulse_ps 299.02 / 399.31
+*   / 238.48).
+* - Transfer: dead_zone_ps = 0 (every point from 2 to 1000 ps within 10 %
+*   of e) and monotonic = 1 (out and the pump charge q rise at every step)
+*   at all three corners. slope_zero = 1.0127 / 1.0103 / 1.0128,
+*   gain_err_small_pct = 1.34 / 1.12 / 1.30 (-10 to +10 ps), gain_err_pct
+*   = 1.03 / 0.88 / 0.83 (-500 to +500 ps). The pump's charge:
+*   cp_slope_zero_ua = 246.82 / 242.59 / 245.22 against cp_slope_far_ua =
+*   238.72 / 236.51 / 236.69, cp_slope_ratio = 1.034 / 1.026 / 1.036,
+*   cp_gain_err_small_pct = 4.33 / 3.69 / 5.19.
+* - UP/DN match at e = 0: up_dn_width_diff_ps = 0.407 / 0.389 / 0.307 (UP
+*   the wider), up_dn_skew_ps = 0.349 / 0.317 / 0.274, offset_abs_ps =
+*   0.361 / 0.348 / 0.261. The fb dummy (inverter 0.5/1 into an inverter
+*   1.2/2.3, the retiming flop's clock inverter and its 3.5 um of gates)
+*   takes out the 0.4 ps by which that flop's input on ref delayed UP
+*   (docs/failures/pfd-gate-input-order.md). The pump's own net charge in
+*   lock, cp_q0_abs_fc = 2.14 / 0.63 / 0.67 fC (code 8), is the larger
+*   offset; at code 15 over one whole cycle, q0_c15_0p5_fc / 0p9 / 1p3 =
+*   -1.68 / -4.60 / -7.51 (typical), 2.44 / -1.00 / -5.53 (slow), 0.91 /
+*   -1.77 / -4.53 (fast): q0_c15_worst_fc = 7.51 / 5.53 / 4.53.
+* - updn NOR halves 0.5/1, inverter 0.5/1: drives the retiming flop's d
+*   (analog/retime.spice). updn's width holds the reset pulse, so the
+*   pulse sets part of that flop's window (its header).
+* - fmax_mhz = 1000 / 500 / 1000 (1000 / 1000 / 1500 with the 217 ps
+*   pulse): +-200 ps gives out(+200) - out(-200) within 10 % of 400 ps up
+*   to that reference frequency.
+* - On a moving output (benches/cp_pulse.sp: code 11 into the loop filter,
+*   preset 0.9 V; `signoff sim signoff/slorq.toml cp_pulse --corner X
+*   --schematic`), charge per cycle over the DC current x error at +100 /
+*   -100 ps: typical 0.967 / 0.969 (1.025 / 1.050 with the 217 ps pulse),
+*   SLOWFAST; cp_q0_fc = CPQ0.
 .subckt pfd ref fb up upb dn dnb updn vdd vss
 * TSPC flop u, clocked by ref, data high, reset by rst
 XMP1u n1u rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
@@ -72,8 +119,8 @@ XMPBu cub cu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58
 * up through an inverter, upb through an always-on transmission gate of matched delay
 XMNCu up cub vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nf=1 mult=1
 XMPCu up cub vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58 nf=1 mult=1
-XMNTu upb vdd cub vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 nf=1 mult=1
-XMPTu upb vss cub vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 nf=1 mult=1
+XMNTu upb vdd cub vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 nf=1 mult=1
+XMPTu upb vss cub vdd sky130_fd_pr__pfet_01v8 w=5.8 l=0.15 ad=1.682 as=1.682 pd=12.18 ps=12.18 nf=1 mult=1
 * TSPC flop d, clocked by fb, data high, reset by rst
 XMP1d n1d rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
 XMP2d ad fb n1d vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
@@ -89,26 +136,44 @@ XMPBd cdb cd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58
 * dn through an inverter, dnb through an always-on transmission gate of matched delay
 XMNCd dn cdb vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nf=1 mult=1
 XMPCd dn cdb vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58 nf=1 mult=1
-XMNTd dnb vdd cdb vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 nf=1 mult=1
-XMPTd dnb vss cdb vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 nf=1 mult=1
-* reset: NAND(cu, cd), then an inverter; rst active high
-* NAND in two halves with the series order swapped, so cu and cd see equal loads
-XMNNa rn0 cu nn1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
-XMNNb nn1 cd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
-XMNNc rn0 cd nn2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
-XMNNd nn2 cu vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
-XMPNa rn0 cu vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
-XMPNb rn0 cd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
-XMNR rst rn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
-XMPR rst rn0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 mult=1
-* updn = cu OR cd, for the lock detector
-* NOR in two halves with the series order swapped, so cu and cd see equal loads
-XMNOa orn cu vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
-XMNOb orn cd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
-XMPOa no1 cu vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
-XMPOb orn cd no1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
-XMPOc no2 cd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
-XMPOd orn cu no2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
+XMNTd dnb vdd cdb vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 nf=1 mult=1
+XMPTd dnb vss cdb vdd sky130_fd_pr__pfet_01v8 w=5.8 l=0.15 ad=1.682 as=1.682 pd=12.18 ps=12.18 nf=1 mult=1
+* ru, rd: copies of cu, cd from inverters of their own on bu, bd, for the
+* reset NAND and the updn NOR, so that those gates' switching does not load
+* the output chains (cu, cd)
+XMNEu ru bu vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
+XMPEu ru bu vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
+XMNEd rd bd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
+XMPEd rd bd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
+* reset: NAND(ru, rd), then three inverters, the middle one with a weak NMOS
+* (rn0 -> r1 -> r2 -> rst): rst rises late, falls fast; rst active high
+* NAND in two halves with the series order swapped, so ru and rd see equal loads
+XMNNa rn0 ru nn1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
+XMNNb nn1 rd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
+XMNNc rn0 rd nn2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
+XMNNd nn2 ru vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
+XMPNa rn0 ru vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
+XMPNb rn0 rd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
+XMNR1 r1 rn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
+XMPR1 r1 rn0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 mult=1
+XMNR2 r2 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1
+XMPR2 r2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
+XMNR rst r2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
+XMPR rst r2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 mult=1
+* updn = ru OR rd (= UP OR DN), for the lock detector
+* NOR in two halves with the series order swapped, so ru and rd see equal loads
+XMNOa orn ru vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
+XMNOb orn rd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
+XMPOa no1 ru vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
+XMPOb orn rd no1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
+XMPOc no2 rd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
+XMPOd orn ru no2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
 XMNO updn orn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
 XMPO updn orn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
+* dummy load on fb, a copy of the retiming flop's clock input on ref (its
+* inverter 0.5/1 into 3.5 um of gates), so that ref and fb see equal loads
+XMNFD1 fbd1 fb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
+XMPFD1 fbd1 fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
+XMNFD2 fbd2 fbd1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1 mult=1
+XMPFD2 fbd2 fbd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 nf=1 mult=1
 .ends pfd

@@ -15,14 +15,15 @@
 *   had been high for longer than the delay line (dly_rise_ps below) at the
 *   sampling edge: a pulse that does not end (as with a frequency error or
 *   a stopped feedback; not simulated here).
-* - Window (benches/retime.sp; the pfd with 22 fF switch loads in place of
-*   the pump drives d; bisection to 6.25 ps): q = 1 from |e| = 668.75 ps
-*   (ref ahead) and 662.5 ps (fb ahead) at typical, q = 0 at 662.5 and
-*   656.25 ps; slow 943.75 ps both sides (0 at 937.5); fast 462.5 ps both
-*   sides (0 at 456.25). q = 0 at e = 0 and +-200 ps, q = 1 at +-1500 ps at
+* - Window (benches/retime.sp, `signoff sim signoff/slorq.toml retime
+*   --corner X --schematic`; the pfd with 22 fF switch loads in place of
+*   the pump drives d; bisection to 6.25 ps): q = 1 from |e| = 587.5 ps on
+*   both sides at typical, 806.25 ps at slow, 437.5 ps at fast (the PFD's
+*   299 ps reset pulse widens updn; 668.75 / 943.75 / 462.5 ps with the
+*   earlier 217 ps one). q = 0 at e = 0 and +-200 ps, q = 1 at +-1500 ps at
 *   all three.
 * - Timing: q settles (vdd/2) 213 ps after ck's rising edge (vdd/2) when
-*   falling, 176 ps when rising at typical; 287 / 235 ps slow, 158 / 136 ps
+*   falling, 176 ps when rising at typical; 287 / 234 ps slow, 158 / 136 ps
 *   fast (ramp run of that bench, e = -1000 ps + 250 ps a cycle: q falls
 *   after ref edge 3 and rises after edge 8 at typical, edges 2 and 9
 *   slow, 4 and 7 fast: each one edge after the cycle whose error crossed
@@ -53,19 +54,19 @@
 *
 * Sizes and the figures measured with them (benches/retime.sp):
 * - Delay line L = 0.65 um: sets the window. dly_rise_ps = 846.8 typical,
-*   1152.8 slow, 624.0 fast; dly_fall_ps = 184.3, 244.7, 143.2 (e = +1500 ps
-*   run; d is the pfd's updn, 1699, 1765 and 1654 ps wide). The first cut at
+*   1152.7 slow, 624.1 fast; dly_fall_ps = 184.4, 244.9, 143.2 (e = +1500 ps
+*   run; d is the pfd's updn, 1780, 1883 and 1711 ps wide). The first cut at
 *   L = 2 um gave a window above 3 ns (docs/failures/retime-window-delay.md).
 *   The window is about the rise delay less updn's width beyond |e|
-*   (updn_1500_ps - 1500 = 199 ps typical, 265 slow, 154 fast): 846.8 - 199
-*   = 648 against 668.75 typical, 1152.8 - 265 = 888 against 943.75 slow,
-*   624.0 - 154 = 470 against 462.5 fast; the rest (-8 to +56 ps) is flop
+*   (updn_1500_ps - 1500 = 280 ps typical, 383 slow, 211 fast): 846.8 - 280
+*   = 567 against 587.5 typical, 1152.7 - 383 = 770 against 806.25 slow,
+*   624.1 - 211 = 413 against 437.5 fast; the rest (+20 to +36 ps) is flop
 *   1's timing.
 * - dly falls 143 ps (fast) to 245 ps (slow) after d, while flop 1's master
 *   closes one to two inverter delays after d falls (c1, c1b): the value
 *   stored is dly before it falls.
-* - Flop and output sizes (near the minimum): q within 1.8 mV of vss over the
-*   cycle at e = 0 and +-200 ps (q_lock_max_v 0.0014 typical, 0.0018 slow,
+* - Flop and output sizes (near the minimum): q within 2 mV of vss over the
+*   cycle at e = 0 and +-200 ps (q_lock_max_v 0.0014 typical, 0.0019 slow,
 *   0.0010 fast), and within 4 mV of vdd at +-1500 ps (q_out_min_v 1.7961 of
 *   1.8, 1.7065 of 1.71, 1.8863 of 1.89).
 .subckt retime d ck q vdd vss

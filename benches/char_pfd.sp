@@ -34,6 +34,12 @@ c_wire_fb fb 0 30f            $ 200 um: div8_tspc to pfd
 
 Xdut ref fb up upb dn dnb updn vdd 0 pfd
 
+* the PFD's dynamic nodes preset clear (bu, bd at vdd: UP and DN low), as
+* benches/pfd.sp, benches/cp_pulse.sp and benches/loop.py do: with ref and fb
+* low nothing drives them, and the operating point can leave them near
+* mid-supply, from which the first reference edge can fire the reset alone
+.ic v(xdut.bu)={vdd} v(xdut.bd)={vdd}
+
 c_wire_up up 0 7.5f           $ 50 um: pfd to cp, each switch line
 c_wire_upb upb 0 7.5f         $ 50 um
 c_wire_dn dn 0 7.5f           $ 50 um

@@ -48,6 +48,12 @@ Cl_dn dn 0 22f
 Cl_dnb dnb 0 22f
 
 Xdut updn ref lock_smp vdd 0 retime
+
+* the PFD's dynamic nodes preset clear (bu, bd at vdd: UP and DN low), as
+* benches/pfd.sp, benches/cp_pulse.sp and benches/loop.py do: with ref and fb
+* low nothing drives them, and the operating point can leave them near
+* mid-supply, from which the first reference edge can fire the reset alone
+.ic v(xpfd.bu)={vdd} v(xpfd.bd)={vdd}
 Cl_q lock_smp 0 5f
 
 .option method=trap

@@ -2,9 +2,10 @@ PFD bench: reset pulse, UP/DN transfer and dead zone, UP/DN match, pump charge, 
 * pfd (analog/pfd.spice) driven by a reference and a feedback clock, each a
 * pulse source with 100 ps edges through 200 ohm and the wire estimate of its
 * net (30 fF, 200 um, as in pll_analog). Loads: the charge pump
-* (analog/cp.spice) on up, upb, dn, dnb, enabled, code 8 (icp3 high), 20 uA
-* into its iref, its out held at 0.9 V by a source (whose current is the
-* pump's output current); the wire estimate of each switch line (7.5 fF,
+* (analog/cp.spice) on up, upb, dn, dnb, enabled, code 8 (icp3 high; its
+* four code lines from DC sources, so that the q0 runs below can set code
+* 15), 20 uA into its iref, its out held at 0.9 V by a source (whose current
+* is the pump's output current); the wire estimate of each switch line (7.5 fF,
 * 50 um); updn into the retiming flop (analog/retime.spice) clocked by the
 * reference, whose q drives 5 fF (estimated input of the logic's
 * synchroniser, not built at transistor level).
@@ -18,9 +19,12 @@ PFD bench: reset pulse, UP/DN transfer and dead zone, UP/DN match, pump charge, 
 *  - transfer at 125 MHz: fb delayed by e against ref, e = -1000, -500,
 *    -200, -100, -50, -10, -5, -2, 0, 2, 5, 10, 50, 100, 200, 500, 1000 ps
 *    (e > 0: ref ahead, UP wider).
-*    out(e) = integral of (v(up) - v(dn)) / vdd, in ps, from 7.6 to 10.9 ns,
+*    out(e) = integral of (v(up) - v(dn)) / vdd, in ps, from 7.6 to 11.6 ns,
 *    around the second reference edge (9.1 ns; the first, at 1.1 ns, sets
-*    the flops' state); up and dn are low elsewhere in that span.
+*    the flops' state); up and dn are low elsewhere in that span. The span
+*    ends 0.7 ns after the latest pulse ends (e = +1000 ps at slow: fb at
+*    10.1 ns, a reset pulse of about 0.53 ns), so that it also holds the
+*    pump's current after the pulse.
 *    q(e) = charge into the pump's output (the current of the 0.9 V source)
 *    over the same span, in fC.
 *  - in lock (e = 0), the same run: UP and DN widths at vdd/2, UP/DN edge
@@ -29,6 +33,13 @@ PFD bench: reset pulse, UP/DN transfer and dead zone, UP/DN match, pump charge, 
 *  - fmax: at 500, 1000, 1500, 2000 MHz, e = +200 and -200 ps, out over
 *    the third period; a frequency passes when out(+200) - out(-200) is
 *    within 10% of 400 ps.
+*  - net charge in lock at code 15: e = 0, the pump at code 15 (icp0..icp3
+*    high), its out held at 0.5, 0.9 and 1.3 V in turn (the tuning range
+*    with 0.1 V to spare at each end), max step 2 ps, to 15.6 ns;
+*    q0_15(v) = charge into the pump's output from 7.6 to 15.6 ns, one whole
+*    reference period around the second reference edge (9.1 ns): both lock
+*    pulses and the pump's leakage for the rest of the cycle. The drawn
+*    pump's wiring (unequal line loads, coupling into out) shows in it.
 * Figures:
 *  reset_pulse_ps   the shorter of the UP and DN pulse widths at e = 0
 *  up_pulse_ps, dn_pulse_ps   each width at e = 0
@@ -56,6 +67,9 @@ PFD bench: reset pulse, UP/DN transfer and dead zone, UP/DN match, pump charge, 
 *                   between successive points of e = -10 -5 -2 0 2 5 10 ps
 *  fmax_mhz         highest frequency of the list that passes, with every
 *                   lower one passing (125 MHz from the transfer run)
+*  q0_c15_0p5_fc, q0_c15_0p9_fc, q0_c15_1p3_fc   q0_15 at 0.5, 0.9 and 1.3 V,
+*                   in fC, signed (> 0: the pump sourced charge into out)
+*  q0_c15_worst_fc  the largest |q0_15| of the three
 * Any measure that does not run stops the deck before printing figures.
 
 .param per=8n ed=0 t0=1.1n
@@ -74,12 +88,23 @@ c_wire_up up 0 7.5f           $ 50 um: pfd to cp, each switch line
 c_wire_upb upb 0 7.5f         $ 50 um
 c_wire_dn dn 0 7.5f           $ 50 um
 c_wire_dnb dnb 0 7.5f         $ 50 um
-Xcp up upb dn dnb 0 0 0 vdd 0 iref out vdd vdd 0 cp
+Xcp up upb dn dnb icp0 icp1 icp2 icp3 0 iref out vdd vdd 0 cp
+Vicp0 icp0 0 dc 0
+Vicp1 icp1 0 dc 0
+Vicp2 icp2 0 dc 0
+Vicp3 icp3 0 dc {vdd}
 Iref vdd iref 20u
 Vout out 0 0.9
 
 Xrt updn ref lock_smp vdd 0 retime
 Clsmp lock_smp 0 5f
+
+* the flops' dynamic nodes preset clear (bu, bd at vdd: UP and DN low), as
+* benches/loop.py and benches/cp_pulse.sp do: with ref and fb low nothing
+* drives them, and the operating point left them near mid-supply, from which
+* the first reference edge could fire the reset alone (fast, e = +-1000 ps:
+* DN then stayed high until the second reference edge)
+.ic v(xdut.bu)={vdd} v(xdut.bd)={vdd}
 
 .option method=trap
 .control
@@ -101,13 +126,13 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let tdv = 1.1e-9 + const.eps[$k] * 1e-12
   let tmv = const.tms[$k] * 1e-12
   alter @vf[pulse] = [ 0 $&const.vs $&tdv 100p 100p $&const.pwr 8n ]
-  tran 1p 10.9n 0 $&tmv
+  tran 1p 11.6n 0 $&tmv
   let iu = -1e30
   let id = -1e30
   let qo = -1e30
-  meas tran iu integ v(up) from=7.6n to=10.9n >> meas.log
-  meas tran id integ v(dn) from=7.6n to=10.9n >> meas.log
-  meas tran qo integ i(vout) from=7.6n to=10.9n >> meas.log
+  meas tran iu integ v(up) from=7.6n to=11.6n >> meas.log
+  meas tran id integ v(dn) from=7.6n to=11.6n >> meas.log
+  meas tran qo integ i(vout) from=7.6n to=11.6n >> meas.log
   if iu = -1e30 | id = -1e30 | qo = -1e30
     set fail = 1
   end
@@ -175,6 +200,29 @@ foreach k 0 1 2 3
     setplot const
     destroy all
   end
+end
+* --- net charge in lock at code 15, out at 0.5, 0.9, 1.3 V ---
+setplot const
+compose vq values 0.5 0.9 1.3
+let q15 = vq * 0
+alter @vr[pulse] = [ 0 $&const.vs 1.1n 100p 100p $&const.pwr 8n ]
+alter @vf[pulse] = [ 0 $&const.vs 1.1n 100p 100p $&const.pwr 8n ]
+alter vicp0 dc = $&const.vs
+alter vicp1 dc = $&const.vs
+alter vicp2 dc = $&const.vs
+alter vicp3 dc = $&const.vs
+foreach k 0 1 2
+  let vok = const.vq[$k]
+  alter vout dc = $&vok
+  tran 1p 15.6n 0 2p
+  let qo = -1e30
+  meas tran qo integ i(vout) from=7.6n to=15.6n >> meas.log
+  if qo = -1e30
+    set fail = 1
+  end
+  let const.q15[$k] = qo * 1e15
+  setplot const
+  destroy all
 end
 setplot const
 if $fail = 1
@@ -310,5 +358,19 @@ echo "cp_slope_far_ua = $&csf"
 echo "cp_slope_ratio = $&csr"
 echo "cp_gain_err_small_pct = $&cgerr"
 echo "fmax_mhz = $&fm"
+let q15a = q15[0]
+let q15b = q15[1]
+let q15c = q15[2]
+let q15w = abs(q15a)
+if abs(q15b) > q15w
+  let q15w = abs(q15b)
+end
+if abs(q15c) > q15w
+  let q15w = abs(q15c)
+end
+echo "q0_c15_0p5_fc = $&q15a"
+echo "q0_c15_0p9_fc = $&q15b"
+echo "q0_c15_1p3_fc = $&q15c"
+echo "q0_c15_worst_fc = $&q15w"
 .endc
 .end

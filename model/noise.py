@@ -20,8 +20,10 @@ it (model/characterise.py read_loop_band, read_pump_table); the
 characteriser's one-band characterisation (characterise_band: the
 oscillator's sweep of that band, the pump's currents, the filter, the load
 on vtune and the tuning path's pole-zero pair) gives vt0 (the vtune at 32 x
-125 MHz), KVCO there, Icp and the loop's transfer functions (model/bands.py
-open_loop, as the model bench has them). char_pfd gives the PFD's pulse
+125 MHz) and KVCO there; benches/char_cp_gain.sp at that code and vt0 the
+loop's Icp (the pump's charge per cycle against error on a moving output,
+not its DC current) and the pump's output capacitance beside C2; so the
+loop's transfer functions are the model bench's (model/bands.py open_loop). char_pfd gives the PFD's pulse
 widths in lock.
 
 Sources, each a phase-noise PSD at the 4.0 GHz oscillator, then shaped by
@@ -734,8 +736,15 @@ def bench_noise(corner, run_dir):
     code = ch.read_pump_table()[band]
     chk = ch.characterise_band(corner, run_dir, band)
     vt0 = bands.vt_for(chk, band, F_OSC_HZ)
+    # the loop's gain is the pump's charge per cycle against error on a moving
+    # output (benches/char_cp_gain.sp at this code and vt0), not its DC
+    # current: the pump's noise is referred to the phase through it, and its
+    # output capacitance stands beside C2, as in the model's rows
+    v = round(float(vt0), 4)
+    chk = bands.with_gain(chk, ch.char_cp_gain(run_dir, [(int(code), v)], chk["c_load"](v),
+                                               chk["iup"], chk["idn"], sub="cp_gain_noise"))
     kvco = bands.kvco_at(chk, band, vt0)
-    icp = bands.icp_of(chk, code)
+    icp = bands.icp_of(chk, code, vt0)
     filt = bands.filter_at(chk, vt0)
     pz = chk["pz"]
     pt = bands.point_figures(chk, band, code, vt0, kvco)
