@@ -40,11 +40,13 @@
 * - Varactor load on vtune, 0.30 pF at design: an estimate from the
 *   oscillator's pfet_01v8 varactors plus the 30 fF wire load of vtune in
 *   pll_analog. It is part of C3: the drawn C3 is C3 total - 0.30 pF.
-*   The oscillator as built has 4 groups of 6 varactors (W = 5 um,
-*   L = 0.5 um: 60 um2 of gate, about 8.4 fF/um2, 0.50 pF at most; scaled
-*   from the first estimate's 0.27 pF over a cycle for 50 um2, about
-*   0.32 pF), so the load is about 0.35 pF with the wire: an estimate by
-*   area; the characteriser measures it (c_load_f) at each corner.
+*   The oscillator as built (analog/vco.spice: accumulation-mode pfet_01v8
+*   varactors, 14 units of W = 2.5 um, L = 1 um a side, source and drain on
+*   a node of their own tied to vtune through 20.9 kohm) loads vtune with
+*   0.391 / 0.370 / 0.407 pF at typical / slow / fast, wire included (the
+*   characteriser's c_load, `signoff sim signoff/slorq.toml model --corner
+*   X --schematic`): above the 0.30 pF of the design, which the model and
+*   the loop take as measured.
 *   A load from 0.15 to 0.45 pF moves the typical margin from 62.5 to 59.0
 *   deg and the bandwidth from 2.46 to 2.53 MHz (model).
 *

@@ -5,25 +5,37 @@
 * - Core: nfet_01v8_lvt cross-coupled pair (Mn1, Mn2) on an NMOS tail, and a
 *   pfet_01v8 cross-coupled pair (Mp1, Mp2) from vdd; tank nodes tp, tn.
 * - Bias: iref (100 uA sourced in by the bias block) into the diode Mdio;
-*   the tail Mtail is 35 of its units (3.5 mA nominal). en gates both: Mden
+*   the tail Mtail is 33 of its units (3.3 mA nominal). en gates both: Mden
 *   in the diode's source and Mten in the tail's source. With en low no
 *   current flows (the bias leg's current has nowhere to go), and the
 *   varactor bias string is cut by Mben.
 * - Coarse tuning: 4-bit binary switched MIM bank (bit k = 2^k units).
 *   Each bit is tp - MIM - ca_k - NMOS switch (gate band_k) - cb_k - MIM - tn.
 *   With band_k high two small NMOS (Mpd) hold ca_k, cb_k at vbz (about
-*   0.14 V, the foot of the bias string). With
-*   band_k low an inverter's output bandb_k turns on two NMOS (Mpu) that
-*   hold ca_k, cb_k at vbl (about 0.97 V) through res_high_po resistors
-*   (Rpu), so the switch is off with its gate at 0 V and its source and
-*   drain 0.4 V or more above it. band0 is the LSB. Code 0 = all switched
-*   capacitors off = highest frequency; code 15 = lowest.
-* - Fine tuning: pfet_01v8 MOS varactors, source/drain/bulk (n-well) on
-*   vtune, gates AC-coupled from the tank through MIM capacitors (Cc) and
-*   biased through res_high_po resistors (Rb), in two equal groups biased
-*   at two levels (vbl, vbh) from a res_high_po string. The two shifted C-V
-*   curves add to a wider, monotonic curve. The frequency RISES with vtune
-*   (KVCO > 0).
+*   0.13 V, the foot of the bias string). With band_k low an inverter's
+*   output bandb_k turns on two NMOS (Mpu) that hold ca_k, cb_k at vbl
+*   (about 0.97 V) through res_high_po resistors (Rpu), so the switch is off
+*   with its gate at 0 V and its source and drain 0.4 V or more above it.
+*   band0 is the LSB. Code 0 = all switched capacitors off = highest
+*   frequency; code 15 = lowest.
+* - Fine tuning: pfet_01v8 MOS varactors in two groups a side, gates
+*   AC-coupled from the tank through MIM capacitors (Cc) and biased through
+*   res_high_po resistors (Rb) from two levels of a res_high_po string
+*   (group a from vba, 0.54 V; group b from vbh, 1.42 V). Each varactor's
+*   n-well (bulk) is on vtune; its source and drain are one node of its
+*   own (sda1, sdb1, sda2, sdb2), tied to vtune by a res_high_po resistor
+*   (Rs). At DC (and at the loop's frequencies) that node follows vtune, so
+*   the source-drain junctions to the well carry no bias and no DC current
+*   (what is left on vtune: the gate oxide, and the n-wells' reverse-biased
+*   junction to the substrate, which the kit's pfet model leaves out); at the
+*   tank's frequency Rs is many times the node's own reactance, so the
+*   holes an inversion layer needs can come only from the node's small
+*   capacitance: when the swing takes a gate below the well, the group's
+*   capacitance does not rise again as it did with source and drain on
+*   vtune (the previous netlist's slope fell to zero, and below at slow, at
+*   the top of each group's range; docs/failures/vco-kvco-flatness.md).
+*   The two groups' curves, 0.88 V apart, add to a nearly even slope from
+*   0.4 to 1.4 V. The frequency RISES with vtune (KVCO > 0).
 * - XCfix: fixed MIM across the tank that sets the centre frequency.
 *
 * Device voltages: the kit documents the 1.8 V devices (nfet_01v8,
@@ -31,36 +43,43 @@
 * from +0.3 to -1.95 V (SkyWater SKY130 device details, "Operating
 * Voltages where SPICE models are valid"). benches/osc.sp prints the
 * largest |V| between any two terminals of the bank switches, their pull
-* devices and inverters, the core pairs and the varactors over every
-* measured point (vdev_max_v): 1.80 V at typical, 1.71 V at slow, 1.90 V
+* devices and inverters, the core pairs and the varactors (gate to vtune,
+* gate to source-drain node, source-drain node to vtune) over every
+* measured point (vdev_max_v): 1.81 V at typical, 1.72 V at slow, 1.91 V
 * at fast, in the bank (its gates and inverters at the supply); the core
-* pairs 1.74 / 1.62 / 1.85 V, the varactors 1.64 / 1.53 / 1.74 V. The
-* first cut's bank held its off nodes at vdd, which swung to 2.3 V (2.3 to
-* 2.5 V gate to drain).
+* pairs 1.73 / 1.58 / 1.87 V, the varactors 1.56 / 1.46 / 1.70 V over the
+* sweep's 0.4 to 1.4 V and 1.76 / 1.66 / 1.91 V over 0.2 to 1.6 V
+* (vdev_var_wide_v). The first cut's bank held its off nodes at vdd, which
+* swung to 2.3 V (2.3 to 2.5 V gate to drain).
 *
-* Sizes and the figures they were chosen for (benches/osc.sp unless said
-* otherwise; typical corner, with the coil, the div2_cml load and vtune
-* driven through the loop filter)
-* - Mtail 35 x (W=20, L=0.5) from one such diode unit. Wide units and the
+* Figures below: benches/osc.sp (`signoff sim signoff/slorq.toml osc
+* --corner typical|slow|fast`, schematic, the oscillator fed by the bias
+* block: 101.5 / 86.5 / 122.9 uA into iref), typical corner unless said,
+* with the coil, the div2_cml load and vtune driven through the loop
+* filter; "the previous netlist" is this block before this revision (two
+* groups with source, drain and bulk on vtune, 35 tail units, W = 6 x 2^k
+* bank switches) on the same bench.
+* - Mtail 33 x (W=20, L=0.5) from one such diode unit. Wide units and the
 *   wide PMOS pair below keep the tail in saturation: the tail node sat at
 *   0.25 to 0.28 V with W=10 units and a W=80 PMOS pair, and sits at 0.35
-*   to 0.41 V as built (single-point transients of this block, coil and
-*   divider). Oscillator supply current 3.53 mA (i_vco_ma, band 8, vtune
-*   0.9 V; 3.43 slow, 3.62 fast), of which 0.22 mA is the bias string
-*   below; the first cut drew 3.40 mA with a 10 uA string.
+*   to 0.41 V with 35 units (single-point transients of this block, coil
+*   and divider). Oscillator supply current (i_vco_ma, band 8, vtune
+*   0.9 V) 3.41 / 2.90 / 4.11 mA at typical / slow / fast, of which about
+*   0.22 mA is the bias string below (previous netlist, 35 units: 3.60 /
+*   3.04 / 4.33 mA); with the wider bank switches below, 33 units keep the
+*   amplitude (vamp_min_v below) for less current.
 * - Mden, Mten W=20, L=0.15 per unit: matched enable switches, so the
 *   mirror ratio is kept; en low gives 0.24 nA from the supply (operating
 *   point, iref fed through 10.5 kohm from vdd, first cut of this block).
 * - Mn1, Mn2 nfet_01v8_lvt W=60 (12 fingers), L=0.15, and Mp1, Mp2 pfet_01v8
 *   W=160 (32 fingers), L=0.15: start-up in every sweep point at typical,
 *   slow and fast; PMOS twice as wide as first tried (W=80) lifts the
-*   tank's mean level from 0.89-0.92 V to 1.02 to 1.05 V (vcm_min_v,
-*   vcm_max_v), which keeps the tail out of triode. Smallest single-ended
-*   peak amplitude at tp over the sweep (vamp_min_v): 0.522 V
-*   at typical, 0.425 V at slow, 0.612 V at fast, for the divider's clock
-*   input (0.4 V or more wanted). This revision's bias string, Rb, bank
-*   paths and vbz cost about 0.04 V of it at typical and 0.06 V at slow
-*   (first cut: 0.563 and 0.489 V).
+*   tank's mean level from 0.89-0.92 V to 1.04 to 1.06 V now (vcm_min_v,
+*   vcm_max_v; 0.97 to 1.00 V slow, 1.06 to 1.09 V fast), which keeps the
+*   tail out of triode. Smallest single-ended peak amplitude at tp over
+*   the sweep (vamp_min_v): 0.547 V at typical, 0.413 V at slow, 0.691 V
+*   at fast, for the divider's clock input (0.4 V or more wanted; the
+*   previous netlist: 0.530 / 0.373 / 0.692 V).
 * - Varactor bias, sized for a settling time constant of a few ns at every
 *   corner. The gates' mean level has no DC path but Rb: the tank's
 *   common-mode steps (start-up, band changes, amplitude changes) reach
@@ -68,173 +87,198 @@
 *   varactors, and both decay only through Rb and the string. The gate
 *   common mode of a group sees Rb/2 into its bias node, that node's
 *   Thevenin resistance Rth and about 2 Cc + 2 Cvar + Cd, so its time
-*   constant is about (Rb/2 + Rth)(2 Cc + 2 Cvar + Cd). The first cut (Rb
-*   22.9 kohm, string Thevenin 44 and 29 kohm, Cc 0.98 pF, Cd 0.21 pF) gave
-*   90 to 125 ns at typical: 8 MHz of drift after start-up and a vtune
-*   pole-zero pair near 1.4 MHz, inside the loop's bandwidth.
-*   . String Ru0/Ru1/Ru2/Ru3 = res_high_po_1p41 of 5.3/8.8/15.3/1.2 um
-*     (1.50/2.30/3.80/0.56 kohm at typical, +16 % slow, -14 % fast),
-*     0.22 mA: vbh 1.47 V, vbl 0.97 V, vbz 0.14 V at 1.8 V (operating
-*     point), Thevenin 1.22 kohm (vbh) and 2.03 kohm (vbl). Ratios of vdd,
-*     so the levels follow the supply.
-*   . Mben W=10 (2 fingers): 0.22 mA with about 10 mV across it.
-*   . Rb = 3.9 um of res_high_po_0p35 (4.84 kohm at typical): its share of
-*     the time constant, against its load on the tank: seen across the
-*     tank it is about Rb / 0.84^2 = 6.9 kohm, which takes about 4 % off
-*     the coil's 308 ohm parallel loss resistance.
-*   . Cc = MIM 18 x 18 um (0.66 pF): the common-mode charge is 2 Cc x the
-*     step, so Cc is kept small; at 3 to 5 times the varactor's
-*     capacitance most of its range still reaches the tank (KVCO 63 to
-*     81 MHz/V against 65 to 86 MHz/V for the first cut's 0.98 pF, mean
-*     over 0.4 to 1.4 V).
-*   . Cd = MIM 10 x 10 um (0.21 pF) on vbl, vbh and vbz: filters the 4
-*     and 8 GHz residue of the bank and gate currents; it adds to the time
-*     constant, so it stays small.
-*   The vtune-to-gate pick-up (AC analysis of this block with the coil
-*   and divider at its operating point, band 7, vtune 0.9 V, 20 points a
-*   decade; in oscillation the cycle's mean capacitance differs): a share
-*   of a fast vtune step reaches the gates and leaves the oxide, and decays
-*   with the pole's time constant:
-*     group a (vbl): share 8 %, pole 25 MHz (6.3 ns) at typical; 6 %,
-*                    20 MHz (8.0 ns) at slow; 12 %, 32 MHz (5.0 ns) at fast
-*     group b (vbh): share 15 %, pole 32 MHz (5.0 ns) at typical; 13 %,
-*                    25 MHz (6.3 ns) at slow; 17 %, 40 MHz (4.0 ns) at fast
-*   so the vtune-to-oxide transfer is 1 - share x s tau / (1 + s tau): a
-*   pole-zero pair 5 to 25 times above the loop's 1.5 to 4 MHz (the
-*   first cut's: 8 % at about 1.4 MHz). Operating point: vbh 1.472,
-*   vbl 0.969, vbz 0.138 V at typical (1.400 / 0.922 / 0.132 V slow,
-*   1.545 / 1.015 / 0.143 V fast).
+*   constant is about (Rb/2 + Rth)(2 Cc + 2 Cvar + Cd): about 7 ns for
+*   group a and 8 ns for group b at typical (estimate from the values
+*   below, Cvar at most 8.4 fF/um2 of gate). The first cut (Rb 22.9 kohm,
+*   string Thevenin 44 and 29 kohm, Cc 0.98 pF) gave 90 to 125 ns: 8 MHz of
+*   drift after start-up and a vtune pole-zero pair near 1.4 MHz.
+*   . String vdd - Ru0 - vbh - Ru1 - vbl - Mben - vbls - Ru2 - vba - Ru3 -
+*     vbz - Ru4 - vss, res_high_po_1p41 of 6.28 / 7.66 / 7.07 / 6.91 /
+*     1.28 um (1.72 / 2.04 / 1.90 / 1.87 / 0.58 kohm at typical, about
+*     0.29 + 0.229 L kohm), 0.22 mA: vbh 1.422, vbl 0.974, vba
+*     0.536, vbz 0.126 V at typical (1.353 / 0.929 / 0.505 / 0.117 V slow,
+*     1.491 / 1.019 / 0.567 / 0.134 V fast; operating point of this block,
+*     100 uA into iref). Thevenin about 1.36 kohm (vbh), 2.0 kohm (vbl) and
+*     1.7 kohm (vba). Ratios of vdd, so the levels follow the supply.
+*   . Mben W=200 (40 fingers), L=0.15, between vbl and vba rather than at
+*     the foot: its source sits near 0.95 V, so it needs the width for a
+*     small drop (20 mV at typical, 29 mV slow, 12 mV fast, operating
+*     point). With en low the string's upper part (vbh, vbl: group b's
+*     gates and the bank's off-node source) rests at vdd and its lower part
+*     (vba, vbz: group a's gates, the bank's on nodes) at vss. Start-up (en
+*     rising, band 7) settles to 0.1 % in 7.7 / 8.1 / 6.1 ns (previous
+*     netlist, switch at the foot: 32.0 / 24.2 / 32.5 ns); to 0.01 % in
+*     117 / 100 / 114 ns, set by the bias block's recovery (benches/osc.sp;
+*     the previous netlist 114 / 103 / 118 ns).
+*   . Rb = 3.9 um of res_high_po_0p35 (4.84 kohm at typical, operating
+*     point): its share of the time constant, against its load on the
+*     tank: seen across the tank it is about Rb / (Cc / (Cc + Cvar))^2,
+*     6 to 7 kohm, which takes about 4 % off the coil's 308 ohm parallel
+*     loss resistance (estimate).
+*   . Cc = MIM 17.1 x 17.1 um (group a) and 19.8 x 19.8 um (group b): the
+*     common-mode charge is 2 Cc x the step, so Cc is kept small, at 3 to 5
+*     times its group's varactor capacitance so that most of the range
+*     reaches the tank; group b's larger Cc and count give the top of the
+*     range the share that keeps the slope even there (kratio below).
+*   . Cd = MIM 10 x 10 um (0.21 pF) on vbh, vbl, vba and vbz: filters the
+*     4 and 8 GHz residue of the bank and gate currents; it adds to the
+*     time constant, so it stays small.
+* - Varactors: per side group a 6 and group b 8 units of pfet_01v8 W=2.5,
+*   L=1 (the same gate area per unit as the previous W=5, L=0.5, with half
+*   the source-drain junction per unit of gate). The source-drain node's
+*   capacitance (junction and overlap, small-signal at rest, vtune 0.9 V)
+*   is 21 fF for a group a side and 26 fF for group b (18 to 28 fF over
+*   the corners; AC analysis of the devices alone).
+*   . Rs = 20 um of res_high_po_0p35 (20.9 kohm at typical, 23.7 slow, 17.9
+*     fast, operating point) on each node: 11 times that node's reactance
+*     at 4 GHz (1.9 kohm for 21 fF) and its time constant with it 0.44 ns
+*     (360 MHz), so the node follows vtune within a small fraction at the
+*     loop's 1.5 to 4 MHz (arithmetic).
+*   . DC current into vtune (benches/osc.sp, the mean over 40 whole cycles
+*     after 20 ns, bands 0 and 15, vtune source 0.2 to 1.6 V, en high):
+*     at most 0.10 / 0.07 / 0.31 uA at typical / slow / fast
+*     (i_vtune_max_ua; the previous netlist 0.12 / 0.05 / 0.28 uA); en low
+*     (operating points at 0.2, 0.9, 1.6 V): at most 2e-9 uA
+*     (i_vtune_off_max_ua), no junction on vtune forward biased.
+*   . Tuning: KVCO 82 MHz/V (band 0) to 58 MHz/V (band 15), mean over 0.4
+*     to 1.4 V at typical (77 to 53 slow, 85 to 60 fast), monotonic in every
+*     band at all three corners; local slope (0.25 V segments) within
+*     1.18:1 at typical, 1.17:1 at slow and 1.32:1 at fast in the part of
+*     each band inside 3.904 to 4.096 GHz (kratio_max, meas/osc.py; the
+*     previous netlist 1.56 at typical). Worst bands' slopes, MHz/V:
+*     typical band 5 65 75 77 72, slow band 3 67 74 78 67, fast band 9 58
+*     69 77 70 (the bottom segment is the lowest at every corner).
 * - Bank: bit k is 2 x (2^k MIM units of W=L=5.12 um) and a switch of
-*   W=6*2^k, L=0.15 (2^k fingers). Off-state bias path of bit k: Rpu =
-*   80/2^k um of res_high_po_0p35 (81.5, 40.8, 20.4, 10.2 kohm at
-*   typical) in series with an NMOS of W = 2^k um, L=0.15, from vbl: the
-*   same time constant, Rpu x (MIM + junction), about 5 ns for every bit
-*   (estimate), after a band change. The resistor keeps the path nearly
-*   linear: the off node's AC current
-*   (about 0.6 V / Rpu) stays several times below what the NMOS (gate at
-*   vdd, source near 1 V) carries, so the node's mean stays near vbl. A
-*   W=0.42 NMOS with 21 kohm rectified the swing and pulled the node's
-*   mean up by 0.1 V and rising (scratch single-point transients); the
-*   first cut's PMOS pull-ups to vdd held the off nodes at 1.8 V, so they
-*   swung to 2.3 V (docs/failures/vco-varactor-bias-settling.md). The
-*   inverter (nfet
-*   W=0.42, pfet W=0.84) drives the two small gates of its bit.
-*   On-state bias: Mpd (W=0.42) hold ca_k, cb_k at vbz, 0.14 V at the
-*   string's foot (Ru3, 1.2 um of res_high_po_1p41, 0.56 kohm), not at vss:
-*   the on switch's nodes swing about +-0.07 V with the tank (its Ron
-*   against the MIM), and from vss their dip put vdd + 0.07 V between the
-*   gate and the drain (1.96 V at fast); from vbz the bank's worst is
-*   1.90 V at fast (vdev_bank_v), at a cost of 0.14 V of the switch's gate
-*   drive. Cg_k (MIM 10 x 10 um, 0.21 pF) on each switch gate shunts the
+*   W=12*2^k, L=0.15 (2 x 2^k fingers), twice the first cut's, for half
+*   its on-resistance against the MIM: the bank's loss in the tank. Off-
+*   state bias path of bit k: Rpu = 40/2^k um of res_high_po_0p35 in
+*   series with an NMOS of W = 2 x 2^k um, L=0.15, from vbl: half the
+*   first cut's resistor against the doubled switch's junction, so the
+*   time constant Rpu x (MIM + junction) stays about 5 ns for every bit
+*   (estimate) after a band change (band 7 to 8 settles to 0.01 % in
+*   39.3 / 44.8 / 32.0 ns, 7 to 3 in 40.5 / 42.8 / 33.0 ns; the previous
+*   netlist 45.7 / 51.2 / 36.6 and 46.0 / 46.6 / 36.1 ns). The resistor
+*   keeps the path nearly linear: the off node's AC current (about 0.6 V /
+*   Rpu) stays several times below what the NMOS (gate at vdd, source
+*   near 1 V) carries, so the node's mean stays near vbl. A W=0.42 NMOS
+*   with 21 kohm rectified the swing and pulled the node's mean up by
+*   0.1 V and rising (scratch single-point transients); the first cut's
+*   PMOS pull-ups to vdd held the off nodes at 1.8 V, so they swung to
+*   2.3 V (docs/failures/vco-varactor-bias-settling.md). The inverter
+*   (nfet W=0.42, pfet W=0.84) drives the two small gates of its bit.
+*   On-state bias: Mpd (W=0.42) hold ca_k, cb_k at vbz, 0.13 V at the
+*   string's foot, not at vss: the on switch's nodes swing with the tank
+*   (its Ron against the MIM), and from vss their dip put vdd + 0.07 V
+*   between the gate and the drain (1.96 V at fast, first switch size);
+*   from vbz the bank's worst is 1.91 V at fast (vdev_bank_v), at a cost
+*   of 0.13 V of the switch's gate drive. Cg_k on each switch gate (MIM
+*   10 x 10, 10 x 10, 7 x 7 and 5 x 5 um for bits 0 to 3) shunts the
 *   ripple that the switch's own capacitance puts on band_k through its
-*   driver (1 kohm on the bench). With these: band step 39 MHz at code 0
-*   to 29 MHz at code 15 (band
-*   minima), f_lo_ghz 3.692 and f_hi_ghz 4.292 at typical, every adjacent
-*   pair overlapping (overlap_min_pct 48.5).
-* - Varactors: per side 2 groups x 6 x (W=5, L=0.5). Bias levels vbl and
-*   vbh, 0.97 and 1.47 V at typical: KVCO 81 MHz/V (band 0) to 63 MHz/V
-*   (band 15), mean over 0.4 to 1.4 V, monotonic in every band
-*   at all three corners; local slope (0.25 V segments) within 1.57:1 in
-*   the part of each band inside 3.904 to 4.096 GHz at typical, 2.53:1 at
-*   slow (the top flattens), 1.99:1 at fast (kratio_max, meas/osc.py). The
-*   varactor count (6 + 6) was chosen for about 50 % overlap at typical:
-*   8 + 8 gave 110 MHz per band at code 0, more overlap than needed and a
-*   higher KVCO. One group with gates on the tank nodes folded back at the
-*   top (docs/failures/vco-varactor-top-fold.md).
-* - XCfix W=L=19.66 um: places the 16 bands at 3.692 to 4.292 GHz at
-*   typical, which leaves room for the corners (slow: 3.512 to
-*   4.114 GHz, overlap 41.3 %; fast: 3.884 to 4.485 GHz, overlap 51.4 %):
-*   20 MHz from 3.904 GHz at fast and 18 MHz from 4.096 GHz at slow
-*   (19.5 um, with this bias, gave 5 and 41 MHz).
+*   driver (1 kohm on the bench); bits 2 and 3 take smaller MIMs because
+*   their doubled switches' own gate capacitance (about 0.06 and 0.12 pF,
+*   estimate at 8.4 fF/um2) adds to it. With these: band step 39 MHz at
+*   code 0 to 28 MHz at code 15 (band minima), every adjacent pair
+*   overlapping (overlap_min_pct 46.3 / 40.0 / 50.9 %).
+* - XCfix W=L=19.6 um: places the 16 bands at 3.692 to 4.284 GHz at
+*   typical, which leaves room for the corners (slow: 3.516 to 4.125 GHz;
+*   fast: 3.866 to 4.444 GHz): 38 MHz from 3.904 GHz at fast and 29 MHz
+*   from 4.096 GHz at slow (f_lo_ghz, f_hi_ghz).
 *
 .subckt vco tp tn vtune band0 band1 band2 band3 en iref vdd vss
 * bias: diode at iref (with its enable switch), tail mirrored from it
 XMdio iref iref nds vss sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMden nds en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMtail tail iref nts vss sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=35 m=35
-XMten nts en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=35 m=35
+XMtail tail iref nts vss sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=33 m=33
+XMten nts en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=33 m=33
 * cross-coupled pairs
 XMn1 tp tn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=12 ad=17.4 as=17.4 pd=120.6 ps=120.6
 XMn2 tn tp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=12 ad=17.4 as=17.4 pd=120.6 ps=120.6
 XMp1 tp tn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=160 nf=32 ad=46.4 as=46.4 pd=320.6 ps=320.6
 XMp2 tn tp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=160 nf=32 ad=46.4 as=46.4 pd=320.6 ps=320.6
-* varactors in two groups, each AC-coupled from the tank (MIM) with its gate biased through Rb;
-* group a biased from vbl, group b from vbh; source/drain/bulk (n-well) on vtune
-XCca1 tp ga1 sky130_fd_pr__cap_mim_m3_1 W=18 L=18
-XRba1 vbl ga1 vss sky130_fd_pr__res_high_po_0p35 L=3.9
-XMva1 vtune ga1 vtune vtune sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=6 m=6
-XCcb1 tp gb1 sky130_fd_pr__cap_mim_m3_1 W=18 L=18
+* varactors, two groups a side, each AC-coupled from the tank (Cc) with its gates biased through Rb:
+* group a from vba, group b from vbh; n-well on vtune, source and drain on a node of their own
+* (sd..) tied to vtune through Rs
+XCca1 tp ga1 sky130_fd_pr__cap_mim_m3_1 W=17.1 L=17.1
+XRba1 vba ga1 vss sky130_fd_pr__res_high_po_0p35 L=3.9
+XMva1 sda1 ga1 sda1 vtune sky130_fd_pr__pfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=6 m=6
+XRsa1 sda1 vtune vss sky130_fd_pr__res_high_po_0p35 L=20
+XCcb1 tp gb1 sky130_fd_pr__cap_mim_m3_1 W=19.8 L=19.8
 XRbb1 vbh gb1 vss sky130_fd_pr__res_high_po_0p35 L=3.9
-XMvb1 vtune gb1 vtune vtune sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=6 m=6
-XCca2 tn ga2 sky130_fd_pr__cap_mim_m3_1 W=18 L=18
-XRba2 vbl ga2 vss sky130_fd_pr__res_high_po_0p35 L=3.9
-XMva2 vtune ga2 vtune vtune sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=6 m=6
-XCcb2 tn gb2 sky130_fd_pr__cap_mim_m3_1 W=18 L=18
+XMvb1 sdb1 gb1 sdb1 vtune sky130_fd_pr__pfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=8 m=8
+XRsb1 sdb1 vtune vss sky130_fd_pr__res_high_po_0p35 L=20
+XCca2 tn ga2 sky130_fd_pr__cap_mim_m3_1 W=17.1 L=17.1
+XRba2 vba ga2 vss sky130_fd_pr__res_high_po_0p35 L=3.9
+XMva2 sda2 ga2 sda2 vtune sky130_fd_pr__pfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=6 m=6
+XRsa2 sda2 vtune vss sky130_fd_pr__res_high_po_0p35 L=20
+XCcb2 tn gb2 sky130_fd_pr__cap_mim_m3_1 W=19.8 L=19.8
 XRbb2 vbh gb2 vss sky130_fd_pr__res_high_po_0p35 L=3.9
-XMvb2 vtune gb2 vtune vtune sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=6 m=6
-* varactor and bank bias: res_high_po string vdd-vbh-vbl-vbz-vbd (0.22 mA),
-* enabled by en, each level decoupled by 0.21 pF; vbl also holds the bank's
-* off nodes, vbz its on nodes
-XRu0 vdd vbh vss sky130_fd_pr__res_high_po_1p41 L=5.3
-XRu1 vbh vbl vss sky130_fd_pr__res_high_po_1p41 L=8.8
-XRu2 vbl vbz vss sky130_fd_pr__res_high_po_1p41 L=15.3
-XRu3 vbz vbd vss sky130_fd_pr__res_high_po_1p41 L=1.2
-XMben vbd en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMvb2 sdb2 gb2 sdb2 vtune sky130_fd_pr__pfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=8 m=8
+XRsb2 sdb2 vtune vss sky130_fd_pr__res_high_po_0p35 L=20
+* varactor and bank bias: res_high_po string vdd-vbh-vbl-(Mben)-vbls-vba-vbz-vss
+* (0.22 mA), cut by Mben (en) between vbl and vba, each level decoupled by
+* 0.21 pF; vbl also holds the bank's off nodes, vbz its on nodes
+XRu0 vdd vbh vss sky130_fd_pr__res_high_po_1p41 L=6.28
+XRu1 vbh vbl vss sky130_fd_pr__res_high_po_1p41 L=7.66
+XRu2 vbls vba vss sky130_fd_pr__res_high_po_1p41 L=7.07
+XRu3 vba vbz vss sky130_fd_pr__res_high_po_1p41 L=6.91
+XRu4 vbz vss vss sky130_fd_pr__res_high_po_1p41 L=1.28
+XMben vbl en vbls vss sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 XCvbh vbh vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCvbl vbl vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCva vba vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCvbz vbz vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * switched MIM bank, bit k: tp - C - ca_k - switch - cb_k - C - tn; gate
 * decoupled (Cg_k); on: Mpd holds ca_k, cb_k at vbz; off: the inverter's
-* bandb_k turns on Mpu, which holds them at vbl through Rpu (80/2^k um)
+* bandb_k turns on Mpu, which holds them at vbl through Rpu (40/2^k um)
 XCa0 tp ca0 sky130_fd_pr__cap_mim_m3_1 W=5.12 L=5.12
 XCb0 tn cb0 sky130_fd_pr__cap_mim_m3_1 W=5.12 L=5.12
 XCg0 band0 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XMsw0 ca0 band0 cb0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsw0 ca0 band0 cb0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMpda0 ca0 band0 vbz vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpdb0 cb0 band0 vbz vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRpua0 ca0 npua0 vss sky130_fd_pr__res_high_po_0p35 L=80
-XMpua0 npua0 bandb0 vbl vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRpub0 cb0 npub0 vss sky130_fd_pr__res_high_po_0p35 L=80
-XMpub0 npub0 bandb0 vbl vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRpua0 ca0 npua0 vss sky130_fd_pr__res_high_po_0p35 L=40
+XMpua0 npua0 bandb0 vbl vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRpub0 cb0 npub0 vss sky130_fd_pr__res_high_po_0p35 L=40
+XMpub0 npub0 bandb0 vbl vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMinp0 bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMinn0 bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCa1 tp ca1 sky130_fd_pr__cap_mim_m3_1 W=5.12 L=5.12 mult=2 m=2
 XCb1 tn cb1 sky130_fd_pr__cap_mim_m3_1 W=5.12 L=5.12 mult=2 m=2
 XCg1 band1 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XMsw1 ca1 band1 cb1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMsw1 ca1 band1 cb1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XMpda1 ca1 band1 vbz vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpdb1 cb1 band1 vbz vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRpua1 ca1 npua1 vss sky130_fd_pr__res_high_po_0p35 L=40
-XMpua1 npua1 bandb1 vbl vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRpub1 cb1 npub1 vss sky130_fd_pr__res_high_po_0p35 L=40
-XMpub1 npub1 bandb1 vbl vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRpua1 ca1 npua1 vss sky130_fd_pr__res_high_po_0p35 L=20
+XMpua1 npua1 bandb1 vbl vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRpub1 cb1 npub1 vss sky130_fd_pr__res_high_po_0p35 L=20
+XMpub1 npub1 bandb1 vbl vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMinp1 bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMinn1 bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCa2 tp ca2 sky130_fd_pr__cap_mim_m3_1 W=5.12 L=5.12 mult=4 m=4
 XCb2 tn cb2 sky130_fd_pr__cap_mim_m3_1 W=5.12 L=5.12 mult=4 m=4
-XCg2 band2 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XMsw2 ca2 band2 cb2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XCg2 band2 vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XMsw2 ca2 band2 cb2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 XMpda2 ca2 band2 vbz vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpdb2 cb2 band2 vbz vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRpua2 ca2 npua2 vss sky130_fd_pr__res_high_po_0p35 L=20
-XMpua2 npua2 bandb2 vbl vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRpub2 cb2 npub2 vss sky130_fd_pr__res_high_po_0p35 L=20
-XMpub2 npub2 bandb2 vbl vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRpua2 ca2 npua2 vss sky130_fd_pr__res_high_po_0p35 L=10
+XMpua2 npua2 bandb2 vbl vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRpub2 cb2 npub2 vss sky130_fd_pr__res_high_po_0p35 L=10
+XMpub2 npub2 bandb2 vbl vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMinp2 bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMinn2 bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCa3 tp ca3 sky130_fd_pr__cap_mim_m3_1 W=5.12 L=5.12 mult=8 m=8
 XCb3 tn cb3 sky130_fd_pr__cap_mim_m3_1 W=5.12 L=5.12 mult=8 m=8
-XCg3 band3 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XMsw3 ca3 band3 cb3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XCg3 band3 vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XMsw3 ca3 band3 cb3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=96 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
 XMpda3 ca3 band3 vbz vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpdb3 cb3 band3 vbz vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRpua3 ca3 npua3 vss sky130_fd_pr__res_high_po_0p35 L=10
-XMpua3 npua3 bandb3 vbl vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XRpub3 cb3 npub3 vss sky130_fd_pr__res_high_po_0p35 L=10
-XMpub3 npub3 bandb3 vbl vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XRpua3 ca3 npua3 vss sky130_fd_pr__res_high_po_0p35 L=5
+XMpua3 npua3 bandb3 vbl vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRpub3 cb3 npub3 vss sky130_fd_pr__res_high_po_0p35 L=5
+XMpub3 npub3 bandb3 vbl vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMinp3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMinn3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCfix tp tn sky130_fd_pr__cap_mim_m3_1 W=19.66 L=19.66
+XCfix tp tn sky130_fd_pr__cap_mim_m3_1 W=19.6 L=19.6
 * estimated wire load of the tank nets inside the block: 100 um each of
 * routing across the bank and varactors (about 0.1 fF/um)
 c_wire_tp tp vss 10f

@@ -24,8 +24,8 @@ char_vtune: the oscillator's load on vtune, capacitance against tuning voltage (
 * every node's response is written to char_vtune_ac.txt (wrdata all: real
 * and imaginary column of each). model/characterise.py reads from it the
 * tuning path's transfer to the varactors' oxide, 1 - v(gate)/v(vtune) for
-* each varactor gate (a pfet_01v8 of the vco with drain, source and bulk on
-* vtune), and fits it with one pole-zero pair.
+* each varactor gate (a pfet_01v8 of the vco with its n-well on vtune),
+* weighted by gate area, and fits it with one pole-zero pair.
 
 Vdd vdd 0 {vdd}
 Venb enbs 0 {vdd}

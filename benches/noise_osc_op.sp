@@ -23,8 +23,12 @@ noise_osc_op: the oscillator core's noise currents into its tank nodes at points
 *
 * Runs: for each of the 16 points, .noise of hp, hn, hc and hd, 2 points a
 * decade from 1 kHz to 10 GHz; at the first point also the noise of the
-* mean varactor gate voltage (hg, the four gates' mean: two groups of equal
-* size), which moves the frequency as vtune does (with the opposite sign).
+* mean varactor gate voltage (hg, the four gates' mean weighted by their
+* groups' sizes: group a 6 units a side on ga1, ga2, group b 8 units a side
+* on gb1, gb2), which moves the frequency as vtune does (with the opposite
+* sign). The weights are the unit counts, not the groups' local slopes,
+* which differ along the tuning range. The varactors' source-drain nodes
+* (sda1 .. sdb2, each tied to vtune through its resistor Rs) are not in hg.
 * Then the DC currents into tp and tn at each point at the nominal bias
 * and at 1.05 of it (idc_100_pK_a, idc_100_nK_a, idc_105_pK_a, ...).
 * Writes nz_K_O.txt (K = 0..15, O = p, n, c, d) and nz_0_g.txt: wrdata of
@@ -45,7 +49,7 @@ Bp hp 0 v=i(Vtp)
 Bn hn 0 v=i(Vtn)
 Bc hc 0 v=0.5*(i(Vtp)+i(Vtn))
 Bd hd 0 v=0.5*(i(Vtp)-i(Vtn))
-Bg hg 0 v=0.25*(v(xvco.ga1)+v(xvco.ga2)+v(xvco.gb1)+v(xvco.gb2))
+Bg hg 0 v=(6*(v(xvco.ga1)+v(xvco.ga2))+8*(v(xvco.gb1)+v(xvco.gb2)))/28
 * the noise analysis's input source (no part of the circuit)
 Vnin nin 0 dc 0 ac 1
 Rnin nin 0 1

@@ -83,6 +83,23 @@ osc: LC oscillator tuning bench (16 band codes x vtune sweep, after the slow nod
 * settling ends within 15 ns of its end has no final value to trust: an
 * ERROR line says so and the figure is not printed.
 *
+* The tuning input's DC current (with the settling runs, before them):
+* whatever DC current the oscillator draws from vtune, the pump must supply
+* in lock, a static phase error (1 uA over a 380 uA pump is about 21 ps at
+* 125 MHz). The 0 V source Vivt stands between the filter's output and the
+* oscillator's vtune pin (its current is the one into the pin). Runs: bands
+* 0 and 15, the tuning source at 0.2, 0.4, 0.9, 1.4 and 1.6 V (the pump
+* reaches 0.2 and 1.6 V in acquisition), en high, a trap transient to
+* t_iv_stop from the sweep's held tank; the current is the mean of
+* i(Vivt) over the 40 whole cycles that start at the first rising zero
+* crossing after t_iv_set (whole cycles, so that the tank's kick-back
+* averages out; whatever is left then of the charging of vtune and of the
+* varactor gates is part of the figure).
+* Then, en low (the start-up run's off state, sen = 1), an
+* operating point at 0.2, 0.9 and 1.6 V: the junctions on vtune while the
+* oscillator is off. Each point goes to osc_vtune_current.dat (band, vtune
+* source, en, current in uA, the varactors' largest |V| in V).
+*
 * Figures printed by this deck (mA, V, mV, ns):
 *   i_vco_ma         oscillator supply current (band 8, vtune 0.9 V)
 *   i_ref_vco_ua     the bias block's current into the oscillator's iref
@@ -93,11 +110,19 @@ osc: LC oscillator tuning bench (16 band codes x vtune sweep, after the slow nod
 *                    windows (the tank's kick-back behind the filter)
 *   vdev_max_v       largest |V| between any two terminals of the bank
 *                    switches, their pull devices and inverters, the core
-*                    pairs and the varactors, over every point's window
+*                    pairs and the varactors (gate to vtune, gate to
+*                    source-drain node, source-drain node to vtune), over
+*                    every point's window
 *   vdev_bank_v, vdev_core_v, vdev_var_v  the same for each group
 *   settle_en_0p1pct_ns, settle_en_0p01pct_ns     en rising to 0.1 % / 0.01 %
 *   settle_b7b8_0p1pct_ns, settle_b7b8_0p01pct_ns band code 7 -> 8
 *   settle_b7b3_0p1pct_ns, settle_b7b3_0p01pct_ns band code 7 -> 3
+*   i_vtune_max_ua   largest magnitude of the DC current into vtune, en high
+*                    (uA; the runs above, 0.2 to 1.6 V)
+*   i_vtune_off_max_ua  the same with en low (operating points)
+*   vdev_var_wide_v  vdev_var_v over the en-high current runs (0.2 to 1.6 V)
+* These last four are printed with the settling runs only (not in the
+* characteriser's sweeps, settle_runs = 0).
 * The tuning figures (f_lo_ghz, f_hi_ghz, overlap_min_pct, worst_pair_band,
 * kvco_bNN_mhz_v, fmin_bNN_ghz, fmax_bNN_ghz, vt4g_bNN_v, kvco4g_bNN_mhz_v,
 * kratio_bNN, kratio_max, monotonic) are not computed here: signoff runs
@@ -121,6 +146,7 @@ osc: LC oscillator tuning bench (16 band codes x vtune sweep, after the slow nod
 * the start-up run
 .param vcm0={(1.03 + 0.8*(vdd - 1.8))*(1 - sen) + (vdd - 0.03)*sen}
 .param t_en=1n t_sw=15n t_run_en=400n t_run_sw=90n
+.param t_iv_set=20n t_iv_stop=32n
 .csparam vt_lo={vt_lo}
 .csparam vt_hi={vt_hi}
 .csparam vt_set={vt_set}
@@ -130,6 +156,8 @@ osc: LC oscillator tuning bench (16 band codes x vtune sweep, after the slow nod
 .csparam t_sw={t_sw}
 .csparam t_run_en={t_run_en}
 .csparam t_run_sw={t_run_sw}
+.csparam t_iv_set={t_iv_set}
+.csparam t_iv_stop={t_iv_stop}
 .csparam vddc={vdd}
 * The band codes swept (the first and how many) and whether the settling
 * runs follow: here the whole sweep and the runs, as this bench's rows need;
@@ -166,7 +194,9 @@ Ren en1 en 1k
 * tuning source on the loop filter's input, as the pump is in the loop
 Vt vt0 0 0.9
 Rt vt0 vt_src 100
-Xlf vt_src vtune 0 lf
+Xlf vt_src vtlf 0 lf
+* the current into the oscillator's tuning input
+Vivt vtlf vtune 0
 c_wire_vtune vtune 0 30f
 * band code: dc levels (the sweep) in series with the steps of the
 * band-change runs (d0..d3 = -1, 0 or +1 at t_sw; all 0 in the sweep)
@@ -268,6 +298,22 @@ while code < sweep_first + sweep_count
     let w = abs(v(xvco.gb1) - v(vtune))
     let mvar = 0.5*(mvar + w + abs(mvar - w))
     let w = abs(v(xvco.gb2) - v(vtune))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.ga1) - v(xvco.sda1))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.sda1) - v(vtune))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.ga2) - v(xvco.sda2))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.sda2) - v(vtune))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.gb1) - v(xvco.sdb1))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.sdb1) - v(vtune))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.gb2) - v(xvco.sdb2))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.sdb2) - v(vtune))
     let mvar = 0.5*(mvar + w + abs(mvar - w))
     let mbank = 0*time
     let w = abs(v(xvco.ca0) - v(band0))
@@ -532,6 +578,134 @@ echo "vdev_var_v = $&vvar"
 echo "vdev_bank_v = $&vbank"
 
 if settle_runs > 0
+* --- the tuning input's DC current: en high, bands 0 and 15, 0.2 to 1.6 V ---
+echo "band vtune_v en i_ua vvar_v" > osc_vtune_current.dat
+let ivmax = -1
+let ivoff = -1
+let vvw = -1
+let nivt = 0
+let ivbad = 0
+compose ivb values 0 15
+compose ivv values 0.2 0.4 0.9 1.4 1.6
+let jb = 0
+while jb < length(ivb)
+  let code = ivb[jb]
+  let b0 = code - 2*floor(code/2)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b2 = floor(code/4) - 2*floor(code/8)
+  let b3 = floor(code/8)
+  alter Vb0 dc = b0*vddc
+  alter Vb1 dc = b1*vddc
+  alter Vb2 dc = b2*vddc
+  alter Vb3 dc = b3*vddc
+  let jv = 0
+  while jv < length(ivv)
+    let vtn = ivv[jv]
+    alter Vt dc = vtn
+    tran 4.4p $&t_iv_stop 0 4.4p
+    set tpl = $curplot
+    let vd = v(tp) - v(tn)
+    let ta = -1
+    let tb = -1
+    meas tran ta when vd=0 rise=1 td=$&t_iv_set >> meas.log
+    meas tran tb when vd=0 rise=41 td=$&t_iv_set >> meas.log
+    let iva = 0
+    let ok = 0
+    if ta > 0
+      if tb > ta
+        let ok = 1
+      end
+    end
+    if ok = 1
+      meas tran iva avg i(Vivt) from=ta to=tb >> meas.log
+    end
+    let mvar = 0*time
+    let w = abs(v(xvco.ga1) - v(vtune))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.ga2) - v(vtune))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.gb1) - v(vtune))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.gb2) - v(vtune))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.ga1) - v(xvco.sda1))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.sda1) - v(vtune))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.ga2) - v(xvco.sda2))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.sda2) - v(vtune))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.gb1) - v(xvco.sdb1))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.sdb1) - v(vtune))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.gb2) - v(xvco.sdb2))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let w = abs(v(xvco.sdb2) - v(vtune))
+    let mvar = 0.5*(mvar + w + abs(mvar - w))
+    let xv = -1
+    meas tran xv max mvar from=$&t_iv_set to=$&t_iv_stop >> meas.log
+    set s_ok = "$&ok"
+    set s_iv = "$&iva"
+    set s_xv = "$&xv"
+    setplot $respl
+    destroy $tpl
+    if $s_ok = 1
+      let ivu = ($s_iv)*1e6
+      echo "$&code $&vtn 1 $&ivu $s_xv" >> osc_vtune_current.dat
+      if abs(ivu) > ivmax
+        let ivmax = abs(ivu)
+      end
+      let nivt = nivt + 1
+    else
+      let ivbad = ivbad + 1
+    end
+    if $s_xv > vvw
+      let vvw = $s_xv
+    end
+    let jv = jv + 1
+  end
+  let jb = jb + 1
+end
+* en low: the start-up run's off state (sen = 1: en low at time 0)
+alterparam sen = 1
+reset
+alter Vb0 dc = vddc
+alter Vb1 dc = vddc
+alter Vb2 dc = vddc
+alter Vb3 dc = 0
+compose ivo values 0.2 0.9 1.6
+let jv = 0
+let noff = 0
+while jv < length(ivo)
+  let vtn = ivo[jv]
+  alter Vt dc = vtn
+  op
+  set tpl = $curplot
+  let ivu = i(Vivt)*1e6
+  set s_iv = "$&ivu"
+  setplot $respl
+  destroy $tpl
+  let ivu = $s_iv
+  echo "7 $&vtn 0 $&ivu 0" >> osc_vtune_current.dat
+  if abs(ivu) > ivoff
+    let ivoff = abs(ivu)
+  end
+  let noff = noff + 1
+  let jv = jv + 1
+end
+if ivbad > 0
+  echo "ERROR: $&ivbad of the tuning input's current runs gave no whole cycles"
+else
+  echo "i_vtune_max_ua = $&ivmax"
+  echo "vdev_var_wide_v = $&vvw"
+end
+if noff = 3
+  echo "i_vtune_off_max_ua = $&ivoff"
+else
+  echo "ERROR: the en-low operating points of the tuning input's current did not all run"
+end
 * --- settling runs: 0 = en rising, 1 = band 7 -> 8, 2 = band 7 -> 3 ---
 * each run re-reads the circuit (reset) with its parameters, then sets
 * band 7 and vt_set

@@ -545,11 +545,15 @@ def char_vtune(run_dir):
     return v, c1, c10, pz
 
 
-def varactor_gates(netlist_text, cell="vco", port="vtune"):
-    """The gate nets of the varactors in a cell of a netlist: pfet instances
-    (X... with a model name holding 'pfet') whose bulk (n-well) is on the
-    port `port` and whose drain and source are one net (on the port too, or
-    on another net such as vss, for a varactor held in accumulation).
+def varactor_gate_areas(netlist_text, cell="vco", port="vtune"):
+    """The gate nets of the varactors in a cell of a netlist, each with the
+    gate area its devices put on it (um2, sum of W x L x m over the devices;
+    a device without W or L counts 1, one without m or mult counts once):
+    pfet instances (X... with a model name holding 'pfet') whose bulk
+    (n-well) is on the port `port` and whose drain and source are one net
+    (on the port too; or a net of their own that a resistor ties to the
+    port, which keeps the source-drain junctions at the well's DC level;
+    or another net such as vss, for a varactor held in accumulation).
     Continuation lines (+) are joined. Raises CharError when the cell is
     absent or holds no such device."""
     lines = []
@@ -558,7 +562,7 @@ def varactor_gates(netlist_text, cell="vco", port="vtune"):
             lines[-1] += " " + ln[1:]
         else:
             lines.append(ln)
-    inside, ports, gates = False, None, []
+    inside, ports, areas = False, None, {}
     for ln in lines:
         tok = ln.split()
         if not tok:
@@ -572,15 +576,30 @@ def varactor_gates(netlist_text, cell="vco", port="vtune"):
         if inside and low[0].startswith("x") and len(tok) >= 6 and "pfet" in low[5]:
             d, g, s_, b = low[1:5]
             if b == port and d == s_ and g != port:
-                gates.append(g)
+                prm = {}
+                for t in low[6:]:
+                    if "=" in t:
+                        k, v = t.split("=", 1)
+                        try:
+                            prm[k] = float(v)
+                        except ValueError:
+                            pass
+                a = prm.get("w", 1.0) * prm.get("l", 1.0) * prm.get("m", prm.get("mult", 1.0))
+                areas[g] = areas.get(g, 0.0) + a
     if ports is None:
         raise CharError(f"the netlist holds no subcircuit {cell}")
     if port not in ports:
         raise CharError(f"subcircuit {cell} has no port {port}")
-    if not gates:
+    if not areas:
         raise CharError(f"subcircuit {cell} holds no varactor (pfet with its bulk on {port} and "
                         "its drain and source on one net)")
-    return sorted(set(gates))
+    return dict(sorted(areas.items()))
+
+
+def varactor_gates(netlist_text, cell="vco", port="vtune"):
+    """The gate nets of the varactors in a cell of a netlist, sorted (see
+    varactor_gate_areas, which also gives each gate's area)."""
+    return list(varactor_gate_areas(netlist_text, cell, port))
 
 
 def read_ac_all(path):
@@ -647,9 +666,12 @@ def fit_pole_zero(f, h, f_max=2e8):
 
 def tune_pole_zero(ac_path, netlist_path):
     """The tuning path's pole-zero pair from char_vtune.sp's AC file: the
-    mean over the varactor gates g of 1 - v(g)/v(vtune), fitted."""
+    mean over the varactor gates g of 1 - v(g)/v(vtune), each gate weighted
+    by its varactors' gate area (groups of different sizes), fitted."""
     from meas.wave import MeasureError
-    gates = varactor_gates(Path(netlist_path).read_text())
+    areas = varactor_gate_areas(Path(netlist_path).read_text())
+    gates = list(areas)
+    wts = np.array([areas[g] for g in gates], dtype=float)
     try:
         f, v = read_ac_all(ac_path)
         if "vtune" not in v:
@@ -660,7 +682,7 @@ def tune_pole_zero(ac_path, netlist_path):
             if key not in v:
                 raise MeasureError(f"no column {key}")
             hs.append(1 - v[key] / v["vtune"])
-        h = np.mean(hs, axis=0)
+        h = np.average(np.array(hs), axis=0, weights=wts)
         fz, fp, resid = fit_pole_zero(f, h)
     except MeasureError as e:
         raise CharError(f"char_vtune.sp's tuning path: {e}") from None

@@ -1,4 +1,4 @@
-# vco: tuning gain uneven within a band, worst at slow and fast (open)
+# vco: tuning gain uneven within a band, worst at slow and fast (attempt 4 in analog/vco.spice: the model rows met at every corner)
 
 - Seen: the osc bench (benches/osc.sp, `signoff sim signoff/slorq.toml
   osc --corner X`, schematic) on analog/vco.spice as committed (two
@@ -219,3 +219,91 @@
   range, or their own level from the string, with the start-up settling
   that attempts 2 to 4 above ran into), and make the oscillator bench
   print the tuning input's DC current, so that the bench sees this.
+
+## Attempt 4 of the bandwidth rows: source and drain on their own node, tied to vtune by a resistor
+
+- Bench: benches/osc.sp now prints the DC current into the oscillator's
+  tuning input (i_vtune_max_ua: the mean of the current through a 0 V
+  source in the vtune pin over 40 whole cycles after 20 ns, bands 0 and 15,
+  the tuning source at 0.2, 0.4, 0.9, 1.4 and 1.6 V, en high;
+  i_vtune_off_max_ua: operating points with en low at 0.2, 0.9 and 1.6 V;
+  vdev_var_wide_v: the varactors' largest voltage over those runs). On the
+  previous netlist (two groups with source, drain and bulk on vtune, as
+  committed before this attempt; `signoff sim signoff/slorq.toml osc
+  --corner X`, typical / slow / fast): i_vtune_max_ua 0.12 / 0.05 / 0.28,
+  i_vtune_off_max_ua at most 2.4e-9, vdev_var_wide_v 1.85 / 1.70 / 2.00 V
+  (fast: band 0 at vtune 0.2 V, above the kit's 1.95 V), kratio_max 1.56 /
+  2.36 / 1.84, vamp_min_v 0.530 / 0.373 / 0.692 V (slow under the 0.4 V
+  the divider wants), i_vco_ma 3.60 / 3.04 / 4.33 (the bench now feeds the
+  oscillator from the bias block, 101.6 / 86.6 / 122.9 uA; the 3.53 / 3.43
+  / 3.62 mA at the top of this note were with ideal bias currents), f_lo /
+  f_hi 3.691 / 4.289, 3.512 / 4.130, 3.862 / 4.445 GHz, rows osc_low_end,
+  osc_high_end, osc_band_overlap met, no ERROR line.
+- Tried: each varactor (pfet_01v8) keeps its n-well on vtune, and its
+  source and drain are one node of their own tied to vtune by Rs = 20 um
+  of res_high_po_0p35 (20.9 kohm at typical). At DC that node sits at
+  vtune, so the junctions to the well have no bias (attempt 3's current
+  came from about 1 V across them); at 4 GHz Rs is about 11 times the
+  node's reactance (21 fF for six units, AC analysis of the devices
+  alone), so an inversion layer can draw its holes only from that small
+  capacitance and the group's capacitance no longer rises again when the
+  swing takes the gate below the well. Two groups a side: a, 6 units of
+  W=2.5, L=1 on vba (0.54 V, a new tap), Cc 17.1 x 17.1 um; b, 8 units on
+  vbh (1.42 V), Cc 19.8 x 19.8 um. The string's enable switch Mben
+  (W=200) sits between vbl and vba, so with en low vbh and vbl rest at
+  vdd and vba and vbz at vss. With it: bank switches twice as wide
+  (W = 12 x 2^k), Rpu halved (40 / 2^k um) and the pull NMOS doubled,
+  Cg 10 / 10 / 7 / 5 um, tail 33 units (35 before), XCfix 19.6 um. The
+  candidate came from scratch sweeps on a development copy of the bench
+  (the start-up and band settling alone, and bands 0 to 2 at three vtune
+  points; those runs were not complete and are not the figures here).
+- Seen (the oscillator bench on that netlist, `signoff sim
+  signoff/slorq.toml osc --corner X`, typical / slow / fast, about 9 min
+  a corner with three side by side): kratio_max 1.18 / 1.17 / 1.32,
+  monotonic 1; worst bands' slopes over the four 0.25 V segments, MHz/V:
+  typical band 5 65 75 77 72, slow band 3 67 74 78 67, fast band 9 58 69
+  77 70; KVCO (mean over 0.4 to 1.4 V) 82 to 58 / 77 to 53 / 85 to 60
+  MHz/V from band 0 to band 15; f_lo_ghz 3.692 / 3.516 / 3.866, f_hi_ghz
+  4.284 / 4.125 / 4.444, overlap_min_pct 46.3 / 40.0 / 50.9, rows
+  osc_low_end, osc_high_end and osc_band_overlap met; i_vtune_max_ua
+  0.10 / 0.07 / 0.31, i_vtune_off_max_ua at most 2e-9; vdev_max_v 1.81 /
+  1.72 / 1.91 V (the bank), vdev_var_v 1.56 / 1.46 / 1.70 V (gate to
+  vtune, gate to the source-drain node and that node to vtune),
+  vdev_var_wide_v 1.76 / 1.66 / 1.91 V; vamp_min_v 0.547 / 0.413 /
+  0.691 V; i_vco_ma 3.41 / 2.90 / 4.11; settling to 0.1 % after en 7.7 /
+  8.1 / 6.1 ns (previous netlist 32.0 / 24.2 / 32.5), to 0.01 % 117 / 100
+  / 114 ns (114 / 103 / 118), band 7 to 8 39.3 / 44.8 / 32.0 ns, band 7
+  to 3 40.5 / 42.8 / 33.0 ns; no ERROR line.
+- Model bench on it, schematic pump (`signoff sim signoff/slorq.toml model
+  --corner X --schematic`, the other blocks as committed with the PFD of
+  the 299 ps reset pulse; typical / slow / fast): bw_min_mhz 2.83 / 2.12 /
+  2.54, bw_max_mhz 3.81 / 3.85 / 3.76, pm_min_deg 55.8 / 53.0 / 55.7,
+  lock_time 8.0 / 6.77 / 7.16 us; rows loop_bandwidth_low,
+  loop_bandwidth_high, loop_phase_margin and lock_time met at every
+  corner, 5 min a corner, one corner at a time. The same bench at slow on
+  the previous netlist with the same PFD and pump (a run made beside this
+  work): bw_min 0.77, bw_max 4.46 MHz, both missed. A first run at fast,
+  with the PFD edit before it was committed, stopped in the lock
+  detector's characterisation (char_retime: "q does not read 0 at e = 0
+  and 1 at +-1500 ps"), a deck without the oscillator; with the
+  committed PFD and retiming deck it ran (the figures above). bw_max is
+  above the 3.6 MHz aim at every corner. The pump table in these runs
+  comes from model/params_typical.json (the log: model/pump_table.py on
+  that file), which holds the previous oscillator's typical tuning table
+  (c_load 0.365 pF); it was not regenerated for this netlist.
+  The characteriser's load on vtune (c_load_pf, varactors at rest plus
+  the 30 fF wire) is 0.391 / 0.370 / 0.407 pF at typical / slow / fast;
+  analog/lf.spice counts 0.30 pF at design (about 0.35 pF by area). The
+  tuning path's pole-zero pair (char_vtune, now the gates' mean weighted
+  by their gate area): 25.3 / 22.6 MHz at typical, 20.2 / 18.4 MHz at slow
+  and 32.8 / 28.8 MHz at fast.
+- Kept: this netlist is analog/vco.spice. The parts that read the
+  varactors: model/characterise.py's varactor fit already found all four
+  gates (its drain and source test takes any one net) and now weights
+  each by its gate area; benches/noise_osc_op.sp's gate mean is weighted
+  6 : 8 by the groups' unit counts. The noise bench with it (`signoff
+  sim signoff/slorq.toml noise --corner slow --schematic`, its row's
+  corner): rj_ps 0.50 (row random_jitter met, at most 1.5), rj_vco_ps
+  0.13, pn_1mhz_dbc_hz -112.4, vco_free_pn_1mhz_dbc_hz -111.2. Not run:
+  the loop bench, the pump table (model/pump_table.py) on the new gains,
+  and a long-run settling check of the sweep's window with this netlist.
