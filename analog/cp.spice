@@ -118,26 +118,27 @@
 *   4.08, i_leak_na 2.51 / 45.2 / 1.93, v_hold_v 0.906 / 0.861 / 0.950,
 *   i_hold_ua 523 / 488 / 554.
 * - benches/cp_pulse.sp (`signoff sim signoff/slorq.toml cp_pulse --corner
-*   X --schematic`, code 11): ratio of the charge per cycle to the DC
-*   current x error, at 0.9 V, +100 / -100 / +300 / -300 / +800 / -800 ps:
-*   typical 1.025 / 1.050 / 0.972 / 0.983 / 0.944 / 0.954, slow 1.018 /
-*   1.043 / 0.961 / 0.976 / 0.929 / 0.948, fast 0.999 / 1.013 / 0.967 /
-*   0.974 / 0.946 / 0.939; cp_q0_fc -1.85 / 0.42 / -1.50; over the presets
-*   0.6, 0.9, 1.2 V every +-100 and +-300 ps point within 5 % but +300 ps
-*   at 1.2 V at slow (0.907, out 1.25 to 1.37 V); the +-800 ps points
-*   where out stays in 0.4 to 1.4 V within 5 % but slow +800 ps at 0.6 and
-*   0.9 V (0.944, 0.929) and slow -800 ps at 0.9 V (0.948); those where out
-*   leaves the range, and the note's table, in the note.
+*   X --schematic`, code 11, the PFD with its 299 ps reset pulse): ratio of
+*   the charge per cycle to the DC current x error, at 0.9 V, +100 / -100 /
+*   +300 / -300 / +800 / -800 ps: typical 0.967 / 0.969 / 0.953 / 0.955 /
+*   0.936 / 0.942, slow 0.953 / 0.957 / 0.941 / 0.946 / 0.920 / 0.935, fast
+*   0.969 / 0.969 / 0.956 / 0.957 / 0.941 / 0.930; cp_q0_fc -2.63 / -0.34 /
+*   -2.28. With the PFD's earlier 217 ps pulse the +-100 ps points read 1.00
+*   to 1.05 (the short pulses' excess, below); the presets 0.6 and 1.2 V,
+*   run with that pulse, are in the note.
 * - Output capacitance 143 fF (AC at 50 MHz, idle, code 11). Supply current,
 *   pump idle, vout 0.4 / 0.9 / 1.4 V, 20 uA iref included: 1.02 / 1.26 /
 *   1.03 mA at code 8, 1.45 / 1.83 / 1.47 mA at code 15 (op runs, typical;
 *   20 uA with en low).
-* - benches/pfd.sp (`signoff sim signoff/slorq.toml pfd --corner typical
-*   --schematic`, code 8, out held at 0.9 V, the PFD's reset pulse 216.5 ps):
-*   cp_slope_zero_ua 283.1 against cp_slope_far_ua 241.8 (cp_slope_ratio
-*   1.171; 219 against 188 uA, 1.164, with the earlier pump), cp_q0_abs_fc
-*   1.61, dead_zone_ps 0, monotonic 1: lock pulses of about 220 ps fall
-*   where the NMOS side's short pulses carry more than their width's charge.
+* - benches/pfd.sp (`signoff sim signoff/slorq.toml pfd --corner X
+*   --schematic`, code 8, out held at 0.9 V, the PFD's reset pulse 298.6 /
+*   398.9 / 238.2 ps): cp_slope_zero_ua 246.8 / 242.6 / 245.2 against
+*   cp_slope_far_ua 238.7 / 236.5 / 236.7 (cp_slope_ratio 1.034 / 1.026 /
+*   1.036; 1.171 at typical with the earlier 217 ps pulse, where the NMOS
+*   side's short pulses carry more than their width's charge),
+*   cp_q0_abs_fc 2.14 / 0.63 / 0.67, dead_zone_ps 0, monotonic 1; the net
+*   charge of a whole cycle in lock at code 15, out at 0.5 / 0.9 / 1.3 V:
+*   q0_c15_worst_fc 7.51 / 5.53 / 4.53 (docs/failures/pfd-reset-pulse.md).
 .subckt cp up upb dn dnb icp0 icp1 icp2 icp3 cal_hold iref out en vdd vss
 * ---- control logic (minimum-length kit inverters, NAND2, NOR2) ----
 * enb = not en ; eni = buffered en ; calb = not cal_hold

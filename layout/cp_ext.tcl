@@ -10,7 +10,7 @@
 # drawn device. Extracted hierarchically, Magic counts a net's junction
 # area once in each subcell it crosses and again in the parent: the output
 # node's NMOS junction came out at 7.83 um2 against the 4.64 um2 drawn. merge_parallel.py
-# then joins the mirror arrays' parallel unit cells into m=N devices (133 in
+# then joins the parallel fingers and unit cells into m=N devices (236 in
 # all) with their diffusion areas kept, so the pump bench on the drawn pump
 # costs about what it costs on the schematic. Magic's own `ext2spice merge`
 # is not used: it keeps the area that Magic lumps on one device of a net

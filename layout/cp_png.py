@@ -25,7 +25,7 @@ LAYERS = [
 ]
 
 
-def render(gds, png, height=1400):
+def render(gds, png, height=800):
     if not os.path.isfile(gds):
         raise SystemExit(f"no layout: {gds}")
     view = lay.LayoutView()

@@ -3,7 +3,7 @@
     python3 layout/merge_parallel.py IN.spice OUT.spice
 
 The drawn pump's mirror arrays are unit cells, one device each in Magic's
-extraction (538 devices); the pump bench costs about one device evaluation
+extraction (1320 MOS devices); the pump bench costs about one device evaluation
 a device, so the netlist it simulates joins the devices that are truly in
 parallel: the same model, w, l and other sizes, the same gate and bulk, and
 the same pair of source/drain nets (either way round). The joined device gets
