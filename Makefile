@@ -38,7 +38,7 @@ loop: setup layout
 ## test: what CI runs: the measurement, model and logic tests, the logic's lint, the pump's layout from its script, then signoff run on each configuration
 test: setup unit lint rn-test layout signoff
 
-unit:
+unit: layout
 	$(PY) -m pytest -q tests
 
 # Each configuration's whole run, side by side: their output streamed with

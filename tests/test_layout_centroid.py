@@ -106,8 +106,7 @@ def check(cells, tol=TOL_UM):
 
 
 def test_drawn_placement():
-    if not os.path.isfile(BUILT):
-        pytest.skip("build/layout/cp_cells.json is not built yet (make layout writes it)")
+    # make unit builds the layout first; a missing map fails (load raises)
     assert check(load(BUILT)) == []
 
 
