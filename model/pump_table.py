@@ -48,7 +48,7 @@ limit in ratio). On a tie the lower code wins. With both factors 1 the rule
 is the whole-sweep centring alone.
 
 Output: {"generated_by": "model/pump_table.py from model/params_typical.json
-(whole sweep, loop gain x 0.373 / x 1.087, pump gain on a moving output)",
+(whole sweep, loop gain x 0.6202 / x 1.3229, pump gain on a moving output)",
 "codes": [16 ints]}, and on standard output, for each band, the chosen code,
 whether the band lies in the window at typical, and the band's least and
 greatest bandwidth and least margin with it over its points (the derated
@@ -77,16 +77,16 @@ CODES = range(1, 16)
 # against its least (greatest) over its whole sweep at typical, the least
 # (greatest) over every band and corner, at code 15: corner_factors
 # (`--corner-factors`) on the model bench's params.json at typical, slow and
-# fast (`signoff sim signoff/slorq.toml model --corner X`, the committed
-# pump's extraction and the committed PFD; docs/failures/
-# model-pump-gain-and-slope.md): 0.373 (slow: band 5 at 1.4 V, where the
-# slope falls to 17.6 MHz/V against typical's least, 38.3 at band 10 at
-# 1.4 V) and 1.087 (fast). With a PFD under change at the time (its reset
-# pulse 387 ps at typical against 219) the same runs gave 0.377 and 1.138.
-# The old derating, 0.63, was the least slope's ratio on the chord slopes
-# alone.
-LOW_GAIN_DERATE = 0.373
-HIGH_GAIN_RAISE = 1.087
+# fast (`signoff sim signoff/slorq.toml model --corner X` on the committed
+# oscillator with its accumulation-mode varactors, the pump drawn in its
+# second cut, extracted, and the PFD with its 299 ps reset pulse): 0.6202
+# (slow, where the pump gives 26 uA a code against 30 at typical, and its
+# gain on a moving output falls to 0.76 of its DC current near 1.4 V) and
+# 1.3229 (fast, 37 uA a code). With the earlier oscillator, whose slope
+# folded to 17.6 MHz/V at the top of its range at slow, the factors were
+# 0.373 and 1.087 (docs/failures/model-pump-gain-and-slope.md).
+LOW_GAIN_DERATE = 0.6202
+HIGH_GAIN_RAISE = 1.3229
 
 
 def _loop_gain(chk, code, v, kv):
