@@ -7,10 +7,11 @@ and a MOS varactor) drives a CML divide-by-2 whose four 2.0 GHz quadrature
 phases, buffered to CMOS, feed the lanes' phase interpolators over 150 fF of
 clock spine each. A second CML divide-by-2 and a TSPC divide-by-8 close the
 loop through a TSPC phase-frequency detector, a current-steering charge pump
-(the refined block: complementary UP/DN paths steer each mirror current
-between the output and a dump node that a follower holds at the output's
-voltage, so the long-channel mirrors stay in saturation and charge sharing is
-small) and a third-order passive loop filter. Every block is hand-written
+(the refined block: complementary UP/DN paths steer each mirror current,
+through cascode devices that stay saturated while the output moves, between
+the output and a dump node that a follower holds at the output's voltage, so
+the long-channel mirrors stay in saturation and their drains take no share
+of a pulse's charge) and a third-order passive loop filter. Every block is hand-written
 SPICE on the kit's devices. The specification is the Slorq specification;
 its limits are in `signoff/slorq.limits.toml` (locked).
 
@@ -77,45 +78,41 @@ make test        # the tests: measurement, model and logic tests, then signoff r
 ```
 
 Both install the Python packages that the project imports
-(`requirements.txt`) first. `make test` runs the measurement, model, logic
-and bring-up parsers' tests (pytest), the logic's lint (Verilator, Yosys),
-the real-number models' known-answer benches (Icarus and Verilator), then
-`signoff run` on `signoff/cp.toml` (the pump, kind analog) and on
-`signoff/slorq.toml` (every row of the specification), side by side, each
-line of their output headed by the configuration's name and each whole log
-in `build/signoff-NAME.log`. The last whole run, `.ci/run` on a clean clone of 8e66731 with an empty HOME
-on 8 cores: 118.3 minutes, rc 0; `signoff run signoff/slorq.toml` SIGNOFF
-OPEN (30 of 31 spec items met, the one failure pending; its spec check 101
-minutes, the loop at slow, the longest, starting 8 minutes in behind the
-noise bench; the faults 12.5 minutes, all three caught), `signoff run
-signoff/cp.toml` SIGNOFF PASS (spec 38.5 minutes). That is within CI's 120
-minutes with no room: the machine ran about 1.5 times slower that afternoon
-than in the morning (the datasheet's run times). The next commit (8e22d97,
-a malloc tunable for the benches' ngspice runs, the same results) makes
-the closed loop's points cheaper (12.3 against 17.6 ms at typical, the
-same figures): its whole run took 85.3 minutes, rc 0, the same verdicts. `make` runs the typical
-corner's loop alone: its one-band characterisation (about 1 to 2 minutes),
-the oscillator's settling run and the first runs (about 6 minutes), then
-about 1.35 µs of closed loop (271,000 points at 16 to 18 ms a point, about
-80 minutes). The aims of 20 minutes for one corner's loop and 30 for the
-whole run are missed, and on a 2-core machine the whole run would not end
-within CI's 120 minutes (docs/failures/loop-run-time.md). `.ci/run` checks the tools and calls
-`make test`. `make sim BENCH=osc CORNER=typical` runs one bench at one
-corner through `signoff sim`; `make params` recharacterises the typical
-corner and regenerates the pump-current table, the models' include and the
-register map; `make loop-presets` reruns the model bench at every corner
-and writes the loop bench's preset bands; `make loop-range` runs the loop
-at 122 and 128 MHz; `make flow`, `make bringup` and `make noise-plot` run
-those benches alone; `make help` lists the rest.
+(`requirements.txt`) first, and build the pump's layout from its script
+(`make layout`: Magic draws it, extracts it flat and joins its parallel unit
+cells). `make test` runs the measurement, model and logic and bring-up
+parsers' tests (pytest, the layout's centroid test on the map that the
+build writes), the logic's lint (Verilator, Yosys), the real-number models'
+known-answer benches (Icarus and Verilator), then `signoff run` on
+`signoff/cp.toml` (the pump, kind analog) and on `signoff/slorq.toml`
+(every row of the specification), side by side: slorq.toml with every
+bench up to its loops started at once, cp.toml and the model and noise
+benches at nice 10, so that the three loops, the longest path, keep whole
+cores; each line of their output headed by the configuration's name, each
+whole log in `build/signoff-NAME.log`, and each run's wall and CPU time,
+which `.ci/run` prints with its own. `make` runs the typical corner's loop
+alone and shows its stages (the band's characterisation, the oscillator's
+settling run, the first runs, the closed loop) and, in the closed loop,
+the simulated time against the stop time about once a minute, from the
+run's own log. The run times of the last whole run are in the datasheet
+(section "Run times and what was not run"). `make sim BENCH=osc
+CORNER=typical` runs one bench at one corner through `signoff sim`; `make
+params` recharacterises the typical corner and regenerates the
+pump-current table, the models' include and the register map; `make
+loop-presets` reruns the model bench at every corner and writes the loop
+bench's preset bands; `make loop-range` runs the loop at 122 and 128 MHz;
+`make flow`, `make bringup` and `make noise-plot` run those benches alone;
+`make help` lists the rest.
 
 The drawn pump's configuration (`signoff/cp.toml`): the pump drawn by
-`layout/cp.tcl` (`make layout`, which `make test` runs first), DRC- and
-LVS-clean, its extracted netlist at every corner: pump_compliance
-(pump.range_err_pct ≤ 10 %) 3.96 % at typical, 9.07 % at slow and 3.82 %
-at fast (the same as on the schematic), area 61,391 µm²; a planted layout
-fault (a missing drain via) caught by LVS. `signoff/slorq.toml` simulates
-the same extraction in every bench that holds the pump (the characteriser,
-the model, the noise budget and the transistor loop).
+`layout/cp.tcl` (`make layout`), DRC- and LVS-clean, its extracted netlist
+at every corner: pump_compliance (pump.range_err_pct ≤ 10 %) 1.45 % at
+typical, 4.25 % at slow and 1.67 % at fast (1.44 / 4.26 / 1.66 % on the
+schematic; `signoff sim signoff/cp.toml pump --corner X`), area 30,987 µm²;
+a planted layout fault (a missing drain via) caught by LVS.
+`signoff/slorq.toml` simulates the same extraction in every bench that
+holds the pump (the characteriser, the model, the noise budget and the
+transistor loop).
 
 The project needs `signoff`, the sign-off command installed on this kind of
 machine (`signoff help`), with ngspice and the sky130A kit under `$PDK_ROOT`.
@@ -137,7 +134,7 @@ their reasons, and a run whose only failures are pending ends SIGNOFF OPEN.
 | `regmap/` | the register map's single source (`slorq_regs.toml`), its generator (`gen_regs.py`), and the pump-current table's reset values (`pump_table.json`, generated by the model) |
 | `tb/` | Icarus benches of the logic: `logic` (closed around the models), `reset`, the band search's unit bench and the lock-time run; `tb/model/` the models' known-answer benches |
 | `fw/` | the bring-up code (`pll_bringup.c`, `.h`), `pll_regs.h` (the register map's C header, generated), and `fw/test/` its Verilator harness |
-| `layout/` | the drawn pump: `cp.tcl` (Magic, from the kit's device generators), `cp_ext.tcl` (its capacitance extraction), `merge_parallel.py` (parallel unit cells into m = N), `cp_png.py` (the layout's PNG) |
+| `layout/` | the drawn pump: `cp.tcl` (Magic, from the kit's device generators; it also writes the mirror arrays' cell map, build/layout/cp_cells.json), `cp_ext.tcl` (its capacitance extraction), `merge_parallel.py` (parallel unit cells into m = N), `cp_png.py` (the layout's PNG) |
 | `flow/` | the logic through the kit's stock OpenROAD flow: `run_flow.sh`, `config.mk`, `constraint.sdc`, and the bench `flow_bench.py` |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
 | `tests/` | tests of the measurement code and the model; `tests/faults/` holds the planted faults |
@@ -167,6 +164,6 @@ names; ports added here are marked (+).
 Conventions: every bias current is sourced by `bias` into a diode-connected
 NMOS at the receiving block's `iref` pin (20 uA for the pump, 100 uA for the
 oscillator, 50 uA for each CML block and buffer). The pump current is
-25 uA x icp[3:0]. Band code 0 is the highest frequency. `rst_div` is the
+30 uA x icp[3:0]. Band code 0 is the highest frequency. `rst_div` is the
 divider's reset and is active low (it is div8_tspc's `rstb`); the other
 controls are active high.

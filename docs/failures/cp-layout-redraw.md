@@ -70,3 +70,34 @@ as the sign-off drops them), Magic drc(full) and the kit's KLayout deck.
   row's far end. Fix: that rail on the band's middle tracks (13.75 um and
   14.25 um to the two rows' far ends). `signoff run signoff/cp.toml --only
   drc,lvs`: both pass.
+
+## Still open: the drawn pump's zero-error charge and the slow corner's gain ratio
+
+- Seen on the extraction of the 30,987 um2 build (`signoff sim
+  signoff/slorq.toml pfd --corner X`): q0_c15_worst_fc 17.49 / 11.74 /
+  13.17 fC at typical / slow / fast (q0_c15 at 0.5 / 0.9 / 1.3 V, typical:
+  -11.49 / -14.57 / -17.49 fC; DN wins), against the +-5 fC target; the
+  schematic pump with the same PFD (reset pulse 298.6 ps) at typical:
+  -1.68 / -4.60 / -7.51 fC. `signoff sim signoff/slorq.toml cp_pulse`:
+  gain ratio at 0.9 V +100 / -100 / +300 / -300 ps 0.980 / 0.985 / 0.964 /
+  0.953 typical, 0.954 / 0.971 / 0.949 / 0.931 slow (the slow +-300 ps
+  points outside 5 %), 0.987 / 0.980 / 0.970 / 0.962 fast. The pump bench
+  (`signoff sim signoff/cp.toml pump`) meets pump_compliance:
+  range_err_pct 1.448 / 4.250 / 1.667 %.
+- Run that located it: the pfd bench's code-15 zero-error run alone
+  (typical, out at 0.9 V) on that extraction, with groups of wiring
+  capacitors taken out: all in, -14.57 fC; without the four drive lines',
+  -10.14; without guo's and gud's only, -10.20; without gdo's and gdd's
+  only, -14.07; without out's, -14.13; without the legs' drains' (sp_k,
+  sn_k), -10.65. So the PMOS lines' wiring (guo 42.9 fF, gud 37.5 fF in
+  the extraction; gdo 66.6, gdd 69.7 fF, most of it the finger metal1 of
+  the w = 60 pull-ups against vnh, costs only 0.5 fC) and the legs' drains'
+  wiring (sp3 276 fF, most of it to vdd) give about 4.4 and 3.9 fC of the
+  10 fC shift; out's own wiring (94.7 fF) and the PFD's lines do not.
+- Not fixed yet. One attempt measured as wiring only (not simulated): the
+  NMOS lines' PMOS finishers moved beside their drivers took gdo from 66.6
+  to 64.3 fF and gdd from 69.7 to 63.6 fF, a part that costs little charge.
+  What is left: shorter PMOS drive lines (the bars over 90 fingers and the
+  tracks from the drivers), sp/sn tracks kept off the vdd rails' neighbour
+  tracks, or drivers re-balanced for the drawn loads (a change of the
+  schematic, not made).

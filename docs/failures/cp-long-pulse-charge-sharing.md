@@ -288,3 +288,32 @@
   trade it against the gate charge and the legs' sensitivity, figures
   above); a longer PFD reset pulse would take the lock pulses out of the
   DN side's first 250 ps.
+
+## Attempt 3 with the PFD's 299 ps pulse and on the redrawn pump's extraction
+
+- Run: `signoff sim signoff/slorq.toml cp_pulse --corner X` (code 11,
+  preset 0.9 V) with the PFD's reset pulse at 299 ps (typical;
+  docs/failures/pfd-reset-pulse.md, attempt 5), on the pump's schematic
+  (`--schematic`) and on the extraction of the redrawn layout (30,987 um2;
+  docs/failures/cp-layout-redraw.md). Ratios at +100 / -100 / +300 / -300
+  / +800 / -800 ps:
+  - typical: schematic 0.967 / 0.969 / 0.953 / 0.955 / 0.936 / 0.942,
+    extracted 0.980 / 0.985 / 0.964 / 0.953 / 0.938 / 0.934;
+  - slow: schematic 0.953 / 0.957 / 0.941 / 0.946 / 0.920 / 0.935,
+    extracted 0.954 / 0.971 / 0.949 / 0.931 / 0.919 / 0.918;
+  - fast: schematic 0.969 / 0.969 / 0.956 / 0.957 / 0.941 / 0.930,
+    extracted 0.987 / 0.980 / 0.970 / 0.962 / 0.949 / 0.936.
+  cp_gain_err_all_pct (the worst over the presets 0.6, 0.9, 1.2 V) on the
+  extraction 27.0 / 32.8 / 30.6 % (the bench prints no point for it; in
+  the runs by preset above, the worst were the +-800 ps runs from 0.6 and
+  1.2 V whose output leaves 0.4 to 1.4 V). cp_q0_fc on the extraction
+  -9.64 / -5.48 / -8.35 fC (schematic -2.63 / -0.34 / -2.28).
+- So the longer lock pulse removed the +-100 ps excess (1.00 to 1.05 with
+  the 217 ps pulse) and left every point 2 to 8 % under the DC current at
+  0.9 V; within 5 % at +-100 ps at every corner and at +-300 ps but at
+  slow; +-800 ps 5 to 8 % under. The aim (+-5 % at every point and
+  preset) is not met; the model and the pump table take the measured gain
+  (benches/char_cp_gain.sp), so the loop's bandwidth rows stand on it.
+- Still open: the UP side's headroom at slow near the top of the range
+  (the model's gain on a moving output at code 11, 1.4 V, slow: 238 uA
+  against 283 uA DC).

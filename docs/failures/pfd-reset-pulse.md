@@ -219,3 +219,21 @@
   points at slow (0.941, 0.946) and every +-800 ps point lie outside 5 %;
   the model and the pump table take this gain as measured
   (benches/char_cp_gain.sp), not the DC current.
+
+## On the redrawn pump's extraction
+
+- Run: `signoff sim signoff/slorq.toml pfd --corner X` on the extraction
+  of the redrawn pump (docs/failures/cp-layout-redraw.md), the PFD as
+  above; typical / slow / fast: reset_pulse_ps 299.32 / 399.93 / 239.00,
+  cp_slope_ratio 1.043 / 1.011 / 1.038 (cp_slope_zero_ua 248.1 / 238.7 /
+  245.5 against cp_slope_far_ua 237.8 / 236.1 / 236.6): within 5 % at
+  every corner; dead_zone_ps 0, monotonic 1; up_upb_skew_ps 3.17 / 4.55 /
+  3.25, dn_dnb_skew_ps 1.70 / 3.07 / 2.16; offset_abs_ps 0.98 / 0.94 /
+  0.49; cp_q0_abs_fc (code 8) 7.19 / 3.69 / 4.90; fmax_mhz 1000 / 500 /
+  1000.
+- The net charge of a whole cycle in lock at code 15: q0_c15 at 0.5 / 0.9
+  / 1.3 V -11.49 / -14.57 / -17.49 fC (typical), -3.76 / -7.35 / -11.74
+  (slow), -7.67 / -10.44 / -13.17 (fast); worst 17.49 / 11.74 / 13.17 fC
+  against the aim of +-5 fC: missed at every corner. About 10 fC of it is
+  the drawing's (the schematic gives -1.68 / -4.60 / -7.51 at typical);
+  the wiring runs that locate it are in docs/failures/cp-layout-redraw.md.
