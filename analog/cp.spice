@@ -55,12 +55,13 @@
 * attempt 3, has each step's figures):
 * - Cells l=2 um, as before (output resistance, matching). LSB 6 cells, 30
 *   uA (25 uA before): at the slow corner the bias block gives the pump
-*   17.3 uA, so a code is 26 uA there and code 13 (339 uA) takes the weakest
-*   band (band 1 at 1.4 V, 1.595 MHz at the earlier code 15 of 326 uA) to
-*   about 1.66 MHz, two codes to spare; at fast a code is 37 uA, and code 12
-*   (446 uA) holds the strongest band (band 9, 3.46 MHz at 465 uA) near 3.3
-*   MHz (loop model with the filter at each corner, the tuning pair left
-*   out, the bands' gains scaled from those points).
+*   17.3 uA, so a code is 26 uA there, at fast 24.6 uA and 37 uA a code.
+*   With the oscillator as it now stands, the table that model/pump_table.py
+*   draws from the pump's gain on a moving output holds codes 10 to 14
+*   (regmap/pump_table.json): the weakest band at slow (band 4 at 1.4 V,
+*   code 11) gives 1.63 MHz and the strongest at fast (band 9, code 13)
+*   3.38 MHz (the model bench's parameters at each corner), and every band
+*   has a code or more to spare.
 * - Steering cascodes: pfet_01v8 w=3 l=0.25 nf=2 and nfet_01v8_lvt w=1.5
 *   l=0.25 nf=2, a unit per 10 uA, 45 units a side. At l=0.25 the on
 *   device's source follows its drain by 1.2 to 2 % (5 % for pfet_01v8_lvt

@@ -36,24 +36,24 @@ it; the loop bench's are also in its own section, with the earlier runs.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| band_125 | 6 |  |  |
-| pump_code_125 | 15 |  |  |
-| lock_time_125_us | 7.776 |  |  |
+| band_125 | 7 |  |  |
+| pump_code_125 | 12 |  |  |
+| lock_time_125_us | 7.28 |  |  |
 | band_122 | 9 |  |  |
-| pump_code_122 | 14 |  |  |
-| lock_time_122_us | 5.6066 |  |  |
+| pump_code_122 | 12 |  |  |
+| lock_time_122_us | 8.0984 |  |  |
 | band_128 | 4 |  |  |
-| pump_code_128 | 15 |  |  |
-| lock_time_128_us | 6.7031 |  |  |
+| pump_code_128 | 11 |  |  |
+| lock_time_128_us | 6.5469 |  |  |
 | cal_dir_high | 1 |  |  |
 | band_high | 0 |  |  |
 | cal_dir_low | 0 |  |  |
 | band_low | 15 |  |  |
 | band_127 | 5 |  |  |
-| relock_time_us | 5.2992 |  |  |
+| relock_time_us | 5.9921 |  |  |
 | model_warnings | 1 |  |  |
-| hold_max_us | 6.752 |  |  |
-| sim_time_us | 65.074 |  |  |
+| hold_max_us | 7.049 |  |  |
+| sim_time_us | 66.686 |  |  |
 | cases | 7 |  |  |
 | failures | 0 |  |  |
 
@@ -63,38 +63,38 @@ it; the loop bench's are also in its own section, with the earlier runs.
 |---|---|---|---|
 | period_ns | 15.625 |  |  |
 | derate_pct | 5 |  |  |
-| setup_slack_slow_ns | 1.1263 |  |  |
-| hold_slack_slow_ns | 0.4108 |  |  |
-| setup_slack_fast_ns | 3.3938 |  |  |
-| hold_slack_fast_ns | 0.1123 |  |  |
+| setup_slack_slow_ns | 0.9451 |  |  |
+| hold_slack_slow_ns | 0.2196 |  |  |
+| setup_slack_fast_ns | 3.4154 |  |  |
+| hold_slack_fast_ns | 0.0797 |  |  |
 | route_violations | 0 |  |  |
-| cell_count | 1474 |  |  |
-| area_um2 | 17966 |  |  |
-| utilisation_pct | 26.564 |  |  |
+| cell_count | 1471 |  |  |
+| area_um2 | 17757 |  |  |
+| utilisation_pct | 26.301 |  |  |
 
 **logic** (bench `logic`; model: the logic on the real-number models)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| lock_time_122_us | 5.2941 |  |  |
+| lock_time_122_us | 7.999 |  |  |
 | band_122 | 9 |  |  |
-| release_err_122_ns | -0.115 |  |  |
-| vtune_122_v | 0.8019 |  |  |
-| lock_time_125_us | 7.727 |  |  |
-| band_125 | 6 |  |  |
-| release_err_125_ns | -0.0646 |  |  |
-| vtune_125_v | 0.6916 |  |  |
-| lock_time_128_us | 6.6553 |  |  |
+| release_err_122_ns | -0.0495 |  |  |
+| vtune_122_v | 0.8664 |  |  |
+| lock_time_125_us | 7.231 |  |  |
+| band_125 | 7 |  |  |
+| release_err_125_ns | 0.47 |  |  |
+| vtune_125_v | 1.2291 |  |  |
+| lock_time_128_us | 6.4834 |  |  |
 | band_128 | 4 |  |  |
-| release_err_128_ns | 0.3321 |  |  |
-| vtune_128_v | 0.9569 |  |  |
+| release_err_128_ns | 0.2291 |  |  |
+| vtune_128_v | 1.055 |  |  |
 | cal_fail_high | 1 |  |  |
 | cal_fail_low | 1 |  |  |
-| relock_time_us | 4.9449 |  |  |
+| relock_time_us | 5.6378 |  |  |
 | band_127 | 5 |  |  |
-| lock_time_ovr_us | 1.776 |  |  |
-| release_err_timeout_ns | 3.5608 |  |  |
-| lock_time_timeout_us | 3.392 |  |  |
+| lock_time_ovr_us | 1.84 |  |  |
+| release_err_timeout_ns | 4.1865 |  |  |
+| lock_time_timeout_us | 3.472 |  |  |
 | model_errors | 0 |  |  |
 | model_warnings | 3 |  |  |
 | cases | 10 |  |  |
@@ -104,245 +104,262 @@ it; the loop bench's are also in its own section, with the earlier runs.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| preset_band | 6 | 2 | 11 |
-| preset_icp | 15 | 15 | 15 |
-| preset_vt0_v | 0.6916 | 0.7259 | 0.7859 |
-| preset_kvco_mhz_v | 81.48 | 94.64 | 63 |
-| preset_bw_mhz | 3.2966 | 3.7367 | 2.6166 |
-| preset_pm_deg | 57.631 | 55.057 | 57.388 |
-| preset_tstop_us | 1.3328 | 1.4366 | 1.2026 |
-| model_settle_us | 0.89732 | 0.98381 | 0.78887 |
-| model_overshoot_pct | 18.319 | 18.564 | 21.981 |
+| preset_band | 7 | 2 | 12 |
+| preset_icp | 12 | 11 | 13 |
+| preset_vt0_v | 1.2273 | 0.8641 | 1.1698 |
+| preset_kvco_mhz_v | 70.653 | 79.08 | 69.443 |
+| preset_bw_mhz | 2.7955 | 2.8379 | 3.0044 |
+| preset_pm_deg | 58.186 | 56.202 | 57.03 |
+| preset_tstop_us | 1.3974 | 1.6005 | 1.1582 |
+| model_settle_us | 0.95117 | 1.1204 | 0.75185 |
+| model_overshoot_pct | 18.938 | 18.82 | 21.294 |
 | locked | 1 | 1 | 1 |
-| phase_error_ps | 61.815 | 78.032 | 57.276 |
-| pe_pp_ps | 4.7693 | 4.5888 | 2.8506 |
-| fosc_err_ppm | 18.695 | 18.239 | 5.3067 |
-| spur_fft_dbc | -81.333 | -81.777 | -79.269 |
-| spur_fft_k1_dbc | -85.601 | -82.137 | -83.586 |
-| spur_fft_k2_dbc | -81.333 | -81.777 | -79.269 |
-| spur_fft_k3_dbc | -102.56 | -98.413 | -104.27 |
-| spur_phase_dbc | -82.871 | -82.326 | -80.257 |
-| power_mw | 28.279 | 23.397 | 34.916 |
-| charge_balance_pct | 0.06064 | 0.011992 | 0.029338 |
-| charge_probe_pc | 0.081758 | 0.095141 | -0.021745 |
-| charge_filter_pc | 0.080377 | 0.094914 | -0.022258 |
-| charge_swing_pc | 2.2766 | 1.8873 | 2.7109 |
-| charge_vco_pc | 0.032709 | 0.046567 | 0.03483 |
-| step_first_ps | 793.56 | 793.74 | 793.4 |
-| pump_gain_ua | 289.95 | 251.13 | 324.93 |
-| pump_offset_fc | -20.237 | -21.946 | -18.263 |
-| pump_gain_small_ua | 336.08 | 285.04 | 359.19 |
-| settle_us | 0.83172 | 0.84359 | 0.80478 |
-| overshoot_pct | 17.216 | 18.177 | 22.038 |
-| settle_err_pct | 7.8867 | 16.622 | 1.9767 |
-| overshoot_err_pct | 6.4111 | 2.1287 | 0.25985 |
-| spur_dbc | -84.929 | -81.441 | -83.543 |
-| spur_k1_dbc | -84.929 | -81.441 | -83.543 |
-| spur_k2_dbc | -97.869 | -91.629 | -97.83 |
-| spur_k3_dbc | -102.7 | -97.849 | -105.69 |
-| vt_lock_v | 0.71618 | 0.73781 | 0.82438 |
-| kvco_lock_mhz_v | 75.2 | 94.6 | 65.9 |
-| zf1_ohm | 273.1 | 212.28 | 366.74 |
-| zf2_ohm | 73.136 | 55.465 | 102.61 |
-| zf3_ohm | 32.975 | 24.878 | 46.722 |
-| tstop_us | 1.3466 | 1.4506 | 1.2163 |
-| t_step_ns | 13.814 | 13.993 | 13.655 |
-| step_ref_leads | 1 | 1 | 1 |
-| vt0_v | 0.71628 | 0.73972 | 0.82559 |
-| vt0_preset_v | 0.6916 | 0.7259 | 0.7859 |
+| phase_error_ps | 31.627 | 4.8472 | 24.138 |
+| pe_pp_ps | 4.6501 | 4.3116 | 4.8939 |
+| fosc_err_ppm | 18.976 | 17.053 | 19.345 |
+| spur_fft_dbc | -81.862 | -81.492 | -82.67 |
+| spur_fft_k1_dbc | -96.276 | -85.607 | -90.6 |
+| spur_fft_k2_dbc | -81.862 | -81.492 | -82.67 |
+| spur_fft_k3_dbc | -121.75 | -108.32 | -118.11 |
+| spur_phase_dbc | -82.436 | -82.424 | -83.803 |
+| power_mw | 28.582 | 23.868 | 35.473 |
+| charge_balance_pct | 0.035968 | 0.051508 | 0.033858 |
+| charge_probe_pc | -0.06348 | 0.02054 | -0.0047523 |
+| charge_filter_pc | -0.064576 | 0.019303 | -0.0059515 |
+| charge_swing_pc | 3.0465 | 2.4003 | 3.5419 |
+| charge_vco_pc | 0.0041812 | 0.00038357 | 0.0059356 |
+| step_first_ps | -806.42 | 793.74 | -806.6 |
+| pump_gain_ua | 340.88 | 273.19 | 449.89 |
+| pump_offset_fc | -7.9173 | -0.92912 | -8.2691 |
+| pump_gain_small_ua | 379.46 | 293.2 | 492.34 |
+| model_icp_ua | 372.89 | 290.82 | 483.78 |
+| model_icp_dc_ua | 364.46 | 283.06 | 479.71 |
+| settle_us | 0.89435 | 1.0027 | 0.74109 |
+| overshoot_pct | 19.265 | 17.831 | 21.784 |
+| model_rec_settle_us | 0.89525 | 0.99751 | 0.74075 |
+| model_rec_overshoot_pct | 18.449 | 18.094 | 21.123 |
+| settle_err_pct | 0.1005 | 0.51415 | 0.04598 |
+| overshoot_err_pct | 4.2395 | 1.4763 | 3.034 |
+| gain_est_ratio | 1.0226 | 0.99506 | 1.0298 |
+| step_fit_rms_pct | 0.12729 | 0.19759 | 0.33006 |
+| bw_est_mhz | 2.859 | 2.8244 | 3.0923 |
+| model_bw_mhz | 2.7955 | 2.8379 | 3.0044 |
+| spur_dbc | -94.419 | -85.146 | -89.747 |
+| spur_k1_dbc | -94.419 | -85.146 | -89.747 |
+| spur_k2_dbc | -117.26 | -100.06 | -105.99 |
+| spur_k3_dbc | -122.31 | -108.58 | -115.55 |
+| vt_lock_v | 1.2451 | 0.87061 | 1.195 |
+| kvco_lock_mhz_v | 70.6 | 78.9 | 68 |
+| zf1_ohm | 316.63 | 212.05 | 401.06 |
+| zf2_ohm | 86.036 | 55.489 | 112.81 |
+| zf3_ohm | 39.008 | 24.914 | 51.465 |
+| tstop_us | 1.4112 | 1.6145 | 1.1714 |
+| t_step_ns | 13.815 | 14 | 13.159 |
+| step_ref_leads | 0 | 1 | 0 |
+| vt0_v | 1.2448 | 0.87283 | 1.1936 |
+| vt0_preset_v | 1.2273 | 0.8641 | 1.1698 |
 | vt0_runs | 2 | 2 | 2 |
-| start_fosc_err_ppm | -25.424 | 2.116 | 14.781 |
-| settle_deck_fosc_err_ppm | -461.3 | -214.19 | -762.79 |
-| fb_first_period_ns | 7.9995 | 7.9992 | 7.9993 |
-| fb_first_shift_ps | -0.0232 | -0.015548 | -0.045691 |
-| sim_time_us | 1.3466 | 1.4506 | 1.2163 |
+| start_fosc_err_ppm | 0.22319 | -1.1637 | -5.9845 |
+| settle_deck_fosc_err_ppm | -279.93 | -60.214 | -531.05 |
+| fb_first_period_ns | 7.9994 | 7.9999 | 7.9992 |
+| fb_first_shift_ps | -0.0013142 | -0.020153 | -0.00057694 |
+| sim_time_us | 1.4112 | 1.6145 | 1.1714 |
 
 **model** (bench `model`; model: the loop model and the logic on the real-number models, from the corner's block runs (the pump's extraction, the other blocks' schematics))
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| iref_cp_ua | 20.334 | 17.341 | 24.628 |
-| iref_vco_ua | 101.57 | 86.625 | 122.91 |
-| icp_c01_ua | 25.694 | 21.866 | 31.172 |
-| icp_c08_ua | 204.39 | 173.75 | 248.14 |
-| icp_c15_ua | 381.48 | 324.15 | 463.32 |
-| mismatch_max_pct | 0.21173 | 0.1777 | 0.60888 |
-| v_hold_v | 0.90424 | 0.8597 | 0.9484 |
-| c_load_pf | 0.36506 | 0.33043 | 0.41772 |
-| reset_pulse_ps | 218.53 | 290.56 | 172.56 |
-| window_ps | 667.97 | 949.22 | 468.75 |
-| vco_settle_ns | 31.99 | 24.365 | 35.916 |
-| vco_settle_en_ns | 31.99 | 24.365 | 35.916 |
-| vco_settle_band_ns | 3.9102 | 4.1531 | 3.7771 |
-| tune_fz_mhz | 26.814 | 21.084 | 35.053 |
-| tune_fp_mhz | 23.927 | 19.231 | 30.253 |
-| cp_v_lo_v | 0.2 | 0.21 | 0.2 |
-| cp_v_hi_v | 1.55 | 1.46 | 1.6 |
-| bw_min_mhz | 2.2649 | 1.5952 | 1.8313 |
-| bw_max_mhz | 3.7186 | 3.8328 | 3.4572 |
-| pm_min_deg | 57.1 | 54.322 | 54.136 |
-| bw_min_band | 8 | 1 | 13 |
-| bw_min_vtune_v | 0.65 | 1.4 | 0.65 |
-| bw_min_kvco_mhz_v | 55.92 | 40.72 | 42.52 |
-| bw_min_icp_ua | 381.48 | 324.15 | 463.32 |
-| bw_max_band | 4 | 0 | 9 |
-| bw_max_vtune_v | 0.9 | 0.87206 | 0.9 |
-| bw_max_kvco_mhz_v | 92.08 | 97 | 83.96 |
-| bw_max_icp_ua | 381.48 | 324.15 | 463.32 |
-| pm_min_band | 4 | 0 | 13 |
-| pm_min_vtune_v | 0.65 | 0.65 | 0.4 |
-| pm_min_kvco_mhz_v | 85.16 | 97 | 42.52 |
-| pm_min_icp_ua | 381.48 | 324.15 | 463.32 |
-| model_points | 89 | 79 | 103 |
-| lock_time_122_us | 5.2941 | 5.7367 | 5.54 |
-| lock_time_125_us | 7.775 | 4.415 | 6.415 |
-| lock_time_128_us | 6.6865 | 6.2646 | 7.1709 |
-| lock_time_us | 7.775 | 6.2646 | 7.1709 |
-| band_125 | 6 | 2 | 11 |
-| icp_125 | 15 | 15 | 15 |
+| iref_cp_ua | 20.329 | 17.338 | 24.623 |
+| iref_vco_ua | 101.52 | 86.476 | 122.94 |
+| icp_c01_ua | 30.503 | 25.884 | 37.029 |
+| icp_c08_ua | 243.03 | 205.93 | 295.26 |
+| icp_c15_ua | 455.52 | 385.93 | 553.49 |
+| mismatch_max_pct | 0.10458 | 0.17879 | 0.23846 |
+| v_hold_v | 0.90583 | 0.86116 | 0.95022 |
+| c_load_pf | 0.39116 | 0.36961 | 0.4074 |
+| reset_pulse_ps | 299.32 | 399.94 | 239 |
+| window_ps | 585.94 | 808.59 | 445.31 |
+| vco_settle_ns | 8.8171 | 8.9151 | 8.7546 |
+| vco_settle_en_ns | 8.8171 | 8.9151 | 8.7546 |
+| vco_settle_band_ns | 0 | 4.0806 | 3.8239 |
+| tune_fz_mhz | 25.343 | 20.198 | 32.831 |
+| tune_fp_mhz | 22.637 | 18.352 | 28.786 |
+| cp_v_lo_v | 0.2 | 0.2 | 0.2 |
+| cp_v_hi_v | 1.57 | 1.47 | 1.6 |
+| gain_c08_ua | 252.41 | 212.86 | 301.84 |
+| gain_c15_ua | 469.19 | 394.35 | 562.32 |
+| gain_share_min | 0.95999 | 0.76359 | 0.94912 |
+| gain_share_max | 1.0475 | 1.0623 | 1.0268 |
+| c_out_pf | 0.25508 | 0.27387 | 0.23872 |
+| bw_min_mhz | 2.3139 | 1.6252 | 2.2869 |
+| bw_max_mhz | 3.1072 | 2.9273 | 3.3805 |
+| pm_min_deg | 56.574 | 55.87 | 54.608 |
+| bw_min_band | 4 | 4 | 8 |
+| bw_min_vtune_v | 0.42 | 1.4 | 0.4 |
+| bw_min_kvco_mhz_v | 65.208 | 55.352 | 58.182 |
+| bw_min_icp_ua | 331.46 | 238.22 | 430.44 |
+| bw_min_icp_dc_ua | 334.09 | 283.06 | 442.82 |
+| bw_max_band | 5 | 1 | 9 |
+| bw_max_vtune_v | 0.9 | 0.92 | 1.02 |
+| bw_max_kvco_mhz_v | 77.531 | 81.628 | 77.834 |
+| bw_max_icp_ua | 376.74 | 290.94 | 486.19 |
+| bw_max_icp_dc_ua | 364.46 | 283.06 | 479.71 |
+| pm_min_band | 5 | 1 | 8 |
+| pm_min_vtune_v | 0.4 | 0.82 | 0.4 |
+| pm_min_kvco_mhz_v | 64.334 | 80.715 | 58.182 |
+| pm_min_icp_ua | 359.83 | 291.27 | 430.44 |
+| pm_min_icp_dc_ua | 364.46 | 283.06 | 442.82 |
+| model_points | 299 | 253 | 350 |
+| lock_time_122_us | 7.999 | 6.2285 | 7.1629 |
+| lock_time_125_us | 7.279 | 6.767 | 7.007 |
+| lock_time_128_us | 6.5146 | 5.3896 | 7.124 |
+| lock_time_us | 7.999 | 6.767 | 7.1629 |
+| band_125 | 7 | 2 | 12 |
+| icp_125 | 12 | 11 | 13 |
 
 **noise** (bench `noise`; estimate: a noise budget from the device noise and sensitivities of the pump's extraction and the other blocks' schematics)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| rj_ps |  | 0.46791 |  |
-| rj_cp_ps |  | 0.17899 |  |
-| rj_bias_ps |  | 0.27557 |  |
-| rj_lf_ps |  | 0.074038 |  |
-| rj_vco_ps |  | 0.12678 |  |
-| rj_ref_ps |  | 0.072267 |  |
-| rj_div_ps |  | 0.29015 |  |
-| pn_10khz_dbc_hz |  | -111.65 |  |
-| pn_100khz_dbc_hz |  | -115.53 |  |
-| pn_1mhz_dbc_hz |  | -113.02 |  |
-| pn_10mhz_dbc_hz |  | -132.31 |  |
-| pn_40mhz_dbc_hz |  | -138.07 |  |
-| vco_free_pn_1mhz_dbc_hz |  | -111.45 |  |
-| gamma_rms |  | 0.37825 |  |
-| gamma_dc |  | 0.079994 |  |
+| rj_ps |  | 0.51144 |  |
+| rj_cp_ps |  | 0.23668 |  |
+| rj_bias_ps |  | 0.32392 |  |
+| rj_lf_ps |  | 0.07163 |  |
+| rj_vco_ps |  | 0.15913 |  |
+| rj_ref_ps |  | 0.064159 |  |
+| rj_div_ps |  | 0.25703 |  |
+| pn_10khz_dbc_hz |  | -110.85 |  |
+| pn_100khz_dbc_hz |  | -114.02 |  |
+| pn_1mhz_dbc_hz |  | -110.97 |  |
+| pn_10mhz_dbc_hz |  | -133.42 |  |
+| pn_40mhz_dbc_hz |  | -138.08 |  |
+| vco_free_pn_1mhz_dbc_hz |  | -111.24 |  |
+| gamma_rms |  | 0.3821 |  |
+| gamma_dc |  | 0.085788 |  |
 | band |  | 2 |  |
-| icp_code |  | 15 |  |
-| vt0_v |  | 0.72587 |  |
-| kvco_mhz_v |  | 94.64 |  |
-| icp_ua |  | 324.15 |  |
-| bw_mhz |  | 3.7367 |  |
-| pfd_on_share |  | 0.036351 |  |
-| f_isf_ghz |  | 3.9925 |  |
-| vco_dfdi_mhz_ua |  | -0.798 |  |
-| vco_dfdi_isf_mhz_ua |  | -0.61412 |  |
-| vco_flicker_scale |  | 1.6885 |  |
-| vco_amp_v |  | 0.60835 |  |
+| icp_code |  | 11 |  |
+| vt0_v |  | 0.86407 |  |
+| kvco_mhz_v |  | 79.08 |  |
+| icp_ua |  | 290.82 |  |
+| bw_mhz |  | 2.8379 |  |
+| pfd_on_share |  | 0.050041 |  |
+| f_isf_ghz |  | 3.9935 |  |
+| vco_dfdi_mhz_ua |  | -0.78973 |  |
+| vco_dfdi_isf_mhz_ua |  | -0.61393 |  |
+| vco_flicker_scale |  | 1.6547 |  |
+| vco_amp_v |  | 0.59659 |  |
 | buf_gain_a1 |  | 1.6553 |  |
 
 **osc** (bench `osc`; schematic)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| i_vco_ma | 3.5973 | 3.0379 | 4.3292 |
-| i_ref_vco_ua | 101.57 | 86.625 | 122.91 |
-| vamp_min_v | 0.53003 | 0.37295 | 0.69207 |
-| vcm_min_v | 1.0174 | 0.93829 | 1.0416 |
-| vcm_max_v | 1.0469 | 0.99485 | 1.0849 |
-| vt_ripple_mv | 82.124 | 59.046 | 115.43 |
-| vdev_max_v | 1.8049 | 1.7146 | 1.8971 |
-| vdev_core_v | 1.7428 | 1.5964 | 1.8832 |
-| vdev_var_v | 1.6423 | 1.5019 | 1.7912 |
-| vdev_bank_v | 1.8049 | 1.7146 | 1.8971 |
-| settle_en_0p1pct_ns | 32.015 | 23.69 | 33.666 |
-| settle_en_0p01pct_ns | 114.67 | 104.81 | 114.17 |
-| settle_b7b8_0p1pct_ns | 6.7247 | 10.227 | 4.4544 |
-| settle_b7b8_0p01pct_ns | 46.251 | 50.651 | 36.126 |
-| settle_b7b3_0p1pct_ns | 1.6704 | 2.0984 | 2.4449 |
-| settle_b7b3_0p01pct_ns | 45.48 | 46.584 | 36.527 |
-| f_lo_ghz | 3.6905 | 3.5116 | 3.8619 |
-| f_hi_ghz | 4.2891 | 4.1295 | 4.4453 |
-| overlap_min_pct | 48.264 | 42.671 | 49.152 |
-| worst_pair_band | 3 | 7 | 3 |
-| kvco_b00_mhz_v | 80.06 | 74.46 | 80.46 |
-| fmin_b00_ghz | 4.2091 | 4.055 | 4.3649 |
-| fmax_b00_ghz | 4.2891 | 4.1295 | 4.4453 |
-| kvco_b01_mhz_v | 78.87 | 73.77 | 78.84 |
-| fmin_b01_ghz | 4.1701 | 4.0152 | 4.3265 |
-| fmax_b01_ghz | 4.2489 | 4.089 | 4.4053 |
-| kvco_b02_mhz_v | 77.66 | 72.9 | 77.32 |
-| fmin_b02_ghz | 4.1303 | 3.9743 | 4.2876 |
-| fmax_b02_ghz | 4.208 | 4.0472 | 4.3649 |
-| kvco_b03_mhz_v | 76.44 | 72.08 | 75.86 |
-| fmin_b03_ghz | 4.093 | 3.9357 | 4.2511 |
-| fmax_b03_ghz | 4.1695 | 4.0078 | 4.3269 |
-| kvco_b04_mhz_v | 75.17 | 71.14 | 74.32 |
-| fmin_b04_ghz | 4.0541 | 3.8952 | 4.2133 |
-| fmax_b04_ghz | 4.1293 | 3.9663 | 4.2876 |
-| kvco_b05_mhz_v | 73.95 | 70.15 | 72.94 |
-| fmin_b05_ghz | 4.0184 | 3.8579 | 4.1784 |
-| fmax_b05_ghz | 4.0924 | 3.9281 | 4.2513 |
-| kvco_b06_mhz_v | 72.66 | 69.1 | 71.56 |
-| fmin_b06_ghz | 3.982 | 3.8197 | 4.1431 |
-| fmax_b06_ghz | 4.0547 | 3.8888 | 4.2146 |
-| kvco_b07_mhz_v | 71.5 | 67.99 | 70.24 |
-| fmin_b07_ghz | 3.9477 | 3.7837 | 4.1098 |
-| fmax_b07_ghz | 4.0192 | 3.8517 | 4.18 |
-| kvco_b08_mhz_v | 70.2 | 66.86 | 68.87 |
-| fmin_b08_ghz | 3.9115 | 3.7454 | 4.075 |
-| fmax_b08_ghz | 3.9817 | 3.8122 | 4.1438 |
-| kvco_b09_mhz_v | 69 | 65.75 | 67.64 |
-| fmin_b09_ghz | 3.8787 | 3.7107 | 4.0431 |
-| fmax_b09_ghz | 3.9477 | 3.7765 | 4.1107 |
-| kvco_b10_mhz_v | 67.81 | 64.57 | 66.38 |
-| fmin_b10_ghz | 3.8452 | 3.6752 | 4.0108 |
-| fmax_b10_ghz | 3.913 | 3.7398 | 4.0772 |
-| kvco_b11_mhz_v | 66.67 | 63.44 | 65.21 |
-| fmin_b11_ghz | 3.8137 | 3.6419 | 3.9803 |
-| fmax_b11_ghz | 3.8804 | 3.7054 | 4.0455 |
-| kvco_b12_mhz_v | 65.47 | 62.29 | 64 |
-| fmin_b12_ghz | 3.7808 | 3.607 | 3.9488 |
-| fmax_b12_ghz | 3.8463 | 3.6693 | 4.0128 |
-| kvco_b13_mhz_v | 64.39 | 61.15 | 62.88 |
-| fmin_b13_ghz | 3.7505 | 3.575 | 3.9195 |
-| fmax_b13_ghz | 3.8149 | 3.6362 | 3.9824 |
-| kvco_b14_mhz_v | 63.27 | 59.99 | 61.75 |
-| fmin_b14_ghz | 3.7196 | 3.5423 | 3.8899 |
-| fmax_b14_ghz | 3.7829 | 3.6023 | 3.9516 |
-| kvco_b15_mhz_v | 62.19 | 58.89 | 60.69 |
-| fmin_b15_ghz | 3.6905 | 3.5116 | 3.8619 |
-| fmax_b15_ghz | 3.7527 | 3.5705 | 3.9225 |
-| vt4g_b06_v | 0.69161 |  |  |
-| kvco4g_b06_mhz_v | 81.48 |  |  |
-| vt4g_b07_v | 1.1035 |  |  |
-| kvco4g_b07_mhz_v | 88.52 |  |  |
-| kratio_b03 | 1 | 2.2724 |  |
-| kratio_b04 | 1.5026 | 2.2119 |  |
-| kratio_b05 | 1.5221 | 1.9253 |  |
-| kratio_b06 | 1.537 |  |  |
-| kratio_b07 | 1.5465 |  |  |
-| kratio_b08 | 1.5594 |  | 1.4141 |
-| kratio_b09 | 1.4556 |  | 1.7971 |
-| kratio_b10 | 1 |  | 1.8095 |
-| kratio_max | 1.5594 | 2.3566 | 1.8391 |
+| i_vco_ma | 3.4137 | 2.8991 | 4.1149 |
+| i_ref_vco_ua | 101.52 | 86.476 | 122.94 |
+| vamp_min_v | 0.54731 | 0.41324 | 0.69084 |
+| vcm_min_v | 1.036 | 0.96548 | 1.0587 |
+| vcm_max_v | 1.0569 | 1.0042 | 1.0936 |
+| vt_ripple_mv | 76.128 | 55.471 | 109.29 |
+| vdev_max_v | 1.8116 | 1.7206 | 1.9064 |
+| vdev_core_v | 1.7259 | 1.5766 | 1.8692 |
+| vdev_var_v | 1.5576 | 1.4635 | 1.6959 |
+| vdev_bank_v | 1.8116 | 1.7206 | 1.9064 |
+| i_vtune_max_ua | 0.10226 | 0.071717 | 0.30965 |
+| vdev_var_wide_v | 1.7595 | 1.658 | 1.9061 |
+| i_vtune_off_max_ua | 2.2205e-10 | 7.7716e-10 | 1.9984e-09 |
+| settle_en_0p1pct_ns | 7.706 | 8.1084 | 6.1287 |
+| settle_en_0p01pct_ns | 116.62 | 99.712 | 114.1 |
+| settle_b7b8_0p1pct_ns | 4.7655 | 6.6641 | 3.0027 |
+| settle_b7b8_0p01pct_ns | 39.276 | 44.841 | 31.972 |
+| settle_b7b3_0p1pct_ns | 1.699 | 2.1602 | 1.9724 |
+| settle_b7b3_0p01pct_ns | 40.487 | 42.769 | 33.015 |
+| f_lo_ghz | 3.6919 | 3.5156 | 3.8663 |
+| f_hi_ghz | 4.2841 | 4.1254 | 4.444 |
+| overlap_min_pct | 46.282 | 39.959 | 50.885 |
+| worst_pair_band | 7 | 7 | 7 |
+| kvco_b00_mhz_v | 81.76 | 77.16 | 85.09 |
+| fmin_b00_ghz | 4.2023 | 4.0483 | 4.3589 |
+| fmax_b00_ghz | 4.2841 | 4.1254 | 4.444 |
+| kvco_b01_mhz_v | 79.71 | 75.24 | 82.98 |
+| fmin_b01_ghz | 4.1633 | 4.0076 | 4.3212 |
+| fmax_b01_ghz | 4.243 | 4.0829 | 4.4041 |
+| kvco_b02_mhz_v | 77.68 | 73.25 | 80.88 |
+| fmin_b02_ghz | 4.1237 | 3.9664 | 4.2831 |
+| fmax_b02_ghz | 4.2014 | 4.0397 | 4.3639 |
+| kvco_b03_mhz_v | 75.78 | 71.5 | 78.96 |
+| fmin_b03_ghz | 4.0866 | 3.9277 | 4.2472 |
+| fmax_b03_ghz | 4.1624 | 3.9992 | 4.3262 |
+| kvco_b04_mhz_v | 73.87 | 69.58 | 76.97 |
+| fmin_b04_ghz | 4.0478 | 3.8872 | 4.21 |
+| fmax_b04_ghz | 4.1217 | 3.9568 | 4.287 |
+| kvco_b05_mhz_v | 72.13 | 67.95 | 75.19 |
+| fmin_b05_ghz | 4.0125 | 3.8504 | 4.1758 |
+| fmax_b05_ghz | 4.0846 | 3.9183 | 4.251 |
+| kvco_b06_mhz_v | 70.37 | 66.26 | 73.41 |
+| fmin_b06_ghz | 3.9767 | 3.8129 | 4.1413 |
+| fmax_b06_ghz | 4.047 | 3.8792 | 4.2147 |
+| kvco_b07_mhz_v | 68.79 | 64.66 | 71.77 |
+| fmin_b07_ghz | 3.943 | 3.7778 | 4.1087 |
+| fmax_b07_ghz | 4.0118 | 3.8425 | 4.1805 |
+| kvco_b08_mhz_v | 67.11 | 63.04 | 70.06 |
+| fmin_b08_ghz | 3.9069 | 3.74 | 4.0743 |
+| fmax_b08_ghz | 3.974 | 3.803 | 4.1444 |
+| kvco_b09_mhz_v | 65.61 | 61.58 | 68.54 |
+| fmin_b09_ghz | 3.8748 | 3.7064 | 4.0432 |
+| fmax_b09_ghz | 3.9404 | 3.768 | 4.1117 |
+| kvco_b10_mhz_v | 64.14 | 60.07 | 67.02 |
+| fmin_b10_ghz | 3.8422 | 3.6724 | 4.0117 |
+| fmax_b10_ghz | 3.9063 | 3.7324 | 4.0787 |
+| kvco_b11_mhz_v | 62.76 | 58.71 | 65.62 |
+| fmin_b11_ghz | 3.8115 | 3.6403 | 3.9819 |
+| fmax_b11_ghz | 3.8742 | 3.699 | 4.0476 |
+| kvco_b12_mhz_v | 61.32 | 57.25 | 64.17 |
+| fmin_b12_ghz | 3.7793 | 3.6067 | 3.951 |
+| fmax_b12_ghz | 3.8406 | 3.6639 | 4.0152 |
+| kvco_b13_mhz_v | 60.06 | 55.98 | 62.86 |
+| fmin_b13_ghz | 3.7499 | 3.5761 | 3.9225 |
+| fmax_b13_ghz | 3.81 | 3.6321 | 3.9854 |
+| kvco_b14_mhz_v | 58.79 | 54.67 | 61.53 |
+| fmin_b14_ghz | 3.72 | 3.5449 | 3.8936 |
+| fmax_b14_ghz | 3.7788 | 3.5996 | 3.9551 |
+| kvco_b15_mhz_v | 57.57 | 53.47 | 60.32 |
+| fmin_b15_ghz | 3.6919 | 3.5156 | 3.8663 |
+| fmax_b15_ghz | 3.7494 | 3.5691 | 3.9266 |
+| vt4g_b06_v | 0.75177 |  |  |
+| kvco4g_b06_mhz_v | 72.32 |  |  |
+| vt4g_b07_v | 1.2299 |  |  |
+| kvco4g_b07_mhz_v | 69.2 |  |  |
+| kratio_b03 | 1 | 1.1651 |  |
+| kratio_b04 | 1.1722 | 1.1488 |  |
+| kratio_b05 | 1.1751 | 1 |  |
+| kratio_b06 | 1.1735 |  |  |
+| kratio_b07 | 1.1736 |  |  |
+| kratio_b08 | 1.1716 |  | 1.1821 |
+| kratio_b09 | 1.0663 |  | 1.3155 |
+| kratio_b10 | 1 |  | 1.3075 |
+| kratio_max | 1.1751 | 1.1651 | 1.3155 |
 | monotonic | 1 | 1 | 1 |
-| vt4g_b02_v |  | 0.72587 |  |
-| kvco4g_b02_mhz_v |  | 94.64 |  |
-| vt4g_b03_v |  | 1.2098 |  |
-| kvco4g_b03_mhz_v |  | 41.12 |  |
-| kratio_b00 |  | 1.2481 |  |
-| kratio_b01 |  | 2.3566 |  |
-| kratio_b02 |  | 2.3083 |  |
-| vt4g_b11_v |  |  | 0.78587 |
-| kvco4g_b11_mhz_v |  |  | 63 |
-| vt4g_b12_v |  |  | 1.2214 |
-| kvco4g_b12_mhz_v |  |  | 71.44 |
-| kratio_b11 |  |  | 1.8228 |
-| kratio_b12 |  |  | 1.8298 |
-| kratio_b13 |  |  | 1.8391 |
-| kratio_b14 |  |  | 1.3075 |
-| kratio_b15 |  |  | 1.0957 |
+| vt4g_b02_v |  | 0.86287 |  |
+| kvco4g_b02_mhz_v |  | 76.76 |  |
+| kratio_b00 |  | 1.1057 |  |
+| kratio_b01 |  | 1.1488 |  |
+| kratio_b02 |  | 1.1469 |  |
+| vt4g_b11_v |  |  | 0.71089 |
+| kvco4g_b11_mhz_v |  |  | 65.2 |
+| vt4g_b12_v |  |  | 1.1709 |
+| kvco4g_b12_mhz_v |  |  | 66.16 |
+| kratio_b11 |  |  | 1.3016 |
+| kratio_b12 |  |  | 1.295 |
+| kratio_b13 |  |  | 1.2877 |
+| kratio_b14 |  |  | 1.2826 |
+| kratio_b15 |  |  | 1.0676 |
 
 **quad** (bench `quad`; schematic)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| spacing_err_ps | 0.22951 | 0.35131 | 0.27148 |
-| quad_period_ps | 501.53 | 503.95 | 499.52 |
+| spacing_err_ps | 0.23103 | 0.34505 | 0.27671 |
+| quad_period_ps | 502.29 | 505.69 | 498.73 |
 
 **reset** (bench `reset`; model: the logic alone in Icarus)
 
@@ -351,7 +368,25 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | unknown_bits | 0 |  |  |
 | bits_checked | 50 |  |  |
 
-Generated by `docs/results.py --figures` from the sign-off run, `.ci/run` on a clean clone of 8e66731 (an empty HOME, 8 cores), 14:38 to 16:37, 118.3 minutes. Each bench's heading says whether its figures are schematic (transistor-level SPICE with estimated wire loads), the pump's extraction with the other blocks' schematics, model or estimate.
+**pump** (bench `pump`; schematic)
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| i_up_ua | 238.9 | 239.29 | 238.19 |
+| i_dn_ua | 238.93 | 239.46 | 237.67 |
+| mismatch_pct | 0.011301 | 0.070182 | 0.22149 |
+| vt_lo_v | 0.2 | 0.2 | 0.2 |
+| vt_hi_v | 1.57 | 1.46 | 1.6 |
+| i_code1_ua | 29.985 | 30.122 | 29.835 |
+| i_code15_ua | 447.82 | 448.57 | 446.01 |
+| range_err_pct | 1.4478 | 4.2495 | 1.6667 |
+| q_net_fc | 5.1528 | 8.0808 | 7.1894 |
+| q_net_worst_fc | 6.217 | 8.3399 | 8.139 |
+| i_leak_na | 2.317 | 44.672 | 2.5301 |
+| v_hold_v | 0.90586 | 0.86086 | 0.95064 |
+| i_hold_ua | 518.05 | 481.09 | 550.52 |
+
+Generated by `docs/results.py --figures` from `.ci/run` on a clean clone of 32c2210 (an empty HOME, 8 cores), 06:08 to 07:16, 67.7 minutes, rc 0. Each bench's heading says whether its figures are schematic (transistor-level SPICE with estimated wire loads), the pump's extraction with the other blocks' schematics, model or estimate.
 <!-- figures: end -->
 
 ## The blocks
@@ -408,8 +443,8 @@ slow / fast, from the runs that `analog/vco.spice`'s header names.
   c_load, wire included), against the filter's design value of 0.30 pF;
   the model and the loop take it as measured.
 
-Tuning curves at typical (the plot is made by `make plots` from the osc run
-at typical; schematic):
+Tuning curves at typical (benches/osc_plot.py, as `make plots` runs it, from
+the osc run at typical of the whole run of 32c2210; schematic):
 
 ![tuning curves](docs/img/osc_tuning.png)
 
@@ -667,8 +702,8 @@ table gives that band; a characterisation of what sets the loop at that
 band alone (the oscillator's sweep of that band, the pump's per-code
 currents, the filter and the tuning input: 50 to 115 s on two
 processes in the sign-off run of 8e66731, against 12 to 14 minutes on
-four for the model bench's whole characterisation); then the whole transistor deck (415 BSIM4
-devices, the pump's the drawn layout's extraction, wired by
+four for the model bench's whole characterisation); then the whole transistor deck (the pump's the drawn layout's
+extraction, wired by
 `analog/pll_analog.spice` with its wire loads; the reference a 125 MHz
 pulse with 100 ps edges through 200 Ω; each phase into 150 fF), vtune and
 every filter node at that band's lock voltage, the oscillator's slow nodes
@@ -683,6 +718,79 @@ the model's 2 % settling time plus a fifth (the agreement rows' limit),
 plus the 32 final reference cycles that the figures read; 5 ps a step (50
 a 4.0 GHz cycle), trap. (The 943f8ab run below had the whole
 characterisation and twice the model's settling time.)
+
+**The loop on this design** (the oscillator with accumulation-mode
+varactors, the cascode-switched pump drawn in its second cut, the PFD with
+its 299 ps reset pulse, the table of codes 10 to 14): `signoff sim
+signoff/slorq.toml loop --corner X` on the tree of a170df8 (the three
+corners at once, with other runs beside them: the machine's load 6 to 12),
+extracted layout (pump), schematic (other blocks). The whole run of
+32c2210 (`.ci/run` on a clean clone, the same netlists) gave every figure
+of this table the same to the printed digit; its loop benches took 2771 /
+2935 / 2469 s (closed loops 40.8 / 44.2 / 35.8 minutes):
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| preset | band 7, code 12, vt0 1.227 V (1.245 V after 2 first runs) | band 2, code 11, vt0 0.864 V (0.873 V after 2 first runs) | band 12, code 13, vt0 1.170 V (1.194 V after 2 first runs) |
+| step direction, tstop_us (from the step) | feedback leads, 1.411 | reference leads, 1.615 | feedback leads, 1.171 |
+| locked | 1 | 1 | 1 |
+| fosc_err_ppm, pe_pp_ps | 19.0, 4.65 | 17.1, 4.31 | 19.3, 4.89 |
+| phase_error_ps (row ≤ 100; stretch ≤ 40) | 31.63 | 4.85 | 24.14 |
+| spur_dbc, spur_fft_dbc, spur_phase_dbc (rows ≤ −40) | −94.42, −81.86, −82.44 | −85.15, −81.49, −82.42 | −89.75, −82.67, −83.80 |
+| vt_lock_v, kvco_lock_mhz_v | 1.245, 70.6 | 0.871, 78.9 | 1.195, 68.0 |
+| power_mw (row ≤ 40 at typical) | 28.58 | 23.87 | 35.47 |
+| settle_us, overshoot_pct (model) | 0.894, 19.27 (0.895, 18.45) | 1.003, 17.83 (0.998, 18.09) | 0.741, 21.78 (0.741, 21.12) |
+| settle_err_pct, overshoot_err_pct (rows ≤ 20) | 0.10, 4.24 | 0.51, 1.48 | 0.05, 3.03 |
+| gain_est_ratio, bw_est_mhz, model_bw_mhz | 1.023, 2.86, 2.80 | 0.995, 2.82, 2.84 | 1.030, 3.09, 3.00 |
+| pump_gain_ua (within 150 ps), pump_offset_fc, model_icp_ua (DC) | 340.9 (379.5), −7.92, 372.9 (364.5) | 273.2 (293.2), −0.93, 290.8 (283.1) | 449.9 (492.3), −8.27, 483.8 (479.7) |
+| charge_vco_pc (into the tuning input over the run) | 0.004 | 0.000 | 0.006 |
+| closed loop: points, wall (development runs / whole run) | 284,357, 51.7 / 40.8 min | 325,321, 55.8 / 44.2 min | 236,031, 45.8 / 35.8 min |
+| whole bench, wall (development runs / whole run) | 3476 / 2771 s | 3741 / 2935 s | 3203 / 2469 s |
+
+Every loop row is met at every corner, and the stretch rows too: the
+static phase error is 31.6 / 4.8 / 24.1 ps (the stretch row's 40 ps; 61.8 /
+78.0 / 57.3 ps with the earlier pump and drawing). It is the pump's charge
+offset in lock over its gain: −7.9 / −0.9 / −8.3 fC a cycle (pump_offset_fc,
+from the record) against 341 / 273 / 450 µA; the PFD bench's held-output
+figure at code 15 (about −10 to −17 fC, the pump's section) is larger than
+what the loop sees at its own code and lock voltage. The transistor loop's
+gain from its own step response is 1.023 / 0.995 / 1.030 of the model's
+(bandwidth 2.86 / 2.82 / 3.09 MHz against the model's 2.80 / 2.84 / 3.00
+MHz), so the agreement rows (0.10 / 0.51 / 0.05 % settling, 4.2 / 1.5 /
+3.0 % overshoot) stand on a model whose pump gain is the moving output's
+(pump_gain_ua against model_icp_ua within 8 %, the loop's gain against the
+model's within 3 %).
+
+Read as a designer reads the lock transients (the figures of the
+records, phase error against the model's response to the same step, in
+ps, at 0.4 / 0.6 / 0.8 / 1.0 / 1.2 / 1.4 µs): at slow the record reads
+−116.7 / −59.3 / −35.7 / −21.0 / −11.8 / −6.3 against the model's −118.1 /
+−61.9 / −37.4 / −22.6 / −13.6 / −8.2, so its tail is the loop's own slow
+settling through the filter's zero (R1 C1, about 0.5 µs at slow: a time
+constant of about 0.4 µs is what the record shows) on top of the 4.8 ps
+offset, not a drift; at typical 158.3 / 90.9 / 56.6 / 40.5 / 33.3 / 29.8
+against 129.7 / 65.1 / 30.4 / 14.1 / 6.6 / 3.0, the record the model's
+response plus about 27 to 30 ps of offset from 0.6 µs on; at fast 154.7 /
+68.5 / 34.3 / 24.8 / 22.1 / 22.1 against 130.0 / 46.6 / 12.9 / 3.1 / 0.9 /
+0.9, the same with about 21 ps. (With the earlier pump the slow record's
+tail rose from 30 to 78 ps over 0.4 to 1.4 µs: its offset, −22 fC a
+cycle, grew as vtune settled.) Not run on this design: `make loop-range`
+(122 and 128 MHz).
+
+
+Lock transients (generated by benches/loop.py's plot from the records of
+the whole run of 32c2210, the first table of this section; vtune faint with its mean over
+each reference period; the PFD's per-cycle phase error, feedback after
+reference positive; extracted layout (pump), schematic (other blocks)):
+
+![lock transient, typical](docs/img/lock_typical.png)
+
+![lock transient, slow](docs/img/lock_slow.png)
+
+![lock transient, fast](docs/img/lock_fast.png)
+
+**Earlier runs, on the earlier pump, drawing and oscillator** (kept for
+the record):
 
 The sign-off run, `.ci/run` on a clean clone of 8e66731 (an empty HOME, 8
 cores; the loop deck's device bypass off, the oscillator's settling run 200
@@ -840,17 +948,6 @@ cycle that the pump's enable turns, and at typical, 128 MHz, the closed
 loop's first edge came 0.733 ns before the pump-off first run's
 (docs/failures/loop-divider-start-differs.md).
 
-Lock transients (generated by benches/loop.py's plot from the records of
-the sign-off run on 8e66731, the first table above; vtune faint with its mean over
-each reference period; the PFD's per-cycle phase error, feedback after
-reference positive; extracted layout (pump), schematic (other blocks)):
-
-![lock transient, typical](docs/img/lock_typical.png)
-
-![lock transient, slow](docs/img/lock_slow.png)
-
-![lock transient, fast](docs/img/lock_fast.png)
-
 With the earlier state (schematic pump, the feedback leading, table
 above) the transistors overshot 30 % (typical) and 58 % (slow) against the
 model's 17 % (docs/failures/loop-overshoot-against-model.md): the pump's
@@ -939,30 +1036,30 @@ The pump-current table's reset values are generated by the model
 (`model/pump_table.py` from `model/params_typical.json`, the typical
 characterisation, `make params`): for each band the code that centres the
 model's closed-loop bandwidth on 2.45 MHz over the band's whole sweep, with
-its least slope also taken at 0.63 of typical's (the least ratio of a
-corner's least slope to typical's). From this round's typical parameters
-(extracted layout (pump), schematic (other blocks); model) the rule asks
-for more than the top code in 15 of the 16 bands, so the table is code 15
-(381 µA at typical) in every band:
+its least loop gain also taken at 0.6202 and its greatest at 1.3229 of
+typical's (the corners' factors), the pump's current being its gain on a
+moving output. From the typical parameters of a170df8's tree (extracted
+layout (pump), schematic (other blocks); model) the table holds codes 10 to
+14 (30 µA a code at typical), no band at the top code:
 
 | band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| code | 15 | 15 | 15 | 15 | 15 | 15 | 15 | 15 | 15 | 15 | 15 | 15 | 15 | 15 | 15 | 15 |
+| code | 10 | 11 | 11 | 11 | 11 | 12 | 12 | 12 | 12 | 13 | 13 | 13 | 13 | 14 | 14 | 14 |
 
-Band search on the model (bench `logic`, `signoff sim signoff/slorq.toml
-logic --corner typical` on this round's tree, with the committed typical
-parameters; the bench has no corners; model): failures = 0 over 10 cases.
+Band search on the model (bench `logic`, the whole run of 32c2210, with the
+committed typical parameters; the bench has no corners; model): failures =
+0 over 10 cases.
 
 | reference | band | vtune in lock | loop closed on | enable to lock |
 |---|---|---|---|---|
-| 122 MHz | 9 | 0.802 V | −0.115 ns | 5.29 µs |
-| 125 MHz | 6 | 0.692 V | −0.065 ns | 7.73 µs |
-| 128 MHz | 4 | 0.957 V | 0.332 ns | 6.66 µs |
+| 122 MHz | 9 | 0.866 V | −0.050 ns | 8.00 µs |
+| 125 MHz | 7 | 1.229 V | 0.470 ns | 7.23 µs |
+| 128 MHz | 4 | 1.055 V | 0.229 ns | 6.48 µs |
 
 A reference step from 125 to 127 MHz loses lock, searches once and relocks
-in 4.94 µs on band 5; a band override locks in 1.78 µs with no search (the
+in 5.64 µs on band 5; a band override locks in 1.84 µs with no search (the
 alignment's slip is not applied under the override); the re-timing path,
-forced under an override, closes on 3.56 ns and locks in 3.39 µs with a
+forced under an override, closes on 4.19 ns and locks in 3.47 µs with a
 model warning of a vtune excursion; 110
 and 140 MHz (beyond what the bands reach at typical, 3.69 to 4.29 GHz) end
 in cal_fail with the right direction; register access with the table, and
@@ -1023,17 +1120,16 @@ sequence:
 The harness (`fw/test/`, a Verilator top and a C++ bus-functional APB
 master) closes the code around `pll_ctrl` and the real-number models with
 the typical include; `tb/run_bringup.py` builds and runs it. Bench
-`bringup` (`signoff sim signoff/slorq.toml bringup --corner typical` on
-this round's tree; model): 7 cases, 0 failures, in about 45 s.
+`bringup` (the whole run of 32c2210; model): 7 cases, 0 failures.
 
 | case | result |
 |---|---|
-| lock at 125 MHz, the table's reset values checked | band 6, code 15, lock 7.78 µs |
-| lock at 122 MHz, a programmed table (each entry one code low) | band 9, code 14, lock 5.61 µs |
-| lock at 128 MHz | band 4, code 15, lock 6.70 µs |
+| lock at 125 MHz, the table's reset values checked | band 7, code 12, lock 7.28 µs |
+| lock at 122 MHz, a programmed table (each entry one code low) | band 9, code 12, lock 8.10 µs |
+| lock at 128 MHz | band 4, code 11, lock 6.55 µs |
 | 138 MHz (above every band) | cal_fail, direction "reference high", band 0 |
 | 110 MHz (below every band) | cal_fail, direction "reference low", band 15 |
-| loss of lock, 125 to 127 MHz, and relock | loss seen, one new search, relock on band 5 after 5.30 µs, count cleared |
+| loss of lock, 125 to 127 MHz, and relock | loss seen, one new search, relock on band 5 after 5.99 µs, count cleared |
 | a poll bound shorter than a calibration | one restart, the time-out reported, then the lock |
 
 Each case checks the registers it reads (band, status, pump code) against
@@ -1053,21 +1149,19 @@ first stages as false paths (the Gray count with a bounded delay),
 specification's slow and fast), setup margin 0.2 ns, hold margin 0.1 ns,
 through detailed route. `flow/flow_bench.py` runs it and times the routed
 netlist with its parasitics in OpenSTA once a corner, that corner's
-Liberty alone loaded. Run: `signoff sim signoff/slorq.toml flow --corner
-typical` on this commit's working tree (one thread, about 10 minutes on
-the shared machine):
+Liberty alone loaded. Run: the whole run of 32c2210 (one thread; the
+logic's reset values of the pump table changed with the table):
 
 | figure | value |
 |---|---|
 | period_ns, derate_pct | 15.625, 5 |
-| setup_slack_slow_ns, hold_slack_slow_ns | 1.029, 0.259 |
-| setup_slack_fast_ns, hold_slack_fast_ns | 3.423, 0.101 |
+| setup_slack_slow_ns, hold_slack_slow_ns | 0.945, 0.220 |
+| setup_slack_fast_ns, hold_slack_fast_ns | 3.415, 0.080 |
 | route_violations | 0 |
-| cell_count (no tap cells), area_um2, utilisation_pct | 1487, 17,964, 26.6 |
+| cell_count (no tap cells), area_um2, utilisation_pct | 1471, 17,757, 26.3 |
 
-A development run of the bench a little earlier gave 1.043 / 0.295 /
-3.353 / 0.111 ns and 1471 cells; why the two runs differ was not looked
-into.
+The run before, on the earlier table, gave 1.029 / 0.259 / 3.423 / 0.101
+ns and 1487 cells.
 Without the derate the slow slacks rise from 0.999 / 0.290 to 1.683 /
 0.437 ns in a run of the flow without the derate, so the derate is applied. pclk has no
 output delay and is the one unconstrained endpoint. Notes:
@@ -1085,33 +1179,78 @@ each 2.0 GHz phase. ngspice's devices are silent in transient: every
 figure here is an estimate from simulated sensitivities and device noise,
 not a measurement.
 
-Run: `signoff sim signoff/slorq.toml noise --corner slow` on this round's
-tree (extracted layout (pump), schematic (other blocks), the blocks on the
-bias block's currents; 3.2 minutes on two processes):
+Run: the whole run of 32c2210 (`.ci/run` on a clean clone; bench noise at
+slow; extracted layout (pump), schematic (other blocks); 1172 s, beside
+the whole run's other benches):
 
 | source (how it is estimated) | rj at each 2.0 GHz phase, 10 kHz to 40 MHz (estimate) |
 |---|---|
-| pump: noise current into its output held at vt0, both mirrors on the output for the PFD's on-time share (0.036: white part weighted by it, the rest by its square), on the dump node for the rest | 0.179 ps |
-| bias block: its outputs' noise, into the pump through the pump's gain from iref (UP and DN mostly cancel) and into the oscillator through df/dI = −0.798 MHz/µA (two transients at ±5 % bias) | 0.276 ps |
-| loop filter: R1 and R3 thermal noise through the filter and KVCO with the tuning path's pole-zero pair | 0.074 ps |
-| oscillator: Γrms 0.378, Γdc 0.080 from the kicks; its devices' noise from `.noise` at 16 points of the cycle (quasi-static); flicker scaled by 1.69, the square of the direct df/dI over the one the ISF predicts; the coil's thermal noise from its elements | 0.127 ps |
-| reference: assumed, not simulated (−140 dBc/Hz at 10 kHz falling 20 dB a decade, −155 dBc/Hz floor) | 0.072 ps |
-| dividers and buffers: each stage taken as the phase buffer's first stage at its switching point (one short `.noise`), five feedback stages, input swing 0.26 V a side assumed | 0.290 ps |
-| **noise.rj_ps** (row random_jitter ≤ 1.5 ps rms) | **0.468 ps rms (estimate)** |
+| pump: noise current into its output held at vt0, both mirrors on the output for the PFD's on-time share (0.050: white part weighted by it, the rest by its square), on the dump node for the rest | 0.237 ps |
+| bias block: its outputs' noise, into the pump through the pump's gain from iref (UP and DN mostly cancel) and into the oscillator through df/dI = −0.790 MHz/µA (two transients at ±5 % bias) | 0.324 ps |
+| loop filter: R1 and R3 thermal noise through the filter and KVCO with the tuning path's pole-zero pair | 0.072 ps |
+| oscillator: Γrms 0.382, Γdc 0.086 from the kicks; its devices' noise from `.noise` at 16 points of the cycle (quasi-static); flicker scaled by 1.65, the square of the direct df/dI over the one the ISF predicts; the coil's thermal noise from its elements | 0.159 ps |
+| reference: assumed, not simulated (−140 dBc/Hz at 10 kHz falling 20 dB a decade, −155 dBc/Hz floor) | 0.064 ps |
+| dividers and buffers: each stage taken as the phase buffer's first stage at its switching point (one short `.noise`), five feedback stages, input swing 0.26 V a side assumed | 0.257 ps |
+| **noise.rj_ps** (row random_jitter ≤ 1.5 ps rms) | **0.511 ps rms (estimate)** |
 
-Phase noise at each 2.0 GHz phase (estimate): −111.7, −115.5, −113.0,
-−132.3 and −138.1 dBc/Hz at 10 kHz, 100 kHz, 1 MHz, 10 MHz and 40 MHz; the
-free-running oscillator −111.5 dBc/Hz at 1 MHz (4 GHz). Operating point:
-band 2, pump code 15 (324.2 µA), vt0 0.726 V, KVCO 94.6 MHz/V, model
-bandwidth 3.74 MHz. The plot (`make noise-plot`, `model/noise_plot.py`
-from this run's phase_noise.csv) gives the phase noise by source. Not run: the typical
-and fast corners. Notes: docs/failures/noise-isf-kick-spread.md.
+Phase noise at each 2.0 GHz phase (estimate): −110.8, −114.0, −111.0,
+−133.4 and −138.1 dBc/Hz at 10 kHz, 100 kHz, 1 MHz, 10 MHz and 40 MHz; the
+free-running oscillator −111.2 dBc/Hz at 1 MHz (4 GHz). Operating point:
+band 2, pump code 11 (the loop's Icp 290.8 µA, its gain on a moving
+output), vt0 0.864 V, KVCO 79.1 MHz/V, model bandwidth 2.84 MHz. The pump
+and the bias block's shares rose against the earlier design's (0.179 and
+0.276 ps, code 15, 3.74 MHz): the pump's noise is referred through its
+gain on a moving output, and the PFD's on-time share is 0.050 with the
+299 ps reset pulse (0.036 before). The plot (`make noise-plot`,
+`model/noise_plot.py` from this run's phase_noise.csv) gives the phase
+noise by source. Not run: the typical and fast corners. Notes:
+docs/failures/noise-isf-kick-spread.md.
 
 ![phase noise by source](docs/img/phase_noise.png)
 
 ## Run times and what was not run
 
 - The last whole sign-off run: `.ci/run` on a clean clone of commit
+  32c2210 with an empty HOME, on this 8-core machine with nothing else
+  running, 06:08:22 to 07:16:01: 67.7 minutes of wall time, rc 0, and 337.7
+  CPU-minutes (user 328.6, system 9.0) of every process it started, so a
+  2-core machine would need at least 168.8 minutes: not within CI's 120.
+  Its parts:
+  - the layout's build, the tests (pytest, 534 passed in 138 s), lint and
+    the models' known-answer benches: about 6 minutes;
+  - `signoff run signoff/slorq.toml`: SIGNOFF OPEN, 62.2 minutes of wall
+    time and 310.9 CPU-minutes: its spec check 2946 s, 30 of 31 items met
+    (the one failure, quadrature_mismatch, pending); every bench up to the
+    loops started at once (the load near 21 in the first half hour), the
+    model benches at nice 10 took 1533 to 1604 s, the noise bench 1172 s,
+    the loop benches 2771 / 2935 / 2469 s (typical / slow / fast), their
+    closed loops 40.8 / 44.2 / 35.8 minutes for 284,357 / 325,321 /
+    236,031 points; the faults 786 s, all three caught
+    (logic_band_search_direction by logic_bench, 48 failures; swap_up_dn by
+    lock_typical, locked = 0; cp_msb_leg_half_bandwidth, the copy's layout
+    rebuilt, by loop_bandwidth_low, 1.099 MHz at slow against 1.625 without
+    it);
+  - `signoff run signoff/cp.toml`, beside it at nice 10: SIGNOFF PASS, 24.5
+    minutes of wall time, 18.0 CPU-minutes (spec 1383 s; DRC 67 s, LVS 9 s;
+    the layout fault caught by LVS, 88 s).
+- Against the run of 8e22d97 (85.3 minutes) and the CI aim of 90 minutes on
+  8 cores: 67.7 minutes. One corner's loop is still not within the
+  20-minute aim on one core (about 36 to 44 minutes of closed loop alone),
+  and the whole run not within 30 minutes (docs/failures/loop-run-time.md).
+- The development runs of this round (`signoff sim`, several at once on
+  the same machine): the loop at the three corners together 3203 to 3741 s
+  a bench; the model bench 9 to 15 minutes a corner; the pump bench on the
+  extraction about 4 minutes a corner; cp_pulse about 16 minutes a corner
+  on the extraction.
+- Not run this round: the mismatch run of the pump; the noise budget at
+  typical and fast; `make loop-range` (122 and 128 MHz) on this design;
+  cp_pulse with a figure for each preset (the bench prints the worst over
+  the presets only).
+
+Earlier runs, for the record:
+
+
+- A whole sign-off run of the earlier design: `.ci/run` on a clean clone of commit
   8e66731 with an empty HOME, on this 8-core machine, 14:38:51 to
   16:37:09: 118.3 minutes, rc 0. Its parts:
   - the tests (pytest, 474 passed), lint, the models' known-answer benches

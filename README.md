@@ -32,27 +32,27 @@ its limits are in `signoff/slorq.limits.toml` (locked).
 <!-- results: begin -->
 | row | figure | limit | worst figure | where | netlist | status |
 |---|---|---|---|---|---|---|
-| osc_low_end | osc.f_lo_ghz | ≤ 3.904 GHz | 3.862 GHz | fast | schematic | met |
-| osc_high_end | osc.f_hi_ghz | ≥ 4.096 GHz | 4.129 GHz | slow | schematic | met |
-| osc_band_overlap | osc.overlap_min_pct | ≥ 25 % | 42.67 % | slow | schematic | met |
-| loop_bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 1.595 MHz | slow | model | met |
-| loop_bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 3.833 MHz | slow | model | met |
-| loop_phase_margin | model.pm_min_deg | ≥ 50 deg | 54.14 deg | fast | model | met |
-| lock_time | model.lock_time_us | ≤ 10 us | 7.775 us | typical | model | met |
-| random_jitter | noise.rj_ps | ≤ 1.5 ps rms | 0.4679 ps rms | slow | estimate | met |
+| osc_low_end | osc.f_lo_ghz | ≤ 3.904 GHz | 3.866 GHz | fast | schematic | met |
+| osc_high_end | osc.f_hi_ghz | ≥ 4.096 GHz | 4.125 GHz | slow | schematic | met |
+| osc_band_overlap | osc.overlap_min_pct | ≥ 25 % | 39.96 % | slow | schematic | met |
+| loop_bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 1.625 MHz | slow | model | met |
+| loop_bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 3.381 MHz | fast | model | met |
+| loop_phase_margin | model.pm_min_deg | ≥ 50 deg | 54.61 deg | fast | model | met |
+| lock_time | model.lock_time_us | ≤ 10 us | 7.999 us | typical | model | met |
+| random_jitter | noise.rj_ps | ≤ 1.5 ps rms | 0.5114 ps rms | slow | estimate | met |
 | lock_typical | loop.locked | ≥ 1 | 1 | typical | extracted layout (pump), schematic (other blocks) | met |
 | lock_every_corner | loop.locked | ≥ 1 | 1 | typical | extracted layout (pump), schematic (other blocks) | met |
-| static_phase_error | loop.phase_error_ps | ≤ 100 ps | 78.03 ps | slow | extracted layout (pump), schematic (other blocks) | met |
-| static_phase_error_stretch | loop.phase_error_ps | ≤ 40 ps | 78.03 ps | slow | extracted layout (pump), schematic (other blocks) | stretch, not met |
-| reference_spur | loop.spur_dbc | ≤ -40 dBc | -81.44 dBc | slow | extracted layout (pump), schematic (other blocks) | met |
-| reference_spur_spectrum | loop.spur_fft_dbc | ≤ -40 dBc | -79.27 dBc | fast | extracted layout (pump), schematic (other blocks) | met |
-| reference_spur_stretch | loop.spur_dbc | ≤ -45 dBc | -81.44 dBc | slow | extracted layout (pump), schematic (other blocks) | stretch, met |
-| reference_spur_spectrum_stretch | loop.spur_fft_dbc | ≤ -45 dBc | -79.27 dBc | fast | extracted layout (pump), schematic (other blocks) | stretch, met |
-| power | loop.power_mw | ≤ 40 mW | 28.28 mW | typical | extracted layout (pump), schematic (other blocks) | met |
-| model_agrees_settling | loop.settle_err_pct | ≤ 20 % | 16.62 % | slow | extracted layout (pump), schematic (other blocks) | met |
-| model_agrees_overshoot | loop.overshoot_err_pct | ≤ 20 % | 6.411 % | typical | extracted layout (pump), schematic (other blocks) | met |
-| quadrature_mismatch | quad.spacing_err_ps | ≤ 4 ps | 4.016 ps | typical, 3sigma of 30 samples | schematic | pending: missed: 4.02 ps at 3 sigma over 30 seeds at typical (limit 4 ps; 3.74 ps on an earlier draw of the same design; 3.87 ps at slow and 4.69 ps at fast in a signoff sim that ran the seeds at every corner), set by the phase buffers' and the divider's mismatch; attempts 1 to 3 in docs/failures/quad-buffer-mismatch.md (the buffer in place is attempt 2's) |
-| quadrature_corners | quad.spacing_err_ps | ≤ 4 ps | 0.3513 ps | slow | schematic | met |
+| static_phase_error | loop.phase_error_ps | ≤ 100 ps | 31.63 ps | typical | extracted layout (pump), schematic (other blocks) | met |
+| static_phase_error_stretch | loop.phase_error_ps | ≤ 40 ps | 31.63 ps | typical | extracted layout (pump), schematic (other blocks) | stretch, met |
+| reference_spur | loop.spur_dbc | ≤ -40 dBc | -85.15 dBc | slow | extracted layout (pump), schematic (other blocks) | met |
+| reference_spur_spectrum | loop.spur_fft_dbc | ≤ -40 dBc | -81.49 dBc | slow | extracted layout (pump), schematic (other blocks) | met |
+| reference_spur_stretch | loop.spur_dbc | ≤ -45 dBc | -85.15 dBc | slow | extracted layout (pump), schematic (other blocks) | stretch, met |
+| reference_spur_spectrum_stretch | loop.spur_fft_dbc | ≤ -45 dBc | -81.49 dBc | slow | extracted layout (pump), schematic (other blocks) | stretch, met |
+| power | loop.power_mw | ≤ 40 mW | 28.58 mW | typical | extracted layout (pump), schematic (other blocks) | met |
+| model_agrees_settling | loop.settle_err_pct | ≤ 20 % | 0.5141 % | slow | extracted layout (pump), schematic (other blocks) | met |
+| model_agrees_overshoot | loop.overshoot_err_pct | ≤ 20 % | 4.239 % | typical | extracted layout (pump), schematic (other blocks) | met |
+| quadrature_mismatch | quad.spacing_err_ps | ≤ 4 ps | 4.18 ps | typical, 3sigma of 30 samples | schematic | pending: missed: 4.18 ps at 3 sigma over 30 seeds at typical with the present oscillator (the bench drives the divider from it; 4.02 ps with the earlier oscillator; limit 4 ps; with the earlier oscillator 3.74 ps on another draw, and 3.87 ps at slow and 4.69 ps at fast in a signoff sim that ran the seeds at every corner), set by the phase buffers' and the divider's mismatch; attempts 1 to 3 in docs/failures/quad-buffer-mismatch.md (the buffer in place is attempt 2's) |
+| quadrature_corners | quad.spacing_err_ps | ≤ 4 ps | 0.345 ps | slow | schematic | met |
 | logic_bench | logic.failures | ≤ 0 | 0 | typical | model | met |
 | logic_bench_cases | logic.cases | ≥ 6 | 10 | typical | model | met |
 | logic_reset | reset.unknown_bits | ≤ 0 | 0 | typical | model | met |
@@ -61,13 +61,13 @@ its limits are in `signoff/slorq.limits.toml` (locked).
 | bringup_cases | bringup.cases | ≥ 4 | 7 | typical | model | met |
 | flow_period | flow.period_ns | ≤ 15.625 ns | 15.62 ns | typical | configured | met |
 | flow_derate | flow.derate_pct | ≥ 5 % | 5 % | typical | configured | met |
-| flow_setup_slow | flow.setup_slack_slow_ns | ≥ 0 ns | 1.126 ns | typical | configured | met |
-| flow_hold_slow | flow.hold_slack_slow_ns | ≥ 0 ns | 0.4108 ns | typical | configured | met |
-| flow_setup_fast | flow.setup_slack_fast_ns | ≥ 0 ns | 3.394 ns | typical | configured | met |
-| flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 ns | 0.1123 ns | typical | configured | met |
+| flow_setup_slow | flow.setup_slack_slow_ns | ≥ 0 ns | 0.9451 ns | typical | configured | met |
+| flow_hold_slow | flow.hold_slack_slow_ns | ≥ 0 ns | 0.2196 ns | typical | configured | met |
+| flow_setup_fast | flow.setup_slack_fast_ns | ≥ 0 ns | 3.415 ns | typical | configured | met |
+| flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 ns | 0.0797 ns | typical | configured | met |
 | flow_route | flow.route_violations | ≤ 0 | 0 | typical | configured | met |
 
-Generated by `docs/results.py` from the sign-off run, `.ci/run` on a clean clone of 8e66731 (an empty HOME, 8 cores), 14:38 to 16:37, 118.3 minutes: the worst figure over every corner (and sample set) that the run measured (where a corner gave no value, the others' from the benches' logs); 'schematic' is the transistor-level SPICE of the blocks with estimated wire loads between them; 'extracted layout (pump), schematic (other blocks)' the same with the drawn pump's capacitance extraction in place of its schematic (signoff's values name it 'schematic'); 'model' the loop model, or the logic on the real-number models, from the corner's block runs; 'estimate' the noise budget; 'configured' the logic's flow, which simulates no netlist. Rows that are not met stand in `signoff/pending` with the reason shown.
+Generated by `docs/results.py` from `.ci/run` on a clean clone of 32c2210 (an empty HOME, 8 cores), 06:08 to 07:16, 67.7 minutes, rc 0: the worst figure over every corner (and sample set) that the run measured (where a corner gave no value, the others' from the benches' logs); 'schematic' is the transistor-level SPICE of the blocks with estimated wire loads between them; 'extracted layout (pump), schematic (other blocks)' the same with the drawn pump's capacitance extraction in place of its schematic (signoff's values name it 'schematic'); 'model' the loop model, or the logic on the real-number models, from the corner's block runs; 'estimate' the noise budget; 'configured' the logic's flow, which simulates no netlist. Rows that are not met stand in `signoff/pending` with the reason shown.
 <!-- results: end -->
 
 ## Set-up and use
@@ -94,8 +94,13 @@ which `.ci/run` prints with its own. `make` runs the typical corner's loop
 alone and shows its stages (the band's characterisation, the oscillator's
 settling run, the first runs, the closed loop) and, in the closed loop,
 the simulated time against the stop time about once a minute, from the
-run's own log. The run times of the last whole run are in the datasheet
-(section "Run times and what was not run"). `make sim BENCH=osc
+run's own log. The last whole run, `.ci/run` on a clean clone of 32c2210
+with an empty HOME on 8 cores: 67.7 minutes, rc 0, 337.7 CPU-minutes (a
+2-core machine would need at least 169 minutes); `signoff run
+signoff/slorq.toml` SIGNOFF OPEN (30 of 31 spec items met, the one failure
+pending; the three faults caught), `signoff run signoff/cp.toml` SIGNOFF
+PASS. Its parts' times are in the datasheet (section "Run times and what
+was not run"). `make sim BENCH=osc
 CORNER=typical` runs one bench at one corner through `signoff sim`; `make
 params` recharacterises the typical corner and regenerates the
 pump-current table, the models' include and the register map; `make

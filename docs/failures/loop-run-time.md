@@ -393,3 +393,13 @@ runs, so the times carry about 20 % of noise (the same deck gave 75 and
   still needs at least half the run's CPU time, some 200 minutes: not
   within CI's 120. `.ci/run` now prints the whole run's wall and CPU time
   and each configuration's at its end.
+- Measured (`.ci/run` on a clean clone of 32c2210, an empty HOME, 8 cores,
+  nothing else running; the redrawn pump, the new oscillator and table):
+  67.7 minutes of wall time, rc 0, and 337.7 CPU-minutes of every process
+  it started (so at least 168.8 minutes on 2 cores: still not within CI's
+  120). slorq.toml 62.2 minutes (spec 2946 s, faults 786 s), cp.toml 24.5
+  minutes beside it at nice 10. The loop benches 2771 / 2935 / 2469 s, their
+  closed loops 40.8 / 44.2 / 35.8 minutes for 284,357 / 325,321 / 236,031
+  points (about 8.6 / 8.2 / 9.1 ms a point, with the model and noise
+  benches beside them for the first 26 minutes); the 20-minute aim for one
+  corner's loop on one core is still missed by about a factor of 2.
