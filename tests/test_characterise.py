@@ -208,7 +208,7 @@ def test_vt_for_and_kvco_at():
     chk = bands.check_params(p)
     # 4.01 GHz at 0.9 V + 10 MHz / 100 MHz/V = 1.0 V
     assert bands.vt_for(chk, 3, 4.01e9) == pytest.approx(1.0, abs=1e-9)
-    assert bands.kvco_at(chk, 3, 1.0) == pytest.approx(100e6)
+    assert bands.kvco_at(chk, 3, 1.0) == pytest.approx(100e6, rel=1e-9, abs=0)
     with pytest.raises(bands.ParamsError):
         bands.vt_for(chk, 3, 4.2e9)
     with pytest.raises(bands.ParamsError):
@@ -217,7 +217,7 @@ def test_vt_for_and_kvco_at():
 
 def test_icp_is_mean_of_up_and_dn():
     chk = bands.check_params(linear_params([100.0] * 16, [4.0] * 16))
-    assert bands.icp_of(chk, 8) == pytest.approx(200e-6)
+    assert bands.icp_of(chk, 8) == pytest.approx(200e-6, rel=1e-9, abs=0)
     with pytest.raises(bands.ParamsError):
         bands.icp_of(chk, 16)
 
@@ -228,7 +228,7 @@ def test_band_points_uses_the_tables_code_and_only_bands_in_window():
     pts = bands.band_points(chk, [4, 12] + [8] * 14)
     assert sorted({q["band"] for q in pts}) == [0, 1]
     for q in pts:
-        assert q["icp_a"] == pytest.approx({0: 100e-6, 1: 300e-6}[q["band"]])
+        assert q["icp_a"] == pytest.approx({0: 100e-6, 1: 300e-6}[q["band"]], rel=1e-9, abs=0)
     # vtune set: 4.0 GHz at 0.9 V, 100 MHz/V -> 0.4 .. 1.4 V (the 0.96 V half-window
     # reaches beyond the sweep): its ends, every GRID_V and the sweep's points
     vts = sorted({round(q["vtune_v"], 6) for q in pts if q["band"] == 0})
@@ -276,7 +276,7 @@ def test_worst_over_bands_known_band_both_orders():
         w = bands.worst(bands.band_points(chk, [8] * 16))
         assert w["bw_min"]["band"] == lo
         assert w["bw_max"]["band"] == hi
-        assert w["bw_min"]["kvco_hz_v"] == pytest.approx(60e6)
+        assert w["bw_min"]["kvco_hz_v"] == pytest.approx(60e6, rel=1e-9, abs=0)
         filt = (LF["r1_ohm"], LF["c1_f"], LF["c2_f"], LF["r3_ohm"], LF["c3_f"] + LF["c_load_f"])
         assert w["bw_min"]["bw_hz"] == pytest.approx(lm.bandwidth_3db(200e-6, 60e6, 32, *filt), rel=1e-6)
 
@@ -286,11 +286,11 @@ def test_load_table_moves_the_point():
     p["lf"]["c_load_vtune_v"] = [0.4, 1.4]
     p["lf"]["c_load_vt_f"] = [0.1e-12, 0.9e-12]
     chk = bands.check_params(p)
-    assert bands.filter_at(chk, 0.9)[4] == pytest.approx(LF["c3_f"] + 0.5e-12)
+    assert bands.filter_at(chk, 0.9)[4] == pytest.approx(LF["c3_f"] + 0.5e-12, rel=1e-9, abs=0)
     pts = bands.band_points(chk, [8] * 16)
     w = bands.worst(pts)
     # more load at high vtune lowers the margin there (third pole lower)
-    assert w["pm_min"]["vtune_v"] == pytest.approx(1.4)
+    assert w["pm_min"]["vtune_v"] == pytest.approx(1.4, rel=1e-9, abs=0)
 
 
 # ------------------------------------------------------------ params checks
@@ -630,7 +630,7 @@ def test_read_ac_all(tmp_path):
                  " 1e4 1 0 0.01 0.02\n 1e5 1 0 0.03 0.04\n 1e6 1 0 0.05 0.06\n")
     f, v = ch.read_ac_all(p)
     assert list(f) == [1e4, 1e5, 1e6]
-    assert v["xvco.ga1"][1] == pytest.approx(0.03 + 0.04j)
+    assert v["xvco.ga1"][1] == pytest.approx(0.03 + 0.04j, rel=1e-9, abs=0)
     p.write_text(" frequency vtune vtune xvco.ga1\n 1e4 1 0 0.01\n 1e5 1 0 0.03\n 1e6 1 0 0.05\n")
     with pytest.raises(MeasureError):
         ch.read_ac_all(p)
@@ -751,7 +751,7 @@ def test_read_band_table(tmp_path):
     f.write_text("band vtune_v f_ghz\n7 0.4 3.95\n7 0.9 4.0\n7 1.4 4.03\n")
     vt, fr = ch.read_band_table(f, 7)
     assert vt == [0.4, 0.9, 1.4]
-    assert fr == pytest.approx([3.95e9, 4.0e9, 4.03e9])
+    assert fr == pytest.approx([3.95e9, 4.0e9, 4.03e9], rel=1e-9, abs=0)
     for text in ("band vtune_v f_ghz\n7 0.4 3.95\n8 0.9 4.0\n",      # another band
                  "band vtune_v f_ghz\n7 0.4 3.95\n7 0.9 0\n",        # no frequency
                  "band vtune_v f_ghz\n7 0.9 4.0\n7 0.4 3.95\n",      # vtune falls

@@ -30,8 +30,8 @@ def test_slack_known_answer_keeps_sign():
 def test_slack_worst_of_several_in_both_orders():
     for name in ("sta_two_reports.log", "sta_two_reports_swapped.log"):
         text = case(name)
-        assert fb.parse_worst_slack(text, "max") == pytest.approx(-0.3), name
-        assert fb.parse_worst_slack(text, "min") == pytest.approx(0.15), name
+        assert fb.parse_worst_slack(text, "max") == pytest.approx(-0.3, rel=1e-9, abs=0), name
+        assert fb.parse_worst_slack(text, "min") == pytest.approx(0.15, rel=1e-9, abs=0), name
 
 
 def test_slack_setup_and_hold_not_swapped():
@@ -53,8 +53,8 @@ def test_slack_missing_line_fails():
 
 
 def test_period_known_answer():
-    assert fb.parse_clock_period(case("sta_slow.log"), "clk") == pytest.approx(15.625)
-    assert fb.parse_clock_period(case("sta_slow.log"), "clk_ref") == pytest.approx(7.8125)
+    assert fb.parse_clock_period(case("sta_slow.log"), "clk") == pytest.approx(15.625, rel=1e-9, abs=0)
+    assert fb.parse_clock_period(case("sta_slow.log"), "clk_ref") == pytest.approx(7.8125, rel=1e-9, abs=0)
 
 
 def test_period_missing_or_uncomputed_fails():
@@ -76,13 +76,13 @@ def test_sta_log_checks():
 # ---- derate from the flow's SDC
 
 def test_derate_merged_known_answer():
-    assert fb.parse_derate_pct(case("final_merged.sdc")) == pytest.approx(5.0)
+    assert fb.parse_derate_pct(case("final_merged.sdc")) == pytest.approx(5.0, rel=1e-9, abs=0)
 
 
 def test_derate_least_in_both_orders():
     # early net 3 %, late net 8 %, cell 5 % both: the least is 3 %
-    assert fb.parse_derate_pct(case("split_uneven.sdc")) == pytest.approx(3.0)
-    assert fb.parse_derate_pct(case("split_uneven_swapped.sdc")) == pytest.approx(3.0)
+    assert fb.parse_derate_pct(case("split_uneven.sdc")) == pytest.approx(3.0, rel=1e-9, abs=0)
+    assert fb.parse_derate_pct(case("split_uneven_swapped.sdc")) == pytest.approx(3.0, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name", ["late_only.sdc", "no_derate.sdc", "garbled_derate.sdc"])
@@ -107,8 +107,8 @@ def test_route_missing_or_garbled_fails(name):
 def test_design_figures_known_answer():
     cells, area, util = fb.parse_design_figures(case("report_ok.json"))
     assert cells == 1991 - 518            # tap cells left out
-    assert area == pytest.approx(17484.3)
-    assert util == pytest.approx(45.2409)  # a fraction in the report, percent here
+    assert area == pytest.approx(17484.3, rel=1e-9, abs=0)
+    assert util == pytest.approx(45.2409, rel=1e-9, abs=0)  # a fraction in the report, percent here
 
 
 @pytest.mark.parametrize("name", ["report_no_area.json", "report_text_area.json",

@@ -44,8 +44,8 @@ def test_probe_is_the_closed_deck_with_the_whole_stop_time(deck_env):
                            tprobe=15.0e-9)
     q = params(path.read_text())
     assert q["en_cp_on"] == "1" and q["closed"] == "1"
-    assert float(q["tprobe"]) == pytest.approx(15.0e-9)
-    assert float(q["tstop"]) == pytest.approx(tstop)
+    assert float(q["tprobe"]) == pytest.approx(15.0e-9, rel=1e-9, abs=0)
+    assert float(q["tstop"]) == pytest.approx(tstop, rel=1e-9, abs=0)
     # the reference's first edges come after the whole run, so never in the probe
     assert float(q["tref0"]) > tstop and float(q["tref1"]) > tstop
 
@@ -61,7 +61,7 @@ def test_closed_loop_deck_differs_from_the_probe_only_in_reference_and_stop(deck
     assert len(diff) == 2
     assert "tref0" in diff[0][0] and "tprobe" in diff[1][0]
     q = params(cl)
-    assert float(q["tprobe"]) == 0.0 and float(q["tref0"]) == pytest.approx(13.9e-9)
+    assert float(q["tprobe"]) == 0.0 and float(q["tref0"]) == pytest.approx(13.9e-9, rel=1e-9, abs=0)
 
 
 def test_deck_stops_on_tprobe_only_when_set():
@@ -78,12 +78,12 @@ def test_step_reference_edges_lag_or_lead_the_feedback_by_a_tenth():
     tref = 8e-9
     fb1, fb2 = 12.0e-9, 20.3e-9
     r0, w0, r1 = loop.step_reference(fb1, fb2, tref, 1)
-    assert r0 + loop.TRISE / 2 == pytest.approx(fb1 + 0.8e-9)
-    assert r1 + loop.TRISE / 2 == pytest.approx(fb2 + 0.8e-9)
-    assert w0 == pytest.approx(0.5 * (fb2 - fb1))
+    assert r0 + loop.TRISE / 2 == pytest.approx(fb1 + 0.8e-9, rel=1e-9, abs=0)
+    assert r1 + loop.TRISE / 2 == pytest.approx(fb2 + 0.8e-9, rel=1e-9, abs=0)
+    assert w0 == pytest.approx(0.5 * (fb2 - fb1), rel=1e-9, abs=0)
     r0, w0, r1 = loop.step_reference(fb1, fb2, tref, -1)
-    assert r0 + loop.TRISE / 2 == pytest.approx(fb1 - 0.8e-9)
-    assert r1 + loop.TRISE / 2 == pytest.approx(fb2 - 0.8e-9)
+    assert r0 + loop.TRISE / 2 == pytest.approx(fb1 - 0.8e-9, rel=1e-9, abs=0)
+    assert r1 + loop.TRISE / 2 == pytest.approx(fb2 - 0.8e-9, rel=1e-9, abs=0)
     with pytest.raises(loop.LoopError):
         loop.step_reference(fb1, fb2, tref, 0)
 
@@ -106,9 +106,9 @@ def test_lock_voltage_stops_at_the_first_run_within_tolerance(monkeypatch):
     p = loop.check_preset(P)
     vt, fb1, fb2, errs, err = loop.lock_voltage(None, p, START)
     # the second run is at vt0 moved by 800 ppm of 4 GHz over 60 MHz/V
-    assert calls[1] == pytest.approx(1.1 + 800e-6 * target / 60e6)
-    assert vt == calls[1] and fb1 == pytest.approx(12.001e-9)
-    assert errs == pytest.approx([-800, 20]) and err == pytest.approx(20)
+    assert calls[1] == pytest.approx(1.1 + 800e-6 * target / 60e6, rel=1e-9, abs=0)
+    assert vt == calls[1] and fb1 == pytest.approx(12.001e-9, rel=1e-9, abs=0)
+    assert errs == pytest.approx([-800, 20], rel=1e-9, abs=0) and err == pytest.approx(20, rel=1e-9, abs=0)
 
 
 def test_lock_voltage_takes_the_least_error_where_none_is_within(monkeypatch):

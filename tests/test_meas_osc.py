@@ -204,7 +204,7 @@ def test_rows_in_any_order_and_no_header(tmp_path):
     lines = p.read_text().splitlines()
     p.write_text("\n".join(lines[::-1]) + "\n")
     tab = read_tuning(p)
-    assert np.allclose(tab.vt, VT)
+    assert np.allclose(tab.vt, VT, rtol=1e-9, atol=0)
     assert f_lo_ghz(tab) == pytest.approx(3.61, abs=1e-9)
 
 

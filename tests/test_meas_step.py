@@ -94,9 +94,9 @@ def test_no_step_in_series():
 
 
 def test_err_pct():
-    assert err_pct(12.0, 10.0) == pytest.approx(20.0)
-    assert err_pct(8.0, 10.0) == pytest.approx(20.0)
-    assert err_pct(10.0, 20.0) == pytest.approx(50.0)
+    assert err_pct(12.0, 10.0) == pytest.approx(20.0, rel=1e-9, abs=0)
+    assert err_pct(8.0, 10.0) == pytest.approx(20.0, rel=1e-9, abs=0)
+    assert err_pct(10.0, 20.0) == pytest.approx(50.0, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         err_pct(1.0, 0.0)
 
@@ -112,7 +112,7 @@ def test_series_from_ref_fb(tmp_path):
     write_wrdata(p, ["time", "v(ref)", "v(fb)"], [t, ref, fb])
     ts, es = read_series(p)
     ts2, es2 = phase_error_series(t, ref, fb)
-    assert np.allclose(ts, ts2) and np.allclose(es, es2)
+    assert np.allclose(ts, ts2, rtol=1e-9, atol=0) and np.allclose(es, es2, rtol=1e-9, atol=0)
     r = step_response(ts, es, step, t0)
     # per-cycle samples: the first edge after t0 is at 208 ns
     assert r["overshoot"] == 0.0

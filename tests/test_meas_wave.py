@@ -91,7 +91,7 @@ def test_duplicate_time_dropped(tmp_path):
     lines.insert(5, lines[4].split()[0] + " 9 9")
     w = read_wrdata(write_text(tmp_path, GOOD_HEADER + "\n".join(lines) + "\n"))
     assert len(w.time) == 10
-    assert w["a"][4] == pytest.approx(1.4)
+    assert w["a"][4] == pytest.approx(1.4, rel=1e-9, abs=0)
 
 
 BAD = {
@@ -130,9 +130,9 @@ def test_binary_file(tmp_path):
 def test_crossings_interpolate_and_hysteresis():
     t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0])
     v = np.array([0.0, 1.0, 0.45, 0.55, 0.0, 2.0, 0.0])
-    assert np.allclose(crossings(t, v, 0.5), [0.5, 2.5, 4.25])
-    assert np.allclose(crossings(t, v, 0.5, hysteresis=0.2), [0.5, 4.25])
-    assert np.allclose(crossings(t, v, 0.5, rising=False), [1.0 + 0.5 / 0.55, 3.0 + 0.05 / 0.55, 5.75])
+    assert np.allclose(crossings(t, v, 0.5), [0.5, 2.5, 4.25], rtol=1e-9, atol=0)
+    assert np.allclose(crossings(t, v, 0.5, hysteresis=0.2), [0.5, 4.25], rtol=1e-9, atol=0)
+    assert np.allclose(crossings(t, v, 0.5, rising=False), [1.0 + 0.5 / 0.55, 3.0 + 0.05 / 0.55, 5.75], rtol=1e-9, atol=0)
 
 
 def test_rising_mid_edges_window():

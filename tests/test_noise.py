@@ -76,7 +76,7 @@ def test_isf_of_a_sine_gives_its_rms_and_dc():
     assert c0 == pytest.approx(dc, abs=1e-12)
     assert rms == pytest.approx(math.sqrt(dc ** 2 + amp ** 2 / 2), rel=1e-9)
     # the sign of the DC part is kept
-    assert nz.isf_stats(nz.fourier_fit(x, -dc + amp * np.sin(x)))[1] == pytest.approx(-dc)
+    assert nz.isf_stats(nz.fourier_fit(x, -dc + amp * np.sin(x)))[1] == pytest.approx(-dc, rel=1e-9, abs=0)
 
 
 def _crossings_with_kicks(h, t_period=250e-12, n_cycles=400, kicks=(), q=1.0):
@@ -136,7 +136,7 @@ def test_max_gap_in_both_orders():
     x = np.array([0.0, 0.1, 0.5, 2.0, 2.1]) * 2 * math.pi / 2.5
     g1 = nz.max_gap(x)
     g2 = nz.max_gap(x[::-1])
-    assert g1 == g2 == pytest.approx((2.0 - 0.5) / 2.5)
+    assert g1 == g2 == pytest.approx((2.0 - 0.5) / 2.5, rel=1e-9, abs=0)
 
 
 # --- the oscillator's phase-rate PSD ---------------------------------------
@@ -200,7 +200,7 @@ def test_reference_assumption_levels():
 def test_read_spectrum_good_file():
     f, s2, _ = nz.read_spectrum(CASES / "white_2e-11.txt")
     assert list(f) == [1e3, 1e4, 1e5, 1e6]
-    assert np.allclose(s2, 4e-22)
+    assert np.allclose(s2, 4e-22, rtol=1e-9, atol=0)
 
 
 @pytest.mark.parametrize("name", ["garbled.txt", "ragged.txt", "missing.txt"])
@@ -229,9 +229,9 @@ def test_stage_jitter_psd_direct_and_folded():
 
 def test_flicker_scale_in_both_orders():
     # the shortfall of the ISF's prediction scales the flicker term up, never down
-    assert nz.flicker_scale(-0.8e12, -0.4e12) == pytest.approx(4.0)
+    assert nz.flicker_scale(-0.8e12, -0.4e12) == pytest.approx(4.0, rel=1e-9, abs=0)
     assert nz.flicker_scale(-0.4e12, -0.8e12) == 1.0
-    assert nz.flicker_scale(0.8e12, -0.4e12) == pytest.approx(4.0)
+    assert nz.flicker_scale(0.8e12, -0.4e12) == pytest.approx(4.0, rel=1e-9, abs=0)
     with pytest.raises(nz.NoiseError):
         nz.flicker_scale(1e12, 0.0)
     with pytest.raises(nz.NoiseError):

@@ -55,16 +55,16 @@ def test_known_values_appear(tmp_path):
     assert f[1 * 3 + 2] == pytest.approx(4.08e9, rel=1e-15)
     assert f[15 * 3 + 0] == pytest.approx(3.65e9, rel=1e-15)
     up, dn = values(t, "cp_iup"), values(t, "cp_idn")
-    assert up[15] == pytest.approx(375e-6) and dn[15] == pytest.approx(360e-6)
-    assert up[1] == pytest.approx(25e-6) and dn[1] == pytest.approx(24e-6)
+    assert up[15] == pytest.approx(375e-6, rel=1e-9, abs=0) and dn[15] == pytest.approx(360e-6, rel=1e-9, abs=0)
+    assert up[1] == pytest.approx(25e-6, rel=1e-9, abs=0) and dn[1] == pytest.approx(24e-6, rel=1e-9, abs=0)
     # optional fields given in the params are used, not the defaults
     assert scalar(t, "CP_I_HOLD_A") == 500e-6
     assert scalar(t, "VCO_START_OFFSET_REL") == -0.01
     assert scalar(t, "BIAS_STARTUP_S") == 50e-9
     assert scalar(t, "VCO_SETTLE_TOL") == 1e-4
     assert scalar(t, "CP_V_LO_V") == 0.2 and scalar(t, "CP_V_HI_V") == 1.6
-    assert scalar(t, "VCO_PZ_FP_HZ") == pytest.approx(1 / (2 * math.pi * 100e-9))
-    assert scalar(t, "VCO_PZ_FZ_HZ") == pytest.approx(1 / (2 * math.pi * 100e-9) / 0.8)
+    assert scalar(t, "VCO_PZ_FP_HZ") == pytest.approx(1 / (2 * math.pi * 100e-9), rel=1e-9, abs=0)
+    assert scalar(t, "VCO_PZ_FZ_HZ") == pytest.approx(1 / (2 * math.pi * 100e-9) / 0.8, rel=1e-9, abs=0)
 
 
 def test_optional_defaults_named(tmp_path):
@@ -88,8 +88,8 @@ def test_placeholder_from_the_tuning_table():
     # tests/cases/osc/typical_tuning.dat: band 7 at 0.4 V 3.95426 GHz, band 0 at 1.4 V 4.31073 GHz
     assert f[7 * 5 + 0] == pytest.approx(3.95426e9, rel=1e-12)
     assert f[0 * 5 + 4] == pytest.approx(4.31073e9, rel=1e-12)
-    assert values(t, "cp_iup")[8] == pytest.approx(201.23e-6)
-    assert values(t, "cp_idn")[8] == pytest.approx(200.99e-6)
+    assert values(t, "cp_iup")[8] == pytest.approx(201.23e-6, rel=1e-9, abs=0)
+    assert values(t, "cp_idn")[8] == pytest.approx(200.99e-6, rel=1e-9, abs=0)
     assert "DATASHEET.md" in t.splitlines()[3]
 
 
