@@ -467,8 +467,9 @@ every size and its reason; docs/failures/cp-long-pulse-charge-sharing.md
 has the three attempts.
 
 **Schematic against extracted layout** (the pump bench, `signoff sim
-signoff/cp.toml pump --corner X` on the extraction, `--schematic` on the
-schematic: the pump alone, 20 µA into iref, out held; code 8 unless said):
+signoff/cp.toml pump --corner X` on the extraction of a170df8's layout
+(the whole run of 32c2210 gave the same range_err_pct), `--schematic` on the
+schematic of 2f8b11c: the pump alone, 20 µA into iref, out held; code 8 unless said):
 
 | figure | typical | slow | fast |
 |---|---|---|---|
@@ -484,9 +485,10 @@ schematic: the pump alone, 20 µA into iref, out held; code 8 unless said):
 **On a moving output** (bench cp_pulse: the PFD into the pump at code 11,
 biased by the bias block, into the loop filter with the analog top's wire
 loads, each phase error held for 5 reference cycles, preset 0.9 V; `signoff
-sim signoff/slorq.toml cp_pulse --corner X`, extracted, and with
-`--schematic`): the charge per cycle over the error, against the pump's own
-DC current:
+sim signoff/slorq.toml cp_pulse --corner X` on the tree of a170df8,
+extracted, and with `--schematic`; development runs, the bench holds no
+row): the charge per cycle over the error, against the pump's own DC
+current:
 
 | corner | +100 | −100 | +300 | −300 | +800 | −800 | DC UP / DN (µA) | q(0) (fC) |
 |---|---|---|---|---|---|---|---|---|
@@ -511,8 +513,9 @@ as measured (benches/char_cp_gain.sp), not the DC current.
 
 **At zero phase error** (bench pfd, the PFD and the pump at code 15, out
 held at 0.5, 0.9 and 1.3 V, the net charge of one whole reference cycle in
-lock, q0_c15_worst_fc): 7.51 / 5.53 / 4.53 fC on the schematic;
-on the extraction (`signoff sim signoff/slorq.toml pfd --corner X`) −11.49 /
+lock, q0_c15_worst_fc; development runs on the tree of a170df8): 7.51 /
+5.53 / 4.53 fC on the schematic; on the extraction (`signoff sim
+signoff/slorq.toml pfd --corner X`) −11.49 /
 −14.57 / −17.49 fC at typical (0.5 / 0.9 / 1.3 V), −3.76 / −7.35 / −11.74 at
 slow, −7.67 / −10.44 / −13.17 at fast: worst 17.49 / 11.74 / 13.17 fC, the
 aim of ±5 fC missed at every corner (the DN side delivers more). The
