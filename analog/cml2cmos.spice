@@ -2,115 +2,150 @@
 * IB, QB, each into 150 fF of clock spine); a fifth turns the second
 * div2_cml's 1.0 GHz output into the div8_tspc clock.
 *
-* Topology: two self-biased, AC-coupled CMOS inverters, then two plain
-* inverters (four inversions: out follows inp).
-* - inp is AC-coupled (MIM Cp) onto g1, the gate of inverter 1 (Mn1/Mp1).
-*   A feedback resistor Rf from its output a1 back to g1 holds g1 and a1 at
-*   the inverter's own switching threshold; the coupling capacitor stores
-*   the difference from inp's mean. The stage's threshold offset (the
-*   mismatch of Mn1 and Mp1) therefore does not move the time at which a1
-*   crosses its mean: the crossing follows inp's crossing of its own mean.
-*   At 2 GHz the stage works beyond its pole with a gain of about 2.3, so
-*   a1 stays nearly sinusoidal and the cancellation holds.
-* - a1 is AC-coupled (MIM C2) onto g2, inverter 2 (Mn2/Mp2), self-biased
-*   the same way by Rf2: its threshold offset against a1's mean level is
-*   taken out as well, in part, since a2 swings close to the rails.
-* - Inverters 3 (Mn3/Mp3) and 4 (Mn4/Mp4) square a2 up and drive out.
-* - inn sees a dummy of inp's load (MIM Cd onto an NMOS gate of inverter
-*   1's gate area, held on through Rd), so that the divider pair that
-*   drives a buffer stays equally loaded; the buffer senses inp alone.
-*   Each divider output drives one buffer's inp and another's inn
-*   (I = buf(qi, qib), IB = buf(qib, qi), ...).
-* - iref: the bias block's 50 uA ends in the diode Md, as every block's
-*   iref does; the self-biased stages need no current reference, so this
-*   current is unused (90 uW a buffer).
-* The first cut (a differential pair with a PMOS mirror load on a tail
-* from iref, then two inverters) gave a delay sigma of 1.1 to 1.3 ps from
-* the mismatch of its vb divider, mirror and pair (the first stage slow and
-* its tail in triode), and 7.30 ps at 3 sigma on the quadrature row
-* against 4 ps (docs/failures/quad-buffer-mismatch.md, attempt 1).
+* Topology: a resistor-loaded differential pair on the divider's pair, one
+* self-biased AC-coupled inverter, one output inverter (out follows inp).
+* - Mi1 (gate inp) and Mi2 (gate inn) on a common source s, tail Mt, loads
+*   Rl1 (a1b) and Rl2 (a1). The pair is DC-coupled on the divider's outputs
+*   (common mode near 1.52 V at typical), so the buffer senses inp - inn:
+*   what the divider puts on both sides alike (its clock ripple, for one)
+*   does not move the crossing. a1, the drain of Mi2, rises with inp; a1
+*   keeps the name of the first stage's output, which benches/noise_buf.sp
+*   reads.
+* - The pair stays nearly linear over the divider's swing (0.52 V peak
+*   differential): Vdsat 0.343 V at the operating point, 0.50 mA a side
+*   into 1.34 kohm (Rl, from the operating point), so that at the peak the
+*   current moves by about 0.23 mA of the 0.50 (a1 0.86 to 1.47 V); its
+*   threshold offset then mainly shifts a1's mean, which the AC coupling
+*   below removes.
+* - a1 is AC-coupled (MIM C2) onto g2, the gate of a CMOS inverter (Mn2/Mp2)
+*   held at its own switching threshold by the feedback resistor Rf2 (as the
+*   first stages of the cell before this one): its threshold offset is held
+*   on C2 in part (its output swings rail to rail, so the cancellation is
+*   partial).
+* - The output inverter (Mno/Mpo) drives out.
+* - a1b carries a MIM (Cd) to vss in place of a1's coupling, so that the two
+*   drains see loads of the same order.
+* - iref: the bias block's 50 uA into the diode Md sets the tail: Mt is 20
+*   units of Md (W = 80 against 4, L = 1): 0.99 mA at the operating point.
+* - Each divider output drives one buffer's inp and another's inn (I =
+*   buf(qi, qib), IB = buf(qib, qi), ...), so the divider's two sides carry
+*   the same load.
+* Earlier cuts (docs/failures/quad-buffer-mismatch.md): a mirror-loaded pair
+* into inverters (attempt 1), two self-biased inverters sensing inp alone
+* with a dummy on inn (attempt 2), and a pair that switched fully ahead of
+* them (attempt 3).
 *
-* Sizes and the figures they give (typical corner unless said; "quad
-* bench" is benches/quad.sp; "16-buffer runs" are development runs of 16
-* of these buffers on one 2 GHz sine, 0.26 V peak a side around 1.52 V
-* through 280 ohm, each into 150 fF, 12 ns with the last 8 ns measured,
-* nominal devices or the kit's mismatch with one seed; they are not a
-* bench of the project. Shares of the delay sigma are the sigma of one
-* stage's delay, input crossing to output crossing, over the 16 buffers)
-* - Cp 12 x 12 um MIM (295 fF), Rf 7 um of 0.35 um xhigh_po (51 kohm):
-*   g1 swings 0.50 to 0.94 V for inp's 1.27 to 1.77 V (16-buffer runs,
-*   nominal). The input's high-pass corner (Rf over the stage's gain, with
-*   Cp) lies near 100 MHz by estimate, so the mismatch of Rf and Cp moves
-*   the phase at 2 GHz little (estimate; not simulated apart). The quad
-*   bench's spacing error at nominal moved from 0.240 to 0.149 ps between
-*   its 12-20 ns window and a 20-28 ns one: settled to a tenth of a
-*   picosecond by 12 ns.
-* - Inverter 1: Mn1 W = 8, Mp1 W = 16, L = 0.3; threshold 0.737 V, a1
-*   swings 0.22 to 1.25 V, 116 ps from g1's crossing to a1's. L = 0.3
-*   keeps its gain low enough that a1 stays in the linear range: a buffer
-*   with inverter 1 at W = 3/6, L = 0.15 (Cp 6 x 6, inverter 2 W = 4/8
-*   on a1 directly) swung a1 from 0.06 to 1.69 V, clipped, and kept its
-*   offset: its first stage's share 1.31 ps, the whole 1.8 to 2.0 ps
-*   (seeds 1, 2). Share of the delay sigma here: 0.23 ps.
-* - C2 8 x 8 um MIM (133 fF), Rf2 7 um of 0.35 um xhigh_po (51 kohm).
-* - Inverter 2: Mn2 W = 8, Mp2 W = 16, L = 0.15; threshold 0.839 V, a2
-*   swings 0.00 to 1.80 V. Share 0.44 ps, the largest. With inverter 2 on
-*   a1 directly (no C2, Rf2) the whole buffer gave 0.75 ps, with them
-*   0.60 ps (seed 1). L = 0.3 here (in a sizing with inverter 1 at W =
-*   6/12 and inverter 2 at W = 4/8) made a2 slow: 360 ps of delay, 2.9 ps
-*   sigma.
-* - Inverter 3 W = 6/12 and inverter 4 W = 14/28, L = 0.15: out swings
-*   -0.04 to 1.86 V into 150 fF at 2.0 GHz; inverter 3's share 0.21 ps.
-* - Dummy on inn: Cd 12 x 12 um MIM, Rd 7 um of 0.35 um xhigh_po to vdd,
-*   Mdc W = 24, L = 0.3 (the gate area of inverter 1).
-* - Larger inverters 1 and 2 (W = 10/20 and 16/32, Cp 14 x 14, C2 12 x
-*   12, no dummy) gave 0.50 and 0.72 ps in the 16-buffer runs (seeds 1
-*   and 2, against 0.60 and 0.79 ps here) and 0.14 mA more, and 4.32 ps
-*   on the quad bench's 30 seeds against 3.74 ps here: not told apart
-*   within the scatter, not kept.
-* - The whole buffer: 266 ps from the input crossing to out at mid-swing;
-*   delay sigma 0.60 and 0.79 ps (seeds 1 and 2; the first cut gave 1.18
-*   ps with seed 1).
-* - Supply current of one phase buffer (benches/div.sp, 2.0 GHz into 150
-*   fF): i_buf_ma = 1.177 (typical), 1.110 (slow), 1.254 (fast); the first
-*   cut drew 1.940, 1.691, 2.219. Area: 352 um2 of MIM and 35 um2 of gate
-*   a buffer (the first cut: 108 um2 of MIM, 88 um2 of 1.41 um xhigh_po,
-*   286 um2 of gate).
-* - The divider chain on these buffers (benches/div.sp, typical, slow,
-*   fast): div2_fmax_ghz = 6.5, 5.5, 8 (the first cut 8, 7, 10: the
-*   coupling capacitors load the divider more), div2_fmin_ghz = 0.25 at
-*   all three, div8_fmax_ghz = 6, 5, 7, and the nominal point divides by
-*   32 through the feedback buffer at every corner.
+* Mismatch (Pelgrom): the kit's threshold mismatch is
+* sigma(Vth) = A / sqrt(W L mult), A = 3.356 mV um for nfet_01v8 and
+* 5.856 mV um for pfet_01v8 (sw_mm_vth0_sky130_fd_pr__nfet_01v8 and
+* sw_mm_vth0_sky130_fd_pr__pfet_01v8 in libs.tech/combined/continuous/
+* models_global.spice, used as sw_mm_vth0_...*AGAUSS(0,1,1)/sqrt(l*w*mult)
+* in models_fet.spice); res_high_po 2.06 % um and res_xhigh_po 4.64 % um
+* over sqrt(W L); MIM 0.47 % um. No current-factor term: the figures below
+* are the threshold's part alone.
+* - Mi1, Mi2 W = 8, L = 0.5: sigma(Vth) = 3.356 / sqrt(4) = 1.68 mV each,
+*   2.37 mV for the pair's offset; at the divider pair's differential slope
+*   at the crossing (2 pi x 2 GHz x 0.52 V = 6.5 V/ns) that would be 0.36 ps
+*   if it passed; with the pair linear it is mostly removed: the pair's
+*   group alone (Mi1, Mi2, Mt, Md, Rl1, Rl2, Cd with mismatch, the rest
+*   without) gave a delay sigma of 0.175 ps (24-buffer run, seed 1).
+* - Rl1, Rl2 10 um of 2.85 um res_high_po: 2.06 / sqrt(28.5) = 0.39 %: a
+*   gain difference between the sides, not a crossing shift.
+* - Mn2 W = 16, L = 0.15: 3.356 / sqrt(2.4) = 2.17 mV; Mp2 W = 32, L = 0.15:
+*   5.856 / sqrt(4.8) = 2.67 mV; about 1.7 mV on the switching threshold
+*   (weighted by the two gm, 4.3 and 3.0 mS), of which C2 and Rf2 remove
+*   part; at g2's slope (g2 0.60 to 1.09 V at 2 GHz, about 3 V/ns) this is
+*   the largest share: 0.524 ps with this group alone (seed 1). Against the
+*   cell before (the same inverter at W = 8/16: 3.06 and 3.78 mV) its area
+*   is doubled. L = 0.2 (W the same) was slower (224 against 187 ps of
+*   delay) and gave 0.594 ps against 0.475 ps for the whole buffer (seed 1).
+* - Mno W = 14, L = 0.15: 2.32 mV; Mpo W = 28: 2.86 mV; its group alone
+*   0.162 ps (seed 1).
+* - The whole buffer: delay sigma 0.475 ps (seed 1); a first cut of this
+*   topology with the tail at L = 2 (W = 80, Md 4/2: the tail in triode, Vds
+*   0.33 V against Vdsat 0.38 V) gave 0.448 and 0.531 ps (seeds 1, 2);
+*   the cell before gave 0.672 and 0.762 ps in the same runs.
+* The "24-buffer runs" are development runs, not a bench of the project: 24
+* of these buffers, each on its own 2.0 GHz sine pair (0.26 V peak a side
+* about 1.52 V, through 280 ohm, 15 fF on each input), each into 150 fF,
+* typical models with the kit's mismatch and the seed given; the delay is
+* from the source's rising crossing to out's rising 0.9 V crossing, the
+* mean of 7 edges after 8 ns; sigma over the 24 buffers.
+*
+* Sizes and the figures they give (typical corner, nominal devices unless
+* said; the 24-buffer runs' drive unless said)
+* - Operating point (inp = inn = 1.52 V): s 0.317 V, a1 = a1b 1.164 V,
+*   g2 = a2 0.838 V. Mt: Vds 0.315 V against Vdsat 0.270 V (saturated; with
+*   Md and Mt at L = 2, Vdsat was 0.38 V and the tail was in triode). The
+*   iref pin sits at 0.90 V.
+* - Tail 20 units (0.99 mA) and loads Rl 10 um: a first cut with 10 units,
+*   W = 5 and 9 um loads ahead of the cell before's whole chain gave a1
+*   1.30 to 1.71 V and 0.904 ps (seed 1). Here a1 swings 0.86 to 1.47 V
+*   (a1b 0.92 to 1.40 V, s 0.317 to 0.336 V). Longer loads (13 um) or a
+*   larger C2 (14 x 14 um) gave 0.454 and 0.457 ps against 0.475 ps (seed
+*   1): within the scatter of a 24-buffer estimate, not kept.
+* - C2 11.3 x 11.3 um MIM, Rf2 7 um of 0.35 um xhigh_po: g2 0.60 to 1.09 V;
+*   a2 0.03 to 1.76 V.
+* - out: -0.02 to 1.84 V into 150 fF, 20-80 % rise 53 ps, fall 41 ps; delay
+*   from the input crossing to out's mid-swing 186.6 ps.
+* - Supply current: 2.128 mA a buffer on the 24-buffer runs' drive (the
+*   cell before: 1.223 mA); on benches/div.sp (the I phase buffer, 2.0 GHz
+*   into 150 fF, without the 50 uA into iref): i_buf_ma = 2.085 (typical),
+*   1.853 (slow), 2.258 (fast), against 1.177, 1.110, 1.254 for the cell
+*   before: 0.91 mA more at typical, about 8.2 mW more for the five buffers
+*   at 1.8 V (an estimate: the feedback buffer taken to draw what a phase
+*   buffer draws; the loop bench's power was not rerun).
+* - Device voltages (largest over the five buffers; V; gate-source,
+*   gate-drain, gate-bulk, drain-source): benches/div.sp 1.798, 1.798,
+*   1.798, 1.859 (typical), 1.710, 1.710, 1.710, 1.769 (slow), 1.887,
+*   1.887, 1.899, 1.952 (fast). Rating: 1.8 V (the kit's circuit-validity
+*   model file, libs.tech/openlane/cvc/models, for nfet_01v8 and pfet_01v8;
+*   no other figure was found in the kit here); the benches hold each to
+*   the corner's vdd. Not met: the drain-source figures are 0.06 V over the
+*   supply at each corner (out and the feedback buffer's fck overshoot the
+*   rails at their edges), and at fast the gate-bulk figure is 0.01 V over
+*   (the divider's output on the pair's gate)
+*   (docs/failures/device-voltage-beyond-rails.md).
 * - Quadrature with these buffers (benches/quad.sp): spacing_err_ps =
-*   0.243 (typical), 0.384 (slow), 0.283 (fast) with nominal devices; with
-*   the kit's mismatch, 30 seeds at typical, mean 1.92 ps, sigma 0.61 ps,
-*   3-sigma figure 3.74 ps against the row's 4 ps; rerun after the
-*   oscillator changed (a new draw of the same seeds): mean 1.59 ps, sigma
-*   0.81 ps, 3-sigma 4.02 ps; nominal then 0.230, 0.351 and 0.271 ps at
-*   typical, slow and fast. At the limit, no margin
-*   (docs/failures/quad-buffer-mismatch.md, attempt 2).
+*   0.296 (typical), 0.289 (slow), 0.224 (fast) with nominal devices
+*   (quadrature_corners); with the kit's mismatch at typical
+*   (`signoff sim signoff/slorq.toml quad --corner typical --samples 100`),
+*   seeds 1 to 30 (the quadrature_mismatch row's): mean 1.289 ps, sigma
+*   0.550 ps, 3-sigma 2.94 ps against the row's 4 ps; seeds 1 to 100: mean
+*   1.256 ps, sigma 0.597 ps, 3-sigma 3.05 ps. The cell before gave 4.18
+*   ps (30 seeds, the last whole run). Device voltages there (largest over
+*   the five buffers, nominal): 1.796, 1.797, 1.797, 1.858 V (typical),
+*   1.710, 1.710, 1.710, 1.769 V (slow), 1.885, 1.885, 1.910, 1.951 V
+*   (fast); over the 100 seeds at typical the drain-source figure ranged
+*   1.856 to 1.860 V.
+* - The divider chain on these buffers (benches/div.sp, typical, slow,
+*   fast; 0.35 V peak a side): div2_fmax_ghz = 7.5, 6.5, 10, div2_fmin_ghz
+*   = 0.5 at all three, div2_amin_v = 0.04, 0.02, 0.05 V, div8_fmax_ghz =
+*   6, 5, 7, and the nominal point divides by 32 through the feedback
+*   buffer at every corner (the cell before, at 0.4 V: 6.5, 5.5, 8; its
+*   couplings loaded the divider more).
+* - Area: 177 um2 of MIM (128 um2 C2, 49 um2 Cd; the cell before 352 um2),
+*   106 um2 of gate (80 um2 of it the tail), 57 um2 of res_high_po, 2.5 um2
+*   of xhigh_po.
 * - Junction areas and perimeters: ad = as = 0.29 W, pd = ps = 2 W + 0.58
 *   (um).
 .subckt cml2cmos inp inn out iref vdd vss
-* inverter 1, self-biased, AC-coupled from inp
-XCp inp g1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XRf g1 a1 vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-XMn1 a1 g1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMp1 a1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* inverter 2, self-biased, AC-coupled from a1
-XC2 a1 g2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* reference: the bias block's 50 uA into the diode Md; the tail Mt is 20 units of it
+XMd iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt s iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* input pair, DC-coupled on the divider pair, resistor loads
+XMi1 a1b inp s vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMi2 a1 inn s vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRl1 vdd a1b vss sky130_fd_pr__res_high_po_2p85 l=10
+XRl2 vdd a1 vss sky130_fd_pr__res_high_po_2p85 l=10
+* a1b's load: a MIM in place of a1's coupling into the inverter
+XCd a1b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* self-biased inverter, AC-coupled from a1 (a1 rises with inp)
+XC2 a1 g2 sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
 XRf2 g2 a2 vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-XMn2 a2 g2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMp2 a2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* inverters 3 and 4 to 150 fF
-XMn3 a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMp3 a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMn4 out a3 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMp4 out a3 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
-* dummy load on inn (inp's coupling capacitor onto a gate of inverter 1's area)
-XCd inn dn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XRd dn vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-XMdc vss dn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* the bias block's current ends in the diode
-XMd iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMn2 a2 g2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMp2 a2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* output inverter into the clock spine
+XMno out a2 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMpo out a2 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
 .ends cml2cmos

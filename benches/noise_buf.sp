@@ -7,10 +7,15 @@ noise_buf: a phase buffer's first stage at its switching point, its noise and it
 * 50 uA into its iref; inp and inn held at the divider's output level
 * (v_cm, 1.52 V at 1.8 V, scaled with the supply) through 280 ohm each, the
 * divider's output resistance (the cml2cmos development runs' source). The
-* buffer's first inverter biases itself at its own switching threshold
-* (its feedback resistor), so its DC operating point is the point at which
-* its output crosses: the switching point at which its noise becomes the
-* edge's jitter.
+* buffer's first stage is a differential pair on inp and inn; with both
+* inputs at the same level it sits where its output a1 crosses (the pair's
+* two outputs equal): the switching point at which its noise becomes the
+* edge's jitter. The ac source drives inp alone, so buf_gain_a1 is the
+* gain from one side; model/noise.py takes the edge's slope at a1 as that
+* gain times one side's slope, where both sides move: half the true
+* slope, so the buffers' share of the jitter is overstated about twice (a
+* pessimistic estimate, kept). model/noise.py counts every divider and
+* buffer stage of a path as one such first stage (FB_STAGES, OUT_STAGES).
 * Runs: op; ac at 2 GHz (the gain from the input source to the first
 * stage's output a1); .noise of v(xb.a1) from 1 kHz to 20 GHz, 10 points a
 * decade, integrated (noise2's onoise_total: the rms noise at a1, the

@@ -3,7 +3,9 @@
 Row quadrature_mismatch (quad.spacing_err_ps, 30 seeds at typical with the
 kit's mismatch, 3 sigma about the mean, at most 4 ps): missed by attempt 1
 (7.30 ps); attempt 2 brings it to the limit, 3.74 ps on one draw and
-4.02 ps on the next (see below): not met with any margin.
+4.02 ps on the next, 4.18 ps on a later tree (see below): not met with any
+margin. Attempt 4 (a differential pair in front, one self-biased inverter):
+2.94 ps on the row's 30 seeds and 3.05 ps over 100 seeds, met with about 1 ps of margin.
 
 ## Attempt 1: the first cut's buffer, resized
 
@@ -193,3 +195,113 @@ kit's mismatch, 3 sigma about the mean, at most 4 ps): missed by attempt 1
   cross-coupled variant above combined by a linear stage rather than a
   latch.
 
+
+## Attempt 4: a linear differential pair, one self-biased inverter
+
+- Change (analog/cml2cmos.spice, whose header gives every size and the
+  Pelgrom arithmetic): an NMOS pair (W = 8, L = 0.5) DC-coupled on the
+  divider's pair, its tail 20 units of the iref diode (0.99 mA; Md 4/1,
+  Mt 80/1), 10 um res_high_po loads (a1 0.86 to 1.47 V); its inn-side
+  drain a1 (rising with inp) AC-coupled (11.3 x 11.3 um MIM) onto one
+  self-biased inverter (W = 16/32, L = 0.15, 51 kohm xhigh_po), then the
+  output inverter (14/28) into the spine. The pair runs at a Vdsat of
+  0.343 V (0.50 mA a side), so that it stays nearly linear over the divider's 0.52 V peak
+  difference and its own offset only shifts a1's mean, which C2 removes.
+  The buffer thereby senses inp - inn. The dummy on inn (Mdc, its gate
+  held at vdd through Rd with inn's swing coupled on top, so above the
+  supply all the time) is gone; the other
+  drain carries a 7 x 7 um MIM. Inverters 1 and 3 of attempt 2 are gone:
+  fewer stages, fewer mismatch terms. Ports unchanged.
+- Development runs on the way (24-buffer runs: 24 buffers, each on its
+  own 2.0 GHz sine pair, 0.26 V peak a side about 1.52 V through 280 ohm,
+  into 150 fF; typical, the kit's mismatch, one seed; sigma of the delay
+  from the source's crossing to out's mid-swing over the 24; and the quad
+  bench through development configurations, the other blocks as in the
+  working tree when these runs began; the oscillator has changed since):
+  - attempt 2's cell: 0.672 and 0.762 ps (seeds 1, 2), delay 269 ps,
+    1.223 mA;
+  - attempt 2's inverters at 2.5 times the area (first three stages and
+    the couplings), inn on a second first stage: nominal spacing error
+    2.85 ps on the quad bench (likely the couplings, 51 kohm with 720 fF,
+    not settled in the 12 to 20 ns window; not checked), 12 seeds: mean
+    2.51 ps, sigma 0.80 ps, 3-sigma 4.90 ps: not kept;
+  - the pair (W = 5, L = 0.5, tail 10 units, 9 um loads, a1 1.30 to 1.71
+    V) ahead of attempt 2's whole chain: 0.904 and 1.165 ps (seeds 1, 2),
+    1.72 mA; with mismatch in the pair's group alone 0.173 ps, in the chain
+    alone 0.837 ps (seed 1): the pair is not the problem, the chain on a
+    smaller swing is; quad bench, 12 seeds: mean 1.66 ps, sigma 0.60 ps,
+    3-sigma 3.48 ps (nominal 0.158 ps): below attempt 2's 4.18 ps with a
+    larger buffer sigma, as it should be if the divider's one-sided part
+    went (not separated by a run here);
+  - a larger pair (W = 20) 0.964 ps; a degenerated pair (W = 10, tail 16
+    units in two halves, 4 um of 2.85 um res_high_po between the sources,
+    7 um loads) 0.861 ps; the chain's second and third
+    inverters larger 0.842 ps; inverters 3 and 4 doubled 0.976 ps (all
+    seed 1, against 0.904 ps);
+  - the pair as the first gain stage (no inverter 1; tail 20 units, W = 8,
+    a1b into the second inverter): 0.741 and 0.597 ps (seeds 1, 2), delay
+    201 ps, 2.10 mA; nominal 0.109 ps;
+  - the same with inverter 3 gone too (a1 into one self-biased inverter at
+    W = 16/32, then the output inverter; the tail at L = 2): 0.448 and
+    0.531 ps (seeds 1, 2), delay 187 ps, 2.09 mA; quad bench nominal 0.285
+    ps, 13 seeds (a 30-seed run stopped at 13 to free the cores): mean
+    1.23 ps, sigma 0.62 ps, 3-sigma 3.10 ps. Its tail
+    sat in triode (Vds 0.33 V against Vdsat 0.38 V); the cell as kept
+    has Md and Mt at L = 1 (Vds 0.315 V against 0.270 V) and gave 0.475
+    and 0.530 ps (seeds 1, 2), delay 186.6 ps, 2.128 mA; by group (seed
+    1): pair 0.175 ps, self-biased inverter 0.524 ps, output inverter
+    0.162 ps. Loads of 13 um or a 14 x 14 um C2 gave 0.454 and 0.457 ps
+    (seed 1), both 0.439 and 0.485 ps (seeds 1, 2): within the scatter,
+    not kept; the inverter at L = 0.2, 0.594 ps (seed 1), slower.
+- Seen with the cell as kept (benches/quad.sp on the working tree,
+  typical, the kit's mismatch; `signoff sim signoff/slorq.toml quad
+  --corner typical --samples 100 -j 3`, seeds 1 to 100, of which seeds 1
+  to 30 are the quadrature_mismatch row's own):
+  - seeds 1 to 30: samples 0.42 to 2.75 ps, mean 1.289 ps, sigma 0.550 ps,
+    3-sigma figure 2.94 ps (the row's 4 ps; the aim of 3.3 ps met);
+  - seeds 1 to 100: samples 0.22 to 2.75 ps, mean 1.256 ps, sigma 0.597
+    ps, 3-sigma figure 3.05 ps (signoff's own line: "row
+    quadrature_mismatch, met on the schematic: 3.045617 ps (at most 4) at
+    typical, 3sigma of 100 samples").
+  The row's own 30 (`signoff sim signoff/slorq.toml quad --corner typical
+  --samples 30 -j 2`): "row quadrature_mismatch, met on the schematic:
+  2.938799 ps (at most 4) at typical, 3sigma of 30 samples", the same
+  samples as seeds 1 to 30 above. With 30 samples the 3-sigma figure
+  scatters by about 0.3 ps from one draw to another (attempt 2): the
+  100-seed figure is the steadier one.
+- Where it comes from now (a development copy of the library with the
+  mismatch switched off inside cml2cmos by a local MC_MM_SWITCH = 0, the
+  deck as benches/quad.sp, 8 seeds): mismatch in every block but the
+  buffers gives mean 0.574 ps, sigma 0.178 ps, 3-sigma 1.11 ps, against
+  attempt 2's 0.84, 0.46 and 2.23 ps (10 seeds): the divider's part is
+  about halved; the buffers' own sigma is the larger part now.
+- Nominal devices (quadrature_corners; `signoff sim signoff/slorq.toml
+  quad --corner X --samples 0`): 0.296, 0.289 and 0.224 ps at typical,
+  slow and fast (quad_period_ps 501.90, 505.36, 497.92).
+- Cost: a phase buffer draws i_buf_ma = 2.085 mA at typical (1.853 slow,
+  2.258 fast; benches/div.sp) against 1.177 (1.110, 1.254): 0.91 mA more,
+  about 8.2 mW more at typical for the five buffers (an estimate, the
+  feedback buffer taken to draw what a phase buffer draws:
+  loop.power_mw, 28.6 mW on the last whole run, was not rerun; about 36.8
+  mW by this estimate, against 40 mW). Area: 177 um2 of MIM against 352,
+  106 um2 of gate against 35 (80 of it the tail), 57 um2 of res_high_po.
+  The pair loads the divider less than attempt 2's couplings did:
+  div2_fmax_ghz = 7.5, 6.5, 10 at typical, slow, fast at 0.35 V peak a
+  side (attempt 2's: 6.5, 5.5, 8 at 0.4 V); div8_fmax_ghz 6, 5, 7; the
+  chain divides by 32 through the feedback buffer at every corner.
+- Device voltages (benches/div.sp, the five buffers): vgs, vgd, vgb at or
+  below vdd but for vgb 1.899 V at fast (the divider's output 0.01 V over
+  1.89 V); vds_buf_v 1.859, 1.769, 1.952 V at typical, slow, fast: the
+  outputs overshoot the supply by 0.06 V
+  (docs/failures/device-voltage-beyond-rails.md). The gate-to-channel
+  stress of attempt 2's dummy is gone with it.
+- The kit's mismatch model varies the threshold only: the figures hold the
+  threshold's part alone.
+- Left open: the row is met (2.94 ps on its 30 seeds, 3.05 ps over 100)
+  with about 1 ps of margin; the self-biased inverter is now the largest
+  share of the buffer's sigma (its group alone 0.524 ps, the pair's 0.175,
+  the output inverter's 0.162, seed 1), and a
+  larger one costs current (about 0.5 mA a buffer for twice its area, not
+  tried: the power estimate above leaves about 3 mW). The loop bench's
+  power with these buffers and the noise budget's buffer stage
+  (benches/noise_buf.sp reads a1, now the pair's output) were not rerun.
