@@ -7,8 +7,8 @@
 * Sizes:
 * - Ls = 1.2 nH. Its parallel loss resistance at 4.0 GHz is 308 ohm
 *   (|Z|^2/Re(Z) of the whole model), so the 3.4 mA complementary core gives
-*   about 0.56 V single-ended peak (vamp_min_v = 0.563 V, benches/osc.sp,
-*   typical) with the tail still in saturation. The first cut used 1.5 nH
+*   about 0.56 V single-ended peak (vamp_min_v = 0.558 V, benches/osc.sp,
+*   typical, band 15 at vtune 0.4 V) with the tail still in saturation. The first cut used 1.5 nH
 *   (380 ohm): with 4 mA its swing went rail to rail and the tail fell into
 *   triode (docs/failures/vco-first-cut-8ghz.md). At 4.0 GHz, 1.2 nH needs
 *   about 1.3 pF across the tank, which the core, the bank, the varactors

@@ -21,77 +21,118 @@
 * - Fine tuning: pfet_01v8 MOS varactors in two groups a side, gates
 *   AC-coupled from the tank through MIM capacitors (Cc) and biased through
 *   res_high_po resistors (Rb) from two levels of a res_high_po string
-*   (group a from vba, 0.54 V; group b from vbh, 1.42 V). Each varactor's
-*   n-well (bulk) is on vtune; its source and drain are one node of its
-*   own (sda1, sdb1, sda2, sdb2), tied to vtune by a res_high_po resistor
-*   (Rs). At DC (and at the loop's frequencies) that node follows vtune, so
-*   the source-drain junctions to the well carry no bias and no DC current
-*   (what is left on vtune: the gate oxide, and the n-wells' reverse-biased
-*   junction to the substrate, which the kit's pfet model leaves out); at the
-*   tank's frequency Rs is many times the node's own reactance, so the
-*   holes an inversion layer needs can come only from the node's small
-*   capacitance: when the swing takes a gate below the well, the group's
-*   capacitance does not rise again as it did with source and drain on
-*   vtune (the previous netlist's slope fell to zero, and below at slow, at
-*   the top of each group's range; docs/failures/vco-kvco-flatness.md).
-*   The two groups' curves, 0.88 V apart, add to a nearly even slope from
-*   0.4 to 1.4 V. The frequency RISES with vtune (KVCO > 0).
+*   (group a from vba, 0.54 V; group b from vbh, 1.42 V); group a's gates
+*   also carry a small MIM to vss (Cs). Each varactor's n-well (bulk) is on
+*   vtune; its source and drain are one node of its own (sda1, sdb1, sda2,
+*   sdb2), tied to vtune by a res_high_po resistor (Rs). At DC (and at the
+*   loop's frequencies) that node follows vtune, so the source-drain
+*   junctions to the well carry no bias and no DC current (what is left on
+*   vtune: the gate oxide, and the n-wells' reverse-biased junction to the
+*   substrate, which the kit's pfet model leaves out); at the tank's
+*   frequency Rs is many times the node's own reactance, so the holes an
+*   inversion layer needs can come only from the node's small capacitance:
+*   when the swing takes a gate below the well, the group's capacitance
+*   does not rise again as it did with source and drain on vtune
+*   (docs/failures/vco-kvco-flatness.md). The two groups' curves, 0.88 V
+*   apart, add to a nearly even slope from 0.4 to 1.4 V. The frequency
+*   RISES with vtune (KVCO > 0).
 * - XCfix: fixed MIM across the tank that sets the centre frequency.
 *
-* Device voltages: the kit documents the 1.8 V devices (nfet_01v8,
-* nfet_01v8_lvt, pfet_01v8) for |Vds| and |Vgs| from 0 to 1.95 V and Vbs
-* from +0.3 to -1.95 V (SkyWater SKY130 device details, "Operating
-* Voltages where SPICE models are valid"). benches/osc.sp prints the
-* largest |V| between any two terminals of the bank switches, their pull
-* devices and inverters, the core pairs and the varactors (gate to vtune,
-* gate to source-drain node, source-drain node to vtune) over every
-* measured point (vdev_max_v): 1.81 V at typical, 1.72 V at slow, 1.91 V
-* at fast, in the bank (its gates and inverters at the supply); the core
-* pairs 1.73 / 1.58 / 1.87 V, the varactors 1.56 / 1.46 / 1.70 V over the
-* sweep's 0.4 to 1.4 V and 1.76 / 1.66 / 1.91 V over 0.2 to 1.6 V
-* (vdev_var_wide_v). The first cut's bank held its off nodes at vdd, which
-* swung to 2.3 V (2.3 to 2.5 V gate to drain).
+* Device voltages: the kit's rating for its 1.8 V devices, 1.95 V (see
+* benches/osc.sp's header: not in the kit's files on this machine; the
+* value from SkyWater's SKY130 device documentation), held here for |Vgs|,
+* |Vgd|, |Vgb|, |Vds| and the junctions to bulk of every device, over the
+* sweep (16 bands, vtune 0.4 to 1.4 V) and, for bands 0 and 15, over the
+* pump's whole output range, vtune 0 V to vdd (the bench's figures by
+* group and term, vdev_G_T_v; typical / slow / fast):
+*   bank (switches, pull devices, inverters): 1.81 / 1.72 / 1.91 V, every
+*     term but ds at the supply plus the gates' ripple (gs, gd, gb 1.81 /
+*     1.72 / 1.91 V; ds 1.805 / 1.714 / 1.895 V).
+*   core pairs: gb and db 1.74 / 1.59 / 1.88 V (the PMOS gate and drain
+*     against the supply at the tank's low peak), gs and ds 1.43 / 1.30 /
+*     1.61 V.
+*   tail, diode, enable switches: 1.80 / 1.71 / 1.89 V (Mten's and Mden's
+*     gates at the supply), ds 0.75 / 0.74 / 0.78 V.
+*   bias string switch Mben: gb 1.80 / 1.71 / 1.89 V, gs 0.86 / 0.82 /
+*     0.89 V, ds 0.03 / 0.05 / 0.01 V.
+*   varactors over the sweep: gb 1.41 / 1.34 / 1.51 V, gs 1.36 / 1.27 /
+*     1.46 V; over vtune 0 V to vdd (vdev_var_wide_v): gb 1.81 / 1.70 /
+*     1.92 V, gs 1.77 / 1.67 / 1.87 V, source-drain node to well 0.35 /
+*     0.30 / 0.41 V; every group over vtune 0 V to vdd (vdev_wide_max_v)
+*     1.81 / 1.72 / 1.92 V, the varactors' at typical and fast.
+*   How the varactors stay inside it at the ends of vtune (arithmetic on
+*   scratch sweeps of the bench's circuit, docs/failures/
+*   vco-varactor-oxide-range.md): a group's gate swings about its level
+*   v_b by a x A (A the tank's single-ended amplitude, 0.78 to 0.80 V at
+*   fast in band 0; a the coupling ratio Cc / (Cc + Cvar + Cs) in the state
+*   the varactor is in), so over vtune 0 to vdd its gate-to-well voltage
+*   reaches v_b + a_acc A at vtune = 0 (accumulation, the varactor at its
+*   largest) and vdd - v_b + a_dep A at vtune = vdd (depleted, at its
+*   smallest). With 6 and 8 units on 17.1 and 19.8 um MIMs (a_acc 0.81 for
+*   group b, a_dep 0.95 for group a) that was 1.48 + 0.62 = 2.10 V and 1.89
+*   - 0.55 + 0.74 = 2.08 V at fast. Moving the levels inwards instead (to
+*   both within 1.90 V they must lie within 0.73 to 1.28 V at fast, 0.55 V
+*   apart) left one end of the range without slope at slow or fast
+*   (ratios 1.4 to 2.1); a clamp on vtune would have to hold vtune above
+*   about 0.2 V against the pump and leak well under 0.3 uA at 0.4 V, more
+*   than three decades in 0.2 V, steeper than a MOS device's subthreshold
+*   slope. So each group's coupling is lowered in the state where it is
+*   stressed, with more units for the same range: group b a_acc about
+*   0.55 (gate 1.49 +- 0.43 V at vtune 0, fast), group a a_dep about 0.70
+*   (gate -1.34 +- 0.56 V against the well at vtune = vdd, fast; scratch
+*   sweep).
 *
 * Figures below: benches/osc.sp (`signoff sim signoff/slorq.toml osc
 * --corner typical|slow|fast`, schematic, the oscillator fed by the bias
-* block: 101.5 / 86.5 / 122.9 uA into iref), typical corner unless said,
+* block: 101.6 / 86.5 / 123.0 uA into iref), typical corner unless said,
 * with the coil, the div2_cml load and vtune driven through the loop
-* filter; "the previous netlist" is this block before this revision (two
-* groups with source, drain and bulk on vtune, 35 tail units, W = 6 x 2^k
-* bank switches) on the same bench.
+* filter; every figure from that bench is from its runs of this netlist
+* at the three corners.
 * - Mtail 33 x (W=20, L=0.5) from one such diode unit. Wide units and the
 *   wide PMOS pair below keep the tail in saturation: the tail node sat at
 *   0.25 to 0.28 V with W=10 units and a W=80 PMOS pair, and sits at 0.35
 *   to 0.41 V with 35 units (single-point transients of this block, coil
-*   and divider). Oscillator supply current (i_vco_ma, band 8, vtune
-*   0.9 V) 3.41 / 2.90 / 4.11 mA at typical / slow / fast, of which about
-*   0.22 mA is the bias string below (previous netlist, 35 units: 3.60 /
-*   3.04 / 4.33 mA); with the wider bank switches below, 33 units keep the
-*   amplitude (vamp_min_v below) for less current.
+*   and divider, an earlier netlist). Oscillator supply current (i_vco_ma,
+*   band 8, vtune 0.9 V) 3.41 / 2.90 / 4.10 mA at typical / slow / fast,
+*   of which about 0.22 mA is the bias string below.
 * - Mden, Mten W=20, L=0.15 per unit: matched enable switches, so the
 *   mirror ratio is kept; en low gives 0.24 nA from the supply (operating
 *   point, iref fed through 10.5 kohm from vdd, first cut of this block).
 * - Mn1, Mn2 nfet_01v8_lvt W=60 (12 fingers), L=0.15, and Mp1, Mp2 pfet_01v8
 *   W=160 (32 fingers), L=0.15: start-up in every sweep point at typical,
 *   slow and fast; PMOS twice as wide as first tried (W=80) lifts the
-*   tank's mean level from 0.89-0.92 V to 1.04 to 1.06 V now (vcm_min_v,
-*   vcm_max_v; 0.97 to 1.00 V slow, 1.06 to 1.09 V fast), which keeps the
-*   tail out of triode. Smallest single-ended peak amplitude at tp over
-*   the sweep (vamp_min_v): 0.547 V at typical, 0.413 V at slow, 0.691 V
-*   at fast, for the divider's clock input (0.4 V or more wanted; the
-*   previous netlist: 0.530 / 0.373 / 0.692 V).
+*   tank's mean level to 1.03 to 1.06 V (vcm_min_v, vcm_max_v; 0.97 to
+*   1.00 V slow, 1.05 to 1.09 V fast), which keeps the tail out of triode.
+*   Drain and source areas and perimeters by the kit's shared-diffusion
+*   rule (its Magic generator draws 0.29 um of diffusion beyond the end
+*   gates and 0.29 um between two gates, sky130A.tcl diff_extension and 2
+*   x gate_to_diffcont; the kit's xschem symbols write the same):
+*   ad = int((nf+1)/2) W/nf 0.29, as = int((nf+2)/2) W/nf 0.29, pd = 2
+*   int((nf+1)/2) (W/nf + 0.29), ps = 2 int((nf+2)/2) (W/nf + 0.29), the
+*   drains (on the tank) on the fewer strips; every other multi-finger
+*   device here (Msw0 to Msw3, Mben) follows the same rule, and the rest
+*   have one finger. Written with single-finger areas (0.29 W each) the
+*   pairs put about twice the junction on the tank: the rule raised the
+*   frequency by 17 to 31 MHz (scratch sweeps at slow and fast,
+*   docs/failures/vco-core-diffusion-areas.md). Smallest single-ended
+*   peak amplitude at tp over the sweep, every band (vamp_min_v): 0.558 V
+*   at typical, 0.422 V at slow, 0.704 V at fast, each in band 15 at
+*   vtune 0.4 V (vamp_min_band, vamp_min_vtune_v); over vtune 0 V to vdd
+*   in bands 0 and 15 (vamp_wide_min_v) 0.553 / 0.413 / 0.701 V, band 15
+*   at 0 V; for the divider's clock input (0.4 V or more wanted).
 * - Varactor bias, sized for a settling time constant of a few ns at every
 *   corner. The gates' mean level has no DC path but Rb: the tank's
 *   common-mode steps (start-up, band changes, amplitude changes) reach
 *   the gates through Cc, and a vtune step reaches them through the
 *   varactors, and both decay only through Rb and the string. The gate
 *   common mode of a group sees Rb/2 into its bias node, that node's
-*   Thevenin resistance Rth and about 2 Cc + 2 Cvar + Cd, so its time
-*   constant is about (Rb/2 + Rth)(2 Cc + 2 Cvar + Cd): about 7 ns for
-*   group a and 8 ns for group b at typical (estimate from the values
-*   below, Cvar at most 8.4 fF/um2 of gate). The first cut (Rb 22.9 kohm,
-*   string Thevenin 44 and 29 kohm, Cc 0.98 pF) gave 90 to 125 ns: 8 MHz of
-*   drift after start-up and a vtune pole-zero pair near 1.4 MHz.
+*   Thevenin resistance Rth and about 2 Cc + 2 Cvar + 2 Cs + Cd, so its
+*   time constant is about (Rb/2 + Rth)(2 Cc + 2 Cvar + 2 Cs + Cd): about
+*   6.3 ns for group a and 4.9 ns for group b at typical (estimate from
+*   the values below, the MIMs at 2 fF/um2 on W + 0.15 by L + 0.15, Cvar
+*   at most 8.4 fF/um2 of gate). The first cut (Rb 22.9 kohm, string
+*   Thevenin 44 and 29 kohm, Cc 0.98 pF) gave 90 to 125 ns: 8 MHz of drift
+*   after start-up and a vtune pole-zero pair near 1.4 MHz.
 *   . String vdd - Ru0 - vbh - Ru1 - vbl - Mben - vbls - Ru2 - vba - Ru3 -
 *     vbz - Ru4 - vss, res_high_po_1p41 of 6.28 / 7.66 / 7.07 / 6.91 /
 *     1.28 um (1.72 / 2.04 / 1.90 / 1.87 / 0.58 kohm at typical, about
@@ -106,48 +147,63 @@
 *     point). With en low the string's upper part (vbh, vbl: group b's
 *     gates and the bank's off-node source) rests at vdd and its lower part
 *     (vba, vbz: group a's gates, the bank's on nodes) at vss. Start-up (en
-*     rising, band 7) settles to 0.1 % in 7.7 / 8.1 / 6.1 ns (previous
-*     netlist, switch at the foot: 32.0 / 24.2 / 32.5 ns); to 0.01 % in
-*     117 / 100 / 114 ns, set by the bias block's recovery (benches/osc.sp;
-*     the previous netlist 114 / 103 / 118 ns).
+*     rising, band 7) settles to 0.1 % in 11.2 / 11.3 / 28.6 ns at
+*     typical / slow / fast (the earlier varactor groups: 7.7 / 8.1 / 6.1
+*     ns, the whole run of 24430cb; the slower 0.1 % at fast is not
+*     explained yet); to 0.01 % in 110 / 106 / 123 ns, set by the bias
+*     block's recovery.
 *   . Rb = 3.9 um of res_high_po_0p35 (4.84 kohm at typical, operating
 *     point): its share of the time constant, against its load on the
-*     tank: seen across the tank it is about Rb / (Cc / (Cc + Cvar))^2,
-*     6 to 7 kohm, which takes about 4 % off the coil's 308 ohm parallel
-*     loss resistance (estimate).
-*   . Cc = MIM 17.1 x 17.1 um (group a) and 19.8 x 19.8 um (group b): the
-*     common-mode charge is 2 Cc x the step, so Cc is kept small, at 3 to 5
-*     times its group's varactor capacitance so that most of the range
-*     reaches the tank; group b's larger Cc and count give the top of the
-*     range the share that keeps the slope even there (kratio below).
+*     tank: seen across the tank it is about Rb / a^2, 10 to 26 kohm
+*     with the coupling ratios above (a 0.43 to 0.70), about 2 % off the
+*     coil's 308 ohm parallel loss resistance (estimate).
+*   . Cc = MIM 11.98 x 11.98 um (group a, 0.29 pF) and 12.51 x 12.51 um
+*     (group b, 0.32 pF), Cs = MIM 3.82 x 3.82 um (0.03 pF) from each
+*     group a gate to vss: Cc sets the coupling ratio, held near 0.55 for
+*     group b in accumulation and 0.70 for group a depleted (the
+*     arithmetic above); the group's range at the tank, Cc Cacc / (Cc +
+*     Cacc) - Cc Cdep / (Cc + Cdep), then takes more units than before.
+*     The common-mode charge is 2 Cc x the step, so the smaller Cc also
+*     shortens the time constant above.
 *   . Cd = MIM 10 x 10 um (0.21 pF) on vbh, vbl, vba and vbz: filters the
 *     4 and 8 GHz residue of the bank and gate currents; it adds to the
 *     time constant, so it stays small.
-* - Varactors: per side group a 6 and group b 8 units of pfet_01v8 W=2.5,
-*   L=1 (the same gate area per unit as the previous W=5, L=0.5, with half
-*   the source-drain junction per unit of gate). The source-drain node's
-*   capacitance (junction and overlap, small-signal at rest, vtune 0.9 V)
-*   is 21 fF for a group a side and 26 fF for group b (18 to 28 fF over
-*   the corners; AC analysis of the devices alone).
+* - Varactors: per side group a 16 and group b 11 units of pfet_01v8
+*   W=2.5, L=1 (one unit's worth of range moved from group b to group a
+*   against a first sizing of 15 and 13, which left a bump in the slope at
+*   0.9 to 1.15 V at slow; scratch sweeps). The source-drain node's
+*   capacitance was 3.3 to 3.5 fF a unit (small-signal at rest, vtune 0.9
+*   V, AC analysis of 6- and 8-unit groups alone, an earlier netlist):
+*   about 54 fF for a group a side and 37 fF for group b (scaled).
 *   . Rs = 20 um of res_high_po_0p35 (20.9 kohm at typical, 23.7 slow, 17.9
-*     fast, operating point) on each node: 11 times that node's reactance
-*     at 4 GHz (1.9 kohm for 21 fF) and its time constant with it 0.44 ns
-*     (360 MHz), so the node follows vtune within a small fraction at the
-*     loop's 1.5 to 4 MHz (arithmetic).
+*     fast, operating point) on each node: about 28 times that node's
+*     reactance at 4 GHz (0.74 kohm for 54 fF) and its time constant with
+*     it about 1.1 ns (140 MHz), so the node follows vtune within a small
+*     fraction at the loop's 1.5 to 4 MHz (arithmetic).
 *   . DC current into vtune (benches/osc.sp, the mean over 40 whole cycles
-*     after 20 ns, bands 0 and 15, vtune source 0.2 to 1.6 V, en high):
-*     at most 0.10 / 0.07 / 0.31 uA at typical / slow / fast
-*     (i_vtune_max_ua; the previous netlist 0.12 / 0.05 / 0.28 uA); en low
-*     (operating points at 0.2, 0.9, 1.6 V): at most 2e-9 uA
+*     after 20 ns, bands 0 and 15, en high): at most 0.26 / 0.17 / 0.45 uA
+*     at typical / slow / fast with the source at 0.2 to 1.6 V
+*     (i_vtune_max_ua), the same over 0 V to vdd (i_vtune_wide_max_ua),
+*     the largest at 0.2 or 0.4 V; the earlier netlist's 6 and 8 units on
+*     that bench read 0.10 / 0.07 / 0.31 uA (the whole run of 24430cb),
+*     so the larger groups draw 1.5 to 2.6 times as much there. Most of
+*     it is what is left of the start-up's charging at 20 ns: a scratch
+*     run of the bench's circuit at fast (band 0, source at 0.4 V, 62 ns)
+*     read -0.44 uA over the 40 cycles after 20 ns and -0.062 uA after 50
+*     ns (the earlier groups -0.25 and -0.049 uA), vtune 0.404 V at 20 ns
+*     and 0.400 V at 50 ns; en low
+*     (operating points at 0.2, 0.9, 1.6 V): at most 3e-9 uA
 *     (i_vtune_off_max_ua), no junction on vtune forward biased.
-*   . Tuning: KVCO 82 MHz/V (band 0) to 58 MHz/V (band 15), mean over 0.4
-*     to 1.4 V at typical (77 to 53 slow, 85 to 60 fast), monotonic in every
+*   . Tuning: KVCO 80 MHz/V (band 0) to 56 MHz/V (band 15), mean over 0.4
+*     to 1.4 V at typical (76 to 52 slow, 82 to 58 fast), monotonic in every
 *     band at all three corners; local slope (0.25 V segments) within
-*     1.18:1 at typical, 1.17:1 at slow and 1.32:1 at fast in the part of
-*     each band inside 3.904 to 4.096 GHz (kratio_max, meas/osc.py; the
-*     previous netlist 1.56 at typical). Worst bands' slopes, MHz/V:
-*     typical band 5 65 75 77 72, slow band 3 67 74 78 67, fast band 9 58
-*     69 77 70 (the bottom segment is the lowest at every corner).
+*     1.29:1 at typical, 1.17:1 at slow and 1.24:1 at fast in the part of
+*     each band inside 3.904 to 4.096 GHz (kratio_max, meas/osc.py).
+*     Worst bands' slopes, MHz/V: typical band 8 73 56 67 67, slow band 4
+*     67 65 76 66, fast band 14 67 58 54 59. At 4.0 GHz (vt4g_bNN_v,
+*     kvco4g_bNN_mhz_v): typical band 6 at 0.666 V, 60.5 MHz/V, band 7 at
+*     1.198 V, 68.2; slow band 2 at 0.820 V, 70.0, band 3 at 1.369 V,
+*     67.1; fast band 11 at 0.616 V, 70.9, band 12 at 1.142 V, 57.1.
 * - Bank: bit k is 2 x (2^k MIM units of W=L=5.12 um) and a switch of
 *   W=12*2^k, L=0.15 (2 x 2^k fingers), twice the first cut's, for half
 *   its on-resistance against the MIM: the bank's loss in the tank. Off-
@@ -156,8 +212,7 @@
 *   first cut's resistor against the doubled switch's junction, so the
 *   time constant Rpu x (MIM + junction) stays about 5 ns for every bit
 *   (estimate) after a band change (band 7 to 8 settles to 0.01 % in
-*   39.3 / 44.8 / 32.0 ns, 7 to 3 in 40.5 / 42.8 / 33.0 ns; the previous
-*   netlist 45.7 / 51.2 / 36.6 and 46.0 / 46.6 / 36.1 ns). The resistor
+*   36.2 / 42.7 / 29.0 ns, 7 to 3 in 37.1 / 42.7 / 30.4 ns). The resistor
 *   keeps the path nearly linear: the off node's AC current (about 0.6 V /
 *   Rpu) stays several times below what the NMOS (gate at vdd, source
 *   near 1 V) carries, so the node's mean stays near vbl. A W=0.42 NMOS
@@ -177,12 +232,17 @@
 *   driver (1 kohm on the bench); bits 2 and 3 take smaller MIMs because
 *   their doubled switches' own gate capacitance (about 0.06 and 0.12 pF,
 *   estimate at 8.4 fF/um2) adds to it. With these: band step 39 MHz at
-*   code 0 to 28 MHz at code 15 (band minima), every adjacent pair
-*   overlapping (overlap_min_pct 46.3 / 40.0 / 50.9 %).
-* - XCfix W=L=19.6 um: places the 16 bands at 3.692 to 4.284 GHz at
-*   typical, which leaves room for the corners (slow: 3.516 to 4.125 GHz;
-*   fast: 3.866 to 4.444 GHz): 38 MHz from 3.904 GHz at fast and 29 MHz
-*   from 4.096 GHz at slow (f_lo_ghz, f_hi_ghz).
+*   code 0 to 28 MHz at code 15 (band minima, typical), every adjacent
+*   pair overlapping (overlap_min_pct 45.2 / 38.8 / 49.3 %).
+* - XCfix W=L=19.41 um: places the 16 bands at 3.695 to 4.286 GHz at
+*   typical, which leaves room for the corners (slow: 3.520 to 4.128 GHz;
+*   fast: 3.869 to 4.444 GHz): 35 MHz from 3.904 GHz at fast and 32 MHz
+*   from 4.096 GHz at slow (f_lo_ghz, f_hi_ghz), within 5 MHz of where
+*   19.6 um put them with the earlier varactor groups and the
+*   single-finger core areas (the whole run of 24430cb): the new groups'
+*   larger mean capacitance, less the core's smaller junctions, adds
+*   about 15 fF across the tank, which XCfix gives back (765 against 780
+*   fF).
 *
 .subckt vco tp tn vtune band0 band1 band2 band3 en iref vdd vss
 * bias: diode at iref (with its enable switch), tail mirrored from it
@@ -191,28 +251,30 @@ XMden nds en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=4
 XMtail tail iref nts vss sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=33 m=33
 XMten nts en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=33 m=33
 * cross-coupled pairs
-XMn1 tp tn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=12 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XMn2 tn tp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=12 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XMp1 tp tn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=160 nf=32 ad=46.4 as=46.4 pd=320.6 ps=320.6
-XMp2 tn tp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=160 nf=32 ad=46.4 as=46.4 pd=320.6 ps=320.6
+XMn1 tp tn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMn2 tn tp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMp1 tp tn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=160 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+XMp2 tn tp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=160 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
 * varactors, two groups a side, each AC-coupled from the tank (Cc) with its gates biased through Rb:
 * group a from vba, group b from vbh; n-well on vtune, source and drain on a node of their own
-* (sd..) tied to vtune through Rs
-XCca1 tp ga1 sky130_fd_pr__cap_mim_m3_1 W=17.1 L=17.1
+* (sd..) tied to vtune through Rs; group a's gates also carry Cs to vss
+XCca1 tp ga1 sky130_fd_pr__cap_mim_m3_1 W=11.98 L=11.98
+XCsa1 ga1 vss sky130_fd_pr__cap_mim_m3_1 W=3.82 L=3.82
 XRba1 vba ga1 vss sky130_fd_pr__res_high_po_0p35 L=3.9
-XMva1 sda1 ga1 sda1 vtune sky130_fd_pr__pfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=6 m=6
+XMva1 sda1 ga1 sda1 vtune sky130_fd_pr__pfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=16 m=16
 XRsa1 sda1 vtune vss sky130_fd_pr__res_high_po_0p35 L=20
-XCcb1 tp gb1 sky130_fd_pr__cap_mim_m3_1 W=19.8 L=19.8
+XCcb1 tp gb1 sky130_fd_pr__cap_mim_m3_1 W=12.51 L=12.51
 XRbb1 vbh gb1 vss sky130_fd_pr__res_high_po_0p35 L=3.9
-XMvb1 sdb1 gb1 sdb1 vtune sky130_fd_pr__pfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=8 m=8
+XMvb1 sdb1 gb1 sdb1 vtune sky130_fd_pr__pfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=11 m=11
 XRsb1 sdb1 vtune vss sky130_fd_pr__res_high_po_0p35 L=20
-XCca2 tn ga2 sky130_fd_pr__cap_mim_m3_1 W=17.1 L=17.1
+XCca2 tn ga2 sky130_fd_pr__cap_mim_m3_1 W=11.98 L=11.98
+XCsa2 ga2 vss sky130_fd_pr__cap_mim_m3_1 W=3.82 L=3.82
 XRba2 vba ga2 vss sky130_fd_pr__res_high_po_0p35 L=3.9
-XMva2 sda2 ga2 sda2 vtune sky130_fd_pr__pfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=6 m=6
+XMva2 sda2 ga2 sda2 vtune sky130_fd_pr__pfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=16 m=16
 XRsa2 sda2 vtune vss sky130_fd_pr__res_high_po_0p35 L=20
-XCcb2 tn gb2 sky130_fd_pr__cap_mim_m3_1 W=19.8 L=19.8
+XCcb2 tn gb2 sky130_fd_pr__cap_mim_m3_1 W=12.51 L=12.51
 XRbb2 vbh gb2 vss sky130_fd_pr__res_high_po_0p35 L=3.9
-XMvb2 sdb2 gb2 sdb2 vtune sky130_fd_pr__pfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=8 m=8
+XMvb2 sdb2 gb2 sdb2 vtune sky130_fd_pr__pfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=11 m=11
 XRsb2 sdb2 vtune vss sky130_fd_pr__res_high_po_0p35 L=20
 * varactor and bank bias: res_high_po string vdd-vbh-vbl-(Mben)-vbls-vba-vbz-vss
 * (0.22 mA), cut by Mben (en) between vbl and vba, each level decoupled by
@@ -278,7 +340,7 @@ XRpub3 cb3 npub3 vss sky130_fd_pr__res_high_po_0p35 L=5
 XMpub3 npub3 bandb3 vbl vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMinp3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMinn3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCfix tp tn sky130_fd_pr__cap_mim_m3_1 W=19.6 L=19.6
+XCfix tp tn sky130_fd_pr__cap_mim_m3_1 W=19.41 L=19.41
 * estimated wire load of the tank nets inside the block: 100 um each of
 * routing across the bank and varactors (about 0.1 fF/um)
 c_wire_tp tp vss 10f
