@@ -49,15 +49,38 @@
 *   the loop take as measured.
 *   A load from 0.15 to 0.45 pF moves the typical margin from 62.5 to 59.0
 *   deg and the bandwidth from 2.46 to 2.53 MHz (model).
+* - Revised for the oscillator's present load. Its varactors, redrawn to
+*   hold their oxide within its rating over vtune 0 V to vdd (more units,
+*   less coupling each; analog/vco.spice), load vtune with 0.609 / 0.581
+*   pF at typical / slow (the characteriser's c_load, `signoff sim
+*   signoff/slorq.toml model --corner X`), against 0.391 / 0.370 pF. With
+*   the drawn C3 at 0.424 pF (14.35 um square) and R3 at 9.26 kohm (39 um),
+*   C3 total rose from 0.815 to 1.033 pF, the third pole fell and b = 1 +
+*   C1/(C2 + C3) with it, and the model's worst phase margin over the
+*   bands fell to 51.2 deg (typical) and 50.9 deg (slow) against the 50 deg
+*   row. So the drawn C3 is cut to a 10 um square (0.209 pF), which puts C3
+*   total back at 0.82 pF at typical, and R3 to 0.85 of its length (33.15
+*   um), which moves the third pole up against the larger share of the
+*   load: on the same model bench parameters with these values
+*   (model/bands.py over every band, the register table's codes), worst
+*   margin 54.4 deg (typical) and 54.5 deg (slow), bandwidth 2.26 to 3.27
+*   MHz (typical) and 1.56 to 3.02 MHz (slow). The varactor is now about
+*   three quarters of C3 total, so the third pole moves with vtune as its
+*   load does; the model takes the load against vtune as measured
+*   (lf.c_load_vtune_v, lf.c_load_vt_f). The original design's figures
+*   above are kept as its record; the values below are the filter's now.
 *
 * Values the kit gives at typical (benches/lf.sp, AC analysis, run at the
 * typical corner; slow / fast in brackets):
 *   R1 = 13.96 kohm (16.29 / 11.66)   res_high_po_1p41, l = 59.4 um
 *   C1 = 27.28 pF   (30.60 / 24.12)   15 x cap_mim_m3_1 30 x 30 um
 *   C2 = 0.726 pF   (0.818 / 0.639)   cap_mim_m3_1 18.8 x 18.8 um
-*   R3 = 9.26 kohm  (10.80 / 7.74)    res_high_po_1p41, l = 39.0 um
-*   C3 = 0.424 pF   (0.479 / 0.372)   cap_mim_m3_1 14.35 x 14.35 um
-*   zero 0.418 MHz, poles 9.35 and 71.0 MHz (unloaded output);
+*   R3 = 7.91 kohm  (9.23 / 6.61)     res_high_po_1p41, l = 33.15 um
+*   C3 = 0.209 pF   (0.237 / 0.182)   cap_mim_m3_1 10 x 10 um
+*   zero 0.418 MHz, poles 12.2 and 128 MHz (unloaded output);
+*   |Zf| unloaded at 125 / 250 / 375 MHz: 941 / 301 / 142 ohm.
+* The lines below, down to the area, are the original design's (R3 9.26
+* kohm, C3 0.424 pF: poles 9.35 and 71.0 MHz unloaded), not rerun:
 *   |Zf| unloaded at 125 / 250 / 375 MHz: 494 / 137 / 62 ohm;
 *   with the 0.30 pF load: 303 / 81 / 37 ohm (model/loop.py, zf).
 * Loop at typical with these values and the 0.30 pF load (model/loop.py):
@@ -68,14 +91,14 @@
 * Spur (the specification's estimate I(n fref) |Zf| KVCO / (2 n fref)):
 *   -40 dBc is reached with a pump harmonic of 69 uA at fref (n = 1);
 *   a 1 uA harmonic gives -77 dBc (n = 1), -94 (n = 2), -105 dBc (n = 3).
-* Area: capacitors 14060 um2 (C1 13500 um2 of capm in a 5 x 3 array of
+* Area: capacitors 13954 um2 (C1 13500 um2 of capm in a 5 x 3 array of
 *   30 um squares at 0.84 um spacing, about 151 x 92 um; C2 353 um2, C3
-*   206 um2); resistors about 140 um2.
+*   100 um2; the original C3 206 um2); resistors about 130 um2.
 * R1 is the main noise source of the filter: 15 nV/rtHz at 27 C.
 .subckt lf in out vss
 XR1 in n1 vss sky130_fd_pr__res_high_po_1p41 l=59.4 mult=1
 XC1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=15 m=15
 XC2 in vss sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8 mult=1 m=1
-XR3 in out vss sky130_fd_pr__res_high_po_1p41 l=39.0 mult=1
-XC3 out vss sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35 mult=1 m=1
+XR3 in out vss sky130_fd_pr__res_high_po_1p41 l=33.15 mult=1
+XC3 out vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1 m=1
 .ends lf
