@@ -56,7 +56,9 @@ Figures (the Slorq specification, section 4, and this bench's own):
   spur_dbc (and spur_k1.._k3)    the spur formula, from the pump current's
                                  harmonics (column icp), KVCO at the locked
                                  vtune and |Zf| at n fref
-  power_mw                       mean supply power over the final cycles
+  power_mw                       mean power from the board's source (the
+                                 package's wires and the IP's own wiring
+                                 included) over the final cycles
   settle_us, overshoot_pct       the transistors' step response (meas.step)
   model_rec_settle_us, model_rec_overshoot_pct   the loop model at the
                                  preset, sampled at the record's reference
@@ -181,6 +183,16 @@ VT_ACCEPT_PPM = 400.0
 # range (0.4 to 1.4 V) by more than 0.1 V: no lock is possible out there.
 VT_STOP = (0.3, 1.5)
 BALANCE_LIMIT_PCT = 2.0
+# The package: one bond wire a supply or ground pin (four pins: VDD, VSS,
+# VDDA, VSSA; analog/pll_analog.spice), about 1 mm: 1 nH (the usual 1 nH/mm
+# of a wire bond) and 50 mohm (25 um gold: 2.44e-8 ohm m x 1 mm / 4.9e-10
+# m2). Written into both decks (benches/loop.sp, benches/loop_spur.sp), so
+# that the loop and its oscillator's settling and gain runs are fed alike.
+LBOND = 1.0e-9
+RBOND = 0.05
+# The die's back (the substrate) to the board's ground through the package's
+# exposed pad (benches/loop.sp's header)
+RPADDLE = 10.0
 # what the loop deck simulates (signoff/slorq.toml: the pump's [[cell]] takes
 # its drawn layout's extraction, every other block its schematic)
 NETLIST_TAG = "extracted layout (pump), schematic (other blocks)"
@@ -260,6 +272,7 @@ def build_deck(run_dir, p, name, tstop, start, ref, tprobe=0.0):
         ".param " + " ".join(f"icp_b{k}={v}" for k, v in enumerate(bits(p["icp"]))),
         f".param vt0={vt0:.6f} fref={p['fref_hz']:.6e} trel={TREL:.6e}",
         f".param tref0={tref0:.6e} tw0={tw0:.6e} tref1={tref1:.6e}",
+        f".param lbond={LBOND:.6e} rbond={RBOND:.6e} rpaddle={RPADDLE:.6e}",
         f".param en_cp_on={1 if closed else 0}",
         f".csparam tstep={TSTEP:.6e}",
         f".csparam tstop={tstop:.6e}",
@@ -478,9 +491,12 @@ def spur_deck(run_dir, p, name, vt_lock, mode, start=None):
     title, rest = body.split("\n", 1)
     deck = "\n".join([
         title, f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}",
+        # pll_supply (the analog top's decoupling and wiring) is defined there
+        f".include {ROOT / 'analog' / 'pll_analog.spice'}",
         "* preset (written by benches/loop.py)",
         ".param " + " ".join(f"band_b{k}={v}" for k, v in enumerate(bits(p["band"]))),
         f".param vt_lock={vt_lock:.6f} fref={p['fref_hz']:.6e} spur_mode={mode}",
+        f".param lbond={LBOND:.6e} rbond={RBOND:.6e} rpaddle={RPADDLE:.6e}",
         f".param tsettle={TSETTLE:.6e} tkeep={TSETTLE - TKEEP:.6e} tstepc={TSTEP:.6e}",
         f".ic v(tp)={tank[0]:.6f} v(tn)={tank[1]:.6f}"] + ics + [rest])
     path = Path(run_dir) / name
@@ -568,9 +584,12 @@ def first_edges(run_dir, p, start, tag):
     if nz < 20:
         raise LoopError("loop: the oscillator gave too few cycles in the first run")
     # vtune drifts in this run (the pump is off and the varactors draw a DC
-    # current): its mean over the same span goes with the frequency
+    # current): its mean over the same span goes with the frequency. Read
+    # against the filter's ground (vtune_lf: what the oscillator is tuned by;
+    # the deck's .ic sets v(vtune) against node 0 at the operating point,
+    # where the filter's ground sits at the VSSA wire's drop, 0.3 mV)
     m = (w.time >= TREL) & (w.time <= tstop)
-    tm, vm = w.time[m], w["vtune"][m]
+    tm, vm = w.time[m], w["vtune_lf"][m]
     vbar = float(np.sum(0.5 * (vm[1:] + vm[:-1]) * np.diff(tm)) / (tm[-1] - tm[0]))
     return float(e[0]), float(e[1]), f, vbar
 
@@ -702,7 +721,8 @@ def spur_figures(run_dir, p, data, start):
     w = read_wrdata(data)
     t_a, t_b = last_periods(w.time, fref, CYCLES)
     sel = (w.time >= t_a) & (w.time <= t_b)
-    vt_lock = float(np.mean(w["vtune"][sel]))
+    # against the filter's ground, as benches/loop_spur.sp holds it
+    vt_lock = float(np.mean(w["vtune_lf"][sel]))
     path = spur_deck(run_dir, p, "loop_spur_run.sp", vt_lock, 0, start)
     with open(Path(run_dir) / "ngspice_spur.log", "w") as log:
         r = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, env=ngspice_env(), stdout=log,
@@ -763,9 +783,9 @@ def plot(run_dir, data_path):
     # its mean over each reference period (between successive ref edges)
     re = ref_edges(t, d["ref"])
     tm = 0.5 * (re[:-1] + re[1:])
-    vm = [np.mean(d["vtune"][(t >= a) & (t < b)]) for a, b in zip(re[:-1], re[1:])]
+    vm = [np.mean(d["vtune_lf"][(t >= a) & (t < b)]) for a, b in zip(re[:-1], re[1:])]
     fig, ax = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    ax[0].plot(t * 1e6, d["vtune"], lw=0.3, color="0.75")
+    ax[0].plot(t * 1e6, d["vtune_lf"], lw=0.3, color="0.75")
     ax[0].plot(tm * 1e6, vm, lw=1.0)
     ax[0].set_ylabel("vtune (V)")
     ax[1].plot(te * 1e6, pe * 1e12, ".-", ms=2, lw=0.6)
@@ -913,9 +933,9 @@ def measure(run_dir, p, data, t_step, caps, start):
     pwr = figures_from(["meas.power", sd, "--vdd", env("SIGNOFF_VDD"),
                         "--periods", str(CYCLES)], run_dir)
     bal = figures_from(["meas.charge", "balance", sd, "--fref-hz", str(fref),
-                        "--cap", f"xpll.icp={caps['cap_in_f']}",
-                        "--cap", f"xpll.xlf.n1={caps['cap_n1_f']}",
-                        "--cap", f"vtune={caps['cap_out_f']}", "--leak", "ivco"], run_dir)
+                        "--cap", f"vin_lf={caps['cap_in_f']}",
+                        "--cap", f"n1_lf={caps['cap_n1_f']}",
+                        "--cap", f"vtune_lf={caps['cap_out_f']}", "--leak", "ivco"], run_dir)
     probe_ok = bal["charge_balance_pct"] <= BALANCE_LIMIT_PCT
     if not probe_ok:
         sys.stderr.write(f"loop: the pump probe does not conserve charge: "

@@ -14,10 +14,15 @@ Slorq closed loop on transistors: a phase step of a tenth of a reference period 
 * Start at lock with a pure phase step. The operating point has every bias
 * at its DC value (the bias block, the pump's mirrors, the dividers' tails)
 * with the pump enabled, and vtune with every filter node at vt0. The
-* oscillator's varactor bias nodes, which the tank's swing moves away from
-* their DC values with a time constant of about 100 ns, start at the values
-* they settle to in oscillation at vt0 (a settling run of the oscillator
-* with its tank load, benches/loop_spur.sp, mode 1). The tank
+* oscillator's slow bias nodes, which the tank's swing moves away from their
+* DC values, start at the values they settle to in oscillation at vt0 (a
+* 200 ns settling run of the oscillator with its tank load and the same
+* supply network, benches/loop_spur.sp, mode 1). After the oscillator is
+* enabled its frequency settles to 0.1 % in 6 to 8 ns and to 0.01 % in 100
+* to 117 ns over the corners (the osc bench's settle_en_* figures of the
+* last whole run; the varactor gates' own time constant is 4 to 8 ns since
+* docs/failures/vco-varactor-bias-settling.md, vtune behind R3 about 8 ns,
+* the bias block's shared gate line about 40 ns). The tank
 * starts from a 0.2 V imbalance and is at full swing within a few ns; the
 * divider (div8_tspc, held by rst_div) is released at trel. loop.py runs
 * this deck three ways:
@@ -52,60 +57,143 @@ Slorq closed loop on transistors: a phase step of a tenth of a reference period 
 * first feedback edge is the probe's within 20 ps).
 * No logic acts in this run: the band code and the pump code are levels.
 *
-* Reference: fref from the preset, 100 ps edges, through 200 ohm (an on-chip
-* reference buffer's output impedance).
+* Supply, as a user's board and package feed the IP: the board's 1.8 V plane
+* (Vdd, from node 0, the board's ground plane; both ideal: the board's own
+* decoupling) to the IP's four pins, VDD, VSS, VDDA and VSSA
+* (analog/pll_analog.spice: the oscillator's pair and the rest), each
+* through one bond wire of about 1 mm: lbond = 1 nH (the usual 1 nH/mm of a
+* wire bond) in series with rbond = 50 mohm (25 um gold, 2.44e-8 ohm m over
+* 4.9e-10 m2, for 1 mm); loop.py writes both values. The die's back (the
+* substrate, port sub) sits on the package's exposed pad, soldered to the
+* board's ground: rpaddle = 10 ohm, the vertical resistance of a 250 um
+* substrate of 10 ohm cm under a die of about 1.5 x 1.5 mm (the attach's
+* own is less). Without any path of the die to the board but the four
+* wires, the chip's common level had no DC-defined start: the operating
+* point's .ic holds inject about 2.7 mA that the wires cannot drop at once,
+* and the first step threw every node -13 V against node 0 (its stop on
+* vtune then ended the probe at 50 fs), with a 20 ns tail of about 10 mV
+* (docs/failures/loop-supply-floating-start.md). The IP's own decoupling
+* and its supply wiring are in analog/pll_analog.spice (pll_supply). Each pair's loop inductance (2 nH, its two wires) against
+* its decoupling, the impedance the pads see (the network alone, computed
+* from its element values at typical; the load's own conductance adds
+* damping): vdd/vss 101.8 pF, resonance 353 MHz (2.8 fref), sqrt(L/C)
+* 4.4 ohm; the damped bank's peak is 9.0 ohm at 397 MHz with a Q of 1.2
+* (half-power width), and 1.8 / 5.0 / 8.9 / 7.8 ohm at 1 to 4 fref; the
+* same capacitance undamped (0.2 ohm) would peak at 66 ohm, Q 15.
+* vdda/vssa 40.0 pF, resonance 563 MHz (4.5 fref), sqrt(L/C) 7.1 ohm;
+* peak 14.2 ohm at 621 MHz, Q 1.25, and 1.7 / 3.8 / 7.2 / 11.9 ohm at 1 to
+* 4 fref; undamped (0.3 ohm) it would peak at 125 ohm, Q 18.
+* The bench's sources and loads stand for things on the chip (a reference
+* buffer, the logic's outputs, the clock spine, the logic's inputs): they are
+* held against the chip's VSS pad (vssp), and their supply is not the IP's,
+* so it is not drawn from the VDD pin.
+* What the record reads: isup is the board source's current (power_mw =
+* -vdd x its mean: everything the IP draws through its pins); vtune_lf,
+* vin_lf and n1_lf are the filter's nodes against the filter's own ground
+* (xpll.vss_lf), which is what its capacitors hold and what the charge
+* balance counts; v(vtune) against node 0 is kept as well (the stop on vtune
+* below reads vt_lf, the same against the filter's ground). ref and fb are
+* read against node 0, the PFD's inputs against its own ground: the two
+* differ by the chip's ground bounce at the edges, which the record does
+* not hold (across the VDD / VSS pads the supply moved 27 mV peak to peak
+* over the final 32 periods at typical). vsup_osc and vsup_dig are the
+* supply across the oscillator's core (vdd_vco - vss_vco) and across the
+* VDD / VSS pads.
+* Last run (`signoff sim signoff/slorq.toml loop --corner typical`, the
+* pump's extraction, the other blocks' schematics; docs/spur.md): locked,
+* power_mw 28.92, phase_error_ps 12.28, spur_fft_dbc -82.37, spur_phase_dbc
+* -83.95, spur_dbc -87.20, settle_us 0.871, overshoot_pct 17.9; the supply
+* across the oscillator's core 1.7978 V mean (10.2 mV peak to peak), across
+* the VDD / VSS pads 1.7990 V (27.0 mV); the closed loop 276,766 points at
+* 3.15 iterations a point, 11.56 ms a point on a shared machine (the last
+* whole CI run's ideal-supply deck: 284,356 points, 3.20, 10.42 ms). Side by
+* side on the same machine, the first 60 ns of each deck: 14.01 ms a point
+* against 12.56, 11.5 % more (one run each; not traced further: the network
+* adds about 40 nodes, and the chip's grounds are no longer the matrix's
+* reference node).
+*
+* Reference: fref from the preset, 100 ps edges (10 to 90 %), through 200 ohm
+* (an on-chip reference buffer's output impedance). The steady train is a
+* smooth source, vdd/2 (1 + tanh(ash sin(2 pi fref (t - tref1 - trise/2)))),
+* ash = ln(9) / (2 pi fref trise), so that its 10 to 90 % edge takes trise
+* and its edges' midpoints lie where a pulse source's from tref1 would; it
+* is zero before tref1 - tref/4 (where it is already below 1e-20 V). A
+* pulse source sets simulator breakpoints at its four corners each period,
+* where ngspice cuts the step (2.5, 0.5, 1, 2, 4 ps, then 5 ps again); trap's
+* phase error per step grows as the step's cube, so each cut advanced the
+* simulated tank's phase by about 0.2 mrad: twice an edge, at both edges of
+* the reference, a sawtooth of the tank's phase every 4 ns, which read as
+* the largest line of both spectra, at 2 fref (docs/spur.md,
+* docs/failures/loop-spur-breakpoint-steps.md). The smooth source sets no
+* breakpoint. The first edge (Vref0, one pulse, before the train) keeps its
+* four breakpoints: they fall once, at the step.
 
 .param tref={1/fref}
 .param trise=100p
+.param ash={2.1972245773362196/(2*3.141592653589793*fref*trise)}
+.param tgate={tref1-tref/4}
 
-Vdd vdd 0 {vdd}
+* the board's plane and the bond wires (lbond, rbond from loop.py)
+Vdd vbrd 0 {vdd}
+Rbw_vdd vbrd nbw_vdd {rbond}
+Lbw_vdd nbw_vdd vddp {lbond}
+Rbw_vss 0 nbw_vss {rbond}
+Lbw_vss nbw_vss vssp {lbond}
+Rbw_vdda vbrd nbw_vdda {rbond}
+Lbw_vdda nbw_vdda vddap {lbond}
+Rbw_vssa 0 nbw_vssa {rbond}
+Lbw_vssa nbw_vssa vssap {lbond}
 
 * reference source: a first edge at tref0 (one pulse, high for tw0), then
 * the steady train from tref1 (both set by loop.py; in the first run both
 * lie after the run's end)
 Vref0 refsrc ref0 pulse(0 {vdd} {tref0} {trise} {trise} {tw0-trise} {1})
-Vref ref0 0 pulse(0 {vdd} {tref1} {trise} {trise} {tref/2-trise} {tref})
+Bref ref0 vssp v = (time > tgate) ? vdd/2*(1+tanh(ash*sin(2*3.141592653589793*fref*(time-tref1-trise/2)))) : 0
 Rref refsrc ref 200
 
 * control levels through 1 kohm (a logic output's impedance, roughly)
-Vb0 b0s 0 {vdd*band_b0}
-Vb1 b1s 0 {vdd*band_b1}
-Vb2 b2s 0 {vdd*band_b2}
-Vb3 b3s 0 {vdd*band_b3}
+Vb0 b0s vssp {vdd*band_b0}
+Vb1 b1s vssp {vdd*band_b1}
+Vb2 b2s vssp {vdd*band_b2}
+Vb3 b3s vssp {vdd*band_b3}
 Rb0 b0s band0 1k
 Rb1 b1s band1 1k
 Rb2 b2s band2 1k
 Rb3 b3s band3 1k
-Vi0 i0s 0 {vdd*icp_b0}
-Vi1 i1s 0 {vdd*icp_b1}
-Vi2 i2s 0 {vdd*icp_b2}
-Vi3 i3s 0 {vdd*icp_b3}
+Vi0 i0s vssp {vdd*icp_b0}
+Vi1 i1s vssp {vdd*icp_b1}
+Vi2 i2s vssp {vdd*icp_b2}
+Vi3 i3s vssp {vdd*icp_b3}
 Ri0 i0s icp0 1k
 Ri1 i1s icp1 1k
 Ri2 i2s icp2 1k
 Ri3 i3s icp3 1k
-Vcal cals 0 0
+Vcal cals vssp 0
 Rcal cals cal_hold 1k
-Ven ens 0 {vdd}
+Ven ens vssp {vdd}
 Renb ens en_bias 1k
 Renv ens en_vco 1k
-Vencp encps 0 {vdd*en_cp_on}
+Vencp encps vssp {vdd*en_cp_on}
 Renc encps en_cp 1k
 * divider reset (active low) released at trel, with a 100 ps edge
-Vrst rsts 0 pwl(0 0 {trel} 0 {trel+trise} {vdd})
+Vrst rsts vssp pwl(0 0 {trel} 0 {trel+trise} {vdd})
 Rrst rsts rst_div 1k
 
 xpll ref fb lock_smp ph_i ph_q ph_ib ph_qb band0 band1 band2 band3
-+ icp0 icp1 icp2 icp3 cal_hold en_bias en_vco en_cp rst_div vtune vdd 0 pll_analog
++ icp0 icp1 icp2 icp3 cal_hold en_bias en_vco en_cp rst_div vtune vddp vssp vddap vssap xsub pll_analog
+* the die's back to the board's ground through the exposed pad
+Rpaddle xsub 0 {rpaddle}
+* vtune against the filter's ground, as a node (for the stop below)
+Evt_lf vt_lf 0 vtune xpll.vss_lf 1
 
 * 150 fF of clock spine on each phase (the level above's load)
-c_spine_i ph_i 0 150f
-c_spine_q ph_q 0 150f
-c_spine_ib ph_ib 0 150f
-c_spine_qb ph_qb 0 150f
+c_spine_i ph_i vssp 150f
+c_spine_q ph_q vssp 150f
+c_spine_ib ph_ib vssp 150f
+c_spine_qb ph_qb vssp 150f
 * the logic's inputs: a synchroniser flop's pin each
-c_in_lock lock_smp 0 5f
-c_in_fb fb 0 5f
+c_in_lock lock_smp vssp 5f
+c_in_fb fb vssp 5f
 
 * Tolerances: reltol 1e-3 (the default), abstol 100 pA and vntol 10 uV (well
 * under the pump's 25 uA LSB and the tuning resolution that matters). Device
@@ -133,7 +221,7 @@ set num_threads=1
 * R3 and which no capacitor of the filter keeps: the charge balance counts
 * it (docs/failures/loop-pump-probe-balance.md).
 save v(ref) v(fb) v(xpll.tp) v(xpll.tn) v(vtune) i(vdd) v(lock_smp)
-save v(xpll.icp) v(xpll.xlf.n1)
+save v(vt_lf) v(xpll.icp) v(xpll.xlf.n1) v(xpll.vss_lf) v(xpll.vdd_vco) v(xpll.vss_vco) v(vddp) v(vssp)
 save @c.xpll.xlf.xc2.c1[i] @r.xpll.xlf.xr1.x0.rhead[i] @c.xpll.xlf.xr1.x0.xc0.c0[i]
 save @r.xpll.xlf.xr3.x0.rhead[i] @c.xpll.xlf.xr3.x0.xc0.c0[i] @c.xpll.c_wire_icp[i]
 save @r.xpll.xlf.xr3.x0.rbody[i] @c.xpll.xlf.xc3.c1[i] @c.xpll.xlf.xr3.x0.xc1.c0[i] @c.xpll.c_wire_vtune[i]
@@ -142,8 +230,8 @@ save @r.xpll.xlf.xr3.x0.rbody[i] @c.xpll.xlf.xc3.c1[i] @c.xpll.xlf.xr3.x0.xc1.c0
 * lock. loop.py reads the record's last time and prints locked = 0. The
 * first run has the pump disabled and never stops on vtune.
 if closed > 0
-  stop when v(vtune) > $&vt_stop_hi
-  stop when v(vtune) < $&vt_stop_lo
+  stop when v(vt_lf) > $&vt_stop_hi
+  stop when v(vt_lf) < $&vt_stop_lo
 end
 * The probe (tprobe > 0): the closed-loop deck with the whole run's stop
 * time, ended once the feedback's first edges have come (loop.py places the
@@ -157,6 +245,11 @@ let osc = v(xpll.tp) - v(xpll.tn)
 let isup = i(vdd)
 let icp = @c.xpll.xlf.xc2.c1[i] + @r.xpll.xlf.xr1.x0.rhead[i] + @c.xpll.xlf.xr1.x0.xc0.c0[i] + @r.xpll.xlf.xr3.x0.rhead[i] + @c.xpll.xlf.xr3.x0.xc0.c0[i] + @c.xpll.c_wire_icp[i]
 let ivco = @r.xpll.xlf.xr3.x0.rbody[i] - @c.xpll.xlf.xc3.c1[i] - @c.xpll.xlf.xr3.x0.xc1.c0[i] - @c.xpll.c_wire_vtune[i]
+let vtune_lf = v(vtune) - v(xpll.vss_lf)
+let vin_lf = v(xpll.icp) - v(xpll.vss_lf)
+let n1_lf = v(xpll.xlf.n1) - v(xpll.vss_lf)
+let vsup_osc = v(xpll.vdd_vco) - v(xpll.vss_vco)
+let vsup_dig = v(vddp) - v(vssp)
 * the filter's capacitances (the kit's values at this corner, multipliers
 * included), for the charge balance: on the input net, on n1, on vtune
 let cap_in = @c.xpll.xlf.xc2.c1[capacitance] + @c.xpll.xlf.xr1.x0.xc0.c0[capacitance] + @c.xpll.xlf.xr3.x0.xc0.c0[capacitance] + @c.xpll.c_wire_icp[capacitance]
@@ -167,6 +260,6 @@ echo "loopcap cap_n1_f $&cap_n1"
 echo "loopcap cap_out_f $&cap_out"
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(ref) v(fb) osc v(vtune) isup v(lock_smp) icp ivco v(xpll.icp) v(xpll.xlf.n1)
+wrdata loop.txt v(ref) v(fb) osc v(vtune) isup v(lock_smp) icp ivco vtune_lf vin_lf n1_lf vsup_osc vsup_dig
 .endc
 .end

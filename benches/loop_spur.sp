@@ -15,8 +15,10 @@ Slorq loop bench, second deck: oscillator gain and loop-filter impedance at the 
 * oscillator's settling run, trap with the loop's step (tstepc) to tsettle
 * from its operating point and a 2 mV tank imbalance; the record from tkeep
 * on is written to loop_settle.raw (ASCII), from which loop.py takes the
-* oscillator's settled node levels (its varactors' bias takes about 100 ns
-* to settle after the tank starts) and the tank's mean levels, for the
+* oscillator's settled node levels (after the oscillator starts its
+* frequency settles to 0.1 % in 6 to 8 ns and to 0.01 % in 100 to 117 ns
+* over the corners: the osc bench's settle_en_* figures of the last whole
+* run; 200 ns, TSETTLE in loop.py) and the tank's mean levels, for the
 * loop's start and for mode 0's start (the tank at its means, 20 mV apart;
 * the coupling capacitors of the varactors' gates then hold the charge
 * they have in oscillation).
@@ -24,8 +26,18 @@ Slorq loop bench, second deck: oscillator gain and loop-filter impedance at the 
 * Circuit: the oscillator with its coil and its real tank load (the first
 * div2_cml and the tank wires' 7.5 fF, as in benches/osc.sp), biased from the
 * bias block as in the loop; the loop filter's output on vtune, its input
-* driven by a current source (0 A in the transient, 1 A AC); vtune driven
-* from a source at the tuning voltage through rt.
+* driven by a current source (0 A in the transient, 1 A AC) from the
+* filter's ground; vtune driven from a source at the tuning voltage through
+* rt, held against the filter's ground.
+* Supply: the loop deck's (benches/loop.sp): the board's plane, one bond
+* wire a pin (lbond, rbond from loop.py) to the four pads, the die's back to
+* the board's ground through the exposed pad (rpaddle), and the analog
+* top's decoupling and wiring (pll_supply of analog/pll_analog.spice, which
+* loop.py includes), each block on its own node of it; the trunks of the
+* blocks that this deck leaves out stay unloaded. The band levels and
+* enables are held against the VSS pad, as in the loop deck.
+* vtune (vt_lock, the loop record's vtune_lf) and the measured |Zf| are
+* against the filter's ground (vss_lf).
 * KVCO: two transients, vtune at vt_lock - 50 mV and vt_lock + 50 mV (rt =
 * 100 ohm), from the settled start, trap with a fixed 4 ps step (62 steps a
 * 4.0 GHz cycle) to 16 ns; the frequency is the mean over 40 cycles of
@@ -55,41 +67,55 @@ Slorq loop bench, second deck: oscillator gain and loop-filter impedance at the 
 .csparam tkeep={tkeep}
 .csparam tstepc={tstepc}
 
-Vdd vdd 0 {vdd}
-Ven ens 0 {vdd}
+* the board's plane, the bond wires and the analog top's supply network
+Vdd vbrd 0 {vdd}
+Rbw_vdd vbrd nbw_vdd {rbond}
+Lbw_vdd nbw_vdd vddp {lbond}
+Rbw_vss 0 nbw_vss {rbond}
+Lbw_vss nbw_vss vssp {lbond}
+Rbw_vdda vbrd nbw_vdda {rbond}
+Lbw_vdda nbw_vdda vddap {lbond}
+Rbw_vssa 0 nbw_vssa {rbond}
+Lbw_vssa nbw_vssa vssap {lbond}
+xsup vddp vssp vddap vssap xsub vdd_vco vss_vco vdd_divq vss_divq vss_coil vss_lf
++ vdd_bias vss_bias vdd_pfd vss_pfd vdd_cp vss_cp vdd_buf vss_buf
++ vdd_divf vss_divf vdd_bfb vss_bfb vdd_div8 vss_div8 vdd_ret vss_ret pll_supply
+Rpaddle xsub 0 {rpaddle}
+
+Ven ens vssp {vdd}
 Renb ens en_bias 1k
 Renv ens en_vco 1k
-xbias en_bias ib_cp ib_vco ib_cml ib_div ib_bi ib_bq ib_bib ib_bqb ib_bfb vdd 0 bias
+xbias en_bias ib_cp ib_vco ib_cml ib_div ib_bi ib_bq ib_bib ib_bqb ib_bfb vdd_bias vss_bias bias
 * the bias outputs that this deck does not use go to diode loads (each
 * mirror output then sits near the voltage its block would give it)
-Xdcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xddiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdbi ib_bi ib_bi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdbq ib_bq ib_bq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdbib ib_bib ib_bib 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdbqb ib_bqb ib_bqb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdbfb ib_bfb ib_bfb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdcp ib_cp ib_cp vss_bias vss_bias sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xddiv ib_div ib_div vss_bias vss_bias sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbi ib_bi ib_bi vss_bias vss_bias sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbq ib_bq ib_bq vss_bias vss_bias sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbib ib_bib ib_bib vss_bias vss_bias sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbqb ib_bqb ib_bqb vss_bias vss_bias sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdbfb ib_bfb ib_bfb vss_bias vss_bias sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-Vb0 b0s 0 {vdd*band_b0}
-Vb1 b1s 0 {vdd*band_b1}
-Vb2 b2s 0 {vdd*band_b2}
-Vb3 b3s 0 {vdd*band_b3}
+Vb0 b0s vssp {vdd*band_b0}
+Vb1 b1s vssp {vdd*band_b1}
+Vb2 b2s vssp {vdd*band_b2}
+Vb3 b3s vssp {vdd*band_b3}
 Rb0 b0s band0 1k
 Rb1 b1s band1 1k
 Rb2 b2s band2 1k
 Rb3 b3s band3 1k
 
-Vt vts 0 {vt_lock}
+Vt vts vss_lf {vt_lock}
 rt vts vtune 100
-Iin 0 lfin dc 0 ac 1
-xlf lfin vtune 0 lf
-c_wire_vtune vtune 0 30f
+Iin vss_lf lfin dc 0 ac 1
+xlf lfin vtune vss_lf lf
+c_wire_vtune vtune vss_lf 30f
 
-xvco tp tn vtune band0 band1 band2 band3 en_vco ib_vco vdd 0 vco
-xcoil tp tn 0 coil
-xdiv tp tn ip in qp qn ib_cml vdd 0 div2_cml
-c_wire_tp tp 0 7.5f
-c_wire_tn tn 0 7.5f
+xvco tp tn vtune band0 band1 band2 band3 en_vco ib_vco vdd_vco vss_vco vco
+xcoil tp tn vss_coil coil
+xdiv tp tn ip in qp qn ib_cml vdd_divq vss_divq div2_cml
+c_wire_tp tp vss_vco 7.5f
+c_wire_tn tn vss_vco 7.5f
 
 
 .control
@@ -148,7 +174,7 @@ let fp = fpm[1]/1e9
 alter Vt dc = $&vtl
 alter rt 1e9
 ac lin 3 $&fac1 $&fac3
-let zf = mag(v(vtune))
+let zf = mag(v(vtune) - v(vss_lf))
 let z1 = zf[0]
 let z2 = zf[1]
 let z3 = zf[2]
