@@ -25,6 +25,13 @@ printed for what was not read.
 Setup slack is OpenSTA's worst over setup and recovery checks (and the
 bounded crossing), hold slack its worst over hold and removal checks, each
 over every clock and port path of the constraints.
+
+The timing run ends with OpenSTA's check_setup (unconstrained endpoints,
+ports without delays, unclocked registers, loops, ...). Its findings are
+judged: each must be one of ACCEPTED_CHECK_SETUP (the port and the reason it
+is left so, as flow/constraint.sdc says); any other finding at either corner
+(a new unconstrained endpoint, say), or a section that can't be read, fails
+the bench.
 """
 
 import json
@@ -43,6 +50,18 @@ DESIGN = "pll_ctrl"
 LOGIC_CLOCK = "clk"        # the logic's clock in flow/constraint.sdc
 CORNERS = ("slow", "fast")
 STA_DONE = "SLORQ_STA_DONE"
+CHECK_SETUP_MARK = "SLORQ_CHECK_SETUP"   # printed just before check_setup
+
+# check_setup's findings that this design has and accepts: (kind, object) ->
+# reason. Kinds as OpenSTA words them, in the singular (see _kind_key).
+ACCEPTED_CHECK_SETUP = {
+    ("input port missing set_input_delay", "rst_n"):
+        "the asynchronous reset: every path from it is false (flow/constraint.sdc)",
+    ("output port missing set_output_delay", "pclk"):
+        "the logic's clock itself, which leaves for the APB master: no data leaves on it",
+    ("unconstrained endpoint", "pclk"):
+        "the same clock output: nothing is captured at it",
+}
 
 # Figures of the flow's final report (logs/.../6_report.json)
 CELL_COUNT_KEY = "finish__design__instance__count__stdcell"
@@ -236,6 +255,65 @@ def check_sta_log(text, corner):
         raise BenchError(f"OpenSTA at {corner} stopped before its end")
 
 
+_FINDING = re.compile(r"Warning: There (?:is|are) (\d+) (\S.*)\.")
+
+
+def _kind_key(kind):
+    """A finding's kind with each word's plural s dropped, so that OpenSTA's
+    singular ("There is 1 unconstrained endpoint.") and plural ("There are 2
+    unconstrained endpoints.") wordings compare equal."""
+    return " ".join(w[:-1] if w.endswith("s") and len(w) > 1 else w for w in kind.split())
+
+
+_ACCEPTED_KEYS = {(_kind_key(k), obj): why for (k, obj), why in ACCEPTED_CHECK_SETUP.items()}
+
+
+def parse_check_setup(text):
+    """check_setup's findings as (kind, object) pairs, from the lines between
+    this bench's CHECK_SETUP_MARK line and STA_DONE. Each finding is a line
+    "Warning: There is/are N KIND." followed by exactly N indented object
+    names. No section, a second one, any other line in it, or a count that
+    differs from its names fails."""
+    lines = text.splitlines()
+    marks = [i for i, l in enumerate(lines) if l.strip() == CHECK_SETUP_MARK]
+    if len(marks) != 1:
+        raise BenchError(f"{len(marks)} check_setup sections in the timing report, not 1")
+    ends = [i for i in range(marks[0] + 1, len(lines)) if lines[i].strip() == STA_DONE]
+    if not ends:
+        raise BenchError("the check_setup section has no end (the timing run stopped in it)")
+    end = ends[0]
+    findings = []
+    i = marks[0] + 1
+    while i < end:
+        line = lines[i]
+        if not line.strip():
+            i += 1
+            continue
+        m = _FINDING.fullmatch(line.strip())
+        if not m or line[:1].isspace():
+            raise BenchError(f"check_setup: unreadable line {line!r}")
+        count, kind = int(m.group(1)), m.group(2)
+        names = []
+        i += 1
+        while i < end and lines[i][:1].isspace() and lines[i].strip():
+            names.append(lines[i].strip())
+            i += 1
+        if count < 1 or len(names) != count:
+            raise BenchError(f"check_setup: {count} {kind} announced, {len(names)} named")
+        findings.extend((kind, name) for name in names)
+    return findings
+
+
+def judge_check_setup(findings, corner):
+    """Fail on any finding that ACCEPTED_CHECK_SETUP does not list; return
+    the count of accepted ones."""
+    bad = [(k, o) for k, o in findings if (_kind_key(k), o) not in _ACCEPTED_KEYS]
+    if bad:
+        listed = "; ".join(f"{k}: {o}" for k, o in bad)
+        raise BenchError(f"check_setup at {corner}: {listed} (not among the accepted findings)")
+    return len(findings)
+
+
 # ---------------------------------------------------------------- runs
 
 def sta_script(lib_files, results):
@@ -256,6 +334,7 @@ report_checks -path_delay max -group_path_count 3 -format end
 report_checks -path_delay min -group_path_count 3 -format end
 report_checks -path_delay max -digits 4
 report_checks -path_delay min -digits 4
+puts {CHECK_SETUP_MARK}
 check_setup -verbose
 puts {STA_DONE}
 """
@@ -315,6 +394,8 @@ def main():
         script.write_text(sta_script(libs, results))
         text = run(["sta", "-no_splash", "-exit", str(script)], work / f"sta_{corner}.log", cwd=work)
         check_sta_log(text, corner)
+        accepted = judge_check_setup(parse_check_setup(text), corner)
+        log(f"flow_bench: {corner}: check_setup: {accepted} accepted findings, no other")
         figures[f"setup_slack_{corner}_ns"] = parse_worst_slack(text, "max")
         figures[f"hold_slack_{corner}_ns"] = parse_worst_slack(text, "min")
         periods.append(parse_clock_period(text, LOGIC_CLOCK))

@@ -59,6 +59,8 @@ void pll_result_init(pll_result_t *res)
   res->cal_done = 0u;
   res->cal_fail = 0u;
   res->cal_dir = 0u;
+  res->lock_fail = 0u;
+  res->acq_timeouts = 0u;
   res->lol_count = 0u;
   res->lol_seen = 0u;
   res->icp = 0u;
@@ -81,6 +83,8 @@ const char *pll_rc_name(int rc)
   case PLL_ERR_LOCK_TIMEOUT: return "lock time-out";
   case PLL_ERR_OFF:          return "not enabled";
   case PLL_ERR_STATE:        return "state not reached";
+  case PLL_ERR_LOCK_FAIL:    return "lock failed";
+  case PLL_ERR_CLEAR_LOL:    return "loss-of-lock count not cleared";
   default:                   return "unknown";
   }
 }
@@ -193,6 +197,8 @@ static void decode_status(uint32_t st, pll_result_t *res)
   res->cal_done = FIELD(st, SLORQ_STATUS_CAL_DONE);
   res->cal_fail = FIELD(st, SLORQ_STATUS_CAL_FAIL);
   res->cal_dir = FIELD(st, SLORQ_STATUS_CAL_DIR);
+  res->lock_fail = FIELD(st, SLORQ_STATUS_LOCK_FAIL);
+  res->acq_timeouts = FIELD(st, SLORQ_STATUS_ACQ_TIMEOUTS);
   res->lol_count = FIELD(st, SLORQ_STATUS_LOL_COUNT);
   if (res->cal_fail != 0u)
     res->miss = (res->cal_dir != 0u) ? PLL_MISS_REF_HIGH : PLL_MISS_REF_LOW;
@@ -211,8 +217,8 @@ int pll_read_status(const pll_bus_t *bus, pll_result_t *res)
   return PLL_OK;
 }
 
-/* poll status, at most poll_max reads, until lock (state 7 and locked) or a
- * failed calibration; res holds the last word read */
+/* poll status, at most poll_max reads, until lock (state 7 and locked), a
+ * failed calibration or a failed lock; res holds the last word read */
 static int wait_outcome(const pll_bus_t *bus, unsigned poll_max, pll_result_t *res)
 {
   unsigned i, off_reads = 0u;
@@ -223,6 +229,7 @@ static int wait_outcome(const pll_bus_t *bus, unsigned poll_max, pll_result_t *r
     res->polls++;
     if (rc != PLL_OK) return rc;
     if (res->cal_fail != 0u) return PLL_ERR_CAL_FAIL;
+    if (res->lock_fail != 0u) return PLL_ERR_LOCK_FAIL;
     if (res->locked != 0u && res->state == PLL_STATE_LOCKED) return PLL_OK;
     if (res->state == PLL_STATE_OFF) {
       off_reads++;
@@ -269,7 +276,9 @@ static int finish(const pll_bus_t *bus, pll_result_t *res, int rc)
 static int check_config(const pll_config_t *cfg)
 {
   if (cfg == 0) return PLL_ERR_CFG;
-  if (cfg->lock_poll_max == 0u || cfg->lock_n > 255u || cfg->lock_m > 255u) return PLL_ERR_CFG;
+  if (cfg->lock_poll_max == 0u) return PLL_ERR_CFG;
+  if (cfg->lock_n > (SLORQ_LOCK_CFG_LOCK_N_MASK >> SLORQ_LOCK_CFG_LOCK_N_SHIFT)) return PLL_ERR_CFG;
+  if (cfg->lock_m > (SLORQ_LOCK_CFG_LOCK_M_MASK >> SLORQ_LOCK_CFG_LOCK_M_SHIFT)) return PLL_ERR_CFG;
   return PLL_OK;
 }
 
@@ -343,6 +352,7 @@ int pll_monitor(const pll_bus_t *bus, const pll_config_t *cfg, pll_result_t *res
   rc = pll_read_status(bus, res);
   if (rc != PLL_OK) return res->rc = rc;
   if (res->cal_fail != 0u) return finish(bus, res, PLL_ERR_CAL_FAIL);
+  if (res->lock_fail != 0u) return finish(bus, res, PLL_ERR_LOCK_FAIL);
   if (res->locked != 0u && res->state == PLL_STATE_LOCKED && res->lol_count == 0u)
     return finish(bus, res, PLL_OK);
 
@@ -359,14 +369,15 @@ int pll_monitor(const pll_bus_t *bus, const pll_config_t *cfg, pll_result_t *res
   if (rc != PLL_OK) return res->rc = rc;
   rc = wr(bus, SLORQ_CTRL_OFFSET, ctrl | SLORQ_CTRL_CLEAR_LOL_MASK);
   if (rc != PLL_OK) return res->rc = rc;
+  res->lol_seen = seen;
+  res->relocks++;
   for (i = 0u; i < PLL_CLEAR_READS_MAX; i++) {
     rc = pll_read_status(bus, res);
     if (rc != PLL_OK) return res->rc = rc;
-    if (res->lol_count == 0u) break;
+    if (res->lol_count == 0u) return finish(bus, res, PLL_RELOCKED);
   }
-  res->lol_seen = seen;
-  res->relocks++;
-  return finish(bus, res, PLL_RELOCKED);
+  /* the count still reads nonzero after the bound: the clear did not act */
+  return finish(bus, res, PLL_ERR_CLEAR_LOL);
 }
 
 int pll_disable(const pll_bus_t *bus)
@@ -381,7 +392,7 @@ int pll_disable(const pll_bus_t *bus)
   for (i = 0u; i < PLL_DISABLE_READS_MAX; i++) {
     rc = pll_read_status(bus, &r);
     if (rc != PLL_OK) return rc;
-    if (r.state == PLL_STATE_OFF && r.cal_fail == 0u && r.locked == 0u) return PLL_OK;
+    if (r.state == PLL_STATE_OFF && r.cal_fail == 0u && r.lock_fail == 0u && r.locked == 0u) return PLL_OK;
   }
   return PLL_ERR_STATE;
 }

@@ -18,11 +18,15 @@
  *      powers up bias, oscillator, divider and pump, runs the band search
  *      (binary search of the band against the reference with vtune held),
  *      aligns the phase and closes the loop;
- *   6. polls status, a bounded number of reads, until lock or a failed
- *      calibration; on a failed calibration it reports the band where the
- *      search ended and the direction of the miss (status cal_dir); on no
- *      lock within the bound it restarts (ctrl restart) up to a bounded
- *      number of times, then reports the time-out;
+ *   6. polls status, a bounded number of reads, until lock, a failed
+ *      calibration or a failed lock; on a failed calibration it reports the
+ *      band where the search ended and the direction of the miss (status
+ *      cal_dir); on a failed lock (status lock_fail: the logic's sequencer
+ *      stopped after 3 acquisitions in a row without lock, each followed by
+ *      a new search) it reports that, with the band and the count of
+ *      acquisitions without lock (status acq_timeouts), and does not
+ *      restart; on no outcome within the bound it restarts (ctrl restart)
+ *      up to a bounded number of times, then reports the time-out;
  *   7. reports band, pump code (the table's entry for the band, or the
  *      override), status and the loss-of-lock count in pll_result_t.
  * On a failed calibration the PLL is left in its failed state (everything
@@ -30,7 +34,9 @@
  * pll_monitor is called periodically once locked: it reads status once,
  * and when lock was lost (the loss-of-lock count moved or lock is low) it
  * waits, bounded, for the sequencer's own new search and relock, then
- * clears the count; a failed new search is reported as in bring-up.
+ * clears the count and reads it back, bounded: a count that does not read
+ * 0 is reported (PLL_ERR_CLEAR_LOL); a failed new search or lock is
+ * reported as in bring-up.
  *
  * Every wait is a bounded count of status reads (never a loop without a
  * bound). One APB read takes at least two cycles of the logic's clock (the
@@ -65,6 +71,8 @@ typedef struct {
 #define PLL_ERR_LOCK_TIMEOUT -6   /* no lock within the poll bound (and the restarts) */
 #define PLL_ERR_OFF          -7   /* not enabled, or switched off during a wait */
 #define PLL_ERR_STATE        -8   /* pll_disable: the sequencer did not reach off within its bound */
+#define PLL_ERR_LOCK_FAIL    -9   /* no lock in the logic's acquisitions (status lock_fail) */
+#define PLL_ERR_CLEAR_LOL    -10  /* pll_monitor: the loss-of-lock count did not read 0 after clear_lol */
 
 /* direction of a failed calibration (status cal_dir) */
 #define PLL_MISS_NONE        0
@@ -85,13 +93,19 @@ typedef struct {
 #define PLL_NUM_BANDS 16u
 
 /* defaults of pll_config_t */
-#define PLL_LOCK_POLL_MAX_DEFAULT 1024u  /* status reads: >= 32 us at 128 MHz, 3 x the 10 us lock */
+/* status reads: >= 96 us at 128 MHz (31.25 ns a read), beyond the logic's own
+ * give-up (3 acquisitions in a row without lock, each a search, the phase
+ * alignment and 16 us of pull-in: 67 us in the logic bench's lock_fail case,
+ * 74 us in the bring-up bench's, at 125 MHz on the model), so that a loop that cannot
+ * lock ends the wait with lock_fail, not with the poll bound; a lock takes
+ * at most 10 us (the specification), 320 reads */
+#define PLL_LOCK_POLL_MAX_DEFAULT 3072u
 #define PLL_RESTARTS_MAX_DEFAULT  1u
 
 typedef struct {
   unsigned lock_poll_max;      /* status reads while waiting for calibration and lock (>= 1) */
   unsigned restarts_max;       /* restarts after a wait that ended without lock */
-  unsigned lock_n;             /* lock detector: in-window samples for lock (0..255) */
+  unsigned lock_n;             /* lock detector: in-window samples for lock (0..63, the field's 6 bits) */
   unsigned lock_m;             /* lock detector: out-of-window samples for loss (0..255) */
   const uint8_t *icp_table;    /* 16 pump codes (1..15) to program; NULL: check the reset values */
 } pll_config_t;
@@ -105,6 +119,8 @@ typedef struct {
   unsigned cal_done;
   unsigned cal_fail;
   unsigned cal_dir;
+  unsigned lock_fail;          /* status lock_fail: the sequencer gave up locking */
+  unsigned acq_timeouts;       /* status acq_timeouts: acquisitions without lock since the last lock */
   unsigned lol_count;          /* status lol_count of that word */
   unsigned lol_seen;           /* pll_monitor: the loss-of-lock count it cleared */
   unsigned icp;                /* pump code at that band: the table's entry, or the override */

@@ -5,8 +5,12 @@
 // oscillator, or icp_ovr when icp_ovr_en is set. The table's reset values
 // are regmap/pump_table.json's codes (through slorq_regs_pkg). The icp
 // output is registered, so a band change or a table write reaches the pump
-// one clk cycle later and never as a decoding glitch.
-module apb_regs (
+// one clk cycle later and never as a decoding glitch; its reset value is
+// the table's reset entry of BAND_RESET, the band's own reset value (in
+// pll_ctrl), so that icp is the entry of the band in use from reset on.
+module apb_regs #(
+  parameter logic [3:0] BAND_RESET = 4'd8
+) (
   input  logic        clk,
   input  logic        rst_n,
   // APB3, synchronous to clk
@@ -24,7 +28,7 @@ module apb_regs (
   output logic        clear_lol,
   output logic        band_ovr_en,
   output logic [3:0]  band_ovr,
-  output logic [7:0]  lock_n,
+  output logic [5:0]  lock_n,
   output logic [7:0]  lock_m,
   // status
   input  logic [3:0]  st_state,
@@ -33,6 +37,8 @@ module apb_regs (
   input  logic        st_cal_done,
   input  logic        st_cal_fail,
   input  logic        st_cal_dir,
+  input  logic        st_lock_fail,
+  input  logic [1:0]  st_acq_timeouts,
   input  logic [7:0]  st_lol_count,
   // pump code for the band at the oscillator
   input  logic [3:0]  band,
@@ -49,6 +55,7 @@ module apb_regs (
     .ctrl_icp_ovr_en(icp_ovr_en), .ctrl_icp_ovr(icp_ovr),
     .status_state(st_state), .status_band(st_band), .status_locked(st_locked),
     .status_cal_done(st_cal_done), .status_cal_fail(st_cal_fail), .status_cal_dir(st_cal_dir),
+    .status_lock_fail(st_lock_fail), .status_acq_timeouts(st_acq_timeouts),
     .status_lol_count(st_lol_count),
     .lock_cfg_lock_n(lock_n), .lock_cfg_lock_m(lock_m),
     .icp_tab0_icp0(tab[0]),  .icp_tab0_icp1(tab[1]),  .icp_tab0_icp2(tab[2]),  .icp_tab0_icp3(tab[3]),
@@ -58,6 +65,6 @@ module apb_regs (
   );
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) icp <= slorq_regs_pkg::SLORQ_ICP_TABLE_RESET[3:0];
+    if (!rst_n) icp <= slorq_regs_pkg::SLORQ_ICP_TABLE_RESET[4 * BAND_RESET +: 4];
     else        icp <= icp_ovr_en ? icp_ovr : tab[band];
 endmodule

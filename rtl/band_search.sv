@@ -33,41 +33,84 @@
 //   target, so that the search rounds to the nearest band rather than to the
 //   next slower one.
 // * N over t reference cycles lies within (t r - 1, t r + 1), r = f_fb /
-//   f_ref. So E >= +1024 proves r > 1 - D/1024 and E <= -1024 proves r < 1 -
-//   D/1024 (1.25 counts are asked for, see SETTLE below): the test ends there (a band a step or more from the threshold
-//   ends early). Otherwise it ends at t = 2 WIN = 256 reference cycles
-//   (2.1 us at 122 MHz), where "high" is N >= ceil(256 (1 - 5/1024)) = 255:
-//   certain above r = 255/256 (-0.39 %), certainly low below 254/256
+//   f_ref. So E >= +1280 (EARLY, 1.25 counts) proves r > 1 - D/1024 and
+//   E <= -1280 proves r < 1 - D/1024: the test ends there (a band a step or
+//   more from the threshold ends early). Otherwise it ends at t = 2 WIN =
+//   256 reference cycles (2.1 us at 122 MHz), where "high" is N >= K,
+//   K = ceil(256 (1 - D/1024)): certainly high for r >= K/256, certainly low
+//   for r <= (K - 1)/256, either between. For the search (D_STEP = 5, K =
+//   255): certain above r = 255/256 (-0.39 %), certainly low below 254/256
 //   (-0.78 %).
-// * The chosen band b therefore has f_b(0.9 V) >= 32 fref (1 - 0.78 %) and
+// * The chosen band b therefore has f_b(0.9 V) > 32 fref (1 - 0.78 %) and
 //   f_b+1(0.9 V) < 32 fref (1 - 0.39 %): f_b(0.9 V) - 32 fref lies in
 //   [-0.78 %, step - 0.39 %], that is -31 to +26 MHz for a 42 MHz step and
 //   -31 to +14 MHz for a 30 MHz step, inside the +-35 to +-40 MHz that the
 //   band reaches from 0.9 V: vtune settles between about 0.5 and 1.3 V.
 //   A longer window would centre it better but costs lock time: four tests
-//   of at most 2.2 us (with SETTLE) against the 10 us from enable to lock.
+//   of at most 2.3 us (with SETTLE) against the 10 us from enable to lock.
 // * Failure: when the result is 0, band 0 itself is tested against
-//   1 - D_END/1024 (-0.78 %); when it is 15, band 15 is tested against
-//   1 + D_END/1024 (+0.78 %). A fail says the reference is beyond what the
-//   bands reach from about 0.9 V with margin: fail_dir = 1 when it is above
-//   band 0, 0 when below band 15. The search ends on that band.
-// * Before each test the band is applied and SETTLE clk cycles pass (8, at
-//   least 125 ns). The oscillator's settling after a band change is being
-//   re-measured; the models take 1 % of the step in 500 ns (vco.settle_s),
-//   an exponential of tau = 500 ns / ln 100 = 109 ns. A count needs only the
-//   phase that the tail leaves: (df / 32) tau exp(-SETTLE/tau), at most
-//   0.18 fb cycle for the search's largest change (4 bands, 170 MHz; the
-//   band rests at 8, the first trial, from reset, so the first test sees no
-//   change), 0.05 for one band. The early decision therefore asks for 1.25
-//   counts (EARLY = 1280), not 1. SETTLE is a parameter, to be revisited
-//   with the oscillator's measured settling. The first test starts
-//   more than 30 clk cycles after rst_div rose (the sequencer's waits), so
-//   the divider's short first period after its reset is never counted.
+//   1 - D_END0/1024 = 1 (K = 256), a test of its own after the search (the
+//   search never tests band 0); band 15 is tested against 1 + D_END15/1024
+//   = 1 + 4/1024 (K = 257) on the same count as the search's last trial,
+//   which is band 15 itself (trial 15, reached with the result 14 so far):
+//   a second accumulator with that threshold runs beside the first, and
+//   the test goes on until both are decided (at most WIN, as any test),
+//   unless band 15 reads too slow, which ends it with the result 14. (As a
+//   test of its own after the search, band 15's test cost up to another
+//   window: at the fast corner 122 MHz ends on band 15, and its lock on the
+//   model took 9.67 us, against 7.16 us with the earlier, wider margin;
+//   tb_lock_time with the last whole run's fast include.) By the rule above: band 0
+//   passes for certain when it reaches the reference at the hold voltage
+//   (r >= 1) and fails for certain when the reference lies 0.39 % or more
+//   above it (r <= 255/256); band 15 passes for certain when the reference
+//   lies at or above it (r <= 1) and fails for certain when the reference
+//   lies 0.39 % or more below it (r >= 257/256). What the end bands reach
+//   from the hold voltage to the end of the tuning range (the model
+//   bench's tuning tables, params.json of each corner): band 0 +0.96 /
+//   +1.01 / +0.92 % up to 1.4 V, band 15 -0.73 / -0.63 / -0.80 % down to
+//   0.4 V (typical / slow / fast): a reference beyond either end fails
+//   with 0.53 and 0.24 % to spare at the narrowest corner, and a reference
+//   that passes needs the end band at most 0.39 % beyond its hold
+//   frequency (vtune within about 0.25 V of the hold); one that needs
+//   between 0 and 0.39 % may pass or fail. (The earlier margin
+//   D_END = 8 passed band 0 for certain from r = -0.78 % up and either way
+//   down to -1.17 %: 134.0 MHz, beyond band 0's 133.88 MHz at 1.4 V,
+//   calibrated and locked with vtune at 1.45 V (tb_lock_time, typical
+//   include); the logic bench's range_high_133p4, r = -0.60 %, fails only
+//   with the present test; docs/failures/logic-end-band-test.md.) A fail
+//   sets fail_dir = 1 when
+//   the reference is above band 0, 0 when below band 15. The search ends on
+//   that band.
+// * Settling before each count. The band at the oscillator is pll_ctrl's
+//   register of this block's band output, one clk cycle later; the test's
+//   first accumulation, at the end of SETTLE clk cycles, adds the fb edges
+//   between the crossing's first-stage samples three and two clk edges
+//   before it (two sync2 stages and bin_prev). So the first fb edge counted
+//   comes SETTLE - 3 = 7 clk cycles after the band reached the oscillator:
+//   109 ns at 128 MHz, 115 ns at 122 MHz. (With SETTLE = 8 it was 5 cycles,
+//   where this header gave 8, 125 ns: the logic bench on a copy with
+//   SETTLE = 8 measured 78.1 ns at 128 MHz and 82.0 ns at 122 MHz.) The
+//   oscillator bench's settling after a band change (transistors,
+//   typical / slow / fast): to 0.1 % in 1.7 to 6.7 ns, to 0.01 % in 32 to
+//   45 ns (settle_b7b8_*, settle_b7b3_*): the count starts at 2.4 times the
+//   slowest 0.01 % settling, when the frequency is within 0.01 % (0.4 MHz,
+//   a phase drift of 1e-4 of a count a reference cycle) and still
+//   converging. The logic bench drives the model's count_window from this
+//   block's window, checks every count against 90 ns and prints the
+//   shortest band-change-to-count time it saw (count_settle_min_ns, 100.0
+//   ns, at its 140 MHz case: 7 cycles of 14.3 ns); the model asserts at
+//   least its VCO_SETTLE_S.
+//   The window closes at the test's decision; the band changes two clk
+//   cycles later, so no band change falls inside a count. The first test
+//   starts more than 30 clk cycles after rst_div rose (the sequencer's
+//   waits), so the divider's short first period after its reset is never
+//   counted.
 module band_search #(
   parameter int WIN    = 128,  // longest test, clk cycles (2 WIN reference cycles)
-  parameter int SETTLE = 8,    // clk cycles between a band change and its test
+  parameter int SETTLE = 10,   // clk cycles from a band change to its test's first accumulation
   parameter int D_STEP = 5,    // threshold of the search, 1/1024 below the reference
-  parameter int D_END  = 8,    // margin of the end bands' failure tests, 1/1024
+  parameter int D_END0  = 0,   // band 0's failure test: threshold 1 - D_END0/1024
+  parameter int D_END15 = 4,   // band 15's failure test: threshold 1 + D_END15/1024
   parameter int EARLY  = 1280  // early decision at |E| >= 1.25 counts (x1024)
 ) (
   input  logic       clk,
@@ -137,14 +180,22 @@ module band_search #(
   logic        endtest;           // the test under way is an end band's failure test
   logic        high;              // outcome of the test: fb fast enough
   logic        decided;
+  // band 15's failure test, on the count of the search's trial 15
+  logic        joint;             // the test under way is trial 15 (both thresholds)
+  logic signed [EW-1:0] acc15;
+  logic signed [EW-1:0] acc15_next;
+  logic        high15;            // band 15 too fast for the reference: fail
+  logic        decided15;
+  logic        lo_done;           // trial 15: the search's comparison decided "high" (latched)
 
   // one clk cycle: 2 reference cycles at (1024 - D)/1024 each
   always_comb begin
-    if (!endtest)            dec = 24'(2 * (1024 - D_STEP));
-    else if (res == 4'd0)    dec = 24'(2 * (1024 - D_END));
-    else                     dec = 24'(2 * (1024 + D_END));
+    if (!endtest) dec = 24'(2 * (1024 - D_STEP));
+    else          dec = 24'(2 * (1024 - D_END0));   // band 0's failure test
   end
-  assign acc_next = acc + $signed({{(EW-CW-10){1'b0}}, delta, 10'd0}) - dec;
+  assign acc_next   = acc + $signed({{(EW-CW-10){1'b0}}, delta, 10'd0}) - dec;
+  assign acc15_next = acc15 + $signed({{(EW-CW-10){1'b0}}, delta, 10'd0}) - 24'(2 * (1024 + D_END15));
+  assign joint      = (trial == 4'd15) && !endtest;
 
   always_comb begin
     decided = 1'b0;
@@ -153,11 +204,20 @@ module band_search #(
     else if (acc_next <= -ONE)      begin decided = 1'b1; high = 1'b0; end
     else if (t == 8'(WIN - 1))      begin decided = 1'b1; high = (acc_next >= 0); end
   end
+  always_comb begin
+    decided15 = 1'b0;
+    high15    = 1'b0;
+    if (acc15_next >= ONE)          begin decided15 = 1'b1; high15 = 1'b1; end
+    else if (acc15_next <= -ONE)    begin decided15 = 1'b1; high15 = 1'b0; end
+    else if (t == 8'(WIN - 1))      begin decided15 = 1'b1; high15 = (acc15_next >= 0); end
+  end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       st       <= S_IDLE;
       acc      <= '0;
+      acc15    <= '0;
+      lo_done  <= 1'b0;
       t        <= '0;
       res      <= '0;
       trial    <= 4'd8;   // the first trial: no band change before the first test
@@ -185,33 +245,57 @@ module band_search #(
           end
           S_SETTLE: begin
             if (t == 8'(SETTLE - 1)) begin
-              t   <= '0;
-              acc <= '0;
-              st  <= S_MEAS;
+              t       <= '0;
+              acc     <= '0;
+              acc15   <= '0;
+              lo_done <= 1'b0;
+              st      <= S_MEAS;
             end else t <= t + 1'b1;
           end
           S_MEAS: begin
-            acc <= acc_next;
-            t   <= t + 1'b1;
-            if (decided) begin
-              t <= '0;
-              if (endtest) begin
-                // res == 0: band 0 must be fast enough; res == 15: band 15 must not be too fast
-                if ((res == 4'd0) ? !high : high) begin
+            acc   <= acc_next;
+            acc15 <= acc15_next;
+            t     <= t + 1'b1;
+            if (!joint) begin
+              if (decided) begin
+                t <= '0;
+                if (endtest) begin
+                  // band 0 must be fast enough
+                  if (!high) begin
+                    fail     <= 1'b1;
+                    fail_dir <= 1'b1;
+                  end else done <= 1'b1;
+                  st <= S_IDLE;
+                end else begin
+                  if (high) res <= trial;
+                  st <= S_NEXT;
+                end
+              end
+            end else begin
+              // trial 15: the search's comparison, and band 15's failure test
+              // (a "low" ends the test at once, so a decided comparison
+              // that stays is a "high")
+              if (decided && !lo_done) lo_done <= 1'b1;
+              if (!lo_done && decided && !high) begin
+                // band 15 too slow: the result stays 14
+                t  <= '0;
+                st <= S_NEXT;
+              end else if ((lo_done || decided) && decided15) begin
+                // band 15 fast enough: the result is 15; it must not be too fast
+                t   <= '0;
+                res <= 4'd15;
+                if (high15) begin
                   fail     <= 1'b1;
-                  fail_dir <= (res == 4'd0);
+                  fail_dir <= 1'b0;
                 end else done <= 1'b1;
                 st <= S_IDLE;
-              end else begin
-                if (high) res <= trial;
-                st <= S_NEXT;
               end
             end
           end
           S_NEXT: begin
             if (bitn == 2'd0) begin
               trial <= res;
-              if (res == 4'd0 || res == 4'd15) begin
+              if (res == 4'd0) begin    // (15 is decided in trial 15's own test)
                 endtest <= 1'b1;
                 st      <= S_SETTLE;
               end else begin

@@ -2,8 +2,8 @@
 //
 // lock_smp (analog block retime) is the PFD's updn sampled on the
 // reference's rising edge: 1 when UP or DN is still on there, that is a
-// phase error beyond the retiming window (about +-665 ps typical, +-940 ps
-// slow, +-460 ps fast; bench retime). It arrives here through sync2 in
+// phase error beyond the retiming window (about +-586 ps typical, +-809 ps
+// slow, +-445 ps fast: the characteriser's window_ps, model bench). It arrives here through sync2 in
 // pll_ctrl, sampled once a clk cycle (every other reference cycle; a loop of
 // 1.5 to 4 MHz bandwidth moves its phase over tens of reference cycles, so
 // the unseen cycles hide no lasting error).
@@ -11,20 +11,23 @@
 // in-window samples and declares lock at lock_n of them; in lock it counts
 // successive out-of-window samples and declares loss of lock at lock_m. Any
 // sample of the other kind clears the run. A threshold of 0 acts as 1.
+// Lock is declared at the clk edge of the lock_n-th in-window sample in a
+// row and lost at the edge of the lock_m-th out-of-window one (the logic
+// bench's lock_count case counts both exactly, at two settings each).
 // While en is low (the loop is not closed) it holds "not locked".
 module lock_detect (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       en,
   input  logic       out_win,   // synchronised lock_smp: 1 = outside the window
-  input  logic [7:0] lock_n,
+  input  logic [5:0] lock_n,    // 6 bits: 63 at most (the lock time, regmap lock_cfg)
   input  logic [7:0] lock_m,
   output logic       locked
 );
   logic [7:0] run;
   logic [7:0] n_eff;
   logic [7:0] m_eff;
-  assign n_eff = (lock_n == 8'd0) ? 8'd1 : lock_n;
+  assign n_eff = (lock_n == 6'd0) ? 8'd1 : {2'b00, lock_n};
   assign m_eff = (lock_m == 8'd0) ? 8'd1 : lock_m;
 
   always_ff @(posedge clk or negedge rst_n)

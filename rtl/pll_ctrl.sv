@@ -29,7 +29,8 @@
 // band_search (binary search of band[3:0] against the reference), lock_detect
 // (lock after lock_n in-window samples, loss after lock_m outside), apb_regs
 // (APB3 registers: control, status, lock thresholds, pump-current table;
-// icp = table[band] unless overridden). See each file's header.
+// icp = table[band] unless overridden, registered, and at reset the table's
+// reset entry of the band's reset value BAND_RESET). See each file's header.
 module pll_ctrl (
   input  logic        clk_ref,
   input  logic        rst_n,
@@ -71,9 +72,11 @@ module pll_ctrl (
   // ---------------- registers ----------------
   logic       enable, restart, clear_lol, band_ovr_en;
   logic [3:0] band_ovr;
-  logic [7:0] lock_n, lock_m;
+  logic [5:0] lock_n;
+  logic [7:0] lock_m;
   logic [3:0] state;
-  logic       cal_done, cal_dir;
+  logic       cal_done, cal_dir, lock_fail;
+  logic [1:0] acq_timeouts;
   logic [7:0] lol_count;
 
   // ---------------- lock_smp ----------------
@@ -107,7 +110,8 @@ module pll_ctrl (
     .search_done(search_done), .search_fail(search_fail),
     .en_bias(en_bias), .en_vco(en_vco), .en_cp(en_cp), .rst_div(rst_div),
     .cal_hold(cal_hold), .slip(slip), .search_start(search_start), .search_abort(search_abort),
-    .ld_en(ld_en), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail), .state(state)
+    .ld_en(ld_en), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail),
+    .lock_fail(lock_fail), .acq_timeouts(acq_timeouts), .state(state)
   );
 
   band_search u_search (
@@ -128,10 +132,13 @@ module pll_ctrl (
   // alignment before the loop closes, see sequencer.sv) sets the band next
   // to the search's result: one code slower, or 14 when the result is 15,
   // which has no slower neighbour. Never under the override.
+  // BAND_RESET: band_search's first trial, so the first test sees no band
+  // change; apb_regs resets icp to the table's reset entry of this band.
+  localparam logic [3:0] BAND_RESET = 4'd8;
   logic [3:0] slip_band;
   assign slip_band = (search_band == 4'd15) ? 4'd14 : search_band + 4'd1;
   always_ff @(posedge clk or negedge rst_n_clk)
-    if (!rst_n_clk)       band <= 4'd8;   // band_search's first trial
+    if (!rst_n_clk)       band <= BAND_RESET;
     else if (band_ovr_en) band <= band_ovr;
     else if (slip)        band <= slip_band;
     else                  band <= search_band;
@@ -149,14 +156,15 @@ module pll_ctrl (
       else if (lol && lol_count != 8'hFF) lol_count <= lol_count + 1'b1;
     end
 
-  apb_regs u_apb (
+  apb_regs #(.BAND_RESET(BAND_RESET)) u_apb (
     .clk(clk), .rst_n(rst_n_clk),
     .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
     .prdata(prdata), .pready(pready), .pslverr(pslverr),
     .enable(enable), .restart(restart), .clear_lol(clear_lol),
     .band_ovr_en(band_ovr_en), .band_ovr(band_ovr), .lock_n(lock_n), .lock_m(lock_m),
     .st_state(state), .st_band(band), .st_locked(lock_i), .st_cal_done(cal_done),
-    .st_cal_fail(cal_fail), .st_cal_dir(cal_dir), .st_lol_count(lol_count),
+    .st_cal_fail(cal_fail), .st_cal_dir(cal_dir), .st_lock_fail(lock_fail),
+    .st_acq_timeouts(acq_timeouts), .st_lol_count(lol_count),
     .band(band), .icp(icp)
   );
 

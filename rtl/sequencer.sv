@@ -28,11 +28,16 @@
 //   ACQUIRE the phase alignment with cal_hold still high (below), then
 //           cal_hold low: the loop pulls in; lock_detect is enabled. Lock ->
 //           LOCKED; no lock within T_ACQ = 1024 cycles (16 us) of the loop
-//           closing -> SEARCH again (ACQUIRE again with the band overridden).
+//           closing -> SEARCH again (ACQUIRE again with the band overridden),
+//           and acq_timeouts counts it; the ACQ_TRIES-th (3rd) acquisition in
+//           a row without lock -> FAIL with lock_fail, so that a loop that
+//           cannot lock is reported, not searched again for ever.
+//           acq_timeouts is cleared by a lock, enable low and restart.
 //   LOCKED  loss of lock -> SEARCH again (ACQUIRE with the band overridden),
 //           and a pulse on lol for the loss-of-lock count.
-//   FAIL    everything on, cal_hold high, the band where the search ended;
-//           stays until enable falls or restart.
+//   FAIL    everything on, cal_hold high (vtune held), the band where the
+//           search ended (cal_fail) or the band of the last acquisition
+//           (lock_fail); stays until enable falls or restart.
 // enable low sends every state to OFF at once; restart goes to OFF for one
 // cycle and starts again from BIAS if enable is high.
 //
@@ -68,8 +73,9 @@
 //           least 0.39 % of a period each reference cycle, and the
 //           error passes through zero (from -1 towards +1) within 256
 //           reference cycles (128 clk). Band 14 against 15 gains one band
-//           step, 0.75 to 1.05 % (bench osc), on a band 15 within +-0.78 %
-//           of the reference (the end test). Under the override the band
+//           step, 0.75 to 1.05 % (bench osc), on a band 15 that its end test
+//           (band_search.sv: the count against 1 + 4/1024 in the search's
+//           last window) has let through. Under the override the band
 //           stays and the error moves at that band's own rate, which may be
 //           nil. After T_AL_SKIP = 4 cycles (the oscillator's settling after
 //           the band change: 24 to 36 ns to 0.1 % on the models), the first
@@ -103,7 +109,8 @@ module sequencer #(
   parameter int T_AL_MAX  = 144,
   parameter int T_RST     = 2,
   parameter int T_REL     = 3,
-  parameter int T_ACQ     = 1024
+  parameter int T_ACQ     = 1024,
+  parameter int ACQ_TRIES = 3      // acquisitions without lock before FAIL (1 to 3: acq_timeouts has 2 bits)
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -126,6 +133,8 @@ module sequencer #(
   output logic       lol,           // pulse: loss of lock
   output logic       cal_done,
   output logic       cal_fail,
+  output logic       lock_fail,     // ACQ_TRIES acquisitions in a row without lock: stopped in FAIL
+  output logic [1:0] acq_timeouts,  // acquisitions ended without lock since the last lock, enable or restart
   output logic [3:0] state
 );
   typedef enum logic [3:0] {
@@ -140,10 +149,14 @@ module sequencer #(
   logic [10:0] cnt;
   logic in_win;    // P_SLIP, past its skip, and lock_smp's sample inside the window
   assign in_win = (st == ACQUIRE) && (ph == P_SLIP) && (cnt >= 11'(T_AL_SKIP - 1)) && !out_win;
-  logic again;     // no lock within T_ACQ of the loop closing, or lock lost:
-                   // search again (ACQUIRE again under the band override)
-  assign again = ((st == ACQUIRE) && (ph == P_LOOP) && !locked && (cnt == 11'(T_ACQ - 1)))
-              || ((st == LOCKED) && !locked);
+  logic acq_to;    // no lock within T_ACQ of the loop closing
+  logic lost;      // lock lost
+  logic give_up;   // acq_to on the ACQ_TRIES-th acquisition in a row: FAIL
+  logic again;     // search again (ACQUIRE again under the band override)
+  assign acq_to  = (st == ACQUIRE) && (ph == P_LOOP) && !locked && (cnt == 11'(T_ACQ - 1));
+  assign lost    = (st == LOCKED) && !locked;
+  assign give_up = acq_to && (acq_timeouts == 2'(ACQ_TRIES - 1));
+  assign again   = (acq_to && !give_up) || lost;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -154,15 +167,19 @@ module sequencer #(
       lol          <= 1'b0;
       cal_done     <= 1'b0;
       cal_fail     <= 1'b0;
+      lock_fail    <= 1'b0;
+      acq_timeouts <= '0;
     end else begin
       search_start <= 1'b0;
       lol          <= 1'b0;
       if (!enable || restart) begin
-        st       <= OFF;
-        ph       <= P_SLIP;
-        cnt      <= '0;
-        cal_done <= 1'b0;
-        cal_fail <= 1'b0;
+        st           <= OFF;
+        ph           <= P_SLIP;
+        cnt          <= '0;
+        cal_done     <= 1'b0;
+        cal_fail     <= 1'b0;
+        lock_fail    <= 1'b0;
+        acq_timeouts <= '0;
       end else begin
         cnt <= cnt + 1'b1;
         case (st)
@@ -205,8 +222,9 @@ module sequencer #(
             P_REL: if (cnt == 11'(T_REL - 1)) begin ph <= P_LOOP; cnt <= '0; end
             default: begin   // P_LOOP
               if (locked) begin
-                st  <= LOCKED;
-                cnt <= '0;
+                st           <= LOCKED;
+                cnt          <= '0;
+                acq_timeouts <= '0;
               end else if (cnt == 11'(T_ACQ - 1)) begin
                 cnt <= '0;
               end
@@ -219,6 +237,11 @@ module sequencer #(
           FAIL:    cnt <= '0;
           default: st <= OFF;
         endcase
+        if (acq_to) acq_timeouts <= acq_timeouts + 1'b1;
+        if (give_up) begin
+          st        <= FAIL;
+          lock_fail <= 1'b1;
+        end
         if (again) begin
           ph <= P_SLIP;
           if (band_ovr_en) st <= ACQUIRE;

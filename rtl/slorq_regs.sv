@@ -36,8 +36,10 @@ module slorq_regs
   input  logic status_cal_done,
   input  logic status_cal_fail,
   input  logic status_cal_dir,
+  input  logic status_lock_fail,
+  input  logic [1:0] status_acq_timeouts,
   input  logic [7:0] status_lol_count,
-  output logic [7:0] lock_cfg_lock_n,
+  output logic [5:0] lock_cfg_lock_n,
   output logic [7:0] lock_cfg_lock_m,
   output logic [3:0] icp_tab0_icp0,
   output logic [3:0] icp_tab0_icp1,
@@ -101,7 +103,7 @@ module slorq_regs
     else if (wr && paddr == SLORQ_CTRL_ADDR) ctrl_icp_ovr <= pwdata[19:16];
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) lock_cfg_lock_n <= SLORQ_LOCK_CFG_LOCK_N_RESET;
-    else if (wr && paddr == SLORQ_LOCK_CFG_ADDR) lock_cfg_lock_n <= pwdata[7:0];
+    else if (wr && paddr == SLORQ_LOCK_CFG_ADDR) lock_cfg_lock_n <= pwdata[5:0];
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) lock_cfg_lock_m <= SLORQ_LOCK_CFG_LOCK_M_RESET;
     else if (wr && paddr == SLORQ_LOCK_CFG_ADDR) lock_cfg_lock_m <= pwdata[15:8];
@@ -160,8 +162,8 @@ module slorq_regs
     rdata = 32'd0;
     case (paddr)
       SLORQ_CTRL_ADDR: begin rdata[0] = ctrl_enable; rdata[4] = ctrl_band_ovr_en; rdata[11:8] = ctrl_band_ovr; rdata[12] = ctrl_icp_ovr_en; rdata[19:16] = ctrl_icp_ovr; end
-      SLORQ_STATUS_ADDR: begin rdata[3:0] = status_state; rdata[11:8] = status_band; rdata[16] = status_locked; rdata[17] = status_cal_done; rdata[18] = status_cal_fail; rdata[19] = status_cal_dir; rdata[31:24] = status_lol_count; end
-      SLORQ_LOCK_CFG_ADDR: begin rdata[7:0] = lock_cfg_lock_n; rdata[15:8] = lock_cfg_lock_m; end
+      SLORQ_STATUS_ADDR: begin rdata[3:0] = status_state; rdata[11:8] = status_band; rdata[16] = status_locked; rdata[17] = status_cal_done; rdata[18] = status_cal_fail; rdata[19] = status_cal_dir; rdata[20] = status_lock_fail; rdata[22:21] = status_acq_timeouts; rdata[31:24] = status_lol_count; end
+      SLORQ_LOCK_CFG_ADDR: begin rdata[5:0] = lock_cfg_lock_n; rdata[15:8] = lock_cfg_lock_m; end
       SLORQ_ID_ADDR: begin rdata[15:0] = SLORQ_ID_VERSION_RESET; rdata[31:16] = SLORQ_ID_MAGIC_RESET; end
       SLORQ_ICP_TAB0_ADDR: begin rdata[3:0] = icp_tab0_icp0; rdata[7:4] = icp_tab0_icp1; rdata[11:8] = icp_tab0_icp2; rdata[15:12] = icp_tab0_icp3; rdata[19:16] = icp_tab0_icp4; rdata[23:20] = icp_tab0_icp5; rdata[27:24] = icp_tab0_icp6; rdata[31:28] = icp_tab0_icp7; end
       SLORQ_ICP_TAB1_ADDR: begin rdata[3:0] = icp_tab1_icp8; rdata[7:4] = icp_tab1_icp9; rdata[11:8] = icp_tab1_icp10; rdata[15:12] = icp_tab1_icp11; rdata[19:16] = icp_tab1_icp12; rdata[23:20] = icp_tab1_icp13; rdata[27:24] = icp_tab1_icp14; rdata[31:28] = icp_tab1_icp15; end

@@ -13,11 +13,17 @@
 //   (with a 1 % step, band b+1 is then -1.2 % or -0.9 % off: certainly low)
 //   (b = 1, 3, 7, 12, 14): a search that steps the wrong way or a
 //   comparison of the wrong sign gives another band (the planted fault
-//   tests/faults/logic_band_search_direction.patch fails all 19 cases)
+//   tests/faults/logic_band_search_direction.patch fails all 23 cases)
 //   f(0) x 1.02 (far above band 0)  -> fail, fail_dir 1, band 0
 //   f(15) x 0.98 (far below 15)     -> fail, fail_dir 0, band 15
-//   f(0) x 1.002 and f(15) x 0.998  -> bands 0 and 15, no fail (inside
-//   the end bands' margin, +-0.78 %)
+//   at f(0), at f(0) + 0.1 % of the target, at f(15) and at f(15) - 0.2 %
+//   of the target -> bands 0 and 15, no fail (the end bands' tests pass for
+//   certain when the end band reaches the target at the hold voltage, and
+//   band 15's up to 0.39 % beyond it; rtl/band_search.sv)
+//   target 0.5 % above f(0), 0.5 % below f(15) -> fail, fail_dir 1 / 0
+//   (the end tests fail for certain 0.39 % or more beyond the end band: a
+//   reference just out of reach, where the earlier margin of 0.78 % and more
+//   passed)
 // Prints search_us_max (the longest search), cases and failures.
 `timescale 1ns/1fs
 
@@ -94,8 +100,12 @@ module tb_band_search;
     end
     one(f_band(0) * 1.02, 4'd0, 1'b1, 1'b1, "target 2 % above band 0");
     one(f_band(15) * 0.98, 4'd15, 1'b1, 1'b0, "target 2 % below band 15");
-    one(f_band(0) / 0.998, 4'd0, 1'b0, 1'b0, "band 0 0.2 % below the target");
-    one(f_band(15) / 1.002, 4'd15, 1'b0, 1'b0, "band 15 0.2 % above the target");
+    one(f_band(0), 4'd0, 1'b0, 1'b0, "target at band 0");
+    one(f_band(0) / 1.001, 4'd0, 1'b0, 1'b0, "band 0 0.1 % above the target");
+    one(f_band(15), 4'd15, 1'b0, 1'b0, "target at band 15");
+    one(f_band(15) / 0.998, 4'd15, 1'b0, 1'b0, "band 15 0.2 % below the target");
+    one(f_band(0) / 0.995, 4'd0, 1'b1, 1'b1, "target 0.5 % above band 0");
+    one(f_band(15) / 1.005, 4'd15, 1'b1, 1'b0, "target 0.5 % below band 15");
     $display("search_us_max = %0.4f", search_us_max);
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);

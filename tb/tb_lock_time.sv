@@ -9,6 +9,10 @@
 // how the loop closed: release_err_ns, the phase error over the first whole
 // reference cycle after cal_hold fell (UP's time minus DN's; + = the
 // reference leads), and vtune_max_v, vtune_min_v, from then to the end.
+// The band search's counting window drives the model's count_window hook,
+// as in tb_logic.sv, so that the model's assertions on it (no band change
+// inside a count, none opened within VCO_SETTLE_S of a band change) run at
+// every corner this bench is given; an assertion fails the run.
 `timescale 1ns/1fs
 `include "slorq_params.svh"
 
@@ -48,6 +52,18 @@ module tb_lock_time;
     .cal_hold(cal_hold), .en_bias(en_bias), .en_vco(en_vco), .en_cp(en_cp),
     .rst_div(rst_div), .vtune(vtune), .fosc_hz(fosc_hz)
   );
+
+  // the counting window: it opens at the clk edge where band_search's
+  // S_SETTLE (state 1) counter reaches SETTLE - 2 (three edges before the
+  // first accumulation) and closes when the test leaves S_MEAS (state 2)
+  int bs_settle;
+  initial bs_settle = u_ctrl.u_search.SETTLE;
+  always @(posedge pclk) begin
+    #0.01;
+    if (u_ana.count_window !== 1'b1) begin
+      if (u_ctrl.u_search.st == 2'd1 && u_ctrl.u_search.t == 8'(bs_settle - 2)) u_ana.count_window = 1'b1;
+    end else if (u_ctrl.u_search.st != 2'd1 && u_ctrl.u_search.st != 2'd2) u_ana.count_window = 1'b0;
+  end
 
   // progress, flushed, so that a run that dies still shows how far it came
   always @(u_ctrl.state) begin

@@ -9,21 +9,41 @@
 //       the outputs, icp = table[band], the oscillator within 100 ppm of 32
 //       fref and vtune inside 0.45 to 1.35 V after 2 us of lock, and the
 //       search done once (no second search)
-//   range_high (140 MHz), range_low (110 MHz)  out of reach of every band at
-//       this corner: cal_fail set with its direction, state 8, the band at
-//       the end it stopped on (0 / 15), never locked, the controls on
+//       lock_125 runs with a non-uniform pump table (the reset codes on even
+//       bands, each odd band moved by 1 or 2 codes off both its neighbours:
+//       every two neighbours differ, checked), written and read back,
+//       and checks icp against it; the others run with the reset table
+//   lock_b0 (132.6 MHz), lock_b15 (116.45 MHz)  locks in the end bands: the
+//       search ends on band 0 / 15 and the end band's failure test passes
+//       (references outside 122 to 128 MHz: no lock-time limit; the other
+//       checks of a lock case). 132.6 MHz puts band 0 within 0.01 % of the
+//       reference at the hold voltage and band 1 0.95 % below it; 116.45
+//       MHz puts band 15 0.19 % below it (the band-15 test's sure pass and
+//       the search's sure high both hold; rtl/band_search.sv)
+//   range_high (140 MHz), range_low (110 MHz), and just outside each end:
+//       range_high_134p0, range_high_134p2 (beyond band 0's 133.88 MHz at
+//       1.4 V) and range_low_115p2 (below band 15's 115.37 MHz at 0.4 V)
+//       out of reach of every band at this corner, and range_high_133p4,
+//       where band 0 would need 0.60 % above its hold frequency (vtune near
+//       1.2 V), beyond the 0.39 % past which band 0's end test fails for
+//       certain (rtl/band_search.sv: a reference the loop might hold, refused
+//       by the rule; a margin of 0.78 % would pass it for certain): cal_fail
+//       set with its direction, state 8, the band at the end it stopped on
+//       (0 / 15), never locked, the controls on
 //   lol_relock  a step of the reference from 125 to 127 MHz while locked
 //       (beyond what the band follows): loss of lock seen (lol_count 1), one
 //       new search, relock on a band between those of 125 and 128 MHz;
 //       clear_lol; restart (a new power-up and search, and lock)
 //   regs  register access: id, reset values (the pump table's from
 //       +icp_reset, which the runner reads from regmap/pump_table.json), the
-//       16 table entries written and read back, icp following table[band]
-//       and the override, lock thresholds, pslverr on an unmapped address and
-//       on a write to status, restart
+//       16 table entries written (16 different codes) and read back, icp =
+//       table[band] for each of the 16 bands under the band override, and
+//       the icp override, lock thresholds (lock_n's 6 bits), pslverr on an
+//       unmapped address and on a write to status, restart
 //   reset_mid  rst_n during the search and during lock: every output back
-//       to its reset value at once, registers to their reset values, then
-//       a lock again
+//       to its reset value at once (icp to the reset table's entry of the
+//       band's reset value 8), registers to their reset values, then a lock
+//       again
 //   band_ovr  band override: no search (state 5 never seen), the band is the
 //       override, lock at 125 MHz with the band found by lock_125
 //   align_timeout  the sequencer's phase alignment when no sample comes
@@ -32,13 +52,42 @@
 //       alignment must end at its bound (T_AL_MAX cycles, not sooner), hold
 //       the divider once (T_RST cycles) with cal_hold high, release it,
 //       release cal_hold after it, and lock once the force is lifted
+//   lock_count  the lock detector's thresholds counted exactly, at two
+//       settings (lock_n 5, lock_m 3; lock_n 63, lock_m 1): its synchronised
+//       input forced sample by sample with the loop closed (band
+//       overridden): lock_n - 1 samples inside, one outside (the run starts
+//       again), then lock at exactly the lock_n-th inside; lock_m - 1
+//       outside, one inside, then loss at exactly the lock_m-th outside
+//   lock_n63  lock at 122 MHz with lock_n = 63 (the field's largest):
+//       within 10 us, with the checks of a lock case
+//   retry_lock  the detector's input forced outside until the first
+//       acquisition has timed out: status acq_timeouts 1 and a second
+//       search, then (force lifted) lock with acq_timeouts back to 0
+//   lock_fail  the detector's input forced outside throughout (the loop
+//       locks, the logic cannot see it): three acquisitions, three
+//       searches, then state 8 with lock_fail and acq_timeouts 3, cal_fail
+//       low, cal_hold high; enable low clears both
+//   count_window  the run's count windows and alignments, summed: at least
+//       one window seen, one test that ran to its end, the longest count
+//       WIN cycles, at least one alignment checked
+// Every search's counting window drives the model's count_window hook
+// (below), so the model's assertions on it (no band change inside a count,
+// no count opened within VCO_SETTLE_S of a band change) run on every test;
+// the bench checks that no test counts longer than WIN cycles, that the
+// tests that ran to their end (no early decision) counted exactly WIN, and
+// that at least one did, and that every window opened at least
+// SETTLE_NEED_NS after the band last changed. Every phase alignment after a
+// search is checked on its slipped band (the result's slower neighbour, 14
+// for 15) and, below band 15, on the oscillator running below 32 fref.
 // Every lock case also checks the phase error on which the loop closed
 // (the first whole reference cycle after cal_hold falls: UP's time minus
 // DN's): at most 0.25 of a period (the alignment's bound; docs/failures/
 // rn-vtune-excursion-at-release.md).
 // The model's own assertions (n_err of pll_analog_model) count as failures.
 // Figures: lock_time_122_us, lock_time_125_us, lock_time_128_us,
-// band_122, band_125, band_128, vtune_122_v, ..., then cases and failures.
+// band_122, band_125, band_128, vtune_122_v, ..., count_settle_min_ns,
+// count_cycles_max, count_tests, count_full_tests, slip_checks, then cases
+// and failures.
 `timescale 1ns/1fs
 `include "slorq_params.svh"
 
@@ -93,6 +142,87 @@ module tb_logic;
     if (u_ctrl.u_seq.search_start) n_search++;
   always @(posedge pclk)
     if (u_ctrl.state == 4'd5) saw_search = 1'b1;
+
+  // ---------------- the model's count window ----------------
+  // band_search's test adds, at each clk edge in S_MEAS, the fb edges
+  // between the crossing's first-stage samples three and two clk edges
+  // before (two sync2 stages and bin_prev). The window of counted fb edges
+  // therefore opens at the clk edge where S_SETTLE's counter reaches
+  // SETTLE - 2 and closes at the test's decision (a superset by two
+  // cycles at its end; the band changes two cycles after the decision).
+  // States of band_search: 1 S_SETTLE, 2 S_MEAS.
+  // (band_search's parameters, read where they are used: a hierarchical
+  // name is not a constant in Icarus)
+  int BS_SETTLE, BS_WIN, BS_EARLY;
+  initial begin
+    BS_SETTLE = u_ctrl.u_search.SETTLE;
+    BS_WIN    = u_ctrl.u_search.WIN;
+    BS_EARLY  = u_ctrl.u_search.EARLY;
+  end
+  // the oscillator bench's slowest settling to 0.01 % after a band change
+  // (transistors, settle_b7b8_0p01pct_ns at slow, 44.8 ns), twice
+  localparam real   SETTLE_NEED_NS = 90.0;
+  real t_band_chg = -1.0e9;
+  real count_settle_min_ns = 1.0e9;
+  int  count_cycles_max = 0, count_tests = 0, count_full_tests = 0, n_acc = 0;
+  bit  bs_decided, bs_early;
+  always @(band) t_band_chg = $realtime;
+  always @(posedge pclk) begin
+    #0.01;   // after this edge's updates
+    if (u_ana.count_window !== 1'b1) begin
+      if (u_ctrl.u_search.st == 2'd1 && u_ctrl.u_search.t == 8'(BS_SETTLE - 2)) begin
+        u_ana.count_window = 1'b1;
+        n_acc = 0;
+        count_tests++;
+        if ($realtime - t_band_chg < count_settle_min_ns) count_settle_min_ns = $realtime - t_band_chg;
+        check($realtime - t_band_chg >= SETTLE_NEED_NS,
+              $sformatf("a count opened %0.1f ns after a band change (at least %0.1f ns)",
+                        $realtime - t_band_chg, SETTLE_NEED_NS));
+      end
+    end else if (u_ctrl.u_search.st == 2'd2) n_acc++;
+    else if (u_ctrl.u_search.st != 2'd1) begin
+      // the test ended: decided (S_NEXT after a search test; done or fail
+      // after an end band's test) or aborted by the sequencer
+      u_ana.count_window = 1'b0;
+      bs_decided = (u_ctrl.u_search.st == 2'd3) || u_ctrl.u_search.done || u_ctrl.u_search.fail;
+      if (n_acc > count_cycles_max) count_cycles_max = n_acc;
+      check(n_acc <= BS_WIN, $sformatf("a test counted %0d clk cycles, more than WIN = %0d", n_acc, BS_WIN));
+      // acc holds the accumulator at the decision (and acc15 band 15's, in
+      // trial 15's test, which ends when both are decided): within EARLY,
+      // the test ran to its end
+      bs_early = u_ctrl.u_search.acc >= BS_EARLY || u_ctrl.u_search.acc <= -BS_EARLY ||
+                 (u_ctrl.u_search.trial == 4'd15 && !u_ctrl.u_search.endtest &&
+                  (u_ctrl.u_search.acc15 >= BS_EARLY || u_ctrl.u_search.acc15 <= -BS_EARLY));
+      if (bs_decided && !bs_early) begin
+        count_full_tests++;
+        check(n_acc == BS_WIN, $sformatf("a test with no early decision counted %0d clk cycles, not WIN = %0d",
+                                         n_acc, BS_WIN));
+      end
+    end
+  end
+
+  // ---------------- the phase alignment's slip ----------------
+  // In each search's alignment (P_SLIP, band not overridden), once its
+  // skip of T_AL_SKIP cycles has passed: the band at the oscillator is the
+  // search's result's slower neighbour (14 for 15), and below 15 the
+  // oscillator runs below 32 fref (the feedback loses phase, so the error
+  // passes through zero). Checked once an alignment; slip_checks counts them.
+  int  SEQ_AL_SKIP;
+  initial SEQ_AL_SKIP = u_ctrl.u_seq.T_AL_SKIP;
+  int  slip_checks = 0;
+  always @(posedge pclk) begin
+    logic [3:0] res, want;
+    #0.02;
+    if (u_ctrl.u_seq.slip === 1'b1 && u_ctrl.band_ovr_en === 1'b0 && u_ctrl.u_seq.cnt == 11'(SEQ_AL_SKIP)) begin
+      res  = u_ctrl.search_band;
+      want = (res == 4'd15) ? 4'd14 : res + 4'd1;
+      slip_checks++;
+      check(band == want, $sformatf("band %0d in the alignment after a search that found %0d, not %0d", band, res, want));
+      if (res != 4'd15)
+        check(fosc_hz < 32.0 * fref_hz, $sformatf("oscillator %0.4f GHz in the alignment, not below 32 fref (%0.4f GHz)",
+                                                  fosc_hz * 1e-9, 32e-9 * fref_hz));
+    end
+  end
 
   task automatic check(input bit ok, input string what);
     if (!ok) begin
@@ -151,6 +281,97 @@ module tb_logic;
     return t[4*b +: 4];
   endfunction
 
+  // a non-uniform pump table: the reset codes on even bands; on each odd
+  // band the first of its reset code +1, -1, +2, -2 (within 1 to 15) that
+  // differs from both even neighbours' codes, so that every two neighbours
+  // differ whatever the reset table holds, and a pump code taken from a
+  // neighbouring entry is seen
+  function automatic logic [63:0] alt_table(input logic [63:0] t);
+    logic [63:0] r;
+    int c, lo, hi;
+    int steps [4] = '{1, -1, 2, -2};
+    r = t;
+    for (int b = 1; b < 16; b += 2) begin
+      lo = t[4*(b-1) +: 4];
+      hi = (b < 15) ? int'(t[4*(b+1) +: 4]) : -1;
+      for (int k = 0; k < 4; k++) begin
+        c = int'(t[4*b +: 4]) + steps[k];
+        if (c >= 1 && c <= 15 && c != lo && c != hi) begin
+          r[4*b +: 4] = 4'(c);
+          break;
+        end
+      end
+    end
+    return r;
+  endfunction
+
+  task automatic write_table(input logic [63:0] t);
+    logic [31:0] d;
+    wr(A_TAB0, t[31:0]);
+    wr(A_TAB1, t[63:32]);
+    rd(A_TAB0, d); check(d == t[31:0], $sformatf("table 0-7 read back %h, written %h", d, t[31:0]));
+    rd(A_TAB1, d); check(d == t[63:32], $sformatf("table 8-15 read back %h, written %h", d, t[63:32]));
+  endtask
+
+  // the lock detector's input (lock_smp synchronised, u_ctrl.out_win),
+  // forced by the cases that count its thresholds or keep lock from it
+  logic ow_force = 1'b1;
+
+  // drive the detector's input to v for up to `count` clk cycles, one
+  // sample a cycle (set after a falling edge of pclk, sampled at the rising
+  // one); k: the sample (1..count) at whose edge locked changed, 0 if none
+  task automatic samples(input logic v, input int count, output int k);
+    logic l0;
+    bit   moved;
+    l0 = locked;
+    k = 0;
+    moved = 1'b0;
+    for (int i = 1; i <= count && !moved; i++) begin
+      @(negedge pclk); ow_force = v;
+      @(posedge pclk); #0.1;
+      if (locked !== l0) begin k = i; moved = 1'b1; end
+    end
+  endtask
+
+  // lock after exactly n samples inside, loss after exactly m outside, each
+  // after a run cut one short; the detector's input forced (ow_force)
+  task automatic count_thresholds(input int n, input int m);
+    int k; bit ok;
+    ok = 1'b0;
+    fork
+      begin wait (u_ctrl.ld_en === 1'b1); ok = 1'b1; end
+      #20_000;
+    join_any
+    disable fork;
+    check(ok, "the lock detector not enabled within 20 us");
+    check(locked === 1'b0, "locked before any sample inside the window");
+    if (n > 1) begin
+      samples(1'b0, n - 1, k);
+      check(k == 0, $sformatf("lock declared at sample %0d of %0d inside (lock_n %0d)", k, n - 1, n));
+    end
+    samples(1'b1, 1, k);
+    samples(1'b0, n + 1, k);
+    check(k == n, $sformatf("lock declared after %0d samples inside, not lock_n = %0d", k, n));
+    $display("lock_after_%0d_samples = %0d", n, k);
+    if (m > 1) begin
+      samples(1'b1, m - 1, k);
+      check(k == 0, $sformatf("loss declared at sample %0d of %0d outside (lock_m %0d)", k, m - 1, m));
+      samples(1'b0, 1, k);
+      check(k == 0, "loss declared on a sample inside the window");
+    end
+    samples(1'b1, m + 1, k);
+    check(k == m, $sformatf("loss declared after %0d samples outside, not lock_m = %0d", k, m));
+    $display("loss_after_%0d_samples = %0d", m, k);
+    // the sequencer searches again (acquires again under the override)
+    ok = 1'b0;
+    fork
+      begin wait (u_ctrl.ld_en === 1'b0); ok = 1'b1; end
+      #1_000;
+    join_any
+    disable fork;
+    check(ok, "the lock detector still enabled 1 us after the loss");
+  endtask
+
   // wait for lock; t_us from now
   task automatic wait_lock(input real timeout_us, output bit ok, output real t_us);
     real t0;
@@ -170,7 +391,8 @@ module tb_logic;
   endtask
 
   // enable to lock at one reference, with the checks of a lock case
-  task automatic lock_case(input real f, input string tag, input logic [63:0] tab,
+  // in_spec: the reference lies in 122 to 128 MHz, where the 10 us limit holds
+  task automatic lock_case(input real f, input string tag, input logic [63:0] tab, input bit in_spec,
                            output logic [3:0] band_found);
     bit ok; real t_us; logic [31:0] st; int n0; real err_ppm;
     begin_case({"lock_", tag});
@@ -179,12 +401,13 @@ module tb_logic;
     wr(A_CTRL, 32'h1);
     wait_lock(30.0, ok, t_us);
     check(ok, "no lock within 30 us");
-    check(t_us <= 10.0, $sformatf("lock took %0.3f us (limit 10 us)", t_us));
+    if (in_spec) check(t_us <= 10.0, $sformatf("lock took %0.3f us (limit 10 us)", t_us));
     $display("lock_time_%s_us = %0.4f", tag, t_us);
     rd(A_STATUS, st);
     check(st[3:0] == 4'd7, $sformatf("state %0d, not 7 (locked)", st[3:0]));
-    check(st[16] == 1'b1 && st[17] == 1'b1 && st[18] == 1'b0,
-          $sformatf("status locked/cal_done/cal_fail = %b%b%b, not 110", st[16], st[17], st[18]));
+    check(st[16] == 1'b1 && st[17] == 1'b1 && st[18] == 1'b0 && st[20] == 1'b0 && st[22:21] == 2'd0,
+          $sformatf("status locked/cal_done/cal_fail/lock_fail = %b%b%b%b, acq_timeouts %0d, not 1100 and 0",
+                    st[16], st[17], st[18], st[20], st[22:21]));
     check(st[11:8] == band, "status band differs from the band output");
     check(icp == tab_of(tab, band), $sformatf("icp %0d, table[band %0d] = %0d", icp, band, tab_of(tab, band)));
     check(cal_hold === 1'b0 && en_bias && en_vco && en_cp && rst_div, "controls not all on / cal_hold not released");
@@ -211,7 +434,7 @@ module tb_logic;
     set_fref(f);
     wr(A_CTRL, 32'h1);
     wait_lock(20.0, ok, t_us);
-    check(!ok, "locked with the reference out of every band's reach");
+    check(!ok, "locked where the calibration must fail (a reference beyond the end band's test)");
     rd(A_STATUS, st);
     check(st[18] == 1'b1 && cal_fail === 1'b1, "cal_fail not set");
     check(st[19] == dir, $sformatf("cal_dir %0d, not %0d", st[19], dir));
@@ -228,6 +451,7 @@ module tb_logic;
 
   // ---------------- the run ----------------
   logic [3:0] b122, b125, b128, bx;
+  logic [63:0] alt;
   logic [31:0] d;
   logic e;
   bit ok;
@@ -245,19 +469,28 @@ module tb_logic;
 
     // ---- registers at reset, table, override, errors ----
     begin_case("regs");
-    rd(A_ID, d);   check(d == 32'h510A_0001, $sformatf("id %h", d));
+    rd(A_ID, d);   check(d == 32'h510A_0002, $sformatf("id %h, not 510A0002", d));
     rd(A_CTRL, d); check(d == 32'h0008_0000, $sformatf("ctrl reset %h, not 00080000", d));
     rd(A_LOCK, d); check(d == 32'h0000_0420, $sformatf("lock_cfg reset %h, not 00000420", d));
-    rd(A_STATUS, d); check(d[3:0] == 4'd0 && d[18:16] == 3'b000, $sformatf("status after reset %h", d));
+    rd(A_STATUS, d); check(d == 32'h0000_0800, $sformatf("status after reset %h, not 00000800 (off, band 8)", d));
     rd(A_TAB0, d); check(d == icp_reset[31:0], $sformatf("table 0-7 reset %h, pump table %h", d, icp_reset[31:0]));
     rd(A_TAB1, d); check(d == icp_reset[63:32], $sformatf("table 8-15 reset %h, pump table %h", d, icp_reset[63:32]));
     check(icp == icp_reset[4*8 +: 4], $sformatf("icp %0d after reset, not table[8]", icp));
-    wr(A_TAB0, 32'h8765_4321);
-    wr(A_TAB1, 32'h1FED_CBA9);
-    rd(A_TAB0, d); check(d == 32'h8765_4321, $sformatf("table 0-7 read back %h", d));
-    rd(A_TAB1, d); check(d == 32'h1FED_CBA9, $sformatf("table 8-15 read back %h", d));
+    check(band == 4'd8, $sformatf("band %0d after reset, not 8", band));
+    // 16 different codes (band 15 takes 1): every entry distinguishable
+    write_table(64'h1FED_CBA9_8765_4321);
     @(posedge pclk); @(posedge pclk);
     check(icp == 4'h9, $sformatf("icp %0d, table[8] = 9", icp));     // band rests at 8 after reset
+    // icp = table[band] for every band, the band set by the override
+    for (int b = 0; b < 16; b++) begin
+      logic [3:0] want;
+      want = tab_of(64'h1FED_CBA9_8765_4321, 4'(b));
+      wr(A_CTRL, 32'h10 | (b << 8));
+      @(posedge pclk); @(posedge pclk); #1;
+      check(band == 4'(b) && icp == want, $sformatf("band %0d icp %0d under the band override %0d, table entry %0d",
+                                                    band, icp, b, want));
+    end
+    wr(A_CTRL, 32'h0);
     wr(A_CTRL, 32'h0003_1000);   // icp override, code 3
     @(posedge pclk); @(posedge pclk);
     check(icp == 4'd3, $sformatf("icp %0d under override 3", icp));
@@ -265,27 +498,45 @@ module tb_logic;
     wr(A_CTRL, 32'h0000_0000);
     wr(A_LOCK, 32'h0000_0A20);
     rd(A_LOCK, d); check(d == 32'h0000_0A20, $sformatf("lock_cfg read back %h", d));
+    wr(A_LOCK, 32'hFFFF_FFFF);
+    rd(A_LOCK, d); check(d == 32'h0000_FF3F, $sformatf("lock_cfg read back %h after all ones, not 0000FF3F (lock_n 6 bits)", d));
     apb_write(8'h40, 32'hFFFF_FFFF, e); check(e === 1'b1, "no pslverr on a write to an unmapped address");
     apb_read(8'h40, d, e);  check(e === 1'b1, "no pslverr on a read of an unmapped address");
     apb_write(A_STATUS, 32'hFFFF_FFFF, e); check(e === 1'b1, "no pslverr on a write to status");
     apb_write(A_ID, 32'h0, e); check(e === 1'b1, "no pslverr on a write to id");
-    rd(A_ID, d); check(d == 32'h510A_0001, "id changed by a write");
+    rd(A_ID, d); check(d == 32'h510A_0002, "id changed by a write");
     rd(A_STATUS, d); check(d[3:0] == 4'd0, "status changed by a write");
     // back to the pump table's values and the default thresholds
     wr(A_TAB0, icp_reset[31:0]);
     wr(A_TAB1, icp_reset[63:32]);
     wr(A_LOCK, 32'h0000_0420);
 
-    // ---- lock at the three references ----
-    lock_case(122e6, "122", icp_reset, b122);
-    lock_case(125e6, "125", icp_reset, b125);
-    lock_case(128e6, "128", icp_reset, b128);
+    // ---- lock at the three references (125 MHz with the non-uniform table) ----
+    lock_case(122e6, "122", icp_reset, 1'b1, b122);
+    alt = alt_table(icp_reset);
+    for (int b = 0; b < 15; b++)
+      check(tab_of(alt, 4'(b)) != tab_of(alt, 4'(b + 1)),
+            $sformatf("the non-uniform table has equal entries at bands %0d and %0d", b, b + 1));
+    write_table(alt);
+    lock_case(125e6, "125", alt, 1'b1, b125);
+    write_table(icp_reset);
+    lock_case(128e6, "128", icp_reset, 1'b1, b128);
     check(b122 >= b125 && b125 >= b128, $sformatf("bands %0d, %0d, %0d at 122, 125, 128 MHz: a higher reference must not take a higher code",
                                                     b122, b125, b128));
 
-    // ---- out of reach on both sides ----
+    // ---- locks in the end bands ----
+    lock_case(132.6e6, "b0", icp_reset, 1'b0, bx);
+    check(bx == 4'd0, $sformatf("locked on band %0d at 132.6 MHz, not 0", bx));
+    lock_case(116.45e6, "b15", icp_reset, 1'b0, bx);
+    check(bx == 4'd15, $sformatf("locked on band %0d at 116.45 MHz, not 15", bx));
+
+    // ---- out of reach on both sides, far and just outside ----
     range_case(140e6, "high", 1'b1, 4'd0);
+    range_case(134.0e6, "high_134p0", 1'b1, 4'd0);
+    range_case(134.2e6, "high_134p2", 1'b1, 4'd0);
+    range_case(133.4e6, "high_133p4", 1'b1, 4'd0);
     range_case(110e6, "low", 1'b0, 4'd15);
+    range_case(115.2e6, "low_115p2", 1'b0, 4'd15);
 
     // ---- loss of lock and relock ----
     begin_case("lol_relock");
@@ -338,10 +589,16 @@ module tb_logic;
     wr(A_CTRL, 32'h1);
     wait (u_ctrl.state == 4'd5);
     #700;                                  // in the middle of the search
+    // the reset ends the count under way (band_search is cleared, the band
+    // goes to 8): the hook is closed first, as the search's window is
+    u_ana.count_window = 1'b0;
     rst_n = 1'b0;
     #1;
     check(!en_bias && !en_vco && !en_cp && !rst_div && !cal_hold && !locked && !cal_fail,
           "controls not off at once in reset (search)");
+    check(band == 4'd8 && icp == icp_reset[4*8 +: 4],
+          $sformatf("band %0d icp %0d in reset, not band 8 and the reset table's entry 8 (%0d)",
+                    band, icp, icp_reset[4*8 +: 4]));
     check(!($isunknown(band) || $isunknown(icp) || $isunknown(prdata) || $isunknown(pready) || $isunknown(pslverr)), $sformatf("unknown outputs in reset: band %b icp %b prdata %h pready %b pslverr %b", band, icp, prdata, pready, pslverr));
     #100 rst_n = 1'b1;
     #100;
@@ -427,6 +684,122 @@ module tb_logic;
     wr(A_CTRL, 32'h0);
     #200;
 
+    // ---- the lock detector's thresholds, counted exactly ----
+    begin_case("lock_count");
+    set_fref(125e6);
+    ow_force = 1'b1;
+    force u_ctrl.out_win = ow_force;
+    wr(A_LOCK, 32'h0000_0305);            // lock_n 5, lock_m 3
+    rd(A_LOCK, d); check(d == 32'h0000_0305, $sformatf("lock_cfg read back %h, not 00000305", d));
+    wr(A_CTRL, 32'h1 | 32'h10 | ({28'd0, b125} << 8));
+    count_thresholds(5, 3);
+    wr(A_LOCK, 32'h0000_013F);            // lock_n 63, lock_m 1
+    rd(A_LOCK, d); check(d == 32'h0000_013F, $sformatf("lock_cfg read back %h, not 0000013F", d));
+    count_thresholds(63, 1);
+    release u_ctrl.out_win;
+    wr(A_LOCK, 32'h0000_0420);
+    wr(A_CTRL, 32'h0);
+    #200;
+
+    // ---- the largest lock_n: the lock time at the slowest reference ----
+    wr(A_LOCK, 32'h0000_043F);
+    rd(A_LOCK, d); check(d == 32'h0000_043F, $sformatf("lock_cfg read back %h, not 0000043F", d));
+    lock_case(122e6, "n63", icp_reset, 1'b1, bx);
+    check(bx == b122, $sformatf("band %0d at 122 MHz with lock_n 63, lock_122 found %0d", bx, b122));
+    wr(A_LOCK, 32'h0000_0420);
+
+    // ---- one acquisition without lock, then lock ----
+    begin_case("retry_lock");
+    set_fref(125e6);
+    begin
+      int n0;
+      n0 = n_search;
+      ow_force = 1'b1;
+      force u_ctrl.out_win = ow_force;
+      wr(A_CTRL, 32'h1);
+      ok = 1'b0;
+      fork
+        begin wait (u_ctrl.u_seq.acq_timeouts == 2'd1); ok = 1'b1; end
+        #40_000;
+      join_any
+      disable fork;
+      check(ok, "the first acquisition did not time out within 40 us");
+      rd(A_STATUS, d);
+      check(d[22:21] == 2'd1 && d[20] == 1'b0 && d[18] == 1'b0 && d[16] == 1'b0 && (d[3:0] == 4'd5 || d[3:0] == 4'd6),
+            $sformatf("status %h after the first time-out: not acq_timeouts 1, searching, no fail", d));
+      release u_ctrl.out_win;
+      wait_lock(40.0, ok, t_us);
+      check(ok, "no lock within 40 us after the force was lifted");
+      rd(A_STATUS, d);
+      check(d[3:0] == 4'd7 && d[16] == 1'b1 && d[22:21] == 2'd0 && d[20] == 1'b0,
+            $sformatf("status %h in lock: not locked with acq_timeouts 0", d));
+      check(n_search - n0 == 2, $sformatf("%0d searches, not 2", n_search - n0));
+      check(band == b125, $sformatf("locked on band %0d, lock_125 found %0d", band, b125));
+    end
+    wr(A_CTRL, 32'h0);
+    #200;
+
+    // ---- no lock in three acquisitions: lock_fail ----
+    begin_case("lock_fail");
+    set_fref(125e6);
+    begin
+      int n0;
+      real t0;
+      n0 = n_search;
+      ow_force = 1'b1;
+      force u_ctrl.out_win = ow_force;
+      wr(A_CTRL, 32'h1);
+      t0 = $realtime;
+      for (int k = 1; k <= 2; k++) begin
+        ok = 1'b0;
+        fork
+          begin wait (u_ctrl.u_seq.acq_timeouts == 2'(k)); ok = 1'b1; end
+          #40_000;
+        join_any
+        disable fork;
+        check(ok, $sformatf("acquisition %0d did not time out within 40 us", k));
+        rd(A_STATUS, d);
+        check(d[22:21] == 2'(k) && d[20] == 1'b0 && d[3:0] != 4'd8,
+              $sformatf("status %h after time-out %0d: not acq_timeouts %0d and going on", d, k, k));
+      end
+      ok = 1'b0;
+      fork
+        begin wait (u_ctrl.u_seq.lock_fail === 1'b1); ok = 1'b1; end
+        #40_000;
+      join_any
+      disable fork;
+      check(ok, "no lock_fail within 40 us of the second time-out");
+      $display("lock_fail_time_us = %0.4f", ($realtime - t0) * 1e-3);
+      #2000;
+      rd(A_STATUS, d);
+      check(d[3:0] == 4'd8 && d[20] == 1'b1 && d[22:21] == 2'd3,
+            $sformatf("status %h: not state 8 with lock_fail and acq_timeouts 3", d));
+      check(d[18] == 1'b0 && cal_fail === 1'b0 && d[17] == 1'b1 && d[16] == 1'b0 && locked === 1'b0,
+            $sformatf("status %h, cal_fail output %b: not cal_done without cal_fail, unlocked", d, cal_fail));
+      check(d[11:8] == band && band == b125, $sformatf("status band %0d, band %0d, lock_125 found %0d", d[11:8], band, b125));
+      check(cal_hold === 1'b1 && en_bias && en_vco && en_cp && rst_div, "controls not on with vtune held after lock_fail");
+      check(n_search - n0 == 3, $sformatf("%0d searches, not 3", n_search - n0));
+      $display("lock_fail_acq_timeouts = %0d", d[22:21]);
+      wr(A_CTRL, 32'h0);
+      #200;
+      rd(A_STATUS, d);
+      check(d[3:0] == 4'd0 && d[20] == 1'b0 && d[22:21] == 2'd0,
+            $sformatf("status %h after enable low: lock_fail or acq_timeouts not cleared", d));
+      release u_ctrl.out_win;
+    end
+
+    // ---- the count windows over the whole run ----
+    begin_case("count_window");
+    check(count_tests > 0, "no count window seen");
+    check(count_full_tests >= 1, "no test ran to its end: the window's length unchecked");
+    check(count_cycles_max == BS_WIN, $sformatf("longest count %0d clk cycles, not WIN = %0d", count_cycles_max, BS_WIN));
+    check(slip_checks > 0, "no phase alignment's slip checked");
+    $display("slip_checks = %0d", slip_checks);
+    $display("count_settle_min_ns = %0.3f", count_settle_min_ns);
+    $display("count_cycles_max = %0d", count_cycles_max);
+    $display("count_tests = %0d", count_tests);
+    $display("count_full_tests = %0d", count_full_tests);
+
     // ---- the model's assertions ----
     if (u_ana.n_err != 0) begin
       failures++;
@@ -441,8 +814,8 @@ module tb_logic;
 
   // a bound on simulated time: a hang is a failure, never a pass
   initial begin
-    #400_000;
-    $display("FAIL: bench: simulated time bound (400 us) reached in case %s", cname);
+    #800_000;
+    $display("FAIL: bench: simulated time bound (800 us) reached in case %s", cname);
     $display("cases = %0d", cases);
     $display("failures = %0d", failures + 1);
     $finish;

@@ -32,8 +32,8 @@ def test_known_output():
     assert figs["cal_dir_low"] == 0
     assert figs["band_high"] == 0
     assert figs["band_low"] == 15
-    assert figs["lock_time_125_us"] == pytest.approx(6.272, abs=1e-4)
-    assert figs["relock_time_us"] == pytest.approx(5.4882, abs=1e-4)
+    assert figs["lock_time_125_us"] == pytest.approx(6.272, rel=1e-9, abs=0)
+    assert figs["relock_time_us"] == pytest.approx(5.4882, rel=1e-9, abs=0)
 
 
 def test_fail_lines_counted_in_order():

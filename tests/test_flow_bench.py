@@ -22,9 +22,9 @@ def case(name):
 
 def test_slack_known_answer_keeps_sign():
     text = case("sta_slow.log")
-    assert fb.parse_worst_slack(text, "max") == pytest.approx(1.2345, abs=1e-9)
+    assert fb.parse_worst_slack(text, "max") == pytest.approx(1.2345, rel=1e-9, abs=0)
     # a negative hold slack stays negative
-    assert fb.parse_worst_slack(text, "min") == pytest.approx(-0.0420, abs=1e-9)
+    assert fb.parse_worst_slack(text, "min") == pytest.approx(-0.0420, rel=1e-9, abs=0)
 
 
 def test_slack_worst_of_several_in_both_orders():
@@ -128,3 +128,53 @@ def test_lib_files():
         fb.parse_lib_files(case("make_print_empty.txt"), "SLOW_LIB_FILES")
     with pytest.raises(fb.BenchError):
         fb.parse_lib_files(text, "TYPICAL_LIB_FILES")
+
+
+# ---- check_setup's findings, judged
+
+def test_check_setup_known_answer():
+    findings = fb.parse_check_setup(case("check_setup_ok.log"))
+    assert findings == [("input port missing set_input_delay", "rst_n"),
+                        ("output port missing set_output_delay", "pclk"),
+                        ("unconstrained endpoint", "pclk")]
+    assert fb.judge_check_setup(findings, "slow") == 3
+    assert fb.parse_check_setup(case("check_setup_none.log")) == []
+    assert fb.judge_check_setup([], "fast") == 0
+
+
+def test_check_setup_plural_and_singular_compare_equal():
+    assert fb._kind_key("unconstrained endpoints") == fb._kind_key("unconstrained endpoint")
+    assert fb._kind_key("output ports missing set_output_delay") == \
+        fb._kind_key("output port missing set_output_delay")
+    assert fb._kind_key("unconstrained endpoint") != fb._kind_key("input port missing set_input_delay")
+
+
+@pytest.mark.parametrize("name", ["check_setup_new_endpoint.log", "check_setup_new_port.log",
+                                  "check_setup_unclocked.log"])
+def test_check_setup_new_finding_fails(name):
+    findings = fb.parse_check_setup(case(name))
+    with pytest.raises(fb.BenchError):
+        fb.judge_check_setup(findings, "slow")
+
+
+def test_check_setup_accepted_object_under_another_kind_fails():
+    # pclk is accepted as an unconstrained endpoint, rst_n as an input without delay: not the reverse
+    with pytest.raises(fb.BenchError):
+        fb.judge_check_setup([("unconstrained endpoint", "rst_n")], "slow")
+    with pytest.raises(fb.BenchError):
+        fb.judge_check_setup([("input port missing set_input_delay", "pclk")], "fast")
+
+
+@pytest.mark.parametrize("name", ["check_setup_count_short.log", "check_setup_garbled.log",
+                                  "check_setup_unended.log", "check_setup_twice.log", "sta_slow.log"])
+def test_check_setup_unreadable_fails(name):
+    # sta_slow.log has no check_setup section at all
+    with pytest.raises(fb.BenchError):
+        fb.parse_check_setup(case(name))
+
+
+def test_sta_script_marks_check_setup():
+    text = fb.sta_script(["/x/slow.lib"], pathlib.Path("/r"))
+    lines = [l.strip() for l in text.splitlines()]
+    assert lines.index("puts SLORQ_CHECK_SETUP") + 1 == lines.index("check_setup -verbose")
+    assert lines.index("check_setup -verbose") + 1 == lines.index("puts SLORQ_STA_DONE")

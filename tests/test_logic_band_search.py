@@ -1,7 +1,8 @@
 """The band search's frequency comparison and binary search on synthetic
 feedback clocks with known answers (tb/tb_band_search.sv in Icarus): bands
 found at exact, low and high offsets, failure and its direction on both
-sides, and the end bands' margins. Icarus missing is a failure."""
+sides (far and just beyond an end band's reach), and the end bands' passes.
+Icarus missing is a failure."""
 import sys
 from pathlib import Path
 
@@ -15,7 +16,7 @@ def test_band_search_known_answers(tmp_path):
                               with_models=False, timeout_s=300)
     figs = ivrun.parse(lines, ["cases", "failures", "search_us_max"])
     fails = [l for l in lines if l.startswith("FAIL: ")]
-    assert figs["cases"] == 19
+    assert figs["cases"] == 23
     assert figs["failures"] == 0, "\n".join(fails)
     # four tests of at most 2 WIN = 256 reference cycles and their settling
     assert 0.5 < figs["search_us_max"] < 9.0

@@ -32,6 +32,13 @@ def test_known_fields_in_c_header(tmp_path):
     assert "#define SLORQ_STATUS_LOL_COUNT_MASK 0xFF000000u" in h
     assert "#define SLORQ_LOCK_CFG_LOCK_N_RESET 0x20u" in h
     assert "#define SLORQ_ICP_TAB1_OFFSET 0x14u" in h
+    # the failed-lock report and the 6-bit lock_n (map version 2)
+    assert "#define SLORQ_STATUS_LOCK_FAIL_MASK 0x00100000u" in h
+    assert "#define SLORQ_STATUS_ACQ_TIMEOUTS_MASK 0x00600000u" in h
+    assert "#define SLORQ_STATUS_ACQ_TIMEOUTS_SHIFT 21u" in h
+    assert "#define SLORQ_LOCK_CFG_LOCK_N_MASK 0x0000003Fu" in h
+    assert "#define SLORQ_LOCK_CFG_LOCK_M_MASK 0x0000FF00u" in h
+    assert "#define SLORQ_ID_VERSION_RESET 0x2u" in h
 
 
 def test_table_order_band0_at_lsb(tmp_path):

@@ -14,21 +14,39 @@
 // to failures; a case counts in cases when it runs):
 //   lock_125     bring-up from reset with the pump table's reset values
 //                checked: id, table, thresholds, lock
-//   lock_122     bring-up with a programmed table (each entry one code below
-//                the reset value): the read-back, and the applied pump code
-//                is the programmed entry; then the reset table restored
+//   lock_122     bring-up with a programmed non-uniform table (each even
+//                band's entry moved 1 or 2 codes off its reset value and
+//                off both neighbours', the odd ones at it: every two
+//                neighbours differ, checked): the read-back, and the
+//                applied pump code is the programmed entry of the band in
+//                use; then the reset table restored
 //   lock_128     bring-up with the reset values checked again (after the
 //                restore)
+//   lock_b0      132.6 MHz (outside 122 to 128 MHz: no lock-time limit):
+//                the search ends on band 0 and its end test passes
+//   lock_b15     116.45 MHz with a non-uniform table (the reset codes, each
+//                odd band moved 1 or 2 codes off its own and its
+//                neighbours'): lock on band 15, its entry applied
 //   range_high   138 MHz, above what band 0 reaches over the whole tuning
 //                table: calibration fails, direction "reference high", band 0
+//   range_high_134p0  134.0 MHz, just above band 0's reach (133.88 MHz)
 //   range_low    110 MHz, below what band 15 reaches: direction "reference
 //                low", band 15
+//   range_low_115p2   115.2 MHz, just below band 15's reach (115.37 MHz)
 //   lol_relock   lock at 125 MHz, a reference step to 127 MHz: pll_monitor
 //                sees the loss, waits for the logic's new search and relock,
 //                clears the loss-of-lock count
 //   lock_timeout a poll bound shorter than a calibration: the wait ends at
 //                its bound, one restart, the time-out reported; then
 //                pll_monitor waits for the lock
+//   lock_fail    the logic's lock_smp input held outside the window
+//                (bringup_top's force_out_win): the loop locks but the
+//                logic cannot see it; the code reports the failed lock
+//                (status lock_fail, acq_timeouts 3, three searches) with
+//                the default poll bound, without a restart
+//   clear_lol_stuck  a loss of lock (125 to 127 MHz) while the bus drops
+//                the clear_lol bit of every write to ctrl: pll_monitor sees
+//                the relock, and reports that the count did not clear
 // Every lock checks what the code reports against the status register read
 // by the harness and against the logic's outputs (band, pump code, lock),
 // then, 2 us later, the oscillator within 100 ppm of 32 fref and vtune well
@@ -91,6 +109,7 @@ double g_t_enable_ns = -1;   // access edge of the first write that set enable
 double g_t_lock_ns = -1;     // first rise of locked after it
 uint8_t g_prev_locked = 0;
 bool g_case_locked = false;  // locked seen high during the case
+bool g_drop_clear_lol = false;  // the bus drops ctrl's clear_lol bit (clear_lol_stuck)
 double g_t_hold_ns = -1;     // when cal_hold last rose (-1: low)
 double g_hold_max_ns = 0;    // the longest unbroken hold so far
 std::vector<Access> g_log;
@@ -198,6 +217,7 @@ int apb(bool write, uint32_t off, uint32_t wdata, uint32_t *rdata) {
     return 1;
   }
   if (!g_at_edge && !wait_rise_pclk()) return 1;
+  if (write && off == SLORQ_CTRL_OFFSET && g_drop_clear_lol) wdata &= ~SLORQ_CTRL_CLEAR_LOL_MASK;
   // setup phase
   g_top->psel = 1;
   g_top->penable = 0;
@@ -266,6 +286,21 @@ bool parse_icp_reset(const char *hex) {
   return true;
 }
 
+// band i's entry moved off its reset value t[i] by the first of dir, -dir,
+// 2 dir, -2 dir (within 1 to 15) that differs from both neighbours' reset
+// values, t[i - 1] and t[i + 1]; t[i] itself if none does
+uint8_t off_neighbours(const uint8_t *t, int i, int dir) {
+  const int steps[4] = {dir, -dir, 2 * dir, -2 * dir};
+  for (int k = 0; k < 4; ++k) {
+    int c = t[i] + steps[k];
+    if (c < 1 || c > 15) continue;
+    if (i > 0 && c == t[i - 1]) continue;
+    if (i < 15 && c == t[i + 1]) continue;
+    return static_cast<uint8_t>(c);
+  }
+  return t[i];
+}
+
 uint32_t table_word(const uint8_t *t, int half) {
   uint32_t w = 0;
   for (int i = 0; i < 8; ++i) w |= static_cast<uint32_t>(t[half * 8 + i] & 0xF) << (4 * i);
@@ -326,9 +361,12 @@ void check_locked(const pll_result_t &r, const uint8_t *table, double fref) {
   CHECK(r.locked == 1u && r.cal_done == 1u && r.cal_fail == 0u,
         "reported locked/cal_done/cal_fail %u%u%u, not 110", r.locked, r.cal_done, r.cal_fail);
   CHECK(r.miss == PLL_MISS_NONE, "a miss reported on a lock (%d)", r.miss);
+  CHECK(r.lock_fail == 0u && r.acq_timeouts == 0u, "reported lock_fail %u, acq_timeouts %u on a lock", r.lock_fail,
+        r.acq_timeouts);
   uint32_t st = hread(SLORQ_STATUS_OFFSET);
   CHECK(F(st, SLORQ_STATUS_STATE) == PLL_STATE_LOCKED && F(st, SLORQ_STATUS_LOCKED) == 1u &&
-            F(st, SLORQ_STATUS_CAL_DONE) == 1u && F(st, SLORQ_STATUS_CAL_FAIL) == 0u,
+            F(st, SLORQ_STATUS_CAL_DONE) == 1u && F(st, SLORQ_STATUS_CAL_FAIL) == 0u &&
+            F(st, SLORQ_STATUS_LOCK_FAIL) == 0u && F(st, SLORQ_STATUS_ACQ_TIMEOUTS) == 0u,
         "status 0x%08X read after the lock: not locked, calibrated and not failed", st);
   CHECK(F(st, SLORQ_STATUS_BAND) == r.band, "status band %u, reported band %u", F(st, SLORQ_STATUS_BAND), r.band);
   CHECK(g_top->band == r.band, "band at the oscillator %u, reported band %u", g_top->band, r.band);
@@ -352,16 +390,19 @@ void check_disable(const char *what) {
   run_ns(200.0);
   uint32_t st = hread(SLORQ_STATUS_OFFSET);
   CHECK(F(st, SLORQ_STATUS_STATE) == PLL_STATE_OFF && F(st, SLORQ_STATUS_CAL_FAIL) == 0u &&
-            F(st, SLORQ_STATUS_LOCKED) == 0u,
+            F(st, SLORQ_STATUS_LOCKED) == 0u && F(st, SLORQ_STATUS_LOCK_FAIL) == 0u &&
+            F(st, SLORQ_STATUS_ACQ_TIMEOUTS) == 0u,
         "status 0x%08X after pll_disable: not off", st);
   CHECK(!g_top->en_bias && !g_top->en_vco && !g_top->en_cp && !g_top->rst_div && !g_top->cal_hold,
         "a control left on after pll_disable");
 }
 
 // bring-up to lock at fref; table: the codes to program (nullptr: reset values checked)
-unsigned lock_case(const char *name, const char *tag, double fref, const uint8_t *table) {
+// in_spec: the reference lies in 122 to 128 MHz, where the 10 us lock limit holds
+unsigned lock_case(const char *name, const char *tag, double fref, const uint8_t *table, bool in_spec = true) {
   CaseState cs = begin_case(name);
-  CHECK(fref >= REF_MIN_HZ && fref <= REF_MAX_HZ, "reference %.3f MHz outside 122 to 128 MHz", fref * 1e-6);
+  if (in_spec)
+    CHECK(fref >= REF_MIN_HZ && fref <= REF_MAX_HZ, "reference %.3f MHz outside 122 to 128 MHz", fref * 1e-6);
   set_fref(fref);
   const uint8_t *expect = table ? table : g_reset_table;
   pll_config_t cfg;
@@ -380,7 +421,7 @@ unsigned lock_case(const char *name, const char *tag, double fref, const uint8_t
   CHECK(r.lol_count == 0u, "loss-of-lock count %u at the first lock", r.lol_count);
   double t_lock_us = (g_t_lock_ns >= 0 && g_t_enable_ns >= 0) ? (g_t_lock_ns - g_t_enable_ns) * 1e-3 : -1.0;
   CHECK(t_lock_us >= 0.0, "no lock seen at the logic's output after enable");
-  CHECK(t_lock_us <= LOCK_LIMIT_US, "lock %.3f us after enable (limit %.0f us)", t_lock_us, LOCK_LIMIT_US);
+  if (in_spec) CHECK(t_lock_us <= LOCK_LIMIT_US, "lock %.3f us after enable (limit %.0f us)", t_lock_us, LOCK_LIMIT_US);
   CHECK(g_top->n_search - cs.n_search0 == 1, "%d band searches, not 1", g_top->n_search - cs.n_search0);
   // the table as the logic holds it
   uint32_t t0w = hread(SLORQ_ICP_TAB0_OFFSET), t1w = hread(SLORQ_ICP_TAB1_OFFSET);
@@ -525,6 +566,86 @@ void timeout_case() {
   end_case(cs);
 }
 
+void lock_fail_case(unsigned b125) {
+  CaseState cs = begin_case("lock_fail");
+  set_fref(125e6);
+  g_top->force_out_win = 1;
+  g_top->eval();
+  pll_config_t cfg;
+  pll_default_config(&cfg);
+  pll_result_t r;
+  double t0 = now_ns();
+  int rc = pll_bringup(&g_bus, &cfg, &r);
+  double t_call = now_ns() - t0;
+  print_sequence("lock_fail");
+  std::fprintf(stderr, "# lock_fail: rc %d (%s), band %u, lock_fail %u, acq_timeouts %u, %u polls, %.3f us\n", rc,
+               pll_rc_name(rc), r.band, r.lock_fail, r.acq_timeouts, r.polls, t_call * 1e-3);
+  CHECK(rc == PLL_ERR_LOCK_FAIL && r.rc == PLL_ERR_LOCK_FAIL, "pll_bringup returned %d (%s), not lock failed", rc,
+        pll_rc_name(rc));
+  CHECK(r.lock_fail == 1u && r.acq_timeouts == 3u, "reported lock_fail %u, acq_timeouts %u, not 1 and 3", r.lock_fail,
+        r.acq_timeouts);
+  CHECK(r.state == PLL_STATE_FAIL && r.cal_fail == 0u && r.cal_done == 1u && r.locked == 0u,
+        "reported state %u cal_fail %u cal_done %u locked %u, not 8 0 1 0", r.state, r.cal_fail, r.cal_done, r.locked);
+  CHECK(r.restarts == 0u, "%u restarts on a failed lock", r.restarts);
+  CHECK(r.polls < cfg.lock_poll_max, "the wait ended at its bound (%u polls), not on lock_fail", r.polls);
+  CHECK(r.band == b125, "reported band %u, lock_125 found %u", r.band, b125);
+  uint32_t st = hread(SLORQ_STATUS_OFFSET);
+  CHECK(F(st, SLORQ_STATUS_STATE) == PLL_STATE_FAIL && F(st, SLORQ_STATUS_LOCK_FAIL) == 1u &&
+            F(st, SLORQ_STATUS_ACQ_TIMEOUTS) == 3u && F(st, SLORQ_STATUS_CAL_FAIL) == 0u &&
+            F(st, SLORQ_STATUS_LOCKED) == 0u && F(st, SLORQ_STATUS_BAND) == b125,
+        "status 0x%08X: not failed with lock_fail, acq_timeouts 3, on band %u", st, b125);
+  CHECK(g_top->cal_fail == 0 && g_top->locked == 0 && g_top->cal_hold == 1,
+        "the logic's cal_fail %u, locked %u, cal_hold %u: not 0 0 1", g_top->cal_fail, g_top->locked, g_top->cal_hold);
+  CHECK(r.icp == g_reset_table[b125 & 15u] && g_top->icp == g_reset_table[b125 & 15u],
+        "pump code reported %u, at the pump %u, table[%u] = %u", r.icp, g_top->icp, b125, g_reset_table[b125 & 15u]);
+  CHECK(g_top->n_search - cs.n_search0 == 3, "%d band searches, not 3", g_top->n_search - cs.n_search0);
+  outf("lock_fail_time_us = %.4f\n", t_call * 1e-3);
+  outf("lock_fail_acq_timeouts = %u\n", r.acq_timeouts);
+  g_top->force_out_win = 0;
+  g_top->eval();
+  check_disable("the failed lock");
+  end_case(cs);
+}
+
+void clear_lol_stuck_case() {
+  CaseState cs = begin_case("clear_lol_stuck");
+  set_fref(125e6);
+  pll_result_t r;
+  int rc = pll_bringup(&g_bus, nullptr, &r);
+  CHECK(rc == PLL_OK, "first lock: pll_bringup returned %d (%s)", rc, pll_rc_name(rc));
+  run_ns(1000.0);
+  g_drop_clear_lol = true;
+  set_fref(127e6);
+  g_log.clear();
+  int calls = 0;
+  rc = PLL_OK;
+  while (rc == PLL_OK && calls < 50 && !g_aborted) {
+    run_ns(100.0);
+    rc = pll_monitor(&g_bus, nullptr, &r);
+    ++calls;
+  }
+  print_sequence("pll_monitor with clear_lol dropped");
+  std::fprintf(stderr, "# clear_lol_stuck: rc %d (%s) after %d calls, lol_count %u, lol_seen %u\n", rc,
+               pll_rc_name(rc), calls, r.lol_count, r.lol_seen);
+  CHECK(rc == PLL_ERR_CLEAR_LOL && r.rc == PLL_ERR_CLEAR_LOL, "pll_monitor returned %d (%s), not the count uncleared",
+        rc, pll_rc_name(rc));
+  CHECK(r.lol_seen == 1u && r.lol_count == 1u, "reported lol_seen %u, lol_count %u, not 1 and 1", r.lol_seen,
+        r.lol_count);
+  CHECK(r.locked == 1u && r.state == PLL_STATE_LOCKED, "reported locked %u state %u: not relocked", r.locked, r.state);
+  uint32_t st = hread(SLORQ_STATUS_OFFSET);
+  CHECK(F(st, SLORQ_STATUS_LOL_COUNT) == 1u, "status lol_count %u, not 1 (the clear dropped)",
+        F(st, SLORQ_STATUS_LOL_COUNT));
+  g_drop_clear_lol = false;
+  rc = pll_monitor(&g_bus, nullptr, &r);
+  CHECK(rc == PLL_RELOCKED && r.lol_count == 0u && r.lol_seen == 1u,
+        "pll_monitor with the bus mended returned %d (%s), lol_count %u, lol_seen %u", rc, pll_rc_name(rc), r.lol_count,
+        r.lol_seen);
+  st = hread(SLORQ_STATUS_OFFSET);
+  CHECK(F(st, SLORQ_STATUS_LOL_COUNT) == 0u, "status lol_count %u after the clear", F(st, SLORQ_STATUS_LOL_COUNT));
+  check_disable("the stuck clear");
+  end_case(cs);
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -555,6 +676,7 @@ int main(int argc, char **argv) {
 
   // reset with a real falling edge (two-state flops see no reset without one)
   g_top->fref_hz = 125e6;
+  g_top->force_out_win = 0;
   g_top->rst_n = 1;
   g_top->psel = g_top->penable = g_top->pwrite = 0;
   g_top->paddr = 0;
@@ -572,7 +694,12 @@ int main(int argc, char **argv) {
 
   unsigned b125 = lock_case("lock_125", "125", 125e6, nullptr);
   uint8_t prog[16];
-  for (int i = 0; i < 16; ++i) prog[i] = static_cast<uint8_t>(g_reset_table[i] > 1 ? g_reset_table[i] - 1 : 2);
+  // non-uniform: odd bands at the reset value, each even band at the first of
+  // its reset value -1, +1, -2, +2 (within 1 to 15) that differs from both
+  // odd neighbours' values, so that every two neighbours differ whatever the
+  // reset table holds
+  for (int i = 0; i < 16; ++i) prog[i] = g_reset_table[i];
+  for (int i = 0; i < 16; i += 2) prog[i] = off_neighbours(g_reset_table, i, -1);
   unsigned b122 = lock_case("lock_122", "122", 122e6, prog);
   {
     int rc = pll_program_table(&g_bus, g_reset_table);   // back to the reset values
@@ -582,10 +709,33 @@ int main(int argc, char **argv) {
   g_case = "bands";
   CHECK(b122 >= b125 && b125 >= b128, "bands %u, %u, %u at 122, 125, 128 MHz: a higher reference took a higher code",
         b122, b125, b128);
+  // the end bands; lock_b15 with the reset codes, each odd band moved off its neighbours
+  uint8_t alt[16];
+  for (int i = 0; i < 16; ++i) alt[i] = g_reset_table[i];
+  for (int i = 1; i < 16; i += 2) alt[i] = off_neighbours(g_reset_table, i, +1);
+  g_case = "tables";
+  for (int i = 0; i < 15; ++i) {
+    CHECK(prog[i] != prog[i + 1], "lock_122's table has equal entries at bands %d and %d", i, i + 1);
+    CHECK(alt[i] != alt[i + 1], "lock_b15's table has equal entries at bands %d and %d", i, i + 1);
+  }
+  unsigned bb0 = lock_case("lock_b0", "b0", 132.6e6, nullptr, false);
+  g_case = "lock_b0";
+  CHECK(bb0 == 0u, "locked on band %u at 132.6 MHz, not 0", bb0);
+  unsigned bb15 = lock_case("lock_b15", "b15", 116.45e6, alt, false);
+  g_case = "lock_b15";
+  CHECK(bb15 == 15u, "locked on band %u at 116.45 MHz, not 15", bb15);
+  {
+    int rc = pll_program_table(&g_bus, g_reset_table);   // back to the reset values
+    CHECK(rc == PLL_OK, "restoring the pump table returned %d (%s)", rc, pll_rc_name(rc));
+  }
   range_case("range_high", 138e6, 1u, 0u);
+  range_case("range_high_134p0", 134.0e6, 1u, 0u);
   range_case("range_low", 110e6, 0u, 15u);
+  range_case("range_low_115p2", 115.2e6, 0u, 15u);
   lol_case(b125, b128);
   timeout_case();
+  lock_fail_case(b125);
+  clear_lol_stuck_case();
 
   g_case = "end";
   outf("model_warnings = %d\n", g_top->model_warnings);

@@ -10,6 +10,9 @@
 // feed references outside 122 to 128 MHz on purpose (the calibration that
 // cannot succeed); the harness checks the range of its own references.
 //
+// force_out_win (an input): 1 holds the logic's lock_smp input at 1 (the
+// phase error outside the retiming window) whatever the model's retiming
+// flop gives: the loop locks, the logic cannot see it (the lock_fail case).
 // Outputs for the harness's checks (none is visible to the bring-up code):
 // the analog controls, the pump code, the oscillator's frequency and
 // vtune, the model's assertion counts, the searches started, and the
@@ -27,6 +30,7 @@ module bringup_top (
   input  logic        pwrite,
   input  logic [7:0]  paddr,
   input  logic [31:0] pwdata,
+  input  logic        force_out_win,
   output logic [31:0] prdata,
   output logic        pready,
   output logic        pslverr,
@@ -65,13 +69,14 @@ module bringup_top (
   /* verilator lint_on ZERODLY */
 
   // ---------------- logic and models ----------------
-  logic fb, lock_smp;
+  logic fb, lock_smp, lock_smp_ctrl;
+  assign lock_smp_ctrl = lock_smp | force_out_win;
 
   pll_ctrl u_ctrl (
     .clk_ref(ref_clk), .rst_n(rst_n),
     .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
     .prdata(prdata), .pready(pready), .pslverr(pslverr), .pclk(pclk),
-    .fb(fb), .lock_smp(lock_smp),
+    .fb(fb), .lock_smp(lock_smp_ctrl),
     .band(band), .icp(icp), .cal_hold(cal_hold), .en_bias(en_bias), .en_vco(en_vco),
     .en_cp(en_cp), .rst_div(rst_div), .locked(locked), .cal_fail(cal_fail)
   );

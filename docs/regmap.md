@@ -19,7 +19,7 @@ const read-only constant.
 | 4 | band_ovr_en | rw | 0x0 | 1: no band search; the band is band_ovr |
 | 11:8 | band_ovr | rw | 0x0 | band code used when band_ovr_en is 1 (0 is the highest frequency) |
 | 12 | icp_ovr_en | rw | 0x0 | 1: the pump code is icp_ovr instead of the table's entry |
-| 19:16 | icp_ovr | rw | 0x8 | pump code used when icp_ovr_en is 1 (25 uA a step) |
+| 19:16 | icp_ovr | rw | 0x8 | pump code used when icp_ovr_en is 1 (30 uA a code) |
 
 ## 0x04 status: Status (read-only)
 
@@ -31,20 +31,22 @@ const read-only constant.
 | 17 | cal_done | ro | - | 1: band search ended on a band (or the band is overridden) |
 | 18 | cal_fail | ro | - | 1: band search failed: no band reaches 32 x fref |
 | 19 | cal_dir | ro | - | direction of the miss when cal_fail is 1: 1 the reference is above what band 0 reaches, 0 below what band 15 reaches |
+| 20 | lock_fail | ro | - | 1: no lock in 3 acquisitions in a row (acq_timeouts reached 3): the sequencer stopped in state 8 with vtune held; enable low or restart clears it |
+| 22:21 | acq_timeouts | ro | - | acquisitions that ended without lock (16 us each from the loop's closing) since the last lock, enable or restart; after each the band is searched again (the acquisition repeated under the band override), and the third stops the sequencer with lock_fail |
 | 31:24 | lol_count | ro | - | losses of lock since enable or clear_lol (saturates at 255) |
 
 ## 0x08 lock_cfg: Lock detector thresholds
 
 | bits | field | access | reset | description |
 |---|---|---|---|---|
-| 7:0 | lock_n | rw | 0x20 | successive in-window samples for lock (one sample per logic cycle, 2 reference cycles: 32 is 0.5 us, about the loop's settling); 0 acts as 1 |
+| 5:0 | lock_n | rw | 0x20 | successive in-window samples for lock (one sample per logic cycle, 2 reference cycles: 32 is 0.5 us, about the loop's settling); 0 acts as 1. Six bits: the largest, 63, adds 31 samples (0.51 us at 122 MHz) to the lock time of the default 32, inside the 10 us from enable to lock; bits 7:6 read 0 |
 | 15:8 | lock_m | rw | 0x4 | successive out-of-window samples for loss of lock; 0 acts as 1 |
 
 ## 0x0C id: Identification (read-only)
 
 | bits | field | access | reset | description |
 |---|---|---|---|---|
-| 15:0 | version | const | 0x1 | register map version |
+| 15:0 | version | const | 0x2 | register map version |
 | 31:16 | magic | const | 0x510A | Slorq's identifier |
 
 ## 0x10 icp_tab0: Pump-current table, bands 0 to 7 (pump code for each band code)
@@ -64,13 +66,13 @@ const read-only constant.
 
 | bits | field | access | reset | description |
 |---|---|---|---|---|
-| 3:0 | icp8 | rw | 0xC | pump code used while the band is 8 |
+| 3:0 | icp8 | rw | 0xD | pump code used while the band is 8 |
 | 7:4 | icp9 | rw | 0xD | pump code used while the band is 9 |
 | 11:8 | icp10 | rw | 0xD | pump code used while the band is 10 |
-| 15:12 | icp11 | rw | 0xD | pump code used while the band is 11 |
-| 19:16 | icp12 | rw | 0xD | pump code used while the band is 12 |
+| 15:12 | icp11 | rw | 0xE | pump code used while the band is 11 |
+| 19:16 | icp12 | rw | 0xE | pump code used while the band is 12 |
 | 23:20 | icp13 | rw | 0xE | pump code used while the band is 13 |
-| 27:24 | icp14 | rw | 0xE | pump code used while the band is 14 |
-| 31:28 | icp15 | rw | 0xE | pump code used while the band is 15 |
+| 27:24 | icp14 | rw | 0xF | pump code used while the band is 14 |
+| 31:28 | icp15 | rw | 0xF | pump code used while the band is 15 |
 
-Pump-current table reset values (band code 0 to 15): 10, 11, 11, 11, 11, 12, 12, 12, 12, 13, 13, 13, 13, 14, 14, 14; from regmap/pump_table.json (model/pump_table.py from model/params_typical.json (whole sweep, loop gain x 0.6202 / x 1.3229, pump gain on a moving output)).
+Pump-current table reset values (band code 0 to 15): 10, 11, 11, 11, 11, 12, 12, 12, 13, 13, 13, 14, 14, 14, 15, 15; from regmap/pump_table.json (model/pump_table.py from model/params_typical.json (whole sweep, loop gain x 0.6202 / x 1.3229, pump gain on a moving output)).
