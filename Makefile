@@ -23,7 +23,7 @@ follow = rm -rf $3; mkdir -p $(dir $3); \
 	done; \
 	wait $$pid; rc=$$?; wait; cat $3.txt; exit $$rc
 
-.PHONY: all setup loop test unit signoff sim plots help lint logic reset-test regmap rn-test rn-step params loop-range loop-presets bringup noise-plot flow layout layout-png
+.PHONY: all setup loop test unit signoff sim plots help lint logic reset-test regmap rn-test rn-step params loop-range loop-presets bringup noise-plot flow layout layout-png pvt
 
 ## all: the main job: the closed loop on transistors at the typical corner, printing its figures (builds the pump's layout first; shows the bench's stages and, every 50 s, the closed loop's simulated time)
 all: loop
@@ -152,6 +152,10 @@ params: setup layout
 	$(PY) model/pump_table.py --params model/params_typical.json --out regmap/pump_table.json
 	$(PY) -m model.rn_params model/params_typical.json rtl/model/params_typical.svh
 	$(MAKE) regmap
+
+## pvt: development runs over the whole range of temperature and supply (model/pvt.mk, docs/pvt.md): the retime, div and pfd benches and the model bench at each process corner at -40 and 85 C and 1.71 and 1.89 V; some hours, not in CI (make pvt PVT_COMBOS="ss/-40/1.71 ff/85/1.89" for some)
+pvt:
+	$(MAKE) -f model/pvt.mk pvt $(if $(PVT_COMBOS),PVT_COMBOS="$(PVT_COMBOS)")
 
 ## help: this list
 help:

@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """Slorq noise budget: the random jitter of each 2.0 GHz phase (bench `noise`).
 
-    python3 model/characterise.py noise    through signoff (its dispatch
-                                           calls bench_noise)
+    python3 model/noise.py                 the bench's entry (main below)
+    python3 model/characterise.py noise    through signoff: that script hands
+                                           its process over to this one
+                                           (os.execv) and imports nothing
+                                           of it; this file uses its decks
 
 It reads SIGNOFF_CORNER, SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_VDD and SIGNOFF_TEMP as model/characterise.py does, and build every
@@ -518,9 +521,13 @@ def read_spectrum(path, ncol=2):
 # --------------------------------------------------------------------------
 
 def _ch():
-    """model/characterise.py: the running script itself when signoff calls
-    `python3 model/characterise.py noise` (so that its CharError is the one
-    its main catches), else the imported module."""
+    """model/characterise.py, whose decks (run_deck, characterise_band,
+    char_cp_gain, char_pfd, ...) this bench runs: the running script itself
+    when it is the main program (one copy of its module, so that its
+    CharError is the one that is caught), else the imported module (the
+    bench's entry, main below, runs as `python3 model/noise.py`, to which
+    characterise.py's `noise` hands its process over). The dependency goes
+    one way: characterise.py imports nothing of this file."""
     main = sys.modules.get("__main__")
     if Path(getattr(main, "__file__", "") or "").resolve() == ROOT / "model" / "characterise.py":
         return main
@@ -832,3 +839,43 @@ def bench_noise(corner, run_dir):
     log(f"noise: phase_noise.csv written (L(f) at each 2.0 GHz phase by source); the bench took "
         f"{time.time() - t0:.0f} s")
     return total
+
+
+def main(argv=None):
+    """The noise bench's entry: bench_noise at the corner that signoff
+    names (SIGNOFF_CORNER, SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
+    SIGNOFF_VDD, SIGNOFF_TEMP), at the background priority
+    (model/spice_run.py). Exit 0 with the figures printed, 2 when it is not
+    run through signoff (or given arguments), 1 on any failure."""
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        log("usage: python3 model/noise.py (run through signoff: python3 model/characterise.py noise)")
+        return 2
+    missing = [k for k in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                           "SIGNOFF_VDD", "SIGNOFF_TEMP") if not os.environ.get(k)]
+    if missing:
+        log(f"noise: {' '.join(missing)} not set (run through signoff)")
+        return 2
+    from model import bands
+    from model.spice_run import run_in_background
+    ch = _ch()
+    corner, run_dir = os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_DIR"]
+    t0 = time.time()
+    # below the loop bench's closed loops, the whole run's longest path
+    log(f"noise: bench noise runs at niceness {run_in_background()} from here")
+    try:
+        bench_noise(corner, run_dir)
+    except (NoiseError, ch.CharError, bands.ParamsError, ValueError) as e:
+        log(f"noise: FAILED: {e}")
+        return 1
+    except Exception:
+        import traceback
+        log(traceback.format_exc())
+        log("noise: FAILED")
+        return 1
+    log(f"noise: bench noise at {corner} done in {time.time() - t0:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

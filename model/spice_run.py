@@ -18,18 +18,38 @@ with this setting added after it.
 
 run_in_background() lowers the calling process's scheduling priority (and
 so that of every ngspice run it starts) by BACKGROUND_NICE. The command
-benches `model` and `noise` call it (model/characterise.py): in a whole
+benches `model` and `noise` call it (model/characterise.py, model/noise.py
+main): in a whole
 sign-off run their figures wait on nothing but their own runs, while the
 three closed loops of bench `loop`, which run at the normal priority, are
 its longest path; at nice 10 against 0 a process gets about a tenth of a
 core that it shares with a loop. Priority changes when a process runs,
-never what it computes.
+never what it computes. SLORQ_NICE in the environment replaces the
+increment of 10 (development runs: model/pvt.py sets 5, as the project's
+long runs take).
+
+run_slot() bounds how many ngspice runs the characteriser (and the noise
+bench, through it) has going at once: SLORQ_MAX_RUNS, a whole number from 1
+up, set in the environment, holds every run_deck to that many runs side by
+side, whatever the threads that ask; unset, the benches run as many as their
+threads ask for (four in bench `model`, two in `loop` and `noise`), as in
+sign-off. For development runs that share the machine's cores
+(model/pvt.py runs the characteriser with SLORQ_MAX_RUNS=2). A value that is
+not such a number raises ValueError at the first run. It changes when a run
+starts, never what it computes.
 """
+import contextlib
 import os
+import threading
 
 BACKGROUND_NICE = 10
 
 MALLOC_TUNABLE = "glibc.malloc.mmap_threshold=2048"
+
+MAX_RUNS_VAR = "SLORQ_MAX_RUNS"
+NICE_VAR = "SLORQ_NICE"
+_slots = {"n": None, "sem": None}
+_slots_lock = threading.Lock()
 
 
 def ngspice_env(base=None):
@@ -44,10 +64,52 @@ def ngspice_env(base=None):
     return env
 
 
-def run_in_background(increment=BACKGROUND_NICE):
+def run_in_background(increment=None):
     """Lower this process's priority by `increment` (os.nice; its children
-    inherit it). Returns the new niceness; an increment that is not a
+    inherit it); by default BACKGROUND_NICE, or SLORQ_NICE from the
+    environment where that is set (development runs beside other work,
+    model/pvt.py: 5). Returns the new niceness; an increment that is not a
     whole number from 1 to 19 raises ValueError."""
+    if increment is None:
+        raw = os.environ.get(NICE_VAR, "").strip()
+        try:
+            increment = int(raw, 10) if raw else BACKGROUND_NICE
+        except ValueError:
+            raise ValueError(f"{NICE_VAR}={raw!r}, not a whole number") from None
     if not isinstance(increment, int) or isinstance(increment, bool) or not 1 <= increment <= 19:
         raise ValueError(f"niceness increment {increment!r}, not a whole number from 1 to 19")
     return os.nice(increment)
+
+
+def max_runs(env=None):
+    """SLORQ_MAX_RUNS from `env` (default os.environ): None when unset or
+    empty, else a whole number of 1 or more; anything else raises
+    ValueError."""
+    raw = (os.environ if env is None else env).get(MAX_RUNS_VAR, "").strip()
+    if not raw:
+        return None
+    try:
+        n = int(raw, 10)
+    except ValueError:
+        raise ValueError(f"{MAX_RUNS_VAR}={raw!r}, not a whole number") from None
+    if n < 1:
+        raise ValueError(f"{MAX_RUNS_VAR}={raw!r}, not 1 or more")
+    return n
+
+
+@contextlib.contextmanager
+def run_slot():
+    """Held around one ngspice run: waits while SLORQ_MAX_RUNS runs of this
+    process are going (no wait when it is unset). The bound is read at the
+    first call and kept for the process."""
+    with _slots_lock:
+        if _slots["n"] is None:
+            n = max_runs()
+            _slots["n"] = n or 0
+            _slots["sem"] = threading.BoundedSemaphore(n) if n else None
+        sem = _slots["sem"]
+    if sem is None:
+        yield
+        return
+    with sem:
+        yield

@@ -60,10 +60,10 @@ def test_loop_known_answer_from_filter_header():
     filt = (LF["r1_ohm"], LF["c1_f"], LF["c2_f"], LF["r3_ohm"], LF["c3_f"] + LF["c_load_f"])
     bw = bands.bandwidth_3db(200e-6, 93.1e6, 32, filt)
     pm = bands.phase_margin(200e-6, 93.1e6, 32, filt)
-    assert bw == pytest.approx(1.95e6, rel=0.01)
+    assert bw == pytest.approx(1.95e6, rel=0.01, abs=0)
     assert pm == pytest.approx(60.1, abs=0.3)
     # the same as model/loop.py without a tuning pole-zero pair
-    assert bw == pytest.approx(lm.bandwidth_3db(200e-6, 93.1e6, 32, *filt), rel=1e-6)
+    assert bw == pytest.approx(lm.bandwidth_3db(200e-6, 93.1e6, 32, *filt), rel=1e-6, abs=0)
     assert pm == pytest.approx(lm.phase_margin(200e-6, 93.1e6, 32, *filt), abs=1e-6)
     # twice the gain is a different loop (a factor of 2 in Icp or KVCO shows)
     assert bands.bandwidth_3db(400e-6, 93.1e6, 32, filt) > 1.5 * bw
@@ -81,8 +81,8 @@ def test_tuning_pole_zero_pair_costs_margin():
     t0, e0 = lm.step_response(200e-6, 93.1e6, 32, *filt)
     s0 = lm.settling(t0, e0)
     s1 = bands.step_figures(200e-6, 93.1e6, 32, filt, pz=(1e6, 1e6))
-    assert s1[0] == pytest.approx(s0[0], rel=0.01)
-    assert s1[1] == pytest.approx(s0[1], rel=0.01)
+    assert s1[0] == pytest.approx(s0[0], rel=0.01, abs=0)
+    assert s1[1] == pytest.approx(s0[1], rel=0.01, abs=0)
 
 
 # ------------------------------------------------- the band and vtune set
@@ -101,7 +101,7 @@ def test_window_intervals_rising_curve():
     sp = bands.window_intervals(chk, 0)
     assert len(sp) == 1
     assert sp[0] == pytest.approx((0.62, 1.58), abs=1e-9)
-    assert bands.kvco_at(chk, 0, 0.7) == pytest.approx(2e8, rel=1e-9)
+    assert bands.kvco_at(chk, 0, 0.7) == pytest.approx(2e8, rel=1e-9, abs=0)
 
 
 def test_window_intervals_falling_curve_and_outside():
@@ -142,8 +142,8 @@ def test_tune_curve_reproduces_a_cubic():
     f = [c[0] + c[1] * x + c[2] * x ** 2 + c[3] * x ** 3 for x in vt]
     cur = bands.TuneCurve(vt, f)
     for x in (0.4, 0.57, 0.9, 1.23, 1.4):
-        assert cur.slope(x) == pytest.approx(c[1] + 2 * c[2] * x + 3 * c[3] * x ** 2, rel=1e-9)
-        assert cur.f(x) == pytest.approx(c[0] + c[1] * x + c[2] * x ** 2 + c[3] * x ** 3, rel=1e-12)
+        assert cur.slope(x) == pytest.approx(c[1] + 2 * c[2] * x + 3 * c[3] * x ** 2, rel=1e-9, abs=0)
+        assert cur.f(x) == pytest.approx(c[0] + c[1] * x + c[2] * x ** 2 + c[3] * x ** 3, rel=1e-12, abs=0)
 
 
 def test_tune_curve_slope_of_a_varactor_like_curve():
@@ -159,18 +159,18 @@ def test_tune_curve_slope_of_a_varactor_like_curve():
     got = np.array([cur.slope(x) for x in xs])
     assert np.max(np.abs(got / true - 1)) < 0.03
     # its peak and its ends both come out (a factor of 2 or a wrong end shows)
-    assert cur.slope(0.95) == pytest.approx(150e6, rel=0.02)
-    assert cur.slope(1.4) == pytest.approx(_tanh_band([1.4])[1][0], rel=0.03)
+    assert cur.slope(0.95) == pytest.approx(150e6, rel=0.02, abs=0)
+    assert cur.slope(1.4) == pytest.approx(_tanh_band([1.4])[1][0], rel=0.03, abs=0)
     v5 = [0.4, 0.65, 0.9, 1.15, 1.4]
     f5, _ = _tanh_band(v5)
     chord_end = (f5[4] - f5[3]) / 0.25
     assert chord_end / _tanh_band([1.4])[1][0] > 1.25
     # the model's gain at a point is the curve's slope
     chk = _curve_chk(vt, f)
-    assert bands.kvco_at(chk, 0, 1.4) == pytest.approx(cur.slope(1.4), rel=1e-12)
+    assert bands.kvco_at(chk, 0, 1.4) == pytest.approx(cur.slope(1.4), rel=1e-12, abs=0)
     f12 = float(_tanh_band([1.2])[0][0])
     assert bands.vt_for(chk, 0, f12) == pytest.approx(1.2, abs=1e-3)
-    assert cur.f(bands.vt_for(chk, 0, f12)) == pytest.approx(f12, rel=1e-12)
+    assert cur.f(bands.vt_for(chk, 0, f12)) == pytest.approx(f12, rel=1e-12, abs=0)
 
 
 def test_tune_curve_garbled_fails():
@@ -194,6 +194,9 @@ def test_osc_sweep_lines_stand_once_in_the_deck():
     assert new[ch.OSC_B8_LINE] == "      if k = 3"
     assert ch.OSC_VTUNE_V[3] == 0.9
     assert new[ch.OSC_SWEEP_LINE] == ".param sweep_first=8 sweep_count=8 settle_runs=0"
+    assert new[ch.OSC_T_SET_LINE] == ".param t_set=1.000000e-08 t_stop=1.620000e-08"
+    assert ch.osc_sweep_lines(8, 8, 12.5e-9)[4][1] == ".param t_set=1.250000e-08 t_stop=1.870000e-08"
+    assert "meas tran tst when vd=0.5 rise=1" in new[ch.OSC_VTP_LINE]
 
 
 def test_falling_kvco_is_refused():
@@ -278,7 +281,7 @@ def test_worst_over_bands_known_band_both_orders():
         assert w["bw_max"]["band"] == hi
         assert w["bw_min"]["kvco_hz_v"] == pytest.approx(60e6, rel=1e-9, abs=0)
         filt = (LF["r1_ohm"], LF["c1_f"], LF["c2_f"], LF["r3_ohm"], LF["c3_f"] + LF["c_load_f"])
-        assert w["bw_min"]["bw_hz"] == pytest.approx(lm.bandwidth_3db(200e-6, 60e6, 32, *filt), rel=1e-6)
+        assert w["bw_min"]["bw_hz"] == pytest.approx(lm.bandwidth_3db(200e-6, 60e6, 32, *filt), rel=1e-6, abs=0)
 
 
 def test_load_table_moves_the_point():
@@ -423,8 +426,8 @@ def test_corner_factors_known_answer_both_orders():
     fast = add_gain(linear_params([130.0] * 16, [4.0] * 16))
     for cs in ([slow, fast], [fast, slow]):
         lo, hi = pump_table.corner_factors(typ, cs)
-        assert lo == pytest.approx(0.72, rel=1e-6)
-        assert hi == pytest.approx(1.3, rel=1e-6)
+        assert lo == pytest.approx(0.72, rel=1e-6, abs=0)
+        assert hi == pytest.approx(1.3, rel=1e-6, abs=0)
     with pytest.raises(bands.ParamsError):
         pump_table.corner_factors(typ, [add_gain(linear_params([100.0] * 16, far()))])
 
@@ -490,7 +493,7 @@ def test_settle_times_known_answer_both_orders():
             exact = tau * math.log(10)              # 1 % down to 0.1 %
             # the window (16 cycles, 4 ns) stamps at its end: at most one window late
             assert exact - 0.2e-9 <= ts <= exact + 16 / f0 + 0.2e-9
-            assert ff == pytest.approx(f0, rel=1e-4)
+            assert ff == pytest.approx(f0, rel=1e-4, abs=0)
         assert (res[0][0] > res[1][0]) == (taus[0] > taus[1])
 
 
@@ -535,14 +538,14 @@ def test_preset_for_known_answer():
     filt = (LF["r1_ohm"], LF["c1_f"], LF["c2_f"], LF["r3_ohm"], LF["c3_f"] + LF["c_load_f"])
     t, e = lm.step_response(200e-6, 100e6, 32, *filt)
     ts, os_ = lm.settling(t, e)
-    assert pre["model_step"]["settle_s"] == pytest.approx(ts, rel=0.01)
-    assert pre["model_step"]["overshoot_pct"] == pytest.approx(100 * os_, rel=0.01)
-    assert pre["tstop_s"] == pytest.approx((1 + ch.MARGIN_SHARE) * ts + 32 / 125e6, rel=0.01)
+    assert pre["model_step"]["settle_s"] == pytest.approx(ts, rel=0.01, abs=0)
+    assert pre["model_step"]["overshoot_pct"] == pytest.approx(100 * os_, rel=0.01, abs=0)
+    assert pre["tstop_s"] == pytest.approx((1 + ch.MARGIN_SHARE) * ts + 32 / 125e6, rel=0.01, abs=0)
     # the loop model at the preset, for the loop bench's measure()
     m = pre["model"]
-    assert m["icp_a"] == pytest.approx(200e-6, rel=1e-9) and m["icp_dc_a"] == pytest.approx(200e-6, rel=1e-9)
-    assert m["filt"] == pytest.approx(list(FILT), rel=1e-9) and m["pz"] is None
-    assert m["kvco_hz_v"] == pytest.approx(100e6, rel=1e-9) and m["n"] == 32
+    assert m["icp_a"] == pytest.approx(200e-6, rel=1e-9, abs=0) and m["icp_dc_a"] == pytest.approx(200e-6, rel=1e-9)
+    assert m["filt"] == pytest.approx(list(FILT), rel=1e-9, abs=0) and m["pz"] is None
+    assert m["kvco_hz_v"] == pytest.approx(100e6, rel=1e-9, abs=0) and m["n"] == 32
 
 
 def test_preset_takes_the_pumps_gain_and_output_capacitance():
@@ -551,13 +554,13 @@ def test_preset_takes_the_pumps_gain_and_output_capacitance():
     p = add_gain(linear_params([100.0] * 16, [3.99] * 16), 0.7, 0.9, c_out=0.2e-12)
     p["vco"] = {"settle_s": 1e-8, "tune_pz": None}
     pre, pt = ch.preset_for(p, 7, 8)
-    assert pt["icp_a"] == pytest.approx(0.5 * (0.7 * 25.125e-6 + 0.9 * 24.875e-6) * 8, rel=1e-9)
-    assert pt["icp_dc_a"] == pytest.approx(200e-6, rel=1e-9)
+    assert pt["icp_a"] == pytest.approx(0.5 * (0.7 * 25.125e-6 + 0.9 * 24.875e-6) * 8, rel=1e-9, abs=0)
+    assert pt["icp_dc_a"] == pytest.approx(200e-6, rel=1e-9, abs=0)
     filt = (LF["r1_ohm"], LF["c1_f"], LF["c2_f"] + 0.2e-12, LF["r3_ohm"], LF["c3_f"] + LF["c_load_f"])
-    assert pre["model"]["filt"] == pytest.approx(list(filt), rel=1e-9)
-    assert pt["bw_hz"] == pytest.approx(lm.bandwidth_3db(pt["icp_a"], 100e6, 32, *filt), rel=1e-6)
+    assert pre["model"]["filt"] == pytest.approx(list(filt), rel=1e-9, abs=0)
+    assert pt["bw_hz"] == pytest.approx(lm.bandwidth_3db(pt["icp_a"], 100e6, 32, *filt), rel=1e-6, abs=0)
     t, e = lm.step_response(pt["icp_a"], 100e6, 32, *filt)
-    assert pre["model_step"]["settle_s"] == pytest.approx(lm.settling(t, e)[0], rel=0.01)
+    assert pre["model_step"]["settle_s"] == pytest.approx(lm.settling(t, e)[0], rel=0.01, abs=0)
 
 
 def test_bench_without_signoff_fails():
@@ -602,13 +605,45 @@ def test_varactor_gates():
                           .replace("XMvc1", "*XMvc1"))
 
 
+def test_varactor_gate_areas_known_answer():
+    # W x L x m (m before mult), summed per gate: ga1 and gb1 6 x 2.5 um2,
+    # gc1 4 x 2.5 um2; unequal groups so that a swapped or doubled count shows
+    a = ch.varactor_gate_areas(VCO_NET)
+    assert list(a) == ["ga1", "gb1", "gc1"]
+    assert a["ga1"] == pytest.approx(15.0, rel=1e-9, abs=0)
+    assert a["gb1"] == pytest.approx(15.0, rel=1e-9, abs=0)
+    assert a["gc1"] == pytest.approx(10.0, rel=1e-9, abs=0)
+    # m wins over mult where both stand (the kit's merged devices carry both, equal)
+    both = VCO_NET.replace("l=0.5 w=5 mult=4", "l=0.5 w=5 mult=4 m=3")
+    assert ch.varactor_gate_areas(both)["gc1"] == pytest.approx(7.5, rel=1e-9, abs=0)
+    # no m or mult: once
+    once = VCO_NET.replace("l=0.5 w=5 mult=4", "l=0.5 w=5")
+    assert ch.varactor_gate_areas(once)["gc1"] == pytest.approx(2.5, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("old,new", [
+    ("l=0.5 w=5 mult=4", "l=0.5 mult=4"),          # no W
+    ("l=0.5 w=5 mult=4", "w=5 mult=4"),            # no L
+    ("l=0.5 w=5 mult=4", "mult=4"),                # neither
+    ("l=0.5 w=5 mult=4", "l=0.5 w={wv} mult=4"),   # W an expression
+    ("l=0.5 w=5 mult=4", "l=0.5 w=5 mult=0"),      # no device
+    ("l=0.5 w=5 mult=4", "l=0.5 w=-5 mult=4"),     # negative W
+])
+def test_varactor_gate_areas_without_a_size_fails(old, new):
+    # a varactor whose area is not given in numbers is refused, never counted as 1
+    net = VCO_NET.replace(old, new)
+    assert net != VCO_NET
+    with pytest.raises(ch.CharError):
+        ch.varactor_gate_areas(net)
+
+
 def test_fit_pole_zero_known_answer():
     f = np.logspace(4, 9, 51)
     for fz, fp in ((1.2e6, 1.1e6), (30e6, 24e6), (5e6, 8e6)):
         h = (1 + 1j * f / fz) / (1 + 1j * f / fp)
         gz, gp, resid = ch.fit_pole_zero(f, h)
-        assert gz == pytest.approx(fz, rel=1e-3)
-        assert gp == pytest.approx(fp, rel=1e-3)
+        assert gz == pytest.approx(fz, rel=1e-3, abs=0)
+        assert gp == pytest.approx(fp, rel=1e-3, abs=0)
         assert resid < 1e-6
 
 
@@ -726,9 +761,9 @@ def test_one_band_preset_measures_the_gain(monkeypatch, tmp_path):
                 "dn_a": [[0.7 * idn[c]]], "c_out_f": [[0.25e-12]]}
     monkeypatch.setattr(ch, "char_cp_gain", fake)
     pre, pt = ch.preset_from(chk, 5, 8, run_dir=str(tmp_path))
-    assert asked == [([(8, 0.9)], pytest.approx(0.3e-12, rel=1e-6), "cp_gain_preset")]
-    assert pt["icp_a"] == pytest.approx(0.5 * (0.8 * 25.125e-6 + 0.7 * 24.875e-6) * 8, rel=1e-9)
-    assert pre["model"]["filt"][2] == pytest.approx(LF["c2_f"] + 0.25e-12, rel=1e-9)
+    assert asked == [([(8, 0.9)], pytest.approx(0.3e-12, rel=1e-6, abs=0), "cp_gain_preset")]
+    assert pt["icp_a"] == pytest.approx(0.5 * (0.8 * 25.125e-6 + 0.7 * 24.875e-6) * 8, rel=1e-9, abs=0)
+    assert pre["model"]["filt"][2] == pytest.approx(LF["c2_f"] + 0.25e-12, rel=1e-9, abs=0)
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(ch.CharError, match="run folder"):
         ch.preset_from(chk, 5, 8)
@@ -852,6 +887,12 @@ def test_join_osc_figures_missing_or_unknown_fails():
         ch.join_osc_figures([(0, 8, lo), (8, 8, no_b8)])
 
 
+def _write_starts(d, first, count, start):
+    rows = ["band vtune_v t_start_s"] + [f"{b} {v:g} {start(b, v):.6e}"
+                                         for b in range(first, first + count) for v in ch.OSC_VTUNE_V]
+    (Path(d) / "osc_start.dat").write_text("\n".join(rows) + "\n")
+
+
 def test_char_osc_joins_the_parts_tables(monkeypatch, tmp_path):
     # a stand-in for the deck runs: each part writes its bands' rows
     # (f = 3.9 GHz + 10 MHz a band + 100 MHz/V); the joined table must hold
@@ -865,6 +906,7 @@ def test_char_osc_joins_the_parts_tables(monkeypatch, tmp_path):
         if first == 8 and "garble" in str(run_dir):
             rows[3] = "8 0.9 nan"
         (d / "osc_tuning.dat").write_text("\n".join(rows) + "\n")
+        _write_starts(d, first, count, lambda b, v: 2e-9)
         fig = _osc_fig(0.6, 1.0, 1.04, 70.0, 1.8, b8=(3.0, 100.0) if first <= 8 < first + count else None)
         if "i_ref_vco_ua" not in fig:
             fig["i_ref_vco_ua"] = 0.0
@@ -873,7 +915,7 @@ def test_char_osc_joins_the_parts_tables(monkeypatch, tmp_path):
     monkeypatch.setattr(ch, "run_deck", fake)
     vt, f, fig = ch.char_osc(tmp_path / "ok")
     assert vt == VT and len(f) == 16
-    assert f[13][2] == pytest.approx((3.9 + 0.13 + 0.09) * 1e9, rel=1e-9)
+    assert f[13][2] == pytest.approx((3.9 + 0.13 + 0.09) * 1e9, rel=1e-9, abs=0)
     assert fig["i_ref_vco_ua"] == 100.0
     with pytest.raises(ch.CharError):
         ch.char_osc(tmp_path / "garble")
@@ -901,20 +943,20 @@ def test_pump_gain_interpolation_known_answer():
     g = chk["gain"]
     iu, idn = 25.125e-6, 24.875e-6
     # at a measured point: the measured gain
-    assert g.up(8, 0.9) == pytest.approx((0.75 + 0.07) * 8 * iu, rel=1e-12)
-    assert g.dn(15, 1.4) == pytest.approx(0.8 * 15 * idn, rel=1e-12)
+    assert g.up(8, 0.9) == pytest.approx((0.75 + 0.07) * 8 * iu, rel=1e-12, abs=0)
+    assert g.dn(15, 1.4) == pytest.approx(0.8 * 15 * idn, rel=1e-12, abs=0)
     # between voltages and codes: the share linear in each, times the code's DC current
-    assert g.up(12, 0.65) == pytest.approx((0.7 + 0.025 + 0.03) * 12 * iu, rel=1e-12)
+    assert g.up(12, 0.65) == pytest.approx((0.7 + 0.025 + 0.03) * 12 * iu, rel=1e-12, abs=0)
     # beyond the measured codes and voltages: the share held
-    assert g.up(4, 0.2) == pytest.approx((0.7 + 0.07) * 4 * iu, rel=1e-12)
-    assert g.dn(15, 1.6) == pytest.approx(0.8 * 15 * idn, rel=1e-12)
-    assert bands.icp_of(chk, 12, 0.65) == pytest.approx(0.5 * (g.up(12, 0.65) + g.dn(12, 0.65)), rel=1e-12)
+    assert g.up(4, 0.2) == pytest.approx((0.7 + 0.07) * 4 * iu, rel=1e-12, abs=0)
+    assert g.dn(15, 1.6) == pytest.approx(0.8 * 15 * idn, rel=1e-12, abs=0)
+    assert bands.icp_of(chk, 12, 0.65) == pytest.approx(0.5 * (g.up(12, 0.65) + g.dn(12, 0.65)), rel=1e-12, abs=0)
     # no voltage, or no table: the DC current
-    assert bands.icp_of(chk, 12) == pytest.approx(0.5 * 12 * (iu + idn), rel=1e-12)
+    assert bands.icp_of(chk, 12) == pytest.approx(0.5 * 12 * (iu + idn), rel=1e-12, abs=0)
     # the output capacitance: the mean over codes, linear in vtune, beside C2
-    assert g.c_out(0.65) == pytest.approx(0.275e-12, rel=1e-12)
-    assert bands.filter_at(chk, 0.65)[2] == pytest.approx(LF["c2_f"] + 0.275e-12, rel=1e-12)
-    assert g.share_range() == pytest.approx((0.6, 0.87), rel=1e-12)
+    assert g.c_out(0.65) == pytest.approx(0.275e-12, rel=1e-12, abs=0)
+    assert bands.filter_at(chk, 0.65)[2] == pytest.approx(LF["c2_f"] + 0.275e-12, rel=1e-12, abs=0)
+    assert g.share_range() == pytest.approx((0.6, 0.87), rel=1e-12, abs=0)
 
 
 def test_pump_gain_sets_the_loop():
@@ -924,10 +966,10 @@ def test_pump_gain_sets_the_loop():
     chk = bands.check_params(p)
     pt = bands.point_figures(chk, 3, 12, 0.9, 90e6)
     filt = (LF["r1_ohm"], LF["c1_f"], LF["c2_f"] + 0.2e-12, LF["r3_ohm"], LF["c3_f"] + LF["c_load_f"])
-    assert pt["icp_a"] == pytest.approx(0.75 * 300e-6, rel=1e-9)
-    assert pt["icp_dc_a"] == pytest.approx(300e-6, rel=1e-9)
-    assert pt["c_out_f"] == pytest.approx(0.2e-12, rel=1e-9)
-    assert pt["bw_hz"] == pytest.approx(lm.bandwidth_3db(225e-6, 90e6, 32, *filt), rel=1e-6)
+    assert pt["icp_a"] == pytest.approx(0.75 * 300e-6, rel=1e-9, abs=0)
+    assert pt["icp_dc_a"] == pytest.approx(300e-6, rel=1e-9, abs=0)
+    assert pt["c_out_f"] == pytest.approx(0.2e-12, rel=1e-9, abs=0)
+    assert pt["bw_hz"] == pytest.approx(lm.bandwidth_3db(225e-6, 90e6, 32, *filt), rel=1e-6, abs=0)
     assert pt["pm_deg"] == pytest.approx(lm.phase_margin(225e-6, 90e6, 32, *filt), abs=1e-6)
     # the rows refuse parameters without the gain
     with pytest.raises(bands.ParamsError, match="gain"):
@@ -987,14 +1029,14 @@ def test_char_cp_gain_reads_the_deck(monkeypatch, tmp_path):
     assert asked["replace"][ch.GAIN_CVAR_LINE] == ".param c_var=3.600000e-13"
     assert g["codes"] == [8, 15] and g["vtune_v"] == [0.4, 0.9]
     # UP's gain (qp - q0) / e and DN's (q0 - qm) / e, and their shares of the DC currents
-    assert g["up_a"][1][0] == pytest.approx(300e-6, rel=1e-9)
-    assert g["dn_a"][0][1] == pytest.approx(280e-6 * 8 / 15, rel=1e-9)
-    assert g["up_share"][1][1] == pytest.approx(300e-6 / 375e-6, rel=1e-9)
-    assert g["dn_share"][0][0] == pytest.approx(280e-6 * 8 / 15 / 192e-6, rel=1e-9)
+    assert g["up_a"][1][0] == pytest.approx(300e-6, rel=1e-9, abs=0)
+    assert g["dn_a"][0][1] == pytest.approx(280e-6 * 8 / 15, rel=1e-9, abs=0)
+    assert g["up_share"][1][1] == pytest.approx(300e-6 / 375e-6, rel=1e-9, abs=0)
+    assert g["dn_share"][0][0] == pytest.approx(280e-6 * 8 / 15 / 192e-6, rel=1e-9, abs=0)
     # and model/bands.py reads what it returns
     p = linear_params([90.0] * 16, [4.0] * 16)
     p["cp"].update(iup_a=iup, idn_a=idn, gain=g)
-    assert bands.icp_of(bands.check_params(p), 15, 0.9) == pytest.approx(290e-6, rel=1e-9)
+    assert bands.icp_of(bands.check_params(p), 15, 0.9) == pytest.approx(290e-6, rel=1e-9, abs=0)
 
 
 def test_char_cp_gain_failures(monkeypatch, tmp_path):
@@ -1017,3 +1059,402 @@ def test_gain_deck_lines_stand_once():
     text = (ROOT / "benches" / "char_cp_gain.sp").read_text().splitlines()
     for line in (ch.GAIN_CODE_LINE, ch.GAIN_VOLT_LINE, ch.GAIN_CVAR_LINE):
         assert text.count(line) == 1, line
+
+
+# ------------------------------------------------- entries and run bounds
+
+def test_noise_entry_has_one_home():
+    # characterise.py imports nothing of noise.py; its `noise` hands the
+    # process over to model/noise.py's main, which refuses to run without
+    # signoff's variables (exit 2, its own message, no figure)
+    import ast
+    tree = ast.parse((ROOT / "model" / "characterise.py").read_text())
+    names = []
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            names += [a.name for a in node.names]
+        elif isinstance(node, ast.ImportFrom):
+            names += [f"{node.module}.{a.name}" for a in node.names]
+    assert names, "no import read"
+    assert not [n for n in names if "noise" in n]
+    env = {k: v for k, v in __import__("os").environ.items() if not k.startswith("SIGNOFF_")}
+    r = subprocess.run([sys.executable, "model/characterise.py", "noise"], cwd=ROOT,
+                       capture_output=True, text=True, timeout=60, env=env)
+    assert r.returncode == 2
+    assert r.stderr.startswith("noise:")
+    assert " = " not in r.stdout
+
+
+def test_max_runs_reads_the_bound():
+    from model.spice_run import max_runs
+    assert max_runs({}) is None
+    assert max_runs({"SLORQ_MAX_RUNS": ""}) is None
+    assert max_runs({"SLORQ_MAX_RUNS": "2"}) == 2
+    assert max_runs({"SLORQ_MAX_RUNS": "3"}) == 3
+    for bad in ("0", "-1", "two", "1.5", "2x"):
+        with pytest.raises(ValueError):
+            max_runs({"SLORQ_MAX_RUNS": bad})
+
+
+@pytest.mark.parametrize("bound,want", [("2", 2), ("1", 1), ("", 6)])
+def test_run_slot_bounds_runs_side_by_side(monkeypatch, bound, want):
+    import threading
+    import time as _time
+    from model import spice_run
+    monkeypatch.setattr(spice_run, "_slots", {"n": None, "sem": None})
+    monkeypatch.setenv("SLORQ_MAX_RUNS", bound)
+    state = {"now": 0, "most": 0}
+    lock = threading.Lock()
+    go = threading.Barrier(6)
+
+    def one():
+        go.wait()
+        with spice_run.run_slot():
+            with lock:
+                state["now"] += 1
+                state["most"] = max(state["most"], state["now"])
+            _time.sleep(0.2)
+            with lock:
+                state["now"] -= 1
+    th = [threading.Thread(target=one) for _ in range(6)]
+    for t in th:
+        t.start()
+    for t in th:
+        t.join()
+    assert state["most"] == want
+
+
+# ------------------------------------------- the oscillator's start-up
+
+def _starting_tank(t_start, t_end, tau=2e-9, f0=4.0e9, dt=10e-12, a_max=1.25, a0=None):
+    """A tank whose amplitude grows as a logistic of time constant tau, half
+    of a_max at t_start (or, with a0, exponentially from a0 at 1.5 ns,
+    never saturating within the record), at a constant frequency f0."""
+    t = np.arange(0.0, t_end + dt / 2, dt)
+    if a0 is None:
+        amp = a_max / (1 + np.exp(-(t - t_start) / tau))
+    else:
+        amp = a0 * np.exp(np.clip(t - 1.5e-9, 0, None) / tau)
+    return t, amp * np.sin(2 * np.pi * f0 * t)
+
+
+def test_tank_startup_known_answer_both_orders():
+    for t0s in ((40e-9, 90e-9), (90e-9, 40e-9)):
+        got = []
+        for t0 in t0s:
+            t, v = _starting_tank(t0, 150e-9)
+            st = ch.tank_startup(t, v, ch.T_EN, 150e-9)
+            assert st["started"]
+            # 25 samples a cycle read the peak 0.2 % low
+            assert st["pp_end"] == pytest.approx(2.5, rel=5e-3, abs=0)
+            # half the swing at t0; the bin's end stamps it, at most one bin late
+            assert t0 - 0.05e-9 <= st["t_start"] <= t0 + ch.ENV_BIN_S + 0.05e-9
+            got.append(st["t_start"])
+        assert (got[0] > got[1]) == (t0s[0] > t0s[1])
+
+
+def test_tank_startup_growth_while_small():
+    # 0.2 mV at 1.5 ns growing with 40 ns: about 8 mV at 150 ns, not started
+    t, v = _starting_tank(None, 150e-9, tau=40e-9, a0=1e-4)
+    st = ch.tank_startup(t, v, ch.T_EN, 150e-9)
+    assert not st["started"] and st["t_start"] is None
+    assert st["growth"] == pytest.approx(1 / 40e-9, rel=0.02, abs=0)
+    # the median bin of the last 5 ns ends at 147.5 ns
+    assert st["pp_end"] == pytest.approx(2e-4 * math.exp(146e-9 / 40e-9), rel=0.03, abs=0)
+
+
+def test_tank_startup_garbled_fails():
+    t, v = _starting_tank(40e-9, 150e-9)
+    with pytest.raises(MeasureError):
+        ch.tank_startup(t, v[:-1], ch.T_EN, 150e-9)          # columns differ
+    with pytest.raises(MeasureError):
+        ch.tank_startup(t, v, ch.T_EN, 200e-9)               # record too short
+    with pytest.raises(MeasureError):
+        ch.tank_startup(t[::-1], v, ch.T_EN, 150e-9)         # time falling
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasureError):
+        ch.tank_startup(t, bad, ch.T_EN, 150e-9)
+
+
+def test_vco_run_times_known_answers():
+    ns = 1e-9
+    # served: started at 5 ns, settled
+    assert ch.vco_run_times(150 * ns, {"started": True, "t_start": 5 * ns, "pp_end": 2.5, "growth": None}) is None
+    # started late (60 ns): the start plus 120 ns; 31 ns: 151 rounded up to 160 ns
+    tb, ts = ch.vco_run_times(150 * ns, {"started": True, "t_start": 60 * ns, "pp_end": 2.5, "growth": None})
+    assert tb == pytest.approx(180 * ns, rel=1e-9, abs=0) and ts == pytest.approx(280 * ns, rel=1e-9, abs=0)
+    tb, ts = ch.vco_run_times(150 * ns, {"started": True, "t_start": 31 * ns, "pp_end": 2.5, "growth": None})
+    assert tb == pytest.approx(160 * ns, rel=1e-9, abs=0) and ts == pytest.approx(260 * ns, rel=1e-9, abs=0)
+    # at 30 ns the first run serves
+    assert ch.vco_run_times(150 * ns, {"started": True, "t_start": 30 * ns, "pp_end": 2.5, "growth": None}) is None
+    # started in time, not settled: both spans twice as long (5 + 2 x 145 ns)
+    tb, ts = ch.vco_run_times(150 * ns, {"started": True, "t_start": 5 * ns, "pp_end": 2.5, "growth": None},
+                              "not settled within the run")
+    assert tb == pytest.approx(300 * ns, rel=1e-9, abs=0) and ts == pytest.approx(500 * ns, rel=1e-9, abs=0)
+    # not started: 10 mV growing with 40 ns reaches 1 V after 40 ln 100 = 184.2 ns;
+    # 150 + 184.2 + 120 = 454.2 -> 460 ns
+    tb, ts = ch.vco_run_times(150 * ns, {"started": False, "t_start": None, "pp_end": 0.01, "growth": 1 / (40 * ns)})
+    assert tb == pytest.approx(460 * ns, rel=1e-9, abs=0) and ts == pytest.approx(560 * ns, rel=1e-9, abs=0)
+    # growing fast: still at least twice the run
+    tb, _ = ch.vco_run_times(150 * ns, {"started": False, "t_start": None, "pp_end": 0.19, "growth": 1 / ns})
+    assert tb == pytest.approx(300 * ns, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("start", [
+    {"started": False, "t_start": None, "pp_end": 1e-6, "growth": None},
+    {"started": False, "t_start": None, "pp_end": 1e-6, "growth": 0.0},
+    {"started": False, "t_start": None, "pp_end": 1e-6, "growth": -1e7},
+    {"started": False, "t_start": None, "pp_end": 1e-6, "growth": 1e6},      # 1 V after 14 us
+    {"started": True, "t_start": 1.9e-6, "pp_end": 2.5, "growth": None},     # beyond 2 us
+])
+def test_vco_run_times_never_starts_fails(start):
+    with pytest.raises(ch.CharError):
+        ch.vco_run_times(150e-9, start)
+
+
+def _fake_vco_deck(monkeypatch, tank, calls):
+    """run_deck for char_vco.sp that writes tank(t_band, t_stop)'s record."""
+    def fake(bench, run_dir, sub, params_lines=(), may_fail=(), replace=()):
+        assert bench == "char_vco.sp"
+        m = __import__("re").search(r"t_band=(\S+) t_stop=(\S+)", params_lines[0])
+        tb, ts = float(m.group(1)), float(m.group(2))
+        calls.append((sub, tb, ts))
+        t, v = tank(tb, ts)
+        d = Path(run_dir) / sub
+        d.mkdir(parents=True, exist_ok=True)
+        with open(d / "char_vco.txt", "w") as fh:
+            fh.write(" time v(tp) v(tn)\n")
+            for a, b in zip(t, v):
+                fh.write(f" {a:.10e} {0.9 + b / 2:.10e} {0.9 - b / 2:.10e}\n")
+        return {}, d
+    monkeypatch.setattr(ch, "run_deck", fake)
+
+
+def test_char_vco_waits_for_a_late_start(monkeypatch, tmp_path):
+    # the tank starts at 200 ns: the first run (150 ns) sees it growing,
+    # the next waits for it and gives the settling span after it
+    calls = []
+    _fake_vco_deck(monkeypatch, lambda tb, ts: _starting_tank(200e-9, ts, tau=20e-9), calls)
+    r = ch.char_vco(tmp_path)
+    assert calls[0][1:] == (ch.T_BAND, ch.T_STOP)
+    assert len(calls) >= 2 and calls[-1][0] == f"vco_r{len(calls) - 1}"
+    assert r["runs"] == len(calls)
+    assert r["t_band_s"] >= 200e-9 + ch.SPAN_EN
+    assert 195e-9 < r["start_s"] + ch.T_EN < 201e-9
+
+
+def test_char_vco_one_run_when_it_starts_in_time(monkeypatch, tmp_path):
+    calls = []
+    _fake_vco_deck(monkeypatch, lambda tb, ts: _starting_tank(4e-9, ts, tau=0.5e-9), calls)
+    r = ch.char_vco(tmp_path)
+    assert [c[0] for c in calls] == ["vco"] and r["runs"] == 1
+    assert 3.5e-9 < r["start_s"] + ch.T_EN < 4.6e-9
+
+
+def test_char_vco_never_starts_fails(monkeypatch, tmp_path):
+    calls = []
+    _fake_vco_deck(monkeypatch, lambda tb, ts: _starting_tank(None, ts, tau=1.0, a0=1e-6), calls)
+    with pytest.raises(ch.CharError, match="does not start"):
+        ch.char_vco(tmp_path)
+    assert len(calls) == 1
+
+
+@pytest.mark.parametrize("val,want", [("5", 5), ("", 10), (None, 10), ("x", None), ("0", None), ("20", None)])
+def test_run_in_background_takes_slorq_nice(val, want):
+    # a child Python's niceness step under SLORQ_NICE (unset or empty: 10);
+    # a garbled or out-of-range value fails
+    import os as _os
+    env = {k: v for k, v in _os.environ.items() if k != "SLORQ_NICE"}
+    if val is not None:
+        env["SLORQ_NICE"] = val
+    code = ("import os, sys; sys.path.insert(0, sys.argv[1]); from model.spice_run import run_in_background; "
+            "a = os.nice(0); b = run_in_background(); print(b - a)")
+    r = subprocess.run([sys.executable, "-c", code, str(ROOT)], capture_output=True, text=True,
+                       timeout=60, env=env)
+    if want is None:
+        assert r.returncode != 0 and "ValueError" in r.stderr
+    else:
+        assert r.returncode == 0, r.stderr
+        base = _os.nice(0)
+        # a process already at 19 cannot go lower: the step is then what is left
+        assert int(r.stdout.strip()) == min(want, 19 - base)
+
+
+# ------------------------------------------- model/pvt.py (development runs)
+
+HDR = """* run at ss, 1.71 V, 85 C, res high, cap high
+.include /kit/corners/ss.spice
+.include /kit/corners/ss/specialized_cells.spice
+.option seed=1
+.temp 85
+.param vdd=1.71
+"""
+
+
+def test_pvt_header_sets_temp_and_supply():
+    from model import pvt
+    deck = HDR + ".include cells.spice\nvsup vdd 0 {vdd}\n"
+    h = pvt.header_from_deck(deck)
+    assert h == HDR                      # stops at cells.spice, not at specialized_cells.spice
+    out = pvt.set_temp_vdd(h, -40, 1.89, "ss")
+    lines = out.splitlines()
+    assert ".temp -40" in lines and ".param vdd=1.89" in lines
+    assert ".temp 85" not in lines and ".param vdd=1.71" not in lines
+    assert lines[0].startswith("* development run at ss, 1.89 V, -40 C")
+    assert ".include /kit/corners/ss.spice" in lines and not any(ln.startswith("* run at") for ln in lines)
+    # the two ends in the other order give the other header
+    out2 = pvt.set_temp_vdd(h, 85, 1.71, "ss")
+    assert ".temp 85" in out2.splitlines() and ".param vdd=1.71" in out2.splitlines()
+
+
+@pytest.mark.parametrize("bad", [HDR.replace(".temp 85\n", ""), HDR + ".temp 27\n",
+                                 HDR.replace(".param vdd=1.71\n", ""), HDR + ".param vdd=1.8\n"])
+def test_pvt_header_garbled_fails(bad):
+    from model import pvt
+    with pytest.raises(pvt.PvtError):
+        pvt.set_temp_vdd(bad, -40, 1.89, "ss")
+
+
+def test_pvt_header_without_cells_fails():
+    from model import pvt
+    with pytest.raises(pvt.PvtError):
+        pvt.header_from_deck(HDR + "vsup vdd 0 {vdd}\n")
+
+
+def test_pvt_combinations():
+    from model import pvt
+    assert pvt.parse_combo("ss/-40/1.71") == ("ss", -40.0, 1.71)
+    assert pvt.combo_name("ss", -40.0, 1.71) == "ss_m40c_1v71"
+    assert pvt.combo_name("ff", 85.0, 1.89) == "ff_85c_1v89"
+    assert len(pvt.all_combos()) == 12 and len(set(pvt.all_combos())) == 12
+    for bad in ("xx/-40/1.71", "ss/-40", "ss/cold/1.71", "ss/-40/18"):
+        with pytest.raises(pvt.PvtError):
+            pvt.parse_combo(bad)
+
+
+def test_pvt_osc_ends(tmp_path):
+    from model import pvt
+    vt = [0.4, 0.9, 1.4]
+    # band 0 the highest, frequency rising with vtune: band 15 at 0.4 V the lowest
+    f = [[5.0e9 - 0.1e9 * b + 0.05e9 * k for k in range(3)] for b in range(16)]
+    p = tmp_path / "params.json"
+    p.write_text(json.dumps({"osc": {"vtune_v": vt, "f_hz": f}}))
+    lo, hi = pvt.osc_ends(p)
+    assert lo == pytest.approx(3.5, rel=1e-9, abs=0)          # band 15 at 0.4 V
+    assert hi == pytest.approx(5.1, rel=1e-9, abs=0)          # band 0 at 1.4 V
+    # the other way round (band 0 the lowest) gives the same ends
+    p.write_text(json.dumps({"osc": {"vtune_v": vt, "f_hz": f[::-1]}}))
+    assert pvt.osc_ends(p) == pytest.approx((3.5, 5.1), rel=1e-9, abs=0)
+    bad = [r[:] for r in f]
+    bad[3][1] = 0.0
+    p.write_text(json.dumps({"osc": {"vtune_v": vt, "f_hz": bad}}))
+    with pytest.raises(pvt.PvtError):
+        pvt.osc_ends(p)
+    p.write_text(json.dumps({"osc": {"vtune_v": vt, "f_hz": f[:15]}}))
+    with pytest.raises(pvt.PvtError):
+        pvt.osc_ends(p)
+    p.write_text("{")
+    with pytest.raises(pvt.PvtError):
+        pvt.osc_ends(p)
+
+
+# ------------------------------------- the oscillator sweep's start-up
+
+def test_read_osc_start(tmp_path):
+    _write_starts(tmp_path, 8, 2, lambda b, v: 1e-9 * (b - 7) + v * 1e-9)
+    st = ch.read_osc_start(tmp_path / "osc_start.dat", 8, 2)
+    assert len(st) == 14
+    assert st[(9, 1.4)] == pytest.approx(3.4e-9, rel=1e-9, abs=0)
+    assert st[(8, 0.4)] == pytest.approx(1.4e-9, rel=1e-9, abs=0)
+    # a point whose swing never got there: -1 from the deck, None here
+    _write_starts(tmp_path, 8, 2, lambda b, v: -1.0 if (b, v) == (9, 0.9) else 2e-9)
+    assert ch.read_osc_start(tmp_path / "osc_start.dat", 8, 2)[(9, 0.9)] is None
+
+
+@pytest.mark.parametrize("edit", ["drop_header", "drop_row", "repeat_row", "other_band", "nan", "text", "missing"])
+def test_read_osc_start_garbled_fails(tmp_path, edit):
+    _write_starts(tmp_path, 8, 2, lambda b, v: 2e-9)
+    p = tmp_path / "osc_start.dat"
+    rows = p.read_text().splitlines()
+    if edit == "drop_header":
+        rows = rows[1:]
+    elif edit == "drop_row":
+        rows = rows[:-1]
+    elif edit == "repeat_row":
+        rows[-1] = rows[1]
+    elif edit == "other_band":
+        rows[1] = rows[1].replace("8 ", "3 ", 1)
+    elif edit == "nan":
+        rows[2] = "8 0.45 nan"
+    elif edit == "text":
+        rows[2] = "8 0.45 soon"
+    if edit == "missing":
+        p.unlink()
+    else:
+        p.write_text("\n".join(rows) + "\n")
+    with pytest.raises(ch.CharError):
+        ch.read_osc_start(p, 8, 2)
+
+
+def test_osc_next_t_set_known_answers():
+    ns = 1e-9
+    pts = [(b, v) for b in (8, 9) for v in ch.OSC_VTUNE_V]
+    # served: the latest start 3.08 ns, 6.92 ns before the window at 10 ns
+    assert ch.osc_next_t_set(10 * ns, {k: 3.08 * ns for k in pts}) is None
+    assert ch.osc_next_t_set(10 * ns, {k: 3.1 * ns for k in pts}) is None      # exactly 6.9 ns
+    # one late point (5.51 ns) sets it: 12.41 rounded up to 12.5 ns
+    st = {k: 1.0 * ns for k in pts}
+    st[(9, 0.4)] = 5.51 * ns
+    assert ch.osc_next_t_set(10 * ns, st) == pytest.approx(12.5 * ns, rel=1e-9, abs=0)
+    st[(8, 1.4)] = 6.2 * ns        # the later of two sets it, in either place
+    assert ch.osc_next_t_set(10 * ns, st) == pytest.approx(13.5 * ns, rel=1e-9, abs=0)
+    # a point that never started: twice the window's start
+    st[(8, 0.9)] = None
+    assert ch.osc_next_t_set(10 * ns, st) == pytest.approx(20 * ns, rel=1e-9, abs=0)
+    # beyond 100 ns: fails
+    with pytest.raises(ch.CharError, match="does not start"):
+        ch.osc_next_t_set(60 * ns, st)
+    with pytest.raises(ch.CharError):
+        ch.osc_next_t_set(10 * ns, {k: 95 * ns for k in pts})
+
+
+def test_char_osc_reruns_a_late_part(monkeypatch, tmp_path):
+    # bands 8 to 15 start at 6 ns (late for a window at 10 ns), 0 to 7 at
+    # 2 ns: only the second part runs again, with its window at 13 ns (6 + 6.9 ns)
+    calls = []
+
+    def fake(bench, run_dir, sub, params_lines=(), may_fail=(), replace=()):
+        first, count = [int(x.split("=")[1]) for x in replace[0][1].split()[1:3]]
+        t_set = float(dict(replace)[ch.OSC_T_SET_LINE].split()[1].split("=")[1])
+        calls.append((sub, t_set))
+        assert ch.OSC_MAY_FAIL[0] in may_fail
+        d = Path(run_dir) / sub
+        d.mkdir(parents=True, exist_ok=True)
+        rows = ["band vtune_v f_ghz"] + [f"{b} {v} {3.9 + 0.01 * b + 0.1 * v:.6f}"
+                                         for b in range(first, first + count) for v in VT]
+        (d / "osc_tuning.dat").write_text("\n".join(rows) + "\n")
+        _write_starts(d, first, count, lambda b, v: 6e-9 if b >= 8 else 2e-9)
+        fig = _osc_fig(0.6, 1.0, 1.04, 70.0, 1.8, b8=(3.0, 100.0) if first <= 8 < first + count else None)
+        if "i_ref_vco_ua" not in fig:
+            fig["i_ref_vco_ua"] = 0.0
+        return fig, d
+
+    monkeypatch.setattr(ch, "run_deck", fake)
+    vt, f, fig = ch.char_osc(tmp_path)
+    assert sorted(calls) == sorted([("osc_b00", 10e-9), ("osc_b08", 10e-9), ("osc_b08_r1", 13e-9)])
+    assert fig["sweep_t_set_s"] == pytest.approx(13e-9, rel=1e-9, abs=0)
+    assert fig["sweep_t_start_max_s"] == pytest.approx(6e-9, rel=1e-9, abs=0)
+    assert len(f) == 16
+
+
+def test_char_osc_never_starts_fails(monkeypatch, tmp_path):
+    def fake(bench, run_dir, sub, params_lines=(), may_fail=(), replace=()):
+        first, count = [int(x.split("=")[1]) for x in replace[0][1].split()[1:3]]
+        d = Path(run_dir) / sub
+        d.mkdir(parents=True, exist_ok=True)
+        _write_starts(d, first, count, lambda b, v: -1.0)
+        return {}, d
+    monkeypatch.setattr(ch, "run_deck", fake)
+    with pytest.raises(ch.CharError, match="start"):
+        ch.char_osc(tmp_path, parts=((0, 8),))
