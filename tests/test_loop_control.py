@@ -63,17 +63,17 @@ def test_margin_and_crossover(case):
     icp, kvco, n, lf = CASES[case]
     g = open_loop_tf(icp, kvco, n, *lf)
     _, pm, _, wc = control.margin(g)
-    assert loop.phase_margin(icp, kvco, n, *lf) == pytest.approx(pm, abs=0.01)
-    assert loop.crossover(icp, kvco, n, *lf) == pytest.approx(wc / (2 * math.pi), rel=1e-5)
+    assert loop.phase_margin(icp, kvco, n, *lf) == pytest.approx(pm, abs=0.01, rel=0)
+    assert loop.crossover(icp, kvco, n, *lf) == pytest.approx(wc / (2 * math.pi), rel=1e-5, abs=0)
 
 
 @pytest.mark.parametrize("case", sorted(CASES))
 def test_bandwidth(case):
     icp, kvco, n, lf = CASES[case]
     t_cl = control.feedback(open_loop_tf(icp, kvco, n, *lf), 1)
-    assert control.dcgain(t_cl) == pytest.approx(1.0, rel=1e-9)
+    assert control.dcgain(t_cl) == pytest.approx(1.0, rel=1e-9, abs=0)
     w3 = control.bandwidth(t_cl, dbdrop=DROP_DB)
-    assert loop.bandwidth_3db(icp, kvco, n, *lf) == pytest.approx(w3 / (2 * math.pi), rel=1e-5)
+    assert loop.bandwidth_3db(icp, kvco, n, *lf) == pytest.approx(w3 / (2 * math.pi), rel=1e-5, abs=0)
 
 
 @pytest.mark.parametrize("case", sorted(CASES))
@@ -89,7 +89,7 @@ def test_step_response(case):
     os_c = max(0.0, -float(np.min(ec)))
     ts, os_ = loop.settling(t, e)
     assert abs(ts - ts_c) <= t[1] - t[0]
-    assert os_ == pytest.approx(os_c, abs=1e-6)
+    assert os_ == pytest.approx(os_c, abs=1e-6, rel=0)
 
 
 def test_typical_figures():
@@ -99,7 +99,7 @@ def test_typical_figures():
     _, pm, _, _ = control.margin(g)
     w3 = control.bandwidth(control.feedback(g, 1), dbdrop=DROP_DB)
     f = loop.loop_figures(icp, kvco, n, *lf)
-    assert pm == pytest.approx(60.13, abs=0.05) and f["pm_deg"] == pytest.approx(pm, abs=0.01)
-    assert w3 / (2 * math.pi) == pytest.approx(1.948e6, rel=1e-3)
-    assert f["bw_mhz"] == pytest.approx(w3 / (2 * math.pi) / 1e6, rel=1e-5)
-    assert f["overshoot_pct"] == pytest.approx(20.28, abs=0.05)
+    assert pm == pytest.approx(60.13, abs=0.05, rel=0) and f["pm_deg"] == pytest.approx(pm, abs=0.01, rel=0)
+    assert w3 / (2 * math.pi) == pytest.approx(1.948e6, rel=1e-3, abs=0)
+    assert f["bw_mhz"] == pytest.approx(w3 / (2 * math.pi) / 1e6, rel=1e-5, abs=0)
+    assert f["overshoot_pct"] == pytest.approx(20.28, abs=0.05, rel=0)

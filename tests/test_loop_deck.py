@@ -118,7 +118,7 @@ def test_lock_voltage_takes_the_least_error_where_none_is_within(monkeypatch):
     vt, fb1, fb2, errs, err = loop.lock_voltage(None, loop.check_preset(P), START)
     assert len(errs) == loop.VT_TRIES
     # the sixth run (-77 ppm) is the least; not the last-but-one (+114)
-    assert err == pytest.approx(-77, abs=1e-6) and vt == calls[5] and fb2 == pytest.approx(20.005e-9)
+    assert err == pytest.approx(-77, abs=1e-6, rel=0) and vt == calls[5] and fb2 == pytest.approx(20.005e-9, rel=1e-9, abs=0)
 
 
 def test_lock_voltage_fails_where_every_run_is_far(monkeypatch):

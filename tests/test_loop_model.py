@@ -38,9 +38,9 @@ def second_order_answers(icp=ICP, kvco=KVCO, n=N, r1=R1, c1=C1):
 
 def test_second_order_crossover_margin_bandwidth():
     wn, zeta, fc, pm, f3 = second_order_answers()
-    assert loop.crossover(ICP, KVCO, N, R1, C1, 0.0) == pytest.approx(fc, rel=0.02)
-    assert loop.phase_margin(ICP, KVCO, N, R1, C1, 0.0) == pytest.approx(pm, rel=0.02)
-    assert loop.bandwidth_3db(ICP, KVCO, N, R1, C1, 0.0) == pytest.approx(f3, rel=0.02)
+    assert loop.crossover(ICP, KVCO, N, R1, C1, 0.0) == pytest.approx(fc, rel=0.02, abs=0)
+    assert loop.phase_margin(ICP, KVCO, N, R1, C1, 0.0) == pytest.approx(pm, rel=0.02, abs=0)
+    assert loop.bandwidth_3db(ICP, KVCO, N, R1, C1, 0.0) == pytest.approx(f3, rel=0.02, abs=0)
 
 
 def test_second_order_underdamped_known_answers():
@@ -48,9 +48,9 @@ def test_second_order_underdamped_known_answers():
     r1 = 2e3
     wn, zeta, fc, pm, f3 = second_order_answers(r1=r1)
     assert zeta < 0.5
-    assert loop.crossover(ICP, KVCO, N, r1, C1, 0.0) == pytest.approx(fc, rel=0.02)
-    assert loop.phase_margin(ICP, KVCO, N, r1, C1, 0.0) == pytest.approx(pm, rel=0.02)
-    assert loop.bandwidth_3db(ICP, KVCO, N, r1, C1, 0.0) == pytest.approx(f3, rel=0.02)
+    assert loop.crossover(ICP, KVCO, N, r1, C1, 0.0) == pytest.approx(fc, rel=0.02, abs=0)
+    assert loop.phase_margin(ICP, KVCO, N, r1, C1, 0.0) == pytest.approx(pm, rel=0.02, abs=0)
+    assert loop.bandwidth_3db(ICP, KVCO, N, r1, C1, 0.0) == pytest.approx(f3, rel=0.02, abs=0)
 
 
 def test_second_order_step_response():
@@ -63,10 +63,10 @@ def test_second_order_step_response():
     assert np.max(np.abs(e - ref)) < 2e-3
     # overshoot of the closed form: the minimum of e, found on a fine grid
     ts, os_ = loop.settling(t, e)
-    assert os_ == pytest.approx(-ref.min(), rel=0.02)
+    assert os_ == pytest.approx(-ref.min(), rel=0.02, abs=0)
     # settling of the closed form: last time |ref| > 2 %
     ts_ref = t[np.nonzero(np.abs(ref) > 0.02)[0][-1]]
-    assert ts == pytest.approx(ts_ref, rel=0.02)
+    assert ts == pytest.approx(ts_ref, rel=0.02, abs=0)
 
 
 def test_icp_factor_two_moves_crossover():
@@ -127,11 +127,11 @@ def test_zf_poly_orders():
     # third order: Zf = (1 + s R1 C1) / (s (a2 s^2 + a1 s + a0)), a0 = C1 + C2 + C3
     r1, c1, c2, r3, c3 = TYP_LF
     num, den = loop.zf_poly(*TYP_LF)
-    assert np.allclose(num, [r1 * c1, 1.0], rtol=1e-12)
+    assert np.allclose(num, [r1 * c1, 1.0], rtol=1e-12, atol=0)
     assert len(den) == 4 and den[-1] == 0.0
-    assert den[2] == pytest.approx(c1 + c2 + c3, rel=1e-12)
-    assert den[0] == pytest.approx(c2 * r1 * c1 * r3 * c3, rel=1e-12)
-    assert den[1] == pytest.approx(c2 * (r1 * c1 + r3 * c3) + c1 * r3 * c3 + c3 * r1 * c1, rel=1e-12)
+    assert den[2] == pytest.approx(c1 + c2 + c3, rel=1e-12, abs=0)
+    assert den[0] == pytest.approx(c2 * r1 * c1 * r3 * c3, rel=1e-12, abs=0)
+    assert den[1] == pytest.approx(c2 * (r1 * c1 + r3 * c3) + c1 * r3 * c3 + c3 * r1 * c1, rel=1e-12, abs=0)
 
 
 def test_typical_loop_margin_and_bandwidth():
@@ -140,34 +140,34 @@ def test_typical_loop_margin_and_bandwidth():
     fc = loop.crossover(TYP["icp"], TYP["kvco"], TYP["n"], *TYP_LF)
     s = 2j * math.pi * fc
     g = TYP["icp"] * TYP["kvco"] * zf_by_branches(s, *TYP_LF) / (TYP["n"] * s)
-    assert abs(g) == pytest.approx(1.0, rel=1e-6)
-    assert pm == pytest.approx(180 + math.degrees(np.angle(g)), abs=1e-6)
-    assert pm == pytest.approx(60.13, abs=0.05)
+    assert abs(g) == pytest.approx(1.0, rel=1e-6, abs=0)
+    assert pm == pytest.approx(180 + math.degrees(np.angle(g)), abs=1e-6, rel=0)
+    assert pm == pytest.approx(60.13, abs=0.05, rel=0)
 
 
 def test_peak_phase_formula():
     # the reference: b = 15 gives a peak phase advance slightly above 60 degrees
     assert 60 < loop.phase_for_b(15) < 62
     for b in (5, 15, 40):
-        assert loop.b_for_phase(loop.phase_for_b(b)) == pytest.approx(b, rel=1e-9)
+        assert loop.b_for_phase(loop.phase_for_b(b)) == pytest.approx(b, rel=1e-9, abs=0)
 
 
 def test_design_hits_crossover_at_peak_margin():
     d = loop.design(ICP, KVCO, N, 1.6e6, 20, f3_ratio=15, c3_share=0.5)
-    assert d["fc_hz"] == pytest.approx(1.6e6, rel=1e-3)
+    assert d["fc_hz"] == pytest.approx(1.6e6, rel=1e-3, abs=0)
     vals = (d["r1"], d["c1"], d["c2"], d["r3"], d["c3_total"])
     # the phase of G peaks at the crossover: lower a little below and above it
     def ang(f):
         return np.angle(loop.open_loop(2j * math.pi * f, ICP, KVCO, N, *vals), deg=True)
     fc = d["fc_hz"]
     assert ang(0.8 * fc) < ang(fc) and ang(1.25 * fc) < ang(fc)
-    assert 180 + ang(fc) == pytest.approx(d["pm_deg"], abs=1e-6)
+    assert 180 + ang(fc) == pytest.approx(d["pm_deg"], abs=1e-6, rel=0)
 
 
 def test_design_for_bandwidth_and_load():
     d = loop.design_for_bandwidth(ICP, KVCO, N, 2.5e6, 20, 15, 0.5, c_load=0.3e-12)
-    assert d["bw_hz"] == pytest.approx(2.5e6, rel=1e-3)
-    assert d["c3"] == pytest.approx(d["c3_total"] - 0.3e-12, rel=1e-9)
+    assert d["bw_hz"] == pytest.approx(2.5e6, rel=1e-3, abs=0)
+    assert d["c3"] == pytest.approx(d["c3_total"] - 0.3e-12, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         loop.design_for_bandwidth(ICP, KVCO, N, 2.5e6, 20, 15, 0.5, c_load=5e-12)
 
@@ -177,15 +177,15 @@ def test_settling_known_signals_and_sign():
     tau = 1e-6
     e = np.exp(-t / tau)
     ts, os_ = loop.settling(t, e)
-    assert ts == pytest.approx(tau * math.log(50), rel=1e-3)
+    assert ts == pytest.approx(tau * math.log(50), rel=1e-3, abs=0)
     assert os_ == 0.0
     # a decaying oscillation: overshoot is the depth below zero, not the height above
     w = 2 * math.pi * 1e6
     e = np.exp(-t / tau) * np.cos(w * t)
     _, os_ = loop.settling(t, e)
-    assert os_ == pytest.approx(-e.min(), rel=1e-6)
+    assert os_ == pytest.approx(-e.min(), rel=1e-6, abs=0)
     _, os_neg = loop.settling(t, -e)
-    assert os_neg == pytest.approx(1.0, rel=1e-6)
+    assert os_neg == pytest.approx(1.0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("bad", [-1.0, 0.0, None, float("nan"), float("inf"), "x"])
@@ -286,7 +286,7 @@ def test_post_agrees_with_itself(tmp_path, capsys):
     ts, os_ = _write_run(tmp_path)
     assert loop_behav_plot.main([str(tmp_path)]) == 0
     f = _figures(capsys.readouterr().out)
-    assert f["model_settle_us"] == pytest.approx(ts * 1e6, rel=1e-3)
+    assert f["model_settle_us"] == pytest.approx(ts * 1e6, rel=1e-3, abs=0)
     assert f["settle_err_pct"] < 0.5 and f["overshoot_err_pct"] < 0.5
 
 
@@ -295,8 +295,8 @@ def test_post_catches_factor_two(tmp_path, capsys):
     _write_run(tmp_path, settle_scale=2.0, os_scale=0.5)
     loop_behav_plot.main([str(tmp_path)])
     f = _figures(capsys.readouterr().out)
-    assert f["settle_err_pct"] == pytest.approx(50, abs=0.5)
-    assert f["overshoot_err_pct"] == pytest.approx(100, abs=1)
+    assert f["settle_err_pct"] == pytest.approx(50, abs=0.5, rel=0)
+    assert f["overshoot_err_pct"] == pytest.approx(100, abs=1, rel=0)
 
 
 def test_post_missing_or_garbled_input_fails(tmp_path):

@@ -23,21 +23,21 @@ def test_last_time_of_a_running_log_leaves_out_the_record_being_written():
     text = (CASES / "ngspice_progress_running.log").read_text()
     # four whole records (4.32485e-08 ... 1.74139e-07), then " Reference value :  2.1"
     # with no end yet: that one is not read
-    assert lb.last_reference_time(text) == pytest.approx(1.74139e-07, rel=1e-9)
-    assert lb.log_progress_time(CASES / "ngspice_progress_running.log") == pytest.approx(1.74139e-07, rel=1e-9)
+    assert lb.last_reference_time(text) == pytest.approx(1.74139e-07, rel=1e-9, abs=0)
+    assert lb.log_progress_time(CASES / "ngspice_progress_running.log") == pytest.approx(1.74139e-07, rel=1e-9, abs=0)
 
 
 def test_last_time_of_a_finished_log():
     # the last record (1.99622e-05) is followed by the run's end on a new line
-    assert lb.log_progress_time(CASES / "ngspice_progress_done.log") == pytest.approx(1.99622e-05, rel=1e-9)
+    assert lb.log_progress_time(CASES / "ngspice_progress_done.log") == pytest.approx(1.99622e-05, rel=1e-9, abs=0)
 
 
 def test_the_last_record_wins_whatever_the_order_of_values():
     # records out of order (no sort, no max): the last one is the time
     assert lb.last_reference_time(" Reference value :  3e-07\r Reference value :  1e-07\r") == \
-        pytest.approx(1e-07, rel=1e-12)
+        pytest.approx(1e-07, rel=1e-12, abs=0)
     assert lb.last_reference_time(" Reference value :  1e-07\r Reference value :  3e-07\r") == \
-        pytest.approx(3e-07, rel=1e-12)
+        pytest.approx(3e-07, rel=1e-12, abs=0)
 
 
 def test_no_record_yet_is_none():

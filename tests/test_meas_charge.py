@@ -101,9 +101,23 @@ def test_balance_known_answer():
     t, ref, fb, icp, va, vb, q = record()
     r = balance(t, icp, [(va, CA), (vb, CB)], FREF)
     assert r["balance_pct"] < 0.2
-    # the end figures are window averages over the last period: the pulses are done by then
-    assert r["probe"] == pytest.approx(q[-1], rel=2e-3)
-    assert r["filter"] == pytest.approx(q[-1], rel=2e-3)
+    # The end figures are changes from the first period's window average (A) to the
+    # last's (B), not from zero. The record has 25 whole periods (200 ns at 8 ns);
+    # the last (192 to 200 ns) holds no pulse, so its average is the whole charge,
+    # I sum(e) = 200 uA x 1360 ps = 272 fC. The first period (0 to 8 ns) holds the
+    # first pulse, e0 = 800 ps: it starts at a = 2 ns + 0.8 ns + 0.3 ns = 3.1 ns and
+    # lasts D = |e0| + EDGE = 820 ps (a symmetric trapezoid, its charge's centroid at
+    # D/2), carrying I e0 = 160 fC. Its average over A is
+    # 160 fC x (8 - 3.1 - 0.41) / 8 = 160 fC x 4.49 / 8 = 89.8 fC,
+    # so probe = filter = 272 - 89.8 = 182.2 fC (q[-1], 272 fC, is 33 % off).
+    # Every corner of the pulses lies on the 5 ps grid, so the trapezoidal sums
+    # are exact but for rounding.
+    e = errors()
+    assert I * e.sum() == pytest.approx(272e-15, rel=1e-9, abs=0)
+    expected = 272e-15 - 160e-15 * (8e-9 - 3.1e-9 - 0.41e-9) / 8e-9
+    assert expected == pytest.approx(182.2e-15, rel=1e-9, abs=0)
+    assert r["probe"] == pytest.approx(expected, rel=1e-6, abs=0)
+    assert r["filter"] == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("scale,pct", [(0.73, 27.0), (2.0, 100.0), (-1.0, 200.0)])
@@ -111,7 +125,7 @@ def test_balance_catches_a_wrong_probe(scale, pct):
     """A probe reading 73 %, twice, or minus the charge: the balance shows it."""
     t, ref, fb, icp, va, vb, q = record(scale=scale)
     r = balance(t, icp, [(va, CA), (vb, CB)], FREF)
-    assert r["balance_pct"] == pytest.approx(pct, rel=0.03)
+    assert r["balance_pct"] == pytest.approx(pct, rel=0.03, abs=0)
 
 
 def test_balance_catches_a_missing_capacitor():
@@ -129,8 +143,8 @@ def test_balance_worst_period_in_both_orders(order):
     t, ref, fb, icp, va, vb, q = record(extra=extra)
     r = balance(t, icp, [(va, CA), (vb, CB)], FREF)
     swing = r["swing"]
-    assert r["probe"] == pytest.approx(r["filter"], abs=0.002 * swing)
-    assert r["balance_pct"] == pytest.approx(0.3e-12 / swing * 100, rel=0.05)
+    assert r["probe"] == pytest.approx(r["filter"], abs=0.002 * swing, rel=0)
+    assert r["balance_pct"] == pytest.approx(0.3e-12 / swing * 100, rel=0.05, abs=0)
 
 
 @pytest.mark.parametrize("leak", [2e-6, -2e-6])
@@ -141,7 +155,7 @@ def test_balance_with_a_leak(leak):
     lk = np.full(len(t), leak)
     r = balance(t, icp, [(va, CA), (vb, CB)], FREF, [lk])
     assert r["balance_pct"] < 0.2
-    assert r["leak"] == pytest.approx(leak * (len(errors()) - 1) * T, rel=0.05)
+    assert r["leak"] == pytest.approx(leak * (len(errors()) - 1) * T, rel=0.05, abs=0)
     r = balance(t, icp, [(va, CA), (vb, CB)], FREF)
     assert r["balance_pct"] > 5.0
 
@@ -160,32 +174,32 @@ def test_balance_cli(tmp_path):
     rc, figs, out, err = cli("meas.charge", "balance", p, "--fref-hz", FREF, *CAPS)
     assert rc == 0, err
     assert figs["charge_balance_pct"] < 0.2
-    assert figs["charge_probe_pc"] == pytest.approx(figs["charge_filter_pc"], rel=3e-3)
+    assert figs["charge_probe_pc"] == pytest.approx(figs["charge_filter_pc"], rel=3e-3, abs=0)
     p2 = write(tmp_path, record(scale=0.73), "bad.txt")
     rc, figs, out, err = cli("meas.charge", "balance", p2, "--fref-hz", FREF, *CAPS)
-    assert rc == 0 and figs["charge_balance_pct"] == pytest.approx(27.0, rel=0.03)
+    assert rc == 0 and figs["charge_balance_pct"] == pytest.approx(27.0, rel=0.03, abs=0)
 
 
 def test_gain_known_answer():
     t, ref, fb, icp, va, vb, q = record()
     r = gain(t, icp, ref, fb)
-    assert r["gain"] == pytest.approx(I, rel=1e-3)
-    assert r["offset"] == pytest.approx(0.0, abs=0.05e-15)
+    assert r["gain"] == pytest.approx(I, rel=1e-3, abs=0)
+    assert r["offset"] == pytest.approx(0.0, abs=0.05e-15, rel=0)
 
 
 def test_gain_offset_and_factor_two():
     t, ref, fb, icp, va, vb, q = record(q0=-1e-15)
     r = gain(t, icp, ref, fb)
-    assert r["offset"] == pytest.approx(-1e-15, rel=0.02)
-    assert r["gain"] == pytest.approx(I, rel=2e-3)
+    assert r["offset"] == pytest.approx(-1e-15, rel=0.02, abs=0)
+    assert r["gain"] == pytest.approx(I, rel=2e-3, abs=0)
     t, ref, fb, icp, va, vb, q = record(scale=0.5)
-    assert gain(t, icp, ref, fb)["gain"] == pytest.approx(I / 2, rel=1e-3)
+    assert gain(t, icp, ref, fb)["gain"] == pytest.approx(I / 2, rel=1e-3, abs=0)
 
 
 def test_gain_swapped_edges_reads_negative():
     """ref and fb swapped: the error changes sign, and so does the slope."""
     t, ref, fb, icp, va, vb, q = record()
-    assert gain(t, icp, fb, ref)["gain"] == pytest.approx(-I, rel=1e-3)
+    assert gain(t, icp, fb, ref)["gain"] == pytest.approx(-I, rel=1e-3, abs=0)
 
 
 def test_gain_error_window():
@@ -201,7 +215,7 @@ def test_gain_cli(tmp_path):
     p = write(tmp_path, record())
     rc, figs, out, err = cli("meas.charge", "gain", p)
     assert rc == 0, err
-    assert figs["pump_gain_ua"] == pytest.approx(200.0, rel=1e-3)
+    assert figs["pump_gain_ua"] == pytest.approx(200.0, rel=1e-3, abs=0)
     assert figs["pump_gain_cycles"] == len(errors()) - 1
 
 

@@ -53,32 +53,32 @@ def write(tmp_path, t, ref, fb, osc, split=False, name="lock.txt"):
 def test_phase_error_positive():
     r = lock_figures(*loop(pe=37 * PS), n=N, cycles=32)
     assert r["locked"] == 1
-    assert r["phase_error"] == pytest.approx(37 * PS, abs=0.3 * PS)
-    assert r["pe_mean"] == pytest.approx(37 * PS, abs=0.3 * PS)
-    assert r["fref"] == pytest.approx(FREF, rel=1e-6)
+    assert r["phase_error"] == pytest.approx(37 * PS, abs=0.3 * PS, rel=0)
+    assert r["pe_mean"] == pytest.approx(37 * PS, abs=0.3 * PS, rel=0)
+    assert r["fref"] == pytest.approx(FREF, rel=1e-6, abs=0)
     assert r["fosc_err_ppm"] < 5
 
 
 def test_phase_error_negative_keeps_sign():
     r = lock_figures(*loop(pe=-37 * PS), n=N, cycles=32)
-    assert r["phase_error"] == pytest.approx(37 * PS, abs=0.3 * PS)
-    assert r["pe_mean"] == pytest.approx(-37 * PS, abs=0.3 * PS)
+    assert r["phase_error"] == pytest.approx(37 * PS, abs=0.3 * PS, rel=0)
+    assert r["pe_mean"] == pytest.approx(-37 * PS, abs=0.3 * PS, rel=0)
     assert r["locked"] == 1
 
 
 @pytest.mark.parametrize("ppm,locked", [(200, 0), (-200, 0), (50, 1), (-50, 1)])
 def test_frequency_offset(ppm, locked):
     r = lock_figures(*loop(ppm=ppm), n=N, cycles=32)
-    assert r["fosc_err_ppm"] == pytest.approx(abs(ppm), abs=5)
+    assert r["fosc_err_ppm"] == pytest.approx(abs(ppm), abs=5, rel=0)
     assert r["locked"] == locked
 
 
 @pytest.mark.parametrize("pp,locked", [(30 * PS, 0), (14 * PS, 1)])
 def test_phase_wander(pp, locked):
     r = lock_figures(*loop(wander_pp=pp), n=N, cycles=32)
-    assert r["pe_pp"] == pytest.approx(pp, abs=0.5 * PS)
+    assert r["pe_pp"] == pytest.approx(pp, abs=0.5 * PS, rel=0)
     assert r["locked"] == locked
-    assert r["phase_error"] == pytest.approx(37 * PS, abs=1 * PS)
+    assert r["phase_error"] == pytest.approx(37 * PS, abs=1 * PS, rel=0)
 
 
 def test_wrong_division_ratio_unlocked():
@@ -96,8 +96,8 @@ def test_series():
     t, ref, fb, osc = loop(pe=-20 * PS, periods=12)
     ts, es = phase_error_series(t, ref, fb)
     assert len(ts) == 12
-    assert np.allclose(ts, np.arange(1, 13) * TREF, atol=0.3 * PS)
-    assert np.allclose(es, -20 * PS, atol=0.3 * PS)
+    assert np.allclose(ts, np.arange(1, 13) * TREF, atol=0.3 * PS, rtol=0)
+    assert np.allclose(es, -20 * PS, atol=0.3 * PS, rtol=0)
 
 
 def test_too_few_cycles():
@@ -110,10 +110,10 @@ def test_cli_known_answer(tmp_path):
                              "--series", tmp_path / "pe.txt")
     assert rc == 0, err
     assert figs["locked"] == 1
-    assert figs["phase_error_ps"] == pytest.approx(37, abs=0.3)
+    assert figs["phase_error_ps"] == pytest.approx(37, abs=0.3, rel=0)
     assert figs["pe_pp_ps"] < 1
-    assert figs["fosc_ghz"] == pytest.approx(4.0, abs=1e-5)
-    assert figs["fref_mhz"] == pytest.approx(125, abs=1e-4)
+    assert figs["fosc_ghz"] == pytest.approx(4.0, abs=1e-5, rel=0)
+    assert figs["fref_mhz"] == pytest.approx(125, abs=1e-4, rel=0)
     assert (tmp_path / "pe.txt").exists()
 
 
@@ -121,7 +121,7 @@ def test_cli_tp_tn_unlocked(tmp_path):
     rc, figs, out, err = cli("meas.lock", write(tmp_path, *loop(ppm=200), split=True), "--n", 32)
     assert rc == 0, err
     assert figs["locked"] == 0
-    assert figs["fosc_err_ppm"] == pytest.approx(200, abs=5)
+    assert figs["fosc_err_ppm"] == pytest.approx(200, abs=5, rel=0)
 
 
 def bad_file(tmp_path, case):
@@ -181,17 +181,17 @@ def test_phase_error_over_the_final_cycles():
     # read a mean of 10 + 0.5 * 31.5 ps and a peak-to-peak of 0.5 * 31 ps; the first
     # 32 would read 18.25 ps, the final 16 29.75 ps and 7.5 ps
     r = lock_figures(*drift_record(pe_slope=0.5 * PS), n=N, cycles=32)
-    assert r["pe_mean"] == pytest.approx(25.75 * PS, abs=0.3 * PS)
-    assert r["pe_pp"] == pytest.approx(15.5 * PS, abs=0.3 * PS)
+    assert r["pe_mean"] == pytest.approx(25.75 * PS, abs=0.3 * PS, rel=0)
+    assert r["pe_pp"] == pytest.approx(15.5 * PS, abs=0.3 * PS, rel=0)
     assert r["locked"] == 1
 
 
 def test_phase_error_falling_over_the_final_cycles():
     # the same with the error falling: a mean of -25.75 ps, pp 15.5 ps
     r = lock_figures(*drift_record(pe0=-10 * PS, pe_slope=-0.5 * PS), n=N, cycles=32)
-    assert r["pe_mean"] == pytest.approx(-25.75 * PS, abs=0.3 * PS)
-    assert r["phase_error"] == pytest.approx(25.75 * PS, abs=0.3 * PS)
-    assert r["pe_pp"] == pytest.approx(15.5 * PS, abs=0.3 * PS)
+    assert r["pe_mean"] == pytest.approx(-25.75 * PS, abs=0.3 * PS, rel=0)
+    assert r["phase_error"] == pytest.approx(25.75 * PS, abs=0.3 * PS, rel=0)
+    assert r["pe_pp"] == pytest.approx(15.5 * PS, abs=0.3 * PS, rel=0)
 
 
 def test_frequency_over_the_final_cycles():
@@ -199,7 +199,7 @@ def test_frequency_over_the_final_cycles():
     # locked; the first 32 cycles' centre (17 TREF) reads -130 ppm, the final 16's
     # (40 TREF) 146 ppm, both out of lock
     r = lock_figures(*drift_record(ppm0=-334.0, ppm_slope=12.0), n=N, cycles=32)
-    assert r["fosc_err_ppm"] == pytest.approx(50, abs=3)
+    assert r["fosc_err_ppm"] == pytest.approx(50, abs=3, rel=0)
     assert r["locked"] == 1
 
 
@@ -223,7 +223,7 @@ def test_frequency_off_in_the_final_cycles_only():
     ppm = np.where(x < 14, 0.0, 500.0)
     ph = 2 * np.pi * N * FREF * np.concatenate(([0.0], np.cumsum(np.diff(t) * (1 + 1e-6 * ppm[1:]))))
     r = lock_figures(t, ref, fb, 0.6 * np.sin(ph), n=N, cycles=32)
-    assert r["fosc_err_ppm"] == pytest.approx(500, abs=5)
+    assert r["fosc_err_ppm"] == pytest.approx(500, abs=5, rel=0)
     assert r["locked"] == 0
 
 
@@ -248,7 +248,7 @@ def test_missing_feedback_edge(k, locked, unpaired):
     r = lock_figures(t, ref, drop_fb_edge(t, fb, k), osc, n=N, cycles=32)
     assert r["unpaired"] == unpaired
     assert r["locked"] == locked
-    assert r["phase_error"] == pytest.approx(10 * PS, abs=0.3 * PS)
+    assert r["phase_error"] == pytest.approx(10 * PS, abs=0.3 * PS, rel=0)
 
 
 def test_cli_missing_feedback_edge(tmp_path):

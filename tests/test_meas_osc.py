@@ -337,12 +337,12 @@ def test_slope_ratio_inside_range_only(tmp_path):
     rows = {7: [3.90, 3.91, 3.93, 3.96, 4.00]}
     r = slope_ratios(read_tuning(_ratio_table(tmp_path, rows)))
     assert set(r) == {7}                       # the other bands lie above 4.096
-    assert r[7] == pytest.approx(4.0, rel=1e-9)
+    assert r[7] == pytest.approx(4.0, rel=1e-9, abs=0)
     # the same slopes 20 MHz lower: the 40 MHz/V segment (3.88..3.89) lies
     # below 3.904 and is left out
     rows = {7: [3.88, 3.89, 3.91, 3.94, 3.98]}
     r = slope_ratios(read_tuning(_ratio_table(tmp_path, rows, name="s.dat")))
-    assert r[7] == pytest.approx(2.0, rel=1e-9)
+    assert r[7] == pytest.approx(2.0, rel=1e-9, abs=0)
 
 
 def test_slope_ratio_worst_band_both_orders(tmp_path):
@@ -351,9 +351,9 @@ def test_slope_ratio_worst_band_both_orders(tmp_path):
     for n, (r5, r6) in enumerate(((a, b), (b, a))):
         rc, figs, _, _ = cli(_ratio_table(tmp_path, {5: r5, 6: r6}, name="w%d.dat" % n))
         assert rc == 0
-        assert figs["kratio_max"] == pytest.approx(3.0, rel=1e-6)
-        assert figs["kratio_b05"] == pytest.approx(2.0 if n == 0 else 3.0, rel=1e-6)
-        assert figs["kratio_b06"] == pytest.approx(3.0 if n == 0 else 2.0, rel=1e-6)
+        assert figs["kratio_max"] == pytest.approx(3.0, rel=1e-6, abs=0)
+        assert figs["kratio_b05"] == pytest.approx(2.0 if n == 0 else 3.0, rel=1e-6, abs=0)
+        assert figs["kratio_b06"] == pytest.approx(3.0 if n == 0 else 2.0, rel=1e-6, abs=0)
         assert sorted(k for k in figs if k.startswith("kratio_b")) == ["kratio_b05", "kratio_b06"]
 
 

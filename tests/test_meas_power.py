@@ -39,7 +39,7 @@ def cli(*args):
 def test_constant_current_known_power():
     # 10 mA drawn from 1.8 V is 18 mW; a factor of 2 in vdd or current would show
     t, ref, i = record(i_of_t=lambda t: -10e-3 + 0 * t)
-    assert mean_power(t, ref, i, 1.8, 32) == pytest.approx(18e-3, rel=1e-6)
+    assert mean_power(t, ref, i, 1.8, 32) == pytest.approx(18e-3, rel=1e-6, abs=0)
 
 
 def test_pulsed_current_mean_over_whole_periods():
@@ -48,13 +48,13 @@ def test_pulsed_current_mean_over_whole_periods():
         ph = (t % TREF) / TREF
         return -(5e-3 + np.where(ph < 0.1, 20e-3, 0.0))
     t, ref, cur = record(i_of_t=i, step=5e-12)
-    assert mean_power(t, ref, cur, 1.8, 32) == pytest.approx(12.6e-3, rel=2e-3)
+    assert mean_power(t, ref, cur, 1.8, 32) == pytest.approx(12.6e-3, rel=2e-3, abs=0)
 
 
 def test_only_the_final_periods_count():
     # the current halves after 6.5 periods; the last 32 whole periods (edges 7 to 39) see only the lower value
     t, ref, cur = record(i_of_t=lambda t: np.where(t < 6.5 * TREF, -20e-3, -10e-3))
-    assert mean_power(t, ref, cur, 1.8, 32) == pytest.approx(18e-3, rel=1e-3)
+    assert mean_power(t, ref, cur, 1.8, 32) == pytest.approx(18e-3, rel=1e-3, abs=0)
 
 
 def test_swapped_sign_fails():
@@ -74,7 +74,7 @@ def test_cli_known_answer_and_bad_input(tmp_path):
     good = tmp_path / "p.txt"
     write_wrdata(good, ["time", "v(ref)", "isup"], [t, ref, cur])
     rc, figs = cli(good, "--vdd", 1.8, "--periods", 32)
-    assert rc == 0 and figs["power_mw"] == pytest.approx(18.0, rel=1e-4)
+    assert rc == 0 and figs["power_mw"] == pytest.approx(18.0, rel=1e-4, abs=0)
     rc, figs = cli(tmp_path / "missing.txt", "--vdd", 1.8, "--periods", 32)
     assert rc != 0 and not figs
     bad = tmp_path / "bad.txt"
@@ -92,8 +92,8 @@ def test_ramp_reads_the_final_periods():
     # last 32 whole periods (edges 7 to 39, centre 23 TREF) is 10.75 mA, 19.35 mW;
     # the first 32 (centre 17) would read 16.65 mW, the last 16 (centre 31) 22.95 mW
     t, ref, cur = record(i_of_t=lambda t: -(5e-3 + 10e-3 * t / (40 * TREF)))
-    assert mean_power(t, ref, cur, 1.8, 32) == pytest.approx(19.35e-3, rel=1e-3)
-    assert mean_power(t, ref, cur, 1.8, 16) == pytest.approx(22.95e-3, rel=1e-3)
+    assert mean_power(t, ref, cur, 1.8, 32) == pytest.approx(19.35e-3, rel=1e-3, abs=0)
+    assert mean_power(t, ref, cur, 1.8, 16) == pytest.approx(22.95e-3, rel=1e-3, abs=0)
 
 
 def test_cli_ramp(tmp_path):
@@ -101,4 +101,4 @@ def test_cli_ramp(tmp_path):
     p = tmp_path / "ramp.txt"
     write_wrdata(p, ["time", "v(ref)", "isup"], [t, ref, cur])
     rc, figs = cli(p, "--vdd", 1.8, "--periods", 32)
-    assert rc == 0 and figs["power_mw"] == pytest.approx(19.35, rel=1e-3)
+    assert rc == 0 and figs["power_mw"] == pytest.approx(19.35, rel=1e-3, abs=0)

@@ -47,15 +47,15 @@ def test_ideal_phases():
     t, v = phases()
     r = quad_spacing(t, *v, vdd=VDD)
     assert r["worst"] < 0.05 * PS
-    assert r["period"] == pytest.approx(T, abs=0.01 * PS)
+    assert r["period"] == pytest.approx(T, abs=0.01 * PS, rel=0)
 
 
 def test_q_offset_3ps():
     t, v = phases(offsets=(0, 3 * PS, 0, 0))
     r = quad_spacing(t, *v, vdd=VDD)
-    assert r["worst"] == pytest.approx(3 * PS, abs=0.2 * PS)
-    assert r["errors"][0] == pytest.approx(3 * PS, abs=0.2 * PS)
-    assert r["errors"][1] == pytest.approx(-3 * PS, abs=0.2 * PS)
+    assert r["worst"] == pytest.approx(3 * PS, abs=0.2 * PS, rel=0)
+    assert r["errors"][0] == pytest.approx(3 * PS, abs=0.2 * PS, rel=0)
+    assert r["errors"][1] == pytest.approx(-3 * PS, abs=0.2 * PS, rel=0)
 
 
 def test_worst_first_spacing():
@@ -63,8 +63,8 @@ def test_worst_first_spacing():
     t, v = phases(offsets=(0, 3 * PS, 1 * PS, 0))
     r = quad_spacing(t, *v, vdd=VDD)
     assert r["worst_index"] == 0
-    assert r["worst"] == pytest.approx(3 * PS, abs=0.2 * PS)
-    assert np.allclose(r["errors"], np.array([3, -2, -1, 0]) * PS, atol=0.2 * PS)
+    assert r["worst"] == pytest.approx(3 * PS, abs=0.2 * PS, rel=0)
+    assert np.allclose(r["errors"], np.array([3, -2, -1, 0]) * PS, atol=0.2 * PS, rtol=0)
 
 
 def test_worst_last_spacing():
@@ -72,22 +72,43 @@ def test_worst_last_spacing():
     t, v = phases(offsets=(0, 0, -1 * PS, -3 * PS))
     r = quad_spacing(t, *v, vdd=VDD)
     assert r["worst_index"] == 3
-    assert r["worst"] == pytest.approx(3 * PS, abs=0.2 * PS)
-    assert np.allclose(r["errors"], np.array([0, -1, -2, 3]) * PS, atol=0.2 * PS)
+    assert r["worst"] == pytest.approx(3 * PS, abs=0.2 * PS, rel=0)
+    assert np.allclose(r["errors"], np.array([0, -1, -2, 3]) * PS, atol=0.2 * PS, rtol=0)
+
+
+@pytest.mark.parametrize("offsets,errors,index", [
+    # Q -3 ps, IB -2 ps, QB -1 ps: errors -3, +1, +1, +1 (the largest signed error is +1)
+    ((0, -3 * PS, -2 * PS, -1 * PS), (-3, 1, 1, 1), 0),
+    # Q +3 ps, IB +2 ps, QB +1 ps: errors +3, -1, -1, -1 (the smallest signed error is -1)
+    ((0, 3 * PS, 2 * PS, 1 * PS), (3, -1, -1, -1), 0),
+    # the large error last, either sign: Q +1, IB +2, QB +3 ps: +1, +1, +1, -3;
+    # Q -1, IB -2, QB -3 ps: -1, -1, -1, +3
+    ((0, 1 * PS, 2 * PS, 3 * PS), (1, 1, 1, -3), 3),
+    ((0, -1 * PS, -2 * PS, -3 * PS), (-1, -1, -1, 3), 3),
+])
+def test_worst_is_the_largest_magnitude_of_either_sign(offsets, errors, index):
+    """The worst is max |error|: one large error of one sign against three small
+    ones of the other must read 3 ps, whichever sign the large one has."""
+    t, v = phases(offsets=offsets)
+    r = quad_spacing(t, *v, vdd=VDD)
+    assert np.allclose(r["errors"], np.array(errors) * PS, atol=0.1 * PS, rtol=0)
+    assert r["worst"] == pytest.approx(3 * PS, abs=0.1 * PS, rel=0)
+    assert r["worst"] > 0
+    assert r["worst_index"] == index
 
 
 def test_q_and_qb_swapped_is_large():
     # Q rises at 3T/4 and QB at T/4: every spacing reads 3T/4, so the error is T/2
     t, v = phases(order=(0, 3, 2, 1))
     r = quad_spacing(t, *v, vdd=VDD)
-    assert r["worst"] == pytest.approx(T / 2, abs=1 * PS)
+    assert r["worst"] == pytest.approx(T / 2, abs=1 * PS, rel=0)
 
 
 def test_q_and_ib_swapped_is_large():
     # Q rises at T/2 and IB at T/4: spacings T/2, 3T/4, T/2, T/4, so the worst error is T/2
     t, v = phases(order=(0, 2, 1, 3))
     r = quad_spacing(t, *v, vdd=VDD)
-    assert r["worst"] == pytest.approx(T / 2, abs=1 * PS)
+    assert r["worst"] == pytest.approx(T / 2, abs=1 * PS, rel=0)
     assert r["worst_index"] == 1
 
 
@@ -102,8 +123,8 @@ def test_cli_known_answer(tmp_path):
     rc, figs, out, err = cli("meas.quad", write(tmp_path, t, v), "--vdd", VDD)
     assert rc == 0, err
     assert set(figs) == {"spacing_err_ps", "quad_period_ps"}
-    assert figs["spacing_err_ps"] == pytest.approx(3.0, abs=0.2)
-    assert figs["quad_period_ps"] == pytest.approx(500.0, abs=0.05)
+    assert figs["spacing_err_ps"] == pytest.approx(3.0, abs=0.2, rel=0)
+    assert figs["quad_period_ps"] == pytest.approx(500.0, abs=0.05, rel=0)
 
 
 def test_cli_signoff_environment(tmp_path):
@@ -113,7 +134,7 @@ def test_cli_signoff_environment(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
     rc, figs, out, err = cli("meas.quad", "q.txt", env=env)
     assert rc == 0, err
-    assert figs["spacing_err_ps"] == pytest.approx(3.0, abs=0.2)
+    assert figs["spacing_err_ps"] == pytest.approx(3.0, abs=0.2, rel=0)
     env = {k: x for k, x in os.environ.items() if k not in ("SIGNOFF_VDD", "SIGNOFF_DIR")}
     rc, figs, out, err = cli("meas.quad", tmp_path / "q.txt", env=env)
     assert rc == 2 and figs == {}
@@ -123,7 +144,7 @@ def test_cli_swapped(tmp_path):
     t, v = phases(order=(0, 3, 2, 1))
     rc, figs, out, err = cli("meas.quad", write(tmp_path, t, v), "--vdd", VDD)
     assert rc == 0, err
-    assert figs["spacing_err_ps"] == pytest.approx(250.0, abs=1.0)
+    assert figs["spacing_err_ps"] == pytest.approx(250.0, abs=1.0, rel=0)
 
 
 def bad_file(tmp_path, case):
@@ -184,23 +205,23 @@ def test_unequal_duty_falling_edges_do_not_count():
     t, v = trapezoids(fall=(-10 * PS, 10 * PS, 25 * PS, 0))
     r = quad_spacing(t, *v, vdd=VDD)
     assert r["worst"] < 0.05 * PS
-    assert r["period"] == pytest.approx(T, abs=0.01 * PS)
+    assert r["period"] == pytest.approx(T, abs=0.01 * PS, rel=0)
 
 
 def test_unequal_duty_rising_edge_counts():
     # Q's rising edge moved by 10 ps, its falling edge not: errors +10, -10, 0, 0
     t, v = trapezoids(rise=(0, 10 * PS, 0, 0))
     r = quad_spacing(t, *v, vdd=VDD)
-    assert r["worst"] == pytest.approx(10 * PS, abs=0.1 * PS)
-    assert np.allclose(r["errors"], np.array([10, -10, 0, 0]) * PS, atol=0.1 * PS)
+    assert r["worst"] == pytest.approx(10 * PS, abs=0.1 * PS, rel=0)
+    assert np.allclose(r["errors"], np.array([10, -10, 0, 0]) * PS, atol=0.1 * PS, rtol=0)
     # the same with every falling edge moved as well: unchanged
     t, v = trapezoids(rise=(0, 10 * PS, 0, 0), fall=(-10 * PS, 10 * PS, 25 * PS, 0))
     r = quad_spacing(t, *v, vdd=VDD)
-    assert np.allclose(r["errors"], np.array([10, -10, 0, 0]) * PS, atol=0.1 * PS)
+    assert np.allclose(r["errors"], np.array([10, -10, 0, 0]) * PS, atol=0.1 * PS, rtol=0)
 
 
 def test_cli_unequal_duty(tmp_path):
     t, v = trapezoids(rise=(0, 0, 0, -10 * PS), fall=(10 * PS, 0, 0, 10 * PS))
     rc, figs, out, err = cli("meas.quad", write(tmp_path, t, v), "--vdd", VDD)
     assert rc == 0, err
-    assert figs["spacing_err_ps"] == pytest.approx(10.0, abs=0.1)
+    assert figs["spacing_err_ps"] == pytest.approx(10.0, abs=0.1, rel=0)

@@ -51,39 +51,39 @@ def fm_wave(t, betas, ppm=0.0):
 
 
 def test_bessel_series():
-    assert bessel_j(0, 1.0) == pytest.approx(0.7651976866, abs=1e-9)
-    assert bessel_j(1, 1.0) == pytest.approx(0.4400505857, abs=1e-9)
+    assert bessel_j(0, 1.0) == pytest.approx(0.7651976866, abs=1e-9, rel=0)
+    assert bessel_j(1, 1.0) == pytest.approx(0.4400505857, abs=1e-9, rel=0)
 
 
 @pytest.mark.parametrize("beta", [0.02, 0.2])
 def test_fm_single_tone(beta):
     t = time_grid(M + 1)
     r = spur_fft(t, fm_wave(t, [beta]), FREF, n=N, periods=M)
-    assert r["dbc"] == pytest.approx(fm_dbc(beta), abs=0.5)
-    assert r["k_dbc"][0] == pytest.approx(fm_dbc(beta), abs=0.5)
-    assert r["carrier_hz"] == pytest.approx(N * FREF, abs=1.0)
+    assert r["dbc"] == pytest.approx(fm_dbc(beta), abs=0.5, rel=0)
+    assert r["k_dbc"][0] == pytest.approx(fm_dbc(beta), abs=0.5, rel=0)
+    assert r["carrier_hz"] == pytest.approx(N * FREF, abs=1.0, rel=0)
 
 
 def test_worst_at_k3():
     t = time_grid(M + 1)
     r = spur_fft(t, fm_wave(t, [0.005, 0.0, 0.03]), FREF, n=N, periods=M)
-    assert r["k_dbc"][0] == pytest.approx(fm_dbc(0.005), abs=0.5)
-    assert r["k_dbc"][2] == pytest.approx(fm_dbc(0.03), abs=0.5)
-    assert r["dbc"] == pytest.approx(fm_dbc(0.03), abs=0.5)
+    assert r["k_dbc"][0] == pytest.approx(fm_dbc(0.005), abs=0.5, rel=0)
+    assert r["k_dbc"][2] == pytest.approx(fm_dbc(0.03), abs=0.5, rel=0)
+    assert r["dbc"] == pytest.approx(fm_dbc(0.03), abs=0.5, rel=0)
 
 
 def test_worst_at_k1():
     t = time_grid(M + 1)
     r = spur_fft(t, fm_wave(t, [0.03, 0.0, 0.005]), FREF, n=N, periods=M)
-    assert r["k_dbc"][2] == pytest.approx(fm_dbc(0.005), abs=0.5)
-    assert r["dbc"] == pytest.approx(fm_dbc(0.03), abs=0.5)
+    assert r["k_dbc"][2] == pytest.approx(fm_dbc(0.005), abs=0.5, rel=0)
+    assert r["dbc"] == pytest.approx(fm_dbc(0.03), abs=0.5, rel=0)
 
 
 def test_carrier_between_bins():
     # carrier 300 ppm off n fref (a fifth of a bin): the level is still read within 0.5 dB
     t = time_grid(M + 1)
     r = spur_fft(t, fm_wave(t, [0.02], ppm=300), FREF, n=N, periods=M)
-    assert r["dbc"] == pytest.approx(fm_dbc(0.02), abs=0.5)
+    assert r["dbc"] == pytest.approx(fm_dbc(0.02), abs=0.5, rel=0)
 
 
 def test_clean_carrier_is_low():
@@ -116,7 +116,7 @@ def test_harmonics_of_sines():
     t = time_grid(M + 1, step=20e-12)
     amps = (2e-6, 0.5e-6, 3e-6)
     got = current_harmonics(t, icp_sines(t, amps), FREF, M)
-    assert np.allclose(got, amps, rtol=1e-3)
+    assert np.allclose(got, amps, rtol=1e-3, atol=0)
 
 
 def test_harmonics_of_pulse_train():
@@ -134,7 +134,7 @@ def test_harmonics_of_pulse_train():
     got = current_harmonics(t, i, FREF, M)
     sinc = lambda x: math.sin(math.pi * x) / (math.pi * x)  # noqa: E731
     want = [2 * ip * (w / TREF) * abs(sinc(k * w / TREF) * sinc(k * tr / TREF)) for k in (1, 2, 3)]
-    assert np.allclose(20 * np.log10(got), 20 * np.log10(want), atol=0.02)
+    assert np.allclose(20 * np.log10(got), 20 * np.log10(want), atol=0.02, rtol=0)
 
 
 @pytest.mark.parametrize("amps", [(4e-6, 1e-6, 0.5e-6), (0.5e-6, 1e-6, 6e-6)])
@@ -142,8 +142,8 @@ def test_formula_worst_either_end(amps):
     t = time_grid(M + 1, step=20e-12)
     r = spur_formula(t, icp_sines(t, amps), FREF, M, ZF, KVCO)
     want = expected_dbc(amps)
-    assert np.allclose(r["k_dbc"], want, atol=0.1)
-    assert r["dbc"] == pytest.approx(max(want), abs=0.1)
+    assert np.allclose(r["k_dbc"], want, atol=0.1, rtol=0)
+    assert r["dbc"] == pytest.approx(max(want), abs=0.1, rel=0)
 
 
 def test_cli_fft(tmp_path):
@@ -153,9 +153,9 @@ def test_cli_fft(tmp_path):
     write_wrdata(p, ["time", "v(tp)", "v(tn)"], [t, 0.9 + v / 2, 0.9 - v / 2])
     rc, figs, out, err = cli("meas.spur", "fft", p, "--fref-hz", FREF, "--n", N, "--periods", M)
     assert rc == 0, err
-    assert figs["spur_fft_dbc"] == pytest.approx(fm_dbc(0.03), abs=0.5)
-    assert figs["spur_fft_k3_dbc"] == pytest.approx(fm_dbc(0.03), abs=0.5)
-    assert figs["spur_fft_k1_dbc"] == pytest.approx(fm_dbc(0.005), abs=0.5)
+    assert figs["spur_fft_dbc"] == pytest.approx(fm_dbc(0.03), abs=0.5, rel=0)
+    assert figs["spur_fft_k3_dbc"] == pytest.approx(fm_dbc(0.03), abs=0.5, rel=0)
+    assert figs["spur_fft_k1_dbc"] == pytest.approx(fm_dbc(0.005), abs=0.5, rel=0)
 
 
 def test_cli_formula(tmp_path):
@@ -169,9 +169,9 @@ def test_cli_formula(tmp_path):
                              "--zf-ohm", *ZF, "--kvco-hz-v", KVCO)
     assert rc == 0, err
     want = expected_dbc(amps)
-    assert figs["spur_dbc"] == pytest.approx(max(want), abs=0.1)
+    assert figs["spur_dbc"] == pytest.approx(max(want), abs=0.1, rel=0)
     for k in (1, 2, 3):
-        assert figs["spur_k%d_dbc" % k] == pytest.approx(want[k - 1], abs=0.1)
+        assert figs["spur_k%d_dbc" % k] == pytest.approx(want[k - 1], abs=0.1, rel=0)
     # a file without a column named icp fails
     rc, figs, out, err = cli("meas.spur", "formula", p, "--fref-hz", FREF, "--periods", M,
                              "--zf-ohm", *ZF, "--kvco-hz-v", KVCO)
@@ -242,8 +242,8 @@ def sidebands(t, upper, lower, k=1, lower_phase=0.0):
 def test_fft_unequal_sidebands_both_orders(upper, lower):
     t = time_grid(M + 1)
     r = spur_fft(t, sidebands(t, upper, lower, k=2), FREF, n=N, periods=M)
-    assert r["k_dbc"][1] == pytest.approx(20 * math.log10(0.02), abs=0.3)
-    assert r["dbc"] == pytest.approx(20 * math.log10(0.02), abs=0.3)
+    assert r["k_dbc"][1] == pytest.approx(20 * math.log10(0.02), abs=0.3, rel=0)
+    assert r["dbc"] == pytest.approx(20 * math.log10(0.02), abs=0.3, rel=0)
     assert r["k_dbc"][0] < -80 and r["k_dbc"][2] < -80
 
 
@@ -267,7 +267,7 @@ def test_fft_reads_the_last_periods():
     t = time_grid(2 * M)
     r = spur_fft(t, ramp_fm(t, 0.04, t[-1]), FREF, n=N, periods=M)
     t_mid = t[-1] - M * TREF / 2
-    assert r["k_dbc"][0] == pytest.approx(20 * math.log10(0.04 * t_mid / t[-1] / 2), abs=0.3)
+    assert r["k_dbc"][0] == pytest.approx(20 * math.log10(0.04 * t_mid / t[-1] / 2), abs=0.3, rel=0)
 
 
 def ramp_icp(t, amp_end, t_end):
@@ -280,8 +280,8 @@ def test_formula_reads_the_last_periods():
     amp = 4e-6
     r = spur_formula(t, ramp_icp(t, amp, t[-1]), FREF, M, ZF, KVCO)
     t_mid = t[-1] - M * TREF / 2
-    assert r["harmonics"][0] == pytest.approx(amp * t_mid / t[-1], rel=0.01)
-    assert r["k_dbc"][0] == pytest.approx(expected_dbc([amp * t_mid / t[-1]])[0], abs=0.1)
+    assert r["harmonics"][0] == pytest.approx(amp * t_mid / t[-1], rel=0.01, abs=0)
+    assert r["k_dbc"][0] == pytest.approx(expected_dbc([amp * t_mid / t[-1]])[0], abs=0.1, rel=0)
 
 
 # --------------------------------------------------------------------------
@@ -319,7 +319,7 @@ def test_formula_small_pulse_on_dc_is_measured():
     # a 2 nA first harmonic on -3 uA of DC is a pump current, not a flat one
     t = time_grid(M + 1, step=20e-12)
     r = spur_formula(t, icp_sines(t, (2e-9, 0.0, 0.0)), FREF, M, ZF, KVCO)
-    assert r["k_dbc"][0] == pytest.approx(expected_dbc([2e-9])[0], abs=0.1)
+    assert r["k_dbc"][0] == pytest.approx(expected_dbc([2e-9])[0], abs=0.1, rel=0)
 
 
 # --------------------------------------------------------------------------
@@ -334,10 +334,10 @@ def pm_dbc(phi_peak):
 def test_phase_pure_pm_tone(beta):
     t = time_grid(M + 1)
     r = spur_phase(t, fm_wave(t, [beta]), FREF, n=N, periods=M)
-    assert r["k_dbc"][0] == pytest.approx(pm_dbc(beta), abs=0.1)
-    assert r["phi_peak"][0] == pytest.approx(beta, rel=0.01)
-    assert r["dbc"] == pytest.approx(pm_dbc(beta), abs=0.1)
-    assert r["fosc_hz"] == pytest.approx(N * FREF, rel=1e-5)
+    assert r["k_dbc"][0] == pytest.approx(pm_dbc(beta), abs=0.1, rel=0)
+    assert r["phi_peak"][0] == pytest.approx(beta, rel=0.01, abs=0)
+    assert r["dbc"] == pytest.approx(pm_dbc(beta), abs=0.1, rel=0)
+    assert r["fosc_hz"] == pytest.approx(N * FREF, rel=1e-5, abs=0)
     assert r["k_dbc"][1] < pm_dbc(beta) - 40 and r["k_dbc"][2] < pm_dbc(beta) - 40
 
 
@@ -347,8 +347,8 @@ def test_phase_worst_either_end(betas, worst):
     t = time_grid(M + 1)
     r = spur_phase(t, fm_wave(t, list(betas)), FREF, n=N, periods=M)
     for k in (0, 1, 2):
-        assert r["k_dbc"][k] == pytest.approx(pm_dbc(betas[k]), abs=0.1)
-    assert r["dbc"] == pytest.approx(pm_dbc(betas[worst]), abs=0.1)
+        assert r["k_dbc"][k] == pytest.approx(pm_dbc(betas[k]), abs=0.1, rel=0)
+    assert r["dbc"] == pytest.approx(pm_dbc(betas[worst]), abs=0.1, rel=0)
 
 
 def test_phase_ignores_amplitude_modulation():
@@ -356,7 +356,7 @@ def test_phase_ignores_amplitude_modulation():
     t = time_grid(M + 1)
     m = 0.1
     v = 0.5 * (1 + m * np.cos(2 * np.pi * FREF * t + 0.4)) * np.cos(WC * t)
-    assert spur_fft(t, v, FREF, n=N, periods=M)["dbc"] == pytest.approx(20 * math.log10(m / 2), abs=0.3)
+    assert spur_fft(t, v, FREF, n=N, periods=M)["dbc"] == pytest.approx(20 * math.log10(m / 2), abs=0.3, rel=0)
     assert spur_phase(t, v, FREF, n=N, periods=M)["dbc"] < 20 * math.log10(m / 2) - 60
 
 
@@ -366,8 +366,8 @@ def test_phase_single_sideband_either_side(upper, lower):
     # so the phase figure reads 6 dB below the voltage spectrum's
     t = time_grid(M + 1)
     v = sidebands(t, upper, lower)
-    assert spur_fft(t, v, FREF, n=N, periods=M)["dbc"] == pytest.approx(20 * math.log10(0.02), abs=0.3)
-    assert spur_phase(t, v, FREF, n=N, periods=M)["dbc"] == pytest.approx(pm_dbc(0.02), abs=0.1)
+    assert spur_fft(t, v, FREF, n=N, periods=M)["dbc"] == pytest.approx(20 * math.log10(0.02), abs=0.3, rel=0)
+    assert spur_phase(t, v, FREF, n=N, periods=M)["dbc"] == pytest.approx(pm_dbc(0.02), abs=0.1, rel=0)
 
 
 @pytest.mark.parametrize("upper,lower,lower_phase,peak", [
@@ -375,15 +375,15 @@ def test_phase_single_sideband_either_side(upper, lower):
 def test_phase_unequal_sidebands(upper, lower, lower_phase, peak):
     t = time_grid(M + 1)
     r = spur_phase(t, sidebands(t, upper, lower, k=3, lower_phase=lower_phase), FREF, n=N, periods=M)
-    assert r["k_dbc"][2] == pytest.approx(pm_dbc(peak), abs=0.1)
-    assert r["dbc"] == pytest.approx(pm_dbc(peak), abs=0.1)
+    assert r["k_dbc"][2] == pytest.approx(pm_dbc(peak), abs=0.1, rel=0)
+    assert r["dbc"] == pytest.approx(pm_dbc(peak), abs=0.1, rel=0)
 
 
 def test_phase_reads_the_last_periods():
     t = time_grid(2 * M)
     r = spur_phase(t, ramp_fm(t, 0.04, t[-1]), FREF, n=N, periods=M)
     t_mid = t[-1] - M * TREF / 2
-    assert r["k_dbc"][0] == pytest.approx(pm_dbc(0.04 * t_mid / t[-1]), abs=0.2)
+    assert r["k_dbc"][0] == pytest.approx(pm_dbc(0.04 * t_mid / t[-1]), abs=0.2, rel=0)
 
 
 def test_phase_clean_carrier_is_low():
@@ -425,9 +425,9 @@ def test_cli_phase(tmp_path):
     rc, figs, out, err = cli("meas.spur", "phase", p, "--fref-hz", FREF, "--n", N, "--periods", M)
     assert rc == 0, err
     assert set(figs) == {"spur_phase_dbc", "spur_phase_k1_dbc", "spur_phase_k2_dbc", "spur_phase_k3_dbc"}
-    assert figs["spur_phase_dbc"] == pytest.approx(pm_dbc(0.03), abs=0.1)
-    assert figs["spur_phase_k3_dbc"] == pytest.approx(pm_dbc(0.03), abs=0.1)
-    assert figs["spur_phase_k1_dbc"] == pytest.approx(pm_dbc(0.005), abs=0.1)
+    assert figs["spur_phase_dbc"] == pytest.approx(pm_dbc(0.03), abs=0.1, rel=0)
+    assert figs["spur_phase_k3_dbc"] == pytest.approx(pm_dbc(0.03), abs=0.1, rel=0)
+    assert figs["spur_phase_k1_dbc"] == pytest.approx(pm_dbc(0.005), abs=0.1, rel=0)
 
 
 @pytest.mark.parametrize("case", ["missing", "short_record", "garbled", "few_rows", "no_header"])

@@ -43,17 +43,38 @@ def pwl_series(step=S, final=0.0):
 
 def test_pwl_known_answer():
     r = step_response(*pwl_series(), S, T0)
-    assert r["overshoot"] == pytest.approx(30.0, abs=0.01)
-    assert r["settle"] == pytest.approx((2 - 0.02 / 0.3) * US, rel=1e-6)
+    assert r["overshoot"] == pytest.approx(30.0, abs=0.01, rel=0)
+    assert r["settle"] == pytest.approx((2 - 0.02 / 0.3) * US, rel=1e-6, abs=0)
 
 
 def test_negative_step_with_offset():
     t, e = pwl_series(step=-S, final=-25e-12)
     r = step_response(t, e, S, T0)
     assert r["initial_sign"] == -1
-    assert r["overshoot"] == pytest.approx(30.0, abs=0.01)
-    assert r["settle"] == pytest.approx((2 - 0.02 / 0.3) * US, rel=1e-6)
-    assert r["final"] == pytest.approx(-25e-12, abs=1e-15)
+    assert r["overshoot"] == pytest.approx(30.0, abs=0.01, rel=0)
+    assert r["settle"] == pytest.approx((2 - 0.02 / 0.3) * US, rel=1e-6, abs=0)
+    assert r["final"] == pytest.approx(-25e-12, abs=1e-15, rel=0)
+
+
+@pytest.mark.parametrize("over", [0.7, 1.2])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_initial_sign_when_the_overshoot_exceeds_half_the_step(over, sign):
+    """From sign S at T0 to -sign over S at T0 + 1 us, back to 0 at T0 + 2 us.
+
+    The initial error is the first sample at least |S| / 2 from the final (the
+    step itself, sign), not a later one (the overshoot, -sign, is also beyond
+    |S| / 2 here) and not the largest (at 1.2 the overshoot is larger than the
+    step). Overshoot = over x 100 %; |e| last equals 2 % of S at
+    T0 + (2 - 0.02 / over) us.
+    """
+    t = grid()
+    x = (t - T0) / US
+    e = sign * np.interp(x, [0, 1, 2, 10], [1, -over, 0, 0]) * S
+    e[t <= T0] = 0
+    r = step_response(t, e, S, T0)
+    assert r["initial_sign"] == sign
+    assert r["overshoot"] == pytest.approx(100 * over, abs=0.01, rel=0)
+    assert r["settle"] == pytest.approx((2 - 0.02 / over) * US, rel=1e-6, abs=0)
 
 
 def test_exponential_no_overshoot():
@@ -62,7 +83,7 @@ def test_exponential_no_overshoot():
     e = np.where(t > T0, S * np.exp(-(t - T0) / tau), 0.0)
     r = step_response(t, e, S, T0)
     assert r["overshoot"] == 0.0
-    assert r["settle"] == pytest.approx(tau * math.log(50), rel=2e-3)
+    assert r["settle"] == pytest.approx(tau * math.log(50), rel=2e-3, abs=0)
 
 
 def test_second_order_overshoot():
@@ -75,7 +96,7 @@ def test_second_order_overshoot():
     y = 1 - np.exp(-zeta * wn * x) * (np.cos(wd * x) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * x))
     e = np.where(t > T0, S * (1 - y), 0.0)
     r = step_response(t, e, S, T0)
-    assert r["overshoot"] == pytest.approx(100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), abs=0.1)
+    assert r["overshoot"] == pytest.approx(100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), abs=0.1, rel=0)
     # the 2% settling of this response lies between 4/(zeta wn) less one period and 4/(zeta wn) plus one
     assert abs(r["settle"] - 4 / (zeta * wn)) < 2 * np.pi / wd
 
@@ -116,7 +137,7 @@ def test_series_from_ref_fb(tmp_path):
     r = step_response(ts, es, step, t0)
     # per-cycle samples: the first edge after t0 is at 208 ns
     assert r["overshoot"] == 0.0
-    assert r["settle"] == pytest.approx(tau * math.log(50), abs=tref)
+    assert r["settle"] == pytest.approx(tau * math.log(50), abs=tref, rel=0)
 
 
 def write_series(tmp_path, t, e, name):
@@ -130,8 +151,8 @@ def test_cli_known_answer(tmp_path):
     rc, figs, out, err = cli("meas.step", f, "--step-ps", 800, "--t0-ns", 1000)
     assert rc == 0, err
     assert set(figs) == {"settle_us", "overshoot_pct"}
-    assert figs["settle_us"] == pytest.approx(2 - 0.02 / 0.3, abs=1e-5)
-    assert figs["overshoot_pct"] == pytest.approx(30.0, abs=0.01)
+    assert figs["settle_us"] == pytest.approx(2 - 0.02 / 0.3, abs=1e-5, rel=0)
+    assert figs["overshoot_pct"] == pytest.approx(30.0, abs=0.01, rel=0)
 
 
 def test_cli_model_against_transistors(tmp_path):
@@ -145,15 +166,15 @@ def test_cli_model_against_transistors(tmp_path):
     mo = write_series(tmp_path, t, d, "mo.txt")
     rc, figs, out, err = cli("meas.step", tr, "--step-ps", 800, "--t0-ns", 1000, "--model", mo)
     assert rc == 0, err
-    assert figs["overshoot_err_pct"] == pytest.approx(20.0, abs=0.05)
+    assert figs["overshoot_err_pct"] == pytest.approx(20.0, abs=0.05, rel=0)
     settle_tr, settle_mo = 2 - 0.02 / 0.3, 2 - 0.02 / 0.36
-    assert figs["settle_err_pct"] == pytest.approx(abs(settle_mo - settle_tr) / settle_tr * 100, abs=1e-3)
+    assert figs["settle_err_pct"] == pytest.approx(abs(settle_mo - settle_tr) / settle_tr * 100, abs=1e-3, rel=0)
     # an exponential model has no overshoot: 100% off the transistors' 30%
     e = np.where(t > T0, S * np.exp(-(t - T0) / tau), 0.0)
     mo2 = write_series(tmp_path, t, e, "mo2.txt")
     rc, figs, out, err = cli("meas.step", tr, "--step-ps", 800, "--t0-ns", 1000, "--model", mo2)
     assert rc == 0, err
-    assert figs["overshoot_err_pct"] == pytest.approx(100.0, abs=1e-6)
+    assert figs["overshoot_err_pct"] == pytest.approx(100.0, abs=1e-6, rel=0)
 
 
 def bad_file(tmp_path, case):
@@ -220,10 +241,10 @@ def test_model_series_known_answer():
     tau0 = 50e-9
     em = model_series(t, T0, -S, lambda tau: np.exp(-tau / tau0))
     assert np.all(em[:3] == 0.0)
-    assert em[3] == pytest.approx(-S, rel=1e-12)
-    assert em[10] == pytest.approx(-S * math.exp(-7 * TREF / tau0), rel=1e-12)
+    assert em[3] == pytest.approx(-S, rel=1e-12, abs=0)
+    assert em[10] == pytest.approx(-S * math.exp(-7 * TREF / tau0), rel=1e-12, abs=0)
     # the sign is the record's: a positive step gives the mirror image
-    assert model_series(t, T0, S, lambda tau: np.exp(-tau / tau0))[10] == pytest.approx(-em[10], rel=1e-12)
+    assert model_series(t, T0, S, lambda tau: np.exp(-tau / tau0))[10] == pytest.approx(-em[10], rel=1e-12, abs=0)
 
 
 def test_model_series_garbled_fails():
@@ -261,11 +282,11 @@ def test_agree_reads_model_and_record_alike():
     rec = _record(1.0, t, offset=-20e-12)
     em = _record(1.0, t)
     a = agree(t, rec, em, S, T0 - 1e-12)
-    assert a["settle_err_pct"] == pytest.approx(0.0, abs=1e-9)
-    assert a["overshoot_err_pct"] == pytest.approx(0.0, abs=1e-9)
-    assert a["rec"]["overshoot"] == pytest.approx(a["model"]["overshoot"], rel=1e-9)
+    assert a["settle_err_pct"] == pytest.approx(0.0, abs=1e-9, rel=0)
+    assert a["overshoot_err_pct"] == pytest.approx(0.0, abs=1e-9, rel=0)
+    assert a["rec"]["overshoot"] == pytest.approx(a["model"]["overshoot"], rel=1e-9, abs=0)
     fin = float(np.mean(em[-40:]))
-    assert a["model"]["overshoot"] == pytest.approx(_undershoot_pct(em, fin), rel=1e-9)
+    assert a["model"]["overshoot"] == pytest.approx(_undershoot_pct(em, fin), rel=1e-9, abs=0)
     assert 15 < a["model"]["overshoot"] < 40
 
 
@@ -280,8 +301,8 @@ def test_agree_sees_a_gain_error_in_both_orders():
         rec = _record(g, t)
         a = agree(t, rec, em, S, T0 - 1e-12)
         r_over = _undershoot_pct(rec, float(np.mean(rec[-40:])))
-        assert a["rec"]["overshoot"] == pytest.approx(r_over, rel=1e-9)
-        assert a["overshoot_err_pct"] == pytest.approx(abs(m_over - r_over) / r_over * 100, rel=1e-9)
+        assert a["rec"]["overshoot"] == pytest.approx(r_over, rel=1e-9, abs=0)
+        assert a["overshoot_err_pct"] == pytest.approx(abs(m_over - r_over) / r_over * 100, rel=1e-9, abs=0)
         seen.append(a["rec"]["overshoot"])
     # more gain, more damping here (zeta goes with sqrt(g)): less overshoot
     assert seen[0] < m_over < seen[1]
@@ -304,13 +325,13 @@ def test_fit_gain_known_answer_both_directions():
     for g in (1.5, 1 / 1.5, 1.0):
         rec = _record(g, t, offset=35e-12) + ripple
         f = fit_gain(t, rec, T0 - 1e-12, t[0], second_order)
-        assert f["gain_ratio"] == pytest.approx(g, rel=0.01)
-        assert f["offset"] == pytest.approx(35e-12, abs=2e-12)
-        assert f["amp"] == pytest.approx(-S, rel=0.01)
+        assert f["gain_ratio"] == pytest.approx(g, rel=0.01, abs=0)
+        assert f["offset"] == pytest.approx(35e-12, abs=2e-12, rel=0)
+        assert f["amp"] == pytest.approx(-S, rel=0.01, abs=0)
         assert f["rms_share"] < 0.01
     # a factor of 2 is not a factor of 1.5
     f = fit_gain(t, _record(2.0, t), T0 - 1e-12, t[0], second_order)
-    assert f["gain_ratio"] == pytest.approx(2.0, rel=0.01)
+    assert f["gain_ratio"] == pytest.approx(2.0, rel=0.01, abs=0)
 
 
 def test_fit_gain_fails_out_of_range_or_without_a_step():

@@ -40,9 +40,9 @@ def test_reads_ngspice_file():
     assert len(w.time) == 278
     # pulse 0 -> 1.8 V, delay 1 ns, 100 ps rise, 5 ns period: mid-swing at 1.05 + 5 m ns
     e = crossings(w.time, w["in"], mid_level(w.time, w["in"]))
-    assert np.allclose(e, [1.05e-9, 6.05e-9, 11.05e-9], atol=1e-15)
+    assert np.allclose(e, [1.05e-9, 6.05e-9, 11.05e-9], atol=1e-15, rtol=0)
     f = crossings(w.time, w["in"], 0.9, rising=False)
-    assert np.allclose(f, [3.55e-9, 8.55e-9], atol=1e-15)
+    assert np.allclose(f, [3.55e-9, 8.55e-9], atol=1e-15, rtol=0)
     with pytest.raises(WaveError):
         w["ph_i"]
 
@@ -59,7 +59,7 @@ def test_reads_fresh_ngspice_output(tmp_path):
     w = read_wrdata(tmp_path / "rc_pulse.txt")
     ref = read_wrdata(CASES / "rc_pulse.txt")
     assert w.names == ref.names
-    assert np.allclose(w["out"], ref["out"], atol=1e-6)
+    assert np.allclose(w["out"], ref["out"], atol=1e-6, rtol=0)
 
 
 def write_text(tmp_path, text, name="w.txt"):
@@ -139,7 +139,7 @@ def test_rising_mid_edges_window():
     t = np.linspace(0, 10e-9, 10001)
     v = 0.9 * (1 + np.tanh(5 * np.sin(2 * np.pi * t / 1e-9)))
     e = rising_mid_edges(t, v, t_start=2.5e-9)
-    assert np.allclose(e, np.arange(3, 10) * 1e-9, atol=1e-14)
+    assert np.allclose(e, np.arange(3, 10) * 1e-9, atol=1e-14, rtol=0)
 
 
 def test_cli_wave_and_edges():
@@ -149,7 +149,7 @@ def test_cli_wave_and_edges():
     assert rc == 0
     figs = dict(ln.split(" = ") for ln in out.splitlines())
     assert figs["edges_n"] == "3"
-    assert float(figs["edges_period_ps"]) == pytest.approx(5000, abs=1e-3)
+    assert float(figs["edges_period_ps"]) == pytest.approx(5000, abs=1e-3, rel=0)
 
 
 @pytest.mark.parametrize("case", ["missing", "short", "non_numeric", "absent_column"])

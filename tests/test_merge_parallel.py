@@ -34,14 +34,14 @@ def test_known_answer():
     assert nodes == ["d", "g", "s", "b"]
     assert p["m"] == "3"
     # net d: 9 (X0) + 0 (X1) + 0 (X2's source side); net s: 0 + 6 + 0
-    assert float(p["ad"]) == pytest.approx(3.0, rel=1e-9)
-    assert float(p["as"]) == pytest.approx(2.0, rel=1e-9)
-    assert float(p["pd"]) == pytest.approx(10.0, rel=1e-9)
-    assert float(p["ps"]) == pytest.approx(6.0, rel=1e-9)
+    assert float(p["ad"]) == pytest.approx(3.0, rel=1e-9, abs=0)
+    assert float(p["as"]) == pytest.approx(2.0, rel=1e-9, abs=0)
+    assert float(p["pd"]) == pytest.approx(10.0, rel=1e-9, abs=0)
+    assert float(p["ps"]) == pytest.approx(6.0, rel=1e-9, abs=0)
     # the 2.92 um cell stays apart, with its own values
     nodes, p = dev["X3"]
     assert p["m"] == "1" and p["w"] == "2.92"
-    assert float(p["ad"]) == pytest.approx(0.87, rel=1e-9)
+    assert float(p["ad"]) == pytest.approx(0.87, rel=1e-9, abs=0)
     # resistor and capacitor pass unchanged
     assert any(l.startswith("X4 d s b sky130_fd_pr__res_high_po_0p35") for l in lines)
     assert "C0 d b 1.5f" in lines
@@ -56,8 +56,8 @@ def test_swapped_drain_counts_on_its_net():
     lines, _, after = mp.merge(src)
     p = devices(lines)["X0"][1]
     assert after == 1
-    assert float(p["ad"]) == pytest.approx(2.0, rel=1e-9)
-    assert float(p["as"]) == pytest.approx(4.0, rel=1e-9)
+    assert float(p["ad"]) == pytest.approx(2.0, rel=1e-9, abs=0)
+    assert float(p["as"]) == pytest.approx(4.0, rel=1e-9, abs=0)
 
 
 def test_other_gate_or_bulk_not_joined():
@@ -78,7 +78,7 @@ def test_existing_m_counts():
     p = devices(lines)["X0"][1]
     assert (before, after) == (5, 1)
     assert p["m"] == "5"
-    assert float(p["ad"]) == pytest.approx(2.0, rel=1e-9)
+    assert float(p["ad"]) == pytest.approx(2.0, rel=1e-9, abs=0)
 
 
 def test_mult_written_with_m():

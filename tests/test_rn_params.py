@@ -52,8 +52,8 @@ def test_known_values_appear(tmp_path):
     f = values(t, "osc_f")
     assert len(f) == 48
     # band b, point i at b * 3 + i: band 1 at 1.4 V is 4.08 GHz, band 15 at 0.4 V 3.65 GHz
-    assert f[1 * 3 + 2] == pytest.approx(4.08e9, rel=1e-15)
-    assert f[15 * 3 + 0] == pytest.approx(3.65e9, rel=1e-15)
+    assert f[1 * 3 + 2] == pytest.approx(4.08e9, rel=1e-15, abs=0)
+    assert f[15 * 3 + 0] == pytest.approx(3.65e9, rel=1e-15, abs=0)
     up, dn = values(t, "cp_iup"), values(t, "cp_idn")
     assert up[15] == pytest.approx(375e-6, rel=1e-9, abs=0) and dn[15] == pytest.approx(360e-6, rel=1e-9, abs=0)
     assert up[1] == pytest.approx(25e-6, rel=1e-9, abs=0) and dn[1] == pytest.approx(24e-6, rel=1e-9, abs=0)
@@ -86,8 +86,8 @@ def test_placeholder_from_the_tuning_table():
     t = rn_params.svh_text(p)
     f = values(t, "osc_f")
     # tests/cases/osc/typical_tuning.dat: band 7 at 0.4 V 3.95426 GHz, band 0 at 1.4 V 4.31073 GHz
-    assert f[7 * 5 + 0] == pytest.approx(3.95426e9, rel=1e-12)
-    assert f[0 * 5 + 4] == pytest.approx(4.31073e9, rel=1e-12)
+    assert f[7 * 5 + 0] == pytest.approx(3.95426e9, rel=1e-12, abs=0)
+    assert f[0 * 5 + 4] == pytest.approx(4.31073e9, rel=1e-12, abs=0)
     assert values(t, "cp_iup")[8] == pytest.approx(201.23e-6, rel=1e-9, abs=0)
     assert values(t, "cp_idn")[8] == pytest.approx(200.99e-6, rel=1e-9, abs=0)
     assert "DATASHEET.md" in t.splitlines()[3]
@@ -205,11 +205,11 @@ def test_include_compiles_and_reads_back_in_icarus(tmp_path):
     assert r.returncode == 0, r.stderr
     r = subprocess.run(["vvp", "-n", str(tmp_path / "t.vvp")], capture_output=True, text=True)
     got = dict(ln.split() for ln in r.stdout.splitlines() if ln.strip())
-    assert float(got["f"]) == pytest.approx(4.08e9, rel=1e-6)
-    assert float(got["vt"]) == pytest.approx(0.9, rel=1e-6)
-    assert float(got["up"]) == pytest.approx(375e-6, rel=1e-6)
-    assert float(got["dn"]) == pytest.approx(360e-6, rel=1e-6)
-    assert float(got["r1"]) == pytest.approx(10e3, rel=1e-6)
+    assert float(got["f"]) == pytest.approx(4.08e9, rel=1e-6, abs=0)
+    assert float(got["vt"]) == pytest.approx(0.9, rel=1e-6, abs=0)
+    assert float(got["up"]) == pytest.approx(375e-6, rel=1e-6, abs=0)
+    assert float(got["dn"]) == pytest.approx(360e-6, rel=1e-6, abs=0)
+    assert float(got["r1"]) == pytest.approx(10e3, rel=1e-6, abs=0)
 
 
 def test_tuning_table_garbled(tmp_path):
@@ -248,23 +248,23 @@ def test_gain_table_in_the_include(tmp_path):
     assert values(t, "cp_gain_vt") == {0: 0.4, 1: 0.9, 2: 1.4}
     gup, gdn = values(t, "cp_gup"), values(t, "cp_gdn")
     # code c, point i at c * 3 + i: code 12 at 0.9 V, code 15 at 1.4 V, code 4 (share held at 8's)
-    assert gup[12 * 3 + 1] == pytest.approx((0.75 + 0.03) * 12 * 25e-6, rel=1e-12)
-    assert gdn[15 * 3 + 2] == pytest.approx(0.8 * 15 * 24e-6, rel=1e-12)
-    assert gup[4 * 3 + 0] == pytest.approx((0.7 + 0.07) * 4 * 25e-6, rel=1e-12)
+    assert gup[12 * 3 + 1] == pytest.approx((0.75 + 0.03) * 12 * 25e-6, rel=1e-12, abs=0)
+    assert gdn[15 * 3 + 2] == pytest.approx(0.8 * 15 * 24e-6, rel=1e-12, abs=0)
+    assert gup[4 * 3 + 0] == pytest.approx((0.7 + 0.07) * 4 * 25e-6, rel=1e-12, abs=0)
     assert gup[0] == 0.0 and gdn[0] == 0.0
     # the pump's output capacitance stands beside the drawn C2
-    assert scalar(t, "LF_C2_F") == pytest.approx(1.3e-12, rel=1e-12)
+    assert scalar(t, "LF_C2_F") == pytest.approx(1.3e-12, rel=1e-12, abs=0)
     assert "the pump's output capacitance" in t
     # the DC currents stay as they were (the reset overlap's net)
-    assert values(t, "cp_iup")[15] == pytest.approx(375e-6, rel=1e-12)
+    assert values(t, "cp_iup")[15] == pytest.approx(375e-6, rel=1e-12, abs=0)
 
 
 def test_no_gain_table_says_so(tmp_path):
     t = rn_params.write_svh(known(), tmp_path / "s.svh").read_text()
     assert "cp.gain not in the params: the pump's gain is its DC current" in t
     assert scalar(t, "CP_GAIN_NV") == 1
-    assert values(t, "cp_gup")[15] == pytest.approx(375e-6, rel=1e-12)
-    assert values(t, "cp_gdn")[15] == pytest.approx(360e-6, rel=1e-12)
+    assert values(t, "cp_gup")[15] == pytest.approx(375e-6, rel=1e-12, abs=0)
+    assert values(t, "cp_gdn")[15] == pytest.approx(360e-6, rel=1e-12, abs=0)
     assert scalar(t, "LF_C2_F") == 1e-12
 
 
@@ -289,8 +289,8 @@ def test_cp_model_takes_the_gain_in_icarus(tmp_path):
     out = rn_sim.run("tb_cp_gain", ["tests/cases/rn/tb_cp_gain.sv"], with_gain(), tmp_path / "w")
     got = {k: float(v) for k, v in (ln.split() for ln in out.splitlines() if ln.split()[:1] and
                                     ln.split()[0] in ("up065", "dn065", "both065", "up120", "dn120"))}
-    assert got["up065"] == pytest.approx((0.725 + 0.03) * 12 * 25e-6, rel=1e-6)
-    assert got["dn065"] == pytest.approx(-(0.65) * 12 * 24e-6, rel=1e-6)
-    assert got["both065"] == pytest.approx(12 * (25e-6 - 24e-6), rel=1e-6)
-    assert got["up120"] == pytest.approx((0.78 + 0.03) * 12 * 25e-6, rel=1e-6)
-    assert got["dn120"] == pytest.approx(-(0.76) * 12 * 24e-6, rel=1e-6)
+    assert got["up065"] == pytest.approx((0.725 + 0.03) * 12 * 25e-6, rel=1e-6, abs=0)
+    assert got["dn065"] == pytest.approx(-(0.65) * 12 * 24e-6, rel=1e-6, abs=0)
+    assert got["both065"] == pytest.approx(12 * (25e-6 - 24e-6), rel=1e-6, abs=0)
+    assert got["up120"] == pytest.approx((0.78 + 0.03) * 12 * 25e-6, rel=1e-6, abs=0)
+    assert got["dn120"] == pytest.approx(-(0.76) * 12 * 24e-6, rel=1e-6, abs=0)
