@@ -19,8 +19,10 @@
 *
 * Sizes and the figures they were set for (benches/bias.sp, loads nfet_01v8
 * diodes W/L = 4/1):
-* - R1 res_high_po_0p35 l=27.6 (about 27.9 kohm from x = 0.708 V / 25.3 uA,
-*   op run at typical): outputs at typical i_cp_ua = 20.27, i_vco_ua = 99.95,
+* - R1 res_high_po_0p35 l=27.6: 28.42 kohm in the kit at typical (an op of
+*   the resistor alone at 0.708 V, the level of x in the bias bench's op;
+*   the earlier figure here, 27.9 kohm, was x over a branch current of
+*   25.3 uA, not the resistor's own value). Outputs at typical i_cp_ua = 20.27, i_vco_ua = 99.95,
 *   50.36 for each 50 uA output; i_bias_ua = 524.8.
 * - Spread: slow 17.29 / 85.13 / 42.93 uA (-15 %), fast 24.56 / 121.2 /
 *   61.04 uA (+21 %), mostly the resistor corner; i_cp 20.13 uA at 1.71 V and

@@ -27,8 +27,15 @@
 *   with 30 fF of fb wire and 5 fF of pfd input) at every point of the
 *   sweep from 1 to 6 GHz (div8_fmax_ghz = 6; slow 5, fast 7), five times
 *   or more the 1.0 GHz it takes in the loop; supply current i_div8_ua =
-*   63.5 uA (slow 61.8, fast 64.5) clocked at 1.0 GHz by the feedback
+*   63.3 uA (slow 61.8, fast 64.3) clocked at 1.0 GHz by the feedback
 *   cml2cmos.
+* - Device voltages (benches/div.sp, the chain's div8_tspc, 6 to 22 ns;
+*   gs / gd / gb / ds): 1.959 / 2.114 / 2.058 / 2.055 V at typical, 1.861 /
+*   2.005 / 1.952 / 1.949 V at slow, 2.054 / 2.217 / 2.156 / 2.152 V at
+*   fast: over the 1.95 V rating that the bench states (SkyWater's SKY130
+*   device documentation) at every corner. The dynamic nodes (x, y, n1, n2)
+*   and each q go 0.1 to 0.24 V past the rails at the clock's edges; not
+*   fixed (docs/failures/div8-tspc-device-voltage.md).
 * - Output inverter Mno W = 2, Mpo W = 4 (L = 0.15): drives the 35 fF of fb
 *   wire and pfd input; fb swings -0.02 to 1.84 V at 125 MHz in the quad
 *   bench's feedback chain (benches/quad.sp circuit, typical, nominal).

@@ -70,7 +70,44 @@ PFD bench: reset pulse, UP/DN transfer and dead zone, UP/DN match, pump charge, 
 *  q0_c15_0p5_fc, q0_c15_0p9_fc, q0_c15_1p3_fc   q0_15 at 0.5, 0.9 and 1.3 V,
 *                   in fC, signed (> 0: the pump sourced charge into out)
 *  q0_c15_worst_fc  the largest |q0_15| of the three
+*  vdev_pfd_gs_v, vdev_pfd_gd_v, vdev_pfd_gb_v, vdev_pfd_ds_v   the largest
+*                   |V| between gate and source, gate and drain, gate and
+*                   bulk, drain and source of any of the PFD's 56 MOSFETs,
+*                   over every time point of every transient run above
+*                   (28 runs); the line "device voltages:" names the
+*                   device that gives each
 * Any measure that does not run stops the deck before printing figures.
+*
+* Device voltages. Rating: 1.95 V for |Vgs|, |Vgd|, |Vgb| and |Vds| of the
+* kit's 1.8 V devices (sky130_fd_pr__nfet_01v8, pfet_01v8), as
+* benches/osc.sp and benches/div.sp hold them: the value of SkyWater's
+* SKY130 device documentation ("Operating Voltages where SPICE models are
+* valid"); the kit's files on this machine hold no such table. Each figure
+* is to stay at or below 1.95 V at every corner; this deck prints the
+* figures and judges none of them. The device list (dvt, in the control
+* block) names each MOSFET of analog/pfd.spice with its drain, gate,
+* source and bulk nets as the bench sees them (xdut.NET inside, the port's
+* net outside; the ground vss as z0, a zero vector made in each run): a
+* net renamed or gone there leaves 99 V in its place (and ngspice's error
+* for the missing vector), and the deck prints an ERROR line and no
+* figure; so it does when the list does not hold 56 devices or the check
+* did not run after each of the 28 transient runs. A device added to
+* analog/pfd.spice is not covered until it is added to the list. The first
+* operating point (which only reads vdd) is not read; the drain and source
+* junctions to bulk are not read.
+* Latest run, `signoff sim signoff/slorq.toml pfd --corner X` (the drawn
+* pump's extraction, the pfd and the retiming flop schematic; 2026-12-21),
+* vdev_pfd_gs_v / gd / gb / ds in V: typical 2.012 / 2.009 / 2.012 / 2.135,
+* slow 1.916 / 1.913 / 1.916 / 2.015, fast 2.103 / 2.100 / 2.103 / 2.267.
+* Over the rating: ds at every corner, gs, gd and gb at typical and fast
+* (docs/failures/pfd-device-voltage.md). The devices named (in lower
+* case, as ngspice prints them): MNO for gs, gd and gb at each corner;
+* MNNc for ds at typical and slow, MNNa at fast. The other figures of that
+* typical run are those of the same command on this deck without the
+* device check, to the last printed digit. Run time at one corner on one
+* core: 500 / 563 / 601 s wall clock at typical / slow / fast (two of
+* these runs side by side, beside other runs on the machine); 542 s at
+* typical without the device check.
 
 .param per=8n ed=0 t0=1.1n
 
@@ -116,6 +153,72 @@ let vs = op1.v(vdd)
 let hv = vs / 2
 let pwr = 4e-9 - 100e-12
 destroy op1
+* the PFD's MOSFETs, five words each: the name in analog/pfd.spice, then
+* its drain, gate, source and bulk nets in this bench (z0: ground)
+set dvt = ( MP1u xdut.n1u xdut.rst vdd vdd )
+set dvt = ( $dvt MP2u xdut.au ref xdut.n1u vdd )
+set dvt = ( $dvt MN3u xdut.au xdut.rst z0 z0 )
+set dvt = ( $dvt MP4u xdut.bu xdut.au vdd vdd )
+set dvt = ( $dvt MN5u xdut.bu xdut.au xdut.n2u z0 )
+set dvt = ( $dvt MN6u xdut.n2u ref z0 z0 )
+set dvt = ( $dvt MNAu xdut.cu xdut.bu z0 z0 )
+set dvt = ( $dvt MPAu xdut.cu xdut.bu vdd vdd )
+set dvt = ( $dvt MNBu xdut.cub xdut.cu z0 z0 )
+set dvt = ( $dvt MPBu xdut.cub xdut.cu vdd vdd )
+set dvt = ( $dvt MNCu up xdut.cub z0 z0 )
+set dvt = ( $dvt MPCu up xdut.cub vdd vdd )
+set dvt = ( $dvt MNTu upb vdd xdut.cub z0 )
+set dvt = ( $dvt MPTu upb z0 xdut.cub vdd )
+set dvt = ( $dvt MP1d xdut.n1d xdut.rst vdd vdd )
+set dvt = ( $dvt MP2d xdut.ad fb xdut.n1d vdd )
+set dvt = ( $dvt MN3d xdut.ad xdut.rst z0 z0 )
+set dvt = ( $dvt MP4d xdut.bd xdut.ad vdd vdd )
+set dvt = ( $dvt MN5d xdut.bd xdut.ad xdut.n2d z0 )
+set dvt = ( $dvt MN6d xdut.n2d fb z0 z0 )
+set dvt = ( $dvt MNAd xdut.cd xdut.bd z0 z0 )
+set dvt = ( $dvt MPAd xdut.cd xdut.bd vdd vdd )
+set dvt = ( $dvt MNBd xdut.cdb xdut.cd z0 z0 )
+set dvt = ( $dvt MPBd xdut.cdb xdut.cd vdd vdd )
+set dvt = ( $dvt MNCd dn xdut.cdb z0 z0 )
+set dvt = ( $dvt MPCd dn xdut.cdb vdd vdd )
+set dvt = ( $dvt MNTd dnb vdd xdut.cdb z0 )
+set dvt = ( $dvt MPTd dnb z0 xdut.cdb vdd )
+set dvt = ( $dvt MNEu xdut.ru xdut.bu z0 z0 )
+set dvt = ( $dvt MPEu xdut.ru xdut.bu vdd vdd )
+set dvt = ( $dvt MNEd xdut.rd xdut.bd z0 z0 )
+set dvt = ( $dvt MPEd xdut.rd xdut.bd vdd vdd )
+set dvt = ( $dvt MNNa xdut.rn0 xdut.ru xdut.nn1 z0 )
+set dvt = ( $dvt MNNb xdut.nn1 xdut.rd z0 z0 )
+set dvt = ( $dvt MNNc xdut.rn0 xdut.rd xdut.nn2 z0 )
+set dvt = ( $dvt MNNd xdut.nn2 xdut.ru z0 z0 )
+set dvt = ( $dvt MPNa xdut.rn0 xdut.ru vdd vdd )
+set dvt = ( $dvt MPNb xdut.rn0 xdut.rd vdd vdd )
+set dvt = ( $dvt MNR1 xdut.r1 xdut.rn0 z0 z0 )
+set dvt = ( $dvt MPR1 xdut.r1 xdut.rn0 vdd vdd )
+set dvt = ( $dvt MNR2 xdut.r2 xdut.r1 z0 z0 )
+set dvt = ( $dvt MPR2 xdut.r2 xdut.r1 vdd vdd )
+set dvt = ( $dvt MNR xdut.rst xdut.r2 z0 z0 )
+set dvt = ( $dvt MPR xdut.rst xdut.r2 vdd vdd )
+set dvt = ( $dvt MNOa xdut.orn xdut.ru z0 z0 )
+set dvt = ( $dvt MNOb xdut.orn xdut.rd z0 z0 )
+set dvt = ( $dvt MPOa xdut.no1 xdut.ru vdd vdd )
+set dvt = ( $dvt MPOb xdut.orn xdut.rd xdut.no1 vdd )
+set dvt = ( $dvt MPOc xdut.no2 xdut.rd vdd vdd )
+set dvt = ( $dvt MPOd xdut.orn xdut.ru xdut.no2 vdd )
+set dvt = ( $dvt MNO updn xdut.orn z0 z0 )
+set dvt = ( $dvt MPO updn xdut.orn vdd vdd )
+set dvt = ( $dvt MNFD1 xdut.fbd1 fb z0 z0 )
+set dvt = ( $dvt MPFD1 xdut.fbd1 fb vdd vdd )
+set dvt = ( $dvt MNFD2 xdut.fbd2 xdut.fbd1 z0 z0 )
+set dvt = ( $dvt MPFD2 xdut.fbd2 xdut.fbd1 vdd vdd )
+let ndvw = 0
+foreach dw $dvt
+  let ndvw = ndvw + 1
+end
+let ndv = ndvw / 5
+let dvm = vector(4) * 0
+let dvi = vector(4) * 0
+let ndvr = 0
 compose eps values (-1000) (-500) (-200) (-100) (-50) (-10) (-5) (-2) 0 2 5 10 50 100 200 500 1000
 compose tms values 5 5 5 5 5 2 2 2 2 2 2 2 5 5 5 5 5
 let outs = eps * 0
@@ -171,6 +274,50 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     let const.wid[7] = abs(t8 - t4) * 1e12
     wrdata lock_waves.txt v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(updn) v(xdut.rst)
   end
+  * device voltages over this run: each device's four nets (dvt), the
+  * worst |V| of each term into const.dvm (gs, gd, gb, ds), its device into const.dvi
+  let z0 = 0*time
+  let idv = 1
+  while idv <= const.ndv
+    let iw = 5*idv - 3
+    set swd = "$&iw"
+    let iw = iw + 1
+    set swg = "$&iw"
+    let iw = iw + 1
+    set sws = "$&iw"
+    let iw = iw + 1
+    set swb = "$&iw"
+    let vd_ = 0*time + 99
+    let vd_ = v($dvt[$swd])
+    let vg_ = 0*time + 99
+    let vg_ = v($dvt[$swg])
+    let vs_ = 0*time + 99
+    let vs_ = v($dvt[$sws])
+    let vb_ = 0*time + 99
+    let vb_ = v($dvt[$swb])
+    let w = vecmax(abs(vg_ - vs_))
+    if w > const.dvm[0]
+      let const.dvm[0] = w
+      let const.dvi[0] = idv
+    end
+    let w = vecmax(abs(vg_ - vd_))
+    if w > const.dvm[1]
+      let const.dvm[1] = w
+      let const.dvi[1] = idv
+    end
+    let w = vecmax(abs(vg_ - vb_))
+    if w > const.dvm[2]
+      let const.dvm[2] = w
+      let const.dvi[2] = idv
+    end
+    let w = vecmax(abs(vd_ - vs_))
+    if w > const.dvm[3]
+      let const.dvm[3] = w
+      let const.dvi[3] = idv
+    end
+    let idv = idv + 1
+  end
+  let const.ndvr = const.ndvr + 1
   setplot const
   destroy all
 end
@@ -197,6 +344,50 @@ foreach k 0 1 2 3
       set fail = 1
     end
     let const.fout[$k] = const.fout[$k] + $sg * (iu - id) / const.vs * 1e12
+    * device voltages over this run: each device's four nets (dvt), the
+    * worst |V| of each term into const.dvm (gs, gd, gb, ds), its device into const.dvi
+    let z0 = 0*time
+    let idv = 1
+    while idv <= const.ndv
+      let iw = 5*idv - 3
+      set swd = "$&iw"
+      let iw = iw + 1
+      set swg = "$&iw"
+      let iw = iw + 1
+      set sws = "$&iw"
+      let iw = iw + 1
+      set swb = "$&iw"
+      let vd_ = 0*time + 99
+      let vd_ = v($dvt[$swd])
+      let vg_ = 0*time + 99
+      let vg_ = v($dvt[$swg])
+      let vs_ = 0*time + 99
+      let vs_ = v($dvt[$sws])
+      let vb_ = 0*time + 99
+      let vb_ = v($dvt[$swb])
+      let w = vecmax(abs(vg_ - vs_))
+      if w > const.dvm[0]
+        let const.dvm[0] = w
+        let const.dvi[0] = idv
+      end
+      let w = vecmax(abs(vg_ - vd_))
+      if w > const.dvm[1]
+        let const.dvm[1] = w
+        let const.dvi[1] = idv
+      end
+      let w = vecmax(abs(vg_ - vb_))
+      if w > const.dvm[2]
+        let const.dvm[2] = w
+        let const.dvi[2] = idv
+      end
+      let w = vecmax(abs(vd_ - vs_))
+      if w > const.dvm[3]
+        let const.dvm[3] = w
+        let const.dvi[3] = idv
+      end
+      let idv = idv + 1
+    end
+    let const.ndvr = const.ndvr + 1
     setplot const
     destroy all
   end
@@ -221,12 +412,74 @@ foreach k 0 1 2
     set fail = 1
   end
   let const.q15[$k] = qo * 1e15
+  * device voltages over this run: each device's four nets (dvt), the
+  * worst |V| of each term into const.dvm (gs, gd, gb, ds), its device into const.dvi
+  let z0 = 0*time
+  let idv = 1
+  while idv <= const.ndv
+    let iw = 5*idv - 3
+    set swd = "$&iw"
+    let iw = iw + 1
+    set swg = "$&iw"
+    let iw = iw + 1
+    set sws = "$&iw"
+    let iw = iw + 1
+    set swb = "$&iw"
+    let vd_ = 0*time + 99
+    let vd_ = v($dvt[$swd])
+    let vg_ = 0*time + 99
+    let vg_ = v($dvt[$swg])
+    let vs_ = 0*time + 99
+    let vs_ = v($dvt[$sws])
+    let vb_ = 0*time + 99
+    let vb_ = v($dvt[$swb])
+    let w = vecmax(abs(vg_ - vs_))
+    if w > const.dvm[0]
+      let const.dvm[0] = w
+      let const.dvi[0] = idv
+    end
+    let w = vecmax(abs(vg_ - vd_))
+    if w > const.dvm[1]
+      let const.dvm[1] = w
+      let const.dvi[1] = idv
+    end
+    let w = vecmax(abs(vg_ - vb_))
+    if w > const.dvm[2]
+      let const.dvm[2] = w
+      let const.dvi[2] = idv
+    end
+    let w = vecmax(abs(vd_ - vs_))
+    if w > const.dvm[3]
+      let const.dvm[3] = w
+      let const.dvi[3] = idv
+    end
+    let idv = idv + 1
+  end
+  let const.ndvr = const.ndvr + 1
   setplot const
   destroy all
 end
 setplot const
 if $fail = 1
   echo pfd bench: a measure did not run, no figures printed
+  quit 1
+end
+* device voltages: every device's nets found, the check run after each run
+let dvok = 1
+if ndv ne 56
+  let dvok = 0
+end
+if ndvr ne 28
+  let dvok = 0
+end
+if vecmax(dvm) > 50
+  let dvok = 0
+end
+if vecmin(dvm) <= 0
+  let dvok = 0
+end
+if dvok = 0
+  echo "ERROR: pfd bench: a device net of analog/pfd.spice was not found, or the device list or its check is short ($&ndv devices, $&ndvr runs); no figures printed"
   quit 1
 end
 * --- figures ---
@@ -372,5 +625,22 @@ echo "q0_c15_0p5_fc = $&q15a"
 echo "q0_c15_0p9_fc = $&q15b"
 echo "q0_c15_1p3_fc = $&q15c"
 echo "q0_c15_worst_fc = $&q15w"
+let vgs = dvm[0]
+let vgd = dvm[1]
+let vgb = dvm[2]
+let vds = dvm[3]
+echo "vdev_pfd_gs_v = $&vgs"
+echo "vdev_pfd_gd_v = $&vgd"
+echo "vdev_pfd_gb_v = $&vgb"
+echo "vdev_pfd_ds_v = $&vds"
+let iw = 5 * dvi[0] - 4
+set sw0 = "$&iw"
+let iw = 5 * dvi[1] - 4
+set sw1 = "$&iw"
+let iw = 5 * dvi[2] - 4
+set sw2 = "$&iw"
+let iw = 5 * dvi[3] - 4
+set sw3 = "$&iw"
+echo device voltages: gs $dvt[$sw0] gd $dvt[$sw1] gb $dvt[$sw2] ds $dvt[$sw3]
 .endc
 .end
