@@ -126,6 +126,26 @@ figure to the specification; rows not met yet stand in `signoff/pending` with
 their reasons, and a run whose only failures are pending ends SIGNOFF OPEN.
 **Only a run whose last line is SIGNOFF PASS is signed off.**
 
+## Blocks and ports
+
+The specification's page of blocks fixes each block's ports; where a circuit
+needed more, a port was added, and this table lists every block's ports as
+the `.subckt` lines in `analog/` have them (added ports in bold).
+
+| block | ports (order of the .subckt) | added, and why |
+|---|---|---|
+| pfd | ref fb up upb dn dnb **updn** vdd vss | updn: UP OR DN, the lock detector's retiming flop's data, from the PFD's own gates |
+| cp | up upb dn dnb icp0 icp1 icp2 icp3 cal_hold iref out **en** vdd vss | en: the sequencer's en_cp: low turns every leg, the follower's tails and the rails' biases off |
+| lf | in out vss | |
+| vco | tp tn vtune band0 band1 band2 band3 en iref vdd vss | |
+| coil | tp tn vss | |
+| div2_cml | ckp ckn ip in qp qn iref vdd vss | |
+| cml2cmos | inp inn out iref vdd vss | |
+| div8_tspc | ck out rstb vdd vss | |
+| bias | en iref_cp iref_vco iref_cml **iref_div iref_bi iref_bq iref_bib iref_bqb iref_bfb** vdd vss | one iref a block that needs a current: the second divider, the four phase buffers and the feedback buffer |
+| retime | d ck q vdd vss | |
+| pll_analog | ref fb lock_smp ph_i ph_q ph_ib ph_qb band0..3 icp0..3 cal_hold en_bias en_vco en_cp rst_div vtune vdd vss **vdda vssa sub** | vdda/vssa: the oscillator's own supply pair (the oscillator, the coil's returns, the quadrature divider, the loop filter's ground), so that the switching of the other blocks on vdd/vss stays off it; sub: the die's substrate, taken to the board's ground by the package (analog/pll_analog.spice's header) |
+
 ## Layout of the project
 
 | path | what |

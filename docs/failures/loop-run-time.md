@@ -274,7 +274,7 @@ runs, so the times carry about 20 % of noise (the same deck gave 75 and
   ngbehavior=hsa and 72 to 77 s without, four runs side by side, the same
   iterations; hsa must stay (it picks the kit's model bins otherwise:
   different nfactor, vsat, a0 in `showmod` for some instances).
-- Cause (a helper's experiment on that deck, perf by address on the
+- Cause (a development experiment on that deck, perf by address on the
   stripped binary, and the stored ngspice source read): in hs mode each
   call of a kit transistor is expanded by copying its subcircuit with all
   of its about 63 binned .model cards and then freeing the bins that do
