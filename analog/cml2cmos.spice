@@ -94,30 +94,36 @@
 *   1.853 (slow), 2.258 (fast), against 1.177, 1.110, 1.254 for the cell
 *   before: 0.91 mA more at typical, about 8.2 mW more for the five buffers
 *   at 1.8 V (an estimate: the feedback buffer taken to draw what a phase
-*   buffer draws; the loop bench's power was not rerun).
+*   buffer draws). The loop bench's power with these buffers (the whole
+*   sign-off run of 9a15b96, extracted layout (pump), schematic others, the
+*   supply fed through the package): 36.59 mW at typical against the
+*   row's 40 mW (28.58 mW before), 46.35 mW at fast.
 * - Device voltages (largest over the five buffers; V; gate-source,
 *   gate-drain, gate-bulk, drain-source): benches/div.sp 1.798, 1.798,
 *   1.798, 1.859 (typical), 1.710, 1.710, 1.710, 1.769 (slow), 1.887,
-*   1.887, 1.899, 1.952 (fast). Rating: 1.8 V (the kit's circuit-validity
-*   model file, libs.tech/openlane/cvc/models, for nfet_01v8 and pfet_01v8;
-*   no other figure was found in the kit here); the benches hold each to
-*   the corner's vdd. Not met: the drain-source figures are 0.06 V over the
-*   supply at each corner (out and the feedback buffer's fck overshoot the
-*   rails at their edges), and at fast the gate-bulk figure is 0.01 V over
-*   (the divider's output on the pair's gate)
+*   1.887, 1.899, 1.952 (fast), with the feedback chain's second divider
+*   at its earlier 2.5 um loads; with its rl = 4.5 um loads the drain-source
+*   figure is 1.869 / 1.780 / 1.959 V (docs/failures/pvt-div2-feedback-ff-hot.md).
+*   Rating: 1.95 V for the kit's 1.8 V devices (SkyWater's SKY130 device
+*   documentation, as benches/osc.sp and benches/div.sp state it; the
+*   kit's circuit-validity model file, libs.tech/openlane/cvc/models,
+*   lists 1.8 V, and no other figure was found in the kit here). Not met:
+*   the drain-source figure at fast, 0.01 V over (out and the feedback
+*   buffer's fck overshoot the rails at their edges; 1.985 V at ss, -40 C,
+*   1.89 V); the other terms are within it
 *   (docs/failures/device-voltage-beyond-rails.md).
-* - Quadrature with these buffers (benches/quad.sp): spacing_err_ps =
-*   0.296 (typical), 0.289 (slow), 0.224 (fast) with nominal devices
-*   (quadrature_corners); with the kit's mismatch at typical
-*   (`signoff sim signoff/slorq.toml quad --corner typical --samples 100`),
-*   seeds 1 to 30 (the quadrature_mismatch row's): mean 1.289 ps, sigma
-*   0.550 ps, 3-sigma 2.94 ps against the row's 4 ps; seeds 1 to 100: mean
-*   1.256 ps, sigma 0.597 ps, 3-sigma 3.05 ps. The cell before gave 4.18
-*   ps (30 seeds, the last whole run). Device voltages there (largest over
-*   the five buffers, nominal): 1.796, 1.797, 1.797, 1.858 V (typical),
-*   1.710, 1.710, 1.710, 1.769 V (slow), 1.885, 1.885, 1.910, 1.951 V
-*   (fast); over the 100 seeds at typical the drain-source figure ranged
-*   1.856 to 1.860 V.
+* - Quadrature with these buffers (benches/quad.sp, the feedback chain's
+*   second divider at rl = 4.5 um as in the analog top, the quadrature
+*   divider's Q-pair dummy at W = 30; schematic, 2026-12-21): nominal
+*   devices (quadrature_corners, `--samples 0`) spacing_err_ps = 0.342
+*   (typical), 0.478 (slow), 0.208 (fast); with the kit's mismatch at
+*   typical, the row's 30 seeds (`signoff sim signoff/slorq.toml quad
+*   --corner typical --samples 30`): mean 1.340 ps, sigma 0.582 ps,
+*   3-sigma 3.09 ps against the row's 4 ps; seeds 1 to 100: mean 1.263 ps,
+*   sigma 0.590 ps, 3-sigma 3.03 ps. The cell before gave 4.18 ps (30
+*   seeds). With the second divider at its earlier 2.5 um loads (and the
+*   dummy at 31): 2.94 ps on the 30 seeds, 3.05 ps on 100, nominal 0.296,
+*   0.289, 0.224 ps (docs/failures/quad-buffer-mismatch.md, attempt 4).
 * - The divider chain on these buffers (benches/div.sp, typical, slow,
 *   fast; 0.35 V peak a side): div2_fmax_ghz = 7.5, 6.5, 10, div2_fmin_ghz
 *   = 0.5 at all three, div2_amin_v = 0.04, 0.02, 0.05 V, div8_fmax_ghz =

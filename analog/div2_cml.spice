@@ -71,12 +71,20 @@
 *   coupling capacitors decays with a 3 to 4 ns time constant
 *   (docs/failures/quad-bench-start-transient.md). Master and slave share
 *   vb, so its mismatch moves both clock pairs alike.
-* - Dummy Mdp, Mdn W = 31, L = 0.15: a gate over a channel held at vss
+* - Dummy Mdp, Mdn W = 30, L = 0.15: a gate over a channel held at vss
 *   loads more than the same width of switching clock devices; spacing
 *   error 0.581 ps with 33 um (the first cut), 0.285 ps with 32 um, 0.075 ps
 *   with 31 um (quad bench with the first cut of the phase buffers, at the
-*   time; docs/failures/div-q-dummy-load.md). With the buffers in
-*   analog/cml2cmos.spice now: 0.290 ps (see that cell's header).
+*   time; docs/failures/div-q-dummy-load.md). With the differential phase
+*   buffers and the second divider at its earlier 2.5 um loads, 0.295 ps
+*   at 31 um. The second divider's rl = 4.5 um loads (below) change what
+*   its clock input loads the I pair with (its internal swing, through the
+*   clock devices' gate-drain capacitance): at 31 um the quad bench's
+*   nominal spacing error at typical rose to 0.607 ps; a development sweep
+*   of the dummy's width (the quad bench's deck at typical, nominal, the
+*   second divider at rl = 4.5, 2026-12-21) gave 4.89 / 2.13 / 0.95 / 0.67
+*   / 0.40 / 0.34 / 0.61 / 1.12 / 1.62 / 2.75 / 4.32 ps at 15 / 23 / 27 / 28
+*   / 29 / 30 / 31 / 33 / 35 / 40 / 48 um: 30 um is kept.
 * - Junction areas and perimeters: ad = as = 0.29 W, pd = ps = 2 W + 0.58
 *   (um).
 * Parameter rl: the length of the four load resistors Rm1, Rm2, Rs1, Rs2
@@ -90,11 +98,12 @@
 *   1.095 to 1.418 V), and its own swing there (fi 1.648 to 1.684 V) was
 *   too small to switch the other latch's data pair. The loads set that
 *   swing; the tails, and so the supply current, are the default's.
-* - What it leaves alone: the clock input (couplings, bias resistors, vb
-*   divider, clock devices Mc W = 16) is the default's, so the load on the
-*   first divider's I pair is still the one its Q-pair dummy matches; the
-*   second divider's Q pair keeps its dummy, so both its latches carry the
-*   same loads.
+* - What it leaves alone: the clock input's devices (couplings, bias
+*   resistors, vb divider, clock devices Mc W = 16) are the default's; the
+*   load they put on the first divider's I pair still moves with the
+*   larger swing, which the dummy's width (above) now matches. The second
+*   divider's Q pair keeps its dummy, so both its latches carry the same
+*   loads.
 * - Figures (development runs of benches/div.sp's nominal point, 4.0 GHz,
 *   0.5 V-peak tank drive, 22 ns, the second divider's loads alone varied):
 *   at ff, 85 C, 1.89 V loads of 3.0 um did not divide, 3.5 um did (fi
@@ -140,7 +149,7 @@ XCdp qp dgp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCdn qn dgn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XRdp dgp vb vss sky130_fd_pr__res_xhigh_po_0p35 l=3
 XRdn dgn vb vss sky130_fd_pr__res_xhigh_po_0p35 l=3
-XMdp vss dgp vss vss sky130_fd_pr__nfet_01v8 w=31 l=0.15 ad=8.99 as=8.99 pd=62.58 ps=62.58
-XMdn vss dgn vss vss sky130_fd_pr__nfet_01v8 w=31 l=0.15 ad=8.99 as=8.99 pd=62.58 ps=62.58
+XMdp vss dgp vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMdn vss dgn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 .ends div2_cml
 

@@ -305,3 +305,28 @@ margin. Attempt 4 (a differential pair in front, one self-biased inverter):
   tried: the power estimate above leaves about 3 mW). The loop bench's
   power with these buffers and the noise budget's buffer stage
   (benches/noise_buf.sp reads a1, now the pair's output) were not rerun.
+
+## Attempt 4 in the analog top: the Q-pair dummy against the second divider's new loads
+
+- Seen: the whole sign-off run of 9a15b96 (`.ci/run` on a clean clone,
+  2026-12-21), whose quad bench instantiates the feedback chain's second
+  divider with rl = 4.5 um loads as the analog top does
+  (docs/failures/pvt-div2-feedback-ff-hot.md), gave quadrature_mismatch
+  3.40 ps (30 seeds at typical: mean 1.482 ps, sigma 0.640 ps) and a
+  nominal spacing error of 0.608 / 0.754 / 0.300 ps at typical / slow /
+  fast, against attempt 4's 2.94 ps and 0.296 / 0.289 / 0.224 ps, which
+  were run with that divider at the default 2.5 um.
+- Cause: the second divider's clock input loads the quadrature divider's I
+  pair; its larger swing with 4.5 um loads moves that load (the clock
+  devices' gate-drain capacitance), and the Q pair's dummy (W = 31) no
+  longer matched it. The same deck at typical, nominal, the one line
+  changed: 0.607 ps with rl = 4.5, 0.295 ps with the default.
+- Fix: the dummy at W = 30 (a width sweep in analog/div2_cml.spice's
+  header: 0.34 ps at 30, 0.61 at 31, 0.40 at 29). `signoff sim
+  signoff/slorq.toml quad --corner typical --samples 30 -j 4` on the tree
+  with it (schematic, 2026-12-21): 3.09 ps (mean 1.340 ps, sigma 0.582
+  ps), within the 3.3 ps aimed at and the row's 4 ps; nominal (`--samples
+  0`) 0.342 / 0.478 / 0.208 ps at typical / slow / fast.
+  A development run of 100 seeds (`--samples 100 -j 3`, the same tree;
+  seeds 1 to 30 equal the 30-seed run's): mean 1.263 ps, sigma 0.590 ps,
+  3-sigma 3.03 ps, the largest single seed 2.90 ps.
