@@ -47,7 +47,16 @@ export HOLD_SLACK_MARGIN  = 0.1
 # minutes of one core (docs/failures/flow-runtime.md). The final
 # utilisation, after the flow's buffers and tap cells, is about 27 %.
 export CORE_UTILIZATION = 20
-export PLACE_DENSITY    = 0.40
+# PLACE_DENSITY 0.38, not 0.40: with the register map's regenerated reset
+# values (the pump table) the netlist at 0.40 stopped in detailed routing
+# with DRT-0218 ("guide is not connected to design"): global routing's
+# antenna repair had put a diode on a net after the pin access that the
+# detailed router reuses (-no_pin_access, below) was computed. At 0.38 the
+# placement needs no such diode and the flow ends with 0 violations
+# (docs/failures/flow-antenna-diode-pin-access.md). The router's own pin
+# access (without -no_pin_access) is the fix that does not depend on the
+# placement; its run was not finished in time to be taken.
+export PLACE_DENSITY    = 0.38
 export TNS_END_PERCENT  = 100
 
 # Pin access is the flow's dearest step here (about 4 minutes of one core
