@@ -32,30 +32,48 @@ capacitors high; fast: ff, 1.89 V, −40 °C, low), from the runs named under
 it; the loop bench's are also in its own section, with the earlier runs.
 
 <!-- figures: begin -->
-**bringup** (bench `bringup`; model: the C bring-up code under Verilator on the logic and the real-number models)
+**quad** (bench `quad`; schematic)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| band_125 | 7 |  |  |
-| pump_code_125 | 12 |  |  |
-| lock_time_125_us | 7.28 |  |  |
-| band_122 | 9 |  |  |
-| pump_code_122 | 12 |  |  |
-| lock_time_122_us | 8.0984 |  |  |
-| band_128 | 4 |  |  |
-| pump_code_128 | 11 |  |  |
-| lock_time_128_us | 6.5469 |  |  |
-| cal_dir_high | 1 |  |  |
-| band_high | 0 |  |  |
-| cal_dir_low | 0 |  |  |
-| band_low | 15 |  |  |
-| band_127 | 5 |  |  |
-| relock_time_us | 5.9921 |  |  |
-| model_warnings | 1 |  |  |
-| hold_max_us | 7.049 |  |  |
-| sim_time_us | 66.686 |  |  |
-| cases | 7 |  |  |
-| failures | 0 |  |  |
+| vgs_div2_v | 1.4909 | 1.4465 | 1.5177 |
+| vgd_div2_v | 1.4909 | 1.4465 | 1.5177 |
+| vgb_div2_v | 1.7956 | 1.682 | 1.9101 |
+| vds_div2_v | 1.1737 | 1.1772 | 1.1017 |
+| vgs_buf_v | 1.8101 | 1.7219 | 1.8983 |
+| vgd_buf_v | 1.8101 | 1.7218 | 1.8983 |
+| vgb_buf_v | 1.8101 | 1.7219 | 1.9101 |
+| vds_buf_v | 1.8671 | 1.7776 | 1.9572 |
+| vgs_div8_v | 1.9578 | 1.8604 | 2.0527 |
+| vgd_div8_v | 2.1139 | 2.0052 | 2.2166 |
+| vgb_div8_v | 2.0574 | 1.9514 | 2.1553 |
+| vds_div8_v | 2.0546 | 1.9492 | 2.1518 |
+| spacing_err_ps | 0.3423 | 0.47763 | 0.20767 |
+| quad_period_ps | 501.9 | 505.36 | 497.92 |
+
+**div** (bench `div`; schematic)
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| i_div2_ma | 2.5617 | 2.4348 | 2.6478 |
+| i_buf_ma | 2.085 | 1.8531 | 2.2587 |
+| i_div8_ua | 63.279 | 61.807 | 64.311 |
+| vgs_div2_v | 1.4916 | 1.4474 | 1.5182 |
+| vgd_div2_v | 1.4916 | 1.4474 | 1.5182 |
+| vgb_div2_v | 1.7889 | 1.6775 | 1.8992 |
+| vds_div2_v | 1.183 | 1.1912 | 1.1079 |
+| vgs_buf_v | 1.8115 | 1.723 | 1.9013 |
+| vgd_buf_v | 1.8114 | 1.7229 | 1.9013 |
+| vgb_buf_v | 1.8115 | 1.723 | 1.9013 |
+| vds_buf_v | 1.8687 | 1.7796 | 1.9593 |
+| vgs_div8_v | 1.9586 | 1.8612 | 2.0539 |
+| vgd_div8_v | 2.1144 | 2.0053 | 2.2169 |
+| vgb_div8_v | 2.0578 | 1.9516 | 2.1556 |
+| vds_div8_v | 2.055 | 1.9493 | 2.1522 |
+| div2_fmin_ghz | 0.5 | 0.5 | 0.5 |
+| div2_fmax_ghz | 7.5 | 6.5 | 10 |
+| div2_amin_v | 0.04 | 0.02 | 0.05 |
+| div8_fmax_ghz | 6 | 5 | 7 |
 
 **flow** (bench `flow`; the logic's gates after the stock OpenROAD flow, timed in OpenSTA)
 
@@ -63,41 +81,105 @@ it; the loop bench's are also in its own section, with the earlier runs.
 |---|---|---|---|
 | period_ns | 15.625 |  |  |
 | derate_pct | 5 |  |  |
-| setup_slack_slow_ns | 0.9451 |  |  |
-| hold_slack_slow_ns | 0.2196 |  |  |
-| setup_slack_fast_ns | 3.4154 |  |  |
-| hold_slack_fast_ns | 0.0797 |  |  |
+| setup_slack_slow_ns | 1.1612 |  |  |
+| hold_slack_slow_ns | 0.2942 |  |  |
+| setup_slack_fast_ns | 3.3857 |  |  |
+| hold_slack_fast_ns | 0.1062 |  |  |
 | route_violations | 0 |  |  |
-| cell_count | 1471 |  |  |
-| area_um2 | 17757 |  |  |
-| utilisation_pct | 26.301 |  |  |
+| cell_count | 1708 |  |  |
+| area_um2 | 20592 |  |  |
+| utilisation_pct | 26.582 |  |  |
+
+**bringup** (bench `bringup`; model: the C bring-up code under Verilator on the logic and the real-number models)
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| band_125 | 7 |  |  |
+| pump_code_125 | 12 |  |  |
+| lock_time_125_us | 6.768 |  |  |
+| band_122 | 9 |  |  |
+| pump_code_122 | 13 |  |  |
+| lock_time_122_us | 5.9344 |  |  |
+| band_128 | 4 |  |  |
+| pump_code_128 | 11 |  |  |
+| lock_time_128_us | 7.5938 |  |  |
+| band_b0 | 0 |  |  |
+| pump_code_b0 | 10 |  |  |
+| lock_time_b0_us | 7.6018 |  |  |
+| band_b15 | 15 |  |  |
+| pump_code_b15 | 14 |  |  |
+| lock_time_b15_us | 5.9253 |  |  |
+| cal_dir_high | 1 |  |  |
+| band_high | 0 |  |  |
+| cal_dir_high_134p0 | 1 |  |  |
+| band_high_134p0 | 0 |  |  |
+| cal_dir_low | 0 |  |  |
+| band_low | 15 |  |  |
+| cal_dir_low_115p2 | 0 |  |  |
+| band_low_115p2 | 15 |  |  |
+| band_127 | 5 |  |  |
+| relock_time_us | 5.1417 |  |  |
+| lock_fail_time_us | 72.744 |  |  |
+| lock_fail_acq_timeouts | 3 |  |  |
+| model_warnings | 5 |  |  |
+| hold_max_us | 7.616 |  |  |
+| sim_time_us | 178.73 |  |  |
+| cases | 13 |  |  |
+| failures | 0 |  |  |
 
 **logic** (bench `logic`; model: the logic on the real-number models)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| lock_time_122_us | 7.999 |  |  |
+| lock_time_122_us | 5.6547 |  |  |
 | band_122 | 9 |  |  |
-| release_err_122_ns | -0.0495 |  |  |
-| vtune_122_v | 0.8664 |  |  |
-| lock_time_125_us | 7.231 |  |  |
+| release_err_122_ns | 0.1437 |  |  |
+| vtune_122_v | 0.7879 |  |  |
+| lock_time_125_us | 6.751 |  |  |
 | band_125 | 7 |  |  |
-| release_err_125_ns | 0.47 |  |  |
-| vtune_125_v | 1.2291 |  |  |
-| lock_time_128_us | 6.4834 |  |  |
+| release_err_125_ns | 0.2291 |  |  |
+| vtune_125_v | 1.1929 |  |  |
+| lock_time_128_us | 7.5303 |  |  |
 | band_128 | 4 |  |  |
-| release_err_128_ns | 0.2291 |  |  |
-| vtune_128_v | 1.055 |  |  |
+| release_err_128_ns | 0.1796 |  |  |
+| vtune_128_v | 1.0152 |  |  |
+| lock_time_b0_us | 7.6008 |  |  |
+| band_b0 | 0 |  |  |
+| release_err_b0_ns | -0.0138 |  |  |
+| vtune_b0_v | 0.8588 |  |  |
+| lock_time_b15_us | 5.9243 |  |  |
+| band_b15 | 15 |  |  |
+| release_err_b15_ns | 0.3743 |  |  |
+| vtune_b15_v | 0.9622 |  |  |
 | cal_fail_high | 1 |  |  |
+| cal_fail_high_134p0 | 1 |  |  |
+| cal_fail_high_134p2 | 1 |  |  |
+| cal_fail_high_133p4 | 1 |  |  |
 | cal_fail_low | 1 |  |  |
-| relock_time_us | 5.6378 |  |  |
+| cal_fail_low_115p2 | 1 |  |  |
+| relock_time_us | 4.7717 |  |  |
 | band_127 | 5 |  |  |
-| lock_time_ovr_us | 1.84 |  |  |
-| release_err_timeout_ns | 4.1865 |  |  |
-| lock_time_timeout_us | 3.472 |  |  |
+| lock_time_ovr_us | 1.968 |  |  |
+| release_err_timeout_ns | 3.8483 |  |  |
+| lock_time_timeout_us | 3.408 |  |  |
+| lock_after_5_samples | 5 |  |  |
+| loss_after_3_samples | 3 |  |  |
+| lock_after_63_samples | 63 |  |  |
+| loss_after_1_samples | 1 |  |  |
+| lock_time_n63_us | 6.4744 |  |  |
+| band_n63 | 9 |  |  |
+| release_err_n63_ns | 0.149 |  |  |
+| vtune_n63_v | 0.7879 |  |  |
+| lock_fail_time_us | 66.447 |  |  |
+| lock_fail_acq_timeouts | 3 |  |  |
+| slip_checks | 12 |  |  |
+| count_settle_min_ns | 100.01 |  |  |
+| count_cycles_max | 128 |  |  |
+| count_tests | 94 |  |  |
+| count_full_tests | 14 |  |  |
 | model_errors | 0 |  |  |
 | model_warnings | 3 |  |  |
-| cases | 10 |  |  |
+| cases | 21 |  |  |
 | failures | 0 |  |  |
 
 **loop** (bench `loop`; extracted layout (pump), schematic (other blocks))
@@ -105,261 +187,298 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | figure | typical | slow | fast |
 |---|---|---|---|
 | preset_band | 7 | 2 | 12 |
-| preset_icp | 12 | 11 | 13 |
-| preset_vt0_v | 1.2273 | 0.8641 | 1.1698 |
-| preset_kvco_mhz_v | 70.653 | 79.08 | 69.443 |
-| preset_bw_mhz | 2.7955 | 2.8379 | 3.0044 |
-| preset_pm_deg | 58.186 | 56.202 | 57.03 |
-| preset_tstop_us | 1.3974 | 1.6005 | 1.1582 |
-| model_settle_us | 0.95117 | 1.1204 | 0.75185 |
-| model_overshoot_pct | 18.938 | 18.82 | 21.294 |
+| preset_icp | 12 | 11 | 14 |
+| preset_vt0_v | 1.1919 | 0.8223 | 1.1363 |
+| preset_kvco_mhz_v | 70.278 | 71.877 | 59.623 |
+| preset_bw_mhz | 2.7769 | 2.5807 | 2.7776 |
+| preset_pm_deg | 58.635 | 57.694 | 57.034 |
+| preset_tstop_us | 1.4008 | 1.6547 | 1.1822 |
+| model_settle_us | 0.95398 | 1.1656 | 0.7718 |
+| model_overshoot_pct | 18.671 | 18.105 | 21.812 |
 | locked | 1 | 1 | 1 |
-| phase_error_ps | 31.627 | 4.8472 | 24.138 |
-| pe_pp_ps | 4.6501 | 4.3116 | 4.8939 |
-| fosc_err_ppm | 18.976 | 17.053 | 19.345 |
-| spur_fft_dbc | -81.862 | -81.492 | -82.67 |
-| spur_fft_k1_dbc | -96.276 | -85.607 | -90.6 |
-| spur_fft_k2_dbc | -81.862 | -81.492 | -82.67 |
-| spur_fft_k3_dbc | -121.75 | -108.32 | -118.11 |
-| spur_phase_dbc | -82.436 | -82.424 | -83.803 |
-| power_mw | 28.582 | 23.868 | 35.473 |
-| charge_balance_pct | 0.035968 | 0.051508 | 0.033858 |
-| charge_probe_pc | -0.06348 | 0.02054 | -0.0047523 |
-| charge_filter_pc | -0.064576 | 0.019303 | -0.0059515 |
-| charge_swing_pc | 3.0465 | 2.4003 | 3.5419 |
-| charge_vco_pc | 0.0041812 | 0.00038357 | 0.0059356 |
-| step_first_ps | -806.42 | 793.74 | -806.6 |
-| pump_gain_ua | 340.88 | 273.19 | 449.89 |
-| pump_offset_fc | -7.9173 | -0.92912 | -8.2691 |
-| pump_gain_small_ua | 379.46 | 293.2 | 492.34 |
-| model_icp_ua | 372.89 | 290.82 | 483.78 |
-| model_icp_dc_ua | 364.46 | 283.06 | 479.71 |
-| settle_us | 0.89435 | 1.0027 | 0.74109 |
-| overshoot_pct | 19.265 | 17.831 | 21.784 |
-| model_rec_settle_us | 0.89525 | 0.99751 | 0.74075 |
-| model_rec_overshoot_pct | 18.449 | 18.094 | 21.123 |
-| settle_err_pct | 0.1005 | 0.51415 | 0.04598 |
-| overshoot_err_pct | 4.2395 | 1.4763 | 3.034 |
-| gain_est_ratio | 1.0226 | 0.99506 | 1.0298 |
-| step_fit_rms_pct | 0.12729 | 0.19759 | 0.33006 |
-| bw_est_mhz | 2.859 | 2.8244 | 3.0923 |
-| model_bw_mhz | 2.7955 | 2.8379 | 3.0044 |
-| spur_dbc | -94.419 | -85.146 | -89.747 |
-| spur_k1_dbc | -94.419 | -85.146 | -89.747 |
-| spur_k2_dbc | -117.26 | -100.06 | -105.99 |
-| spur_k3_dbc | -122.31 | -108.58 | -115.55 |
-| vt_lock_v | 1.2451 | 0.87061 | 1.195 |
-| kvco_lock_mhz_v | 70.6 | 78.9 | 68 |
-| zf1_ohm | 316.63 | 212.05 | 401.06 |
-| zf2_ohm | 86.036 | 55.489 | 112.81 |
-| zf3_ohm | 39.008 | 24.914 | 51.465 |
-| tstop_us | 1.4112 | 1.6145 | 1.1714 |
-| t_step_ns | 13.815 | 14 | 13.159 |
+| phase_error_ps | 23.448 | 12.579 | 17.632 |
+| pe_pp_ps | 5.2008 | 3.8141 | 4.5929 |
+| fosc_err_ppm | 20.204 | 15.127 | 16.943 |
+| spur_fft_dbc | -84.103 | -85.748 | -79.5 |
+| spur_fft_k1_dbc | -87.359 | -86.834 | -79.5 |
+| spur_fft_k2_dbc | -84.103 | -85.748 | -85.432 |
+| spur_fft_k3_dbc | -85.36 | -86.538 | -86.698 |
+| spur_phase_dbc | -90.711 | -92.074 | -80.124 |
+| power_mw | 36.59 | 29.682 | 46.35 |
+| charge_balance_pct | 0.00029957 | 0.0002154 | 0.00039678 |
+| charge_probe_pc | -0.027734 | 0.033302 | 0.023755 |
+| charge_filter_pc | -0.02774 | 0.033299 | 0.023742 |
+| charge_swing_pc | 3.2168 | 2.405 | 4.1104 |
+| charge_vco_pc | 0.017716 | -0.012708 | 0.0046527 |
+| step_first_ps | -810.19 | 789.59 | -808.04 |
+| pump_gain_ua | 345.15 | 273.71 | 487.63 |
+| pump_offset_fc | -5.1157 | 1.5499 | -6.1805 |
+| pump_gain_small_ua | 379.98 | 297.06 | 533.75 |
+| model_icp_ua | 373.49 | 290.91 | 520.76 |
+| model_icp_dc_ua | 364.46 | 283.06 | 516.6 |
+| settle_us | 0.91393 | 1.0319 | 0.76948 |
+| overshoot_pct | 19.893 | 16.539 | 23.192 |
+| model_rec_settle_us | 0.89814 | 1.0505 | 0.76842 |
+| model_rec_overshoot_pct | 18.181 | 17.404 | 21.744 |
+| settle_err_pct | 1.7284 | 1.8048 | 0.13767 |
+| overshoot_err_pct | 8.6065 | 5.2327 | 6.245 |
+| gain_est_ratio | 0.95634 | 1.0763 | 1.0024 |
+| step_fit_rms_pct | 0.45355 | 0.3262 | 0.28773 |
+| bw_est_mhz | 2.6542 | 2.7757 | 2.7839 |
+| model_bw_mhz | 2.7769 | 2.5807 | 2.7776 |
+| spur_dbc | -90.682 | -83.624 | -88.465 |
+| spur_k1_dbc | -90.682 | -83.624 | -88.465 |
+| spur_k2_dbc | -109.11 | -97.489 | -103.76 |
+| spur_k3_dbc | -115.06 | -105.86 | -113.43 |
+| vt_lock_v | 1.1814 | 0.81826 | 1.1139 |
+| kvco_lock_mhz_v | 70.3 | 72.7 | 60 |
+| zf1_ohm | 404.22 | 284.79 | 495.45 |
+| zf2_ohm | 115.75 | 77.537 | 151.13 |
+| zf3_ohm | 53.095 | 35.134 | 70.609 |
+| tstop_us | 1.4137 | 1.6678 | 1.1955 |
+| t_step_ns | 12.973 | 13.142 | 13.334 |
 | step_ref_leads | 0 | 1 | 0 |
-| vt0_v | 1.2448 | 0.87283 | 1.1936 |
-| vt0_preset_v | 1.2273 | 0.8641 | 1.1698 |
+| vt0_v | 1.1805 | 0.81946 | 1.1119 |
+| vt0_preset_v | 1.1919 | 0.8223 | 1.1363 |
 | vt0_runs | 2 | 2 | 2 |
-| start_fosc_err_ppm | 0.22319 | -1.1637 | -5.9845 |
-| settle_deck_fosc_err_ppm | -279.93 | -60.214 | -531.05 |
-| fb_first_period_ns | 7.9994 | 7.9999 | 7.9992 |
-| fb_first_shift_ps | -0.0013142 | -0.020153 | -0.00057694 |
-| sim_time_us | 1.4112 | 1.6145 | 1.1714 |
+| start_fosc_err_ppm | 1.3345 | -0.58459 | -10.185 |
+| settle_deck_fosc_err_ppm | -59.653 | -0.21555 | -127.48 |
+| fb_first_period_ns | 7.9976 | 7.9959 | 7.9982 |
+| fb_first_shift_ps | 0.1084 | 0.054537 | 0.059357 |
+| sim_time_us | 1.4137 | 1.6678 | 1.1955 |
 
 **model** (bench `model`; model: the loop model and the logic on the real-number models, from the corner's block runs (the pump's extraction, the other blocks' schematics))
 
 | figure | typical | slow | fast |
 |---|---|---|---|
 | iref_cp_ua | 20.329 | 17.338 | 24.623 |
-| iref_vco_ua | 101.52 | 86.476 | 122.94 |
+| iref_vco_ua | 101.56 | 86.525 | 123.01 |
 | icp_c01_ua | 30.503 | 25.884 | 37.029 |
 | icp_c08_ua | 243.03 | 205.93 | 295.26 |
 | icp_c15_ua | 455.52 | 385.93 | 553.49 |
 | mismatch_max_pct | 0.10458 | 0.17879 | 0.23846 |
 | v_hold_v | 0.90583 | 0.86116 | 0.95022 |
-| c_load_pf | 0.39116 | 0.36961 | 0.4074 |
+| c_load_pf | 0.60871 | 0.58103 | 0.6364 |
 | reset_pulse_ps | 299.32 | 399.94 | 239 |
 | window_ps | 585.94 | 808.59 | 445.31 |
-| vco_settle_ns | 8.8171 | 8.9151 | 8.7546 |
-| vco_settle_en_ns | 8.8171 | 8.9151 | 8.7546 |
-| vco_settle_band_ns | 0 | 4.0806 | 3.8239 |
-| tune_fz_mhz | 25.343 | 20.198 | 32.831 |
-| tune_fp_mhz | 22.637 | 18.352 | 28.786 |
+| vco_settle_ns | 11.582 | 11.807 | 30.716 |
+| vco_settle_en_ns | 11.582 | 11.807 | 30.716 |
+| vco_settle_band_ns | 3.9157 | 0 | 0 |
+| vco_start_ns | 3.5 | 5 | 2.5 |
+| osc_window_ns | 10 | 10 | 10 |
+| osc_start_max_ns | 1.5701 | 2.8066 | 0.97644 |
+| tune_fz_mhz | 53.864 | 42.672 | 69.45 |
+| tune_fp_mhz | 39.772 | 32.722 | 48.993 |
 | cp_v_lo_v | 0.2 | 0.2 | 0.2 |
 | cp_v_hi_v | 1.57 | 1.47 | 1.6 |
-| gain_c08_ua | 252.41 | 212.86 | 301.84 |
-| gain_c15_ua | 469.19 | 394.35 | 562.32 |
-| gain_share_min | 0.95999 | 0.76359 | 0.94912 |
-| gain_share_max | 1.0475 | 1.0623 | 1.0268 |
+| gain_c08_ua | 252.34 | 212.77 | 301.76 |
+| gain_c15_ua | 469.02 | 394.15 | 562.16 |
+| gain_share_min | 0.95955 | 0.76287 | 0.94889 |
+| gain_share_max | 1.0471 | 1.0618 | 1.0266 |
 | c_out_pf | 0.25508 | 0.27387 | 0.23872 |
-| bw_min_mhz | 2.3139 | 1.6252 | 2.2869 |
-| bw_max_mhz | 3.1072 | 2.9273 | 3.3805 |
-| pm_min_deg | 56.574 | 55.87 | 54.608 |
-| bw_min_band | 4 | 4 | 8 |
-| bw_min_vtune_v | 0.42 | 1.4 | 0.4 |
-| bw_min_kvco_mhz_v | 65.208 | 55.352 | 58.182 |
-| bw_min_icp_ua | 331.46 | 238.22 | 430.44 |
-| bw_min_icp_dc_ua | 334.09 | 283.06 | 442.82 |
-| bw_max_band | 5 | 1 | 9 |
-| bw_max_vtune_v | 0.9 | 0.92 | 1.02 |
-| bw_max_kvco_mhz_v | 77.531 | 81.628 | 77.834 |
-| bw_max_icp_ua | 376.74 | 290.94 | 486.19 |
-| bw_max_icp_dc_ua | 364.46 | 283.06 | 479.71 |
-| pm_min_band | 5 | 1 | 8 |
-| pm_min_vtune_v | 0.4 | 0.82 | 0.4 |
-| pm_min_kvco_mhz_v | 64.334 | 80.715 | 58.182 |
-| pm_min_icp_ua | 359.83 | 291.27 | 430.44 |
-| pm_min_icp_dc_ua | 364.46 | 283.06 | 442.82 |
-| model_points | 299 | 253 | 350 |
-| lock_time_122_us | 7.999 | 6.2285 | 7.1629 |
-| lock_time_125_us | 7.279 | 6.767 | 7.007 |
-| lock_time_128_us | 6.5146 | 5.3896 | 7.124 |
-| lock_time_us | 7.999 | 6.767 | 7.1629 |
+| bw_min_mhz | 2.2493 | 1.5389 | 2.5636 |
+| bw_max_mhz | 3.266 | 3.0158 | 3.3794 |
+| pm_min_deg | 54.441 | 54.518 | 53.61 |
+| bw_min_band | 7 | 4 | 13 |
+| bw_min_vtune_v | 0.8 | 1.4 | 0.96 |
+| bw_min_kvco_mhz_v | 56.151 | 52.395 | 54.453 |
+| bw_min_icp_ua | 376.53 | 238.08 | 523.99 |
+| bw_min_icp_dc_ua | 364.46 | 283.06 | 516.6 |
+| bw_max_band | 8 | 1 | 14 |
+| bw_max_vtune_v | 0.4 | 0.4 | 0.54 |
+| bw_max_kvco_mhz_v | 79.277 | 88.12 | 68.654 |
+| bw_max_icp_ua | 389.23 | 279.58 | 549.29 |
+| bw_max_icp_dc_ua | 394.81 | 283.06 | 553.49 |
+| pm_min_band | 8 | 1 | 11 |
+| pm_min_vtune_v | 0.4 | 0.4 | 0.4 |
+| pm_min_kvco_mhz_v | 79.277 | 88.12 | 68.6 |
+| pm_min_icp_ua | 389.23 | 279.58 | 500.65 |
+| pm_min_icp_dc_ua | 394.81 | 283.06 | 516.6 |
+| model_points | 300 | 259 | 350 |
+| lock_time_122_us | 5.6547 | 6.2941 | 5.6711 |
+| lock_time_125_us | 6.767 | 7.135 | 7.151 |
+| lock_time_128_us | 7.5928 | 6.2334 | 6.5928 |
+| lock_time_us | 7.5928 | 7.135 | 7.151 |
 | band_125 | 7 | 2 | 12 |
-| icp_125 | 12 | 11 | 13 |
+| icp_125 | 12 | 11 | 14 |
 
 **noise** (bench `noise`; estimate: a noise budget from the device noise and sensitivities of the pump's extraction and the other blocks' schematics)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| rj_ps |  | 0.51144 |  |
-| rj_cp_ps |  | 0.23668 |  |
-| rj_bias_ps |  | 0.32392 |  |
-| rj_lf_ps |  | 0.07163 |  |
-| rj_vco_ps |  | 0.15913 |  |
-| rj_ref_ps |  | 0.064159 |  |
-| rj_div_ps |  | 0.25703 |  |
-| pn_10khz_dbc_hz |  | -110.85 |  |
-| pn_100khz_dbc_hz |  | -114.02 |  |
-| pn_1mhz_dbc_hz |  | -110.97 |  |
-| pn_10mhz_dbc_hz |  | -133.42 |  |
-| pn_40mhz_dbc_hz |  | -138.08 |  |
-| vco_free_pn_1mhz_dbc_hz |  | -111.24 |  |
-| gamma_rms |  | 0.3821 |  |
-| gamma_dc |  | 0.085788 |  |
+| rj_ps |  | 1.1589 |  |
+| rj_cp_ps |  | 0.22709 |  |
+| rj_bias_ps |  | 0.35335 |  |
+| rj_lf_ps |  | 0.065731 |  |
+| rj_vco_ps |  | 0.18224 |  |
+| rj_ref_ps |  | 0.0616 |  |
+| rj_div_ps |  | 1.0608 |  |
+| pn_10khz_dbc_hz |  | -93.794 |  |
+| pn_100khz_dbc_hz |  | -101.27 |  |
+| pn_1mhz_dbc_hz |  | -104.65 |  |
+| pn_10mhz_dbc_hz |  | -124.38 |  |
+| pn_40mhz_dbc_hz |  | -128.06 |  |
+| vco_free_pn_1mhz_dbc_hz |  | -110.5 |  |
+| gamma_rms |  | 0.38585 |  |
+| gamma_dc |  | 0.098629 |  |
 | band |  | 2 |  |
 | icp_code |  | 11 |  |
-| vt0_v |  | 0.86407 |  |
-| kvco_mhz_v |  | 79.08 |  |
-| icp_ua |  | 290.82 |  |
-| bw_mhz |  | 2.8379 |  |
+| vt0_v |  | 0.82226 |  |
+| kvco_mhz_v |  | 71.877 |  |
+| icp_ua |  | 290.91 |  |
+| bw_mhz |  | 2.5807 |  |
 | pfd_on_share |  | 0.050041 |  |
-| f_isf_ghz |  | 3.9935 |  |
-| vco_dfdi_mhz_ua |  | -0.78973 |  |
-| vco_dfdi_isf_mhz_ua |  | -0.61393 |  |
-| vco_flicker_scale |  | 1.6547 |  |
-| vco_amp_v |  | 0.59659 |  |
-| buf_gain_a1 |  | 1.6553 |  |
+| f_isf_ghz |  | 3.9925 |  |
+| vco_dfdi_mhz_ua |  | -0.82992 |  |
+| vco_dfdi_isf_mhz_ua |  | -0.65475 |  |
+| vco_flicker_scale |  | 1.6066 |  |
+| vco_amp_v |  | 0.60594 |  |
+| buf_gain_a1 |  | 0.27112 |  |
 
 **osc** (bench `osc`; schematic)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| i_vco_ma | 3.4137 | 2.8991 | 4.1149 |
-| i_ref_vco_ua | 101.52 | 86.476 | 122.94 |
-| vamp_min_v | 0.54731 | 0.41324 | 0.69084 |
-| vcm_min_v | 1.036 | 0.96548 | 1.0587 |
-| vcm_max_v | 1.0569 | 1.0042 | 1.0936 |
-| vt_ripple_mv | 76.128 | 55.471 | 109.29 |
-| vdev_max_v | 1.8116 | 1.7206 | 1.9064 |
-| vdev_core_v | 1.7259 | 1.5766 | 1.8692 |
-| vdev_var_v | 1.5576 | 1.4635 | 1.6959 |
-| vdev_bank_v | 1.8116 | 1.7206 | 1.9064 |
-| i_vtune_max_ua | 0.10226 | 0.071717 | 0.30965 |
-| vdev_var_wide_v | 1.7595 | 1.658 | 1.9061 |
-| i_vtune_off_max_ua | 2.2205e-10 | 7.7716e-10 | 1.9984e-09 |
-| settle_en_0p1pct_ns | 7.706 | 8.1084 | 6.1287 |
-| settle_en_0p01pct_ns | 116.62 | 99.712 | 114.1 |
-| settle_b7b8_0p1pct_ns | 4.7655 | 6.6641 | 3.0027 |
-| settle_b7b8_0p01pct_ns | 39.276 | 44.841 | 31.972 |
-| settle_b7b3_0p1pct_ns | 1.699 | 2.1602 | 1.9724 |
-| settle_b7b3_0p01pct_ns | 40.487 | 42.769 | 33.015 |
-| f_lo_ghz | 3.6919 | 3.5156 | 3.8663 |
-| f_hi_ghz | 4.2841 | 4.1254 | 4.444 |
-| overlap_min_pct | 46.282 | 39.959 | 50.885 |
+| i_vco_ma | 3.4096 | 2.8973 | 4.1014 |
+| i_ref_vco_ua | 101.56 | 86.525 | 123.01 |
+| vamp_min_v | 0.55784 | 0.42205 | 0.7038 |
+| vcm_min_v | 1.0307 | 0.96993 | 1.052 |
+| vcm_max_v | 1.0552 | 1.004 | 1.0901 |
+| vt_ripple_mv | 87.763 | 62.516 | 119.64 |
+| vdev_max_v | 1.8112 | 1.7196 | 1.9102 |
+| vdev_core_v | 1.7378 | 1.5891 | 1.881 |
+| vdev_var_v | 1.4015 | 1.3474 | 1.5068 |
+| vdev_bank_v | 1.8112 | 1.7196 | 1.9102 |
+| vdev_bank_gs_v | 1.8112 | 1.7175 | 1.9102 |
+| vdev_bank_gd_v | 1.8108 | 1.7196 | 1.9099 |
+| vdev_bank_gb_v | 1.8112 | 1.7175 | 1.9102 |
+| vdev_bank_ds_v | 1.8049 | 1.7142 | 1.895 |
+| vdev_bank_db_v | 1.8049 | 1.7142 | 1.895 |
+| vdev_core_gs_v | 1.432 | 1.3035 | 1.6032 |
+| vdev_core_gd_v | 1.367 | 1.1776 | 1.5863 |
+| vdev_core_gb_v | 1.7378 | 1.5891 | 1.881 |
+| vdev_core_ds_v | 1.432 | 1.3035 | 1.6032 |
+| vdev_core_db_v | 1.7378 | 1.5891 | 1.881 |
+| vdev_tail_gs_v | 1.8005 | 1.7103 | 1.8907 |
+| vdev_tail_gd_v | 1.7969 | 1.7062 | 1.8881 |
+| vdev_tail_gb_v | 1.8005 | 1.7103 | 1.8907 |
+| vdev_tail_ds_v | 0.75067 | 0.73494 | 0.77761 |
+| vdev_tail_db_v | 0.75474 | 0.73955 | 0.78048 |
+| vdev_var_gs_v | 1.3619 | 1.2681 | 1.4572 |
+| vdev_var_gd_v | 1.3619 | 1.2681 | 1.4572 |
+| vdev_var_gb_v | 1.4015 | 1.3474 | 1.5068 |
+| vdev_var_ds_v | 0 | 0 | 0 |
+| vdev_var_db_v | 0.33002 | 0.29434 | 0.34447 |
+| vdev_ben_gs_v | 0.85501 | 0.81807 | 0.89333 |
+| vdev_ben_gd_v | 0.83461 | 0.78214 | 0.88148 |
+| vdev_ben_gb_v | 1.8005 | 1.7103 | 1.8907 |
+| vdev_ben_ds_v | 0.026226 | 0.045169 | 0.014323 |
+| vdev_ben_db_v | 0.98137 | 0.94447 | 1.0207 |
+| vdev_tail_v | 1.8005 | 1.7103 | 1.8907 |
+| vdev_ben_v | 1.8005 | 1.7103 | 1.8907 |
+| vamp_min_band | 15 | 15 | 15 |
+| vamp_min_vtune_v | 0.4 | 0.4 | 0.4 |
+| i_vtune_max_ua | 0.22045 | 0.11468 | 0.38269 |
+| i_vtune_wide_max_ua | 0.22045 | 0.11468 | 0.38269 |
+| vdev_var_wide_v | 1.8102 | 1.6995 | 1.9206 |
+| vdev_var_wide_gs_v | 1.7703 | 1.6678 | 1.8705 |
+| vdev_var_wide_gd_v | 1.7703 | 1.6678 | 1.8705 |
+| vdev_var_wide_gb_v | 1.8102 | 1.6995 | 1.9206 |
+| vdev_var_wide_ds_v | 0 | 0 | 0 |
+| vdev_var_wide_db_v | 0.35699 | 0.30564 | 0.42087 |
+| vdev_wide_max_v | 1.8113 | 1.7195 | 1.9206 |
+| vamp_wide_min_v | 0.553 | 0.41283 | 0.70087 |
+| vamp_wide_min_band | 15 | 15 | 15 |
+| vamp_wide_min_vtune_v | 0 | 0 | 0 |
+| i_vtune_off_max_ua | 5.6893e-10 | 2.348e-09 | 2.9052e-09 |
+| settle_en_0p1pct_ns | 10.214 | 10.208 | 30.016 |
+| settle_en_0p01pct_ns | 112.26 | 103.6 | 124.56 |
+| settle_b7b8_0p1pct_ns | 4.7436 | 8.2333 | 3.4611 |
+| settle_b7b8_0p01pct_ns | 34.658 | 41.876 | 28.013 |
+| settle_b7b3_0p1pct_ns | 1.6821 | 2.1459 | 1.9478 |
+| settle_b7b3_0p01pct_ns | 37.046 | 42.727 | 29.916 |
+| f_lo_ghz | 3.6957 | 3.5198 | 3.8694 |
+| f_hi_ghz | 4.2861 | 4.1284 | 4.4444 |
+| overlap_min_pct | 45.261 | 38.825 | 49.389 |
 | worst_pair_band | 7 | 7 | 7 |
-| kvco_b00_mhz_v | 81.76 | 77.16 | 85.09 |
-| fmin_b00_ghz | 4.2023 | 4.0483 | 4.3589 |
-| fmax_b00_ghz | 4.2841 | 4.1254 | 4.444 |
-| kvco_b01_mhz_v | 79.71 | 75.24 | 82.98 |
-| fmin_b01_ghz | 4.1633 | 4.0076 | 4.3212 |
-| fmax_b01_ghz | 4.243 | 4.0829 | 4.4041 |
-| kvco_b02_mhz_v | 77.68 | 73.25 | 80.88 |
-| fmin_b02_ghz | 4.1237 | 3.9664 | 4.2831 |
-| fmax_b02_ghz | 4.2014 | 4.0397 | 4.3639 |
-| kvco_b03_mhz_v | 75.78 | 71.5 | 78.96 |
-| fmin_b03_ghz | 4.0866 | 3.9277 | 4.2472 |
-| fmax_b03_ghz | 4.1624 | 3.9992 | 4.3262 |
-| kvco_b04_mhz_v | 73.87 | 69.58 | 76.97 |
-| fmin_b04_ghz | 4.0478 | 3.8872 | 4.21 |
-| fmax_b04_ghz | 4.1217 | 3.9568 | 4.287 |
-| kvco_b05_mhz_v | 72.13 | 67.95 | 75.19 |
-| fmin_b05_ghz | 4.0125 | 3.8504 | 4.1758 |
-| fmax_b05_ghz | 4.0846 | 3.9183 | 4.251 |
-| kvco_b06_mhz_v | 70.37 | 66.26 | 73.41 |
-| fmin_b06_ghz | 3.9767 | 3.8129 | 4.1413 |
-| fmax_b06_ghz | 4.047 | 3.8792 | 4.2147 |
-| kvco_b07_mhz_v | 68.79 | 64.66 | 71.77 |
-| fmin_b07_ghz | 3.943 | 3.7778 | 4.1087 |
-| fmax_b07_ghz | 4.0118 | 3.8425 | 4.1805 |
-| kvco_b08_mhz_v | 67.11 | 63.04 | 70.06 |
-| fmin_b08_ghz | 3.9069 | 3.74 | 4.0743 |
-| fmax_b08_ghz | 3.974 | 3.803 | 4.1444 |
-| kvco_b09_mhz_v | 65.61 | 61.58 | 68.54 |
-| fmin_b09_ghz | 3.8748 | 3.7064 | 4.0432 |
-| fmax_b09_ghz | 3.9404 | 3.768 | 4.1117 |
-| kvco_b10_mhz_v | 64.14 | 60.07 | 67.02 |
-| fmin_b10_ghz | 3.8422 | 3.6724 | 4.0117 |
-| fmax_b10_ghz | 3.9063 | 3.7324 | 4.0787 |
-| kvco_b11_mhz_v | 62.76 | 58.71 | 65.62 |
-| fmin_b11_ghz | 3.8115 | 3.6403 | 3.9819 |
-| fmax_b11_ghz | 3.8742 | 3.699 | 4.0476 |
-| kvco_b12_mhz_v | 61.32 | 57.25 | 64.17 |
-| fmin_b12_ghz | 3.7793 | 3.6067 | 3.951 |
-| fmax_b12_ghz | 3.8406 | 3.6639 | 4.0152 |
-| kvco_b13_mhz_v | 60.06 | 55.98 | 62.86 |
-| fmin_b13_ghz | 3.7499 | 3.5761 | 3.9225 |
-| fmax_b13_ghz | 3.81 | 3.6321 | 3.9854 |
-| kvco_b14_mhz_v | 58.79 | 54.67 | 61.53 |
-| fmin_b14_ghz | 3.72 | 3.5449 | 3.8936 |
-| fmax_b14_ghz | 3.7788 | 3.5996 | 3.9551 |
-| kvco_b15_mhz_v | 57.57 | 53.47 | 60.32 |
-| fmin_b15_ghz | 3.6919 | 3.5156 | 3.8663 |
-| fmax_b15_ghz | 3.7494 | 3.5691 | 3.9266 |
-| vt4g_b06_v | 0.75177 |  |  |
-| kvco4g_b06_mhz_v | 72.32 |  |  |
-| vt4g_b07_v | 1.2299 |  |  |
-| kvco4g_b07_mhz_v | 69.2 |  |  |
-| kratio_b03 | 1 | 1.1651 |  |
-| kratio_b04 | 1.1722 | 1.1488 |  |
-| kratio_b05 | 1.1751 | 1 |  |
-| kratio_b06 | 1.1735 |  |  |
-| kratio_b07 | 1.1736 |  |  |
-| kratio_b08 | 1.1716 |  | 1.1821 |
-| kratio_b09 | 1.0663 |  | 1.3155 |
-| kratio_b10 | 1 |  | 1.3075 |
-| kratio_max | 1.1751 | 1.1651 | 1.3155 |
+| kvco_b00_mhz_v | 80.3 | 76.31 | 82.61 |
+| fmin_b00_ghz | 4.2058 | 4.052 | 4.3618 |
+| fmax_b00_ghz | 4.2861 | 4.1284 | 4.4444 |
+| kvco_b01_mhz_v | 78.26 | 74.33 | 80.53 |
+| fmin_b01_ghz | 4.1668 | 4.0115 | 4.3241 |
+| fmax_b01_ghz | 4.2451 | 4.0859 | 4.4046 |
+| kvco_b02_mhz_v | 76.25 | 72.27 | 78.5 |
+| fmin_b02_ghz | 4.1273 | 3.9704 | 4.286 |
+| fmax_b02_ghz | 4.2036 | 4.0427 | 4.3645 |
+| kvco_b03_mhz_v | 74.38 | 70.47 | 76.6 |
+| fmin_b03_ghz | 4.0902 | 3.9318 | 4.2502 |
+| fmax_b03_ghz | 4.1646 | 4.0023 | 4.3268 |
+| kvco_b04_mhz_v | 72.46 | 68.51 | 74.68 |
+| fmin_b04_ghz | 4.0515 | 3.8914 | 4.213 |
+| fmax_b04_ghz | 4.1239 | 3.9599 | 4.2877 |
+| kvco_b05_mhz_v | 70.75 | 66.83 | 72.93 |
+| fmin_b05_ghz | 4.0162 | 3.8546 | 4.1788 |
+| fmax_b05_ghz | 4.0869 | 3.9214 | 4.2518 |
+| kvco_b06_mhz_v | 68.98 | 65.1 | 71.2 |
+| fmin_b06_ghz | 3.9804 | 3.8172 | 4.1443 |
+| fmax_b06_ghz | 4.0494 | 3.8823 | 4.2155 |
+| kvco_b07_mhz_v | 67.42 | 63.46 | 69.6 |
+| fmin_b07_ghz | 3.9467 | 3.7821 | 4.1117 |
+| fmax_b07_ghz | 4.0141 | 3.8455 | 4.1813 |
+| kvco_b08_mhz_v | 65.73 | 61.79 | 67.93 |
+| fmin_b08_ghz | 3.9108 | 3.7443 | 4.0774 |
+| fmax_b08_ghz | 3.9765 | 3.8061 | 4.1453 |
+| kvco_b09_mhz_v | 64.24 | 60.3 | 66.45 |
+| fmin_b09_ghz | 3.8786 | 3.7108 | 4.0463 |
+| fmax_b09_ghz | 3.9429 | 3.7711 | 4.1127 |
+| kvco_b10_mhz_v | 62.76 | 58.75 | 64.96 |
+| fmin_b10_ghz | 3.846 | 3.6767 | 4.0148 |
+| fmax_b10_ghz | 3.9088 | 3.7355 | 4.0797 |
+| kvco_b11_mhz_v | 61.4 | 57.38 | 63.6 |
+| fmin_b11_ghz | 3.8153 | 3.6446 | 3.985 |
+| fmax_b11_ghz | 3.8767 | 3.702 | 4.0486 |
+| kvco_b12_mhz_v | 59.97 | 55.93 | 62.18 |
+| fmin_b12_ghz | 3.7832 | 3.611 | 3.9541 |
+| fmax_b12_ghz | 3.8432 | 3.6669 | 4.0163 |
+| kvco_b13_mhz_v | 58.72 | 54.61 | 60.91 |
+| fmin_b13_ghz | 3.7538 | 3.5804 | 3.9256 |
+| fmax_b13_ghz | 3.8125 | 3.635 | 3.9865 |
+| kvco_b14_mhz_v | 57.44 | 53.3 | 59.63 |
+| fmin_b14_ghz | 3.7239 | 3.5492 | 3.8967 |
+| fmax_b14_ghz | 3.7814 | 3.6025 | 3.9563 |
+| kvco_b15_mhz_v | 56.25 | 52.07 | 58.44 |
+| fmin_b15_ghz | 3.6957 | 3.5198 | 3.8694 |
+| fmax_b15_ghz | 3.752 | 3.5719 | 3.9278 |
+| vt4g_b06_v | 0.65961 |  |  |
+| kvco4g_b06_mhz_v | 60.36 |  |  |
+| vt4g_b07_v | 1.1932 |  |  |
+| kvco4g_b07_mhz_v | 68.44 |  |  |
+| kratio_b03 | 1 | 1.161 |  |
+| kratio_b04 | 1.2294 | 1.1698 |  |
+| kratio_b05 | 1.246 | 1.1668 |  |
+| kratio_b06 | 1.2598 |  |  |
+| kratio_b07 | 1.2767 |  |  |
+| kratio_b08 | 1.2885 |  | 1 |
+| kratio_b09 | 1.2082 |  | 1.192 |
+| kratio_b10 | 1 |  | 1.2019 |
+| kratio_max | 1.2885 | 1.1698 | 1.2419 |
 | monotonic | 1 | 1 | 1 |
-| vt4g_b02_v |  | 0.86287 |  |
-| kvco4g_b02_mhz_v |  | 76.76 |  |
-| kratio_b00 |  | 1.1057 |  |
-| kratio_b01 |  | 1.1488 |  |
-| kratio_b02 |  | 1.1469 |  |
-| vt4g_b11_v |  |  | 0.71089 |
-| kvco4g_b11_mhz_v |  |  | 65.2 |
-| vt4g_b12_v |  |  | 1.1709 |
-| kvco4g_b12_mhz_v |  |  | 66.16 |
-| kratio_b11 |  |  | 1.3016 |
-| kratio_b12 |  |  | 1.295 |
-| kratio_b13 |  |  | 1.2877 |
-| kratio_b14 |  |  | 1.2826 |
-| kratio_b15 |  |  | 1.0676 |
-
-**quad** (bench `quad`; schematic)
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| spacing_err_ps | 0.23103 | 0.34505 | 0.27671 |
-| quad_period_ps | 502.29 | 505.69 | 498.73 |
+| vt4g_b02_v |  | 0.81785 |  |
+| kvco4g_b02_mhz_v |  | 70.12 |  |
+| vt4g_b03_v |  | 1.3665 |  |
+| kvco4g_b03_mhz_v |  | 67.08 |  |
+| kratio_b00 |  | 1.0901 |  |
+| kratio_b01 |  | 1.1598 |  |
+| kratio_b02 |  | 1.1585 |  |
+| vt4g_b11_v |  |  | 0.61075 |
+| kvco4g_b11_mhz_v |  |  | 71.08 |
+| vt4g_b12_v |  |  | 1.1356 |
+| kvco4g_b12_mhz_v |  |  | 57.04 |
+| kratio_b11 |  |  | 1.2113 |
+| kratio_b12 |  |  | 1.2223 |
+| kratio_b13 |  |  | 1.2329 |
+| kratio_b14 |  |  | 1.2419 |
+| kratio_b15 |  |  | 1.1061 |
 
 **reset** (bench `reset`; model: the logic alone in Icarus)
 
@@ -386,7 +505,7 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | v_hold_v | 0.90586 | 0.86086 | 0.95064 |
 | i_hold_ua | 518.05 | 481.09 | 550.52 |
 
-Generated by `docs/results.py --figures` from `.ci/run` on a clean clone of 32c2210 (an empty HOME, 8 cores), 06:08 to 07:16, 67.7 minutes, rc 0. Each bench's heading says whether its figures are schematic (transistor-level SPICE with estimated wire loads), the pump's extraction with the other blocks' schematics, model or estimate.
+Generated by `docs/results.py --figures` from signoff sim on the final tree, 2026-12-21, for the quad bench (nominal, three corners), the div bench (three corners) and the flow bench; the whole sign-off run of 9a15b96 (.ci/run on a clean clone, 2026-12-21) for every other bench (the pump bench of signoff/cp.toml on its extraction). Each bench's heading says whether its figures are schematic (transistor-level SPICE with estimated wire loads), the pump's extraction with the other blocks' schematics, model or estimate.
 <!-- figures: end -->
 
 ## The blocks
@@ -525,9 +644,8 @@ pending rows only).
   model and the loop take the load as measured.
 
 Tuning curves at typical (benches/osc_plot.py, as `make plots` runs it, from
-the osc run at typical of the whole run of 32c2210, that is with the
-earlier varactor groups and single-finger core areas; schematic; not
-redrawn for the present netlist):
+the osc run at typical of the whole sign-off run of 9a15b96, the present
+oscillator; schematic):
 
 ![tuning curves](docs/img/osc_tuning.png)
 
@@ -706,17 +824,24 @@ inn of the earlier buffer (attempt 2: two self-biased inverters sensing
 inp alone, inn on a dummy load) is gone; each divider output drives one
 buffer's inp and another's inn, so both sides carry the same load.
 
-- Quadrature with the kit's mismatch at typical (bench quad, `--samples
-  100`, seeds 1 to 100, of which 1 to 30 are the quadrature_mismatch row's;
-  schematic): on the row's 30 seeds 2.94 ps at 3σ (mean 1.289 ps, sigma
-  0.550 ps; the row's limit 4 ps, met with about 1 ps to spare); over 100
-  seeds mean 1.256 ps, sigma 0.597 ps, 3σ 3.05 ps (signoff's line: 3.046
-  ps). With 30 samples the 3σ figure scatters by about 0.3 ps from one
-  draw to another, so the 100-seed figure is the steadier one. The earlier
-  buffer gave 4.18 ps (30 seeds, the last whole run), the first cut 7.30
-  ps. Nominal devices (quadrature_corners, `--samples 0`): 0.296 / 0.289
-  / 0.224 ps at typical / slow / fast (quad_period_ps 501.90 / 505.36 /
-  497.92).
+- Quadrature with the kit's mismatch at typical (bench quad; schematic;
+  the feedback chain's second divider at rl = 4.5 µm as in the analog top,
+  the quadrature divider's Q-pair dummy at W = 30 µm): on the row's 30
+  seeds (`signoff sim signoff/slorq.toml quad --corner typical --samples
+  30`, 2026-12-21, on the final tree) 3.09 ps at 3σ (mean 1.340 ps, sigma
+  0.582 ps; the row's limit 4 ps); over 100 seeds (`--samples 100`, the
+  same tree; seeds 1 to 30 the row's) mean 1.263 ps, sigma 0.590 ps, 3σ
+  3.03 ps, the largest seed 2.90 ps. With 30 samples the 3σ figure
+  scatters by about 0.3 ps from one draw to another, so the 100-seed
+  figure is the steadier one. Nominal devices (quadrature_corners,
+  `--samples 0`): 0.342 / 0.478 / 0.208 ps at typical / slow / fast.
+- The whole sign-off run of 9a15b96 ran this bench with the dummy at its
+  earlier W = 31 µm, which matched the second divider's clock input only
+  with that divider's earlier 2.5 µm loads: 3.40 ps at 3σ (mean 1.482 ps,
+  sigma 0.640 ps), nominal 0.608 / 0.754 / 0.300 ps. With 2.5 µm loads
+  and W = 31 (attempt 4 as first run): 2.94 ps on the 30 seeds, 3.05 ps on
+  100, nominal 0.296 / 0.289 / 0.224 ps. The earlier buffer gave 4.18 ps
+  (30 seeds), the first cut 7.30 ps (docs/failures/quad-buffer-mismatch.md).
 - Where the spread comes from (development runs named in the note): with
   the buffers' mismatch switched off, the other blocks' give 1.11 ps at 3σ
   (8 seeds; 2.23 ps with attempt 2's buffer): the divider's one-sided part
@@ -774,9 +899,8 @@ to be refreshed with it.**
   clocks a separate one from a pulse source up to div8_fmax_ghz = 6 / 5 / 7
   GHz (1.0 GHz in the loop), i_div8_ua 63.5 / 61.8 / 64.5 µA; the chain
   divides by 32 through the feedback buffer at every corner.
-- benches/quad.sp instantiates its own second divider with the default
-  loads, not rl = 4.5 (docs/failures/pvt-div2-feedback-ff-hot.md: not done
-  in that change); the quadrature figures above are of that deck.
+- benches/quad.sp instantiates its own second divider with rl = 4.5, as
+  the analog top does; the quadrature figures above are of that deck.
 
 **Device voltages** (benches div and quad print them and judge none; the
 largest |V| between gate and source, gate and drain, gate and bulk, drain
@@ -992,6 +1116,27 @@ model's narrowest bandwidth on the pump's real gain was 0.77 MHz at slow
 
 ## The closed loop on transistors — extracted layout (pump), schematic (other blocks), bench loop
 
+The whole sign-off run of 9a15b96 (`.ci/run` on a clean clone, 2026-12-21;
+the present design: the redrawn varactors and filter, the differential
+phase buffers, the package supply of "Supply and package", the smooth
+reference; preset bands 7 / 2 / 12 at typical / slow / fast):
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| vt0_v (preset lock voltage) | 1.181 | 0.819 | 1.112 |
+| locked | 1 | 1 | 1 |
+| phase_error_ps / pe_pp_ps | 23.45 / 5.20 | 12.58 / 3.81 | 17.63 / 4.59 |
+| spur_dbc (formula) | −90.68 | −83.62 | −88.46 |
+| spur_fft_dbc / spur_phase_dbc | −84.10 / −90.71 | −85.75 / −92.07 | −79.50 / −80.12 |
+| power_mw (from the board's source) | 36.59 | 29.68 | 46.35 |
+| settle_us / overshoot_pct | 0.914 / 19.9 | 1.032 / 16.5 | 0.769 / 23.2 |
+| settle_err_pct / overshoot_err_pct | 1.73 / 8.61 | 1.80 / 5.23 | 0.14 / 6.24 |
+| gain_est_ratio (loop gain against the model's) | 0.956 | 1.076 | 1.002 |
+| bench wall time | 4130 s | 4805 s | 3484 s |
+
+The tables and text below are of the earlier runs, kept as their record.
+
+
 Bench `loop` (`python3 model/characterise.py loop`): at its corner, the
 band that the logic on the model picks at 125 MHz there (committed in
 `benches/loop_presets.json` by its generator `model/loop_presets.py`, `make
@@ -1083,7 +1228,8 @@ cycle, grew as vtune settled.) Not run on this design: `make loop-range`
 
 
 Lock transients (generated by benches/loop.py's plot from the records of
-the whole run of 32c2210, the first table of this section; vtune faint with its mean over
+the whole sign-off run of 9a15b96, the present design with the package
+supply; vtune faint with its mean over
 each reference period; the PFD's per-cycle phase error, feedback after
 reference positive; extracted layout (pump), schematic (other blocks)):
 
@@ -1648,16 +1794,22 @@ unread, so a new unconstrained endpoint would have left every figure as it
 was (docs/failures/flow-check-setup-unjudged.md; tests/test_flow_bench.py
 on typed-in sections).
 
-Development run of `signoff sim signoff/slorq.toml flow`, 2026-12-21, on
-the working tree's logic (the sign-off run will replace these figures):
+Run of `signoff sim signoff/slorq.toml flow` on the final tree (the
+logic with the regenerated pump table, PLACE_DENSITY 0.38), 2026-12-21;
+the whole sign-off run of 9a15b96 gave no flow figure (DRT-0218 at
+PLACE_DENSITY 0.40: docs/failures/flow-antenna-diode-pin-access.md):
 
 | figure | value |
 |---|---|
 | period_ns, derate_pct | 15.625, 5 |
-| setup_slack_slow_ns, hold_slack_slow_ns | 1.0554, 0.2859 |
-| setup_slack_fast_ns, hold_slack_fast_ns | 3.4062, 0.102 |
+| setup_slack_slow_ns, hold_slack_slow_ns | 1.1612, 0.2942 |
+| setup_slack_fast_ns, hold_slack_fast_ns | 3.3857, 0.1062 |
 | route_violations | 0 |
-| cell_count (no tap cells), area_um2, utilisation_pct | 1733, 20,546, 26.57 |
+| cell_count (no tap cells), area_um2, utilisation_pct | 1708, 20,592, 26.58 |
+
+A development run on the logic before the pump table was regenerated (at
+0.40) gave 1.0554 / 0.2859 / 3.4062 / 0.102 ns and 1733 cells (20,546 µm²,
+26.57 %).
 
 The whole run of 32c2210, on the logic before this round's changes, gave
 0.945 / 0.220 / 3.415 / 0.080 ns and 1471 cells (17,757 µm², 26.3 %); the
@@ -1808,6 +1960,36 @@ any of it but the div bench on this round's blocks.
 ## Run times and what was not run
 
 - The last whole sign-off run: `.ci/run` on a clean clone of commit
+  9a15b96 with an empty HOME, on this 8-core machine, from 12:40 with two
+  development loop runs (the loop at 122 and 128 MHz) at nice 10 beside it
+  and, from 13:30, development runs of the quad bench. CI_SUMMARY
+  - the tests (pytest, 624 passed in 170 s), lint, the models'
+    known-answer benches and the layout's build: about 6 minutes;
+  - `signoff run signoff/slorq.toml`: SIGNOFF ERROR on its spec check
+    (4817 s; 24 of 31 items: the seven flow rows gave no value, the flow
+    stopping in detailed routing with DRT-0218 on an antenna diode that
+    global routing's repair had inserted after the pin access that the
+    router was told to reuse; worked round after it with PLACE_DENSITY
+    0.38, flow/config.mk and docs/failures/flow-antenna-diode-pin-access.md,
+    and checked by one flow run on the final tree: every flow row met). Every other row met: the loop benches' closed loops
+    239,124 / 333,588 points at 12.96 / 13.31 ms a point (fast / slow);
+    the loop benches 4130 / 4805 / 3484 s (typical / slow / fast), the closed loop at typical 282,775 points at 13.28 ms a point;
+    FAULTS_LINE
+  - `signoff run signoff/cp.toml`, beside it at nice 10: SIGNOFF PASS
+    (spec 1782 s; the layout fault caught, 139 s).
+- The final tree differs from 9a15b96 in the quadrature divider's Q-pair
+  dummy (W = 30 against 31), the flow's placement density (0.38 against
+  0.40), and comments and documents. Run on it: the quad bench (30 seeds, 100 seeds,
+  nominal at three corners), the div bench at three corners and the flow
+  bench; not a whole `.ci/run`.
+- One corner's loop is not within the 20-minute aim on one core (58 to 77
+  minutes of closed loop in this run, beside other runs), and a 2-core
+  machine would not end the whole run within 120 minutes
+  (docs/failures/loop-run-time.md).
+
+The run before it:
+
+- The whole sign-off run of 32c2210: `.ci/run` on a clean clone of commit
   32c2210 with an empty HOME, on this 8-core machine with nothing else
   running, 06:08:22 to 07:16:01: 67.7 minutes of wall time, rc 0, and 337.7
   CPU-minutes (user 328.6, system 9.0) of every process it started, so a

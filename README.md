@@ -32,42 +32,42 @@ its limits are in `signoff/slorq.limits.toml` (locked).
 <!-- results: begin -->
 | row | figure | limit | worst figure | where | netlist | status |
 |---|---|---|---|---|---|---|
-| osc_low_end | osc.f_lo_ghz | ≤ 3.904 GHz | 3.866 GHz | fast | schematic | met |
-| osc_high_end | osc.f_hi_ghz | ≥ 4.096 GHz | 4.125 GHz | slow | schematic | met |
-| osc_band_overlap | osc.overlap_min_pct | ≥ 25 % | 39.96 % | slow | schematic | met |
-| loop_bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 1.625 MHz | slow | model | met |
-| loop_bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 3.381 MHz | fast | model | met |
-| loop_phase_margin | model.pm_min_deg | ≥ 50 deg | 54.61 deg | fast | model | met |
-| lock_time | model.lock_time_us | ≤ 10 us | 7.999 us | typical | model | met |
-| random_jitter | noise.rj_ps | ≤ 1.5 ps rms | 0.5114 ps rms | slow | estimate | met |
+| osc_low_end | osc.f_lo_ghz | ≤ 3.904 GHz | 3.869 GHz | fast | schematic | met |
+| osc_high_end | osc.f_hi_ghz | ≥ 4.096 GHz | 4.128 GHz | slow | schematic | met |
+| osc_band_overlap | osc.overlap_min_pct | ≥ 25 % | 38.83 % | slow | schematic | met |
+| loop_bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 1.539 MHz | slow | model | met |
+| loop_bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 3.379 MHz | fast | model | met |
+| loop_phase_margin | model.pm_min_deg | ≥ 50 deg | 53.61 deg | fast | model | met |
+| lock_time | model.lock_time_us | ≤ 10 us | 7.593 us | typical | model | met |
+| random_jitter | noise.rj_ps | ≤ 1.5 ps rms | 1.159 ps rms | slow | estimate | met |
 | lock_typical | loop.locked | ≥ 1 | 1 | typical | extracted layout (pump), schematic (other blocks) | met |
 | lock_every_corner | loop.locked | ≥ 1 | 1 | typical | extracted layout (pump), schematic (other blocks) | met |
-| static_phase_error | loop.phase_error_ps | ≤ 100 ps | 31.63 ps | typical | extracted layout (pump), schematic (other blocks) | met |
-| static_phase_error_stretch | loop.phase_error_ps | ≤ 40 ps | 31.63 ps | typical | extracted layout (pump), schematic (other blocks) | stretch, met |
-| reference_spur | loop.spur_dbc | ≤ -40 dBc | -85.15 dBc | slow | extracted layout (pump), schematic (other blocks) | met |
-| reference_spur_spectrum | loop.spur_fft_dbc | ≤ -40 dBc | -81.49 dBc | slow | extracted layout (pump), schematic (other blocks) | met |
-| reference_spur_stretch | loop.spur_dbc | ≤ -45 dBc | -85.15 dBc | slow | extracted layout (pump), schematic (other blocks) | stretch, met |
-| reference_spur_spectrum_stretch | loop.spur_fft_dbc | ≤ -45 dBc | -81.49 dBc | slow | extracted layout (pump), schematic (other blocks) | stretch, met |
-| power | loop.power_mw | ≤ 40 mW | 28.58 mW | typical | extracted layout (pump), schematic (other blocks) | met |
-| model_agrees_settling | loop.settle_err_pct | ≤ 20 % | 0.5141 % | slow | extracted layout (pump), schematic (other blocks) | met |
-| model_agrees_overshoot | loop.overshoot_err_pct | ≤ 20 % | 4.239 % | typical | extracted layout (pump), schematic (other blocks) | met |
-| quadrature_mismatch | quad.spacing_err_ps | ≤ 4 ps | 4.18 ps | typical, 3sigma of 30 samples | schematic | pending: missed: 4.18 ps at 3 sigma over 30 seeds at typical with the present oscillator (the bench drives the divider from it; 4.02 ps with the earlier oscillator; limit 4 ps; with the earlier oscillator 3.74 ps on another draw, and 3.87 ps at slow and 4.69 ps at fast in a signoff sim that ran the seeds at every corner), set by the phase buffers' and the divider's mismatch; attempts 1 to 3 in docs/failures/quad-buffer-mismatch.md (the buffer in place is attempt 2's) |
-| quadrature_corners | quad.spacing_err_ps | ≤ 4 ps | 0.345 ps | slow | schematic | met |
+| static_phase_error | loop.phase_error_ps | ≤ 100 ps | 23.45 ps | typical | extracted layout (pump), schematic (other blocks) | met |
+| static_phase_error_stretch | loop.phase_error_ps | ≤ 40 ps | 23.45 ps | typical | extracted layout (pump), schematic (other blocks) | stretch, met |
+| reference_spur | loop.spur_dbc | ≤ -40 dBc | -83.62 dBc | slow | extracted layout (pump), schematic (other blocks) | met |
+| reference_spur_spectrum | loop.spur_fft_dbc | ≤ -40 dBc | -79.5 dBc | fast | extracted layout (pump), schematic (other blocks) | met |
+| reference_spur_stretch | loop.spur_dbc | ≤ -45 dBc | -83.62 dBc | slow | extracted layout (pump), schematic (other blocks) | stretch, met |
+| reference_spur_spectrum_stretch | loop.spur_fft_dbc | ≤ -45 dBc | -79.5 dBc | fast | extracted layout (pump), schematic (other blocks) | stretch, met |
+| power | loop.power_mw | ≤ 40 mW | 36.59 mW | typical | extracted layout (pump), schematic (other blocks) | met |
+| model_agrees_settling | loop.settle_err_pct | ≤ 20 % | 1.805 % | slow | extracted layout (pump), schematic (other blocks) | met |
+| model_agrees_overshoot | loop.overshoot_err_pct | ≤ 20 % | 8.606 % | typical | extracted layout (pump), schematic (other blocks) | met |
+| quadrature_mismatch | quad.spacing_err_ps | ≤ 4 ps | 3.086 ps | typical, 3sigma of 30 samples | schematic | met |
+| quadrature_corners | quad.spacing_err_ps | ≤ 4 ps | 0.4776 ps | slow | schematic | met |
 | logic_bench | logic.failures | ≤ 0 | 0 | typical | model | met |
-| logic_bench_cases | logic.cases | ≥ 6 | 10 | typical | model | met |
+| logic_bench_cases | logic.cases | ≥ 6 | 21 | typical | model | met |
 | logic_reset | reset.unknown_bits | ≤ 0 | 0 | typical | model | met |
 | logic_reset_coverage | reset.bits_checked | ≥ 32 | 50 | typical | model | met |
 | bringup | bringup.failures | ≤ 0 | 0 | typical | model | met |
-| bringup_cases | bringup.cases | ≥ 4 | 7 | typical | model | met |
+| bringup_cases | bringup.cases | ≥ 4 | 13 | typical | model | met |
 | flow_period | flow.period_ns | ≤ 15.625 ns | 15.62 ns | typical | configured | met |
 | flow_derate | flow.derate_pct | ≥ 5 % | 5 % | typical | configured | met |
-| flow_setup_slow | flow.setup_slack_slow_ns | ≥ 0 ns | 0.9451 ns | typical | configured | met |
-| flow_hold_slow | flow.hold_slack_slow_ns | ≥ 0 ns | 0.2196 ns | typical | configured | met |
-| flow_setup_fast | flow.setup_slack_fast_ns | ≥ 0 ns | 3.415 ns | typical | configured | met |
-| flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 ns | 0.0797 ns | typical | configured | met |
+| flow_setup_slow | flow.setup_slack_slow_ns | ≥ 0 ns | 1.161 ns | typical | configured | met |
+| flow_hold_slow | flow.hold_slack_slow_ns | ≥ 0 ns | 0.2942 ns | typical | configured | met |
+| flow_setup_fast | flow.setup_slack_fast_ns | ≥ 0 ns | 3.386 ns | typical | configured | met |
+| flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 ns | 0.1062 ns | typical | configured | met |
 | flow_route | flow.route_violations | ≤ 0 | 0 | typical | configured | met |
 
-Generated by `docs/results.py` from `.ci/run` on a clean clone of 32c2210 (an empty HOME, 8 cores), 06:08 to 07:16, 67.7 minutes, rc 0: the worst figure over every corner (and sample set) that the run measured (where a corner gave no value, the others' from the benches' logs); 'schematic' is the transistor-level SPICE of the blocks with estimated wire loads between them; 'extracted layout (pump), schematic (other blocks)' the same with the drawn pump's capacitance extraction in place of its schematic (signoff's values name it 'schematic'); 'model' the loop model, or the logic on the real-number models, from the corner's block runs; 'estimate' the noise budget; 'configured' the logic's flow, which simulates no netlist. Rows that are not met stand in `signoff/pending` with the reason shown.
+Generated by `docs/results.py` from the whole sign-off run of 9a15b96 (.ci/run on a clean clone, 2026-12-21), with the quad rows from signoff sim quad on the final tree (30 seeds and nominal; the Q-pair dummy at W = 30) and the flow rows from signoff sim flow on the final tree (PLACE_DENSITY 0.38): the worst figure over every corner (and sample set) that the run measured (where a corner gave no value, the others' from the benches' logs); 'schematic' is the transistor-level SPICE of the blocks with estimated wire loads between them; 'extracted layout (pump), schematic (other blocks)' the same with the drawn pump's capacitance extraction in place of its schematic (signoff's values name it 'schematic'); 'model' the loop model, or the logic on the real-number models, from the corner's block runs; 'estimate' the noise budget; 'configured' the logic's flow, which simulates no netlist. Rows that are not met stand in `signoff/pending` with the reason shown.
 <!-- results: end -->
 
 ## Set-up and use

@@ -4,9 +4,8 @@ Test cases that fail and stay in the suite, marked
 `@pytest.mark.xfail(strict=False, reason=...)`, each with its reason.
 
 None at present. The last run of `python3 -m pytest -q tests` on the
-working tree (2026-12-21, 10:47 to 10:51 UTC) gave 624 passed, none
-failed, none marked xfail. Tests are added to the tree while others run,
-so a later run may count more. A test that needs ngspice fails where
+working tree (2026-12-21, 12:35 to 12:39 UTC) gave 624 passed, none
+failed, none marked xfail. A test that needs ngspice fails where
 ngspice is absent; one that needs python-control
 (`tests/test_loop_control.py`) fails where it is not installed; neither is
 ever skipped.
@@ -14,10 +13,7 @@ ever skipped.
 ## Tolerances
 
 Every `pytest.approx` gives both `rel` and `abs`, and every `np.allclose`
-both `rtol` and `atol`, in the files of the measurements, the loop model,
-the noise budget and the model parameters (`tests/test_meas_*.py` but the
-oscillator's, `tests/test_noise.py`, `tests/test_loop_*.py`,
-`tests/test_rn_params.py`, `tests/test_merge_parallel.py`). With `rel`
+both `rtol` and `atol`, in every file of `tests/`. With `rel`
 alone, pytest still passes anything within an absolute 1e-12, which is
 more than any value here in coulombs, seconds, amperes or farads: the
 known answer of the pump probe's charge balance
