@@ -54,8 +54,8 @@ export CORE_UTILIZATION = 20
 # detailed router reuses (-no_pin_access, below) was computed. At 0.38 the
 # placement needs no such diode and the flow ends with 0 violations
 # (docs/failures/flow-antenna-diode-pin-access.md). The router's own pin
-# access (without -no_pin_access) is the fix that does not depend on the
-# placement; its run was not finished in time to be taken.
+# access (without -no_pin_access) routed that netlist, but OpenSTA then
+# failed on the diode's parasitics in the SPEF: not kept.
 export PLACE_DENSITY    = 0.38
 export TNS_END_PERCENT  = 100
 

@@ -15,8 +15,11 @@
   flow --corner typical` on the final tree, 2026-12-21: every flow row met,
   setup slack 1.161 / 3.386 ns and hold slack 0.294 / 0.106 ns (slow /
   fast), 0 route violations, 1708 cells, 20,592 um2, utilisation 26.58 %.
-  This avoids the diode on this netlist; it does not remove the cause. The
-  cause's own fix, the router's own pin access (DETAILED_ROUTE_ARGS
-  without -no_pin_access, about 8 more minutes of flow), was started on
-  the same tree and had not ended when this change was made: not taken,
-  not verified.
+  This avoids the diode on this netlist; it does not remove the cause.
+- Tried, not kept: the router's own pin access (DETAILED_ROUTE_ARGS
+  without -no_pin_access) at 0.40, on the same tree: detailed routing
+  ended, but the bench failed on OpenSTA at slow ("Warning 1648: ...
+  6_final.spef ..., instance ANTENNA_1:DIODE not found"): the diode's
+  parasitics reach the SPEF without the instance in the netlist that
+  OpenSTA reads. Open: a flow that inserts antenna diodes still breaks
+  here; with this placement none is inserted.
