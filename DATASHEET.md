@@ -1979,7 +1979,7 @@ any of it but the div bench on this round's blocks.
 - The last whole sign-off run: `.ci/run` on a clean clone of commit
   9a15b96 with an empty HOME, on this 8-core machine, from 12:40 with two
   development loop runs (the loop at 122 and 128 MHz) at nice 10 beside it
-  and, from 13:30, development runs of the quad bench. CI_SUMMARY
+  and, from 13:30, development runs of the quad bench. When this was written (14:40) the run had not ended: its spec checks had (about 88 minutes after its start), its fault check had not, so its whole wall time, CPU time and exit code are not recorded here. Its parts:
   - the tests (pytest, 624 passed in 170 s), lint, the models'
     known-answer benches and the layout's build: about 6 minutes;
   - `signoff run signoff/slorq.toml`: SIGNOFF ERROR on its spec check
@@ -1991,7 +1991,10 @@ any of it but the div bench on this round's blocks.
     and checked by one flow run on the final tree: every flow row met). Every other row met: the loop benches' closed loops
     239,124 / 333,588 points at 12.96 / 13.31 ms a point (fast / slow);
     the loop benches 4130 / 4805 / 3484 s (typical / slow / fast), the closed loop at typical 282,775 points at 13.28 ms a point;
-    FAULTS_LINE
+    the faults, started at 14:06: the five logic faults caught by
+    logic_bench (6 to 102 failures each) by 14:20; cp_msb_leg_half_bandwidth
+    (its layout rebuilt in the copy, 12 minutes, then the model bench at
+    three corners) and swap_up_dn still running at 14:40;
   - `signoff run signoff/cp.toml`, beside it at nice 10: SIGNOFF PASS
     (spec 1782 s; the layout fault caught, 139 s).
 - The final tree differs from 9a15b96 in the quadrature divider's Q-pair
