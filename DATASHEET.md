@@ -1979,7 +1979,7 @@ any of it but the div bench on this round's blocks.
 - The last whole sign-off run: `.ci/run` on a clean clone of commit
   9a15b96 with an empty HOME, on this 8-core machine, from 12:40 with two
   development loop runs (the loop at 122 and 128 MHz) at nice 10 beside it
-  and, from 13:30, development runs of the quad bench. When this was written (14:40) the run had not ended: its spec checks had (about 88 minutes after its start), its fault check had not, so its whole wall time, CPU time and exit code are not recorded here. Its parts:
+  and, from 13:30, development runs of the quad bench. 123.6 minutes of wall time, rc 2 (slorq.toml SIGNOFF FAIL: the flow rows below, and the fault swap_up_dn, whose patch no longer applied to the split-supply analog top and is regenerated in the final tree), 466.1 CPU-minutes (a 2-core machine would need at least 233 minutes). Its parts:
   - the tests (pytest, 624 passed in 170 s), lint, the models'
     known-answer benches and the layout's build: about 6 minutes;
   - `signoff run signoff/slorq.toml`: SIGNOFF ERROR on its spec check
@@ -1994,7 +1994,8 @@ any of it but the div bench on this round's blocks.
     the faults, started at 14:06: the five logic faults caught by
     logic_bench (6 to 102 failures each) by 14:20; cp_msb_leg_half_bandwidth
     (its layout rebuilt in the copy, 12 minutes, then the model bench at
-    three corners) and swap_up_dn still running at 14:40;
+    three corners) caught by loop_bandwidth_low; swap_up_dn not run (its
+    patch failed); the faults 2245 s, slorq.toml 117.7 minutes in all;
   - `signoff run signoff/cp.toml`, beside it at nice 10: SIGNOFF PASS
     (spec 1782 s; the layout fault caught, 139 s).
 - The final tree differs from 9a15b96 in the quadrature divider's Q-pair
