@@ -206,8 +206,9 @@ def test_tuning_pair_at_one_frequency_is_flat():
     assert bands.phase_margin(*args, (25e6, 25e6)) == pytest.approx(bands.phase_margin(*args), rel=1e-9, abs=0)
     assert bands.bandwidth_3db(*args, (25e6, 25e6)) == pytest.approx(bands.bandwidth_3db(*args), rel=1e-9, abs=0)
     tau = np.arange(0, 400) * TREF
-    assert np.allclose(bands.step_error_at(*args, (25e6, 25e6), tau), bands.step_error_at(*args, None, tau),
-                       rtol=0, atol=1e-9)
+    with_pair = bands.step_error_at(*args, (25e6, 25e6), tau)
+    without = bands.step_error_at(*args, None, tau)
+    assert np.allclose(with_pair, without, rtol=0, atol=1e-9)
 
 
 @pytest.mark.parametrize("pz", [(26.8e6, 23.9e6), (23.9e6, 26.8e6), (1.0e6, 4.0e6), (4.0e6, 1.0e6)])

@@ -428,8 +428,8 @@ def test_phase_noise_in_dbc_and_jitter_at_the_phase():
     # the same oscillator read at 4.0 GHz (its PSD four times the phase's) gives
     # the same time jitter: the conversion is a quarter, not a half
     ph = nz.at_phase({k: np.array([4e-12, 4e-12]) for k in list(nz.SOURCES) + ["div_out"]})
-    assert nz.jitter_rms_s(f, ph["cp"]) == pytest.approx(nz.jitter_rms_s(f, [4e-12, 4e-12], 4e9),
-                                                         rel=1e-9, abs=0)
+    expect = nz.jitter_rms_s(f, [4e-12, 4e-12], 4e9)
+    assert nz.jitter_rms_s(f, ph["cp"]) == pytest.approx(expect, rel=1e-9, abs=0)
 
 
 def _fake_bench(monkeypatch, tmp_path):
