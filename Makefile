@@ -35,8 +35,13 @@ setup:
 loop: setup layout
 	@$(call follow,loop,typical,build/sim/loop-typical)
 
-## test: what CI runs: the measurement, model and logic tests, the logic's lint, the pump's layout from its script, then signoff run on each configuration
-test: setup unit lint rn-test layout signoff
+## test: what CI runs: the logic's lint and the pump's layout from its script, then the measurement, model and logic tests beside signoff run on each configuration
+# The tests (unit, rn-test: about 4 minutes of one core) run beside the
+# sign-off runs, not before them: they share no file, and the sign-off's
+# longest path (the three closed loops) starts at once. Make waits for every
+# one of the three and fails if any fails.
+test: setup lint layout
+	@$(MAKE) --no-print-directory -j 3 unit rn-test signoff
 
 unit: layout
 	$(PY) -m pytest -q tests

@@ -153,6 +153,10 @@ Supb upb upbf ovc 0 swpre
 Sdn dn dnf ovc 0 swpre
 Sdnb dnb dnbf ovc 0 swpre
 
+* Matrix solver KLU: the extracted pump's matrix factors faster than with
+* Sparse 1.3 (one point at typical: 38.2 against 57.6 s of transient
+* analysis, the same 25,371 iterations, the same printed figures).
+.options klu
 .option method=trap
 
 .control

@@ -59,6 +59,10 @@
 *                         vout = 0.4 V and 1.4 V (its pull-in strength)
 * Curves: cp_iv_{up,dn}_c{1,8,15}.dat (vout, current into out in A; DN negative).
 
+* Matrix solver KLU: the extracted pump's matrix factors faster than with
+* Sparse 1.3 (`signoff sim signoff/cp.toml pump --corner typical`, the two
+* side by side: 168 s against 313 s, every printed figure the same).
+.options klu
 .option method=trap
 
 Vdd vdd 0 {vdd}

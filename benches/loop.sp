@@ -203,6 +203,15 @@ c_in_fb fb vssp 5f
 * false DC current of 1 to 5 uA, which the loop paid for with 60 to 120 ps
 * of static phase error; it saved about a tenth of the closed loop's time
 * (docs/failures/loop-static-phase-error-tuning-draw.md, loop-run-time.md).
+* Matrix solver: KLU, not Sparse 1.3. With the pump's extraction (681 of
+* the matrix's equations) and the supply network, Sparse's factorisation
+* took 31 % of the closed loop's analysis time (the typical deck's first 30
+* ns: 26.9 s factor of 87.4 s, 18,711 iterations) and KLU's 12.1 s of 74.2 s;
+* from 30 to 60 ns, with the same 18,845 iterations in both, Sparse took
+* 65 s and KLU 36 s (the two runs side by side; their records within 1.6 mV
+* of each other on the tank over the first 30 ns). KLU is not used where a
+* deck runs .noise, which it breaks (benches/noise_*.sp keep Sparse).
+.options klu
 .options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 itl4=50 bypass=0
 
 .control

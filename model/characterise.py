@@ -16,20 +16,16 @@ signoff hands them over: every deck is the bench's title line, `.include
 $SIGNOFF_HEADER` (the corner's models), `.include $SIGNOFF_NETLIST` (the leaf
 blocks) and the rest of the bench.
 
-Characterisation: bench `model` runs four ngspice runs at a time (the
-oscillator sweep as two runs of eight bands, and the other decks in two
-chains), bench `loop` two (its band's sweep, and the pump, filter and
-tuning-input decks). The model bench took 623 to 669 s at the three corners
-(the sweep's halves 618 to 665 s, the chains 505 and 573 s at the longest),
-all three run side by side on 8 cores with two other runs beside them
-(`signoff sim signoff/slorq.toml model --corner X` on the characteriser of
-this file); its figures equal, to the printed digit, those of the sign-off
-run of 379b50e, whose single 16-band sweep with its settling runs took 1108
-to 1191 s. (Those times are for five tuning points and no gain deck; with
-the seven points and the gain deck, at fast on a machine loaded by other
-runs: 291 s in all, the sweep's halves 277 and 287 s, the pump chain 291 s;
-typical and slow on the same tree 167 and about 170 s before, with five
-points, the machine quieter.)
+Characterisation: bench `model` runs its decks in one pool of up to
+MODEL_RUNS_MAX ngspice runs side by side (model_runs: no more than the
+machine's cores): the oscillator sweep as four runs of four bands, the
+pump's gain on a moving output as one run a voltage, and each other deck
+alone; bench `loop` two (its band's sweep, and the pump, filter and
+tuning-input decks). Where the time goes (one core each, typical, the
+machine otherwise quiet, the pool of four of the time): the sweep 501 s,
+the gain runs 573 s (Sparse 1.3; KLU, which the pump's decks now use, takes
+about two thirds of that), char_cp 62 s, char_vco 65 s, char_retime 63 s,
+char_pfd 38 s; 663 s of wall time for the bench, 22.4 minutes of CPU.
 Every deck that holds a block which the bias block feeds in the analog top
 (the oscillator, its first divider, the pump) takes that current from the
 bias block (analog/bias.spice) at the same corner, its output leg into the
@@ -39,17 +35,17 @@ gives 85 to 121 uA, the pump's 20 uA leg 17 to 25 uA) moves the oscillator's
 frequency and the pump's currents, and the tuning table, the per-code
 currents and the model are to be those of the loop. The decks:
 
-  processes 1, 2  benches/osc.sp: the oscillator sweep (16 band codes x
+  the pool    benches/osc.sp: the oscillator sweep (16 band codes x
               seven vtune points, OSC_VTUNE_V, in place of the deck's five;
               vtune through the loop filter's output as the deck has it),
-              bands 0 to 7 and 8 to 15 (OSC_PARTS), with no settling run;
+              four bands a run (OSC_PARTS), with no settling run;
               their tables are joined into osc/osc_tuning.dat and read with
               meas.osc, their figures joined (the worst of each; the supply
               figures from band 8); each part's window follows the start-up
               its points measure (run_osc_part: a part whose latest point
               starts less than OSC_AFTER_START before the window runs
               again with the window later, osc_bFF_r1 ...)
-  processes 3, 4  in turn: benches/char_cp.sp (UP alone and DN alone current of
+  and beside it: benches/char_cp.sp (UP alone and DN alone current of
               every pump code at an output of 0.9 V; the compliance range
               at code 8; the hold voltage and its pull-in current),
               benches/lf.sp (the filter's R and C from an AC analysis),
@@ -303,10 +299,17 @@ def need(fig, names, bench):
 
 # The model bench's oscillator sweep, as runs of benches/osc.sp side by side:
 # (first band, number of bands) each, with no settling run (the settling
-# after en_vco and after a band change is char_vco's). Two runs of eight
-# bands halve the sweep's wall time, which sets the model bench's (and so
-# when the loop bench's later corners can start in a whole sign-off run).
-OSC_PARTS = ((0, 8), (8, 8))
+# after en_vco and after a band change is char_vco's). Four runs of four
+# bands: the sweep is the bench's largest part (about 500 s of one core at
+# typical), and with the other decks beside it in one pool of MODEL_RUNS
+# runs the bench's wall time is about its CPU time over the pool's size.
+OSC_PARTS = ((0, 4), (4, 4), (8, 4), (12, 4))
+# Bench model's ngspice runs side by side: at most MODEL_RUNS_MAX, and no
+# more than the machine's cores (model_runs). In a whole sign-off run the
+# planted fault cp_msb_leg_half_bandwidth reruns this bench at the three
+# corners one after the other (signoff runs a fault's rows with -j 1), so
+# its wall time is three of these benches'.
+MODEL_RUNS_MAX = 8
 # how the parts' figures join: the worst of each (the supply current and the
 # bias block's current into the oscillator are read at band 8, 0.9 V, and
 # come from the part that sweeps band 8)
@@ -349,21 +352,33 @@ def char_osc(run_dir, parts=OSC_PARTS, pool=None):
     `pool`, an executor, side by side; else one after the other), in
     run_dir/osc_bFF; their tables are joined into run_dir/osc/osc_tuning.dat
     and read with meas.osc (every band, the same vtune points)."""
-    from meas.osc import read_tuning
-    from meas.wave import MeasureError
+    return char_osc_join(run_dir, parts, char_osc_start(run_dir, parts, pool))
+
+
+def char_osc_start(run_dir, parts=OSC_PARTS, pool=None):
+    """char_osc's runs: in `pool` (submitted, not waited for), else one
+    after the other. Returns what char_osc_join reads: (a list of futures or
+    results, the list that each run appends its start-up to)."""
+    starts = []
 
     def one(first, count):
         fig, d, t_set, t_start = run_osc_part(run_dir, f"osc_b{int(first):02d}", first, count)
         starts.append((first, t_set, t_start))
         return fig, d
 
-    starts = []
-
     if pool is None:
-        res = [one(a, n) for a, n in parts]
-    else:
-        futs = [pool.submit(one, a, n) for a, n in parts]
-        res = [f.result() for f in futs]
+        return [one(a, n) for a, n in parts], starts
+    return [pool.submit(one, a, n) for a, n in parts], starts
+
+
+def char_osc_join(run_dir, parts, started):
+    """char_osc's result from char_osc_start's (runs, starts): waits for
+    the runs, joins their tables and figures."""
+    from meas.osc import read_tuning
+    from meas.wave import MeasureError
+
+    runs, starts = started
+    res = [r.result() if isinstance(r, concurrent.futures.Future) else r for r in runs]
     rows = ["band vtune_v f_ghz"]
     for (first, count), (_, d) in zip(parts, res):
         try:
@@ -606,10 +621,11 @@ def char_cp(run_dir):
 # 0.9 V was 1.00 / 0.92 / 0.89 / 0.87 at codes 4 /
 # 8 / 12 / 15; code 12's from 8 and 15 comes within 1 % at 0.9 V and 2.4 % at
 # 1.4 V. Below code 8 the share is held at code 8's (at code 4 it rises to
-# 1.26 at 1.15 V: a table that uses codes below 8 needs a point there). Ten
-# runs of about 20 s on a quiet core, on the chain beside the sweep: in a
-# model bench at fast on a loaded machine the ten took 276 s, the sweep's
-# halves (seven points) 277 and 287 s.
+# 1.26 at 1.15 V: a table that uses codes below 8 needs a point there). Each
+# point is a 48 ns transient of the PFD, the extracted pump, the bias block
+# and the filter at a 5 ps step (9,744 points): 57.6 s of one quiet core at
+# typical with Sparse 1.3, 38.2 s with KLU; the model bench runs one deck a
+# voltage, both codes in it, in its pool beside the sweep.
 GAIN_CODES = (8, 15)
 GAIN_VTUNE_V = (0.4, 0.65, 0.9, 1.15, 1.4)
 GAIN_CODE_LINE = "compose gcode values 15 8 0"
@@ -622,21 +638,37 @@ GAIN_DV_SHARE = 0.03
 
 def char_cp_gain(run_dir, points, c_var, iup, idn, sub="cp_gain"):
     """The pump's gain on a moving output at each (code, vtune) of points:
-    benches/char_cp_gain.sp with c_var [F] on vtune. Returns cp.gain's form
-    (model/bands.py, PumpGain) when the points make a whole grid of codes x
-    voltages, with the charges and checks: {"codes", "vtune_v", "up_a",
-    "dn_a", "c_out_f", "q0_c", "e_s", "up_share", "dn_share"}; iup, idn
-    (the DC currents) give the shares. Any point missing, a non-positive
-    gain or capacitance, or a bleed that let the output drift raises
-    CharError."""
+    benches/char_cp_gain.sp with c_var [F] on vtune, in one run
+    (cp_gain_run), as a table (cp_gain_table): cp.gain's form (model/bands.py,
+    PumpGain) when the points make a whole grid of codes x voltages, with the
+    charges and checks: {"codes", "vtune_v", "up_a", "dn_a", "c_out_f",
+    "q0_c", "e_s", "up_share", "dn_share"}; iup, idn (the DC currents) give
+    the shares. Any point missing, a non-positive gain or capacitance, or a
+    bleed that let the output drift raises CharError."""
+    return cp_gain_table([cp_gain_run(run_dir, points, c_var, sub)], iup, idn)
+
+
+def grid_of(points, what="char_cp_gain"):
+    """(codes, voltages, grid) of (code, vtune) points that make a whole grid
+    of pump codes (1..15) x voltages, the grid code by code; else CharError."""
     codes = sorted({int(c) for c, _ in points})
     vts = sorted({round(float(v), 6) for _, v in points})
     grid = [(c, v) for c in codes for v in vts]
     if sorted((int(c), round(float(v), 6)) for c, v in points) != grid:
-        raise CharError("char_cp_gain: the points must make a whole grid of codes x voltages")
+        raise CharError(f"{what}: the points must make a whole grid of codes x voltages")
     for c in codes:
         if not 1 <= c <= 15:
-            raise CharError(f"char_cp_gain: pump code {c} is outside 1..15")
+            raise CharError(f"{what}: pump code {c} is outside 1..15")
+    return codes, vts, grid
+
+
+def cp_gain_run(run_dir, points, c_var, sub="cp_gain"):
+    """One run of benches/char_cp_gain.sp in run_dir/sub at the (code, vtune)
+    points (a whole grid), c_var [F] on vtune: (error e [s], a record a
+    point: {"code", "vtune_v", "up_a", "dn_a", "c_out_f", "q0_c"}). A point
+    missing, a non-positive gain or capacitance, or a bleed that let the
+    output drift raises CharError."""
+    _, _, grid = grid_of(points)
     fig, _ = run_deck("char_cp_gain.sp", run_dir, sub, replace=[
         # each list closed by the deck's 0, which is no point
         (GAIN_CODE_LINE, "compose gcode values " + " ".join(str(c) for c, _ in grid) + " 0"),
@@ -646,9 +678,7 @@ def char_cp_gain(run_dir, points, c_var, iup, idn, sub="cp_gain"):
     if int(n_pts) != len(grid) or not e > 0:
         raise CharError(f"char_cp_gain.sp: {n_pts:g} points and an error of {e:g} s, "
                         f"not {len(grid)} points and a positive error")
-    out = {"codes": codes, "vtune_v": vts, "e_s": e}
-    for k in ("up_a", "dn_a", "c_out_f", "q0_c", "up_share", "dn_share"):
-        out[k] = [[None] * len(vts) for _ in codes]
+    recs = []
     for i, (c, v) in enumerate(grid):
         tag = f"i{i:02d}"
         code, vp, q0, qp, qm, co, dv = need(fig, [f"gain_code_{tag}", f"gain_vpre_{tag}_v",
@@ -665,13 +695,35 @@ def char_cp_gain(run_dir, points, c_var, iup, idn, sub="cp_gain"):
             raise CharError(f"char_cp_gain.sp: code {c} at {v:g} V: the output moved by {dv * 1e3:.2f} mV "
                             f"over a measured cycle; its capacitance took {co * dv * 1e15:.2f} fC, more than "
                             f"{GAIN_DV_SHARE:.0%} of the charge measured")
+        recs.append({"code": c, "vtune_v": v, "up_a": gu, "dn_a": gd, "c_out_f": co, "q0_c": q0})
+    return e, recs
+
+
+def cp_gain_table(runs, iup, idn):
+    """cp.gain's table (char_cp_gain's form) from one or more cp_gain_run
+    results [(e, records)]: their points together must make a whole grid,
+    each point once, all at one error e; iup, idn (the DC currents, A by
+    code) give the shares. Else CharError."""
+    recs = [r for _, rr in runs for r in rr]
+    es = {float(e) for e, _ in runs}
+    if len(es) != 1:
+        raise CharError(f"char_cp_gain: the runs differ in their error ({sorted(es)})")
+    pts = [(int(r["code"]), round(float(r["vtune_v"]), 6)) for r in recs]
+    if len(set(pts)) != len(pts):
+        raise CharError("char_cp_gain: a point stands in more than one run")
+    codes, vts, _ = grid_of(pts)
+    out = {"codes": codes, "vtune_v": vts, "e_s": es.pop()}
+    for k in ("up_a", "dn_a", "c_out_f", "q0_c", "up_share", "dn_share"):
+        out[k] = [[None] * len(vts) for _ in codes]
+    for r in sorted(recs, key=lambda r: (r["code"], r["vtune_v"])):
+        c, v, gu, gd = r["code"], round(float(r["vtune_v"]), 6), r["up_a"], r["dn_a"]
         ic, iv = codes.index(c), vts.index(v)
         out["up_a"][ic][iv], out["dn_a"][ic][iv] = gu, gd
-        out["c_out_f"][ic][iv], out["q0_c"][ic][iv] = co, q0
+        out["c_out_f"][ic][iv], out["q0_c"][ic][iv] = r["c_out_f"], r["q0_c"]
         out["up_share"][ic][iv] = gu / iup[c] if iup[c] > 0 else None
         out["dn_share"][ic][iv] = gd / idn[c] if idn[c] > 0 else None
         log(f"characterise: pump gain at code {c}, {v:g} V: UP {gu * 1e6:.1f} uA ({out['up_share'][ic][iv]:.3f} "
-            f"of DC), DN {gd * 1e6:.1f} uA ({out['dn_share'][ic][iv]:.3f}), C_out {co * 1e12:.3f} pF")
+            f"of DC), DN {gd * 1e6:.1f} uA ({out['dn_share'][ic][iv]:.3f}), C_out {r['c_out_f'] * 1e12:.3f} pF")
     return out
 
 
@@ -1096,26 +1148,45 @@ def characterise_band(corner, run_dir, band):
                           (pz["fz_hz"], pz["fp_hz"]))
 
 
-def characterise(corner, run_dir):
-    """Every block measurement at the corner; writes and returns params."""
+def model_runs(cores=None):
+    """How many ngspice runs bench model keeps going side by side: the
+    machine's cores (os.cpu_count(), or `cores`), at least 2 and at most
+    MODEL_RUNS_MAX."""
+    n = os.cpu_count() if cores is None else cores
+    return max(2, min(MODEL_RUNS_MAX, int(n or 2)))
+
+
+def characterise(corner, run_dir, runs=None):
+    """Every block measurement at the corner; writes and returns params.
+    The decks run in one pool of `runs` (default model_runs()) side by side,
+    the longest first: the load on vtune (seconds: the gain runs need it),
+    the oscillator sweep's parts, the pump's DC currents, then the pump's
+    gain on a moving output (one run for each voltage of GAIN_VTUNE_V, both
+    codes of GAIN_CODES in each), then the PFD, the lock detector's window,
+    the oscillator's settling and the filter."""
     t0 = time.time()
-    # four ngspice runs at a time: the oscillator sweep's two parts, and the
-    # other decks in two chains of about the same length
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex_osc, \
-            concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
-        def pump_chain():
-            cp_, lf_, vtn = char_cp(run_dir), char_lf(run_dir), char_vtune(run_dir)
-            # the pump's gain on a moving output, with the oscillator's load on
-            # vtune as char_vtune measured it (at 0.9 V)
-            cp_[0]["gain"] = char_cp_gain(run_dir, [(c, v) for c in GAIN_CODES for v in GAIN_VTUNE_V],
-                                          float(np.interp(0.9, vtn[0], vtn[1])),
-                                          cp_[0]["iup_a"], cp_[0]["idn_a"])
-            return cp_, lf_, vtn
-        f_pump = ex.submit(pump_chain)
-        f_edges = ex.submit(lambda: (char_pfd(run_dir), char_retime(run_dir), char_vco(run_dir)))
-        vt, f_hz, osc_fig = char_osc(run_dir, pool=ex_osc)
-        (cp, v_hold, iref_cp), lf, (cv, c1m, c10m, pz) = f_pump.result()
-        (rp, wu, wd), (win, tcq, (wpos, wneg)), vco = f_edges.result()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=runs or model_runs()) as ex:
+        f_vtn = ex.submit(char_vtune, run_dir)
+        osc_started = char_osc_start(run_dir, pool=ex)
+        f_cp = ex.submit(char_cp, run_dir)
+        vtn = f_vtn.result()
+        # the pump's gain with the oscillator's load on vtune as char_vtune
+        # measured it (at 0.9 V)
+        c_var = float(np.interp(0.9, vtn[0], vtn[1]))
+        f_gain = [ex.submit(cp_gain_run, run_dir, [(c, v) for c in GAIN_CODES], c_var, f"cp_gain_v{k}")
+                  for k, v in enumerate(GAIN_VTUNE_V)]
+        f_pfd = ex.submit(char_pfd, run_dir)
+        f_ret = ex.submit(char_retime, run_dir)
+        f_vco = ex.submit(char_vco, run_dir)
+        f_lf = ex.submit(char_lf, run_dir)
+        vt, f_hz, osc_fig = char_osc_join(run_dir, OSC_PARTS, osc_started)
+        cp, v_hold, iref_cp = f_cp.result()
+        cp["gain"] = cp_gain_table([f.result() for f in f_gain], cp["iup_a"], cp["idn_a"])
+        lf = f_lf.result()
+        cv, c1m, c10m, pz = vtn
+        rp, wu, wd = f_pfd.result()
+        win, tcq, (wpos, wneg) = f_ret.result()
+        vco = f_vco.result()
     if not osc_fig.get("i_ref_vco_ua", 0) > 0:
         raise CharError("osc.sp printed no positive i_ref_vco_ua (the bias block's current into the oscillator)")
     vco_settle = max(vco["settle_en_s"], vco["settle_band_s"])

@@ -9,6 +9,7 @@ KVCO = 93.1 MHz/V, N = 32, 0.30 pF on vtune).
 import copy
 import json
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -1055,6 +1056,51 @@ def test_char_cp_gain_failures(monkeypatch, tmp_path):
         ch.char_cp_gain(tmp_path, [(0, 0.4)], 0.36e-12, iup, idn)
 
 
+def test_cp_gain_table_joins_runs(monkeypatch, tmp_path):
+    # the model bench's gain runs, one a voltage with both codes: joined they
+    # give the table of one run over the whole grid, in whichever order the
+    # runs come; a point in two runs, a hole in the grid or runs at two
+    # errors fail
+    def fake(bench, run_dir, sub, params_lines=(), may_fail=(), replace=()):
+        r = dict(replace)
+        codes = [int(x) for x in r[ch.GAIN_CODE_LINE].split()[3:-1]]
+        volts = [float(x) for x in r[ch.GAIN_VOLT_LINE].split()[3:-1]]
+        # a gain that differs by code and by voltage, so that a swap shows
+        pts = list(zip(codes, volts))
+        f = _gain_deck_figures(pts)
+        for i, (c, v) in enumerate(pts):
+            f[f"gain_qp_i{i:02d}_c"] = f[f"gain_q0_i{i:02d}_c"] + (100e-6 * c + 50e-6 * v) * 1e-10
+        return f, Path(run_dir) / sub
+    monkeypatch.setattr(ch, "run_deck", fake)
+    iup = [25e-6 * c for c in range(16)]
+    idn = [24e-6 * c for c in range(16)]
+    whole = ch.char_cp_gain(tmp_path, [(8, 0.4), (8, 0.9), (15, 0.4), (15, 0.9)], 0.36e-12, iup, idn)
+    runs = [ch.cp_gain_run(tmp_path, [(8, v), (15, v)], 0.36e-12, f"v{v}") for v in (0.9, 0.4)]
+    for order in (runs, runs[::-1]):
+        g = ch.cp_gain_table(order, iup, idn)
+        assert g["codes"] == [8, 15] and g["vtune_v"] == [0.4, 0.9]
+        for k in ("up_a", "dn_a", "c_out_f", "q0_c", "up_share", "dn_share"):
+            for ic in range(2):
+                assert g[k][ic] == pytest.approx(whole[k][ic], rel=1e-12, abs=0), k
+    # UP at code 15, 0.4 V: 100 uA x 15 + 50 uA x 0.4
+    assert g["up_a"][1][0] == pytest.approx(1520e-6, rel=1e-9, abs=0)
+    assert g["up_a"][0][1] == pytest.approx(845e-6, rel=1e-9, abs=0)
+    with pytest.raises(ch.CharError, match="more than one run"):
+        ch.cp_gain_table(runs + runs[:1], iup, idn)
+    with pytest.raises(ch.CharError, match="grid"):
+        ch.cp_gain_table([runs[0], (runs[1][0], runs[1][1][:1])], iup, idn)
+    with pytest.raises(ch.CharError, match="error"):
+        ch.cp_gain_table([runs[0], (2e-10, runs[1][1])], iup, idn)
+
+
+def test_model_runs_bounds():
+    # the machine's cores, at least 2 and at most MODEL_RUNS_MAX
+    assert ch.model_runs(1) == 2
+    assert ch.model_runs(3) == 3
+    assert ch.model_runs(64) == ch.MODEL_RUNS_MAX
+    assert ch.model_runs(None) == max(2, min(ch.MODEL_RUNS_MAX, os.cpu_count() or 2))
+
+
 def test_gain_deck_lines_stand_once():
     text = (ROOT / "benches" / "char_cp_gain.sp").read_text().splitlines()
     for line in (ch.GAIN_CODE_LINE, ch.GAIN_VOLT_LINE, ch.GAIN_CVAR_LINE):
@@ -1421,7 +1467,8 @@ def test_osc_next_t_set_known_answers():
 
 def test_char_osc_reruns_a_late_part(monkeypatch, tmp_path):
     # bands 8 to 15 start at 6 ns (late for a window at 10 ns), 0 to 7 at
-    # 2 ns: only the second part runs again, with its window at 13 ns (6 + 6.9 ns)
+    # 2 ns: only the parts of bands 8 to 15 (8 to 11, 12 to 15) run again,
+    # with their window at 13 ns (6 + 6.9 ns)
     calls = []
 
     def fake(bench, run_dir, sub, params_lines=(), may_fail=(), replace=()):
@@ -1442,7 +1489,8 @@ def test_char_osc_reruns_a_late_part(monkeypatch, tmp_path):
 
     monkeypatch.setattr(ch, "run_deck", fake)
     vt, f, fig = ch.char_osc(tmp_path)
-    assert sorted(calls) == sorted([("osc_b00", 10e-9), ("osc_b08", 10e-9), ("osc_b08_r1", 13e-9)])
+    assert sorted(calls) == sorted([("osc_b00", 10e-9), ("osc_b04", 10e-9), ("osc_b08", 10e-9),
+                                    ("osc_b12", 10e-9), ("osc_b08_r1", 13e-9), ("osc_b12_r1", 13e-9)])
     assert fig["sweep_t_set_s"] == pytest.approx(13e-9, rel=1e-9, abs=0)
     assert fig["sweep_t_start_max_s"] == pytest.approx(6e-9, rel=1e-9, abs=0)
     assert len(f) == 16
