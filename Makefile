@@ -62,7 +62,7 @@ unit: layout
 # that the loops, at the normal priority, keep whole cores from the start.
 SIGNOFF_MAIN := signoff/slorq.toml
 SLORQ_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 10 ? n : 10 )))
-OTHER_NICE ?= 10
+OTHER_NICE ?= 19
 signoff:
 	@mkdir -p build; rm -f build/signoff-*.time; rc=0; pids=""; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); \

@@ -22,11 +22,15 @@ benches `model` and `noise` call it (model/characterise.py, model/noise.py
 main): in a whole
 sign-off run their figures wait on nothing but their own runs, while the
 three closed loops of bench `loop`, which run at the normal priority, are
-its longest path; at nice 10 against 0 a process gets about a tenth of a
-core that it shares with a loop. Priority changes when a process runs,
-never what it computes. SLORQ_NICE in the environment replaces the
-increment of 10 (development runs: model/pvt.py sets 5, as the project's
-long runs take).
+its longest path. At nice 19 against 0 a process gets about 1.5 % of a
+core that it shares with a loop (CFS weights 15 and 1024), at nice 10
+about a tenth (110): with the model bench's pool (up to 8 runs a corner,
+three corners) at nice 10, some two such runs shared each core with a
+loop, and the loop at typical ran at 24.5 ns of simulated time a minute
+against 33.5 with two (development runs on 8 cores). Priority changes
+when a process runs, never what it computes. SLORQ_NICE in the
+environment replaces the increment of 19 (development runs: model/pvt.py
+sets 5, as the project's long runs take).
 
 run_slot() bounds how many ngspice runs the characteriser (and the noise
 bench, through it) has going at once: SLORQ_MAX_RUNS, a whole number from 1
@@ -42,7 +46,7 @@ import contextlib
 import os
 import threading
 
-BACKGROUND_NICE = 10
+BACKGROUND_NICE = 19
 
 MALLOC_TUNABLE = "glibc.malloc.mmap_threshold=2048"
 

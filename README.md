@@ -87,7 +87,7 @@ known-answer benches (Icarus and Verilator), then `signoff run` on
 `signoff/cp.toml` (the pump, kind analog) and on `signoff/slorq.toml`
 (every row of the specification), side by side: slorq.toml with every
 bench up to its loops started at once, cp.toml and the model and noise
-benches at nice 10, so that the three loops, the longest path, keep whole
+benches at nice 19, so that the three loops, the longest path, keep whole
 cores; each line of their output headed by the configuration's name, each
 whole log in `build/signoff-NAME.log`, and each run's wall and CPU time,
 which `.ci/run` prints with its own. `make` runs the typical corner's loop
