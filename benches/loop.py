@@ -323,9 +323,9 @@ def run_ngspice(deck, run_dir, log_name, progress=None):
         init = refvalue_init(run_dir)
         if init is not None:
             env["SPICE_USERINIT_DIR"] = str(init)
-    with open(Path(run_dir) / log_name, "w") as log:
+    with open(Path(run_dir) / log_name, "w") as log, open(Path(run_dir) / err_name(log_name), "w") as err:
         proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=run_dir, env=env, stdout=log,
-                                stderr=subprocess.STDOUT)
+                                stderr=err)
         watch = None
         if progress is not None:
             watch = Progress(Path(run_dir) / log_name, progress[0], progress[1])
@@ -336,10 +336,30 @@ def run_ngspice(deck, run_dir, log_name, progress=None):
             if watch is not None:
                 watch.stop()
     text = (Path(run_dir) / log_name).read_text(errors="replace")
-    if rc != 0 or ngspice_errors(text):
-        sys.stderr.write(without_refvalues(text)[-3000:])
-        raise LoopError(f"loop: ngspice failed (see {log_name} in the run folder)")
+    err = (Path(run_dir) / err_name(log_name)).read_text(errors="replace")
+    if rc != 0 or ngspice_errors(text) or ngspice_errors(err):
+        sys.stderr.write(without_refvalues(text)[-3000:] + err[-2000:])
+        raise LoopError(f"loop: ngspice failed (see {log_name} and {err_name(log_name)} in the run folder)")
     return text
+
+
+def err_name(log_name):
+    """The file that takes a run's standard error beside its log (standard
+    output): ngspice buffers the one and not the other, so that in one file
+    a note could land inside an echoed line (the characteriser's char_cp.sp
+    at slow: `iup_c12_a = 0.000309Note: vout: ...`)."""
+    return Path(log_name).stem + ".err"
+
+
+def run_plain(deck, run_dir, log_name):
+    """ngspice on one deck in run_dir, standard output to log_name and
+    standard error to err_name(log_name): (return code, output's text,
+    error's text)."""
+    with open(Path(run_dir) / log_name, "w") as log, open(Path(run_dir) / err_name(log_name), "w") as err:
+        r = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=run_dir, env=ngspice_env(), stdout=log,
+                           stderr=err)
+    return (r.returncode, (Path(run_dir) / log_name).read_text(errors="replace"),
+            (Path(run_dir) / err_name(log_name)).read_text(errors="replace"))
 
 
 # --------------------------------------------------------------------------
@@ -537,13 +557,10 @@ def settled_levels(run_dir, p):
     the settling run's last TKEEP): {node in the loop deck: volts}, and the
     tank's mean levels (tp, tn)."""
     deck = spur_deck(run_dir, p, "loop_settle.sp", p["vt0"], 1)
-    with open(Path(run_dir) / "ngspice_settle.log", "w") as log:
-        r = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=ngspice_env(), stdout=log,
-                           stderr=subprocess.STDOUT)
-    text = (Path(run_dir) / "ngspice_settle.log").read_text(errors="replace")
-    if r.returncode != 0 or ngspice_errors(text) or "loop_settle: written" not in text:
-        sys.stderr.write(text[-3000:])
-        raise LoopError("loop: the oscillator's settling run failed (see ngspice_settle.log)")
+    rc, text, err = run_plain(deck, run_dir, "ngspice_settle.log")
+    if rc != 0 or ngspice_errors(text) or ngspice_errors(err) or "loop_settle: written" not in text:
+        sys.stderr.write(text[-3000:] + err[-2000:])
+        raise LoopError("loop: the oscillator's settling run failed (see ngspice_settle.log, .err)")
     raw, a = read_ascii_raw(Path(run_dir) / "loop_settle.raw")
     names = [n[2:-1] if n.startswith("v(") and n.endswith(")") else n for n in raw]
     means = {n: float(a[:, k].mean()) for k, n in enumerate(names)}
@@ -724,18 +741,15 @@ def spur_figures(run_dir, p, data, start):
     # against the filter's ground, as benches/loop_spur.sp holds it
     vt_lock = float(np.mean(w["vtune_lf"][sel]))
     path = spur_deck(run_dir, p, "loop_spur_run.sp", vt_lock, 0, start)
-    with open(Path(run_dir) / "ngspice_spur.log", "w") as log:
-        r = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, env=ngspice_env(), stdout=log,
-                           stderr=subprocess.STDOUT)
-    text = (Path(run_dir) / "ngspice_spur.log").read_text(errors="replace")
+    rc, text, err = run_plain(path, run_dir, "ngspice_spur.log")
     fig = {}
     for line in text.splitlines():
         if " = " in line and line.split(" = ", 1)[0].strip() in (
                 "kvco_lock_hz_v", "zf1_ohm", "zf2_ohm", "zf3_ohm"):
             k, v = line.split(" = ", 1)
             fig[k.strip()] = float(v)
-    if r.returncode != 0 or len(fig) != 4 or ngspice_errors(text):
-        sys.stderr.write(text[-3000:])
+    if rc != 0 or len(fig) != 4 or ngspice_errors(text) or ngspice_errors(err):
+        sys.stderr.write(text[-3000:] + err[-2000:])
         raise LoopError("loop: the oscillator-gain and filter-impedance deck failed "
                         "(see ngspice_spur.log in the run folder)")
     out = figures_from(["meas.spur", "formula", str(data), "--fref-hz", str(fref),

@@ -273,15 +273,21 @@ def run_deck(bench, run_dir, sub, params_lines=(), may_fail=(), replace=()):
     deck.write_text(build_deck(bench, params_lines, replace))
     with run_slot():        # SLORQ_MAX_RUNS (model/spice_run.py): runs side by side
         t0 = time.time()
-        with open(d / "ngspice.log", "w") as fh:
+        # standard output and standard error in two files: ngspice buffers
+        # the first and not the second, so that in one file a note could
+        # land inside a figure's line (char_cp.sp at slow, with KLU's
+        # "Using KLU" lines: `iup_c12_a = 0.000309Note: vout: ...`)
+        with open(d / "ngspice.log", "w") as fh, open(d / "ngspice.err", "w") as fe:
             r = subprocess.run(["ngspice", "-b", deck.name], cwd=d, env=ngspice_env(), stdout=fh,
-                               stderr=subprocess.STDOUT)
+                               stderr=fe)
     text = (d / "ngspice.log").read_text(errors="replace")
-    bad = ngspice_errors(text, may_fail)
+    err = (d / "ngspice.err").read_text(errors="replace")
+    bad = ngspice_errors(text + "\n" + err, may_fail)
     if r.returncode != 0 or bad:
         log(text[-2000:])
+        log(err[-2000:])
         raise CharError(f"{bench} failed (exit {r.returncode}; {'; '.join(bad[:3])}); "
-                        f"see {sub}/ngspice.log in the run folder")
+                        f"see {sub}/ngspice.log and ngspice.err in the run folder")
     log(f"characterise: {bench} ran in {time.time() - t0:.0f} s")
     return figures_of(text), d
 

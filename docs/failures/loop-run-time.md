@@ -403,3 +403,56 @@ runs, so the times carry about 20 % of noise (the same deck gave 75 and
   points (about 8.6 / 8.2 / 9.1 ms a point, with the model and noise
   benches beside them for the first 26 minutes); the 20-minute aim for one
   corner's loop on one core is still missed by about a factor of 2.
+
+## Attempt 8 (kept): the landing of 5606432 past 120 minutes; KLU, the model bench's pool, nice 19
+
+- Seen: the landing of 5606432 did not finish within CI's 7200 s. Its log
+  ends in the faults, after the spec check's notes; cp.toml had ended at
+  37.7 minutes (29.4 CPU-minutes). The clean-clone run of 9a15b96 on this
+  machine had taken 123.6 minutes (spec 4817 s, faults 2245 s), and in its
+  faults the planted cp_msb_leg_half_bandwidth, which reruns the model
+  bench at the three corners one after the other (signoff gives each fault
+  -j 1), took 37 of those minutes; its loops 58 to 80 minutes each.
+- Where the model bench's time went (typical, `signoff sim ... model`, the
+  machine otherwise quiet, the pool of four of the time): 663 s of wall
+  time and 22.4 CPU-minutes; the sweep's halves 249 and 252 s, the pump's
+  gain deck 573 s (ten points at about 58 s each: 9,744 points of PFD,
+  extracted pump, bias block and filter at 5 ps), char_cp 62 s, char_vco
+  65 s, char_retime 63 s, char_pfd 38 s. In the gain deck's transient
+  (`rusage all`, one point) Sparse 1.3's factorisation took 17.4 s of
+  57.6 s.
+- KLU against Sparse 1.3 (each pair side by side, the same deck but the
+  `.options klu` line): the gain deck's point 38.2 against 57.6 s of
+  transient, the same iterations, the same printed figures; char_cp 33
+  against 57 s and char_pfd 27 against 34 s, the same figures; the pump
+  bench of cp.toml at typical 168 against 313 s, every printed figure the
+  same; the loop deck at typical (this tree), the first 30 ns 74.2
+  against 87.4 s (22,668 against 18,711 iterations: KLU's first nanoseconds
+  took more), 30 to 60 ns 36 against 65 s (18,846 against 18,844
+  iterations), the tank's record within 1.6 mV of Sparse's over the first
+  30 ns; in the whole typical bench, the closed loop ran at 33.5 ns of
+  simulated time a minute against 20.5 with Sparse (two loop benches side
+  by side, the machine's load 3 to 4). The oscillator's sweep deck (no
+  pump) took 32 against 31 s: no gain, so it keeps Sparse.
+- KLU breaks `.noise`: the noise decks keep Sparse.
+- Changed:
+  - `.options klu` in benches/loop.sp, char_cp_gain.sp, char_cp.sp,
+    char_pfd.sp and cp.sp;
+  - the model bench's decks in one pool of up to 8 runs (no more than the
+    cores): the sweep in four parts, the gain deck one run a voltage (both
+    codes in each), each other deck alone. At typical its figures equal
+    the bench's before to the printed digit; 285 s of wall time (a pool of
+    six) with two loop benches and two pump benches beside it, against
+    663 s alone;
+  - the model and noise benches and cp.toml at nice 19 (was 10): with the
+    pool at nice 10, three model benches (24 runs) shared the cores with
+    the loops, and the loop at typical ran at 24.5 ns a minute against
+    33.5 (CFS gives a nice-10 run about a tenth of a nice-0 one's share, a
+    nice-19 run about 1.5 %);
+  - `make test` runs the tests (pytest, the real-number models' benches:
+    about 4 minutes of one core) beside the sign-off runs, not before;
+  - the characteriser and the loop bench write ngspice's standard error
+    beside its log, not into it: with KLU's lines in the log, char_cp.sp at
+    slow had a note land inside a figure's line (`iup_c12_a =
+    0.000309Note: vout: dc value used ...`) and the model bench failed
+    (ngspice buffers its standard output, not its standard error).
