@@ -456,3 +456,14 @@ runs, so the times carry about 20 % of noise (the same deck gave 75 and
     slow had a note land inside a figure's line (`iup_c12_a =
     0.000309Note: vout: dc value used ...`) and the model bench failed
     (ngspice buffers its standard output, not its standard error).
+- Run (`signoff sim signoff/slorq.toml loop --corner typical` on a7e680e's
+  benches, KLU; extracted pump, schematic other blocks; a second loop
+  bench with Sparse, model benches at two corners and pump benches beside
+  it for its first 30 minutes, alone after): locked = 1, phase error
+  23.43 ps, pe_pp 5.20 ps, spur -90.52 dBc (spectrum -84.10 dBc), power
+  36.589 mW, settle_err 1.73 %, overshoot_err 8.62 %: the sign-off run of
+  9a15b96 (Sparse) gave 23.45 ps, -90.68 / -84.1 dBc, 36.59 mW, 1.73 %,
+  8.6 %. The closed loop 282,778 points, 3.15 iterations a point, 2916 s
+  of analysis (10.31 ms a point, against 13.28 in that sign-off run); the
+  bench 3330 s of wall time. Still missed: the 20-minute aim (49 minutes
+  of closed loop on one core here).
