@@ -27,7 +27,8 @@ core that it shares with a loop (CFS weights 15 and 1024), at nice 10
 about a tenth (110): with the model bench's pool (up to 8 runs a corner,
 three corners) at nice 10, some two such runs shared each core with a
 loop, and the loop at typical ran at 24.5 ns of simulated time a minute
-against 33.5 with two (development runs on 8 cores). Priority changes
+against 33.5 with the machine's load at 3 to 4 (development runs on 8
+cores). Priority changes
 when a process runs, never what it computes. SLORQ_NICE in the
 environment replaces the increment of 19 (development runs: model/pvt.py
 sets 5, as the project's long runs take).
