@@ -38,10 +38,14 @@ loop: setup layout
 ## test: what CI runs: the logic's lint and the pump's layout from its script, then the measurement, model and logic tests beside signoff run on each configuration
 # The tests (unit, rn-test: about 4 minutes of one core) run beside the
 # sign-off runs, not before them: they share no file, and the sign-off's
-# longest path (the three closed loops) starts at once. Make waits for every
-# one of the three and fails if any fails.
+# longest path (the three closed loops) starts at once. Two sub-makes side
+# by side, each serial (no -j: a make's -j and job server reach every make
+# that its recipes start, signoff's fault builds among them); this waits
+# for both and fails if either fails.
 test: setup lint layout
-	@$(MAKE) --no-print-directory -j 3 unit rn-test signoff
+	@$(MAKE) --no-print-directory unit rn-test & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; rc=$$?; \
+	wait $$tests || rc=1; exit $$rc
 
 unit: layout
 	$(PY) -m pytest -q tests

@@ -36,8 +36,13 @@ work=$(cd "$work" && pwd)
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 
 # The flow runs in WORK, so that a file a step writes in its own folder
-# lands there too.
+# lands there too. Its make starts clean of any caller's make: a caller's
+# MAKEFLAGS (`make -j 3 ...` above signoff) would hand it -j and a job
+# server, and the stock flow's Makefile run in parallel stopped at its
+# floorplan ("No rule to make target .../2_1_floorplan.sdc"); the flow's
+# own parallelism is NUM_CORES, its tools' threads.
 cd "$work"
+unset MAKEFLAGS MFLAGS MAKEOVERRIDES MAKELEVEL
 exec make -f "$FLOW_HOME/Makefile" \
   DESIGN_CONFIG="$root/flow/config.mk" \
   WORK_HOME="$work" \

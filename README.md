@@ -80,12 +80,13 @@ make test        # the tests: measurement, model and logic tests, then signoff r
 Both install the Python packages that the project imports
 (`requirements.txt`) first, and build the pump's layout from its script
 (`make layout`: Magic draws it, extracts it flat and joins its parallel unit
-cells). `make test` runs the measurement, model and logic and bring-up
-parsers' tests (pytest, the layout's centroid test on the map that the
-build writes), the logic's lint (Verilator, Yosys), the real-number models'
-known-answer benches (Icarus and Verilator), then `signoff run` on
-`signoff/cp.toml` (the pump, kind analog) and on `signoff/slorq.toml`
-(every row of the specification), side by side: slorq.toml with every
+cells). `make test` runs the logic's lint (Verilator, Yosys), then,
+side by side, the measurement, model and logic and bring-up parsers' tests
+(pytest, the layout's centroid test on the map that the build writes), the
+real-number models' known-answer benches (Icarus and Verilator) and
+`signoff run` on `signoff/cp.toml` (the pump, kind analog) and on
+`signoff/slorq.toml` (every row of the specification); it fails if any of
+them fails. The two sign-off runs go side by side: slorq.toml with every
 bench up to its loops started at once, cp.toml and the model and noise
 benches at nice 19, so that the three loops, the longest path, keep whole
 cores; each line of their output headed by the configuration's name, each
