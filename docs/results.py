@@ -191,9 +191,10 @@ MODEL_BENCHES = {
              "extraction and the other blocks' schematics",
 }
 # The benches whose decks hold the pump: signoff/slorq.toml gives them the
-# drawn pump's extraction (its [[cell]] cp), the other blocks' schematics.
-# signoff's values.csv names their netlist "schematic" all the same.
-PUMP_BENCHES = {"loop", "cp", "cp_pulse", "pfd"}
+# drawn pump's extraction (its [[cell]] cp), the other blocks' schematics;
+# signoff/cp.toml's bench `pump` simulates that extraction too. signoff's
+# values.csv names their netlist "schematic" all the same.
+PUMP_BENCHES = {"loop", "cp", "cp_pulse", "pfd", "pump"}
 PUMP_TAG = "extracted layout (pump), schematic (other blocks)"
 
 

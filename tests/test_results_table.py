@@ -69,6 +69,8 @@ def test_bench_figures_of_an_empty_run_are_empty(tmp_path):
 def test_netlist_tag_names_the_pump_extraction_only_where_the_pump_is():
     assert results.netlist_tag("loop", "schematic") == results.PUMP_TAG
     assert results.netlist_tag("cp_pulse", "schematic") == results.PUMP_TAG
+    # cp.toml's pump bench simulates the drawn pump's extraction
+    assert results.netlist_tag("pump", "schematic") == results.PUMP_TAG
     assert results.netlist_tag("osc", "schematic") == "schematic"
     assert results.netlist_tag("quad", "schematic") == "schematic"
     assert results.netlist_tag("model", "schematic") == "model"

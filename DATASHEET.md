@@ -32,64 +32,6 @@ capacitors high; fast: ff, 1.89 V, −40 °C, low), from the runs named under
 it; the loop bench's are also in its own section, with the earlier runs.
 
 <!-- figures: begin -->
-**quad** (bench `quad`; schematic)
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| vgs_div2_v | 1.4909 | 1.4465 | 1.5177 |
-| vgd_div2_v | 1.4909 | 1.4465 | 1.5177 |
-| vgb_div2_v | 1.7956 | 1.682 | 1.9101 |
-| vds_div2_v | 1.1737 | 1.1772 | 1.1017 |
-| vgs_buf_v | 1.8101 | 1.7219 | 1.8983 |
-| vgd_buf_v | 1.8101 | 1.7218 | 1.8983 |
-| vgb_buf_v | 1.8101 | 1.7219 | 1.9101 |
-| vds_buf_v | 1.8671 | 1.7776 | 1.9572 |
-| vgs_div8_v | 1.9578 | 1.8604 | 2.0527 |
-| vgd_div8_v | 2.1139 | 2.0052 | 2.2166 |
-| vgb_div8_v | 2.0574 | 1.9514 | 2.1553 |
-| vds_div8_v | 2.0546 | 1.9492 | 2.1518 |
-| spacing_err_ps | 0.3423 | 0.47763 | 0.20767 |
-| quad_period_ps | 501.9 | 505.36 | 497.92 |
-
-**div** (bench `div`; schematic)
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| i_div2_ma | 2.5617 | 2.4348 | 2.6478 |
-| i_buf_ma | 2.085 | 1.8531 | 2.2587 |
-| i_div8_ua | 63.279 | 61.807 | 64.311 |
-| vgs_div2_v | 1.4916 | 1.4474 | 1.5182 |
-| vgd_div2_v | 1.4916 | 1.4474 | 1.5182 |
-| vgb_div2_v | 1.7889 | 1.6775 | 1.8992 |
-| vds_div2_v | 1.183 | 1.1912 | 1.1079 |
-| vgs_buf_v | 1.8115 | 1.723 | 1.9013 |
-| vgd_buf_v | 1.8114 | 1.7229 | 1.9013 |
-| vgb_buf_v | 1.8115 | 1.723 | 1.9013 |
-| vds_buf_v | 1.8687 | 1.7796 | 1.9593 |
-| vgs_div8_v | 1.9586 | 1.8612 | 2.0539 |
-| vgd_div8_v | 2.1144 | 2.0053 | 2.2169 |
-| vgb_div8_v | 2.0578 | 1.9516 | 2.1556 |
-| vds_div8_v | 2.055 | 1.9493 | 2.1522 |
-| div2_fmin_ghz | 0.5 | 0.5 | 0.5 |
-| div2_fmax_ghz | 7.5 | 6.5 | 10 |
-| div2_amin_v | 0.04 | 0.02 | 0.05 |
-| div8_fmax_ghz | 6 | 5 | 7 |
-
-**flow** (bench `flow`; the logic's gates after the stock OpenROAD flow, timed in OpenSTA)
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| period_ns | 15.625 |  |  |
-| derate_pct | 5 |  |  |
-| setup_slack_slow_ns | 1.1612 |  |  |
-| hold_slack_slow_ns | 0.2942 |  |  |
-| setup_slack_fast_ns | 3.3857 |  |  |
-| hold_slack_fast_ns | 0.1062 |  |  |
-| route_violations | 0 |  |  |
-| cell_count | 1708 |  |  |
-| area_um2 | 20592 |  |  |
-| utilisation_pct | 26.582 |  |  |
-
 **bringup** (bench `bringup`; model: the C bring-up code under Verilator on the logic and the real-number models)
 
 | figure | typical | slow | fast |
@@ -126,6 +68,21 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | sim_time_us | 178.73 |  |  |
 | cases | 13 |  |  |
 | failures | 0 |  |  |
+
+**flow** (bench `flow`; the logic's gates after the stock OpenROAD flow, timed in OpenSTA)
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| period_ns | 15.625 |  |  |
+| derate_pct | 5 |  |  |
+| setup_slack_slow_ns | 1.1612 |  |  |
+| hold_slack_slow_ns | 0.2942 |  |  |
+| setup_slack_fast_ns | 3.3857 |  |  |
+| hold_slack_fast_ns | 0.1062 |  |  |
+| route_violations | 0 |  |  |
+| cell_count | 1708 |  |  |
+| area_um2 | 20592 |  |  |
+| utilisation_pct | 26.582 |  |  |
 
 **logic** (bench `logic`; model: the logic on the real-number models)
 
@@ -189,63 +146,63 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | preset_band | 7 | 2 | 12 |
 | preset_icp | 12 | 11 | 14 |
 | preset_vt0_v | 1.1919 | 0.8223 | 1.1363 |
-| preset_kvco_mhz_v | 70.278 | 71.877 | 59.623 |
-| preset_bw_mhz | 2.7769 | 2.5807 | 2.7776 |
-| preset_pm_deg | 58.635 | 57.694 | 57.034 |
-| preset_tstop_us | 1.4008 | 1.6547 | 1.1822 |
-| model_settle_us | 0.95398 | 1.1656 | 0.7718 |
-| model_overshoot_pct | 18.671 | 18.105 | 21.812 |
+| preset_kvco_mhz_v | 70.277 | 71.882 | 59.629 |
+| preset_bw_mhz | 2.7769 | 2.5809 | 2.7778 |
+| preset_pm_deg | 58.635 | 57.693 | 57.035 |
+| preset_tstop_us | 1.4008 | 1.6546 | 1.1821 |
+| model_settle_us | 0.95398 | 1.1655 | 0.77177 |
+| model_overshoot_pct | 18.671 | 18.105 | 21.811 |
 | locked | 1 | 1 | 1 |
-| phase_error_ps | 23.448 | 12.579 | 17.632 |
-| pe_pp_ps | 5.2008 | 3.8141 | 4.5929 |
-| fosc_err_ppm | 20.204 | 15.127 | 16.943 |
-| spur_fft_dbc | -84.103 | -85.748 | -79.5 |
-| spur_fft_k1_dbc | -87.359 | -86.834 | -79.5 |
-| spur_fft_k2_dbc | -84.103 | -85.748 | -85.432 |
-| spur_fft_k3_dbc | -85.36 | -86.538 | -86.698 |
-| spur_phase_dbc | -90.711 | -92.074 | -80.124 |
-| power_mw | 36.59 | 29.682 | 46.35 |
-| charge_balance_pct | 0.00029957 | 0.0002154 | 0.00039678 |
-| charge_probe_pc | -0.027734 | 0.033302 | 0.023755 |
-| charge_filter_pc | -0.02774 | 0.033299 | 0.023742 |
-| charge_swing_pc | 3.2168 | 2.405 | 4.1104 |
-| charge_vco_pc | 0.017716 | -0.012708 | 0.0046527 |
+| phase_error_ps | 23.425 | 12.577 | 17.624 |
+| pe_pp_ps | 5.2055 | 3.8293 | 4.5945 |
+| fosc_err_ppm | 20.22 | 15.228 | 16.942 |
+| spur_fft_dbc | -84.109 | -85.778 | -79.514 |
+| spur_fft_k1_dbc | -87.346 | -86.897 | -79.514 |
+| spur_fft_k2_dbc | -84.109 | -85.778 | -85.45 |
+| spur_fft_k3_dbc | -85.352 | -86.549 | -86.697 |
+| spur_phase_dbc | -90.689 | -92.17 | -80.126 |
+| power_mw | 36.589 | 29.681 | 46.349 |
+| charge_balance_pct | 0.00028458 | 0.00021381 | 0.0003979 |
+| charge_probe_pc | -0.026799 | 0.033823 | 0.023903 |
+| charge_filter_pc | -0.026804 | 0.03382 | 0.02389 |
+| charge_swing_pc | 3.2163 | 2.4053 | 4.1104 |
+| charge_vco_pc | 0.017676 | -0.012685 | 0.004618 |
 | step_first_ps | -810.19 | 789.59 | -808.04 |
-| pump_gain_ua | 345.15 | 273.71 | 487.63 |
-| pump_offset_fc | -5.1157 | 1.5499 | -6.1805 |
-| pump_gain_small_ua | 379.98 | 297.06 | 533.75 |
+| pump_gain_ua | 345.16 | 273.72 | 487.64 |
+| pump_offset_fc | -5.1082 | 1.5526 | -6.1772 |
+| pump_gain_small_ua | 379.97 | 297.07 | 533.75 |
 | model_icp_ua | 373.49 | 290.91 | 520.76 |
 | model_icp_dc_ua | 364.46 | 283.06 | 516.6 |
-| settle_us | 0.91393 | 1.0319 | 0.76948 |
-| overshoot_pct | 19.893 | 16.539 | 23.192 |
-| model_rec_settle_us | 0.89814 | 1.0505 | 0.76842 |
-| model_rec_overshoot_pct | 18.181 | 17.404 | 21.744 |
-| settle_err_pct | 1.7284 | 1.8048 | 0.13767 |
-| overshoot_err_pct | 8.6065 | 5.2327 | 6.245 |
-| gain_est_ratio | 0.95634 | 1.0763 | 1.0024 |
-| step_fit_rms_pct | 0.45355 | 0.3262 | 0.28773 |
-| bw_est_mhz | 2.6542 | 2.7757 | 2.7839 |
-| model_bw_mhz | 2.7769 | 2.5807 | 2.7776 |
-| spur_dbc | -90.682 | -83.624 | -88.465 |
-| spur_k1_dbc | -90.682 | -83.624 | -88.465 |
-| spur_k2_dbc | -109.11 | -97.489 | -103.76 |
-| spur_k3_dbc | -115.06 | -105.86 | -113.43 |
-| vt_lock_v | 1.1814 | 0.81826 | 1.1139 |
-| kvco_lock_mhz_v | 70.3 | 72.7 | 60 |
-| zf1_ohm | 404.22 | 284.79 | 495.45 |
-| zf2_ohm | 115.75 | 77.537 | 151.13 |
-| zf3_ohm | 53.095 | 35.134 | 70.609 |
-| tstop_us | 1.4137 | 1.6678 | 1.1955 |
+| settle_us | 0.91398 | 1.0319 | 0.76949 |
+| overshoot_pct | 19.895 | 16.539 | 23.193 |
+| model_rec_settle_us | 0.89814 | 1.0505 | 0.76838 |
+| model_rec_overshoot_pct | 18.181 | 17.404 | 21.743 |
+| settle_err_pct | 1.733 | 1.8034 | 0.1439 |
+| overshoot_err_pct | 8.6169 | 5.2294 | 6.2515 |
+| gain_est_ratio | 0.95641 | 1.0761 | 1.0023 |
+| step_fit_rms_pct | 0.45432 | 0.32607 | 0.28787 |
+| bw_est_mhz | 2.6544 | 2.7754 | 2.784 |
+| model_bw_mhz | 2.7769 | 2.5809 | 2.7778 |
+| spur_dbc | -90.516 | -83.624 | -88.076 |
+| spur_k1_dbc | -90.516 | -83.624 | -88.076 |
+| spur_k2_dbc | -108.87 | -97.462 | -104.14 |
+| spur_k3_dbc | -114.93 | -105.84 | -113.15 |
+| vt_lock_v | 1.1813 | 0.8182 | 1.1138 |
+| kvco_lock_mhz_v | 70.4 | 72.8 | 60 |
+| zf1_ohm | 404.18 | 284.79 | 495.45 |
+| zf2_ohm | 115.73 | 77.536 | 151.13 |
+| zf3_ohm | 53.089 | 35.134 | 70.609 |
+| tstop_us | 1.4138 | 1.6678 | 1.1955 |
 | t_step_ns | 12.973 | 13.142 | 13.334 |
 | step_ref_leads | 0 | 1 | 0 |
-| vt0_v | 1.1805 | 0.81946 | 1.1119 |
+| vt0_v | 1.1804 | 0.81938 | 1.1119 |
 | vt0_preset_v | 1.1919 | 0.8223 | 1.1363 |
 | vt0_runs | 2 | 2 | 2 |
-| start_fosc_err_ppm | 1.3345 | -0.58459 | -10.185 |
-| settle_deck_fosc_err_ppm | -59.653 | -0.21555 | -127.48 |
-| fb_first_period_ns | 7.9976 | 7.9959 | 7.9982 |
-| fb_first_shift_ps | 0.1084 | 0.054537 | 0.059357 |
-| sim_time_us | 1.4137 | 1.6678 | 1.1955 |
+| start_fosc_err_ppm | 1.2693 | -0.61298 | -10.182 |
+| settle_deck_fosc_err_ppm | -59.623 | 0.05976 | -127.44 |
+| fb_first_period_ns | 7.9977 | 7.996 | 7.9983 |
+| fb_first_shift_ps | 0.06023 | 0.038367 | 0.063903 |
+| sim_time_us | 1.4138 | 1.6678 | 1.1955 |
 
 **model** (bench `model`; model: the loop model and the logic on the real-number models, from the corner's block runs (the pump's extraction, the other blocks' schematics))
 
@@ -261,9 +218,9 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | c_load_pf | 0.60871 | 0.58103 | 0.6364 |
 | reset_pulse_ps | 299.32 | 399.94 | 239 |
 | window_ps | 585.94 | 808.59 | 445.31 |
-| vco_settle_ns | 11.582 | 11.807 | 30.716 |
-| vco_settle_en_ns | 11.582 | 11.807 | 30.716 |
-| vco_settle_band_ns | 3.9157 | 0 | 0 |
+| vco_settle_ns | 11.582 | 11.807 | 30.718 |
+| vco_settle_en_ns | 11.582 | 11.807 | 30.718 |
+| vco_settle_band_ns | 3.9158 | 0 | 0 |
 | vco_start_ns | 3.5 | 5 | 2.5 |
 | osc_window_ns | 10 | 10 | 10 |
 | osc_start_max_ns | 1.5701 | 2.8066 | 0.97644 |
@@ -276,29 +233,29 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | gain_share_min | 0.95955 | 0.76287 | 0.94889 |
 | gain_share_max | 1.0471 | 1.0618 | 1.0266 |
 | c_out_pf | 0.25508 | 0.27387 | 0.23872 |
-| bw_min_mhz | 2.2493 | 1.5389 | 2.5636 |
-| bw_max_mhz | 3.266 | 3.0158 | 3.3794 |
-| pm_min_deg | 54.441 | 54.518 | 53.61 |
+| bw_min_mhz | 2.2497 | 1.5468 | 2.5604 |
+| bw_max_mhz | 3.2754 | 3.0158 | 3.379 |
+| pm_min_deg | 54.416 | 54.517 | 53.61 |
 | bw_min_band | 7 | 4 | 13 |
-| bw_min_vtune_v | 0.8 | 1.4 | 0.96 |
-| bw_min_kvco_mhz_v | 56.151 | 52.395 | 54.453 |
-| bw_min_icp_ua | 376.53 | 238.08 | 523.99 |
+| bw_min_vtune_v | 0.78 | 1.4 | 0.96 |
+| bw_min_kvco_mhz_v | 56.146 | 52.672 | 54.382 |
+| bw_min_icp_ua | 376.52 | 238.08 | 523.99 |
 | bw_min_icp_dc_ua | 364.46 | 283.06 | 516.6 |
 | bw_max_band | 8 | 1 | 14 |
 | bw_max_vtune_v | 0.4 | 0.4 | 0.54 |
-| bw_max_kvco_mhz_v | 79.277 | 88.12 | 68.654 |
+| bw_max_kvco_mhz_v | 79.519 | 88.122 | 68.647 |
 | bw_max_icp_ua | 389.23 | 279.58 | 549.29 |
 | bw_max_icp_dc_ua | 394.81 | 283.06 | 553.49 |
 | pm_min_band | 8 | 1 | 11 |
 | pm_min_vtune_v | 0.4 | 0.4 | 0.4 |
-| pm_min_kvco_mhz_v | 79.277 | 88.12 | 68.6 |
+| pm_min_kvco_mhz_v | 79.519 | 88.122 | 68.601 |
 | pm_min_icp_ua | 389.23 | 279.58 | 500.65 |
 | pm_min_icp_dc_ua | 394.81 | 283.06 | 516.6 |
 | model_points | 300 | 259 | 350 |
 | lock_time_122_us | 5.6547 | 6.2941 | 5.6711 |
-| lock_time_125_us | 6.767 | 7.135 | 7.151 |
+| lock_time_125_us | 6.767 | 7.151 | 7.151 |
 | lock_time_128_us | 7.5928 | 6.2334 | 6.5928 |
-| lock_time_us | 7.5928 | 7.135 | 7.151 |
+| lock_time_us | 7.5928 | 7.151 | 7.151 |
 | band_125 | 7 | 2 | 12 |
 | icp_125 | 12 | 11 | 14 |
 
@@ -307,31 +264,31 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | figure | typical | slow | fast |
 |---|---|---|---|
 | rj_ps |  | 1.1589 |  |
-| rj_cp_ps |  | 0.22709 |  |
-| rj_bias_ps |  | 0.35335 |  |
-| rj_lf_ps |  | 0.065731 |  |
-| rj_vco_ps |  | 0.18224 |  |
-| rj_ref_ps |  | 0.0616 |  |
-| rj_div_ps |  | 1.0608 |  |
+| rj_cp_ps |  | 0.2271 |  |
+| rj_bias_ps |  | 0.35334 |  |
+| rj_lf_ps |  | 0.065734 |  |
+| rj_vco_ps |  | 0.18223 |  |
+| rj_ref_ps |  | 0.061601 |  |
+| rj_div_ps |  | 1.0609 |  |
 | pn_10khz_dbc_hz |  | -93.794 |  |
 | pn_100khz_dbc_hz |  | -101.27 |  |
 | pn_1mhz_dbc_hz |  | -104.65 |  |
 | pn_10mhz_dbc_hz |  | -124.38 |  |
 | pn_40mhz_dbc_hz |  | -128.06 |  |
 | vco_free_pn_1mhz_dbc_hz |  | -110.5 |  |
-| gamma_rms |  | 0.38585 |  |
-| gamma_dc |  | 0.098629 |  |
+| gamma_rms |  | 0.38582 |  |
+| gamma_dc |  | 0.09862 |  |
 | band |  | 2 |  |
 | icp_code |  | 11 |  |
-| vt0_v |  | 0.82226 |  |
-| kvco_mhz_v |  | 71.877 |  |
+| vt0_v |  | 0.82228 |  |
+| kvco_mhz_v |  | 71.882 |  |
 | icp_ua |  | 290.91 |  |
-| bw_mhz |  | 2.5807 |  |
+| bw_mhz |  | 2.5809 |  |
 | pfd_on_share |  | 0.050041 |  |
 | f_isf_ghz |  | 3.9925 |  |
-| vco_dfdi_mhz_ua |  | -0.82992 |  |
-| vco_dfdi_isf_mhz_ua |  | -0.65475 |  |
-| vco_flicker_scale |  | 1.6066 |  |
+| vco_dfdi_mhz_ua |  | -0.82993 |  |
+| vco_dfdi_isf_mhz_ua |  | -0.6547 |  |
+| vco_flicker_scale |  | 1.6069 |  |
 | vco_amp_v |  | 0.60594 |  |
 | buf_gain_a1 |  | 0.27112 |  |
 
@@ -342,9 +299,9 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | i_vco_ma | 3.4096 | 2.8973 | 4.1014 |
 | i_ref_vco_ua | 101.56 | 86.525 | 123.01 |
 | vamp_min_v | 0.55784 | 0.42205 | 0.7038 |
-| vcm_min_v | 1.0307 | 0.96993 | 1.052 |
+| vcm_min_v | 1.0307 | 0.96994 | 1.052 |
 | vcm_max_v | 1.0552 | 1.004 | 1.0901 |
-| vt_ripple_mv | 87.763 | 62.516 | 119.64 |
+| vt_ripple_mv | 87.759 | 62.511 | 119.64 |
 | vdev_max_v | 1.8112 | 1.7196 | 1.9102 |
 | vdev_core_v | 1.7378 | 1.5891 | 1.881 |
 | vdev_var_v | 1.4015 | 1.3474 | 1.5068 |
@@ -378,8 +335,8 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | vdev_ben_v | 1.8005 | 1.7103 | 1.8907 |
 | vamp_min_band | 15 | 15 | 15 |
 | vamp_min_vtune_v | 0.4 | 0.4 | 0.4 |
-| i_vtune_max_ua | 0.22045 | 0.11468 | 0.38269 |
-| i_vtune_wide_max_ua | 0.22045 | 0.11468 | 0.38269 |
+| i_vtune_max_ua | 0.22044 | 0.11468 | 0.38282 |
+| i_vtune_wide_max_ua | 0.22044 | 0.11468 | 0.38282 |
 | vdev_var_wide_v | 1.8102 | 1.6995 | 1.9206 |
 | vdev_var_wide_gs_v | 1.7703 | 1.6678 | 1.8705 |
 | vdev_var_wide_gd_v | 1.7703 | 1.6678 | 1.8705 |
@@ -387,98 +344,117 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | vdev_var_wide_ds_v | 0 | 0 | 0 |
 | vdev_var_wide_db_v | 0.35699 | 0.30564 | 0.42087 |
 | vdev_wide_max_v | 1.8113 | 1.7195 | 1.9206 |
-| vamp_wide_min_v | 0.553 | 0.41283 | 0.70087 |
+| vamp_wide_min_v | 0.553 | 0.41282 | 0.70087 |
 | vamp_wide_min_band | 15 | 15 | 15 |
 | vamp_wide_min_vtune_v | 0 | 0 | 0 |
 | i_vtune_off_max_ua | 5.6893e-10 | 2.348e-09 | 2.9052e-09 |
-| settle_en_0p1pct_ns | 10.214 | 10.208 | 30.016 |
-| settle_en_0p01pct_ns | 112.26 | 103.6 | 124.56 |
+| settle_en_0p1pct_ns | 10.214 | 10.208 | 30.017 |
+| settle_en_0p01pct_ns | 116.03 | 100.72 | 118.05 |
 | settle_b7b8_0p1pct_ns | 4.7436 | 8.2333 | 3.4611 |
-| settle_b7b8_0p01pct_ns | 34.658 | 41.876 | 28.013 |
-| settle_b7b3_0p1pct_ns | 1.6821 | 2.1459 | 1.9478 |
-| settle_b7b3_0p01pct_ns | 37.046 | 42.727 | 29.916 |
-| f_lo_ghz | 3.6957 | 3.5198 | 3.8694 |
+| settle_b7b8_0p01pct_ns | 35.165 | 42.141 | 28.013 |
+| settle_b7b3_0p1pct_ns | 1.6822 | 2.1459 | 1.9479 |
+| settle_b7b3_0p01pct_ns | 36.562 | 42.223 | 29.916 |
+| f_lo_ghz | 3.6957 | 3.5198 | 3.8693 |
 | f_hi_ghz | 4.2861 | 4.1284 | 4.4444 |
-| overlap_min_pct | 45.261 | 38.825 | 49.389 |
+| overlap_min_pct | 45.239 | 38.819 | 49.389 |
 | worst_pair_band | 7 | 7 | 7 |
-| kvco_b00_mhz_v | 80.3 | 76.31 | 82.61 |
-| fmin_b00_ghz | 4.2058 | 4.052 | 4.3618 |
+| kvco_b00_mhz_v | 80.29 | 76.31 | 82.62 |
+| fmin_b00_ghz | 4.2058 | 4.052 | 4.3617 |
 | fmax_b00_ghz | 4.2861 | 4.1284 | 4.4444 |
-| kvco_b01_mhz_v | 78.26 | 74.33 | 80.53 |
+| kvco_b01_mhz_v | 78.26 | 74.32 | 80.55 |
 | fmin_b01_ghz | 4.1668 | 4.0115 | 4.3241 |
-| fmax_b01_ghz | 4.2451 | 4.0859 | 4.4046 |
+| fmax_b01_ghz | 4.2451 | 4.0858 | 4.4046 |
 | kvco_b02_mhz_v | 76.25 | 72.27 | 78.5 |
 | fmin_b02_ghz | 4.1273 | 3.9704 | 4.286 |
 | fmax_b02_ghz | 4.2036 | 4.0427 | 4.3645 |
-| kvco_b03_mhz_v | 74.38 | 70.47 | 76.6 |
+| kvco_b03_mhz_v | 74.37 | 70.47 | 76.61 |
 | fmin_b03_ghz | 4.0902 | 3.9318 | 4.2502 |
 | fmax_b03_ghz | 4.1646 | 4.0023 | 4.3268 |
-| kvco_b04_mhz_v | 72.46 | 68.51 | 74.68 |
+| kvco_b04_mhz_v | 72.46 | 68.52 | 74.67 |
 | fmin_b04_ghz | 4.0515 | 3.8914 | 4.213 |
-| fmax_b04_ghz | 4.1239 | 3.9599 | 4.2877 |
-| kvco_b05_mhz_v | 70.75 | 66.83 | 72.93 |
+| fmax_b04_ghz | 4.1239 | 3.9599 | 4.2876 |
+| kvco_b05_mhz_v | 70.75 | 66.83 | 72.94 |
 | fmin_b05_ghz | 4.0162 | 3.8546 | 4.1788 |
 | fmax_b05_ghz | 4.0869 | 3.9214 | 4.2518 |
-| kvco_b06_mhz_v | 68.98 | 65.1 | 71.2 |
+| kvco_b06_mhz_v | 68.98 | 65.09 | 71.2 |
 | fmin_b06_ghz | 3.9804 | 3.8172 | 4.1443 |
 | fmax_b06_ghz | 4.0494 | 3.8823 | 4.2155 |
-| kvco_b07_mhz_v | 67.42 | 63.46 | 69.6 |
+| kvco_b07_mhz_v | 67.41 | 63.46 | 69.61 |
 | fmin_b07_ghz | 3.9467 | 3.7821 | 4.1117 |
-| fmax_b07_ghz | 4.0141 | 3.8455 | 4.1813 |
-| kvco_b08_mhz_v | 65.73 | 61.79 | 67.93 |
-| fmin_b08_ghz | 3.9108 | 3.7443 | 4.0774 |
+| fmax_b07_ghz | 4.0141 | 3.8455 | 4.1814 |
+| kvco_b08_mhz_v | 65.74 | 61.8 | 67.93 |
+| fmin_b08_ghz | 3.9107 | 3.7443 | 4.0774 |
 | fmax_b08_ghz | 3.9765 | 3.8061 | 4.1453 |
 | kvco_b09_mhz_v | 64.24 | 60.3 | 66.45 |
 | fmin_b09_ghz | 3.8786 | 3.7108 | 4.0463 |
 | fmax_b09_ghz | 3.9429 | 3.7711 | 4.1127 |
-| kvco_b10_mhz_v | 62.76 | 58.75 | 64.96 |
+| kvco_b10_mhz_v | 62.77 | 58.77 | 64.96 |
 | fmin_b10_ghz | 3.846 | 3.6767 | 4.0148 |
 | fmax_b10_ghz | 3.9088 | 3.7355 | 4.0797 |
-| kvco_b11_mhz_v | 61.4 | 57.38 | 63.6 |
+| kvco_b11_mhz_v | 61.41 | 57.38 | 63.59 |
 | fmin_b11_ghz | 3.8153 | 3.6446 | 3.985 |
 | fmax_b11_ghz | 3.8767 | 3.702 | 4.0486 |
-| kvco_b12_mhz_v | 59.97 | 55.93 | 62.18 |
+| kvco_b12_mhz_v | 59.98 | 55.92 | 62.18 |
 | fmin_b12_ghz | 3.7832 | 3.611 | 3.9541 |
 | fmax_b12_ghz | 3.8432 | 3.6669 | 4.0163 |
-| kvco_b13_mhz_v | 58.72 | 54.61 | 60.91 |
+| kvco_b13_mhz_v | 58.73 | 54.62 | 60.9 |
 | fmin_b13_ghz | 3.7538 | 3.5804 | 3.9256 |
 | fmax_b13_ghz | 3.8125 | 3.635 | 3.9865 |
-| kvco_b14_mhz_v | 57.44 | 53.3 | 59.63 |
+| kvco_b14_mhz_v | 57.43 | 53.3 | 59.63 |
 | fmin_b14_ghz | 3.7239 | 3.5492 | 3.8967 |
 | fmax_b14_ghz | 3.7814 | 3.6025 | 3.9563 |
-| kvco_b15_mhz_v | 56.25 | 52.07 | 58.44 |
-| fmin_b15_ghz | 3.6957 | 3.5198 | 3.8694 |
+| kvco_b15_mhz_v | 56.24 | 52.07 | 58.45 |
+| fmin_b15_ghz | 3.6957 | 3.5198 | 3.8693 |
 | fmax_b15_ghz | 3.752 | 3.5719 | 3.9278 |
 | vt4g_b06_v | 0.65961 |  |  |
 | kvco4g_b06_mhz_v | 60.36 |  |  |
 | vt4g_b07_v | 1.1932 |  |  |
 | kvco4g_b07_mhz_v | 68.44 |  |  |
 | kratio_b03 | 1 | 1.161 |  |
-| kratio_b04 | 1.2294 | 1.1698 |  |
-| kratio_b05 | 1.246 | 1.1668 |  |
+| kratio_b04 | 1.2302 | 1.1698 |  |
+| kratio_b05 | 1.2446 | 1.166 |  |
 | kratio_b06 | 1.2598 |  |  |
-| kratio_b07 | 1.2767 |  |  |
-| kratio_b08 | 1.2885 |  | 1 |
-| kratio_b09 | 1.2082 |  | 1.192 |
-| kratio_b10 | 1 |  | 1.2019 |
-| kratio_max | 1.2885 | 1.1698 | 1.2419 |
+| kratio_b07 | 1.2769 |  |  |
+| kratio_b08 | 1.2917 |  | 1 |
+| kratio_b09 | 1.2073 |  | 1.1919 |
+| kratio_b10 | 1 |  | 1.2012 |
+| kratio_max | 1.2917 | 1.1698 | 1.2428 |
 | monotonic | 1 | 1 | 1 |
 | vt4g_b02_v |  | 0.81785 |  |
 | kvco4g_b02_mhz_v |  | 70.12 |  |
 | vt4g_b03_v |  | 1.3665 |  |
 | kvco4g_b03_mhz_v |  | 67.08 |  |
-| kratio_b00 |  | 1.0901 |  |
-| kratio_b01 |  | 1.1598 |  |
-| kratio_b02 |  | 1.1585 |  |
+| kratio_b00 |  | 1.089 |  |
+| kratio_b01 |  | 1.1605 |  |
+| kratio_b02 |  | 1.1597 |  |
 | vt4g_b11_v |  |  | 0.61075 |
 | kvco4g_b11_mhz_v |  |  | 71.08 |
 | vt4g_b12_v |  |  | 1.1356 |
 | kvco4g_b12_mhz_v |  |  | 57.04 |
-| kratio_b11 |  |  | 1.2113 |
+| kratio_b11 |  |  | 1.2121 |
 | kratio_b12 |  |  | 1.2223 |
-| kratio_b13 |  |  | 1.2329 |
-| kratio_b14 |  |  | 1.2419 |
-| kratio_b15 |  |  | 1.1061 |
+| kratio_b13 |  |  | 1.2338 |
+| kratio_b14 |  |  | 1.2428 |
+| kratio_b15 |  |  | 1.1068 |
+
+**quad** (bench `quad`; schematic)
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| vgs_div2_v | 1.4909 | 1.4465 | 1.5177 |
+| vgd_div2_v | 1.4909 | 1.4465 | 1.5177 |
+| vgb_div2_v | 1.7956 | 1.682 | 1.9101 |
+| vds_div2_v | 1.1737 | 1.1772 | 1.1017 |
+| vgs_buf_v | 1.8101 | 1.7219 | 1.8983 |
+| vgd_buf_v | 1.8101 | 1.7218 | 1.8983 |
+| vgb_buf_v | 1.8101 | 1.7219 | 1.9101 |
+| vds_buf_v | 1.8671 | 1.7776 | 1.9572 |
+| vgs_div8_v | 1.9578 | 1.8604 | 2.0527 |
+| vgd_div8_v | 2.1139 | 2.0052 | 2.2166 |
+| vgb_div8_v | 2.0574 | 1.9514 | 2.1553 |
+| vds_div8_v | 2.0546 | 1.9492 | 2.1518 |
+| spacing_err_ps | 0.3423 | 0.47763 | 0.20767 |
+| quad_period_ps | 501.9 | 505.36 | 497.92 |
 
 **reset** (bench `reset`; model: the logic alone in Icarus)
 
@@ -487,7 +463,7 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | unknown_bits | 0 |  |  |
 | bits_checked | 50 |  |  |
 
-**pump** (bench `pump`; schematic)
+**pump** (bench `pump`; extracted layout (pump), schematic (other blocks))
 
 | figure | typical | slow | fast |
 |---|---|---|---|
@@ -505,7 +481,31 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | v_hold_v | 0.90586 | 0.86086 | 0.95064 |
 | i_hold_ua | 518.05 | 481.09 | 550.52 |
 
-Generated by `docs/results.py --figures` from signoff sim on the final tree, 2026-12-21, for the quad bench (nominal, three corners), the div bench (three corners) and the flow bench; the whole sign-off run of 9a15b96 (.ci/run on a clean clone, 2026-12-21) for every other bench (the pump bench of signoff/cp.toml on its extraction). Each bench's heading says whether its figures are schematic (transistor-level SPICE with estimated wire loads), the pump's extraction with the other blocks' schematics, model or estimate.
+**div** (bench `div`; schematic)
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| i_div2_ma | 2.5617 | 2.4348 | 2.6478 |
+| i_buf_ma | 2.085 | 1.8531 | 2.2587 |
+| i_div8_ua | 63.279 | 61.807 | 64.311 |
+| vgs_div2_v | 1.4916 | 1.4474 | 1.5182 |
+| vgd_div2_v | 1.4916 | 1.4474 | 1.5182 |
+| vgb_div2_v | 1.7889 | 1.6775 | 1.8992 |
+| vds_div2_v | 1.183 | 1.1912 | 1.1079 |
+| vgs_buf_v | 1.8115 | 1.723 | 1.9013 |
+| vgd_buf_v | 1.8114 | 1.7229 | 1.9013 |
+| vgb_buf_v | 1.8115 | 1.723 | 1.9013 |
+| vds_buf_v | 1.8687 | 1.7796 | 1.9593 |
+| vgs_div8_v | 1.9586 | 1.8612 | 2.0539 |
+| vgd_div8_v | 2.1144 | 2.0053 | 2.2169 |
+| vgb_div8_v | 2.0578 | 1.9516 | 2.1556 |
+| vds_div8_v | 2.055 | 1.9493 | 2.1522 |
+| div2_fmin_ghz | 0.5 | 0.5 | 0.5 |
+| div2_fmax_ghz | 7.5 | 6.5 | 10 |
+| div2_amin_v | 0.04 | 0.02 | 0.05 |
+| div8_fmax_ghz | 6 | 5 | 7 |
+
+Generated by `docs/results.py --figures` from the whole sign-off run of dfc5311 (.ci/run on a clean clone, 2026-12-21) for every bench it runs (the pump bench of signoff/cp.toml on its extraction), and signoff sim of the div bench (three corners) on 5606432's tree, whose circuits and div deck this tree keeps. Each bench's heading says whether its figures are schematic (transistor-level SPICE with estimated wire loads), the pump's extraction with the other blocks' schematics, model or estimate.
 <!-- figures: end -->
 
 ## The blocks
@@ -1116,23 +1116,28 @@ model's narrowest bandwidth on the pump's real gain was 0.77 MHz at slow
 
 ## The closed loop on transistors — extracted layout (pump), schematic (other blocks), bench loop
 
-The whole sign-off run of 9a15b96 (`.ci/run` on a clean clone, 2026-12-21;
+The whole sign-off run of dfc5311 (`.ci/run` on a clean clone, 2026-12-21;
 the present design: the redrawn varactors and filter, the differential
 phase buffers, the package supply of "Supply and package", the smooth
-reference; preset bands 7 / 2 / 12 at typical / slow / fast):
+reference; preset bands 7 / 2 / 12 at typical / slow / fast; the loop deck
+on KLU, docs/failures/loop-run-time.md attempt 8). Every figure but the
+run's length equals that of the sign-off run of 9a15b96 (Sparse 1.3) within
+its last printed digit or two (spur_dbc at typical -90.52 against -90.68
+dBc, at fast -88.08 against -88.46; the tank's spectrum within 0.1 dB):
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| vt0_v (preset lock voltage) | 1.181 | 0.819 | 1.112 |
+| vt0_v (preset lock voltage) | 1.180 | 0.819 | 1.112 |
 | locked | 1 | 1 | 1 |
-| phase_error_ps / pe_pp_ps | 23.45 / 5.20 | 12.58 / 3.81 | 17.63 / 4.59 |
-| spur_dbc (formula) | −90.68 | −83.62 | −88.46 |
-| spur_fft_dbc / spur_phase_dbc | −84.10 / −90.71 | −85.75 / −92.07 | −79.50 / −80.12 |
+| phase_error_ps / pe_pp_ps | 23.43 / 5.21 | 12.58 / 3.83 | 17.62 / 4.59 |
+| spur_dbc (formula) | −90.52 | −83.62 | −88.08 |
+| spur_fft_dbc / spur_phase_dbc | −84.11 / −90.69 | −85.78 / −92.17 | −79.51 / −80.13 |
 | power_mw (from the board's source) | 36.59 | 29.68 | 46.35 |
 | settle_us / overshoot_pct | 0.914 / 19.9 | 1.032 / 16.5 | 0.769 / 23.2 |
-| settle_err_pct / overshoot_err_pct | 1.73 / 8.61 | 1.80 / 5.23 | 0.14 / 6.24 |
+| settle_err_pct / overshoot_err_pct | 1.73 / 8.62 | 1.80 / 5.23 | 0.14 / 6.25 |
 | gain_est_ratio (loop gain against the model's) | 0.956 | 1.076 | 1.002 |
-| bench wall time | 4130 s | 4805 s | 3484 s |
+| closed loop: points, ms a point | 282,778, 8.17 | 333,587, 8.34 | 239,118, 8.50 |
+| bench wall time | 2638 s | 3128 s | 2371 s |
 
 The tables and text below are of the earlier runs, kept as their record.
 
@@ -1977,6 +1982,49 @@ any of it but the div bench on this round's blocks.
 ## Run times and what was not run
 
 - The last whole sign-off run: `.ci/run` on a clean clone of commit
+  dfc5311 with an empty HOME, on this 8-core machine with nothing else
+  running, 19:20:41 to 20:28:31: 67.8 minutes of wall time, rc 0, and
+  372.6 CPU-minutes of every process it started (a 2-core machine would
+  need at least 186.3 minutes: not within CI's 120). Its parts:
+  - the logic's lint and the layout's build, then side by side the tests
+    (pytest, 626 passed in 218 s; the real-number models' known-answer
+    benches) and the two sign-off runs;
+  - `signoff run signoff/slorq.toml`: SIGNOFF PASS, 66.1 minutes of wall
+    time and 349.9 CPU-minutes. Its spec check 3140 s, 31 of 31 items
+    met; the loop benches 2638 / 3128 / 2371 s (typical / slow / fast),
+    their closed loops 282,778 / 333,587 / 239,118 points at 8.17 / 8.34 /
+    8.50 ms a point (about 38.5 / 46.4 / 33.9 minutes), started about 8
+    minutes in; beside them at nice 19 the model benches 1683 / 1676 /
+    1700 s and the noise bench 1650 s. The faults 827 s, 7 of 7 caught:
+    the five logic faults by logic_bench in 3 to 11 minutes, swap_up_dn by
+    lock_typical in 6.6 minutes (its loop leaves the tuning range),
+    cp_msb_leg_half_bandwidth by loop_bandwidth_low in 13.7 minutes (its
+    layout rebuilt in the copy in 2 minutes, then the model bench at the
+    three corners one after the other, 196 / 272 / 228 s; 1.05 MHz at
+    slow against the row's 1.5).
+  - `signoff run signoff/cp.toml`, beside it at nice 19: SIGNOFF PASS,
+    30.4 minutes of wall time and 13.9 CPU-minutes (spec 1718 s, DRC 228 s,
+    the layout fault caught in 103 s).
+- Against the run of 9a15b96 below (123.6 minutes, 466.1 CPU-minutes):
+  KLU for the decks that hold the pump's extraction (the loop's closed
+  loop about 8.3 against 13 ms a point), the model bench's decks in one
+  pool of up to 8 runs, the model and noise benches and cp.toml at nice
+  19, and the tests beside the sign-off runs
+  (docs/failures/loop-run-time.md, attempt 8). Within CI's aim of 90
+  minutes on 8 cores. One corner's loop is still not within the 20-minute
+  aim on one core (34 to 46 minutes of closed loop in this run), the whole
+  run not within 30 minutes, and a 2-core machine would not end it within
+  120 minutes.
+- The run before it, of 549eb59 (the same circuits, benches and figures;
+  `make test` then started its sub-makes with -j 3): 71.9 minutes, rc 2.
+  The flow bench failed at once, its seven rows without a value: the
+  stock flow's make had inherited that -j through signoff
+  (docs/failures/flow-inherited-make-flags.md). Every other row met; the
+  faults 7 of 7 caught in 814 s; 389.0 CPU-minutes.
+
+The run of 9a15b96:
+
+- `.ci/run` on a clean clone of commit
   9a15b96 with an empty HOME, on this 8-core machine, from 12:40 with two
   development loop runs (the loop at 122 and 128 MHz) at nice 10 beside it
   and, from 13:30, development runs of the quad bench. 123.6 minutes of wall time, rc 2 (slorq.toml SIGNOFF FAIL: the flow rows below, and the fault swap_up_dn, whose patch no longer applied to the split-supply analog top and is regenerated in the final tree), 466.1 CPU-minutes (a 2-core machine would need at least 233 minutes). Its parts:
@@ -1998,11 +2046,10 @@ any of it but the div bench on this round's blocks.
     patch failed); the faults 2245 s, slorq.toml 117.7 minutes in all;
   - `signoff run signoff/cp.toml`, beside it at nice 10: SIGNOFF PASS
     (spec 1782 s; the layout fault caught, 139 s).
-- The final tree differs from 9a15b96 in the quadrature divider's Q-pair
-  dummy (W = 30 against 31), the flow's placement density (0.38 against
-  0.40), and comments and documents. Run on it: the quad bench (30 seeds, 100 seeds,
-  nominal at three corners), the div bench at three corners and the flow
-  bench; not a whole `.ci/run`.
+- The tree after it (5606432) differed from 9a15b96 in the quadrature
+  divider's Q-pair dummy (W = 30 against 31), the flow's placement density
+  (0.38 against 0.40), and comments and documents; its landing did not end
+  within CI's 7200 s (its log ends in the faults).
 - One corner's loop is not within the 20-minute aim on one core (58 to 77
   minutes of closed loop in this run, beside other runs), and a 2-core
   machine would not end the whole run within 120 minutes

@@ -467,3 +467,15 @@ runs, so the times carry about 20 % of noise (the same deck gave 75 and
   of analysis (10.31 ms a point, against 13.28 in that sign-off run); the
   bench 3330 s of wall time. Still missed: the 20-minute aim (49 minutes
   of closed loop on one core here).
+- Result (`.ci/run` on a clean clone of dfc5311, an empty HOME, 8 cores,
+  nothing else running): 67.8 minutes of wall time, rc 0, both
+  configurations SIGNOFF PASS, 372.6 CPU-minutes (a 2-core machine would
+  need at least 186 minutes). slorq.toml's spec check 3140 s and faults
+  827 s (was 4817 and 2245 s in the run of 9a15b96); the closed loops
+  8.17 / 8.34 / 8.50 ms a point at typical / slow / fast (38.5 / 46.4 /
+  33.9 minutes), the loop benches 2638 / 3128 / 2371 s; the fault
+  cp_msb_leg_half_bandwidth 13.7 minutes (its three model benches 196 to
+  272 s each). The run before it, of 549eb59, took 71.9 minutes and failed
+  on the flow alone (docs/failures/flow-inherited-make-flags.md).
+- Still missed: the 20-minute aim a corner on one core (34 to 46 minutes of
+  closed loop), and the whole run on 2 cores within 120 minutes.
