@@ -875,8 +875,7 @@ the sweep: the oscillator's section); the div2_cml header and the div
 bench still set their 0.35 V drive against 0.373 V, an earlier netlist's.
 
 **Feedback divider (the second div2_cml, its buffer, div8_tspc): from the
-present headers; a change of these blocks is under way, and this part is
-to be refreshed with it.**
+present headers and the div bench's runs named below.**
 
 - The second div2_cml takes rl = 4.5 µm loads (the default's 2.5 µm in
   the quadrature divider): with 2.5 µm the chain did not divide at 85 °C
@@ -911,7 +910,7 @@ ns):
 |---|---|---|---|---|
 | the five cml2cmos | 1.798 / 1.710 / 1.887 | 1.798 / 1.710 / 1.887 | 1.798 / 1.710 / 1.899 | 1.859 / 1.769 / 1.952 |
 | the two div2_cml | 1.397 / 1.352 / 1.435 | 1.397 / 1.352 / 1.435 | 1.793 / 1.698 / 1.899 | 1.146 / 1.172 / 1.069 |
-| div8_tspc (before the change under way) | 1.952 / 1.856 / 2.048 | 2.110 / 2.004 / 2.213 | 2.053 / 1.950 / 2.152 | 2.050 / 1.947 / 2.148 |
+| div8_tspc | 1.952 / 1.856 / 2.048 | 2.110 / 2.004 / 2.213 | 2.053 / 1.950 / 2.152 | 2.050 / 1.947 / 2.148 |
 
 These are the runs with the second divider's 2.5 µm loads. With rl = 4.5
 (the same runs as the fix's, above) its larger swing on the feedback
@@ -935,8 +934,9 @@ to 0.32 V over it; no fix made, left open
 buffers' drain-source figure at fast (1.952 V, 1.959 V with rl = 4.5), and div8_tspc's
 gate-drain figure at every corner and all four of its terms at typical and
 fast, up to 2.213 V: every dynamic node of its stages goes past the rails;
-no fix made in that note (docs/failures/div8-tspc-device-voltage.md), and
-div8_tspc is the block now being changed.
+no fix made (docs/failures/div8-tspc-device-voltage.md): it needs static
+stages, or stages whose dynamic nodes are clamped, and the loop bench's
+preset of those nodes with them; left open.
 
 ### Bias and loop filter (bias, lf) — schematic
 

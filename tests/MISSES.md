@@ -4,7 +4,7 @@ Test cases that fail and stay in the suite, marked
 `@pytest.mark.xfail(strict=False, reason=...)`, each with its reason.
 
 None at present. The last run of `python3 -m pytest -q tests` on the
-working tree (2026-12-21, 12:35 to 12:39 UTC) gave 624 passed, none
+working tree (2026-12-21, 20:31 to 20:34 UTC) gave 626 passed, none
 failed, none marked xfail. A test that needs ngspice fails where
 ngspice is absent; one that needs python-control
 (`tests/test_loop_control.py`) fails where it is not installed; neither is
