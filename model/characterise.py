@@ -654,17 +654,17 @@ def char_cp_gain(run_dir, points, c_var, iup, idn, sub="cp_gain"):
     return cp_gain_table([cp_gain_run(run_dir, points, c_var, sub)], iup, idn)
 
 
-def grid_of(points, what="char_cp_gain"):
+def grid_of(points):
     """(codes, voltages, grid) of (code, vtune) points that make a whole grid
     of pump codes (1..15) x voltages, the grid code by code; else CharError."""
     codes = sorted({int(c) for c, _ in points})
     vts = sorted({round(float(v), 6) for _, v in points})
     grid = [(c, v) for c in codes for v in vts]
     if sorted((int(c), round(float(v), 6)) for c, v in points) != grid:
-        raise CharError(f"{what}: the points must make a whole grid of codes x voltages")
+        raise CharError("char_cp_gain: the points must make a whole grid of codes x voltages")
     for c in codes:
         if not 1 <= c <= 15:
-            raise CharError(f"{what}: pump code {c} is outside 1..15")
+            raise CharError(f"char_cp_gain: pump code {c} is outside 1..15")
     return codes, vts, grid
 
 
