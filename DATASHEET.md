@@ -1981,6 +1981,19 @@ any of it but the div bench on this round's blocks.
 
 ## Run times and what was not run
 
+- The final whole run: `.ci/run` on a clean clone of d0ea0dc (the tree of
+  dfc5311 below with documents, comments and the results generator's pump
+  tag changed), an empty HOME, this 8-core machine with nothing else
+  running, 20:38 to 21:20: 41.6 minutes of wall time, rc 0, 247.0
+  CPU-minutes (a 2-core machine would need at least 123.5 minutes);
+  slorq.toml SIGNOFF PASS (spec 1850 s, 31 of 31; faults 570 s, 7 of 7
+  caught; the loop benches at typical 1612 s and at fast 1453 s),
+  cp.toml SIGNOFF PASS. The same work took 372.6 CPU-minutes in the run
+  of dfc5311 two hours before: the machine ran about 1.5 times faster
+  (as seen before, docs/failures/loop-run-time.md attempt 5), so the run
+  of dfc5311 below stands as the figure to plan with. Its figures were
+  not compared row by row with that run's here beyond the verdicts.
+
 - The last whole sign-off run: `.ci/run` on a clean clone of commit
   dfc5311 with an empty HOME, on this 8-core machine with nothing else
   running, 19:20:41 to 20:28:31: 67.8 minutes of wall time, rc 0, and
