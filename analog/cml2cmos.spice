@@ -99,35 +99,44 @@
 *   supply fed through the package): 36.59 mW at typical against the
 *   row's 40 mW (28.58 mW before), 46.35 mW at fast.
 * - Device voltages (largest over the five buffers; V; gate-source,
-*   gate-drain, gate-bulk, drain-source): benches/div.sp 1.798, 1.798,
-*   1.798, 1.859 (typical), 1.710, 1.710, 1.710, 1.769 (slow), 1.887,
-*   1.887, 1.899, 1.952 (fast), with the feedback chain's second divider
-*   at its earlier 2.5 um loads; with its rl = 4.5 um loads the drain-source
-*   figure is 1.869 / 1.780 / 1.959 V (docs/failures/pvt-div2-feedback-ff-hot.md).
-*   Rating: 1.95 V for the kit's 1.8 V devices (SkyWater's SKY130 device
-*   documentation, as benches/osc.sp and benches/div.sp state it; the
-*   kit's circuit-validity model file, libs.tech/openlane/cvc/models,
-*   lists 1.8 V, and no other figure was found in the kit here). Not met:
-*   the drain-source figure at fast, 0.01 V over (out and the feedback
-*   buffer's fck overshoot the rails at their edges; 1.985 V at ss, -40 C,
-*   1.89 V); the other terms are within it
-*   (docs/failures/device-voltage-beyond-rails.md).
+*   gate-drain, gate-bulk, drain-source), with the feedback chain's second
+*   divider at rl = 4.5 um and div8_tspc's clock input load (its Mcap, W =
+*   24, L = 1, on fck): benches/div.sp 1.811, 1.811, 1.811, 1.839
+*   (typical), 1.723, 1.723, 1.723, 1.749 (slow), 1.901, 1.901, 1.901,
+*   1.931 (fast); benches/quad.sp 1.810, 1.810, 1.810, 1.838 (typical),
+*   1.722, 1.722, 1.722, 1.748 (slow), 1.898, 1.898, 1.910, 1.931 (fast)
+*   (`signoff sim signoff/slorq.toml div --corner X` and `... quad --corner
+*   X --samples 0`, schematic, 2026-12-21). Rating: 1.95 V for the kit's
+*   1.8 V devices (SkyWater's SKY130 device documentation, as
+*   benches/osc.sp and benches/div.sp state it; the kit's circuit-validity
+*   model file, libs.tech/openlane/cvc/models, lists 1.8 V, and no other
+*   figure was found in the kit here): met at the three corners. The
+*   drain-source figure is the feedback buffer's output fck past the
+*   rail at the start of its falling edge (a2 rising couples through the
+*   output devices' gate-drain capacitance into fck before Mno pulls it
+*   down); without that load on fck it was 1.869 / 1.780 / 1.959 V, over
+*   at fast, and 1.985 V at ss, -40 C, 1.89 V (a development deck of the
+*   chain: 1.938 V with the load)
+*   (docs/failures/device-voltage-beyond-rails.md,
+*   docs/failures/div8-tspc-device-voltage.md).
 * - Quadrature with these buffers (benches/quad.sp, the feedback chain's
 *   second divider at rl = 4.5 um as in the analog top, the quadrature
 *   divider's Q-pair dummy at W = 30; schematic, 2026-12-21): nominal
 *   devices (quadrature_corners, `--samples 0`) spacing_err_ps = 0.342
-*   (typical), 0.478 (slow), 0.208 (fast); with the kit's mismatch at
+*   (typical), 0.477 (slow), 0.207 (fast); with the kit's mismatch at
 *   typical, the row's 30 seeds (`signoff sim signoff/slorq.toml quad
-*   --corner typical --samples 30`): mean 1.340 ps, sigma 0.582 ps,
-*   3-sigma 3.09 ps against the row's 4 ps; seeds 1 to 100: mean 1.263 ps,
-*   sigma 0.590 ps, 3-sigma 3.03 ps. The cell before gave 4.18 ps (30
+*   --corner typical --samples 30`): mean 1.333 ps, sigma 0.589 ps,
+*   3-sigma 3.10 ps against the row's 4 ps (with div8_tspc's clock input
+*   load on the feedback buffer; without it 0.342, 0.478, 0.208 and
+*   1.340 / 0.582 / 3.09 ps); seeds 1 to 100, without that load: mean
+*   1.263 ps, sigma 0.590 ps, 3-sigma 3.03 ps. The cell before gave 4.18 ps (30
 *   seeds). With the second divider at its earlier 2.5 um loads (and the
 *   dummy at 31): 2.94 ps on the 30 seeds, 3.05 ps on 100, nominal 0.296,
 *   0.289, 0.224 ps (docs/failures/quad-buffer-mismatch.md, attempt 4).
 * - The divider chain on these buffers (benches/div.sp, typical, slow,
 *   fast; 0.35 V peak a side): div2_fmax_ghz = 7.5, 6.5, 10, div2_fmin_ghz
 *   = 0.5 at all three, div2_amin_v = 0.04, 0.02, 0.05 V, div8_fmax_ghz =
-*   6, 5, 7, and the nominal point divides by 32 through the feedback
+*   6, 5, 8, and the nominal point divides by 32 through the feedback
 *   buffer at every corner (the cell before, at 0.4 V: 6.5, 5.5, 8; its
 *   couplings loaded the divider more).
 * - Area: 177 um2 of MIM (128 um2 C2, 49 um2 Cd; the cell before 352 um2),

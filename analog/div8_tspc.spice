@@ -19,29 +19,78 @@
 *   run.
 * - Three stages in series (X1 clocked by ck, X2 by q1, X3 by q2) and an
 *   output inverter (Mno, Mpo) from q3, which drives fb.
+* - Mcap: an NMOS whose gate is ck and whose drain, source and bulk are
+*   vss, a load on the clock input for the feedback cml2cmos that drives
+*   it (below).
 *
-* Sizes and the figures they give (benches/div.sp, typical corner)
+* Sizes and the figures they give (benches/div.sp, `signoff sim
+* signoff/slorq.toml div --corner typical|slow|fast`, and benches/quad.sp,
+* `signoff sim signoff/slorq.toml quad --corner X --samples 0`; schematic,
+* 2026-12-21)
 * - Stage devices W = 2 (Mn1 W = 1), L = 0.15, Mpr W = 0.5: the first
 *   cut's widths, kept: the divider divides a 0 to vdd pulse
 *   clock (edges a quarter of the period, through 100 ohm, output loaded
 *   with 30 fF of fb wire and 5 fF of pfd input) at every point of the
-*   sweep from 1 to 6 GHz (div8_fmax_ghz = 6; slow 5, fast 7), five times
+*   sweep from 1 to 6 GHz (div8_fmax_ghz = 6; slow 5, fast 8), five times
 *   or more the 1.0 GHz it takes in the loop; supply current i_div8_ua =
-*   63.3 uA (slow 61.8, fast 64.3) clocked at 1.0 GHz by the feedback
-*   cml2cmos.
-* - Device voltages (benches/div.sp, the chain's div8_tspc, 6 to 22 ns;
-*   gs / gd / gb / ds): 1.959 / 2.114 / 2.058 / 2.055 V at typical, 1.861 /
-*   2.005 / 1.952 / 1.949 V at slow, 2.054 / 2.217 / 2.156 / 2.152 V at
-*   fast: over the 1.95 V rating that the bench states (SkyWater's SKY130
-*   device documentation) at every corner. The dynamic nodes (x, y, n1, n2)
-*   and each q go 0.1 to 0.24 V past the rails at the clock's edges; not
-*   fixed (docs/failures/div8-tspc-device-voltage.md).
+*   62.5 uA (slow 61.0, fast 63.3) clocked at 1.0 GHz by the feedback
+*   cml2cmos (Mcap's charge comes from that buffer, not from this supply).
+* - Mcap W = 24, L = 1 (24 um2 of gate): the feedback cml2cmos's output fck
+*   went past its supply at the start of each falling edge (its output
+*   devices' gate a2 rises and couples through their gate-drain
+*   capacitance into fck before Mno pulls it down: fck 1.890 to 1.959 V
+*   while a2 rose from 0.005 to 0.69 V, a development deck at fast); with
+*   only 15 fF of wire and the stages' clock gates on fck, the buffer's
+*   drain-source figure was 1.959 V at fast (vds_buf_v of benches/div.sp),
+*   over the 1.95 V rating. More load on fck lowers the kick. On a
+*   development deck of the chain (benches/div.sp's nominal drive, fast;
+*   the largest v(fck) over 6 to 16 ns): 1.959 V with no added load;
+*   1.957 / 1.955 / 1.950 / 1.943 V with 10 / 20 / 40 / 80 fF of plain
+*   capacitance; 1.943 / 1.936 / 1.929 / 1.924 V with this device at W =
+*   10 / 16 / 24 / 32 um (L = 1). At ss, -40 C, 1.89 V (the slow corner's
+*   models at the fast corner's supply and temperature, the same deck, 6
+*   to 22 ns): 1.985 V with none, 1.948 / 1.938 / 1.931 V at W = 16 / 24 /
+*   32. An NMOS gate is a large capacitance while ck is high, which is
+*   when the kick comes, and a small one while ck is low. W = 24 keeps
+*   0.02 V of margin at fast and 0.01 V at ss, -40 C, 1.89 V; it costs
+*   the feedback buffer's supply about 0.3 mA (the same deck's source of
+*   the buffers and the second divider, fast: 11.39 mA against 11.09 mA
+*   without it; W = 16: 11.29 mA). With it, vds_buf_v = 1.839 V (typical),
+*   1.749 V (slow), 1.931 V (fast) on benches/div.sp, 1.838, 1.748 and
+*   1.931 V on benches/quad.sp.
+* - Device voltages of this block (the chain's div8_tspc; gs / gd / gb /
+*   ds): benches/div.sp (6 to 22 ns) 1.919 / 2.049 / 1.983 / 2.010 V at
+*   typical, 1.823 / 1.947 / 1.885 / 1.897 V at slow, 2.021 / 2.146 /
+*   2.074 / 2.126 V at fast; benches/quad.sp (12 to 20 ns) 1.919 /
+*   2.049 / 1.982 / 2.010 V, 1.823 / 1.947 / 1.885 / 1.897 V, 2.021 /
+*   2.146 / 2.074 / 2.126 V.
+*   Against the 1.95 V rating that the benches state (SkyWater's SKY130
+*   device documentation): met at slow, over at typical and fast (by up
+*   to 0.2 V at fast). Before Mcap: 1.959 / 2.114 / 2.058 / 2.055 V
+*   (typical), 1.861 / 2.005 / 1.952 / 1.949 V (slow), 2.054 / 2.217 /
+*   2.156 / 2.152 V (fast). The dynamic nodes (x, y, n1, n2) and each q
+*   go 0.1 to 0.24 V past the rails at the clock's edges; not fixed: the
+*   static stages tried in its place stayed over the rating at fast or
+*   did not divide at 3 GHz at slow
+*   (docs/failures/div8-tspc-device-voltage.md).
 * - Output inverter Mno W = 2, Mpo W = 4 (L = 0.15): drives the 35 fF of fb
-*   wire and pfd input; fb swings -0.02 to 1.84 V at 125 MHz in the quad
-*   bench's feedback chain (benches/quad.sp circuit, typical, nominal).
+*   wire and pfd input; fb swings -0.02 to 1.84 V at 125 MHz, 20-80 %
+*   rise 81 ps and fall 56 ps (a development copy of benches/quad.sp's
+*   typical deck, nominal, this file, 12 to 20 ns).
+* - The first feedback edges after the release of rstb (a development
+*   deck of the chain: benches/div.sp's nominal drive, rstb released at
+*   10 ns with a 100 ps edge through 1 kohm as benches/loop.sp does, each
+*   stage's y preset to 0 V as benches/loop.py does; fb's rising 0.9 V
+*   crossings): 13.377 and 21.375 ns at typical, 14.041 and 22.039 ns at
+*   slow, 13.739 and 21.737 ns at fast; without Mcap 13.339 / 21.338,
+*   13.994 / 21.992, 13.709 / 21.708 ns: on the same edge of ck (three
+*   periods after the first rising edge that the release lets through),
+*   30 to 47 ps later.
 * - Junction areas and perimeters: ad = as = 0.29 W, pd = ps = 2 W + 0.58
 *   (um).
 .subckt div8_tspc ck out rstb vdd vss
+* load on the clock input (gate on ck, channel to vss): see the header
+XMcap vss ck vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 X1 ck q1 rstb vdd vss div8_tspc_stage
 X2 q1 q2 rstb vdd vss div8_tspc_stage
 X3 q2 q3 rstb vdd vss div8_tspc_stage

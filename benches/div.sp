@@ -449,7 +449,7 @@ if okc
   else
     echo "ERROR: a device-voltage measure of buf failed"
   end
-  * div8_tspc (35 MOSFETs): each terminal pair once
+  * div8_tspc (36 MOSFETs, the clock input's load Mcap among them): each terminal pair once
   let mx_gs = 0*time
   let mx_gs = 0.5*(mx_gs + abs(v(fck)) + abs(mx_gs - abs(v(fck))))
   let mx_gs = 0.5*(mx_gs + abs(v(rst_div)) + abs(mx_gs - abs(v(rst_div))))
@@ -477,6 +477,7 @@ if okc
   let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.x3.n2)-v(xdiv8.x3.x)) + abs(mx_gs - abs(v(xdiv8.x3.n2)-v(xdiv8.x3.x))))
   let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.x3.n4)-v(xdiv8.x3.y)) + abs(mx_gs - abs(v(xdiv8.x3.n4)-v(xdiv8.x3.y))))
   let mx_gd = 0*time
+  let mx_gd = 0.5*(mx_gd + abs(v(fck)) + abs(mx_gd - abs(v(fck))))
   let mx_gd = 0.5*(mx_gd + abs(v(fb)-v(xdiv8.q3)) + abs(mx_gd - abs(v(fb)-v(xdiv8.q3))))
   let mx_gd = 0.5*(mx_gd + abs(v(fck)-v(xdiv8.q1)) + abs(mx_gd - abs(v(fck)-v(xdiv8.q1))))
   let mx_gd = 0.5*(mx_gd + abs(v(fck)-v(xdiv8.x1.n2)) + abs(mx_gd - abs(v(fck)-v(xdiv8.x1.n2))))

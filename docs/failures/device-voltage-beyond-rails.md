@@ -48,3 +48,19 @@
   1.985 V at ss, -40 C, 1.89 V (model/pvt.py decks): 0.01 to 0.035 V over,
   not fixed; div8_tspc is over at every corner
   (docs/failures/div8-tspc-device-voltage.md), not fixed.
+- Later still (cml2cmos, 2026-12-21): the 1.959 V at fast is the
+  feedback buffer's output fck, which rose 0.07 V past the supply at the
+  start of each falling edge (a development deck of the chain at fast:
+  fck 1.959 V, the phase outputs into 150 fF 1.930 V). div8_tspc now
+  carries a load on its clock input (Mcap, an NMOS gate of W = 24, L = 1
+  on fck; docs/failures/div8-tspc-device-voltage.md has the loads tried).
+  With it (schematic; `signoff sim signoff/slorq.toml div --corner X`,
+  `signoff sim signoff/slorq.toml quad --corner X --samples 0`):
+  vds_buf_v = 1.839 / 1.749 / 1.931 V (div, typical / slow / fast) and
+  1.838 / 1.748 / 1.931 V (quad); vgs, vgd, vgb of the buffers 1.901 V
+  or less on div and 1.910 V or less on quad: met at the three corners.
+  At ss, -40 C, 1.89 V the development deck gives fck 1.938 V (1.985 V
+  before). The quadrature: spacing_err_ps 0.342 / 0.477 / 0.207 nominal
+  and 3.10 ps at 3 sigma over the row's 30 seeds (before: 0.342 / 0.478
+  / 0.208 and 3.09 ps). div8_tspc's own terms stay over at typical and
+  fast (met at slow).
