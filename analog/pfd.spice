@@ -17,19 +17,52 @@
 * = AND(ru, rd), a NAND then three inverters (rn0 -> r1 -> r2 -> rst), the
 * middle one with a weak NMOS, so that rst rises late and falls fast. The
 * loop b -> r -> NAND -> inverters -> rst -> a -> b keeps UP and DN both
-* high for 299 ps at zero phase error (typical). updn = OR(ru, rd) (NOR,
+* high for 300 ps at zero phase error (typical). updn = OR(ru, rd) (NOR,
 * then an inverter). The reset NAND and the updn NOR are each two halves
 * with the series order swapped, so that ru and rd see equal loads. fb
 * carries a copy of the retiming flop's clock input, which sits on ref, so
 * that the two inputs see equal loads.
 *
-* Why the reset pulse is 299 ps (typical). In lock both pump paths get a
+* Holders, for the devices' 1.95 V rating (docs/failures/pfd-device-voltage.md):
+* each inner node of a series stack is tied to a rail by a small device
+* whenever both devices of its stack are off, so that it no longer floats
+* and keeps the charge the stack's falling or rising gates put on it. Each
+* holder's gate is a net that is on exactly in that state, so that no
+* holder fights a path through its stack:
+* - n1u, n1d (between MP1 and MP2): NMOS to ground, gate rst (MNHu, MNHd);
+*   with the clock high and rst high both PMOS were off, and n1 rose to
+*   2.08 V as rst rose.
+* - n2u, n2d (between MN5 and MN6): NMOS to ground, gate rst (MNGu, MNGd):
+*   rst high holds a low, so MN5 is off; a clock falling during reset (at
+*   2 GHz in the fmax runs) left n2 at -0.30 V under b at vdd.
+* - nn1, nn2 (the NAND's halves): NMOS 0.42/1 to ground, gate orn (MNH1,
+*   MNH2): orn is high only while ru and rd are both low; with both falling
+*   together at the end of each reset, nn1 and nn2 sat at -0.33 V until the
+*   next pulse, under rn0 at vdd. Their gates are also orn's load. orn
+*   falls one NOR delay after the earlier of ru, rd rises, and in that time
+*   the holder and the upper device of one half pull on rn0 against the
+*   NAND's PMOS: with holders of 1/0.5 rn0 fell to 1.13 V at typical (1.11
+*   V at fast); at 0.42/1 its lowest is 1.49 V (typical), 1.45 V (slow),
+*   1.52 V (fast), e = +-100 and +-1000 ps, about 0.6 V above the next
+*   inverter's threshold (docs/failures/pfd-nand-holder-fight.md).
+* - no1, no2 (the NOR's halves): PMOS 1 to vdd, gate rn0 (MPH1, MPH2): rn0
+*   is low only while ru and rd are both high.
+* Against the supply overshoot of lightly loaded nets, each a gate's output
+* kicked through its devices' gate-drain capacitance by a fast input edge:
+* the updn inverter is 1/2 (0.5/1 before; with the holders' gates it loads
+* orn, 2.01 V before), the NAND's PMOS and the middle inverter's PMOS are
+* 0.5 (1 before; rn0's and r2's rising edges end the reset, so they set
+* only how soon rst falls, not the pulse width), and the dummy's output
+* fbd2, which had no load, drives a gate of 1/1 (MNFC).
+*
+* Why the reset pulse is 300 ps (typical). In lock both pump paths get a
 * pulse of this length; a small phase error moves the end of one of them,
 * so the charge per ps of error near zero is what the pump delivers per ps
 * of pulse width at that length, times the PFD's own width transfer. Both
-* were high with the earlier 217 ps pulse (the pump, analog/cp.spice, at
-* code 8, out held at 0.9 V, its schematic; development runs of the circuit
-* of benches/pfd.sp, typical; cp_slope_ratio 1.171 there):
+* were high with an earlier 217 ps pulse. The figures of this paragraph are
+* from development runs of the circuit of benches/pfd.sp on the design
+* before the holders (the pump, analog/cp.spice, at code 8, out held at
+* 0.9 V, its schematic; typical; cp_slope_ratio 1.171 at 217 ps):
 * - The pump's current settles for some 300 ps after a switch edge (its
 *   steering devices' currents probed, e = +-500 ps, 1 ps step): after a
 *   Miller dip of -390 uA (UP) and -250 uA (DN) some 100 ps after the line
@@ -53,56 +86,80 @@
 *   ru, rd in place; the middle inverter's NMOS w/l): 236 ps (no middle
 *   pair) 1.102, 279 ps (1/0.15) 1.047, 299 ps (0.42/0.15) 1.034, 316 ps
 *   (0.42/0.3) 1.027; without ru, rd: 280 ps 1.069, 297 ps 1.057, 322 ps
-*   1.046, 344 ps 1.041. 299 ps is the shortest that keeps every corner
-*   within 5 % with some room (1.034 / 1.026 / 1.036 below); the pulse is
-*   399 ps at slow, 238 ps at fast.
+*   1.046, 344 ps 1.041. 299 ps was the shortest that kept every corner
+*   within 5 % with some room. With the holders the pulse came out 294 ps
+*   at typical with that NMOS at 0.42/0.15, and 281 ps with the 0.5 PMOS
+*   and 0.42/0.17 (a development deck of the bench's circuit, e = 0); it
+*   was 300 ps at 0.42/0.26 with the NAND's holders at 1/0.5, and 305.5 ps
+*   at 0.42/0.26 with them at 0.42/1 (they load orn, and so the NOR, less;
+*   the bench at typical: 303.2 / 302.4 / 301.7 ps at L = 0.24 / 0.23 /
+*   0.22, cp_slope_ratio 1.041 / 1.041 / 1.0415); 0.42/0.22 is kept
+*   (below).
 *
 * Sizes and the figures measured with them: benches/pfd.sp, `signoff sim
-* signoff/slorq.toml pfd --corner X --schematic` (the pump's schematic:
-* its drawn layout is the earlier pump; the pfd and the retiming flop
-* schematic; 7.5 fF of wire on each switch line, the retiming flop on
-* updn), typical / slow / fast:
-* - TSPC flops (MP1/MP2 1/0.15 in series, MN3 0.5; MP4, MN5, MN6 1.5).
+* signoff/slorq.toml pfd --corner X` (the drawn pump's extraction as
+* signoff hands it, the pfd and the retiming flop schematic; 7.5 fF of wire
+* on each switch line, the retiming flop on updn; 2026-12-21), typical /
+* slow / fast:
+* - TSPC flops (MP1/MP2 1/0.15 in series, MN3 0.5; MP4, MN5, MN6 1.5;
+*   holders MNH, MNG 0.42).
 * - Output chain, inverters 2/4 (bu -> c), 4/8 (c -> cb), 3.5/10.5
 *   (cb -> up, dn), sized for the pump's switch drivers as load
 *   (docs/failures/pfd-output-chain-gain.md), and transmission gate 2.1/5.8
 *   (cb -> upb, dnb; 1.8/3.6 before, for the heavier lines of the drawn
 *   earlier pump: docs/failures/pfd-reset-pulse.md): up_upb_skew_ps =
-*   3.511 / 4.470 / 3.361, dn_dnb_skew_ps = 3.570 / 4.750 / 3.398.
-* - ru, rd inverters 0.5/1; reset NAND halves 0.5/1, inverter 1/2 (rn0 ->
-*   r1), middle inverter NMOS 0.42/0.15 with PMOS 1/0.15 (r1 -> r2),
-*   inverter 1/2 (r2 -> rst): reset_pulse_ps = 298.62 / 398.92 / 238.17
-*   (the shorter of UP and DN at e = 0, vdd/2; up_pulse_ps 299.02 / 399.31
-*   / 238.48).
+*   3.170 / 4.560 / 3.253, dn_dnb_skew_ps = 1.702 / 3.078 / 2.160.
+* - ru, rd inverters 0.5/1; reset NAND halves 0.5 (NMOS) with PMOS 0.5,
+*   holders 0.42/1; inverter 1/2 (rn0 -> r1), middle inverter NMOS
+*   0.42/0.22 with PMOS 0.5/0.15 (r1 -> r2), inverter 1/2 (r2 -> rst):
+*   reset_pulse_ps = 301.69 / 399.05 / 240.87 (the shorter of UP and DN
+*   at e = 0, vdd/2; up_pulse_ps 302.45 / 399.87 / 241.13).
 * - Transfer: dead_zone_ps = 0 (every point from 2 to 1000 ps within 10 %
 *   of e) and monotonic = 1 (out and the pump charge q rise at every step)
-*   at all three corners. slope_zero = 1.0127 / 1.0103 / 1.0128,
-*   gain_err_small_pct = 1.34 / 1.12 / 1.30 (-10 to +10 ps), gain_err_pct
-*   = 1.03 / 0.88 / 0.83 (-500 to +500 ps). The pump's charge:
-*   cp_slope_zero_ua = 246.82 / 242.59 / 245.22 against cp_slope_far_ua =
-*   238.72 / 236.51 / 236.69, cp_slope_ratio = 1.034 / 1.026 / 1.036,
-*   cp_gain_err_small_pct = 4.33 / 3.69 / 5.19.
-* - UP/DN match at e = 0: up_dn_width_diff_ps = 0.407 / 0.389 / 0.307 (UP
-*   the wider), up_dn_skew_ps = 0.349 / 0.317 / 0.274, offset_abs_ps =
-*   0.361 / 0.348 / 0.261. The fb dummy (inverter 0.5/1 into an inverter
+*   at all three corners. slope_zero = 1.0071 / 1.0070 / 1.0071,
+*   gain_err_small_pct = 0.818 / 0.795 / 0.757 (-10 to +10 ps),
+*   gain_err_pct = 1.178 / 1.010 / 0.898 (-500 to +500 ps). The pump's
+*   charge: cp_slope_zero_ua = 247.10 / 239.25 / 244.46 against
+*   cp_slope_far_ua = 237.25 / 235.63 / 236.38, cp_slope_ratio = 1.0415 /
+*   1.0153 / 1.0342, cp_gain_err_small_pct = 4.43 / 2.21 / 3.74.
+* - UP/DN match at e = 0: up_dn_width_diff_ps = 0.756 / 0.824 / 0.264 (UP
+*   the wider), up_dn_skew_ps = 0.572 / 0.727 / 0.427, offset_abs_ps =
+*   0.928 / 0.953 / 0.455. The fb dummy (inverter 0.5/1 into an inverter
 *   1.2/2.3, the retiming flop's clock inverter and its 3.5 um of gates)
 *   takes out the 0.4 ps by which that flop's input on ref delayed UP
 *   (docs/failures/pfd-gate-input-order.md). The pump's own net charge in
-*   lock, cp_q0_abs_fc = 2.14 / 0.63 / 0.67 fC (code 8), is the larger
+*   lock, cp_q0_abs_fc = 7.21 / 3.68 / 4.90 fC (code 8), is the larger
 *   offset; at code 15 over one whole cycle, q0_c15_0p5_fc / 0p9 / 1p3 =
-*   -1.68 / -4.60 / -7.51 (typical), 2.44 / -1.00 / -5.53 (slow), 0.91 /
-*   -1.77 / -4.53 (fast): q0_c15_worst_fc = 7.51 / 5.53 / 4.53.
-* - updn NOR halves 0.5/1, inverter 0.5/1: drives the retiming flop's d
-*   (analog/retime.spice). updn's width holds the reset pulse, so the
-*   pulse sets part of that flop's window (its header).
-* - fmax_mhz = 1000 / 500 / 1000 (1000 / 1000 / 1500 with the 217 ps
-*   pulse): +-200 ps gives out(+200) - out(-200) within 10 % of 400 ps up
-*   to that reference frequency.
+*   -11.52 / -14.61 / -17.55 (typical), -3.75 / -7.34 / -11.72 (slow),
+*   -7.65 / -10.44 / -13.19 (fast): q0_c15_worst_fc = 17.55 / 11.72 /
+*   13.19.
+* - updn NOR halves 0.5/1 with holders 1 (PMOS), inverter 1/2: drives the
+*   retiming flop's d (analog/retime.spice). updn's width holds the reset
+*   pulse, so the pulse sets part of that flop's window (its header).
+* - fmax_mhz = 1000 / 500 / 1000: +-200 ps gives out(+200) - out(-200)
+*   within 10 % of 400 ps up to that reference frequency.
+* - Device voltages over all 28 runs of the bench, against 1.95 V:
+*   vdev_pfd_gs_v / gd / gb / ds = 1.9386 / 1.9373 / 1.9386 / 1.9437 V
+*   (typical), 1.8669 / 1.8987 / 1.8717 / 1.8983 (slow), 2.0249 / 2.0238 /
+*   2.0306 / 2.0496 (fast). Met at typical and slow; not met at fast (1.89
+*   V: 0.06 V past a rail uses up the rating), where the gate-drain kick
+*   of nearly every lightly loaded net still goes 0.06 to 0.16 V past a
+*   rail. A development deck of the bench's circuit (e = +-100 and +-1000
+*   ps only) names, for ds, MPOb at typical (1.944 V: the NOR's inner node
+*   no1 over orn as the later input rises) and MPOd at fast (2.042 V);
+*   for gd MN3d and for gb MN5d (the flop's a node as rst rises), at both.
 * - On a moving output (benches/cp_pulse.sp: code 11 into the loop filter,
-*   preset 0.9 V; `signoff sim signoff/slorq.toml cp_pulse --corner X
-*   --schematic`), charge per cycle over the DC current x error at +100 /
-*   -100 ps: typical 0.967 / 0.969 (1.025 / 1.050 with the 217 ps pulse),
-*   SLOWFAST; cp_q0_fc = CPQ0.
+*   preset 0.9 V; `signoff sim signoff/slorq.toml cp_pulse --corner X`),
+*   charge per cycle over the DC current x error (cp_gain_ratio_pNNN /
+*   mNNN), typical / slow / fast: at +100 ps 0.993 / 0.968 / 0.988, at
+*   -100 ps 0.988 / 0.974 / 0.980, at +300 ps 0.954 / 0.939 / 0.965, at
+*   -300 ps 0.946 / 0.923 / 0.959, at +800 ps 0.929 / 0.907 / 0.945, at
+*   -800 ps 0.927 / 0.910 / 0.927; cp_gain_err_pct 7.34 / 9.30 / 7.29
+*   (over the three presets cp_gain_err_all_pct 29.3 / 35.4 / 32.3);
+*   cp_q0_fc = -9.62 / -5.43 / -8.33 fC (2026-12-21). The design before
+*   the holders, the same command at typical: 0.977 / 0.982 at +100 /
+*   -100 ps, 0.960 / 0.949 at +-300, 0.932 / 0.928 at +-800, cp_q0_fc
+*   -9.61 fC.
 .subckt pfd ref fb up upb dn dnb updn vdd vss
 * TSPC flop u, clocked by ref, data high, reset by rst
 XMP1u n1u rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
@@ -111,6 +168,10 @@ XMN3u au rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 XMP4u bu au vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 mult=1
 XMN5u bu au n2u vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 mult=1
 XMN6u n2u ref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 mult=1
+* n1u held at ground while rst is high (MP1u off): it floated with ref high
+XMNHu n1u rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1
+* n2u held at ground while rst is high (au low, MN5u off)
+XMNGu n2u rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1
 * cu: active-high pulse; cub its complement, driving the output pair
 XMNAu cu bu vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 mult=1
 XMPAu cu bu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 mult=1
@@ -128,6 +189,10 @@ XMN3d ad rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 XMP4d bd ad vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 mult=1
 XMN5d bd ad n2d vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 mult=1
 XMN6d n2d fb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 mult=1
+* n1d held at ground while rst is high (MP1d off): it floated with fb high
+XMNHd n1d rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1
+* n2d held at ground while rst is high (ad low, MN5d off)
+XMNGd n2d rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1
 * cd: active-high pulse; cdb its complement, driving the output pair
 XMNAd cd bd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 mult=1
 XMPAd cd bd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 mult=1
@@ -152,12 +217,15 @@ XMNNa rn0 ru nn1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 XMNNb nn1 rd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
 XMNNc rn0 rd nn2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
 XMNNd nn2 ru vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
-XMPNa rn0 ru vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
-XMPNb rn0 rd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
+* nn1, nn2 held at ground while orn is high (ru and rd both low): they floated
+XMNH1 nn1 orn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1
+XMNH2 nn2 orn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1
+XMPNa rn0 ru vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
+XMPNb rn0 rd vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
 XMNR1 r1 rn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
 XMPR1 r1 rn0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 mult=1
-XMNR2 r2 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1
-XMPR2 r2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
+XMNR2 r2 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1
+XMPR2 r2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
 XMNR rst r2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
 XMPR rst r2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 mult=1
 * updn = ru OR rd (= UP OR DN), for the lock detector
@@ -168,12 +236,17 @@ XMPOa no1 ru vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMPOb orn rd no1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
 XMPOc no2 rd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
 XMPOd orn ru no2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
-XMNO updn orn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
-XMPO updn orn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
+* no1, no2 held at vdd while rn0 is low (ru and rd both high): they floated
+XMPH1 no1 rn0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
+XMPH2 no2 rn0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
+XMNO updn orn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
+XMPO updn orn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 mult=1
 * dummy load on fb, a copy of the retiming flop's clock input on ref (its
 * inverter 0.5/1 into 3.5 um of gates), so that ref and fb see equal loads
 XMNFD1 fbd1 fb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
 XMPFD1 fbd1 fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
 XMNFD2 fbd2 fbd1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1 mult=1
 XMPFD2 fbd2 fbd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 nf=1 mult=1
+* load on the dummy's output fbd2 (a gate to ground)
+XMNFC vss fbd2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
 .ends pfd

@@ -16,11 +16,12 @@
 *   sampling edge: a pulse that does not end (as with a frequency error or
 *   a stopped feedback; not simulated here).
 * - Window (benches/retime.sp, `signoff sim signoff/slorq.toml retime
-*   --corner X --schematic`; the pfd with 22 fF switch loads in place of
-*   the pump drives d; bisection to 6.25 ps): q = 1 from |e| = 587.5 ps on
-*   both sides at typical, 806.25 ps at slow, 437.5 ps at fast (the PFD's
-*   299 ps reset pulse widens updn; 668.75 / 943.75 / 462.5 ps with the
-*   earlier 217 ps one). q = 0 at e = 0 and +-200 ps, q = 1 at +-1500 ps at
+*   --corner X`, 2026-12-22; the pfd with 22 fF switch loads in place of
+*   the pump drives d; bisection to 6.25 ps): q = 1 from |e| = 600 ps on
+*   both sides at typical, 837.5 ps at slow, 437.5 ps at fast (the PFD's
+*   302 ps reset pulse widens updn; 587.5 / 806.25 / 437.5 ps with the pfd
+*   before its holders, 668.75 / 943.75 / 462.5 ps with the earlier 217 ps
+*   pulse). q = 0 at e = 0 and +-200 ps, q = 1 at +-1500 ps at
 *   all three.
 * - Timing: q settles (vdd/2) 213 ps after ck's rising edge (vdd/2) when
 *   falling, 176 ps when rising at typical; 287 / 234 ps slow, 158 / 136 ps
@@ -53,16 +54,16 @@
 *   wire in the benches).
 *
 * Sizes and the figures measured with them (benches/retime.sp):
-* - Delay line L = 0.65 um: sets the window. dly_rise_ps = 846.8 typical,
-*   1152.7 slow, 624.1 fast; dly_fall_ps = 184.4, 244.9, 143.2 (e = +1500 ps
-*   run; d is the pfd's updn, 1780, 1883 and 1711 ps wide). The first cut at
+* - Delay line L = 0.65 um: sets the window. dly_rise_ps = 836.9 typical,
+*   1141.5 slow, 614.8 fast; dly_fall_ps = 180.5, 238.2, 141.2 (e = +1500 ps
+*   run; d is the pfd's updn, 1757, 1841 and 1702 ps wide). The first cut at
 *   L = 2 um gave a window above 3 ns (docs/failures/retime-window-delay.md).
 *   The window is about the rise delay less updn's width beyond |e|
-*   (updn_1500_ps - 1500 = 280 ps typical, 383 slow, 211 fast): 846.8 - 280
-*   = 567 against 587.5 typical, 1152.7 - 383 = 770 against 806.25 slow,
-*   624.1 - 211 = 413 against 437.5 fast; the rest (+20 to +36 ps) is flop
+*   (updn_1500_ps - 1500 = 257 ps typical, 341 slow, 202 fast): 836.9 - 257
+*   = 580 against 600 typical, 1141.5 - 341 = 801 against 837.5 slow,
+*   614.8 - 202 = 413 against 437.5 fast; the rest (+20 to +37 ps) is flop
 *   1's timing.
-* - dly falls 143 ps (fast) to 245 ps (slow) after d, while flop 1's master
+* - dly falls 141 ps (fast) to 238 ps (slow) after d, while flop 1's master
 *   closes one to two inverter delays after d falls (c1, c1b): the value
 *   stored is dly before it falls.
 * - Flop and output sizes (near the minimum): q within 2 mV of vss over the

@@ -72,7 +72,7 @@ PFD bench: reset pulse, UP/DN transfer and dead zone, UP/DN match, pump charge, 
 *  q0_c15_worst_fc  the largest |q0_15| of the three
 *  vdev_pfd_gs_v, vdev_pfd_gd_v, vdev_pfd_gb_v, vdev_pfd_ds_v   the largest
 *                   |V| between gate and source, gate and drain, gate and
-*                   bulk, drain and source of any of the PFD's 56 MOSFETs,
+*                   bulk, drain and source of any of the PFD's 65 MOSFETs,
 *                   over every time point of every transient run above
 *                   (28 runs); the line "device voltages:" names the
 *                   device that gives each
@@ -90,24 +90,25 @@ PFD bench: reset pulse, UP/DN transfer and dead zone, UP/DN match, pump charge, 
 * net outside; the ground vss as z0, a zero vector made in each run): a
 * net renamed or gone there leaves 99 V in its place (and ngspice's error
 * for the missing vector), and the deck prints an ERROR line and no
-* figure; so it does when the list does not hold 56 devices or the check
+* figure; so it does when the list does not hold 65 devices or the check
 * did not run after each of the 28 transient runs. A device added to
 * analog/pfd.spice is not covered until it is added to the list. The first
 * operating point (which only reads vdd) is not read; the drain and source
 * junctions to bulk are not read.
 * Latest run, `signoff sim signoff/slorq.toml pfd --corner X` (the drawn
-* pump's extraction, the pfd and the retiming flop schematic; 2026-12-21),
-* vdev_pfd_gs_v / gd / gb / ds in V: typical 2.012 / 2.009 / 2.012 / 2.135,
-* slow 1.916 / 1.913 / 1.916 / 2.015, fast 2.103 / 2.100 / 2.103 / 2.267.
-* Over the rating: ds at every corner, gs, gd and gb at typical and fast
-* (docs/failures/pfd-device-voltage.md). The devices named (in lower
-* case, as ngspice prints them): MNO for gs, gd and gb at each corner;
-* MNNc for ds at typical and slow, MNNa at fast. The other figures of that
-* typical run are those of the same command on this deck without the
-* device check, to the last printed digit. Run time at one corner on one
-* core: 500 / 563 / 601 s wall clock at typical / slow / fast (two of
-* these runs side by side, beside other runs on the machine); 542 s at
-* typical without the device check.
+* pump's extraction, the pfd with its stack holders and the retiming flop
+* schematic; 2026-12-21), vdev_pfd_gs_v / gd / gb / ds in V: typical
+* 1.9185 / 1.9175 / 1.9185 / 1.9478, slow 1.8681 / 1.8964 / 1.8727 /
+* 1.8922, fast 2.0059 / 2.0050 / 2.0322 / 2.0497. Within the rating at
+* typical and slow; over it at fast, every term
+* (docs/failures/pfd-device-voltage.md). The devices named (in lower case,
+* as ngspice prints them): typical mnh1 (gs, gb), mno (gd), mpod (ds);
+* slow mn5d (gs, gb, ds), mn3d (gd); fast mnh1 (gs), mno (gd), mn5d (gb),
+* mnhd (ds). The design before the holders (56 MOSFETs), the same command:
+* typical 2.012 / 2.009 / 2.012 / 2.135, slow 1.916 / 1.913 / 1.916 /
+* 2.015, fast 2.103 / 2.100 / 2.103 / 2.267. Run time at one corner on one
+* core: 474 / 455 / 481 s wall clock at typical / slow / fast (the three
+* side by side, beside other runs on the machine).
 
 .param per=8n ed=0 t0=1.1n
 
@@ -161,6 +162,8 @@ set dvt = ( $dvt MN3u xdut.au xdut.rst z0 z0 )
 set dvt = ( $dvt MP4u xdut.bu xdut.au vdd vdd )
 set dvt = ( $dvt MN5u xdut.bu xdut.au xdut.n2u z0 )
 set dvt = ( $dvt MN6u xdut.n2u ref z0 z0 )
+set dvt = ( $dvt MNHu xdut.n1u xdut.rst z0 z0 )
+set dvt = ( $dvt MNGu xdut.n2u xdut.rst z0 z0 )
 set dvt = ( $dvt MNAu xdut.cu xdut.bu z0 z0 )
 set dvt = ( $dvt MPAu xdut.cu xdut.bu vdd vdd )
 set dvt = ( $dvt MNBu xdut.cub xdut.cu z0 z0 )
@@ -175,6 +178,8 @@ set dvt = ( $dvt MN3d xdut.ad xdut.rst z0 z0 )
 set dvt = ( $dvt MP4d xdut.bd xdut.ad vdd vdd )
 set dvt = ( $dvt MN5d xdut.bd xdut.ad xdut.n2d z0 )
 set dvt = ( $dvt MN6d xdut.n2d fb z0 z0 )
+set dvt = ( $dvt MNHd xdut.n1d xdut.rst z0 z0 )
+set dvt = ( $dvt MNGd xdut.n2d xdut.rst z0 z0 )
 set dvt = ( $dvt MNAd xdut.cd xdut.bd z0 z0 )
 set dvt = ( $dvt MPAd xdut.cd xdut.bd vdd vdd )
 set dvt = ( $dvt MNBd xdut.cdb xdut.cd z0 z0 )
@@ -191,6 +196,8 @@ set dvt = ( $dvt MNNa xdut.rn0 xdut.ru xdut.nn1 z0 )
 set dvt = ( $dvt MNNb xdut.nn1 xdut.rd z0 z0 )
 set dvt = ( $dvt MNNc xdut.rn0 xdut.rd xdut.nn2 z0 )
 set dvt = ( $dvt MNNd xdut.nn2 xdut.ru z0 z0 )
+set dvt = ( $dvt MNH1 xdut.nn1 xdut.orn z0 z0 )
+set dvt = ( $dvt MNH2 xdut.nn2 xdut.orn z0 z0 )
 set dvt = ( $dvt MPNa xdut.rn0 xdut.ru vdd vdd )
 set dvt = ( $dvt MPNb xdut.rn0 xdut.rd vdd vdd )
 set dvt = ( $dvt MNR1 xdut.r1 xdut.rn0 z0 z0 )
@@ -205,12 +212,15 @@ set dvt = ( $dvt MPOa xdut.no1 xdut.ru vdd vdd )
 set dvt = ( $dvt MPOb xdut.orn xdut.rd xdut.no1 vdd )
 set dvt = ( $dvt MPOc xdut.no2 xdut.rd vdd vdd )
 set dvt = ( $dvt MPOd xdut.orn xdut.ru xdut.no2 vdd )
+set dvt = ( $dvt MPH1 xdut.no1 xdut.rn0 vdd vdd )
+set dvt = ( $dvt MPH2 xdut.no2 xdut.rn0 vdd vdd )
 set dvt = ( $dvt MNO updn xdut.orn z0 z0 )
 set dvt = ( $dvt MPO updn xdut.orn vdd vdd )
 set dvt = ( $dvt MNFD1 xdut.fbd1 fb z0 z0 )
 set dvt = ( $dvt MPFD1 xdut.fbd1 fb vdd vdd )
 set dvt = ( $dvt MNFD2 xdut.fbd2 xdut.fbd1 z0 z0 )
 set dvt = ( $dvt MPFD2 xdut.fbd2 xdut.fbd1 vdd vdd )
+set dvt = ( $dvt MNFC z0 xdut.fbd2 z0 z0 )
 let ndvw = 0
 foreach dw $dvt
   let ndvw = ndvw + 1
@@ -466,7 +476,7 @@ if $fail = 1
 end
 * device voltages: every device's nets found, the check run after each run
 let dvok = 1
-if ndv ne 56
+if ndv ne 65
   let dvok = 0
 end
 if ndvr ne 28

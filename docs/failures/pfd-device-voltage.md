@@ -1,7 +1,8 @@
 # pfd: device voltages over the 1.95 V rating
 
 - Check: benches/pfd.sp prints the largest |Vgs|, |Vgd|, |Vgb| and |Vds|
-  over the 56 MOSFETs of analog/pfd.spice, over every time point of its 28
+  over the MOSFETs of analog/pfd.spice (56 before the fix below, 65
+  with it), over every time point of its 28
   transient runs (vdev_pfd_gs_v, vdev_pfd_gd_v, vdev_pfd_gb_v,
   vdev_pfd_ds_v); the rating it states is 1.95 V (SkyWater's SKY130 device
   documentation, as benches/osc.sp and benches/div.sp hold it).
@@ -42,13 +43,167 @@
   together (ru and rd) and couple into it through their gate-drain
   capacitance before the NMOS turn on; its own load (MNO 0.5 um, MPO 1 um
   of gate) is light.
-- Attempts: none. analog/pfd.spice is not part of this change; the figures
-  above are its present design. Candidates, not run: let the inner nodes
-  of the NAND not float (a NAND whose lower device turns off after the
-  upper one, or a small device that holds each inner node at ground
-  between pulses), and a heavier or slower-edged orn (larger MNO/MPO);
-  each changes the reset path's timing, so reset_pulse_ps and the
-  transfer figures of benches/pfd.sp are to be rerun with it.
+- Attempts (a development deck: the bench's circuit, the pfd subcircuit
+  of each attempt, e = 0 only unless said, every device's four terms and
+  every PFD net's extremes; gs / gd / gb / ds in V; pulse = the shorter of
+  UP and DN at e = 0; the deck gives the design before's e = 0 run of the
+  bench to the last digit: 2.012 / 2.009 / 2.012 / 2.134):
+  | attempt | typical | fast | pulse, typ. |
+  |---|---|---|---|
+  | none | 2.012 / 2.009 / 2.012 / 2.134 | 2.103 / 2.100 / 2.103 / 2.267 | 299.3 |
+  | 1: holders 0.42 on n1u/n1d (NMOS, gate rst), nn1/nn2 (NMOS, gate orn), no1/no2 (PMOS, gate rn0) | 1.989 / 1.986 / 1.989 / 1.989 | 2.079 / 2.077 / 2.079 / 2.079 | 303.4 |
+  | 2: 1 and the updn inverter 1/2 (0.5/1) | 1.970 / 1.968 / 1.970 / 1.970 | 2.059 / 2.058 / 2.059 / 2.059 | 302.2 |
+  | 3: 2 and the nn holders 1/0.5 (more load on orn) | 1.944 / 1.940 / 1.944 / 1.949 | 2.035 / 2.031 / 2.035 / 2.044 | 294.3 |
+  | 4: 3 with the n1 holders to a in place of ground | 1.997 / 1.996 / 1.997 / 1.972 | 2.096 / 2.094 / 2.096 / 2.070 | 306.4 |
+  | 5: 4 and the inverter rn0 -> r1 0.75/1.5 | 1.997 / 1.996 / 1.997 / 1.972 | not run | 304.9 |
+  | 3 with the n1 holders 1 (0.42) | 1.945 / 1.941 / 1.945 / 1.949 | not run | 302.2 |
+  | 3 with MP1u/MP1d 1.5 (1) | 1.945 / 1.941 / 1.945 / 1.945 | not run | 299.3 |
+  | 6: 3 and the middle NMOS 0.42/0.17 | 1.944 / 1.939 / 1.944 / 1.947 | not run | 298.1 |
+  | 7: 6, NAND PMOS and middle PMOS 0.5, a 1/1 gate on fbd2 | 1.921 / 1.920 / 1.921 / 1.949 | not run | 281.4 |
+  | 8: 7, holders 0.42 on n2u/n2d (NMOS, gate rst), the no1/no2 holders 1 (0.42), middle NMOS 0.42/0.2 | 1.919 / 1.918 / 1.919 / 1.937 | 2.006 / 2.005 / 2.006 / 2.032 | 294.9 |
+  | 8 with the middle NMOS 0.42/0.22, 0.42/0.26 | 1.919 / 1.918 / 1.919 / 1.937 (both) | not run | 296.0, 299.7 |
+  | 8 with the middle NMOS 0.42/0.3 | not read | not run | 305.6 |
+  In 4 the n1 node took a's dips (a to -0.197 V as the clock fell, n1 to
+  2.097 V): dropped. In 5, 6 and the two rows above 6 the n1 (as rst
+  rises) and r1 kicks stayed at 1.94 to 1.95 V. Attempt 6 on the whole bench (`signoff sim
+  signoff/slorq.toml pfd --corner X`): typical 1.9439 / 1.9585 / 1.9439 /
+  2.0384, slow 1.8741 / 1.8988 / 1.8753 / 1.9668, fast 2.0337 / 2.0300 /
+  2.0337 / 2.1933; the ds figure was MN5u's in the fmax runs: at 2 GHz the
+  clock falls while rst is high, so MN5 and MN6 are both off and n2u sat
+  at -0.30 V (development deck, 2 GHz, e = +-200 ps) under bu at 1.74 V.
+  Attempt 8 adds its holder: the same 2 GHz runs give 1.937 V for ds.
+- Fix (attempt 8 with the middle NMOS 0.42/0.26, analog/pfd.spice; 65
+  MOSFETs, benches/pfd.sp's list with them): each inner node of a series
+  stack held at a rail by a small device while both devices of its stack
+  are off, the holder's gate on a net that is on only in that state
+  (rst, orn, rn0), so that no holder fights its stack; the updn inverter
+  1/2, the NAND's and the middle inverter's PMOS 0.5, a 1/1 gate on the
+  dummy's output, the middle inverter's NMOS 0.42/0.26 to give the reset
+  pulse back its length. The bench (`signoff sim signoff/slorq.toml pfd
+  --corner X`, 2026-12-21), gs / gd / gb / ds in V:
+  - typical: 1.9185 / 1.9175 / 1.9185 / 1.9478 (mnh1, mno, mnh1, mpod)
+  - slow: 1.8681 / 1.8964 / 1.8727 / 1.8922 (mn5d, mn3d, mn5d, mn5d)
+  - fast: 2.0059 / 2.0050 / 2.0322 / 2.0497 (mnh1, mno, mn5d, mnhd)
+  Met at typical (0.002 V to spare on ds) and slow; not met at fast. All
+  the bench's figures, the same command on the design before (a copy of
+  the tree before this change, the same pump extraction) and after:
+
+  | figure | before (typical / slow / fast) | after |
+  |---|---|---|
+  | reset_pulse_ps | 299.32 / 399.93 / 239 | 299.71 / 396.65 / 239.12 |
+  | up_pulse_ps | 300.13 / 400.73 / 239.3 | 300.52 / 397.52 / 239.41 |
+  | dn_pulse_ps | 299.32 / 399.93 / 239 | 299.71 / 396.65 / 239.12 |
+  | up_dn_width_diff_ps | 0.809 / 0.803 / 0.295 | 0.803 / 0.868 / 0.296 |
+  | up_dn_skew_ps | 0.57 / 0.723 / 0.425 | 0.572 / 0.727 / 0.427 |
+  | up_upb_skew_ps | 3.172 / 4.553 / 3.252 | 3.171 / 4.578 / 3.252 |
+  | dn_dnb_skew_ps | 1.701 / 3.067 / 2.157 | 1.702 / 3.109 / 2.16 |
+  | offset_abs_ps | 0.98261 / 0.9362 / 0.4873 | 0.97372 / 0.99713 / 0.48582 |
+  | dead_zone_ps | 0 / 0 / 0 | 0 / 0 / 0 |
+  | monotonic | 1 / 1 / 1 | 1 / 1 / 1 |
+  | slope_zero | 1.0075 / 1.0059 / 1.0071 | 1.0073 / 1.0065 / 1.0073 |
+  | gain_err_small_pct | 1.1633 / 0.8152 / 0.91746 | 0.81889 / 0.6807 / 0.73016 |
+  | gain_err_pct | 1.3899 / 1.0929 / 1.0179 | 1.2201 / 1.245 / 1.3054 |
+  | cp_q0_abs_fc | 7.1896 / 3.693 / 4.9008 | 7.1923 / 3.6578 / 4.9023 |
+  | cp_slope_zero_ua | 248.07 / 238.67 / 245.47 | 247.89 / 239.52 / 244.97 |
+  | cp_slope_far_ua | 237.79 / 236.11 / 236.59 | 237.04 / 235.42 / 236.27 |
+  | cp_slope_ratio | 1.0432 / 1.0109 / 1.0375 | 1.0457 / 1.0174 / 1.0368 |
+  | cp_gain_err_small_pct | 4.752 / 2.1656 / 4.1376 | 4.8954 / 2.1461 / 4.1452 |
+  | fmax_mhz | 1000 / 500 / 1000 | 1000 / 500 / 1000 |
+  | q0_c15_0p5_fc | -11.49 / -3.7614 / -7.6696 | -11.494 / -3.7135 / -7.6708 |
+  | q0_c15_0p9_fc | -14.566 / -7.3549 / -10.439 | -14.573 / -7.2909 / -10.441 |
+  | q0_c15_1p3_fc | -17.489 / -11.744 / -13.171 | -17.499 / -11.648 / -13.174 |
+  | q0_c15_worst_fc | 17.489 / 11.744 / 13.171 | 17.499 / 11.648 / 13.174 |
+  | vdev_pfd_gs_v | 2.0122 / 1.9162 / 2.1031 | 1.9185 / 1.8681 / 2.0059 |
+  | vdev_pfd_gd_v | 2.0088 / 1.913 / 2.1002 | 1.9175 / 1.8964 / 2.005 |
+  | vdev_pfd_gb_v | 2.0122 / 1.9162 / 2.1031 | 1.9185 / 1.8727 / 2.0322 |
+  | vdev_pfd_ds_v | 2.1346 / 2.0146 / 2.2671 | 1.9478 / 1.8922 / 2.0497 |
+
+  The transfer, the match and the pump's charge move by little: the reset
+  pulse by +0.4 / -3.3 / +0.1 ps, up_dn_width_diff_ps by at most +0.065
+  ps (slow), offset_abs_ps by +0.06 ps (slow), the pair skews by at most
+  +0.04 ps, cp_slope_ratio by +0.0025 / +0.0065 / -0.0007, gain_err_pct
+  by up to +0.29 points (fast). On a moving output (`signoff sim
+  signoff/slorq.toml cp_pulse --corner typical`, before and after) the
+  charge per cycle over the DC current x error is 0.993 / 0.988 at +100
+  / -100 ps (0.977 / 0.982 before), cp_q0_fc -9.62 fC (-9.61); slow and
+  fast after are in analog/pfd.spice's header. The NAND holders fight
+  the NAND's PMOS for a moment while one input is high
+  (docs/failures/pfd-nand-holder-fight.md). The retiming flop's window
+  (`signoff sim signoff/slorq.toml retime --corner X`, its updn from this
+  pfd) is +-600 / +-831.25 / +-437.5 ps at typical / slow / fast after,
+  +-587.5 / +-806.25 ps at typical / slow before (the same command on the
+  copy of the tree before; fast before not run here); dly_rise_ps 837.16 /
+  1141.8 / 615 after, 846.77 / 1152.7 before at typical / slow.
+- Left open, fast (1.89 V, so 0.06 V past a rail is the whole margin): in
+  the development deck (attempt 8, e = 0) some 20 nets still go more than
+  0.06 V past a rail (up to 0.22 V: no1, no2 at 2.11 V while orn is high,
+  which no device sees whole), each the kick of a fast input edge through a gate's
+  gate-drain capacitance into a light load, or a TSPC node's clock
+  feedthrough: n1 2.03 V as rst rises, a 2.00 V and -0.11 V at the clock's
+  edges, orn 2.01 V, r1 1.99 V, r2 1.99 V, rst 1.97 V, rn0 1.97 V and
+  -0.10 V, up and dn 1.97 to 1.98 V, cu, cd 1.96 V. No one device or net
+  carries it; each would need its kick roughly halved (a heavier load or a
+  slower input edge on each, which moves the reset path's timing, or a
+  static flop in place of the TSPC's dynamic nodes, as
+  docs/failures/div8-tspc-device-voltage.md concludes for div8_tspc).
+- The whole range of temperature and supply (development, not a sign-off
+  check): `python3 model/pvt.py decks OUT COMBO... --bench pfd --cells
+  CELLS` over the 12 combinations of `all` (OUT a run folder; CELLS the
+  cells.spice of the typical run above, the drawn pump's extraction and
+  the other blocks' schematics; two commands of 8 and 4 combinations, 2
+  and 1 at a time; 2026-12-21), then `python3 model/pvt.py table OUT`; every
+  run ok. gs / gd / gb / ds in V:
+  | combination | gs / gd / gb / ds | dead_zone_ps | monotonic | reset_pulse_ps | cp_slope_ratio | fmax_mhz |
+  |---|---|---|---|---|---|---|
+  | tt, -40 C, 1.71 V | 1.828 / 1.837 / 1.834 / 1.871 | 0 | 1 | 320.3 | 0.937 | 500 |
+  | tt, -40 C, 1.89 V | 2.014 / 2.030 / 2.014 / 2.084 | 0 | 1 | 267.1 | 1.038 | 1000 |
+  | tt, 85 C, 1.71 V | 1.823 / 1.822 / 1.827 / 1.845 | 0 | 1 | 332.9 | 1.044 | 1000 |
+  | tt, 85 C, 1.89 V | 2.012 / 2.006 / 2.012 / 2.072 | 0 | 1 | 287.4 | 1.072 | 1000 |
+  | ss, -40 C, 1.71 V | 1.849 / 1.904 / 1.868 / 1.935 | 0 | 1 | 382.8 | 1.094 | 500 |
+  | ss, -40 C, 1.89 V | 2.019 / 2.022 / 2.019 / 2.061 | 0 | 1 | 313.7 | 0.980 | 1000 |
+  | ss, 85 C, 1.71 V | 1.868 / 1.896 / 1.873 / 1.892 | 0 | 1 | 396.7 | 1.017 | 500 |
+  | ss, 85 C, 1.89 V | 2.013 / 2.012 / 2.015 / 2.035 | 0 | 1 | 338.5 | 1.047 | 500 |
+  | ff, -40 C, 1.71 V | 1.827 / 1.851 / 1.827 / 1.915 | 0 | 1 | 281.7 | 1.020 | 1000 |
+  | ff, -40 C, 1.89 V | 2.006 / 2.005 / 2.032 / 2.050 | 0 | 1 | 239.1 | 1.037 | 1000 |
+  | ff, 85 C, 1.71 V | 1.826 / 1.834 / 1.826 / 1.912 | 0 | 1 | 290.0 | 1.066 | 1000 |
+  | ff, 85 C, 1.89 V | 2.008 / 2.001 / 2.028 / 2.034 | 0 | 1 | 253.6 | 1.076 | 1000 |
+  ff, -40 C, 1.89 V and ss, 85 C, 1.71 V are signoff's fast and slow
+  corners and give their figures to the printed digits. No dead zone and a
+  monotonic transfer at all 12. The device voltages are within 1.95 V at
+  each 1.71 V combination (at most 1.935 V, ds at ss -40 C) and over it at
+  each 1.89 V one (2.03 to 2.08 V, ds), as at the fast corner above.
+  cp_slope_ratio is outside 1 +- 0.05 at five: 1.094 (ss -40 C 1.71 V),
+  1.066 (ff 85 C 1.71 V), 1.076 (ff 85 C 1.89 V), 1.072 (tt 85 C 1.89 V)
+  and 0.937 (tt -40 C 1.71 V); the design before gave 1.085 and 1.075 at
+  ss -40 C 1.71 V and ff 85 C 1.89 V (DATASHEET.md, from an earlier run of
+  these decks) and had no run at the others; the pulse's length was chosen at signoff's
+  three corners only.
 - Runs: `signoff sim signoff/slorq.toml pfd --corner typical|slow|fast`
-  (the bench with the device check, 2026-12-21) and the development deck
-  above.
+  (the bench with the device check, 2026-12-21; before and after the fix),
+  the development deck above (kept outside the project's files), and
+  model/pvt.py's decks and table (above).
+
+## The holders of the NAND made weaker (the design in analog/pfd.spice)
+
+- The cut above (holders MNH1, MNH2 at 1/0.5) pulls rn0 down to 1.13 V
+  for a moment while one input is high
+  (docs/failures/pfd-nand-holder-fight.md). Kept: MNH1, MNH2 at 0.42/1,
+  and the middle inverter's NMOS at 0.42/0.22 (0.42/0.26 above) to take
+  the reset pulse back towards 300 ps (305.5 ps at 0.42/0.26 with the
+  weaker holders: they load orn less).
+- The bench (`signoff sim signoff/slorq.toml pfd --corner X`, the drawn
+  pump's extraction, 2026-12-22), typical / slow / fast:
+  - device voltages gs / gd / gb / ds: 1.9386 / 1.9373 / 1.9386 / 1.9437
+    V (typical), 1.8669 / 1.8987 / 1.8717 / 1.8983 V (slow), 2.0249 /
+    2.0238 / 2.0306 / 2.0496 V (fast): met at typical and slow, not at
+    fast, as with the cut above;
+  - reset_pulse_ps 301.69 / 399.05 / 240.87, cp_slope_ratio 1.0415 /
+    1.0153 / 1.0342, dead_zone_ps 0 and monotonic 1 at each corner,
+    up_dn_width_diff_ps 0.756 / 0.824 / 0.264, offset_abs_ps 0.928 /
+    0.953 / 0.455, fmax_mhz 1000 / 500 / 1000; the rest in the header.
+  - At typical, with the middle NMOS at L = 0.24 / 0.23 / 0.22: reset
+    pulse 303.18 / 302.39 / 301.69 ps, the device figures the same to
+    the printed digits.
+- The table of the 12 combinations above is of the cut with the 1/0.5
+  holders; the rerun on this design is in DATASHEET.md where it was run.
+
