@@ -149,17 +149,17 @@
 *   no1 over orn as the later input rises) and MPOd at fast (2.042 V);
 *   for gd MN3d and for gb MN5d (the flop's a node as rst rises), at both.
 * - On a moving output (benches/cp_pulse.sp: code 11 into the loop filter,
-*   preset 0.9 V; `signoff sim signoff/slorq.toml cp_pulse --corner X`),
-*   charge per cycle over the DC current x error (cp_gain_ratio_pNNN /
-*   mNNN), typical / slow / fast: at +100 ps 0.993 / 0.968 / 0.988, at
-*   -100 ps 0.988 / 0.974 / 0.980, at +300 ps 0.954 / 0.939 / 0.965, at
-*   -300 ps 0.946 / 0.923 / 0.959, at +800 ps 0.929 / 0.907 / 0.945, at
-*   -800 ps 0.927 / 0.910 / 0.927; cp_gain_err_pct 7.34 / 9.30 / 7.29
-*   (over the three presets cp_gain_err_all_pct 29.3 / 35.4 / 32.3);
-*   cp_q0_fc = -9.62 / -5.43 / -8.33 fC (2026-12-21). The design before
-*   the holders, the same command at typical: 0.977 / 0.982 at +100 /
-*   -100 ps, 0.960 / 0.949 at +-300, 0.932 / 0.928 at +-800, cp_q0_fc
-*   -9.61 fC.
+*   preset 0.9 V; `signoff sim signoff/slorq.toml cp_pulse --corner X`,
+*   the drawn pump's extraction; 2026-12-22), charge per cycle over the DC
+*   current x error (cp_gain_ratio_pNNN / mNNN), typical / slow / fast: at
+*   +100 ps 0.977 / 0.954 / 0.986, at -100 ps 0.980 / 0.968 / 0.974, at
+*   +300 ps 0.955 / 0.940 / 0.967, at -300 ps 0.947 / 0.924 / 0.959, at
+*   +800 ps 0.930 / 0.908 / 0.946, at -800 ps 0.927 / 0.910 / 0.927;
+*   cp_gain_err_pct 7.31 / 9.22 / 7.30 (over the three presets
+*   cp_gain_err_all_pct 29.3 / 35.2 / 32.3); cp_q0_fc = -9.64 / -5.45 /
+*   -8.42 fC. The design before the holders, the same command at typical:
+*   0.977 / 0.982 at +100 / -100 ps, 0.960 / 0.949 at +-300, 0.932 / 0.928
+*   at +-800, cp_q0_fc -9.61 fC.
 .subckt pfd ref fb up upb dn dnb updn vdd vss
 * TSPC flop u, clocked by ref, data high, reset by rst
 XMP1u n1u rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1

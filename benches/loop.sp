@@ -99,17 +99,17 @@ Slorq closed loop on transistors: a phase step of a tenth of a reference period 
 * over the final 32 periods at typical). vsup_osc and vsup_dig are the
 * supply across the oscillator's core (vdd_vco - vss_vco) and across the
 * VDD / VSS pads.
-* Last run (the whole sign-off run of dfc5311, `.ci/run` on a clean
+* Last run (the whole sign-off run of 49b2a2a, `.ci/run` on a clean
 * clone, typical; the pump's extraction, the other blocks' schematics; KLU):
-* locked, power_mw 36.59, phase_error_ps 23.43, spur_fft_dbc -84.11,
-* spur_phase_dbc -90.69, spur_dbc -90.52, settle_us 0.914, overshoot_pct
-* 19.9; over the final 32 reference cycles of its record the supply across
-* the oscillator's core 1.7978 V mean (10.4 mV peak to peak), across the
-* VDD / VSS pads 1.7986 V (25.4 mV); the closed loop 282,778 points at 3.14
-* iterations a point, 8.17 ms a point (the three loops side by side with
+* locked, power_mw 37.12, phase_error_ps 26.51, spur_fft_dbc -80.37,
+* spur_phase_dbc -80.42, spur_dbc -91.01, settle_us 0.908, overshoot_pct
+* 20.0; over the final 32 reference cycles of its record the supply across
+* the oscillator's core 1.7978 V mean (10.3 mV peak to peak), across the
+* VDD / VSS pads 1.7985 V (27.7 mV); the closed loop 282,823 points at 3.11
+* iterations a point, 4.94 ms a point (the three loops side by side with
 * the model and noise benches at nice 19). Earlier, with Sparse 1.3 (the
-* sign-off run of 9a15b96): 13.28 ms a point, the same figures within
-* their last digit or two (docs/failures/loop-run-time.md, attempt 8).
+* sign-off run of 9a15b96): 13.28 ms a point on the design before
+* (docs/failures/loop-run-time.md, attempt 8).
 *
 * Reference: fref from the preset, 100 ps edges (10 to 90 %), through 200 ohm
 * (an on-chip reference buffer's output impedance). The steady train is a

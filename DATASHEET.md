@@ -90,24 +90,24 @@ it; the loop bench's are also in its own section, with the earlier runs.
 |---|---|---|---|
 | lock_time_122_us | 5.6547 |  |  |
 | band_122 | 9 |  |  |
-| release_err_122_ns | 0.1437 |  |  |
-| vtune_122_v | 0.7879 |  |  |
+| release_err_122_ns | 0.1547 |  |  |
+| vtune_122_v | 0.7881 |  |  |
 | lock_time_125_us | 6.751 |  |  |
 | band_125 | 7 |  |  |
-| release_err_125_ns | 0.2291 |  |  |
+| release_err_125_ns | 0.2294 |  |  |
 | vtune_125_v | 1.1929 |  |  |
 | lock_time_128_us | 7.5303 |  |  |
 | band_128 | 4 |  |  |
-| release_err_128_ns | 0.1796 |  |  |
+| release_err_128_ns | 0.1795 |  |  |
 | vtune_128_v | 1.0152 |  |  |
 | lock_time_b0_us | 7.6008 |  |  |
 | band_b0 | 0 |  |  |
-| release_err_b0_ns | -0.0138 |  |  |
+| release_err_b0_ns | -0.012 |  |  |
 | vtune_b0_v | 0.8588 |  |  |
 | lock_time_b15_us | 5.9243 |  |  |
 | band_b15 | 15 |  |  |
-| release_err_b15_ns | 0.3743 |  |  |
-| vtune_b15_v | 0.9622 |  |  |
+| release_err_b15_ns | 0.368 |  |  |
+| vtune_b15_v | 0.9621 |  |  |
 | cal_fail_high | 1 |  |  |
 | cal_fail_high_134p0 | 1 |  |  |
 | cal_fail_high_134p2 | 1 |  |  |
@@ -125,8 +125,8 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | loss_after_1_samples | 1 |  |  |
 | lock_time_n63_us | 6.4744 |  |  |
 | band_n63 | 9 |  |  |
-| release_err_n63_ns | 0.149 |  |  |
-| vtune_n63_v | 0.7879 |  |  |
+| release_err_n63_ns | 0.1512 |  |  |
+| vtune_n63_v | 0.7881 |  |  |
 | lock_fail_time_us | 66.447 |  |  |
 | lock_fail_acq_timeouts | 3 |  |  |
 | slip_checks | 12 |  |  |
@@ -147,62 +147,62 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | preset_icp | 12 | 11 | 14 |
 | preset_vt0_v | 1.1919 | 0.8223 | 1.1363 |
 | preset_kvco_mhz_v | 70.277 | 71.882 | 59.629 |
-| preset_bw_mhz | 2.7769 | 2.5809 | 2.7778 |
-| preset_pm_deg | 58.635 | 57.693 | 57.035 |
-| preset_tstop_us | 1.4008 | 1.6546 | 1.1821 |
-| model_settle_us | 0.95398 | 1.1655 | 0.77177 |
-| model_overshoot_pct | 18.671 | 18.105 | 21.811 |
+| preset_bw_mhz | 2.7754 | 2.5913 | 2.7704 |
+| preset_pm_deg | 58.636 | 57.664 | 57.028 |
+| preset_tstop_us | 1.401 | 1.6525 | 1.183 |
+| model_settle_us | 0.95414 | 1.1637 | 0.77247 |
+| model_overshoot_pct | 18.673 | 18.104 | 21.833 |
 | locked | 1 | 1 | 1 |
-| phase_error_ps | 23.425 | 12.577 | 17.624 |
-| pe_pp_ps | 5.2055 | 3.8293 | 4.5945 |
-| fosc_err_ppm | 20.22 | 15.228 | 16.942 |
-| spur_fft_dbc | -84.109 | -85.778 | -79.514 |
-| spur_fft_k1_dbc | -87.346 | -86.897 | -79.514 |
-| spur_fft_k2_dbc | -84.109 | -85.778 | -85.45 |
-| spur_fft_k3_dbc | -85.352 | -86.549 | -86.697 |
-| spur_phase_dbc | -90.689 | -92.17 | -80.126 |
-| power_mw | 36.589 | 29.681 | 46.349 |
-| charge_balance_pct | 0.00028458 | 0.00021381 | 0.0003979 |
-| charge_probe_pc | -0.026799 | 0.033823 | 0.023903 |
-| charge_filter_pc | -0.026804 | 0.03382 | 0.02389 |
-| charge_swing_pc | 3.2163 | 2.4053 | 4.1104 |
-| charge_vco_pc | 0.017676 | -0.012685 | 0.004618 |
-| step_first_ps | -810.19 | 789.59 | -808.04 |
-| pump_gain_ua | 345.16 | 273.72 | 487.64 |
-| pump_offset_fc | -5.1082 | 1.5526 | -6.1772 |
-| pump_gain_small_ua | 379.97 | 297.07 | 533.75 |
-| model_icp_ua | 373.49 | 290.91 | 520.76 |
+| phase_error_ps | 26.508 | 13.325 | 19.256 |
+| pe_pp_ps | 4.7666 | 3.8274 | 4.3187 |
+| fosc_err_ppm | 18.85 | 15.25 | 15.555 |
+| spur_fft_dbc | -80.365 | -81.075 | -82.538 |
+| spur_fft_k1_dbc | -80.365 | -81.075 | -82.538 |
+| spur_fft_k2_dbc | -85.008 | -82.572 | -85.445 |
+| spur_fft_k3_dbc | -85.241 | -84.653 | -84.194 |
+| spur_phase_dbc | -80.425 | -82.684 | -83.217 |
+| power_mw | 37.115 | 30.152 | 46.931 |
+| charge_balance_pct | 0.00029382 | 0.0003119 | 0.00037137 |
+| charge_probe_pc | -0.018551 | 0.034546 | 0.024938 |
+| charge_filter_pc | -0.018556 | 0.03454 | 0.024926 |
+| charge_swing_pc | 3.2209 | 2.3999 | 4.1067 |
+| charge_vco_pc | 0.020379 | -0.012783 | 0.0039488 |
+| step_first_ps | -811.37 | 790.9 | -809.74 |
+| pump_gain_ua | 341.77 | 272.6 | 484.74 |
+| pump_offset_fc | -5.9134 | 1.0474 | -6.6201 |
+| pump_gain_small_ua | 377.8 | 302.46 | 531.59 |
+| model_icp_ua | 373.3 | 292.08 | 519.33 |
 | model_icp_dc_ua | 364.46 | 283.06 | 516.6 |
-| settle_us | 0.91398 | 1.0319 | 0.76949 |
-| overshoot_pct | 19.895 | 16.539 | 23.193 |
-| model_rec_settle_us | 0.89814 | 1.0505 | 0.76838 |
-| model_rec_overshoot_pct | 18.181 | 17.404 | 21.743 |
-| settle_err_pct | 1.733 | 1.8034 | 0.1439 |
-| overshoot_err_pct | 8.6169 | 5.2294 | 6.2515 |
-| gain_est_ratio | 0.95641 | 1.0761 | 1.0023 |
-| step_fit_rms_pct | 0.45432 | 0.32607 | 0.28787 |
-| bw_est_mhz | 2.6544 | 2.7754 | 2.784 |
-| model_bw_mhz | 2.7769 | 2.5809 | 2.7778 |
-| spur_dbc | -90.516 | -83.624 | -88.076 |
-| spur_k1_dbc | -90.516 | -83.624 | -88.076 |
-| spur_k2_dbc | -108.87 | -97.462 | -104.14 |
-| spur_k3_dbc | -114.93 | -105.84 | -113.15 |
-| vt_lock_v | 1.1813 | 0.8182 | 1.1138 |
-| kvco_lock_mhz_v | 70.4 | 72.8 | 60 |
-| zf1_ohm | 404.18 | 284.79 | 495.45 |
-| zf2_ohm | 115.73 | 77.536 | 151.13 |
-| zf3_ohm | 53.089 | 35.134 | 70.609 |
-| tstop_us | 1.4138 | 1.6678 | 1.1955 |
-| t_step_ns | 12.973 | 13.142 | 13.334 |
+| settle_us | 0.90828 | 1.0055 | 0.76927 |
+| overshoot_pct | 19.958 | 16.305 | 23.018 |
+| model_rec_settle_us | 0.89988 | 1.0488 | 0.76932 |
+| model_rec_overshoot_pct | 18.198 | 17.402 | 21.766 |
+| settle_err_pct | 0.92544 | 4.2995 | 0.0072567 |
+| overshoot_err_pct | 8.8178 | 6.7323 | 5.4403 |
+| gain_est_ratio | 0.95077 | 1.0731 | 1.0007 |
+| step_fit_rms_pct | 0.46294 | 0.31358 | 0.28248 |
+| bw_est_mhz | 2.6372 | 2.7788 | 2.7724 |
+| model_bw_mhz | 2.7754 | 2.5913 | 2.7704 |
+| spur_dbc | -91.012 | -83.618 | -89.379 |
+| spur_k1_dbc | -91.012 | -83.618 | -89.379 |
+| spur_k2_dbc | -108.24 | -97.637 | -104.85 |
+| spur_k3_dbc | -114.05 | -106.27 | -114.84 |
+| vt_lock_v | 1.1815 | 0.81812 | 1.1138 |
+| kvco_lock_mhz_v | 70.4 | 72.7 | 60 |
+| zf1_ohm | 404.22 | 284.79 | 495.45 |
+| zf2_ohm | 115.75 | 77.536 | 151.13 |
+| zf3_ohm | 53.095 | 35.134 | 70.608 |
+| tstop_us | 1.414 | 1.6657 | 1.1963 |
+| t_step_ns | 13.011 | 13.192 | 13.364 |
 | step_ref_leads | 0 | 1 | 0 |
-| vt0_v | 1.1804 | 0.81938 | 1.1119 |
+| vt0_v | 1.1805 | 0.81939 | 1.1119 |
 | vt0_preset_v | 1.1919 | 0.8223 | 1.1363 |
 | vt0_runs | 2 | 2 | 2 |
-| start_fosc_err_ppm | 1.2693 | -0.61298 | -10.182 |
+| start_fosc_err_ppm | 0.88217 | -0.58128 | -10.287 |
 | settle_deck_fosc_err_ppm | -59.623 | 0.05976 | -127.44 |
-| fb_first_period_ns | 7.9977 | 7.996 | 7.9983 |
-| fb_first_shift_ps | 0.06023 | 0.038367 | 0.063903 |
-| sim_time_us | 1.4138 | 1.6678 | 1.1955 |
+| fb_first_period_ns | 7.9974 | 7.996 | 7.9981 |
+| fb_first_shift_ps | 0.074291 | 0.053503 | 0.070058 |
+| sim_time_us | 1.414 | 1.6657 | 1.1963 |
 
 **model** (bench `model`; model: the loop model and the logic on the real-number models, from the corner's block runs (the pump's extraction, the other blocks' schematics))
 
@@ -216,8 +216,8 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | mismatch_max_pct | 0.10458 | 0.17879 | 0.23846 |
 | v_hold_v | 0.90583 | 0.86116 | 0.95022 |
 | c_load_pf | 0.60871 | 0.58103 | 0.6364 |
-| reset_pulse_ps | 299.32 | 399.94 | 239 |
-| window_ps | 585.94 | 808.59 | 445.31 |
+| reset_pulse_ps | 301.69 | 399.05 | 240.86 |
+| window_ps | 609.38 | 843.75 | 445.31 |
 | vco_settle_ns | 11.582 | 11.807 | 30.718 |
 | vco_settle_en_ns | 11.582 | 11.807 | 30.718 |
 | vco_settle_band_ns | 3.9158 | 0 | 0 |
@@ -228,28 +228,28 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | tune_fp_mhz | 39.772 | 32.722 | 48.993 |
 | cp_v_lo_v | 0.2 | 0.2 | 0.2 |
 | cp_v_hi_v | 1.57 | 1.47 | 1.6 |
-| gain_c08_ua | 252.34 | 212.77 | 301.76 |
-| gain_c15_ua | 469.02 | 394.15 | 562.16 |
-| gain_share_min | 0.95955 | 0.76287 | 0.94889 |
-| gain_share_max | 1.0471 | 1.0618 | 1.0266 |
+| gain_c08_ua | 252.21 | 213.64 | 301.21 |
+| gain_c15_ua | 468.77 | 395.77 | 560.75 |
+| gain_share_min | 0.95962 | 0.77734 | 0.94412 |
+| gain_share_max | 1.0462 | 1.0642 | 1.0283 |
 | c_out_pf | 0.25508 | 0.27387 | 0.23872 |
-| bw_min_mhz | 2.2497 | 1.5468 | 2.5604 |
-| bw_max_mhz | 3.2754 | 3.0158 | 3.379 |
-| pm_min_deg | 54.416 | 54.517 | 53.61 |
+| bw_min_mhz | 2.2485 | 1.5578 | 2.5544 |
+| bw_max_mhz | 3.2735 | 3.0285 | 3.3705 |
+| pm_min_deg | 54.42 | 54.467 | 53.614 |
 | bw_min_band | 7 | 4 | 13 |
 | bw_min_vtune_v | 0.78 | 1.4 | 0.96 |
 | bw_min_kvco_mhz_v | 56.146 | 52.672 | 54.382 |
-| bw_min_icp_ua | 376.52 | 238.08 | 523.99 |
+| bw_min_icp_ua | 376.32 | 239.82 | 522.69 |
 | bw_min_icp_dc_ua | 364.46 | 283.06 | 516.6 |
 | bw_max_band | 8 | 1 | 14 |
 | bw_max_vtune_v | 0.4 | 0.4 | 0.54 |
 | bw_max_kvco_mhz_v | 79.519 | 88.122 | 68.647 |
-| bw_max_icp_ua | 389.23 | 279.58 | 549.29 |
+| bw_max_icp_ua | 388.99 | 280.85 | 547.85 |
 | bw_max_icp_dc_ua | 394.81 | 283.06 | 553.49 |
 | pm_min_band | 8 | 1 | 11 |
 | pm_min_vtune_v | 0.4 | 0.4 | 0.4 |
 | pm_min_kvco_mhz_v | 79.519 | 88.122 | 68.601 |
-| pm_min_icp_ua | 389.23 | 279.58 | 500.65 |
+| pm_min_icp_ua | 388.99 | 280.85 | 499.38 |
 | pm_min_icp_dc_ua | 394.81 | 283.06 | 516.6 |
 | model_points | 300 | 259 | 350 |
 | lock_time_122_us | 5.6547 | 6.2941 | 5.6711 |
@@ -263,17 +263,17 @@ it; the loop bench's are also in its own section, with the earlier runs.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| rj_ps |  | 1.1589 |  |
-| rj_cp_ps |  | 0.2271 |  |
-| rj_bias_ps |  | 0.35334 |  |
-| rj_lf_ps |  | 0.065734 |  |
-| rj_vco_ps |  | 0.18223 |  |
-| rj_ref_ps |  | 0.061601 |  |
-| rj_div_ps |  | 1.0609 |  |
+| rj_ps |  | 1.1594 |  |
+| rj_cp_ps |  | 0.22621 |  |
+| rj_bias_ps |  | 0.35261 |  |
+| rj_lf_ps |  | 0.065612 |  |
+| rj_vco_ps |  | 0.18174 |  |
+| rj_ref_ps |  | 0.061702 |  |
+| rj_div_ps |  | 1.0619 |  |
 | pn_10khz_dbc_hz |  | -93.794 |  |
 | pn_100khz_dbc_hz |  | -101.27 |  |
-| pn_1mhz_dbc_hz |  | -104.65 |  |
-| pn_10mhz_dbc_hz |  | -124.38 |  |
+| pn_1mhz_dbc_hz |  | -104.66 |  |
+| pn_10mhz_dbc_hz |  | -124.37 |  |
 | pn_40mhz_dbc_hz |  | -128.06 |  |
 | vco_free_pn_1mhz_dbc_hz |  | -110.5 |  |
 | gamma_rms |  | 0.38582 |  |
@@ -282,9 +282,9 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | icp_code |  | 11 |  |
 | vt0_v |  | 0.82228 |  |
 | kvco_mhz_v |  | 71.882 |  |
-| icp_ua |  | 290.91 |  |
-| bw_mhz |  | 2.5809 |  |
-| pfd_on_share |  | 0.050041 |  |
+| icp_ua |  | 292.08 |  |
+| bw_mhz |  | 2.5913 |  |
+| pfd_on_share |  | 0.049932 |  |
 | f_isf_ghz |  | 3.9925 |  |
 | vco_dfdi_mhz_ua |  | -0.82993 |  |
 | vco_dfdi_isf_mhz_ua |  | -0.6547 |  |
@@ -446,14 +446,14 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | vgb_div2_v | 1.7956 | 1.682 | 1.9101 |
 | vds_div2_v | 1.1737 | 1.1772 | 1.1017 |
 | vgs_buf_v | 1.8101 | 1.7219 | 1.8983 |
-| vgd_buf_v | 1.8101 | 1.7218 | 1.8983 |
+| vgd_buf_v | 1.81 | 1.7217 | 1.8982 |
 | vgb_buf_v | 1.8101 | 1.7219 | 1.9101 |
-| vds_buf_v | 1.8671 | 1.7776 | 1.9572 |
-| vgs_div8_v | 1.9578 | 1.8604 | 2.0527 |
-| vgd_div8_v | 2.1139 | 2.0052 | 2.2166 |
-| vgb_div8_v | 2.0574 | 1.9514 | 2.1553 |
-| vds_div8_v | 2.0546 | 1.9492 | 2.1518 |
-| spacing_err_ps | 0.3423 | 0.47763 | 0.20767 |
+| vds_buf_v | 1.8383 | 1.7485 | 1.9309 |
+| vgs_div8_v | 1.9194 | 1.8229 | 2.0206 |
+| vgd_div8_v | 2.049 | 1.9471 | 2.1462 |
+| vgb_div8_v | 1.9825 | 1.8848 | 2.074 |
+| vds_div8_v | 2.0102 | 1.8969 | 2.1257 |
+| spacing_err_ps | 0.34223 | 0.47729 | 0.20738 |
 | quad_period_ps | 501.9 | 505.36 | 497.92 |
 
 **reset** (bench `reset`; model: the logic alone in Icarus)
@@ -487,25 +487,25 @@ it; the loop bench's are also in its own section, with the earlier runs.
 |---|---|---|---|
 | i_div2_ma | 2.5617 | 2.4348 | 2.6478 |
 | i_buf_ma | 2.085 | 1.8531 | 2.2587 |
-| i_div8_ua | 63.279 | 61.807 | 64.311 |
-| vgs_div2_v | 1.4916 | 1.4474 | 1.5182 |
-| vgd_div2_v | 1.4916 | 1.4474 | 1.5182 |
+| i_div8_ua | 62.457 | 60.963 | 63.26 |
+| vgs_div2_v | 1.4917 | 1.4474 | 1.5182 |
+| vgd_div2_v | 1.4917 | 1.4474 | 1.5182 |
 | vgb_div2_v | 1.7889 | 1.6775 | 1.8992 |
 | vds_div2_v | 1.183 | 1.1912 | 1.1079 |
-| vgs_buf_v | 1.8115 | 1.723 | 1.9013 |
-| vgd_buf_v | 1.8114 | 1.7229 | 1.9013 |
-| vgb_buf_v | 1.8115 | 1.723 | 1.9013 |
-| vds_buf_v | 1.8687 | 1.7796 | 1.9593 |
-| vgs_div8_v | 1.9586 | 1.8612 | 2.0539 |
-| vgd_div8_v | 2.1144 | 2.0053 | 2.2169 |
-| vgb_div8_v | 2.0578 | 1.9516 | 2.1556 |
-| vds_div8_v | 2.055 | 1.9493 | 2.1522 |
+| vgs_buf_v | 1.8114 | 1.723 | 1.9013 |
+| vgd_buf_v | 1.8113 | 1.7229 | 1.9012 |
+| vgb_buf_v | 1.8114 | 1.723 | 1.9013 |
+| vds_buf_v | 1.8389 | 1.7491 | 1.9305 |
+| vgs_div8_v | 1.9194 | 1.8233 | 2.0206 |
+| vgd_div8_v | 2.0492 | 1.9471 | 2.1462 |
+| vgb_div8_v | 1.9827 | 1.8848 | 2.0742 |
+| vds_div8_v | 2.0103 | 1.8971 | 2.1258 |
 | div2_fmin_ghz | 0.5 | 0.5 | 0.5 |
 | div2_fmax_ghz | 7.5 | 6.5 | 10 |
 | div2_amin_v | 0.04 | 0.02 | 0.05 |
-| div8_fmax_ghz | 6 | 5 | 7 |
+| div8_fmax_ghz | 6 | 5 | 8 |
 
-Generated by `docs/results.py --figures` from the whole sign-off run of dfc5311 (.ci/run on a clean clone, 2026-12-21) for every bench it runs (the pump bench of signoff/cp.toml on its extraction), and signoff sim of the div bench (three corners) on 5606432's tree, whose circuits and div deck this tree keeps. Each bench's heading says whether its figures are schematic (transistor-level SPICE with estimated wire loads), the pump's extraction with the other blocks' schematics, model or estimate.
+Generated by `docs/results.py --figures` from the whole sign-off run of 49b2a2a (.ci/run on a clean clone, 2026-12-22) for every bench it runs (the pump bench of signoff/cp.toml on its extraction), and signoff sim of the div bench (three corners, 2026-12-21) on the tree of d28a425, whose circuits and div deck 49b2a2a keeps (its pfd change is not in the div bench's circuit). Each bench's heading says whether its figures are schematic (transistor-level SPICE with estimated wire loads), the pump's extraction with the other blocks' schematics, model or estimate.
 <!-- figures: end -->
 
 ## The blocks
@@ -699,6 +699,19 @@ current:
 | slow, schematic | 0.953 | 0.957 | 0.941 | 0.946 | 0.920 | 0.935 | 283.7 / 283.4 | −0.34 |
 | fast, extracted | 0.987 | 0.980 | 0.970 | 0.962 | 0.949 | 0.936 | 405.5 / 406.4 | −8.35 |
 | fast, schematic | 0.969 | 0.969 | 0.956 | 0.957 | 0.941 | 0.930 | 406.0 / 407.2 | −2.28 |
+| typical, extracted, the PFD with its holders | 0.977 | 0.980 | 0.955 | 0.947 | 0.930 | 0.927 | 334.0 / 334.1 | −9.64 |
+| slow, extracted, the PFD with its holders | 0.954 | 0.968 | 0.940 | 0.924 | 0.908 | 0.910 | 283.3 / 282.8 | −5.45 |
+| fast, extracted, the PFD with its holders | 0.986 | 0.974 | 0.967 | 0.959 | 0.946 | 0.927 | 405.5 / 406.4 | −8.42 |
+
+The last three rows are the same command on the present PFD
+(2026-12-22); the others are of a170df8's tree. The bench also prints the
+largest |Vgs|, |Vgd|, |Vgb| and |Vds| over the pump's devices in its 21
+runs (vgs_cp_v ... vds_cp_v; the four equal to the digits printed):
+1.893 V at typical and 1.799 V at slow, within the 1.95 V rating; **1.988
+V at fast, over it**. The net that sets it was not traced; the four terms
+being equal points at one net's excursion past the fast corner's 1.89 V
+supply, of the size of the PFD's switch lines' overshoot (below). Left
+open.
 
 The earlier pump (triode steering switches) gave 0.69 to 0.79 here: its
 legs' common drains followed the output. Now ±100 ps is within 5 % at every
@@ -719,7 +732,10 @@ lock, q0_c15_worst_fc; development runs on the tree of a170df8): 7.51 /
 signoff/slorq.toml pfd --corner X`) −11.49 /
 −14.57 / −17.49 fC at typical (0.5 / 0.9 / 1.3 V), −3.76 / −7.35 / −11.74 at
 slow, −7.67 / −10.44 / −13.17 at fast: worst 17.49 / 11.74 / 13.17 fC, the
-aim of ±5 fC missed at every corner (the DN side delivers more). The
+aim of ±5 fC missed at every corner (the DN side delivers more). With the
+present PFD (its holders; the same command, 2026-12-22): −11.52 / −14.61 /
+−17.55, −3.75 / −7.34 / −11.72 and −7.65 / −10.44 / −13.19 fC, worst
+17.55 / 11.72 / 13.19 fC. The
 schematic gives −1.68 / −4.60 / −7.51 fC at typical, so the drawing adds
 about −10 fC. Runs of the code-15 lock pulse alone at typical, 0.9 V, with
 groups of the extraction's wiring capacitors removed: the PMOS switch
@@ -761,40 +777,49 @@ budget and the transistor loop simulate it.
 Two TSPC flops with their data tied high; the reset NAND and the updn NOR
 are fed from copies of the pulse of their own, so their switching does not
 load the output chains, and the reset path (a NAND and three inverters, the
-middle one weak) keeps UP and DN both high for 298.6 / 398.9 / 238.2 ps at
+middle one weak) keeps UP and DN both high for 301.7 / 399.1 / 240.9 ps at
 zero phase error (typical / slow / fast; bench pfd, `signoff sim
-signoff/slorq.toml pfd --corner X --schematic`, the pump's schematic at
-code 8, out held at 0.9 V). That length is the shortest that keeps the
-pump's charge per picosecond of error near zero within 5 % of its value
-far out: cp_slope_ratio 1.034 / 1.026 / 1.036 (1.171 at typical with the
-earlier 217 ps pulse, which ended while the pump's current was still
-settling from its switch edges); on the drawn pump's extraction (`signoff
-sim signoff/slorq.toml pfd --corner X`, extracted layout (pump), schematic
-(other blocks)) 1.043 / 1.011 / 1.038 with the same pulse. No dead zone,
-monotonic at every corner;
-the complementary lines cross within 3.5 to 4.8 ps of each other (pair
-skews); the net charge of one whole cycle in lock at code 15, out at 0.5 /
-0.9 / 1.3 V, at most 7.51 / 5.53 / 4.53 fC in magnitude on the pump's
-schematic (docs/failures/pfd-reset-pulse.md, attempts 1 to 5).
+signoff/slorq.toml pfd --corner X`, extracted layout (pump) at code 8, out
+held at 0.9 V, schematic (other blocks); 2026-12-22). Each inner node of a
+series stack (the flops' n1 and n2, the NAND's and the NOR's halves) is
+held at a rail by a small device while both devices of its stack are off,
+for the device rating (below). The pulse's length is the shortest that
+keeps the pump's charge per picosecond of error near zero within 5 % of
+its value far out: cp_slope_ratio 1.0415 / 1.0153 / 1.0342 (1.171 at
+typical with the earlier 217 ps pulse, which ended while the pump's
+current was still settling from its switch edges). No dead zone,
+monotonic at every corner; the complementary lines cross within 1.7 to
+4.6 ps of each other (pair skews); UP wider than DN by 0.756 / 0.824 /
+0.264 ps at zero error; the net charge of one whole cycle in lock at code
+15, out at 0.5 / 0.9 / 1.3 V, at most 17.55 / 11.72 / 13.19 fC in
+magnitude (the same figures on the design before the holders, the same
+command: 17.49 / 11.74 / 13.17 fC; docs/failures/pfd-reset-pulse.md,
+attempts 1 to 5, for the pulse).
+
+On a moving output (bench cp_pulse, `signoff sim signoff/slorq.toml
+cp_pulse --corner X`, 2026-12-22; the figures are in the pump's section
+below).
 
 The retiming flop samples the PFD's updn on the reference:
 **lock_smp = 0 means that the last cycle's phase error was inside the
-window**, ±587.5 ps at typical, ±806.25 ps slow, ±437.5 ps fast (bench
-retime, `signoff sim signoff/slorq.toml retime --corner X --schematic`;
-the longer reset pulse widens updn, so the window is about 80 to 140 ps
-narrower than with the earlier pulse); the logic synchronises it and
-counts it.
+window**, ±600 ps at typical, ±837.5 ps slow, ±437.5 ps fast (bench
+retime, `signoff sim signoff/slorq.toml retime --corner X`, 2026-12-22;
+the reset pulse widens updn; ±587.5 / ±806.25 ps at typical / slow with
+the PFD before its holders); the logic synchronises it and counts it.
 
-Device voltages: the pfd bench now prints the largest |Vgs|, |Vgd|, |Vgb|
-and |Vds| over the PFD's devices against 1.95 V: the drain-source figure
-is over it at every corner, the gate terms at typical and fast
-(docs/failures/pfd-device-voltage.md; `signoff sim signoff/slorq.toml pfd
---corner X`, 2026-12-21; extracted layout (pump), schematic (other
-blocks)): gs / gd / gb / ds 2.012 / 2.009 / 2.012 / 2.135 V at typical,
-1.916 / 1.913 / 1.916 / 2.015 V at slow, 2.103 / 2.100 / 2.103 / 2.267 V
-at fast: the reset NAND's inner nodes float below ground between pulses, and
-the updn NOR's output overshoots the supply. No fix made; left open in
-that note.
+Device voltages: the pfd bench prints the largest |Vgs|, |Vgd|, |Vgb| and
+|Vds| over the PFD's 65 devices and its 28 runs against 1.95 V (the same
+command; docs/failures/pfd-device-voltage.md): gs / gd / gb / ds 1.9386 /
+1.9373 / 1.9386 / 1.9437 V at typical and 1.8669 / 1.8987 / 1.8717 /
+1.8983 V at slow, within it; 2.0249 / 2.0238 / 2.0306 / 2.0496 V at fast,
+over it (before the holders: 2.012 / 2.009 / 2.012 / 2.135, 1.916 / 1.913
+/ 1.916 / 2.015 and 2.103 / 2.100 / 2.103 / 2.267 V). Not met at fast:
+the fast corner's 1.89 V leaves 0.06 V past a rail, and some 20 lightly
+loaded nets are still kicked 0.06 to 0.16 V past one by their inputs'
+edges through gate-drain capacitance, no one of them carrying the
+figure; left open in that note. The NAND's holders pull its output rn0
+down to 1.45 to 1.52 V for a moment while one input is high, some 0.6 V
+above the next inverter's threshold (docs/failures/pfd-nand-holder-fight.md).
 
 ### Dividers and phase buffers (div2_cml, cml2cmos, div8_tspc) — schematic
 
@@ -903,40 +928,39 @@ present headers and the div bench's runs named below.**
 
 **Device voltages** (benches div and quad print them and judge none; the
 largest |V| between gate and source, gate and drain, gate and bulk, drain
-and source, typical / slow / fast; bench div, the nominal point, 6 to 22
-ns):
+and source, typical / slow / fast; bench div, `signoff sim
+signoff/slorq.toml div --corner X`, 2026-12-21, schematic, the nominal
+point, 6 to 22 ns; the second divider at rl = 4.5 µm and div8_tspc's
+clock-input load Mcap, as the analog top has them):
 
 | block | gs | gd | gb | ds |
 |---|---|---|---|---|
-| the five cml2cmos | 1.798 / 1.710 / 1.887 | 1.798 / 1.710 / 1.887 | 1.798 / 1.710 / 1.899 | 1.859 / 1.769 / 1.952 |
-| the two div2_cml | 1.397 / 1.352 / 1.435 | 1.397 / 1.352 / 1.435 | 1.793 / 1.698 / 1.899 | 1.146 / 1.172 / 1.069 |
-| div8_tspc | 1.952 / 1.856 / 2.048 | 2.110 / 2.004 / 2.213 | 2.053 / 1.950 / 2.152 | 2.050 / 1.947 / 2.148 |
+| the five cml2cmos | 1.811 / 1.723 / 1.901 | 1.811 / 1.723 / 1.901 | 1.811 / 1.723 / 1.901 | 1.839 / 1.749 / 1.931 |
+| the two div2_cml | 1.492 / 1.447 / 1.518 | 1.492 / 1.447 / 1.518 | 1.789 / 1.678 / 1.899 | 1.183 / 1.191 / 1.108 |
+| div8_tspc | 1.919 / 1.823 / 2.021 | 2.049 / 1.947 / 2.146 | 1.983 / 1.885 / 2.074 | 2.010 / 1.897 / 2.126 |
 
-These are the runs with the second divider's 2.5 µm loads. With rl = 4.5
-(the same runs as the fix's, above) its larger swing on the feedback
-buffer's input moved the buffers' vds_buf_v to 1.869 / 1.780 / 1.959 V and
-vgs_div2_v to 1.489 V at typical, every div2_cml figure within 1.95 V
-(docs/failures/pvt-div2-feedback-ff-hot.md; the other terms not given
-there).
-
-The sources hold these to two different limits. benches/div.sp (as
-benches/osc.sp) states 1.95 V, SkyWater's SKY130 device documentation;
-benches/quad.sp, analog/cml2cmos.spice and
-docs/failures/device-voltage-beyond-rails.md take the 1.8 V of the kit's
-circuit-validity model file (libs.tech/openlane/cvc/models) and hold each
-figure to the corner's supply. Against the supply: the buffers' drain-source
-figure is 0.06 V over it at each corner (out and the feedback buffer's
-fck overshoot the rails at their edges), their gate-bulk and the
-dividers' gate-bulk figure 0.01 V over it at fast (the divider's outputs
-on the next gates; the quad bench gives 1.909 V there), and div8_tspc up
-to 0.32 V over it; no fix made, left open
-(docs/failures/device-voltage-beyond-rails.md). Against 1.95 V: the
-buffers' drain-source figure at fast (1.952 V, 1.959 V with rl = 4.5), and div8_tspc's
-gate-drain figure at every corner and all four of its terms at typical and
-fast, up to 2.213 V: every dynamic node of its stages goes past the rails;
-no fix made (docs/failures/div8-tspc-device-voltage.md): it needs static
-stages, or stages whose dynamic nodes are clamped, and the loop bench's
-preset of those nodes with them; left open.
+The rating the benches state is 1.95 V, SkyWater's SKY130 device
+documentation (benches/div.sp, as benches/osc.sp). The buffers and the
+dividers of CML are within it at every corner. The buffers' drain-source
+figure was 1.959 V at fast (1.869 / 1.780 at typical / slow): the feedback
+buffer's output fck, which carried only its wire and the divider's clock
+gates, was kicked past the supply at each falling edge by the output
+devices' gate-drain capacitance; div8_tspc now carries an NMOS gate (W 24,
+L 1) on its clock input as a load, which brings it to 1.931 V
+(docs/failures/device-voltage-beyond-rails.md, docs/failures/div8-tspc-device-voltage.md;
+the quadrature with it: 3.10 ps at 3σ over the row's 30 seeds, mean 1.333
+ps, σ 0.589 ps; nominal 0.342 / 0.477 / 0.207 ps; bench quad, schematic,
+2026-12-21). **div8_tspc is over the rating at typical and fast** (within
+it at slow): every dynamic node of its stages, and each stage's output,
+goes 0.1 to 0.24 V past the rails at the clock's edges. Not fixed: the
+attempts within the TSPC stage (slower clock edges, a stronger output
+pull-up, a keeper, MOS loads on every node) stayed over at fast; static
+stages, which the specification's TSPC divider excludes, were tried in
+development decks and stayed over at fast or no longer divided at 3 GHz
+at slow. The overshoot of a node is set by how slow its edges are against
+its driver (a fan-out of about 5 for 0.06 V past a rail at fast), and
+loading every node of the stage that far slows it by as much
+(docs/failures/div8-tspc-device-voltage.md). Left open.
 
 ### Bias and loop filter (bias, lf) — schematic
 
@@ -1116,28 +1140,36 @@ model's narrowest bandwidth on the pump's real gain was 0.77 MHz at slow
 
 ## The closed loop on transistors — extracted layout (pump), schematic (other blocks), bench loop
 
-The whole sign-off run of dfc5311 (`.ci/run` on a clean clone, 2026-12-21;
+The whole sign-off run of 49b2a2a (`.ci/run` on a clean clone, 2026-12-22;
 the present design: the redrawn varactors and filter, the differential
 phase buffers, the package supply of "Supply and package", the smooth
-reference; preset bands 7 / 2 / 12 at typical / slow / fast; the loop deck
-on KLU, docs/failures/loop-run-time.md attempt 8). Every figure but the
-run's length equals that of the sign-off run of 9a15b96 (Sparse 1.3) within
-its last printed digit or two (spur_dbc at typical -90.52 against -90.68
-dBc, at fast -88.08 against -88.46; the tank's spectrum within 0.1 dB):
+reference, the PFD with the holders of its series stacks (reset pulse 302
+ps) and div8_tspc with the load on its clock input; preset bands 7 / 2 /
+12 at typical / slow / fast; the loop deck on KLU):
 
 | figure | typical | slow | fast |
 |---|---|---|---|
 | vt0_v (preset lock voltage) | 1.180 | 0.819 | 1.112 |
 | locked | 1 | 1 | 1 |
-| phase_error_ps / pe_pp_ps | 23.43 / 5.21 | 12.58 / 3.83 | 17.62 / 4.59 |
-| spur_dbc (formula) | −90.52 | −83.62 | −88.08 |
-| spur_fft_dbc / spur_phase_dbc | −84.11 / −90.69 | −85.78 / −92.17 | −79.51 / −80.13 |
-| power_mw (from the board's source) | 36.59 | 29.68 | 46.35 |
-| settle_us / overshoot_pct | 0.914 / 19.9 | 1.032 / 16.5 | 0.769 / 23.2 |
-| settle_err_pct / overshoot_err_pct | 1.73 / 8.62 | 1.80 / 5.23 | 0.14 / 6.25 |
-| gain_est_ratio (loop gain against the model's) | 0.956 | 1.076 | 1.002 |
-| closed loop: points, ms a point | 282,778, 8.17 | 333,587, 8.34 | 239,118, 8.50 |
-| bench wall time | 2638 s | 3128 s | 2371 s |
+| phase_error_ps / pe_pp_ps | 26.51 / 4.77 | 13.33 / 3.83 | 19.26 / 4.32 |
+| spur_dbc (formula) | −91.01 | −83.62 | −89.38 |
+| spur_fft_dbc / spur_phase_dbc | −80.37 / −80.42 | −81.08 / −82.68 | −82.54 / −83.22 |
+| power_mw (from the board's source) | 37.12 | 30.15 | 46.93 |
+| settle_us / overshoot_pct | 0.908 / 20.0 | 1.006 / 16.3 | 0.769 / 23.0 |
+| settle_err_pct / overshoot_err_pct | 0.93 / 8.82 | 4.30 / 6.73 | 0.01 / 5.44 |
+| gain_est_ratio (loop gain against the model's) | 0.951 | 1.073 | 1.001 |
+| closed loop: points, ms a point | 282,823, 4.94 | 333,162, 4.92 | 239,306, 5.19 |
+| bench wall time | 1669 s | 1875 s | 1488 s |
+
+Against the run of dfc5311 (the design before those two changes, the same
+run on a clean clone, 2026-12-21): phase_error_ps 23.43 / 12.58 / 17.62,
+spur_dbc −90.52 / −83.62 / −88.08, spur_fft_dbc −84.11 / −85.78 / −79.51,
+power_mw 36.59 / 29.68 / 46.35 (the clock-input load's charge, about 0.5
+mW), settle_err_pct 1.73 / 1.80 / 0.14, overshoot_err_pct 8.62 / 5.23 /
+6.25; its closed loops ran at 8.17 / 8.34 / 8.50 ms a point (2638 / 3128 /
+2371 s a bench), the machine slower that hour. The phase error moved by
++3.1 / +0.8 / +1.6 ps; why was not traced (the PFD's net charge in lock
+at code 15 is within 0.1 fC of the design before on the pfd bench).
 
 The tables and text below are of the earlier runs, kept as their record.
 
@@ -1981,7 +2013,30 @@ any of it but the div bench on this round's blocks.
 
 ## Run times and what was not run
 
-- The final whole run: `.ci/run` on a clean clone of d0ea0dc (the tree of
+- The last whole run: `.ci/run` on a clean clone of 49b2a2a (the PFD with
+  the holders of its series stacks, div8_tspc with the load on its clock
+  input, the typical parameters regenerated), an empty HOME, this 8-core
+  machine, 00:15 to 00:58 on 2026-12-22, with three development runs at
+  nice 19 beside it (the loop at 122 and 128 MHz, below, and the pfd bench
+  at the range's combinations): 43.0 minutes of wall time, rc 0, 245.4
+  CPU-minutes of what it started (a 2-core machine would need at least
+  122.7 minutes). `signoff run signoff/slorq.toml`: SIGNOFF PASS, 42.0
+  minutes and 229.7 CPU-minutes; spec 1884 s, 31 of 31 items met; the
+  loop benches 1669 / 1875 / 1488 s (typical / slow / fast), their closed
+  loops at 4.94 / 4.92 / 5.19 ms a point; the model benches 1620 / 1599 /
+  1623 s and the noise bench 1579 s at nice 19 beside them; the faults
+  633 s, 7 of 7 caught (the five logic faults by logic_bench, swap_up_dn
+  by lock_typical, cp_msb_leg_half_bandwidth by loop_bandwidth_low, 1.058
+  MHz at slow). `signoff run signoff/cp.toml` beside it at nice 19:
+  SIGNOFF PASS, 28.7 minutes, 9.4 CPU-minutes (spec 1637 s, LVS 330 s,
+  DRC 408 s, the layout fault caught in 84 s). pytest: 626 passed in 160
+  s. The machine ran fast this hour, as in the run of d0ea0dc below; the
+  run of dfc5311 (67.8 minutes) stays the figure to plan with. Within CI's
+  aim of 90 minutes on 8 cores; one corner's loop not within 20 minutes on
+  one core (23 to 27 minutes of closed loop here, 34 to 46 in the run of
+  dfc5311), and a 2-core machine not within 120 minutes.
+
+- The run of d0ea0dc: `.ci/run` on a clean clone of d0ea0dc (the tree of
   dfc5311 below with documents, comments and the results generator's pump
   tag changed), an empty HOME, this 8-core machine with nothing else
   running, 20:38 to 21:20: 41.6 minutes of wall time, rc 0, 247.0
@@ -1994,7 +2049,7 @@ any of it but the div bench on this round's blocks.
   of dfc5311 below stands as the figure to plan with. Its figures were
   not compared row by row with that run's here beyond the verdicts.
 
-- The last whole sign-off run: `.ci/run` on a clean clone of commit
+- The run of dfc5311: `.ci/run` on a clean clone of commit
   dfc5311 with an empty HOME, on this 8-core machine with nothing else
   running, 19:20:41 to 20:28:31: 67.8 minutes of wall time, rc 0, and
   372.6 CPU-minutes of every process it started (a 2-core machine would
