@@ -294,6 +294,11 @@ def main(argv=None):
             if not 1 <= a.jobs <= 3:
                 raise PvtError("--jobs must be 1 to 3")
             benches = a.bench or list(DECKS)
+            # every combination's header first, one after the other: two
+            # runs of the pool that need the same process's reference run
+            # would otherwise both start it in the same folder
+            for c in combos:
+                write_header(out, c)
             jobs = [(c, b) for c in combos for b in benches]
             with concurrent.futures.ThreadPoolExecutor(max_workers=a.jobs) as ex:
                 recs = list(ex.map(lambda cb: run_block(out, cb[0], cb[1], cells), jobs))

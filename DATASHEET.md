@@ -708,10 +708,13 @@ The last three rows are the same command on the present PFD
 largest |Vgs|, |Vgd|, |Vgb| and |Vds| over the pump's devices in its 21
 runs (vgs_cp_v ... vds_cp_v; the four equal to the digits printed):
 1.893 V at typical and 1.799 V at slow, within the 1.95 V rating; **1.988
-V at fast, over it**. The net that sets it was not traced; the four terms
-being equal points at one net's excursion past the fast corner's 1.89 V
-supply, of the size of the PFD's switch lines' overshoot (below). Left
-open.
+V at fast, over it**: the pump's enable net `run` (held high through two
+series 2 µm PMOS) is kicked 0.1 V above the fast corner's 1.89 V supply
+by the UP and DN edges through its switch drivers' gates and, in the
+drawing, 4.2 fF of wiring; its devices at vss see it whole
+(docs/failures/cp-run-net-overshoot.md, a development copy of the bench's
+fast deck). Not fixed: a capacitance or a stronger pull-up on `run`
+changes the drawing and cp.toml's checks; left open.
 
 The earlier pump (triode steering switches) gave 0.69 to 0.79 here: its
 legs' common drains followed the output. Now ±100 ps is within 5 % at every
@@ -1517,30 +1520,36 @@ supply and the smooth reference. The rows stay on the formula and the
 voltage spectrum as the specification defines them.
 
 `make loop-range` (the loop at typical with references of 122 and 128
-MHz, each with the band and code that the model's band search picks there;
-run as its two `LOOP_FREF_HZ=122e6|128e6 signoff sim signoff/slorq.toml
-loop --corner typical` side by side at nice 10, 2026-12-21, on 9a15b96's
-tree, beside its sign-off run; extracted layout (pump), schematic (other
-blocks), the package supply):
+MHz, each with the band and code that the model's band search picks
+there: band 9, code 13 at 122 MHz, band 4, code 11 at 128 MHz). Run as its
+two `LOOP_FREF_HZ=122e6|128e6 signoff sim signoff/slorq.toml loop --corner
+typical` side by side at nice 19, 2026-12-22, on the tree of 49b2a2a
+beside its sign-off run (the present PFD and divider, KLU); extracted
+layout (pump), schematic (other blocks), the package supply:
 
 | figure | 122 MHz | 128 MHz |
 |---|---|---|
 | vt0_v (lock voltage) | 0.766 | 1.011 |
 | locked | 1 | 1 |
-| phase_error_ps / pe_pp_ps | 11.22 / 3.70 | 21.75 / 5.24 |
-| spur_dbc / spur_fft_dbc | −90.03 / −83.06 | −93.06 / −83.26 |
-| power_mw | 36.74 | 36.90 |
-| settle_us / overshoot_pct | 0.931 / 17.4 | 0.938 / 20.4 |
-| settle_err_pct / overshoot_err_pct | 5.70 / 16.79 | 3.44 / 8.03 |
-| gain_est_ratio | 1.128 | 0.907 |
-| bench wall time | 6869 s | 6699 s |
+| phase_error_ps / pe_pp_ps | 10.91 / 3.30 | 26.52 / 5.12 |
+| spur_dbc / spur_fft_dbc / spur_phase_dbc | −90.32 / −84.02 / −85.72 | −93.80 / −83.91 / −85.66 |
+| power_mw | 37.25 | 37.43 |
+| settle_us / overshoot_pct | 0.908 / 17.4 | 0.937 / 20.6 |
+| settle_err_pct / overshoot_err_pct | 8.41 / 16.66 | 3.28 / 8.79 |
+| gain_est_ratio | 1.123 | 0.901 |
+| closed loop: points, ms a point | 298,458, 5.66 | 282,968, 5.69 |
+| bench wall time | 3078 s | 2991 s |
 
 Both lock with every figure inside the rows' limits (which the
 specification sets at 125 MHz); the agreement with the model is looser at
-122 MHz (overshoot_err 16.8 % against the 20 % the rows allow at 125 MHz,
-the loop's gain 1.13 of the model's). An earlier attempt, on 943f8ab's
-circuits, ended without a figure on the divider-start check
-(docs/failures/loop-divider-start-differs.md).
+122 MHz (overshoot_err 16.7 % against the 20 % the rows allow at 125 MHz,
+settle_err 8.4 %, the loop's gain 1.12 of the model's). The same runs on
+9a15b96's tree (Sparse 1.3, the PFD and divider before; 2026-12-21, 6869
+and 6699 s a bench at nice 10): phase error 11.22 / 21.75 ps, spur_dbc
+−90.03 / −93.06 dBc, spur_fft_dbc −83.06 / −83.26 dBc, power 36.74 / 36.90
+mW, settle_err 5.70 / 3.44 %, overshoot_err 16.79 / 8.03 %. An earlier
+attempt, on 943f8ab's circuits, ended without a figure on the
+divider-start check (docs/failures/loop-divider-start-differs.md).
 
 ## The logic — model (Icarus on the real-number models)
 
@@ -2005,11 +2014,44 @@ settling after en 42.35 ns at ff 85 °C 1.89 V and 17.64 ns at ss −40 °C
 1.71 V (8.8 to 8.9 ns at signoff's corners), while the lock times on the
 model, which carry it, stay within 6.4 to 8.0 µs.
 
+**The present PFD at all 12** (bench pfd, `python3 model/pvt.py decks OUT
+all --bench pfd --cells CELLS`, CELLS the cells of a pfd run of this PFD
+at typical: the drawn pump's extraction, every other block's schematic;
+2026-12-22; every run ended without an error):
+
+| combination | gs / gd / gb / ds (V) | dead_zone_ps | monotonic | reset_pulse_ps | cp_slope_ratio | fmax_mhz | q0_c15_worst_fc |
+|---|---|---|---|---|---|---|---|
+| tt, −40 °C, 1.71 V | 1.849 / 1.848 / 1.849 / 1.872 | 0 | 1 | 323.0 | 0.934 | 500 | 10.76 |
+| tt, −40 °C, 1.89 V | 2.034 / 2.033 / 2.034 / 2.085 | 0 | 1 | 269.2 | 1.036 | 1000 | 13.19 |
+| tt, 85 °C, 1.71 V | 1.842 / 1.841 / 1.842 / 1.849 | 0 | 1 | 334.7 | 1.041 | 1000 | 19.12 |
+| tt, 85 °C, 1.89 V | 2.027 / 2.025 / 2.027 / 2.076 | 0 | 1 | 288.8 | 1.070 | 1000 | 13.05 |
+| ss, −40 °C, 1.71 V | 1.852 / 1.904 / 1.862 / 1.931 | 0 | 1 | 386.4 | 1.090 | 500 | 18.35 |
+| ss, −40 °C, 1.89 V | 2.040 / 2.039 / 2.040 / 2.057 | 0 | 1 | 316.3 | 0.977 | 500 | 13.33 |
+| ss, 85 °C, 1.71 V | 1.867 / 1.899 / 1.872 / 1.898 | 0 | 1 | 399.0 | 1.015 | 500 | 11.72 |
+| ss, 85 °C, 1.89 V | 2.034 / 2.032 / 2.034 / 2.044 | 0 | 1 | 340.2 | 1.045 | 500 | 15.66 |
+| ff, −40 °C, 1.71 V | 1.841 / 1.853 / 1.841 / 1.916 | 0 | 1 | 284.0 | 1.017 | 1000 | 18.42 |
+| ff, −40 °C, 1.89 V | 2.025 / 2.024 / 2.031 / 2.050 | 0 | 1 | 240.9 | 1.034 | 1000 | 13.19 |
+| ff, 85 °C, 1.71 V | 1.833 / 1.834 / 1.833 / 1.914 | 0 | 1 | 291.5 | 1.064 | 1000 | 16.75 |
+| ff, 85 °C, 1.89 V | 2.017 / 2.015 / 2.029 / 2.036 | 0 | 1 | 254.7 | 1.074 | 1000 | 10.54 |
+
+ss, 85 °C, 1.71 V and ff, −40 °C, 1.89 V are signoff's slow and fast
+corners and give the bench's figures there to the printed digits. No dead
+zone and a monotonic transfer at all 12. The device voltages are within
+1.95 V at every 1.71 V combination and over it at every 1.89 V one (2.04
+to 2.09 V, drain to source), as at the fast corner. cp_slope_ratio is
+outside 1 ± 0.05 at five (1.090 at ss −40 °C 1.71 V, 1.074 at ff 85 °C
+1.89 V, 1.070 at tt 85 °C 1.89 V, 1.064 at ff 85 °C 1.71 V, 0.934 at tt
+−40 °C 1.71 V): the reset pulse was chosen at signoff's three corners only.
+The net charge at code 15 is 10.5 to 19.1 fC. A first run of the 12 on the
+cut of the PFD with stronger NAND holders gave the same picture
+(docs/failures/pfd-device-voltage.md).
+
 Not run (docs/pvt.md gives the reasons, time among them): the model bench
-at the other six new combinations; the pfd bench at all but two; the
-osc, cp, cp_pulse, bias, lf, quad, loop and noise benches at any new
-combination; the block benches at signoff's typical corner in these runs;
-any of it but the div bench on this round's blocks.
+at the other six new combinations; the osc, cp, cp_pulse, bias, lf, quad,
+loop and noise benches at any new combination; the retime and div benches
+at the new combinations on the present PFD and divider (the div bench's
+circuit holds no PFD; its runs above are on the divider before the clock
+input's load).
 
 ## Run times and what was not run
 
@@ -2035,6 +2077,19 @@ any of it but the div bench on this round's blocks.
   aim of 90 minutes on 8 cores; one corner's loop not within 20 minutes on
   one core (23 to 27 minutes of closed loop here, 34 to 46 in the run of
   dfc5311), and a 2-core machine not within 120 minutes.
+- Run for this round's changes besides it (development runs, 2026-12-21
+  and 22): the div bench at the three corners and the quad bench nominal
+  at the three corners and with the row's 30 seeds, on the divider with
+  its clock-input load; the pfd, cp_pulse and retime benches at the three
+  corners and the pfd bench at the 12 combinations of the range's ends, on
+  the present PFD; the model bench at the three corners (`make
+  loop-presets`: the preset bands unchanged, 7 / 2 / 12; the typical
+  parameters regenerated from its typical run); the loop at 122 and 128
+  MHz. Not run: the quad bench's 100 seeds with the clock-input load; the
+  model bench at the six combinations not run before; the osc, cp, bias,
+  lf, quad, noise and loop benches at any combination other than
+  signoff's corners; the div and retime benches at the new combinations
+  on the present blocks; the noise budget at typical and fast.
 
 - The run of d0ea0dc: `.ci/run` on a clean clone of d0ea0dc (the tree of
   dfc5311 below with documents, comments and the results generator's pump
