@@ -2055,7 +2055,23 @@ input's load).
 
 ## Run times and what was not run
 
-- The last whole run: `.ci/run` on a clean clone of 49b2a2a (the PFD with
+- The final whole run: `.ci/run` on a clean clone of 8176d93 (49b2a2a's
+  circuits, benches and parameters; documents, the loop deck's header
+  comment and model/pvt.py changed), an empty HOME, this 8-core machine
+  with nothing else running, 01:29 to 02:07 on 2026-12-22: 38.6 minutes
+  of wall time, rc 0, 231.2 CPU-minutes (a 2-core machine would need at
+  least 115.6 minutes). `signoff run signoff/slorq.toml`: SIGNOFF PASS,
+  37.5 minutes, 216.6 CPU-minutes; spec 1735 s, 31 of 31; the loop
+  benches 1533 / 1725 / 1360 s, the model benches 1119 / 1111 / 1127 s,
+  the noise bench 1100 s; faults 513 s, 7 of 7 caught. `signoff run
+  signoff/cp.toml`: SIGNOFF PASS, 20.1 minutes (spec 1137 s, DRC 164 s,
+  the layout fault caught in 69 s). pytest: 626 passed in 146 s. The
+  loop's figures equal those of 49b2a2a's run below to the printed digit
+  (phase error 26.51 / 13.33 / 19.26 ps, spur_dbc −91.01 / −83.62 /
+  −89.38 dBc, power 37.12 mW at typical). Figures not compared row by row
+  beyond the verdicts and the loop's.
+
+- The run of 49b2a2a: `.ci/run` on a clean clone of 49b2a2a (the PFD with
   the holders of its series stacks, div8_tspc with the load on its clock
   input, the typical parameters regenerated), an empty HOME, this 8-core
   machine, 00:15 to 00:58 on 2026-12-22, with three development runs at

@@ -95,15 +95,16 @@ which `.ci/run` prints with its own. `make` runs the typical corner's loop
 alone and shows its stages (the band's characterisation, the oscillator's
 settling run, the first runs, the closed loop) and, in the closed loop,
 the simulated time against the stop time about once a minute, from the
-run's own log. The last whole run, `.ci/run` on a clean clone of 49b2a2a
-with an empty HOME on 8 cores (with three development runs at nice 19
-beside it): 43.0 minutes, rc 0, 245.4 CPU-minutes (a 2-core machine would
-need at least 123 minutes); `signoff run signoff/slorq.toml` SIGNOFF PASS
-(31 of 31 spec items met; the seven faults caught), `signoff run
-signoff/cp.toml` SIGNOFF PASS. The machine's speed varies by about 1.5
+run's own log. The last whole run, `.ci/run` on a clean clone of 8176d93
+with an empty HOME on 8 cores, nothing else running: 38.6 minutes, rc 0,
+231.2 CPU-minutes (a 2-core machine would need at least 116 minutes);
+`signoff run signoff/slorq.toml` SIGNOFF PASS (31 of 31 spec items met;
+the seven faults caught), `signoff run signoff/cp.toml` SIGNOFF PASS; the
+results table above is of the run of 49b2a2a (the same circuits; this
+run's loop figures equal it to the printed digit). The machine's speed varies by about 1.5
 times from hour to hour: the run of dfc5311 (the design before the PFD's
 and the divider's device-rating changes) took 67.8 minutes and 372.6
-CPU-minutes, the figure to plan with. Both runs' parts' times are in the datasheet (section "Run times and what
+CPU-minutes, the figure to plan with. Each run's parts' times are in the datasheet (section "Run times and what
 was not run"). `make sim BENCH=osc
 CORNER=typical` runs one bench at one corner through `signoff sim`; `make
 params` recharacterises the typical corner and regenerates the
