@@ -127,6 +127,13 @@
 *   -2.28. With the PFD's earlier 217 ps pulse the +-100 ps points read 1.00
 *   to 1.05 (the short pulses' excess, below); the presets 0.6 and 1.2 V,
 *   run with that pulse, are in the note.
+* - Device voltages (benches/cp_pulse.sp, `signoff sim signoff/slorq.toml
+*   cp_pulse --corner X`, the drawn pump's extraction, the PFD with its
+*   stack holders; 2026-12-22): the largest of the four terms 1.893 V
+*   (typical), 1.799 V (slow), 1.988 V (fast) against the 1.95 V rating:
+*   over it at fast, set by the net run, which its two series 2 um PMOS
+*   hold high only weakly against the switch drivers' edges; not fixed
+*   (docs/failures/cp-run-net-overshoot.md).
 * - Output capacitance 143 fF (AC at 50 MHz, idle, code 11). Supply current,
 *   pump idle, vout 0.4 / 0.9 / 1.4 V, 20 uA iref included: 1.02 / 1.26 /
 *   1.03 mA at code 8, 1.45 / 1.83 / 1.47 mA at code 15 (op runs, typical;

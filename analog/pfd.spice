@@ -144,10 +144,10 @@
 *   2.0306 / 2.0496 (fast). Met at typical and slow; not met at fast (1.89
 *   V: 0.06 V past a rail uses up the rating), where the gate-drain kick
 *   of nearly every lightly loaded net still goes 0.06 to 0.16 V past a
-*   rail. A development deck of the bench's circuit (e = +-100 and +-1000
-*   ps only) names, for ds, MPOb at typical (1.944 V: the NOR's inner node
-*   no1 over orn as the later input rises) and MPOd at fast (2.042 V);
-*   for gd MN3d and for gb MN5d (the flop's a node as rst rises), at both.
+*   rail. The bench names MNH1 (gs, gb), MNO (gd, both on orn) and MPOb
+*   (ds: the NOR's inner node no1 over orn as the later input rises) at
+*   typical; MN5u, MN3d, MN5d, MN5d at slow; MNH1, MNO, MN5d and MNHd (n1d
+*   as rst rises) at fast.
 * - On a moving output (benches/cp_pulse.sp: code 11 into the loop filter,
 *   preset 0.9 V; `signoff sim signoff/slorq.toml cp_pulse --corner X`,
 *   the drawn pump's extraction; 2026-12-22), charge per cycle over the DC

@@ -97,18 +97,18 @@ PFD bench: reset pulse, UP/DN transfer and dead zone, UP/DN match, pump charge, 
 * junctions to bulk are not read.
 * Latest run, `signoff sim signoff/slorq.toml pfd --corner X` (the drawn
 * pump's extraction, the pfd with its stack holders and the retiming flop
-* schematic; 2026-12-21), vdev_pfd_gs_v / gd / gb / ds in V: typical
-* 1.9185 / 1.9175 / 1.9185 / 1.9478, slow 1.8681 / 1.8964 / 1.8727 /
-* 1.8922, fast 2.0059 / 2.0050 / 2.0322 / 2.0497. Within the rating at
+* schematic; 2026-12-22), vdev_pfd_gs_v / gd / gb / ds in V: typical
+* 1.9386 / 1.9373 / 1.9386 / 1.9437, slow 1.8669 / 1.8987 / 1.8717 /
+* 1.8983, fast 2.0249 / 2.0238 / 2.0306 / 2.0496. Within the rating at
 * typical and slow; over it at fast, every term
 * (docs/failures/pfd-device-voltage.md). The devices named (in lower case,
-* as ngspice prints them): typical mnh1 (gs, gb), mno (gd), mpod (ds);
-* slow mn5d (gs, gb, ds), mn3d (gd); fast mnh1 (gs), mno (gd), mn5d (gb),
-* mnhd (ds). The design before the holders (56 MOSFETs), the same command:
-* typical 2.012 / 2.009 / 2.012 / 2.135, slow 1.916 / 1.913 / 1.916 /
-* 2.015, fast 2.103 / 2.100 / 2.103 / 2.267. Run time at one corner on one
-* core: 474 / 455 / 481 s wall clock at typical / slow / fast (the three
-* side by side, beside other runs on the machine).
+* as ngspice prints them): typical mnh1 (gs, gb), mno (gd), mpob (ds);
+* slow mn5u (gs), mn3d (gd), mn5d (gb, ds); fast mnh1 (gs), mno (gd),
+* mn5d (gb), mnhd (ds). The design before the holders (56 MOSFETs), the
+* same command: typical 2.012 / 2.009 / 2.012 / 2.135, slow 1.916 / 1.913
+* / 1.916 / 2.015, fast 2.103 / 2.100 / 2.103 / 2.267. Run time at one
+* corner on one core: about 6 to 8 minutes wall clock (beside other runs
+* on the machine).
 
 .param per=8n ed=0 t0=1.1n
 
