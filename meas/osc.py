@@ -14,6 +14,10 @@ Definitions (the Slorq specification, section 4):
 - f_hi_ghz (osc.f_hi_ghz): the highest over all band codes with the tuning
   voltage at the top of its range, i.e. the greatest of the 16 frequencies
   at vt_hi;
+- range_margin_pct (osc.range_margin_pct, the specification's section 5):
+  the smaller of (f_hi_ghz - 4.096) / 4.096 and (3.904 - f_lo_ghz) / 3.904,
+  in %; negative where an end of 3.904 to 4.096 GHz is not covered (a
+  signed figure by its definition: its row holds it to at least 0);
 - a band's range: [min, max] of its frequencies over the whole sweep, its
   span max - min;
 - overlap of adjacent band codes k and k+1 (osc.overlap_min_pct):
@@ -37,7 +41,9 @@ Command line::
 
     python3 -m meas.osc FILE
 
-Prints ``f_lo_ghz``, ``f_hi_ghz``, ``overlap_min_pct`` (signed),
+Prints ``f_lo_ghz``, ``f_hi_ghz``, ``range_margin_pct`` (signed),
+``range_margin_end`` (0 where the low end sets the margin, 1 the high
+end), ``overlap_min_pct`` (signed),
 ``worst_pair_band``, for each band NN (two digits) ``kvco_bNN_mhz_v``,
 ``fmin_bNN_ghz``, ``fmax_bNN_ghz``, for each band that holds 4.0 GHz
 ``vt4g_bNN_v`` and ``kvco4g_bNN_mhz_v``, for each band with a segment in
@@ -189,6 +195,18 @@ def f_hi_ghz(tab):
     return float(np.max(tab.f[:, -1]))
 
 
+def range_margin_pct(tab, f_range=F_RANGE_GHZ):
+    """The margin of the tuning range beyond the specification's range
+    (f_range, GHz): (value in %, end), value = min((f_hi - hi) / hi, (lo -
+    f_lo) / lo) x 100 with f_lo = f_lo_ghz(tab), f_hi = f_hi_ghz(tab);
+    end = 0 when the low end gives the value (on a tie too), 1 the high
+    end. Negative where an end is not covered."""
+    lo, hi = f_range
+    m_lo = (lo - f_lo_ghz(tab)) / lo * 100.0
+    m_hi = (f_hi_ghz(tab) - hi) / hi * 100.0
+    return (float(m_lo), 0) if m_lo <= m_hi else (float(m_hi), 1)
+
+
 def band_ranges(tab):
     """Each band's range over the sweep: (fmin, fmax), two arrays of 16, GHz."""
     return np.min(tab.f, axis=1), np.max(tab.f, axis=1)
@@ -288,7 +306,9 @@ def monotonic_bands(tab):
 def osc_figures(tab):
     """The command line's figures, [(name, value)], in print order."""
     ov, k = overlap_min_pct(tab)
+    margin, end = range_margin_pct(tab)
     figs = [("f_lo_ghz", f_lo_ghz(tab)), ("f_hi_ghz", f_hi_ghz(tab)),
+            ("range_margin_pct", margin), ("range_margin_end", end),
             ("overlap_min_pct", ov), ("worst_pair_band", k)]
     lo, hi = band_ranges(tab)
     kv = kvco_mhz_v(tab)

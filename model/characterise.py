@@ -468,15 +468,20 @@ OSC_VTP_LINE = "    meas tran vtp pp v(vtune) from=$&t_set to=$&t_stop >> meas.l
 OSC_MAY_FAIL = (r"^Error: measure\s+tst\b.*$",)
 
 
-def osc_sweep_lines(first, count, t_set=OSC_T_SET):
+def osc_sweep_lines(first, count, t_set=OSC_T_SET, vt=OSC_VTUNE_V):
     """benches/osc.sp's replacements for a sweep of bands first .. first +
-    count - 1 at OSC_VTUNE_V, with no settling run, its window from t_set
-    for OSC_T_WINDOW, each point's start written to osc_start.dat."""
-    pts = " ".join(f"{v:g}" for v in OSC_VTUNE_V)
+    count - 1 at the tuning points vt (default OSC_VTUNE_V), with no
+    settling run, its window from t_set for OSC_T_WINDOW, each point's start
+    written to osc_start.dat. The supply figures (i_vco_ma, i_ref_vco_ua)
+    are read at band 8, 0.9 V: with no 0.9 V point in vt the deck never
+    reads them, and they print as 0 (a caller with such points must not
+    use them)."""
+    pts = " ".join(f"{v:g}" for v in vt)
+    k8 = list(vt).index(0.9) if 0.9 in vt else -1
     return [(OSC_SWEEP_LINE, f".param sweep_first={int(first)} sweep_count={int(count)} settle_runs=0"),
             (OSC_NPT_LINE, f"compose vtl values {pts}\nlet npt = length(vtl)"),
             (OSC_VTN_LINE, "    let vtn = vtl[k]"),
-            (OSC_B8_LINE, f"      if k = {OSC_VTUNE_V.index(0.9)}"),
+            (OSC_B8_LINE, f"      if k = {k8}"),
             (OSC_T_SET_LINE, f".param t_set={t_set:.6e} t_stop={t_set + OSC_T_WINDOW:.6e}"),
             (OSC_HDR_LINE, OSC_HDR_LINE + '\necho "band vtune_v t_start_s" > osc_start.dat'),
             (OSC_VTP_LINE, OSC_VTP_LINE + "\n    let tst = -1"
@@ -541,16 +546,17 @@ def osc_next_t_set(t_set, starts):
     return nxt
 
 
-def run_osc_part(run_dir, sub, first, count):
-    """benches/osc.sp for bands first .. first + count - 1 (osc_sweep_lines)
-    in run_dir/sub, run again as long as the points' start-up asks
-    (osc_next_t_set), at most OSC_RUNS runs (later runs in sub_r1, ...).
-    Returns (figures, folder, t_set, latest start [s])."""
+def run_osc_part(run_dir, sub, first, count, vt=OSC_VTUNE_V, params_lines=()):
+    """benches/osc.sp for bands first .. first + count - 1 at the tuning
+    points vt (osc_sweep_lines) in run_dir/sub, run again as long as the
+    points' start-up asks (osc_next_t_set), at most OSC_RUNS runs (later
+    runs in sub_r1, ...); params_lines go into the deck after the netlist
+    (build_deck). Returns (figures, folder, t_set, latest start [s])."""
     t_set = OSC_T_SET
     for k in range(OSC_RUNS):
-        fig, d = run_deck("osc.sp", run_dir, sub if k == 0 else f"{sub}_r{k}",
-                          replace=osc_sweep_lines(first, count, t_set), may_fail=OSC_MAY_FAIL)
-        starts = read_osc_start(d / "osc_start.dat", first, count, len(OSC_VTUNE_V))
+        fig, d = run_deck("osc.sp", run_dir, sub if k == 0 else f"{sub}_r{k}", params_lines,
+                          replace=osc_sweep_lines(first, count, t_set, vt), may_fail=OSC_MAY_FAIL)
+        starts = read_osc_start(d / "osc_start.dat", first, count, len(vt))
         nxt = osc_next_t_set(t_set, starts)
         if nxt is None:
             return fig, d, t_set, max(starts.values())

@@ -17,7 +17,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from meas.osc import (crossings, f_hi_ghz, f_lo_ghz, kvco_mhz_v, slope_ratios,  # noqa: E402
-                      monotonic_bands, overlap_min_pct, overlaps_pct, read_tuning)
+                      monotonic_bands, overlap_min_pct, overlaps_pct, range_margin_pct,
+                      read_tuning)
 from meas.wave import MeasureError  # noqa: E402
 
 from climeas import FIGURE, run_module  # noqa: E402
@@ -365,3 +366,61 @@ def test_slope_ratio_flat_segment(tmp_path):
     assert "kratio_b07" not in figs and "kratio_max" not in figs
     assert "flat within" in err
     assert figs["monotonic"] == 0
+
+
+# --- range_margin_pct: the specification's section 5, the smaller of
+# (f_hi - 4.096) / 4.096 and (3.904 - f_lo) / 3.904, in %
+
+def test_range_margin_low_end_known_answer(tmp_path):
+    # f_lo 3.61 (band 0 at 0.4 V), f_hi 4.46 (band 15 at 1.4 V):
+    # low end (3.904 - 3.61) / 3.904 = 7.5307 %, high end (4.46 - 4.096) /
+    # 4.096 = 8.8867 %: the low end sets it
+    tab = read_tuning(write(tmp_path, linear()))
+    m, end = range_margin_pct(tab)
+    assert m == pytest.approx(100 * 0.294 / 3.904, rel=1e-9, abs=1e-9)
+    assert end == 0
+
+
+def test_range_margin_high_end_known_answer(tmp_path):
+    # the other order: f_lo 3.70, f_hi 3.70 + 15 x 0.03 + 0.1 = 4.25 GHz:
+    # low end 5.2254 %, high end (4.25 - 4.096) / 4.096 = 3.7598 %
+    tab = read_tuning(write(tmp_path, linear(steps=[0.03] * 15, f0=3.70)))
+    m, end = range_margin_pct(tab)
+    assert m == pytest.approx(100 * 0.154 / 4.096, rel=1e-9, abs=1e-9)
+    assert end == 1
+
+
+def test_range_margin_negative_where_an_end_is_not_covered(tmp_path):
+    # f_lo 3.95 GHz, above 3.904: (3.904 - 3.95) / 3.904 = -1.1783 %
+    tab = read_tuning(write(tmp_path, linear(steps=[0.03] * 15, f0=3.95)))
+    m, end = range_margin_pct(tab)
+    assert m == pytest.approx(-100 * 0.046 / 3.904, rel=1e-9, abs=1e-9)
+    assert end == 0
+
+
+def test_range_margin_reads_the_range_ends_not_the_table_extremes(tmp_path):
+    # falling curves: the least frequency of the table is at 1.4 V, but f_lo
+    # is taken at 0.4 V (band 0 there: 3.71 GHz) and f_hi at 1.4 V (band 15:
+    # 3.61 + 0.75 = 4.36 GHz): low end (3.904 - 3.71) / 3.904 = 4.9693 %,
+    # high end (4.36 - 4.096) / 4.096 = 6.4453 %
+    tab = read_tuning(write(tmp_path, linear(falling=True)))
+    m, end = range_margin_pct(tab)
+    assert m == pytest.approx(100 * 0.194 / 3.904, rel=1e-9, abs=1e-9)
+    assert end == 0
+
+
+def test_range_margin_cli(tmp_path):
+    rc, figs, out, _ = cli(write(tmp_path, linear(steps=[0.03] * 15, f0=3.70)))
+    assert rc == 0
+    assert figs["range_margin_pct"] == pytest.approx(100 * 0.154 / 4.096, rel=1e-5, abs=1e-5)  # printed to 6 digits
+    assert figs["range_margin_end"] == 1
+    assert re.search(r"^range_margin_pct = 3\.759", out, re.M)
+
+
+def test_range_margin_not_printed_from_a_garbled_table(tmp_path):
+    p = tmp_path / "osc_tuning.dat"
+    p.write_text(_bad("non_numeric"))
+    rc, figs, out, err = cli(p)
+    assert rc != 0
+    assert "range_margin_pct" not in figs
+    assert "error:" in err
