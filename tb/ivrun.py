@@ -69,8 +69,16 @@ def _bound_memory():
     resource.setrlimit(resource.RLIMIT_AS, (MEM_BYTES, MEM_BYTES))
 
 
-def compile_run(work, tb, top, params_svh, plusargs=(), with_models=True, timeout_s=1200):
-    """Compile tb with the logic (and the models) in work/ and run it; return its stdout lines."""
+def compile_run(work, tb, top, params_svh, plusargs=(), with_models=True):
+    """Compile tb with the logic (and the models) in work/ and run it; return its stdout lines.
+
+    The run has no wall-clock bound of its own: each bench bounds itself by
+    simulated time (a hang prints a failure and ends the run: tb_logic.sv's
+    800 us bound, the others' finite stimulus), and signoff's time-out of
+    the bench is the only bound in seconds. A bound in seconds here made a
+    verdict depend on how long a run waited for a core on a loaded machine
+    (a planted fault's logic bench stopped at 1200 s with every check still
+    to come, and the fault read as not caught)."""
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     if params_svh is not None:
@@ -88,11 +96,8 @@ def compile_run(work, tb, top, params_svh, plusargs=(), with_models=True, timeou
     (work / "compile.log").write_text(" ".join(cmd) + "\n" + c.stdout + c.stderr)
     if c.returncode != 0:
         raise BenchError(f"iverilog failed ({c.returncode}):\n{c.stdout}{c.stderr}")
-    try:
-        r = subprocess.run(["vvp", "-n", str(vvp)] + list(plusargs), capture_output=True, text=True,
-                           cwd=work, timeout=timeout_s, preexec_fn=_bound_memory)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"vvp did not end within {timeout_s} s")
+    r = subprocess.run(["vvp", "-n", str(vvp)] + list(plusargs), capture_output=True, text=True,
+                       cwd=work, preexec_fn=_bound_memory)
     (work / "run.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0:
         raise BenchError(f"vvp failed ({r.returncode}):\n{r.stdout[-3000:]}{r.stderr[-3000:]}")

@@ -33,7 +33,11 @@ def _check(proc, what):
 
 
 def run(top, sources, params, work, sim="icarus", params_over=None, plusargs=None,
-        include_dirs=None, timeout_s=1800):
+        include_dirs=None):
+    """Compile and run one known-answer bench of the real-number models in
+    Icarus or Verilator; its standard output. No wall-clock bound: each
+    bench ends with its finite stimulus (simulated time), and a time-out
+    in seconds would make the verdict depend on the machine's load."""
     work = pathlib.Path(work)
     inc = work / "inc"
     inc.mkdir(parents=True, exist_ok=True)
@@ -47,10 +51,9 @@ def run(top, sources, params, work, sim="icarus", params_over=None, plusargs=Non
         cmd = ["iverilog", "-g2012", "-s", top, "-o", str(exe)]
         cmd += [f"-I{d}" for d in incs]
         cmd += [f"-P{top}.{k}={v}" for k, v in params_over.items()]
-        _check(subprocess.run(cmd + srcs, capture_output=True, text=True,
-                              timeout=timeout_s), "iverilog")
+        _check(subprocess.run(cmd + srcs, capture_output=True, text=True), "iverilog")
         out = _check(subprocess.run(["vvp", "-n", str(exe)] + plusargs, capture_output=True,
-                                    text=True, timeout=timeout_s), "vvp")
+                                    text=True), "vvp")
     elif sim == "verilator":
         mdir = work / f"obj_{top}"
         if mdir.exists():
@@ -60,10 +63,9 @@ def run(top, sources, params, work, sim="icarus", params_over=None, plusargs=Non
                "-O2", "--build-jobs", "1"]
         cmd += [f"-I{d}" for d in incs]
         cmd += [f"-G{k}={v}" for k, v in params_over.items()]
-        _check(subprocess.run(cmd + srcs, capture_output=True, text=True,
-                              timeout=timeout_s), "verilator")
+        _check(subprocess.run(cmd + srcs, capture_output=True, text=True), "verilator")
         out = _check(subprocess.run([str(mdir / top)] + plusargs, capture_output=True,
-                                    text=True, timeout=timeout_s), "verilated bench")
+                                    text=True), "verilated bench")
     else:
         raise ValueError(f"unknown simulator {sim!r}")
     return out
