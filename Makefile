@@ -50,31 +50,32 @@ test: setup lint layout
 unit: layout
 	$(PY) -m pytest -q tests
 
-# Each configuration's whole run, side by side: their output streamed with
-# the configuration's name in front of each line, each whole log in
+# Each configuration's whole run: its output streamed with the
+# configuration's name in front of each line, each whole log in
 # build/signoff-NAME.log, and each run's wall, user and system seconds (bash's
 # `time`: the run and every process it started and waited for) in
 # build/signoff-NAME.time, which .ci/run reports; fails if any run fails.
-# Priorities (docs/failures/loop-run-time.md): signoff runs a configuration's
-# benches in the order of its limits file's rows, each row's corners in
-# order, at most -j at a time (default: the machine's cores), and the
-# three loop benches of slorq.toml, its longest path, are the 8th to 10th
-# runs (after osc x 3, model x 3 and noise); so slorq.toml gets -j
-# $(SLORQ_JOBS), at least 10, and every bench up to the last loop starts at
-# once. The other configurations (cp.toml) run at nice $(OTHER_NICE), as do
-# slorq.toml's command benches model and noise (model/spice_run.py), so
-# that the loops, at the normal priority, keep whole cores from the start.
+# Order (docs/failures/loop-run-time.md, docs/failures/ci-under-load.md):
+# signoff runs a configuration's benches in the order of its limits file's
+# rows, each row's corners in order, at most -j at a time (default: the
+# machine's cores), and the three loop benches of slorq.toml, the whole
+# run's longest path, are its 8th to 10th runs (after osc x 3, model x 3
+# and noise); so slorq.toml gets -j $(SLORQ_JOBS), at least 10, and every
+# bench up to the last loop starts at once. Beside it, the other
+# configurations (cp.toml, ssc.toml, vco.toml: the drawn blocks alone and
+# the second mode) run one after another at the normal priority, each with
+# -j $(OTHER_JOBS): they wait on nothing of slorq.toml, and on a loaded
+# machine a run at the normal priority gets its share of the cores, where
+# one at nice 19 got next to nothing and reached its time-out (the pump
+# bench and the model bench in a run beside five other processes). With
+# the loops (three runs) and this chain (two) the machine's other cores go
+# to slorq.toml's other benches; its command benches model and noise run
+# at nice 10 (model/spice_run.py), below the loops but not starved.
 SIGNOFF_MAIN := signoff/slorq.toml
 SLORQ_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 10 ? n : 10 )))
-OTHER_NICE ?= 19
+OTHER_JOBS ?= 2
 signoff:
-	@mkdir -p build; rm -f build/signoff-*.time; rc=0; pids=""; \
-	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  if [ "$$c" = "$(SIGNOFF_MAIN)" ]; then pre=""; opt="-j $(SLORQ_JOBS)"; else pre="nice -n $(OTHER_NICE)"; opt=""; fi; \
-	  ( TIMEFORMAT="%R %U %S"; \
-	    { time ( set -o pipefail; $$pre signoff run $$opt $$c 2>&1 | tee build/signoff-$$n.log | sed -u "s/^/[$$n] /" ) ; } 2> build/signoff-$$n.time ) & \
-	  pids="$$pids $$!"; done; \
-	for p in $$pids; do wait $$p || rc=1; done; exit $$rc
+	@mkdir -p build; rm -f build/signoff-*.time; 	one() { n=$$(basename $$1 .toml); ( TIMEFORMAT="%R %U %S"; 	  { time ( set -o pipefail; signoff run $$2 $$1 2>&1 | tee build/signoff-$$n.log | sed -u "s/^/[$$n] /" ) ; } 2> build/signoff-$$n.time ); }; 	one $(SIGNOFF_MAIN) "-j $(SLORQ_JOBS)" & main=$$!; 	( rc=0; for c in $(filter-out $(SIGNOFF_MAIN),$(CONFIGS)); do one $$c "-j $(OTHER_JOBS)" || rc=1; done; exit $$rc ) & rest=$$!; 	rc=0; wait $$main || rc=1; wait $$rest || rc=1; exit $$rc
 
 ## sim: one bench at one corner through signoff (make sim BENCH=osc CORNER=typical), the bench's log shown as it grows
 sim: layout

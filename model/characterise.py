@@ -314,8 +314,12 @@ OSC_PARTS = ((0, 4), (4, 4), (8, 4), (12, 4))
 # more than the machine's cores (model_runs). In a whole sign-off run the
 # planted fault cp_msb_leg_half_bandwidth reruns this bench at the three
 # corners one after the other (signoff runs a fault's rows with -j 1), so
-# its wall time is three of these benches'.
-MODEL_RUNS_MAX = 8
+# its wall time is three of these benches'. Four: in a whole sign-off run
+# the three corners' pools (12 runs at nice 10) stay within the cores that
+# the three loops and the drawn blocks' configurations leave
+# (model/spice_run.py); eight a corner put about two runs on each loop's
+# core.
+MODEL_RUNS_MAX = 4
 # how the parts' figures join: the worst of each (the supply current and the
 # bias block's current into the oscillator are read at band 8, 0.9 V, and
 # come from the part that sweeps band 8)

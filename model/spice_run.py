@@ -19,20 +19,22 @@ with this setting added after it.
 run_in_background() lowers the calling process's scheduling priority (and
 so that of every ngspice run it starts) by BACKGROUND_NICE. The command
 benches `model` and `noise` call it (model/characterise.py, model/noise.py
-main): in a whole
-sign-off run their figures wait on nothing but their own runs, while the
-three closed loops of bench `loop`, which run at the normal priority, are
-its longest path. At nice 19 against 0 a process gets about 1.5 % of a
-core that it shares with a loop (CFS weights 15 and 1024), at nice 10
-about a tenth (110): with the model bench's pool (up to 8 runs a corner,
-three corners) at nice 10, some two such runs shared each core with a
-loop, and the loop at typical ran at 24.5 ns of simulated time a minute
-against 33.5 with the machine's load at 3 to 4 (development runs on 8
-cores). Priority changes
-when a process runs, never what it computes. SLORQ_NICE in the
-environment replaces the increment of 19 (development runs: model/pvt.py
-sets 5, as the project's long runs take).
-
+main): in a whole sign-off run their figures wait on nothing but their own
+runs, while the three closed loops of bench `loop`, which run at the normal
+priority, are its longest path. Why 10 (CFS weight 110 against a loop's
+1024, about a tenth of a core that it shares with one): at 19 (weight 15,
+1.5 %) these benches waited behind every other process, and in a whole run
+beside other work (five other processes, load 25 to 60) the model bench
+reached its time-out at every corner and the noise bench too, while the
+loops came in (docs/failures/ci-under-load.md). At 10 with the model
+bench's pool at up to 8 runs a corner, about two of its runs shared each
+core with a loop, and the loop at typical ran at 24.5 ns of simulated time
+a minute against 33.5 (development runs on 8 cores, load 3 to 4): so the
+pool is now at most 4 runs a corner (model/characterise.py,
+MODEL_RUNS_MAX), 12 over the three corners, within the cores the loops
+leave. Priority changes when a process runs, never what it computes.
+SLORQ_NICE in the environment replaces the increment of 10 (development
+runs: model/pvt.py sets 5, as the project's long runs take).
 run_slot() bounds how many ngspice runs the characteriser (and the noise
 bench, through it) has going at once: SLORQ_MAX_RUNS, a whole number from 1
 up, set in the environment, holds every run_deck to that many runs side by
@@ -47,7 +49,7 @@ import contextlib
 import os
 import threading
 
-BACKGROUND_NICE = 19
+BACKGROUND_NICE = 10
 
 MALLOC_TUNABLE = "glibc.malloc.mmap_threshold=2048"
 
@@ -71,7 +73,7 @@ def ngspice_env(base=None):
 
 def run_in_background(increment=None):
     """Lower this process's priority by `increment` (os.nice; its children
-    inherit it); by default BACKGROUND_NICE, or SLORQ_NICE from the
+    inherit it); by default BACKGROUND_NICE (10), or SLORQ_NICE from the
     environment where that is set (development runs beside other work,
     model/pvt.py: 5). Returns the new niceness; an increment that is not a
     whole number from 1 to 19 raises ValueError."""

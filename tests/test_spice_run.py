@@ -46,7 +46,7 @@ def test_run_in_background_lowers_the_priority_by_its_increment():
     r = _niceness_after("")
     assert r.returncode == 0, r.stderr
     before, returned, after = (int(x) for x in r.stdout.split())
-    assert BACKGROUND_NICE == 19
+    assert BACKGROUND_NICE == 10
     assert after == min(19, before + BACKGROUND_NICE) and returned == after
     r3 = _niceness_after("3")
     before, _, after = (int(x) for x in r3.stdout.split())

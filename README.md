@@ -84,12 +84,14 @@ cells). `make test` runs the logic's lint (Verilator, Yosys), then,
 side by side, the measurement, model and logic and bring-up parsers' tests
 (pytest, the layout's centroid test on the map that the build writes), the
 real-number models' known-answer benches (Icarus and Verilator) and
-`signoff run` on `signoff/cp.toml` (the pump, kind analog) and on
-`signoff/slorq.toml` (every row of the specification); it fails if any of
-them fails. The two sign-off runs go side by side: slorq.toml with every
-bench up to its loops started at once, cp.toml and the model and noise
-benches at nice 19, so that the three loops, the longest path, keep whole
-cores; each line of their output headed by the configuration's name, each
+`signoff run` on each configuration: `signoff/slorq.toml` (every row of
+sections 1 to 4 of the specification), `signoff/cp.toml` (the drawn pump,
+kind analog), `signoff/vco.toml` (the drawn oscillator, kind analog) and
+`signoff/ssc.toml` (the spread-spectrum mode); it fails if any of them
+fails. slorq.toml runs with every bench up to its loops started at once,
+its model and noise benches at nice 10 below the three loops, the longest
+path; beside it the other configurations run one after another at the
+normal priority, two runs at a time (docs/failures/ci-under-load.md); each line of their output headed by the configuration's name, each
 whole log in `build/signoff-NAME.log`, and each run's wall and CPU time,
 which `.ci/run` prints with its own. `make` runs the typical corner's loop
 alone and shows its stages (the band's characterisation, the oscillator's
