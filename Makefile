@@ -170,3 +170,26 @@ pvt:
 ## help: this list
 help:
 	@grep -E '^## ' Makefile | sed 's/^## /  make /'
+
+# ---------------------------------------------------------------- the drawn oscillator
+# layout/vco.tcl draws cell vco (the core pairs and tail, the band bank, the
+# varactors and their bias; the coil stays outside), layout/vco_ext.tcl
+# extracts it flat (capacitance only) and merge_parallel.py joins its
+# parallel fingers: build/layout/vco_ext.spice, the netlist that
+# signoff/vco.toml simulates. `make layout` builds it beside the pump's.
+.PHONY: layout-vco layout-vco-png
+layout: build/layout/vco_ext.spice
+
+## layout-vco: the oscillator drawn by layout/vco.tcl (build/layout/vco.gds, .mag), extracted (capacitance) and its parallel fingers joined (build/layout/vco_ext.spice)
+layout-vco: build/layout/vco_ext.spice
+
+build/layout/vco.gds: layout/vco.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/vco.tcl < /dev/null
+
+build/layout/vco_ext.spice: build/layout/vco.gds layout/vco_ext.tcl layout/merge_parallel.py
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/vco_ext.tcl < /dev/null
+	$(PY) layout/merge_parallel.py build/layout/vco_flat.spice build/layout/vco_ext.spice
+
+## layout-vco-png: the oscillator's layout picture for the datasheet (docs/img/vco_layout.png)
+layout-vco-png: build/layout/vco.gds
+	$(PYTHON_EXE) layout/vco_png.py

@@ -341,8 +341,4 @@ XMpub3 npub3 bandb3 vbl vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=
 XMinp3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMinn3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCfix tp tn sky130_fd_pr__cap_mim_m3_1 W=19.41 L=19.41
-* estimated wire load of the tank nets inside the block: 100 um each of
-* routing across the bank and varactors (about 0.1 fF/um)
-c_wire_tp tp vss 10f
-c_wire_tn tn vss 10f
 .ends vco
