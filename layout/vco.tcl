@@ -15,71 +15,86 @@
 #     busses (x -64 to -38, -18 to -9, 38 to 45).
 #   y -0.6 to -10.5: the channel, metal2 lines across the cell (x -66 to 66):
 #     vss vdd vbl vbz band3 bandb3 .. band0 bandb0, 0.9 apart.
-#   y -11.4 to -66.5, the bank, bits 3 to 0 from the top (bit centres -23.4,
-#     -42.4, -53.9, -63.9): in each MIM column (20.6 < |x| < 35.8) bit k's
-#     2^k units of 5.12 x 5.12 um two to a row, tp's units left, tn's the
-#     mirror image right; each bit's switch on the axis between them (ca_k
+#   y -11.4 to -78.9, the bank, bits 3 to 0 from the top (bit centres -26.5,
+#     -50.2, -63.4, -73.4): in each MIM column (20.6 < |x| < 35.8) bit k's
+#     2^k units (5.12 um wide, 6.66 to 7.2 um tall: the size table) two to
+#     a row, tp's units left, tn's the mirror image right; each bit's
+#     switch on the axis between them (ca_k
 #     on metal2 into tp's plates, cb_k into tn's), in one p-tap ring (x -6.0
 #     to 8.4); the inverters at x 10.5 (NMOS) and 17.0 (PMOS, own n-well
 #     ring) under the channel. In the side columns (36.5 < |x| < 66), at
 #     each bit's height, its pull devices, mirrored: Mpd near the plate,
 #     Rpu in series pieces (a serpentine), Mpu at the outer end, p-tap
 #     strips at |x| 36.8 and 65.6.
-#   y -69 to -131, the core under the bank: the PMOS pair (centre y -77.4,
-#     n-tap ring x -16.9 to 16.9), the NMOS pair (y -89.4, p-tap ring
-#     x -7.3 to 7.3), the tail (y -104.6) over its enable switch (y -121.7,
-#     with the diode and its switch at x -13.0 and -15.7), one p-tap ring
-#     (x -18.4 to 18.4) and a p-tap strip between the rows. Beside it in the
-#     MIM columns the coupling MIMs Cca (centre y -74.5) and Ccb (-88.9); in
-#     the side columns the varactor groups a (y -74.5) and b (-88.9) in one
+#   y -79.4 to -147.6, the core under the bank: the PMOS pair (centre y
+#     -86.9, n-tap ring x -16.9 to 16.9), the NMOS pair (y -99.4, p-tap ring
+#     x -7.3 to 7.3), the tail (y -116.5) over its enable switch (y -136.7,
+#     with the diode and its switch at x -12.8 and -15.2), one p-tap ring
+#     (x -16.9 to 16.9) and a p-tap strip between the rows. Beside it in the
+#     MIM columns the coupling MIMs Cca (centre y -85.5) and Ccb (-101.4); in
+#     the side columns the varactor groups a (y -85.5) and b (-101.4) in one
 #     n-well on vtune (n-tap ring, x 37 to 60), Rb, Cs and Rs below it.
-#   y -132 to -153: XCfix on the axis, its plates on metal4 bars to the busses.
-#   y -154 to -158.5: the bias lines vtune vba vbh vbl vbz vss (metal2, x -66
-#     to 66); below them the string (y -163.5: Ru4 Ru3 Ru2, Mben in a p-tap
-#     ring, Ru1 Ru0 up to the vdd column at x 19.8) and the four Cd MIMs
-#     (y -179.9 to -169.5). vss and vdd: metal3 columns at x -19.8 and 19.8.
+#   y -149.1 to -165.2: XCfix on the axis, its plates on metal4 bars to the
+#     busses; its top plate's contact (via3, metal4) a strip over the west
+#     30 % of the plate (the generator's ccov), not the whole plate, so that
+#     little metal4 (tp) lies over its metal3 bottom plate (tn) outside the
+#     device: Magic counts that overlap as wiring across the tank.
+#   y -166.7 to -171.2: the bias lines vtune vba vbh vbl vbz vss (metal2, x
+#     -66 to 66); below them the string (y -176.2: Ru4 Ru3 Ru2, Mben in a
+#     p-tap ring, Ru1 Ru0 up to the vdd column at x 19.8) and the four Cd
+#     MIMs (y -192.6 to -182.2). vss and vdd: metal3 columns at x -19.8 and
+#     19.8.
 # Why: the coil meets the cell at the top; the bank sits right under the
 # ports, each switch between its two plates so that ca_k and cb_k stay short; the core under it and the tail
 # under the core share the axis; all that carries only bias (the string, its
 # MIMs, the lines) is at the bottom, away from the tank.
 # Matching: each core pair is one diffusion, a dummy at each end (gate on
-# the outer strip), then units of two fingers alternating Mx1, Mx2; turned
-# by 180 degrees about its centre the row is itself with tp and tn
-# exchanged. The bank units and the varactor groups are mirrored about the
-# axis on tp and tn. Guard rings: p-tap rings round the NMOS core, the tail
+# the outer strip), then units of two fingers (source, gate, drain, gate,
+# source) two of Mx1, two of Mx2, alternating (A A B B A A ..); turned by
+# 180 degrees about its centre the row is itself with tp and tn exchanged.
+# Two units of a kind side by side put a gate of tn beside a gate of tp
+# across half as many shared sources as single units did; the gate lines'
+# metal2 pairs above and below the row (tn near, tp far above; tp near, tn
+# far below) are 0.8 um apart. Each finger's gate still faces its own drain
+# strip (Mx1: gate tn, drain tp), which is most of what the extraction puts
+# across the tank in the rows. The bank units and the varactor groups are
+# mirrored about the axis on tp and tn. Guard rings: p-tap rings round the NMOS core, the tail
 # and its switches, the bank switches and Mben; n-tap rings round the PMOS
 # core, the inverters' PMOS and the varactors (their well on vtune).
 # Tank busses: metal5, 14.6 um wide over each MIM column, from the top edge
 # (tp and tn labelled there, the coil's ports) down to XCfix; the core rows'
-# metal4 straps (4.2 um) climb to metal5 arms of 4.2 um, the bank's and the
+# metal4 straps (4.7 um) climb to metal5 arms of 4.7 um, the bank's and the
 # coupling MIMs' top plates join a 2.2 um metal4 strap in each column's
 # middle with via4 along the bank. Current density: the kit's technology
 # LEF ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/
 # sky130_fd_sc_hd__nom.tlef) gives metal5 10.17 mA/um (DC average) and
 # 22.34 mA/um (RMS), metal4 6.8 and 14.9 mA/um, at Tj = 90 C. Held to the
-# DC figure, the tank's 36 mA peak needs 3.5 um of metal5: the busses have
-# 4 times that.
-# Area of the last build: 132.00 x 192.76 um = 25,444 um2.
+# DC figure, the tank's 50 mA peak (2 x 0.83 V over the 1.2 nH coil's
+# reactance at 4.45 GHz, the range bench's largest amplitude, extracted, fast
+# at -40 C and 1.89 V) needs 4.9 um of metal5: the busses have 3 times that.
+# Area of the last build: 132.00 x 205.53 um = 27,130 um2.
 # ============================================================ sizes (analog/vco.spice)
 # Every size of the block as analog/vco.spice gives it: a resize is an edit
 # here. W, L in um. tail_fw, ten_fw: the drawn finger width of the tail and
 # its enable switch (the schematic's m units are folded into fingers; the
-# sign-off compares total W).
+# sign-off compares total W). MIMs: W across (x), L along the column (y);
+# unit: the bank unit's W; fix_cov: XCfix's top-plate contact coverage in %
+# (the generator's ccov; the sign anchors it at the west edge).
 array set S {
     mn_w 60  mn_nf 12  mp_w 160  mp_nf 32
-    tail_l 0.5  tail_w 20  tail_m 33  tail_fw 15  ten_l 0.15  ten_w 20  ten_m 33  ten_fw 15
+    tail_l 0.5  tail_w 20  tail_m 36  tail_fw 18  ten_l 0.15  ten_w 20  ten_m 36  ten_fw 18
     dio_l 0.5  dio_w 20  den_l 0.15  den_w 20
-    var_w 2.5  var_l 1  va_n 16  vb_n 11  cca 11.98  ccb 12.51  cs 3.82  rb 3.9  rs 20
+    var_w 3  var_l 1  va_n 16  vb_n 11  cca 13.1  cca_l 13.1  ccb 13.1  ccb_l 14.3  cs 4.18  rb 3.9  rs 20
     ru0 6.28  ru1 7.66  ru2 7.07  ru3 6.91  ru4 1.28  ben_w 200  ben_nf 40  cd 10
-    unit 5.12  fix 19.41  pd_w 0.42  inp_w 0.84  inn_w 0.42
+    unit 5.12  fix 15.7  fix_cov +30  pd_w 0.42  inp_w 0.84  inn_w 0.42
 }
-# bank bit k: MIM units a side, switch W and fingers, pull-up resistor L,
-# pull-up NMOS W, gate MIM side
+# bank bit k: MIM units a side and their L, switch W and fingers, pull-up
+# resistor L, pull-up NMOS W, gate MIM side
 array set B {
-    0 {n 1 sw_w 12 sw_nf 2  rpu 40 pu_w 2  cg 10}
-    1 {n 2 sw_w 24 sw_nf 4  rpu 20 pu_w 4  cg 10}
-    2 {n 4 sw_w 48 sw_nf 8  rpu 10 pu_w 8  cg 7}
-    3 {n 8 sw_w 96 sw_nf 16 rpu 5  pu_w 16 cg 5}
+    0 {n 1 ul 7.2  sw_w 15.6 sw_nf 2  rpu 40 pu_w 2  cg 10}
+    1 {n 2 ul 6.99 sw_w 31.2 sw_nf 4  rpu 20 pu_w 4  cg 10}
+    2 {n 4 ul 6.78 sw_w 62.4 sw_nf 8  rpu 10 pu_w 8  cg 7}
+    3 {n 8 ul 6.66 sw_w 124.8 sw_nf 16 rpu 5  pu_w 16 cg 5}
 }
 set OUTDIR [expr {[info exists env(VCO_OUT)] ? $env(VCO_OUT) : "build/layout"}]
 
@@ -233,9 +248,9 @@ proc sd_lines {name} {
 }
 # a MIM from the generator, the lower left of its metal3 (bottom plate) at
 # x1 y1; flip: mirrored, the bottom plate's metal4 strip on the left
-proc mim {name w l x1 y1 {flip 0}} {
+proc mim {name w l x1 y1 {flip 0} {ccov 100}} {
     box [sn $x1]um [sn $y1]um [sn $x1]um [sn $y1]um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l nx 1 ny 1
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l nx 1 ny 1 ccov $ccov
     place $name $x1 $y1 1
     if {$flip} { sideways }
     select clear
@@ -273,8 +288,8 @@ proc pair {name t fw nfd xc yc} {
     set nu [expr {$nfd / 2}]; set nf [expr {4 * $nu + 2}]
     mos $name $t $fw 0.15 $nf $xc $yc
     set h [expr {$fw / 2.0}]; set th [expr {($fw - 0.6) / 3.0}]
-    foreach {k a b} [list lt 0.80 1.30 ft 1.60 2.10] { set $k [list [expr {$yc + $h + $a}] [expr {$yc + $h + $b}]] }
-    foreach {k a b} [list lb 1.30 0.80 fb 2.10 1.60] { set $k [list [expr {$yc - $h - $a}] [expr {$yc - $h - $b}]] }
+    foreach {k a b} [list lt 0.80 1.30 ft 2.10 2.60] { set $k [list [expr {$yc + $h + $a}] [expr {$yc + $h + $b}]] }
+    foreach {k a b} [list lb 1.30 0.80 fb 2.60 2.10] { set $k [list [expr {$yc - $h - $a}] [expr {$yc - $h - $b}]] }
     set dup [list [expr {$yc + $h - $th - 0.05}] [expr {$yc + $h - 0.05}]]
     set smid [list [expr {$yc - $th / 2.0}] [expr {$yc + $th / 2.0}]]
     set dlo [list [expr {$yc - $h + 0.05}] [expr {$yc - $h + $th + 0.05}]]
@@ -283,13 +298,13 @@ proc pair {name t fw nfd xc yc} {
     # sources: strips 0, 1, 3, .., 4n+1, 4n+2; unit u's drain: strip 2u+2
     for {set i 0} {$i <= $nf} {incr i} {
         if {$i == 0 || $i == $nf || $i % 2} { strip_to $name $i {*}$smid; continue }
-        strip_to $name $i {*}[expr {(($i - 2) / 2) % 2 ? $dlo : $dup}]
+        strip_to $name $i {*}[expr {(($i - 2) / 4) % 2 ? $dlo : $dup}]
     }
     # gates: finger 2u+1 (pad on top), 2u+2 (below); A's on tn, B's on tp
     lassign $D($name,pt) pta ptb; lassign $D($name,pb) pba pbb
     for {set u 0} {$u < 2 * $nu} {incr u} {
         set xt [gx $name [expr {2 * $u + 1}]]; set xd [gx $name [expr {2 * $u + 2}]]
-        if {$u % 2 == 0} { set tl $lt; set bl $fb } else { set tl $ft; set bl $lb }
+        if {($u / 2) % 2 == 0} { set tl $lt; set bl $fb } else { set tl $ft; set bl $lb }
         r m1 [expr {$xt - 0.13}] $pta [expr {$xt + 0.13}] [lindex $tl 1]
         r via1 [expr {$xt - 0.13}] [expr {[lindex $tl 0] + 0.03}] [expr {$xt + 0.13}] [expr {[lindex $tl 1] - 0.03}]
         r m1 [expr {$xd - 0.13}] [lindex $bl 0] [expr {$xd + 0.13}] $pbb
@@ -340,7 +355,6 @@ proc arms {name} {
 set XC 19.0                            ;# centre column |x| < XC
 set XM0 20.64                          ;# MIM columns XM0 < |x| < XM1
 set UW [expr {$S(unit) + 1.86}]        ;# a bank unit's metal3 width
-set UP [expr {$S(unit) + 0.88}]        ;# unit row pitch (capm 0.84 apart)
 set GAP 1.2                            ;# between a column's two units
 set XM1 [expr {$XM0 + 2 * $UW + $GAP}]
 set XV [expr {$XC + 0.82}]             ;# supply columns: vss at -XV, vdd at XV
@@ -358,13 +372,14 @@ set YB [expr {$CH(bandb0) - 0.9}]
 set y $YB
 foreach k {3 2 1 0} {
     set n [dict get $B($k) n]; set rows [expr {($n + 1) / 2}]
+    set ul [dict get $B($k) ul]; set UP [expr {$ul + 0.88}]   ;# row pitch (capm 0.84 apart)
     set H [expr {max($rows * $UP, 9.0)}]
     set BK($k,yc) [expr {$y - $H / 2.0}]
     set y0 [expr {$BK($k,yc) + $rows * $UP / 2.0}]
     for {set u 0} {$u < $n} {incr u} {
         set col [expr {$n == 1 ? 1 : $u % 2}]; set y1 [expr {$y0 - ($u / 2 + 1) * $UP + 0.44}]
-        mim XCa${k}_$u $S(unit) $S(unit) [expr {-$XM1 + $col * ($UW + $GAP)}] $y1 [expr {1 - $col}]
-        mim XCb${k}_$u $S(unit) $S(unit) [expr {$XM1 - ($col + 1) * $UW - $col * $GAP}] $y1 $col
+        mim XCa${k}_$u $S(unit) $ul [expr {-$XM1 + $col * ($UW + $GAP)}] $y1 [expr {1 - $col}]
+        mim XCb${k}_$u $S(unit) $ul [expr {$XM1 - ($col + 1) * $UW - $col * $GAP}] $y1 $col
     }
     set ylo [expr {$y0 - $rows * $UP + 0.44}]
     r m3 [expr {-$XM1}] $ylo [expr {-$XM0}] $y0; r m3 $XM0 $ylo $XM1 $y0
@@ -419,7 +434,7 @@ set invring [ring n 16.2 [expr {$YB - 9.4}] 17.8 [expr {$YB - 0.4}]]
 set fwn [expr {$S(mn_w) / double($S(mn_nf))}]; set fwp [expr {$S(mp_w) / double($S(mp_nf))}]
 set yP [expr {$YBB - 5.5 - $fwp / 2.0}]
 pair XMp p $fwp $S(mp_nf) 0 $yP
-set pr [ring n [expr {$PAIR(XMp,xa) - 0.3}] [expr {$yP - $fwp / 2.0 - 2.5}] [expr {$PAIR(XMp,xb) + 0.3}] [expr {$yP + $fwp / 2.0 + 2.5}]]
+set pr [ring n [expr {$PAIR(XMp,xa) - 0.3}] [expr {$yP - $fwp / 2.0 - 3.0}] [expr {$PAIR(XMp,xb) + 0.3}] [expr {$yP + $fwp / 2.0 + 3.0}]]
 # vdd: the sources' columns up to a metal3 strap over the ring's top side,
 # which runs on to the vdd column
 set yv0 [lindex $pr 3]
@@ -428,7 +443,7 @@ foreach x $PAIR(XMp,scols) { v3w $x [lindex $PAIR(XMp,smid) 0] $yv0 }
 for {set x [expr {[lindex $pr 0] + 0.6}]} {$x < [lindex $pr 2] - 0.4} {set x [expr {$x + 2.0}]} { pt 1 3 $x [expr {$yv0 - 0.21}] }
 set yN [expr {[lindex $pr 1] - 4.1 - $fwn / 2.0}]
 pair XMn nl $fwn $S(mn_nf) 0 $yN
-set nr [ring p [expr {$PAIR(XMn,xa) - 0.3}] [expr {$yN - $fwn / 2.0 - 2.5}] [expr {$PAIR(XMn,xb) + 0.3}] [expr {$yN + $fwn / 2.0 + 2.5}]]
+set nr [ring p [expr {$PAIR(XMn,xa) - 0.3}] [expr {$yN - $fwn / 2.0 - 3.0}] [expr {$PAIR(XMn,xb) + 0.3}] [expr {$yN + $fwn / 2.0 + 3.0}]]
 arms XMp; arms XMn
 # the tail (drain tail, gate iref, source nts) above its enable switch
 # (nts, en, vss), a p-tap between them; the diode and its switch to the left
@@ -505,11 +520,11 @@ pt 2 3 [expr {-$XV}] [expr {[lindex $yvs 0] + 0.7}]
 set yc1 [expr {$ysb - 1.8}]
 set xcm [expr {($XM0 + $XM1) / 2.0}]
 foreach sg {-1 1} i {1 2} {
-    set c $S(cca); set c2 $S(ccb)
-    mim XCca$i $c $c [expr {$sg * $xcm - ($c + 1.86) / 2.0}] [expr {$yc1 - $c - 0.4}] [expr {$sg > 0}]
-    set yb1 [expr {$yc1 - $c - 2.2 - $c2 - 0.4}]
-    mim XCcb$i $c2 $c2 [expr {$sg * $xcm - ($c2 + 1.86) / 2.0}] $yb1 [expr {$sg > 0}]
-    set yA($i) [expr {$yc1 - $c / 2.0 - 0.2}]; set yBv($i) [expr {$yb1 + $c2 / 2.0 + 0.2}]
+    set c $S(cca); set cl $S(cca_l); set c2 $S(ccb); set c2l $S(ccb_l)
+    mim XCca$i $c $cl [expr {$sg * $xcm - ($c + 1.86) / 2.0}] [expr {$yc1 - $cl - 0.4}] [expr {$sg > 0}]
+    set yb1 [expr {$yc1 - $cl - 2.2 - $c2l - 0.4}]
+    mim XCcb$i $c2 $c2l [expr {$sg * $xcm - ($c2 + 1.86) / 2.0}] $yb1 [expr {$sg > 0}]
+    set yA($i) [expr {$yc1 - $cl / 2.0 - 0.2}]; set yBv($i) [expr {$yb1 + $c2l / 2.0 + 0.2}]
     r m4 [expr {$sg * $xs0}] [expr {$ysb + 0.3}] [expr {$sg * $xs1}] [expr {$yb1 + 2.0}]
 }
 proc vside {sg i} {
@@ -630,7 +645,7 @@ foreach k {0 1 2 3} x1 {-64.0 -50.0 -18.0 38.0} {
 set YTOP [expr {1.5 + [dict get $B(0) cg] + 0.4}]
 set yfx [expr {[lindex $tr 1] - 1.9 - $S(fix)}]
 set hf [expr {($S(fix) + 1.86) / 2.0}]
-mim XCfix $S(fix) $S(fix) [expr {-$hf}] $yfx 0
+mim XCfix $S(fix) $S(fix) [expr {-$hf}] $yfx 0 $S(fix_cov)
 set yfm [expr {$yfx + $S(fix) / 2.0 + 0.2}]
 r m4 [expr {-$XM1 + 1.0}] [expr {$yfm - 2.0}] [expr {-$hf + 1.9}] [expr {$yfm + 2.0}]
 r m4 [expr {$hf - 0.45}] [expr {$yfm - 2.0}] [expr {$XM1 - 1.0}] [expr {$yfm + 2.0}]

@@ -28,9 +28,13 @@ Figures (standard output, `name = number`): from the tuning table
 (meas/osc.py, the specification's definitions) f_lo_ghz, f_hi_ghz,
 range_margin_pct (the specification's section 5: the smaller of (f_hi -
 4.096) / 4.096 and (3.904 - f_lo) / 3.904, in %, negative where an end is
-not covered) and range_margin_end (0: the low end sets it, 1: the high
-end); from the deck, over the 32 points, vamp_min_v (the smallest
-single-ended peak amplitude at tp), vcm_min_v, vcm_max_v and the worst
+not covered), range_margin_end (0: the low end sets it, 1: the high
+end), overlap_min_pct (the worst overlap of two adjacent band codes, each
+band's range taken between its two tuning ends: meas/osc.py's definition,
+as slorq.toml's osc bench prints it) and worst_pair_band (the lower code of
+that pair); from the deck, over the 32 points (every band at both ends),
+vamp_min_v (the smallest single-ended peak amplitude at tp), vcm_min_v,
+vcm_max_v and the worst
 device voltages vdev_max_v, vdev_core_v, vdev_var_v, vdev_bank_v; and
 sweep_t_set_ns, where the measuring window opened. The deck's supply
 figures (read at band 8, 0.9 V) are not printed: no point here is at
@@ -48,7 +52,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import characterise as ch  # noqa: E402
-from meas.osc import f_hi_ghz, f_lo_ghz, range_margin_pct, read_tuning  # noqa: E402
+from meas.osc import f_hi_ghz, f_lo_ghz, overlap_min_pct, range_margin_pct, read_tuning  # noqa: E402
 from meas.wave import MeasureError  # noqa: E402
 
 VTUNE_V = (0.4, 1.4)
@@ -76,11 +80,14 @@ def extra_includes(netlist):
 
 def range_figures(table):
     """The tuning table's figures [(name, value)]: f_lo_ghz, f_hi_ghz,
-    range_margin_pct, range_margin_end."""
+    range_margin_pct, range_margin_end, overlap_min_pct, worst_pair_band
+    (meas/osc.py's routines)."""
     tab = read_tuning(table)
     margin, end = range_margin_pct(tab)
+    ov, pair = overlap_min_pct(tab)
     return [("f_lo_ghz", f_lo_ghz(tab)), ("f_hi_ghz", f_hi_ghz(tab)),
-            ("range_margin_pct", margin), ("range_margin_end", end)]
+            ("range_margin_pct", margin), ("range_margin_end", end),
+            ("overlap_min_pct", ov), ("worst_pair_band", pair)]
 
 
 def main():

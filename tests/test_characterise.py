@@ -1306,9 +1306,10 @@ def test_char_vco_never_starts_fails(monkeypatch, tmp_path):
     assert len(calls) == 1
 
 
-@pytest.mark.parametrize("val,want", [("5", 5), ("", 19), (None, 19), ("x", None), ("0", None), ("20", None)])
+@pytest.mark.parametrize("val,want", [("5", 5), ("", 10), (None, 10), ("x", None), ("0", None), ("20", None)])
 def test_run_in_background_takes_slorq_nice(val, want):
-    # a child Python's niceness step under SLORQ_NICE (unset or empty: 19);
+    # a child Python's niceness step under SLORQ_NICE (unset or empty: 10,
+    # model/spice_run.py's BACKGROUND_NICE);
     # a garbled or out-of-range value fails
     import os as _os
     env = {k: v for k, v in _os.environ.items() if k != "SLORQ_NICE"}

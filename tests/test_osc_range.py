@@ -63,6 +63,20 @@ def test_range_figures_high_end_sets_the_margin(tmp_path):
     assert fig["range_margin_end"] == 1
 
 
+def test_range_figures_overlap(tmp_path):
+    # every band spans f_hi - 15 * 0.04 - f_lo = 0.07 GHz at a step of 0.04 GHz:
+    # adjacent bands overlap by (0.07 - 0.04) / 0.07 = 42.857 %, the first pair on the tie
+    fig = dict(osc_range.range_figures(_table(tmp_path, 3.70, 4.37)))
+    assert fig["overlap_min_pct"] == pytest.approx(100 * 0.03 / 0.07, rel=1e-6)
+    assert fig["worst_pair_band"] == 0
+
+
+def test_range_figures_overlap_negative_for_a_gap(tmp_path):
+    # span 0.03 GHz at a step of 0.04 GHz: a gap of 0.01 GHz, -33.3 % of the span
+    fig = dict(osc_range.range_figures(_table(tmp_path, 3.70, 4.33)))
+    assert fig["overlap_min_pct"] == pytest.approx(-100 * 0.01 / 0.03, rel=1e-6)
+
+
 def test_range_figures_low_end_sets_the_margin(tmp_path):
     # the other order: f_lo 3.85 (low end (3.904 - 3.85) / 3.904 = 1.3832 %), f_hi 4.30 (4.9805 %)
     fig = dict(osc_range.range_figures(_table(tmp_path, 3.85, 4.30)))
