@@ -20,8 +20,9 @@
 * high for 300 ps at zero phase error (typical). updn = OR(ru, rd) (NOR,
 * then an inverter). The reset NAND and the updn NOR are each two halves
 * with the series order swapped, so that ru and rd see equal loads. fb
-* carries a copy of the retiming flop's clock input, which sits on ref, so
-* that the two inputs see equal loads.
+* carries a copy of the retiming flop's clock input as it was before that
+* flop's capacitors (it sits on ref), so that the two inputs saw equal
+* loads; it has not been resized for the flop's present input (below).
 *
 * Holders, for the devices' 1.95 V rating (docs/failures/pfd-device-voltage.md):
 * each inner node of a series stack is tied to a rail by a small device
@@ -99,7 +100,8 @@
 * Sizes and the figures measured with them: benches/pfd.sp, `signoff sim
 * signoff/slorq.toml pfd --corner X` (the drawn pump's extraction as
 * signoff hands it, the pfd and the retiming flop schematic; 7.5 fF of wire
-* on each switch line, the retiming flop on updn; 2026-12-21), typical /
+* on each switch line, the retiming flop on updn and ref, with its
+* capacitors; 2026-12-22), typical /
 * slow / fast:
 * - TSPC flops (MP1/MP2 1/0.15 in series, MN3 0.5; MP4, MN5, MN6 1.5;
 *   holders MNH, MNG 0.42).
@@ -108,46 +110,52 @@
 *   (docs/failures/pfd-output-chain-gain.md), and transmission gate 2.1/5.8
 *   (cb -> upb, dnb; 1.8/3.6 before, for the heavier lines of the drawn
 *   earlier pump: docs/failures/pfd-reset-pulse.md): up_upb_skew_ps =
-*   3.170 / 4.560 / 3.253, dn_dnb_skew_ps = 1.702 / 3.078 / 2.160.
+*   3.171 / 4.562 / 3.250, dn_dnb_skew_ps = 1.705 / 3.075 / 2.163.
 * - ru, rd inverters 0.5/1; reset NAND halves 0.5 (NMOS) with PMOS 0.5,
 *   holders 0.42/1; inverter 1/2 (rn0 -> r1), middle inverter NMOS
 *   0.42/0.22 with PMOS 0.5/0.15 (r1 -> r2), inverter 1/2 (r2 -> rst):
-*   reset_pulse_ps = 301.69 / 399.05 / 240.87 (the shorter of UP and DN
-*   at e = 0, vdd/2; up_pulse_ps 302.45 / 399.87 / 241.13).
+*   reset_pulse_ps = 302.06 / 399.41 / 240.77 (the shorter of UP and DN
+*   at e = 0, vdd/2; up_pulse_ps 302.08 / 399.50 / 240.77).
 * - Transfer: dead_zone_ps = 0 (every point from 2 to 1000 ps within 10 %
 *   of e) and monotonic = 1 (out and the pump charge q rise at every step)
-*   at all three corners. slope_zero = 1.0071 / 1.0070 / 1.0071,
-*   gain_err_small_pct = 0.818 / 0.795 / 0.757 (-10 to +10 ps),
-*   gain_err_pct = 1.178 / 1.010 / 0.898 (-500 to +500 ps). The pump's
-*   charge: cp_slope_zero_ua = 247.10 / 239.25 / 244.46 against
-*   cp_slope_far_ua = 237.25 / 235.63 / 236.38, cp_slope_ratio = 1.0415 /
-*   1.0153 / 1.0342, cp_gain_err_small_pct = 4.43 / 2.21 / 3.74.
-* - UP/DN match at e = 0: up_dn_width_diff_ps = 0.756 / 0.824 / 0.264 (UP
-*   the wider), up_dn_skew_ps = 0.572 / 0.727 / 0.427, offset_abs_ps =
-*   0.928 / 0.953 / 0.455. The fb dummy (inverter 0.5/1 into an inverter
-*   1.2/2.3, the retiming flop's clock inverter and its 3.5 um of gates)
-*   takes out the 0.4 ps by which that flop's input on ref delayed UP
-*   (docs/failures/pfd-gate-input-order.md). The pump's own net charge in
-*   lock, cp_q0_abs_fc = 7.21 / 3.68 / 4.90 fC (code 8), is the larger
+*   at all three corners. slope_zero = 1.0073 / 1.0063 / 1.0067,
+*   gain_err_small_pct = 0.846 / 0.683 / 0.683 (-10 to +10 ps),
+*   gain_err_pct = 1.180 / 1.004 / 0.923 (-500 to +500 ps). The pump's
+*   charge: cp_slope_zero_ua = 247.16 / 238.82 / 244.88 against
+*   cp_slope_far_ua = 237.25 / 235.63 / 236.41, cp_slope_ratio = 1.0417 /
+*   1.0135 / 1.0358, cp_gain_err_small_pct = 4.45 / 2.11 / 3.68.
+* - UP/DN match at e = 0: up_dn_width_diff_ps = 0.017 / 0.089 / 0.470 (UP
+*   the wider at typical and slow, DN at fast), up_dn_skew_ps = 0.169 /
+*   0.080 / 0.294, offset_abs_ps = 0.190 / 0.218 / 0.283 (0.756 / 0.824 /
+*   0.264, 0.572 / 0.727 / 0.427 and 0.928 / 0.953 / 0.455 with the
+*   retiming flop before its capacitors). The fb dummy (inverter 0.5/1 into
+*   an inverter 1.2/2.3) was sized for that earlier flop's clock input on
+*   ref, its clock inverter and its 3.5 um of gates, and took out the 0.4
+*   ps by which it delayed UP (docs/failures/pfd-gate-input-order.md); the
+*   flop's ck now drives an inverter 1/2 and four transmission-gate gates
+*   of 0.5 um directly, and the dummy was not resized for it: the figures
+*   above are with the dummy as it is. The pump's own net charge in
+*   lock, cp_q0_abs_fc = 7.39 / 3.86 / 5.08 fC (code 8), is the larger
 *   offset; at code 15 over one whole cycle, q0_c15_0p5_fc / 0p9 / 1p3 =
-*   -11.52 / -14.61 / -17.55 (typical), -3.75 / -7.34 / -11.72 (slow),
-*   -7.65 / -10.44 / -13.19 (fast): q0_c15_worst_fc = 17.55 / 11.72 /
-*   13.19.
+*   -11.85 / -14.95 / -17.88 (typical), -4.08 / -7.67 / -12.04 (slow),
+*   -7.99 / -10.77 / -13.52 (fast): q0_c15_worst_fc = 17.88 / 12.04 /
+*   13.52.
 * - updn NOR halves 0.5/1 with holders 1 (PMOS), inverter 1/2: drives the
 *   retiming flop's d (analog/retime.spice). updn's width holds the reset
 *   pulse, so the pulse sets part of that flop's window (its header).
 * - fmax_mhz = 1000 / 500 / 1000: +-200 ps gives out(+200) - out(-200)
 *   within 10 % of 400 ps up to that reference frequency.
 * - Device voltages over all 28 runs of the bench, against 1.95 V:
-*   vdev_pfd_gs_v / gd / gb / ds = 1.9386 / 1.9373 / 1.9386 / 1.9437 V
-*   (typical), 1.8669 / 1.8987 / 1.8717 / 1.8983 (slow), 2.0249 / 2.0238 /
-*   2.0306 / 2.0496 (fast). Met at typical and slow; not met at fast (1.89
+*   vdev_pfd_gs_v / gd / gb / ds = 1.9386 / 1.9367 / 1.9386 / 1.9436 V
+*   (typical), 1.8666 / 1.8986 / 1.8715 / 1.8989 (slow), 2.0249 / 2.0232 /
+*   2.0322 / 2.0513 (fast). Met at typical and slow; not met at fast (1.89
 *   V: 0.06 V past a rail uses up the rating), where the gate-drain kick
 *   of nearly every lightly loaded net still goes 0.06 to 0.16 V past a
-*   rail. The bench names MNH1 (gs, gb), MNO (gd, both on orn) and MPOb
-*   (ds: the NOR's inner node no1 over orn as the later input rises) at
-*   typical; MN5u, MN3d, MN5d, MN5d at slow; MNH1, MNO, MN5d and MNHd (n1d
-*   as rst rises) at fast.
+*   rail. The bench names MNH1 (gs, gb), MNO (gd, both on orn) and MPOd
+*   (ds: the NOR's inner node no2 over orn as the later input rises) at
+*   typical; MN5u, MN3u, MN5u, MN5d at slow; MNH1, MNO, MN5d and MNHd (n1d
+*   as rst rises) at fast. Attempts at fast with capacitors on the light
+*   nets: docs/failures/pfd-device-voltage.md (open).
 * - On a moving output (benches/cp_pulse.sp: code 11 into the loop filter,
 *   preset 0.9 V; `signoff sim signoff/slorq.toml cp_pulse --corner X`,
 *   the drawn pump's extraction; 2026-12-22), charge per cycle over the DC
@@ -241,8 +249,10 @@ XMPH1 no1 rn0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMPH2 no2 rn0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
 XMNO updn orn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
 XMPO updn orn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 mult=1
-* dummy load on fb, a copy of the retiming flop's clock input on ref (its
-* inverter 0.5/1 into 3.5 um of gates), so that ref and fb see equal loads
+* dummy load on fb, a copy of the retiming flop's clock input on ref as it
+* was before that flop's capacitors (its inverter 0.5/1 into 3.5 um of
+* gates), so that ref and fb saw equal loads; not resized for the flop's
+* present input (an inverter 1/2 and 2 um of transmission-gate gates on ck)
 XMNFD1 fbd1 fb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1
 XMPFD1 fbd1 fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
 XMNFD2 fbd2 fbd1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1 mult=1

@@ -30,9 +30,11 @@ Slorq div bench: div2_cml input range, div8_tspc top frequency, supply currents,
 *
 * Device rating: 1.95 V for |Vgs|, |Vgd|, |Vgb| and |Vds| of the kit's
 * 1.8 V devices (sky130_fd_pr__nfet_01v8, pfet_01v8), as benches/osc.sp
-* holds them: the value of SkyWater's SKY130 device documentation
-* ("Operating Voltages where SPICE models are valid"); the kit's files on
-* this machine hold no such table (their circuit-validity model file,
+* holds them. Where it comes from: SkyWater's SKY130 device documentation
+* gives 1.95 V as the range in which the SPICE models are valid
+* ("Operating Voltages where SPICE models are valid"), not as a
+* reliability limit; the kit's files on this machine hold no such table
+* (their circuit-validity model file,
 * libs.tech/openlane/cvc/models, lists 1.8 V, checked there against a
 * 1.8 V supply). Each figure is to stay at or below 1.95 V at every corner.
 * This deck prints the figures and judges none of them.

@@ -118,7 +118,8 @@ osc: LC oscillator tuning bench (16 band codes x vtune sweep, after the slow nod
 * device table; searched for an operating-voltage table): the value used
 * is 1.95 V for |Vgs| and |Vds| (and 1.95 V reverse for the bulk), from
 * SkyWater's SKY130 device documentation ("Operating Voltages where SPICE
-* models are valid"). No gate-bulk figure stands there: this deck holds
+* models are valid"): the range in which the models are valid, not a
+* reliability limit. No gate-bulk figure stands there: this deck holds
 * |Vgb| to the same 1.95 V, as the oxide's voltage wherever the channel is
 * not inverted (a varactor's gate against its well in accumulation). For
 * each device of a group the deck reads |Vgs|, |Vgd|, |Vgb|, |Vds| and

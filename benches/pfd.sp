@@ -80,9 +80,11 @@ PFD bench: reset pulse, UP/DN transfer and dead zone, UP/DN match, pump charge, 
 *
 * Device voltages. Rating: 1.95 V for |Vgs|, |Vgd|, |Vgb| and |Vds| of the
 * kit's 1.8 V devices (sky130_fd_pr__nfet_01v8, pfet_01v8), as
-* benches/osc.sp and benches/div.sp hold them: the value of SkyWater's
-* SKY130 device documentation ("Operating Voltages where SPICE models are
-* valid"); the kit's files on this machine hold no such table. Each figure
+* benches/osc.sp and benches/div.sp hold them. Where it comes from:
+* SkyWater's SKY130 device documentation gives 1.95 V as the range in which
+* the SPICE models are valid ("Operating Voltages where SPICE models are
+* valid"), not as a reliability limit; the kit's files on this machine hold
+* no such table. Each figure
 * is to stay at or below 1.95 V at every corner; this deck prints the
 * figures and judges none of them. The device list (dvt, in the control
 * block) names each MOSFET of analog/pfd.spice with its drain, gate,
@@ -97,13 +99,13 @@ PFD bench: reset pulse, UP/DN transfer and dead zone, UP/DN match, pump charge, 
 * junctions to bulk are not read.
 * Latest run, `signoff sim signoff/slorq.toml pfd --corner X` (the drawn
 * pump's extraction, the pfd with its stack holders and the retiming flop
-* schematic; 2026-12-22), vdev_pfd_gs_v / gd / gb / ds in V: typical
-* 1.9386 / 1.9373 / 1.9386 / 1.9437, slow 1.8669 / 1.8987 / 1.8717 /
-* 1.8983, fast 2.0249 / 2.0238 / 2.0306 / 2.0496. Within the rating at
-* typical and slow; over it at fast, every term
+* schematic with its capacitors; 2026-12-22), vdev_pfd_gs_v / gd / gb / ds
+* in V: typical 1.9386 / 1.9367 / 1.9386 / 1.9436, slow 1.8666 / 1.8986 /
+* 1.8715 / 1.8989, fast 2.0249 / 2.0232 / 2.0322 / 2.0513. Within the
+* rating at typical and slow; over it at fast, every term
 * (docs/failures/pfd-device-voltage.md). The devices named (in lower case,
-* as ngspice prints them): typical mnh1 (gs, gb), mno (gd), mpob (ds);
-* slow mn5u (gs), mn3d (gd), mn5d (gb, ds); fast mnh1 (gs), mno (gd),
+* as ngspice prints them): typical mnh1 (gs, gb), mno (gd), mpod (ds);
+* slow mn5u (gs, gb), mn3u (gd), mn5d (ds); fast mnh1 (gs), mno (gd),
 * mn5d (gb), mnhd (ds). The design before the holders (56 MOSFETs), the
 * same command: typical 2.012 / 2.009 / 2.012 / 2.135, slow 1.916 / 1.913
 * / 1.916 / 2.015, fast 2.103 / 2.100 / 2.103 / 2.267. Run time at one

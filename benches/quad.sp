@@ -14,8 +14,10 @@ Slorq quad bench: quadrature spacing of the four 2.0 GHz phase buffers
 * makes this deck fail (no such vector), and a device added there is not
 * covered until its pairs are added here.
 * Device rating: 1.95 V for the kit's 1.8 V devices (sky130_fd_pr__nfet_01v8,
-* pfet_01v8), from SkyWater's SKY130 device documentation, as benches/osc.sp
-* and benches/div.sp hold it; the kit's files on this machine give no such
+* pfet_01v8), from SkyWater's SKY130 device documentation, which gives it
+* as the range in which the SPICE models are valid ("Operating Voltages
+* where SPICE models are valid"), not as a reliability limit, as
+* benches/osc.sp and benches/div.sp hold it; the kit's files on this machine give no such
 * maximum (its circuit-validity model file, libs.tech/openlane/cvc/models,
 * lists Vgs = Vds = 1.8 V, checked there against a 1.8 V supply). This deck
 * prints the figures and judges none (see docs/failures/device-voltage-beyond-rails.md).

@@ -32,3 +32,33 @@
   loop are to be rerun with it. Left open.
 - Runs: the bench at the three corners and the development copy above
   (kept outside the project's files).
+
+## Three attempts on a development deck (2026-12-22; not applied)
+
+- Deck (development, kept outside the project's files): benches/cp_pulse.sp's
+  circuit at fast (its netlist lines, the pump's extraction as signoff hands
+  it to the pfd bench, rebuilt with `make build/layout/cp_ext.spice`, the
+  bias block and the filter's schematics), preset 0.9 V, one transient of
+  41 ns at e = -800 ps (and +800 ps for the last), trap, 5 ps steps; the
+  largest and smallest voltage of `run` (net a_426_16215# of the
+  extraction) and of its neighbours after 1 ns. The change of each attempt
+  is made in a copy of the extracted netlist, not in analog/cp.spice or
+  layout/cp.tcl.
+  | attempt | run, largest / smallest (V) |
+  |---|---|
+  | none | 1.9881 / 1.8238 (the bench's 1.988 V) |
+  | 1: an NMOS gate to vss on run, W/L = 6/1 (about 50 fF) | 1.9511 / 1.8391 |
+  | 2: the NOR's two series PMOS (enb, cal_hold) at W = 4 in place of 2 | 1.9891 / 1.8366 |
+  | 3: an NMOS gate to vss on run, W/L = 12/1 | 1.9322 / 1.8476 (e = -800 ps); 1.9321 / 1.8480 (e = +800 ps) |
+- Read: a stronger pull-up does not help (the kicks are faster than the
+  NOR's PMOS); a capacitance on run does, and 12/1 leaves 0.018 V of the
+  rating. In the same runs the PFD's switch lines up and dn reach 1.973 V
+  (and -0.046 V) whatever is on run: they are the gates of the pump's
+  switch drivers, so the pump's four terms would then be set by up and dn
+  at about 1.973 V, over the rating, until the PFD's output stage is
+  within it (docs/failures/pfd-device-voltage.md).
+- Fix to make (reported, not applied: the pump is drawn): an NMOS of W/L
+  = 12/1 with its gate on run and its drain, source and bulk on vss, in
+  analog/cp.spice and drawn in layout/cp.tcl; then signoff/cp.toml (LVS,
+  DRC, its rows), the pump bench, cp_pulse and the loop rerun. run is a
+  static enable, so its slower edges move only the enable's timing.

@@ -141,3 +141,43 @@
   slow the stage by about as much as a fan-out of 5; no cut of that kind
   was run to a divide-by-8 figure at slow. This stays open, with its best
   figures in the datasheet.
+
+## Capacitors of both kinds on every node of the TSPC stage (2026-12-22)
+
+- Deck (development, kept outside the project's files): benches/div.sp's
+  part 3 (the chain at 4.0 GHz, 0.5 V peak, div8_tspc clocked by the
+  feedback cml2cmos at 1 GHz, Mcap in place), every div8_tspc device's
+  four terms over 6 to 22 ns, and its part 2 (a separate div8_tspc on a
+  pulse clock with edges a quarter of the period, 100 ohm, 30 + 5 fF
+  load): divides when the output period over 4 periods after 20 input
+  cycles is 8 input periods. On the block as it stands it gives 2.0206 /
+  2.1459 / 2.0738 / 2.1258 V at fast (gs / gd / gb / ds), the bench's
+  2.0206 / 2.1462 / 2.0742 / 2.1258 V (`signoff sim signoff/slorq.toml div
+  --corner fast`, 2026-12-22, the same tree).
+- What differs from the loads tried before (NMOS gates only, on some
+  nodes): each node of each stage (x, y, q, n1 to n4) gets an NMOS gate to
+  vss, which holds it when it is high (inverted channel), and a PMOS gate
+  to vdd, which holds it when it is low; L = 0.5, W as below (um).
+  | attempt | fast: worst term, device | slow: divides at |
+  |---|---|---|
+  | 1: W = 2 on every node, both kinds | 2.006 V gd, x1.Mn2 (x1.y 1.981 V) | 1, 2 GHz; not 3 (16 periods) |
+  | 2: y 4, x 3, n2 3, q 3, others 2 | 1.985 V gd, x2.Mn4 (q1 -0.070 V) | 1, 1.5 GHz; not 2 |
+  | 3: 2 with q 5, n1 2.5 | 1.968 V gd, x1.Mn2 (x1.y 1.952 V) | 1, 1.5 GHz |
+  | 4: 3 with y 6, x 4 | 1.965 V gd, x2.Mn4 (q1 -0.056 V) | 1 GHz; not 1.5 |
+  | 5: 4, each node's capacitor by the side it is kicked to (y: NMOS 6, PMOS 2; q: NMOS 3, PMOS 7; n1 NMOS only; n2 both 3) | 1.968 V gd, x2.Mp3 (q1 against x2.y) | not 1.5 GHz (12 periods) |
+  | 6: 5 with Mp3 W = 1, Mn4 W = 1.5 (less clock charge) | 1.964 V gd, x1.Mp3 | not 1.5 GHz |
+  | 7: 5 for the first stage, about twice its capacitors for the second and third (they run at a half and a quarter of the clock) | 1.978 V gd, x2.Mp3 (q1 1.954 V: its heavier load) | not 1.25 GHz |
+  The chain divided by 32 at fast in every one (fb period 7.996 ns).
+- Read: each node's kick falls as its capacitance rises, and the stage's
+  speed falls with it; the terms left are between two nodes, each 0.03 to
+  0.06 V past its rail at the same edge (q1 below vss as x2.y rises above
+  vdd), so both must be held at once. The best figure with a divider that
+  still divides at 1.5 GHz at slow (attempt 3) is 1.968 V at fast, over
+  the rating; the loop's divider needs 1.0 to 1.05 GHz. Not kept: the
+  block stays as it was (2.049 V at typical, 2.146 V at fast, gate to
+  drain), so that benches/div.sp and benches/quad.sp, their device lists
+  and the loop's presets are unchanged. Stays open, with its best figure
+  in the datasheet.
+- Runs: the development deck above at fast (the chain) and slow (the
+  pulse clock), 2026-12-22; `signoff sim signoff/slorq.toml div --corner
+  fast` on the block as it stands.

@@ -207,3 +207,50 @@
 - The table of the 12 combinations above is of the cut with the 1/0.5
   holders; the rerun on this design is in DATASHEET.md where it was run.
 
+
+## Capacitors on the light nets, and the retiming flop's new input (2026-12-22)
+
+- The bench with the retiming flop as it now is (analog/retime.spice with
+  its capacitors: 3/0.5 NMOS and PMOS gates on d, which is updn, and ck,
+  which is ref, on an inverter 1/2 and four transmission-gate gates of 0.5
+  um; `signoff sim signoff/slorq.toml pfd --corner X`, the drawn pump's
+  extraction rebuilt with `make build/layout/cp_ext.spice`), gs / gd / gb
+  / ds in V: typical 1.9386 / 1.9367 / 1.9386 / 1.9436 (MNH1, MNO, MNH1,
+  MPOd), slow 1.8666 / 1.8986 / 1.8715 / 1.8989 (MN5u, MN3u, MN5u, MN5d),
+  fast 2.0249 / 2.0232 / 2.0322 / 2.0513 (MNH1, MNO, MN5d, MNHd). Within
+  the rating at typical and slow, over it at fast, as before the flop's
+  change (2.0249 / 2.0238 / 2.0306 / 2.0496).
+- Attempts (a development deck: the retime bench's circuit, the pfd with
+  22 fF on each switch line in place of the pump, the new retiming flop on
+  updn and ref; one transient a phase error, every net of the block; gs /
+  gd / gb / ds over e = 0 and +-1000 ps unless said; the deck gives the
+  block as it stands 2.0212 / 2.0198 / 2.0212 / 2.0394 V at fast and a
+  pulse (UP at e = 0, vdd/2) of 241.9 ps at fast and 300.1 ps at typical,
+  the bench's 240.8 and 302.1 ps). Each capacitor is an NMOS gate to vss
+  and a PMOS gate to vdd, L = 0.5, W in um:
+  | attempt | fast: worst term (net) | pulse fast / typical |
+  |---|---|---|
+  | 1: W = 1 on n1, n2, a, nn, no, orn, rn0, r1, r2, rst, fbd1, fbd2, ru, rd | 1.993 V (no2, 1.993 V), up and dn 1.978 V | 442.4 / 553.1 ps |
+  | 2: 1 with n2, nn, no at 2, and cu, cd 2, cub, cdb 3, up, dn 4 | 1.973 V (n1u) at e = 0, 1.960 V at +1000 ps | not read |
+  | 3: 2 with n1, a 2, no 3, orn 1.5 | 1.954 V ds (MN5d: bd over n2d at -0.046 V); no2 1.950 V, up 1.945 V | 426.6 / 603.9 ps |
+  | 4: 3 with the reset path twice as strong (NAND NMOS 1, rn0 -> r1 and r2 -> rst inverters 2/4, the middle NMOS 1/0.15, MN3 1) | 1.966 V (nn2 -0.076 V: the stronger NAND) at e = 0 | 357.5 / 394.5 ps |
+  | 5: 3 without the capacitors on the reset path's own nets (rn0, r1, r2, rst) | 1.981 V (MPR: r2 1.973 V and -0.091 V, r1 1.979 V) | 338.1 ps / not read |
+  Attempt 3 comes within 0.004 V of the rating at fast in this deck, but
+  its reset pulse doubles (604 ps at typical against the 300 ps chosen for
+  the pump's linearity), and the middle NMOS alone (0.6/0.15, 1/0.15 in
+  place of 0.42/0.22) takes it only to 536 and 510 ps; attempt 4, which
+  shortens it, lets the NAND's inner nodes go lower again, and attempt 5
+  puts the kicks back on the reset path's nets. The switch
+  lines up and dn, 1.978 V with 22 fF here and 1.97 to 1.98 V into the
+  pump, need their 4/0.5 capacitors (about 35 fF each) to come within the
+  rating: that slows the edges into the pump's switch drivers, which
+  cp_slope_ratio and the pump's charge would have to be measured again
+  for. None was run on the bench; none is kept.
+- Left open at fast: best figure on the bench 2.0513 V (ds, MNHd, the
+  block as it stands); in the development deck 1.954 V (attempt 3, with
+  the pulse at twice its length). Five attempts recorded; the reset
+  loop's nets need their capacitors as much as the others (attempt 5), so
+  a cut that holds the pulse at 300 ps needs a shorter loop (fewer
+  stages, or the middle inverter's delay moved into a capacitor that is
+  itself a holder), then the bench, cp_pulse and the loop at the three
+  corners.
