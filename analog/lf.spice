@@ -68,17 +68,43 @@
 *   three quarters of C3 total, so the third pole moves with vtune as its
 *   load does; the model takes the load against vtune as measured
 *   (lf.c_load_vtune_v, lf.c_load_vt_f). The original design's figures
-*   above are kept as its record; the values below are the filter's now.
+*   above are kept as its record.
+* - Revised for the drawn oscillator. Its extraction (signoff/slorq.toml
+*   simulates it) puts its varactors' n-well junction to the substrate
+*   (about 0.15 pF) and its larger varactors on vtune: the characteriser's
+*   c_load reads 0.961 / 0.928 / 0.995 pF at 0.9 V (typical / slow / fast;
+*   1.32 pF at 0.3 V, typical), against 0.609 / 0.581 pF before, and the
+*   oscillator's gain at 4.0 GHz rose to 70 to 85 MHz/V. With the filter
+*   above (R3 33.15 um, C3 10 um, C2 18.8 um) the model bench on that
+*   oscillator read a worst margin of 49.1 / 47.7 / 49.3 deg (`signoff sim
+*   signoff/slorq.toml model --corner X`, the old pump table), under the
+*   50 deg row. With C3 total now mostly the varactor, the third pole
+*   R3 (C3 + load) sat near 17 MHz, and b = 1 + C1 / (C2 + C3 + load)
+*   had fallen to about 14. So R3 is cut to 12 um (the pole near 45 MHz),
+*   the drawn C3 to a 5 um square (it stays, so that the filter's bench
+*   still sees the R3-C3 section), and C2 to a 16 um square (b up with
+*   the smaller C2). On the three model runs' parameters with these
+*   elements (their R and C scaled by length and area) and the pump table
+*   chosen anew from typical's, the model gives a worst margin of 56.7 /
+*   57.0 / 55.2 deg and bandwidths of 2.27 to 3.17 / 1.64 to 3.09 / 2.52
+*   to 3.13 MHz (model/bands.py over every band: an estimate before the
+*   rerun; R3 15 um with no C3 gave 55.3 / 55.3 / 54.1, R3 20 um with a
+*   5 um C3 54.0 / 53.9 / 52.9). |Zf| at fref rises from about 170 to
+*   about 420 ohm with the load (model/loop.py, zf), against reference
+*   spurs 35 dB or more under the rows. The values below are the filter's
+*   now.
 *
-* Values the kit gives at typical (benches/lf.sp, AC analysis, run at the
-* typical corner; slow / fast in brackets):
+* Values the kit gives at typical (benches/lf.sp, AC analysis, `signoff
+* sim signoff/slorq.toml lf --corner X`, run at each corner on these
+* values; slow / fast in brackets):
 *   R1 = 13.96 kohm (16.29 / 11.66)   res_high_po_1p41, l = 59.4 um
 *   C1 = 27.28 pF   (30.60 / 24.12)   15 x cap_mim_m3_1 30 x 30 um
-*   C2 = 0.726 pF   (0.818 / 0.639)   cap_mim_m3_1 18.8 x 18.8 um
-*   R3 = 7.91 kohm  (9.23 / 6.61)     res_high_po_1p41, l = 33.15 um
-*   C3 = 0.209 pF   (0.237 / 0.182)   cap_mim_m3_1 10 x 10 um
-*   zero 0.418 MHz, poles 12.2 and 128 MHz (unloaded output);
-*   |Zf| unloaded at 125 / 250 / 375 MHz: 941 / 301 / 142 ohm.
+*   C2 = 0.527 pF   (0.595 / 0.463)   cap_mim_m3_1 16 x 16 um
+*   R3 = 3.04 kohm  (3.54 / 2.55)     res_high_po_1p41, l = 12 um
+*   C3 = 0.054 pF   (0.063 / 0.046)   cap_mim_m3_1 5 x 5 um
+*   zero 0.418 MHz, poles 20.0 and 1069 MHz (unloaded output; the third
+*   pole is set by the varactors' load, about 45 MHz with it);
+*   |Zf| unloaded at 125 / 250 / 375 MHz: 2144 / 1061 / 687 ohm.
 * The lines below, down to the area, are the original design's (R3 9.26
 * kohm, C3 0.424 pF: poles 9.35 and 71.0 MHz unloaded), not rerun:
 *   |Zf| unloaded at 125 / 250 / 375 MHz: 494 / 137 / 62 ohm;
@@ -91,14 +117,15 @@
 * Spur (the specification's estimate I(n fref) |Zf| KVCO / (2 n fref)):
 *   -40 dBc is reached with a pump harmonic of 69 uA at fref (n = 1);
 *   a 1 uA harmonic gives -77 dBc (n = 1), -94 (n = 2), -105 dBc (n = 3).
-* Area: capacitors 13954 um2 (C1 13500 um2 of capm in a 5 x 3 array of
-*   30 um squares at 0.84 um spacing, about 151 x 92 um; C2 353 um2, C3
-*   100 um2; the original C3 206 um2); resistors about 130 um2.
+* Area: capacitors 13781 um2 (C1 13500 um2 of capm in a 5 x 3 array of
+*   30 um squares at 0.84 um spacing, about 151 x 92 um; C2 256 um2, C3
+*   25 um2; the first C3 206 um2, the last 100 um2); resistors about
+*   100 um2 (arithmetic on the sizes).
 * R1 is the main noise source of the filter: 15 nV/rtHz at 27 C.
 .subckt lf in out vss
 XR1 in n1 vss sky130_fd_pr__res_high_po_1p41 l=59.4 mult=1
 XC1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=15 m=15
-XC2 in vss sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8 mult=1 m=1
-XR3 in out vss sky130_fd_pr__res_high_po_1p41 l=33.15 mult=1
-XC3 out vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1 m=1
+XC2 in vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=1 m=1
+XR3 in out vss sky130_fd_pr__res_high_po_1p41 l=12 mult=1
+XC3 out vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1 m=1
 .ends lf

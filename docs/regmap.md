@@ -53,26 +53,26 @@ const read-only constant.
 
 | bits | field | access | reset | description |
 |---|---|---|---|---|
-| 3:0 | icp0 | rw | 0xA | pump code used while the band is 0 |
-| 7:4 | icp1 | rw | 0xB | pump code used while the band is 1 |
-| 11:8 | icp2 | rw | 0xB | pump code used while the band is 2 |
-| 15:12 | icp3 | rw | 0xB | pump code used while the band is 3 |
-| 19:16 | icp4 | rw | 0xB | pump code used while the band is 4 |
-| 23:20 | icp5 | rw | 0xC | pump code used while the band is 5 |
-| 27:24 | icp6 | rw | 0xC | pump code used while the band is 6 |
-| 31:28 | icp7 | rw | 0xC | pump code used while the band is 7 |
+| 3:0 | icp0 | rw | 0x9 | pump code used while the band is 0 |
+| 7:4 | icp1 | rw | 0x9 | pump code used while the band is 1 |
+| 11:8 | icp2 | rw | 0x9 | pump code used while the band is 2 |
+| 15:12 | icp3 | rw | 0xA | pump code used while the band is 3 |
+| 19:16 | icp4 | rw | 0xA | pump code used while the band is 4 |
+| 23:20 | icp5 | rw | 0xA | pump code used while the band is 5 |
+| 27:24 | icp6 | rw | 0xB | pump code used while the band is 6 |
+| 31:28 | icp7 | rw | 0xB | pump code used while the band is 7 |
 
 ## 0x14 icp_tab1: Pump-current table, bands 8 to 15 (pump code for each band code)
 
 | bits | field | access | reset | description |
 |---|---|---|---|---|
-| 3:0 | icp8 | rw | 0xD | pump code used while the band is 8 |
-| 7:4 | icp9 | rw | 0xD | pump code used while the band is 9 |
-| 11:8 | icp10 | rw | 0xD | pump code used while the band is 10 |
-| 15:12 | icp11 | rw | 0xE | pump code used while the band is 11 |
-| 19:16 | icp12 | rw | 0xE | pump code used while the band is 12 |
-| 23:20 | icp13 | rw | 0xE | pump code used while the band is 13 |
-| 27:24 | icp14 | rw | 0xF | pump code used while the band is 14 |
-| 31:28 | icp15 | rw | 0xF | pump code used while the band is 15 |
+| 3:0 | icp8 | rw | 0xB | pump code used while the band is 8 |
+| 7:4 | icp9 | rw | 0xC | pump code used while the band is 9 |
+| 11:8 | icp10 | rw | 0xC | pump code used while the band is 10 |
+| 15:12 | icp11 | rw | 0xC | pump code used while the band is 11 |
+| 19:16 | icp12 | rw | 0xD | pump code used while the band is 12 |
+| 23:20 | icp13 | rw | 0xD | pump code used while the band is 13 |
+| 27:24 | icp14 | rw | 0xE | pump code used while the band is 14 |
+| 31:28 | icp15 | rw | 0xE | pump code used while the band is 15 |
 
-Pump-current table reset values (band code 0 to 15): 10, 11, 11, 11, 11, 12, 12, 12, 13, 13, 13, 14, 14, 14, 15, 15; from regmap/pump_table.json (model/pump_table.py from model/params_typical.json (whole sweep, loop gain x 0.6202 / x 1.3229, pump gain on a moving output)).
+Pump-current table reset values (band code 0 to 15): 9, 9, 9, 10, 10, 10, 11, 11, 11, 12, 12, 12, 13, 13, 14, 14; from regmap/pump_table.json (model/pump_table.py from model/params_typical.json (whole sweep, loop gain x 0.6202 / x 1.3229, pump gain on a moving output)).
