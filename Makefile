@@ -23,7 +23,7 @@ follow = rm -rf $3; mkdir -p $(dir $3); \
 	done; \
 	wait $$pid; rc=$$?; wait; cat $3.txt; exit $$rc
 
-.PHONY: all setup loop test unit signoff sim plots help lint logic reset-test regmap rn-test rn-step params loop-range loop-presets bringup noise-plot flow layout layout-png pvt
+.PHONY: all setup loop test unit signoff sim plots help lint logic reset-test regmap rn-test rn-step params loop-range loop-pvt loop-presets bringup noise-plot flow layout layout-png pvt
 
 ## all: the main job: the closed loop on transistors at the typical corner, printing its figures (builds the pump's layout first; shows the bench's stages and, every 50 s, the closed loop's simulated time)
 all: loop
@@ -146,6 +146,10 @@ regmap:
 loop-range: setup layout
 	-@$(call follow,loop,typical,build/sim/loop-range-122e6,LOOP_FREF_HZ=122e6)
 	-@$(call follow,loop,typical,build/sim/loop-range-128e6,LOOP_FREF_HZ=128e6)
+
+## loop-pvt: the transistor loop at one combination of process, temperature and supply, COMBO=PROCESS/TEMP/VDD (e.g. make loop-pvt COMBO=ff/85/1.89): the whole characterisation there, the band and code that the logic on the model picks at 125 MHz, the closed loop (model/pvt.py loop; docs/pvt.md); records in build/dev/pvt (failures too); not in CI (29 minutes at ff, 85 C, 1.89 V here: 7 of characterisation on two ngspice runs, 20 of closed loop)
+loop-pvt: setup layout
+	$(MAKE) -f model/pvt.mk pvt-loop COMBO='$(COMBO)' $(if $(PVT_CELLS),PVT_CELLS='$(PVT_CELLS)')
 
 ## loop-presets: rerun the model bench at every corner and write the loop bench's preset bands (benches/loop_presets.json): the band that the logic on the model picks at 125 MHz
 loop-presets: setup layout

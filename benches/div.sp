@@ -145,6 +145,7 @@ save v(xbq.a1) v(xbq.a1b) v(xbq.a2) v(xbq.g2) v(xbq.s) v(xbqb.a1) v(xbqb.a1b) v(
 save v(xbqb.g2) v(xbqb.s) v(xdiv8.q1) v(xdiv8.q2) v(xdiv8.q3) v(xdiv8.x1.n1) v(xdiv8.x1.n2) v(xdiv8.x1.n3)
 save v(xdiv8.x1.n4) v(xdiv8.x1.x) v(xdiv8.x1.y) v(xdiv8.x2.n1) v(xdiv8.x2.n2) v(xdiv8.x2.n3) v(xdiv8.x2.n4) v(xdiv8.x2.x)
 save v(xdiv8.x2.y) v(xdiv8.x3.n1) v(xdiv8.x3.n2) v(xdiv8.x3.n3) v(xdiv8.x3.n4) v(xdiv8.x3.x) v(xdiv8.x3.y) v(xdivf.ckni)
+save v(xdiv8.rst) v(xdiv8.nlp) v(xdiv8.rl) v(xdiv8.rlb) v(xdiv8.nkn) v(xdiv8.rs)
 save v(xdivf.ckpi) v(xdivf.dgn) v(xdivf.dgp) v(xdivf.ma) v(xdivf.mb) v(xdivf.sa) v(xdivf.sb) v(xdivf.tm)
 save v(xdivf.ts) v(xdivq.ckni) v(xdivq.ckpi) v(xdivq.dgn) v(xdivq.dgp) v(xdivq.ma) v(xdivq.mb) v(xdivq.sa)
 save v(xdivq.sb) v(xdivq.tm) v(xdivq.ts)
@@ -451,13 +452,17 @@ if okc
   else
     echo "ERROR: a device-voltage measure of buf failed"
   end
-  * div8_tspc (36 MOSFETs, the clock input's load Mcap among them): each terminal pair once
+  * div8_tspc (48 MOSFETs, the clock input's load Mcap and the reset release latch among them): each terminal pair once
   let mx_gs = 0*time
   let mx_gs = 0.5*(mx_gs + abs(v(fck)) + abs(mx_gs - abs(v(fck))))
   let mx_gs = 0.5*(mx_gs + abs(v(rst_div)) + abs(mx_gs - abs(v(rst_div))))
   let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.q1)) + abs(mx_gs - abs(v(xdiv8.q1))))
   let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.q2)) + abs(mx_gs - abs(v(xdiv8.q2))))
   let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.q3)) + abs(mx_gs - abs(v(xdiv8.q3))))
+  let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.rl)) + abs(mx_gs - abs(v(xdiv8.rl))))
+  let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.rlb)) + abs(mx_gs - abs(v(xdiv8.rlb))))
+  let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.rs)) + abs(mx_gs - abs(v(xdiv8.rs))))
+  let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.rst)) + abs(mx_gs - abs(v(xdiv8.rst))))
   let mx_gs = 0.5*(mx_gs + abs(v(fck)-v(vdd_d8)) + abs(mx_gs - abs(v(fck)-v(vdd_d8))))
   let mx_gs = 0.5*(mx_gs + abs(v(fck)-v(xdiv8.x1.n1)) + abs(mx_gs - abs(v(fck)-v(xdiv8.x1.n1))))
   let mx_gs = 0.5*(mx_gs + abs(v(fck)-v(xdiv8.x1.n3)) + abs(mx_gs - abs(v(fck)-v(xdiv8.x1.n3))))
@@ -465,9 +470,14 @@ if okc
   let mx_gs = 0.5*(mx_gs + abs(v(vdd_d8)-v(xdiv8.q1)) + abs(mx_gs - abs(v(vdd_d8)-v(xdiv8.q1))))
   let mx_gs = 0.5*(mx_gs + abs(v(vdd_d8)-v(xdiv8.q2)) + abs(mx_gs - abs(v(vdd_d8)-v(xdiv8.q2))))
   let mx_gs = 0.5*(mx_gs + abs(v(vdd_d8)-v(xdiv8.q3)) + abs(mx_gs - abs(v(vdd_d8)-v(xdiv8.q3))))
+  let mx_gs = 0.5*(mx_gs + abs(v(vdd_d8)-v(xdiv8.rl)) + abs(mx_gs - abs(v(vdd_d8)-v(xdiv8.rl))))
+  let mx_gs = 0.5*(mx_gs + abs(v(vdd_d8)-v(xdiv8.rlb)) + abs(mx_gs - abs(v(vdd_d8)-v(xdiv8.rlb))))
+  let mx_gs = 0.5*(mx_gs + abs(v(vdd_d8)-v(xdiv8.rs)) + abs(mx_gs - abs(v(vdd_d8)-v(xdiv8.rs))))
   let mx_gs = 0.5*(mx_gs + abs(v(vdd_d8)-v(xdiv8.x1.y)) + abs(mx_gs - abs(v(vdd_d8)-v(xdiv8.x1.y))))
   let mx_gs = 0.5*(mx_gs + abs(v(vdd_d8)-v(xdiv8.x2.y)) + abs(mx_gs - abs(v(vdd_d8)-v(xdiv8.x2.y))))
   let mx_gs = 0.5*(mx_gs + abs(v(vdd_d8)-v(xdiv8.x3.y)) + abs(mx_gs - abs(v(vdd_d8)-v(xdiv8.x3.y))))
+  let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.nkn)-v(xdiv8.rlb)) + abs(mx_gs - abs(v(xdiv8.nkn)-v(xdiv8.rlb))))
+  let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.nlp)-v(xdiv8.rst)) + abs(mx_gs - abs(v(xdiv8.nlp)-v(xdiv8.rst))))
   let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.q1)-v(xdiv8.x2.n1)) + abs(mx_gs - abs(v(xdiv8.q1)-v(xdiv8.x2.n1))))
   let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.q1)-v(xdiv8.x2.n3)) + abs(mx_gs - abs(v(xdiv8.q1)-v(xdiv8.x2.n3))))
   let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.q2)-v(xdiv8.x3.n1)) + abs(mx_gs - abs(v(xdiv8.q2)-v(xdiv8.x3.n1))))
@@ -481,17 +491,15 @@ if okc
   let mx_gd = 0*time
   let mx_gd = 0.5*(mx_gd + abs(v(fck)) + abs(mx_gd - abs(v(fck))))
   let mx_gd = 0.5*(mx_gd + abs(v(fb)-v(xdiv8.q3)) + abs(mx_gd - abs(v(fb)-v(xdiv8.q3))))
+  let mx_gd = 0.5*(mx_gd + abs(v(fck)-v(xdiv8.nkn)) + abs(mx_gd - abs(v(fck)-v(xdiv8.nkn))))
+  let mx_gd = 0.5*(mx_gd + abs(v(fck)-v(xdiv8.nlp)) + abs(mx_gd - abs(v(fck)-v(xdiv8.nlp))))
   let mx_gd = 0.5*(mx_gd + abs(v(fck)-v(xdiv8.q1)) + abs(mx_gd - abs(v(fck)-v(xdiv8.q1))))
   let mx_gd = 0.5*(mx_gd + abs(v(fck)-v(xdiv8.x1.n2)) + abs(mx_gd - abs(v(fck)-v(xdiv8.x1.n2))))
   let mx_gd = 0.5*(mx_gd + abs(v(fck)-v(xdiv8.x1.x)) + abs(mx_gd - abs(v(fck)-v(xdiv8.x1.x))))
   let mx_gd = 0.5*(mx_gd + abs(v(fck)-v(xdiv8.x1.y)) + abs(mx_gd - abs(v(fck)-v(xdiv8.x1.y))))
-  let mx_gd = 0.5*(mx_gd + abs(v(rst_div)-v(xdiv8.q1)) + abs(mx_gd - abs(v(rst_div)-v(xdiv8.q1))))
-  let mx_gd = 0.5*(mx_gd + abs(v(rst_div)-v(xdiv8.q2)) + abs(mx_gd - abs(v(rst_div)-v(xdiv8.q2))))
-  let mx_gd = 0.5*(mx_gd + abs(v(rst_div)-v(xdiv8.q3)) + abs(mx_gd - abs(v(rst_div)-v(xdiv8.q3))))
-  let mx_gd = 0.5*(mx_gd + abs(v(rst_div)-v(xdiv8.x1.n4)) + abs(mx_gd - abs(v(rst_div)-v(xdiv8.x1.n4))))
-  let mx_gd = 0.5*(mx_gd + abs(v(rst_div)-v(xdiv8.x2.n4)) + abs(mx_gd - abs(v(rst_div)-v(xdiv8.x2.n4))))
-  let mx_gd = 0.5*(mx_gd + abs(v(rst_div)-v(xdiv8.x3.n4)) + abs(mx_gd - abs(v(rst_div)-v(xdiv8.x3.n4))))
+  let mx_gd = 0.5*(mx_gd + abs(v(rst_div)-v(xdiv8.rst)) + abs(mx_gd - abs(v(rst_div)-v(xdiv8.rst))))
   let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q1)-v(xdiv8.q2)) + abs(mx_gd - abs(v(xdiv8.q1)-v(xdiv8.q2))))
+  let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q1)-v(xdiv8.rs)) + abs(mx_gd - abs(v(xdiv8.q1)-v(xdiv8.rs))))
   let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q1)-v(xdiv8.x1.n1)) + abs(mx_gd - abs(v(xdiv8.q1)-v(xdiv8.x1.n1))))
   let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q1)-v(xdiv8.x1.x)) + abs(mx_gd - abs(v(xdiv8.q1)-v(xdiv8.x1.x))))
   let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q1)-v(xdiv8.x1.y)) + abs(mx_gd - abs(v(xdiv8.q1)-v(xdiv8.x1.y))))
@@ -499,15 +507,23 @@ if okc
   let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q1)-v(xdiv8.x2.x)) + abs(mx_gd - abs(v(xdiv8.q1)-v(xdiv8.x2.x))))
   let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q1)-v(xdiv8.x2.y)) + abs(mx_gd - abs(v(xdiv8.q1)-v(xdiv8.x2.y))))
   let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q2)-v(xdiv8.q3)) + abs(mx_gd - abs(v(xdiv8.q2)-v(xdiv8.q3))))
+  let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q2)-v(xdiv8.rs)) + abs(mx_gd - abs(v(xdiv8.q2)-v(xdiv8.rs))))
   let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q2)-v(xdiv8.x2.n1)) + abs(mx_gd - abs(v(xdiv8.q2)-v(xdiv8.x2.n1))))
   let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q2)-v(xdiv8.x2.x)) + abs(mx_gd - abs(v(xdiv8.q2)-v(xdiv8.x2.x))))
   let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q2)-v(xdiv8.x2.y)) + abs(mx_gd - abs(v(xdiv8.q2)-v(xdiv8.x2.y))))
   let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q2)-v(xdiv8.x3.n2)) + abs(mx_gd - abs(v(xdiv8.q2)-v(xdiv8.x3.n2))))
   let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q2)-v(xdiv8.x3.x)) + abs(mx_gd - abs(v(xdiv8.q2)-v(xdiv8.x3.x))))
   let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q2)-v(xdiv8.x3.y)) + abs(mx_gd - abs(v(xdiv8.q2)-v(xdiv8.x3.y))))
+  let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q3)-v(xdiv8.rs)) + abs(mx_gd - abs(v(xdiv8.q3)-v(xdiv8.rs))))
   let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q3)-v(xdiv8.x3.n1)) + abs(mx_gd - abs(v(xdiv8.q3)-v(xdiv8.x3.n1))))
   let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q3)-v(xdiv8.x3.x)) + abs(mx_gd - abs(v(xdiv8.q3)-v(xdiv8.x3.x))))
   let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q3)-v(xdiv8.x3.y)) + abs(mx_gd - abs(v(xdiv8.q3)-v(xdiv8.x3.y))))
+  let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.rl)-v(xdiv8.rlb)) + abs(mx_gd - abs(v(xdiv8.rl)-v(xdiv8.rlb))))
+  let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.rl)-v(xdiv8.rst)) + abs(mx_gd - abs(v(xdiv8.rl)-v(xdiv8.rst))))
+  let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.rlb)-v(xdiv8.rs)) + abs(mx_gd - abs(v(xdiv8.rlb)-v(xdiv8.rs))))
+  let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.rs)-v(xdiv8.x1.n4)) + abs(mx_gd - abs(v(xdiv8.rs)-v(xdiv8.x1.n4))))
+  let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.rs)-v(xdiv8.x2.n4)) + abs(mx_gd - abs(v(xdiv8.rs)-v(xdiv8.x2.n4))))
+  let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.rs)-v(xdiv8.x3.n4)) + abs(mx_gd - abs(v(xdiv8.rs)-v(xdiv8.x3.n4))))
   let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.x1.n3)-v(xdiv8.x1.y)) + abs(mx_gd - abs(v(xdiv8.x1.n3)-v(xdiv8.x1.y))))
   let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.x1.x)-v(xdiv8.x1.y)) + abs(mx_gd - abs(v(xdiv8.x1.x)-v(xdiv8.x1.y))))
   let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.x2.n3)-v(xdiv8.x2.y)) + abs(mx_gd - abs(v(xdiv8.x2.n3)-v(xdiv8.x2.y))))
@@ -520,6 +536,10 @@ if okc
   let mx_gb = 0.5*(mx_gb + abs(v(xdiv8.q1)) + abs(mx_gb - abs(v(xdiv8.q1))))
   let mx_gb = 0.5*(mx_gb + abs(v(xdiv8.q2)) + abs(mx_gb - abs(v(xdiv8.q2))))
   let mx_gb = 0.5*(mx_gb + abs(v(xdiv8.q3)) + abs(mx_gb - abs(v(xdiv8.q3))))
+  let mx_gb = 0.5*(mx_gb + abs(v(xdiv8.rl)) + abs(mx_gb - abs(v(xdiv8.rl))))
+  let mx_gb = 0.5*(mx_gb + abs(v(xdiv8.rlb)) + abs(mx_gb - abs(v(xdiv8.rlb))))
+  let mx_gb = 0.5*(mx_gb + abs(v(xdiv8.rs)) + abs(mx_gb - abs(v(xdiv8.rs))))
+  let mx_gb = 0.5*(mx_gb + abs(v(xdiv8.rst)) + abs(mx_gb - abs(v(xdiv8.rst))))
   let mx_gb = 0.5*(mx_gb + abs(v(xdiv8.x1.x)) + abs(mx_gb - abs(v(xdiv8.x1.x))))
   let mx_gb = 0.5*(mx_gb + abs(v(xdiv8.x1.y)) + abs(mx_gb - abs(v(xdiv8.x1.y))))
   let mx_gb = 0.5*(mx_gb + abs(v(xdiv8.x2.x)) + abs(mx_gb - abs(v(xdiv8.x2.x))))
@@ -531,11 +551,20 @@ if okc
   let mx_gb = 0.5*(mx_gb + abs(v(vdd_d8)-v(xdiv8.q1)) + abs(mx_gb - abs(v(vdd_d8)-v(xdiv8.q1))))
   let mx_gb = 0.5*(mx_gb + abs(v(vdd_d8)-v(xdiv8.q2)) + abs(mx_gb - abs(v(vdd_d8)-v(xdiv8.q2))))
   let mx_gb = 0.5*(mx_gb + abs(v(vdd_d8)-v(xdiv8.q3)) + abs(mx_gb - abs(v(vdd_d8)-v(xdiv8.q3))))
+  let mx_gb = 0.5*(mx_gb + abs(v(vdd_d8)-v(xdiv8.rl)) + abs(mx_gb - abs(v(vdd_d8)-v(xdiv8.rl))))
+  let mx_gb = 0.5*(mx_gb + abs(v(vdd_d8)-v(xdiv8.rlb)) + abs(mx_gb - abs(v(vdd_d8)-v(xdiv8.rlb))))
+  let mx_gb = 0.5*(mx_gb + abs(v(vdd_d8)-v(xdiv8.rs)) + abs(mx_gb - abs(v(vdd_d8)-v(xdiv8.rs))))
+  let mx_gb = 0.5*(mx_gb + abs(v(vdd_d8)-v(xdiv8.rst)) + abs(mx_gb - abs(v(vdd_d8)-v(xdiv8.rst))))
   let mx_gb = 0.5*(mx_gb + abs(v(vdd_d8)-v(xdiv8.x1.y)) + abs(mx_gb - abs(v(vdd_d8)-v(xdiv8.x1.y))))
   let mx_gb = 0.5*(mx_gb + abs(v(vdd_d8)-v(xdiv8.x2.y)) + abs(mx_gb - abs(v(vdd_d8)-v(xdiv8.x2.y))))
   let mx_gb = 0.5*(mx_gb + abs(v(vdd_d8)-v(xdiv8.x3.y)) + abs(mx_gb - abs(v(vdd_d8)-v(xdiv8.x3.y))))
   let mx_ds = 0*time
   let mx_ds = 0.5*(mx_ds + abs(v(fb)) + abs(mx_ds - abs(v(fb))))
+  let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.nkn)) + abs(mx_ds - abs(v(xdiv8.nkn))))
+  let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.rl)) + abs(mx_ds - abs(v(xdiv8.rl))))
+  let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.rlb)) + abs(mx_ds - abs(v(xdiv8.rlb))))
+  let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.rs)) + abs(mx_ds - abs(v(xdiv8.rs))))
+  let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.rst)) + abs(mx_ds - abs(v(xdiv8.rst))))
   let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.x1.n2)) + abs(mx_ds - abs(v(xdiv8.x1.n2))))
   let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.x1.n4)) + abs(mx_ds - abs(v(xdiv8.x1.n4))))
   let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.x1.x)) + abs(mx_ds - abs(v(xdiv8.x1.x))))
@@ -546,15 +575,22 @@ if okc
   let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.x3.n4)) + abs(mx_ds - abs(v(xdiv8.x3.n4))))
   let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.x3.x)) + abs(mx_ds - abs(v(xdiv8.x3.x))))
   let mx_ds = 0.5*(mx_ds + abs(v(fb)-v(vdd_d8)) + abs(mx_ds - abs(v(fb)-v(vdd_d8))))
+  let mx_ds = 0.5*(mx_ds + abs(v(vdd_d8)-v(xdiv8.nlp)) + abs(mx_ds - abs(v(vdd_d8)-v(xdiv8.nlp))))
   let mx_ds = 0.5*(mx_ds + abs(v(vdd_d8)-v(xdiv8.q1)) + abs(mx_ds - abs(v(vdd_d8)-v(xdiv8.q1))))
   let mx_ds = 0.5*(mx_ds + abs(v(vdd_d8)-v(xdiv8.q2)) + abs(mx_ds - abs(v(vdd_d8)-v(xdiv8.q2))))
   let mx_ds = 0.5*(mx_ds + abs(v(vdd_d8)-v(xdiv8.q3)) + abs(mx_ds - abs(v(vdd_d8)-v(xdiv8.q3))))
+  let mx_ds = 0.5*(mx_ds + abs(v(vdd_d8)-v(xdiv8.rl)) + abs(mx_ds - abs(v(vdd_d8)-v(xdiv8.rl))))
+  let mx_ds = 0.5*(mx_ds + abs(v(vdd_d8)-v(xdiv8.rlb)) + abs(mx_ds - abs(v(vdd_d8)-v(xdiv8.rlb))))
+  let mx_ds = 0.5*(mx_ds + abs(v(vdd_d8)-v(xdiv8.rs)) + abs(mx_ds - abs(v(vdd_d8)-v(xdiv8.rs))))
+  let mx_ds = 0.5*(mx_ds + abs(v(vdd_d8)-v(xdiv8.rst)) + abs(mx_ds - abs(v(vdd_d8)-v(xdiv8.rst))))
   let mx_ds = 0.5*(mx_ds + abs(v(vdd_d8)-v(xdiv8.x1.n1)) + abs(mx_ds - abs(v(vdd_d8)-v(xdiv8.x1.n1))))
   let mx_ds = 0.5*(mx_ds + abs(v(vdd_d8)-v(xdiv8.x1.y)) + abs(mx_ds - abs(v(vdd_d8)-v(xdiv8.x1.y))))
   let mx_ds = 0.5*(mx_ds + abs(v(vdd_d8)-v(xdiv8.x2.n1)) + abs(mx_ds - abs(v(vdd_d8)-v(xdiv8.x2.n1))))
   let mx_ds = 0.5*(mx_ds + abs(v(vdd_d8)-v(xdiv8.x2.y)) + abs(mx_ds - abs(v(vdd_d8)-v(xdiv8.x2.y))))
   let mx_ds = 0.5*(mx_ds + abs(v(vdd_d8)-v(xdiv8.x3.n1)) + abs(mx_ds - abs(v(vdd_d8)-v(xdiv8.x3.n1))))
   let mx_ds = 0.5*(mx_ds + abs(v(vdd_d8)-v(xdiv8.x3.y)) + abs(mx_ds - abs(v(vdd_d8)-v(xdiv8.x3.y))))
+  let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.nkn)-v(xdiv8.rl)) + abs(mx_ds - abs(v(xdiv8.nkn)-v(xdiv8.rl))))
+  let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.nlp)-v(xdiv8.rl)) + abs(mx_ds - abs(v(xdiv8.nlp)-v(xdiv8.rl))))
   let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.q1)-v(xdiv8.x1.n3)) + abs(mx_ds - abs(v(xdiv8.q1)-v(xdiv8.x1.n3))))
   let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.q2)-v(xdiv8.x2.n3)) + abs(mx_ds - abs(v(xdiv8.q2)-v(xdiv8.x2.n3))))
   let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.q3)-v(xdiv8.x3.n3)) + abs(mx_ds - abs(v(xdiv8.q3)-v(xdiv8.x3.n3))))

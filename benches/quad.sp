@@ -420,13 +420,17 @@ if okv
 else
   echo "ERROR: a device-voltage measure of buf failed"
 end
-* div8_tspc (36 MOSFETs, the clock input's load Mcap among them): each terminal pair once
+* div8_tspc (48 MOSFETs, the clock input's load Mcap and the reset release latch among them): each terminal pair once
 let mx_gs = 0*time
 let mx_gs = 0.5*(mx_gs + abs(v(fck)) + abs(mx_gs - abs(v(fck))))
 let mx_gs = 0.5*(mx_gs + abs(v(rst_div)) + abs(mx_gs - abs(v(rst_div))))
 let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.q1)) + abs(mx_gs - abs(v(xdiv8.q1))))
 let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.q2)) + abs(mx_gs - abs(v(xdiv8.q2))))
 let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.q3)) + abs(mx_gs - abs(v(xdiv8.q3))))
+let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.rl)) + abs(mx_gs - abs(v(xdiv8.rl))))
+let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.rlb)) + abs(mx_gs - abs(v(xdiv8.rlb))))
+let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.rs)) + abs(mx_gs - abs(v(xdiv8.rs))))
+let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.rst)) + abs(mx_gs - abs(v(xdiv8.rst))))
 let mx_gs = 0.5*(mx_gs + abs(v(fck)-v(vdd)) + abs(mx_gs - abs(v(fck)-v(vdd))))
 let mx_gs = 0.5*(mx_gs + abs(v(fck)-v(xdiv8.x1.n1)) + abs(mx_gs - abs(v(fck)-v(xdiv8.x1.n1))))
 let mx_gs = 0.5*(mx_gs + abs(v(fck)-v(xdiv8.x1.n3)) + abs(mx_gs - abs(v(fck)-v(xdiv8.x1.n3))))
@@ -434,9 +438,14 @@ let mx_gs = 0.5*(mx_gs + abs(v(rst_div)-v(vdd)) + abs(mx_gs - abs(v(rst_div)-v(v
 let mx_gs = 0.5*(mx_gs + abs(v(vdd)-v(xdiv8.q1)) + abs(mx_gs - abs(v(vdd)-v(xdiv8.q1))))
 let mx_gs = 0.5*(mx_gs + abs(v(vdd)-v(xdiv8.q2)) + abs(mx_gs - abs(v(vdd)-v(xdiv8.q2))))
 let mx_gs = 0.5*(mx_gs + abs(v(vdd)-v(xdiv8.q3)) + abs(mx_gs - abs(v(vdd)-v(xdiv8.q3))))
+let mx_gs = 0.5*(mx_gs + abs(v(vdd)-v(xdiv8.rl)) + abs(mx_gs - abs(v(vdd)-v(xdiv8.rl))))
+let mx_gs = 0.5*(mx_gs + abs(v(vdd)-v(xdiv8.rlb)) + abs(mx_gs - abs(v(vdd)-v(xdiv8.rlb))))
+let mx_gs = 0.5*(mx_gs + abs(v(vdd)-v(xdiv8.rs)) + abs(mx_gs - abs(v(vdd)-v(xdiv8.rs))))
 let mx_gs = 0.5*(mx_gs + abs(v(vdd)-v(xdiv8.x1.y)) + abs(mx_gs - abs(v(vdd)-v(xdiv8.x1.y))))
 let mx_gs = 0.5*(mx_gs + abs(v(vdd)-v(xdiv8.x2.y)) + abs(mx_gs - abs(v(vdd)-v(xdiv8.x2.y))))
 let mx_gs = 0.5*(mx_gs + abs(v(vdd)-v(xdiv8.x3.y)) + abs(mx_gs - abs(v(vdd)-v(xdiv8.x3.y))))
+let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.nkn)-v(xdiv8.rlb)) + abs(mx_gs - abs(v(xdiv8.nkn)-v(xdiv8.rlb))))
+let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.nlp)-v(xdiv8.rst)) + abs(mx_gs - abs(v(xdiv8.nlp)-v(xdiv8.rst))))
 let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.q1)-v(xdiv8.x2.n1)) + abs(mx_gs - abs(v(xdiv8.q1)-v(xdiv8.x2.n1))))
 let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.q1)-v(xdiv8.x2.n3)) + abs(mx_gs - abs(v(xdiv8.q1)-v(xdiv8.x2.n3))))
 let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.q2)-v(xdiv8.x3.n1)) + abs(mx_gs - abs(v(xdiv8.q2)-v(xdiv8.x3.n1))))
@@ -450,17 +459,15 @@ let mx_gs = 0.5*(mx_gs + abs(v(xdiv8.x3.n4)-v(xdiv8.x3.y)) + abs(mx_gs - abs(v(x
 let mx_gd = 0*time
 let mx_gd = 0.5*(mx_gd + abs(v(fck)) + abs(mx_gd - abs(v(fck))))
 let mx_gd = 0.5*(mx_gd + abs(v(fb)-v(xdiv8.q3)) + abs(mx_gd - abs(v(fb)-v(xdiv8.q3))))
+let mx_gd = 0.5*(mx_gd + abs(v(fck)-v(xdiv8.nkn)) + abs(mx_gd - abs(v(fck)-v(xdiv8.nkn))))
+let mx_gd = 0.5*(mx_gd + abs(v(fck)-v(xdiv8.nlp)) + abs(mx_gd - abs(v(fck)-v(xdiv8.nlp))))
 let mx_gd = 0.5*(mx_gd + abs(v(fck)-v(xdiv8.q1)) + abs(mx_gd - abs(v(fck)-v(xdiv8.q1))))
 let mx_gd = 0.5*(mx_gd + abs(v(fck)-v(xdiv8.x1.n2)) + abs(mx_gd - abs(v(fck)-v(xdiv8.x1.n2))))
 let mx_gd = 0.5*(mx_gd + abs(v(fck)-v(xdiv8.x1.x)) + abs(mx_gd - abs(v(fck)-v(xdiv8.x1.x))))
 let mx_gd = 0.5*(mx_gd + abs(v(fck)-v(xdiv8.x1.y)) + abs(mx_gd - abs(v(fck)-v(xdiv8.x1.y))))
-let mx_gd = 0.5*(mx_gd + abs(v(rst_div)-v(xdiv8.q1)) + abs(mx_gd - abs(v(rst_div)-v(xdiv8.q1))))
-let mx_gd = 0.5*(mx_gd + abs(v(rst_div)-v(xdiv8.q2)) + abs(mx_gd - abs(v(rst_div)-v(xdiv8.q2))))
-let mx_gd = 0.5*(mx_gd + abs(v(rst_div)-v(xdiv8.q3)) + abs(mx_gd - abs(v(rst_div)-v(xdiv8.q3))))
-let mx_gd = 0.5*(mx_gd + abs(v(rst_div)-v(xdiv8.x1.n4)) + abs(mx_gd - abs(v(rst_div)-v(xdiv8.x1.n4))))
-let mx_gd = 0.5*(mx_gd + abs(v(rst_div)-v(xdiv8.x2.n4)) + abs(mx_gd - abs(v(rst_div)-v(xdiv8.x2.n4))))
-let mx_gd = 0.5*(mx_gd + abs(v(rst_div)-v(xdiv8.x3.n4)) + abs(mx_gd - abs(v(rst_div)-v(xdiv8.x3.n4))))
+let mx_gd = 0.5*(mx_gd + abs(v(rst_div)-v(xdiv8.rst)) + abs(mx_gd - abs(v(rst_div)-v(xdiv8.rst))))
 let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q1)-v(xdiv8.q2)) + abs(mx_gd - abs(v(xdiv8.q1)-v(xdiv8.q2))))
+let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q1)-v(xdiv8.rs)) + abs(mx_gd - abs(v(xdiv8.q1)-v(xdiv8.rs))))
 let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q1)-v(xdiv8.x1.n1)) + abs(mx_gd - abs(v(xdiv8.q1)-v(xdiv8.x1.n1))))
 let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q1)-v(xdiv8.x1.x)) + abs(mx_gd - abs(v(xdiv8.q1)-v(xdiv8.x1.x))))
 let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q1)-v(xdiv8.x1.y)) + abs(mx_gd - abs(v(xdiv8.q1)-v(xdiv8.x1.y))))
@@ -468,15 +475,23 @@ let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q1)-v(xdiv8.x2.n2)) + abs(mx_gd - abs(v(xdi
 let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q1)-v(xdiv8.x2.x)) + abs(mx_gd - abs(v(xdiv8.q1)-v(xdiv8.x2.x))))
 let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q1)-v(xdiv8.x2.y)) + abs(mx_gd - abs(v(xdiv8.q1)-v(xdiv8.x2.y))))
 let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q2)-v(xdiv8.q3)) + abs(mx_gd - abs(v(xdiv8.q2)-v(xdiv8.q3))))
+let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q2)-v(xdiv8.rs)) + abs(mx_gd - abs(v(xdiv8.q2)-v(xdiv8.rs))))
 let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q2)-v(xdiv8.x2.n1)) + abs(mx_gd - abs(v(xdiv8.q2)-v(xdiv8.x2.n1))))
 let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q2)-v(xdiv8.x2.x)) + abs(mx_gd - abs(v(xdiv8.q2)-v(xdiv8.x2.x))))
 let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q2)-v(xdiv8.x2.y)) + abs(mx_gd - abs(v(xdiv8.q2)-v(xdiv8.x2.y))))
 let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q2)-v(xdiv8.x3.n2)) + abs(mx_gd - abs(v(xdiv8.q2)-v(xdiv8.x3.n2))))
 let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q2)-v(xdiv8.x3.x)) + abs(mx_gd - abs(v(xdiv8.q2)-v(xdiv8.x3.x))))
 let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q2)-v(xdiv8.x3.y)) + abs(mx_gd - abs(v(xdiv8.q2)-v(xdiv8.x3.y))))
+let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q3)-v(xdiv8.rs)) + abs(mx_gd - abs(v(xdiv8.q3)-v(xdiv8.rs))))
 let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q3)-v(xdiv8.x3.n1)) + abs(mx_gd - abs(v(xdiv8.q3)-v(xdiv8.x3.n1))))
 let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q3)-v(xdiv8.x3.x)) + abs(mx_gd - abs(v(xdiv8.q3)-v(xdiv8.x3.x))))
 let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.q3)-v(xdiv8.x3.y)) + abs(mx_gd - abs(v(xdiv8.q3)-v(xdiv8.x3.y))))
+let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.rl)-v(xdiv8.rlb)) + abs(mx_gd - abs(v(xdiv8.rl)-v(xdiv8.rlb))))
+let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.rl)-v(xdiv8.rst)) + abs(mx_gd - abs(v(xdiv8.rl)-v(xdiv8.rst))))
+let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.rlb)-v(xdiv8.rs)) + abs(mx_gd - abs(v(xdiv8.rlb)-v(xdiv8.rs))))
+let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.rs)-v(xdiv8.x1.n4)) + abs(mx_gd - abs(v(xdiv8.rs)-v(xdiv8.x1.n4))))
+let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.rs)-v(xdiv8.x2.n4)) + abs(mx_gd - abs(v(xdiv8.rs)-v(xdiv8.x2.n4))))
+let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.rs)-v(xdiv8.x3.n4)) + abs(mx_gd - abs(v(xdiv8.rs)-v(xdiv8.x3.n4))))
 let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.x1.n3)-v(xdiv8.x1.y)) + abs(mx_gd - abs(v(xdiv8.x1.n3)-v(xdiv8.x1.y))))
 let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.x1.x)-v(xdiv8.x1.y)) + abs(mx_gd - abs(v(xdiv8.x1.x)-v(xdiv8.x1.y))))
 let mx_gd = 0.5*(mx_gd + abs(v(xdiv8.x2.n3)-v(xdiv8.x2.y)) + abs(mx_gd - abs(v(xdiv8.x2.n3)-v(xdiv8.x2.y))))
@@ -489,6 +504,10 @@ let mx_gb = 0.5*(mx_gb + abs(v(rst_div)) + abs(mx_gb - abs(v(rst_div))))
 let mx_gb = 0.5*(mx_gb + abs(v(xdiv8.q1)) + abs(mx_gb - abs(v(xdiv8.q1))))
 let mx_gb = 0.5*(mx_gb + abs(v(xdiv8.q2)) + abs(mx_gb - abs(v(xdiv8.q2))))
 let mx_gb = 0.5*(mx_gb + abs(v(xdiv8.q3)) + abs(mx_gb - abs(v(xdiv8.q3))))
+let mx_gb = 0.5*(mx_gb + abs(v(xdiv8.rl)) + abs(mx_gb - abs(v(xdiv8.rl))))
+let mx_gb = 0.5*(mx_gb + abs(v(xdiv8.rlb)) + abs(mx_gb - abs(v(xdiv8.rlb))))
+let mx_gb = 0.5*(mx_gb + abs(v(xdiv8.rs)) + abs(mx_gb - abs(v(xdiv8.rs))))
+let mx_gb = 0.5*(mx_gb + abs(v(xdiv8.rst)) + abs(mx_gb - abs(v(xdiv8.rst))))
 let mx_gb = 0.5*(mx_gb + abs(v(xdiv8.x1.x)) + abs(mx_gb - abs(v(xdiv8.x1.x))))
 let mx_gb = 0.5*(mx_gb + abs(v(xdiv8.x1.y)) + abs(mx_gb - abs(v(xdiv8.x1.y))))
 let mx_gb = 0.5*(mx_gb + abs(v(xdiv8.x2.x)) + abs(mx_gb - abs(v(xdiv8.x2.x))))
@@ -500,11 +519,20 @@ let mx_gb = 0.5*(mx_gb + abs(v(rst_div)-v(vdd)) + abs(mx_gb - abs(v(rst_div)-v(v
 let mx_gb = 0.5*(mx_gb + abs(v(vdd)-v(xdiv8.q1)) + abs(mx_gb - abs(v(vdd)-v(xdiv8.q1))))
 let mx_gb = 0.5*(mx_gb + abs(v(vdd)-v(xdiv8.q2)) + abs(mx_gb - abs(v(vdd)-v(xdiv8.q2))))
 let mx_gb = 0.5*(mx_gb + abs(v(vdd)-v(xdiv8.q3)) + abs(mx_gb - abs(v(vdd)-v(xdiv8.q3))))
+let mx_gb = 0.5*(mx_gb + abs(v(vdd)-v(xdiv8.rl)) + abs(mx_gb - abs(v(vdd)-v(xdiv8.rl))))
+let mx_gb = 0.5*(mx_gb + abs(v(vdd)-v(xdiv8.rlb)) + abs(mx_gb - abs(v(vdd)-v(xdiv8.rlb))))
+let mx_gb = 0.5*(mx_gb + abs(v(vdd)-v(xdiv8.rs)) + abs(mx_gb - abs(v(vdd)-v(xdiv8.rs))))
+let mx_gb = 0.5*(mx_gb + abs(v(vdd)-v(xdiv8.rst)) + abs(mx_gb - abs(v(vdd)-v(xdiv8.rst))))
 let mx_gb = 0.5*(mx_gb + abs(v(vdd)-v(xdiv8.x1.y)) + abs(mx_gb - abs(v(vdd)-v(xdiv8.x1.y))))
 let mx_gb = 0.5*(mx_gb + abs(v(vdd)-v(xdiv8.x2.y)) + abs(mx_gb - abs(v(vdd)-v(xdiv8.x2.y))))
 let mx_gb = 0.5*(mx_gb + abs(v(vdd)-v(xdiv8.x3.y)) + abs(mx_gb - abs(v(vdd)-v(xdiv8.x3.y))))
 let mx_ds = 0*time
 let mx_ds = 0.5*(mx_ds + abs(v(fb)) + abs(mx_ds - abs(v(fb))))
+let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.nkn)) + abs(mx_ds - abs(v(xdiv8.nkn))))
+let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.rl)) + abs(mx_ds - abs(v(xdiv8.rl))))
+let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.rlb)) + abs(mx_ds - abs(v(xdiv8.rlb))))
+let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.rs)) + abs(mx_ds - abs(v(xdiv8.rs))))
+let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.rst)) + abs(mx_ds - abs(v(xdiv8.rst))))
 let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.x1.n2)) + abs(mx_ds - abs(v(xdiv8.x1.n2))))
 let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.x1.n4)) + abs(mx_ds - abs(v(xdiv8.x1.n4))))
 let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.x1.x)) + abs(mx_ds - abs(v(xdiv8.x1.x))))
@@ -515,15 +543,22 @@ let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.x3.n2)) + abs(mx_ds - abs(v(xdiv8.x3.n2))))
 let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.x3.n4)) + abs(mx_ds - abs(v(xdiv8.x3.n4))))
 let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.x3.x)) + abs(mx_ds - abs(v(xdiv8.x3.x))))
 let mx_ds = 0.5*(mx_ds + abs(v(fb)-v(vdd)) + abs(mx_ds - abs(v(fb)-v(vdd))))
+let mx_ds = 0.5*(mx_ds + abs(v(vdd)-v(xdiv8.nlp)) + abs(mx_ds - abs(v(vdd)-v(xdiv8.nlp))))
 let mx_ds = 0.5*(mx_ds + abs(v(vdd)-v(xdiv8.q1)) + abs(mx_ds - abs(v(vdd)-v(xdiv8.q1))))
 let mx_ds = 0.5*(mx_ds + abs(v(vdd)-v(xdiv8.q2)) + abs(mx_ds - abs(v(vdd)-v(xdiv8.q2))))
 let mx_ds = 0.5*(mx_ds + abs(v(vdd)-v(xdiv8.q3)) + abs(mx_ds - abs(v(vdd)-v(xdiv8.q3))))
+let mx_ds = 0.5*(mx_ds + abs(v(vdd)-v(xdiv8.rl)) + abs(mx_ds - abs(v(vdd)-v(xdiv8.rl))))
+let mx_ds = 0.5*(mx_ds + abs(v(vdd)-v(xdiv8.rlb)) + abs(mx_ds - abs(v(vdd)-v(xdiv8.rlb))))
+let mx_ds = 0.5*(mx_ds + abs(v(vdd)-v(xdiv8.rs)) + abs(mx_ds - abs(v(vdd)-v(xdiv8.rs))))
+let mx_ds = 0.5*(mx_ds + abs(v(vdd)-v(xdiv8.rst)) + abs(mx_ds - abs(v(vdd)-v(xdiv8.rst))))
 let mx_ds = 0.5*(mx_ds + abs(v(vdd)-v(xdiv8.x1.n1)) + abs(mx_ds - abs(v(vdd)-v(xdiv8.x1.n1))))
 let mx_ds = 0.5*(mx_ds + abs(v(vdd)-v(xdiv8.x1.y)) + abs(mx_ds - abs(v(vdd)-v(xdiv8.x1.y))))
 let mx_ds = 0.5*(mx_ds + abs(v(vdd)-v(xdiv8.x2.n1)) + abs(mx_ds - abs(v(vdd)-v(xdiv8.x2.n1))))
 let mx_ds = 0.5*(mx_ds + abs(v(vdd)-v(xdiv8.x2.y)) + abs(mx_ds - abs(v(vdd)-v(xdiv8.x2.y))))
 let mx_ds = 0.5*(mx_ds + abs(v(vdd)-v(xdiv8.x3.n1)) + abs(mx_ds - abs(v(vdd)-v(xdiv8.x3.n1))))
 let mx_ds = 0.5*(mx_ds + abs(v(vdd)-v(xdiv8.x3.y)) + abs(mx_ds - abs(v(vdd)-v(xdiv8.x3.y))))
+let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.nkn)-v(xdiv8.rl)) + abs(mx_ds - abs(v(xdiv8.nkn)-v(xdiv8.rl))))
+let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.nlp)-v(xdiv8.rl)) + abs(mx_ds - abs(v(xdiv8.nlp)-v(xdiv8.rl))))
 let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.q1)-v(xdiv8.x1.n3)) + abs(mx_ds - abs(v(xdiv8.q1)-v(xdiv8.x1.n3))))
 let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.q2)-v(xdiv8.x2.n3)) + abs(mx_ds - abs(v(xdiv8.q2)-v(xdiv8.x2.n3))))
 let mx_ds = 0.5*(mx_ds + abs(v(xdiv8.q3)-v(xdiv8.x3.n3)) + abs(mx_ds - abs(v(xdiv8.q3)-v(xdiv8.x3.n3))))

@@ -8,6 +8,7 @@ meets every combination, and these runs look at the ends.
     python3 model/pvt.py headers OUT                    the twelve headers
     python3 model/pvt.py decks OUT COMBO... [--bench B]... [--jobs J]
     python3 model/pvt.py model OUT COMBO... [--runs R]
+    python3 model/pvt.py loop OUT COMBO [--runs R]      the transistor loop
     python3 model/pvt.py table OUT                      the records as tables
 
 COMBO is PROCESS/TEMP/VDD, e.g. ss/-40/1.71 (process tt, ss or ff; TEMP in
@@ -39,6 +40,18 @@ SLORQ_NICE=5 (model/spice_run.py: at most R ngspice runs at a time, at nice
 5), one combination after the other. Its figures (standard
 output) and its exit code go to OUT/COMBO_NAME/model.json, its log to
 OUT/COMBO_NAME/model/command.log.
+
+loop: the transistor loop at one combination (`make loop-pvt COMBO=...`),
+as bench loop runs it at another reference (model/characterise.py
+bench_loop, LOOP_FREF_HZ): the whole characterisation at the combination,
+the model's figures, the band and pump code that the logic on the model
+picks at 125 MHz, that preset, then benches/loop.py's five stages (its
+closed loop at 5 ps a step). The preset bands of benches/loop_presets.json
+are the corners' own and are not used. Environment as for model, and
+SPICE_USERINIT_DIR a folder holding signoff's start-up settings
+(model/characterise.py SPICEINIT), which the loop bench's own runs read.
+Its figures go to OUT/COMBO_NAME/loop.json (exit code, error lines, wall
+time), its log to OUT/COMBO_NAME/loop/command.log.
 
 table: one Markdown table a bench (COLUMNS) over the combinations that have
 a record, the figures as recorded; a failed run is a row that says FAILED
@@ -210,6 +223,69 @@ def run_model(out, combo, cells, runs):
     return rec
 
 
+def run_loop(out, combo, cells, runs):
+    name = combo_name(*combo)
+    h = write_header(out, combo)
+    d = out / name / "loop"
+    d.mkdir(parents=True, exist_ok=True)
+    init = d / "spice"
+    init.mkdir(exist_ok=True)
+    (init / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    env = dict(os.environ, SIGNOFF_CORNER=PROCESS_CORNER[combo[0]], SIGNOFF_DIR=str(d.resolve()),
+               SIGNOFF_HEADER=str(h.resolve()), SIGNOFF_NETLIST=str(Path(cells).resolve()),
+               SIGNOFF_VDD=f"{combo[2]:g}", SIGNOFF_TEMP=f"{combo[1]:g}", SLORQ_MAX_RUNS=str(runs),
+               SPICE_USERINIT_DIR=str(init.resolve()))
+    t0 = time.time()
+    with open(d / "command.log", "w") as fh:
+        r = subprocess.run([sys.executable, str(Path(__file__).resolve()), "_loop_bench"], cwd=ROOT,
+                           env=env, stdout=subprocess.PIPE, stderr=fh, text=True)
+    (d / "figures.txt").write_text(r.stdout)
+    log = (d / "command.log").read_text(errors="replace")
+    fails = [ln for ln in log.splitlines() if "FAILED" in ln or "Error" in ln]
+    rec = {"combo": f"{combo[0]}/{combo[1]:g}/{combo[2]:g}", "bench": "loop", "rc": r.returncode,
+           "errors": fails, "figures": figures_of(r.stdout), "seconds": round(time.time() - t0, 1),
+           "ok": r.returncode == 0, "finished": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}
+    if rec["ok"] and rec["figures"].get("locked") != 1:
+        rec["ok"], rec["errors"] = False, fails + ["not locked"]
+    (out / name / "loop.json").write_text(json.dumps(rec, indent=1) + "\n")
+    print(f"{name} loop: {'ok' if rec['ok'] else 'FAILED'} in {rec['seconds']:.0f} s"
+          + ("" if rec["ok"] else f" ({'; '.join(fails[-2:])})"), flush=True)
+    return rec
+
+
+def loop_bench():
+    """In the environment that run_loop sets: model/characterise.py
+    bench_loop's path for another reference, at 125 MHz (the whole
+    characterisation, the model's figures, the logic's band and code on
+    the model), then benches/loop.py run(); figures on standard output."""
+    import model.characterise as ch
+    corner, run_dir = os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_DIR"]
+    t0 = time.time()
+    try:
+        lb = ch.load_module(ROOT / "benches" / "loop.py", "loop_bench")
+        lb.stage(1, f"the whole characterisation at {corner} ({os.environ['SIGNOFF_TEMP']} C, "
+                    f"{os.environ['SIGNOFF_VDD']} V) and the logic on the model at "
+                    f"{ch.FREF_HZ / 1e6:.0f} MHz")
+        params = ch.characterise(corner, run_dir)
+        ch.emit(ch.model_figures(params, ch.read_pump_table()))
+        lines, res = ch.lock_figures(params, run_dir, (ch.FREF_HZ,))
+        ch.emit(lines)
+        _, band, icp = res[ch.FREF_HZ]
+        preset, pt = ch.preset_for(params, band, icp, ch.FREF_HZ)
+        (Path(run_dir) / "preset.json").write_text(json.dumps(preset, indent=1) + "\n")
+        ch.emit([("preset_band", band), ("preset_icp", icp), ("preset_vt0_v", preset["vt0"]),
+                 ("preset_kvco_mhz_v", pt["kvco_hz_v"] / 1e6), ("preset_bw_mhz", pt["bw_hz"] / 1e6),
+                 ("preset_pm_deg", pt["pm_deg"]), ("preset_tstop_us", preset["tstop_s"] * 1e6),
+                 ("model_settle_us", preset["model_step"]["settle_s"] * 1e6),
+                 ("model_overshoot_pct", preset["model_step"]["overshoot_pct"])])
+        ch.emit([(str(k), v) for k, v in lb.run(corner, run_dir, preset)])
+    except Exception as e:
+        ch.log(f"pvt loop: FAILED: {e}")
+        return 1
+    ch.log(f"pvt loop: done in {time.time() - t0:.0f} s")
+    return 0
+
+
 COLUMNS = {
     "retime": ("window_pos_ps", "window_neg_ps", "q_lock_max_v", "q_out_min_v", "q_tcq_ps", "dly_rise_ps"),
     "pfd": ("reset_pulse_ps", "dead_zone_ps", "monotonic", "slope_zero", "gain_err_pct", "cp_slope_ratio",
@@ -218,6 +294,9 @@ COLUMNS = {
     "model": ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_time_us", "f_lo_ghz", "f_hi_ghz",
               "osc_start_max_ns", "osc_window_ns", "vco_start_ns", "vco_settle_ns", "icp_c08_ua",
               "mismatch_max_pct", "reset_pulse_ps", "window_ps", "iref_vco_ua", "iref_cp_ua"),
+    "loop": ("preset_band", "preset_icp", "vt0_v", "locked", "phase_error_ps", "spur_fft_dbc",
+             "spur_phase_dbc", "spur_dbc", "power_mw", "settle_us", "settle_err_pct", "overshoot_pct",
+             "overshoot_err_pct", "gain_est_ratio", "fb_first_period_ns", "vtune_out_of_range_us"),
 }
 
 
@@ -242,6 +321,13 @@ def osc_ends(params_path):
 def tables(out):
     lines = []
     names = {combo_name(*c): c for c in all_combos()}
+    # a loop run at a combination not among the range's ends (e.g. tt/27/1.8)
+    for d in sorted(out.iterdir()) if out.is_dir() else []:
+        if (d / "loop.json").exists() and d.name not in names:
+            try:
+                names[d.name] = parse_combo(json.loads((d / "loop.json").read_text())["combo"])
+            except (PvtError, ValueError, KeyError):
+                pass
     for bench, cols in COLUMNS.items():
         rows = []
         for name, c in names.items():
@@ -254,20 +340,29 @@ def tables(out):
                 fig["f_lo_ghz"], fig["f_hi_ghz"] = osc_ends(out / name / "model" / "params.json")
             label = f"{c[0]}, {c[1]:g} C, {c[2]:.2f} V"
             if rec["ok"]:
-                cells = [f"{fig[k]:.4g}" if k in fig else "not printed" for k in cols]
+                cells = [f"{fig[k]:.4g}" if k in fig else ("-" if bench == "loop" else "not printed")
+                         for k in cols]
             else:
                 err = (rec["errors"] or [f"exit {rec['rc']}"])[-1 if bench == "model" else 0]
                 cells = [f"FAILED: {err}"] + [""] * (len(cols) - 1)
+                if bench == "loop":    # a loop out of lock still prints its figures
+                    cells = [f"{fig[k]:.4g}" if k in fig else "" for k in cols]
+                    cells[0] = f"FAILED ({err}) " + cells[0]
+            if bench == "loop":
+                cells.append(f"{rec['seconds'] / 60:.0f}")
             rows.append(f"| {label} | " + " | ".join(cells) + f" | {rec['finished']} |")
         if rows:
-            lines += [f"### {bench}", "", "| combination | " + " | ".join(cols) + " | finished |",
-                      "|---" * (len(cols) + 2) + "|"] + rows + [""]
+            extra = ["wall_min"] if bench == "loop" else []
+            lines += [f"### {bench}", "", "| combination | " + " | ".join(cols + tuple(extra)) + " | finished |",
+                      "|---" * (len(cols) + len(extra) + 2) + "|"] + rows + [""]
     return "\n".join(lines)
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("what", choices=("headers", "decks", "model", "table"))
+    if (argv or sys.argv[1:])[:1] == ["_loop_bench"]:
+        return loop_bench()
+    ap.add_argument("what", choices=("headers", "decks", "model", "loop", "table"))
     ap.add_argument("out")
     ap.add_argument("combos", nargs="*")
     ap.add_argument("--bench", action="append")
@@ -305,7 +400,10 @@ def main(argv=None):
         else:
             if not 1 <= a.runs <= 3:
                 raise PvtError("--runs must be 1 to 3")
-            recs = [run_model(out, c, cells, a.runs) for c in combos]
+            if a.what == "loop" and len(combos) != 1:
+                raise PvtError("loop takes one combination")
+            run = run_loop if a.what == "loop" else run_model
+            recs = [run(out, c, cells, a.runs) for c in combos]
     except PvtError as e:
         print(f"pvt: {e}", file=sys.stderr)
         return 2

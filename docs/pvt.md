@@ -169,6 +169,71 @@ headers state for signoff's corners:
   signoff's corners; the lock times on the model (which carry it) stay
   within 6.4 to 8.0 us.
 
+## The closed loop at a combination (`make loop-pvt COMBO=...`)
+
+`make loop-pvt COMBO=PROCESS/TEMP/VDD` (model/pvt.py loop; not in CI)
+runs the loop bench at one combination as bench loop runs it at another
+reference: the combination's header as above, the whole characterisation
+there, the band and pump code that the logic on the model picks at
+125 MHz, then benches/loop.py's five stages. Two ngspice runs at a time
+while characterising, one for the closed loop. Every run is recorded in
+build/dev/pvt/NAME/loop.json (exit code, error lines, figures, wall
+time), a run that fails or does not lock as FAILED with its figures, and
+`python3 model/pvt.py table build/dev/pvt` gives the loop's table beside
+the others. The cells default to those of one typical model run
+(model/pvt.mk); PVT_CELLS names another netlist of the same cells.
+
+Runs (2026-12-22; `make loop-pvt COMBO=... PVT_CELLS=...`, and for tt
+27 C 1.8 V, signoff's typical corner, `python3 model/pvt.py loop
+build/dev/pvt tt/27/1.8 --runs 1 --cells ...`; the pump's
+extraction, every other block's schematic, div8_tspc with its reset
+release retimed to its clock (docs/failures/loop-pvt-ff-hot.md; the last
+row on the latch's first sizing, the others on the present one); the cells
+assembled from signoff's copy of the pump's extraction and the blocks'
+schematics, the same lines as a model run's cells.spice in another order;
+wall_min is the whole run, characterisation included, on a machine shared
+with other work, load 8 to 10 on 8 cores):
+
+| combination | preset_band | preset_icp | vt0_v | locked | phase_error_ps | spur_fft_dbc | spur_phase_dbc | spur_dbc | power_mw | settle_us | settle_err_pct | overshoot_pct | overshoot_err_pct | gain_est_ratio | fb_first_period_ns | vtune_out_of_range_us | wall_min | finished |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.71 V | 2 | 11 | 0.6996 | 1 | 74.26 | -76.06 | -76.82 | -78.29 | 32.48 | 0.954 | 3.108 | 19.31 | 6.441 | 0.9595 | 7.996 | - | 40 | 2026-12-22 10:21 UTC |
+| ff, 85 C, 1.89 V | 12 | 14 | 1.161 | 1 | 21.2 | -76.96 | -77.5 | -76.54 | 47.75 | 0.8039 | 3.868 | 22.44 | 9.922 | 0.8871 | 7.998 | - | 31 | 2026-12-22 10:26 UTC |
+| tt, 27 C, 1.80 V | 7 | 12 | 1.181 | 1 | 26.6 | -80.3 | -80.42 | -91.31 | 37.12 | 0.9085 | 0.6912 | 19.95 | 8.697 | 0.957 | 7.998 | - | 39 | 2026-12-22 10:47 UTC |
+| ff, 85 C, 1.89 V (latch's first sizing) | 12 | 14 | 1.161 | 1 | 21.21 | -76.91 | -77.47 | -76.54 | 47.75 | 0.8039 | 3.862 | 22.43 | 9.916 | 0.8871 | 7.998 | - | 29 | 2026-12-22 09:41 UTC |
+
+- Against the rows of signoff/slorq.limits.toml (which judge the three
+  corners, not these combinations): every run locks; static phase error
+  21.2 ps at ff 85 C 1.89 V and 74.3 ps at ss -40 C 1.71 V (the row's
+  100 ps met, its 40 ps stretch not at ss -40 C 1.71 V); spur_dbc and
+  spur_fft_dbc -76 to -78 dBc; gain_est_ratio 0.887 and 0.960 (0.85 to
+  1.15); settle_err_pct 3.1 to 3.9 and overshoot_err_pct 6.4 to 9.9 (20).
+  power_mw 47.75 mW at ff 85 C 1.89 V (the 40 mW row is for the typical
+  corner only) and 32.48 mW at ss -40 C 1.71 V.
+- Cost a point of the closed loop, the two runs side by side: ss -40 C
+  1.71 V 315,436 points at 3.07 iterations a point, 5.39 ms a point
+  (1,699 s of analysis for 1.577 us); ff 85 C 1.89 V 243,805 points, 3.08
+  iterations, 5.34 ms (1,302 s for 1.219 us). At the same pace (46 and
+  48 ns of simulated time a minute over the same ten minutes). tt 27 C
+  1.8 V, run next (partly beside ff 85 C 1.89 V): 283,521 points, 3.09
+  iterations, 4.93 ms a point (the last whole sign-off run's typical loop:
+  4.94 ms). So at ss -40 C 1.71 V the closed loop costs 1.09 times
+  typical's a point and a simulated microsecond (the same 5 ps step), within
+  twice typical's. Its figures at typical: those of the last sign-off run
+  within 0.1 ps of static phase error, 0.3 dB of spur and 0.01 mW. The
+  closed loop at ss -40 C 1.71 V stalled nowhere: its progress lines came
+  about every 50 s, at 34 to 68 ns of simulated time a minute from the first
+  (41.5 ns after 0.8 min). A 60 ns piece of the same deck with
+  div8_tspc before the latch (the same preset) gave the same first
+  feedback edge (13.94 ns) and ran on with no stall (3.14 iterations a
+  point). So a 2.6-fold cost and a stall near 22 ns, seen in an earlier
+  development run at this combination, were not
+  seen here; their cause is not found. Not followed further: a
+  development copy of the deck at ss -40 C 1.71 V on a preset not its own
+  (band 3, code 11, vt0 0.9 V, the reference placed from that deck's own
+  first edges) stopped with `Timestep too small` (trouble at node vddp,
+  the VDD pad) at 18.81 ns, the falling edge of the reference's one-pulse
+  source, after 6.7 Newton iterations a point over its 3,785 points.
+
 ## Not run
 
 - The model bench at tt -40 C 1.89 V, tt 85 C 1.71 V, ss -40 C 1.89 V,
@@ -180,9 +245,11 @@ headers state for signoff's corners:
 - The pfd bench (10 to 11 minutes a run) at every combination but ss
   -40 C 1.71 V and ff 85 C 1.89 V: not run for time (its run at tt -40 C
   1.71 V was stopped unfinished, to give its core to the model bench).
-- The osc, cp, cp_pulse, bias, lf, quad, loop and noise benches at the new
-  combinations: not run (the osc bench takes 13 to 14 minutes a corner,
-  the closed loop some 30 minutes a simulated microsecond). The model
+- The osc, cp, cp_pulse, bias, lf, quad and noise benches at the new
+  combinations: not run (the osc bench takes 13 to 14 minutes a corner).
+  The loop at the ten combinations other than ff 85 C 1.89 V and ss
+  -40 C 1.71 V: not run (about 30 to 40 minutes each with
+  `make loop-pvt`). The model
   bench's sweep gives the tuning range's ends, and its characterisation
   the pump's currents, the PFD's pulse and the lock detector's window.
 - The block benches at tt 27 C 1.8 V (signoff's typical corner): not run
