@@ -63,8 +63,8 @@
 *     1.83 / 1.73 / 1.94 V, the varactors'. On the schematic (run (O),
 *     no wiring, band 0 at 4.91 GHz at fast against 4.45 GHz drawn, with
 *     the larger amplitude of that higher frequency) the varactors reach
-*     1.85 / 1.75 / 1.97 V over vtune 0 V to vdd and the core pairs 1.79 /
-*     1.66 / 1.92 V: fast's 1.97 V is over 1.95 V on the schematic alone.
+*     1.85 / 1.75 / 1.98 V over vtune 0 V to vdd and the core pairs 1.79 /
+*     1.66 / 1.92 V: fast's 1.98 V is over 1.95 V on the schematic alone.
 *   How the varactors stay inside it at the ends of vtune (arithmetic on
 *   scratch sweeps of the bench's circuit, docs/failures/
 *   vco-varactor-oxide-range.md, an earlier netlist): a group's gate swings
@@ -96,12 +96,13 @@
 *       0.4 and 1.4 V; each corner at -40 and 85 C and 1.71 and 1.89 V);
 *   (S) the same with --schematic;
 *   (O) benches/osc.sp on this schematic, `signoff sim signoff/slorq.toml
-*       osc --corner typical|slow|fast` (7 vtune points a band, the
+*       osc --corner typical|slow|fast --schematic` (7 vtune points a band, the
 *       settling and vtune-current runs; the corner's own supply and
 *       temperature);
-*   (X) the same deck with the extracted layout in place of this
-*       schematic (a development run of (O)'s deck and cells; slorq.toml
-*       itself still simulates the schematic).
+*   (X) the same bench on the extracted layout, as signoff/slorq.toml
+*       now simulates it (`signoff sim signoff/slorq.toml osc --corner
+*       X`; its first figures came from a development run of (O)'s deck
+*       with the extracted cells, and the bench's own runs repeat them).
 * - Range, extracted (E), at -40 / 85 C and 1.71 / 1.89 V: f_lo 3.613 to
 *   3.623 GHz at typical, 3.462 to 3.467 at slow, 3.760 to 3.776 at fast;
 *   f_hi 4.337 to 4.356, 4.221 to 4.236, 4.449 to 4.473 GHz;
@@ -152,8 +153,12 @@
 *   V at least (slow, 85 C, 1.71 V; 0.501 typical, 0.563 fast, both at 85
 *   C, 1.71 V); over vtune 0 V to vdd in bands 0 and 15 (vamp_wide_min_v,
 *   X) 0.558 / 0.414 / 0.709 V, band 15 at 0 V. For the divider's clock
-*   input, verified at 0.4 V: slow's bottom band is 3 to 7 % above it
-*   (the divider bench was not run at these amplitudes).
+*   input, verified at 0.4 V: slow's bottom band is 3 to 7 % above it.
+*   A development deck of the divider chain alone (benches/div.sp's
+*   divider and loads, ss, 85 C, 1.71 V, a differential sine at 3.4 to
+*   4.4 GHz) divides at 0.426 V at every frequency and down to 0.04 V at
+*   3.4 GHz (0.005 to 0.03 V above it), ten times below the oscillator's
+*   least amplitude (DATASHEET.md, the oscillator section).
 * - Varactor bias, sized for a settling time constant of a few ns at every
 *   corner. The gates' mean level has no DC path but Rb: the tank's
 *   common-mode steps (start-up, band changes, amplitude changes) reach
@@ -221,7 +226,7 @@
 *   . DC current into vtune (benches/osc.sp, the mean over 40 whole cycles
 *     after 20 ns, bands 0 and 15, en high): at most 0.49 / 0.30 / 0.74 uA
 *     at typical / slow / fast with the source at 0.2 to 1.6 V
-*     (i_vtune_max_ua, X; 0.53 / 0.32 / 0.79 uA on the schematic, O), the
+*     (i_vtune_max_ua, X; 0.32 / 0.18 / 0.52 uA on the schematic, O), the
 *     same over 0 V to vdd (i_vtune_wide_max_ua). The groups of W=2.5 read
 *     0.26 / 0.17 / 0.45 uA there; a scratch run of the bench's circuit at
 *     fast with those (band 0, source at 0.4 V, 62 ns) read -0.44 uA over

@@ -122,8 +122,11 @@ signoff/vco.toml osc --corner typical|slow|fast`):
   window at 21.5 ns), adjacent bands overlapping by 35.8 % or more, bit
   weights 1 : 1.99 : 3.97 : 7.90 (slow).
 - The smallest amplitude, 0.426 V at slow, 85 C, 1.71 V (band 15 at 0.4
-  V), is 6.5 % above the 0.4 V at which the divider's input was verified;
-  the divider bench was not run at it.
+  V), is 6.5 % above the 0.4 V at which the divider's input was verified.
+  A development deck of the divider chain alone (benches/div.sp's divider
+  and loads at ss, 85 C, 1.71 V, a differential sine at 3.4 to 4.4 GHz)
+  divides at 0.426 V at every frequency and down to 0.04 V at 3.4 GHz
+  (DATASHEET.md, the oscillator section).
 - Device voltages over the sweep (vdev_max_v) 1.906 V at most (the bank,
   fast, -40 C, 1.89 V), within 1.95 V (the range in which the kit's SPICE
   models are valid, not a reliability limit). Over the pump's whole
@@ -132,11 +135,12 @@ signoff/vco.toml osc --corner typical|slow|fast`):
   the extracted cell in place of the schematic one) the varactors reach
   1.83 / 1.73 / 1.94 V at typical / slow / fast; on the schematic alone
   (`signoff sim signoff/slorq.toml osc`, whose band 0 sits at 4.91 GHz at
-  fast, with that frequency's larger amplitude) 1.85 / 1.75 / 1.97 V:
+  fast, with that frequency's larger amplitude) 1.85 / 1.75 / 1.98 V:
   fast's schematic figure is over 1.95 V, the drawn cell's is 10 mV
   under it.
 - The same runs: the tank's kick-back on vtune (vt_ripple_mv) 79 / 62 /
-  104 mV drawn, 118 / 90 / 148 mV on the schematic (the schematic of
+  104 mV drawn, 161 / 122 / 192 mV on the schematic (`signoff sim
+  signoff/slorq.toml osc --corner X --schematic`; the schematic of
   before: 88 / 63 / 120 mV); the DC current into vtune 0.49 / 0.30 / 0.74
   uA at most drawn (0.26 / 0.17 / 0.45 before).
 - The cost: tuning gain, mean over 0.4 to 1.4 V, 57 to 104 MHz/V over
@@ -166,7 +170,7 @@ since the extraction replaced its estimates), against the extraction:
 | fast | 85 | 1.71 | 4.016 / 3.776 | 4.934 / 4.469 | -2.88 / 3.27 |
 | fast | 85 | 1.89 | 4.006 / 3.768 | 4.911 / 4.454 | -2.62 / 3.48 |
 
-The wiring lowers the bands by 5 to 6 % at the low end and 9 to 10 % at
-the high end. The schematic alone misses the range at fast (its low end)
+The wiring lowers the bands by 5 to 6 % at the low end and 8.6 to 10 %
+at the high end (8.6 to 8.7 % at slow). The schematic alone misses the range at fast (its low end)
 and the stretch row at typical: the sizes are set on the extraction, the
 drawn cell being what is built.
