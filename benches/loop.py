@@ -580,6 +580,33 @@ def settled_levels(run_dir, p):
     return nodes, (means["tp"], means["tn"]), f_settled
 
 
+# The first feedback period after the release must be the division's: N
+# oscillator cycles, within FIRST_PERIOD_REL of N / f (the oscillator's
+# mean frequency over the same run). A divider that leaves its reset badly
+# gives a short first period (0.53 ns against 8 ns at ff, 85 C, 1.89 V,
+# docs/failures/loop-pvt-ff-hot.md), on which the reference would be
+# placed; one that misses an edge gives a long one.
+FIRST_PERIOD_REL = 0.1
+
+
+def check_first_period(fb1, fb2, f_osc, n=N, rel=FIRST_PERIOD_REL):
+    """The first feedback period fb2 - fb1 [s] against n / f_osc [Hz]:
+    returns it, or raises LoopError where it lies more than rel (relative)
+    from n / f_osc or an input is not a positive finite number."""
+    for name, v in (("fb1", fb1), ("fb2", fb2), ("f_osc", f_osc), ("n", n), ("rel", rel)):
+        if not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise LoopError(f"loop: first feedback period: {name} is not a finite number ({v!r})")
+    if f_osc <= 0 or n <= 0 or not 0 < rel < 1:
+        raise LoopError(f"loop: first feedback period: f_osc, n and rel must be positive, rel below 1 "
+                        f"(got {f_osc!r}, {n!r}, {rel!r})")
+    period, want = fb2 - fb1, n / f_osc
+    if abs(period - want) > rel * want:
+        raise LoopError(f"loop: the divider's first feedback period is {period * 1e9:.3f} ns, not "
+                        f"{want * 1e9:.3f} ns (N = {n:g} cycles at {f_osc / 1e9:.4f} GHz) within "
+                        f"{rel * 100:.0f} %: a runt or a missed edge at the divider's release")
+    return period
+
+
 def first_edges(run_dir, p, start, tag):
     """The feedback's first two rising edges after the divider's release and
     the oscillator's mean frequency over the same span, from a first run
@@ -600,6 +627,7 @@ def first_edges(run_dir, p, start, tag):
     f, nz = osc_frequency(w.time, osc_column(w), TREL, tstop)
     if nz < 20:
         raise LoopError("loop: the oscillator gave too few cycles in the first run")
+    check_first_period(float(e[0]), float(e[1]), float(f))
     # vtune drifts in this run (the pump is off and the varactors draw a DC
     # current): its mean over the same span goes with the frequency. Read
     # against the filter's ground (vtune_lf: what the oscillator is tuned by;

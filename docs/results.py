@@ -139,9 +139,9 @@ def table(limits, values, pending, run, figs=None):
                  "corner (and sample set) that the run measured (where a corner gave no "
                  "value, the others' from the benches' logs); 'schematic' is the "
                  "transistor-level SPICE of the blocks with estimated wire loads between "
-                 "them; '" + PUMP_TAG + "' the same with the drawn pump's capacitance "
-                 "extraction in place of its schematic (signoff's values name it "
-                 "'schematic'); 'model' the loop model, or the logic on the real-number "
+                 "them; '" + PUMP_TAG + "', '" + VCO_TAG + "' and '" + BOTH_TAG + "' the "
+                 "same with the drawn blocks' capacitance extractions in place of their "
+                 "schematics (signoff's values name them 'schematic'); 'model' the loop model, or the logic on the real-number "
                  "models, from the corner's block runs; 'estimate' the noise budget; "
                  "'configured' the logic's flow, which simulates no netlist. Rows that are not met stand in "
                  "`signoff/pending` with the reason shown.")
@@ -182,20 +182,37 @@ def bench_figures(spec_dir):
 # are schematic.
 MODEL_BENCHES = {
     "model": "model: the loop model and the logic on the real-number models, "
-             "from the corner's block runs (the pump's extraction, the other blocks' schematics)",
+             "from the corner's block runs (the pump's and the oscillator's extractions, the other "
+             "blocks' schematics)",
     "logic": "model: the logic on the real-number models",
     "reset": "model: the logic alone in Icarus",
     "bringup": "model: the C bring-up code under Verilator on the logic and the real-number models",
     "flow": "the logic's gates after the stock OpenROAD flow, timed in OpenSTA",
     "noise": "estimate: a noise budget from the device noise and sensitivities of the pump's "
-             "extraction and the other blocks' schematics",
+             "and the oscillator's extractions and the other blocks' schematics",
 }
-# The benches whose decks hold the pump: signoff/slorq.toml gives them the
-# drawn pump's extraction (its [[cell]] cp), the other blocks' schematics;
-# signoff/cp.toml's bench `pump` simulates that extraction too. signoff's
+# The benches whose decks hold a drawn block: signoff/slorq.toml gives them
+# the drawn pump's and the drawn oscillator's extractions (their [[cell]] cp
+# and vco), the other blocks' schematics; signoff/cp.toml's bench `pump` and
+# signoff/vco.toml's bench `osc` simulate those extractions too. signoff's
 # values.csv names their netlist "schematic" all the same.
-PUMP_BENCHES = {"loop", "cp", "cp_pulse", "pfd", "pump"}
+PUMP_BENCHES = {"cp", "cp_pulse", "pfd", "pump"}
+VCO_BENCHES = {"osc", "quad"}
+BOTH_BENCHES = {"loop"}
 PUMP_TAG = "extracted layout (pump), schematic (other blocks)"
+VCO_TAG = "extracted layout (oscillator), schematic (other blocks)"
+BOTH_TAG = "extracted layout (pump, oscillator), schematic (other blocks)"
+
+
+def drawn_tag(bench):
+    """The tag of a bench whose deck holds a drawn block, or None."""
+    if bench in BOTH_BENCHES:
+        return BOTH_TAG
+    if bench in VCO_BENCHES:
+        return VCO_TAG
+    if bench in PUMP_BENCHES:
+        return PUMP_TAG
+    return None
 
 
 def netlist_tag(bench, net):
@@ -203,8 +220,8 @@ def netlist_tag(bench, net):
     documents give it: 'configured' for the logic's flow (it simulates no
     netlist), 'estimate' for the noise budget, 'model' for the model's
     benches (the loop model, the logic and the bring-up code on the
-    real-number models), the pump's tag for the benches that hold the pump,
-    else signoff's own name."""
+    real-number models), the drawn blocks' tag for the benches that hold
+    the pump or the oscillator, else signoff's own name."""
     if bench == "flow":
         return "configured"
     if bench == "noise":
@@ -213,8 +230,8 @@ def netlist_tag(bench, net):
         return "model"
     if net == "configured":
         return net
-    if bench in PUMP_BENCHES and net == "schematic":
-        return PUMP_TAG
+    if net == "schematic" and drawn_tag(bench):
+        return drawn_tag(bench)
     return net
 
 
@@ -226,7 +243,7 @@ def figures_text(figs, run):
             for n in by_corner.get(c, {}):
                 if n not in names:
                     names.append(n)
-        tag = MODEL_BENCHES.get(bench, PUMP_TAG if bench in PUMP_BENCHES else "schematic")
+        tag = MODEL_BENCHES.get(bench, drawn_tag(bench) or "schematic")
         lines += [f"**{bench}** (bench `{bench}`; {tag})", "",
                   "| figure | " + " | ".join(CORNERS) + " |",
                   "|---|" + "---|" * len(CORNERS)]

@@ -127,3 +127,36 @@ def test_lock_voltage_fails_where_every_run_is_far(monkeypatch):
     _scripted_first_runs(monkeypatch, [target * (1 + x * 1e-6) for x in ppm])
     with pytest.raises(loop.LoopError, match="no vtune within"):
         loop.lock_voltage(None, loop.check_preset(P), START)
+
+
+# ------------------------------------------- the first feedback period's check
+
+def test_first_period_of_n_cycles_passes():
+    # 32 cycles at 4.0 GHz: 8 ns; 8.4 ns is 5 % off, inside the 10 %
+    assert loop.check_first_period(10e-9, 18e-9, 4.0e9) == pytest.approx(8e-9, rel=1e-12, abs=1e-18)
+    assert loop.check_first_period(10e-9, 18.4e-9, 4.0e9) == pytest.approx(8.4e-9, rel=1e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("fb2", [10.53e-9, 14e-9, 26e-9, 9e-9])
+def test_first_period_runt_half_double_or_reversed_fails(fb2):
+    # a runt (0.53 ns), half the division (4 ns), twice it (16 ns), and the
+    # edges swapped (a negative period)
+    with pytest.raises(loop.LoopError, match="first feedback period"):
+        loop.check_first_period(10e-9, fb2, 4.0e9)
+
+
+def test_first_period_bound_is_relative_both_ways():
+    # 10 % of 8 ns: 7.1 and 8.9 ns fail, 7.3 and 8.7 ns pass
+    for p, ok in ((7.1e-9, False), (7.3e-9, True), (8.7e-9, True), (8.9e-9, False)):
+        if ok:
+            loop.check_first_period(0.0, p, 4.0e9)
+        else:
+            with pytest.raises(loop.LoopError):
+                loop.check_first_period(0.0, p, 4.0e9)
+
+
+@pytest.mark.parametrize("args", [(float("nan"), 8e-9, 4e9), (0.0, 8e-9, 0.0), (0.0, 8e-9, -4e9),
+                                  (0.0, None, 4e9), (0.0, "8e-9", 4e9), (0.0, 8e-9, float("inf"))])
+def test_first_period_garbled_input_fails(args):
+    with pytest.raises(loop.LoopError):
+        loop.check_first_period(*args)

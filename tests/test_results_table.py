@@ -66,13 +66,15 @@ def test_bench_figures_of_an_empty_run_are_empty(tmp_path):
     assert results.bench_figures(tmp_path) == {}
 
 
-def test_netlist_tag_names_the_pump_extraction_only_where_the_pump_is():
-    assert results.netlist_tag("loop", "schematic") == results.PUMP_TAG
+def test_netlist_tag_names_each_drawn_extraction_only_where_it_is():
+    assert results.netlist_tag("loop", "schematic") == results.BOTH_TAG
     assert results.netlist_tag("cp_pulse", "schematic") == results.PUMP_TAG
     # cp.toml's pump bench simulates the drawn pump's extraction
     assert results.netlist_tag("pump", "schematic") == results.PUMP_TAG
-    assert results.netlist_tag("osc", "schematic") == "schematic"
-    assert results.netlist_tag("quad", "schematic") == "schematic"
+    # the oscillator's benches hold the drawn oscillator, not the pump
+    assert results.netlist_tag("osc", "schematic") == results.VCO_TAG
+    assert results.netlist_tag("quad", "schematic") == results.VCO_TAG
+    assert results.netlist_tag("div", "schematic") == "schematic"
     assert results.netlist_tag("model", "schematic") == "model"
     assert results.netlist_tag("flow", "configured") == "configured"
     assert results.netlist_tag("bringup", "configured") == "model"

@@ -292,150 +292,146 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | vco_amp_v |  | 0.60594 |  |
 | buf_gain_a1 |  | 0.27112 |  |
 
-**osc** (bench `osc`; schematic)
+**osc** (bench `osc`; extracted layout (oscillator), schematic (other blocks))
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| i_vco_ma | 3.4096 | 2.8973 | 4.1014 |
-| i_ref_vco_ua | 101.56 | 86.525 | 123.01 |
-| vamp_min_v | 0.55784 | 0.42205 | 0.7038 |
-| vcm_min_v | 1.0307 | 0.96994 | 1.052 |
-| vcm_max_v | 1.0552 | 1.004 | 1.0901 |
-| vt_ripple_mv | 87.759 | 62.511 | 119.64 |
-| vdev_max_v | 1.8112 | 1.7196 | 1.9102 |
-| vdev_core_v | 1.7378 | 1.5891 | 1.881 |
-| vdev_var_v | 1.4015 | 1.3474 | 1.5068 |
-| vdev_bank_v | 1.8112 | 1.7196 | 1.9102 |
-| vdev_bank_gs_v | 1.8112 | 1.7175 | 1.9102 |
-| vdev_bank_gd_v | 1.8108 | 1.7196 | 1.9099 |
-| vdev_bank_gb_v | 1.8112 | 1.7175 | 1.9102 |
-| vdev_bank_ds_v | 1.8049 | 1.7142 | 1.895 |
-| vdev_bank_db_v | 1.8049 | 1.7142 | 1.895 |
-| vdev_core_gs_v | 1.432 | 1.3035 | 1.6032 |
-| vdev_core_gd_v | 1.367 | 1.1776 | 1.5863 |
-| vdev_core_gb_v | 1.7378 | 1.5891 | 1.881 |
-| vdev_core_ds_v | 1.432 | 1.3035 | 1.6032 |
-| vdev_core_db_v | 1.7378 | 1.5891 | 1.881 |
-| vdev_tail_gs_v | 1.8005 | 1.7103 | 1.8907 |
-| vdev_tail_gd_v | 1.7969 | 1.7062 | 1.8881 |
-| vdev_tail_gb_v | 1.8005 | 1.7103 | 1.8907 |
-| vdev_tail_ds_v | 0.75067 | 0.73494 | 0.77761 |
-| vdev_tail_db_v | 0.75474 | 0.73955 | 0.78048 |
-| vdev_var_gs_v | 1.3619 | 1.2681 | 1.4572 |
-| vdev_var_gd_v | 1.3619 | 1.2681 | 1.4572 |
-| vdev_var_gb_v | 1.4015 | 1.3474 | 1.5068 |
+| i_vco_ma | 3.7119 | 3.1582 | 4.4205 |
+| i_ref_vco_ua | 101.49 | 86.645 | 123.05 |
+| vamp_min_v | 0.56484 | 0.42773 | 0.71176 |
+| vcm_min_v | 1.0042 | 0.95245 | 1.0308 |
+| vcm_max_v | 1.0412 | 0.98812 | 1.0777 |
+| vt_ripple_mv | 79.145 | 62.545 | 104.28 |
+| vdev_max_v | 1.8087 | 1.7154 | 1.9058 |
+| vdev_core_v | 1.7598 | 1.623 | 1.8971 |
+| vdev_var_v | 1.4203 | 1.3839 | 1.521 |
+| vdev_bank_v | 1.8087 | 1.7154 | 1.9058 |
+| vdev_bank_gs_v | 1.8087 | 1.7154 | 1.9058 |
+| vdev_bank_gd_v | 1.8064 | 1.7153 | 1.9021 |
+| vdev_bank_gb_v | 1.8087 | 1.7154 | 1.9058 |
+| vdev_bank_ds_v | 1.804 | 1.7124 | 1.8959 |
+| vdev_bank_db_v | 1.804 | 1.7124 | 1.8959 |
+| vdev_core_gs_v | 1.5032 | 1.385 | 1.666 |
+| vdev_core_gd_v | 1.4585 | 1.2912 | 1.6559 |
+| vdev_core_gb_v | 1.7598 | 1.623 | 1.8971 |
+| vdev_core_ds_v | 1.5032 | 1.385 | 1.666 |
+| vdev_core_db_v | 1.7598 | 1.623 | 1.8971 |
+| vdev_tail_gs_v | 1.8006 | 1.7105 | 1.8908 |
+| vdev_tail_gd_v | 1.7974 | 1.7065 | 1.8887 |
+| vdev_tail_gb_v | 1.8006 | 1.7105 | 1.8908 |
+| vdev_tail_ds_v | 0.7513 | 0.73657 | 0.77807 |
+| vdev_tail_db_v | 0.75541 | 0.74124 | 0.78095 |
+| vdev_var_gs_v | 1.3239 | 1.2434 | 1.4074 |
+| vdev_var_gd_v | 1.3239 | 1.2434 | 1.4074 |
+| vdev_var_gb_v | 1.4203 | 1.3839 | 1.521 |
 | vdev_var_ds_v | 0 | 0 | 0 |
-| vdev_var_db_v | 0.33002 | 0.29434 | 0.34447 |
-| vdev_ben_gs_v | 0.85501 | 0.81807 | 0.89333 |
-| vdev_ben_gd_v | 0.83461 | 0.78214 | 0.88148 |
-| vdev_ben_gb_v | 1.8005 | 1.7103 | 1.8907 |
-| vdev_ben_ds_v | 0.026226 | 0.045169 | 0.014323 |
-| vdev_ben_db_v | 0.98137 | 0.94447 | 1.0207 |
-| vdev_tail_v | 1.8005 | 1.7103 | 1.8907 |
-| vdev_ben_v | 1.8005 | 1.7103 | 1.8907 |
+| vdev_var_db_v | 0.3512 | 0.32339 | 0.35953 |
+| vdev_ben_gs_v | 0.85907 | 0.82135 | 0.89842 |
+| vdev_ben_gd_v | 0.84032 | 0.78592 | 0.88795 |
+| vdev_ben_gb_v | 1.8006 | 1.7105 | 1.8908 |
+| vdev_ben_ds_v | 0.026313 | 0.04566 | 0.013912 |
+| vdev_ben_db_v | 0.98167 | 0.94316 | 1.0207 |
+| vdev_tail_v | 1.8006 | 1.7105 | 1.8908 |
+| vdev_ben_v | 1.8006 | 1.7105 | 1.8908 |
 | vamp_min_band | 15 | 15 | 15 |
 | vamp_min_vtune_v | 0.4 | 0.4 | 0.4 |
-| i_vtune_max_ua | 0.22044 | 0.11468 | 0.38282 |
-| i_vtune_wide_max_ua | 0.22044 | 0.11468 | 0.38282 |
-| vdev_var_wide_v | 1.8102 | 1.6995 | 1.9206 |
-| vdev_var_wide_gs_v | 1.7703 | 1.6678 | 1.8705 |
-| vdev_var_wide_gd_v | 1.7703 | 1.6678 | 1.8705 |
-| vdev_var_wide_gb_v | 1.8102 | 1.6995 | 1.9206 |
+| i_vtune_max_ua | 0.49214 | 0.29882 | 0.74135 |
+| i_vtune_wide_max_ua | 0.49214 | 0.29882 | 0.74135 |
+| vdev_var_wide_v | 1.8299 | 1.7261 | 1.9359 |
+| vdev_var_wide_gs_v | 1.7336 | 1.6447 | 1.822 |
+| vdev_var_wide_gd_v | 1.7336 | 1.6447 | 1.822 |
+| vdev_var_wide_gb_v | 1.8299 | 1.7261 | 1.9359 |
 | vdev_var_wide_ds_v | 0 | 0 | 0 |
-| vdev_var_wide_db_v | 0.35699 | 0.30564 | 0.42087 |
-| vdev_wide_max_v | 1.8113 | 1.7195 | 1.9206 |
-| vamp_wide_min_v | 0.553 | 0.41282 | 0.70087 |
+| vdev_var_wide_db_v | 0.37574 | 0.33301 | 0.42716 |
+| vdev_wide_max_v | 1.8299 | 1.7261 | 1.9359 |
+| vamp_wide_min_v | 0.55823 | 0.41441 | 0.70818 |
 | vamp_wide_min_band | 15 | 15 | 15 |
 | vamp_wide_min_vtune_v | 0 | 0 | 0 |
-| i_vtune_off_max_ua | 5.6893e-10 | 2.348e-09 | 2.9052e-09 |
-| settle_en_0p1pct_ns | 10.214 | 10.208 | 30.017 |
-| settle_en_0p01pct_ns | 116.03 | 100.72 | 118.05 |
-| settle_b7b8_0p1pct_ns | 4.7436 | 8.2333 | 3.4611 |
-| settle_b7b8_0p01pct_ns | 35.165 | 42.141 | 28.013 |
-| settle_b7b3_0p1pct_ns | 1.6822 | 2.1459 | 1.9479 |
-| settle_b7b3_0p01pct_ns | 36.562 | 42.223 | 29.916 |
-| f_lo_ghz | 3.6957 | 3.5198 | 3.8693 |
-| f_hi_ghz | 4.2861 | 4.1284 | 4.4444 |
-| overlap_min_pct | 45.239 | 38.819 | 49.389 |
-| worst_pair_band | 7 | 7 | 7 |
-| kvco_b00_mhz_v | 80.29 | 76.31 | 82.62 |
-| fmin_b00_ghz | 4.2058 | 4.052 | 4.3617 |
-| fmax_b00_ghz | 4.2861 | 4.1284 | 4.4444 |
-| kvco_b01_mhz_v | 78.26 | 74.32 | 80.55 |
-| fmin_b01_ghz | 4.1668 | 4.0115 | 4.3241 |
-| fmax_b01_ghz | 4.2451 | 4.0858 | 4.4046 |
-| kvco_b02_mhz_v | 76.25 | 72.27 | 78.5 |
-| fmin_b02_ghz | 4.1273 | 3.9704 | 4.286 |
-| fmax_b02_ghz | 4.2036 | 4.0427 | 4.3645 |
-| kvco_b03_mhz_v | 74.37 | 70.47 | 76.61 |
-| fmin_b03_ghz | 4.0902 | 3.9318 | 4.2502 |
-| fmax_b03_ghz | 4.1646 | 4.0023 | 4.3268 |
-| kvco_b04_mhz_v | 72.46 | 68.52 | 74.67 |
-| fmin_b04_ghz | 4.0515 | 3.8914 | 4.213 |
-| fmax_b04_ghz | 4.1239 | 3.9599 | 4.2876 |
-| kvco_b05_mhz_v | 70.75 | 66.83 | 72.94 |
-| fmin_b05_ghz | 4.0162 | 3.8546 | 4.1788 |
-| fmax_b05_ghz | 4.0869 | 3.9214 | 4.2518 |
-| kvco_b06_mhz_v | 68.98 | 65.09 | 71.2 |
-| fmin_b06_ghz | 3.9804 | 3.8172 | 4.1443 |
-| fmax_b06_ghz | 4.0494 | 3.8823 | 4.2155 |
-| kvco_b07_mhz_v | 67.41 | 63.46 | 69.61 |
-| fmin_b07_ghz | 3.9467 | 3.7821 | 4.1117 |
-| fmax_b07_ghz | 4.0141 | 3.8455 | 4.1814 |
-| kvco_b08_mhz_v | 65.74 | 61.8 | 67.93 |
-| fmin_b08_ghz | 3.9107 | 3.7443 | 4.0774 |
-| fmax_b08_ghz | 3.9765 | 3.8061 | 4.1453 |
-| kvco_b09_mhz_v | 64.24 | 60.3 | 66.45 |
-| fmin_b09_ghz | 3.8786 | 3.7108 | 4.0463 |
-| fmax_b09_ghz | 3.9429 | 3.7711 | 4.1127 |
-| kvco_b10_mhz_v | 62.77 | 58.77 | 64.96 |
-| fmin_b10_ghz | 3.846 | 3.6767 | 4.0148 |
-| fmax_b10_ghz | 3.9088 | 3.7355 | 4.0797 |
-| kvco_b11_mhz_v | 61.41 | 57.38 | 63.59 |
-| fmin_b11_ghz | 3.8153 | 3.6446 | 3.985 |
-| fmax_b11_ghz | 3.8767 | 3.702 | 4.0486 |
-| kvco_b12_mhz_v | 59.98 | 55.92 | 62.18 |
-| fmin_b12_ghz | 3.7832 | 3.611 | 3.9541 |
-| fmax_b12_ghz | 3.8432 | 3.6669 | 4.0163 |
-| kvco_b13_mhz_v | 58.73 | 54.62 | 60.9 |
-| fmin_b13_ghz | 3.7538 | 3.5804 | 3.9256 |
-| fmax_b13_ghz | 3.8125 | 3.635 | 3.9865 |
-| kvco_b14_mhz_v | 57.43 | 53.3 | 59.63 |
-| fmin_b14_ghz | 3.7239 | 3.5492 | 3.8967 |
-| fmax_b14_ghz | 3.7814 | 3.6025 | 3.9563 |
-| kvco_b15_mhz_v | 56.24 | 52.07 | 58.45 |
-| fmin_b15_ghz | 3.6957 | 3.5198 | 3.8693 |
-| fmax_b15_ghz | 3.752 | 3.5719 | 3.9278 |
-| vt4g_b06_v | 0.65961 |  |  |
-| kvco4g_b06_mhz_v | 60.36 |  |  |
-| vt4g_b07_v | 1.1932 |  |  |
-| kvco4g_b07_mhz_v | 68.44 |  |  |
-| kratio_b03 | 1 | 1.161 |  |
-| kratio_b04 | 1.2302 | 1.1698 |  |
-| kratio_b05 | 1.2446 | 1.166 |  |
-| kratio_b06 | 1.2598 |  |  |
-| kratio_b07 | 1.2769 |  |  |
-| kratio_b08 | 1.2917 |  | 1 |
-| kratio_b09 | 1.2073 |  | 1.1919 |
-| kratio_b10 | 1 |  | 1.2012 |
-| kratio_max | 1.2917 | 1.1698 | 1.2428 |
+| i_vtune_off_max_ua | 6.9809e-10 | 4.9228e-10 | 2.5671e-09 |
+| settle_en_0p1pct_ns | 11.04 | 11.23 | 9.6553 |
+| settle_en_0p01pct_ns | 123.56 | 106.19 | 120.67 |
+| settle_b7b8_0p1pct_ns | 6.5951 | 14.147 | 3.9773 |
+| settle_b7b8_0p01pct_ns | 47.184 | 53.813 | 40.557 |
+| settle_b7b3_0p1pct_ns | 2.0084 | 2.0824 | 2.4299 |
+| settle_b7b3_0p01pct_ns | 47.161 | 51.076 | 40.49 |
+| f_lo_ghz | 3.6178 | 3.467 | 3.7599 |
+| f_hi_ghz | 4.3444 | 4.2334 | 4.449 |
+| range_margin_pct | 6.0654 | 3.3538 | 3.6919 |
+| range_margin_end | 1 | 1 | 0 |
+| overlap_min_pct | 44.364 | 37.923 | 47.574 |
+| worst_pair_band | 12 | 12 | 8 |
+| kvco_b00_mhz_v | 97.52 | 96.2 | 96.43 |
+| fmin_b00_ghz | 4.2469 | 4.1372 | 4.3526 |
+| fmax_b00_ghz | 4.3444 | 4.2334 | 4.449 |
+| kvco_b01_mhz_v | 94.24 | 92.88 | 93.2 |
+| fmin_b01_ghz | 4.195 | 4.0821 | 4.3037 |
+| fmax_b01_ghz | 4.2893 | 4.1749 | 4.3969 |
+| kvco_b02_mhz_v | 91.26 | 89.74 | 90.39 |
+| fmin_b02_ghz | 4.1451 | 4.0287 | 4.257 |
+| fmax_b02_ghz | 4.2364 | 4.1185 | 4.3474 |
+| kvco_b03_mhz_v | 88.3 | 86.74 | 87.51 |
+| fmin_b03_ghz | 4.0969 | 3.9773 | 4.2117 |
+| fmax_b03_ghz | 4.1852 | 4.0641 | 4.2992 |
+| kvco_b04_mhz_v | 85.58 | 83.84 | 84.97 |
+| fmin_b04_ghz | 4.0503 | 3.9278 | 4.1678 |
+| fmax_b04_ghz | 4.1359 | 4.0117 | 4.2528 |
+| kvco_b05_mhz_v | 82.9 | 81 | 82.34 |
+| fmin_b05_ghz | 4.0045 | 3.879 | 4.1247 |
+| fmax_b05_ghz | 4.0874 | 3.96 | 4.207 |
+| kvco_b06_mhz_v | 80.47 | 78.48 | 80.08 |
+| fmin_b06_ghz | 3.9609 | 3.8323 | 4.0838 |
+| fmax_b06_ghz | 4.0413 | 3.9107 | 4.1639 |
+| kvco_b07_mhz_v | 78.05 | 75.87 | 77.73 |
+| fmin_b07_ghz | 3.9181 | 3.7866 | 4.0435 |
+| fmax_b07_ghz | 3.9961 | 3.8624 | 4.1212 |
+| kvco_b08_mhz_v | 75.89 | 73.62 | 75.73 |
+| fmin_b08_ghz | 3.8788 | 3.7451 | 4.0064 |
+| fmax_b08_ghz | 3.9547 | 3.8188 | 4.0821 |
+| kvco_b09_mhz_v | 73.65 | 71.28 | 73.57 |
+| fmin_b09_ghz | 3.838 | 3.7016 | 3.9678 |
+| fmax_b09_ghz | 3.9116 | 3.7728 | 4.0414 |
+| kvco_b10_mhz_v | 71.65 | 69.09 | 71.68 |
+| fmin_b10_ghz | 3.7987 | 3.6595 | 3.9309 |
+| fmax_b10_ghz | 3.8703 | 3.7286 | 4.0026 |
+| kvco_b11_mhz_v | 69.63 | 66.96 | 69.71 |
+| fmin_b11_ghz | 3.7604 | 3.6186 | 3.8947 |
+| fmax_b11_ghz | 3.83 | 3.6856 | 3.9644 |
+| kvco_b12_mhz_v | 67.79 | 64.94 | 68.04 |
+| fmin_b12_ghz | 3.7239 | 3.5801 | 3.8602 |
+| fmax_b12_ghz | 3.7917 | 3.645 | 3.9282 |
+| kvco_b13_mhz_v | 65.91 | 62.97 | 66.19 |
+| fmin_b13_ghz | 3.6873 | 3.541 | 3.8255 |
+| fmax_b13_ghz | 3.7532 | 3.604 | 3.8917 |
+| kvco_b14_mhz_v | 64.25 | 61.15 | 64.64 |
+| fmin_b14_ghz | 3.6522 | 3.5037 | 3.7925 |
+| fmax_b14_ghz | 3.7165 | 3.5649 | 3.8571 |
+| kvco_b15_mhz_v | 62.55 | 59.32 | 63 |
+| fmin_b15_ghz | 3.6178 | 3.467 | 3.7599 |
+| fmax_b15_ghz | 3.6803 | 3.5263 | 3.8229 |
+| vt4g_b06_v | 0.89789 |  |  |
+| kvco4g_b06_mhz_v | 71.24 |  |  |
+| kratio_b04 | 1.1682 | 1.1686 |  |
+| kratio_b05 | 1.1863 | 1.1731 |  |
+| kratio_b06 | 1.2066 | 1 | 1 |
+| kratio_b07 | 1.2253 |  | 1.1156 |
+| kratio_b08 | 1.196 |  | 1.1263 |
+| kratio_b09 | 1 |  | 1.1389 |
+| kratio_max | 1.2253 | 1.1731 | 1.1643 |
 | monotonic | 1 | 1 | 1 |
-| vt4g_b02_v |  | 0.81785 |  |
-| kvco4g_b02_mhz_v |  | 70.12 |  |
-| vt4g_b03_v |  | 1.3665 |  |
-| kvco4g_b03_mhz_v |  | 67.08 |  |
-| kratio_b00 |  | 1.089 |  |
-| kratio_b01 |  | 1.1605 |  |
-| kratio_b02 |  | 1.1597 |  |
-| vt4g_b11_v |  |  | 0.61075 |
-| kvco4g_b11_mhz_v |  |  | 71.08 |
-| vt4g_b12_v |  |  | 1.1356 |
-| kvco4g_b12_mhz_v |  |  | 57.04 |
-| kratio_b11 |  |  | 1.2121 |
-| kratio_b12 |  |  | 1.2223 |
-| kratio_b13 |  |  | 1.2338 |
-| kratio_b14 |  |  | 1.2428 |
-| kratio_b15 |  |  | 1.1068 |
+| vt4g_b03_v |  | 0.67002 |  |
+| kvco4g_b03_mhz_v |  | 85.4 |  |
+| vt4g_b04_v |  | 1.2534 |  |
+| kvco4g_b04_mhz_v |  | 79.72 |  |
+| kratio_b01 |  | 1 |  |
+| kratio_b02 |  | 1.117 |  |
+| kratio_b03 |  | 1.1647 |  |
+| vt4g_b09_v |  |  | 0.82367 |
+| kvco4g_b09_mhz_v |  |  | 70.48 |
+| vt4g_b10_v |  |  | 1.3648 |
+| kvco4g_b10_mhz_v |  |  | 72.44 |
+| kratio_b10 |  |  | 1.1517 |
+| kratio_b11 |  |  | 1.1643 |
+| kratio_b12 |  |  | 1.0862 |
 
 **quad** (bench `quad`; schematic)
 
@@ -505,7 +501,7 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | div2_amin_v | 0.04 | 0.02 | 0.05 |
 | div8_fmax_ghz | 6 | 5 | 8 |
 
-Generated by `docs/results.py --figures` from the whole sign-off run of 49b2a2a (.ci/run on a clean clone, 2026-12-22) for every bench it runs (the pump bench of signoff/cp.toml on its extraction), and signoff sim of the div bench (three corners, 2026-12-21) on the tree of d28a425, whose circuits and div deck 49b2a2a keeps (its pfd change is not in the div bench's circuit). Each bench's heading says whether its figures are schematic (transistor-level SPICE with estimated wire loads), the pump's extraction with the other blocks' schematics, model or estimate.
+Generated by `docs/results.py --figures` from the whole sign-off run of 49b2a2a (.ci/run on a clean clone, 2026-12-22) for every bench it runs (the pump bench of signoff/cp.toml on its extraction), and signoff sim of the div bench (three corners, 2026-12-21) on the tree of d28a425, whose circuits and div deck 49b2a2a keeps (its pfd change is not in the div bench's circuit). The osc bench's table is of `signoff sim signoff/slorq.toml osc --corner typical|slow|fast` on the tree of 026ee8e (2026-12-22), the first runs with the oscillator's extraction in place of its schematic (slorq.toml's [[cell]] vco; the bias block, the loop filter, the coil and the divider from their schematics); the other benches that hold the oscillator (quad, model, noise, loop) are of the whole run of 49b2a2a, on the oscillator's schematic of before its resizing and drawing. Each bench's heading says whether its figures are schematic (transistor-level SPICE with estimated wire loads), the pump's extraction with the other blocks' schematics, model or estimate.
 <!-- figures: end -->
 
 ## The blocks
@@ -516,138 +512,224 @@ README's table "Blocks and ports": the pump's en, the PFD's updn, the bias
 block's one output a block, and the analog top's second supply pair (vdda,
 vssa) and substrate (sub), for which see "Supply and package" below.
 
-### Oscillator (vco, coil) — schematic, bench osc
+### Oscillator (vco, coil) — extracted layout (drawn by layout/vco.tcl), with the schematic beside it; benches osc of signoff/slorq.toml and signoff/vco.toml
 
-Cross-coupled LC: an nfet_01v8_lvt pair and a PMOS pair on a 1.2 nH coil
-(pi model, Q of 10 at 4.0 GHz: 2.89 Ω series, 30 fF and 400 Ω to substrate
-on each side), a 4-bit binary MIM bank with NMOS switches (band code 0 is
-the highest frequency) and accumulation-mode MOS varactors on vtune, in two
+Cross-coupled LC: an nfet_01v8_lvt pair (W = 60 µm, 12 fingers, L = 0.15)
+on a tail of 36 diode units (3.6 mA at 100 µA into iref) and a pfet_01v8
+pair (W = 160 µm, 32 fingers) on a 1.2 nH coil (pi model, Q of 10 at 4.0
+GHz: 2.89 Ω series, 30 fF and 400 Ω to substrate on each side; the coil is
+not drawn and stays outside the cell), a 4-bit binary MIM bank with NMOS
+switches (band code 0 is the highest frequency; units 5.12 µm wide and
+7.2 / 6.99 / 6.78 / 6.66 µm long for bits 0 to 3, switches W = 15.6 × 2^k
+µm), a fixed MIM across the tank (XCfix, 15.7 µm square), and
+accumulation-mode MOS varactors on vtune (pfet_01v8 W = 3, L = 1 µm) in two
 groups a side whose gates are AC-coupled from the tank and biased at 0.54
-(group a) and 1.42 V (group b). Figures: bench osc (`signoff sim
-signoff/slorq.toml osc --corner X`, schematic, the oscillator fed by the
-bias block: 101.6 / 86.5 / 123.0 µA into iref), typical / slow / fast, from
-the development runs of this netlist at the three corners that
-`analog/vco.spice`'s header gives (2026-12-21, on the working tree; the
-figures table above holds the last whole run's). "The earlier groups" are
-the varactors of the whole run of 24430cb, as that header names it (its
-netlists are those of 32c2210, whose run the figures table holds: the
-commits between them change comments, tests, documents and the list of
-pending rows only).
+(group a, 16 units, 13.1 µm square coupling MIM and a 4.18 µm square MIM to
+vss) and 1.42 V (group b, 11 units, 13.1 × 14.3 µm coupling). Each
+varactor's n-well is on vtune and its source and drain are a node of their
+own, tied to vtune through 20.9 kΩ of res_high_po, so no inversion layer
+forms within the swing. The sizes, and the attempts that led to them, are
+in `analog/vco.spice`'s header and docs/failures/vco-range-margin.md: the
+sizes are set on the extraction, the drawn cell being what is built.
 
-- Varactors: pfet_01v8 (W = 2.5, L = 1 µm), group a 16 units a side on an
-  11.98 µm square MIM coupling with a 3.82 µm square MIM from each gate to
-  vss, group b 11 units on a 12.51 µm square coupling (the earlier groups:
-  6 and 8 units on 17.1 and 19.8 µm). The n-well is on vtune; source and
-  drain are a node of their own, tied to vtune through 20.9 kΩ of
-  res_high_po, about 28 times that node's reactance at 4 GHz, so no
-  inversion layer forms within the swing and a group's capacitance does
-  not rise again at the top of its range (docs/failures/vco-kvco-flatness.md
-  for the earlier netlist that folded there).
-- Why the groups were redrawn (docs/failures/vco-varactor-oxide-range.md):
-  the pump can drive vtune anywhere from 0 V to vdd out of lock, and the
-  bench had watched the varactors over 0.2 to 1.6 V only. Scratch sweeps
-  of the bench's circuit over vtune 0 V to vdd at fast put the earlier
-  groups' gate-to-well voltage at 2.10 V (group b, vtune 0, band 0) and
-  2.08 V (group a, vtune = vdd), above the 1.95 V rating. Moving the bias
-  levels inwards left one end of the range without slope at slow or fast
-  (ratios 1.4 to 2.1), and a clamp on vtune would need a leakage steeper
-  than a MOS device's subthreshold slope; so each group's coupling is
-  lowered in the state where it is stressed (group b in accumulation,
-  group a depleted), with more units for the same range, and XCfix (19.41
-  µm square) puts the range back. The bench now watches the varactors over
-  vtune 0 V to vdd in bands 0 and 15: gate to well 1.81 / 1.70 / 1.92 V,
-  gate to source-drain node 1.77 / 1.67 / 1.87 V, source-drain node to
-  well 0.35 / 0.30 / 0.41 V (vdev_var_wide_v by term); over the sweep (0.4
-  to 1.4 V) gate to well 1.41 / 1.34 / 1.51 V, gate to source-drain node
-  1.36 / 1.27 / 1.46 V.
-- Core pairs: their drain and source areas and perimeters now follow the
-  kit's shared-diffusion rule (its Magic generator's and xschem symbols'
-  formulas; the drains, on the tank, on the fewer strips). Written with
-  single-finger areas, as before, they put about twice the junction on the
-  tank: the rule raised the frequency by 17 to 31 MHz (scratch sweeps at
-  slow and fast; docs/failures/vco-core-diffusion-areas.md). The bank
-  switches and the string's switch already followed it.
-- Tuning gain within a band (kratio_max, the local slope's max/min over
-  0.25 V segments in the part of each band inside 3.904 to 4.096 GHz):
-  1.29 / 1.17 / 1.24 (1.18 / 1.17 / 1.32 with the earlier groups); KVCO 80
-  (band 0) to 56 MHz/V (band 15), mean over 0.4 to 1.4 V at typical (76 to
-  52 slow, 82 to 58 fast; 82 to 58 at typical with the earlier groups);
-  monotonic in every band at every corner. At 4.0 GHz: typical band 6 at
-  0.666 V (60.5 MHz/V) and band 7 at 1.198 V (68.2); slow band 2 at 0.820
-  V (70.0) and band 3 at 1.369 V (67.1); fast band 11 at 0.616 V (70.9)
-  and band 12 at 1.142 V (57.1). Range: 3.695 to 4.286 GHz at typical
-  (3.520 to 4.128 slow, 3.869 to 4.444 fast), adjacent bands overlapping
-  by 45.2 / 38.8 / 49.3 % at least; band step 39 MHz at code 0 to 28 MHz
-  at code 15 (band minima, typical). Supply current 3.41 / 2.90 / 4.10 mA
-  (band 8, vtune 0.9 V), of which about 0.22 mA is the varactor bias
-  string.
+The runs that made the figures below (2026-12-22, the netlists of 026ee8e;
+the oscillator fed by the bias block, with the coil, the first divider's
+load and vtune driven through the loop filter, the other blocks from their
+schematics):
+
+- (X) `signoff sim signoff/slorq.toml osc --corner typical|slow|fast`:
+  benches/osc.sp on the **extracted layout** (slorq.toml's [[cell]] vco),
+  at each corner's own supply and temperature (typical tt, 1.80 V, 27 °C;
+  slow ss, 1.71 V, 85 °C; fast ff, 1.89 V, −40 °C): 16 bands × 5 vtune
+  points (0.4 to 1.4 V), the vtune-current runs over 0 V to vdd in bands 0
+  and 15, and the settling runs. The figures table above holds its figures.
+- (O) the same with `--schematic`: the **schematic** (analog/vco.spice,
+  which carries no wiring: the extraction replaced its estimates).
+- (E) `signoff sim signoff/vco.toml osc --corner typical|slow|fast`: the
+  range bench (model/osc_range.py: benches/osc.sp at vtune 0.4 and 1.4 V
+  alone, 16 bands) on the **extracted layout**, at −40 and 85 °C and 1.71
+  and 1.89 V at each corner (12 runs).
+- (S) the same with `--schematic`.
+- (L) `signoff run signoff/vco.toml --only drc,lvs,pex` and `--only faults`.
+- (D) a development deck of the divider (below), not a bench of the tree.
+
+Not run on the drawn oscillator: the loop model's characterisation (the
+tuning input's pole and zero, vtune's load c_load, the filter), the loop
+presets, the pump table and the transistor loop; every loop and model
+figure in this datasheet is of the schematic before the oscillator was
+resized and drawn. Nor was the tuning-curve plot (benches/osc_plot.py,
+`make plots`) made again on the present oscillator.
+
+![oscillator layout](docs/img/vco_layout.png)
+
+- Layout (L): `layout/vco.tcl`, 755 lines of Magic script from the kit's
+  device generators (`make layout`); the bank right under the coil's two
+  ports (tp, tn on metal5 at the top edge), each bit's switch on the
+  tank's axis between its two plates, the core pairs under it and the tail
+  under the core on the same axis, the varactor groups and the bias at the
+  sides and the bottom, every tp part mirrored on tn. Area 27,130 µm²
+  (132.0 × 205.5 µm; vco.area_um2). DRC: no violation (the kit's KLayout
+  deck and Magic's full rules; density and antenna rules not run). LVS:
+  85 devices and 11 ports match. The planted layout fault (bit 2's switch
+  left off tp's bit-2 plates) is caught by LVS (48 nets in the layout
+  against 47). The extraction is flat, capacitance only, parallel devices
+  joined into m = N (build/layout/vco_ext.spice; 2,082 fF of wiring over
+  every net).
+- Wiring capacitance of the tank (the sum of every extracted capacitor on
+  the net, devices aside; build/layout/vco_ext.spice), **extracted layout**:
+
+  | net | all wiring | to the other tank node | vdd | vss | tail | bank bottom plates | varactor gates | rest |
+  |---|---|---|---|---|---|---|---|---|
+  | tp | 302.2 fF | 62.4 fF | 62.4 | 38.1 | 16.3 | 80.3 | 38.8 | 3.8 |
+  | tn | 301.9 fF | 62.4 fF | 57.4 | 40.4 | 19.0 | 80.4 | 38.8 | 3.6 |
+
+  The bank's part lies in parallel with its units, in the switched part
+  (of bit 3's 40.9 fF, Magic counts each unit's metal4 over its own metal3
+  bottom plate as wiring); the 62.4 fF across the tank is left in the core rows (each
+  finger's gate against its own drain's contacts) and XCfix's region
+  (docs/failures/vco-range-margin.md). The schematic carries none of it:
+  each tank node has only the bench's 7.5 fF of top-level wire in (X), (O),
+  (E) and (S) alike. vtune carries 212 fF of wiring, 154 fF of it to vss
+  (the varactors' n-well over the substrate, which the kit's pfet model
+  leaves out).
+- Range, band edges f_lo (band 15 at vtune 0.4 V) and f_hi (band 0 at 1.4
+  V), GHz, schematic (S, O) against extracted layout (E, X); the margin is
+  osc.range_margin_pct, the smaller margin beyond 3.904 or 4.096 GHz (the
+  end in brackets), the row osc_range_drawn (at least 0) and its stretch
+  row (2 %):
+
+  | corner | temp | vdd | f_lo sch / ext | f_hi sch / ext | margin % sch / ext | overlap_min % ext | vamp_min V ext |
+  |---|---|---|---|---|---|---|---|
+  | typical | −40 | 1.71 | 3.834 / 3.620 | 4.794 / 4.356 | 1.79 (low) / 6.34 (high) | 45.6 | 0.610 |
+  | typical | −40 | 1.89 | 3.825 / 3.613 | 4.765 / 4.337 | 2.02 (low) / 5.88 (high) | 43.3 | 0.635 |
+  | typical | 85 | 1.71 | 3.837 / 3.623 | 4.784 / 4.352 | 1.71 (low) / 6.26 (high) | 44.4 | 0.501 |
+  | typical | 85 | 1.89 | 3.828 / 3.616 | 4.765 / 4.338 | 1.94 (low) / 5.92 (high) | 42.0 | 0.522 |
+  | slow | −40 | 1.71 | 3.656 / 3.465 | 4.640 / 4.236 | 6.35 (low) / 3.41 (high) | 38.8 | 0.524 |
+  | slow | −40 | 1.89 | 3.651 / 3.462 | 4.617 / 4.220 | 6.49 (low) / 3.04 (high) | 37.6 | 0.557 |
+  | slow | 85 | 1.71 | 3.659 / 3.467 | 4.634 / 4.233 | 6.28 (low) / 3.36 (high) | 38.0 | 0.426 |
+  | slow | 85 | 1.89 | 3.652 / 3.462 | 4.617 / 4.221 | 6.44 (low) / 3.05 (high) | 35.8 | 0.451 |
+  | fast | −40 | 1.71 | 4.009 / 3.769 | 4.948 / 4.473 | −2.69 (low) / 3.45 (low) | 50.3 | 0.684 |
+  | fast | −40 | 1.89 | 3.997 / 3.760 | 4.910 / 4.449 | −2.38 (low) / 3.69 (low) | 47.6 | 0.712 |
+  | fast | 85 | 1.71 | 4.017 / 3.776 | 4.934 / 4.469 | −2.88 (low) / 3.27 (low) | 49.5 | 0.563 |
+  | fast | 85 | 1.89 | 4.006 / 3.768 | 4.911 / 4.453 | −2.62 (low) / 3.48 (low) | 47.0 | 0.582 |
+  | typical (27 °C, 1.80 V) | | | 3.831 / 3.618 | 4.775 / 4.344 | 1.88 (low) / 6.07 (high) | 44.4 | 0.565 |
+  | slow (85 °C, 1.71 V) | | | 3.659 / 3.467 | 4.635 / 4.233 | 6.29 (low) / 3.35 (high) | 37.9 | 0.428 |
+  | fast (−40 °C, 1.89 V) | | | 3.997 / 3.760 | 4.910 / 4.449 | −2.38 (low) / 3.69 (low) | 47.6 | 0.712 |
+
+  The first twelve rows are (S) / (E), the last three (O) / (X); the
+  overlap (adjacent bands, as a share of the narrower band's span; the row
+  osc_band_overlap, at least 25 %) and the smallest single-ended amplitude
+  at tp are the extraction's. On the extraction the range margin is 3.04 %
+  or more at every combination (osc_range_drawn met, and its 2 % stretch
+  row), every band starts at every sweep point, and slorq.toml's rows
+  osc_low_end, osc_high_end and osc_band_overlap (X) are met at all three
+  corners. The drawn wiring lowers the bands by 5.2 to 6.0 % at the low end
+  and 8.6 to 9.6 % at the high end (S against E); the schematic alone
+  misses the range at fast (its low end) and the stretch row at typical,
+  and on it slorq.toml's osc_low_end is missed at fast (3.997 GHz against
+  at most 3.904, O). On the schematic the overlap is 41.1 / 34.6 / 44.3 %
+  (O).
+- Tuning, mean KVCO over vtune 0.4 to 1.4 V (X): 97.5 (band 0) to 62.6
+  MHz/V (band 15) at typical, 96.2 to 59.3 at slow, 96.4 to 63.0 at fast;
+  on the schematic (O) 129.8 to 75.2, 125.7 to 70.4 and 130.9 to 77.0 MHz/V.
+  Monotonic in every band at every corner; the local slope (0.25 V
+  segments, in the part of each band inside 3.904 to 4.096 GHz) within
+  1.23 / 1.17 / 1.16 : 1 (kratio_max; 1.28 / 1.22 / 1.16 on the
+  schematic). At 4.0 GHz (X): typical band 6 at 0.898 V (71.2 MHz/V);
+  slow band 3 at 0.670 V (85.4) and band 4 at 1.253 V (79.7); fast band 9
+  at 0.824 V (70.5) and band 10 at 1.365 V (72.4). Band step at typical
+  (band minima, X): 51.9 MHz from code 0 to 1, 34.5 MHz from 14 to 15. Bit
+  weights 1 : 1.99 : 3.97 : 7.90 (a least-squares fit of 1/f² over the 16
+  codes, E at slow).
+- Supply current (band 8, vtune 0.9 V, i_vco_ma): 3.71 / 3.16 / 4.42 mA
+  extracted (X), 3.67 / 3.12 / 4.38 mA on the schematic (O), of which
+  about 0.22 mA is the varactor bias string; 101.5 / 86.6 / 123.0 µA into
+  iref from the bias block.
+- Amplitude, the smallest single-ended peak at tp over the sweep
+  (vamp_min_v), extracted (X): 0.565 / 0.428 / 0.712 V, each in band 15 at
+  vtune 0.4 V (0.597 / 0.456 / 0.752 V on the schematic, O); over vtune
+  0 V to vdd in bands 0 and 15 (vamp_wide_min_v, X) 0.558 / 0.414 / 0.708 V,
+  band 15 at 0 V. Over the 12 combinations (E) the least is 0.426 V (slow,
+  85 °C, 1.71 V, band 15 at 0.4 V). The tank's mean level 1.00 to 1.04 V
+  at typical, 0.95 to 0.99 V at slow, 1.03 to 1.08 V at fast (X).
+- The divider's margin at that amplitude (D): `ngspice -b div_amp.sp`, a
+  development copy of benches/div.sp's divider chain and loads (the
+  quadrature div2_cml driven by a differential sine through 50 Ω a side,
+  common mode 0.9 V, loaded by its four phase buffers into 150 fF each, the
+  second div2_cml with its buffer and div8_tspc, and the top level's wire
+  loads; the three blocks' **schematics**), at the slow corner (ss, 85 °C,
+  1.71 V, resistors and capacitors high: signoff's slow header for the
+  kit's models), input 3.4 to 4.4 GHz in 0.2 GHz steps, peak amplitude a
+  side 0.426 V, then 0.3 down to 0.005 V, and 0. A point divides when the
+  I pair's period is twice the input period within 0.2 % in each of two
+  windows of 6 output periods after 20 input cycles, with at least 0.4 V
+  peak to peak across the pair. At 0.426 V it divides at every frequency,
+  and the chain's fb runs at the input over 32 within 0.03 %. The
+  smallest amplitude down to which every point divides: 0.04 V at 3.4 GHz
+  (the worst; 0.03 V does not divide there), 0.03 V at 3.6, 0.02 V at 3.8,
+  0.015 V at 4.0, 0.005 V at 4.2 and 0.015 V at 4.4 GHz: at the worst
+  frequency, which lies below slow's range (3.467 to 4.233 GHz, X), the
+  tank's least amplitude is 10.6 times what the divider needs. Alone
+  (amplitude 0) the latch pair runs at 2.08 GHz at this corner, 1 % or
+  more off half the input at every swept frequency, so no point counted
+  above is a free-running divider. The same deck at the typical and fast
+  corners (their own supply and temperature, signoff's typical and fast
+  headers; the latch pair alone at about 2.5 and 3.0 GHz) divides down to
+  0.08 / 0.06 / 0.05 / 0.04 / 0.04 / 0.03 V (typical) and 0.06 / 0.06 /
+  0.06 / 0.05 / 0.05 / 0.04 V (fast) at 3.4 to 4.4 GHz, against those
+  tanks' least 0.565 and 0.712 V (X). Not a bench of the tree:
+  benches/div.sp's own figure (div2_amin_v, at 4.0 GHz alone, the dividers'
+  section) is the one that the runs of the tree print.
+- Device voltages (the 1.8 V devices held to 1.95 V, which SkyWater's
+  SKY130 documentation gives as the range in which the SPICE models are
+  valid, not a reliability limit; benches/osc.sp's header), the worst |V|
+  of each group and term over the sweep and, for bands 0 and 15, over
+  vtune 0 V to vdd, extracted (X), typical / slow / fast: the bank 1.81 /
+  1.72 / 1.91 V (gate terms; drain-source 1.804 / 1.712 / 1.896 V); the
+  core pairs 1.76 / 1.62 / 1.90 V (gate and drain to bulk: the PMOS
+  against the supply at the tank's low peak), gate-source and drain-source
+  1.50 / 1.38 / 1.67 V; the tail, its diode and the enable switches 1.80 /
+  1.71 / 1.89 V (their gates at the supply; drain-source 0.75 / 0.74 /
+  0.78 V); the string's switch Mben 1.80 / 1.71 / 1.89 V (gate to bulk),
+  drain-source 0.026 / 0.046 / 0.014 V; the varactors over the sweep gate
+  to well 1.42 / 1.38 / 1.52 V, gate to source-drain node 1.32 / 1.24 /
+  1.41 V, and over vtune 0 V to vdd (vdev_var_wide_v) gate to well 1.83 /
+  1.73 / 1.94 V, gate to source-drain node 1.73 / 1.64 / 1.82 V,
+  source-drain node to well 0.38 / 0.33 / 0.43 V. The worst over
+  everything (vdev_wide_max_v) is 1.83 / 1.73 / 1.94 V, the varactors'
+  gate to well at vtune 0 V or vdd: within 1.95 V at every corner on the
+  extraction, by 14 mV at fast. On the schematic (O), whose bands sit
+  higher and whose amplitudes are larger, the same figure is 1.85 / 1.75 /
+  1.98 V: fast's 1.98 V (the varactors' gate to well, band 0 at vtune =
+  vdd; band 0 at 4.91 GHz on the schematic against 4.45 GHz drawn, with
+  that frequency's larger amplitude) is over 1.95 V on the schematic
+  alone. Over the 12 combinations (E, the sweep alone) the worst is
+  1.906 V (the bank, fast, −40 °C, 1.89 V).
 - DC current into vtune (the mean over 40 whole cycles after 20 ns, bands
-  0 and 15, en high): at most 0.26 / 0.17 / 0.45 µA with the tuning source
-  at 0.2 to 1.6 V, the same over 0 V to vdd, against 0.10 / 0.07 / 0.31 µA
-  with the earlier groups: most of it is the start-up's charging still
-  under way at 20 ns (a scratch run at fast, band 0, 0.4 V: −0.44 µA after
-  20 ns, −0.062 µA after 50 ns). With en low, at most 3 × 10⁻⁹ µA, no
-  junction on vtune forward biased.
+  0 and 15, en high; i_vtune_max_ua, X): at most 0.49 / 0.30 / 0.74 µA with
+  the tuning source at 0.2 to 1.6 V, the same over 0 V to vdd (on the schematic, O: 0.32 / 0.18 /
+  0.52 µA, and 0.32 / 0.21 / 0.55 µA over 0 V to vdd); most of it is the
+  start-up's charging still under way at 20 ns (analog/vco.spice). With en low at most
+  7 × 10⁻¹⁰ / 5 × 10⁻¹⁰ / 2.6 × 10⁻⁹ µA: no junction on vtune forward
+  biased. The tank's kick-back on vtune behind the filter (vt_ripple_mv)
+  79 / 63 / 104 mV peak to peak extracted, 161 / 122 / 192 mV on the
+  schematic (the extraction puts 212 fF on vtune, 154 fF of it to the
+  substrate, which the schematic lacks).
 - Varactor bias: a res_high_po string of 0.22 mA (Thevenin about 1.4 to
-  2.0 kΩ at its taps), 4.84 kΩ gate resistors: the gates' common mode
-  settles with about 6.3 ns (group a) and 4.9 ns (group b) at typical (an
-  estimate from the values). The first cut (10 µA string, 22.9 kΩ)
-  settled with about 100 ns and put a vtune pole-zero pair near 1.4 MHz
-  (docs/failures/vco-varactor-bias-settling.md); the characteriser fits
-  the pair that remains at each corner and the loop model carries it
-  (tune_fp_mhz / tune_fz_mhz 39.8 / 53.9 MHz at typical and 32.7 / 42.7 at
-  slow on the redrawn groups, against 22.6 / 25.3 at typical with the
-  earlier ones: model bench development runs, `signoff sim
-  signoff/slorq.toml model --corner X`, typical and slow, fast not run;
-  model).
-- Device voltages (the kit's 1.8 V devices held to 1.95 V, SkyWater's
-  SKY130 device documentation; the kit's files on this machine hold no
-  such table; benches/osc.sp's header), the worst |V| of each group and
-  term over the sweep and, for bands 0 and 15, over vtune 0 V to vdd: the
-  bank 1.81 / 1.72 / 1.91 V (gate terms; drain-source 1.805 / 1.714 /
-  1.895 V); the core pairs 1.74 / 1.59 / 1.88 V (gate and drain to bulk,
-  the PMOS against the supply at the tank's low peak), gate-source and
-  drain-source 1.43 / 1.30 / 1.61 V; the tail, its diode and the enable
-  switches 1.80 / 1.71 / 1.89 V (their gates at the supply; drain-source
-  0.75 / 0.74 / 0.78 V); the string's switch Mben 1.80 / 1.71 / 1.89 V
-  (gate to bulk); every group over vtune 0 V to vdd (vdev_wide_max_v)
-  1.81 / 1.72 / 1.92 V, the varactors' at typical and fast. Every figure
-  is within 1.95 V at every corner.
-- Amplitude: the smallest single-ended peak at tp over the sweep, every
-  band (vamp_min_v), 0.558 / 0.422 / 0.704 V, each in band 15 at vtune 0.4
-  V; over vtune 0 V to vdd in bands 0 and 15 (vamp_wide_min_v) 0.553 /
-  0.413 / 0.701 V, band 15 at 0 V. The divider wants 0.4 V or more; its
-  bench divides at 4.0 GHz down to 0.04 / 0.02 / 0.05 V peak a side
-  (div2_amin_v; the dividers' section).
-- Settling for the start-up sequencer: en rising to 0.1 % of the final
-  frequency in 11.2 / 11.3 / 28.6 ns (7.7 / 8.1 / 6.1 ns with the earlier
-  groups; the slower 0.1 % at fast is not explained yet), to 0.01 % in 110
-  / 106 / 123 ns (set by the bias block's recovery); band 7 to 8 to 0.01 %
-  in 36.2 / 42.7 / 29.0 ns, band 7 to 3 in 37.1 / 42.7 / 30.4 ns. The
-  logic waits 16 cycles (at least 250 ns) after en_vco, and from a band
-  change reaching the oscillator to the first feedback edge its count
-  takes, 7 cycles: 109 ns at 128 MHz, 115 ns at 122 MHz (band_search's
-  SETTLE = 10; the logic's section). The bench's settling runs read their
-  final frequency from 6 ns before the run's end: with 4.5 ns, band 8 at
-  slow (3.77 GHz) lost its 17th crossing past the end, and the bench
-  printed no tuning row at slow on the redrawn groups until that was
-  moved (docs/failures/vco-bench-settle-final-window.md).
-- Load on vtune: the bench drives vtune through the loop filter
-  (analog/lf.spice) as in the loop and measures each point after the tank
-  has settled. The redrawn groups (54 units against 28) load vtune with
-  0.609 / 0.581 pF at typical / slow (the characteriser's c_load, wire
-  included; the model bench development runs above, fast not run), against
-  0.391 / 0.370 / 0.407 pF with the earlier groups (the whole run of
-  24430cb) and the filter's design value of 0.30 pF. With the filter as it
-  was, the model's worst phase margin fell to 51.2 / 50.9° at typical /
-  slow, so the filter's C3 and R3 were cut (the filter's section); the
-  model and the loop take the load as measured.
-
-Tuning curves at typical (benches/osc_plot.py, as `make plots` runs it, from
-the osc run at typical of the whole sign-off run of 9a15b96, the present
-oscillator; schematic):
-
-![tuning curves](docs/img/osc_tuning.png)
+  2.0 kΩ at its taps) and 4.84 kΩ gate resistors: the gates' common mode
+  settles with about 7.4 ns (group a) and 5.7 ns (group b) at typical (an
+  estimate from the values, analog/vco.spice).
+  The first cut (10 µA string, 22.9 kΩ) settled with about 100 ns and put
+  a vtune pole-zero pair near 1.4 MHz
+  (docs/failures/vco-varactor-bias-settling.md).
+- Settling for the start-up sequencer (X): en rising to 0.1 % of the
+  final frequency in 11.0 / 11.2 / 9.7 ns, to 0.01 % in 124 / 106 / 121 ns
+  (set by the bias block's recovery); band 7 to 8 to 0.01 % in 47.2 / 53.8
+  / 40.6 ns, band 7 to 3 in 47.2 / 51.1 / 40.5 ns. The logic waits 16
+  cycles (at least 250 ns) after en_vco, and from a band change reaching
+  the oscillator to the first feedback edge its count takes 7 cycles: 109
+  ns at 128 MHz, 115 ns at 122 MHz (band_search's SETTLE = 10; the logic's
+  section).
 
 ### Charge pump (cp) — schematic and extracted layout, benches pump (signoff/cp.toml), cp_pulse and pfd
 
@@ -805,16 +887,28 @@ below).
 
 The retiming flop samples the PFD's updn on the reference:
 **lock_smp = 0 means that the last cycle's phase error was inside the
-window**, ±600 ps at typical, ±837.5 ps slow, ±437.5 ps fast (bench
-retime, `signoff sim signoff/slorq.toml retime --corner X`, 2026-12-22;
-the reset pulse widens updn; ±587.5 / ±806.25 ps at typical / slow with
-the PFD before its holders); the logic synchronises it and counts it.
+window**, ±600 ps at typical, ±843.75 ps slow, +481.25 / −475 ps fast
+(reference ahead / feedback ahead), clock to q 236.8 / 328.3 / 167.5 ps
+(bench retime, `signoff sim signoff/slorq.toml retime --corner X`,
+schematic, on the flop as it now stands: its delay line of short devices
+with gate capacitors on each node, every flop node held by gate
+capacitors; docs/failures/retime-device-voltage.md); the logic
+synchronises it and counts it. Its device voltages (the bench prints
+the worst |Vgs|, |Vgd|, |Vgb|, |Vds| and junction terms over its 103
+devices and 26 runs): 1.852 / 1.860 / 1.852 / 1.850 V at typical, 1.764
+/ 1.771 / 1.764 / 1.764 V at slow, 1.941 / 1.941 / 1.941 / 1.940 V at
+fast, within 1.95 V (the range in which SkyWater's SKY130 documentation
+gives the SPICE models as valid, not a reliability limit); the earlier
+flop reached 2.131 / 2.035 / 2.201 V on its delay node w4. At ss, 1.89 V
+(−40 and 85 °C; model/pvt.py development runs) it reaches 1.957 V, gate
+to drain of MPOa, left open (signoff/pending).
 
 Device voltages: the pfd bench prints the largest |Vgs|, |Vgd|, |Vgb| and
 |Vds| over the PFD's 65 devices and its 28 runs against 1.95 V (the same
-command; docs/failures/pfd-device-voltage.md): gs / gd / gb / ds 1.9386 /
-1.9373 / 1.9386 / 1.9437 V at typical and 1.8669 / 1.8987 / 1.8717 /
-1.8983 V at slow, within it; 2.0249 / 2.0238 / 2.0306 / 2.0496 V at fast,
+command, with the retiming flop as it now stands on updn;
+docs/failures/pfd-device-voltage.md): gs / gd / gb / ds 1.9386 /
+1.9367 / 1.9386 / 1.9436 V at typical and 1.8666 / 1.8986 / 1.8715 /
+1.8989 V at slow, within it; 2.0249 / 2.0232 / 2.0322 / 2.0513 V at fast,
 over it (before the holders: 2.012 / 2.009 / 2.012 / 2.135, 1.916 / 1.913
 / 1.916 / 2.015 and 2.103 / 2.100 / 2.103 / 2.267 V). Not met at fast:
 the fast corner's 1.89 V leaves 0.06 V past a rail, and some 20 lightly
@@ -1942,6 +2036,23 @@ blocks and benches (with the characteriser's fix below), so these runs
 hold none of this round's block changes: the earlier varactor groups,
 phase buffers and filter, and the second divider's 2.5 µm loads. Figures:
 the pump's extracted layout, every other block's schematic.
+
+**The closed loop at combinations** (`make loop-pvt COMBO=P/T/V`,
+docs/pvt.md's last section and its table; development runs of
+2026-12-22, not in CI; the pump's extraction, every other block's
+schematic, the oscillator as it stood before it was drawn and resized and
+the filter before its re-derivation, div8_tspc with its reset release
+retimed to its clock): every run locks. ff, 85 °C, 1.89 V (which did not
+lock before the divider's release latch, docs/failures/loop-pvt-ff-hot.md):
+band 12, code 14, static phase error 21.2 ps, spur_dbc / spur_fft_dbc
+−76.5 / −77.0 dBc, 47.75 mW, gain_est_ratio 0.887, settle_err 3.9 %,
+overshoot_err 9.9 %, 31 minutes. ss, −40 °C, 1.71 V: band 2, code 11,
+74.3 ps, −78.3 / −76.1 dBc, 32.48 mW, 0.960, 3.1 %, 6.4 %, 40 minutes,
+5.39 ms a point of the closed loop against typical's 4.93 ms (1.09
+times; the 2.6-fold cost seen once before was not seen, its cause not
+found). tt, 27 °C, 1.8 V: 26.6 ps, −91.3 / −80.3 dBc, 37.12 mW, 0.957.
+Not run there: the other nine combinations, and any combination on the
+drawn oscillator.
 
 What broke, and the fixes as the notes give them:
 

@@ -186,8 +186,10 @@ the others. The cells default to those of one typical model run
 Runs (2026-12-22; `make loop-pvt COMBO=... PVT_CELLS=...`, and for tt
 27 C 1.8 V, signoff's typical corner, `python3 model/pvt.py loop
 build/dev/pvt tt/27/1.8 --runs 1 --cells ...`; the pump's
-extraction, every other block's schematic, div8_tspc with its reset
-release retimed to its clock (docs/failures/loop-pvt-ff-hot.md; the last
+extraction, every other block's schematic (the oscillator's schematic
+before it was drawn and resized, with its estimated wire loads: these runs
+hold neither the drawn oscillator nor the filter re-derived for it),
+div8_tspc with its reset release retimed to its clock (docs/failures/loop-pvt-ff-hot.md; the last
 row on the latch's first sizing, the others on the present one); the cells
 assembled from signoff's copy of the pump's extraction and the blocks'
 schematics, the same lines as a model run's cells.spice in another order;

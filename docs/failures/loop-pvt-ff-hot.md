@@ -147,3 +147,14 @@ gives 8 again.
   list, so their voltages are not read. The logic's real-number model of
   the divider (rtl/model/) keeps its own view of the first period after
   rst_div; not looked at here.
+
+## The bench's part
+
+benches/loop.py's first run took any two rising crossings of fb as the
+divider's first two edges, so it placed the reference on the runt and
+the run went on to a verdict of `locked = 0` with vtune out of range. It
+now checks the first period against N cycles of the oscillator's mean
+frequency over the same run, within 10 % (check_first_period; tests in
+tests/test_loop_deck.py: 8 ns passes at 4.0 GHz, a 0.53 ns runt, half and
+twice the period, swapped edges and garbled inputs fail), and stops with
+the figures where it lies outside.
