@@ -13,17 +13,17 @@
 //       bands, each odd band moved by 1 or 2 codes off both its neighbours:
 //       every two neighbours differ, checked), written and read back,
 //       and checks icp against it; the others run with the reset table
-//   lock_b0 (132.6 MHz), lock_b15 (116.45 MHz)  locks in the end bands: the
+//   lock_b0 (134.26 MHz), lock_b15 (114.2 MHz)  locks in the end bands: the
 //       search ends on band 0 / 15 and the end band's failure test passes
 //       (references outside 122 to 128 MHz: no lock-time limit; the other
-//       checks of a lock case). 132.6 MHz puts band 0 within 0.01 % of the
-//       reference at the hold voltage and band 1 0.95 % below it; 116.45
+//       checks of a lock case). 134.26 MHz puts band 0 within 0.01 % of the
+//       reference at the hold voltage and band 1 1.25 % below it; 114.2
 //       MHz puts band 15 0.19 % below it (the band-15 test's sure pass and
 //       the search's sure high both hold; rtl/band_search.sv)
 //   range_high (140 MHz), range_low (110 MHz), and just outside each end:
-//       range_high_134p0, range_high_134p2 (beyond band 0's 133.88 MHz at
-//       1.4 V) and range_low_115p2 (below band 15's 115.37 MHz at 0.4 V)
-//       out of reach of every band at this corner, and range_high_133p4,
+//       range_high_135p9, range_high_136p1 (beyond band 0's 135.77 MHz at
+//       1.4 V) and range_low_112p9 (below band 15's 113.05 MHz at 0.4 V)
+//       out of reach of every band at this corner, and range_high_135p1,
 //       where band 0 would need 0.60 % above its hold frequency (vtune near
 //       1.2 V), beyond the 0.39 % past which band 0's end test fails for
 //       certain (rtl/band_search.sv: a reference the loop might hold, refused
@@ -525,18 +525,18 @@ module tb_logic;
                                                     b122, b125, b128));
 
     // ---- locks in the end bands ----
-    lock_case(132.6e6, "b0", icp_reset, 1'b0, bx);
-    check(bx == 4'd0, $sformatf("locked on band %0d at 132.6 MHz, not 0", bx));
-    lock_case(116.45e6, "b15", icp_reset, 1'b0, bx);
-    check(bx == 4'd15, $sformatf("locked on band %0d at 116.45 MHz, not 15", bx));
+    lock_case(134.26e6, "b0", icp_reset, 1'b0, bx);
+    check(bx == 4'd0, $sformatf("locked on band %0d at 134.26 MHz, not 0", bx));
+    lock_case(114.2e6, "b15", icp_reset, 1'b0, bx);
+    check(bx == 4'd15, $sformatf("locked on band %0d at 114.2 MHz, not 15", bx));
 
     // ---- out of reach on both sides, far and just outside ----
     range_case(140e6, "high", 1'b1, 4'd0);
-    range_case(134.0e6, "high_134p0", 1'b1, 4'd0);
-    range_case(134.2e6, "high_134p2", 1'b1, 4'd0);
-    range_case(133.4e6, "high_133p4", 1'b1, 4'd0);
+    range_case(135.9e6, "high_135p9", 1'b1, 4'd0);
+    range_case(136.1e6, "high_136p1", 1'b1, 4'd0);
+    range_case(135.1e6, "high_135p1", 1'b1, 4'd0);
     range_case(110e6, "low", 1'b0, 4'd15);
-    range_case(115.2e6, "low_115p2", 1'b0, 4'd15);
+    range_case(112.9e6, "low_112p9", 1'b0, 4'd15);
 
     // ---- loss of lock and relock ----
     begin_case("lol_relock");

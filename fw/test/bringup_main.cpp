@@ -22,17 +22,17 @@
 //                use; then the reset table restored
 //   lock_128     bring-up with the reset values checked again (after the
 //                restore)
-//   lock_b0      132.6 MHz (outside 122 to 128 MHz: no lock-time limit):
+//   lock_b0      134.26 MHz (outside 122 to 128 MHz: no lock-time limit):
 //                the search ends on band 0 and its end test passes
-//   lock_b15     116.45 MHz with a non-uniform table (the reset codes, each
+//   lock_b15     114.2 MHz with a non-uniform table (the reset codes, each
 //                odd band moved 1 or 2 codes off its own and its
 //                neighbours'): lock on band 15, its entry applied
 //   range_high   138 MHz, above what band 0 reaches over the whole tuning
 //                table: calibration fails, direction "reference high", band 0
-//   range_high_134p0  134.0 MHz, just above band 0's reach (133.88 MHz)
+//   range_high_135p9  135.9 MHz, just above band 0's reach (135.77 MHz)
 //   range_low    110 MHz, below what band 15 reaches: direction "reference
 //                low", band 15
-//   range_low_115p2   115.2 MHz, just below band 15's reach (115.37 MHz)
+//   range_low_112p9   112.9 MHz, just below band 15's reach (113.05 MHz)
 //   lol_relock   lock at 125 MHz, a reference step to 127 MHz: pll_monitor
 //                sees the loss, waits for the logic's new search and relock,
 //                clears the loss-of-lock count
@@ -718,20 +718,20 @@ int main(int argc, char **argv) {
     CHECK(prog[i] != prog[i + 1], "lock_122's table has equal entries at bands %d and %d", i, i + 1);
     CHECK(alt[i] != alt[i + 1], "lock_b15's table has equal entries at bands %d and %d", i, i + 1);
   }
-  unsigned bb0 = lock_case("lock_b0", "b0", 132.6e6, nullptr, false);
+  unsigned bb0 = lock_case("lock_b0", "b0", 134.26e6, nullptr, false);
   g_case = "lock_b0";
-  CHECK(bb0 == 0u, "locked on band %u at 132.6 MHz, not 0", bb0);
-  unsigned bb15 = lock_case("lock_b15", "b15", 116.45e6, alt, false);
+  CHECK(bb0 == 0u, "locked on band %u at 134.26 MHz, not 0", bb0);
+  unsigned bb15 = lock_case("lock_b15", "b15", 114.2e6, alt, false);
   g_case = "lock_b15";
-  CHECK(bb15 == 15u, "locked on band %u at 116.45 MHz, not 15", bb15);
+  CHECK(bb15 == 15u, "locked on band %u at 114.2 MHz, not 15", bb15);
   {
     int rc = pll_program_table(&g_bus, g_reset_table);   // back to the reset values
     CHECK(rc == PLL_OK, "restoring the pump table returned %d (%s)", rc, pll_rc_name(rc));
   }
   range_case("range_high", 138e6, 1u, 0u);
-  range_case("range_high_134p0", 134.0e6, 1u, 0u);
+  range_case("range_high_135p9", 135.9e6, 1u, 0u);
   range_case("range_low", 110e6, 0u, 15u);
-  range_case("range_low_115p2", 115.2e6, 0u, 15u);
+  range_case("range_low_112p9", 112.9e6, 0u, 15u);
   lol_case(b125, b128);
   timeout_case();
   lock_fail_case(b125);

@@ -1773,9 +1773,9 @@ each odd band moved 1 or 2 codes off both its neighbours, so that every
 two neighbours differ, which the bench checks; the first form, the reset
 codes plus 1 on odd bands, gave equal neighbours once the table was
 regenerated, and that check failed),
-locks in the end bands (lock_b0 at 132.6 MHz, lock_b15 at 116.45 MHz),
+locks in the end bands (lock_b0 at 134.26 MHz, lock_b15 at 114.2 MHz),
 references out of every band's reach (110 and 140 MHz) and just outside
-each end (134.0, 134.2 and 115.2 MHz), and 133.4 MHz, inside band 0's
+each end (135.9, 136.1 and 112.9 MHz), and 135.1 MHz, inside band 0's
 reach but beyond its end test; loss of lock and relock (125 to 127 MHz);
 register access (16 different table codes, icp checked under the band
 override for each band, lock_n's 6 bits); reset mid-operation (icp read 1
@@ -1807,7 +1807,7 @@ earlier logic_band_search_direction:
 | fault row | what it plants | the case that fails it |
 |---|---|---|
 | logic_lock_detect_early | lock after lock_n − 1 in-window samples | lock_count: lock at 4 of 5 and 62 of 63 samples |
-| logic_band15_end_test_sign | band 15's end test at 1 − 4/1024 | lock_b15 (116.45 MHz) ends in cal_fail |
+| logic_band15_end_test_sign | band 15's end test at 1 − 4/1024 | lock_b15 (114.2 MHz) ends in cal_fail |
 | logic_pump_table_neighbour | the pump code from the table entry of band ^ 1 | regs (icp under the band override, 16 codes) and lock_125's non-uniform table |
 | logic_band_search_window_short | a test without an early decision ends one cycle short | count_window: 127 cycles counted, not 128 |
 
@@ -1899,10 +1899,10 @@ the typical include; `tb/run_bringup.py` builds and runs it. Bench
 `bringup` runs 13 cases (7 before this round): lock at 125 MHz (the
 table's reset values checked), 122 MHz (a programmed non-uniform table,
 each even band's entry moved 1 or 2 codes off its reset value and off both
-neighbours') and 128 MHz; locks in the end bands (lock_b0 at 132.6 MHz;
-lock_b15 at 116.45 MHz with a non-uniform table, each odd band moved the
-same way); 138 and 134.0 MHz (above band 0's reach: "reference
-high", band 0) and 110 and 115.2 MHz ("reference low", band 15); loss of
+neighbours') and 128 MHz; locks in the end bands (lock_b0 at 134.26 MHz;
+lock_b15 at 114.2 MHz with a non-uniform table, each odd band moved the
+same way); 138 and 135.9 MHz (above band 0's reach: "reference
+high", band 0) and 110 and 112.9 MHz ("reference low", band 15); loss of
 lock at 125 to 127 MHz and relock; a poll bound shorter than a
 calibration (one restart, the time-out reported); lock_fail (the logic's
 lock_smp input held outside the window: PLL_ERR_LOCK_FAIL after 74.2 µs

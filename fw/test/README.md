@@ -12,14 +12,14 @@ analog top (`rtl/model/`) with the typical corner's include
 
 Cases: `lock_125` (reset values of the pump table checked), `lock_122` (a
 programmed non-uniform table, each even band moved 1 or 2 codes off its
-reset value and off both neighbours', read back and applied), `lock_128`, `lock_b0` (132.6 MHz: the
-search ends on band 0 and its end test passes), `lock_b15` (116.45 MHz,
+reset value and off both neighbours', read back and applied), `lock_128`, `lock_b0` (134.26 MHz: the
+search ends on band 0 and its end test passes), `lock_b15` (114.2 MHz,
 the reset codes with each odd band moved off its neighbours: band 15 and
 its entry), `range_high`
 (138 MHz, above the whole tuning table: cal_fail, direction "reference
-high", band 0), `range_high_134p0` (just above band 0's reach),
+high", band 0), `range_high_135p9` (just above band 0's reach),
 `range_low` (110 MHz: direction "reference low", band 15),
-`range_low_115p2` (just below band 15's reach), `lol_relock` (125 MHz,
+`range_low_112p9` (just below band 15's reach), `lol_relock` (125 MHz,
 step to 127 MHz, loss of lock, the logic's new search, relock,
 loss-of-lock count cleared), `lock_timeout` (a poll bound shorter than a
 calibration: one restart, the time-out reported, then the lock),
