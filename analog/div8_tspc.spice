@@ -87,9 +87,12 @@
 *   typical, 1.823 / 1.946 / 1.884 / 1.897 V at slow, 2.021 / 2.146 /
 *   2.073 / 2.126 V at fast; benches/quad.sp (12 to 20 ns) 1.919 /
 *   2.048 / 1.982 / 2.010 V, 1.822 / 1.946 / 1.884 / 1.897 V, 2.021 /
-*   2.145 / 2.073 / 2.126 V. These cover the stages, the output inverter
-*   and Mcap only: the two benches list each device's nets, and the
-*   release latch's twelve devices are not among them (not read).
+*   2.145 / 2.073 / 2.126 V. Those runs covered the stages, the output
+*   inverter and Mcap only; the two benches now list the release latch's
+*   twelve devices too (48 MOSFETs), and benches/quad.sp in the whole run
+*   of 12a11ab (.ci/run on a clean clone) reads 1.919 / 2.048 / 1.982 /
+*   2.010 V, 1.822 / 1.946 / 1.884 / 1.897 V, 2.020 / 2.145 / 2.073 /
+*   2.126 V: the latch adds no worst term.
 *   Against the 1.95 V rating that the benches state (SkyWater's SKY130
 *   device documentation): met at slow, over at typical and fast (by up
 *   to 0.2 V at fast). Before Mcap: 1.959 / 2.114 / 2.058 / 2.055 V

@@ -13,7 +13,7 @@ import ivrun  # noqa: E402
 
 def test_band_search_known_answers(tmp_path):
     lines = ivrun.compile_run(tmp_path, "tb/tb_band_search.sv", "tb_band_search", None,
-                              with_models=False, timeout_s=300)
+                              with_models=False)
     figs = ivrun.parse(lines, ["cases", "failures", "search_us_max"])
     fails = [l for l in lines if l.startswith("FAIL: ")]
     assert figs["cases"] == 23

@@ -3,23 +3,32 @@
 A 4.0 GHz integer-N charge-pump PLL with four 2.0 GHz quadrature phases, hard
 IP on SKY130 (sky130A), 1.8 V ±5 %, −40 to 85 °C, reference 122 to 128 MHz,
 N = 32. Every analog block is a transistor-level subcircuit; the charge pump
-with its bias mirrors is also drawn (Magic, `layout/cp.tcl`), and its
-extraction is what every bench simulates. The logic (SystemVerilog), its
-register map, real-number models of the analog blocks, a characteriser that
-feeds the loop model from block simulations at each corner, the noise
-budget, the C bring-up code and the logic's OpenROAD flow are built, and the
-closed loop runs on transistors at typical, slow and fast.
+with its bias mirrors (Magic, `layout/cp.tcl`) and the oscillator
+(`layout/vco.tcl`; the coil stays a pi model outside the cell) are also
+drawn, and their extractions are what every bench of signoff/slorq.toml
+that holds them simulates. The logic (SystemVerilog), its register map,
+real-number models of the analog blocks, a characteriser that feeds the
+loop model from block simulations at each corner, the noise budget, the C
+bring-up code and the logic's OpenROAD flow are built, and the closed loop
+runs on transistors at typical, slow and fast.
 
-Every figure below names the run that made it and is tagged **schematic**
-(transistor-level SPICE of the blocks on the kit's devices, with junction
-areas and estimated wire loads between blocks), **extracted layout (pump),
-schematic (other blocks)** (the same, with the drawn pump's capacitance
-extraction in place of its schematic: every loop, model and block figure
-from the runs on the tree that holds the drawn pump in signoff/slorq.toml),
-**extracted layout** (the pump alone, signoff/cp.toml), **model** (the
-linear loop model, the real-number SystemVerilog models, or the logic on
-them) or **estimate** (the noise budget: ngspice's devices are silent in
-transient, so random jitter and phase noise are estimates from simulated
+The last whole run is the whole run of 12a11ab, `.ci/run` on a clean
+clone, 2026-12-22 (its times and verdicts: "Run times and what was not
+run"). Every figure below names the run that made it and is tagged
+**schematic** (transistor-level SPICE of the blocks on the kit's devices,
+with junction areas and estimated wire loads between blocks), **extracted
+layout (pump, oscillator), schematic (other blocks)** (the same, with the
+drawn pump's and the drawn oscillator's capacitance extractions in place
+of their schematics: the loop bench of the whole run of 12a11ab),
+**extracted layout (oscillator), schematic (other blocks)** (the osc and
+quad benches of that run), **extracted layout (pump), schematic (other
+blocks)** (runs that hold the pump and not the oscillator, or runs made
+before the oscillator was drawn: each says which), **extracted layout**
+(one drawn block alone, signoff/cp.toml or signoff/vco.toml), **model**
+(the linear loop model, the real-number SystemVerilog models, or the logic
+on them; since 12a11ab from block runs on both extractions) or
+**estimate** (the noise budget: ngspice's devices are silent in transient,
+so random jitter and phase noise are estimates from simulated
 sensitivities and device noise; the jitter of a noiseless transient is
 never random jitter).
 
@@ -36,36 +45,36 @@ it; the loop bench's are also in its own section, with the earlier runs.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| band_125 | 7 |  |  |
-| pump_code_125 | 12 |  |  |
-| lock_time_125_us | 6.768 |  |  |
-| band_122 | 9 |  |  |
-| pump_code_122 | 13 |  |  |
-| lock_time_122_us | 5.9344 |  |  |
+| band_125 | 6 |  |  |
+| pump_code_125 | 11 |  |  |
+| lock_time_125_us | 6.64 |  |  |
+| band_122 | 8 |  |  |
+| pump_code_122 | 10 |  |  |
+| lock_time_122_us | 7.3607 |  |  |
 | band_128 | 4 |  |  |
-| pump_code_128 | 11 |  |  |
-| lock_time_128_us | 7.5938 |  |  |
+| pump_code_128 | 10 |  |  |
+| lock_time_128_us | 6.1719 |  |  |
 | band_b0 | 0 |  |  |
-| pump_code_b0 | 10 |  |  |
-| lock_time_b0_us | 7.6018 |  |  |
+| pump_code_b0 | 9 |  |  |
+| lock_time_b0_us | 6.1969 |  |  |
 | band_b15 | 15 |  |  |
-| pump_code_b15 | 14 |  |  |
-| lock_time_b15_us | 5.9253 |  |  |
+| pump_code_b15 | 15 |  |  |
+| lock_time_b15_us | 5.7093 |  |  |
 | cal_dir_high | 1 |  |  |
 | band_high | 0 |  |  |
-| cal_dir_high_134p0 | 1 |  |  |
-| band_high_134p0 | 0 |  |  |
+| cal_dir_high_135p9 | 1 |  |  |
+| band_high_135p9 | 0 |  |  |
 | cal_dir_low | 0 |  |  |
 | band_low | 15 |  |  |
-| cal_dir_low_115p2 | 0 |  |  |
-| band_low_115p2 | 15 |  |  |
+| cal_dir_low_112p9 | 0 |  |  |
+| band_low_112p9 | 15 |  |  |
 | band_127 | 5 |  |  |
-| relock_time_us | 5.1417 |  |  |
-| lock_fail_time_us | 72.744 |  |  |
+| relock_time_us | 5.1732 |  |  |
+| lock_fail_time_us | 71.912 |  |  |
 | lock_fail_acq_timeouts | 3 |  |  |
 | model_warnings | 5 |  |  |
-| hold_max_us | 7.616 |  |  |
-| sim_time_us | 178.73 |  |  |
+| hold_max_us | 7.328 |  |  |
+| sim_time_us | 176.4 |  |  |
 | cases | 13 |  |  |
 | failures | 0 |  |  |
 
@@ -75,382 +84,382 @@ it; the loop bench's are also in its own section, with the earlier runs.
 |---|---|---|---|
 | period_ns | 15.625 |  |  |
 | derate_pct | 5 |  |  |
-| setup_slack_slow_ns | 1.1612 |  |  |
-| hold_slack_slow_ns | 0.2942 |  |  |
-| setup_slack_fast_ns | 3.3857 |  |  |
-| hold_slack_fast_ns | 0.1062 |  |  |
+| setup_slack_slow_ns | 1.0265 |  |  |
+| hold_slack_slow_ns | 0.3026 |  |  |
+| setup_slack_fast_ns | 3.4061 |  |  |
+| hold_slack_fast_ns | 0.1099 |  |  |
 | route_violations | 0 |  |  |
-| cell_count | 1708 |  |  |
-| area_um2 | 20592 |  |  |
-| utilisation_pct | 26.582 |  |  |
+| cell_count | 1709 |  |  |
+| area_um2 | 20496 |  |  |
+| utilisation_pct | 26.501 |  |  |
 
 **logic** (bench `logic`; model: the logic on the real-number models)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| lock_time_122_us | 5.6547 |  |  |
-| band_122 | 9 |  |  |
-| release_err_122_ns | 0.1547 |  |  |
-| vtune_122_v | 0.7881 |  |  |
-| lock_time_125_us | 6.751 |  |  |
-| band_125 | 7 |  |  |
-| release_err_125_ns | 0.2294 |  |  |
-| vtune_125_v | 1.1929 |  |  |
-| lock_time_128_us | 7.5303 |  |  |
+| lock_time_122_us | 7.622 |  |  |
+| band_122 | 8 |  |  |
+| release_err_122_ns | -0.0161 |  |  |
+| vtune_122_v | 0.7239 |  |  |
+| lock_time_125_us | 6.735 |  |  |
+| band_125 | 6 |  |  |
+| release_err_125_ns | 0.0251 |  |  |
+| vtune_125_v | 0.8985 |  |  |
+| lock_time_128_us | 6.124 |  |  |
 | band_128 | 4 |  |  |
-| release_err_128_ns | 0.1795 |  |  |
-| vtune_128_v | 1.0152 |  |  |
-| lock_time_b0_us | 7.6008 |  |  |
+| release_err_128_ns | 0.1357 |  |  |
+| vtune_128_v | 0.9403 |  |  |
+| lock_time_b0_us | 6.1959 |  |  |
 | band_b0 | 0 |  |  |
-| release_err_b0_ns | -0.012 |  |  |
-| vtune_b0_v | 0.8588 |  |  |
-| lock_time_b15_us | 5.9243 |  |  |
+| release_err_b0_ns | 0.1168 |  |  |
+| vtune_b0_v | 0.9046 |  |  |
+| lock_time_b15_us | 5.7083 |  |  |
 | band_b15 | 15 |  |  |
-| release_err_b15_ns | 0.368 |  |  |
-| vtune_b15_v | 0.9621 |  |  |
+| release_err_b15_ns | 0.4029 |  |  |
+| vtune_b15_v | 1.0119 |  |  |
 | cal_fail_high | 1 |  |  |
-| cal_fail_high_134p0 | 1 |  |  |
-| cal_fail_high_134p2 | 1 |  |  |
-| cal_fail_high_133p4 | 1 |  |  |
+| cal_fail_high_135p9 | 1 |  |  |
+| cal_fail_high_136p1 | 1 |  |  |
+| cal_fail_high_135p1 | 1 |  |  |
 | cal_fail_low | 1 |  |  |
-| cal_fail_low_115p2 | 1 |  |  |
-| relock_time_us | 4.7717 |  |  |
+| cal_fail_low_112p9 | 1 |  |  |
+| relock_time_us | 4.8189 |  |  |
 | band_127 | 5 |  |  |
-| lock_time_ovr_us | 1.968 |  |  |
-| release_err_timeout_ns | 3.8483 |  |  |
-| lock_time_timeout_us | 3.408 |  |  |
+| lock_time_ovr_us | 3.824 |  |  |
+| release_err_timeout_ns | 3.7803 |  |  |
+| lock_time_timeout_us | 3.184 |  |  |
 | lock_after_5_samples | 5 |  |  |
 | loss_after_3_samples | 3 |  |  |
 | lock_after_63_samples | 63 |  |  |
 | loss_after_1_samples | 1 |  |  |
-| lock_time_n63_us | 6.4744 |  |  |
-| band_n63 | 9 |  |  |
-| release_err_n63_ns | 0.1512 |  |  |
-| vtune_n63_v | 0.7881 |  |  |
-| lock_fail_time_us | 66.447 |  |  |
+| lock_time_n63_us | 7.8679 |  |  |
+| band_n63 | 8 |  |  |
+| release_err_n63_ns | -0.0337 |  |  |
+| vtune_n63_v | 0.7239 |  |  |
+| lock_fail_time_us | 66.479 |  |  |
 | lock_fail_acq_timeouts | 3 |  |  |
-| slip_checks | 12 |  |  |
+| slip_checks | 16 |  |  |
 | count_settle_min_ns | 100.01 |  |  |
 | count_cycles_max | 128 |  |  |
 | count_tests | 94 |  |  |
-| count_full_tests | 14 |  |  |
+| count_full_tests | 6 |  |  |
 | model_errors | 0 |  |  |
-| model_warnings | 3 |  |  |
+| model_warnings | 5 |  |  |
 | cases | 21 |  |  |
 | failures | 0 |  |  |
 
-**loop** (bench `loop`; extracted layout (pump), schematic (other blocks))
+**loop** (bench `loop`; extracted layout (pump, oscillator), schematic (other blocks))
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| preset_band | 7 | 2 | 12 |
-| preset_icp | 12 | 11 | 14 |
-| preset_vt0_v | 1.1919 | 0.8223 | 1.1363 |
-| preset_kvco_mhz_v | 70.277 | 71.882 | 59.629 |
-| preset_bw_mhz | 2.7754 | 2.5913 | 2.7704 |
-| preset_pm_deg | 58.636 | 57.664 | 57.028 |
-| preset_tstop_us | 1.401 | 1.6525 | 1.183 |
-| model_settle_us | 0.95414 | 1.1637 | 0.77247 |
-| model_overshoot_pct | 18.673 | 18.104 | 21.833 |
+| preset_band | 6 | 3 | 9 |
+| preset_icp | 11 | 10 | 12 |
+| preset_vt0_v | 0.8985 | 0.6742 | 0.82 |
+| preset_kvco_mhz_v | 74.846 | 79.85 | 68.916 |
+| preset_bw_mhz | 2.6808 | 2.5626 | 2.7326 |
+| preset_pm_deg | 59.507 | 59.468 | 57.666 |
+| preset_tstop_us | 1.4111 | 1.6534 | 1.1871 |
+| model_settle_us | 0.96259 | 1.1645 | 0.77594 |
+| model_overshoot_pct | 18.377 | 16.896 | 21.523 |
 | locked | 1 | 1 | 1 |
-| phase_error_ps | 26.508 | 13.325 | 19.256 |
-| pe_pp_ps | 4.7666 | 3.8274 | 4.3187 |
-| fosc_err_ppm | 18.85 | 15.25 | 15.555 |
-| spur_fft_dbc | -80.365 | -81.075 | -82.538 |
-| spur_fft_k1_dbc | -80.365 | -81.075 | -82.538 |
-| spur_fft_k2_dbc | -85.008 | -82.572 | -85.445 |
-| spur_fft_k3_dbc | -85.241 | -84.653 | -84.194 |
-| spur_phase_dbc | -80.425 | -82.684 | -83.217 |
-| power_mw | 37.115 | 30.152 | 46.931 |
-| charge_balance_pct | 0.00029382 | 0.0003119 | 0.00037137 |
-| charge_probe_pc | -0.018551 | 0.034546 | 0.024938 |
-| charge_filter_pc | -0.018556 | 0.03454 | 0.024926 |
-| charge_swing_pc | 3.2209 | 2.3999 | 4.1067 |
-| charge_vco_pc | 0.020379 | -0.012783 | 0.0039488 |
-| step_first_ps | -811.37 | 790.9 | -809.74 |
-| pump_gain_ua | 341.77 | 272.6 | 484.74 |
-| pump_offset_fc | -5.9134 | 1.0474 | -6.6201 |
-| pump_gain_small_ua | 377.8 | 302.46 | 531.59 |
-| model_icp_ua | 373.3 | 292.08 | 519.33 |
-| model_icp_dc_ua | 364.46 | 283.06 | 516.6 |
-| settle_us | 0.90828 | 1.0055 | 0.76927 |
-| overshoot_pct | 19.958 | 16.305 | 23.018 |
-| model_rec_settle_us | 0.89988 | 1.0488 | 0.76932 |
-| model_rec_overshoot_pct | 18.198 | 17.402 | 21.766 |
-| settle_err_pct | 0.92544 | 4.2995 | 0.0072567 |
-| overshoot_err_pct | 8.8178 | 6.7323 | 5.4403 |
-| gain_est_ratio | 0.95077 | 1.0731 | 1.0007 |
-| step_fit_rms_pct | 0.46294 | 0.31358 | 0.28248 |
-| bw_est_mhz | 2.6372 | 2.7788 | 2.7724 |
-| model_bw_mhz | 2.7754 | 2.5913 | 2.7704 |
-| spur_dbc | -91.012 | -83.618 | -89.379 |
-| spur_k1_dbc | -91.012 | -83.618 | -89.379 |
-| spur_k2_dbc | -108.24 | -97.637 | -104.85 |
-| spur_k3_dbc | -114.05 | -106.27 | -114.84 |
-| vt_lock_v | 1.1815 | 0.81812 | 1.1138 |
-| kvco_lock_mhz_v | 70.4 | 72.7 | 60 |
-| zf1_ohm | 404.22 | 284.79 | 495.45 |
-| zf2_ohm | 115.75 | 77.536 | 151.13 |
-| zf3_ohm | 53.095 | 35.134 | 70.608 |
-| tstop_us | 1.414 | 1.6657 | 1.1963 |
-| t_step_ns | 13.011 | 13.192 | 13.364 |
-| step_ref_leads | 0 | 1 | 0 |
-| vt0_v | 1.1805 | 0.81939 | 1.1119 |
-| vt0_preset_v | 1.1919 | 0.8223 | 1.1363 |
+| phase_error_ps | 13.168 | 16.748 | 14.06 |
+| pe_pp_ps | 3.6765 | 3.8619 | 4.0387 |
+| fosc_err_ppm | 14.412 | 15.27 | 15.328 |
+| spur_fft_dbc | -81.956 | -78.093 | -83.02 |
+| spur_fft_k1_dbc | -81.956 | -78.093 | -84.109 |
+| spur_fft_k2_dbc | -85.213 | -83.554 | -83.351 |
+| spur_fft_k3_dbc | -85.729 | -85.516 | -83.02 |
+| spur_phase_dbc | -83.411 | -78.864 | -84.589 |
+| power_mw | 37.846 | 30.343 | 47.312 |
+| charge_balance_pct | 0.00012532 | 0.00024482 | 0.00011244 |
+| charge_probe_pc | 0.049468 | 0.013473 | 0.11607 |
+| charge_filter_pc | 0.049468 | 0.013469 | 0.11607 |
+| charge_swing_pc | 2.4367 | 2.158 | 3.2461 |
+| charge_vco_pc | 0.017385 | 0.0044861 | 0.093313 |
+| step_first_ps | 789.7 | 790.09 | 790.87 |
+| pump_gain_ua | 323.45 | 250.48 | 434.15 |
+| pump_offset_fc | -6.3067 | 1.9461 | -7.2977 |
+| pump_gain_small_ua | 348.27 | 277.76 | 452.84 |
+| model_icp_ua | 344.99 | 265.99 | 450.52 |
+| model_icp_dc_ua | 334.09 | 257.35 | 442.82 |
+| settle_us | 0.8497 | 1.0144 | 0.74176 |
+| overshoot_pct | 15.949 | 15.151 | 20.415 |
+| model_rec_settle_us | 0.90893 | 1.0492 | 0.77192 |
+| model_rec_overshoot_pct | 17.916 | 16.195 | 21.47 |
+| settle_err_pct | 6.9712 | 3.4242 | 4.0671 |
+| overshoot_err_pct | 12.332 | 6.8884 | 5.17 |
+| gain_est_ratio | 1.0733 | 1.0607 | 0.99897 |
+| step_fit_rms_pct | 0.34402 | 0.39322 | 0.36304 |
+| bw_est_mhz | 2.8776 | 2.718 | 2.7299 |
+| model_bw_mhz | 2.6808 | 2.5626 | 2.7326 |
+| spur_dbc | -80.948 | -77.415 | -85.38 |
+| spur_k1_dbc | -80.948 | -77.415 | -85.38 |
+| spur_k2_dbc | -94.528 | -89.933 | -96.998 |
+| spur_k3_dbc | -105.26 | -98.017 | -108.55 |
+| vt_lock_v | 0.88309 | 0.66049 | 0.79751 |
+| kvco_lock_mhz_v | 74.5 | 75.9 | 69.7 |
+| zf1_ohm | 720.39 | 610.75 | 789.43 |
+| zf2_ohm | 263.45 | 204.68 | 317.13 |
+| zf3_ohm | 131.47 | 98.558 | 166.05 |
+| tstop_us | 1.4251 | 1.6676 | 1.2015 |
+| t_step_ns | 14.014 | 14.191 | 14.361 |
+| step_ref_leads | 1 | 1 | 1 |
+| vt0_v | 0.88397 | 0.66293 | 0.79809 |
+| vt0_preset_v | 0.8985 | 0.6742 | 0.82 |
 | vt0_runs | 2 | 2 | 2 |
-| start_fosc_err_ppm | 0.88217 | -0.58128 | -10.287 |
-| settle_deck_fosc_err_ppm | -59.623 | 0.05976 | -127.44 |
-| fb_first_period_ns | 7.9974 | 7.996 | 7.9981 |
-| fb_first_shift_ps | 0.074291 | 0.053503 | 0.070058 |
-| sim_time_us | 1.414 | 1.6657 | 1.1963 |
+| start_fosc_err_ppm | -3.2708 | 10.153 | 1.2719 |
+| settle_deck_fosc_err_ppm | 98.233 | 225.07 | 9.1358 |
+| fb_first_period_ns | 7.9981 | 7.9964 | 7.9981 |
+| fb_first_shift_ps | 0.030219 | 0.021015 | 0.059908 |
+| sim_time_us | 1.4251 | 1.6676 | 1.2015 |
 
-**model** (bench `model`; model: the loop model and the logic on the real-number models, from the corner's block runs (the pump's extraction, the other blocks' schematics))
+**model** (bench `model`; model: the loop model and the logic on the real-number models, from the corner's block runs (the pump's and the oscillator's extractions, the other blocks' schematics))
 
 | figure | typical | slow | fast |
 |---|---|---|---|
 | iref_cp_ua | 20.329 | 17.338 | 24.623 |
-| iref_vco_ua | 101.56 | 86.525 | 123.01 |
+| iref_vco_ua | 101.49 | 86.646 | 123.05 |
 | icp_c01_ua | 30.503 | 25.884 | 37.029 |
 | icp_c08_ua | 243.03 | 205.93 | 295.26 |
 | icp_c15_ua | 455.52 | 385.93 | 553.49 |
 | mismatch_max_pct | 0.10458 | 0.17879 | 0.23846 |
 | v_hold_v | 0.90583 | 0.86116 | 0.95022 |
-| c_load_pf | 0.60871 | 0.58103 | 0.6364 |
-| reset_pulse_ps | 301.69 | 399.05 | 240.86 |
-| window_ps | 609.38 | 843.75 | 445.31 |
-| vco_settle_ns | 11.582 | 11.807 | 30.718 |
-| vco_settle_en_ns | 11.582 | 11.807 | 30.718 |
-| vco_settle_band_ns | 3.9158 | 0 | 0 |
-| vco_start_ns | 3.5 | 5 | 2.5 |
-| osc_window_ns | 10 | 10 | 10 |
-| osc_start_max_ns | 1.5701 | 2.8066 | 0.97644 |
-| tune_fz_mhz | 53.864 | 42.672 | 69.45 |
-| tune_fp_mhz | 39.772 | 32.722 | 48.993 |
+| c_load_pf | 0.96123 | 0.9282 | 0.99501 |
+| reset_pulse_ps | 302.06 | 399.41 | 240.78 |
+| window_ps | 609.38 | 843.75 | 480.47 |
+| vco_settle_ns | 11.129 | 11.267 | 28.449 |
+| vco_settle_en_ns | 11.129 | 11.267 | 28.449 |
+| vco_settle_band_ns | 4.0202 | 4.3356 | 0 |
+| vco_start_ns | 3.5 | 5.5 | 2.5 |
+| osc_window_ns | 10 | 10.5 | 10 |
+| osc_start_max_ns | 1.6031 | 3.1197 | 1.005 |
+| tune_fz_mhz | 42.216 | 33.269 | 54.446 |
+| tune_fp_mhz | 30.708 | 25.158 | 37.858 |
 | cp_v_lo_v | 0.2 | 0.2 | 0.2 |
 | cp_v_hi_v | 1.57 | 1.47 | 1.6 |
-| gain_c08_ua | 252.21 | 213.64 | 301.21 |
-| gain_c15_ua | 468.77 | 395.77 | 560.75 |
-| gain_share_min | 0.95962 | 0.77734 | 0.94412 |
-| gain_share_max | 1.0462 | 1.0642 | 1.0283 |
+| gain_c08_ua | 252.21 | 213.54 | 301.26 |
+| gain_c15_ua | 468.77 | 395.48 | 560.93 |
+| gain_share_min | 0.94902 | 0.74755 | 0.93395 |
+| gain_share_max | 1.0456 | 1.0629 | 1.0287 |
 | c_out_pf | 0.25508 | 0.27387 | 0.23872 |
-| bw_min_mhz | 2.2485 | 1.5578 | 2.5544 |
-| bw_max_mhz | 3.2735 | 3.0285 | 3.3705 |
-| pm_min_deg | 54.42 | 54.467 | 53.614 |
-| bw_min_band | 7 | 4 | 13 |
-| bw_min_vtune_v | 0.78 | 1.4 | 0.96 |
-| bw_min_kvco_mhz_v | 56.146 | 52.672 | 54.382 |
-| bw_min_icp_ua | 376.32 | 239.82 | 522.69 |
-| bw_min_icp_dc_ua | 364.46 | 283.06 | 516.6 |
-| bw_max_band | 8 | 1 | 14 |
-| bw_max_vtune_v | 0.4 | 0.4 | 0.54 |
-| bw_max_kvco_mhz_v | 79.519 | 88.122 | 68.647 |
-| bw_max_icp_ua | 388.99 | 280.85 | 547.85 |
-| bw_max_icp_dc_ua | 394.81 | 283.06 | 553.49 |
-| pm_min_band | 8 | 1 | 11 |
+| bw_min_mhz | 2.2772 | 1.6209 | 2.5206 |
+| bw_max_mhz | 3.1538 | 3.0876 | 3.1479 |
+| pm_min_deg | 56.625 | 56.735 | 55.047 |
+| bw_min_band | 8 | 5 | 11 |
+| bw_min_vtune_v | 0.78 | 1.4 | 0.94 |
+| bw_min_kvco_mhz_v | 63.342 | 63.742 | 63.548 |
+| bw_min_icp_ua | 345.37 | 211.12 | 449.42 |
+| bw_min_icp_dc_ua | 334.09 | 257.35 | 442.82 |
+| bw_max_band | 6 | 3 | 9 |
+| bw_max_vtune_v | 0.42 | 1.04 | 0.56 |
+| bw_max_kvco_mhz_v | 92.355 | 96.895 | 81.282 |
+| bw_max_icp_ua | 328.93 | 264.48 | 440.74 |
+| bw_max_icp_dc_ua | 334.09 | 257.35 | 442.82 |
+| pm_min_band | 6 | 3 | 8 |
 | pm_min_vtune_v | 0.4 | 0.4 | 0.4 |
-| pm_min_kvco_mhz_v | 79.519 | 88.122 | 68.601 |
-| pm_min_icp_ua | 388.99 | 280.85 | 499.38 |
-| pm_min_icp_dc_ua | 394.81 | 283.06 | 516.6 |
-| model_points | 300 | 259 | 350 |
-| lock_time_122_us | 5.6547 | 6.2941 | 5.6711 |
-| lock_time_125_us | 6.767 | 7.151 | 7.151 |
-| lock_time_128_us | 7.5928 | 6.2334 | 6.5928 |
-| lock_time_us | 7.5928 | 7.151 | 7.151 |
-| band_125 | 7 | 2 | 12 |
-| icp_125 | 12 | 11 | 14 |
+| pm_min_kvco_mhz_v | 92.704 | 100.62 | 78.541 |
+| pm_min_icp_ua | 327.51 | 254.02 | 391.45 |
+| pm_min_icp_dc_ua | 334.09 | 257.35 | 405.93 |
+| model_points | 241 | 204 | 281 |
+| lock_time_122_us | 7.622 | 7.8679 | 7.9006 |
+| lock_time_125_us | 6.639 | 5.407 | 5.743 |
+| lock_time_128_us | 6.124 | 5.4678 | 6.7178 |
+| lock_time_us | 7.622 | 7.8679 | 7.9006 |
+| band_125 | 6 | 3 | 9 |
+| icp_125 | 11 | 10 | 12 |
 
-**noise** (bench `noise`; estimate: a noise budget from the device noise and sensitivities of the pump's extraction and the other blocks' schematics)
+**noise** (bench `noise`; estimate: a noise budget from the device noise and sensitivities of the pump's and the oscillator's extractions and the other blocks' schematics)
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| rj_ps |  | 1.1594 |  |
-| rj_cp_ps |  | 0.22621 |  |
-| rj_bias_ps |  | 0.35261 |  |
-| rj_lf_ps |  | 0.065612 |  |
-| rj_vco_ps |  | 0.18174 |  |
-| rj_ref_ps |  | 0.061702 |  |
-| rj_div_ps |  | 1.0619 |  |
-| pn_10khz_dbc_hz |  | -93.794 |  |
+| rj_ps |  | 1.1508 |  |
+| rj_cp_ps |  | 0.23331 |  |
+| rj_bias_ps |  | 0.34128 |  |
+| rj_lf_ps |  | 0.061941 |  |
+| rj_vco_ps |  | 0.17548 |  |
+| rj_ref_ps |  | 0.061281 |  |
+| rj_div_ps |  | 1.0559 |  |
+| pn_10khz_dbc_hz |  | -93.793 |  |
 | pn_100khz_dbc_hz |  | -101.27 |  |
-| pn_1mhz_dbc_hz |  | -104.66 |  |
-| pn_10mhz_dbc_hz |  | -124.37 |  |
+| pn_1mhz_dbc_hz |  | -104.79 |  |
+| pn_10mhz_dbc_hz |  | -124.25 |  |
 | pn_40mhz_dbc_hz |  | -128.06 |  |
-| vco_free_pn_1mhz_dbc_hz |  | -110.5 |  |
-| gamma_rms |  | 0.38582 |  |
-| gamma_dc |  | 0.09862 |  |
-| band |  | 2 |  |
-| icp_code |  | 11 |  |
-| vt0_v |  | 0.82228 |  |
-| kvco_mhz_v |  | 71.882 |  |
-| icp_ua |  | 292.08 |  |
-| bw_mhz |  | 2.5913 |  |
-| pfd_on_share |  | 0.049932 |  |
-| f_isf_ghz |  | 3.9925 |  |
-| vco_dfdi_mhz_ua |  | -0.82993 |  |
-| vco_dfdi_isf_mhz_ua |  | -0.6547 |  |
-| vco_flicker_scale |  | 1.6069 |  |
-| vco_amp_v |  | 0.60594 |  |
+| vco_free_pn_1mhz_dbc_hz |  | -110.6 |  |
+| gamma_rms |  | 0.40315 |  |
+| gamma_dc |  | 0.091866 |  |
+| band |  | 3 |  |
+| icp_code |  | 10 |  |
+| vt0_v |  | 0.67418 |  |
+| kvco_mhz_v |  | 79.85 |  |
+| icp_ua |  | 265.99 |  |
+| bw_mhz |  | 2.5626 |  |
+| pfd_on_share |  | 0.049931 |  |
+| f_isf_ghz |  | 3.9928 |  |
+| vco_dfdi_mhz_ua |  | -0.82472 |  |
+| vco_dfdi_isf_mhz_ua |  | -0.66095 |  |
+| vco_flicker_scale |  | 1.5569 |  |
+| vco_amp_v |  | 0.62865 |  |
 | buf_gain_a1 |  | 0.27112 |  |
 
 **osc** (bench `osc`; extracted layout (oscillator), schematic (other blocks))
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| i_vco_ma | 3.7119 | 3.1582 | 4.4205 |
-| i_ref_vco_ua | 101.49 | 86.645 | 123.05 |
-| vamp_min_v | 0.56484 | 0.42773 | 0.71176 |
-| vcm_min_v | 1.0042 | 0.95245 | 1.0308 |
-| vcm_max_v | 1.0412 | 0.98812 | 1.0777 |
-| vt_ripple_mv | 79.145 | 62.545 | 104.28 |
-| vdev_max_v | 1.8087 | 1.7154 | 1.9058 |
-| vdev_core_v | 1.7598 | 1.623 | 1.8971 |
-| vdev_var_v | 1.4203 | 1.3839 | 1.521 |
-| vdev_bank_v | 1.8087 | 1.7154 | 1.9058 |
-| vdev_bank_gs_v | 1.8087 | 1.7154 | 1.9058 |
-| vdev_bank_gd_v | 1.8064 | 1.7153 | 1.9021 |
-| vdev_bank_gb_v | 1.8087 | 1.7154 | 1.9058 |
-| vdev_bank_ds_v | 1.804 | 1.7124 | 1.8959 |
-| vdev_bank_db_v | 1.804 | 1.7124 | 1.8959 |
-| vdev_core_gs_v | 1.5032 | 1.385 | 1.666 |
-| vdev_core_gd_v | 1.4585 | 1.2912 | 1.6559 |
-| vdev_core_gb_v | 1.7598 | 1.623 | 1.8971 |
-| vdev_core_ds_v | 1.5032 | 1.385 | 1.666 |
-| vdev_core_db_v | 1.7598 | 1.623 | 1.8971 |
+| i_vco_ma | 3.7116 | 3.158 | 4.4201 |
+| i_ref_vco_ua | 101.49 | 86.646 | 123.05 |
+| vamp_min_v | 0.56483 | 0.42783 | 0.71151 |
+| vcm_min_v | 1.0039 | 0.95239 | 1.0307 |
+| vcm_max_v | 1.0409 | 0.98794 | 1.0775 |
+| vt_ripple_mv | 96.272 | 74.254 | 123.63 |
+| vdev_max_v | 1.8089 | 1.7152 | 1.9066 |
+| vdev_core_v | 1.7611 | 1.6239 | 1.8982 |
+| vdev_var_v | 1.4229 | 1.3832 | 1.5236 |
+| vdev_bank_v | 1.8089 | 1.7152 | 1.9066 |
+| vdev_bank_gs_v | 1.8089 | 1.7152 | 1.9066 |
+| vdev_bank_gd_v | 1.8067 | 1.7152 | 1.9027 |
+| vdev_bank_gb_v | 1.8089 | 1.7152 | 1.9066 |
+| vdev_bank_ds_v | 1.8039 | 1.7123 | 1.8959 |
+| vdev_bank_db_v | 1.8039 | 1.7123 | 1.8959 |
+| vdev_core_gs_v | 1.5018 | 1.384 | 1.6648 |
+| vdev_core_gd_v | 1.4583 | 1.2913 | 1.6549 |
+| vdev_core_gb_v | 1.7611 | 1.6239 | 1.8982 |
+| vdev_core_ds_v | 1.5018 | 1.384 | 1.6648 |
+| vdev_core_db_v | 1.7611 | 1.6239 | 1.8982 |
 | vdev_tail_gs_v | 1.8006 | 1.7105 | 1.8908 |
 | vdev_tail_gd_v | 1.7974 | 1.7065 | 1.8887 |
 | vdev_tail_gb_v | 1.8006 | 1.7105 | 1.8908 |
-| vdev_tail_ds_v | 0.7513 | 0.73657 | 0.77807 |
-| vdev_tail_db_v | 0.75541 | 0.74124 | 0.78095 |
-| vdev_var_gs_v | 1.3239 | 1.2434 | 1.4074 |
-| vdev_var_gd_v | 1.3239 | 1.2434 | 1.4074 |
-| vdev_var_gb_v | 1.4203 | 1.3839 | 1.521 |
+| vdev_tail_ds_v | 0.75131 | 0.73658 | 0.77797 |
+| vdev_tail_db_v | 0.75542 | 0.74125 | 0.78084 |
+| vdev_var_gs_v | 1.3275 | 1.2475 | 1.4111 |
+| vdev_var_gd_v | 1.3275 | 1.2475 | 1.4111 |
+| vdev_var_gb_v | 1.4229 | 1.3832 | 1.5236 |
 | vdev_var_ds_v | 0 | 0 | 0 |
-| vdev_var_db_v | 0.3512 | 0.32339 | 0.35953 |
-| vdev_ben_gs_v | 0.85907 | 0.82135 | 0.89842 |
-| vdev_ben_gd_v | 0.84032 | 0.78592 | 0.88795 |
+| vdev_var_db_v | 0.35407 | 0.32463 | 0.36129 |
+| vdev_ben_gs_v | 0.85934 | 0.82166 | 0.89862 |
+| vdev_ben_gd_v | 0.84067 | 0.78646 | 0.88819 |
 | vdev_ben_gb_v | 1.8006 | 1.7105 | 1.8908 |
-| vdev_ben_ds_v | 0.026313 | 0.04566 | 0.013912 |
-| vdev_ben_db_v | 0.98167 | 0.94316 | 1.0207 |
+| vdev_ben_ds_v | 0.026005 | 0.045323 | 0.013888 |
+| vdev_ben_db_v | 0.98089 | 0.94256 | 1.0205 |
 | vdev_tail_v | 1.8006 | 1.7105 | 1.8908 |
 | vdev_ben_v | 1.8006 | 1.7105 | 1.8908 |
 | vamp_min_band | 15 | 15 | 15 |
 | vamp_min_vtune_v | 0.4 | 0.4 | 0.4 |
-| i_vtune_max_ua | 0.49214 | 0.29882 | 0.74135 |
-| i_vtune_wide_max_ua | 0.49214 | 0.29882 | 0.74135 |
-| vdev_var_wide_v | 1.8299 | 1.7261 | 1.9359 |
-| vdev_var_wide_gs_v | 1.7336 | 1.6447 | 1.822 |
-| vdev_var_wide_gd_v | 1.7336 | 1.6447 | 1.822 |
-| vdev_var_wide_gb_v | 1.8299 | 1.7261 | 1.9359 |
+| i_vtune_max_ua | 0.24153 | 0.11864 | 0.45356 |
+| i_vtune_wide_max_ua | 0.24153 | 0.11887 | 0.46063 |
+| vdev_var_wide_v | 1.8291 | 1.7262 | 1.9352 |
+| vdev_var_wide_gs_v | 1.7336 | 1.6452 | 1.8221 |
+| vdev_var_wide_gd_v | 1.7336 | 1.6452 | 1.8221 |
+| vdev_var_wide_gb_v | 1.8291 | 1.7262 | 1.9352 |
 | vdev_var_wide_ds_v | 0 | 0 | 0 |
-| vdev_var_wide_db_v | 0.37574 | 0.33301 | 0.42716 |
-| vdev_wide_max_v | 1.8299 | 1.7261 | 1.9359 |
-| vamp_wide_min_v | 0.55823 | 0.41441 | 0.70818 |
+| vdev_var_wide_db_v | 0.37967 | 0.3355 | 0.43241 |
+| vdev_wide_max_v | 1.8291 | 1.7262 | 1.9352 |
+| vamp_wide_min_v | 0.55836 | 0.41447 | 0.70809 |
 | vamp_wide_min_band | 15 | 15 | 15 |
 | vamp_wide_min_vtune_v | 0 | 0 | 0 |
-| i_vtune_off_max_ua | 6.9809e-10 | 4.9228e-10 | 2.5671e-09 |
-| settle_en_0p1pct_ns | 11.04 | 11.23 | 9.6553 |
-| settle_en_0p01pct_ns | 123.56 | 106.19 | 120.67 |
-| settle_b7b8_0p1pct_ns | 6.5951 | 14.147 | 3.9773 |
-| settle_b7b8_0p01pct_ns | 47.184 | 53.813 | 40.557 |
-| settle_b7b3_0p1pct_ns | 2.0084 | 2.0824 | 2.4299 |
-| settle_b7b3_0p01pct_ns | 47.161 | 51.076 | 40.49 |
-| f_lo_ghz | 3.6178 | 3.467 | 3.7599 |
-| f_hi_ghz | 4.3444 | 4.2334 | 4.449 |
-| range_margin_pct | 6.0654 | 3.3538 | 3.6919 |
+| i_vtune_off_max_ua | 6.0924e-10 | 4.925e-10 | 2.6559e-09 |
+| settle_en_0p1pct_ns | 9.7706 | 10.175 | 8.1825 |
+| settle_en_0p01pct_ns | 120.27 | 111.16 | 106.7 |
+| settle_b7b8_0p1pct_ns | 7.1047 | 16.26 | 3.9764 |
+| settle_b7b8_0p01pct_ns | 43.095 | 49.844 | 34.62 |
+| settle_b7b3_0p1pct_ns | 2.0082 | 2.0829 | 1.9594 |
+| settle_b7b3_0p01pct_ns | 43.051 | 48.089 | 36.961 |
+| f_lo_ghz | 3.6175 | 3.4667 | 3.7597 |
+| f_hi_ghz | 4.3446 | 4.2334 | 4.449 |
+| range_margin_pct | 6.0696 | 3.3542 | 3.6949 |
 | range_margin_end | 1 | 1 | 0 |
-| overlap_min_pct | 44.364 | 37.923 | 47.574 |
+| overlap_min_pct | 44.572 | 38.161 | 47.638 |
 | worst_pair_band | 12 | 12 | 8 |
-| kvco_b00_mhz_v | 97.52 | 96.2 | 96.43 |
-| fmin_b00_ghz | 4.2469 | 4.1372 | 4.3526 |
-| fmax_b00_ghz | 4.3444 | 4.2334 | 4.449 |
-| kvco_b01_mhz_v | 94.24 | 92.88 | 93.2 |
-| fmin_b01_ghz | 4.195 | 4.0821 | 4.3037 |
-| fmax_b01_ghz | 4.2893 | 4.1749 | 4.3969 |
-| kvco_b02_mhz_v | 91.26 | 89.74 | 90.39 |
-| fmin_b02_ghz | 4.1451 | 4.0287 | 4.257 |
-| fmax_b02_ghz | 4.2364 | 4.1185 | 4.3474 |
-| kvco_b03_mhz_v | 88.3 | 86.74 | 87.51 |
-| fmin_b03_ghz | 4.0969 | 3.9773 | 4.2117 |
-| fmax_b03_ghz | 4.1852 | 4.0641 | 4.2992 |
-| kvco_b04_mhz_v | 85.58 | 83.84 | 84.97 |
-| fmin_b04_ghz | 4.0503 | 3.9278 | 4.1678 |
-| fmax_b04_ghz | 4.1359 | 4.0117 | 4.2528 |
-| kvco_b05_mhz_v | 82.9 | 81 | 82.34 |
-| fmin_b05_ghz | 4.0045 | 3.879 | 4.1247 |
-| fmax_b05_ghz | 4.0874 | 3.96 | 4.207 |
-| kvco_b06_mhz_v | 80.47 | 78.48 | 80.08 |
-| fmin_b06_ghz | 3.9609 | 3.8323 | 4.0838 |
-| fmax_b06_ghz | 4.0413 | 3.9107 | 4.1639 |
-| kvco_b07_mhz_v | 78.05 | 75.87 | 77.73 |
-| fmin_b07_ghz | 3.9181 | 3.7866 | 4.0435 |
-| fmax_b07_ghz | 3.9961 | 3.8624 | 4.1212 |
-| kvco_b08_mhz_v | 75.89 | 73.62 | 75.73 |
-| fmin_b08_ghz | 3.8788 | 3.7451 | 4.0064 |
-| fmax_b08_ghz | 3.9547 | 3.8188 | 4.0821 |
-| kvco_b09_mhz_v | 73.65 | 71.28 | 73.57 |
-| fmin_b09_ghz | 3.838 | 3.7016 | 3.9678 |
-| fmax_b09_ghz | 3.9116 | 3.7728 | 4.0414 |
-| kvco_b10_mhz_v | 71.65 | 69.09 | 71.68 |
-| fmin_b10_ghz | 3.7987 | 3.6595 | 3.9309 |
-| fmax_b10_ghz | 3.8703 | 3.7286 | 4.0026 |
-| kvco_b11_mhz_v | 69.63 | 66.96 | 69.71 |
-| fmin_b11_ghz | 3.7604 | 3.6186 | 3.8947 |
-| fmax_b11_ghz | 3.83 | 3.6856 | 3.9644 |
-| kvco_b12_mhz_v | 67.79 | 64.94 | 68.04 |
-| fmin_b12_ghz | 3.7239 | 3.5801 | 3.8602 |
-| fmax_b12_ghz | 3.7917 | 3.645 | 3.9282 |
-| kvco_b13_mhz_v | 65.91 | 62.97 | 66.19 |
-| fmin_b13_ghz | 3.6873 | 3.541 | 3.8255 |
-| fmax_b13_ghz | 3.7532 | 3.604 | 3.8917 |
-| kvco_b14_mhz_v | 64.25 | 61.15 | 64.64 |
-| fmin_b14_ghz | 3.6522 | 3.5037 | 3.7925 |
-| fmax_b14_ghz | 3.7165 | 3.5649 | 3.8571 |
-| kvco_b15_mhz_v | 62.55 | 59.32 | 63 |
-| fmin_b15_ghz | 3.6178 | 3.467 | 3.7599 |
-| fmax_b15_ghz | 3.6803 | 3.5263 | 3.8229 |
-| vt4g_b06_v | 0.89789 |  |  |
-| kvco4g_b06_mhz_v | 71.24 |  |  |
-| kratio_b04 | 1.1682 | 1.1686 |  |
-| kratio_b05 | 1.1863 | 1.1731 |  |
-| kratio_b06 | 1.2066 | 1 | 1 |
-| kratio_b07 | 1.2253 |  | 1.1156 |
-| kratio_b08 | 1.196 |  | 1.1263 |
-| kratio_b09 | 1 |  | 1.1389 |
-| kratio_max | 1.2253 | 1.1731 | 1.1643 |
+| kvco_b00_mhz_v | 97.9 | 96.6 | 96.57 |
+| fmin_b00_ghz | 4.2467 | 4.1368 | 4.3524 |
+| fmax_b00_ghz | 4.3446 | 4.2334 | 4.449 |
+| kvco_b01_mhz_v | 94.6 | 93.26 | 93.33 |
+| fmin_b01_ghz | 4.1948 | 4.0817 | 4.3036 |
+| fmax_b01_ghz | 4.2894 | 4.1749 | 4.3969 |
+| kvco_b02_mhz_v | 91.61 | 90.13 | 90.53 |
+| fmin_b02_ghz | 4.1449 | 4.0283 | 4.2569 |
+| fmax_b02_ghz | 4.2365 | 4.1184 | 4.3474 |
+| kvco_b03_mhz_v | 88.64 | 87.11 | 87.64 |
+| fmin_b03_ghz | 4.0967 | 3.9769 | 4.2116 |
+| fmax_b03_ghz | 4.1853 | 4.064 | 4.2992 |
+| kvco_b04_mhz_v | 85.92 | 84.19 | 85.11 |
+| fmin_b04_ghz | 4.05 | 3.9274 | 4.1677 |
+| fmax_b04_ghz | 4.136 | 4.0116 | 4.2528 |
+| kvco_b05_mhz_v | 83.22 | 81.33 | 82.45 |
+| fmin_b05_ghz | 4.0042 | 3.8786 | 4.1245 |
+| fmax_b05_ghz | 4.0875 | 3.9599 | 4.207 |
+| kvco_b06_mhz_v | 80.75 | 78.79 | 80.2 |
+| fmin_b06_ghz | 3.9606 | 3.8318 | 4.0837 |
+| fmax_b06_ghz | 4.0413 | 3.9106 | 4.1639 |
+| kvco_b07_mhz_v | 78.35 | 76.15 | 77.83 |
+| fmin_b07_ghz | 3.9178 | 3.7862 | 4.0434 |
+| fmax_b07_ghz | 3.9962 | 3.8623 | 4.1212 |
+| kvco_b08_mhz_v | 76.17 | 73.9 | 75.84 |
+| fmin_b08_ghz | 3.8786 | 3.7447 | 4.0063 |
+| fmax_b08_ghz | 3.9547 | 3.8186 | 4.0821 |
+| kvco_b09_mhz_v | 73.94 | 71.55 | 73.66 |
+| fmin_b09_ghz | 3.8377 | 3.7012 | 3.9677 |
+| fmax_b09_ghz | 3.9116 | 3.7727 | 4.0414 |
+| kvco_b10_mhz_v | 71.94 | 69.35 | 71.77 |
+| fmin_b10_ghz | 3.7984 | 3.6591 | 3.9308 |
+| fmax_b10_ghz | 3.8703 | 3.7285 | 4.0025 |
+| kvco_b11_mhz_v | 69.9 | 67.19 | 69.82 |
+| fmin_b11_ghz | 3.7601 | 3.6183 | 3.8946 |
+| fmax_b11_ghz | 3.83 | 3.6855 | 3.9644 |
+| kvco_b12_mhz_v | 68.05 | 65.16 | 68.12 |
+| fmin_b12_ghz | 3.7236 | 3.5798 | 3.8601 |
+| fmax_b12_ghz | 3.7917 | 3.6449 | 3.9282 |
+| kvco_b13_mhz_v | 66.14 | 63.18 | 66.3 |
+| fmin_b13_ghz | 3.687 | 3.5407 | 3.8254 |
+| fmax_b13_ghz | 3.7531 | 3.6039 | 3.8917 |
+| kvco_b14_mhz_v | 64.5 | 61.35 | 64.74 |
+| fmin_b14_ghz | 3.6519 | 3.5034 | 3.7924 |
+| fmax_b14_ghz | 3.7164 | 3.5648 | 3.8571 |
+| kvco_b15_mhz_v | 62.78 | 59.5 | 63.08 |
+| fmin_b15_ghz | 3.6175 | 3.4667 | 3.7597 |
+| fmax_b15_ghz | 3.6802 | 3.5262 | 3.8228 |
+| vt4g_b06_v | 0.89846 |  |  |
+| kvco4g_b06_mhz_v | 71.32 |  |  |
+| kratio_b04 | 1.1782 | 1.1518 |  |
+| kratio_b05 | 1.1992 | 1.1775 |  |
+| kratio_b06 | 1.217 | 1 | 1 |
+| kratio_b07 | 1.2362 |  | 1.1247 |
+| kratio_b08 | 1.1946 |  | 1.134 |
+| kratio_b09 | 1 |  | 1.1476 |
+| kratio_max | 1.2362 | 1.1775 | 1.173 |
 | monotonic | 1 | 1 | 1 |
-| vt4g_b03_v |  | 0.67002 |  |
-| kvco4g_b03_mhz_v |  | 85.4 |  |
-| vt4g_b04_v |  | 1.2534 |  |
-| kvco4g_b04_mhz_v |  | 79.72 |  |
+| vt4g_b03_v |  | 0.67264 |  |
+| kvco4g_b03_mhz_v |  | 84.8 |  |
+| vt4g_b04_v |  | 1.2565 |  |
+| kvco4g_b04_mhz_v |  | 80.88 |  |
 | kratio_b01 |  | 1 |  |
-| kratio_b02 |  | 1.117 |  |
-| kratio_b03 |  | 1.1647 |  |
-| vt4g_b09_v |  |  | 0.82367 |
-| kvco4g_b09_mhz_v |  |  | 70.48 |
-| vt4g_b10_v |  |  | 1.3648 |
-| kvco4g_b10_mhz_v |  |  | 72.44 |
-| kratio_b10 |  |  | 1.1517 |
-| kratio_b11 |  |  | 1.1643 |
-| kratio_b12 |  |  | 1.0862 |
+| kratio_b02 |  | 1.1064 |  |
+| kratio_b03 |  | 1.1458 |  |
+| vt4g_b09_v |  |  | 0.82314 |
+| kvco4g_b09_mhz_v |  |  | 71.04 |
+| vt4g_b10_v |  |  | 1.3652 |
+| kvco4g_b10_mhz_v |  |  | 72.32 |
+| kratio_b10 |  |  | 1.1601 |
+| kratio_b11 |  |  | 1.173 |
+| kratio_b12 |  |  | 1.0904 |
 
-**quad** (bench `quad`; schematic)
+**quad** (bench `quad`; extracted layout (oscillator), schematic (other blocks))
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| vgs_div2_v | 1.4909 | 1.4465 | 1.5177 |
-| vgd_div2_v | 1.4909 | 1.4465 | 1.5177 |
-| vgb_div2_v | 1.7956 | 1.682 | 1.9101 |
-| vds_div2_v | 1.1737 | 1.1772 | 1.1017 |
-| vgs_buf_v | 1.8101 | 1.7219 | 1.8983 |
-| vgd_buf_v | 1.81 | 1.7217 | 1.8982 |
-| vgb_buf_v | 1.8101 | 1.7219 | 1.9101 |
-| vds_buf_v | 1.8383 | 1.7485 | 1.9309 |
-| vgs_div8_v | 1.9194 | 1.8229 | 2.0206 |
-| vgd_div8_v | 2.049 | 1.9471 | 2.1462 |
-| vgb_div8_v | 1.9825 | 1.8848 | 2.074 |
-| vds_div8_v | 2.0102 | 1.8969 | 2.1257 |
-| spacing_err_ps | 0.34223 | 0.47729 | 0.20738 |
-| quad_period_ps | 501.9 | 505.36 | 497.92 |
+| vgs_div2_v | 1.4914 | 1.446 | 1.5186 |
+| vgd_div2_v | 1.4914 | 1.446 | 1.5186 |
+| vgb_div2_v | 1.797 | 1.6822 | 1.9109 |
+| vds_div2_v | 1.1739 | 1.1758 | 1.1011 |
+| vgs_buf_v | 1.8102 | 1.7218 | 1.8982 |
+| vgd_buf_v | 1.8101 | 1.7217 | 1.8982 |
+| vgb_buf_v | 1.8102 | 1.7218 | 1.9109 |
+| vds_buf_v | 1.8382 | 1.7483 | 1.931 |
+| vgs_div8_v | 1.9194 | 1.8223 | 2.0204 |
+| vgd_div8_v | 2.0482 | 1.9465 | 2.1454 |
+| vgb_div8_v | 1.9817 | 1.884 | 2.0733 |
+| vds_div8_v | 2.0102 | 1.897 | 2.1256 |
+| spacing_err_ps | 0.28656 | 0.46372 | 0.23322 |
+| quad_period_ps | 505.07 | 498.82 | 509.82 |
 
 **reset** (bench `reset`; model: the logic alone in Icarus)
 
@@ -459,49 +468,7 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | unknown_bits | 0 |  |  |
 | bits_checked | 50 |  |  |
 
-**pump** (bench `pump`; extracted layout (pump), schematic (other blocks))
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| i_up_ua | 238.9 | 239.29 | 238.19 |
-| i_dn_ua | 238.93 | 239.46 | 237.67 |
-| mismatch_pct | 0.011301 | 0.070182 | 0.22149 |
-| vt_lo_v | 0.2 | 0.2 | 0.2 |
-| vt_hi_v | 1.57 | 1.46 | 1.6 |
-| i_code1_ua | 29.985 | 30.122 | 29.835 |
-| i_code15_ua | 447.82 | 448.57 | 446.01 |
-| range_err_pct | 1.4478 | 4.2495 | 1.6667 |
-| q_net_fc | 5.1528 | 8.0808 | 7.1894 |
-| q_net_worst_fc | 6.217 | 8.3399 | 8.139 |
-| i_leak_na | 2.317 | 44.672 | 2.5301 |
-| v_hold_v | 0.90586 | 0.86086 | 0.95064 |
-| i_hold_ua | 518.05 | 481.09 | 550.52 |
-
-**div** (bench `div`; schematic)
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| i_div2_ma | 2.5617 | 2.4348 | 2.6478 |
-| i_buf_ma | 2.085 | 1.8531 | 2.2587 |
-| i_div8_ua | 62.457 | 60.963 | 63.26 |
-| vgs_div2_v | 1.4917 | 1.4474 | 1.5182 |
-| vgd_div2_v | 1.4917 | 1.4474 | 1.5182 |
-| vgb_div2_v | 1.7889 | 1.6775 | 1.8992 |
-| vds_div2_v | 1.183 | 1.1912 | 1.1079 |
-| vgs_buf_v | 1.8114 | 1.723 | 1.9013 |
-| vgd_buf_v | 1.8113 | 1.7229 | 1.9012 |
-| vgb_buf_v | 1.8114 | 1.723 | 1.9013 |
-| vds_buf_v | 1.8389 | 1.7491 | 1.9305 |
-| vgs_div8_v | 1.9194 | 1.8233 | 2.0206 |
-| vgd_div8_v | 2.0492 | 1.9471 | 2.1462 |
-| vgb_div8_v | 1.9827 | 1.8848 | 2.0742 |
-| vds_div8_v | 2.0103 | 1.8971 | 2.1258 |
-| div2_fmin_ghz | 0.5 | 0.5 | 0.5 |
-| div2_fmax_ghz | 7.5 | 6.5 | 10 |
-| div2_amin_v | 0.04 | 0.02 | 0.05 |
-| div8_fmax_ghz | 6 | 5 | 8 |
-
-Generated by `docs/results.py --figures` from the whole sign-off run of 49b2a2a (.ci/run on a clean clone, 2026-12-22) for every bench it runs (the pump bench of signoff/cp.toml on its extraction), and signoff sim of the div bench (three corners, 2026-12-21) on the tree of d28a425, whose circuits and div deck 49b2a2a keeps (its pfd change is not in the div bench's circuit). The osc bench's table is of `signoff sim signoff/slorq.toml osc --corner typical|slow|fast` on the tree of 026ee8e (2026-12-22), the first runs with the oscillator's extraction in place of its schematic (slorq.toml's [[cell]] vco; the bias block, the loop filter, the coil and the divider from their schematics); the other benches that hold the oscillator (quad, model, noise, loop) are of the whole run of 49b2a2a, on the oscillator's schematic of before its resizing and drawing. Each bench's heading says whether its figures are schematic (transistor-level SPICE with estimated wire loads), the pump's extraction with the other blocks' schematics, model or estimate.
+Generated by `docs/results.py --figures` from the whole sign-off run of 12a11ab (.ci/run on a clean clone, 2026-12-22). Each bench's heading says whether its figures are schematic (transistor-level SPICE with estimated wire loads), the pump's extraction with the other blocks' schematics, model or estimate.
 <!-- figures: end -->
 
 ## The blocks
@@ -532,38 +499,43 @@ forms within the swing. The sizes, and the attempts that led to them, are
 in `analog/vco.spice`'s header and docs/failures/vco-range-margin.md: the
 sizes are set on the extraction, the drawn cell being what is built.
 
-The runs that made the figures below (2026-12-22, the netlists of 026ee8e;
-the oscillator fed by the bias block, with the coil, the first divider's
-load and vtune driven through the loop filter, the other blocks from their
-schematics):
+The runs that made the figures below (the oscillator fed by the bias
+block, with the coil, the first divider's load and vtune driven through
+the loop filter, the other blocks from their schematics):
 
-- (X) `signoff sim signoff/slorq.toml osc --corner typical|slow|fast`:
-  benches/osc.sp on the **extracted layout** (slorq.toml's [[cell]] vco),
-  at each corner's own supply and temperature (typical tt, 1.80 V, 27 °C;
-  slow ss, 1.71 V, 85 °C; fast ff, 1.89 V, −40 °C): 16 bands × 5 vtune
-  points (0.4 to 1.4 V), the vtune-current runs over 0 V to vdd in bands 0
-  and 15, and the settling runs. The figures table above holds its figures.
-- (O) the same with `--schematic`: the **schematic** (analog/vco.spice,
-  which carries no wiring: the extraction replaced its estimates).
-- (E) `signoff sim signoff/vco.toml osc --corner typical|slow|fast`: the
-  range bench (model/osc_range.py: benches/osc.sp at vtune 0.4 and 1.4 V
-  alone, 16 bands) on the **extracted layout**, at −40 and 85 °C and 1.71
-  and 1.89 V at each corner (12 runs).
-- (S) the same with `--schematic`.
-- (L) `signoff run signoff/vco.toml --only drc,lvs,pex` and `--only faults`.
+- (X) the whole run of 12a11ab (`.ci/run` on a clean clone, 2026-12-22):
+  bench osc of signoff/slorq.toml, benches/osc.sp on the **extracted
+  layout** (slorq.toml's [[cell]] vco; the loop filter as re-derived, the
+  other blocks' schematics), at each corner's own supply and temperature
+  (typical tt, 1.80 V, 27 °C; slow ss, 1.71 V, 85 °C; fast ff, 1.89 V,
+  −40 °C): 16 bands × 5 vtune points (0.4 to 1.4 V), the vtune-current
+  runs over 0 V to vdd in bands 0 and 15, and the settling runs. The
+  figures table above holds its figures.
+- (E) the same whole run: bench osc of signoff/vco.toml, the range bench
+  (model/osc_range.py: benches/osc.sp at vtune 0.4 and 1.4 V alone, 16
+  bands) on the **extracted layout**, at −40 and 85 °C and 1.71 and
+  1.89 V at each corner (12 runs).
+- (L) the same whole run: `signoff run signoff/vco.toml`'s drc, lvs, pex
+  and faults.
+- (O) `signoff sim signoff/slorq.toml osc --corner typical|slow|fast
+  --schematic` (2026-12-22, the netlists of 026ee8e, whose oscillator
+  and osc bench 12a11ab keeps but for comments; the filter before its
+  re-derivation): the **schematic** (analog/vco.spice, which carries no
+  wiring: the extraction replaced its estimates).
+- (S) `signoff sim signoff/vco.toml osc --corner X --schematic` (the
+  same date and tree).
 - (D) a development deck of the divider (below), not a bench of the tree.
 
-Not run on the drawn oscillator: the loop model's characterisation (the
-tuning input's pole and zero, vtune's load c_load, the filter), the loop
-presets, the pump table and the transistor loop; every loop and model
-figure in this datasheet is of the schematic before the oscillator was
-resized and drawn. Nor was the tuning-curve plot (benches/osc_plot.py,
-`make plots`) made again on the present oscillator.
+In the whole run of 12a11ab every bench of slorq.toml that holds the
+oscillator (osc, quad, model, noise, loop) simulated its extraction: the
+model, noise and loop sections give those figures. Not made again on the
+present oscillator: the tuning-curve plot (benches/osc_plot.py, `make
+plots`).
 
 ![oscillator layout](docs/img/vco_layout.png)
 
-- Layout (L): `layout/vco.tcl`, 755 lines of Magic script from the kit's
-  device generators (`make layout`); the bank right under the coil's two
+- Layout (L, the whole run of 12a11ab): `layout/vco.tcl`, 755 lines of
+  Magic script from the kit's device generators (`make layout`); the bank right under the coil's two
   ports (tp, tn on metal5 at the top edge), each bit's switch on the
   tank's axis between its two plates, the core pairs under it and the tail
   under the core on the same axis, the varactor groups and the bias at the
@@ -600,59 +572,64 @@ resized and drawn. Nor was the tuning-curve plot (benches/osc_plot.py,
 
   | corner | temp | vdd | f_lo sch / ext | f_hi sch / ext | margin % sch / ext | overlap_min % ext | vamp_min V ext |
   |---|---|---|---|---|---|---|---|
-  | typical | −40 | 1.71 | 3.834 / 3.620 | 4.794 / 4.356 | 1.79 (low) / 6.34 (high) | 45.6 | 0.610 |
+  | typical | −40 | 1.71 | 3.834 / 3.620 | 4.794 / 4.356 | 1.79 (low) / 6.34 (high) | 45.8 | 0.610 |
   | typical | −40 | 1.89 | 3.825 / 3.613 | 4.765 / 4.337 | 2.02 (low) / 5.88 (high) | 43.3 | 0.635 |
-  | typical | 85 | 1.71 | 3.837 / 3.623 | 4.784 / 4.352 | 1.71 (low) / 6.26 (high) | 44.4 | 0.501 |
-  | typical | 85 | 1.89 | 3.828 / 3.616 | 4.765 / 4.338 | 1.94 (low) / 5.92 (high) | 42.0 | 0.522 |
-  | slow | −40 | 1.71 | 3.656 / 3.465 | 4.640 / 4.236 | 6.35 (low) / 3.41 (high) | 38.8 | 0.524 |
-  | slow | −40 | 1.89 | 3.651 / 3.462 | 4.617 / 4.220 | 6.49 (low) / 3.04 (high) | 37.6 | 0.557 |
-  | slow | 85 | 1.71 | 3.659 / 3.467 | 4.634 / 4.233 | 6.28 (low) / 3.36 (high) | 38.0 | 0.426 |
-  | slow | 85 | 1.89 | 3.652 / 3.462 | 4.617 / 4.221 | 6.44 (low) / 3.05 (high) | 35.8 | 0.451 |
-  | fast | −40 | 1.71 | 4.009 / 3.769 | 4.948 / 4.473 | −2.69 (low) / 3.45 (low) | 50.3 | 0.684 |
+  | typical | 85 | 1.71 | 3.837 / 3.622 | 4.784 / 4.353 | 1.71 (low) / 6.26 (high) | 44.7 | 0.501 |
+  | typical | 85 | 1.89 | 3.828 / 3.615 | 4.765 / 4.338 | 1.94 (low) / 5.92 (high) | 42.2 | 0.522 |
+  | slow | −40 | 1.71 | 3.656 / 3.464 | 4.640 / 4.236 | 6.35 (low) / 3.42 (high) | 39.2 | 0.525 |
+  | slow | −40 | 1.89 | 3.651 / 3.461 | 4.617 / 4.220 | 6.49 (low) / 3.04 (high) | 37.5 | 0.557 |
+  | slow | 85 | 1.71 | 3.659 / 3.467 | 4.634 / 4.234 | 6.28 (low) / 3.36 (high) | 38.2 | 0.426 |
+  | slow | 85 | 1.89 | 3.652 / 3.462 | 4.617 / 4.221 | 6.44 (low) / 3.04 (high) | 36.1 | 0.451 |
+  | fast | −40 | 1.71 | 4.009 / 3.769 | 4.948 / 4.473 | −2.69 (low) / 3.46 (low) | 50.4 | 0.684 |
   | fast | −40 | 1.89 | 3.997 / 3.760 | 4.910 / 4.449 | −2.38 (low) / 3.69 (low) | 47.6 | 0.712 |
-  | fast | 85 | 1.71 | 4.017 / 3.776 | 4.934 / 4.469 | −2.88 (low) / 3.27 (low) | 49.5 | 0.563 |
-  | fast | 85 | 1.89 | 4.006 / 3.768 | 4.911 / 4.453 | −2.62 (low) / 3.48 (low) | 47.0 | 0.582 |
-  | typical (27 °C, 1.80 V) | | | 3.831 / 3.618 | 4.775 / 4.344 | 1.88 (low) / 6.07 (high) | 44.4 | 0.565 |
-  | slow (85 °C, 1.71 V) | | | 3.659 / 3.467 | 4.635 / 4.233 | 6.29 (low) / 3.35 (high) | 37.9 | 0.428 |
-  | fast (−40 °C, 1.89 V) | | | 3.997 / 3.760 | 4.910 / 4.449 | −2.38 (low) / 3.69 (low) | 47.6 | 0.712 |
+  | fast | 85 | 1.71 | 4.017 / 3.776 | 4.934 / 4.469 | −2.88 (low) / 3.27 (low) | 49.7 | 0.563 |
+  | fast | 85 | 1.89 | 4.006 / 3.768 | 4.911 / 4.454 | −2.62 (low) / 3.48 (low) | 47.3 | 0.582 |
+  | typical (27 °C, 1.80 V) |  |  | 3.831 / 3.617 | 4.775 / 4.345 | 1.88 (low) / 6.07 (high) | 44.6 | 0.565 |
+  | slow (85 °C, 1.71 V) |  |  | 3.659 / 3.467 | 4.635 / 4.233 | 6.29 (low) / 3.35 (high) | 38.2 | 0.428 |
+  | fast (−40 °C, 1.89 V) |  |  | 3.997 / 3.760 | 4.910 / 4.449 | −2.38 (low) / 3.69 (low) | 47.6 | 0.712 |
 
-  The first twelve rows are (S) / (E), the last three (O) / (X); the
-  overlap (adjacent bands, as a share of the narrower band's span; the row
+  The first twelve rows are (S) / (E), the last three (O) / (X) (E and X
+  the whole run of 12a11ab); the overlap (adjacent bands, as a share of the narrower band's span; the row
   osc_band_overlap, at least 25 %) and the smallest single-ended amplitude
   at tp are the extraction's. On the extraction the range margin is 3.04 %
-  or more at every combination (osc_range_drawn met, and its 2 % stretch
-  row), every band starts at every sweep point, and slorq.toml's rows
-  osc_low_end, osc_high_end and osc_band_overlap (X) are met at all three
-  corners. The drawn wiring lowers the bands by 5.2 to 6.0 % at the low end
+  or more at every combination (osc_range_drawn met, 3.037 % at slow,
+  −40 °C, 1.89 V, and its 2 % stretch row), every band starts at every
+  sweep point, and slorq.toml's rows osc_low_end (3.760 GHz at fast),
+  osc_high_end (4.233 GHz at slow) and osc_band_overlap (38.16 % at slow)
+  (X) are met at all three corners. The drawn wiring lowers the bands by 5.2 to 6.0 % at the low end
   and 8.6 to 9.6 % at the high end (S against E); the schematic alone
   misses the range at fast (its low end) and the stretch row at typical,
   and on it slorq.toml's osc_low_end is missed at fast (3.997 GHz against
   at most 3.904, O). On the schematic the overlap is 41.1 / 34.6 / 44.3 %
-  (O).
-- Tuning, mean KVCO over vtune 0.4 to 1.4 V (X): 97.5 (band 0) to 62.6
-  MHz/V (band 15) at typical, 96.2 to 59.3 at slow, 96.4 to 63.0 at fast;
+  (O). The extraction's figures (E, X) differ from those of the development
+  runs of 026ee8e's tree that this table held before by at most 0.25 points
+  of overlap and 0.01 points of margin (the filter on vtune changed).
+- Tuning, mean KVCO over vtune 0.4 to 1.4 V (X): 97.9 (band 0) to 62.8
+  MHz/V (band 15) at typical, 96.6 to 59.5 at slow, 96.6 to 63.1 at fast;
   on the schematic (O) 129.8 to 75.2, 125.7 to 70.4 and 130.9 to 77.0 MHz/V.
   Monotonic in every band at every corner; the local slope (0.25 V
   segments, in the part of each band inside 3.904 to 4.096 GHz) within
-  1.23 / 1.17 / 1.16 : 1 (kratio_max; 1.28 / 1.22 / 1.16 on the
-  schematic). At 4.0 GHz (X): typical band 6 at 0.898 V (71.2 MHz/V);
-  slow band 3 at 0.670 V (85.4) and band 4 at 1.253 V (79.7); fast band 9
-  at 0.824 V (70.5) and band 10 at 1.365 V (72.4). Band step at typical
-  (band minima, X): 51.9 MHz from code 0 to 1, 34.5 MHz from 14 to 15. Bit
+  1.24 / 1.18 / 1.17 : 1 (kratio_max; 1.28 / 1.22 / 1.16 on the
+  schematic). At 4.0 GHz (X): typical band 6 at 0.898 V (71.3 MHz/V);
+  slow band 3 at 0.673 V (84.8) and band 4 at 1.256 V (80.9); fast band 9
+  at 0.823 V (71.0) and band 10 at 1.365 V (72.3). Band step at typical
+  (band minima, X): 51.9 MHz from code 0 to 1, 34.4 MHz from 14 to 15. Bit
   weights 1 : 1.99 : 3.97 : 7.90 (a least-squares fit of 1/f² over the 16
   codes, E at slow).
 - Supply current (band 8, vtune 0.9 V, i_vco_ma): 3.71 / 3.16 / 4.42 mA
   extracted (X), 3.67 / 3.12 / 4.38 mA on the schematic (O), of which
-  about 0.22 mA is the varactor bias string; 101.5 / 86.6 / 123.0 µA into
+  about 0.22 mA is the varactor bias string; 101.5 / 86.6 / 123.1 µA into
   iref from the bias block.
 - Amplitude, the smallest single-ended peak at tp over the sweep
   (vamp_min_v), extracted (X): 0.565 / 0.428 / 0.712 V, each in band 15 at
   vtune 0.4 V (0.597 / 0.456 / 0.752 V on the schematic, O); over vtune
-  0 V to vdd in bands 0 and 15 (vamp_wide_min_v, X) 0.558 / 0.414 / 0.708 V,
+  0 V to vdd in bands 0 and 15 (vamp_wide_min_v, X) 0.558 / 0.415 / 0.708 V,
   band 15 at 0 V. Over the 12 combinations (E) the least is 0.426 V (slow,
   85 °C, 1.71 V, band 15 at 0.4 V). The tank's mean level 1.00 to 1.04 V
   at typical, 0.95 to 0.99 V at slow, 1.03 to 1.08 V at fast (X).
-- The divider's margin at that amplitude (D): `ngspice -b div_amp.sp`, a
+- The divider's margin at that amplitude (D; its figures are of the
+  development runs of 2026-12-22 on 026ee8e's oscillator figures, which the
+  whole run of 12a11ab keeps within 2 mV): `ngspice -b div_amp.sp`, a
   development copy of benches/div.sp's divider chain and loads (the
   quadrature div2_cml driven by a differential sine through 50 Ω a side,
   common mode 0.9 V, loaded by its four phase buffers into 150 fF each, the
@@ -691,14 +668,14 @@ resized and drawn. Nor was the tuning-curve plot (benches/osc_plot.py,
   1.50 / 1.38 / 1.67 V; the tail, its diode and the enable switches 1.80 /
   1.71 / 1.89 V (their gates at the supply; drain-source 0.75 / 0.74 /
   0.78 V); the string's switch Mben 1.80 / 1.71 / 1.89 V (gate to bulk),
-  drain-source 0.026 / 0.046 / 0.014 V; the varactors over the sweep gate
-  to well 1.42 / 1.38 / 1.52 V, gate to source-drain node 1.32 / 1.24 /
+  drain-source 0.026 / 0.045 / 0.014 V; the varactors over the sweep gate
+  to well 1.42 / 1.38 / 1.52 V, gate to source-drain node 1.33 / 1.25 /
   1.41 V, and over vtune 0 V to vdd (vdev_var_wide_v) gate to well 1.83 /
   1.73 / 1.94 V, gate to source-drain node 1.73 / 1.64 / 1.82 V,
-  source-drain node to well 0.38 / 0.33 / 0.43 V. The worst over
-  everything (vdev_wide_max_v) is 1.83 / 1.73 / 1.94 V, the varactors'
+  source-drain node to well 0.38 / 0.34 / 0.43 V. The worst over
+  everything (vdev_wide_max_v) is 1.829 / 1.726 / 1.935 V, the varactors'
   gate to well at vtune 0 V or vdd: within 1.95 V at every corner on the
-  extraction, by 14 mV at fast. On the schematic (O), whose bands sit
+  extraction, by 15 mV at fast. On the schematic (O), whose bands sit
   higher and whose amplitudes are larger, the same figure is 1.85 / 1.75 /
   1.98 V: fast's 1.98 V (the varactors' gate to well, band 0 at vtune =
   vdd; band 0 at 4.91 GHz on the schematic against 4.45 GHz drawn, with
@@ -706,15 +683,18 @@ resized and drawn. Nor was the tuning-curve plot (benches/osc_plot.py,
   alone. Over the 12 combinations (E, the sweep alone) the worst is
   1.906 V (the bank, fast, −40 °C, 1.89 V).
 - DC current into vtune (the mean over 40 whole cycles after 20 ns, bands
-  0 and 15, en high; i_vtune_max_ua, X): at most 0.49 / 0.30 / 0.74 µA with
-  the tuning source at 0.2 to 1.6 V, the same over 0 V to vdd (on the schematic, O: 0.32 / 0.18 /
-  0.52 µA, and 0.32 / 0.21 / 0.55 µA over 0 V to vdd); most of it is the
-  start-up's charging still under way at 20 ns (analog/vco.spice). With en low at most
-  7 × 10⁻¹⁰ / 5 × 10⁻¹⁰ / 2.6 × 10⁻⁹ µA: no junction on vtune forward
-  biased. The tank's kick-back on vtune behind the filter (vt_ripple_mv)
-  79 / 63 / 104 mV peak to peak extracted, 161 / 122 / 192 mV on the
-  schematic (the extraction puts 212 fF on vtune, 154 fF of it to the
-  substrate, which the schematic lacks).
+  0 and 15, en high; i_vtune_max_ua, X): at most 0.24 / 0.12 / 0.45 µA with
+  the tuning source at 0.2 to 1.6 V, 0.24 / 0.12 / 0.46 µA over 0 V to vdd
+  (the development runs behind 026ee8e's filter read 0.49 / 0.30 / 0.74
+  µA; on the schematic, O: 0.32 / 0.18 / 0.52 µA, and 0.32 / 0.21 / 0.55 µA
+  over 0 V to vdd); most of it is the start-up's charging still under way
+  at 20 ns (analog/vco.spice). With en low at most 6 × 10⁻¹⁰ / 5 × 10⁻¹⁰ /
+  2.7 × 10⁻⁹ µA: no junction on vtune forward biased. The tank's kick-back
+  on vtune behind the re-derived filter (vt_ripple_mv) 96 / 74 / 124 mV
+  peak to peak extracted (X; 79 / 63 / 104 mV behind the filter before, in
+  the development runs of 026ee8e), 161 / 122 / 192 mV on the schematic
+  behind that earlier filter (O; the extraction puts 212 fF on vtune, 154
+  fF of it to the substrate, which the schematic lacks).
 - Varactor bias: a res_high_po string of 0.22 mA (Thevenin about 1.4 to
   2.0 kΩ at its taps) and 4.84 kΩ gate resistors: the gates' common mode
   settles with about 7.4 ns (group a) and 5.7 ns (group b) at typical (an
@@ -723,9 +703,9 @@ resized and drawn. Nor was the tuning-curve plot (benches/osc_plot.py,
   a vtune pole-zero pair near 1.4 MHz
   (docs/failures/vco-varactor-bias-settling.md).
 - Settling for the start-up sequencer (X): en rising to 0.1 % of the
-  final frequency in 11.0 / 11.2 / 9.7 ns, to 0.01 % in 124 / 106 / 121 ns
-  (set by the bias block's recovery); band 7 to 8 to 0.01 % in 47.2 / 53.8
-  / 40.6 ns, band 7 to 3 in 47.2 / 51.1 / 40.5 ns. The logic waits 16
+  final frequency in 9.8 / 10.2 / 8.2 ns, to 0.01 % in 120 / 111 / 107 ns
+  (set by the bias block's recovery); band 7 to 8 to 0.01 % in 43.1 / 49.8
+  / 34.6 ns, band 7 to 3 in 43.1 / 48.1 / 37.0 ns. The logic waits 16
   cycles (at least 250 ns) after en_vco, and from a band change reaching
   the oscillator to the first feedback edge its count takes 7 cycles: 109
   ns at 128 MHz, 115 ns at 122 MHz (band_search's SETTLE = 10; the logic's
@@ -750,8 +730,11 @@ every size and its reason; docs/failures/cp-long-pulse-charge-sharing.md
 has the three attempts.
 
 **Schematic against extracted layout** (the pump bench, `signoff sim
-signoff/cp.toml pump --corner X` on the extraction of a170df8's layout
-(the whole run of 32c2210 gave the same range_err_pct), `--schematic` on the
+signoff/cp.toml pump --corner X` on the extraction of a170df8's layout;
+the whole run of 12a11ab, bench pump of signoff/cp.toml on the same
+drawing's extraction, gave every extracted figure of this table to the
+printed digit (range_err_pct 1.448 / 4.250 / 1.667 %), as the whole run of
+32c2210 did; `--schematic` on the
 schematic of 2f8b11c: the pump alone, 20 µA into iref, out held; code 8 unless said):
 
 | figure | typical | slow | fast |
@@ -785,8 +768,9 @@ current:
 | slow, extracted, the PFD with its holders | 0.954 | 0.968 | 0.940 | 0.924 | 0.908 | 0.910 | 283.3 / 282.8 | −5.45 |
 | fast, extracted, the PFD with its holders | 0.986 | 0.974 | 0.967 | 0.959 | 0.946 | 0.927 | 405.5 / 406.4 | −8.42 |
 
-The last three rows are the same command on the present PFD
-(2026-12-22); the others are of a170df8's tree. The bench also prints the
+The last three rows are the same command on the present PFD (2026-12-22);
+the others are of a170df8's tree. The bench holds no row, and the whole
+run of 12a11ab did not run it. The bench also prints the
 largest |Vgs|, |Vgd|, |Vgb| and |Vds| over the pump's devices in its 21
 runs (vgs_cp_v ... vds_cp_v; the four equal to the digits printed):
 1.893 V at typical and 1.799 V at slow, within the 1.95 V rating; **1.988
@@ -810,7 +794,8 @@ the ±800 ps runs from 0.6 and 1.2 V that drive the output out of 0.4 to
 every point is not met; the loop model and the pump table take the gain
 as measured (benches/char_cp_gain.sp), not the DC current.
 
-**At zero phase error** (bench pfd, the PFD and the pump at code 15, out
+**At zero phase error** (bench pfd, not run in the whole run of 12a11ab, which
+runs no bench that no row uses; the PFD and the pump at code 15, out
 held at 0.5, 0.9 and 1.3 V, the net charge of one whole reference cycle in
 lock, q0_c15_worst_fc; development runs on the tree of a170df8): 7.51 /
 5.53 / 4.53 fC on the schematic; on the extraction (`signoff sim
@@ -846,10 +831,11 @@ whole length, the PFD's lines more than 30 µm from it, the four
 switch-drive lines 2 µm apart or with a supply track between, none over
 the output switches' drains. Area 30,987 µm² (172.6 × 179.5 µm, the MIMs
 inside the outline; the first cut's 61,391 µm² held 6.7 % devices).
-`signoff run signoff/cp.toml --only drc,lvs`: zero DRC errors (the kit's
-KLayout deck and Magic's full rules), LVS matched (240 devices, 105 nets);
-the fault cp_layout_drain_via (one MSB-leg cell's drain via left out) is
-refused by LVS. signoff simulates `build/layout/cp_ext.spice`: Magic's flat
+In the whole run of 12a11ab (`signoff run signoff/cp.toml`): zero DRC
+errors (the kit's KLayout deck and Magic's full rules), LVS matched (240
+devices and 14 ports; 105 nets), 6,514 fF of extracted wiring; the fault
+cp_layout_drain_via (one MSB-leg cell's drain via left out) is refused by
+LVS (106 nets in the layout against 105). signoff simulates `build/layout/cp_ext.spice`: Magic's flat
 capacitance extraction with the 1320 drawn MOS devices joined into 236
 (`layout/merge_parallel.py`, mult = m = N). The drawn pump is in
 signoff/slorq.toml's benches: the characteriser, the model, the noise
@@ -858,6 +844,19 @@ budget and the transistor loop simulate it.
 ![pump layout](docs/img/cp_layout.png)
 
 ### Phase-frequency detector (pfd) and retiming flop (retime) — schematic
+
+The whole run of 12a11ab ran neither the pfd nor the retime bench (no row
+uses them; signoff lists them as not run); the figures of this section
+are of the `signoff sim` runs each names, on the present PFD and flop.
+What that run did measure of them is the model bench's characterisation
+(its own runs of the PFD and of the flop at each corner, on slorq.toml's
+netlists; schematic): the PFD's reset pulse 302.1 / 399.4 / 240.8 ps and
+the retiming window ±609.4 / ±843.8 / ±480.5 ps (reset_pulse_ps,
+window_ps; typical / slow / fast), and the transistor loop of its loop
+bench, which holds both blocks and locked at every corner (the closed
+loop's section).
+
+
 
 Two TSPC flops with their data tied high; the reset NAND and the updn NOR
 are fed from copies of the pulse of their own, so their switching does not
@@ -870,8 +869,7 @@ series stack (the flops' n1 and n2, the NAND's and the NOR's halves) is
 held at a rail by a small device while both devices of its stack are off,
 for the device rating (below). The pulse's length is the shortest that
 keeps the pump's charge per picosecond of error near zero within 5 % of
-its value far out: cp_slope_ratio 1.0415 / 1.0153 / 1.0342 (1.171 at
-typical with the earlier 217 ps pulse, which ended while the pump's
+its value far out: cp_slope_ratio 1.0415 / 1.0153 / 1.0342 (1.171 at typical with the earlier 217 ps pulse, which ended while the pump's
 current was still settling from its switch edges). No dead zone,
 monotonic at every corner; the complementary lines cross within 1.7 to
 4.6 ps of each other (pair skews); UP wider than DN by 0.756 / 0.824 /
@@ -924,11 +922,17 @@ A CML master-slave ÷2 on the tank gives I, Q, IB and QB at 2.0 GHz; four
 phase buffers drive 150 fF of spine each. A second CML ÷2 on the I pair, a
 fifth buffer and a TSPC ÷8 make the 125 MHz feedback. After rst_div rises
 the feedback's first period can be short (7 of the ÷8's input cycles;
-docs/failures/loop-divider-first-period.md): the logic does not count the
-first period after the release. Figures: benches div and quad (`signoff
-sim signoff/slorq.toml div|quad --corner X`), development runs on the
-working tree, 2026-12-21, as the blocks' headers and the notes named give
-them; schematic. The figures table above holds the last whole run's.
+docs/failures/loop-divider-first-period.md): the logic does not count the first period after the release; since
+div8_tspc's reset release latch (below) the first period is a whole one,
+and the loop bench checks it against 32 oscillator cycles (10 %) before
+it places the reference: in the whole run of 12a11ab fb_first_period_ns
+7.998 / 7.996 / 7.998 ns (typical / slow / fast; the drawn oscillator's
+and the pump's extractions, the dividers' schematics). The whole run of
+12a11ab ran the quad bench (its row's 30 seeds and the three corners, on
+the drawn oscillator's extraction with the dividers' and buffers'
+schematics) and not the div bench (no row uses it); the div figures
+below are of the development runs each names (`signoff sim
+signoff/slorq.toml div --corner X`; schematic).
 
 **Phase buffers (cml2cmos)**, quadrature attempt 4
 (docs/failures/quad-buffer-mismatch.md; `analog/cml2cmos.spice`'s header
@@ -946,7 +950,15 @@ inn of the earlier buffer (attempt 2: two self-biased inverters sensing
 inp alone, inn on a dummy load) is gone; each divider output drives one
 buffer's inp and another's inn, so both sides carry the same load.
 
-- Quadrature with the kit's mismatch at typical (bench quad; schematic;
+- The whole run of 12a11ab (bench quad of signoff/slorq.toml; extracted
+  layout (oscillator), schematic (other blocks)): the row's 30 seeds at
+  typical 2.72 ps at 3σ (mean 1.163 ps, sigma 0.520 ps, the largest seed
+  2.25 ps; quadrature_mismatch ≤ 4 ps met); nominal devices 0.287 / 0.464
+  / 0.233 ps at typical / slow / fast (quadrature_corners), the phases'
+  period 505.1 / 498.8 / 509.8 ps (the tank at the bench's own tuning
+  voltage).
+- Earlier runs, on the oscillator's schematic before it was resized and
+  drawn: quadrature with the kit's mismatch at typical (bench quad; schematic;
   the feedback chain's second divider at rl = 4.5 µm as in the analog top,
   the quadrature divider's Q-pair dummy at W = 30 µm): on the row's 30
   seeds (`signoff sim signoff/slorq.toml quad --corner typical --samples
@@ -988,13 +1000,7 @@ input (31 µm of NMOS gate; docs/failures/div-q-dummy-load.md). Input range
 attempt 2's couplings did): it divides from 0.5 GHz up to 7.5 / 6.5 / 10
 GHz at typical / slow / fast (10 the sweep's top; attempt 2's buffers: 6.5
 / 5.5 / 8 GHz at 0.4 V), and at 4.0 GHz down to div2_amin_v = 0.04 / 0.02
-/ 0.05 V peak a side (0.02 V the sweep's bottom). The smallest amplitude is
-lowest at slow because the latch pair oscillates alone (2.05 / 2.46 / 2.99
-GHz at slow / typical / fast, development runs of the bench's circuit): a
-small input near twice that frequency locks it. The oscillator's smallest
-single-ended peak at slow is 0.413 V (over vtune 0 V to vdd; 0.422 V over
-the sweep: the oscillator's section); the div2_cml header and the div
-bench still set their 0.35 V drive against 0.373 V, an earlier netlist's.
+/ 0.05 V peak a side (0.02 V the sweep's bottom). The smallest amplitude is lowest at slow because the latch pair oscillates alone (2.05 / 2.46 / 2.99 GHz at slow / typical / fast, development runs of the bench's circuit): a small input near twice that frequency locks it. The drawn oscillator's smallest single-ended peak at slow is 0.415 V (over vtune 0 V to vdd; 0.428 V over the sweep; the whole run of 12a11ab, the oscillator's section); the div2_cml header and the div bench still set their 0.35 V drive against 0.373 V, an earlier netlist's.
 
 **Feedback divider (the second div2_cml, its buffer, div8_tspc): from the
 present headers and the div bench's runs named below.**
@@ -1016,25 +1022,47 @@ present headers and the div bench's runs named below.**
   at every corner and combination, and the nominal point divides by 32 at
   each; the quadrature divider's figures at signoff's corners are those
   before it (i_div2_ma 2.56171 before, 2.56167 mA after, typical).
-- div8_tspc: three TSPC ÷2 stages and an output inverter; the div bench
-  clocks a separate one from a pulse source up to div8_fmax_ghz = 6 / 5 / 7
-  GHz (1.0 GHz in the loop), i_div8_ua 63.5 / 61.8 / 64.5 µA; the chain
-  divides by 32 through the feedback buffer at every corner.
+- div8_tspc: three TSPC ÷2 stages and an output inverter, and a reset
+  release latch (docs/failures/loop-pvt-ff-hot.md): the stages leave
+  their reset only in a low phase of the clock, so the first high phase
+  after rst_div rises is a whole one. Without it, at ff, 85 °C, 1.89 V a
+  release late in a high phase left the first stage at mid-rail and put
+  two edges on fb 0.53 ns apart, and the transistor loop did not lock;
+  with it a development deck of the block alone gave a whole first period
+  (8.000 ns) in every one of 90 releases at that combination and of 50 at
+  each of signoff's three corners (analog/div8_tspc.spice's header;
+  schematic). The div bench clocks a separate one from a pulse source up
+  to div8_fmax_ghz = 6 / 5 / 8 GHz (1.0 GHz in the loop), i_div8_ua 62.4 /
+  60.9 / 63.3 µA (development runs with the latch, 2026-12-22, as the
+  header gives them; schematic); the chain divides by 32 through the
+  feedback buffer at every corner, and in the whole run of 12a11ab the
+  loop's first feedback period was a whole one at every corner (above).
 - benches/quad.sp instantiates its own second divider with rl = 4.5, as
   the analog top does; the quadrature figures above are of that deck.
 
 **Device voltages** (benches div and quad print them and judge none; the
 largest |V| between gate and source, gate and drain, gate and bulk, drain
-and source, typical / slow / fast; bench div, `signoff sim
-signoff/slorq.toml div --corner X`, 2026-12-21, schematic, the nominal
-point, 6 to 22 ns; the second divider at rl = 4.5 µm and div8_tspc's
-clock-input load Mcap, as the analog top has them):
+and source, typical / slow / fast). The whole run of 12a11ab, bench quad
+(nominal devices, 12 to 20 ns; extracted layout (oscillator), schematic
+(the dividers and buffers); the second divider at rl = 4.5 µm,
+div8_tspc's clock-input load Mcap and its reset release latch, whose
+nodes benches/quad.sp reads, as the analog top has them):
 
 | block | gs | gd | gb | ds |
 |---|---|---|---|---|
-| the five cml2cmos | 1.811 / 1.723 / 1.901 | 1.811 / 1.723 / 1.901 | 1.811 / 1.723 / 1.901 | 1.839 / 1.749 / 1.931 |
-| the two div2_cml | 1.492 / 1.447 / 1.518 | 1.492 / 1.447 / 1.518 | 1.789 / 1.678 / 1.899 | 1.183 / 1.191 / 1.108 |
-| div8_tspc | 1.919 / 1.823 / 2.021 | 2.049 / 1.947 / 2.146 | 1.983 / 1.885 / 2.074 | 2.010 / 1.897 / 2.126 |
+| the five cml2cmos | 1.810 / 1.722 / 1.898 | 1.810 / 1.722 / 1.898 | 1.810 / 1.722 / 1.911 | 1.838 / 1.748 / 1.931 |
+| the two div2_cml | 1.491 / 1.446 / 1.519 | 1.491 / 1.446 / 1.519 | 1.797 / 1.682 / 1.911 | 1.174 / 1.176 / 1.101 |
+| div8_tspc, the latch included | 1.919 / 1.822 / 2.020 | 2.048 / 1.946 / 2.145 | 1.982 / 1.884 / 2.073 | 2.010 / 1.897 / 2.126 |
+
+div8_tspc's figures equal, within 1 mV, those of the div bench before the
+latch (`signoff sim signoff/slorq.toml div --corner X`, 2026-12-21,
+schematic, the nominal point, 6 to 22 ns: 1.919 / 2.049 / 1.983 / 2.010 V
+at typical, 1.823 / 1.947 / 1.885 / 1.897 V at slow, 2.021 / 2.146 /
+2.074 / 2.126 V at fast) and those that analog/div8_tspc.spice's header
+gives from the div bench with the latch (development runs of 2026-12-22):
+the latch's terms are not the largest. In the div runs of 2026-12-21 the
+buffers gave 1.811 / 1.723 / 1.901 V (gs) and 1.839 / 1.749 / 1.931 V
+(ds).
 
 The rating the benches state is 1.95 V, SkyWater's SKY130 device
 documentation (benches/div.sp, as benches/osc.sp). The buffers and the
@@ -1066,16 +1094,38 @@ start-up, and mirrors one current to each block that needs one (the
 README's table of blocks and ports lists its outputs). The loop filter is
 third-order passive, res_high_po and cap_mim_m3_1, with b = tau2/tau3 = 20
 set for peak phase margin ("Design of a Phase Locked Loop for a Low Power
-Transceiver", chapter "Loop Filter"), designed for 200 µA with a planning
-KVCO of 120 MHz/V and a 0.30 pF varactor load. Its values now (bench lf,
-AC analysis at typical, as `analog/lf.spice`'s header gives them; slow /
-fast in brackets; schematic): R1 13.96 kΩ (16.29 / 11.66), C1 27.28 pF
-(30.60 / 24.12), C2 0.726 pF (0.818 / 0.639), R3 7.91 kΩ (9.23 / 6.61;
+Transceiver", chapter "Loop Filter"), designed for 200 µA with a planning KVCO of 120 MHz/V and a 0.30 pF varactor load, and re-derived since for the drawn oscillator's load on vtune.
+
+Its values now (bench lf, AC analysis, `signoff sim signoff/slorq.toml lf
+--corner X`, as `analog/lf.spice`'s header gives them; typical, slow /
+fast in brackets; schematic; the whole run of 12a11ab did not run the lf
+bench, which no row uses): R1 13.96 kΩ (16.29 / 11.66; res_high_po_1p41,
+59.4 µm), C1 27.28 pF (30.60 / 24.12), C2 0.527 pF (0.595 / 0.463; a 16
+µm square MIM), R3 3.04 kΩ (3.54 / 2.55; 12 µm), C3 0.054 pF (0.063 /
+0.046; a 5 µm square MIM); zero 0.418 MHz, poles 20.0 and 1069 MHz with
+the output unloaded (the third pole is set by the varactors' load, about
+45 MHz with it); |Zf| unloaded at 125 / 250 / 375 MHz 2144 / 1061 / 687
+Ω. Why: the drawn oscillator's extraction puts its varactors' n-well
+junction to the substrate and its larger varactors on vtune, and the
+whole run of 12a11ab's model bench reads that load (c_load_pf, at 0.9 V)
+as 0.961 / 0.928 / 0.995 pF at typical / slow / fast (0.609 / 0.581 pF on
+the schematic oscillator before). With the filter before (R3 33.15 µm, C3
+10 µm, C2 18.8 µm) the model bench on the drawn oscillator read a worst
+margin of 49.1 / 47.7 / 49.3°, under the 50° row (development runs, the
+header's): the third pole R3 (C3 + load) sat near 17 MHz and b had fallen
+to about 14. So R3 was cut to 12 µm, the drawn C3 to a 5 µm square and C2
+to a 16 µm square. On this filter the whole run of 12a11ab gives, with
+the load, |Zf| at 1 / 2 / 3 fref of 720 / 263 / 131 Ω at typical, 611 /
+205 / 99 Ω at slow, 789 / 317 / 166 Ω at fast (the loop bench's zf1_ohm
+to zf3_ohm at its locked vtune), and the model bench's worst margin over
+every band 56.6 / 56.7 / 55.0° (the loop model's section).
+
+The filter before it, for the record (the oscillator's schematic, before
+it was drawn): C2 0.726 pF (0.818 / 0.639), R3 7.91 kΩ (9.23 / 6.61;
 33.15 µm of res_high_po_1p41), C3 0.209 pF (0.237 / 0.182; a 10 µm square
 MIM); zero 0.418 MHz, poles 12.2 and 128 MHz with the output unloaded;
-|Zf| unloaded at 125 / 250 / 375 MHz 941 / 301 / 142 Ω.
-
-R3 and C3 were cut from 9.26 kΩ (39 µm) and 0.424 pF (14.35 µm square)
+|Zf| unloaded at 125 / 250 / 375 MHz 941 / 301 / 142 Ω. R3 and C3 had
+been cut from 9.26 kΩ (39 µm) and 0.424 pF (14.35 µm square)
 for the oscillator's larger load on vtune
 (docs/failures/lf-phase-margin-varactor-load.md): the redrawn varactors
 load vtune with 0.609 / 0.581 pF at typical / slow against 0.391 / 0.370,
@@ -1091,12 +1141,13 @@ at 0.25 pF with R3 unchanged (53.2 / 53.5°), C3 at 0.10 pF with R3 at 0.7
 (56.5 / 56.9°, but 1.53 MHz at slow, too near the 1.5 MHz row). The
 varactor is now about three quarters of C3 with the load, so the third
 pole moves with vtune as the load does; the model takes the load against
-vtune as measured. The notes give typical and slow figures only; the model
-bench on this filter at all three corners is the sign-off run's.
+vtune as measured. The notes give typical and slow figures only; the whole run of 49b2a2a
+ran the model bench on that filter at all three corners (worst margin
+54.4 / 54.5 / 53.6°; model).
 
 With the oscillator's measured KVCO and the pump's 30 µA a code, the
-pump-current table sets a code for each band (the logic's section; the
-loop model's section below describes the table of the runs it names). The
+pump-current table sets a code for each band (the logic's section), now
+regenerated on the drawn oscillator's typical parameters. The
 transistor loop's phase step is taken towards the middle of the tuning
 range (docs/failures/loop-step-below-range-at-code-15.md).
 
@@ -1137,8 +1188,10 @@ substrate port (added ports: the README's table of blocks and ports):
   peak 14.2 Ω, Q 1.25); undamped they would peak at 66 and 125 Ω. Each
   block takes its supply and ground from its pair's pads through a trunk of
   its own (metal 4, lengths assumed on each line).
-- Figures (the development loop run at typical with this supply and the
-  smooth reference, `signoff sim signoff/slorq.toml loop --corner typical`,
+- Figures (of the design before the oscillator was drawn and the filter
+  re-derived; the whole run of 12a11ab's loop benches, on this supply,
+  print the power alone, 37.85 mW at typical: the closed loop's section;
+  the development loop run at typical with this supply and the smooth reference, `signoff sim signoff/slorq.toml loop --corner typical`,
   2026-12-21; extracted layout (pump), schematic (other blocks); the
   closed loop's section): 16.07 mA from the board (28.92 mW); across the
   oscillator's core 1.7978 V mean, 10.2 mV peak to peak, 50 / 47 / 41 µV
@@ -1147,20 +1200,44 @@ substrate port (added ports: the README's table of blocks and ports):
   per mV of ripple (tone runs of 5 mV at 125 / 250 / 375 MHz on one pin's
   wire, development runs at typical, docs/spur.md): 108 / 104 / 92 kHz/mV
   on VDDA, 18.6 / 14.0 / 9.2 kHz/mV on VDD, which reaches the oscillator
-  through the bias block's mirrors. Slow and fast were not run with this
-  supply.
+  through the bias block's mirrors. These supply figures were not taken at
+  slow and fast; the whole runs' loop benches since 9a15b96 (12a11ab's
+  among them) run every corner on this supply and print its power alone.
 
 ## The loop model over every band — model, bench model
 
-This section describes the model bench's runs on the tree of a170df8, the
-earlier varactor groups and loop filter (R3 9.26 kΩ, C3 0.424 pF) among
-them; it is not yet brought to the present design. Since then the
-varactors were redrawn (0.609 / 0.581 pF on vtune at typical / slow), the
-filter cut for them (the filter's section: model/bands.py's worst margin
-54.4° / 54.5°, bandwidth 2.26 to 3.27 / 1.56 to 3.02 MHz at typical /
-slow on the development runs' parameters), and the working tree's
-pump-current table holds codes 10 to 15 (docs/regmap.md; the logic's
-section). The sign-off run's model bench gives the present figures.
+The whole run of 12a11ab (`.ci/run` on a clean clone, 2026-12-22), bench
+model at each corner, on the present design: the drawn oscillator's and
+the drawn pump's extractions, the re-derived filter, the pump table of
+codes 9 to 14 (the logic's section); model, from block runs on
+extracted layout (pump, oscillator), schematic (other blocks):
+
+| figure | typical | slow | fast | row |
+|---|---|---|---|---|
+| bw_min_mhz (band, vtune, KVCO) | 2.277 (band 8, 0.78 V, 63.3 MHz/V) | 1.621 (band 5, 1.40 V, 63.7) | 2.521 (band 11, 0.94 V, 63.5) | ≥ 1.5 |
+| bw_max_mhz (band, vtune, KVCO) | 3.154 (band 6, 0.42 V, 92.4) | 3.088 (band 3, 1.04 V, 96.9) | 3.148 (band 9, 0.56 V, 81.3) | ≤ 4 |
+| pm_min_deg (band, vtune) | 56.63 (band 6, 0.40 V) | 56.73 (band 3, 0.40 V) | 55.05 (band 8, 0.40 V) | ≥ 50 |
+| lock_time_us (122 / 125 / 128 MHz) | 7.622 (7.622 / 6.639 / 6.124) | 7.868 (7.868 / 5.407 / 5.468) | 7.901 (7.901 / 5.743 / 6.718) | ≤ 10 |
+| band at 125 MHz (the logic on the model), its code | 6, 11 | 3, 10 | 9, 12 | |
+| points of the band sweep judged (model_points) | 241 | 204 | 281 | |
+| bias block into the pump / the oscillator (µA) | 20.33 / 101.5 | 17.34 / 86.6 | 24.62 / 123.1 | |
+| tuning pole-zero pair fz / fp (MHz) | 42.2 / 30.7 | 33.3 / 25.2 | 54.4 / 37.9 | |
+| pump code 8 (µA), worst UP/DN mismatch (%) | 243.0, 0.10 | 205.9, 0.18 | 295.3, 0.24 | |
+| pump's gain on a moving output, share of its DC current (least, greatest) | 0.95, 1.05 | 0.75, 1.06 | 0.93, 1.03 | |
+| pump's output capacitance beside C2 (pF) | 0.255 | 0.274 | 0.239 | |
+| PFD reset pulse (ps), retiming window (ps) | 302.1, 609.4 | 399.4, 843.8 | 240.8, 480.5 | |
+| oscillator's load on vtune, c_load_pf (pF) | 0.961 | 0.928 | 0.995 | |
+| oscillator's settling after en (ns) | 11.1 | 11.3 | 28.4 | |
+
+Every row of the model is met at every corner: the least bandwidth 1.621
+MHz at slow (band 5 at the top of its sweep, where the pump's gain on a
+moving output, 211 µA, is 0.82 of its DC current at code 10), the
+greatest 3.154 MHz at typical, the least margin 55.05° at fast, the worst
+lock time 7.901 µs at fast (122 MHz). The bench times are in "Run times".
+The tables that follow (model/bands.py) were not made on this run: they and the paragraph after them are the record of the model bench's
+runs on the tree of a170df8 (the oscillator's schematic with the earlier
+varactor groups, the loop filter with R3 9.26 kΩ and C3 0.424 pF, the
+table of codes 10 to 14).
 
 Bench `model` (`python3 model/characterise.py model`) at each corner runs
 the block benches through signoff's models and netlists (the oscillator
@@ -1172,14 +1249,11 @@ models' include), and prints the loop model's bandwidth and margin over
 every band and every tuning voltage at which that band lies inside 3.904 to
 4.096 GHz, with the table's code for that band, and the lock time of the
 logic on the real-number models at 122, 125 and 128 MHz, band search
-included. Run: `signoff sim signoff/slorq.toml model --corner X` at each
-corner on the tree of a170df8 (the oscillator with accumulation-mode
+included. The earlier runs, kept as their record: `signoff sim signoff/slorq.toml model --corner X` at each corner on the tree of a170df8 (the oscillator with accumulation-mode
 varactors, the redrawn pump's extraction, the PFD with its 299 ps reset
 pulse); the bandwidths and margins below are model/bands.py's rows on those
 runs' parameters with the table that the same typical run gave
-(regmap/pump_table.json, model/pump_table.py); the lock times are in the
-figures table above, from the whole run. Model, from extracted layout
-(pump), schematic (other blocks):
+(regmap/pump_table.json, model/pump_table.py); the lock times were those of the whole run of then. Model, from extracted layout (pump), schematic (other blocks):
 
 | figure | typical | slow | fast | row |
 |---|---|---|---|---|
@@ -1235,14 +1309,63 @@ model's narrowest bandwidth on the pump's real gain was 0.77 MHz at slow
 (band 4 at 1.4 V, 17.6 MHz/V) and its widest 4.46 MHz, both rows missed
 (docs/failures/vco-kvco-flatness.md, docs/failures/model-pump-gain-and-slope.md).
 
-## The closed loop on transistors — extracted layout (pump), schematic (other blocks), bench loop
+## The closed loop on transistors — extracted layout (pump, oscillator), schematic (other blocks), bench loop
 
-The whole sign-off run of 49b2a2a (`.ci/run` on a clean clone, 2026-12-22;
-the present design: the redrawn varactors and filter, the differential
-phase buffers, the package supply of "Supply and package", the smooth
-reference, the PFD with the holders of its series stacks (reset pulse 302
-ps) and div8_tspc with the load on its clock input; preset bands 7 / 2 /
-12 at typical / slow / fast; the loop deck on KLU):
+The whole run of 12a11ab (`.ci/run` on a clean clone, 2026-12-22), bench
+loop at each corner; extracted layout (pump, oscillator), schematic (other
+blocks): the drawn oscillator's extraction beside the pump's, the filter
+re-derived for its load, the pump table and typical parameters
+regenerated on it, the retiming flop redesigned, div8_tspc with its reset
+release latch, the package supply and the smooth reference of "Supply and
+package"; preset bands 6 / 3 / 9 and codes 11 / 10 / 12 at typical / slow
+/ fast (`benches/loop_presets.json`); the loop deck on KLU. The
+characterisation of the preset band gives the model's loop at that point:
+bandwidth 2.68 / 2.56 / 2.73 MHz, margin 59.5 / 59.5 / 57.7°. The step
+was taken with the reference leading at every corner (lock voltages under
+0.9 V).
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| vt0_v (lock voltage, after 2 first runs; preset) | 0.884 (0.899) | 0.663 (0.674) | 0.798 (0.820) |
+| fb_first_period_ns (the check against 32 oscillator cycles) | 7.998 | 7.996 | 7.998 |
+| locked | 1 | 1 | 1 |
+| phase_error_ps / pe_pp_ps (rows ≤ 100; stretch ≤ 40) | 13.17 / 3.68 | 16.75 / 3.86 | 14.06 / 4.04 |
+| fosc_err_ppm | 14.4 | 15.3 | 15.3 |
+| spur_dbc (formula; k = 1 / 2 / 3) | −80.95 (−80.95 / −94.53 / −105.26) | −77.42 (−77.42 / −89.93 / −98.02) | −85.38 (−85.38 / −97.00 / −108.55) |
+| spur_fft_dbc (k = 1 / 2 / 3) / spur_phase_dbc | −81.96 (−81.96 / −85.21 / −85.73) / −83.41 | −78.09 (−78.09 / −83.55 / −85.52) / −78.86 | −83.02 (−84.11 / −83.35 / −83.02) / −84.59 |
+| vt_lock_v, kvco_lock_mhz_v | 0.883, 74.5 | 0.660, 75.9 | 0.798, 69.7 |
+| \|Zf\| at 1 / 2 / 3 fref (Ω) | 720 / 263 / 131 | 611 / 205 / 99 | 789 / 317 / 166 |
+| power_mw (from the board's source; row ≤ 40 at typical) | 37.85 | 30.34 | 47.31 |
+| settle_us / overshoot_pct (model at the same point) | 0.850 / 15.9 (0.909 / 17.9) | 1.014 / 15.2 (1.049 / 16.2) | 0.742 / 20.4 (0.772 / 21.5) |
+| settle_err_pct / overshoot_err_pct (rows ≤ 20) | 6.97 / 12.33 | 3.42 / 6.89 | 4.07 / 5.17 |
+| gain_est_ratio (row 0.85 to 1.15), bw_est_mhz against model_bw_mhz | 1.073, 2.88 / 2.68 | 1.061, 2.72 / 2.56 | 0.999, 2.73 / 2.73 |
+| pump_gain_ua (pump_gain_small_ua), pump_offset_fc, model_icp_ua (model_icp_dc_ua) | 323.5 (348.3), −6.31, 345.0 (334.1) | 250.5 (277.8), +1.95, 266.0 (257.4) | 434.2 (452.8), −7.30, 450.5 (442.8) |
+| charge_vco_pc (into the tuning input over the run) | 0.017 | 0.004 | 0.093 |
+| closed loop: points, iterations a point, ms a point | 285,050, 3.08, 5.38 | 333,552, 3.03, 5.30 | 240,332, 3.24, 5.57 |
+| bench wall time | 1787 s | 2017 s | 1612 s |
+
+Every loop row is met at every corner, the stretch rows too (phase error
+16.75 ps at worst against 40; spur −77.42 dBc formula and −78.09 dBc
+spectrum at worst, at slow, against −45), and the agreement rows
+(settle_err 6.97 %, overshoot_err 12.33 %, gain_est_ratio 1.073, each at
+typical at worst). Against the whole run of 49b2a2a (the oscillator's
+schematic before it was resized and drawn, the filter before): the phase
+error fell from 26.51 / 13.33 / 19.26 ps to 13.17 / 16.75 / 14.06 ps;
+the formula's spur rose from −91.01 / −83.62 / −89.38 to −80.95 / −77.42
+/ −85.38 dBc and the spectrum's from −80.37 / −81.08 / −82.54 to −81.96 /
+−78.09 / −83.02 dBc (the filter's |Zf| at fref, with the load, is 1.6 to 2.1 times what it was, 404 / 285 / 495 Ω then); the power rose from 37.12 / 30.15 /
+46.93 to 37.85 / 30.34 / 47.31 mW; the agreement was settle_err 0.93 /
+4.30 / 0.01 %, overshoot_err 8.82 / 6.73 / 5.44 %, gain_est_ratio 0.951 /
+1.073 / 1.001. Why each moved was not traced beyond the filter's |Zf|.
+
+The whole run of 49b2a2a, for the record (`.ci/run` on a clean clone,
+2026-12-22; the oscillator's schematic with the redrawn varactors and the
+filter before its re-derivation, the differential phase buffers, the
+package supply, the smooth reference, the PFD with the holders of its
+series stacks (reset pulse 302 ps) and div8_tspc with the load on its
+clock input and without its release latch; preset bands 7 / 2 / 12 at
+typical / slow / fast; the loop deck on KLU; extracted layout (pump),
+schematic (other blocks)):
 
 | figure | typical | slow | fast |
 |---|---|---|---|
@@ -1258,7 +1381,7 @@ ps) and div8_tspc with the load on its clock input; preset bands 7 / 2 /
 | closed loop: points, ms a point | 282,823, 4.94 | 333,162, 4.92 | 239,306, 5.19 |
 | bench wall time | 1669 s | 1875 s | 1488 s |
 
-Against the run of dfc5311 (the design before those two changes, the same
+49b2a2a against the run of dfc5311 (the design before 49b2a2a's PFD and divider changes, the same
 run on a clean clone, 2026-12-21): phase_error_ps 23.43 / 12.58 / 17.62,
 spur_dbc −90.52 / −83.62 / −88.08, spur_fft_dbc −84.11 / −85.78 / −79.51,
 power_mw 36.59 / 29.68 / 46.35 (the clock-input load's charge, about 0.5
@@ -1357,13 +1480,11 @@ response plus about 27 to 30 ps of offset from 0.6 µs on; at fast 154.7 /
 68.5 / 34.3 / 24.8 / 22.1 / 22.1 against 130.0 / 46.6 / 12.9 / 3.1 / 0.9 /
 0.9, the same with about 21 ps. (With the earlier pump the slow record's
 tail rose from 30 to 78 ps over 0.4 to 1.4 µs: its offset, −22 fC a
-cycle, grew as vtune settled.) `make loop-range` (122 and 128 MHz) on the
-present design: see the end of this section.
+cycle, grew as vtune settled.) `make loop-range` (122 and 128 MHz) on 49b2a2a's design: see the end of this section.
 
 
 Lock transients (generated by benches/loop.py's plot from the records of
-the whole sign-off run of 9a15b96, the present design with the package
-supply; vtune faint with its mean over
+the whole sign-off run of 9a15b96, the design of then (the oscillator's schematic) with the package supply; vtune faint with its mean over
 each reference period; the PFD's per-cycle phase error, feedback after
 reference positive; extracted layout (pump), schematic (other blocks)):
 
@@ -1548,7 +1669,7 @@ the reference's sidebands three ways over the final 32 reference periods:
 the tank's differential voltage spectrum (spur_fft_dbc), the tank's phase
 alone from its zero crossings (spur_phase_dbc), and the specification's
 formula, the pump current's harmonics through |Zf| into KVCO
-(spur_dbc). In the last whole run (commit 24430cb; ideal supply, a pulse
+(spur_dbc). In the whole run of 24430cb (ideal supply, a pulse
 source for the reference) the largest line at every corner was at 2 fref,
 in the voltage spectrum (spur_fft_k2_dbc −81.86 / −81.49 / −82.67 dBc at
 typical / slow / fast) and in the phase alike (−82.4 / −82.4 / −83.8 dBc),
@@ -1605,8 +1726,7 @@ formula's terms lie 13 and 20 dB under the lines read. In the voltage
 spectrum the 2 and 3 fref lines stand 7.3 and 10.4 dB above the phase's:
 amplitude modulation, VDD's ripple moving the bias block's current into
 the oscillator's tail. So with this supply an amplitude-modulation account
-holds at 2 and 3 fref, through the bias lines; with the last whole run's
-ideal supply it did not. Measured in the tone runs and not yet in a loop
+holds at 2 and 3 fref, through the bias lines; with 24430cb's ideal supply it did not. Measured in the tone runs and not yet in a loop
 run: the bias block on the oscillator's pair lowers VDD's transfer by 36 /
 24 / 16 dB at 1 / 2 / 3 fref, and 10 pF from the oscillator's bias line to
 its ground by 11 to 12 dB. Slow and fast have not been run with this
@@ -1617,8 +1737,7 @@ voltage spectrum as the specification defines them.
 MHz, each with the band and code that the model's band search picks
 there: band 9, code 13 at 122 MHz, band 4, code 11 at 128 MHz). Run as its
 two `LOOP_FREF_HZ=122e6|128e6 signoff sim signoff/slorq.toml loop --corner
-typical` side by side at nice 19, 2026-12-22, on the tree of 49b2a2a
-beside its sign-off run (the present PFD and divider, KLU); extracted
+typical` side by side at nice 19, 2026-12-22, on the tree of 49b2a2a beside its sign-off run (the oscillator's schematic before it was drawn, the filter before its re-derivation, div8_tspc without its release latch, KLU; not run on the design of 12a11ab); extracted
 layout (pump), schematic (other blocks), the package supply:
 
 | figure | 122 MHz | 128 MHz |
@@ -1697,7 +1816,9 @@ their fixes.
     band reaching the oscillator and the first feedback edge counted: 109
     ns at 128 MHz, 115 ns at 122 MHz, 2.4 times the oscillator bench's
     slowest settling to 0.01 % after a band change (44.8 ns at slow, the
-    earlier varactor groups; 42.7 ns on the present ones). The header gave
+    earlier varactor groups; 42.7 ns on the redrawn ones, schematic; on
+    the drawn oscillator's extraction 49.8 ns at slow, band 7 to 8, in the
+    whole run of 12a11ab: 2.2 times). The header gave
     SETTLE = 8 as "at least 125 ns"; those 8 cycles were 5 at the
     oscillator, 78.1 ns at 128 MHz and 82.0 ns at 122 MHz as the logic
     bench measured them on a copy (docs/failures/logic-band-search-settle.md).
@@ -1708,12 +1829,15 @@ their fixes.
     band 15 itself, by a second accumulator beside the first. Each end test
     fails for certain once the reference lies 0.39 % or more beyond the end
     band's frequency at the hold voltage and passes for certain when the
-    reference needs nothing beyond it (between the two, either). The end
-    bands reach +0.96 / +1.01 / +0.92 % (band 0, up to 1.4 V) and −0.73 /
-    −0.63 / −0.80 % (band 15, down to 0.4 V) beyond their hold frequencies
-    at typical / slow / fast (the model bench's tuning tables), so a
-    reference beyond either end fails with 0.53 % (band 0) and 0.24 % (band
-    15) to spare at the narrowest corner. The earlier margin (8/1024 for
+    reference needs nothing beyond it (between the two, either). On the oscillator's schematic before it was drawn, the end bands
+    reached +0.96 / +1.01 / +0.92 % (band 0, up to 1.4 V) and −0.73 /
+    −0.63 / −0.80 % (band 15, down to 0.4 V) beyond their hold
+    frequencies at typical / slow / fast (the model bench's tuning tables
+    of then), so a reference beyond either end failed with 0.53 % (band
+    0) and 0.24 % (band 15) to spare at the narrowest corner; those
+    margins were not worked out again on the drawn oscillator, whose
+    references for the end-band cases (below) were re-derived from its
+    typical parameters by the same rules. The earlier margin (8/1024 for
     both ends, a test after the search) failed for certain only 1.17 %
     beyond, inside what the bands reach: the model calibrated and locked
     at 134.0 MHz, beyond band 0's 133.88 MHz at 1.4 V at typical, with vtune at 1.45 V
@@ -1752,15 +1876,19 @@ characterisation, `make params`): for each band the code that centres the
 model's closed-loop bandwidth on 2.45 MHz over the band's whole sweep, with
 its least loop gain also taken at 0.6202 and its greatest at 1.3229 of
 typical's (the corners' factors), the pump's current being its gain on a
-moving output. The table was regenerated for the redrawn oscillator
-(docs/failures/logic-bench-missed-slips.md; regmap/pump_table.json,
-docs/regmap.md) and holds codes 10 to 15; its sources name no model bench
-run that it was judged against, so the sign-off run's model bench is the
-one to read it by:
+moving output. The table was regenerated on the drawn oscillator's extraction (`make
+params` on the typical characterisation; regmap/pump_table.json,
+docs/regmap.md) and holds codes 9 to 14; the whole run of 12a11ab's model
+bench judged it at every corner (bandwidth 1.621 to 3.154 MHz, margin
+55.05° at least; the loop model's section):
 
 | band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| code | 10 | 11 | 11 | 11 | 11 | 12 | 12 | 12 | 13 | 13 | 13 | 14 | 14 | 14 | 15 | 15 |
+| code | 9 | 9 | 9 | 10 | 10 | 10 | 11 | 11 | 11 | 12 | 12 | 12 | 13 | 13 | 14 | 14 |
+
+The table before it, on the oscillator's schematic (the redrawn
+varactors), held codes 10 to 15: 10, 11, 11, 11, 11, 12, 12, 12, 13, 13,
+13, 14, 14, 14, 15, 15.
 
 The table of a170df8's tree (the loop model's section) held codes 10 to 14:
 10, 11, 11, 11, 11, 12, 12, 12, 12, 13, 13, 13, 13, 14, 14, 14.
@@ -1796,9 +1924,23 @@ acq_timeouts read 1, 2, then 3; the shortest band-change-to-count time
 the bench saw, count_settle_min_ns, 100.0 ns (its 140 MHz case: 7 cycles
 of 14.3 ns). The lock-time bench (tb/tb_lock_time.sv, with the end test
 on the search's last count; the typical include the tree's, the slow and
-fast includes the last whole run's; model): 8.08 / 7.09 / 6.53 µs at
+fast includes those of the whole run of then; development runs before the oscillator was drawn; model): 8.08 / 7.09 / 6.53 µs at
 typical, 6.24 / 6.83 / 6.00 µs at slow, at 122 / 125 / 128 MHz, and 6.70
 µs at fast, 122 MHz.
+
+The whole run of 12a11ab (bench logic, the typical include that its own
+model bench wrote from the drawn oscillator's and pump's extractions;
+model): 21 cases, 0 failures, 0 model errors and 5 model warnings. Lock
+at 122 / 125 / 128 MHz in 7.622 / 6.735 / 6.124 µs on bands 8 / 6 / 4
+(vtune in lock 0.724 / 0.899 / 0.940 V, the loop closed on −0.016 /
++0.025 / +0.136 ns); lock_b0 (134.26 MHz) on band 0 in 6.196 µs, lock_b15
+(114.2 MHz) on band 15 in 5.708 µs; every out-of-reach and beyond-the-end
+reference (110, 112.9, 135.1, 135.9, 136.1 and 140 MHz) in cal_fail; the
+relock from 125 to 127 MHz in 4.819 µs on band 5; the band override's
+lock in 3.824 µs; the alignment's time-out closed on 3.780 ns and locked
+in 3.184 µs; lock_n at 63 in 7.868 µs; lock_fail after 66.48 µs with
+acq_timeouts 3; the shortest band-change-to-count time 100.0 ns, 16
+alignments' slips checked. The reset test: 0 unknown bits of 50.
 
 Four of the slips are signoff fault rows in signoff/slorq.toml (patches
 under tests/faults/, each row to fail spec:logic_bench), beside the
@@ -1815,12 +1957,15 @@ The other slips (loss after lock_m + 1, the alignment's slip to the faster
 neighbour, the table index with its least bit dropped, icp reset to entry
 0, SETTLE back to 8, band 0's end margin back to 8, no give-up after 3
 acquisitions) fail the logic bench too in the note's runs on throw-away
-copies and are not committed. The four rows' own figures under
-signoff's fault check are the sign-off run's to give.
+copies and are not committed. Under signoff's fault check in the whole
+run of 12a11ab each of the five logic fault rows failed logic_bench (the
+bench's failures: logic_lock_detect_early 6, logic_band15_end_test_sign 6,
+logic_pump_table_neighbour 21, logic_band_search_window_short 17,
+logic_band_search_direction 105), so each fault was caught.
 
 Band search on the model, the earlier logic (bench `logic`, the whole run
 of 32c2210, 10 cases, failures 0; with the committed typical parameters of
-then; model; the sign-off run replaces these):
+then; model; kept as the record):
 
 | reference | band | vtune in lock | loop closed on | enable to lock |
 |---|---|---|---|---|
@@ -1855,9 +2000,9 @@ count, the reference outside 122 to 128 MHz, a zero pump code with the pump
 on, cal_hold released before the pump is biased, and unknown controls.
 Their parameters come from the characteriser at each corner
 (`model/rn_params.py` writes `slorq_params.svh`; the typical one,
-`rtl/model/params_typical.svh`, is committed and generated). Known-answer
-benches in Icarus 13 and Verilator 5.046 (`make rn-test`): 180 checks, 0
-failures. A phase step of 0.1 UI on the model (band 7, code 8, placeholder
+`rtl/model/params_typical.svh`, is committed and generated). Known-answer benches in Icarus 13 and Verilator 5.046 (`make rn-test`):
+180 checks, 0 failures in an earlier run (the whole run of 12a11ab did
+not reach them: "Run times and what was not run"). A phase step of 0.1 UI on the model (band 7, code 8, placeholder
 typical parameters before the characteriser's, `make rn-step`; model):
 settling 1.080 µs and 20.9 % overshoot, against 1.072 µs and 20.3 % for the
 linear model.
@@ -1913,8 +2058,17 @@ PLL_RELOCKED with lol_count 0). Each lock checks what the code reports
 against the status register and the logic's outputs, then the oscillator
 within 100 ppm of 32 fref 2 µs later. Notes: docs/failures/bringup-*.md.
 
+The whole run of 12a11ab (bench bringup, the typical include of its own
+model bench; model): 13 cases, 0 failures. At 125 / 122 / 128 MHz band 6
+/ 8 / 4, pump code 11 / 10 / 10, lock in 6.640 / 7.361 / 6.172 µs;
+lock_b0 band 0, code 9, 6.197 µs; lock_b15 band 15, code 15 (the
+non-uniform table's), 5.709 µs; 138 and 135.9 MHz "reference high" on
+band 0, 110 and 112.9 MHz "reference low" on band 15; the relock from 125
+to 127 MHz on band 5 in 5.173 µs; lock_fail reported after 71.91 µs with
+acq_timeouts 3; 176.4 µs of simulated time.
+
 The earlier code and logic (bench `bringup`, the whole run of 32c2210, 7
-cases, 0 failures; model; the sign-off run replaces these):
+cases, 0 failures; model; kept as the record):
 
 | case | result |
 |---|---|
@@ -1951,18 +2105,23 @@ unread, so a new unconstrained endpoint would have left every figure as it
 was (docs/failures/flow-check-setup-unjudged.md; tests/test_flow_bench.py
 on typed-in sections).
 
-Run of `signoff sim signoff/slorq.toml flow` on the final tree (the
-logic with the regenerated pump table, PLACE_DENSITY 0.38), 2026-12-21;
-the whole sign-off run of 9a15b96 gave no flow figure (DRT-0218 at
-PLACE_DENSITY 0.40: docs/failures/flow-antenna-diode-pin-access.md):
+The whole run of 12a11ab (bench flow, on the logic with the pump table
+regenerated on the drawn oscillator, PLACE_DENSITY 0.38; the flow bench
+took 292 s):
 
 | figure | value |
 |---|---|
 | period_ns, derate_pct | 15.625, 5 |
-| setup_slack_slow_ns, hold_slack_slow_ns | 1.1612, 0.2942 |
-| setup_slack_fast_ns, hold_slack_fast_ns | 3.3857, 0.1062 |
+| setup_slack_slow_ns, hold_slack_slow_ns | 1.0265, 0.3026 |
+| setup_slack_fast_ns, hold_slack_fast_ns | 3.4061, 0.1099 |
 | route_violations | 0 |
-| cell_count (no tap cells), area_um2, utilisation_pct | 1708, 20,592, 26.58 |
+| cell_count (no tap cells), area_um2, utilisation_pct | 1709, 20,496, 26.50 |
+
+Run of `signoff sim signoff/slorq.toml flow` on the tree of 2026-12-21
+(the logic with the pump table of then, PLACE_DENSITY 0.38): 1.1612 /
+0.2942 / 3.3857 / 0.1062 ns, 0 violations, 1708 cells (20,592 µm²,
+26.58 %); the whole sign-off run of 9a15b96 gave no flow figure (DRT-0218
+at PLACE_DENSITY 0.40: docs/failures/flow-antenna-diode-pin-access.md).
 
 A development run on the logic before the pump table was regenerated (at
 0.40) gave 1.0554 / 0.2859 / 3.4062 / 0.102 ns and 1733 cells (20,546 µm²,
@@ -1989,9 +2148,29 @@ each 2.0 GHz phase. ngspice's devices are silent in transient: every
 figure here is an estimate from simulated sensitivities and device noise,
 not a measurement.
 
-Run: the whole run of 32c2210 (`.ci/run` on a clean clone; bench noise at
-slow; extracted layout (pump), schematic (other blocks); 1172 s, beside
-the whole run's other benches):
+The whole run of 12a11ab (`.ci/run` on a clean clone, 2026-12-22; bench
+noise at slow, 1161 s at nice 10 beside the run's other benches;
+estimate, from the device noise and sensitivities of the pump's and the
+drawn oscillator's extractions and the other blocks' schematics):
+noise.rj_ps **1.151 ps rms (estimate)**, the row random_jitter (≤ 1.5 ps
+rms) met. Its terms, each at each 2.0 GHz phase, 10 kHz to 40 MHz
+(estimate): pump 0.233 ps, bias block 0.341 ps, loop filter 0.062 ps,
+oscillator 0.175 ps, reference (assumed, not simulated) 0.061 ps,
+dividers and buffers 1.056 ps: the dividers' and buffers' term is most of
+the sum (their square 84 % of it). Phase noise at each 2.0 GHz phase
+(estimate): −93.8, −101.3, −104.8, −124.3 and −128.1 dBc/Hz at 10 kHz,
+100 kHz, 1 MHz, 10 MHz and 40 MHz; the free-running oscillator −110.6
+dBc/Hz at 1 MHz (4 GHz). Operating point: band 3, pump code 10 (the
+loop's Icp 266.0 µA), vt0 0.674 V, KVCO 79.9 MHz/V, model bandwidth 2.56
+MHz; the oscillator's Γrms 0.403, Γdc 0.092 from the kicks (at 3.993
+GHz, single-ended amplitude 0.629 V), df/dI −0.825 MHz/µA direct and
+−0.661 MHz/µA from the ISF (flicker scaled by 1.557); the PFD's on-time
+share 0.050; the buffer stage's small-signal gain 0.271. The whole run of
+49b2a2a, on the oscillator's schematic and the differential phase
+buffers, gave 1.159 ps (its dividers' and buffers' term 1.062 ps); the
+table below is of the budget before those buffers.
+
+Run: the whole run of 32c2210 (`.ci/run` on a clean clone; bench noise at slow; extracted layout (pump), schematic (other blocks); 1172 s, beside the whole run's other benches; kept as its record):
 
 | source (how it is estimated) | rj at each 2.0 GHz phase, 10 kHz to 40 MHz (estimate) |
 |---|---|
@@ -2014,10 +2193,10 @@ gain on a moving output, and the PFD's on-time share is 0.050 with the
 299 ps reset pulse (0.036 before). The plot (`make noise-plot`,
 `model/noise_plot.py` from this run's phase_noise.csv) gives the phase
 noise by source. Not run: the typical and fast corners. Notes:
-docs/failures/noise-isf-kick-spread.md. This budget is of the design of 32c2210: the
-oscillator's varactors, the phase buffers (whose first stage the budget's
-divider-and-buffer term is taken from), the loop filter and the supply
-have changed since, and the sources record no run of the budget on them.
+docs/failures/noise-isf-kick-spread.md. The table and the paragraph after it are of the design of 32c2210; the
+whole run of 12a11ab's figures (above) are the budget on the present
+design. The plot (docs/img/phase_noise.png) is of 32c2210's run and was
+not made again.
 
 ![phase noise by source](docs/img/phase_noise.png)
 
@@ -2033,9 +2212,11 @@ block benches retime, pfd and div as signoff builds their decks, and the
 characteriser's bench model, each combination on signoff's header for its
 process with `.temp` and the supply set. The tree was commit 24430cb's
 blocks and benches (with the characteriser's fix below), so these runs
-hold none of this round's block changes: the earlier varactor groups,
-phase buffers and filter, and the second divider's 2.5 µm loads. Figures:
-the pump's extracted layout, every other block's schematic.
+hold none of this round's block changes: the earlier varactor groups, phase buffers and filter, and the second divider's 2.5 µm loads. Figures: the pump's extracted layout, every other block's schematic.
+
+The drawn oscillator's range at the 12 combinations is a sign-off row
+(osc_range_drawn of signoff/vco.toml): the whole run of 12a11ab gave
+3.04 to 6.34 % of margin, extracted layout (the oscillator's section).
 
 **The closed loop at combinations** (`make loop-pvt COMBO=P/T/V`,
 docs/pvt.md's last section and its table; development runs of
@@ -2166,7 +2347,77 @@ input's load).
 
 ## Run times and what was not run
 
-- The final whole run: `.ci/run` on a clean clone of 8176d93 (49b2a2a's
+- The last whole run: `.ci/run` on a clean clone of 12a11ab, an empty
+  HOME, this 8-core machine, 2026-12-22, 11:26:41 to 12:38:30: 71.8
+  minutes (4309 s) of wall time, rc 2, 276.3 CPU-minutes of every process
+  it started (user 16272.3 s, system 304.0 s; a 2-core machine would need
+  at least 138.1 minutes). rc 2 is `make test`'s: its unit step failed on
+  one test (below); every sign-off run ended as given here. From about
+  12:20, while slorq.toml's faults ran, six development runs of the
+  transistor loop ran beside it at the normal priority, so its wall time
+  is not that of a machine with nothing else running. Its parts (the times below are the benches'
+  own logs and each configuration's `.time` file):
+  - the lock check, the Python packages, the logic's lint (Verilator,
+    Yosys) and both layouts' builds (Magic: the pump and the oscillator,
+    each extracted flat and its parallel unit cells joined: the
+    oscillator's 332 MOS devices into 43), then side by side the tests
+    and the sign-off runs. pytest: 657 passed and 1 failed in 190 s: the
+    failure is tests/test_logic_band_search.py, which calls the Icarus
+    runner `compile_run` with a keyword `timeout_s` that the runner no
+    longer takes since the logic benches lost their wall-clock time-out
+    (TypeError before any simulation): the band search's unit bench did
+    not run, and `make test`'s unit step failed on it, so the real-number
+    models' known-answer benches (`make rn-test`, started after the unit
+    tests in the same sub-make) did not run either; the real-number models'
+    section's 180 checks are of an earlier run.
+  - `signoff run signoff/slorq.toml`: SIGNOFF PASS, 70.5 minutes of
+    wall time and 237.1 CPU-minutes (user 13990.1 s, system 236.0 s).
+    Its spec check 2027 s, 32 of 32 items met (the model's agreement in
+    loop gain, model_agrees_gain, among them for the first time). The
+    loop benches 1787 / 2017 / 1612 s (typical / slow / fast), their
+    closed loops 285,050 / 333,552 / 240,332 points at 5.38 / 5.30 / 5.57
+    ms a point (1533 / 1769 / 1338 s of analysis), started at once; the
+    model benches at nice 10 1432 / 1446 / 1442 s and the noise bench
+    1161 s beside them; the osc benches on the drawn oscillator's
+    extraction 590 / 581 / 619 s; the quad benches about 21 s a corner; the logic bench 145 s, the flow 292 s, the bring-up 33
+    s. The faults 2201 s, 7 of 7 caught: the five logic faults by
+    logic_bench (6 to 105 failures; 3.4 to 16.8 minutes), swap_up_dn by
+    lock_typical (locked = 0; 10.2 minutes), cp_msb_leg_half_bandwidth by
+    loop_bandwidth_low (the copy's layout rebuilt, then the model bench at
+    the three corners: bw_min_mhz 1.046 MHz at slow, 1.49966 MHz at
+    typical, 1.749 MHz at fast, against the row's 1.5; 1659 / 218 / 229
+    s, slow's beside the development loop runs).
+  - beside it, one after another at the normal priority, cp.toml,
+    ssc.toml and vco.toml. `signoff run signoff/cp.toml`: SIGNOFF PASS, 6.7 minutes of wall time and 7.3
+    CPU-minutes (user 435.8 s, system 3.0 s): spec 308 s (pump_compliance
+    4.25 % at worst, slow), DRC 18 s, LVS 7 s, extraction 6 s, the
+    layout fault caught by LVS in 92 s.
+  - `signoff run signoff/ssc.toml`: SIGNOFF OPEN in 0.8 s of wall time
+    (0.8 CPU-seconds): 0 of its 9 rows measured, each pending as not
+    built (the profile generator, the modulator, the fractional divider
+    and the phase-switching stage, with their benches ssc, noise and
+    fracloop).
+  - `signoff run signoff/vco.toml`: SIGNOFF PASS, 15.0 minutes of wall
+    time and 26.2 CPU-minutes (user 1510.2 s, system 61.1 s): spec 890 s
+    (osc_range_drawn at the 12 combinations, 3.04 % at least, and its
+    stretch row), DRC 10 s, LVS 4 s (85 devices and 11 ports),
+    extraction 3 s (2,082 fF of wiring), the layout fault caught by LVS
+    in 9 s.
+- Not run in that run: the benches of slorq.toml that no row uses (cp,
+  bias, cp_pulse, lf, pfd, retime, div, loop_behav; signoff lists them),
+  so this datasheet's pump-on-a-moving-output, PFD, retiming-flop,
+  filter and div figures are of the development runs their sections name;
+  the noise budget at typical and fast; the pump's mismatch (cp.toml:
+  mismatch was not simulated); `make loop-range` (122 and 128 MHz) on
+  this design; the quad bench's 100 seeds; model/bands.py's per-band
+  table, the tuning-curve, lock-transient and phase-noise plots on the
+  drawn oscillator. The transistor loop at the 12 combinations of process,
+  temperature and supply on the drawn oscillator is run separately: see
+  the range section.
+
+Earlier whole runs, for the record:
+
+- The run of 8176d93: `.ci/run` on a clean clone of 8176d93 (49b2a2a's
   circuits, benches and parameters; documents, the loop deck's header
   comment and model/pvt.py changed), an empty HOME, this 8-core machine
   with nothing else running, 01:29 to 02:07 on 2026-12-22: 38.6 minutes

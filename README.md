@@ -32,27 +32,28 @@ its limits are in `signoff/slorq.limits.toml` (locked).
 <!-- results: begin -->
 | row | figure | limit | worst figure | where | netlist | status |
 |---|---|---|---|---|---|---|
-| osc_low_end | osc.f_lo_ghz | ≤ 3.904 GHz | 3.76 GHz | fast | extracted layout (oscillator) | met |
-| osc_high_end | osc.f_hi_ghz | ≥ 4.096 GHz | 4.233 GHz | slow | extracted layout (oscillator) | met |
-| osc_band_overlap | osc.overlap_min_pct | ≥ 25 % | 37.92 % | slow | extracted layout (oscillator) | met |
-| loop_bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 1.558 MHz | slow | model | met |
-| loop_bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 3.37 MHz | fast | model | met |
-| loop_phase_margin | model.pm_min_deg | ≥ 50 deg | 53.61 deg | fast | model | met |
-| lock_time | model.lock_time_us | ≤ 10 us | 7.593 us | typical | model | met |
-| random_jitter | noise.rj_ps | ≤ 1.5 ps rms | 1.159 ps rms | slow | estimate | met |
-| lock_typical | loop.locked | ≥ 1 | 1 | typical | extracted layout (pump), schematic (other blocks) | met |
-| lock_every_corner | loop.locked | ≥ 1 | 1 | typical | extracted layout (pump), schematic (other blocks) | met |
-| static_phase_error | loop.phase_error_ps | ≤ 100 ps | 26.51 ps | typical | extracted layout (pump), schematic (other blocks) | met |
-| static_phase_error_stretch | loop.phase_error_ps | ≤ 40 ps | 26.51 ps | typical | extracted layout (pump), schematic (other blocks) | stretch, met |
-| reference_spur | loop.spur_dbc | ≤ -40 dBc | -83.62 dBc | slow | extracted layout (pump), schematic (other blocks) | met |
-| reference_spur_spectrum | loop.spur_fft_dbc | ≤ -40 dBc | -80.37 dBc | typical | extracted layout (pump), schematic (other blocks) | met |
-| reference_spur_stretch | loop.spur_dbc | ≤ -45 dBc | -83.62 dBc | slow | extracted layout (pump), schematic (other blocks) | stretch, met |
-| reference_spur_spectrum_stretch | loop.spur_fft_dbc | ≤ -45 dBc | -80.37 dBc | typical | extracted layout (pump), schematic (other blocks) | stretch, met |
-| power | loop.power_mw | ≤ 40 mW | 37.12 mW | typical | extracted layout (pump), schematic (other blocks) | met |
-| model_agrees_settling | loop.settle_err_pct | ≤ 20 % | 4.3 % | slow | extracted layout (pump), schematic (other blocks) | met |
-| model_agrees_overshoot | loop.overshoot_err_pct | ≤ 20 % | 8.818 % | typical | extracted layout (pump), schematic (other blocks) | met |
-| quadrature_mismatch | quad.spacing_err_ps | ≤ 4 ps | 3.1 ps | typical, 3sigma of 30 samples | schematic | met |
-| quadrature_corners | quad.spacing_err_ps | ≤ 4 ps | 0.4773 ps | slow | schematic | met |
+| osc_low_end | osc.f_lo_ghz | ≤ 3.904 GHz | 3.76 GHz | fast | extracted layout (oscillator), schematic (other blocks) | met |
+| osc_high_end | osc.f_hi_ghz | ≥ 4.096 GHz | 4.233 GHz | slow | extracted layout (oscillator), schematic (other blocks) | met |
+| osc_band_overlap | osc.overlap_min_pct | ≥ 25 % | 38.16 % | slow | extracted layout (oscillator), schematic (other blocks) | met |
+| loop_bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 1.621 MHz | slow | model | met |
+| loop_bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 3.154 MHz | typical | model | met |
+| loop_phase_margin | model.pm_min_deg | ≥ 50 deg | 55.05 deg | fast | model | met |
+| lock_time | model.lock_time_us | ≤ 10 us | 7.901 us | fast | model | met |
+| random_jitter | noise.rj_ps | ≤ 1.5 ps rms | 1.151 ps rms | slow | estimate | met |
+| lock_typical | loop.locked | ≥ 1 | 1 | typical | extracted layout (pump, oscillator), schematic (other blocks) | met |
+| lock_every_corner | loop.locked | ≥ 1 | 1 | typical | extracted layout (pump, oscillator), schematic (other blocks) | met |
+| static_phase_error | loop.phase_error_ps | ≤ 100 ps | 16.75 ps | slow | extracted layout (pump, oscillator), schematic (other blocks) | met |
+| static_phase_error_stretch | loop.phase_error_ps | ≤ 40 ps | 16.75 ps | slow | extracted layout (pump, oscillator), schematic (other blocks) | stretch, met |
+| reference_spur | loop.spur_dbc | ≤ -40 dBc | -77.42 dBc | slow | extracted layout (pump, oscillator), schematic (other blocks) | met |
+| reference_spur_spectrum | loop.spur_fft_dbc | ≤ -40 dBc | -78.09 dBc | slow | extracted layout (pump, oscillator), schematic (other blocks) | met |
+| reference_spur_stretch | loop.spur_dbc | ≤ -45 dBc | -77.42 dBc | slow | extracted layout (pump, oscillator), schematic (other blocks) | stretch, met |
+| reference_spur_spectrum_stretch | loop.spur_fft_dbc | ≤ -45 dBc | -78.09 dBc | slow | extracted layout (pump, oscillator), schematic (other blocks) | stretch, met |
+| power | loop.power_mw | ≤ 40 mW | 37.85 mW | typical | extracted layout (pump, oscillator), schematic (other blocks) | met |
+| model_agrees_settling | loop.settle_err_pct | ≤ 20 % | 6.971 % | typical | extracted layout (pump, oscillator), schematic (other blocks) | met |
+| model_agrees_overshoot | loop.overshoot_err_pct | ≤ 20 % | 12.33 % | typical | extracted layout (pump, oscillator), schematic (other blocks) | met |
+| model_agrees_gain | loop.gain_est_ratio | ≥ 0.85, ≤ 1.15 | 1.073 | typical | extracted layout (pump, oscillator), schematic (other blocks) | met |
+| quadrature_mismatch | quad.spacing_err_ps | ≤ 4 ps | 2.724 ps | typical, 3sigma of 30 samples | extracted layout (oscillator), schematic (other blocks) | met |
+| quadrature_corners | quad.spacing_err_ps | ≤ 4 ps | 0.4637 ps | slow | extracted layout (oscillator), schematic (other blocks) | met |
 | logic_bench | logic.failures | ≤ 0 | 0 | typical | model | met |
 | logic_bench_cases | logic.cases | ≥ 6 | 21 | typical | model | met |
 | logic_reset | reset.unknown_bits | ≤ 0 | 0 | typical | model | met |
@@ -61,13 +62,13 @@ its limits are in `signoff/slorq.limits.toml` (locked).
 | bringup_cases | bringup.cases | ≥ 4 | 13 | typical | model | met |
 | flow_period | flow.period_ns | ≤ 15.625 ns | 15.62 ns | typical | configured | met |
 | flow_derate | flow.derate_pct | ≥ 5 % | 5 % | typical | configured | met |
-| flow_setup_slow | flow.setup_slack_slow_ns | ≥ 0 ns | 1.161 ns | typical | configured | met |
-| flow_hold_slow | flow.hold_slack_slow_ns | ≥ 0 ns | 0.2942 ns | typical | configured | met |
-| flow_setup_fast | flow.setup_slack_fast_ns | ≥ 0 ns | 3.386 ns | typical | configured | met |
-| flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 ns | 0.1062 ns | typical | configured | met |
+| flow_setup_slow | flow.setup_slack_slow_ns | ≥ 0 ns | 1.026 ns | typical | configured | met |
+| flow_hold_slow | flow.hold_slack_slow_ns | ≥ 0 ns | 0.3026 ns | typical | configured | met |
+| flow_setup_fast | flow.setup_slack_fast_ns | ≥ 0 ns | 3.406 ns | typical | configured | met |
+| flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 ns | 0.1099 ns | typical | configured | met |
 | flow_route | flow.route_violations | ≤ 0 | 0 | typical | configured | met |
 
-Generated by `docs/results.py` from the whole sign-off run of 49b2a2a (.ci/run on a clean clone, 2026-12-22): the worst figure over every corner (and sample set) that the run measured (where a corner gave no value, the others' from the benches' logs); 'schematic' is the transistor-level SPICE of the blocks with estimated wire loads between them; 'extracted layout (pump), schematic (other blocks)' the same with the drawn pump's capacitance extraction in place of its schematic (signoff's values name it 'schematic'); 'model' the loop model, or the logic on the real-number models, from the corner's block runs; 'estimate' the noise budget; 'configured' the logic's flow, which simulates no netlist. Rows that are not met stand in `signoff/pending` with the reason shown. The three oscillator rows (osc_low_end, osc_high_end, osc_band_overlap) are not of that run: they are of `signoff sim signoff/slorq.toml osc --corner typical|slow|fast` (2026-12-22, the tree of 026ee8e), the oscillator's extraction with the other blocks' schematics ('extracted layout (oscillator)'); every other row is of the design before the oscillator was resized and drawn.
+Generated by `docs/results.py` from the whole sign-off run of 12a11ab (.ci/run on a clean clone, 2026-12-22): the worst figure over every corner (and sample set) that the run measured (where a corner gave no value, the others' from the benches' logs); 'schematic' is the transistor-level SPICE of the blocks with estimated wire loads between them; 'extracted layout (pump), schematic (other blocks)', 'extracted layout (oscillator), schematic (other blocks)' and 'extracted layout (pump, oscillator), schematic (other blocks)' the same with the drawn blocks' capacitance extractions in place of their schematics (signoff's values name them 'schematic'); 'model' the loop model, or the logic on the real-number models, from the corner's block runs; 'estimate' the noise budget; 'configured' the logic's flow, which simulates no netlist. Rows that are not met stand in `signoff/pending` with the reason shown.
 <!-- results: end -->
 
 ## Set-up and use
@@ -97,15 +98,25 @@ which `.ci/run` prints with its own. `make` runs the typical corner's loop
 alone and shows its stages (the band's characterisation, the oscillator's
 settling run, the first runs, the closed loop) and, in the closed loop,
 the simulated time against the stop time about once a minute, from the
-run's own log. The last whole run, `.ci/run` on a clean clone of 8176d93
-with an empty HOME on 8 cores, nothing else running: 38.6 minutes, rc 0,
-231.2 CPU-minutes (a 2-core machine would need at least 116 minutes);
-`signoff run signoff/slorq.toml` SIGNOFF PASS (31 of 31 spec items met;
-the seven faults caught), `signoff run signoff/cp.toml` SIGNOFF PASS; the
-results table above is of the run of 49b2a2a (the same circuits; this
-run's loop figures equal it to the printed digit). The machine's speed varies by about 1.5
-times from hour to hour: the run of dfc5311 (the design before the PFD's
-and the divider's device-rating changes) took 67.8 minutes and 372.6
+run's own log. The last whole run, `.ci/run` on a clean clone of 12a11ab (the drawn
+oscillator in every bench that holds it) with an empty HOME on 8 cores,
+2026-12-22: 71.8 minutes, rc 2, 276.3 CPU-minutes (a 2-core machine
+would need at least 138.1 minutes; development loop runs ran beside its
+faults);
+`signoff run signoff/slorq.toml` SIGNOFF PASS (32 of 32 spec items met;
+the seven faults caught; 70.5 minutes, 237.1 CPU-minutes), `signoff run
+signoff/cp.toml` SIGNOFF PASS (6.7 minutes; the
+layout fault caught), `signoff run signoff/vco.toml` SIGNOFF PASS (15.0
+minutes; osc_range_drawn met at the 12 combinations, 3.04 % at least;
+the layout fault caught), `signoff run signoff/ssc.toml` SIGNOFF OPEN (0
+of 9 rows: the mode is not built, its rows pending). The tests: pytest
+657 passed and 1 failed (tests/test_logic_band_search.py calls the Icarus
+runner with a time-out argument that it no longer takes), so `make test`
+failed (rc 2) and the real-number models' known-answer benches, which
+follow the unit tests, did not run. The results table above is docs/results.py's and names the run it is
+of. The machine's speed varies by about 1.5 times
+from hour to hour: the run of dfc5311 (the design before the PFD's and
+the divider's device-rating changes) took 67.8 minutes and 372.6
 CPU-minutes, the figure to plan with. Each run's parts' times are in the datasheet (section "Run times and what
 was not run"). `make sim BENCH=osc
 CORNER=typical` runs one bench at one corner through `signoff sim`; `make
@@ -119,8 +130,9 @@ bench's preset bands; `make loop-range` runs the loop at 122 and 128 MHz;
 The drawn pump's configuration (`signoff/cp.toml`): the pump drawn by
 `layout/cp.tcl` (`make layout`), DRC- and LVS-clean, its extracted netlist
 at every corner: pump_compliance (pump.range_err_pct ≤ 10 %) 1.45 % at
-typical, 4.25 % at slow and 1.67 % at fast (1.44 / 4.26 / 1.66 % on the
-schematic; `signoff sim signoff/cp.toml pump --corner X`), area 30,987 µm²;
+typical, 4.25 % at slow and 1.67 % at fast (the whole run of 12a11ab;
+1.44 / 4.26 / 1.66 % on the schematic, `signoff sim signoff/cp.toml pump
+--corner X --schematic`), area 30,987 µm²;
 a planted layout fault (a missing drain via) caught by LVS.
 `signoff/slorq.toml` simulates the same extraction in every bench that
 holds the pump (the characteriser, the model, the noise budget and the
@@ -128,21 +140,18 @@ transistor loop).
 
 The drawn oscillator's configuration (`signoff/vco.toml`): the oscillator
 drawn by `layout/vco.tcl` (`make layout`; the coil stays a pi model outside
-the cell), DRC- and LVS-clean, area 27,130 µm²
-(`signoff run signoff/vco.toml --only drc,lvs,pex`); its planted layout
-fault (bit 2's switch left off its plates) caught by LVS (`--only
-faults`). Its row osc_range_drawn (osc.range_margin_pct ≥ 0 % at −40 and
-85 °C and 1.71 and 1.89 V at each corner) and the stretch row (2 %) on its
-extraction: 5.88 to 6.34 % at typical, 3.04 to 3.41 % at slow, 3.27 to
-3.69 % at fast (`signoff sim signoff/vco.toml osc --corner X`); on the
+the cell), DRC- and LVS-clean (85 devices and 11 ports), area 27,130 µm²; its
+planted layout fault (bit 2's switch left off its plates) caught by LVS
+(the whole run of 12a11ab). Its row osc_range_drawn (osc.range_margin_pct ≥ 0 % at −40 and
+85 °C and 1.71 and 1.89 V at each corner) and the stretch row (2 %) on its extraction: 5.88 to 6.34 % at typical, 3.04 to 3.42 % at slow, 3.27 to
+3.69 % at fast (the whole run of 12a11ab); on the
 schematic alone, which carries none of the drawn wiring, −2.88 to −2.38 %
 at fast (`--schematic`): the sizes are set on the extraction. Each tank
 node carries 302 fF of extracted wiring (62.4 fF of it from tp to tn).
 `signoff/slorq.toml` simulates the same extraction in every bench that
-holds the oscillator (osc, quad, model, noise, loop): the osc bench's
-figures on it (its three rows met at every corner) are in the datasheet's
-oscillator section; the other benches' figures in these documents are of
-the oscillator's schematic before it was resized and drawn.
+holds the oscillator (osc, quad, model, noise, loop); the whole run of
+12a11ab is the first whole run on it (its figures are in the datasheet,
+each section naming its run).
 
 The project needs `signoff`, the sign-off command installed on this kind of
 machine (`signoff help`), with ngspice and the sky130A kit under `$PDK_ROOT`.
