@@ -236,6 +236,44 @@ with other work, load 8 to 10 on 8 cores):
   the VDD pad) at 18.81 ns, the falling edge of the reference's one-pulse
   source, after 6.7 Newton iterations a point over its 3,785 points.
 
+
+## The closed loop on the drawn oscillator (`make loop-pvt`, 2026-12-22)
+
+Runs of `make loop-pvt COMBO=... PVT_CELLS=...` on bff1ae5's circuits
+(the same as 12a11ab's: the drawn oscillator's and the pump's
+extractions, every other block's schematic, the filter re-derived for the
+oscillator's load, div8_tspc with its release latch), the cells those of
+the typical model bench of the whole run of 12a11ab (its cells.spice);
+eight started side by side at 12:03 UTC on 8 cores with other work (the
+end of that whole run, and from 12:45 the next whole run beside two of
+them), so wall times here are of a loaded machine. Four were stopped
+for time at 12:41 UTC, their loops part-way (recorded as FAILED by
+model/pvt.py because their ngspice runs were killed, not by the design):
+ff -40 C 1.71 V, ss -40 C 1.89 V, tt -40 C 1.71 V, tt 85 C 1.89 V; their
+characterisation and model ran (worst margin 55.9 / 55.1 / 56.3 / 56.9
+deg, bandwidth 2.05 to 3.17 / 2.39 to 3.27 / 1.92 to 3.26 / 2.00 to 3.04
+MHz). Signoff's fast corner (ff -40 C 1.89 V) and slow corner (ss 85 C
+1.71 V) are the whole run's loop benches (the datasheet's closed-loop
+section).
+
+| combination | band / code | vt0 (V) | locked | phase error (ps) | spur_dbc / spur_fft_dbc (dBc) | power (mW) | settle_err / overshoot_err (%) | gain_est_ratio | model margin (deg), bandwidth (MHz) | wall (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff, 85 C, 1.71 V | 10 / 12 | 1.086 | 1 | 23.01 | -76.16 / -76.61 | 37.97 | 0.01 / 7.10 | 0.966 | 54.66, 1.68 to 3.15 | 43.6 |
+| ff, 85 C, 1.89 V | 10 / 12 | 1.263 | 1 | 23.51 | -71.86 / -73.04 | 47.92 | 0.54 / 4.52 | 0.979 | 56.44, 2.03 to 3.03 | 46.2 |
+| ss, 85 C, 1.89 V | 3 / 10 | 0.783 | 1 | 4.54 | -76.52 / -76.82 | 37.76 | 8.94 / 10.58 | 1.120 | 56.21, 2.07 to 3.07 | 66.1 |
+| ss, -40 C, 1.71 V | 3 / 10 | 0.672 | 1 | 75.62 | -70.73 / -71.46 | 32.79 | 1.92 / 11.92 | 0.948 | 55.08, 2.06 to 3.47 | 64.5 |
+
+- Every run that finished locks, with every figure inside the rows'
+  limits of signoff/slorq.limits.toml (which judge the three corners, not
+  these combinations) but the power at ff 85 C 1.89 V (47.9 mW; the 40 mW
+  row is the typical corner's) and the 40 ps stretch of the static phase
+  error at ss -40 C 1.71 V (75.6 ps; the 100 ps row met). The model's
+  worst margin at ff 85 C 1.71 V, 54.66 deg, is under the 55 deg aimed at
+  (the row's 50 met).
+- Not run: the loop at ff -40 C 1.71 V, ss -40 C 1.89 V, tt -40 C 1.71 and
+  1.89 V, tt 85 C 1.71 and 1.89 V on the drawn oscillator (signoff/pending,
+  loop_pvt_drawn).
+
 ## Not run
 
 - The model bench at tt -40 C 1.89 V, tt 85 C 1.71 V, ss -40 C 1.89 V,
