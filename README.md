@@ -98,22 +98,12 @@ which `.ci/run` prints with its own. `make` runs the typical corner's loop
 alone and shows its stages (the band's characterisation, the oscillator's
 settling run, the first runs, the closed loop) and, in the closed loop,
 the simulated time against the stop time about once a minute, from the
-run's own log. The last whole run, `.ci/run` on a clean clone of 12a11ab (the drawn
-oscillator in every bench that holds it) with an empty HOME on 8 cores,
-2026-12-22: 71.8 minutes, rc 2, 276.3 CPU-minutes (a 2-core machine
-would need at least 138.1 minutes; development loop runs ran beside its
-faults);
-`signoff run signoff/slorq.toml` SIGNOFF PASS (32 of 32 spec items met;
-the seven faults caught; 70.5 minutes, 237.1 CPU-minutes), `signoff run
-signoff/cp.toml` SIGNOFF PASS (6.7 minutes; the
-layout fault caught), `signoff run signoff/vco.toml` SIGNOFF PASS (15.0
-minutes; osc_range_drawn met at the 12 combinations, 3.04 % at least;
-the layout fault caught), `signoff run signoff/ssc.toml` SIGNOFF OPEN (0
-of 9 rows: the mode is not built, its rows pending). The tests: pytest
-657 passed and 1 failed (tests/test_logic_band_search.py calls the Icarus
-runner with a time-out argument that it no longer takes), so `make test`
-failed (rc 2) and the real-number models' known-answer benches, which
-follow the unit tests, did not run. The results table above is docs/results.py's and names the run it is
+run's own log. The last whole run, `.ci/run` on a clean clone of bff1ae5
+(the drawn oscillator in every bench that holds it) with an empty HOME on
+8 cores, 2026-12-22: 52.7 minutes, rc 0, 282.8 CPU-minutes (a 2-core machine would need at least 141.4 minutes; two development loop runs ran beside its first 25 minutes); `signoff run signoff/slorq.toml` SIGNOFF PASS (32 of 32 spec items met, the seven faults caught; 51.4 minutes, 242.0 CPU-minutes), `signoff run signoff/cp.toml` SIGNOFF PASS (8.6 minutes), `signoff run signoff/vco.toml` SIGNOFF PASS (17.6 minutes; osc_range_drawn met at the 12 combinations, the stretch row too; the layout fault caught), `signoff run signoff/ssc.toml` SIGNOFF OPEN (the mode not built, its rows pending); pytest 658 passed, the real-number models' 180 known-answer cases passed. The results table above is of 12a11ab's run (the same circuits and benches; bff1ae5 changed one test and documents). The run of 12a11ab before it (the same
+circuits) gave every configuration the same verdict but ended rc 2 on one
+stale test (docs/failures/ci-test-runner-argument.md; 71.8 minutes, 276.3
+CPU-minutes, with development loop runs beside its planted faults). The results table above is docs/results.py's and names the run it is
 of. The machine's speed varies by about 1.5 times
 from hour to hour: the run of dfc5311 (the design before the PFD's and
 the divider's device-rating changes) took 67.8 minutes and 372.6
