@@ -132,7 +132,7 @@ build/layout/cp_ext.spice: build/layout/cp.gds layout/cp_ext.tcl layout/merge_pa
 
 ## layout-png: the layout's picture for the datasheet (docs/img/cp_layout.png)
 layout-png: build/layout/cp.gds
-	$(PYTHON_EXE) layout/cp_png.py
+	$(PYTHON_EXE) layout/layout_png.py build/layout/cp.gds docs/img/cp_layout.png 800
 
 ## reset-test: the Icarus reset test of the logic
 reset-test:
@@ -196,4 +196,4 @@ build/layout/vco_ext.spice: build/layout/vco.gds layout/vco_ext.tcl layout/merge
 
 ## layout-vco-png: the oscillator's layout picture for the datasheet (docs/img/vco_layout.png)
 layout-vco-png: build/layout/vco.gds
-	$(PYTHON_EXE) layout/vco_png.py
+	$(PYTHON_EXE) layout/layout_png.py build/layout/vco.gds docs/img/vco_layout.png 900
