@@ -9,8 +9,8 @@
 *   (common mode near 1.52 V at typical), so the buffer senses inp - inn:
 *   what the divider puts on both sides alike (its clock ripple, for one)
 *   does not move the crossing. a1, the drain of Mi2, rises with inp; a1
-*   keeps the name of the first stage's output, which benches/noise_buf.sp
-*   reads.
+*   keeps the name of the first stage's output, which the noise budget's
+*   stage deck (benches/noise_stage.sp) reads.
 * - The pair stays nearly linear over the divider's swing (0.52 V peak
 *   differential): Vdsat 0.343 V at the operating point, 0.50 mA a side
 *   into 1.34 kohm (Rl, from the operating point), so that at the peak the
