@@ -62,8 +62,8 @@ unit: layout
 # run's longest path, are its 8th to 10th runs (after osc x 3, model x 3
 # and noise); so slorq.toml gets -j $(SLORQ_JOBS), at least 10, and every
 # bench up to the last loop starts at once. Beside it, the other
-# configurations (cp.toml, ssc.toml, vco.toml: the drawn blocks alone and
-# the second mode) run one after another at the normal priority, each with
+# configurations (cp.toml, vco.toml: the drawn blocks alone)
+# run one after another at the normal priority, each with
 # -j $(OTHER_JOBS): they wait on nothing of slorq.toml, and on a loaded
 # machine a run at the normal priority gets its share of the cores, where
 # one at nice 19 got next to nothing and reached its time-out (the pump
@@ -71,11 +71,19 @@ unit: layout
 # the loops (three runs) and this chain (two) the machine's other cores go
 # to slorq.toml's other benches; its command benches model and noise run
 # at nice 10 (model/spice_run.py), below the loops but not starved.
+# The second mode's configuration, ssc.toml, is a third branch beside both
+# (-j $(SSC_JOBS)): its bench ssc characterises every block at each of its
+# three corners, as slorq.toml's bench model does, and runs the
+# phase-switching stage's bench beside it (about 20 to 40 minutes a corner
+# on a loaded machine); in the chain after cp.toml and vco.toml it would end
+# far after slorq.toml.
 SIGNOFF_MAIN := signoff/slorq.toml
+SIGNOFF_SSC := signoff/ssc.toml
 SLORQ_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 10 ? n : 10 )))
 OTHER_JOBS ?= 2
+SSC_JOBS ?= 4
 signoff:
-	@mkdir -p build; rm -f build/signoff-*.time; 	one() { n=$$(basename $$1 .toml); ( TIMEFORMAT="%R %U %S"; 	  { time ( set -o pipefail; signoff run $$2 $$1 2>&1 | tee build/signoff-$$n.log | sed -u "s/^/[$$n] /" ) ; } 2> build/signoff-$$n.time ); }; 	one $(SIGNOFF_MAIN) "-j $(SLORQ_JOBS)" & main=$$!; 	( rc=0; for c in $(filter-out $(SIGNOFF_MAIN),$(CONFIGS)); do one $$c "-j $(OTHER_JOBS)" || rc=1; done; exit $$rc ) & rest=$$!; 	rc=0; wait $$main || rc=1; wait $$rest || rc=1; exit $$rc
+	@mkdir -p build; rm -f build/signoff-*.time; 	one() { n=$$(basename $$1 .toml); ( TIMEFORMAT="%R %U %S"; 	  { time ( set -o pipefail; signoff run $$2 $$1 2>&1 | tee build/signoff-$$n.log | sed -u "s/^/[$$n] /" ) ; } 2> build/signoff-$$n.time ); }; 	one $(SIGNOFF_MAIN) "-j $(SLORQ_JOBS)" & main=$$!; 	one $(SIGNOFF_SSC) "-j $(SSC_JOBS)" & ssc=$$!; 	( rc=0; for c in $(filter-out $(SIGNOFF_MAIN) $(SIGNOFF_SSC),$(CONFIGS)); do one $$c "-j $(OTHER_JOBS)" || rc=1; done; exit $$rc ) & rest=$$!; 	rc=0; wait $$main || rc=1; wait $$ssc || rc=1; wait $$rest || rc=1; exit $$rc
 
 ## sim: one bench at one corner through signoff (make sim BENCH=osc CORNER=typical), the bench's log shown as it grows
 sim: layout
@@ -86,12 +94,13 @@ plots:
 	for c in typical slow fast; do cp build/signoff/slorq/spec/loop/$$c/lock_transient.png docs/img/lock_$$c.png; done
 	$(PY) benches/osc_plot.py build/signoff/slorq/spec/osc/typical docs/img/osc_tuning.png
 
-LOGIC_RTL := rtl/slorq_regs_pkg.sv rtl/sync2.sv rtl/reset_sync.sv rtl/slorq_regs.sv rtl/apb_regs.sv rtl/lock_detect.sv rtl/band_search.sv rtl/sequencer.sv rtl/pll_ctrl.sv
+LOGIC_RTL := rtl/slorq_regs_pkg.sv rtl/sync2.sv rtl/reset_sync.sv rtl/slorq_regs.sv rtl/apb_regs.sv rtl/lock_detect.sv rtl/band_search.sv rtl/sequencer.sv rtl/ssc_add.sv rtl/ssc_dsm.sv rtl/ssc_profile.sv rtl/ssc_ctrl.sv rtl/pll_ctrl.sv
 
-## lint: the logic through Verilator's lint (-Wall) and Yosys's synthesis
+## lint: the logic through Verilator's lint (-Wall) and Yosys's synthesis, then its clock-domain crossings (tb/cdc_check.py)
 lint:
 	verilator --lint-only -Wall --top-module pll_ctrl $(LOGIC_RTL)
 	yosys -q -p "read_slang $(LOGIC_RTL); synth -top pll_ctrl"
+	$(PY) tb/cdc_check.py --work build/cdc
 
 ## rn-test: known-answer benches of the real-number models, in Icarus and Verilator
 rn-test: setup

@@ -16,14 +16,16 @@ create_clock -name clk_ref -period $ref_period [get_ports clk_ref]
 # clk: the logic's clock, the reference / 2 (15.625 ns at 128 MHz), made by
 # one flop toggling on clk_ref's rising edge (RTL: the flop of signal clk,
 # which leaves as pclk; synthesis names the register after the port). Every
-# register but the fb counter and out_win_ref runs on it.
+# register but those of fb's domain (below) and out_win_ref runs on it.
 create_generated_clock -name clk -source [get_ports clk_ref] -divide_by 2 \
   [get_pins {pclk$_DFF_*/Q}]
 
 # fb: the divider's output, the oscillator / 32 (125 MHz at 4.0 GHz); the
 # fastest band at the fast corner reaches 140 MHz, so it is timed at 7.0 ns
-# (143 MHz). It clocks only band_search's 6-bit Gray counter and that
-# domain's reset_sync.
+# (143 MHz). It clocks band_search's 6-bit Gray counter with that domain's
+# reset_sync, and the spread-spectrum mode's modulator, profile and
+# synchronisers (u_ssc, rtl/ssc_ctrl.sv), the mode's output flops on its
+# falling edge.
 create_clock -name fb -period 7.0 [get_ports fb]
 
 # Reference jitter and the margin of the tree's modelling: setup 0.2 ns,
@@ -61,7 +63,7 @@ set apb_in [get_ports {psel penable pwrite paddr* pwdata*}]
 set_input_delay -clock clk -max 6.25 $apb_in
 set_input_delay -clock clk -min 0.0 $apb_in
 
-# Every output but pclk (the clock itself) leaves a register on clk: 40 %
+# Every output but pclk and the modulator's ph_adv, ph_n (below) leaves a register on clk: 40 %
 # of the period for the wire and the receiver's setup (the APB master's for
 # prdata, pready and pslverr; the analog's for band, icp and the enables,
 # which are levels that change at most once a few clk cycles); a receiver's
@@ -103,3 +105,46 @@ set gray_regs [get_cells {u_search.fb_gray*$_DFF_* u_search.fb_bin*$_DFF_*}]
 set gray_sync [get_pins {u_search.u_sync.meta*/D}]
 set_max_delay -ignore_clock_latency 5.0 -from $gray_regs -to $gray_sync
 set_false_path -hold -from $gray_regs -to $gray_sync
+
+# ---------------- the spread-spectrum mode (rtl/ssc_ctrl.sv) ----------------
+# ph_adv, ph_n: the modulator forms them on fb's rising edge (u_ssc.u_dsm)
+# and u_ssc registers them once more on fb's FALLING edge (flops u_ssc.ph_*,
+# the ports' drivers): the path between is a half period of fb's own clock
+# (3.5 ns here), timed as such, with no exception. The phase-switching stage
+# reads them at the 3rd rising edge of its 1 GHz clock after fb's NEXT
+# rising edge, at least 2.5 ns after it, and that edge comes at least 14.5
+# oscillator cycles after the fall (3.54 ns at 4.096 GHz): at least 6.04 ns
+# after the fall (rtl/ssc_ctrl.sv's header gives the arithmetic). The
+# budget: settled at the logic's port 4.0 ns after fb's fall (the clock
+# tree, the flop and the output's wire included), 2.0 ns before that read:
+# an output delay of the period less 4.0 ns on fb's falling edge (with the
+# 0.2 ns setup uncertainty, 3.8 ns for the path). They must not change
+# before the fall that launches them: a receiver's hold of 0 on that edge
+# (the stage's read lies 0.48 ns or more before the following fall).
+set ph_outputs [get_ports {ph_adv ph_n*}]
+set_output_delay -clock fb -clock_fall -max [expr 7.0 - 4.0] $ph_outputs
+set_output_delay -clock fb -clock_fall -min 0.0 $ph_outputs
+
+# Crossings 1 and 2 of rtl/ssc_ctrl.sv: the modulator's enable (dsm_on,
+# register u_ssc.st_dsm_on) and the profile's run (u_ssc.st_ssc_run), clk
+# registers, into sync2 u_ssc.u_sync_on and u_ssc.u_sync_run on fb: levels,
+# taken by each first stage as asynchronous.
+set_false_path -to [get_pins {u_ssc.u_sync_on.meta*/D u_ssc.u_sync_run.meta*/D}]
+
+# Crossing 3: the mode's latched configuration (u_ssc.qs_period, qs_inc,
+# qs_word: clk registers) into sync2 u_ssc.u_sync_cfg on fb:
+# quasi-static, constant from two clk cycles before dsm_on rises until 4
+# clk cycles after it falls (rtl/ssc_ctrl.sv). Bounded by one fb period
+# (7.0 ns, without the clocks' latencies), as band_search's Gray count; no
+# hold check.
+set qs_regs [get_cells {u_ssc.qs_period*$_DFF* u_ssc.qs_inc*$_DFF* u_ssc.qs_word*$_DFF*}]
+set cfg_sync [get_pins {u_ssc.u_sync_cfg.meta*/D}]
+set_max_delay -ignore_clock_latency 7.0 -from $qs_regs -to $cfg_sync
+set_false_path -hold -from $qs_regs -to $cfg_sync
+
+# Crossing 4: the divider's reset rst_div (the sequencer's register on clk)
+# with rst_n into reset_sync u_ssc.u_fb_rst on fb: it asserts that domain's
+# reset at once while the divider is held (fb stopped) and its release
+# reaches the domain's registers only through u_fb_rst's two flops, as
+# rst_n's does (above). No path from it into fb's domain is timed.
+set_false_path -from [get_cells {u_seq.rst_div$_DFF_*}] -to [get_clocks fb]

@@ -68,6 +68,8 @@ void pll_result_init(pll_result_t *res)
   res->polls = 0u;
   res->restarts = 0u;
   res->relocks = 0u;
+  res->dsm_on = 0u;
+  res->ssc_run = 0u;
 }
 
 const char *pll_rc_name(int rc)
@@ -85,6 +87,7 @@ const char *pll_rc_name(int rc)
   case PLL_ERR_STATE:        return "state not reached";
   case PLL_ERR_LOCK_FAIL:    return "lock failed";
   case PLL_ERR_CLEAR_LOL:    return "loss-of-lock count not cleared";
+  case PLL_ERR_SSC:          return "spread-spectrum mode not taken";
   default:                   return "unknown";
   }
 }
@@ -200,6 +203,8 @@ static void decode_status(uint32_t st, pll_result_t *res)
   res->lock_fail = FIELD(st, SLORQ_STATUS_LOCK_FAIL);
   res->acq_timeouts = FIELD(st, SLORQ_STATUS_ACQ_TIMEOUTS);
   res->lol_count = FIELD(st, SLORQ_STATUS_LOL_COUNT);
+  res->dsm_on = FIELD(st, SLORQ_STATUS_DSM_ON);
+  res->ssc_run = FIELD(st, SLORQ_STATUS_SSC_RUN);
   if (res->cal_fail != 0u)
     res->miss = (res->cal_dir != 0u) ? PLL_MISS_REF_HIGH : PLL_MISS_REF_LOW;
   else
@@ -395,4 +400,51 @@ int pll_disable(const pll_bus_t *bus)
     if (r.state == PLL_STATE_OFF && r.cal_fail == 0u && r.lock_fail == 0u && r.locked == 0u) return PLL_OK;
   }
   return PLL_ERR_STATE;
+}
+
+/* the spread: fields written with en low, read back, then en set; bounded
+ * waits for dsm_on and, when locked, ssc_run */
+int pll_ssc_enable(const pll_bus_t *bus, unsigned depth_code, unsigned period, pll_result_t *res)
+{
+  uint32_t fields, got;
+  unsigned i;
+  int rc;
+  if (!bus_ok(bus) || res == 0) return PLL_ERR_CFG;
+  if (depth_code > PLL_SSC_DEPTH_MAX || period < PLL_SSC_PERIOD_MIN || period > PLL_SSC_PERIOD_MAX)
+    return res->rc = PLL_ERR_CFG;
+  fields = PUT(depth_code, SLORQ_SSC_DEPTH) | PUT(period, SLORQ_SSC_PERIOD);
+  /* en low first: the logic takes the fields when en rises */
+  rc = wr(bus, SLORQ_SSC_OFFSET, fields);
+  if (rc != PLL_OK) return res->rc = rc;
+  rc = rd(bus, SLORQ_SSC_OFFSET, &got);
+  if (rc != PLL_OK) return res->rc = rc;
+  if (got != fields) return res->rc = PLL_ERR_SSC;
+  rc = wr(bus, SLORQ_SSC_OFFSET, fields | PUT(1u, SLORQ_SSC_EN));
+  if (rc != PLL_OK) return res->rc = rc;
+  for (i = 0u; i < PLL_SSC_READS_MAX; i++) {
+    rc = pll_read_status(bus, res);
+    if (rc != PLL_OK) return res->rc = rc;
+    /* taken; and running when locked (the sequencer's locked state) */
+    if (res->dsm_on != 0u && (res->state != PLL_STATE_LOCKED || res->ssc_run != 0u)) return res->rc = PLL_OK;
+  }
+  return res->rc = PLL_ERR_SSC;
+}
+
+/* en cleared (the fields kept); bounded wait for dsm_on low: integer mode */
+int pll_ssc_disable(const pll_bus_t *bus, pll_result_t *res)
+{
+  uint32_t v;
+  unsigned i;
+  int rc;
+  if (!bus_ok(bus) || res == 0) return PLL_ERR_CFG;
+  rc = rd(bus, SLORQ_SSC_OFFSET, &v);
+  if (rc != PLL_OK) return res->rc = rc;
+  rc = wr(bus, SLORQ_SSC_OFFSET, v & ~SLORQ_SSC_EN_MASK);
+  if (rc != PLL_OK) return res->rc = rc;
+  for (i = 0u; i < PLL_SSC_READS_MAX; i++) {
+    rc = pll_read_status(bus, res);
+    if (rc != PLL_OK) return res->rc = rc;
+    if (res->dsm_on == 0u && res->ssc_run == 0u) return res->rc = PLL_OK;
+  }
+  return res->rc = PLL_ERR_SSC;
 }

@@ -38,6 +38,19 @@
  * 0 is reported (PLL_ERR_CLEAR_LOL); a failed new search or lock is
  * reported as in bring-up.
  *
+ * Spread-spectrum mode (pll_ssc_enable, pll_ssc_disable): the triangular
+ * down-spread of the register ssc (depth code, 0.049 % a code up to 10, the
+ * 0.5 % setting: a bottom of 4900 ppm, 100 ppm inside the 0.5 % bound for the
+ * loop's overshoot at each turn of the triangle;
+ * period in reference cycles). pll_ssc_enable checks its arguments, writes
+ * the fields with en low, then sets en, and waits, bounded, for status
+ * dsm_on (the logic has latched the fields and computed the profile's step:
+ * about 35 logic cycles) and, when the PLL is locked, ssc_run (the profile
+ * runs from its midpoint). Called before pll_bringup, the band search and
+ * the acquisition run at the spread's centre and the profile starts on
+ * lock. pll_ssc_disable clears en (the fields kept) and waits, bounded, for
+ * dsm_on low: integer mode, the divider's modulus 32 again.
+ *
  * Every wait is a bounded count of status reads (never a loop without a
  * bound). One APB read takes at least two cycles of the logic's clock (the
  * reference / 2, 15.6 ns at 128 MHz), so lock_poll_max reads last at least
@@ -73,6 +86,15 @@ typedef struct {
 #define PLL_ERR_STATE        -8   /* pll_disable: the sequencer did not reach off within its bound */
 #define PLL_ERR_LOCK_FAIL    -9   /* no lock in the logic's acquisitions (status lock_fail) */
 #define PLL_ERR_CLEAR_LOL    -10  /* pll_monitor: the loss-of-lock count did not read 0 after clear_lol */
+#define PLL_ERR_SSC          -11  /* the spread's fields read back differ, or status dsm_on / ssc_run not reached */
+
+/* spread-spectrum mode: limits of pll_ssc_enable's arguments */
+#define PLL_SSC_DEPTH_MAX     10u    /* the 0.5 % setting (4900 ppm): 0.049 % a code */
+#define PLL_SSC_PERIOD_MIN    2u     /* reference cycles */
+#define PLL_SSC_PERIOD_MAX    65535u
+/* status reads waiting for dsm_on / ssc_run: the logic takes about 35 of
+ * its cycles (the division of the step), one read is two */
+#define PLL_SSC_READS_MAX     64u
 
 /* direction of a failed calibration (status cal_dir) */
 #define PLL_MISS_NONE        0
@@ -128,6 +150,8 @@ typedef struct {
   unsigned polls;              /* status reads of the last wait */
   unsigned restarts;           /* restarts issued */
   unsigned relocks;            /* losses of lock handled by pll_monitor */
+  unsigned dsm_on;             /* status dsm_on: the modulator runs (spread or fixed fraction) */
+  unsigned ssc_run;            /* status ssc_run: the spread's profile runs */
 } pll_result_t;
 
 void pll_default_config(pll_config_t *cfg);
@@ -142,6 +166,8 @@ int pll_read_status(const pll_bus_t *bus, pll_result_t *res);
 int pll_bringup(const pll_bus_t *bus, const pll_config_t *cfg, pll_result_t *res);
 int pll_monitor(const pll_bus_t *bus, const pll_config_t *cfg, pll_result_t *res);
 int pll_disable(const pll_bus_t *bus);
+int pll_ssc_enable(const pll_bus_t *bus, unsigned depth_code, unsigned period, pll_result_t *res);
+int pll_ssc_disable(const pll_bus_t *bus, pll_result_t *res);
 
 #ifdef __cplusplus
 }

@@ -48,6 +48,10 @@
 #define SLORQ_STATUS_CAL_DIR_MASK 0x00080000u
 #define SLORQ_STATUS_LOCK_FAIL_SHIFT 20u
 #define SLORQ_STATUS_LOCK_FAIL_MASK 0x00100000u
+#define SLORQ_STATUS_DSM_ON_SHIFT 4u
+#define SLORQ_STATUS_DSM_ON_MASK 0x00000010u
+#define SLORQ_STATUS_SSC_RUN_SHIFT 5u
+#define SLORQ_STATUS_SSC_RUN_MASK 0x00000020u
 #define SLORQ_STATUS_ACQ_TIMEOUTS_SHIFT 21u
 #define SLORQ_STATUS_ACQ_TIMEOUTS_MASK 0x00600000u
 #define SLORQ_STATUS_LOL_COUNT_SHIFT 24u
@@ -124,6 +128,27 @@
 #define SLORQ_ICP_TAB1_ICP15_SHIFT 28u
 #define SLORQ_ICP_TAB1_ICP15_MASK 0xF0000000u
 #define SLORQ_ICP_TAB1_ICP15_RESET 0xEu
+
+/* Spread-spectrum mode: triangular down-spread of the feedback divider's modulus (the modulator's fraction alpha from 0 at the nominal frequency to 64 d at the bottom, d the depth) */
+#define SLORQ_SSC_OFFSET 0x18u
+#define SLORQ_SSC_EN_SHIFT 0u
+#define SLORQ_SSC_EN_MASK 0x00000001u
+#define SLORQ_SSC_EN_RESET 0x0u
+#define SLORQ_SSC_DEPTH_SHIFT 4u
+#define SLORQ_SSC_DEPTH_MASK 0x000000F0u
+#define SLORQ_SSC_DEPTH_RESET 0xAu
+#define SLORQ_SSC_PERIOD_SHIFT 16u
+#define SLORQ_SSC_PERIOD_MASK 0xFFFF0000u
+#define SLORQ_SSC_PERIOD_RESET 0xF80u
+
+/* Fixed fractional-N mode: N = 32 - alpha / 2 with alpha = word / 2^24 (used when frac.en is 1 and ssc.en is 0) */
+#define SLORQ_FRAC_OFFSET 0x1Cu
+#define SLORQ_FRAC_WORD_SHIFT 0u
+#define SLORQ_FRAC_WORD_MASK 0x00FFFFFFu
+#define SLORQ_FRAC_WORD_RESET 0x0u
+#define SLORQ_FRAC_EN_SHIFT 24u
+#define SLORQ_FRAC_EN_MASK 0x01000000u
+#define SLORQ_FRAC_EN_RESET 0x0u
 
 /* pump-current table: the register and shift of band code b's entry */
 #define SLORQ_ICP_TAB_OFFSET(b) ((b) < 8u ? SLORQ_ICP_TAB0_OFFSET : SLORQ_ICP_TAB1_OFFSET)

@@ -8,6 +8,9 @@
 // one clk cycle later and never as a decoding glitch; its reset value is
 // the table's reset entry of BAND_RESET, the band's own reset value (in
 // pll_ctrl), so that icp is the entry of the band in use from reset on.
+// The spread-spectrum and fixed-fraction fields (registers ssc and frac)
+// leave as they are stored, for ssc_ctrl, which latches them; status's
+// dsm_on and ssc_run are ssc_ctrl's clk-domain registers.
 module apb_regs #(
   parameter logic [3:0] BAND_RESET = 4'd8
 ) (
@@ -30,6 +33,12 @@ module apb_regs #(
   output logic [3:0]  band_ovr,
   output logic [5:0]  lock_n,
   output logic [7:0]  lock_m,
+  // the spread-spectrum and fixed-fraction modes (ssc_ctrl)
+  output logic        ssc_en,
+  output logic [3:0]  ssc_depth,
+  output logic [15:0] ssc_period,
+  output logic        frac_en,
+  output logic [23:0] frac_word,
   // status
   input  logic [3:0]  st_state,
   input  logic [3:0]  st_band,
@@ -40,6 +49,8 @@ module apb_regs #(
   input  logic        st_lock_fail,
   input  logic [1:0]  st_acq_timeouts,
   input  logic [7:0]  st_lol_count,
+  input  logic        st_dsm_on,
+  input  logic        st_ssc_run,
   // pump code for the band at the oscillator
   input  logic [3:0]  band,
   output logic [3:0]  icp
@@ -56,8 +67,10 @@ module apb_regs #(
     .status_state(st_state), .status_band(st_band), .status_locked(st_locked),
     .status_cal_done(st_cal_done), .status_cal_fail(st_cal_fail), .status_cal_dir(st_cal_dir),
     .status_lock_fail(st_lock_fail), .status_acq_timeouts(st_acq_timeouts),
-    .status_lol_count(st_lol_count),
+    .status_lol_count(st_lol_count), .status_dsm_on(st_dsm_on), .status_ssc_run(st_ssc_run),
     .lock_cfg_lock_n(lock_n), .lock_cfg_lock_m(lock_m),
+    .ssc_en(ssc_en), .ssc_depth(ssc_depth), .ssc_period(ssc_period),
+    .frac_word(frac_word), .frac_en(frac_en),
     .icp_tab0_icp0(tab[0]),  .icp_tab0_icp1(tab[1]),  .icp_tab0_icp2(tab[2]),  .icp_tab0_icp3(tab[3]),
     .icp_tab0_icp4(tab[4]),  .icp_tab0_icp5(tab[5]),  .icp_tab0_icp6(tab[6]),  .icp_tab0_icp7(tab[7]),
     .icp_tab1_icp8(tab[8]),  .icp_tab1_icp9(tab[9]),  .icp_tab1_icp10(tab[10]), .icp_tab1_icp11(tab[11]),

@@ -15,6 +15,26 @@
 // row and lost at the edge of the lock_m-th out-of-window one (the logic
 // bench's lock_count case counts both exactly, at two settings each).
 // While en is low (the loop is not closed) it holds "not locked".
+//
+// In the spread-spectrum and fixed-fraction modes (ssc_ctrl) the detector
+// is unchanged. What the feedback edge carries there besides the loop's own
+// error: the modulator's phase p_k = sum over i <= k of (y_i - alpha), in
+// steps of half an oscillator cycle, is a second difference of the third
+// stage's error (ssc_dsm): |p| < 2 steps, under 250 ps at 4.0 GHz (the
+// modulator's bench tb/run_dsm.py prints its peak-to-peak, under 4 steps).
+// The loop's low-pass leaves this high-pass phase on the edges: it adds to
+// the static error (at most 100 ps, the specification's row) and to the
+// error of tracking the profile's ramp. That ramp is the fraction's slope,
+// 0.5 % of the frequency over half a period (15.9 us at 125 MHz): a
+// relative frequency ramp of 315 /s, which a type-2 loop follows with a
+// time error of about 315 / wn^2, 8 ps at wn = 2 pi 1 MHz and 32 ps at
+// 2 pi 0.5 MHz, with a transient of the same order where the slope turns.
+// The sum, 250 + 100 + 32 = 382 ps, lies inside the retiming window at
+// every corner: +-445 ps fast (63 ps to spare), +-586 typical, +-809 slow
+// (the characteriser's window_ps above); the interface of the mode gives
+// +-437.5 / +-600 / +-837.5 ps, and at its fast figure 55 ps are left.
+// The mode's own bench on the models (ssc, its lol_events) is the check of
+// this arithmetic; it is not run here.
 module lock_detect (
   input  logic       clk,
   input  logic       rst_n,

@@ -3,8 +3,9 @@
 // Clocks. clk_ref is the reference (122 to 128 MHz). One flop toggling on
 // clk_ref makes the logic's clock clk (the reference / 2, 61 to 64 MHz, 15.6
 // ns at the fastest reference); every other flop here runs on clk, except
-// band_search's feedback counter, which runs on fb, and out_win_ref, on
-// clk_ref's falling edge. clk leaves as pclk: the APB master runs on it (the
+// band_search's feedback counter and the modulator's domain (ssc_ctrl),
+// which run on fb (the modulator's four output flops on its falling edge),
+// and out_win_ref, on clk_ref's falling edge. clk leaves as pclk: the APB master runs on it (the
 // APB port is synchronous to the logic's clock).
 //
 // Resets. rst_n is asynchronous, active low. reset_sync makes clk's reset
@@ -23,6 +24,38 @@
 // * fb (fosc/32, its own clock): counted in its own domain by band_search's
 //   6-bit Gray counter, whose register crosses into clk through sync2 (one
 //   bit changes an fb edge, so each sample is a valid count).
+//
+// Crossings into fb's domain (ssc_ctrl, whose header gives the reasoning):
+// * the modulator's enable dsm_on: sync2 u_ssc.u_sync_on on fb;
+// * the profile's run (spread on and the sequencer locked): sync2
+//   u_ssc.u_sync_run on fb;
+// * the mode's latched configuration (u_ssc.qs_period, qs_inc, qs_word:
+//   the period, the profile's step, the midpoint or the fixed fraction):
+//   quasi-static, constant from two clk cycles before dsm_on rises until 4
+//   clk cycles after it falls, through sync2 u_ssc.u_sync_cfg (79 bits) on
+//   fb, whose output fb's domain reads only while its synchronised enable
+//   is high;
+// * rst_div with rst_n: reset_sync u_ssc.u_fb_rst on fb (fb stops while
+//   the divider is held: the modulator is reset then), as band_search's
+//   u_fb_rst takes rst_n.
+// Nothing of the modulator crosses back into clk.
+//
+// Spread-spectrum and fixed-fraction modes (ssc_ctrl: configuration in
+// clk, the triangular profile ssc_profile and the MASH 1-1-1 modulator
+// ssc_dsm in fb's domain): ph_adv and ph_n, registered on fb's FALLING
+// edge (the modulator forms them on the rising edge before; u_ssc's four
+// flops on the falling edge are the outputs, a half-period path of fb's
+// own domain), ask the phase-switching stage for |y| steps of half an
+// oscillator cycle in the feedback period that begins at fb's next rising
+// edge (advance when ph_adv): they change only after fb's falling edge,
+// within 4.0 ns of it (the flow's bound; 2.52 ns at the slow Liberty), and
+// hold until the next falling edge; the stage reads them at the 3rd rising
+// edge of its 1 GHz clock after the next rising edge (ssc_ctrl's header
+// gives the margins). In integer mode (ssc.en and frac.en both 0, their reset) ph_n
+// is 0 always and the divider is the integer /32 of before. The sequencer,
+// band search and lock detector are those of integer mode: with the spread
+// on, the modulator runs at the spread's centre fraction through search
+// and acquisition, and the profile runs while the sequencer is locked.
 //
 // Blocks: sequencer (power-up order and waits, search, the phase alignment
 // before the loop closes, lock, loss of lock),
@@ -55,6 +88,9 @@ module pll_ctrl (
   output logic        en_vco,
   output logic        en_cp,
   output logic        rst_div,    // active low: the divider's reset
+  // to the phase-switching stage (registered on fb's falling edge)
+  output logic        ph_adv,     // 1: advance steps (y > 0), 0: retard (y <= 0)
+  output logic [2:0]  ph_n,       // |y|, 0..4 steps; 0 always in integer mode
   // status
   output logic        locked,
   output logic        cal_fail
@@ -78,6 +114,10 @@ module pll_ctrl (
   logic       cal_done, cal_dir, lock_fail;
   logic [1:0] acq_timeouts;
   logic [7:0] lol_count;
+  logic        ssc_en, frac_en, dsm_on, ssc_run;
+  logic [3:0]  ssc_depth;
+  logic [15:0] ssc_period;
+  logic [23:0] frac_word;
 
   // ---------------- lock_smp ----------------
   logic out_win;
@@ -165,7 +205,19 @@ module pll_ctrl (
     .st_state(state), .st_band(band), .st_locked(lock_i), .st_cal_done(cal_done),
     .st_cal_fail(cal_fail), .st_cal_dir(cal_dir), .st_lock_fail(lock_fail),
     .st_acq_timeouts(acq_timeouts), .st_lol_count(lol_count),
+    .ssc_en(ssc_en), .ssc_depth(ssc_depth), .ssc_period(ssc_period),
+    .frac_en(frac_en), .frac_word(frac_word),
+    .st_dsm_on(dsm_on), .st_ssc_run(ssc_run),
     .band(band), .icp(icp)
+  );
+
+  // ---------------- spread-spectrum and fixed-fraction modes ----------------
+  // the profile runs in the sequencer's locked state (state 7)
+  ssc_ctrl u_ssc (
+    .clk(clk), .rst_n(rst_n_clk), .rst_n_async(rst_n), .rst_div(rst_div), .fb(fb),
+    .ssc_en(ssc_en), .ssc_depth(ssc_depth), .ssc_period(ssc_period),
+    .frac_en(frac_en), .frac_word(frac_word), .seq_locked(state == 4'd7),
+    .ph_adv(ph_adv), .ph_n(ph_n), .st_dsm_on(dsm_on), .st_ssc_run(ssc_run)
   );
 
   // search_busy is for debug probes only

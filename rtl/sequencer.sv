@@ -41,6 +41,16 @@
 // enable low sends every state to OFF at once; restart goes to OFF for one
 // cycle and starts again from BIAS if enable is high.
 //
+// The spread-spectrum mode (ssc_ctrl) reads this machine's state and
+// changes nothing in it: with the spread on, the modulator runs at the
+// spread's centre fraction through SEARCH and ACQUIRE (the band is the one
+// for the spread's centre, and the alignment and pull-in see that fraction),
+// the profile runs while the state is LOCKED (from its midpoint, the
+// fraction it locked at) and returns to the centre when the state leaves
+// LOCKED (a loss of lock, a new search); OFF (enable low, restart) holds
+// the divider and so resets the modulator's domain (rst_div low). The
+// divider's hold in P_RST resets it too: it starts again at the centre.
+//
 // Why ACQUIRE aligns the phase before it releases cal_hold. While vtune is
 // held, the divider runs on the band's frequency at the hold voltage, which
 // is not 32 fref, so the phase between the reference and the feedback

@@ -37,6 +37,8 @@ module slorq_regs
   input  logic status_cal_fail,
   input  logic status_cal_dir,
   input  logic status_lock_fail,
+  input  logic status_dsm_on,
+  input  logic status_ssc_run,
   input  logic [1:0] status_acq_timeouts,
   input  logic [7:0] status_lol_count,
   output logic [5:0] lock_cfg_lock_n,
@@ -56,7 +58,12 @@ module slorq_regs
   output logic [3:0] icp_tab1_icp12,
   output logic [3:0] icp_tab1_icp13,
   output logic [3:0] icp_tab1_icp14,
-  output logic [3:0] icp_tab1_icp15
+  output logic [3:0] icp_tab1_icp15,
+  output logic ssc_en,
+  output logic [3:0] ssc_depth,
+  output logic [15:0] ssc_period,
+  output logic [23:0] frac_word,
+  output logic frac_en
 );
 
   logic wr;
@@ -76,6 +83,8 @@ module slorq_regs
       SLORQ_ID_ADDR: begin addr_ok = 1'b1; addr_wr_ok = 1'b0; end
       SLORQ_ICP_TAB0_ADDR: begin addr_ok = 1'b1; addr_wr_ok = 1'b1; end
       SLORQ_ICP_TAB1_ADDR: begin addr_ok = 1'b1; addr_wr_ok = 1'b1; end
+      SLORQ_SSC_ADDR: begin addr_ok = 1'b1; addr_wr_ok = 1'b1; end
+      SLORQ_FRAC_ADDR: begin addr_ok = 1'b1; addr_wr_ok = 1'b1; end
       default: begin addr_ok = 1'b0; addr_wr_ok = 1'b0; end
     endcase
   end
@@ -155,6 +164,21 @@ module slorq_regs
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) icp_tab1_icp15 <= SLORQ_ICP_TAB1_ICP15_RESET;
     else if (wr && paddr == SLORQ_ICP_TAB1_ADDR) icp_tab1_icp15 <= pwdata[31:28];
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) ssc_en <= SLORQ_SSC_EN_RESET;
+    else if (wr && paddr == SLORQ_SSC_ADDR) ssc_en <= pwdata[0];
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) ssc_depth <= SLORQ_SSC_DEPTH_RESET;
+    else if (wr && paddr == SLORQ_SSC_ADDR) ssc_depth <= pwdata[7:4];
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) ssc_period <= SLORQ_SSC_PERIOD_RESET;
+    else if (wr && paddr == SLORQ_SSC_ADDR) ssc_period <= pwdata[31:16];
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) frac_word <= SLORQ_FRAC_WORD_RESET;
+    else if (wr && paddr == SLORQ_FRAC_ADDR) frac_word <= pwdata[23:0];
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) frac_en <= SLORQ_FRAC_EN_RESET;
+    else if (wr && paddr == SLORQ_FRAC_ADDR) frac_en <= pwdata[24];
 
   // read mux
   logic [31:0] rdata;
@@ -162,11 +186,13 @@ module slorq_regs
     rdata = 32'd0;
     case (paddr)
       SLORQ_CTRL_ADDR: begin rdata[0] = ctrl_enable; rdata[4] = ctrl_band_ovr_en; rdata[11:8] = ctrl_band_ovr; rdata[12] = ctrl_icp_ovr_en; rdata[19:16] = ctrl_icp_ovr; end
-      SLORQ_STATUS_ADDR: begin rdata[3:0] = status_state; rdata[11:8] = status_band; rdata[16] = status_locked; rdata[17] = status_cal_done; rdata[18] = status_cal_fail; rdata[19] = status_cal_dir; rdata[20] = status_lock_fail; rdata[22:21] = status_acq_timeouts; rdata[31:24] = status_lol_count; end
+      SLORQ_STATUS_ADDR: begin rdata[3:0] = status_state; rdata[11:8] = status_band; rdata[16] = status_locked; rdata[17] = status_cal_done; rdata[18] = status_cal_fail; rdata[19] = status_cal_dir; rdata[20] = status_lock_fail; rdata[4] = status_dsm_on; rdata[5] = status_ssc_run; rdata[22:21] = status_acq_timeouts; rdata[31:24] = status_lol_count; end
       SLORQ_LOCK_CFG_ADDR: begin rdata[5:0] = lock_cfg_lock_n; rdata[15:8] = lock_cfg_lock_m; end
       SLORQ_ID_ADDR: begin rdata[15:0] = SLORQ_ID_VERSION_RESET; rdata[31:16] = SLORQ_ID_MAGIC_RESET; end
       SLORQ_ICP_TAB0_ADDR: begin rdata[3:0] = icp_tab0_icp0; rdata[7:4] = icp_tab0_icp1; rdata[11:8] = icp_tab0_icp2; rdata[15:12] = icp_tab0_icp3; rdata[19:16] = icp_tab0_icp4; rdata[23:20] = icp_tab0_icp5; rdata[27:24] = icp_tab0_icp6; rdata[31:28] = icp_tab0_icp7; end
       SLORQ_ICP_TAB1_ADDR: begin rdata[3:0] = icp_tab1_icp8; rdata[7:4] = icp_tab1_icp9; rdata[11:8] = icp_tab1_icp10; rdata[15:12] = icp_tab1_icp11; rdata[19:16] = icp_tab1_icp12; rdata[23:20] = icp_tab1_icp13; rdata[27:24] = icp_tab1_icp14; rdata[31:28] = icp_tab1_icp15; end
+      SLORQ_SSC_ADDR: begin rdata[0] = ssc_en; rdata[7:4] = ssc_depth; rdata[31:16] = ssc_period; end
+      SLORQ_FRAC_ADDR: begin rdata[23:0] = frac_word; rdata[24] = frac_en; end
       default: rdata = 32'd0;
     endcase
   end

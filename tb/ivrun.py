@@ -15,7 +15,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL_ORDER = ["slorq_regs_pkg.sv", "sync2.sv", "reset_sync.sv", "slorq_regs.sv", "apb_regs.sv",
-             "lock_detect.sv", "band_search.sv", "sequencer.sv", "pll_ctrl.sv"]
+             "lock_detect.sv", "band_search.sv", "sequencer.sv", "ssc_add.sv", "ssc_dsm.sv", "ssc_profile.sv",
+             "ssc_ctrl.sv", "pll_ctrl.sv"]
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (-?[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)$")
 # lines a bench may print besides figures
 KNOWN = [

@@ -97,9 +97,9 @@ def test_parse_figure_twice_fails():
 
 
 def test_reset_bench_runs_and_counts():
-    # the reset test on the committed logic: every output known, 50 bits looked at
+    # the reset test on the committed logic: every output known, 54 bits looked at (ph_adv and ph_n among them)
     r = subprocess.run([sys.executable, str(ROOT / "tb/run_reset.py"), "--work",
                         str(ROOT / "build/logic/pytest_reset")], capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     assert "unknown_bits = 0" in r.stdout.splitlines()
-    assert "bits_checked = 50" in r.stdout.splitlines()
+    assert "bits_checked = 54" in r.stdout.splitlines()

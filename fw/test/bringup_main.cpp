@@ -47,6 +47,25 @@
 //   clear_lol_stuck  a loss of lock (125 to 127 MHz) while the bus drops
 //                the clear_lol bit of every write to ctrl: pll_monitor sees
 //                the relock, and reports that the count did not clear
+//   ssc_on       lock at 125 MHz in integer mode, then pll_ssc_enable at
+//                the 0.5 % setting (depth code 10: 4900 ppm, 0.049 % a
+//                code) and the default period
+//                (the field's reset value): the depth and the rate that the
+//                harness sees are those the register (read back) says, the
+//                lock is held over two profile periods and a half; then
+//                pll_ssc_disable: integer mode back (ph_n 0), lock held
+//   ssc_search   122 MHz, the spread set before pll_bringup: the band search
+//                and the acquisition see the centre fraction (constant), and
+//                the profile starts from it on lock (no step); then off
+// The spread's checks read what the harness sees at every rising edge of
+// fb: the modulator's fraction (its input word, bringup_top's dsm_frac)
+// and the logic's request to the phase-switching stage (ph_adv, ph_n: y).
+// The real-number models here do not take the phase steps (their divider
+// stays the integer /32), so the depth and the rate are measured from that
+// fraction, not from the oscillator's frequency: depth = the fraction's
+// peak / 64, rate = 1 / the time between its successive minima, and y is
+// tied to it by the sum of y over a profile period (within 4 of the
+// fraction's).
 // Every lock checks what the code reports against the status register read
 // by the harness and against the logic's outputs (band, pump code, lock),
 // then, 2 us later, the oscillator within 100 ppm of 32 fref and vtune well
@@ -61,6 +80,7 @@
 // stdout: FAIL lines and figures "name = number" (cases and failures last);
 // stderr: everything else (the register sequence, case headers). Exit 1
 // when the harness cannot run (no +icp_reset, a wrong time precision).
+#include <algorithm>
 #include <cmath>
 #include <cstdarg>
 #include <cstdio>
@@ -79,7 +99,7 @@
 
 namespace {
 
-const double SIM_LIMIT_US = 400.0;   // bound on simulated time: a hang is a failure
+const double SIM_LIMIT_US = 600.0;   // bound on simulated time: a hang is a failure
 const double LOCK_LIMIT_US = 10.0;   // the specification's lock time, band search included
 // the longest that cal_hold may stay high without a break: power-up's pump
 // wait (13 cycles of the logic's clock), a search of four tests and the end
@@ -110,6 +130,16 @@ double g_t_lock_ns = -1;     // first rise of locked after it
 uint8_t g_prev_locked = 0;
 bool g_case_locked = false;  // locked seen high during the case
 bool g_drop_clear_lol = false;  // the bus drops ctrl's clear_lol bit (clear_lol_stuck)
+// the spread's record: one sample at each rising edge of fb while g_rec is set
+struct FbSample {
+  double t_ns;
+  uint32_t frac;
+  int y;
+  bool locked;
+};
+bool g_rec = false;
+uint8_t g_prev_fb = 0;
+std::vector<FbSample> g_fb;
 double g_t_hold_ns = -1;     // when cal_hold last rose (-1: low)
 double g_hold_max_ns = 0;    // the longest unbroken hold so far
 std::vector<Access> g_log;
@@ -156,6 +186,13 @@ bool monitor() {
   }
   if (l) g_case_locked = true;
   g_prev_locked = l;
+  uint8_t f = g_top->fb_clk;
+  if (g_rec && f && !g_prev_fb) {
+    int y = g_top->ph_adv ? static_cast<int>(g_top->ph_n) : -static_cast<int>(g_top->ph_n);
+    FbSample s = {now_ns(), static_cast<uint32_t>(g_top->dsm_frac), y, l != 0};
+    g_fb.push_back(s);
+  }
+  g_prev_fb = f;
   return true;
 }
 
@@ -646,6 +683,190 @@ void clear_lol_stuck_case() {
   end_case(cs);
 }
 
+
+// ---------------- the spread-spectrum mode ----------------
+const double SSC_PPM_PER_CODE = 490.0;   // 0.049 % a depth code (rtl/ssc_ctrl.sv): 4900 ppm at code 10
+const double SSC_DEPTH_REL_BELOW = 2e-5; // the logic's step rounds down: at most this below the setting
+const double SSC_RATE_REL = 1e-4;        // rate against fref / period (the fb edges of a locked loop)
+
+// first index of each run of the least fraction in g_fb[from, to)
+std::vector<size_t> frac_minima(size_t from, size_t to, uint32_t *least) {
+  uint32_t lo = 0xFFFFFFFFu;
+  for (size_t i = from; i < to; ++i) lo = std::min(lo, g_fb[i].frac);
+  std::vector<size_t> out;
+  for (size_t i = from; i < to; ++i)
+    if (g_fb[i].frac == lo && (i == from || g_fb[i - 1].frac != lo)) out.push_back(i);
+  *least = lo;
+  return out;
+}
+
+// the spread's checks on g_fb[from, to): depth, rate, sums; returns the peak
+uint32_t check_profile(size_t from, size_t to, unsigned code, unsigned period, double fref, const char *tag) {
+  uint32_t peak = 0;
+  for (size_t i = from; i < to; ++i) peak = std::max(peak, g_fb[i].frac);
+  double depth_ppm = peak / 16777216.0 / 64.0 * 1e6;
+  double want_ppm = code * SSC_PPM_PER_CODE;
+  CHECK(depth_ppm <= want_ppm && depth_ppm >= want_ppm * (1.0 - SSC_DEPTH_REL_BELOW),
+        "depth %.4f ppm from the fraction, the register says code %u: %.1f ppm", depth_ppm, code, want_ppm);
+  uint32_t least = 0;
+  std::vector<size_t> mins = frac_minima(from, to, &least);
+  CHECK(least == 0u, "the fraction's least value %u, not 0 (the nominal frequency)", least);
+  double fmod_khz = 0.0;
+  if (mins.size() < 2) {
+    fail("%zu minima of the fraction seen, not two", mins.size());
+  } else {
+    for (size_t k = 1; k < mins.size(); ++k)
+      CHECK(mins[k] - mins[k - 1] == period, "minima %zu feedback periods apart, the register says %u",
+            mins[k] - mins[k - 1], period);
+    double dt_ns = (g_fb[mins.back()].t_ns - g_fb[mins.front()].t_ns) / static_cast<double>(mins.size() - 1);
+    fmod_khz = 1e6 / dt_ns;
+    double want_khz = fref / period * 1e-3;
+    CHECK(std::fabs(fmod_khz / want_khz - 1.0) <= SSC_RATE_REL,
+          "rate %.5f kHz from the fraction's minima, the register says %u cycles at %.3f MHz: %.5f kHz", fmod_khz,
+          period, fref * 1e-6, want_khz);
+  }
+  // y against the fraction over one period
+  if (to - from > period + 16) {
+    double sy = 0.0, sf = 0.0;
+    for (size_t i = from + 16; i < from + 16 + period; ++i) {
+      sy += g_fb[i].y;
+      sf += g_fb[i].frac / 16777216.0;
+    }
+    CHECK(std::fabs(sy - sf) <= 4.0 + period / 16777216.0,
+          "sum of y over a period %.4f, of the fraction %.4f: beyond 4 apart", sy, sf);
+  }
+  for (size_t i = from; i < to; ++i)
+    if (g_fb[i].y < -3 || g_fb[i].y > 4) {
+      fail("y = %d at %.3f us, outside -3..4", g_fb[i].y, g_fb[i].t_ns * 1e-3);
+      break;
+    }
+  outf("ssc_depth_ppm_%s = %.4f\n", tag, depth_ppm);
+  outf("ssc_fmod_khz_%s = %.5f\n", tag, fmod_khz);
+  return peak;
+}
+
+// integer mode back: pll_ssc_disable, ph_n 0 from a few fb edges on, lock held
+void check_ssc_off(double fref) {
+  pll_result_t r;
+  int rc = pll_ssc_disable(&g_bus, &r);
+  CHECK(rc == PLL_OK && r.dsm_on == 0u && r.ssc_run == 0u, "pll_ssc_disable returned %d (%s), dsm_on %u ssc_run %u",
+        rc, pll_rc_name(rc), r.dsm_on, r.ssc_run);
+  uint32_t ssc = hread(SLORQ_SSC_OFFSET);
+  CHECK(F(ssc, SLORQ_SSC_EN) == 0u, "ssc.en reads %u after pll_ssc_disable", F(ssc, SLORQ_SSC_EN));
+  g_fb.clear();
+  g_rec = true;
+  run_ns(1000.0 * 2e9 / 2 / fref);   // 1000 reference cycles
+  g_rec = false;
+  size_t nz = 0, unlocked = 0;
+  for (const FbSample &s : g_fb) {
+    if (s.y != 0) ++nz;
+    if (!s.locked) ++unlocked;
+  }
+  CHECK(g_fb.size() >= 990, "%zu feedback edges in 1000 reference cycles", g_fb.size());
+  CHECK(nz == 0, "ph_n nonzero at %zu of %zu feedback edges after pll_ssc_disable", nz, g_fb.size());
+  CHECK(unlocked == 0, "lock low at %zu feedback edges after the spread was turned off", unlocked);
+  rc = pll_monitor(&g_bus, nullptr, &r);
+  CHECK(rc == PLL_OK && r.lol_count == 0u, "pll_monitor after the spread returned %d (%s), lol_count %u", rc,
+        pll_rc_name(rc), r.lol_count);
+}
+
+void ssc_on_case(double fref, unsigned b_expect) {
+  CaseState cs = begin_case("ssc_on");
+  set_fref(fref);
+  pll_result_t r;
+  int rc = pll_bringup(&g_bus, nullptr, &r);
+  CHECK(rc == PLL_OK, "integer lock: pll_bringup returned %d (%s)", rc, pll_rc_name(rc));
+  CHECK(r.band == b_expect, "locked on band %u, lock_125 found %u", r.band, b_expect);
+  run_ns(1000.0);
+  const unsigned code = 10u, period = SLORQ_SSC_PERIOD_RESET;
+  g_log.clear();
+  rc = pll_ssc_enable(&g_bus, code, period, &r);
+  print_sequence("pll_ssc_enable");
+  CHECK(rc == PLL_OK && r.dsm_on == 1u && r.ssc_run == 1u, "pll_ssc_enable returned %d (%s), dsm_on %u ssc_run %u",
+        rc, pll_rc_name(rc), r.dsm_on, r.ssc_run);
+  // what the register says
+  uint32_t ssc = hread(SLORQ_SSC_OFFSET);
+  unsigned reg_code = F(ssc, SLORQ_SSC_DEPTH), reg_period = F(ssc, SLORQ_SSC_PERIOD);
+  CHECK(F(ssc, SLORQ_SSC_EN) == 1u && reg_code == code && reg_period == period,
+        "ssc reads 0x%08X: en %u, depth %u, period %u, not 1, %u, %u", ssc, F(ssc, SLORQ_SSC_EN), reg_code,
+        reg_period, code, period);
+  CHECK(period == 3968u, "the period field's reset value %u, not 3968", period);
+  g_fb.clear();
+  g_rec = true;
+  run_ns((2.5 * reg_period + 64.0) * 1e9 / fref);
+  g_rec = false;
+  std::fprintf(stderr, "# ssc_on: %zu feedback edges recorded\n", g_fb.size());
+  size_t unlocked = 0;
+  for (const FbSample &s : g_fb)
+    if (!s.locked) ++unlocked;
+  CHECK(unlocked == 0, "lock low at %zu of %zu feedback edges with the spread on", unlocked, g_fb.size());
+  check_profile(0, g_fb.size(), reg_code, reg_period, fref, "125");
+  uint32_t st = hread(SLORQ_STATUS_OFFSET);
+  CHECK(F(st, SLORQ_STATUS_LOL_COUNT) == 0u && F(st, SLORQ_STATUS_SSC_RUN) == 1u &&
+            F(st, SLORQ_STATUS_STATE) == PLL_STATE_LOCKED,
+        "status 0x%08X after two profile periods: not locked with the profile running and no loss", st);
+  check_ssc_off(fref);
+  check_locked(r, g_reset_table, fref);
+  check_disable("the spread");
+  end_case(cs);
+}
+
+void ssc_search_case(double fref, unsigned b_expect) {
+  CaseState cs = begin_case("ssc_search");
+  set_fref(fref);
+  const unsigned code = 10u, period = SLORQ_SSC_PERIOD_RESET;
+  pll_result_t r;
+  int rc = pll_ssc_enable(&g_bus, code, period, &r);
+  CHECK(rc == PLL_OK && r.dsm_on == 1u && r.ssc_run == 0u,
+        "pll_ssc_enable before bring-up returned %d (%s), dsm_on %u ssc_run %u", rc, pll_rc_name(rc), r.dsm_on,
+        r.ssc_run);
+  g_fb.clear();
+  g_rec = true;
+  rc = pll_bringup(&g_bus, nullptr, &r);
+  CHECK(rc == PLL_OK, "pll_bringup with the spread set returned %d (%s)", rc, pll_rc_name(rc));
+  // the band for the spread's centre, 0.25 % below the nominal frequency (a
+  // quarter of a band step or less): integer mode's band or the next slower
+  // one (with these models' integer divider, integer mode's)
+  CHECK(r.band == b_expect || r.band == b_expect + 1u, "locked on band %u, lock_122 found %u", r.band, b_expect);
+  run_ns((0.6 * period + 64.0) * 1e9 / fref);
+  g_rec = false;
+  // before lock: one fraction, the centre; after it the profile from there
+  size_t i_lock = 0;
+  while (i_lock < g_fb.size() && !g_fb[i_lock].locked) ++i_lock;
+  CHECK(i_lock > 100 && i_lock < g_fb.size(), "lock at feedback edge %zu of %zu", i_lock, g_fb.size());
+  if (i_lock > 100 && i_lock < g_fb.size()) {
+    // from the fourth edge of the divider (its domain's reset and synchronisers)
+    uint32_t centre = g_fb[i_lock - 1].frac;
+    size_t off_centre = 0;
+    for (size_t i = 8; i < i_lock; ++i)
+      if (g_fb[i].frac != centre) ++off_centre;
+    CHECK(off_centre == 0, "the fraction left the centre %u at %zu feedback edges of the search and acquisition",
+          centre, off_centre);
+    uint32_t peak = 0;
+    for (size_t i = i_lock; i < g_fb.size(); ++i) peak = std::max(peak, g_fb[i].frac);
+    uint32_t step_max = 0;
+    for (size_t i = i_lock; i < g_fb.size(); ++i) {
+      uint32_t d = g_fb[i].frac > g_fb[i - 1].frac ? g_fb[i].frac - g_fb[i - 1].frac : g_fb[i - 1].frac - g_fb[i].frac;
+      step_max = std::max(step_max, d);
+    }
+    double one_step = peak / (period / 2.0);
+    CHECK(step_max <= one_step + 1.0, "the fraction steps by %u after lock, more than one profile step (%.1f)",
+          step_max, one_step);
+    CHECK(std::fabs(centre - peak / 2.0) <= one_step + 1.0, "centre %u, not half the peak %u within a step", centre,
+          peak);
+    double depth_ppm = peak / 16777216.0 / 64.0 * 1e6;
+    CHECK(depth_ppm <= code * SSC_PPM_PER_CODE && depth_ppm >= code * SSC_PPM_PER_CODE * (1.0 - SSC_DEPTH_REL_BELOW),
+          "depth %.4f ppm after a lock with the spread set, not %.1f", depth_ppm, code * SSC_PPM_PER_CODE);
+    outf("ssc_centre_ppm_122 = %.4f\n", centre / 16777216.0 / 64.0 * 1e6);
+  }
+  uint32_t st = hread(SLORQ_STATUS_OFFSET);
+  CHECK(F(st, SLORQ_STATUS_SSC_RUN) == 1u && F(st, SLORQ_STATUS_DSM_ON) == 1u, "status 0x%08X: the profile not running",
+        st);
+  check_ssc_off(fref);
+  check_disable("the spread set before bring-up");
+  end_case(cs);
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -736,6 +957,8 @@ int main(int argc, char **argv) {
   timeout_case();
   lock_fail_case(b125);
   clear_lol_stuck_case();
+  ssc_on_case(125e6, b125);
+  ssc_search_case(122e6, b122);
 
   g_case = "end";
   outf("model_warnings = %d\n", g_top->model_warnings);

@@ -18,7 +18,13 @@
 // vtune, the model's assertion counts, the searches started, and the
 // oscillator's reach over every band and the whole tuning table (from the
 // corner include, so that an out-of-range case can be shown to be out of
-// every band's reach at this corner).
+// every band's reach at this corner). For the spread-spectrum case: the
+// feedback clock fb, the logic's request to the phase-switching stage
+// (ph_adv, ph_n) and the modulator's fraction dsm_frac (its input word,
+// 2^-24 units, read through the hierarchy: u_ctrl.u_ssc.frac_fb).
+// ph_adv and ph_n are not connected to the models here: the bring-up case
+// checks the profile from the fraction and the logic's outputs, and the
+// divider of these models stays the integer /32.
 `timescale 1ns/1fs
 `include "slorq_params.svh"
 
@@ -51,7 +57,11 @@ module bringup_top (
   output int          model_warnings,
   output int          n_search,
   output real         osc_fmin_hz,
-  output real         osc_fmax_hz
+  output real         osc_fmax_hz,
+  output logic        fb_clk,
+  output logic        ph_adv,
+  output logic [2:0]  ph_n,
+  output logic [23:0] dsm_frac
 );
   import slorq_params::*;
 
@@ -78,8 +88,10 @@ module bringup_top (
     .prdata(prdata), .pready(pready), .pslverr(pslverr), .pclk(pclk),
     .fb(fb), .lock_smp(lock_smp_ctrl),
     .band(band), .icp(icp), .cal_hold(cal_hold), .en_bias(en_bias), .en_vco(en_vco),
-    .en_cp(en_cp), .rst_div(rst_div), .locked(locked), .cal_fail(cal_fail)
+    .en_cp(en_cp), .rst_div(rst_div), .ph_adv(ph_adv), .ph_n(ph_n), .locked(locked), .cal_fail(cal_fail)
   );
+  assign fb_clk = fb;
+  assign dsm_frac = u_ctrl.u_ssc.frac_fb;
 
   pll_analog_model #(.CHECK_REF_RANGE(0), .CHECK_VTUNE(1)) u_ana (
     .\ref (ref_clk), .fb(fb), .lock_smp(lock_smp), .band(band), .icp(icp),

@@ -32,6 +32,8 @@ const read-only constant.
 | 18 | cal_fail | ro | - | 1: band search failed: no band reaches 32 x fref |
 | 19 | cal_dir | ro | - | direction of the miss when cal_fail is 1: 1 the reference is above what band 0 reaches, 0 below what band 15 reaches |
 | 20 | lock_fail | ro | - | 1: no lock in 3 acquisitions in a row (acq_timeouts reached 3): the sequencer stopped in state 8 with vtune held; enable low or restart clears it |
+| 4 | dsm_on | ro | - | 1: the delta-sigma modulator runs: the spread (ssc.en) or the fixed fraction (frac.en) has been taken (the configuration latched and, for the spread, its step computed: about 35 logic cycles after the field is set); 0: integer mode, the divider's modulus 32 |
+| 5 | ssc_run | ro | - | 1: the spread profile runs (the spread taken and the sequencer in its locked state); 0 with dsm_on and ssc.en 1: the modulator is held at the spread's centre fraction (band search, acquisition) |
 | 22:21 | acq_timeouts | ro | - | acquisitions that ended without lock (16 us each from the loop's closing) since the last lock, enable or restart; after each the band is searched again (the acquisition repeated under the band override), and the third stops the sequencer with lock_fail |
 | 31:24 | lol_count | ro | - | losses of lock since enable or clear_lol (saturates at 255) |
 
@@ -74,5 +76,20 @@ const read-only constant.
 | 23:20 | icp13 | rw | 0xD | pump code used while the band is 13 |
 | 27:24 | icp14 | rw | 0xE | pump code used while the band is 14 |
 | 31:28 | icp15 | rw | 0xE | pump code used while the band is 15 |
+
+## 0x18 ssc: Spread-spectrum mode: triangular down-spread of the feedback divider's modulus (the modulator's fraction alpha from 0 at the nominal frequency to 64 d at the bottom, d the depth)
+
+| bits | field | access | reset | description |
+|---|---|---|---|---|
+| 0 | en | rw | 0x0 | 1: the spread. The modulator runs at the spread's centre fraction (alpha = 32 d) through band search and acquisition; the triangle starts from that midpoint when the sequencer locks and returns to it on a loss of lock; 0: integer mode (or the fixed fraction of frac). Clear it before changing depth or period: a change while it is 1 stops the modulator (integer mode) for the logic to take the new values, then it starts again from the centre |
+| 7:4 | depth | rw | 0xA | down-spread depth d, 0.049 % a code (alpha = code x 526133 / 2^24 at the bottom: 64 x 0.049 % = 0.03136 a code, rounded down). 10 is the 0.5 % setting: a bottom of 4900 ppm (alpha 0.3136, N = 31.8432), 100 ppm inside the 0.5 % bound for the loop's overshoot at each turn of the triangle (25 to 40 ppm); codes 11 to 15 act as 10 |
+| 31:16 | period | rw | 0xF80 | the profile's period in reference cycles (the modulator counts feedback periods, which equal reference cycles in lock): 3968 is 30.75 / 31.50 / 32.26 kHz at 122 / 125 / 128 MHz; below 2 acts as 2. Half of it (rounded down) rises, half falls; an odd period dwells one more cycle at the top frequency |
+
+## 0x1C frac: Fixed fractional-N mode: N = 32 - alpha / 2 with alpha = word / 2^24 (used when frac.en is 1 and ssc.en is 0)
+
+| bits | field | access | reset | description |
+|---|---|---|---|---|
+| 23:0 | word | rw | 0x0 | the fraction alpha in units of 2^-24 (0x51EB85 is 0.32: N = 31.84). Change it with en at 0: a change while en is 1 stops the modulator for the logic to take the new word, then it starts again |
+| 24 | en | rw | 0x0 | 1: the modulator runs at the fixed fraction, from the divider's start (band search and acquisition included), when ssc.en is 0 |
 
 Pump-current table reset values (band code 0 to 15): 9, 9, 9, 10, 10, 10, 11, 11, 11, 12, 12, 12, 13, 13, 14, 14; from regmap/pump_table.json (model/pump_table.py from model/params_typical.json (whole sweep, loop gain x 0.6202 / x 1.3229, pump gain on a moving output)).
