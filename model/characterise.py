@@ -3,6 +3,9 @@
 
     python3 model/characterise.py model     bench model (every block in cell)
     python3 model/characterise.py loop      bench loop
+    python3 model/characterise.py ssc       bench ssc (signoff/ssc.toml, every
+                                            block in cell): the spread-spectrum
+                                            mode on the real-number models
     python3 model/characterise.py noise     bench noise: hands the process
                                             over to `python3 model/noise.py`
                                             (the noise budget, random jitter;
@@ -123,6 +126,23 @@ every (name, value) that run returns. With LOOP_FREF_HZ set to another
 reference (`make loop-range`) it characterises every block as bench `model`
 does and takes the band and code that the logic on the model picks there.
 
+Bench `ssc` (signoff/ssc.toml) characterises every block as bench `model`
+does (characterise), and, beside it, the phase-switching stage from its
+bench when the blocks hold it (char_phsel: benches/phsel.sp and meas/phsel.py,
+phsel_step0_ps .. phsel_step3_ps, no glitch allowed; without the cell phsel
+the include holds the ideal 125 ps steps and says so, and the bench prints
+phsel_from_bench = 0), writes the corner's slorq_params.svh, then runs
+tb/ssc.py at 122, 125 and 128 MHz in both of its cases (the mode on at the
+0.5 % setting and the default period; the mode off with the reference
+spread by 0.5 % down at 33 kHz), side by side, as many at once as
+SLORQ_MAX_RUNS allows (else model_runs()), and prints meas/ssc.py's figures
+(the Slorq specification, section 6): depth_min_ppm, depth_max_ppm,
+fmod_min_khz, fmod_max_khz (the runs with the mode on), lol_events (summed
+over all six), vtune_margin_v (the least of all six), tracking_err_ps and
+tracking_settled_err_ps (the greatest), then each run's (depth_on_125_ppm, fmod_on_125_khz,
+lol_events_refspread_122, vtune_margin_on_128_v, static_err_on_125_ps,
+tracking_err_on_125_ps, ..., lock_time_on_125_us, band_on_125, icp_on_125).
+
 Any failure (a deck that fails or prints no figure, a garbled table, a
 missing part such as tb/lock_time.py, model/rn_params.py or benches/loop.py's
 run()) exits non-zero: the figures printed before it stand in the log, but
@@ -147,7 +167,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np                      # noqa: E402
 
 from model import bands                 # noqa: E402
-from model.spice_run import ngspice_env, run_in_background, run_slot  # noqa: E402
+from model.spice_run import max_runs, ngspice_env, run_in_background, run_slot  # noqa: E402
 
 FREF_HZ = 125e6
 N = 32
@@ -1483,10 +1503,125 @@ def bench_loop(corner, run_dir):
     emit([(str(k), v) for k, v in out])
 
 
+# --------------------------------------------------------------------------
+# bench ssc: the spread-spectrum mode of the logic on the real-number models
+# --------------------------------------------------------------------------
+
+SSC_FREFS_HZ = LOCK_FREFS_HZ
+SSC_CASES = ("on", "refspread")
+PHSEL_BENCH = "phsel.sp"
+PHSEL_FIGS = tuple(f"phsel_step{j}_ps" for j in range(4))
+# the deck's own figures: the stage's supply current and its worst device
+# voltages (benches/phsel.sp's header)
+PHSEL_DECK_FIGS = ("i_phsel_ma", "vgs_phsel_v", "vgd_phsel_v", "vgb_phsel_v", "vds_phsel_v")
+
+
+def char_phsel(run_dir):
+    """(steps, figures): the phase-switching stage's four retard steps [s]
+    from its bench (benches/phsel.sp, its record phsel.txt read by
+    meas/phsel.py: phsel_step0_ps .. phsel_step3_ps) and every figure of
+    that bench (the deck's PHSEL_DECK_FIGS and meas.phsel's phsel_*), when
+    the blocks that signoff hands
+    over hold the stage (a `.subckt phsel` in $SIGNOFF_NETLIST); None when
+    they do not (the include then holds the ideal steps, and says so). The
+    stage in the netlist without its bench, or a bench that fails or prints
+    no step, raises CharError."""
+    try:
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    except (KeyError, OSError) as e:
+        raise CharError(f"the blocks' netlist cannot be read: {e}") from None
+    if not re.search(r"^\s*\.subckt\s+phsel\s", netlist, re.M | re.I):
+        log("characterise: no phase-switching stage (cell phsel) among the blocks: the model "
+            "takes the ideal steps, 125 ps each")
+        return None
+    if not (ROOT / "benches" / PHSEL_BENCH).exists():
+        raise CharError("the blocks hold the phase-switching stage but benches/phsel.sp is missing")
+    deck_fig, d = run_deck(PHSEL_BENCH, run_dir, "phsel")
+    rec = d / "phsel.txt"
+    if not rec.exists():
+        raise CharError("benches/phsel.sp wrote no phsel.txt")
+    r = subprocess.run([sys.executable, "-m", "meas.phsel", str(rec), "--vdd", os.environ["SIGNOFF_VDD"]],
+                       cwd=ROOT, capture_output=True, text=True)
+    (d / "meas_phsel.log").write_text(r.stdout + r.stderr)
+    if r.returncode != 0:
+        raise CharError(f"meas.phsel on benches/phsel.sp's record failed (exit {r.returncode}): "
+                        f"{(r.stdout + r.stderr)[-800:]}")
+    fig = figures_of(r.stdout)
+    if fig.get("phsel_glitches", 1) != 0:
+        raise CharError(f"the phase-switching stage's bench saw glitches "
+                        f"(phsel_glitches = {fig.get('phsel_glitches')!r})")
+    steps = [v * 1e-12 for v in need(fig, PHSEL_FIGS, "meas.phsel")]
+    need(deck_fig, PHSEL_DECK_FIGS, "benches/phsel.sp")
+    # every figure of the stage's bench, the deck's own and meas.phsel's, is
+    # printed by bench ssc: the stage's bench at the corner is this run
+    shown = {k: deck_fig[k] for k in PHSEL_DECK_FIGS}
+    shown.update({k: v for k, v in fig.items() if k.startswith("phsel_")})
+    return steps, shown
+
+
+def ssc_run(run_dir, fref_hz, case):
+    """tb/ssc.py run() at one reference and case, in one of run_slot's slots."""
+    sb = load_module(ROOT / "tb" / "ssc.py", "ssc_bench")
+    if not hasattr(sb, "run"):
+        raise CharError("tb/ssc.py has no run()")
+    work = Path(run_dir) / f"ssc_{case}_{fref_hz / 1e6:.0f}mhz"
+    t0 = time.time()
+    with run_slot():
+        try:
+            r = sb.run(str(run_dir), fref_hz, case, str(work))
+        except Exception as e:      # the bench's own errors (compile, run, parse, record)
+            raise CharError(f"tb/ssc.py at {fref_hz / 1e6:.0f} MHz, case {case}, failed: {e}") from None
+    log(f"characterise: tb/ssc.py at {fref_hz / 1e6:.0f} MHz, case {case}, ran in {time.time() - t0:.0f} s")
+    return r
+
+
+def ssc_figures(run_dir, frefs=SSC_FREFS_HZ, cases=SSC_CASES, runs=None):
+    """tb/ssc.py at every reference and case (side by side, `runs` at a time:
+    SLORQ_MAX_RUNS, else model_runs()), combined by meas/ssc.py: lines of
+    (name, value), the section 6 figures first, then each run's."""
+    from meas import ssc as meas_ssc
+    n = runs or max_runs() or model_runs()
+    jobs = [(f, c) for c in cases for f in frefs]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(n, len(jobs))) as ex:
+        fut = {j: ex.submit(ssc_run, run_dir, *j) for j in jobs}
+        res = {j: fut[j].result() for j in jobs}
+    try:
+        comb = meas_ssc.combine([res[j] for j in jobs])
+    except meas_ssc.SscError as e:
+        raise CharError(f"the ssc figures: {e}") from None
+    lines = list(comb.items())
+    for j in jobs:
+        r = res[j]
+        lines += meas_ssc.run_lines(r)
+        tag = f"{j[1]}_{j[0] / 1e6:.0f}"
+        lines += [(f"lock_time_{tag}_us", r["lock_time_us"]), (f"band_{tag}", int(r["band"])),
+                  (f"icp_{tag}", int(r["icp"]))]
+    return lines
+
+
+def bench_ssc(corner, run_dir):
+    # the stage's bench (a long transient) beside the characterisation's pool
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as ex:
+        f_ps = ex.submit(char_phsel, run_dir)
+        params = characterise(corner, run_dir)
+        got = f_ps.result()
+    steps, shown = got if got is not None else (None, {})
+    if steps is not None:
+        params["phsel"] = {"step_s": steps}
+        (Path(run_dir) / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+    write_params_svh(params, run_dir)
+    from model.rn_params import PHSEL_STEP_DEFAULT_S
+    used = steps if steps is not None else list(PHSEL_STEP_DEFAULT_S)
+    emit([(f"phsel_step{j}_ps", used[j] * 1e12) for j in range(4)] +
+         [(k, v) for k, v in shown.items() if k not in PHSEL_FIGS] +
+         [("phsel_from_bench", int(steps is not None))])
+    emit(ssc_figures(run_dir))
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("model", "loop", "noise"):
-        log("usage: python3 model/characterise.py model|loop|noise (run through signoff)")
+    if len(argv) != 1 or argv[0] not in ("model", "loop", "noise", "ssc"):
+        log("usage: python3 model/characterise.py model|loop|noise|ssc (run through signoff)")
         return 2
     if argv[0] == "noise":
         # the noise bench's entry is model/noise.py's main (its one home;
@@ -1505,13 +1640,15 @@ def main(argv=None):
         log(f"characterise: {' '.join(missing)} not set (run through signoff)")
         return 2
     t0 = time.time()
-    if argv[0] == "model":
+    if argv[0] in ("model", "ssc"):
         # below the loop bench's closed loops, the whole run's longest path
         # (model/spice_run.py, run_in_background)
         log(f"characterise: bench {argv[0]} runs at niceness {run_in_background()} from here")
     try:
         if argv[0] == "model":
             bench_model(corner, run_dir)
+        elif argv[0] == "ssc":
+            bench_ssc(corner, run_dir)
         else:
             bench_loop(corner, run_dir)
     except (CharError, bands.ParamsError, ValueError) as e:

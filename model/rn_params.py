@@ -52,6 +52,17 @@ Optional fields (defaults, and where each default comes from, in OPTIONAL):
     retime.tcq_s         lock_smp's delay after the reference's rising edge
     vco.tune_pz          {"fz_hz", "fp_hz"}: the pole-zero pair between vtune
                          and the varactors' oxide (none when absent)
+    phsel.step_s         the phase-switching stage's four steps [s]: the change
+                         of its output's edge time for a RETARD step from
+                         phase j to j+1 (j = 0 I->Q, 1 Q->IB, 2 IB->QB, 3
+                         QB->I), the phsel bench's phsel_step0_ps ..
+                         phsel_step3_ps; each above 0 and below 250 ps, and the
+                         four within 10 % of one 2.0 GHz period (500 ps)
+                         together. Default (PHSEL_STEP_DEFAULT_S): the ideal
+                         125 ps each, half the oscillator's period at 4.0 GHz.
+                         The include holds them as phsel_step_s(j); the model
+                         (rtl/model/vco_model.sv) takes step j as the share
+                         2 step_j / (the four's sum) of an oscillator cycle
 
 Any missing or garbled required field raises ValueError naming the field;
 nothing is defaulted silently.  `typical_placeholder()` builds a params dict
@@ -92,6 +103,13 @@ OPTIONAL = {
                                   "until the frequency stays within this share of its final value"),
     ("retime", "tcq_s"): (212.73e-12, "DATASHEET.md, bench retime, q_tcq_ps at typical"),
 }
+
+
+# the phase-switching stage's steps without phsel figures: the ideal step,
+# one quadrature phase at 2.0 GHz, 125 ps (half a 4.0 GHz cycle)
+PHSEL_STEP_DEFAULT_S = (125e-12, 125e-12, 125e-12, 125e-12)
+PHSEL_PERIOD_S = 500e-12      # one 2.0 GHz period: the four steps' nominal sum
+PHSEL_SUM_TOL = 0.10
 
 
 # --------------------------------------------------------------------------
@@ -232,10 +250,28 @@ def check(params):
         else:
             out[name] = default
             out[name + ":src"] = "default"
+    out["phsel_step_s"], out["phsel_step_s:src"] = _phsel(params)
     if not 0.0 < out["cp.v_lo_v"] < out["cp.v_hi_v"] < out["vdd_v"]:
         raise ValueError(f"cp.v_lo_v, cp.v_hi_v: {out['cp.v_lo_v']!r}, {out['cp.v_hi_v']!r} "
                          f"are not 0 < low < high < vdd_v")
     return out
+
+
+def _phsel(params):
+    """The phase-switching stage's four retard steps [s] and their source
+    ("params" or "default"); ValueError on a garbled or implausible table."""
+    sect = params.get("phsel")
+    if sect is None:
+        return list(PHSEL_STEP_DEFAULT_S), "default"
+    if not isinstance(sect, dict):
+        raise ValueError("phsel: not a table")
+    lst = _list("phsel.step_s", _get(params, ["phsel", "step_s"]), length=4)
+    steps = [_num(f"phsel.step_s[{j}]", x, 0, False, 0.5 * PHSEL_PERIOD_S) for j, x in enumerate(lst)]
+    s = sum(steps)
+    if abs(s - PHSEL_PERIOD_S) > PHSEL_SUM_TOL * PHSEL_PERIOD_S:
+        raise ValueError(f"phsel.step_s: the four steps add to {s * 1e12:.2f} ps, not one 2.0 GHz "
+                         f"period ({PHSEL_PERIOD_S * 1e12:.0f} ps within {PHSEL_SUM_TOL:.0%})")
+    return steps, "params"
 
 
 def _gain(params, iup, idn):
@@ -297,6 +333,9 @@ def svh_text(params):
         name = f"{sec}.{key}"
         if p[name + ":src"] == "default":
             lines.append(f"// {name} not in the params: default {default!r} ({why}).")
+    if p["phsel_step_s:src"] == "default":
+        lines.append("// phsel.step_s not in the params: default the ideal step, 125 ps each (half")
+        lines.append("// the oscillator's period at 4.0 GHz; no phase-switching stage figures).")
     g = p["gain"]
     if g is None:
         lines.append("// cp.gain not in the params: the pump's gain is its DC current (cp_iup, cp_idn),")
@@ -373,6 +412,12 @@ def svh_text(params):
         "  // tuning path's pole-zero pair (vtune to the varactors' oxide); 0: none",
         f"  localparam real VCO_PZ_FZ_HZ = {_r(p['pz_fz_hz'])};",
         f"  localparam real VCO_PZ_FP_HZ = {_r(p['pz_fp_hz'])};",
+        "",
+        "  // Phase-switching stage: the change of its output's edge time [s] for a",
+        "  // RETARD step from phase j to j+1 (0 I->Q, 1 Q->IB, 2 IB->QB, 3 QB->I);",
+        "  // vco_model takes step j as 2 phsel_step_s(j) / (the four's sum) cycles",
+    ] + _case_fn("phsel_step_s", "input int j", "j", p["phsel_step_s"],
+                 "retard step from phase j [s]")[1:] + [
         "endpackage",
         "/* verilator lint_on UNUSEDPARAM */",
         "`endif",

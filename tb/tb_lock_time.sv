@@ -53,23 +53,8 @@ module tb_lock_time;
     .rst_div(rst_div), .vtune(vtune), .fosc_hz(fosc_hz)
   );
 
-  // the counting window: it opens at the clk edge where band_search's
-  // S_SETTLE (state 1) counter reaches SETTLE - 2 (three edges before the
-  // first accumulation) and closes when the test leaves S_MEAS (state 2)
-  int bs_settle;
-  initial bs_settle = u_ctrl.u_search.SETTLE;
-  always @(posedge pclk) begin
-    #0.01;
-    if (u_ana.count_window !== 1'b1) begin
-      if (u_ctrl.u_search.st == 2'd1 && u_ctrl.u_search.t == 8'(bs_settle - 2)) u_ana.count_window = 1'b1;
-    end else if (u_ctrl.u_search.st != 2'd1 && u_ctrl.u_search.st != 2'd2) u_ana.count_window = 1'b0;
-  end
-
-  // progress, flushed, so that a run that dies still shows how far it came
-  always @(u_ctrl.state) begin
-    $display("# %0.3f us: state %0d, band %0d, vtune %0.3f V", $realtime * 1e-3, u_ctrl.state, band, vtune);
-    $fflush();
-  end
+  // the band search's counting window and the progress lines
+  `include "search_hooks.svh"
 
   // how the loop closed (the last release of cal_hold with the pump on):
   // its phase error (rel_err_ns), and vtune's range from it on

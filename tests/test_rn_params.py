@@ -294,3 +294,97 @@ def test_cp_model_takes_the_gain_in_icarus(tmp_path):
     assert got["both065"] == pytest.approx(12 * (25e-6 - 24e-6), rel=1e-6, abs=0)
     assert got["up120"] == pytest.approx((0.78 + 0.03) * 12 * 25e-6, rel=1e-6, abs=0)
     assert got["dn120"] == pytest.approx(-(0.76) * 12 * 24e-6, rel=1e-6, abs=0)
+
+
+# ------------------------------------------------ the phase-switching stage's steps
+
+def test_phsel_default_steps_named(tmp_path):
+    """Without phsel figures the include holds the ideal 125 ps steps and says so."""
+    t = rn_params.write_svh(known(), tmp_path / "s.svh").read_text()
+    assert values(t, "phsel_step_s") == {j: 125e-12 for j in range(4)}
+    assert "phsel.step_s not in the params: default the ideal step, 125 ps each" in t
+
+
+def test_phsel_steps_in_the_include(tmp_path):
+    p = known()
+    p["phsel"] = {"step_s": [100e-12, 150e-12, 125e-12, 126e-12]}
+    t = rn_params.write_svh(p, tmp_path / "s.svh").read_text()
+    v = values(t, "phsel_step_s")
+    assert v[0] == pytest.approx(100e-12, rel=1e-12, abs=0)
+    assert v[1] == pytest.approx(150e-12, rel=1e-12, abs=0)
+    assert v[3] == pytest.approx(126e-12, rel=1e-12, abs=0)
+    assert "phsel.step_s not in the params" not in t
+
+
+@pytest.mark.parametrize("steps", [
+    [125e-12] * 3,                                  # three steps
+    [125e-12, 125e-12, 125e-12, "125p"],            # text
+    [125e-12, 125e-12, 125e-12, 0.0],               # a step of nothing
+    [125e-12, 125e-12, 125e-12, -125e-12],          # a step the wrong way
+    [125e-12, 125e-12, 125e-12, 300e-12],           # beyond half a period
+    [125e-12, 125e-12, 125e-12, 190e-12],           # the four add to 565 ps, not 500
+    [125e-12, 125e-12, 125e-12, 60e-12],            # to 435 ps
+    125e-12,                                        # not a list
+])
+def test_phsel_garbled_steps_fail(steps):
+    p = known()
+    p["phsel"] = {"step_s": steps}
+    with pytest.raises(ValueError, match="phsel"):
+        rn_params.check(p)
+    p["phsel"] = "125p"
+    with pytest.raises(ValueError, match="phsel"):
+        rn_params.check(p)
+    p["phsel"] = {}
+    with pytest.raises(ValueError, match="phsel.step_s"):
+        rn_params.check(p)
+
+
+def test_vco_model_takes_the_phsel_steps_in_icarus(tmp_path):
+    """vco_model's phase-switching stage at 4.0 GHz (0.25 ns a cycle) with
+    steps of 100, 150, 125, 125 ps (0.4, 0.6, 0.5, 0.5 of a cycle, the four
+    adding to 2 cycles): each feedback period is 32 cycles plus the retard
+    steps less the advance steps that its request asked for, each step the
+    one of the pair it crosses (tests/cases/ssc_phsel/tb_phsel.sv); the one
+    retard of period 10 lengthens the interval between the 3rd and the 4th
+    rising edge of ck_div4 after fb's (slot 3), and no other. A swapped
+    sign, a step taken from the wrong pair, or a step in the wrong slot
+    shows (iverilog must be there: a missing tool fails this test)."""
+    import sys
+    sys.path.insert(0, str(ROOT / "tb" / "model"))
+    import rn_sim
+    p = known()
+    p["phsel"] = {"step_s": [100e-12, 150e-12, 125e-12, 125e-12]}
+    out = rn_sim.run("tb_phsel", ["tests/cases/ssc_phsel/tb_phsel.sv"], p, tmp_path / "w")
+    got = {}
+    for ln in out.splitlines():
+        f = ln.split()
+        if len(f) == 2 and f[0][:1] in "psa":
+            got[f[0]] = float(f[1])
+    cyc = 0.25
+    want = {8: 32, 9: 32, 10: 32.4, 11: 32 + 0.6 + 0.5, 12: 32 - 0.5 - 0.6 - 0.4, 13: 32 - 0.5,
+            14: 32 + 0.5 + 0.4 + 0.6 + 0.5, 15: 32, 16: 32, 17: 32}
+    for m, c in want.items():
+        assert got[f"p{m}"] == pytest.approx(c * cyc, rel=1e-7, abs=0), m
+    for k in range(1, 9):
+        assert got[f"s{k}"] == pytest.approx((4.4 if k == 4 else 4.0) * cyc, rel=1e-7, abs=0), k
+    assert got["acc"] == 1 + 2 - 3 - 1 + 4
+
+
+def test_analog_model_asserts_the_request_window_in_icarus(tmp_path):
+    """pll_analog_model's assertion on the phase-switching request
+    (tests/cases/ssc_phsel/tb_ph_request.sv): the logic registers ph_adv,
+    ph_n on fb's falling edge, so a change 0.5 ns or 2.4 ns after a falling
+    edge passes, one 0.5 ns after a rising edge (a flop on the wrong edge)
+    or 3.0 ns after a falling edge (beyond 2.5 ns) is one error each, and a
+    change while the divider is held is none (iverilog must be there: a
+    missing tool fails this test)."""
+    import sys
+    sys.path.insert(0, str(ROOT / "tb" / "model"))
+    import rn_sim
+    out = rn_sim.run("tb_ph_request", ["tests/cases/ssc_phsel/tb_ph_request.sv"], known(), tmp_path / "w")
+    got = {}
+    for ln in out.splitlines():
+        f = ln.split()
+        if len(f) == 2 and f[0].startswith("n_err_"):
+            got[f[0][6:]] = int(f[1])
+    assert got == {"a": 0, "b": 1, "c": 2, "d": 2, "e": 2}, out[-2000:]

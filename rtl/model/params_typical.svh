@@ -7,6 +7,8 @@
 // cp.enable_s not in the params: default 1e-07 (docs/failures/loop-pump-enable-bias.md, about 100 ns seen).
 // bias.startup_s not in the params: default 5.9817e-08 (DATASHEET.md, bench bias, startup_ns at typical).
 // vco.settle_tol not in the params: default 0.001 (model/characterise.py SETTLE_TOL: vco.settle_s is the time until the frequency stays within this share of its final value).
+// phsel.step_s not in the params: default the ideal step, 125 ps each (half
+// the oscillator's period at 4.0 GHz; no phase-switching stage figures).
 // LF_C2_F: the drawn C2 (5.27276e-13 F) and the pump's output capacitance
 // at 0.9 V (2.5507750000000003e-13 F, cp.gain), which stands across it.
 `ifndef SLORQ_PARAMS_SVH
@@ -418,6 +420,20 @@ package slorq_params;
   // tuning path's pole-zero pair (vtune to the varactors' oxide); 0: none
   localparam real VCO_PZ_FZ_HZ = 42215727.80286973;
   localparam real VCO_PZ_FP_HZ = 30708300.22863536;
+
+  // Phase-switching stage: the change of its output's edge time [s] for a
+  // RETARD step from phase j to j+1 (0 I->Q, 1 Q->IB, 2 IB->QB, 3 QB->I);
+  // vco_model takes step j as 2 phsel_step_s(j) / (the four's sum) cycles
+  function automatic real phsel_step_s(input int j);
+    case (j)
+      0: phsel_step_s = 1.25e-10;
+      1: phsel_step_s = 1.25e-10;
+      2: phsel_step_s = 1.25e-10;
+      3: phsel_step_s = 1.25e-10;
+      default: phsel_step_s = 0.0;
+    endcase
+  endfunction
+
 endpackage
 /* verilator lint_on UNUSEDPARAM */
 `endif

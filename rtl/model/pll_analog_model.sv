@@ -7,7 +7,10 @@
 //   bias -> enables of the oscillator and the pump.
 //
 // Ports are the analog top's (band and icp as buses; the phase outputs
-// are not modelled); fosc_hz is added for benches. `ref` is a keyword of
+// are not modelled); fosc_hz is added for benches. ph_adv and ph_n, the
+// phase-switching stage's request of the spread-spectrum mode, default to
+// integer mode (0), so a bench that leaves them unconnected runs the
+// integer divider; the stage itself is modelled in vco_model. `ref` is a keyword of
 // SystemVerilog, so the port is the escaped name \ref  (connect it as
 // .\ref (clk) , or by position). Every corner figure comes from the
 // include slorq_params.svh (model/rn_params.py writes it from a corner's
@@ -47,8 +50,19 @@
 //     oscillator's enable: count_window is a hook (a variable of this
 //     module, 0 unless driven) that a bench drives from the logic's
 //     counting window, e.g. `always @* u_ana.count_window = u_ctrl...;`
-//   - Icarus only (four-state): no x or z on band, icp or the controls
-//     while en_bias is high
+//   - Icarus only (four-state): no x or z on band, icp, the controls or
+//     the phase-switching request while en_bias is high
+//   - the phase-switching request (ph_adv, ph_n): ph_n at most 4, and,
+//     while the divider runs, changed only between fb's falling edge and
+//     2.5 ns after it (fb low, PH_REQ_LATE_NS after its fall at most): the
+//     interface of the mode, in which the logic registers the request on
+//     fb's falling edge and the stage reads it at the 3rd rising edge of
+//     ck_div4 after fb's next rising edge (vco_model), so a request that
+//     moves while fb is high, or late in its low phase, is an error. (The
+//     flow's own bound at the logic's port is 4.0 ns after the fall, for
+//     the cell delays; this model checks the logic's change, in a
+//     simulation without them, against the tighter 2.5 ns, which any flop
+//     on the wrong edge misses.)
 // Warnings ($warning, counted in n_warn): each excursion of vtune outside
 // the tuning range with the loop closed, with its peak and length, when it
 // ends; the band changed while the loop is closed; en_vco or en_cp raised
@@ -83,7 +97,11 @@ module pll_analog_model #(
   input  logic       en_cp,
   input  logic       rst_div,
   output real        vtune,
-  output real        fosc_hz
+  output real        fosc_hz,
+  // the phase-switching stage's request (pll_ctrl's ph_adv, ph_n: registered
+  // on fb's falling edge); the defaults are integer mode
+  input  logic       ph_adv = 1'b0,
+  input  logic [2:0] ph_n = 3'd0
 );
   import slorq_params::*;
 
@@ -101,7 +119,8 @@ module pll_analog_model #(
                      .v_out(v_cp), .i_out(i_cp), .biased(cp_biased));
   lf_model #(.TICK_S(TICK_S), .V0(VT0))
              u_lf   (.i_in(i_cp), .v_in(v_cp), .vtune(vtune), .vtune_avg(vtune_avg));
-  vco_model  u_vco  (.en(vco_en), .band(band), .vtune(vtune_avg), .ck_div4(ck_div4), .fosc_hz(fosc_hz));
+  vco_model  u_vco  (.en(vco_en), .band(band), .vtune(vtune_avg), .ck_div4(ck_div4), .fosc_hz(fosc_hz),
+                     .fb(fb), .ph_adv(ph_adv), .ph_n(ph_n));
   div32_model u_div (.ck_div4(ck_div4), .rst_n(rst_div), .fb(fb));
   retime_model u_ret (.d(updn), .ck(\ref ), .q(lock_smp));
 
@@ -170,11 +189,11 @@ module pll_analog_model #(
 
     // (^ of a vector is x when any bit is x or z; $isunknown of a
     // concatenation is wrong in Icarus 13)
-    if (en_bias === 1'b1 && (^{band, icp, cal_hold, en_vco, en_cp, rst_div}) === 1'bx) begin
+    if (en_bias === 1'b1 && (^{band, icp, cal_hold, en_vco, en_cp, rst_div, ph_adv, ph_n}) === 1'bx) begin
       if (!x_bad) begin
         n_err++;
-        $error("pll_analog_model: unknown control input: band %b icp %b cal_hold %b en_vco %b en_cp %b rst_div %b",
-               band, icp, cal_hold, en_vco, en_cp, rst_div);
+        $error("pll_analog_model: unknown control input: band %b icp %b cal_hold %b en_vco %b en_cp %b rst_div %b ph_adv %b ph_n %b",
+               band, icp, cal_hold, en_vco, en_cp, rst_div, ph_adv, ph_n);
       end
       x_bad = 1'b1;
     end else x_bad = 1'b0;
@@ -200,6 +219,27 @@ module pll_analog_model #(
   end
 
   always @(posedge vco_en) t_band_ns = $realtime;
+
+  // the phase-switching stage's request: at most 4 steps a feedback period,
+  // and changed only between fb's falling edge and PH_REQ_LATE_NS after it
+  // (the logic registers it on that edge; the stage reads it at the 3rd
+  // rising edge of ck_div4 after fb's next rising edge)
+  localparam real PH_REQ_LATE_NS = 2.5;
+  real  t_fb_fall_ns = -1.0;
+  always @(negedge fb) t_fb_fall_ns = $realtime;
+  always @(ph_adv or ph_n) begin
+    #0.001;   // a reset that changes the request with rst_div in the same step
+    if ((^ph_n) !== 1'bx && ph_n > 3'd4) begin
+      n_err++;
+      $error("pll_analog_model: ph_n %0d, more than the 4 steps of a feedback period", ph_n);
+    end
+    if (rst_div === 1'b1 && vco_en && t_fb_fall_ns >= 0.0 &&
+        (fb !== 1'b0 || $realtime - t_fb_fall_ns > PH_REQ_LATE_NS + 0.001)) begin
+      n_err++;
+      $error("pll_analog_model: ph_adv/ph_n changed with fb %b, %.3f ns after its falling edge (only while fb is low, at most %.1f ns after the fall)",
+             fb, $realtime - t_fb_fall_ns, PH_REQ_LATE_NS);
+    end
+  end
 
   always @(posedge count_window)
     if (($realtime - t_band_ns) * 1e-9 < VCO_SETTLE_S) begin

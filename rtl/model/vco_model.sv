@@ -52,12 +52,50 @@
 // arbitrary, as in the circuit). The 4.0 GHz tank itself and the 2.0 GHz
 // phases are not toggled (no block of the model needs them).
 // en low: no oscillation, ck_div4 low, fosc_hz = 0.
+//
+// The phase-switching stage (analog/phsel: between the quadrature
+// divider's 2.0 GHz phases I, Q, IB, QB and the second div2_cml) is modelled
+// here, since it acts on the phase from which ck_div4 is taken. It selects
+// one phase, sel (0 I, 1 Q, 2 IB, 3 QB; I at time 0). A RETARD step moves sel
+// from j to j+1 (mod 4) and puts ck_div4's next edges later by
+// step_j = 2 PHSEL_STEP_S[j] / (PHSEL_STEP_S[0] + ... + PHSEL_STEP_S[3])
+// oscillator cycles; an ADVANCE step moves sel from j to j-1 and puts them
+// earlier by step_(j-1). The step is taken as that share of the 2.0 GHz
+// period (half an oscillator cycle each when the four are equal), not as a
+// time: the four phases are a quarter period apart at every frequency of
+// the range, and the four steps of a whole turn then add to exactly one
+// 2.0 GHz period, so a turn moves no frequency. PHSEL_STEP_S[j] is the
+// phsel bench's change of the output's edge time for a retard step from
+// phase j (nominally 125 ps at 4.0 GHz, the default of the include when no
+// phsel figures are given). A step is a jump of the phase integral:
+// ph -= step (retard) or ph += step (advance), just after a rising edge of
+// ck_div4, so the next (falling) edge of ck_div4 comes step cycles later
+// (earlier), as when the second divider's clock moves to the next phase.
+// When: the request ph_adv (1 advance, 0 retard) and ph_n (steps, 0..4),
+// which the logic registers on fb's falling edge (it holds from there to
+// the next falling edge: pll_analog_model asserts it), are read at the
+// PHSEL_FIRST_SLOT-th (3rd) rising edge of ck_div4 after fb's rising edge
+// that follows (the request made at the fall of period n serves period
+// n+1), and ph_n steps are made, one at each rising edge of ck_div4 from
+// that one on (slots 3, 4, 5, 6 of the feedback period's 8), as the interface
+// of the mode gives them and analog/phsel.spice's header states (its flops
+// on fck find the 3rd rising edge after fb's, read the request there and
+// step on that edge and the next three as ph_n asks). With ph_n = 0
+// (integer mode) nothing here moves and the model is the integer one.
+// ph_acc counts the steps made (+1 a retard, -1 an advance) for benches.
+// Not modelled: the stage's own delay (a fixed delay of the feedback, as
+// the divider chain's), the stage's reset (rstb, the top's rst_div, which
+// holds it at I: the model's selection starts at I and is not reset, so a
+// restart of the divider after steps is not modelled), and any error of a
+// step's timing inside its slot.
 `timescale 1ns/1fs
 // Lint (Verilator -Wall): a behavioural model, not synthesised; its event
 // processes use blocking assignments, initialised variables, inputs read
 // both in edge and level processes, and delays computed at run time, on
 // purpose.
 /* verilator lint_off ZERODLY */
+/* verilator lint_off BLKSEQ */
+/* verilator lint_off PROCASSINIT */
 `include "slorq_params.svh"
 
 module vco_model (
@@ -65,7 +103,13 @@ module vco_model (
   input  logic [3:0] band,
   input  real        vtune,
   output logic       ck_div4,   // oscillator / 4 (the CML dividers' output)
-  output real        fosc_hz    // present frequency [Hz]
+  output real        fosc_hz,   // present frequency [Hz]
+  // the phase-switching stage's request (pll_ctrl's ph_adv, ph_n) and the
+  // feedback divider's output, from which its slots are counted; the
+  // defaults are integer mode
+  input  logic       fb = 1'b0,
+  input  logic       ph_adv = 1'b0,
+  input  logic [2:0] ph_n = 3'd0
 );
   import slorq_params::*;
 
@@ -80,6 +124,17 @@ module vco_model (
   logic [3:0] band_now;
   real  w, v_held;       // the tuning path's lagging part, and vtune since t_e
   real  r_pz, wp_pz;
+
+  // the phase-switching stage
+  localparam int PHSEL_FIRST_SLOT = 3;    // first step at this rising edge of ck_div4 after fb's
+  localparam int SLOT_SAT = 1000;         // the slot count saturates here (fb stopped)
+  real  step_cyc [0:3];  // retard step from phase j, in oscillator cycles
+  int   sel = 0;         // the selected phase: 0 I, 1 Q, 2 IB, 3 QB
+  int   slot = SLOT_SAT; // rising edges of ck_div4 since fb's last rising edge
+  int   req_n = 0;       // the request read at the first slot
+  logic req_adv = 1'b0;
+  int   ph_acc = 0;      // steps made: +1 a retard, -1 an advance (benches read it)
+  always @(posedge fb) slot = 0;
 
   // settled frequency of band b at tuning voltage v, linear in the table
   function automatic real f_set(input logic [3:0] b, input real v);
@@ -140,6 +195,13 @@ module vco_model (
     return f;
   endfunction
 
+  initial begin : phsel_steps
+    real s;
+    s = 0.0;
+    for (int j = 0; j < 4; j++) s = s + phsel_step_s(j);
+    for (int j = 0; j < 4; j++) step_cyc[j] = 2.0 * phsel_step_s(j) / s;
+  end
+
   initial begin
     tau_s = 0.0;
     wp_pz = (VCO_PZ_FZ_HZ > 0.0) ? 2.0 * 3.141592653589793 * VCO_PZ_FP_HZ : 0.0;
@@ -186,6 +248,25 @@ module vco_model (
       if (ph >= PH_EDGE - 1e-5) begin     // the crossing (1e-5 cycle = 2.5 fs)
         ph = ph - PH_EDGE;
         ck_div4 = ~ck_div4;
+        if (ck_div4 === 1'b1) begin
+          // a rising edge of ck_div4: the phase-switching stage's slot
+          if (slot < SLOT_SAT) slot++;
+          if (slot == PHSEL_FIRST_SLOT) begin
+            req_adv = ph_adv;
+            req_n = (^ph_n === 1'bx) ? 0 : int'(ph_n);
+          end
+          if (slot >= PHSEL_FIRST_SLOT && slot < PHSEL_FIRST_SLOT + req_n) begin
+            if (req_adv === 1'b1) begin
+              sel = (sel + 3) % 4;
+              ph = ph + step_cyc[sel];
+              ph_acc--;
+            end else begin
+              ph = ph - step_cyc[sel];
+              sel = (sel + 1) % 4;
+              ph_acc++;
+            end
+          end
+        end
       end
       if (band !== band_now && en === 1'b1) begin
         df_hz = f_now($realtime) - f_set(band, v_eff($realtime));
@@ -198,3 +279,5 @@ module vco_model (
   end
 endmodule
 /* verilator lint_on ZERODLY */
+/* verilator lint_on BLKSEQ */
+/* verilator lint_on PROCASSINIT */
