@@ -5,9 +5,11 @@ noise_cp: the pump's output noise current at its lock-like bias points, and the 
 * vt_run: the tuning voltage in lock), then this text.
 *
 * Circuit 1, the pump (analog/cp.spice) as benches/char_cp.sp has it: iref
-* 20 uA from an ideal current source (noiseless; it is also the noise
+* from an ideal current source (noiseless; it is also the noise
 * analysis's input, so that inoise = onoise / |d i_out / d iref| gives the
-* pump's gain from its reference current), control lines from DC sources
+* pump's gain from its reference current) set, after the first operating
+* point, to the current that the bias block of circuit 2 gives the pump at
+* this corner (its iref_cp output; the loop's bias, not 20 uA), control lines from DC sources
 * through 1 kohm, up, upb, dn, dnb from DC sources through 100 ohm with
 * their 7.5 fF wire loads; out held by a DC source at vt_run, which stands
 * for the loop filter (the filter's impedance, under 20 kohm, is far below
@@ -23,12 +25,15 @@ noise_cp: the pump's output noise current at its lock-like bias points, and the 
 * held by a DC source at 0.75 V (about the receiving diodes' level: the
 * outputs are long-channel PMOS in saturation, so the level hardly
 * matters); hib_cp and hib_vco carry its iref_cp and iref_vco output
-* currents (1 V per A).
+* currents (1 V per A); iref_cml (the quadrature divider's) has a source of
+* its own too, whose current the other noise decks take.
 *
 * Writes nz_cp_on.txt, nz_cp_off.txt (frequency, onoise_spectrum A/rtHz,
 * inoise_spectrum A/rtHz-per-A), nz_bias_cp.txt, nz_bias_vco.txt (A/rtHz),
 * 2 points a decade from 100 Hz to 1 GHz; prints the DC currents
-* i_cp_on_a (into out, on), i_bias_cp_a and i_bias_vco_a.
+* i_bias_cp_a, i_bias_vco_a and i_bias_cml_a (the bias block's outputs at
+* this corner), iref_cp_used_a (the pump's iref in the noise runs) and
+* i_cp_on_a (into out, on, at that iref).
 
 Vdd vdd 0 {vdd}
 Iref vdd iref dc 20u ac 1
@@ -64,8 +69,9 @@ Bout hout 0 v=i(Vout)
 Ven2 enb2 0 dc {vdd}
 Vbcp ib_cp 0 dc 0.75
 Vbvco ib_vco 0 dc 0.75
+Vbcml ib_cml 0 dc 0.75
 Vbrest ib_rest 0 dc 0.75
-Xbias enb2 ib_cp ib_vco ib_rest ib_rest ib_rest ib_rest ib_rest ib_rest ib_rest vdd 0 bias
+Xbias enb2 ib_cp ib_vco ib_cml ib_rest ib_rest ib_rest ib_rest ib_rest ib_rest vdd 0 bias
 Bbcp hib_cp 0 v=i(Vbcp)
 Bbvco hib_vco 0 v=i(Vbvco)
 
@@ -76,11 +82,18 @@ set wr_vecnames
 option numdgt=10
 op
 let ion = i(Vout)
-let ibcp = -i(Vbcp)
-let ibvco = -i(Vbvco)
-echo "i_cp_on_a = $&ion"
+let ibcp = i(Vbcp)
+let ibvco = i(Vbvco)
+let ibcml = i(Vbcml)
 echo "i_bias_cp_a = $&ibcp"
 echo "i_bias_vco_a = $&ibvco"
+echo "i_bias_cml_a = $&ibcml"
+alter Iref dc = $&ibcp
+echo "iref_cp_used_a = $&ibcp"
+destroy all
+op
+let ion = i(Vout)
+echo "i_cp_on_a = $&ion"
 destroy all
 noise v(hout) Iref dec 2 1e2 1e9
 setplot previous

@@ -5,11 +5,14 @@ noise_osc: the oscillator at one band and tuning voltage, with or without a trai
 * source vt_run, the kick train and the stop time), then this text.
 *
 * Circuit: as benches/osc.sp (the oscillator's characterisation): the vco
-* with its coil, its tank loaded by the first divide-by-2 (div2_cml, 50 uA
+* with its coil, its tank loaded by the first divide-by-2 (div2_cml, ib_cml
 * into its iref) and by the tank nets' 7.5 fF wire estimate; vtune driven
 * as in the loop, by the tuning source through 100 ohm into the loop
 * filter's input, the filter (cell lf) on vtune with its 30 fF wire; the
-* 100 uA oscillator bias through a PMOS mirror; band code and en from
+* oscillator's bias ib_vco through a PMOS mirror; ib_vco and ib_cml are the
+* bias block's iref_vco and iref_cml currents at this corner
+* (benches/noise_cp.sp's i_bias_vco_a and i_bias_cml_a: the loop's bias,
+* not 100 and 50 uA); band code and en from
 * sources through 1 kohm. The tank starts from .ic at its running mean
 * level (vcm0, as osc.sp) +- 1 mV.
 *
@@ -35,8 +38,8 @@ noise_osc: the oscillator at one band and tuning voltage, with or without a trai
 * No figure is computed here; model/noise.py reads the file.
 
 * The parameters come from model/noise.py, before this text: vt_run, d0..d3,
-* kick, q_kick, w_kick, n_kick, m_kick, t_osc, t_k0, t_stop, tstep, ib_scale
-* (the oscillator's bias current as a share of its 100 uA).
+* kick, q_kick, w_kick, n_kick, m_kick, t_osc, t_k0, t_stop, tstep, ib_vco,
+* ib_cml, ib_scale (the oscillator's bias current as a share of ib_vco).
 .param t_kper={(m_kick + 0.618)*t_osc}
 .param vcm0={1.03 + 0.8*(vdd - 1.8)}
 .csparam t_stop={t_stop}
@@ -44,10 +47,10 @@ noise_osc: the oscillator at one band and tuning voltage, with or without a trai
 
 Vdd vdd 0 {vdd}
 Vddv vddv 0 {vdd}
-Ibs nbp 0 {100u*ib_scale}
+Ibs nbp 0 {ib_vco*ib_scale}
 XMbd nbp nbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMbo iref nbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Iref2 vdd iref2 50u
+Iref2 vdd iref2 {ib_cml}
 Ven en0 0 {vdd}
 Ren en0 en 1k
 Vt vt0 0 {vt_run}

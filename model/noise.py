@@ -27,7 +27,18 @@ on vtune and the tuning path's pole-zero pair) gives vt0 (the vtune at 32 x
 loop's Icp (the pump's charge per cycle against error on a moving output,
 not its DC current) and the pump's output capacitance beside C2; so the
 loop's transfer functions are the model bench's (model/bands.py open_loop). char_pfd gives the PFD's pulse
-widths in lock.
+widths in lock. The blocks' bias currents are the bias block's at the
+corner, as the loop has them (benches/noise_cp.sp runs first and measures
+its iref_cp, iref_vco and iref_cml outputs; the pump's, the oscillator's
+and the first divider's decks take those currents, and every divider and
+buffer deck has the bias block itself).
+
+Two modes, the same sources: integer mode (N = 32; rj_ps, the row of
+signoff/slorq.limits.toml) and fractional mode at N = 31.84 (the Slorq
+specification, section 6: rj_frac_ps, the row of signoff/ssc.limits.toml),
+where the loop's transfers are taken at N = 31.84 and two sources join:
+the modulator's quantisation noise (dsm) and the phase-switching stage
+(phsel).
 
 Sources, each a phase-noise PSD at the 4.0 GHz oscillator, then shaped by
 the loop (G the open loop, T = G / (1 + G)):
@@ -87,17 +98,55 @@ the loop (G the open loop, T = G / (1 + G)):
   ref   the reference: an ASSUMPTION, not simulated: L_ref = -140 dBc/Hz at
         10 kHz falling 20 dB a decade, on a -155 dBc/Hz floor (a 125 MHz
         crystal oscillator's class), times N^2 |T|^2.
-  div   the dividers and buffers: an ESTIMATE from a short .noise, stated
-        as one: every divider and buffer stage is taken as the phase
-        buffer's first stage (benches/noise_buf.sp: cml2cmos at its
-        self-biased switching point, its noise voltage spectrum there and
-        its gain at 2 GHz), its edge's slope that gain times the divider's
-        swing (BUF_IN_PEAK_V a side, not simulated here) at the stage's
-        signal frequency; the noise below half the edge rate maps to
-        timing directly, the rest folds down evenly. The feedback path (CML
-        /2, its buffer, three TSPC stages: FB_STAGES, the edge at fref) acts
-        as the reference does (N^2 |T|^2); the quadrature /2 and the phase
-        buffer (OUT_STAGES) add to each 2.0 GHz phase unfiltered.
+  div   the dividers and buffers, each stage its own term (an ESTIMATE,
+        stated as one). benches/noise_div.sp: the analog top's divider
+        chain and phase buffers in one transient at the corner, on the
+        bias block, the tank driven at the oscillator's own mean level and
+        amplitude (from this bench's run without kicks); stage_points reads
+        each stage's input slope at the crossing that launches its edge,
+        its nodes' levels at that instant, and (for a held-node figure)
+        the time from the launch to its node's crossing. Then
+        benches/noise_stage.sp freezes each stage there (quasi-static):
+        the quadrature div2_cml (divq) and the second div2_cml (divf),
+        outputs and clock gates held, the figure the output pair's
+        differential short-circuit current (its clock pair steering the
+        tail), gain in A/V; the phase buffer (buf_out) and the feedback
+        buffer (buf_fb, cml2cmos), inputs at the pair's crossing level,
+        the figure the first stage's output a1, gain in V/V; div8_tspc's
+        three stages (tspc1, tspc2: their rising q, whose decision node y
+        the clock's NMOS discharges; tspc3: its falling q, fb's rising
+        edge), clock, q, x and y held, the figure the decision node's
+        short-circuit current, gain in A/V. Every gain is per volt of the
+        stage's input with both inputs of a pair driven (+0.5, -0.5 V; one
+        side alone gives half the gain). A stage's edge timing PSD: its
+        figure's noise over (gain x input slope)^2 (stage_timing_parts),
+        a held-node current weighted by its integration time's
+        equivalent bandwidth 1 / (2 tau); the noise below half the edge
+        rate maps directly, the rest folds down evenly. The feedback
+        stages (divf, buf_fb, tspc1..3; the edge at fref) by |T|^2; the
+        phase buffer, outside the loop, unfiltered (its edge at 2.0 GHz);
+        the quadrature divider, which feeds both, by |1 - T|^2 on what the
+        phases and the feedback see alike and |T|^2 on what only the
+        feedback's slower sampling folds in (stage_terms). Each stage's
+        share is printed by name. Not counted: the inverters after
+        cml2cmos's first stage and div8_tspc's output inverter, which see
+        edges many times steeper; the correlation between the stages'
+        bias legs (one gate line in the bias block), taken as none.
+  dsm   (fractional mode) the modulator's quantisation noise: MASH 1-1-1
+        stepping the feedback phase by half an oscillator cycle once a
+        reference period, S_phi = (2 pi 0.5)^2 2 / (12 fref) |2 sin(pi f /
+        fref)|^4 at the oscillator (dsm_phase_psd: single-sided, as every
+        S_phi here), times |T|^2 at N = 31.84.
+  phsel (both modes, where the netlist holds the cell phsel) the
+        phase-switching stage (benches/noise_phsel.sp: held at the I phase,
+        its I pair at its crossing level from the chain's transient, the
+        figure its output's difference, gain V/V, the slope the I pair's):
+        a feedback stage, by |T|^2. It sits in the feedback path in either
+        mode (in integer mode it holds one phase and still carries the
+        feedback edge), so where the netlist holds it both rj_ps and
+        rj_frac_ps count it; rj_frac_ps is printed only then, since the
+        specification's figure includes it (without it the bench prints
+        rj_frac_without_phsel_ps and says so).
 
 Each 2.0 GHz phase has half the oscillator's phase (its PSD a quarter,
 -6 dB); L(f) = S_phi / 2. The jitter: rj = sqrt(integral of S_phi over 10
@@ -105,23 +154,35 @@ kHz to 40 MHz) / (2 pi 2.0 GHz), by source and in all (the sources
 uncorrelated).
 
 Prints (`name = number`; every note to standard error, where each figure
-is said to be an estimate): rj_ps, rj_cp_ps, rj_bias_ps, rj_lf_ps,
-rj_vco_ps, rj_ref_ps, rj_div_ps, pn_<offset>_dbc_hz (the total at each 2.0
-GHz phase at 10 kHz, 100 kHz, 1 MHz, 10 MHz, 40 MHz),
-vco_free_pn_1mhz_dbc_hz (the free-running oscillator at 4.0 GHz),
+is said to be an estimate). Integer mode (N = 32): rj_ps, rj_cp_ps,
+rj_bias_ps, rj_lf_ps, rj_vco_ps, rj_ref_ps, rj_div_ps (all the divider and
+buffer stages), rj_st_<stage>_ps for each stage (divq, buf_out, divf,
+buf_fb, tspc1, tspc2, tspc3, and phsel where it is simulated; at the
+2.0 GHz phase, each after its own shaping). Fractional mode (N = 31.84):
+rj_frac_ps (only where the netlist holds phsel; else
+rj_frac_without_phsel_ps), rj_frac_<source>_ps for the sources above and
+dsm (and phsel), rj_frac_st_<stage>_ps. Then pn_<offset>_dbc_hz (integer
+mode's total at each 2.0 GHz phase at 10 kHz, 100 kHz, 1 MHz, 10 MHz, 40
+MHz), vco_free_pn_1mhz_dbc_hz (the free-running oscillator at 4.0 GHz),
 gamma_rms, gamma_dc (the ISF normalised by the tank's charge swing q_max =
 C_node A, C_node = 2 / (w0^2 L_eff), A the single-ended amplitude),
 vco_dfdi_mhz_ua and vco_dfdi_isf_mhz_ua (the bias sensitivity, direct and
-from the ISF) with vco_flicker_scale, and the operating point (band,
+from the ISF) with vco_flicker_scale, the operating point (band,
 icp_code, vt0_v, kvco_mhz_v, icp_ua, bw_mhz, pfd_on_share, f_isf_ghz,
-vco_amp_v, buf_gain_a1). Writes phase_noise.csv (L(f) by source, dBc/Hz at
-each 2.0 GHz phase, 1 kHz to 100 MHz) in the run folder;
-model/noise_plot.py draws it.
+vco_amp_v, div_tank_mean_v and div_tank_peak_v (the divider chain's
+drive), iref_vco_ua, iref_cml_ua, iref_cp_ua (the bias block's currents
+used)) and each stage's st_<stage>_gain and st_<stage>_slope_v_ns (its
+input's slope at its launch). Writes phase_noise.csv and
+phase_noise_frac.csv (L(f) by source, dBc/Hz at each 2.0 GHz phase, 1 kHz
+to 100 MHz, in each mode) in the run folder; model/noise_plot.py draws
+them.
 
-Run time at slow: 3.0 to 3.5 minutes on two ngspice processes, 3.9 to 4.4
-minutes of CPU in all (two signoff sims with other runs on the machine):
-the one-band characterisation 40 s, the kick run 150 s, the three runs
-without kicks 25 s each, char_pfd 22 s, the .noise decks 1 s each.
+Run time (`signoff sim signoff/slorq.toml noise --corner X`, two ngspice
+processes, other runs on the machine): 146 s at slow, 137 s at typical,
+157 s at fast; the one-band characterisation 25 to 31 s, char_cp_gain 44
+s, the kick run 63 s, the runs without kicks 8 s each, char_pfd 15 s,
+benches/noise_div.sp 17 s, benches/noise_stage.sp 9 s,
+benches/noise_phsel.sp 2 s, the other .noise decks 1 to 5 s each.
 
 Checks made once by hand on that run's files (not part of the bench): kicks
 of 20 fC give Gamma rms and DC within 0.4 % and 0.8 % of those of 10 fC
@@ -137,6 +198,7 @@ import concurrent.futures
 import math
 import os
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -170,16 +232,33 @@ MAX_GAP_SHARE = 3.0 / N_KICK  # largest gap between kick phases, share of a cycl
 LINEAR_RESID_S = 20e-15     # largest rms residual of a segment's line fit
 IB_STEP = 0.05              # the bias runs: 1 -+ this share
 
-# the reference (assumption) and the dividers (estimate)
+# the reference (assumption)
 REF_L10K_DBC = -140.0
 REF_FLOOR_DBC = -155.0
-BUF_IN_PEAK_V = 0.26        # the divider's output swing a side at the buffer (cml2cmos's runs)
-FB_STAGES = 5               # CML /2, its buffer, three TSPC /2 (the feedback edge at fref)
-FB_SIGNAL_HZ = 1.0e9        # the feedback buffer's input (the second /2's output)
-OUT_STAGES = 2              # the quadrature CML /2 and the phase buffer (each 2.0 GHz phase)
+
+# the divider and buffer stages (benches/noise_div.sp, benches/noise_stage.sp):
+# each stage's role. The feedback path's stages (the edge at fref, shaped by
+# the loop): the second div2_cml, the feedback buffer, div8_tspc's three
+# stages; the phase-switching stage joins them where the netlist holds it.
+# The quadrature div2_cml feeds both the feedback path and the phases; the
+# phase buffer only the phases (outside the loop).
+FB_STAGE_NAMES = ("divf", "buf_fb", "tspc1", "tspc2", "tspc3")
+OUT_STAGE_NAMES = ("divq", "buf_out")
+STAGE_NAMES = ("divq", "buf_out") + FB_STAGE_NAMES
+NOISE_STAGE_KEYS = {"divq": "q", "divf": "f", "buf_out": "bo", "buf_fb": "bf",
+                    "tspc1": "t1", "tspc2": "t2", "tspc3": "t3"}
+DIV_T_FROM_S = 10e-9        # benches/noise_div.sp: the edges read from here on
+
+# fractional mode (the Slorq specification, section 6): N = 32 - alpha / 2
+# at alpha = 0.32; the modulator (MASH 1-1-1) steps the feedback phase by
+# one quadrature phase, half an oscillator cycle, once a reference period
+N_FRAC = 31.84
+DSM_STEP_CYCLES = 0.5       # the phase step in oscillator cycles
+DSM_ORDER = 3               # MASH 1-1-1
 
 OFFSETS_HZ = (10e3, 100e3, 1e6, 10e6, 40e6)
 SOURCES = ("cp", "bias", "lf", "vco", "ref", "div")
+FRAC_SOURCES = SOURCES + ("dsm", "phsel")
 
 
 class NoiseError(RuntimeError):
@@ -464,6 +543,211 @@ def stage_jitter_psd(f, f_v, s_v, slope, f_sample):
     return (loglog_interp(f, f_v, s_v) + alias) / slope ** 2
 
 
+def stage_timing_parts(f, f_v, s_v, gain, slope_in, f_sample, tau=None):
+    """A stage's edge timing PSD [s^2/Hz] in two parts, (direct(f), folded):
+    s_v(f_v) the noise of the stage's figure at its launch point [V^2/Hz or
+    A^2/Hz], gain the figure's change per volt of the stage's input at the
+    input's frequency [V/V or A/V], slope_in the input's slope at its
+    crossing [V/s]: the figure crosses at gain x slope_in, and its noise
+    shifts the crossing by noise / (gain x slope_in). direct: the noise
+    below half the edge rate f_sample, at the offsets f; folded: the rest
+    of the spectrum folded down, spread evenly over 0 .. f_sample / 2 (a
+    constant).
+    tau (for a figure that is a held node's short-circuit current, which
+    no bandwidth of its own limits): the time from the launch to the
+    node's crossing, over which the node integrates the noise current
+    before its edge. The edge sees the current's mean over tau, whose
+    equivalent noise bandwidth is 1 / (2 tau): the spectrum is weighted by
+    1 / (1 + (pi f tau)^2), a pole at 1 / (pi tau) with that bandwidth, and
+    the part beyond the spectrum's last point is added in closed form
+    (its last density times the pole's tail, 1 / (pi^2 tau^2 f_end)).
+    Without tau (a node voltage, which its own circuit band-limits) the
+    spectrum is taken as it is, up to its last point."""
+    if not (gain > 0 and math.isfinite(gain)):
+        raise NoiseError(f"a stage's gain {gain!r} must be finite and > 0")
+    if not (slope_in > 0 and math.isfinite(slope_in)):
+        raise NoiseError(f"a stage's input slope {slope_in!r} must be finite and > 0")
+    if not f_sample > 0:
+        raise NoiseError("a stage's sample rate must be > 0")
+    if tau is not None and not (tau > 0 and math.isfinite(tau)):
+        raise NoiseError(f"a stage's integration time {tau!r} must be finite and > 0")
+    f_v = _finite(f_v, "f")
+    s_v = _finite(s_v, "the PSD")
+    if f_v[-1] <= f_sample / 2:
+        raise NoiseError("the stage's noise spectrum ends below half its sample rate")
+    sl2 = (gain * slope_in) ** 2
+    if tau is None:
+        alias = integrate_psd(f_v, s_v, f_sample / 2, f_v[-1]) / (f_sample / 2)
+        return loglog_interp(f, f_v, s_v) / sl2, alias / sl2
+    win = 1 / (1 + (math.pi * f_v * tau) ** 2)
+    tail = s_v[-1] * win[-1] * (1 + (math.pi * f_v[-1] * tau) ** 2) / (math.pi ** 2 * tau ** 2 * f_v[-1])
+    alias = (integrate_psd(f_v, s_v * win, f_sample / 2, f_v[-1]) + tail) / (f_sample / 2)
+    return loglog_interp(f, f_v, s_v * win) / sl2, alias / sl2
+
+
+def sine_diff_slope(amp_side, f_sig):
+    """The slope [V/s] at the crossing of the difference of two antiphase
+    sines of peak amp_side each (a pair driven from both sides): 2 x 2 pi f
+    amp_side; a single-ended input's is half of it."""
+    if not (amp_side > 0 and f_sig > 0):
+        raise NoiseError("a swing and a frequency must be > 0")
+    return 2 * 2 * math.pi * f_sig * amp_side
+
+
+def dsm_phase_psd(f, fref=FREF_HZ, step_cycles=DSM_STEP_CYCLES, order=DSM_ORDER):
+    """The modulator's quantisation noise as the feedback divider's phase,
+    referred to the oscillator [rad^2/Hz, single-sided, as every S_phi
+    here]: an order-m MASH's last quantiser error e (uniform over one step,
+    variance 1/12, white at fref: single-sided 2 / (12 fref) a step^2 a
+    Hz) reaches the modulus through (1 - z^-1)^m and the phase, its sum,
+    through (1 - z^-1)^(m - 1); a step is step_cycles of the oscillator,
+    2 pi step_cycles rad:
+        S_phi(f) = (2 pi step_cycles)^2 2 / (12 fref) |2 sin(pi f / fref)|^(2 (m - 1)).
+    Its integral over 0 .. fref / 2 is the phase's variance, (2 pi
+    step_cycles)^2 C(2m - 2, m - 1) / 12 (for m = 3: 6 / 12 steps^2, the
+    sum of p = e3[k] - 2 e3[k-1] + e3[k-2]'s squared weights over 12).
+    (The same expression without the factor 2 is the two-sided density,
+    which is L(f).)"""
+    f = np.asarray(f, dtype=float)
+    if not (fref > 0 and step_cycles > 0 and int(order) == order and order >= 1):
+        raise NoiseError("the modulator's rate, step and order must be > 0")
+    w = (2 * math.pi * step_cycles) ** 2 * 2 / (12 * fref)
+    return w * np.abs(2 * np.sin(math.pi * f / fref)) ** (2 * (int(order) - 1))
+
+
+def _at(t, v, tc):
+    return np.interp(tc, t, v)
+
+
+def _slope_at(t, v, tc):
+    return np.interp(tc, t, np.gradient(v, t))
+
+
+def _launches(t_in, t_out, what):
+    """For each output crossing, the last input crossing before it."""
+    t_in = np.asarray(t_in)
+    t_out = np.asarray(t_out)
+    idx = np.searchsorted(t_in, t_out) - 1
+    ok = idx >= 0
+    if not np.any(ok):
+        raise NoiseError(f"{what}: no input crossing before any output crossing")
+    return t_in[idx[ok]]
+
+
+def stage_points(w, vdd, t_from=DIV_T_FROM_S):
+    """Each stage's launch point from benches/noise_div.sp's waveforms w (a
+    mapping of vector names to arrays, 'time' among them): per stage the
+    mean over its edges after t_from of its input's slope at the crossing
+    that launches the edge [V/s] and of its nodes' levels at that instant
+    [V], with its input frequency [Hz] and the number of edges.
+    - div2_cml (divq, divf): the output pair's rising crossing (ip - in);
+      the launch is the last crossing, either way, of its clock gates'
+      difference (ckpi - ckni) before it; slope of that difference,
+      levels of the four outputs and of the gates' mean.
+    - cml2cmos (buf_out on qi/qib, buf_fb on fi/fib): the rising crossing
+      of inp - inn, which launches out's rising edge; slope of the
+      difference, the pair's mean level.
+    - div8_tspc stages: the clock's last rising crossing of vdd / 2 before
+      the edge that the next stage takes (a rising q1, q2; a falling q3,
+      fb's rising edge); the clock's slope, the clock's, q's, x's and
+      y's levels.
+    NoiseError on a missing vector, a stage with no edge after t_from or
+    a slope that is not > 0."""
+    from meas.edges import crossings
+    try:
+        t = np.asarray(w["time"], dtype=float)
+        v = {k: np.asarray(w[f"v({k})"], dtype=float) for k in (
+            "tp", "tn", "qi", "qib", "qq", "qqb", "fi", "fib", "fq", "fqb", "fck", "xdivq.ckpi",
+            "xdivq.ckni", "xdivf.ckpi", "xdivf.ckni", "xdiv8.q1", "xdiv8.q2", "xdiv8.q3",
+            "xdiv8.x1.x", "xdiv8.x1.y", "xdiv8.x2.x", "xdiv8.x2.y", "xdiv8.x3.x", "xdiv8.x3.y")}
+    except KeyError as e:
+        raise NoiseError(f"noise_div.sp wrote no {e}") from None
+    if len(t) < 100 or np.any(np.diff(t) <= 0):
+        raise NoiseError("noise_div.sp's time points are too few or do not rise")
+
+    def xings(vd, rising=True, level=0.0, hyst_share=0.1):
+        sw = float(np.max(vd) - np.min(vd))
+        if not sw > 0.05:
+            raise NoiseError("a stage's node does not switch")
+        c = crossings(t, vd, level, rising=rising, hysteresis=hyst_share * sw)
+        return c
+
+    def finish(name, tl, slopes, levels, f_sig, t_node=None):
+        keep = tl >= t_from
+        if not np.any(keep):
+            raise NoiseError(f"stage {name}: no edge after {t_from * 1e9:g} ns")
+        sl = np.abs(slopes[keep])
+        if not np.all(sl > 0):
+            raise NoiseError(f"stage {name}: an input slope that is not > 0")
+        out = {"slope": float(np.mean(sl)), "f_sig": f_sig, "edges": int(np.count_nonzero(keep)),
+               "levels": {k: float(np.mean(x[keep])) for k, x in levels.items()}, "tau": None}
+        if t_node is not None:
+            # the first crossing of the figure's node after each launch
+            t_node = np.asarray(t_node)
+            j = np.searchsorted(t_node, tl[keep])
+            if np.any(j >= len(t_node)):
+                raise NoiseError(f"stage {name}: a launch with no crossing of its node after it")
+            tau = t_node[j] - tl[keep]
+            if not np.all(tau > 0):
+                raise NoiseError(f"stage {name}: its node crosses before its launch")
+            out["tau"] = float(np.mean(tau))
+        return out
+
+    pts = {}
+    t_osc = np.diff(xings(v["tp"] - v["tn"]))
+    f_osc = 1 / float(np.median(t_osc[len(t_osc) // 2:]))
+    for name, ck, ip, inn, qp, qn, f_sig in (
+            ("divq", "xdivq", "qi", "qib", "qq", "qqb", f_osc),
+            ("divf", "xdivf", "fi", "fib", "fq", "fqb", f_osc / 2)):
+        cd = v[f"{ck}.ckpi"] - v[f"{ck}.ckni"]
+        t_in = np.sort(np.concatenate((xings(cd, True), xings(cd, False))))
+        t_out = xings(v[ip] - v[inn], True)
+        tl = _launches(t_in, t_out, name)
+        lev = {"ip": _at(t, v[ip], tl), "in": _at(t, v[inn], tl), "qp": _at(t, v[qp], tl),
+               "qn": _at(t, v[qn], tl),
+               "ck": 0.5 * (_at(t, v[f"{ck}.ckpi"], tl) + _at(t, v[f"{ck}.ckni"], tl))}
+        pts[name] = finish(name, tl, _slope_at(t, cd, tl), lev, f_sig, t_out)
+    for name, a, b, f_sig in (("buf_out", "qi", "qib", f_osc / 2), ("buf_fb", "fi", "fib", f_osc / 4)):
+        d = v[a] - v[b]
+        tl = xings(d, True)
+        lev = {"cm": 0.5 * (_at(t, v[a], tl) + _at(t, v[b], tl))}
+        if name == "buf_out":
+            # the Q pair's levels then: the phase-switching stage's other inputs
+            lev.update(qq=_at(t, v["qq"], tl), qqb=_at(t, v["qqb"], tl))
+        pts[name] = finish(name, tl, _slope_at(t, d, tl), lev, f_sig)
+    for k, (ck, f_sig, rising_q) in enumerate((("fck", f_osc / 4, True), ("xdiv8.q1", f_osc / 8, True),
+                                               ("xdiv8.q2", f_osc / 16, False)), start=1):
+        q = v[f"xdiv8.q{k}"]
+        t_ck = xings(v[ck], True, 0.5 * vdd)
+        tl = _launches(t_ck, xings(q, rising_q, 0.5 * vdd), f"tspc{k}")
+        lev = {"ck": _at(t, v[ck], tl), "q": _at(t, q, tl), "x": _at(t, v[f"xdiv8.x{k}.x"], tl),
+               "y": _at(t, v[f"xdiv8.x{k}.y"], tl)}
+        # the decision node: y falling (a rising q) or q falling
+        node = q if not rising_q else v[f"xdiv8.x{k}.y"]
+        t_node = xings(node, False, 0.5 * vdd, hyst_share=0.1)
+        pts[f"tspc{k}"] = finish(f"tspc{k}", tl, _slope_at(t, v[ck], tl), lev, f_sig, t_node)
+    return pts
+
+
+def stage_param_lines(pts):
+    """benches/noise_stage.sp's parameter lines from stage_points."""
+    out = []
+    for name, key in NOISE_STAGE_KEYS.items():
+        p = pts[name]
+        lv = p["levels"]
+        if name in ("divq", "divf"):
+            out.append(f".param {key}_ip={lv['ip']:.6f} {key}_in={lv['in']:.6f} {key}_qp={lv['qp']:.6f} "
+                       f"{key}_qn={lv['qn']:.6f} {key}_ck={lv['ck']:.6f}")
+        elif name.startswith("buf"):
+            out.append(f".param {key}_cm={lv['cm']:.6f}")
+        else:
+            out.append(f".param {key}_ck={lv['ck']:.6f} {key}_q={lv['q']:.6f} {key}_x={lv['x']:.6f} "
+                       f"{key}_y={lv['y']:.6f}")
+        out.append(f".param f_{key}={p['f_sig']:.6e}")
+        out.append(f".csparam f_{key}={{f_{key}}}")
+    return out
+
+
 def coil_noise(f0, temp_k, ls=1.2e-9, rs=2.89, cp=30e-15, rsub=400.0):
     """The coil's noise currents at f0 (analog/coil.spice's element values):
     (S_diff, S_node) [A^2/Hz]: the series branch's as a current between tp
@@ -539,7 +823,7 @@ def band_bits(band, prefix="d"):
     return " ".join(f"{prefix}{k}={(int(band) >> k) & 1}" for k in range(4))
 
 
-def run_osc(run_dir, sub, band, vt, kick, t_osc, ib_scale=1.0):
+def run_osc(run_dir, sub, band, vt, kick, t_osc, ib, ib_scale=1.0):
     """benches/noise_osc.sp: returns (t, v(tp), v(tn))."""
     from meas.wave import read_wrdata, MeasureError
     ch = _ch()
@@ -549,7 +833,8 @@ def run_osc(run_dir, sub, band, vt, kick, t_osc, ib_scale=1.0):
         t_stop = 16.2e-9
     line = (f".param vt_run={vt:.6f} {band_bits(band)} kick={int(kick)} q_kick={Q_KICK_C:.4e} "
             f"w_kick={W_KICK_S:.4e} n_kick={N_KICK} m_kick={M_KICK} t_osc={t_osc:.8e} "
-            f"t_k0={T_K0_S:.4e} t_stop={t_stop:.6e} tstep={TSTEP_S:.4e} ib_scale={ib_scale:.6f}")
+            f"t_k0={T_K0_S:.4e} t_stop={t_stop:.6e} tstep={TSTEP_S:.4e} ib_scale={ib_scale:.6f} "
+            f"ib_vco={ib[0]:.6e} ib_cml={ib[1]:.6e}")
     _, d = ch.run_deck("noise_osc.sp", run_dir, sub, [line])
     try:
         w = read_wrdata(d / "noise_osc.txt")
@@ -573,6 +858,17 @@ def freq_of(t, vp, vn, t_from=10e-9, cycles=20):
     if len(e) < cycles + 1:
         raise NoiseError("too few cycles after the slow nodes settle")
     return cycles / (e[cycles] - e[0])
+
+
+def tank_levels(t, vp, vn, t_from=10e-9):
+    """The tank node tp's mean and single-ended peak [V] after t_from, and
+    the tank's frequency [Hz]: the drive of benches/noise_div.sp."""
+    t = np.asarray(t, dtype=float)
+    sel = t >= t_from
+    if np.count_nonzero(sel) < 100:
+        raise NoiseError("too few points of the tank after the slow nodes settle")
+    x = np.asarray(vp, dtype=float)[sel]
+    return float(np.mean(x)), 0.5 * float(np.max(x) - np.min(x)), freq_of(t, vp, vn, t_from)
 
 
 def isf_from_run(t, vp, vn, t_osc):
@@ -602,16 +898,38 @@ def isf_from_run(t, vp, vn, t_osc):
     return coef, x, dphi, tmean, (ph, tp_pts, tn_pts), amp
 
 
-def run_osc_op(run_dir, band, vt, pts):
+BG_LINE = "Bg hg 0 v=0.25*(v(xvco.ga1)+v(xvco.ga2)+v(xvco.gb1)+v(xvco.gb2))"
+
+
+def varactor_mean_line(areas):
+    """benches/noise_osc_op.sp's Bg line: the mean of the varactor gates'
+    voltages weighted by the gate area each carries (a mapping of gate net
+    to um2, model/characterise.py varactor_gate_areas of the netlist)."""
+    if not areas:
+        raise NoiseError("no varactor gates to weight")
+    for g, a in areas.items():
+        if not (isinstance(a, (int, float)) and math.isfinite(a) and a > 0):
+            raise NoiseError(f"varactor gate {g}: area {a!r} is not a positive number")
+    tot = float(sum(areas.values()))
+    terms = "+".join(f"{a / tot:.6f}*v(xvco.{g})" for g, a in sorted(areas.items()))
+    return f"Bg hg 0 v={terms}"
+
+
+def run_osc_op(run_dir, band, vt, pts, ib_vco):
     """benches/noise_osc_op.sp at the cycle's points: per point the white
-    (at f0) and flicker PSDs of p, n, c, d, and the gate-mean spectrum."""
+    (at f0) and flicker PSDs of p, n, c, d, and the gate-mean spectrum.
+    The varactor gates' weights come from the netlist's vco subcircuit."""
     ch = _ch()
     ph, vp, vn = pts
-    lines = [f".param vt_run={vt:.6f} {band_bits(band)}"]
+    if not ib_vco > 0:
+        raise NoiseError("the oscillator's bias current must be > 0")
+    areas = ch.varactor_gate_areas(Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace"))
+    lines = [f".param vt_run={vt:.6f} {band_bits(band)} ib_vco={ib_vco:.6e}", ".csparam ib_vco={ib_vco}"]
     for k in range(N_POINTS):
         lines += [f".param vp_{k}={vp[k]:.6f} vn_{k}={vn[k]:.6f}",
                   f".csparam vp_{k}={{vp_{k}}}", f".csparam vn_{k}={{vn_{k}}}"]
-    fig, d = ch.run_deck("noise_osc_op.sp", run_dir, "osc_op", lines)
+    fig, d = ch.run_deck("noise_osc_op.sp", run_dir, "osc_op", lines,
+                         replace=[(BG_LINE, varactor_mean_line(areas))])
     if fig.get("noise_osc_op_points") != N_POINTS:
         raise NoiseError("noise_osc_op.sp did not finish its points")
     out = {o: {"white": [], "flick": []} for o in "pncd"}
@@ -623,7 +941,7 @@ def run_osc_op(run_dir, band, vt, pts):
     fg, sg, _ = read_spectrum(d / "nz_0_g.txt")
     try:
         out["didc"] = {o: np.array([fig[f"idc_105_{o}{k}_a"] - fig[f"idc_100_{o}{k}_a"]
-                                    for k in range(N_POINTS)]) / 5e-6 for o in "pn"}
+                                    for k in range(N_POINTS)]) / (0.05 * ib_vco) for o in "pn"}
     except KeyError as e:
         raise NoiseError(f"noise_osc_op.sp printed no {e}") from None
     return out, (fg, sg)
@@ -633,9 +951,9 @@ def run_cp_noise(run_dir, code, vt):
     ch = _ch()
     line = f".param vt_run={vt:.6f} {band_bits(code, 'c')}"
     fig, d = ch.run_deck("noise_cp.sp", run_dir, "cp_noise", [line, ".csparam vdd={vdd}"])
-    for k in ("i_bias_cp_a", "i_bias_vco_a"):
-        if k not in fig:
-            raise NoiseError(f"noise_cp.sp printed no {k}")
+    for k in ("i_bias_cp_a", "i_bias_vco_a", "i_bias_cml_a", "iref_cp_used_a"):
+        if not fig.get(k, 0) > 0:
+            raise NoiseError(f"noise_cp.sp printed no positive {k}")
     f_on, s_on, d_on = read_spectrum(d / "nz_cp_on.txt", 3)
     f_off, s_off, _ = read_spectrum(d / "nz_cp_off.txt", 3)
     gain_on = d_on[:, 1] / d_on[:, 2]          # |d i_out / d iref| in the on-state
@@ -648,28 +966,129 @@ def run_cp_noise(run_dir, code, vt):
             "s_bias_cp": s_bcp, "s_bias_vco": s_bvco, "fig": fig}
 
 
-def run_buf_noise(run_dir):
-    """benches/noise_buf.sp: the first stage's gain at 2 GHz and its noise spectrum."""
+def run_div_chain(run_dir, v_tank, a_tank, f_osc):
+    """benches/noise_div.sp at the oscillator's mean level and amplitude:
+    each stage's launch point (stage_points)."""
+    from meas.wave import read_wrdata, MeasureError
     ch = _ch()
-    fig, d = ch.run_deck("noise_buf.sp", run_dir, "buf_noise")
-    if "buf_gain_a1" not in fig:
-        raise NoiseError("noise_buf.sp printed no buf_gain_a1")
-    f, s2, _ = read_spectrum(d / "nz_buf.txt")
-    return {"gain": fig["buf_gain_a1"], "f": f, "s": s2}
+    if not (a_tank > 0 and f_osc > 0):
+        raise NoiseError("the tank's amplitude and frequency must be > 0")
+    line = f".param v_tank={v_tank:.6f} a_tank={a_tank:.6f} f_osc={f_osc:.6e}"
+    fig, d = ch.run_deck("noise_div.sp", run_dir, "div_chain", [line])
+    if not fig.get("noise_div_points", 0) > 100:
+        raise NoiseError("noise_div.sp did not finish its transient")
+    try:
+        w = read_wrdata(d / "noise_div.txt")
+    except MeasureError as e:
+        raise NoiseError(f"noise_div.sp: {e}") from None
+    return stage_points(w, float(os.environ["SIGNOFF_VDD"]))
+
+
+def run_stage_noise(run_dir, pts):
+    """benches/noise_stage.sp at the launch points: per stage its gain, its
+    noise spectrum, its input slope and frequency."""
+    ch = _ch()
+    fig, d = ch.run_deck("noise_stage.sp", run_dir, "stage_noise", stage_param_lines(pts))
+    if fig.get("noise_stage_runs") != len(NOISE_STAGE_KEYS):
+        raise NoiseError("noise_stage.sp did not finish its stages")
+    out = {}
+    for name, key in NOISE_STAGE_KEYS.items():
+        if f"gain_{key}" not in fig:
+            raise NoiseError(f"noise_stage.sp printed no gain_{key}")
+        f, s2, _ = read_spectrum(d / f"nz_st_{key}.txt")
+        out[name] = {"gain": fig[f"gain_{key}"], "f": f, "s": s2, "slope": pts[name]["slope"],
+                     "f_sig": pts[name]["f_sig"], "edges": pts[name]["edges"], "tau": pts[name]["tau"]}
+    return out
+
+
+def netlist_has_phsel(path=None):
+    """True when the netlist that signoff gives ($SIGNOFF_NETLIST) holds the
+    phase-switching stage's subcircuit (phsel)."""
+    p = Path(path or os.environ["SIGNOFF_NETLIST"])
+    try:
+        text = p.read_text(errors="replace")
+    except OSError as e:
+        raise NoiseError(f"the netlist cannot be read ({e})") from None
+    return any(ln.split()[:2] == [".subckt", "phsel"] for ln in text.lower().splitlines() if ln.strip())
+
+
+def run_phsel_noise(run_dir, pts):
+    """benches/noise_phsel.sp at the I pair's crossing (stage_points'
+    buf_out point, the same nodes): the stage's gain, noise spectrum, its
+    input's slope and frequency."""
+    ch = _ch()
+    p = pts["buf_out"]
+    lv = p["levels"]
+    lines = [f".param ps_cm={lv['cm']:.6f} ps_qq={lv['qq']:.6f} ps_qqb={lv['qqb']:.6f} f_ps={p['f_sig']:.6e}",
+             ".csparam f_ps={f_ps}"]
+    fig, d = ch.run_deck("noise_phsel.sp", run_dir, "phsel_noise", lines)
+    if fig.get("noise_phsel_runs") != 1 or "gain_ps" not in fig:
+        raise NoiseError("noise_phsel.sp did not finish")
+    f, s2, _ = read_spectrum(d / "nz_st_ps.txt")
+    return {"gain": fig["gain_ps"], "f": f, "s": s2, "slope": p["slope"], "f_sig": p["f_sig"],
+            "edges": p["edges"], "tau": None}
 
 
 # --------------------------------------------------------------------------
 # the budget
 # --------------------------------------------------------------------------
 
-def budget(op, cpn, osc, f):
-    """Phase-noise PSDs at the oscillator [rad^2/Hz] on the grid f, by
-    source (before the division to 2.0 GHz; 'div_out' is at the 2.0 GHz
-    phase already). op: the loop's point; cpn: run_cp_noise; osc: the
-    oscillator's terms."""
+def stage_terms(f, stages, t_cl, e_cl, fb_names=FB_STAGE_NAMES):
+    """Each divider and buffer stage's phase PSD at a 2.0 GHz phase
+    [rad^2/Hz] on the grid f, by name, from its timing PSD
+    (stage_timing_parts; stages: run_stage_noise's mapping):
+    - a feedback stage (fb_names): its edge reaches the detector once a
+      reference period (folded at fref) and the loop moves the oscillator
+      to follow it: (direct + folded at fref) |T|^2;
+    - the phase buffer (buf_out), outside the loop: (direct + folded at
+      2.0 GHz), unfiltered;
+    - the quadrature div2_cml (divq), ahead of both: the phases take its
+      edges at 2.0 GHz and the feedback the same edges once a reference
+      period; what both see alike (the direct part and the part folded at
+      2.0 GHz, which lands on the same offsets at fref) goes to the phases
+      less the loop's correction, |1 - T|^2 = |E|^2; what only the
+      feedback's sampling folds in (folded at fref less folded at 2.0 GHz)
+      reaches the phases through the loop, |T|^2.
+    Timing [s^2/Hz] to the phase's rad^2/Hz: (2 pi 2.0 GHz)^2."""
+    need = set(fb_names) | set(OUT_STAGE_NAMES)
+    missing = need - set(stages)
+    if missing:
+        raise NoiseError(f"no stage figures for {', '.join(sorted(missing))}")
+    w2 = (2 * math.pi * F_PHASE_HZ) ** 2
+    t2 = np.abs(t_cl) ** 2
+    e2 = np.abs(e_cl) ** 2
+    out = {}
+    for name in fb_names:
+        st = stages[name]
+        d, a = stage_timing_parts(f, st["f"], st["s"], st["gain"], st["slope"], FREF_HZ, st.get("tau"))
+        out[name] = w2 * (d + a) * t2
+    st = stages["buf_out"]
+    d, a = stage_timing_parts(f, st["f"], st["s"], st["gain"], st["slope"], F_PHASE_HZ, st.get("tau"))
+    out["buf_out"] = w2 * (d + a) * np.ones_like(t2)
+    st = stages["divq"]
+    d, a_ph = stage_timing_parts(f, st["f"], st["s"], st["gain"], st["slope"], F_PHASE_HZ, st.get("tau"))
+    _, a_fb = stage_timing_parts(f, st["f"], st["s"], st["gain"], st["slope"], FREF_HZ, st.get("tau"))
+    out["divq"] = w2 * ((d + a_ph) * e2 + max(a_fb - a_ph, 0.0) * t2)
+    return out
+
+
+def budget(op, cpn, osc, f, n=N, frac=False):
+    """Phase-noise PSDs on the grid f, by source: at the oscillator
+    [rad^2/Hz] before the division to 2.0 GHz, but for 'stages' (each
+    divider and buffer stage's own, at the 2.0 GHz phase already, by name;
+    'div' is their sum at the oscillator). op: the loop's point; cpn:
+    run_cp_noise; osc: the oscillator's terms and 'stages'
+    (run_stage_noise), with 'phsel' among them where the phase-switching
+    stage is simulated. n: the loop's division ratio (N, or N_FRAC in
+    fractional mode). frac: fractional mode: the modulator's quantisation
+    noise through the loop ('dsm', dsm_phase_psd x |T|^2) and the
+    phase-switching stage as a feedback stage ('phsel'; zero where
+    osc['stages'] holds none, which the bench reports)."""
     from model import bands
+    if not (n > 0):
+        raise NoiseError("the division ratio must be > 0")
     s = 2j * math.pi * f
-    g = bands.open_loop(s, op["icp_a"], op["kvco_hz_v"], N, op["filt"], op["pz"])
+    g = bands.open_loop(s, op["icp_a"], op["kvco_hz_v"], n, op["filt"], op["pz"])
     t_cl = g / (1 + g)
     e_cl = 1 / (1 + g)
     pz = op["pz"]
@@ -681,7 +1100,7 @@ def budget(op, cpn, osc, f):
     s_w = float(cpn["s_on"][-1])
     s_rest = np.maximum(cpn["s_on"] - s_w, 1e-60)
     s_cp_i = d * s_w + d * d * loglog_interp(f, fc, s_rest) + (1 - d) * loglog_interp(f, fc, cpn["s_off"])
-    g_cp = np.abs(2 * math.pi * N / op["icp_a"] * t_cl) ** 2
+    g_cp = np.abs(2 * math.pi * n / op["icp_a"] * t_cl) ** 2
     out = {"cp": s_cp_i * g_cp}
     # the bias block: into the pump (gain in the on-state, by d^2) and the oscillator
     s_bcp = d * d * loglog_interp(f, fc, cpn["s_bias_cp"] * cpn["gain_on"] ** 2)
@@ -699,38 +1118,40 @@ def budget(op, cpn, osc, f):
     s_vco_free = s_vco_free + op["kvco_hz_v"] ** 2 * loglog_interp(f, osc["fg"], osc["sg"]) / f ** 2
     out["vco"] = s_vco_free * np.abs(e_cl) ** 2
     out["vco_free"] = s_vco_free
-    # the reference (assumption) and the dividers (estimate)
-    out["ref"] = N ** 2 * ref_psd(f) * np.abs(t_cl) ** 2
-    # each stage's edge jitter from the phase buffer's first stage (.noise at its
-    # switching point), its input slope from the divider's swing (an estimate)
-    bf = osc["buf"]
-    slope_out = bf["gain"] * 2 * math.pi * F_PHASE_HZ * BUF_IN_PEAK_V
-    slope_fb = bf["gain"] * 2 * math.pi * FB_SIGNAL_HZ * BUF_IN_PEAK_V
-    st_fb = FB_STAGES * stage_jitter_psd(f, bf["f"], bf["s"], slope_fb, FREF_HZ)
-    out["div"] = (2 * math.pi * F_OSC_HZ) ** 2 * st_fb * np.abs(t_cl) ** 2
-    st_out = OUT_STAGES * stage_jitter_psd(f, bf["f"], bf["s"], slope_out, F_PHASE_HZ)
-    out["div_out"] = (2 * math.pi * F_PHASE_HZ) ** 2 * st_out
+    # the reference (assumption)
+    out["ref"] = n ** 2 * ref_psd(f) * np.abs(t_cl) ** 2
+    # each divider and buffer stage from its own simulation (at the phase)
+    stages = osc["stages"]
+    fb = FB_STAGE_NAMES + (("phsel",) if "phsel" in stages else ())
+    st = stage_terms(f, stages, t_cl, e_cl, fb)
+    out["stages"] = st
+    out["div"] = 4 * sum(st[k] for k in FB_STAGE_NAMES + OUT_STAGE_NAMES)
+    if frac:
+        out["dsm"] = dsm_phase_psd(f) * np.abs(t_cl) ** 2
+        out["phsel"] = 4 * st["phsel"] if "phsel" in st else np.zeros_like(f)
+    elif "phsel" in st:
+        # in integer mode the stage holds one phase and still carries the
+        # feedback edge: where it is in the loop it counts in both modes
+        out["div"] = out["div"] + 4 * st["phsel"]
     return out
 
 
-def at_phase(out):
+def at_phase(out, sources=SOURCES):
     """Each source's phase PSD at a 2.0 GHz phase [rad^2/Hz]."""
-    ph = {k: out[k] / 4 for k in SOURCES}
-    ph["div"] = ph["div"] + out["div_out"]
-    return ph
+    return {k: out[k] / 4 for k in sources}
 
 
 def l_dbc(s_phi):
     return 10 * np.log10(np.asarray(s_phi) / 2)
 
 
-def write_csv(path, f, ph):
-    cols = ["total"] + list(SOURCES)
-    tot = sum(ph[k] for k in SOURCES)
+def write_csv(path, f, ph, sources=SOURCES):
+    cols = ["total"] + list(sources)
+    tot = sum(ph[k] for k in sources)
     with open(path, "w") as fh:
         fh.write("f_hz," + ",".join(f"l_{c}_dbc_hz" for c in cols) + "\n")
         for i in range(len(f)):
-            vals = [tot[i]] + [ph[k][i] for k in SOURCES]
+            vals = [tot[i]] + [ph[k][i] for k in sources]
             fh.write(f"{f[i]:.6e}," + ",".join(f"{l_dbc(v):.3f}" for v in vals) + "\n")
 
 
@@ -759,26 +1180,43 @@ def bench_noise(corner, run_dir):
     log(f"noise: band {band}, pump code {code}, vt0 {vt0:.4f} V, KVCO {kvco / 1e6:.2f} MHz/V, "
         f"Icp {icp * 1e6:.1f} uA, bandwidth {pt['bw_hz'] / 1e6:.3f} MHz (model)")
 
+    # the bias block's currents at this corner (the loop's bias) first: the
+    # oscillator's decks take them
+    cpn = run_cp_noise(run_dir, code, vt0)
+    ib = (cpn["fig"]["i_bias_vco_a"], cpn["fig"]["i_bias_cml_a"])
+    nom = {}
+    nom_ready = threading.Event()
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
         def osc_chain():
             # the period at vt0 with the kick run's own time step sets the kicks' spacing
-            t_nom = 1 / freq_of(*run_osc(run_dir, "osc_nom", band, vt0, 0, t_osc))
-            r = run_osc(run_dir, "osc_isf", band, vt0, 1, t_nom)
+            try:
+                w_nom = run_osc(run_dir, "osc_nom", band, vt0, 0, t_osc, ib)
+                nom["w"] = w_nom
+            finally:
+                nom_ready.set()
+            t_nom = 1 / freq_of(*w_nom)
+            r = run_osc(run_dir, "osc_isf", band, vt0, 1, t_nom, ib)
             isf = isf_from_run(*r, t_nom)
-            opn = run_osc_op(run_dir, band, vt0, isf[4])
+            opn = run_osc_op(run_dir, band, vt0, isf[4], ib[0])
             return r, isf, opn
 
         def the_rest():
-            lo = run_osc(run_dir, "osc_ib_lo", band, vt0, 0, t_osc, 1 - IB_STEP)
-            hi = run_osc(run_dir, "osc_ib_hi", band, vt0, 0, t_osc, 1 + IB_STEP)
-            cpn = run_cp_noise(run_dir, code, vt0)
+            lo = run_osc(run_dir, "osc_ib_lo", band, vt0, 0, t_osc, ib, 1 - IB_STEP)
+            hi = run_osc(run_dir, "osc_ib_hi", band, vt0, 0, t_osc, ib, 1 + IB_STEP)
             pfd = ch.char_pfd(run_dir)
-            buf = run_buf_noise(run_dir)
-            return lo, hi, cpn, pfd, buf
+            nom_ready.wait()
+            if "w" not in nom:
+                raise NoiseError("the oscillator's run without kicks failed: no tank drive for the dividers")
+            v_tank, a_tank, f_tank = tank_levels(*nom["w"])
+            pts_div = run_div_chain(run_dir, v_tank, a_tank, f_tank)
+            stages = run_stage_noise(run_dir, pts_div)
+            if netlist_has_phsel():
+                stages["phsel"] = run_phsel_noise(run_dir, pts_div)
+            return lo, hi, pfd, stages, (v_tank, a_tank)
         f_osc = ex.submit(osc_chain)
         f_rest = ex.submit(the_rest)
         _, isf, (opn, (fg, sg)) = f_osc.result()
-        lo, hi, cpn, (_, up_s, dn_s), buf = f_rest.result()
+        lo, hi, (_, up_s, dn_s), stages, tank = f_rest.result()
 
     coef, x, dphi, tmean, pts, amp = isf
     ph = pts[0]
@@ -793,7 +1231,7 @@ def bench_noise(corner, run_dir):
     white += float(np.mean((hp - hn) ** 2)) * s_diff + float(np.mean(hp ** 2 + hn ** 2)) * s_node
     f_lo_ib = freq_of(*lo)
     f_hi_ib = freq_of(*hi)
-    dfdi = (f_hi_ib - f_lo_ib) / (2 * IB_STEP * 100e-6)
+    dfdi = (f_hi_ib - f_lo_ib) / (2 * IB_STEP * ib[0])
     # the same from the ISF and the quasi-static change of the tank currents
     # (a check of the method; the budget uses the bias runs' figure)
     dfdi_isf = float(np.mean(hp * opn["didc"]["p"] + hn * opn["didc"]["n"])) / (2 * math.pi)
@@ -811,21 +1249,43 @@ def bench_noise(corner, run_dir):
     g_rms, g_dc = isf_stats(coef)
     op = {"icp_a": icp, "kvco_hz_v": kvco, "filt": filt, "pz": pz, "on_share": on_share,
           "temp_k": temp_k}
-    osc = {"white": white, "flick": flick, "fg": fg, "sg": sg, "dfdi": dfdi, "buf": buf}
+    osc = {"white": white, "flick": flick, "fg": fg, "sg": sg, "dfdi": dfdi, "stages": stages}
     f = np.logspace(3, 8, 501)
+    # integer mode (N = 32): the row's noise.rj_ps
     out = budget(op, cpn, osc, f)
     phs = at_phase(out)
     rj = {k: jitter_rms_s(f, phs[k]) for k in SOURCES}
+    rj_st = {k: jitter_rms_s(f, v) for k, v in out["stages"].items()}
     total = math.sqrt(sum(v ** 2 for v in rj.values()))
     write_csv(run_dir / "phase_noise.csv", f, phs)
     tot_psd = sum(phs[k] for k in SOURCES)
+    # fractional mode (N = 31.84): the same sources through the loop at that
+    # N, the modulator's quantisation noise, the phase-switching stage
+    out_f = budget(op, cpn, osc, f, n=N_FRAC, frac=True)
+    phs_f = at_phase(out_f, FRAC_SOURCES)
+    rj_f = {k: jitter_rms_s(f, phs_f[k]) if np.any(phs_f[k] > 0) else 0.0 for k in FRAC_SOURCES}
+    rj_fst = {k: jitter_rms_s(f, v) for k, v in out_f["stages"].items()}
+    total_f = math.sqrt(sum(v ** 2 for v in rj_f.values()))
+    has_phsel = "phsel" in stages
+    write_csv(run_dir / "phase_noise_frac.csv", f, phs_f,
+              tuple(k for k in FRAC_SOURCES if k != "phsel" or has_phsel))
     log("noise: every figure below is an ESTIMATE from simulated sensitivities and device noise "
         "(ngspice has no periodic noise analysis; its devices are silent in transient); the "
         f"reference's phase noise is an ASSUMPTION ({REF_L10K_DBC:.0f} dBc/Hz at 10 kHz, "
-        f"{REF_FLOOR_DBC:.0f} dBc/Hz floor) and the dividers' and buffers' jitter an ESTIMATE "
-        f"(every stage taken as the phase buffer's first stage, from its .noise at its switching "
-        f"point and an input swing of {BUF_IN_PEAK_V} V a side)")
-    ch.emit([("rj_ps", total * 1e12)] + [(f"rj_{k}_ps", rj[k] * 1e12) for k in SOURCES])
+        f"{REF_FLOOR_DBC:.0f} dBc/Hz floor); each divider and buffer stage's jitter is an ESTIMATE "
+        "from its own .noise frozen at the point where its input launches its edge, over its "
+        "input's slope there in the chain's transient at this corner (benches/noise_div.sp, "
+        "benches/noise_stage.sp)")
+    ch.emit([("rj_ps", total * 1e12)] + [(f"rj_{k}_ps", rj[k] * 1e12) for k in SOURCES]
+            + [(f"rj_st_{k}_ps", rj_st[k] * 1e12) for k in STAGE_NAMES + (("phsel",) if has_phsel else ())])
+    if has_phsel:
+        ch.emit([("rj_frac_ps", total_f * 1e12)])
+    else:
+        log("noise: rj_frac_ps NOT printed: the netlist holds no phase-switching stage (phsel), "
+            "whose own noise the figure includes; rj_frac_without_phsel_ps is the rest of it")
+        ch.emit([("rj_frac_without_phsel_ps", total_f * 1e12)])
+    ch.emit([(f"rj_frac_{k}_ps", rj_f[k] * 1e12) for k in FRAC_SOURCES if k != "phsel" or has_phsel]
+            + [(f"rj_frac_st_{k}_ps", rj_fst[k] * 1e12) for k in STAGE_NAMES + (("phsel",) if has_phsel else ())])
     for fo in OFFSETS_HZ:
         name = f"{fo / 1e6:g}mhz" if fo >= 1e6 else f"{fo / 1e3:g}khz"
         ch.emit([(f"pn_{name}_dbc_hz", float(l_dbc(loglog_interp([fo], f, tot_psd))[0]))])
@@ -835,7 +1295,12 @@ def bench_noise(corner, run_dir):
           ("icp_ua", icp * 1e6), ("bw_mhz", pt["bw_hz"] / 1e6), ("pfd_on_share", on_share),
           ("f_isf_ghz", f_isf / 1e9), ("vco_dfdi_mhz_ua", dfdi * 1e-12),
           ("vco_dfdi_isf_mhz_ua", dfdi_isf * 1e-12), ("vco_flicker_scale", fl_scale),
-          ("vco_amp_v", amp), ("buf_gain_a1", buf["gain"])])
+          ("vco_amp_v", amp), ("div_tank_mean_v", tank[0]), ("div_tank_peak_v", tank[1]),
+          ("iref_vco_ua", ib[0] * 1e6), ("iref_cml_ua", ib[1] * 1e6),
+          ("iref_cp_ua", cpn["fig"]["iref_cp_used_a"] * 1e6)]
+         + [(f"st_{k}_gain", stages[k]["gain"]) for k in STAGE_NAMES + (("phsel",) if has_phsel else ())]
+         + [(f"st_{k}_slope_v_ns", stages[k]["slope"] * 1e-9)
+            for k in STAGE_NAMES + (("phsel",) if has_phsel else ())])
     log(f"noise: phase_noise.csv written (L(f) at each 2.0 GHz phase by source); the bench took "
         f"{time.time() - t0:.0f} s")
     return total

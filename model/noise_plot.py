@@ -3,11 +3,15 @@
 phase_noise.csv that bench `noise` writes in its run folder.
 
     python3 model/noise_plot.py RUN_FOLDER/phase_noise.csv [OUT.png]
+    python3 model/noise_plot.py RUN_FOLDER/phase_noise_frac.csv OUT.png
 
 OUT defaults to docs/img/phase_noise.png. The CSV's columns: f_hz, then
 l_<source>_dbc_hz for total, cp, bias, lf, vco, ref, div (L(f) at each
-2.0 GHz phase, dBc/Hz). A missing or garbled file, or a missing column,
-exits non-zero and draws nothing.
+2.0 GHz phase, dBc/Hz), and in fractional mode's file (N = 31.84) dsm
+(the modulator's quantisation noise) and, where the netlist held the
+phase-switching stage, phsel, each drawn when it is there. A missing or
+garbled file, or a missing column of the first seven, exits non-zero and
+draws nothing.
 """
 
 import sys
@@ -22,7 +26,11 @@ LABELS = {
     "lf": "loop filter (R1, R3)",
     "vco": "oscillator (ISF)",
     "ref": "reference (assumed)",
-    "div": "dividers and buffers (estimate)",
+    "div": "dividers and buffers (each stage's own, estimate)",
+}
+OPTIONAL = {
+    "dsm": "modulator quantisation (fractional mode)",
+    "phsel": "phase-switching stage (estimate)",
 }
 
 
@@ -63,7 +71,7 @@ def main(argv=None):
     import matplotlib.pyplot as plt
     f = cols["f_hz"]
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=90)
-    for k, lab in LABELS.items():
+    for k, lab in list(LABELS.items()) + [(k, v) for k, v in OPTIONAL.items() if f"l_{k}_dbc_hz" in cols]:
         kw = {"color": "k", "lw": 2.0} if k == "total" else {"lw": 1.2}
         ax.semilogx(f, cols[f"l_{k}_dbc_hz"], label=lab, **kw)
     ax.axvspan(10e3, 40e6, color="0.93", zorder=0)

@@ -289,8 +289,22 @@ def _case():
     cpn = {k: np.array(v, dtype=float) for k, v in c["cpn"].items()}
     osc = dict(c["osc"])
     osc["fg"], osc["sg"] = np.array(osc["fg"]), np.array(osc["sg"])
-    osc["buf"] = {"gain": osc["buf"]["gain"], "f": np.array(osc["buf"]["f"]), "s": np.array(osc["buf"]["s"])}
+    buf = osc.pop("buf")
+    osc["stages"] = _stages(buf)
     return c, op, cpn, osc, np.array(c["f_hz"])
+
+
+# each stage of the case: the case's flat 1e-16 (V or A)^2/Hz spectrum to
+# 100 GHz, a gain and an input slope of its own, so that a stage put in
+# another's role, or its gain or slope taken for another's, moves a figure
+STAGE_CASE = {"divq": (2.0, 20e9), "buf_out": (0.5, 6e9), "divf": (1.5, 5e9), "buf_fb": (0.6, 8e9),
+              "tspc1": (3.0, 14e9), "tspc2": (2.5, 12e9), "tspc3": (4.0, 13e9)}
+
+
+def _stages(buf, names=tuple(STAGE_CASE)):
+    return {k: {"gain": STAGE_CASE[k][0] * buf["gain"] / 2.0, "f": np.array(buf["f"], dtype=float),
+                "s": np.array(buf["s"], dtype=float), "slope": STAGE_CASE[k][1], "f_sig": 1e9, "edges": 4}
+            for k in names}
 
 
 @pytest.fixture
@@ -339,12 +353,23 @@ def _expected(op, f, pz=None):
     out["vco_free"] = (1e3 + 1e9 / f) / (TWO_PI * f) ** 2 + (50e6) ** 2 * 1e-18 / f ** 2
     out["vco"] = out["vco_free"] * e2
     out["ref"] = 32 ** 2 * 2 * (1e-14 * (1e4 / f) ** 2 + 10 ** -15.5) * t2
-    # a stage: (S_v + the part above fs / 2 folded into 0 .. fs / 2) / slope^2,
-    # slope = gain 2 x 2 pi f_signal x 0.26 V
-    def stage(f_sig, fs):
-        return (1e-16 + 1e-16 * (1e11 - fs / 2) / (fs / 2)) / (2.0 * TWO_PI * f_sig * 0.26) ** 2
-    out["div"] = (TWO_PI * 4e9) ** 2 * 5 * stage(1e9, 125e6) * t2
-    out["div_out"] = np.full(len(f), (TWO_PI * 2e9) ** 2 * 2 * stage(2e9, 2e9))
+    # a stage: (S + the part above fs / 2 folded into 0 .. fs / 2) / (gain x
+    # slope)^2, at the 2.0 GHz phase (2 pi 2 GHz)^2; the feedback stages by
+    # |T|^2 (edge at fref), the phase buffer as it is (edge at 2 GHz), the
+    # quadrature divider its direct and 2 GHz-folded part by |E|^2, the rest
+    # of its fref-folded part by |T|^2
+    def timing(name, fs):
+        g, sl = STAGE_CASE[name]
+        return (1e-16 + 1e-16 * (1e11 - fs / 2) / (fs / 2)) / (g * sl) ** 2
+    w2 = (TWO_PI * 2e9) ** 2
+    st = {k: np.full(len(f), w2 * timing(k, 125e6) * t2) for k in ("divf", "buf_fb", "tspc1", "tspc2", "tspc3")}
+    st["buf_out"] = np.full(len(f), w2 * timing("buf_out", 2e9))
+    g, sl = STAGE_CASE["divq"]
+    a_ph = 1e-16 * (1e11 - 1e9) / 1e9 / (g * sl) ** 2
+    a_fb = 1e-16 * (1e11 - 62.5e6) / 62.5e6 / (g * sl) ** 2
+    st["divq"] = np.full(len(f), w2 * ((1e-16 / (g * sl) ** 2 + a_ph) * e2 + (a_fb - a_ph) * t2))
+    out["stages"] = st
+    out["div"] = 4 * sum(st.values())
     return out
 
 
@@ -354,8 +379,13 @@ def test_budget_known_answers(const_loop):
     want = _expected(op, f)
     # the pump's figure by hand: 1.36e-23 x 4.0426e12 x 0.5625 = 3.0926e-11 rad^2/Hz
     assert want["cp"][0] == pytest.approx(3.0926e-11, rel=1e-4, abs=0)
-    for k in ("cp", "bias", "lf", "vco", "vco_free", "ref", "div", "div_out"):
+    for k in ("cp", "bias", "lf", "vco", "vco_free", "ref", "div"):
         assert np.allclose(got[k], want[k], rtol=1e-9, atol=0), k
+    assert set(got["stages"]) == set(STAGE_CASE)
+    for k in STAGE_CASE:
+        assert np.allclose(got["stages"][k], want["stages"][k], rtol=1e-9, atol=0), k
+    # integer mode: no modulator, no phase-switching stage
+    assert "dsm" not in got and "phsel" not in got
     # the loop was asked at the case's Icp, KVCO and N = 32
     assert {x[:3] for x in const_loop} == {(100e-6, 50e6, 32)}
 
@@ -402,17 +432,14 @@ def test_budget_fails_on_a_garbled_or_short_spectrum(const_loop, key, bad):
         nz.budget(op, cpn, osc, f)
 
 
-def test_at_phase_is_a_quarter_and_adds_the_output_stages():
-    # each 2.0 GHz phase has half the 4.0 GHz phase: its PSD a quarter (-6.02 dB);
-    # the output stages' own term (already at 2.0 GHz) is added as it is
+def test_at_phase_is_a_quarter():
+    # each 2.0 GHz phase has half the 4.0 GHz phase: its PSD a quarter (-6.02 dB)
     out = {k: np.array([4e-10, 8e-12]) * (i + 1) for i, k in enumerate(nz.SOURCES)}
-    out["div_out"] = np.array([3e-13, 5e-13])
     ph = nz.at_phase(out)
     assert set(ph) == set(nz.SOURCES)
     for i, k in enumerate(nz.SOURCES):
         base = np.array([1e-10, 2e-12]) * (i + 1)
-        want = base + out["div_out"] if k == "div" else base
-        assert np.allclose(ph[k], want, rtol=1e-12, atol=0), k
+        assert np.allclose(ph[k], base, rtol=1e-12, atol=0), k
     assert 10 * math.log10(ph["cp"][0] / out["cp"][0]) == pytest.approx(-6.0206, abs=1e-4, rel=0)
 
 
@@ -427,7 +454,7 @@ def test_phase_noise_in_dbc_and_jitter_at_the_phase():
     assert rj == pytest.approx(503.2e-15, rel=1e-4, abs=0)
     # the same oscillator read at 4.0 GHz (its PSD four times the phase's) gives
     # the same time jitter: the conversion is a quarter, not a half
-    ph = nz.at_phase({k: np.array([4e-12, 4e-12]) for k in list(nz.SOURCES) + ["div_out"]})
+    ph = nz.at_phase({k: np.array([4e-12, 4e-12]) for k in nz.SOURCES})
     expect = nz.jitter_rms_s(f, [4e-12, 4e-12], 4e9)
     assert nz.jitter_rms_s(f, ph["cp"]) == pytest.approx(expect, rel=1e-9, abs=0)
 
@@ -469,8 +496,12 @@ def _fake_bench(monkeypatch, tmp_path):
     didc = np.full(16, 2e12 * math.pi / c0)
     opn = {"p": flat, "n": flat, "c": flat, "d": flat, "didc": {"p": didc, "n": didc}}
     monkeypatch.setattr(nz, "run_osc_op", lambda *a: (opn, (osc["fg"], osc["sg"])))
-    monkeypatch.setattr(nz, "run_cp_noise", lambda *a: dict(cpn, fig={}))
-    monkeypatch.setattr(nz, "run_buf_noise", lambda run_dir: osc["buf"])
+    monkeypatch.setattr(nz, "run_cp_noise", lambda *a: dict(cpn, fig={"i_bias_vco_a": 100e-6, "i_bias_cml_a": 50e-6,
+                                                                     "i_bias_cp_a": 20e-6, "iref_cp_used_a": 20e-6}))
+    monkeypatch.setattr(nz, "tank_levels", lambda *a: (0.95, 0.6, 4e9))
+    monkeypatch.setattr(nz, "run_div_chain", lambda run_dir, v, a, fo: {"tank": (v, a, fo)})
+    monkeypatch.setattr(nz, "run_stage_noise", lambda run_dir, pts: dict(osc["stages"]))
+    monkeypatch.setattr(nz, "netlist_has_phsel", lambda: False)
     monkeypatch.setenv("SIGNOFF_TEMP", "26.85")
     return emitted
 
@@ -521,10 +552,46 @@ def test_bench_noise_composes_its_figures(monkeypatch, tmp_path, const_loop):
     vco_free = white / (TWO_PI * 1e6) ** 2 + 50e6 ** 2 * 1e-18 / 1e6 ** 2
     assert emitted["vco_free_pn_1mhz_dbc_hz"] == pytest.approx(10 * math.log10(vco_free / 2), abs=1e-6, rel=0)
     w1 = _expected(op, f1)
-    tot = (w1["cp"] + w1["bias"] + w1["lf"] + vco_free * 0.0625 + w1["ref"] + w1["div"])[0] / 4 + w1["div_out"][0]
+    tot = (w1["cp"] + w1["bias"] + w1["lf"] + vco_free * 0.0625 + w1["ref"] + w1["div"])[0] / 4
     assert emitted["pn_1mhz_dbc_hz"] == pytest.approx(10 * math.log10(tot / 2), abs=1e-6, rel=0)
     csv = (tmp_path / "phase_noise.csv").read_text().splitlines()
     assert csv[0].startswith("f_hz,l_total_dbc_hz") and len(csv) == 502
+    # each stage by name, at the phase; the divider term is their sum
+    for k in STAGE_CASE:
+        assert emitted[f"rj_st_{k}_ps"] == pytest.approx(
+            nz.jitter_rms_s(f, w["stages"][k]) * 1e12, rel=1e-9, abs=0), k
+    assert emitted["rj_div_ps"] == pytest.approx(nz.jitter_rms_s(f, w["div"] / 4) * 1e12, rel=1e-9, abs=0)
+    # without the phase-switching stage in the netlist the fractional total is
+    # not printed (the figure would leave out one of its sources), its parts are
+    assert "rj_frac_ps" not in emitted and "rj_frac_phsel_ps" not in emitted
+    assert emitted["rj_frac_dsm_ps"] > 0 and "rj_frac_without_phsel_ps" in emitted
+    parts = [emitted[f"rj_frac_{k}_ps"] for k in nz.FRAC_SOURCES if k != "phsel"]
+    assert emitted["rj_frac_without_phsel_ps"] == pytest.approx(math.sqrt(sum(x * x for x in parts)),
+                                                                rel=1e-12, abs=0)
+    assert (tmp_path / "phase_noise_frac.csv").exists()
+
+
+def test_bench_noise_with_the_phase_switching_stage(monkeypatch, tmp_path, const_loop):
+    # with phsel in the netlist its own term is in both modes (it carries the
+    # feedback edge in either), and the fractional total is printed
+    emitted = _fake_bench(monkeypatch, tmp_path)
+    c, op, cpn, osc, f = _case()
+    ps = {"gain": 1.0, "f": np.array([1e3, 1e11]), "s": np.array([1e-16, 1e-16]), "slope": 7e9,
+          "f_sig": 2e9, "edges": 4}
+    monkeypatch.setattr(nz, "netlist_has_phsel", lambda: True)
+    monkeypatch.setattr(nz, "run_phsel_noise", lambda run_dir, pts: ps)
+    nz.bench_noise("typical", tmp_path)
+    # the stage as a feedback stage: (1e-16 + 1e-16 (1e11 - 62.5e6) / 62.5e6) / 7e9^2 x
+    # (2 pi 2 GHz)^2 x |T|^2 (N = 31.84 in fractional mode: G = 3 x 32 / 31.84)
+    g = 3.0 * 32 / 31.84
+    t2 = (g / (1 + g)) ** 2
+    want = (TWO_PI * 2e9) ** 2 * 1e-16 * (1 + (1e11 - 62.5e6) / 62.5e6) / 7e9 ** 2 * t2
+    assert emitted["rj_frac_phsel_ps"] == pytest.approx(
+        math.sqrt(want * (40e6 - 10e3)) / (TWO_PI * 2e9) * 1e12, rel=1e-6, abs=0)
+    assert "rj_st_phsel_ps" in emitted and "rj_frac_st_phsel_ps" in emitted
+    parts = [emitted[f"rj_frac_{k}_ps"] for k in nz.FRAC_SOURCES]
+    assert emitted["rj_frac_ps"] == pytest.approx(math.sqrt(sum(x * x for x in parts)), rel=1e-12, abs=0)
+    assert "rj_frac_without_phsel_ps" not in emitted
 
 
 def test_bench_noise_fails_on_a_pfd_share_out_of_range(monkeypatch, tmp_path, const_loop):
@@ -535,3 +602,333 @@ def test_bench_noise_fails_on_a_pfd_share_out_of_range(monkeypatch, tmp_path, co
     with pytest.raises(nz.NoiseError):
         nz.bench_noise("typical", tmp_path)
     assert "rj_ps" not in emitted
+
+
+# --- the modulator's quantisation noise (fractional mode) -------------------
+
+def _mash111(alpha_word, bits, n):
+    """A MASH 1-1-1 written out here apart from the product: y in -3..+4, and
+    the phase p_k = sum (y_i - alpha) in steps."""
+    m = 1 << bits
+    a1 = a2 = a3 = 0
+    c2d = c3d = c3dd = 0
+    y = np.zeros(n)
+    for k in range(n):
+        a1 += alpha_word
+        c1, a1 = a1 >= m, a1 % m
+        a2 += a1
+        c2, a2 = a2 >= m, a2 % m
+        a3 += a2
+        c3, a3 = a3 >= m, a3 % m
+        y[k] = int(c1) + (int(c2) - c2d) + (int(c3) - 2 * c3d + c3dd)
+        c2d, c3dd, c3d = int(c2), c3d, int(c3)
+    return y, np.cumsum(y - alpha_word / m)
+
+
+def test_dsm_psd_holds_the_mash_phase_variance():
+    # a MASH 1-1-1's phase p = e3[k] - 2 e3[k-1] + e3[k-2] has variance
+    # (1 + 4 + 1) / 12 = 0.5 steps^2: the PSD integrated over 0 .. fref / 2
+    # gives (2 pi 0.5)^2 x 0.5 = 4.9348 rad^2 (a factor 2 in the step gives
+    # 4x, the two-sided density half, order 2 gives (1 + 1) / 12)
+    fref = 125e6
+    f = np.linspace(0, fref / 2, 200001)
+    s = nz.dsm_phase_psd(f)
+    var = float(np.trapezoid(s, f)) if hasattr(np, "trapezoid") else float(np.trapz(s, f))
+    assert var == pytest.approx((2 * math.pi * 0.5) ** 2 * 0.5, rel=1e-6, abs=0)
+    assert var == pytest.approx(4.9348, rel=1e-4, abs=0)
+    # the modulator itself at alpha = 0.32 (24 bits): y in -3..+4, mean alpha,
+    # and its phase's variance within 3 % of 0.5 steps^2
+    y, p = _mash111(round(0.32 * 2 ** 24), 24, 40000)
+    assert y.min() >= -3 and y.max() <= 4
+    assert float(np.mean(y)) == pytest.approx(0.32, rel=1e-3, abs=0)
+    p = p[100:] - np.mean(p[100:])
+    assert float(np.var(p)) == pytest.approx(0.5, rel=0.03, abs=0)
+
+
+def test_dsm_psd_shape_against_the_modulator():
+    # the simulated phase's spectrum, averaged over bands, follows the
+    # formula's |2 sin(pi f / fref)|^4 (a wrong order is off by 10x and more
+    # in the lowest band)
+    fref = 125e6
+    y, p = _mash111(round(0.32 * 2 ** 24), 24, 1 << 16)
+    p = p - np.mean(p)
+    n = len(p)
+    win = np.hanning(n)
+    spec = np.abs(np.fft.rfft(p * win)) ** 2 / (fref * np.sum(win ** 2)) * 2    # steps^2/Hz, one-sided
+    fk = np.fft.rfftfreq(n, 1 / fref)
+    model = nz.dsm_phase_psd(fk) / (2 * math.pi * 0.5) ** 2                      # steps^2/Hz
+    for lo, hi in ((2e6, 4e6), (8e6, 16e6), (30e6, 60e6)):
+        sel = (fk >= lo) & (fk < hi)
+        assert float(np.mean(spec[sel]) / np.mean(model[sel])) == pytest.approx(1.0, rel=0.25, abs=0), (lo, hi)
+
+
+def test_dsm_through_an_ideal_low_pass_against_the_closed_form(monkeypatch):
+    # the loop replaced by an ideal low-pass of 2 MHz (T = 1 below, 0 above):
+    # the modulator's term at the 2.0 GHz phase is the closed form of
+    # (2 pi 0.5)^2 2 / (12 fref) 16 sin^4(pi f / fref) over 10 kHz .. 2 MHz,
+    # a quarter of it at the phase (the 4.0 to 2.0 GHz conversion), over
+    # 2 pi 2 GHz
+    from model import bands
+    fc = 2e6
+    seen = []
+
+    def ideal(s, icp, kvco, n, filt, pz=None):
+        seen.append(n)
+        fa = np.abs(np.asarray(s)) / (2 * math.pi)
+        return np.where(fa <= fc, 1e12, 1e-12).astype(complex)
+    monkeypatch.setattr(bands, "open_loop", ideal)
+    c, op, cpn, osc, _ = _case()
+    f = np.unique(np.concatenate((np.logspace(3, 8, 501), [fc, fc * (1 + 1e-7)])))
+    out = nz.budget(op, cpn, osc, f, n=nz.N_FRAC, frac=True)
+    assert seen == [31.84]
+    fref = 125e6
+    x = math.pi / fref
+
+    def i16(a, b):          # the integral of 16 sin^4(pi f / fref) df from a to b
+        return 16 * (3 / 8 * (b - a) - (math.sin(2 * x * b) - math.sin(2 * x * a)) / (4 * x)
+                     + (math.sin(4 * x * b) - math.sin(4 * x * a)) / (32 * x))
+    var4 = (2 * math.pi * 0.5) ** 2 * 2 / (12 * fref) * i16(10e3, fc)
+    want = math.sqrt(var4 / 4) / (2 * math.pi * 2e9)
+    got = nz.jitter_rms_s(f, nz.at_phase(out, nz.FRAC_SOURCES)["dsm"])
+    assert got == pytest.approx(want, rel=2e-3, abs=0)
+    # the figure by hand (f^4 in place of sin^4: 9.87 x 1.333e-9 x
+    # (2 pi / fref)^4 x 2e6^5 / 5 = 5.376e-7 rad^2 at 4 GHz; sin^4 against f^4 is
+    # 0.1 % lower at 2 MHz)
+    assert var4 == pytest.approx(5.376e-7, rel=0.005, abs=0)
+    # no phase-switching stage among the stages: its term is zero, not absent
+    assert np.all(out["phsel"] == 0)
+
+
+# --- each stage's conversion -----------------------------------------------
+
+def test_stage_timing_parts_gain_slope_and_folding():
+    fv = np.array([1e3, 1e11])
+    sv = np.array([1e-16, 1e-16])
+    d, a = nz.stage_timing_parts(np.array([1e6]), fv, sv, 0.5, 6e9, 2e9)
+    # slope at the figure = gain x input slope = 3 V/ns
+    assert d[0] == pytest.approx(1e-16 / 3e9 ** 2, rel=1e-9, abs=0)
+    assert a == pytest.approx(1e-16 * (1e11 - 1e9) / 1e9 / 3e9 ** 2, rel=1e-9, abs=0)
+    # a gain half as large (one side driven) is four times the PSD
+    d2, a2 = nz.stage_timing_parts(np.array([1e6]), fv, sv, 0.25, 6e9, 2e9)
+    assert d2[0] == pytest.approx(4 * d[0], rel=1e-9, abs=0) and a2 == pytest.approx(4 * a, rel=1e-9, abs=0)
+    # the same as stage_jitter_psd at the slope gain x slope_in
+    assert d[0] + a == pytest.approx(nz.stage_jitter_psd(np.array([1e6]), fv, sv, 3e9, 2e9)[0], rel=1e-12, abs=0)
+    for bad in ((0.0, 6e9), (0.5, 0.0), (float("nan"), 6e9), (0.5, -1e9)):
+        with pytest.raises(nz.NoiseError):
+            nz.stage_timing_parts(np.array([1e6]), fv, sv, bad[0], bad[1], 2e9)
+
+
+def test_sine_diff_slope_is_both_sides():
+    # two antiphase sines of 0.26 V peak at 2 GHz: 2 x 2 pi 2e9 x 0.26 = 6.535 V/ns
+    assert nz.sine_diff_slope(0.26, 2e9) == pytest.approx(6.5345e9, rel=1e-4, abs=0)
+    with pytest.raises(nz.NoiseError):
+        nz.sine_diff_slope(0.0, 2e9)
+
+
+F0 = 4e9
+VDD = 1.8
+
+
+def _chain_waves(t_end=26e-9, dt=1e-12, drop=None, q1_falling=False):
+    """Synthetic waveforms of benches/noise_div.sp with known slopes and
+    levels: every pair two antiphase sines, each CMOS node a sine about
+    vdd / 2."""
+    t = np.arange(0, t_end, dt)
+    w = lambda f, d=0.0: 2 * math.pi * f * (t - d)
+    v = {"time": t}
+    v["v(tp)"], v["v(tn)"] = 0.95 + 0.6 * np.sin(w(F0)), 0.95 - 0.6 * np.sin(w(F0))
+    v["v(xdivq.ckpi)"], v["v(xdivq.ckni)"] = 1.2 + 0.4 * np.sin(w(F0)), 1.2 - 0.4 * np.sin(w(F0))
+    # I rises 30 ps after a clock crossing (one every 125 ps), Q a quarter period later
+    v["v(qi)"], v["v(qib)"] = 1.5 + 0.25 * np.sin(w(F0 / 2, 30e-12)), 1.5 - 0.25 * np.sin(w(F0 / 2, 30e-12))
+    v["v(qq)"], v["v(qqb)"] = 1.5 + 0.25 * np.sin(w(F0 / 2, 155e-12)), 1.5 - 0.25 * np.sin(w(F0 / 2, 155e-12))
+    v["v(xdivf.ckpi)"], v["v(xdivf.ckni)"] = 1.15 + 0.3 * np.sin(w(F0 / 2, 30e-12)), 1.15 - 0.3 * np.sin(w(F0 / 2, 30e-12))
+    v["v(fi)"], v["v(fib)"] = 1.3 + 0.3 * np.sin(w(F0 / 4, 70e-12)), 1.3 - 0.3 * np.sin(w(F0 / 4, 70e-12))
+    v["v(fq)"], v["v(fqb)"] = 1.3 + 0.3 * np.sin(w(F0 / 4, 320e-12)), 1.3 - 0.3 * np.sin(w(F0 / 4, 320e-12))
+    h = VDD / 2
+    v["v(fck)"] = h + h * np.sin(w(F0 / 4, 250e-12))
+    q1 = h + h * np.sin(w(F0 / 8, 400e-12))
+    v["v(xdiv8.q1)"] = -q1 + VDD if q1_falling else q1
+    v["v(xdiv8.q2)"] = h + h * np.sin(w(F0 / 16, 600e-12))
+    v["v(xdiv8.q3)"] = h - h * np.sin(w(F0 / 32, 900e-12))
+    for k in (1, 2, 3):
+        v[f"v(xdiv8.x{k}.x)"] = np.full_like(t, 0.1 * k)
+    # y of stages 1 and 2 falls 20 and 30 ps after its clock's rising crossing
+    v["v(xdiv8.x1.y)"] = h - h * np.sin(w(F0 / 4, 270e-12))
+    v["v(xdiv8.x2.y)"] = h - h * np.sin(w(F0 / 8, 430e-12))
+    v["v(xdiv8.x3.y)"] = np.full_like(t, 1.7)
+    if drop:
+        del v[drop]
+    return v
+
+
+def test_stage_points_known_slopes_and_levels():
+    pts = nz.stage_points(_chain_waves(), VDD)
+    two_pi = 2 * math.pi
+    # differential slopes: both sides, 2 x 2 pi f A
+    assert pts["divq"]["slope"] == pytest.approx(2 * two_pi * F0 * 0.4, rel=1e-3, abs=0)
+    assert pts["divf"]["slope"] == pytest.approx(2 * two_pi * F0 / 2 * 0.3, rel=1e-3, abs=0)
+    assert pts["buf_out"]["slope"] == pytest.approx(2 * two_pi * F0 / 2 * 0.25, rel=1e-3, abs=0)
+    assert pts["buf_fb"]["slope"] == pytest.approx(2 * two_pi * F0 / 4 * 0.3, rel=1e-3, abs=0)
+    # the TSPC stages: their clock's single-ended slope at vdd / 2
+    assert pts["tspc1"]["slope"] == pytest.approx(two_pi * F0 / 4 * 0.9, rel=1e-3, abs=0)
+    assert pts["tspc2"]["slope"] == pytest.approx(two_pi * F0 / 8 * 0.9, rel=1e-3, abs=0)
+    assert pts["tspc3"]["slope"] == pytest.approx(two_pi * F0 / 16 * 0.9, rel=1e-3, abs=0)
+    # levels at the launch: the clock crossing 30 ps before I's rising
+    # crossing, where qi = 1.5 - 0.25 sin(2 pi 2 GHz 30 ps) = 1.40806 V (a
+    # falling crossing taken instead gives 1.59194 V)
+    lv = pts["divq"]["levels"]
+    assert lv["ip"] == pytest.approx(1.5 - 0.25 * math.sin(two_pi * 2e9 * 30e-12), rel=1e-4, abs=0)
+    assert lv["ip"] == pytest.approx(1.40806, rel=1e-4, abs=0)
+    assert lv["in"] == pytest.approx(3.0 - lv["ip"], rel=1e-4, abs=0)
+    assert lv["ck"] == pytest.approx(1.2, rel=1e-4, abs=0)
+    # the Q pair 125 ps behind: qq = 1.5 - 0.25 sin(2 pi 2 GHz 155 ps) = 1.2739 V
+    assert lv["qp"] == pytest.approx(1.5 - 0.25 * math.sin(two_pi * 2e9 * 155e-12), rel=1e-4, abs=0)
+    assert pts["buf_out"]["levels"]["cm"] == pytest.approx(1.5, rel=1e-4, abs=0)
+    assert pts["buf_out"]["levels"]["qq"] == pytest.approx(1.5 - 0.25 * math.sin(two_pi * 2e9 * 125e-12),
+                                                           rel=1e-4, abs=0)
+    # tspc1 launches at fck's rising crossing 150 ps before q1's: q1 there is
+    # 0.9 + 0.9 sin(-2 pi 500 MHz 150 ps) = 0.4955 V; x, y as written
+    t1 = pts["tspc1"]["levels"]
+    assert t1["q"] == pytest.approx(0.9 + 0.9 * math.sin(-two_pi * 5e8 * 150e-12), rel=1e-3, abs=0)
+    assert t1["ck"] == pytest.approx(0.9, rel=1e-3, abs=0)
+    assert t1["x"] == pytest.approx(0.1, rel=1e-9, abs=0)
+    assert t1["y"] == pytest.approx(0.9 + 0.9 * math.sin(two_pi * 1e9 * 20e-12), rel=1e-3, abs=0)
+    # each current figure's integration time: launch to its node's crossing (I:
+    # 30 ps; fi: 40 ps after the second divider's clock crossing; y: 20 and
+    # 30 ps; q3: 300 ps after q2's rising crossing); none for the buffers
+    for k, tau in (("divq", 30e-12), ("divf", 40e-12), ("tspc1", 20e-12), ("tspc2", 30e-12),
+                   ("tspc3", 300e-12)):
+        assert pts[k]["tau"] == pytest.approx(tau, rel=2e-3, abs=0), k
+    assert pts["buf_out"]["tau"] is None and pts["buf_fb"]["tau"] is None
+    # tspc3: the edge is q3's falling one (fb's rising edge)
+    assert pts["tspc3"]["levels"]["q"] == pytest.approx(
+        0.9 - 0.9 * math.sin(two_pi * 125e6 * (-300e-12)), rel=1e-3, abs=0)
+    assert pts["tspc3"]["edges"] == 2 and pts["divq"]["edges"] == 32
+    # frequencies: each stage's input
+    assert pts["divq"]["f_sig"] == pytest.approx(F0, rel=1e-6, abs=0)
+    assert pts["tspc3"]["f_sig"] == pytest.approx(F0 / 16, rel=1e-6, abs=0)
+    # the parameter lines name every stage's levels and frequency
+    lines = "\n".join(nz.stage_param_lines(pts))
+    for key in ("q_ip=", "f_qn=", "bo_cm=", "bf_cm=", "t1_y=", "t3_ck=", "f_t3=", ".csparam f_bo"):
+        assert key in lines, key
+
+
+@pytest.mark.parametrize("drop", ["v(xdiv8.q2)", "v(xdivf.ckni)", "time"])
+def test_stage_points_fail_on_a_missing_vector(drop):
+    with pytest.raises(nz.NoiseError):
+        nz.stage_points(_chain_waves(drop=drop), VDD)
+
+
+def test_stage_points_fail_on_a_stage_that_does_not_switch_or_late_edges():
+    w = _chain_waves()
+    w["v(xdiv8.q3)"] = np.full_like(w["time"], 0.9)
+    with pytest.raises(nz.NoiseError):
+        nz.stage_points(w, VDD)
+    w = _chain_waves()
+    with pytest.raises(nz.NoiseError):          # no edge after the settling time
+        nz.stage_points(w, VDD, t_from=30e-9)
+    w = _chain_waves()
+    w["time"] = w["time"][::-1].copy()
+    with pytest.raises(nz.NoiseError):
+        nz.stage_points(w, VDD)
+
+
+def test_stage_terms_each_stage_in_its_role():
+    # T = 0.75, E = 0.25: a feedback stage by T^2 (folded at fref), the phase
+    # buffer unfiltered (folded at 2 GHz), the quadrature divider in both
+    f = np.array([1e4, 1e6, 4e7])
+    t_cl = np.full(3, 0.75 + 0j)
+    e_cl = np.full(3, 0.25 + 0j)
+    st = _stages({"gain": 2.0, "f": [1e3, 1e11], "s": [1e-16, 1e-16]})
+    got = nz.stage_terms(f, st, t_cl, e_cl)
+    w2 = (TWO_PI * 2e9) ** 2
+
+    def tm(name, fs):
+        g, sl = STAGE_CASE[name]
+        return (1e-16 + 1e-16 * (1e11 - fs / 2) / (fs / 2)) / (g * sl) ** 2
+    for k in ("divf", "buf_fb", "tspc1", "tspc2", "tspc3"):
+        assert np.allclose(got[k], w2 * tm(k, 125e6) * 0.5625, rtol=1e-9, atol=0), k
+    assert np.allclose(got["buf_out"], w2 * tm("buf_out", 2e9), rtol=1e-9, atol=0)
+    g, sl = STAGE_CASE["divq"]
+    a_ph, a_fb = [1e-16 * (1e11 - fs / 2) / (fs / 2) / (g * sl) ** 2 for fs in (2e9, 125e6)]
+    want = w2 * ((1e-16 / (g * sl) ** 2 + a_ph) * 0.0625 + (a_fb - a_ph) * 0.5625)
+    assert np.allclose(got["divq"], want, rtol=1e-9, atol=0)
+    # the phase buffer taken for a feedback stage would be 16x smaller here (fold
+    # at fref 16x larger times T^2 = 0.5625 ...): the roles are told apart
+    assert not np.allclose(got["buf_out"], w2 * tm("buf_out", 125e6) * 0.5625, rtol=0.1, atol=0)
+    # a stage missing fails
+    del st["tspc2"]
+    with pytest.raises(nz.NoiseError):
+        nz.stage_terms(f, st, t_cl, e_cl)
+
+
+def test_netlist_has_phsel(tmp_path):
+    p = tmp_path / "cells.spice"
+    p.write_text("* cells\n.subckt div2_cml a b\n.ends\n.SUBCKT phsel qi qib\n.ends phsel\n")
+    assert nz.netlist_has_phsel(p) is True
+    p.write_text("* phsel is named in a comment only\n.subckt div2_cml a b\nXphsel a b phsel2\n.ends\n")
+    assert nz.netlist_has_phsel(p) is False
+    with pytest.raises(nz.NoiseError):
+        nz.netlist_has_phsel(tmp_path / "missing.spice")
+
+
+def test_stage_timing_held_current_is_band_limited_by_its_integration_time():
+    # a held node's white current S0, integrated over tau = 50 ps before its
+    # edge: equivalent bandwidth 1 / (2 tau) = 10 GHz; folded part over the
+    # edge rate's half band: S0 / (pi tau) (pi / 2 - atan(pi tau fs / 2)) / (fs / 2)
+    s0, tau, fs, g, sl = 1e-22, 50e-12, 2e9, 1e-3, 2e10
+    for f_end in (2e11, 1e12):
+        fv = np.logspace(3, math.log10(f_end), int(20 * math.log10(f_end / 1e3)) + 1)
+        d, a = nz.stage_timing_parts(np.array([1e6]), fv, np.full(len(fv), s0), g, sl, fs, tau)
+        want = s0 / (math.pi * tau) * (math.pi / 2 - math.atan(math.pi * tau * fs / 2)) / (fs / 2) / (g * sl) ** 2
+        assert a == pytest.approx(want, rel=5e-3, abs=0), f_end
+        assert d[0] == pytest.approx(s0 / (g * sl) ** 2, rel=1e-6, abs=0)
+    # twice the time, about half the folded part (the bandwidth halves)
+    _, a2 = nz.stage_timing_parts(np.array([1e6]), fv, np.full(len(fv), s0), g, sl, fs, 2 * tau)
+    assert a2 / a == pytest.approx((math.pi / 2 - math.atan(math.pi * 2 * tau * fs / 2))
+                                   / (math.pi / 2 - math.atan(math.pi * tau * fs / 2)) / 2, rel=5e-3, abs=0)
+    for bad in (0.0, -1e-12, float("inf")):
+        with pytest.raises(nz.NoiseError):
+            nz.stage_timing_parts(np.array([1e6]), fv, np.full(len(fv), s0), g, sl, fs, bad)
+
+
+def test_varactor_mean_line_weights_by_gate_area():
+    # the oscillator's 16 and 11 units a side (W = 3, L = 1): 48 and 33 um2
+    line = nz.varactor_mean_line({"ga1": 48.0, "ga2": 48.0, "gb1": 33.0, "gb2": 33.0})
+    assert line.startswith("Bg hg 0 v=")
+    terms = dict((t.split("*")[1], float(t.split("*")[0])) for t in line.split("v=", 1)[1].split("+"))
+    assert terms["v(xvco.ga1)"] == pytest.approx(48 / 162, rel=1e-5, abs=0)
+    assert terms["v(xvco.gb2)"] == pytest.approx(33 / 162, rel=1e-5, abs=0)
+    assert sum(terms.values()) == pytest.approx(1.0, rel=1e-5, abs=0)
+    for bad in ({}, {"ga1": 0.0}, {"ga1": float("nan")}):
+        with pytest.raises(nz.NoiseError):
+            nz.varactor_mean_line(bad)
+
+
+def test_osc_op_deck_takes_its_weights_and_bias_from_the_netlist(monkeypatch, tmp_path):
+    # the deck's Bg line is written from the netlist's varactors (16 and 11
+    # units a side in the case, not the placeholder's equal weights) and its
+    # bias is the one handed in
+    import types
+    from model import characterise as real
+    seen = {}
+
+    def run_deck(bench, run_dir, sub, lines=(), may_fail=(), replace=()):
+        seen.update(bench=bench, lines=list(lines), replace=list(replace))
+        raise RuntimeError("stop here")
+    ch = types.SimpleNamespace(varactor_gate_areas=real.varactor_gate_areas, run_deck=run_deck)
+    monkeypatch.setattr(nz, "_ch", lambda: ch)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "vco_varactors.spice"))
+    pts = (np.zeros(16), np.zeros(16), np.zeros(16))
+    with pytest.raises(RuntimeError):
+        nz.run_osc_op(tmp_path, 3, 0.7, pts, 86.6e-6)
+    assert seen["bench"] == "noise_osc_op.sp"
+    (old, new), = seen["replace"]
+    assert old == nz.BG_LINE
+    assert "0.296296*v(xvco.ga1)" in new and "0.203704*v(xvco.gb1)" in new      # 48 / 162, 33 / 162
+    assert any("ib_vco=8.660000e-05" in ln for ln in seen["lines"])
+    # the placeholder line stands in the deck once, as build_deck needs
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "noise_osc_op.sp").read_text().splitlines()
+    assert deck.count(nz.BG_LINE) == 1
+    with pytest.raises(nz.NoiseError):
+        nz.run_osc_op(tmp_path, 3, 0.7, pts, 0.0)
