@@ -43,28 +43,36 @@ export HOLD_SLACK_MARGIN  = 0.1
 
 # A small block in a loose core: at 35 % and a density of 0.55 the router
 # took seven iterations to clear its met1 shorts (475 at the first); at
-# 20 % and 0.40 it clears them in five, and the whole flow fits in about 10
-# minutes of one core (docs/failures/flow-runtime.md). The final
-# utilisation, after the flow's buffers and tap cells, is about 27 %.
+# 20 % and 0.40 it clears them in five (docs/failures/flow-runtime.md).
+# With the spread-spectrum mode's logic (about 5,600 cells) and the
+# router's own pin access (below) the flow took 19.5 and 19.7 minutes of
+# one core in two runs (5_1_grt 226 and 221 s, 5_2_route 864 and 888 s)
+# and the final utilisation, after the flow's buffers and tap cells, was
+# 24.3 %.
 export CORE_UTILIZATION = 20
-# PLACE_DENSITY 0.38, not 0.40: with the register map's regenerated reset
-# values (the pump table) the netlist at 0.40 stopped in detailed routing
-# with DRT-0218 ("guide is not connected to design"): global routing's
-# antenna repair had put a diode on a net after the pin access that the
-# detailed router reuses (-no_pin_access, below) was computed. At 0.38 the
-# placement needs no such diode and the flow ends with 0 violations
-# (docs/failures/flow-antenna-diode-pin-access.md). The router's own pin
-# access (without -no_pin_access) routed that netlist, but OpenSTA then
-# failed on the diode's parasitics in the SPEF: not kept.
+# PLACE_DENSITY 0.38: taken when the netlist at 0.40 (with the register
+# map's regenerated reset values) stopped in detailed routing on an antenna
+# diode, which 0.38 avoided on that netlist
+# (docs/failures/flow-antenna-diode-pin-access.md). That stop came from the
+# reused pin access (below), not from the density; 0.38 is kept (0.40 was
+# not run again on the present logic).
 export PLACE_DENSITY    = 0.38
 export TNS_END_PERCENT  = 100
 
-# Pin access is the flow's dearest step here (about 4 minutes of one core
-# for this block's 1,200 pins of unique instances), and the stock flow runs
-# it twice: before global routing, which keeps the access points in the
-# database, and again inside detailed routing. The detailed router reuses
-# them (-no_pin_access); the other arguments are the stock ones
-# (DETAILED_ROUTE_ARGS replaces the whole list). The same
-# violations at every iteration and the same slacks as with the router's own
-# pin access (a run of each, on one core: 13.7 minutes against 22).
-export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+# The detailed router computes its own pin access (the stock behaviour).
+# The stock flow computes pin access before global routing too, and the
+# router could reuse that (-no_pin_access, about 4 minutes of one core
+# saved on the logic before the spread-spectrum mode,
+# docs/failures/flow-runtime.md), but the antenna repairs insert diodes
+# after it, global routing's before detailed routing and the router's own
+# between its runs: a reused access has no points on a diode's pin, and
+# detailed routing stopped on it (DRT-0218 "guide is not connected to
+# design"; an assertion in GuideProcessor::coverPins, signal 6:
+# docs/failures/flow-antenna-diode-pin-access.md,
+# docs/failures/ssc-flow-antenna-diode-fb.md). Every antenna repair of
+# the stock flow runs. The cost: pin access runs before global routing
+# and at the start of each detailed_route, about 3 minutes of one core each
+# on the present logic (three times where the post-routing repair inserts a
+# diode). The arguments are the stock ones (DETAILED_ROUTE_ARGS replaces
+# the whole list).
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5

@@ -27,13 +27,21 @@
 //       where band 0 would need 0.60 % above its hold frequency (vtune near
 //       1.2 V), beyond the 0.39 % past which band 0's end test fails for
 //       certain (rtl/band_search.sv: a reference the loop might hold, refused
-//       by the rule; a margin of 0.78 % would pass it for certain): cal_fail
-//       set with its direction, state 8, the band at the end it stopped on
-//       (0 / 15), never locked, the controls on
+//       by the rule; a margin of 0.78 % would pass it for certain), and
+//       range_low_113p5, 0.43 % below band 15's hold frequency (113.99 MHz
+//       at this corner; band 15 reaches 113.05 MHz at 0.4 V): beyond the
+//       0.39 % past which band 15's end test fails for certain, and at the
+//       window's end its count is exactly its threshold's (N = 257 of 256
+//       reference cycles, the accumulator 0), so the test's ">= 0" there
+//       decides it: cal_fail set with its direction, state 8, the band at
+//       the end it stopped on (0 / 15), never locked, the controls on
 //   lol_relock  a step of the reference from 125 to 127 MHz while locked
 //       (beyond what the band follows): loss of lock seen (lol_count 1), one
 //       new search, relock on a band between those of 125 and 128 MHz;
 //       clear_lol; restart (a new power-up and search, and lock)
+//   lol_enable  the loss-of-lock count over an enable cycle: lock at 125
+//       MHz, the same step to 127 MHz, the loss seen and lol_count above 0,
+//       enable low then high (no clear_lol): lol_count reads 0
 //   regs  register access: id, reset values (the pump table's from
 //       +icp_reset, which the runner reads from regmap/pump_table.json), the
 //       16 table entries written (16 different codes) and read back, icp =
@@ -537,6 +545,7 @@ module tb_logic;
     range_case(135.1e6, "high_135p1", 1'b1, 4'd0);
     range_case(110e6, "low", 1'b0, 4'd15);
     range_case(112.9e6, "low_112p9", 1'b0, 4'd15);
+    range_case(113.5e6, "low_113p5", 1'b0, 4'd15);
 
     // ---- loss of lock and relock ----
     begin_case("lol_relock");
@@ -578,6 +587,36 @@ module tb_logic;
       check(locked === 1'b0, "restart left lock asserted");
       wait_lock(30.0, ok, t_us);
       check(ok && n_search - n0 == 1, "no new search and lock after restart");
+    end
+    wr(A_CTRL, 32'h0);
+    #200;
+
+    // ---- the loss-of-lock count over an enable cycle ----
+    begin_case("lol_enable");
+    set_fref(125e6);
+    wr(A_CTRL, 32'h1);
+    wait_lock(30.0, ok, t_us);
+    check(ok, "no first lock");
+    #1000;
+    begin
+      bit lost;
+      @(posedge ref_clk); fref_hz = 127e6;
+      lost = 1'b0;
+      fork
+        begin wait (locked === 1'b0); lost = 1'b1; end
+        #3000;
+      join_any
+      disable fork;
+      check(lost, "lock not lost after a reference step from 125 to 127 MHz");
+      #200;
+      rd(A_STATUS, d);
+      check(d[31:24] > 8'd0, "lol_count 0 after a loss of lock");
+      $display("lol_count_before_enable_low = %0d", d[31:24]);
+      wr(A_CTRL, 32'h0);
+      #200;
+      wr(A_CTRL, 32'h1);
+      rd(A_STATUS, d);
+      check(d[31:24] == 8'd0, $sformatf("lol_count %0d after enable low then high, not 0", d[31:24]));
     end
     wr(A_CTRL, 32'h0);
     #200;

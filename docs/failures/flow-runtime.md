@@ -34,3 +34,15 @@
   part of the stock global-route step and has no setting. On one core the
   bench is still some 7 % over its 10-minute budget (a shared machine,
   about 9 runs on 8 cores at the time); on two threads it is under it.
+
+## Later: the spread-spectrum logic, and the router's own pin access again
+
+The logic grew with the spread-spectrum mode (about 5,600 cells, was
+1,700), and `-no_pin_access` (item 1 above) was taken out of
+DETAILED_ROUTE_ARGS: a diode that antenna repair inserts after the first
+pin access had none, and detailed routing stopped on it
+(docs/failures/flow-antenna-diode-pin-access.md). The bench now takes
+about 20 minutes on one core (`python3 flow/flow_bench.py` on the tree
+with the mode's logic, 2026-12-22: 20.2 minutes, the flow 19.7), pin
+access about 3 minutes each of the up to three times it runs. The times
+above are of the logic before the mode.
