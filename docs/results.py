@@ -14,7 +14,10 @@ The table replaces the text between the two marker lines in README.md:
     <!-- results: begin -->
     <!-- results: end -->
 
-Usage: python3 docs/results.py --run "NAME OF THE RUN" [--values CSV]
+Usage: python3 docs/results.py --run "NAME OF THE RUN" [--config NAME] [--values CSV]
+(--config ssc: the spread-spectrum mode's rows, signoff/ssc.limits.toml, from
+build/signoff/ssc/spec/values.csv, between the markers
+`<!-- results ssc: begin -->` and `<!-- results ssc: end -->`.)
 The README says that the table is generated, by this file, from that run.
 
 With --figures SPEC_DIR it writes instead, between the markers
@@ -36,17 +39,18 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+|nan|inf)\s*$")
 CORNERS = ("typical", "slow", "fast")
 
 
-def pending_rows(path):
-    """{row name: reason} for the pending keys NAME:spec:ROW."""
+def pending_rows(path, config="slorq"):
+    """{row name: reason} for the pending keys CONFIG:spec:ROW (CONFIG the
+    configuration's name, e.g. slorq or ssc; another's rows are left out)."""
     out = {}
     for line in Path(path).read_text().splitlines():
         line = line.strip()
         if not line or line.startswith("#"):
             continue
         key, _, reason = line.partition(" ")
-        m = re.fullmatch(r"[^:]+:spec:(.+)", key)
-        if m:
-            out[m.group(1)] = reason.strip()
+        m = re.fullmatch(r"([^:]+):spec:(.+)", key)
+        if m and m.group(1) == config:
+            out[m.group(2)] = reason.strip()
     return out
 
 
@@ -273,7 +277,12 @@ def replace_between(path, begin, end, text):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--run", required=True, help="the run's name, as the document gives it")
-    ap.add_argument("--values", default=str(ROOT / "build/signoff/slorq/spec/values.csv"))
+    ap.add_argument("--config", default="slorq",
+                    help="the configuration whose rows are tabled (signoff/CONFIG.limits.toml); "
+                         "a configuration other than slorq writes between the README's markers "
+                         "<!-- results CONFIG: begin --> and <!-- results CONFIG: end -->")
+    ap.add_argument("--values", default=None,
+                    help="default build/signoff/CONFIG/spec/values.csv")
     ap.add_argument("--readme", default=str(ROOT / "README.md"))
     ap.add_argument("--figures", default=None, nargs="+",
                     help="spec folders of signoff runs or sims: write their benches' figures "
@@ -290,11 +299,16 @@ def main(argv=None):
         replace_between(a.datasheet, "<!-- figures: begin -->", "<!-- figures: end -->",
                         figures_text(figs, a.run))
         return 0
-    limits = tomllib.loads((ROOT / "signoff/slorq.limits.toml").read_text())
-    figs = bench_figures(Path(a.values).parent)
-    text = table(limits, read_values(a.values), pending_rows(ROOT / "signoff/pending"), a.run,
-                 figs)
-    replace_between(a.readme, BEGIN, END, text)
+    values = a.values or str(ROOT / f"build/signoff/{a.config}/spec/values.csv")
+    limits = tomllib.loads((ROOT / f"signoff/{a.config}.limits.toml").read_text())
+    figs = bench_figures(Path(values).parent)
+    text = table(limits, read_values(values), pending_rows(ROOT / "signoff/pending", a.config),
+                 a.run, figs)
+    if a.config == "slorq":
+        replace_between(a.readme, BEGIN, END, text)
+    else:
+        replace_between(a.readme, f"<!-- results {a.config}: begin -->",
+                        f"<!-- results {a.config}: end -->", text)
     return 0
 
 

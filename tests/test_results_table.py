@@ -52,6 +52,14 @@ def test_pending_keys_are_read_by_row(tmp_path):
     assert results.pending_rows(f) == {"power": "not run yet"}
 
 
+def test_pending_keys_of_another_configuration_are_left_out(tmp_path):
+    # the same row name under two configurations: each table takes its own
+    f = tmp_path / "pending"
+    f.write_text("slorq:spec:lock  reason a\nssc:spec:lock  reason b\nssc:spec:frac_lock  not built\n")
+    assert results.pending_rows(f) == {"lock": "reason a"}
+    assert results.pending_rows(f, "ssc") == {"lock": "reason b", "frac_lock": "not built"}
+
+
 def test_bench_figures_reads_whole_figure_lines_only(tmp_path):
     d = tmp_path / "cp" / "slow"
     d.mkdir(parents=True)
