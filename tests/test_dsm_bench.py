@@ -304,3 +304,15 @@ def test_fmt_refuses_non_finite():
         run_dsm.fmt(float("nan"))
     assert run_dsm.fmt(3) == "3"
     assert run_dsm.fmt(0.5) == "0.5"
+
+
+def test_modulator_bench_passes_on_the_logic(tmp_path):
+    # the modulator's own bench on the committed logic (Icarus, about 40 s):
+    # every case passes, and the cases are all there
+    import subprocess
+    r = subprocess.run([sys.executable, str(ROOT / "tb/run_dsm.py"), "--work", str(tmp_path)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    lines = r.stdout.splitlines()
+    assert "failures = 0" in lines
+    assert not [ln for ln in lines if ln.startswith("FAIL")]

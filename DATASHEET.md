@@ -2156,6 +2156,38 @@ each 2.0 GHz phase. ngspice's devices are silent in transient: every
 figure here is an estimate from simulated sensitivities and device noise,
 not a measurement.
 
+**The budget now (the whole run of c68be00, `.ci/run` on a clean clone,
+2026-12-22; bench noise of signoff/ssc.toml at slow, 2083 s beside the
+whole run's other benches; estimate, from the device noise and
+sensitivities of the pump's and the oscillator's extractions and the other
+blocks' schematics, the phase-switching stage's among them).** Each divider
+and buffer stage now has its own term from its own simulation at its own
+edges (benches/noise_div.sp: the chain's transient at the corner, both
+inputs of each pair driven; benches/noise_stage.sp: each stage's gain and
+noise at the point where its input launches its edge; the bias block's
+currents at the corner), the feedback stages shaped by the loop, the
+output phase buffer not; the earlier term (1.056 ps) took the buffer's
+slope from one input alone and stood one stage in for all five
+(docs/failures/noise-div-stage-estimate.md). Integer mode, N = 32:
+noise.rj_ps **0.481 ps rms (estimate)** (row random_jitter ≤ 1.5 ps rms:
+met); pump 0.216, bias block 0.362, loop filter 0.062, oscillator 0.185,
+reference (assumed) 0.061, dividers and buffers 0.107 ps (the quadrature
+divider 0.0074, the output phase buffer 0.0851, the second divider 0.0216,
+the feedback buffer 0.0362, the TSPC stages 0.0221 / 0.0255 / 0.0212, the
+phase-switching stage 0.0291 ps). Fractional mode, N = 31.84:
+noise.rj_frac_ps **0.657 ps rms (estimate)** (row frac_jitter ≤ 1.5 ps rms:
+met), the modulator's quantisation noise 0.449 ps of it (MASH 1-1-1, steps
+of half an oscillator cycle, through the loop's transfer of the divider's
+phase), the other sources within 0.5 % of their integer-mode terms.
+Development runs of the same budget at typical and fast (`signoff sim
+signoff/slorq.toml noise --corner X` on a copy of the configuration with
+the stage among its cells, 2026-12-22, on the tree before c68be00 with
+an earlier cut of the phase-switching stage, whose own term was 0.022 /
+0.016 ps; estimate): rj_ps 0.475 / 0.528 ps, rj_frac_ps 0.745 / 0.862 ps, the
+modulator's term 0.574 / 0.682 ps (the wider loop at typical and fast
+passes more of it). The paragraphs and table below are of the budget
+before these stage terms.
+
 The whole run of 12a11ab (`.ci/run` on a clean clone, 2026-12-22; bench
 noise at slow, 1161 s at nice 10 beside the run's other benches;
 estimate, from the device noise and sensitivities of the pump's and the
