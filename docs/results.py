@@ -189,6 +189,9 @@ MODEL_BENCHES = {
              "from the corner's block runs (the pump's and the oscillator's extractions, the other "
              "blocks' schematics)",
     "logic": "model: the logic on the real-number models",
+    "ssc": "model: the logic in the spread-spectrum mode on the real-number models, from the "
+           "corner's block runs (the pump's and the oscillator's extractions, the other blocks' "
+           "schematics, the phase-switching stage's bench)",
     "reset": "model: the logic alone in Icarus",
     "bringup": "model: the C bring-up code under Verilator on the logic and the real-number models",
     "flow": "the logic's gates after the stock OpenROAD flow, timed in OpenSTA",

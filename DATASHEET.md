@@ -12,9 +12,10 @@ loop model from block simulations at each corner, the noise budget, the C
 bring-up code and the logic's OpenROAD flow are built, and the closed loop
 runs on transistors at typical, slow and fast.
 
-The last whole run is the whole run of 12a11ab, `.ci/run` on a clean
+The last whole run is the whole run of c68be00, `.ci/run` on a clean
 clone, 2026-12-22 (its times and verdicts: "Run times and what was not
-run"). Every figure below names the run that made it and is tagged
+run"); the figures of the sections not rewritten since are of the whole
+run of 12a11ab, as each says. Every figure below names the run that made it and is tagged
 **schematic** (transistor-level SPICE of the blocks on the kit's devices,
 with junction areas and estimated wire loads between blocks), **extracted
 layout (pump, oscillator), schematic (other blocks)** (the same, with the
@@ -72,10 +73,13 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | relock_time_us | 5.1732 |  |  |
 | lock_fail_time_us | 71.912 |  |  |
 | lock_fail_acq_timeouts | 3 |  |  |
+| ssc_depth_ppm_125 | 4900 |  |  |
+| ssc_fmod_khz_125 | 31.502 |  |  |
+| ssc_centre_ppm_122 | 2450 |  |  |
 | model_warnings | 5 |  |  |
 | hold_max_us | 7.328 |  |  |
-| sim_time_us | 176.4 |  |  |
-| cases | 13 |  |  |
+| sim_time_us | 313.47 |  |  |
+| cases | 15 |  |  |
 | failures | 0 |  |  |
 
 **flow** (bench `flow`; the logic's gates after the stock OpenROAD flow, timed in OpenSTA)
@@ -84,14 +88,14 @@ it; the loop bench's are also in its own section, with the earlier runs.
 |---|---|---|---|
 | period_ns | 15.625 |  |  |
 | derate_pct | 5 |  |  |
-| setup_slack_slow_ns | 1.0265 |  |  |
-| hold_slack_slow_ns | 0.3026 |  |  |
-| setup_slack_fast_ns | 3.4061 |  |  |
-| hold_slack_fast_ns | 0.1099 |  |  |
+| setup_slack_slow_ns | 0.3698 |  |  |
+| hold_slack_slow_ns | 0.4649 |  |  |
+| setup_slack_fast_ns | 2.7665 |  |  |
+| hold_slack_fast_ns | 0.1181 |  |  |
 | route_violations | 0 |  |  |
-| cell_count | 1709 |  |  |
-| area_um2 | 20496 |  |  |
-| utilisation_pct | 26.501 |  |  |
+| cell_count | 5600 |  |  |
+| area_um2 | 59169 |  |  |
+| utilisation_pct | 24.327 |  |  |
 
 **logic** (bench `logic`; model: the logic on the real-number models)
 
@@ -123,10 +127,12 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | cal_fail_high_135p1 | 1 |  |  |
 | cal_fail_low | 1 |  |  |
 | cal_fail_low_112p9 | 1 |  |  |
+| cal_fail_low_113p5 | 1 |  |  |
 | relock_time_us | 4.8189 |  |  |
 | band_127 | 5 |  |  |
+| lol_count_before_enable_low | 1 |  |  |
 | lock_time_ovr_us | 3.824 |  |  |
-| release_err_timeout_ns | 3.7803 |  |  |
+| release_err_timeout_ns | 3.7802 |  |  |
 | lock_time_timeout_us | 3.184 |  |  |
 | lock_after_5_samples | 5 |  |  |
 | loss_after_3_samples | 3 |  |  |
@@ -138,14 +144,14 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | vtune_n63_v | 0.7239 |  |  |
 | lock_fail_time_us | 66.479 |  |  |
 | lock_fail_acq_timeouts | 3 |  |  |
-| slip_checks | 16 |  |  |
+| slip_checks | 17 |  |  |
 | count_settle_min_ns | 100.01 |  |  |
 | count_cycles_max | 128 |  |  |
-| count_tests | 94 |  |  |
+| count_tests | 103 |  |  |
 | count_full_tests | 6 |  |  |
 | model_errors | 0 |  |  |
-| model_warnings | 5 |  |  |
-| cases | 21 |  |  |
+| model_warnings | 6 |  |  |
+| cases | 23 |  |  |
 | failures | 0 |  |  |
 
 **loop** (bench `loop`; extracted layout (pump, oscillator), schematic (other blocks))
@@ -154,49 +160,49 @@ it; the loop bench's are also in its own section, with the earlier runs.
 |---|---|---|---|
 | preset_band | 6 | 3 | 9 |
 | preset_icp | 11 | 10 | 12 |
-| preset_vt0_v | 0.8985 | 0.6742 | 0.82 |
-| preset_kvco_mhz_v | 74.846 | 79.85 | 68.916 |
-| preset_bw_mhz | 2.6808 | 2.5626 | 2.7326 |
+| preset_vt0_v | 0.8985 | 0.6741 | 0.82 |
+| preset_kvco_mhz_v | 74.846 | 79.847 | 68.916 |
+| preset_bw_mhz | 2.6808 | 2.5625 | 2.7326 |
 | preset_pm_deg | 59.507 | 59.468 | 57.666 |
 | preset_tstop_us | 1.4111 | 1.6534 | 1.1871 |
 | model_settle_us | 0.96259 | 1.1645 | 0.77594 |
 | model_overshoot_pct | 18.377 | 16.896 | 21.523 |
 | locked | 1 | 1 | 1 |
-| phase_error_ps | 13.168 | 16.748 | 14.06 |
-| pe_pp_ps | 3.6765 | 3.8619 | 4.0387 |
-| fosc_err_ppm | 14.412 | 15.27 | 15.328 |
-| spur_fft_dbc | -81.956 | -78.093 | -83.02 |
-| spur_fft_k1_dbc | -81.956 | -78.093 | -84.109 |
-| spur_fft_k2_dbc | -85.213 | -83.554 | -83.351 |
-| spur_fft_k3_dbc | -85.729 | -85.516 | -83.02 |
-| spur_phase_dbc | -83.411 | -78.864 | -84.589 |
+| phase_error_ps | 13.168 | 16.758 | 14.06 |
+| pe_pp_ps | 3.6765 | 3.868 | 4.0378 |
+| fosc_err_ppm | 14.412 | 15.296 | 15.323 |
+| spur_fft_dbc | -81.956 | -78.095 | -83.019 |
+| spur_fft_k1_dbc | -81.956 | -78.095 | -84.101 |
+| spur_fft_k2_dbc | -85.213 | -83.552 | -83.348 |
+| spur_fft_k3_dbc | -85.729 | -85.511 | -83.019 |
+| spur_phase_dbc | -83.411 | -78.871 | -84.585 |
 | power_mw | 37.846 | 30.343 | 47.312 |
-| charge_balance_pct | 0.00012532 | 0.00024482 | 0.00011244 |
-| charge_probe_pc | 0.049468 | 0.013473 | 0.11607 |
-| charge_filter_pc | 0.049468 | 0.013469 | 0.11607 |
-| charge_swing_pc | 2.4367 | 2.158 | 3.2461 |
-| charge_vco_pc | 0.017385 | 0.0044861 | 0.093313 |
+| charge_balance_pct | 0.00012502 | 0.00013506 | 0.00010389 |
+| charge_probe_pc | 0.049614 | 0.013627 | 0.11612 |
+| charge_filter_pc | 0.049614 | 0.013626 | 0.11612 |
+| charge_swing_pc | 2.4367 | 2.158 | 3.2462 |
+| charge_vco_pc | 0.017427 | 0.0044974 | 0.093315 |
 | step_first_ps | 789.7 | 790.09 | 790.87 |
 | pump_gain_ua | 323.45 | 250.48 | 434.15 |
-| pump_offset_fc | -6.3067 | 1.9461 | -7.2977 |
-| pump_gain_small_ua | 348.27 | 277.76 | 452.84 |
+| pump_offset_fc | -6.3067 | 1.9462 | -7.2977 |
+| pump_gain_small_ua | 348.27 | 277.78 | 452.84 |
 | model_icp_ua | 344.99 | 265.99 | 450.52 |
 | model_icp_dc_ua | 334.09 | 257.35 | 442.82 |
-| settle_us | 0.8497 | 1.0144 | 0.74176 |
-| overshoot_pct | 15.949 | 15.151 | 20.415 |
+| settle_us | 0.8497 | 1.0142 | 0.74176 |
+| overshoot_pct | 15.949 | 15.149 | 20.415 |
 | model_rec_settle_us | 0.90893 | 1.0492 | 0.77192 |
 | model_rec_overshoot_pct | 17.916 | 16.195 | 21.47 |
-| settle_err_pct | 6.9712 | 3.4242 | 4.0671 |
-| overshoot_err_pct | 12.332 | 6.8884 | 5.17 |
-| gain_est_ratio | 1.0733 | 1.0607 | 0.99897 |
-| step_fit_rms_pct | 0.34402 | 0.39322 | 0.36304 |
-| bw_est_mhz | 2.8776 | 2.718 | 2.7299 |
-| model_bw_mhz | 2.6808 | 2.5626 | 2.7326 |
-| spur_dbc | -80.948 | -77.415 | -85.38 |
-| spur_k1_dbc | -80.948 | -77.415 | -85.38 |
+| settle_err_pct | 6.9714 | 3.4553 | 4.0669 |
+| overshoot_err_pct | 12.335 | 6.9021 | 5.1699 |
+| gain_est_ratio | 1.0733 | 1.0608 | 0.99897 |
+| step_fit_rms_pct | 0.34395 | 0.39337 | 0.363 |
+| bw_est_mhz | 2.8776 | 2.7179 | 2.7299 |
+| model_bw_mhz | 2.6808 | 2.5625 | 2.7326 |
+| spur_dbc | -80.949 | -77.419 | -85.38 |
+| spur_k1_dbc | -80.949 | -77.419 | -85.38 |
 | spur_k2_dbc | -94.528 | -89.933 | -96.998 |
-| spur_k3_dbc | -105.26 | -98.017 | -108.55 |
-| vt_lock_v | 0.88309 | 0.66049 | 0.79751 |
+| spur_k3_dbc | -105.26 | -98.014 | -108.55 |
+| vt_lock_v | 0.88309 | 0.66048 | 0.79751 |
 | kvco_lock_mhz_v | 74.5 | 75.9 | 69.7 |
 | zf1_ohm | 720.39 | 610.75 | 789.43 |
 | zf2_ohm | 263.45 | 204.68 | 317.13 |
@@ -204,13 +210,13 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | tstop_us | 1.4251 | 1.6676 | 1.2015 |
 | t_step_ns | 14.014 | 14.191 | 14.361 |
 | step_ref_leads | 1 | 1 | 1 |
-| vt0_v | 0.88397 | 0.66293 | 0.79809 |
-| vt0_preset_v | 0.8985 | 0.6742 | 0.82 |
+| vt0_v | 0.88397 | 0.66292 | 0.79809 |
+| vt0_preset_v | 0.8985 | 0.6741 | 0.82 |
 | vt0_runs | 2 | 2 | 2 |
-| start_fosc_err_ppm | -3.2708 | 10.153 | 1.2719 |
-| settle_deck_fosc_err_ppm | 98.233 | 225.07 | 9.1358 |
+| start_fosc_err_ppm | -3.2897 | 10.182 | 3.8657 |
+| settle_deck_fosc_err_ppm | 98.233 | 223.18 | 9.2937 |
 | fb_first_period_ns | 7.9981 | 7.9964 | 7.9981 |
-| fb_first_shift_ps | 0.030219 | 0.021015 | 0.059908 |
+| fb_first_shift_ps | 0.071674 | 0.026829 | 0.06142 |
 | sim_time_us | 1.4251 | 1.6676 | 1.2015 |
 
 **model** (bench `model`; model: the loop model and the logic on the real-number models, from the corner's block runs (the pump's and the oscillator's extractions, the other blocks' schematics))
@@ -227,8 +233,8 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | c_load_pf | 0.96123 | 0.9282 | 0.99501 |
 | reset_pulse_ps | 302.06 | 399.41 | 240.78 |
 | window_ps | 609.38 | 843.75 | 480.47 |
-| vco_settle_ns | 11.129 | 11.267 | 28.449 |
-| vco_settle_en_ns | 11.129 | 11.267 | 28.449 |
+| vco_settle_ns | 11.129 | 11.267 | 28.453 |
+| vco_settle_en_ns | 11.129 | 11.267 | 28.453 |
 | vco_settle_band_ns | 4.0202 | 4.3356 | 0 |
 | vco_start_ns | 3.5 | 5.5 | 2.5 |
 | osc_window_ns | 10 | 10.5 | 10 |
@@ -242,29 +248,29 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | gain_share_min | 0.94902 | 0.74755 | 0.93395 |
 | gain_share_max | 1.0456 | 1.0629 | 1.0287 |
 | c_out_pf | 0.25508 | 0.27387 | 0.23872 |
-| bw_min_mhz | 2.2772 | 1.6209 | 2.5206 |
+| bw_min_mhz | 2.2779 | 1.6211 | 2.5202 |
 | bw_max_mhz | 3.1538 | 3.0876 | 3.1479 |
-| pm_min_deg | 56.625 | 56.735 | 55.047 |
+| pm_min_deg | 56.625 | 56.737 | 55.048 |
 | bw_min_band | 8 | 5 | 11 |
 | bw_min_vtune_v | 0.78 | 1.4 | 0.94 |
-| bw_min_kvco_mhz_v | 63.342 | 63.742 | 63.548 |
+| bw_min_kvco_mhz_v | 63.36 | 63.749 | 63.538 |
 | bw_min_icp_ua | 345.37 | 211.12 | 449.42 |
 | bw_min_icp_dc_ua | 334.09 | 257.35 | 442.82 |
 | bw_max_band | 6 | 3 | 9 |
 | bw_max_vtune_v | 0.42 | 1.04 | 0.56 |
-| bw_max_kvco_mhz_v | 92.355 | 96.895 | 81.282 |
+| bw_max_kvco_mhz_v | 92.355 | 96.897 | 81.282 |
 | bw_max_icp_ua | 328.93 | 264.48 | 440.74 |
 | bw_max_icp_dc_ua | 334.09 | 257.35 | 442.82 |
 | pm_min_band | 6 | 3 | 8 |
 | pm_min_vtune_v | 0.4 | 0.4 | 0.4 |
-| pm_min_kvco_mhz_v | 92.704 | 100.62 | 78.541 |
+| pm_min_kvco_mhz_v | 92.704 | 100.59 | 78.574 |
 | pm_min_icp_ua | 327.51 | 254.02 | 391.45 |
 | pm_min_icp_dc_ua | 334.09 | 257.35 | 405.93 |
 | model_points | 241 | 204 | 281 |
-| lock_time_122_us | 7.622 | 7.8679 | 7.9006 |
+| lock_time_122_us | 7.6056 | 7.8679 | 7.9006 |
 | lock_time_125_us | 6.639 | 5.407 | 5.743 |
 | lock_time_128_us | 6.124 | 5.4678 | 6.7178 |
-| lock_time_us | 7.622 | 7.8679 | 7.9006 |
+| lock_time_us | 7.6056 | 7.8679 | 7.9006 |
 | band_125 | 6 | 3 | 9 |
 | icp_125 | 11 | 10 | 12 |
 
@@ -272,34 +278,79 @@ it; the loop bench's are also in its own section, with the earlier runs.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| rj_ps |  | 1.1508 |  |
-| rj_cp_ps |  | 0.23331 |  |
-| rj_bias_ps |  | 0.34128 |  |
-| rj_lf_ps |  | 0.061941 |  |
-| rj_vco_ps |  | 0.17548 |  |
-| rj_ref_ps |  | 0.061281 |  |
-| rj_div_ps |  | 1.0559 |  |
-| pn_10khz_dbc_hz |  | -93.793 |  |
-| pn_100khz_dbc_hz |  | -101.27 |  |
-| pn_1mhz_dbc_hz |  | -104.79 |  |
-| pn_10mhz_dbc_hz |  | -124.25 |  |
-| pn_40mhz_dbc_hz |  | -128.06 |  |
-| vco_free_pn_1mhz_dbc_hz |  | -110.6 |  |
-| gamma_rms |  | 0.40315 |  |
-| gamma_dc |  | 0.091866 |  |
+| rj_ps |  | 0.48063 |  |
+| rj_cp_ps |  | 0.21603 |  |
+| rj_bias_ps |  | 0.3618 |  |
+| rj_lf_ps |  | 0.06194 |  |
+| rj_vco_ps |  | 0.18528 |  |
+| rj_ref_ps |  | 0.06128 |  |
+| rj_div_ps |  | 0.1073 |  |
+| rj_st_divq_ps |  | 0.0074313 |  |
+| rj_st_buf_out_ps |  | 0.085142 |  |
+| rj_st_divf_ps |  | 0.021626 |  |
+| rj_st_buf_fb_ps |  | 0.036155 |  |
+| rj_st_tspc1_ps |  | 0.022143 |  |
+| rj_st_tspc2_ps |  | 0.025451 |  |
+| rj_st_tspc3_ps |  | 0.021197 |  |
+| rj_st_phsel_ps |  | 0.02908 |  |
+| rj_frac_ps |  | 0.65682 |  |
+| rj_frac_cp_ps |  | 0.21539 |  |
+| rj_frac_bias_ps |  | 0.36086 |  |
+| rj_frac_lf_ps |  | 0.061791 |  |
+| rj_frac_vco_ps |  | 0.18467 |  |
+| rj_frac_ref_ps |  | 0.061095 |  |
+| rj_frac_div_ps |  | 0.10333 |  |
+| rj_frac_dsm_ps |  | 0.44903 |  |
+| rj_frac_phsel_ps |  | 0.029118 |  |
+| rj_frac_st_divq_ps |  | 0.0074382 |  |
+| rj_frac_st_buf_out_ps |  | 0.085142 |  |
+| rj_frac_st_divf_ps |  | 0.021661 |  |
+| rj_frac_st_buf_fb_ps |  | 0.036207 |  |
+| rj_frac_st_tspc1_ps |  | 0.02218 |  |
+| rj_frac_st_tspc2_ps |  | 0.025492 |  |
+| rj_frac_st_tspc3_ps |  | 0.021228 |  |
+| rj_frac_st_phsel_ps |  | 0.029118 |  |
+| pn_10khz_dbc_hz |  | -110.74 |  |
+| pn_100khz_dbc_hz |  | -115 |  |
+| pn_1mhz_dbc_hz |  | -111.19 |  |
+| pn_10mhz_dbc_hz |  | -132.62 |  |
+| pn_40mhz_dbc_hz |  | -140.85 |  |
+| vco_free_pn_1mhz_dbc_hz |  | -110.2 |  |
+| gamma_rms |  | 0.46115 |  |
+| gamma_dc |  | 0.096641 |  |
 | band |  | 3 |  |
 | icp_code |  | 10 |  |
-| vt0_v |  | 0.67418 |  |
-| kvco_mhz_v |  | 79.85 |  |
+| vt0_v |  | 0.67405 |  |
+| kvco_mhz_v |  | 79.847 |  |
 | icp_ua |  | 265.99 |  |
-| bw_mhz |  | 2.5626 |  |
+| bw_mhz |  | 2.5625 |  |
 | pfd_on_share |  | 0.049931 |  |
-| f_isf_ghz |  | 3.9928 |  |
-| vco_dfdi_mhz_ua |  | -0.82472 |  |
-| vco_dfdi_isf_mhz_ua |  | -0.66095 |  |
-| vco_flicker_scale |  | 1.5569 |  |
-| vco_amp_v |  | 0.62865 |  |
-| buf_gain_a1 |  | 0.27112 |  |
+| f_isf_ghz |  | 4.0053 |  |
+| vco_dfdi_mhz_ua |  | -0.87542 |  |
+| vco_dfdi_isf_mhz_ua |  | -0.74099 |  |
+| vco_flicker_scale |  | 1.3958 |  |
+| vco_amp_v |  | 0.58045 |  |
+| div_tank_mean_v |  | 0.97889 |  |
+| div_tank_peak_v |  | 0.5829 |  |
+| iref_vco_ua |  | 86.507 |  |
+| iref_cml_ua |  | 43.254 |  |
+| iref_cp_ua |  | 17.301 |  |
+| st_divq_gain |  | 0.0016672 |  |
+| st_buf_out_gain |  | 0.54148 |  |
+| st_divf_gain |  | 0.0017869 |  |
+| st_buf_fb_gain |  | 0.6361 |  |
+| st_tspc1_gain |  | 0.00035702 |  |
+| st_tspc2_gain |  | 0.00035881 |  |
+| st_tspc3_gain |  | 0.00025775 |  |
+| st_phsel_gain |  | 1.3981 |  |
+| st_divq_slope_v_ns |  | 22.517 |  |
+| st_buf_out_slope_v_ns |  | 7.1174 |  |
+| st_divf_slope_v_ns |  | 5.566 |  |
+| st_buf_fb_slope_v_ns |  | 8.3984 |  |
+| st_tspc1_slope_v_ns |  | 14.161 |  |
+| st_tspc2_slope_v_ns |  | 11.96 |  |
+| st_tspc3_slope_v_ns |  | 13.356 |  |
+| st_phsel_slope_v_ns |  | 7.1174 |  |
 
 **osc** (bench `osc`; extracted layout (oscillator), schematic (other blocks))
 
@@ -310,7 +361,7 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | vamp_min_v | 0.56483 | 0.42783 | 0.71151 |
 | vcm_min_v | 1.0039 | 0.95239 | 1.0307 |
 | vcm_max_v | 1.0409 | 0.98794 | 1.0775 |
-| vt_ripple_mv | 96.272 | 74.254 | 123.63 |
+| vt_ripple_mv | 96.273 | 74.253 | 123.64 |
 | vdev_max_v | 1.8089 | 1.7152 | 1.9066 |
 | vdev_core_v | 1.7611 | 1.6239 | 1.8982 |
 | vdev_var_v | 1.4229 | 1.3832 | 1.5236 |
@@ -336,7 +387,7 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | vdev_var_ds_v | 0 | 0 | 0 |
 | vdev_var_db_v | 0.35407 | 0.32463 | 0.36129 |
 | vdev_ben_gs_v | 0.85934 | 0.82166 | 0.89862 |
-| vdev_ben_gd_v | 0.84067 | 0.78646 | 0.88819 |
+| vdev_ben_gd_v | 0.84067 | 0.78645 | 0.88819 |
 | vdev_ben_gb_v | 1.8006 | 1.7105 | 1.8908 |
 | vdev_ben_ds_v | 0.026005 | 0.045323 | 0.013888 |
 | vdev_ben_db_v | 0.98089 | 0.94256 | 1.0205 |
@@ -344,121 +395,125 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | vdev_ben_v | 1.8006 | 1.7105 | 1.8908 |
 | vamp_min_band | 15 | 15 | 15 |
 | vamp_min_vtune_v | 0.4 | 0.4 | 0.4 |
-| i_vtune_max_ua | 0.24153 | 0.11864 | 0.45356 |
-| i_vtune_wide_max_ua | 0.24153 | 0.11887 | 0.46063 |
+| i_vtune_max_ua | 0.24145 | 0.11864 | 0.45351 |
+| i_vtune_wide_max_ua | 0.24145 | 0.11887 | 0.46063 |
 | vdev_var_wide_v | 1.8291 | 1.7262 | 1.9352 |
 | vdev_var_wide_gs_v | 1.7336 | 1.6452 | 1.8221 |
 | vdev_var_wide_gd_v | 1.7336 | 1.6452 | 1.8221 |
 | vdev_var_wide_gb_v | 1.8291 | 1.7262 | 1.9352 |
 | vdev_var_wide_ds_v | 0 | 0 | 0 |
-| vdev_var_wide_db_v | 0.37967 | 0.3355 | 0.43241 |
+| vdev_var_wide_db_v | 0.37966 | 0.3355 | 0.43241 |
 | vdev_wide_max_v | 1.8291 | 1.7262 | 1.9352 |
 | vamp_wide_min_v | 0.55836 | 0.41447 | 0.70809 |
 | vamp_wide_min_band | 15 | 15 | 15 |
 | vamp_wide_min_vtune_v | 0 | 0 | 0 |
 | i_vtune_off_max_ua | 6.0924e-10 | 4.925e-10 | 2.6559e-09 |
-| settle_en_0p1pct_ns | 9.7706 | 10.175 | 8.1825 |
-| settle_en_0p01pct_ns | 120.27 | 111.16 | 106.7 |
-| settle_b7b8_0p1pct_ns | 7.1047 | 16.26 | 3.9764 |
-| settle_b7b8_0p01pct_ns | 43.095 | 49.844 | 34.62 |
+| settle_en_0p1pct_ns | 9.7706 | 10.175 | 22.646 |
+| settle_en_0p01pct_ns | 120.27 | 111.16 | 127.52 |
+| settle_b7b8_0p1pct_ns | 7.1048 | 16.26 | 3.9764 |
+| settle_b7b8_0p01pct_ns | 43.095 | 49.315 | 34.62 |
 | settle_b7b3_0p1pct_ns | 2.0082 | 2.0829 | 1.9594 |
-| settle_b7b3_0p01pct_ns | 43.051 | 48.089 | 36.961 |
+| settle_b7b3_0p01pct_ns | 44.017 | 48.586 | 36.961 |
 | f_lo_ghz | 3.6175 | 3.4667 | 3.7597 |
 | f_hi_ghz | 4.3446 | 4.2334 | 4.449 |
 | range_margin_pct | 6.0696 | 3.3542 | 3.6949 |
 | range_margin_end | 1 | 1 | 0 |
-| overlap_min_pct | 44.572 | 38.161 | 47.638 |
+| overlap_min_pct | 44.565 | 38.171 | 47.638 |
 | worst_pair_band | 12 | 12 | 8 |
-| kvco_b00_mhz_v | 97.9 | 96.6 | 96.57 |
+| kvco_b00_mhz_v | 97.91 | 96.6 | 96.58 |
 | fmin_b00_ghz | 4.2467 | 4.1368 | 4.3524 |
 | fmax_b00_ghz | 4.3446 | 4.2334 | 4.449 |
-| kvco_b01_mhz_v | 94.6 | 93.26 | 93.33 |
+| kvco_b01_mhz_v | 94.59 | 93.26 | 93.33 |
 | fmin_b01_ghz | 4.1948 | 4.0817 | 4.3036 |
 | fmax_b01_ghz | 4.2894 | 4.1749 | 4.3969 |
-| kvco_b02_mhz_v | 91.61 | 90.13 | 90.53 |
+| kvco_b02_mhz_v | 91.61 | 90.14 | 90.53 |
 | fmin_b02_ghz | 4.1449 | 4.0283 | 4.2569 |
 | fmax_b02_ghz | 4.2365 | 4.1184 | 4.3474 |
 | kvco_b03_mhz_v | 88.64 | 87.11 | 87.64 |
 | fmin_b03_ghz | 4.0967 | 3.9769 | 4.2116 |
 | fmax_b03_ghz | 4.1853 | 4.064 | 4.2992 |
-| kvco_b04_mhz_v | 85.92 | 84.19 | 85.11 |
+| kvco_b04_mhz_v | 85.92 | 84.19 | 85.1 |
 | fmin_b04_ghz | 4.05 | 3.9274 | 4.1677 |
 | fmax_b04_ghz | 4.136 | 4.0116 | 4.2528 |
-| kvco_b05_mhz_v | 83.22 | 81.33 | 82.45 |
+| kvco_b05_mhz_v | 83.21 | 81.33 | 82.45 |
 | fmin_b05_ghz | 4.0042 | 3.8786 | 4.1245 |
 | fmax_b05_ghz | 4.0875 | 3.9599 | 4.207 |
-| kvco_b06_mhz_v | 80.75 | 78.79 | 80.2 |
+| kvco_b06_mhz_v | 80.75 | 78.79 | 80.19 |
 | fmin_b06_ghz | 3.9606 | 3.8318 | 4.0837 |
 | fmax_b06_ghz | 4.0413 | 3.9106 | 4.1639 |
 | kvco_b07_mhz_v | 78.35 | 76.15 | 77.83 |
 | fmin_b07_ghz | 3.9178 | 3.7862 | 4.0434 |
 | fmax_b07_ghz | 3.9962 | 3.8623 | 4.1212 |
-| kvco_b08_mhz_v | 76.17 | 73.9 | 75.84 |
+| kvco_b08_mhz_v | 76.16 | 73.9 | 75.83 |
 | fmin_b08_ghz | 3.8786 | 3.7447 | 4.0063 |
 | fmax_b08_ghz | 3.9547 | 3.8186 | 4.0821 |
 | kvco_b09_mhz_v | 73.94 | 71.55 | 73.66 |
 | fmin_b09_ghz | 3.8377 | 3.7012 | 3.9677 |
 | fmax_b09_ghz | 3.9116 | 3.7727 | 4.0414 |
-| kvco_b10_mhz_v | 71.94 | 69.35 | 71.77 |
+| kvco_b10_mhz_v | 71.93 | 69.35 | 71.77 |
 | fmin_b10_ghz | 3.7984 | 3.6591 | 3.9308 |
 | fmax_b10_ghz | 3.8703 | 3.7285 | 4.0025 |
 | kvco_b11_mhz_v | 69.9 | 67.19 | 69.82 |
 | fmin_b11_ghz | 3.7601 | 3.6183 | 3.8946 |
 | fmax_b11_ghz | 3.83 | 3.6855 | 3.9644 |
-| kvco_b12_mhz_v | 68.05 | 65.16 | 68.12 |
-| fmin_b12_ghz | 3.7236 | 3.5798 | 3.8601 |
+| kvco_b12_mhz_v | 68.05 | 65.17 | 68.12 |
+| fmin_b12_ghz | 3.7236 | 3.5797 | 3.8601 |
 | fmax_b12_ghz | 3.7917 | 3.6449 | 3.9282 |
-| kvco_b13_mhz_v | 66.14 | 63.18 | 66.3 |
+| kvco_b13_mhz_v | 66.15 | 63.19 | 66.3 |
 | fmin_b13_ghz | 3.687 | 3.5407 | 3.8254 |
 | fmax_b13_ghz | 3.7531 | 3.6039 | 3.8917 |
 | kvco_b14_mhz_v | 64.5 | 61.35 | 64.74 |
 | fmin_b14_ghz | 3.6519 | 3.5034 | 3.7924 |
 | fmax_b14_ghz | 3.7164 | 3.5648 | 3.8571 |
-| kvco_b15_mhz_v | 62.78 | 59.5 | 63.08 |
+| kvco_b15_mhz_v | 62.79 | 59.5 | 63.08 |
 | fmin_b15_ghz | 3.6175 | 3.4667 | 3.7597 |
-| fmax_b15_ghz | 3.6802 | 3.5262 | 3.8228 |
+| fmax_b15_ghz | 3.6803 | 3.5262 | 3.8228 |
 | vt4g_b06_v | 0.89846 |  |  |
 | kvco4g_b06_mhz_v | 71.32 |  |  |
-| kratio_b04 | 1.1782 | 1.1518 |  |
-| kratio_b05 | 1.1992 | 1.1775 |  |
+| kratio_b04 | 1.1788 | 1.1508 |  |
+| kratio_b05 | 1.1992 | 1.1764 |  |
 | kratio_b06 | 1.217 | 1 | 1 |
-| kratio_b07 | 1.2362 |  | 1.1247 |
-| kratio_b08 | 1.1946 |  | 1.134 |
+| kratio_b07 | 1.2362 |  | 1.1241 |
+| kratio_b08 | 1.1933 |  | 1.1347 |
 | kratio_b09 | 1 |  | 1.1476 |
-| kratio_max | 1.2362 | 1.1775 | 1.173 |
+| kratio_max | 1.2362 | 1.1764 | 1.1737 |
 | monotonic | 1 | 1 | 1 |
-| vt4g_b03_v |  | 0.67264 |  |
-| kvco4g_b03_mhz_v |  | 84.8 |  |
+| vt4g_b03_v |  | 0.67253 |  |
+| kvco4g_b03_mhz_v |  | 84.76 |  |
 | vt4g_b04_v |  | 1.2565 |  |
-| kvco4g_b04_mhz_v |  | 80.88 |  |
+| kvco4g_b04_mhz_v |  | 80.92 |  |
 | kratio_b01 |  | 1 |  |
-| kratio_b02 |  | 1.1064 |  |
+| kratio_b02 |  | 1.1058 |  |
 | kratio_b03 |  | 1.1458 |  |
 | vt4g_b09_v |  |  | 0.82314 |
 | kvco4g_b09_mhz_v |  |  | 71.04 |
 | vt4g_b10_v |  |  | 1.3652 |
 | kvco4g_b10_mhz_v |  |  | 72.32 |
 | kratio_b10 |  |  | 1.1601 |
-| kratio_b11 |  |  | 1.173 |
+| kratio_b11 |  |  | 1.1737 |
 | kratio_b12 |  |  | 1.0904 |
 
 **quad** (bench `quad`; extracted layout (oscillator), schematic (other blocks))
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| vgs_div2_v | 1.4914 | 1.446 | 1.5186 |
-| vgd_div2_v | 1.4914 | 1.446 | 1.5186 |
-| vgb_div2_v | 1.797 | 1.6822 | 1.9109 |
-| vds_div2_v | 1.1739 | 1.1758 | 1.1011 |
-| vgs_buf_v | 1.8102 | 1.7218 | 1.8982 |
-| vgd_buf_v | 1.8101 | 1.7217 | 1.8982 |
-| vgb_buf_v | 1.8102 | 1.7218 | 1.9109 |
-| vds_buf_v | 1.8382 | 1.7483 | 1.931 |
-| vgs_div8_v | 1.9194 | 1.8223 | 2.0204 |
-| vgd_div8_v | 2.0482 | 1.9465 | 2.1454 |
-| vgb_div8_v | 1.9817 | 1.884 | 2.0733 |
-| vds_div8_v | 2.0102 | 1.897 | 2.1256 |
-| spacing_err_ps | 0.28656 | 0.46372 | 0.23322 |
+| vgs_div2_v | 1.4925 | 1.4513 | 1.5186 |
+| vgd_div2_v | 1.4925 | 1.4513 | 1.5186 |
+| vgb_div2_v | 1.7848 | 1.6744 | 1.8998 |
+| vds_div2_v | 1.1616 | 1.1531 | 1.0921 |
+| vgs_buf_v | 1.8085 | 1.7211 | 1.8985 |
+| vgd_buf_v | 1.8084 | 1.7209 | 1.8985 |
+| vgb_buf_v | 1.8085 | 1.7211 | 1.8998 |
+| vds_buf_v | 1.8378 | 1.7483 | 1.93 |
+| vgs_div8_v | 1.9192 | 1.822 | 2.0203 |
+| vgd_div8_v | 2.0477 | 1.9455 | 2.1444 |
+| vgb_div8_v | 1.981 | 1.8831 | 2.0723 |
+| vds_div8_v | 2.0101 | 1.8972 | 2.1254 |
+| vgs_phsel_v | 1.9009 | 1.8077 | 1.9919 |
+| vgd_phsel_v | 1.9263 | 1.8315 | 2.0209 |
+| vgb_phsel_v | 1.9009 | 1.8077 | 1.9919 |
+| vds_phsel_v | 1.9316 | 1.8332 | 2.0269 |
+| spacing_err_ps | 0.3573 | 0.23023 | 0.47837 |
 | quad_period_ps | 505.07 | 498.82 | 509.82 |
 
 **reset** (bench `reset`; model: the logic alone in Icarus)
@@ -466,9 +521,119 @@ it; the loop bench's are also in its own section, with the earlier runs.
 | figure | typical | slow | fast |
 |---|---|---|---|
 | unknown_bits | 0 |  |  |
-| bits_checked | 50 |  |  |
+| bits_checked | 54 |  |  |
 
-Generated by `docs/results.py --figures` from the whole sign-off run of 12a11ab (.ci/run on a clean clone, 2026-12-22). Each bench's heading says whether its figures are schematic (transistor-level SPICE with estimated wire loads), the pump's extraction with the other blocks' schematics, model or estimate.
+**ssc** (bench `ssc`; model: the logic in the spread-spectrum mode on the real-number models, from the corner's block runs (the pump's and the oscillator's extractions, the other blocks' schematics, the phase-switching stage's bench))
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| phsel_step0_ps | 125.09 | 125.19 | 124.96 |
+| phsel_step1_ps | 124.9 | 124.79 | 125.03 |
+| phsel_step2_ps | 125.1 | 125.21 | 124.97 |
+| phsel_step3_ps | 124.92 | 124.81 | 125.04 |
+| i_phsel_ma | 1.194 | 1.1237 | 1.2426 |
+| vgs_phsel_v | 1.9443 | 1.8431 | 2.0406 |
+| vgd_phsel_v | 1.946 | 1.8448 | 2.0413 |
+| vgb_phsel_v | 1.9443 | 1.8431 | 2.0406 |
+| vds_phsel_v | 1.9465 | 1.8572 | 2.0428 |
+| phsel_step_spread_ps | 0.19681 | 0.41733 | 0.075275 |
+| phsel_delay_ps | 44.498 | 53.11 | 34.275 |
+| phsel_glitches | 0 | 0 | 0 |
+| phsel_period_bad | 0 | 0 | 0 |
+| phsel_select_bad | 0 | 0 | 0 |
+| phsel_fi_bad | 0 | 0 | 0 |
+| phsel_periods | 66 | 66 | 66 |
+| phsel_period_err_ps | 9.9038 | 13.513 | 11.913 |
+| phsel_tosc_ps | 250 | 250 | 250 |
+| phsel_from_bench | 1 | 1 | 1 |
+| depth_min_ppm | 4897.8 | 4899.5 | 4899.1 |
+| depth_max_ppm | 4904.4 | 4900.3 | 4909.6 |
+| fmod_min_khz | 30.747 | 30.744 | 30.745 |
+| fmod_max_khz | 32.258 | 32.257 | 32.259 |
+| lol_events | 0 | 0 | 0 |
+| vtune_margin_v | 0.080591 | 0.022977 | 0.008126 |
+| tracking_err_ps | 64.83 | 165.71 | 30.827 |
+| tracking_settled_err_ps | 12.849 | 18.649 | 9.1583 |
+| depth_on_122_ppm | 4897.8 | 4899.5 | 4899.1 |
+| fmod_on_122_khz | 30.747 | 30.744 | 30.745 |
+| lol_events_on_122 | 0 | 0 | 0 |
+| vtune_margin_on_122_v | 0.080591 | 0.07997 | 0.31776 |
+| vtune_min_on_122_v | 1.0277 | 1.0611 | 0.71776 |
+| vtune_max_on_122_v | 1.3194 | 1.32 | 1.0711 |
+| static_err_on_122_ps | 1.3343 | 3.0824 | 0.065314 |
+| tracking_err_on_122_ps | 64.83 | 165.71 | 13.412 |
+| tracking_settled_err_on_122_ps | 10.758 | 16.791 | 8.3464 |
+| pe_pp_on_122_ps | 114.37 | 253.22 | 37.527 |
+| lock_time_on_122_us | 6.3433 | 6.1793 | 7.7367 |
+| band_on_122 | 9 | 6 | 12 |
+| icp_on_122 | 12 | 11 | 13 |
+| depth_on_125_ppm | 4904.4 | 4899.6 | 4902.3 |
+| fmod_on_125_khz | 31.502 | 31.503 | 31.498 |
+| lol_events_on_125 | 0 | 0 | 0 |
+| vtune_margin_on_125_v | 0.20698 | 0.022977 | 0.008126 |
+| vtune_min_on_125_v | 0.60698 | 0.42298 | 1.0621 |
+| vtune_max_on_125_v | 0.91586 | 0.68695 | 1.3919 |
+| static_err_on_125_ps | 0.34793 | -0.37198 | 0.30017 |
+| tracking_err_on_125_ps | 52.026 | 152.79 | 8.7949 |
+| tracking_settled_err_on_125_ps | 12.123 | 16.719 | 8.7864 |
+| pe_pp_on_125_ps | 93.568 | 225.85 | 31.75 |
+| lock_time_on_125_us | 6.431 | 5.647 | 6.271 |
+| band_on_125 | 6 | 3 | 10 |
+| icp_on_125 | 11 | 10 | 12 |
+| depth_on_128_ppm | 4901.6 | 4900.3 | 4909.6 |
+| fmod_on_128_khz | 32.258 | 32.257 | 32.259 |
+| lol_events_on_128 | 0 | 0 | 0 |
+| vtune_margin_on_128_v | 0.27112 | 0.25023 | 0.30179 |
+| vtune_min_on_128_v | 0.67112 | 0.92154 | 0.77808 |
+| vtune_max_on_128_v | 0.95829 | 1.1498 | 1.0982 |
+| static_err_on_128_ps | 0.39475 | 2.0763 | 0.12236 |
+| tracking_err_on_128_ps | 46.979 | 100.78 | 8.7746 |
+| tracking_settled_err_on_128_ps | 12.462 | 15.662 | 8.7217 |
+| pe_pp_on_128_ps | 84.34 | 154.07 | 21.207 |
+| lock_time_on_128_us | 6.5771 | 5.624 | 6.8115 |
+| band_on_128 | 4 | 2 | 7 |
+| icp_on_128 | 10 | 9 | 11 |
+| depth_refspread_122_ppm | 5000.8 | 5000.5 | 4999.9 |
+| fmod_refspread_122_khz | 32.999 | 32.998 | 32.999 |
+| lol_events_refspread_122 | 0 | 0 | 0 |
+| vtune_margin_refspread_122_v | 0.099754 | 0.066917 | 0.33565 |
+| vtune_min_refspread_122_v | 1.0439 | 0.46692 | 0.73565 |
+| vtune_max_refspread_122_v | 1.3002 | 0.72681 | 1.0416 |
+| static_err_refspread_122_ps | 0.65335 | -1.3798 | 0.41216 |
+| tracking_err_refspread_122_ps | 49.442 | 143.1 | 23.888 |
+| tracking_settled_err_refspread_122_ps | 11.355 | 18.649 | 8.9919 |
+| pe_pp_refspread_122_ps | 93.665 | 210.28 | 48.624 |
+| lock_time_refspread_122_us | 6.7448 | 5.8412 | 7.813 |
+| band_refspread_122 | 9 | 5 | 12 |
+| icp_refspread_122 | 12 | 10 | 13 |
+| depth_refspread_125_ppm | 4999.6 | 5000.2 | 4993.7 |
+| fmod_refspread_125_khz | 33 | 33 | 33 |
+| lol_events_refspread_125 | 0 | 0 | 0 |
+| vtune_margin_refspread_125_v | 0.22231 | 0.03131 | 0.034472 |
+| vtune_min_refspread_125_v | 0.62231 | 0.43131 | 1.0829 |
+| vtune_max_refspread_125_v | 0.89975 | 0.67364 | 1.3655 |
+| static_err_refspread_125_ps | -0.11843 | -1.5458 | 0.53525 |
+| tracking_err_refspread_125_ps | 56.423 | 152.25 | 9.1583 |
+| tracking_settled_err_refspread_125_ps | 12.807 | 17.427 | 9.1583 |
+| pe_pp_refspread_125_ps | 94.249 | 219.35 | 18.249 |
+| lock_time_refspread_125_us | 7.3685 | 5.1558 | 6.4704 |
+| band_refspread_125 | 6 | 3 | 10 |
+| icp_refspread_125 | 11 | 10 | 12 |
+| depth_refspread_128_ppm | 5004.2 | 5003.4 | 5001.9 |
+| fmod_refspread_128_khz | 33.001 | 33 | 33 |
+| lol_events_refspread_128 | 0 | 0 | 0 |
+| vtune_margin_refspread_128_v | 0.28131 | 0.2607 | 0.32606 |
+| vtune_min_refspread_128_v | 0.68131 | 0.928 | 0.79772 |
+| vtune_max_refspread_128_v | 0.94139 | 1.1393 | 1.0739 |
+| static_err_refspread_128_ps | -0.060312 | 0.87428 | 0.36634 |
+| tracking_err_refspread_128_ps | 50.822 | 113.06 | 30.827 |
+| tracking_settled_err_refspread_128_ps | 12.849 | 15.85 | 9.0408 |
+| pe_pp_refspread_128_ps | 84.406 | 173.17 | 60.742 |
+| lock_time_refspread_128_us | 7.3053 | 5.7862 | 7.0547 |
+| band_refspread_128 | 4 | 2 | 7 |
+| icp_refspread_128 | 10 | 9 | 11 |
+
+Generated by `docs/results.py --figures` from the whole run of c68be00 (.ci/run on a clean clone, 2026-12-22). Each bench's heading says whether its figures are schematic (transistor-level SPICE with estimated wire loads), the pump's extraction with the other blocks' schematics, model or estimate.
 <!-- figures: end -->
 
 ## The blocks
@@ -2240,6 +2405,110 @@ not made again.
 
 ![phase noise by source](docs/img/phase_noise.png)
 
+## Spread-spectrum mode — model (the logic on the real-number models), schematic (phsel), estimate (noise); signoff/ssc.toml
+
+The specification's section 6: a triangular down-spread of up to 0.5 % at
+30 to 33 kHz by a fractional-N feedback divider, and integer-mode tracking
+of a spread reference. Built: the phase-switching stage (cell phsel,
+`analog/phsel.spice`), the modulator and the profile in the logic
+(`rtl/ssc_dsm.sv`, `rtl/ssc_profile.sv`, `rtl/ssc_ctrl.sv`), their
+registers (`ssc` at 0x18, `frac` at 0x1C, status bits `dsm_on`, `ssc_run`:
+docs/regmap.md), the bring-up calls `pll_ssc_enable` / `pll_ssc_disable`,
+the real-number models with the stage, the bench ssc and the noise budget's
+fractional mode. Not built: the transistor loop in fractional mode (rows
+frac_lock, frac_spur: signoff/pending).
+
+**How the divider is fractional.** Each feedback period the modulator's
+output y (MASH 1-1-1, −3 to +4) asks the stage for |y| steps of one
+quadrature phase (125 ps, half an oscillator cycle), advancing for y > 0:
+that period's modulus is 32 − y/2, so N = 32 − α/2 for the fraction α, and
+a down-spread d is α = 64 d (N = 31.84 at 0.5 %). The stage reads the
+request (ph_adv, ph_n, which the logic presents on fb's falling edge) on the
+3rd rising edge of fck after fb's rising edge and makes one step a fck
+cycle, slots 3 to 6. The modulator's own phase on the feedback edge,
+p = e3[k] − 2 e3[k−1] + e3[k−2] in steps, stays within ±2 steps (±250 ps),
+inside the retiming window (±437.5 ps at fast, ±600 typical, ±837.5 slow)
+with the static error and the ramp's tracking error beside it: the lock
+detector is unchanged (rtl/lock_detect.sv's header gives the arithmetic).
+Band search and acquisition run at the spread's centre fraction, and the
+profile starts on lock from its midpoint.
+
+**The profile.** Depth code 0 to 10 of 0.049 % (490 ppm; codes 11 to 15
+act as 10): the 0.5 % setting, code 10, programs a bottom at 4,900 ppm,
+100 ppm under the 5,000 ppm bound, for the loop's overshoot at the
+triangle's turns (with a bottom at exactly 5,000 ppm the model measured
+5,003.8 to 5,010.7 ppm: docs/failures/ssc-depth-overshoot.md). Period in
+reference cycles, default 3,968: 30.75 / 31.50 / 32.26 kHz at 122 / 125 /
+128 MHz.
+
+**The phase-switching stage (cell phsel) — schematic.** A CML selector:
+four differential input pairs, one on each 2.0 GHz phase (I, Q, IB, QB on
+the quadrature divider's pairs), whose currents every one of them conducts
+whatever is selected (an unselected pair's current is steered into a dummy
+load), so each of qi, qib, qq, qqb carries three gates of W 6 / L 0.15
+whatever the stage selects; a step cross-fades the output from one phase to
+the next (the gate turning on rises fast, the one turning off falls as a
+ramp). Control in static CMOS on fck (the feedback buffer's 1.0 GHz): a
+2-bit Johnson phase register, a slot detector from fb, a 3-bit shift
+register of the request. Its bench (benches/phsel.sp in the real feedback
+chain: the quadrature divider on a 4.0 GHz drive, the second div2_cml, its
+buffer and div8_tspc after the stage; 66 feedback periods of a fixed-seed
+random request sequence over −4 to +4 steps, read by meas/phsel.py) runs at
+every corner inside bench ssc of signoff/ssc.toml, which prints its
+figures as phsel_*; the real-number model takes its four steps.
+
+Figures of the whole run of c68be00 (`.ci/run` on a clean clone,
+2026-12-22; bench ssc of signoff/ssc.toml; the stage's figures
+**schematic**, the profile's **model**: the logic on the real-number models
+from the corner's block runs on the pump's and the oscillator's
+extractions and the other blocks' schematics, with the stage's steps from
+its bench), typical / slow / fast:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| stage: steps I→Q, Q→IB, IB→QB, QB→I (retard; an advance is the negative) | 125.09 / 124.90 / 125.10 / 124.92 ps | 125.19 / 124.79 / 125.21 / 124.81 ps | 124.96 / 125.03 / 124.97 / 125.04 ps |
+| stage: step spread, delay | 0.197 ps, 44.5 ps | 0.417 ps, 53.1 ps | 0.075 ps, 34.3 ps |
+| stage: glitches over 66 periods (runts, double edges, a period off 32 − y/2 by more than 31.25 ps) | 0 (worst period error 9.9 ps) | 0 (13.5 ps) | 0 (11.9 ps) |
+| stage: supply current | 1.194 mA | 1.124 mA | 1.243 mA |
+| stage: worst device voltage (ds) | 1.947 V | 1.857 V | **2.043 V** (over 1.95 V: open, signoff/pending vdev_phsel) |
+| ssc.depth_min_ppm / depth_max_ppm (4500 to 5000) | 4897.8 / 4904.4 | 4899.5 / 4900.3 | 4899.1 / 4909.6 |
+| ssc.fmod_min_khz / fmod_max_khz (30 to 33) | 30.747 / 32.258 | 30.744 / 32.257 | 30.745 / 32.259 |
+| ssc.lol_events (both cases, three references) | 0 | 0 | 0 |
+| ssc.vtune_margin_v (≥ 0) | 0.081 V | 0.023 V | **0.008 V** |
+| ramp's tracking error, settled (first window after lock) | 12.8 ps (64.8) | 18.6 ps (165.7) | 9.2 ps (30.8) |
+
+The tuning margin is met but thin at slow and fast: band search picks the
+band for the spread's centre, and at fast the least distance of vtune from
+0.4 or 1.4 V over the two cases and three references is 8 mV (at 125 MHz
+at fast band 10, at slow band 3: the band's own position in its range, not
+the spread, which takes 0.24 to 0.38 V of vtune). Integer mode with the
+reference itself spread 0.5 % down at 33 kHz (typical): depth 5000.8 /
+4999.6 / 5004.2 ppm at 122 / 125 / 128 MHz (the reference's own spread
+tracked), no loss of lock, tuning margin 0.100 V at least. Each
+reference's figures are in the bench's log (build/signoff/ssc/spec/ssc/).
+
+Fractional-mode jitter: noise.rj_frac_ps 0.657 ps rms at slow (estimate;
+the section "Noise budget").
+
+The modulator's own bench (`python3 tb/run_dsm.py`, Icarus; run by the
+tests and by ssc.toml's fault, a carry between two stages dropped, which it
+catches by its noise shaping): the mean of y within ±6.1e-5 of the fraction
+at 0, 2^-24, 0.32, 0.5, 0.123456789 and 1 − 2^-24; y in −3..+4; the
+modulator's phase within ±2 steps; the shaping 58.3 / 59.9 / 60.4 dB a
+decade over fs/1024 to fs/64 (third order: 60), its level within 0.5 dB of
+the theory; the profile's depth 4899.99 ppm at code 10 and 2450.0 at code
+5, its period exactly 3968 and 4001 cycles (a development run on the tree
+of c68be00, 2026-12-22).
+
+Not built or not run: the transistor loop in fractional mode (frac_lock,
+frac_spur; the stage is not yet in analog/pll_analog.spice and takes its
+iref from a tenth bias output it does not have yet); the stage's bench
+drives each request 0.7 ns after fb's rising edge, not after its falling
+edge as the logic now presents it (the stage reads it at slot 3 either
+way); the stage's mismatch and the 12 supply and temperature combinations;
+the Python loop model (model/loop.py) does not take the modulator (the
+noise budget does).
+
 ## Temperature and supply range — extracted layout (pump), schematic (other blocks), development runs
 
 Signoff's three corners pair each process with one temperature and one
@@ -2402,6 +2671,33 @@ input's load).
 
 ## Run times and what was not run
 
+- The last whole run: `.ci/run` on a clean clone of c68be00 (the
+  spread-spectrum mode in the logic, the models, bench ssc and the noise
+  budget; its transistor loop not built), an empty HOME, this 8-core
+  machine, 2026-12-22, 17:29 to 18:52: 82.8 minutes (4966 s) of wall time,
+  rc 2, 597.2 CPU-minutes (user 35120.3 s, system 712.3 s; a 2-core
+  machine would need at least 298.6 minutes), nothing else running beside
+  it. rc 2 is ssc.toml's SIGNOFF FAIL on a pending row for a stretch row
+  (docs/failures/ssc-pending-stretch-row.md); every other configuration
+  passed. Its parts:
+  - `signoff run signoff/slorq.toml` SIGNOFF PASS, 78.5 minutes, 383.0
+    CPU-minutes: spec 3568 s (32 of 32), faults 1141 s (9 of 9); the loop
+    bench 3133 / 3411 / 2825 s at typical / slow / fast, the model bench
+    3035 to 3047 s a corner, noise 2066 s (all at a machine load of 30 to
+    39 for the first hour).
+  - `signoff run signoff/ssc.toml` SIGNOFF FAIL as above, 81.3 minutes,
+    168.3 CPU-minutes: spec 4778 s (bench ssc 4745 to 4765 s a corner:
+    the characterisation about 3020 s, the stage's bench beside it, then
+    the logic runs), its fault 102 s.
+  - `signoff run signoff/cp.toml` SIGNOFF PASS, 9.7 minutes;
+    `signoff run signoff/vco.toml` SIGNOFF PASS, 21.3 minutes.
+  - pytest 823 passed; the real-number models' 180 known-answer cases
+    passed.
+  - Past CI's 60-minute aim: docs/failures/ci-ssc-run-time.md.
+- `signoff run signoff/ssc.toml` on a clean clone of the commit after
+  c68be00 (the pending row taken out), alone on the machine: see the
+  line after this one, or, where none follows, it did not end in time to
+  be recorded.
 - The last whole run: `.ci/run` on a clean clone of 12a11ab, an empty
   HOME, this 8-core machine, 2026-12-22, 11:26:41 to 12:38:30: 71.8
   minutes (4309 s) of wall time, rc 2, 276.3 CPU-minutes of every process

@@ -34,46 +34,60 @@ its limits are in `signoff/slorq.limits.toml` (locked).
 |---|---|---|---|---|---|---|
 | osc_low_end | osc.f_lo_ghz | ≤ 3.904 GHz | 3.76 GHz | fast | extracted layout (oscillator), schematic (other blocks) | met |
 | osc_high_end | osc.f_hi_ghz | ≥ 4.096 GHz | 4.233 GHz | slow | extracted layout (oscillator), schematic (other blocks) | met |
-| osc_band_overlap | osc.overlap_min_pct | ≥ 25 % | 38.16 % | slow | extracted layout (oscillator), schematic (other blocks) | met |
+| osc_band_overlap | osc.overlap_min_pct | ≥ 25 % | 38.17 % | slow | extracted layout (oscillator), schematic (other blocks) | met |
 | loop_bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 1.621 MHz | slow | model | met |
 | loop_bandwidth_high | model.bw_max_mhz | ≤ 4 MHz | 3.154 MHz | typical | model | met |
 | loop_phase_margin | model.pm_min_deg | ≥ 50 deg | 55.05 deg | fast | model | met |
 | lock_time | model.lock_time_us | ≤ 10 us | 7.901 us | fast | model | met |
-| random_jitter | noise.rj_ps | ≤ 1.5 ps rms | 1.151 ps rms | slow | estimate | met |
+| random_jitter | noise.rj_ps | ≤ 1.5 ps rms | 0.4806 ps rms | slow | estimate | met |
 | lock_typical | loop.locked | ≥ 1 | 1 | typical | extracted layout (pump, oscillator), schematic (other blocks) | met |
 | lock_every_corner | loop.locked | ≥ 1 | 1 | typical | extracted layout (pump, oscillator), schematic (other blocks) | met |
-| static_phase_error | loop.phase_error_ps | ≤ 100 ps | 16.75 ps | slow | extracted layout (pump, oscillator), schematic (other blocks) | met |
-| static_phase_error_stretch | loop.phase_error_ps | ≤ 40 ps | 16.75 ps | slow | extracted layout (pump, oscillator), schematic (other blocks) | stretch, met |
+| static_phase_error | loop.phase_error_ps | ≤ 100 ps | 16.76 ps | slow | extracted layout (pump, oscillator), schematic (other blocks) | met |
+| static_phase_error_stretch | loop.phase_error_ps | ≤ 40 ps | 16.76 ps | slow | extracted layout (pump, oscillator), schematic (other blocks) | stretch, met |
 | reference_spur | loop.spur_dbc | ≤ -40 dBc | -77.42 dBc | slow | extracted layout (pump, oscillator), schematic (other blocks) | met |
-| reference_spur_spectrum | loop.spur_fft_dbc | ≤ -40 dBc | -78.09 dBc | slow | extracted layout (pump, oscillator), schematic (other blocks) | met |
+| reference_spur_spectrum | loop.spur_fft_dbc | ≤ -40 dBc | -78.1 dBc | slow | extracted layout (pump, oscillator), schematic (other blocks) | met |
 | reference_spur_stretch | loop.spur_dbc | ≤ -45 dBc | -77.42 dBc | slow | extracted layout (pump, oscillator), schematic (other blocks) | stretch, met |
-| reference_spur_spectrum_stretch | loop.spur_fft_dbc | ≤ -45 dBc | -78.09 dBc | slow | extracted layout (pump, oscillator), schematic (other blocks) | stretch, met |
+| reference_spur_spectrum_stretch | loop.spur_fft_dbc | ≤ -45 dBc | -78.1 dBc | slow | extracted layout (pump, oscillator), schematic (other blocks) | stretch, met |
 | power | loop.power_mw | ≤ 40 mW | 37.85 mW | typical | extracted layout (pump, oscillator), schematic (other blocks) | met |
 | model_agrees_settling | loop.settle_err_pct | ≤ 20 % | 6.971 % | typical | extracted layout (pump, oscillator), schematic (other blocks) | met |
-| model_agrees_overshoot | loop.overshoot_err_pct | ≤ 20 % | 12.33 % | typical | extracted layout (pump, oscillator), schematic (other blocks) | met |
+| model_agrees_overshoot | loop.overshoot_err_pct | ≤ 20 % | 12.34 % | typical | extracted layout (pump, oscillator), schematic (other blocks) | met |
 | model_agrees_gain | loop.gain_est_ratio | ≥ 0.85, ≤ 1.15 | 1.073 | typical | extracted layout (pump, oscillator), schematic (other blocks) | met |
-| quadrature_mismatch | quad.spacing_err_ps | ≤ 4 ps | 2.724 ps | typical, 3sigma of 30 samples | extracted layout (oscillator), schematic (other blocks) | met |
-| quadrature_corners | quad.spacing_err_ps | ≤ 4 ps | 0.4637 ps | slow | extracted layout (oscillator), schematic (other blocks) | met |
+| quadrature_mismatch | quad.spacing_err_ps | ≤ 4 ps | 2.966 ps | typical, 3sigma of 30 samples | extracted layout (oscillator), schematic (other blocks) | met |
+| quadrature_corners | quad.spacing_err_ps | ≤ 4 ps | 0.4784 ps | fast | extracted layout (oscillator), schematic (other blocks) | met |
 | logic_bench | logic.failures | ≤ 0 | 0 | typical | model | met |
-| logic_bench_cases | logic.cases | ≥ 6 | 21 | typical | model | met |
+| logic_bench_cases | logic.cases | ≥ 6 | 23 | typical | model | met |
 | logic_reset | reset.unknown_bits | ≤ 0 | 0 | typical | model | met |
-| logic_reset_coverage | reset.bits_checked | ≥ 32 | 50 | typical | model | met |
+| logic_reset_coverage | reset.bits_checked | ≥ 32 | 54 | typical | model | met |
 | bringup | bringup.failures | ≤ 0 | 0 | typical | model | met |
-| bringup_cases | bringup.cases | ≥ 4 | 13 | typical | model | met |
+| bringup_cases | bringup.cases | ≥ 4 | 15 | typical | model | met |
 | flow_period | flow.period_ns | ≤ 15.625 ns | 15.62 ns | typical | configured | met |
 | flow_derate | flow.derate_pct | ≥ 5 % | 5 % | typical | configured | met |
-| flow_setup_slow | flow.setup_slack_slow_ns | ≥ 0 ns | 1.026 ns | typical | configured | met |
-| flow_hold_slow | flow.hold_slack_slow_ns | ≥ 0 ns | 0.3026 ns | typical | configured | met |
-| flow_setup_fast | flow.setup_slack_fast_ns | ≥ 0 ns | 3.406 ns | typical | configured | met |
-| flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 ns | 0.1099 ns | typical | configured | met |
+| flow_setup_slow | flow.setup_slack_slow_ns | ≥ 0 ns | 0.3698 ns | typical | configured | met |
+| flow_hold_slow | flow.hold_slack_slow_ns | ≥ 0 ns | 0.4649 ns | typical | configured | met |
+| flow_setup_fast | flow.setup_slack_fast_ns | ≥ 0 ns | 2.767 ns | typical | configured | met |
+| flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 ns | 0.1181 ns | typical | configured | met |
 | flow_route | flow.route_violations | ≤ 0 | 0 | typical | configured | met |
 
-Generated by `docs/results.py` from the whole sign-off run of 12a11ab (.ci/run on a clean clone, 2026-12-22): the worst figure over every corner (and sample set) that the run measured (where a corner gave no value, the others' from the benches' logs); 'schematic' is the transistor-level SPICE of the blocks with estimated wire loads between them; 'extracted layout (pump), schematic (other blocks)', 'extracted layout (oscillator), schematic (other blocks)' and 'extracted layout (pump, oscillator), schematic (other blocks)' the same with the drawn blocks' capacitance extractions in place of their schematics (signoff's values name them 'schematic'); 'model' the loop model, or the logic on the real-number models, from the corner's block runs; 'estimate' the noise budget; 'configured' the logic's flow, which simulates no netlist. Rows that are not met stand in `signoff/pending` with the reason shown.
+Generated by `docs/results.py` from the whole run of c68be00 (.ci/run on a clean clone, 2026-12-22): the worst figure over every corner (and sample set) that the run measured (where a corner gave no value, the others' from the benches' logs); 'schematic' is the transistor-level SPICE of the blocks with estimated wire loads between them; 'extracted layout (pump), schematic (other blocks)', 'extracted layout (oscillator), schematic (other blocks)' and 'extracted layout (pump, oscillator), schematic (other blocks)' the same with the drawn blocks' capacitance extractions in place of their schematics (signoff's values name them 'schematic'); 'model' the loop model, or the logic on the real-number models, from the corner's block runs; 'estimate' the noise budget; 'configured' the logic's flow, which simulates no netlist. Rows that are not met stand in `signoff/pending` with the reason shown.
 <!-- results: end -->
 
 ### The spread-spectrum mode (signoff/ssc.toml, the specification's section 6)
 
 <!-- results ssc: begin -->
+| row | figure | limit | worst figure | where | netlist | status |
+|---|---|---|---|---|---|---|
+| ssc_depth_low | ssc.depth_min_ppm | ≥ 4500 ppm | 4898 ppm | typical | model | met |
+| ssc_depth_high | ssc.depth_max_ppm | ≤ 5000 ppm | 4910 ppm | fast | model | met |
+| ssc_rate_low | ssc.fmod_min_khz | ≥ 30 kHz | 30.74 kHz | slow | model | met |
+| ssc_rate_high | ssc.fmod_max_khz | ≤ 33 kHz | 32.26 kHz | fast | model | met |
+| ssc_lock_held | ssc.lol_events | ≤ 0 | 0 | typical | model | met |
+| ssc_tuning_headroom | ssc.vtune_margin_v | ≥ 0 V | 0.008126 V | fast | model | met |
+| frac_jitter | noise.rj_frac_ps | ≤ 1.5 ps rms | 0.6568 ps rms | slow | estimate | met |
+| frac_lock | fracloop.locked | ≥ 1 | not measured |  |  | pending: not built: the transistor loop with the phase-switching stage in the analog top and the modulator co-simulated through d_cosim (bench fracloop); the stage is built (analog/phsel.spice, its bench inside bench ssc) but not yet in analog/pll_analog.spice |
+| frac_spur | fracloop.spur_dbc | ≤ -40 dBc | not measured |  |  | pending: not built: as frac_lock (bench fracloop) |
+| frac_spur_stretch | fracloop.spur_dbc | ≤ -50 dBc | not measured |  |  | stretch (gates nothing) |
+
+Generated by `docs/results.py` from the whole run of c68be00 (.ci/run on a clean clone, 2026-12-22): the worst figure over every corner (and sample set) that the run measured (where a corner gave no value, the others' from the benches' logs); 'schematic' is the transistor-level SPICE of the blocks with estimated wire loads between them; 'extracted layout (pump), schematic (other blocks)', 'extracted layout (oscillator), schematic (other blocks)' and 'extracted layout (pump, oscillator), schematic (other blocks)' the same with the drawn blocks' capacitance extractions in place of their schematics (signoff's values name them 'schematic'); 'model' the loop model, or the logic on the real-number models, from the corner's block runs; 'estimate' the noise budget; 'configured' the logic's flow, which simulates no netlist. Rows that are not met stand in `signoff/pending` with the reason shown.
 <!-- results ssc: end -->
 
 ## Set-up and use
@@ -104,13 +118,7 @@ which `.ci/run` prints with its own. `make` runs the typical corner's loop
 alone and shows its stages (the band's characterisation, the oscillator's
 settling run, the first runs, the closed loop) and, in the closed loop,
 the simulated time against the stop time about once a minute, from the
-run's own log. The last whole run, `.ci/run` on a clean clone of bff1ae5
-(the drawn oscillator in every bench that holds it) with an empty HOME on
-8 cores, 2026-12-22: 52.7 minutes, rc 0, 282.8 CPU-minutes (a 2-core machine would need at least 141.4 minutes; two development loop runs ran beside its first 25 minutes); `signoff run signoff/slorq.toml` SIGNOFF PASS (32 of 32 spec items met, the seven faults caught; 51.4 minutes, 242.0 CPU-minutes), `signoff run signoff/cp.toml` SIGNOFF PASS (8.6 minutes), `signoff run signoff/vco.toml` SIGNOFF PASS (17.6 minutes; osc_range_drawn met at the 12 combinations, the stretch row too; the layout fault caught), `signoff run signoff/ssc.toml` SIGNOFF OPEN (the mode not built, its rows pending); pytest 658 passed, the real-number models' 180 known-answer cases passed. The results table above is of 12a11ab's run (the same circuits and benches; bff1ae5 changed one test and documents). The run of 12a11ab before it (the same
-circuits) gave every configuration the same verdict but ended rc 2 on one
-stale test (docs/failures/ci-test-runner-argument.md; 71.8 minutes, 276.3
-CPU-minutes, with development loop runs beside its planted faults). The results table above is docs/results.py's and names the run it is
-of. The machine's speed varies by about 1.5 times
+run's own log. The last whole run, `.ci/run` on a clean clone of c68be00 (the spread-spectrum mode built but its transistor loop) with an empty HOME on 8 cores, 2026-12-22: 82.8 minutes, rc 2, 597.2 CPU-minutes (a 2-core machine would need at least 298.6 minutes); `signoff run signoff/slorq.toml` SIGNOFF PASS (32 of 32 spec items met, the nine faults caught; 78.5 minutes, 383.0 CPU-minutes), `signoff run signoff/cp.toml` SIGNOFF PASS (9.7 minutes), `signoff run signoff/vco.toml` SIGNOFF PASS (21.3 minutes), `signoff run signoff/ssc.toml` SIGNOFF FAIL (81.3 minutes, 168.3 CPU-minutes): its seven built rows met and its fault caught, frac_lock and frac_spur pending as not built, but the pending list held a row for the stretch row frac_spur_stretch, under which nothing fails (a stretch row's miss gates nothing): the rc 2. The commit after it takes that row out (and the modulator's bench, which no row reads, out of ssc.toml: the tests run it); `signoff run signoff/ssc.toml` on a clean clone of that commit is recorded in the datasheet's section "Run times and what was not run". pytest 823 passed, the real-number models' 180 known-answer cases passed. The whole run is past CI's 60-minute aim: the six block characterisations (slorq.toml's model bench and ssc.toml's ssc bench, three corners each) and the phase-switching stage's bench ran beside the loops at a load of 30 to 39 (docs/failures/ci-ssc-run-time.md). The results tables above are of c68be00's run. The runs before the mode: bff1ae5, 52.7 minutes, rc 0, 282.8 CPU-minutes (slorq.toml, cp.toml and vco.toml SIGNOFF PASS, ssc.toml OPEN with the mode not built); 12a11ab, 71.8 minutes, rc 2 on one stale test (docs/failures/ci-test-runner-argument.md). The machine's speed varies by about 1.5 times
 from hour to hour: the run of dfc5311 (the design before the PFD's and
 the divider's device-rating changes) took 67.8 minutes and 372.6
 CPU-minutes, the figure to plan with. Each run's parts' times are in the datasheet (section "Run times and what
