@@ -8,7 +8,7 @@
 * second div2_cml's ckp, ckn), ph_adv ph_n0 ph_n1 ph_n2 (the logic's
 * request, CMOS), fck (the feedback cml2cmos's 1.0 GHz output, the clock of
 * the control), iref (50 uA from the bias block: a tenth output is needed
-* there), vdd vss. Added beyond the interface's list: fb (div8_tspc's
+* there), vdd vss. Added beyond the specification's page of blocks: fb (div8_tspc's
 * output: the stage finds the period's slots from it) and rstb (rst_div of
 * the top, active low: clears the control and holds the stage at I).
 *
@@ -45,7 +45,8 @@
 *   after fb's rising edge (fb rises after an fck edge, so it is sampled
 *   low on that edge and high on the next four). On the 3rd edge the stage
 *   steps if ph_n > 0, reading ph_n and ph_adv then (2.5 ns or more after
-*   fb's edge at the three corners: the interface's 1.5 ns leaves 1 ns), and
+*   fb's edge at the three corners; the logic presents the request after
+*   fb's falling edge of the period before, rtl/ssc_ctrl.sv), and
 *   loads the rest of the request into a 3-bit shift register P (ph_n >= 2,
 *   >= 3, >= 4) and the direction into A; on each of the next three edges
 *   it steps if P0 is set, and P shifts. Slots implemented: the steps of a

@@ -118,7 +118,7 @@ def test_project_rtl_passes(tmp_path):
     assert (g["source_domain"], g["dest_domain"]) == ("fb", "clk")
     assert x[("lock_smp", "u_sync_lock.meta")]["verdict"] == "synchroniser u_sync_lock"
     assert x[("lock_smp", "out_win_ref")]["verdict"] == "listed (related)"
-    # every domain of the brief is there, and no flop is without one
+    # every domain of the logic (clk_ref, its falling edge, clk, fb, fb falling) is there, and no flop is without one
     assert {"clk_ref", "clk_ref_fall", "clk", "fb"} <= set(doms) and "?" not in doms
     assert doms["clk_ref"] == 1 and doms["clk_ref_fall"] == 1
 

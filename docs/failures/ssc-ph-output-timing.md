@@ -1,4 +1,4 @@
-# ssc: ph_adv and ph_n later than the interface's 1.5 ns at the slow Liberty
+# ssc: ph_adv and ph_n later than the first budget of 1.5 ns at the slow Liberty
 
 - Seen: flow/constraint.sdc holds ph_adv and ph_n to 1.5 ns after fb's
   rising edge at the logic's port (the mode's interface: "a flop's
@@ -15,7 +15,7 @@
   fast, slack +0.38 ns.
 - Cause: the clock tree of fb's domain (about 330 registers) is in front of
   the output registers; with a clock-to-q of 0.79 ns at the slow Liberty
-  the interface's 1.5 ns leaves 0.7 ns for the tree and the output.
+  the first budget of 1.5 ns leaves 0.7 ns for the tree and the output.
 - Not eased: the 1.5 ns was the interface's, and the stage's own need is
   its first step's fck edge (the 3rd rising edge of its 1 GHz clock after
   fb's, 2.5 ns or more after fb at the stage, analog/phsel.spice) less its
