@@ -2694,10 +2694,12 @@ input's load).
   - pytest 823 passed; the real-number models' 180 known-answer cases
     passed.
   - Past CI's 60-minute aim: docs/failures/ci-ssc-run-time.md.
-- `signoff run signoff/ssc.toml` on a clean clone of the commit after
-  c68be00 (the pending row taken out), alone on the machine: see the
-  line after this one, or, where none follows, it did not end in time to
-  be recorded.
+- `signoff run -j 4 signoff/ssc.toml` on a clean clone of 3071201 (the
+  commit after c68be00: the pending row taken out), after `make setup
+  layout`, alone on the machine, 2026-12-22 18:55 to 19:25: spec OPEN, 7
+  of 9 items met in 1768 s, frac_lock and frac_spur the only failures
+  (pending, not built); its fault was still running when this was
+  written, and its last line was not recorded.
 - The last whole run: `.ci/run` on a clean clone of 12a11ab, an empty
   HOME, this 8-core machine, 2026-12-22, 11:26:41 to 12:38:30: 71.8
   minutes (4309 s) of wall time, rc 2, 276.3 CPU-minutes of every process
