@@ -2698,8 +2698,8 @@ input's load).
   commit after c68be00: the pending row taken out), after `make setup
   layout`, alone on the machine, 2026-12-22 18:55 to 19:25: spec OPEN, 7
   of 9 items met in 1768 s, frac_lock and frac_spur the only failures
-  (pending, not built); its fault was still running when this was
-  written, and its last line was not recorded.
+  (pending, not built); its fault caught (94 s); last line SIGNOFF OPEN;
+  31.3 minutes of wall time, 143.0 CPU-minutes.
 - The last whole run: `.ci/run` on a clean clone of 12a11ab, an empty
   HOME, this 8-core machine, 2026-12-22, 11:26:41 to 12:38:30: 71.8
   minutes (4309 s) of wall time, rc 2, 276.3 CPU-minutes of every process
