@@ -22,27 +22,33 @@
 * - Reset release retimed to ck (docs/failures/loop-pvt-ff-hot.md): the
 *   stages take their reset from rs, not from rstb. rs falls with rstb at
 *   once (Mrin/Mrip give rst = not rstb, Mln pulls rl low; rs is rl through
-*   Mbn/Mbp and Mon/Mop), whether ck runs or not; rl rises only while ck
-*   is low and rst is low, through Mlp1 (gate ck) and Mlp2 (gate rst) in
+*   Mbn/Mbp and Mon/Mop), whether ck runs or not; rl rises only while ck is
+*   low and rst is low, through Mlp1 (gate ck) and Mlp2 (gate rst) in
 *   series. The keeper holds rl: Mkp (gate rlb) high, Mkn1 (gate rlb) and
 *   Mkn2 (gate ck) in series low, the NMOS side clocked so that it never
 *   fights the pull-up while ck is low; with Mbn/Mbp it closes a latch that
 *   resolves within the high phase a release that meets the rising edge of
-*   ck. So X1 leaves its reset during a low phase of ck, and its first
-*   high phase afterwards is a whole one. Why: with rstb released straight
-*   into the stages, a release late in a high phase of ck turned X1's Mn6
-*   on for part of that phase only; q1 stopped at a mid level (1.21 to
-*   1.33 V in the loop deck at ff, 85 C, 1.89 V), q2 at 0.93 to 1.03 V for
-*   a whole period, and X3, clocked at that level, toggled: two rising
-*   edges on fb 0.53 ns apart before the first true one. A development
-*   deck of this block alone at ff, 85 C, 1.89 V (the note's; schematic):
-*   before, 9 of 40 releases 1 ps apart went wrong; with the latch at
-*   these sizes none of 90 (50 over one period, 40 1 ps apart where the
-*   first edge moves by a clock period), nor of 50 over a period at each
-*   of signoff's three corners and at ss, -40 C, 1.71 V: a whole first
-*   period (8.000 ns) every time. With it the loop bench's deck at that combination locks
-*   (`make loop-pvt COMBO=ff/85/1.89`, docs/pvt.md; the feedback's first
-*   edge 3.91 ns after the release, its first period 7.998 ns).
+*   ck. So X1 leaves its reset only during a low phase of ck. X2 and X3 are
+*   not retimed: their clocks q1 and q2 are held high by the reset, so they
+*   leave it with their clocks high and y floating through the hold; in the
+*   analog top a release shortly before a rising edge of ck still gives a
+*   short first period or extra rising edges on fb
+*   (docs/failures/loop-divider-first-period.md). The logic counts nothing
+*   in the first periods after the release. Why the latch: with rstb
+*   released straight into the stages, a release late in a high phase of ck
+*   turned X1's Mn6 on for part of that phase only; q1 stopped at a mid
+*   level (1.21 to 1.33 V in the loop deck at ff, 85 C, 1.89 V), q2 at 0.93
+*   to 1.03 V for a whole period, and X3, clocked at that level, toggled:
+*   two rising edges on fb 0.53 ns apart before the first true one. A
+*   development deck of this block alone at ff, 85 C, 1.89 V (the note's;
+*   each stage's y preset to 0 V; schematic): before, 9 of 40 releases 1 ps
+*   apart went wrong; with the latch at these sizes none of 90 (50 over one
+*   period, 40 1 ps apart where the first edge moves by a clock period), nor
+*   of 50 over a period at each of signoff's three corners and at ss, -40 C,
+*   1.71 V: a whole first period (8.000 ns) every time in that deck. With it
+*   the loop bench's deck at that combination locks (`make loop-pvt
+*   COMBO=ff/85/1.89`, docs/pvt.md; the feedback's first edge 3.91 ns after
+*   the release, its first period 7.998 ns).
 * - Mcap: an NMOS whose gate is ck and whose drain, source and bulk are
 *   vss, a load on the clock input for the feedback cml2cmos that drives
 *   it (below).

@@ -36,8 +36,8 @@ Slorq closed loop on transistors: a phase step of a tenth of a reference period 
 *   second, and the steady train (period T) from there. Every edge pair from
 *   the first on then sees the same phase error, the feedback T/10 ahead,
 *   until the loop moves: a pure phase step at the first edge pair, from the
-*   lock voltage. (The divider's first period after its release is 7 of its
-*   1.0 GHz input cycles, not 8: its last stages fire at the release
+*   lock voltage. (The divider's first period after its release can be
+*   short: its last two stages leave their reset with their clocks high
 *   (docs/failures/loop-divider-first-period.md). The reference's first
 *   period follows it, so that the first pair sees the step too and no
 *   pair before the step pumps.)

@@ -1093,13 +1093,20 @@ above the next inverter's threshold (docs/failures/pfd-nand-holder-fight.md).
 A CML master-slave ÷2 on the tank gives I, Q, IB and QB at 2.0 GHz; four
 phase buffers drive 150 fF of spine each. A second CML ÷2 on the I pair, a
 fifth buffer and a TSPC ÷8 make the 125 MHz feedback. After rst_div rises
-the feedback's first period can be short (7 of the ÷8's input cycles;
-docs/failures/loop-divider-first-period.md): the logic does not count the first period after the release; since
-div8_tspc's reset release latch (below) the first period is a whole one,
-and the loop bench checks it against 32 oscillator cycles (10 %) before
-it places the reference: in the whole run of 12a11ab fb_first_period_ns
-7.998 / 7.996 / 7.998 ns (typical / slow / fast; the drawn oscillator's
-and the pump's extractions, the dividers' schematics). The whole run of
+the feedback's first period can still be short or carry extra rising
+edges where the release falls shortly before a rising edge of the ÷8's
+clock (seen in the analog top at typical, fast and ff, 85 °C, 1.89 V;
+docs/failures/loop-divider-first-period.md): div8_tspc's reset release
+latch (below) retimes the first stage alone, and the second and third
+leave their reset with their clocks high. The logic counts nothing in the
+first periods after the release (the band search waits T_CP + SETTLE;
+P_REL waits T_REL = 3 cycles before cal_hold falls), so no row depends on
+the first period. The loop bench releases the divider at one phase, with
+the stages' dynamic nodes preset discharged, and checks the first period
+against 32 oscillator cycles (10 %) before it places the reference: in the
+whole run of 12a11ab fb_first_period_ns 7.998 / 7.996 / 7.998 ns (typical
+/ slow / fast; the drawn oscillator's and the pump's extractions, the
+dividers' schematics). The whole run of
 12a11ab ran the quad bench (its row's 30 seeds and the three corners, on
 the drawn oscillator's extraction with the dividers' and buffers'
 schematics) and not the div bench (no row uses it); the div figures
@@ -1195,20 +1202,23 @@ present headers and the div bench's runs named below.**
   each; the quadrature divider's figures at signoff's corners are those
   before it (i_div2_ma 2.56171 before, 2.56167 mA after, typical).
 - div8_tspc: three TSPC ÷2 stages and an output inverter, and a reset
-  release latch (docs/failures/loop-pvt-ff-hot.md): the stages leave
-  their reset only in a low phase of the clock, so the first high phase
-  after rst_div rises is a whole one. Without it, at ff, 85 °C, 1.89 V a
-  release late in a high phase left the first stage at mid-rail and put
-  two edges on fb 0.53 ns apart, and the transistor loop did not lock;
-  with it a development deck of the block alone gave a whole first period
+  release latch (docs/failures/loop-pvt-ff-hot.md): the first stage
+  leaves its reset only in a low phase of its clock. Without it, at ff,
+  85 °C, 1.89 V a release late in a high phase left the first stage at
+  mid-rail and put two edges on fb 0.53 ns apart, and the transistor loop
+  did not lock; with it a development deck of the block alone (each
+  stage's dynamic node preset discharged) gave a whole first period
   (8.000 ns) in every one of 90 releases at that combination and of 50 at
   each of signoff's three corners (analog/div8_tspc.spice's header;
-  schematic). The div bench clocks a separate one from a pulse source up
-  to div8_fmax_ghz = 6 / 5 / 8 GHz (1.0 GHz in the loop), i_div8_ua 62.4 /
-  60.9 / 63.3 µA (development runs with the latch, 2026-12-22, as the
-  header gives them; schematic); the chain divides by 32 through the
+  schematic). In the analog top a release shortly before a rising edge of
+  the clock still gives a short first period or extra edges (above). The
+  div bench clocks a separate one from a pulse source up to div8_fmax_ghz
+  = 6 / 5 / 8 GHz (1.0 GHz in the loop), i_div8_ua 62.4 / 60.9 / 63.3 µA
+  (development runs with the latch, 2026-12-22, as the header gives them;
+  schematic); the chain divides by 32 through the
   feedback buffer at every corner, and in the whole run of 12a11ab the
-  loop's first feedback period was a whole one at every corner (above).
+  loop bench's first feedback period, at its one release phase, was a
+  whole one at every corner (above).
 - benches/quad.sp instantiates its own second divider with rl = 4.5, as
   the analog top does; the quadrature figures above are of that deck.
 

@@ -224,7 +224,7 @@ names; ports added here are marked (+).
 | bias | en iref_cp iref_vco iref_cml iref_div(+) iref_bi(+) iref_bq(+) iref_bib(+) iref_bqb(+) iref_bfb(+) vdd vss; one current a block: the second divider, the four phase buffers, the feedback buffer |
 | retime | d ck q vdd vss; d = the PFD's updn, ck = ref |
 | phsel | qi qib qq qqb op on ph_adv ph_n0 ph_n1 ph_n2 fck(+) fb(+) rstb(+) iref vdd vss; the spread-spectrum mode's phase-switching stage (not yet in pll_analog) |
-| pll_analog | ref fb lock_smp ph_i ph_q ph_ib ph_qb band0..3 icp0..3 cal_hold en_bias en_vco en_cp rst_div vtune vdd vss |
+| pll_analog | ref fb lock_smp ph_i ph_q ph_ib ph_qb band0..3 icp0..3 cal_hold en_bias en_vco en_cp rst_div vtune vdd vss vdda(+) vssa(+) sub(+); vdda/vssa = the oscillator's own supply pair, sub = the die's substrate |
 
 Conventions: every bias current is sourced by `bias` into a diode-connected
 NMOS at the receiving block's `iref` pin (20 uA for the pump, 100 uA for the

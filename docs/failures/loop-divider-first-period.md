@@ -51,3 +51,43 @@
 - With y preset (typical, the development run above): the first feedback
   edge 3.81 ns after the release and a full first period (8.0006 ns) in
   both runs; the closed loop's first pair at -806.1 ps.
+
+## Seen again in the analog top, with the release latch
+
+- Seen (development decks, not kept): the analog top as shipped
+  (pll_analog with pll_supply, the real bias block, the package of the
+  datasheet's section "Supply and package": four bond wires of 1 nH and
+  50 mohm, sub to the board's ground through 10 ohm),
+  the PFD, pump and retiming flop left out; each phase into 150 fF, fb on
+  its 30 fF wire and 5 fF for the PFD's input; the oscillator at vtune
+  0.9 V (band 6 at typical, 3 at slow, 9 at fast and at ff, 85 C,
+  1.89 V), the codes and enables as levels through 1 kohm. rst_div held
+  low for 20 ns while the oscillator and both CML dividers ran, then
+  raised through 1 kohm with a 100 ps edge, at eight release times an
+  eighth of fck's period apart at ff, 85 C, 1.89 V and at four at each of
+  typical, slow and fast; y of the stages not preset. From 10 ns after the
+  release fb divides the tank by 32.000 at every release time and corner.
+  The first period is not a whole one in 3 of the 20 releases:
+  - fast (ff, 1.89 V, -40 C): two rising edges of fb 0.74 ns apart (2.95
+    tank cycles), then 6.25 ns to the third, then 8.0 ns periods; the
+    same edges with the time step halved at the same release phase;
+  - ff, 85 C, 1.89 V: a first period of 5.0 ns (20.0 tank cycles);
+  - typical: a first period of 7.1 ns (28.4 tank cycles).
+  In each, the latch's output rs rises 0.11 to 0.16 ns before a rising
+  edge of fck, inside its low phase as the latch intends.
+- Cause: the latch (analog/div8_tspc.spice) retimes the release to ck,
+  which clocks the first stage alone. The second and third stages are
+  clocked by q1 and q2, which the reset holds high, so they leave reset
+  with their clocks high and y floating through the hold (1.15 to 1.19 V
+  at fast, 1.70 V at typical after 20 ns). At the release each pulls its
+  q down at once; when q1 falls a little later (fck's rising edge), the
+  second stage's pull-down is cut short, q2 stops at a mid level, and the
+  third stage, clocked by it, toggles more than once. The block-alone deck
+  of docs/failures/loop-pvt-ff-hot.md and the loop bench preset y to 0 V
+  and the loop bench releases at one phase, so neither showed it.
+- Not repaired: the sequencer counts nothing in the first periods after
+  the release (the band search waits T_CP + SETTLE; P_REL waits T_REL = 3
+  cycles before cal_hold falls), so no row depends on the first period.
+  The divider is left as it is; the open item above (a reset that also
+  discharges y, or that releases into the state just after an output
+  edge) still stands.

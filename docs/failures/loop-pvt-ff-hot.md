@@ -98,7 +98,10 @@ gives 8 again.
   7.939, 8.031, 4.707, 0.575, 0.559, 4.792, 8.020 and 0.528 ns, pulses down
   to 0.21 ns, the double edges 0.53 to 0.58 ns apart as in the loop. With
   the repair every release gives a whole first period (8.000 ns) and the
-  first edge on one of two clock edges. Not explained: the first copy of
+  first edge on one of two clock edges (in this deck, y preset; in the
+  analog top with y floating a release shortly before a rising edge of ck
+  still gave a short first period or extra edges in 3 of 20 releases:
+  docs/failures/loop-divider-first-period.md). Not explained: the first copy of
   some runs sits apart from its neighbours (next to the point where the
   first edge moves it took the later edge; in the slow runs its edge came
   20 ps before theirs on the same clock edge); its period is whole too.
